@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {swing  output span of the open-loop DC transfer} -600 -560 0 0 0.5 0.5 {}
-T {INP is swept 50 mV either side of INN, and the span ends where dV(OUT)/dV(INP) falls 6 dB below its peak} -600 -520 0 0 0.3 0.3 {}
+T {INP is swept 50 mV either side of INN, and the span ends where dV(OUT)/dV(INP) falls to 100, the 40 dB of the dc_gain row} -600 -520 0 0 0.3 0.3 {}
 C {ota.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} 0 -80 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {gnd.sym} 0 80 0 0 {name=l2 lab=0}
@@ -33,17 +33,17 @@ C {code_shown.sym} -600 -440 0 0 {name=control only_toplevel=false value="
 dc Vinp 0.85 0.95 50u
 let gain = deriv(v(out))
 let last = length(gain) - 1
-let edge = vecmax(gain) * 0.501187
-let peaked = (vecmax(gain) gt 0) & (gain[0] lt edge) & (gain[last] lt edge)
+let edge = 100
+let peaked = (vecmax(gain) gt edge) & (gain[0] lt edge) & (gain[last] lt edge)
 
-* no figure unless the gain rises above and falls below the 6 dB edge
+* no figure unless the gain rises above and falls below the dc_gain limit
 if peaked
   meas dc low_v find v(out) when gain=$&edge rise=1
   meas dc high_v find v(out) when gain=$&edge fall=last
   let swing_v = high_v - low_v
   echo swing_v = $&swing_v
 else
-  echo swing failed: the gain has no peak inside the sweep
+  echo swing failed: the gain does not cross the dc_gain limit inside the sweep
 end
 .endc
 "}

@@ -30,7 +30,7 @@ QUANTITIES = ("gm", "gds", "id", "cdd", "cgdo", "capbd")
 NODES      = {"out": "v(out)", "n1": "v(xdut.n1)", "n2": "v(xdut.n2)", "n3": "v(xdut.n3)"}
 
 LOAD     = 1e-12
-EDGE     = 10 ** (-6 / 20)
+EDGE     = 100
 TYPICAL  = {"corner": "tt", "vdd": 1.8, "temp": 27}
 WORKERS  = 2
 
@@ -150,8 +150,9 @@ def test_swing_follows_transfer(typical):
     swing = typical["swing"].result().figures
     inp, out = np.loadtxt(typical["transfer"].result().folder / "transfer.txt", unpack=True)
 
+    # the span ends where the gain falls to the dc_gain limit
     gain = np.gradient(out, inp)
-    edge = EDGE * gain.max()
+    edge = EDGE
     inside = np.nonzero(gain >= edge)[0]
     first, last = inside[0], inside[-1]
     assert 0 < first and last < len(gain) - 1, "the sweep does not reach both edges"
@@ -216,6 +217,7 @@ FAILING = [
     ("ac",    "ota_below_unity"),
     ("loop",  "ota_below_unity"),
     ("swing", "ota_linear"),
+    ("swing", "ota_limiter_low_gain"),
 ]
 
 

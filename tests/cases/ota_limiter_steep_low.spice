@@ -2,13 +2,13 @@
 * ota_limiter_steep_low.spice   Limiter stand-in, steeper below the common mode
 * ----------------------------------------------------------------------
 
-* Each side of the transfer is a tanh with its own slope. The peak gain
-* is the greater slope, and each side's 6 dB edge lies where its gain has
-* fallen to 10^(-0.3) of that peak, swing_low below or swing_high above
-* 0.9 V, so that the span is swing_low + swing_high.
+* Each side of the transfer is a tanh with its own slope. Each side's
+* edge lies where its gain has fallen to 100 V/V, the 40 dB of the dc_gain
+* row, swing_low below or swing_high above 0.9 V, so that the span is
+* swing_low + swing_high.
 .subckt ota VDD VSS INP INN OUT IBIAS
-.param swing_low = 0.5  swing_high = 0.6  slope_low = 150  slope_high = 100
-.param edge       = {pow(10, -0.3) * max(slope_low, slope_high)}
+.param swing_low = 0.5  swing_high = 0.6  slope_low = 300  slope_high = 200
+.param edge       = 100
 .param reach_low  = {swing_low / sqrt(1 - edge / slope_low)}
 .param reach_high = {swing_high / sqrt(1 - edge / slope_high)}
 
