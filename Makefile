@@ -20,7 +20,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_NETLISTS  := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all ota netlists layout views results models models-corners test unit venv lock clean
+.PHONY: all ota mc netlists layout views results models models-corners test unit venv lock clean
 .DELETE_ON_ERROR:
 
 all: ota
@@ -96,6 +96,15 @@ views: layout
 ota: netlists layout
 	git describe --always --dirty > $(BUILD)/ota.commit
 	signoff run signoff/ota.toml
+
+# Offset over 500 samples on the extracted layout, never run by CI
+MC_SAMPLES := 500
+
+mc: netlists layout venv
+	@mkdir -p $(BUILD)/mc
+	{ signoff --version; git describe --always --dirty; } > $(BUILD)/mc/ota.run
+	signoff sim signoff/ota.toml offset --corner tt --at vdd=1.62 --samples $(MC_SAMPLES) --out $(BUILD)/mc/ota
+	$(PYTHON) -m gwaith_posy.montecarlo ota --samples $(MC_SAMPLES)
 
 # Datasheet tables from the last sign-off run, never run by CI
 results: venv

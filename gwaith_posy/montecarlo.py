@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------
+# montecarlo.py   Offset Monte Carlo statistics into a datasheet
+# ----------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from .ngspice import SpiceError, parse_figures
+
+BEGIN = "<!-- monte carlo begin: written by python -m gwaith_posy.montecarlo from the run named below; do not edit -->"
+END   = "<!-- monte carlo end -->"
+
+FIGURE = "vos_mv"
+SAMPLE = re.compile(r"^(?P<place>.+)_sample_(?P<number>\d+)$")
+PLACE  = re.compile(r"^(?P<corner>.+?)_vdd_(?P<vdd>[0-9.]+)$")
+
+
+class MonteCarloError(Exception):
+    """The sample runs cannot be read into statistics."""
+
+
+@dataclass(frozen=True)
+class Statistics:
+    count: int
+    mean:  float
+    sigma: float
+
+    @property
+    def low(self):
+        return self.mean - 3 * self.sigma
+
+    @property
+    def high(self):
+        return self.mean + 3 * self.sigma
+
+
+# ----------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------
+
+def read_samples(folder, count, figure=FIGURE):
+    """FIGURE of every sample run under FOLDER, in sample order.
+
+    The runs must be exactly samples 1 to COUNT of one place, each with a
+    log that prints FIGURE once.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MonteCarloError(f"{folder} is missing; run make mc first")
+
+    runs, places = {}, set()
+    for path in sorted(folder.iterdir()):
+        match = SAMPLE.match(path.name)
+        if not path.is_dir() or not match:
+            raise MonteCarloError(f"{path} is not a sample run")
+        places.add(match["place"])
+        runs[int(match["number"])] = path
+    if len(places) > 1:
+        raise MonteCarloError(f"{folder} holds samples of {len(places)} places: {', '.join(sorted(places))}")
+    if sorted(runs) != list(range(1, count + 1)):
+        missing = sorted(set(range(1, count + 1)) - set(runs))
+        extra   = sorted(set(runs) - set(range(1, count + 1)))
+        raise MonteCarloError(f"{folder} does not hold exactly samples 1 to {count} "
+                              f"(missing {missing[:5]}, extra {extra[:5]})")
+
+    values = []
+    for number in range(1, count + 1):
+        log = runs[number] / "run.log"
+        if not log.is_file():
+            raise MonteCarloError(f"{log} is missing")
+        try:
+            figures = parse_figures(log.read_text())
+        except SpiceError as error:
+            raise MonteCarloError(f"{log}: {error}") from None
+        if figure not in figures:
+            raise MonteCarloError(f"{log} prints no {figure}")
+        values.append(figures[figure])
+    return values, places.pop()
+
+
+def statistics(values):
+    """Mean and sample standard deviation, with n - 1 in the denominator."""
+    count = len(values)
+    if count < 2:
+        raise MonteCarloError(f"statistics need at least two samples, not {count}")
+    mean  = math.fsum(values) / count
+    sigma = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (count - 1))
+    return Statistics(count, mean, sigma)
+
+
+def run_name(run_path):
+    """The run, from the signoff version and commit that make wrote down."""
+    path = Path(run_path)
+    if not path.is_file():
+        raise MonteCarloError(f"{path} is missing; run make mc first")
+    lines = path.read_text().split()
+    if len(lines) != 3 or lines[0] != "signoff":
+        raise MonteCarloError(f"{path} must hold the signoff version and the commit")
+    commit = lines[2]
+    if commit.endswith("-dirty"):
+        commit = commit.removesuffix("-dirty") + " with uncommitted changes"
+    return f"signoff {lines[1]} sim of bench offset on commit {commit}"
+
+
+# ----------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------
+
+def place_text(place):
+    """A run folder's place, such as tt_vdd_1.62, in words."""
+    match = PLACE.match(place)
+    return f"{match['corner']} and {match['vdd']} V" if match else place
+
+
+def section(figures, place, run):
+    lines = [BEGIN, "",
+             f"Table 5.4 gives the offset over {figures.count} mismatch samples at {place_text(place)}, from the {run} "
+             "on the extracted layout. Sigma is the sample standard deviation.", "",
+             "| figure | value (mV) |", "|---|---|",
+             f"| mean | {figures.mean:+.3f} |",
+             f"| sigma | {figures.sigma:.3f} |",
+             f"| mean - 3 sigma | {figures.low:+.3f} |",
+             f"| mean + 3 sigma | {figures.high:+.3f} |",
+             "", END]
+    return "\n".join(lines)
+
+
+def replace_section(text, new):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise MonteCarloError("the datasheet needs exactly one monte carlo marker pair")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + new + tail
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gwaith_posy.montecarlo")
+    parser.add_argument("block")
+    parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--root", default=".")
+    options = parser.parse_args(argv)
+    root = Path(options.root)
+    try:
+        values, place = read_samples(root / "build" / "mc" / options.block / "spec" / "offset",
+                                     options.samples)
+        run = run_name(root / "build" / "mc" / f"{options.block}.run")
+        sheet = root / "doc" / f"{options.block}.md"
+        sheet.write_text(replace_section(sheet.read_text(), section(statistics(values), place, run)))
+    except MonteCarloError as error:
+        print(f"montecarlo: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -112,6 +112,11 @@ Table 5.3 gives the rows judged on a statistic of mismatch samples. For a 3sigma
 
 <!-- results end -->
 
+The offset row is judged on 40 samples in every sign-off. `make mc` runs the same bench on 500 samples with the same seeds outside CI, on the extracted layout at tt and 1.62 V, and writes the table below.
+
+<!-- monte carlo begin: written by python -m gwaith_posy.montecarlo from the run named below; do not edit -->
+<!-- monte carlo end -->
+
 The stretch rows input_noise, psrr and mc_yield have no bench yet and are not measured. signoff gates nothing on a stretch row, and they stand in `signoff/pending`.
 
 ## 6 Special cases
