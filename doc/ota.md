@@ -115,6 +115,16 @@ Table 5.3 gives the rows judged on a statistic of mismatch samples. For a 3sigma
 The offset row is judged on 40 samples in every sign-off. `make mc` runs the same bench on 500 samples with the same seeds outside CI, on the extracted layout at tt and 1.62 V, and writes the table below.
 
 <!-- monte carlo begin: written by python -m gwaith_posy.montecarlo from the run named below; do not edit -->
+
+Table 5.4 gives the offset over 500 mismatch samples at tt and 1.62 V, from the signoff 1.6c sim of bench offset on commit 89e96ad on the extracted layout. Sigma is the sample standard deviation.
+
+| figure | value (mV) |
+|---|---|
+| mean | +1.346 |
+| sigma | 3.351 |
+| mean - 3 sigma | -8.707 |
+| mean + 3 sigma | +11.400 |
+
 <!-- monte carlo end -->
 
 The stretch rows input_noise, psrr and mc_yield have no bench yet and are not measured. signoff gates nothing on a stretch row, and they stand in `signoff/pending`.
