@@ -127,28 +127,46 @@ def run_name(report_path, commit_path, block):
 # Tables
 # ----------------------------------------------------------------------
 
+def number_text(value):
+    """Four significant figures, written out in full above 9999."""
+    text = f"{value:.4g}"
+    return f"{value:.6g}" if "e+" in text else text
+
+
 def corner_of(where):
     return where.split()[0]
 
 
-def tables(rows, run):
+def read_corners(limits_path):
+    spec = tomllib.loads(Path(limits_path).read_text())
+    return [entry["name"] for entry in spec.get("corner", [])]
+
+
+def status(row):
+    met = "met" if all(row.meets(number) for number, _ in row.values) else "not met"
+    return f"{met} (stretch)" if row.stretch else met
+
+
+def tables(rows, run, corners):
     binding   = [row for row in rows.values() if not row.stretch]
+    stretch   = [row for row in rows.values() if row.stretch and row.values]
     per_place = [row for row in binding if row.statistic == "worst"]
+    per_place += [row for row in stretch if row.statistic == "worst"
+                  and all(corner_of(where) in corners for _, where in row.values)]
     sampled   = [row for row in binding if row.statistic != "worst"]
     for row in binding:
         row.worst()
 
     lines = [BEGIN, "", f"The figures below come from the {run}. They were simulated on the extracted layout.", ""]
 
-    lines += ["Table 5.1 gives the worst figure of each binding row with its place.", ""]
+    lines += ["Table 5.1 gives the worst figure of each binding row with its place, and of each stretch row that was measured, which gates nothing.", ""]
     lines += ["| row | limit | worst | unit | where | status |", "|---|---|---|---|---|---|"]
-    for row in binding:
+    for row in binding + stretch:
         value, where = row.worst()
-        status = "met" if all(row.meets(number) for number, _ in row.values) else "not met"
-        lines.append(f"| {row.name} | {row.limit_text()} | {value:.4g} | {row.unit} | {where} | {status} |")
+        lines.append(f"| {row.name} | {row.limit_text()} | {number_text(value)} | {row.unit} | {where} | {status(row)} |")
 
     corners = list(dict.fromkeys(corner_of(where) for row in per_place for _, where in row.values))
-    lines += ["", "Table 5.2 gives every figure of the rows judged at each corner. A blank cell is a corner that the row does not name, and a starred figure misses its limit."]
+    lines += ["", "Table 5.2 gives every figure of the rows judged at each corner, stretch rows included. A blank cell is a corner that the row does not name, and a starred figure misses its limit."]
     for row in per_place:
         if row.at:
             conditions = ", ".join(f"{key} = {value}" for key, value in row.at.items())
@@ -160,7 +178,7 @@ def tables(rows, run):
         cells = []
         for row in per_place:
             found = [number for number, where in row.values if corner_of(where) == corner]
-            cell = " ".join(f"{number:.4g}" + ("" if row.meets(number) else "*") for number in found)
+            cell = " ".join(number_text(number) + ("" if row.meets(number) else "*") for number in found)
             cells.append(cell)
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
 
@@ -168,9 +186,8 @@ def tables(rows, run):
         lines += ["", "Table 5.3 gives the rows judged on a statistic of mismatch samples. For a 3sigma row the two values are the mean less and plus three sigma.", ""]
         lines += ["| row | where | values | limit | status |", "|---|---|---|---|---|"]
         for row in sampled:
-            numbers = ", ".join(f"{number:.4g}" for number, _ in row.values)
-            status = "met" if all(row.meets(number) for number, _ in row.values) else "not met"
-            lines.append(f"| {row.name} | {row.values[0][1]} | {numbers} {row.unit} | {row.limit_text()} | {status} |")
+            numbers = ", ".join(number_text(number) for number, _ in row.values)
+            lines.append(f"| {row.name} | {row.values[0][1]} | {numbers} {row.unit} | {row.limit_text()} | {status(row)} |")
 
     lines += ["", END]
     return "\n".join(lines)
@@ -195,12 +212,13 @@ def main(argv=None):
     options = parser.parse_args(argv)
     root = Path(options.root)
     try:
-        rows = read_rows(root / "signoff" / f"{options.block}.limits.toml")
+        limits = root / "signoff" / f"{options.block}.limits.toml"
+        rows = read_rows(limits)
         read_values(root / "build" / "signoff" / options.block / "spec" / "values.csv", rows)
         run = run_name(root / "build" / "signoff" / options.block / "report.json",
                        root / "build" / f"{options.block}.commit", options.block)
         sheet = root / "doc" / f"{options.block}.md"
-        sheet.write_text(replace_section(sheet.read_text(), tables(rows, run)))
+        sheet.write_text(replace_section(sheet.read_text(), tables(rows, run, read_corners(limits))))
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

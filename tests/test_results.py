@@ -14,7 +14,7 @@ LIMITS = CASES / "limits.toml"
 
 def table(values_name):
     rows = results.read_values(CASES / values_name, results.read_rows(LIMITS))
-    return rows, results.tables(rows, "test run")
+    return rows, results.tables(rows, "test run", results.read_corners(LIMITS))
 
 
 def line_of(text, start, table_number="5.1"):
@@ -36,6 +36,7 @@ def test_worst_is_least_for_a_lower_limit_and_greatest_for_an_upper_one(values_n
     assert rows["offset"].worst()[0] == 11.0
     assert line_of(text, "| gain |") == "| gain | at least 40 | 41.2 | dB | ss_cold | met |"
     assert line_of(text, "| current |") == "| current | at most 60 | 35.5 | uA | ff_hot | met |"
+    assert line_of(text, "| settle |") == "| settle | at most 55 | 41.5 | ns | ss_cold | met (stretch) |"
 
 
 def test_figures_just_past_their_limits_are_not_met():
@@ -43,15 +44,18 @@ def test_figures_just_past_their_limits_are_not_met():
 
     assert line_of(text, "| gain |") == "| gain | at least 40 | 39.99 | dB | ss_cold | not met |"
     assert line_of(text, "| current |") == "| current | at most 60 | 60.01 | uA | ff_hot | not met |"
-    assert line_of(text, "| ss_cold |", "5.2") == "| ss_cold | 39.99* | 31.5 |"
-    assert line_of(text, "| ff_hot |", "5.2") == "| ff_hot | 43 | 60.01* |"
+    assert line_of(text, "| settle |") == "| settle | at most 55 | 55.01 | ns | ss_cold | not met (stretch) |"
+    assert line_of(text, "| area |") == "| area | at most 10000 | 10000.1 | um2 | the bounding box of block | not met (stretch) |"
+    assert line_of(text, "| ss_cold |", "5.2") == "| ss_cold | 39.99* | 31.5 | 55.01* |"
+    assert line_of(text, "| ff_hot |", "5.2") == "| ff_hot | 43 | 60.01* | 28 |"
 
 
 def test_corner_table_and_statistic_rows():
     _, text = table("values.csv")
 
-    assert line_of(text, "| corner |", "5.2") == "| corner | gain (dB) | current (uA) |"
-    assert line_of(text, "| tt |", "5.2") == "| tt | 45.1 | 33 |"
+    assert line_of(text, "| corner |", "5.2") == "| corner | gain (dB) | current (uA) | settle (ns) |"
+    assert line_of(text, "| tt |", "5.2") == "| tt | 45.1 | 33 | 30 |"
+    assert line_of(text, "| area |") == "| area | at most 10000 | 773.4 | um2 | the bounding box of block | met (stretch) |"
     assert line_of(text, "| offset |", "5.3") == "| offset | tt vdd=1.62, 3sigma of 40 samples | -9.5, 11 mV | at most 15 | met |"
     assert "noise" not in text
 
