@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
-BENCHES = ("ac", "loop", "swing", "offset")
+BENCHES = ("ac", "loop", "swing", "offset", "step")
 
 
 @pytest.fixture(scope="session")
