@@ -12,7 +12,7 @@ PYTHON   := $(VENV)/bin/python
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 BLOCKS   := ota
-BENCHES  := ac loop swing offset step
+BENCHES  := ac loop swing offset step icmr
 
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)

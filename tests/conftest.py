@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT    = Path(__file__).resolve().parents[1]
-BENCHES = ("ac", "loop", "swing", "offset", "step")
+BENCHES = ("ac", "loop", "swing", "offset", "step", "icmr")
 
 
 @pytest.fixture(scope="session")
