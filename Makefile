@@ -20,7 +20,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_NETLISTS  := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all ota mc netlists layout views results models models-corners test unit venv lock clean
+.PHONY: all ota mc icmr netlists layout views results models models-corners test unit venv lock clean
 .DELETE_ON_ERROR:
 
 all: ota
@@ -105,6 +105,15 @@ mc: netlists layout venv
 	{ signoff --version; git describe --always --dirty; } > $(BUILD)/mc/ota.run
 	signoff sim signoff/ota.toml offset --corner tt --at vdd=1.62 --samples $(MC_SAMPLES) --out $(BUILD)/mc/ota
 	$(PYTHON) -m gwaith_posy.montecarlo ota --samples $(MC_SAMPLES)
+
+# Follower input range at the output_swing row's corners, never run by CI
+ICMR_CORNERS := tt,tt_1v62_cold,tt_1v62_hot,ss_1v62_cold,ss_1v62_hot,ff_1v62_cold,ff_1v62_hot,sf_1v62_cold,sf_1v62_hot,fs_1v62_cold,fs_1v62_hot
+
+icmr: netlists layout venv
+	@mkdir -p $(BUILD)/icmr
+	{ signoff --version; git describe --always --dirty; } > $(BUILD)/icmr/ota.run
+	signoff sim signoff/ota.toml icmr --corner $(ICMR_CORNERS) --at vdd=1.62 --out $(BUILD)/icmr/ota
+	$(PYTHON) -m gwaith_posy.inputrange ota --corners $(ICMR_CORNERS) --vdd 1.62
 
 # Datasheet tables from the last sign-off run, never run by CI
 results: venv

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .ngspice import SpiceError, parse_figures
+from .results import ResultsError, replace_section, sim_run_name
 
 BEGIN = "<!-- monte carlo begin: written by python -m gwaith_posy.montecarlo from the run named below; do not edit -->"
 END   = "<!-- monte carlo end -->"
@@ -92,20 +93,6 @@ def statistics(values):
     return Statistics(count, mean, sigma)
 
 
-def run_name(run_path):
-    """The run, from the signoff version and commit that make wrote down."""
-    path = Path(run_path)
-    if not path.is_file():
-        raise MonteCarloError(f"{path} is missing; run make mc first")
-    lines = path.read_text().split()
-    if len(lines) != 3 or lines[0] != "signoff":
-        raise MonteCarloError(f"{path} must hold the signoff version and the commit")
-    commit = lines[2]
-    if commit.endswith("-dirty"):
-        commit = commit.removesuffix("-dirty") + " with uncommitted changes"
-    return f"signoff {lines[1]} sim of bench offset on commit {commit}"
-
-
 # ----------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------
@@ -129,14 +116,6 @@ def section(figures, place, run):
     return "\n".join(lines)
 
 
-def replace_section(text, new):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise MonteCarloError("the datasheet needs exactly one monte carlo marker pair")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + new + tail
-
-
 # ----------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------
@@ -151,10 +130,11 @@ def main(argv=None):
     try:
         values, place = read_samples(root / "build" / "mc" / options.block / "spec" / "offset",
                                      options.samples)
-        run = run_name(root / "build" / "mc" / f"{options.block}.run")
+        run = sim_run_name(root / "build" / "mc" / f"{options.block}.run", "offset")
         sheet = root / "doc" / f"{options.block}.md"
-        sheet.write_text(replace_section(sheet.read_text(), section(statistics(values), place, run)))
-    except MonteCarloError as error:
+        sheet.write_text(replace_section(sheet.read_text(), section(statistics(values), place, run),
+                                         BEGIN, END))
+    except (MonteCarloError, ResultsError) as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 1
     return 0

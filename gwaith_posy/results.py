@@ -123,6 +123,20 @@ def run_name(report_path, commit_path, block):
     return f"signoff {report['version']} run of signoff/{block}.toml on commit {commit}, verdict {report['verdict']}"
 
 
+def sim_run_name(run_path, bench):
+    """A signoff sim run of BENCH, from the version and commit that make wrote down."""
+    path = Path(run_path)
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing; run the make target of bench {bench} first")
+    words = path.read_text().split()
+    if len(words) != 3 or words[0] != "signoff":
+        raise ResultsError(f"{path} must hold the signoff version and the commit")
+    commit = words[2]
+    if commit.endswith("-dirty"):
+        commit = commit.removesuffix("-dirty") + " with uncommitted changes"
+    return f"signoff {words[1]} sim of bench {bench} on commit {commit}"
+
+
 # ----------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------
@@ -193,11 +207,11 @@ def tables(rows, run, corners):
     return "\n".join(lines)
 
 
-def replace_section(text, section):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ResultsError("the datasheet needs exactly one results marker pair")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
+def replace_section(text, section, begin=BEGIN, end=END):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ResultsError(f"the datasheet needs exactly one marker pair {begin[:40]}...")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
     return head + section + tail
 
 

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from gwaith_posy import montecarlo
+from gwaith_posy import montecarlo, results
 
 PLACE = "tt_vdd_1.62"
 SHEET = f"# ota\n\n## 5 Results\n\n{montecarlo.BEGIN}\nold\n{montecarlo.END}\n\n## 6 Special cases\n"
@@ -135,7 +135,7 @@ def test_one_sample_has_no_sigma():
 def test_run_name_carries_version_and_commit(tmp_path):
     path = tmp_path / "ota.run"
     path.write_text("signoff 1.6c\nabc1234-dirty\n")
-    assert montecarlo.run_name(path) == \
+    assert results.sim_run_name(path, "offset") == \
         "signoff 1.6c sim of bench offset on commit abc1234 with uncommitted changes"
 
 
@@ -143,8 +143,13 @@ def test_run_name_carries_version_and_commit(tmp_path):
 def test_a_garbled_run_file_fails(tmp_path, text):
     path = tmp_path / "ota.run"
     path.write_text(text)
-    with pytest.raises(montecarlo.MonteCarloError, match="signoff version and the commit"):
-        montecarlo.run_name(path)
+    with pytest.raises(results.ResultsError, match="signoff version and the commit"):
+        results.sim_run_name(path, "offset")
+
+
+def test_a_missing_run_file_fails(tmp_path):
+    with pytest.raises(results.ResultsError, match="run the make target of bench offset first"):
+        results.sim_run_name(tmp_path / "ota.run", "offset")
 
 
 def test_command_writes_the_section(tmp_path):

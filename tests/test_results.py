@@ -114,3 +114,4 @@ def test_run_name_needs_the_report_and_the_commit(tmp_path):
     commit.write_text("a2af6d3\n")
     with pytest.raises(results.ResultsError, match="has no verdict"):
         results.run_name(report, commit, "block")
+
