@@ -2,7 +2,9 @@
 
 ## 1 Function
 
-The `ota` cell is the column CDS amplifier of the first release. It is a conventional symmetrical OTA in `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, with an nfet input pair, pfet diode loads, pfet output mirrors of ratio S = 2, an nfet output mirror and an nfet tail source biased from an external reference current. It drives a 1 pF load in unity feedback. The topology and the device names are those of the architecture plan, section 3.4, and the performance model is that of thesis Table 5.5 with the gain corrected as in design review R2.
+The `ota` cell is the column CDS amplifier of the first release. It is a conventional symmetrical OTA in `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`, with an nfet input pair, pfet diode loads, pfet output mirrors of ratio S = 2, an nfet output mirror and an nfet tail source biased from an external reference current. The topology and the device names are those of the architecture plan, section 3.4, and the performance model is that of thesis Table 5.5 with the gain corrected as in design review R2.
+
+The block is meant for a capacitive CDS stage that drives a 1 pF load, with the non-inverting input held at a fixed 0.9 V reference. Both inputs then rest at 0.9 V and only the output moves, which is the condition under which every row of the specification is judged. The block can also be used as a unity-gain follower, but only for inputs inside the range of section 6.1, which is much narrower than the output swing.
 
 The cell is a first cut sized by hand calculation (section 4). The geometric program re-sizes it in a later issue.
 
@@ -28,7 +30,7 @@ The specification's conditions and the bias that the benches apply are listed be
 | supply | 1.62 V, 1.8 V, 1.98 V |
 | temperature | -20 °C, 27 °C, 85 °C |
 | process | tt, ss, ff, sf, fs |
-| input common mode | 0.9 V |
+| input common mode | 0.9 V at both inputs (section 6.1 for a follower) |
 | load | 1 pF |
 | reference current IBIAS | 5 uA, from an ideal source fed by VDD |
 
@@ -56,12 +58,14 @@ The device quantities in this section were read from single-device ngspice opera
 3. DC gain, at ss and 85 °C. The gain is (gm1/gm3)·gm6/(gds6 + gds7) = (gm1/I1)/(λ6 + λ7), with λ = gds/Id. The pfet at L = 0.7 um gives λ6 of about 0.065 V⁻¹ and the nfet at L = 1.5 um gives λ7 of about 0.085 V⁻¹, so the gain is 18/0.15 = 120, or 41.6 dB against 40 dB. Short pfet lengths are kept for the phase margin of step 4, and the gain is taken from the longer M7.
 4. Phase margin, at ff and -20 °C where the unity-gain frequency is highest (about 30 MHz). The mirror pole at n1 is gm3/(2π·Ca), with gm3 of about 55 uS and Ca = (1 + S)·Cgg3 + Cdb1 + Cdb3 of about 50 fF, which puts it near 175 MHz. The pole at n3 is gm8/(2π·Cc), with gm8 of about 140 uS and Cc of about 140 fF, near 159 MHz, and the half of the signal that bypasses it places a zero at twice that frequency. The shift is atan(30/175) + atan(30/159) - atan(30/318) = 9.7° + 10.7° - 5.4° = 15.0°, for a phase margin of about 75° against 60°. This estimate leaves out the load of M1's gate on OUT and the feed-forward through the gate-drain capacitances, and the extracted layout reads about 9° less (section 5).
 5. Headroom, at ss, -20 °C and 1.62 V. Vsg3 is about 1.19 V, so n1 sits at 0.43 V. Vgs1 is about 0.66 V at the 0.9 V common mode, so the tail node sits at 0.24 V. M1 keeps Vds1 of 0.19 V, twice its weak-inversion saturation voltage, and M9 keeps 0.24 V against a vdsat of about 0.09 V.
-6. Output swing, at 1.62 V. vdsat6 is about 0.15 V and vdsat7 about 0.12 V. Each device's gain halves roughly 0.1 V above its vdsat, so the output spans about 1.62 - 0.25 - 0.22 = 1.15 V against 0.9 V.
+6. Output swing, at 1.62 V and 85 °C. The swing row ends the span where the open-loop gain falls to the 40 dB of the dc_gain row. The peak gain there is only about 43.6 dB, so each output device may lose little of its output resistance before the span ends, and in the sign-off run of section 5 this happened with about 0.33 V across M7 and 0.35 V across M6, roughly 0.2 V above their vdsat of about 0.12 and 0.15 V. The span is then about 1.62 - 0.35 - 0.33 = 0.94 V against 0.9 V. This margin is small and is the first thing that the program must widen.
 7. Offset, at tt and 1.62 V. An 80-sample mismatch run of single devices of the four matched sizes (a hand run, deck not committed) gave A_VT of about 4.8 mV·um for the nfet and 8 mV·um for the pfet. Referred to the input, the pairs give 1.05 mV (M1/M2), 2.6 mV (M3/M4, scaled by gm3/gm1 = 0.52), 1.7 mV (M5/M6) and 1.0 mV (M7/M8, scaled by gm7/(S·gm1) = 0.71), so sigma is 3.4 mV and three sigma 10.3 mV. The systematic term ΔV·(gds6 + gds7)/(S·gm1), with ΔV of about 0.25 V between each mirror's diode and output, adds about 1.3 mV of positive V(INP) - V(OUT), for about 11.6 mV against the 15 mV limit.
+
+8. Step settling, at tt and 1.8 V. The loop bench gives a crossover of 28.8 MHz and a phase margin of 70.7° on the schematic. A two-pole loop with the same crossover and margin, whose second pole then lies at 2.86 times the crossover, settles to 0.1 % in 27.4 ns, and the step bench reads 24.8 ns on the schematic (`tests/test_step.py`). A 100 mV step does not fully slew the block, whose slew limit is S·I_tail/CL, about 18.5 V/us at the 9.2 uA that the tail carries there. The 10 to 90 % slope that the bench prints as slew_vus is 8.6 V/us, which the same two-pole loop with a tanh-limited input pair reproduces within 2 %.
 
 ## 5 Sign-off results
 
-The tables of this section are written by `make results` from the sign-off run that they name. A first sign-off with M7 and M8 at W = 12 um and L = 2 um (signoff 1.6c run of signoff/ota.toml on the sources of commit dc8fde5) met every binding row but read only 62.7° of phase margin at ss, -20 °C and 1.62 V. The shorter and narrower M7 and M8 of section 4.1 move the n3 pole up.
+The tables of this section are written by `make results` from the sign-off run that they name. Every bench runs on the layout extracted with wire resistance (`parasitics = "rc"`). A first sign-off with M7 and M8 at W = 12 um and L = 2 um (signoff 1.6c run of signoff/ota.toml on the sources of commit dc8fde5) met every binding row but read only 62.7° of phase margin at ss, -20 °C and 1.62 V. The shorter and narrower M7 and M8 of section 4.1 move the n3 pole up.
 
 <!-- results begin: written by python -m gwaith_posy.results from the run named below; do not edit -->
 
@@ -127,15 +131,24 @@ Table 5.4 gives the offset over 500 mismatch samples at tt and 1.62 V, from the 
 
 <!-- monte carlo end -->
 
-The stretch rows input_noise, psrr and mc_yield have no bench yet and are not measured. signoff gates nothing on a stretch row, and they stand in `signoff/pending`.
+The stretch rows input_noise, psrr and mc_yield have no bench yet and are not measured. signoff gates nothing on a stretch row, and their benches stand in `signoff/pending`. The settling_time row is measured by the step bench at every corner and appears in Tables 5.1 and 5.2.
 
 ## 6 Special cases
 
-### 6.1 Crossings
+### 6.1 Use as a follower
+
+With OUT tied to INN, the input level sets the common mode of the pair. At low levels the tail device M9 is squeezed into triode and the crossover falls with the tail current. At high levels the input pair itself leaves saturation and the loop gain collapses. The icmr bench finds, at each corner, the lowest and highest input levels at which the follower's loop gain still meets the dc_gain, gbw and phase_margin rows (40 dB at 10 Hz, a crossover of at least 20 MHz and at least 60° of margin). The specification sets no input range, so no row uses the bench and `signoff run` leaves it out. `make icmr` runs it outside CI through `signoff sim` on the extracted layout, at the eleven corners of the output_swing row and 1.62 V, and writes the table below.
+
+<!-- input range begin: written by python -m gwaith_posy.inputrange from the run named below; do not edit -->
+<!-- input range end -->
+
+A follower must therefore keep its input well inside the range common to every corner, and at 1.62 V that range is narrow. The output swing of section 5 applies only to the CDS use of section 1.
+
+### 6.2 Crossings
 
 The plan asks for each block's shortest bench to be run at the crossings that the specification's ranges allow, namely ss at -20 °C and 1.62 V, ff at 85 °C and 1.62 V, and ss at 85 °C and 1.98 V. All three are corners of the specification itself (ss_1v62_cold, ff_1v62_hot and ss_1v98_hot), so every bench runs there in each sign-off and Table 5.2 holds their figures. The block meets every binding row at all three.
 
-### 6.2 Faults
+### 6.3 Faults
 
 The planted faults of the specification that this cut carries are listed below. The flipped-exponent fault needs the fitted models and the prediction check, and stands in `signoff/pending` until they exist.
 
