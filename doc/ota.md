@@ -69,50 +69,52 @@ The tables of this section are written by `make results` from the sign-off run t
 
 <!-- results begin: written by python -m gwaith_posy.results from the run named below; do not edit -->
 
-The figures below come from the signoff 1.6c run of signoff/ota.toml on commit 8be5cb7, verdict PASS. They were simulated on the extracted layout.
+The figures below come from the signoff 1.6c run of signoff/ota.toml on commit 659a56d, verdict PASS. They were simulated on the extracted layout.
 
-Table 5.1 gives the worst figure of each binding row with its place.
+Table 5.1 gives the worst figure of each binding row with its place, and of each stretch row that was measured, which gates nothing.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| dc_gain | at least 40 | 43.5 | dB | ff_1v62_hot | met |
-| gbw | at least 20 | 26.23 | MHz | ss_1v62_hot | met |
-| phase_margin | at least 60 | 66.14 | deg | ss_1v62_cold | met |
-| supply_current | at most 60 | 33.97 | uA | sf_1v98_hot | met |
-| offset_3sigma | at most 15 | 11.19 | mV | tt vdd=1.62, 3sigma of 40 samples | met |
-| output_swing | at least 0.9 | 1.048 | V | ss_1v62_hot vdd=1.62 | met |
+| dc_gain | at least 40 | 43.52 | dB | ff_1v62_hot | met |
+| gbw | at least 20 | 26.31 | MHz | ss_1v62_hot | met |
+| phase_margin | at least 60 | 65.91 | deg | ss_1v62_cold | met |
+| supply_current | at most 60 | 34.02 | uA | sf_1v98_hot | met |
+| offset_3sigma | at most 15 | 11.15 | mV | tt vdd=1.62, 3sigma of 40 samples | met |
+| output_swing | at least 0.9 | 0.9407 | V | sf_1v62_hot vdd=1.62 | met |
+| area | at most 10000 | 773.4 | um2 | the bounding box of ota | met (stretch) |
+| settling_time | at most 55 | 30.67 | ns | ss_1v62_hot | met (stretch) |
 
-Table 5.2 gives every figure of the rows judged at each corner. A blank cell is a corner that the row does not name, and a starred figure misses its limit. Row output_swing is simulated at vdd = 1.62 at every corner that it names.
+Table 5.2 gives every figure of the rows judged at each corner, stretch rows included. A blank cell is a corner that the row does not name, and a starred figure misses its limit. Row output_swing is simulated at vdd = 1.62 at every corner that it names.
 
-| corner | dc_gain (dB) | gbw (MHz) | phase_margin (deg) | supply_current (uA) | output_swing (V) |
-|---|---|---|---|---|---|
-| tt | 44.86 | 29.86 | 66.95 | 33.24 | 1.094 |
-| tt_1v62_cold | 44.51 | 32.13 | 66.51 | 32.68 | 1.128 |
-| tt_1v62_hot | 43.61 | 26.5 | 67.69 | 33.49 | 1.053 |
-| tt_1v98_cold | 45.53 | 32.77 | 66.55 | 32.97 |  |
-| tt_1v98_hot | 44.79 | 26.94 | 67.62 | 33.78 |  |
-| ss_1v62_cold | 44.62 | 31.8 | 66.14 | 32.53 | 1.124 |
-| ss_1v62_hot | 43.71 | 26.23 | 67.35 | 33.36 | 1.048 |
-| ss_1v98_cold | 45.65 | 32.45 | 66.22 | 32.81 |  |
-| ss_1v98_hot | 44.91 | 26.67 | 67.31 | 33.63 |  |
-| ff_1v62_cold | 44.39 | 32.44 | 66.9 | 32.82 | 1.133 |
-| ff_1v62_hot | 43.5 | 26.76 | 68.04 | 33.63 | 1.058 |
-| ff_1v98_cold | 45.4 | 33.08 | 66.91 | 33.12 |  |
-| ff_1v98_hot | 44.67 | 27.2 | 67.94 | 33.92 |  |
-| sf_1v62_cold | 44.36 | 31.84 | 66.42 | 32.91 | 1.127 |
-| sf_1v62_hot | 43.58 | 26.63 | 67.83 | 33.68 | 1.052 |
-| sf_1v98_cold | 45.55 | 33.12 | 66.73 | 33.21 |  |
-| sf_1v98_hot | 44.82 | 27.21 | 67.78 | 33.97 |  |
-| fs_1v62_cold | 44.53 | 31.89 | 66.41 | 32.42 | 1.13 |
-| fs_1v62_hot | 43.6 | 26.27 | 67.54 | 33.29 | 1.054 |
-| fs_1v98_cold | 45.51 | 32.39 | 66.4 | 32.72 |  |
-| fs_1v98_hot | 44.77 | 26.66 | 67.48 | 33.58 |  |
+| corner | dc_gain (dB) | gbw (MHz) | phase_margin (deg) | supply_current (uA) | output_swing (V) | settling_time (ns) |
+|---|---|---|---|---|---|---|
+| tt | 44.88 | 29.96 | 66.74 | 33.3 | 1.021 | 27.34 |
+| tt_1v62_cold | 44.53 | 32.24 | 66.28 | 32.74 | 1.073 | 25.66 |
+| tt_1v62_hot | 43.63 | 26.58 | 67.5 | 33.55 | 0.9435 | 30.29 |
+| tt_1v98_cold | 45.56 | 32.89 | 66.32 | 33.03 |  | 25.24 |
+| tt_1v98_hot | 44.82 | 27.03 | 67.43 | 33.83 |  | 29.85 |
+| ss_1v62_cold | 44.64 | 31.91 | 65.91 | 32.59 | 1.074 | 25.95 |
+| ss_1v62_hot | 43.73 | 26.31 | 67.16 | 33.41 | 0.9452 | 30.67 |
+| ss_1v98_cold | 45.68 | 32.57 | 65.98 | 32.87 |  | 25.53 |
+| ss_1v98_hot | 44.93 | 26.76 | 67.12 | 33.68 |  | 30.22 |
+| ff_1v62_cold | 44.41 | 32.56 | 66.67 | 32.88 | 1.071 | 25.37 |
+| ff_1v62_hot | 43.52 | 26.85 | 67.85 | 33.68 | 0.9411 | 29.89 |
+| ff_1v98_cold | 45.44 | 33.21 | 66.67 | 33.19 |  | 24.96 |
+| ff_1v98_hot | 44.7 | 27.29 | 67.75 | 33.97 |  | 29.46 |
+| sf_1v62_cold | 44.38 | 31.94 | 66.18 | 32.97 | 1.064 | 26.63 |
+| sf_1v62_hot | 43.6 | 26.71 | 67.64 | 33.73 | 0.9407 | 30 |
+| sf_1v98_cold | 45.59 | 33.25 | 66.5 | 33.27 |  | 24.91 |
+| sf_1v98_hot | 44.84 | 27.3 | 67.59 | 34.02 |  | 29.47 |
+| fs_1v62_cold | 44.55 | 32.01 | 66.17 | 32.48 | 1.075 | 25.99 |
+| fs_1v62_hot | 43.62 | 26.35 | 67.35 | 33.34 | 0.9443 | 30.66 |
+| fs_1v98_cold | 45.54 | 32.51 | 66.17 | 32.78 |  | 25.62 |
+| fs_1v98_hot | 44.79 | 26.74 | 67.29 | 33.63 |  | 30.24 |
 
 Table 5.3 gives the rows judged on a statistic of mismatch samples. For a 3sigma row the two values are the mean less and plus three sigma.
 
 | row | where | values | limit | status |
 |---|---|---|---|---|
-| offset_3sigma | tt vdd=1.62, 3sigma of 40 samples | -8.961, 11.19 mV | at most 15 | met |
+| offset_3sigma | tt vdd=1.62, 3sigma of 40 samples | -8.963, 11.15 mV | at most 15 | met |
 
 <!-- results end -->
 
@@ -140,6 +142,25 @@ The stretch rows input_noise, psrr and mc_yield have no bench yet and are not me
 With OUT tied to INN, the input level sets the common mode of the pair. At low levels the tail device M9 is squeezed into triode and the crossover falls with the tail current. At high levels the input pair itself leaves saturation and the loop gain collapses. The icmr bench finds, at each corner, the lowest and highest input levels at which the follower's loop gain still meets the dc_gain, gbw and phase_margin rows (40 dB at 10 Hz, a crossover of at least 20 MHz and at least 60° of margin). The specification sets no input range, so no row uses the bench and `signoff run` leaves it out. `make icmr` runs it outside CI through `signoff sim` on the extracted layout, at the eleven corners of the output_swing row and 1.62 V, and writes the table below.
 
 <!-- input range begin: written by python -m gwaith_posy.inputrange from the run named below; do not edit -->
+
+Table 6.1 gives the input range of the follower at 1.62 V, from the signoff 1.6c sim of bench icmr on commit 627e284 on the extracted layout. Each edge is the outermost level found to meet the three rows, and the row beside it is the one missed just outside.
+
+| corner | low (V) | limited by | high (V) | limited by | span (V) |
+|---|---|---|---|---|---|
+| tt | 0.645 | gbw | 1.128 | gbw | 0.483 |
+| tt_1v62_cold | 0.656 | gbw | 1.094 | gbw | 0.438 |
+| tt_1v62_hot | 0.642 | gbw | 1.169 | gbw | 0.527 |
+| ss_1v62_cold | 0.673 | gbw | 1.091 | gbw | 0.419 |
+| ss_1v62_hot | 0.661 | gbw | 1.162 | gbw | 0.501 |
+| ff_1v62_cold | 0.637 | gbw | 1.099 | dc_gain | 0.461 |
+| ff_1v62_hot | 0.623 | gbw | 1.174 | dc_gain | 0.550 |
+| sf_1v62_cold | 0.628 | gbw | 1.004 | gbw | 0.376 |
+| sf_1v62_hot | 0.612 | gbw | 1.079 | gbw | 0.468 |
+| fs_1v62_cold | 0.684 | gbw | 1.179 | dc_gain | 0.494 |
+| fs_1v62_hot | 0.673 | gbw | 1.234 | dc_gain | 0.562 |
+
+The range common to every corner is 0.684 V (fs_1v62_cold) to 1.004 V (sf_1v62_cold).
+
 <!-- input range end -->
 
 A follower must therefore keep its input well inside the range common to every corner, and at 1.62 V that range is narrow. The output swing of section 5 applies only to the CDS use of section 1.
