@@ -6,7 +6,7 @@ The first release covers two column-readout blocks, the conventional symmetrical
 
 ## 1 State
 
-The OTA is drawn as a first cut sized by hand calculation (`doc/ota.md`), laid out by a Magic generator and run through sign-off in CI. Both devices are characterised in ngspice and fitted as sub-space max-monomial models at the typical corner and the ten extreme process and temperature pairs (`models/`), with their held-out error in `doc/model_error.md`. The geometric programs, the pixel block and the hand-over views are not built yet. Every unmet row, cell, fault and view is listed in `signoff/pending`, which CI prints.
+The OTA is drawn as a first cut sized by hand calculation (`doc/ota.md`), laid out by a Magic generator and run through sign-off in CI on its layout extracted with wire resistance. Both devices are characterised in ngspice and fitted as sub-space max-monomial models at the typical corner and the ten extreme process and temperature pairs (`models/`), with their held-out error in `doc/model_error.md`. The geometric programs, the pixel block and the hand-over views are not built yet. Every unmet row, cell, fault and view is listed in `signoff/pending`, which CI prints.
 
 ## 2 Required tools
 
@@ -33,7 +33,7 @@ Two commands do all the set-up on a fresh machine. Each builds what it needs fro
 | `make ota` | netlists, layout and `signoff run signoff/ota.toml` of the OTA |
 | `make test` | what CI runs: a virtual environment under `build/`, netlists, layouts, the pytest suite, the OTA sign-off, and a print of `signoff/pending` |
 
-Smaller targets are `make netlists`, `make layout` and `make unit` (pytest alone). `make models` characterises and fits both devices at the typical corner, and `make models-corners` at the ten extremes after it, with `JOBS` workers. Three targets write committed files and are never run by CI. `make views` copies the built LEF into `views/`, `make results` writes the sign-off tables of the last `make ota` into the datasheet, and `make lock` refreshes the copies of the locked specification from `../shared/lock`.
+Smaller targets are `make netlists`, `make layout` and `make unit` (pytest alone). `make mc` runs the offset bench on 500 mismatch samples and `make icmr` the follower's input range at the 1.62 V corners, both through `signoff sim` on the extracted layout and outside CI, and each writes its table into `doc/ota.md`. `make models` characterises and fits both devices at the typical corner, and `make models-corners` at the ten extremes after it, with `JOBS` workers. Three further targets write committed files and are never run by CI. `make views` copies the built LEF into `views/`, `make results` writes the sign-off tables of the last `make ota` into the datasheet, and `make lock` refreshes the copies of the locked specification from `../shared/lock`.
 
 ## 4 Repository
 
