@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import sys
 from collections.abc import Mapping, Sequence
 from dataclasses import dataclass, replace
 from numbers import Real
@@ -25,7 +26,14 @@ BINDING           = 1e-6    # log distance from a limit that counts as binding
 TIE               = 1e-6    # log distance within which two pieces tie
 MULTIPLIER_FLOOR  = 1e-8    # least multiplier that counts as a push
 PHASE_FLOOR       = -1.0    # least log excess the feasibility search may reach
-ROUNDING          = 1e-12   # log gap of box edges that is rounding, not conflict
+
+# Least excess the check allows on any row, log units
+CHECK_TOLERANCE   = min(EQUALITY_RESIDUAL, math.log1p(INEQUALITY_SLACK))
+
+# Largest KKT residual of a stopped solve taken as optimal. A residual r
+# leaves about r**2 / 2 of the log objective at unit curvature, so this
+# asks of a stop what SOLVER_FTOL asks of a solve.
+STATIONARY        = math.sqrt(SOLVER_FTOL)
 
 OBJECTIVE = "objective"     # reserved for the objective's epigraph rows
 
@@ -58,9 +66,18 @@ UPPER_ONLY = "a max-monomial may only be bounded from above"
 # ----------------------------------------------------------------------
 
 def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+    if isinstance(value, bool) or not isinstance(value, Real):
         raise ProgramError(f"{what} must be a finite number, not {value!r}")
-    return float(value)
+
+    # A whole number past the float range raises OverflowError
+    try:
+        number = float(value)
+    except OverflowError:
+        raise ProgramError(f"{what} must be a finite number, not an integer of "
+                           f"{len(str(abs(value)))} digits") from None
+    if not math.isfinite(number):
+        raise ProgramError(f"{what} must be a finite number, not {value!r}")
+    return number
 
 
 def _positive(value, what):
@@ -129,7 +146,7 @@ class Monomial:
 
     @property
     def coefficient(self):
-        return math.exp(self.log_coefficient)
+        return _value(self.log_coefficient, "the coefficient")
 
     @property
     def variables(self):
@@ -140,7 +157,7 @@ class Monomial:
                                           for name, power in self.exponents.items())
 
     def evaluate(self, point):
-        return math.exp(self.log_value(_logs(point, self.variables)))
+        return _value(self.log_value(_logs(point, self.variables)), "the expression")
 
     def __mul__(self, other):
         if isinstance(other, Monomial):
@@ -172,7 +189,7 @@ class Monomial:
 
     def __repr__(self):
         factors = "".join(f" * {name}**{power:g}" for name, power in self.exponents.items())
-        return f"Monomial({self.coefficient:.6g}{factors})"
+        return f"Monomial(exp({self.log_coefficient:.6g}){factors})"
 
 
 class MaxMonomial:
@@ -220,7 +237,7 @@ class MaxMonomial:
         return max(piece.log_value(logs) for piece in self.pieces)
 
     def evaluate(self, point):
-        return math.exp(self.log_value(_logs(point, self.variables)))
+        return _value(self.log_value(_logs(point, self.variables)), "the expression")
 
     def active(self, point):
         """Index of the largest piece at POINT, the lowest on a tie."""
@@ -280,7 +297,7 @@ class Posynomial:
         return peak + math.log(sum(math.exp(value - peak) for value in values))
 
     def evaluate(self, point):
-        return math.exp(self.log_value(_logs(point, self.variables)))
+        return _value(self.log_value(_logs(point, self.variables)), "the expression")
 
     def __add__(self, other):
         return Posynomial(list(self.terms) + list(_posynomial(other).terms))
@@ -349,7 +366,8 @@ def _monomial(expression, role):
 # Every constraint becomes rows g(y) <= 0 or h(y) = 0 in the logs y. A row
 # is the log-sum-exp of affine terms, and a linear row has one term. A row's
 # shift tells how it moves when the constraint's bound grows by a factor
-# exp(d): the row becomes g(y) - shift * d <= 0.
+# exp(d): the row becomes g(y) - shift * d <= 0. A constraint's monomials
+# are those of its rows, up to a constant factor.
 
 class _AtMost:
     equality = False
@@ -376,6 +394,10 @@ class _AtMost:
     def excess(self, logs):
         return self.lhs.log_value(logs) - self.rhs.log_value(logs)
 
+    def monomials(self):
+        return [piece / self.rhs for term in self.lhs.terms
+                for piece in (term.pieces if isinstance(term, MaxMonomial) else [term])]
+
 
 class _Equal:
     equality = True
@@ -389,6 +411,9 @@ class _Equal:
 
     def excess(self, logs):
         return abs(self.lhs.log_value(logs) - self.rhs.log_value(logs))
+
+    def monomials(self):
+        return [self.lhs / self.rhs]
 
 
 class _Bound:
@@ -413,6 +438,9 @@ class _Bound:
         if self.low is not None:
             excess = max(excess, math.log(self.low) - value)
         return excess
+
+    def monomials(self):
+        return [self.expression]
 
     def box(self):
         """Log interval of the one variable bounded, or None."""
@@ -444,6 +472,9 @@ class _Consistency:
     def piece_logs(self, logs):
         return np.array([piece.log_value(logs) - self.current.log_value(logs)
                          for piece in self.model.pieces])
+
+    def monomials(self):
+        return [piece / self.current for piece in self.model.pieces]
 
 
 # ----------------------------------------------------------------------
@@ -523,6 +554,13 @@ class Program:
             raise ProgramError(f"constraint {name} is defined twice")
         for expression in expressions:
             self._known(expression, name)
+
+        # A row without a variable is a constant that SLSQP cannot hold
+        # (an equality such as x = x leaves its matrix singular), and it
+        # usually comes from a mistyped expression, so it is refused.
+        if not any(monomial.exponents for monomial in constraint.monomials()):
+            raise ProgramError(f"constraint {name} holds no variable once its sides cancel, "
+                               "so it is always true or always false")
         self.constraints[name] = constraint
 
     def _known(self, expression, where):
@@ -531,11 +569,12 @@ class Program:
             raise ProgramError(f"{where} uses unknown variables {', '.join(unknown)}, "
                                "which Program.variable must declare first")
 
-    def start(self):
-        """Log start of each variable.
+    def boxes(self):
+        """Log interval of each variable from its bound constraints.
 
-        A variable without a start takes the geometric mean of its bounds,
-        the one bound it has, or 1.
+        Every variable must have a low and a high limit, because a circuit
+        variable always has a finite range and SLSQP has no safe stop on
+        an unbounded program. The highest low and the lowest high count.
         """
         boxes = {name: [-math.inf, math.inf] for name in self.variables}
         for constraint in self.constraints.values():
@@ -546,18 +585,18 @@ class Program:
                     boxes[name][0] = max(boxes[name][0], low)
                 if high is not None:
                     boxes[name][1] = min(boxes[name][1], high)
-        logs = {}
-        for name, start in self.variables.items():
-            low, high = boxes[name]
-            if start is not None:
-                logs[name] = math.log(start)
-            elif math.isfinite(low) and math.isfinite(high):
-                logs[name] = 0.5 * (low + high)
-            elif math.isfinite(low) or math.isfinite(high):
-                logs[name] = low if math.isfinite(low) else high
-            else:
-                logs[name] = 0.0
-        return logs
+        unboxed = [name for name, edges in boxes.items() if not all(map(math.isfinite, edges))]
+        if unboxed:
+            subject = "variable {} has" if len(unboxed) == 1 else "variables {} have"
+            raise ProgramError(subject.format(", ".join(unboxed)) + " no box, which bound "
+                               "constraints with a low and a high limit must give")
+        return boxes
+
+    def start(self):
+        """Log start of each variable, by default the geometric mean of its box."""
+        boxes = self.boxes()
+        return {name: 0.5 * sum(boxes[name]) if start is None else math.log(start)
+                for name, start in self.variables.items()}
 
     def compile(self, active=None):
         """Rows in log space with ACTIVE pieces, by default the largest at the start."""
@@ -677,9 +716,9 @@ class Compiled:
     """A program in the logs y of its variables and epigraph variables.
 
     The objective is the log of the posynomial objective. The inequality
-    rows are g(y) <= 0 and the equality rows h(y) = 0. Rows that bound a
-    single variable are kept out of the inequalities and handed to the
-    solver as the box lower <= y <= upper.
+    rows are g(y) <= 0 and the equality rows h(y) = 0. Rows of one term in
+    a single variable are kept out of both and handed to the solver as the
+    box lower <= y <= upper, an equality row as both edges.
     """
 
     def __init__(self, program, start, active):
@@ -710,27 +749,34 @@ class Compiled:
         self.equality_shifts   = np.array(builder.equality_shifts)
 
         # Box from single-variable rows
-        self.lower = np.full(columns, -np.inf)
-        self.upper = np.full(columns, np.inf)
-        self.boxed = np.zeros(self.rows.count, dtype=bool)
-        for index, terms in enumerate(builder.inequalities):
-            if len(terms) != 1 or len(terms[0][0]) != 1:
-                continue
+        self.lower  = np.full(columns, -np.inf)
+        self.upper  = np.full(columns, np.inf)
+        self.boxed  = np.array([_single(terms) for terms in builder.inequalities], dtype=bool)
+        self.pinned = np.array([_single(terms) for terms in builder.equalities], dtype=bool)
+        lower_slope = np.ones(columns)
+        upper_slope = np.ones(columns)
+        edges  = [(terms, False) for terms, box in zip(builder.inequalities, self.boxed) if box]
+        edges += [(terms, True) for terms, pin in zip(builder.equalities, self.pinned) if pin]
+        for terms, pin in edges:
             (column, power), = terms[0][0].items()
             edge = -terms[0][1] / power
-            if power > 0:
-                self.upper[column] = min(self.upper[column], edge)
-            else:
-                self.lower[column] = max(self.lower[column], edge)
-            self.boxed[index] = True
+            if pin or power > 0:
+                _tighten(self.upper, upper_slope, column, edge, abs(power), -1.0)
+            if pin or power < 0:
+                _tighten(self.lower, lower_slope, column, edge, abs(power), 1.0)
 
-        # Equal edges
-        # A bound with equal low and high limits gives edges that can cross
-        # by a rounding step. They are met at their mean, where the check
-        # still holds each limit.
-        crossed = (self.lower > self.upper) & (self.lower - self.upper <= ROUNDING)
-        middle = 0.5 * (self.lower[crossed] + self.upper[crossed])
-        self.lower[crossed] = self.upper[crossed] = middle
+        # Edges in a tie
+        # SLSQP holds a box edge exactly, so edges that cross by less than
+        # the check allows (a pin x = 3 against x <= 3 in rounding) leave it
+        # no point. They are met where both rows exceed their limits alike,
+        # when that excess is within the check's tolerance.
+        gap    = self.lower - self.upper
+        excess = gap * lower_slope * upper_slope / (lower_slope + upper_slope)
+        tied   = (gap > 0) & (excess <= CHECK_TOLERANCE)
+        steep_low, steep_high = lower_slope[tied], upper_slope[tied]
+        self.lower[tied] = self.upper[tied] = (steep_low * self.lower[tied]
+                                               + steep_high * self.upper[tied]) \
+                                              / (steep_low + steep_high)
 
         # Start inside the box, epigraphs at their largest piece
         self.start = np.zeros(columns)
@@ -756,10 +802,10 @@ class Compiled:
         return self.rows.jacobian(y)[~self.boxed]
 
     def equalities(self, y):
-        return self.equality_rows.values(y)
+        return self.equality_rows.values(y)[~self.pinned]
 
     def equality_jacobian(self, y):
-        return self.equality_rows.jacobian(y)
+        return self.equality_rows.jacobian(y)[~self.pinned]
 
     @property
     def bounds(self):
@@ -768,6 +814,21 @@ class Compiled:
     @property
     def box_conflict(self):
         return bool(np.any(self.lower > self.upper))
+
+
+def _single(terms):
+    """Whether a row is one term in one column, a box edge."""
+    return len(terms) == 1 and len(terms[0][0]) == 1
+
+
+def _tighten(edges, slopes, column, edge, slope, sign):
+    """Move the edge of COLUMN to EDGE if tighter, SIGN 1 for a low edge and -1 for a high one.
+
+    Of two equal edges the steeper row is kept, being the one that leaves
+    the least room in a tie.
+    """
+    if sign * edge > sign * edges[column] or (edge == edges[column] and slope > slopes[column]):
+        edges[column], slopes[column] = edge, slope
 
 
 # ----------------------------------------------------------------------
@@ -840,6 +901,13 @@ def solve(program, rounds=ACTIVE_ROUNDS):
     round's point, or at the point of least excess when the round has no
     feasible point. The loop ends when the pieces repeat a solved round or
     after ROUNDS solves. The feasible round of least objective is returned.
+
+    The solve runs in log space, so it finds the optimum of an objective
+    of any size, but the Solution holds plain floats. An optimum whose
+    objective or variable value lies outside the normal float range (from
+    about 2.2e-308 to 1.8e308) raises ProgramError with its log, because
+    a value rounded to 0 or to infinity would be wrong. Scaling the
+    objective by a constant leaves the design unchanged.
     """
     if not isinstance(program, Program):
         raise ProgramError(f"solve needs a Program, not {program!r}")
@@ -913,26 +981,16 @@ def _solve_round(compiled):
     if compiled.box_conflict:
         return _conflict(compiled, None)
 
-    constraints = []
-    if compiled.rows.count > int(compiled.boxed.sum()):
-        constraints.append({"type": "ineq",
-                            "fun":  lambda y: -compiled.inequalities(y),
-                            "jac":  lambda y: -compiled.inequality_jacobian(y)})
-    if compiled.equality_rows.count:
-        constraints.append({"type": "eq",
-                            "fun":  compiled.equalities,
-                            "jac":  compiled.equality_jacobian})
-    result = minimize(compiled.objective, compiled.start, jac=compiled.gradient, method="SLSQP",
-                      bounds=compiled.bounds, constraints=constraints,
-                      options={"maxiter": SOLVER_ITERATIONS, "ftol": SOLVER_FTOL})
+    result = _slsqp(compiled, compiled.start)
     if not result.success:
-        return _conflict(compiled, result)
+        restart = _restart(compiled, result)
+        if restart is None:
+            return _conflict(compiled, result)
+        result = restart
 
     # Multipliers over all rows, box rows included
     y = result.x
-    weights, free, residual = _multipliers(compiled.gradient(y), compiled.rows.jacobian(y),
-                                           compiled.rows.values(y),
-                                           compiled.equality_rows.jacobian(y))
+    weights, free, residual = _kkt(compiled, y)
 
     # Check in the original terms
     logs = compiled.logs(y)
@@ -949,9 +1007,10 @@ def _solve_round(compiled):
             sensitivities[name] -= float(shift * weight)
     for name, shift, weight in zip(compiled.equality_names, compiled.equality_shifts, free):
         sensitivities[name] -= float(shift * weight)
-    values = {name: math.exp(value) for name, value in logs.items()}
+    values = {name: _value(value, f"the value of {name} at the optimum") for name, value in logs.items()}
     solution = Solution(values        = values,
-                        objective     = math.exp(compiled.program.objective.log_value(logs)),
+                        objective     = _value(compiled.program.objective.log_value(logs),
+                                               "the objective at the optimum"),
                         sensitivities = sensitivities,
                         binding       = tuple(binding),
                         active        = dict(compiled.active),
@@ -960,6 +1019,75 @@ def _solve_round(compiled):
                         iterations    = int(result.nit),
                         kkt_residual  = residual)
     return _Round(y, weights, solution, None)
+
+
+def _slsqp(compiled, start):
+    constraints = []
+    if not compiled.boxed.all():
+        constraints.append({"type": "ineq",
+                            "fun":  lambda y: -compiled.inequalities(y),
+                            "jac":  lambda y: -compiled.inequality_jacobian(y)})
+    if not compiled.pinned.all():
+        constraints.append({"type": "eq",
+                            "fun":  compiled.equalities,
+                            "jac":  compiled.equality_jacobian})
+    result = minimize(compiled.objective, start, jac=compiled.gradient, method="SLSQP",
+                      bounds=compiled.bounds, constraints=constraints,
+                      options={"maxiter": SOLVER_ITERATIONS, "ftol": SOLVER_FTOL})
+
+    # SciPy gives no iteration count when the box fixes every variable
+    result.setdefault("nit", 0)
+    return result
+
+
+def _kkt(compiled, y):
+    return _multipliers(compiled.gradient(y), compiled.rows.jacobian(y), compiled.rows.values(y),
+                        compiled.equality_rows.jacobian(y))
+
+
+def _restart(compiled, stopped):
+    """A second SLSQP run from where STOPPED ended, or None if it does not confirm that point.
+
+    SLSQP stops at the optimum when rounding keeps it from its precision
+    goal, but it also stops at feasible points far from the optimum, on an
+    incompatible linearisation. So the stop must pass the check, and the
+    run restarted there with a fresh Hessian must succeed or stop at a
+    point that passes the check, falls no more than CHECK_TOLERANCE in the
+    log objective (points that pass the check differ that much in a tie)
+    and meets the KKT conditions within STATIONARY. The compiled program
+    is convex, so that point is its optimum. The check here includes the
+    round's own rows, because the original terms accept a consistency
+    constraint held on another piece.
+    """
+    if not _passes(compiled, stopped.x):
+        return None
+    result = _slsqp(compiled, stopped.x)
+    result.nit += stopped.nit
+    if result.success:
+        return result
+    if not _passes(compiled, result.x) or result.fun < stopped.fun - CHECK_TOLERANCE \
+            or _kkt(compiled, result.x)[2] > STATIONARY:
+        return None
+    return result
+
+
+def _passes(compiled, y):
+    """Whether Y passes the check and holds every row of the round within the same limits."""
+    return not _check(compiled.program, compiled.logs(y))[0] \
+        and bool(np.all(compiled.rows.values(y) <= math.log1p(INEQUALITY_SLACK))) \
+        and bool(np.all(np.abs(compiled.equality_rows.values(y)) < EQUALITY_RESIDUAL))
+
+
+def _value(log_value, what):
+    """exp(LOG_VALUE), or ProgramError naming WHAT if that is no normal float."""
+    try:
+        value = math.exp(log_value)
+    except OverflowError:
+        value = math.inf
+    if not sys.float_info.min <= value <= sys.float_info.max:
+        raise ProgramError(f"{what} is exp({log_value:.6g}), outside the range "
+                           "of a normal float, so the program must be scaled")
+    return value
 
 
 def check(program, values):

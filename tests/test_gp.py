@@ -2,9 +2,11 @@
 # test_gp.py   Geometric programs in log space
 # ----------------------------------------------------------------------
 
+import copy
 import json
 import math
 import pickle
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -17,8 +19,9 @@ from gwaith_posy.gp import (Infeasible, MaxMonomial, Monomial, Posynomial, Progr
                             variable, worst_corner)
 from gwaith_posy.maxaffine import MaxAffine
 
-ROOT  = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "models" / "nfet_01v8_tt.json"
+ROOT    = Path(__file__).resolve().parents[1]
+MODEL   = ROOT / "models" / "nfet_01v8_tt.json"
+STOPPED = ROOT / "tests" / "fixtures" / "engine-false-infeasible.json"
 
 
 # ----------------------------------------------------------------------
@@ -100,6 +103,8 @@ def box(wall=WALL, floor=FLOOR, ratio=RATIO):
     program.at_most("floor", w * d, floor)
     program.bound("aspect_hw", h / w, low=0.5, high=2.0)
     program.bound("aspect_dw", d / w, low=ratio, high=8.0)
+    for name in ("h", "w", "d"):
+        program.bound(f"{name}_range", name, low=0.01, high=100.0)
     return program
 
 
@@ -211,6 +216,8 @@ def rich():
     program.at_most("perf", MaxMonomial([v ** -1 * w ** 0.5, 2 * i ** -1]) + 0.5 * w ** -1, 4.0)
     program.equal("ratio", w, 2 * v)
     program.bound("v_range", v, low=0.1, high=10.0)
+    program.bound("i_range", i, low=0.01, high=100.0)
+    program.bound("w_range", w, low=0.01, high=100.0)
     program.consistency("id", MaxMonomial([v ** 2 * w, 0.25 * v ** 4 * w]), i)
     return program
 
@@ -248,6 +255,8 @@ def test_an_equality_holds_and_reports_its_sensitivity():
     x, y = program.variable("x"), program.variable("y")
     program.minimise(x + y)
     program.equal("product", x * y, 4.0)
+    program.bound("x_range", x, low=0.01, high=100.0)
+    program.bound("y_range", y, low=0.01, high=100.0)
     solution = solve(program)
 
     # The optimum is x = y = 2, and x + y = 2 sqrt(product)
@@ -270,6 +279,7 @@ def device(pieces_swapped=False):
     if pieces_swapped:
         pieces.reverse()
     program.bound("v_range", v, low=0.1, high=10.0)
+    program.bound("i_range", i, low=0.001, high=1000.0)
     program.consistency("id", MaxMonomial(pieces), i)
     return program, v, i
 
@@ -363,6 +373,7 @@ def test_a_device_on_a_stored_model_settles_on_its_largest_piece():
     program.bound("ic", current * l / w / data["i0_a"], low=space["ic"][0], high=space["ic"][1])
     program.bound("vds_fixed", vds, low=0.9, high=0.9)
     program.bound("vgs_range", vgs, low=0.2, high=1.8)
+    program.bound("id_range", current, low=1e-12, high=1e-2)
     solution = solve(program)
 
     assert solution.settled
@@ -386,6 +397,8 @@ def test_conflicting_constraints_are_named():
     program.bound("y_min", "y", low=2.0)
     program.at_most("area", x * y, 1.0)
     program.at_most("spare", x / y, 10.0)
+    program.bound("x_range", x, low=0.01, high=100.0)
+    program.bound("y_range", y, low=0.01, high=100.0)
 
     with pytest.raises(Infeasible, match="conflict") as caught:
         solve(program)
@@ -422,20 +435,12 @@ def test_conflicting_equalities_are_named():
     program.equal("one", x, 1.0)
     program.equal("two", x, 2.0)
     program.bound("y_min", y, low=1.0)
+    program.bound("x_range", x, low=0.01, high=100.0)
+    program.bound("y_range", y, low=0.01, high=100.0)
 
     with pytest.raises(Infeasible) as caught:
         solve(program)
     assert set(caught.value.constraints) == {"one", "two"}
-
-
-def test_an_unbounded_program_is_a_solver_failure():
-    program = Program()
-    x = program.variable("x")
-    program.minimise(x)
-    program.at_most("cap", x, 10.0)
-
-    with pytest.raises(Infeasible, match="SLSQP stopped"):
-        solve(program)
 
 
 def test_a_solver_result_that_fails_the_check_raises(monkeypatch):
@@ -466,6 +471,434 @@ def test_the_check_limits_hold_just_past_each_edge():
     assert check(program, {"x": 0.5, "y": 0.5}) == ([], [])
     with pytest.raises(ProgramError, match="no value for y"):
         check(program, {"x": 1.0})
+
+
+# ----------------------------------------------------------------------
+# Stopped solves
+# ----------------------------------------------------------------------
+
+def monomial(record):
+    return Monomial.from_log(record["log_coefficient"], record["exponents"])
+
+
+def stopped_case(name):
+    return {case["name"]: case for case in json.loads(STOPPED.read_text())["cases"]}[name]
+
+
+def stored(case):
+    """The Program of one case of the stopped-solve fixture."""
+    program = Program()
+    for name in case["variables"]:
+        program.variable(name)
+    for name, (low, high) in case["box"].items():
+        program.bound(f"{name}_box", name, low=low, high=high)
+    program.minimise(Posynomial([monomial(term) for term in case["minimise"]]))
+    for row in case["at_most"]:
+        program.at_most(row["name"], Posynomial([monomial(term) for term in row["terms"]]),
+                        monomial(row["rhs"]))
+    for row in case["equal"]:
+        program.equal(row["name"], monomial(row["lhs"]), row["value"])
+    return program
+
+
+@pytest.mark.parametrize("name", ["random_gp_3_25", "random_gp_30_22"])
+def test_a_stop_at_the_optimum_is_confirmed_by_a_restart(monkeypatch, name):
+    case, stops = stopped_case(name), []
+    restart = gp._restart
+    monkeypatch.setattr(gp, "_restart",
+                        lambda compiled, result: stops.append(result.message)
+                        or restart(compiled, result))
+    program  = stored(case)
+    solution = solve(program)
+
+    # The best objective is that of the log-sum-exp form, so a log. It was
+    # found feasible to 1e-6 only, so the match is to 1e-7.
+    assert "Positive directional derivative for linesearch" in stops
+    assert math.log(solution.objective) == pytest.approx(case["best_objective"], abs=1e-7)
+    assert check(program, solution.values)[0] == []
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda case: case["box"].pop("x1"), "variable x1 has no box"),
+    (lambda case: case["minimise"][0].update(log_coefficient=float("nan")), "finite number"),
+    (lambda case: case["at_most"][0]["terms"][0]["exponents"].update(x0="0.5"), "exponent"),
+    (lambda case: case["equal"][0].update(value=0.0), "must be positive"),
+])
+def test_a_garbled_stopped_case_fails(garble, message):
+    case = copy.deepcopy(stopped_case("random_gp_3_25"))
+    garble(case)
+
+    with pytest.raises(ProgramError, match=message):
+        solve(stored(case))
+
+
+def stop(compiled, result, start):
+    result.success, result.status = False, 8
+    result.message = "Positive directional derivative for linesearch"
+
+
+def drift(compiled, result, start):
+    stop(compiled, result, start)
+    result.x   = result.x + 1e-3
+    result.fun = compiled.objective(result.x)
+
+
+def stay(compiled, result, start):
+    stop(compiled, result, start)
+    result.x   = np.array(start, dtype=float)
+    result.fun = compiled.objective(result.x)
+
+
+def elsewhere(compiled, result, start):
+    # h = w = 1, d = 2 passes the check of the box program, far from its optimum
+    stop(compiled, result, start)
+    result.x   = np.log([1.0, 1.0, 2.0])
+    result.fun = compiled.objective(result.x)
+
+
+def higher(share):
+    def change(compiled, result, start):
+        stop(compiled, result, start)
+        result.fun += share * gp.CHECK_TOLERANCE
+    return change
+
+
+def runs(monkeypatch, *changes):
+    """Patch SLSQP so that CHANGES[k] changes its run k, and return the iteration counts."""
+    solver, counts = gp._slsqp, []
+
+    def run(compiled, start):
+        result = solver(compiled, start)
+        if len(counts) < len(changes):
+            changes[len(counts)](compiled, result, start)
+        counts.append(int(result.nit))
+        return result
+
+    monkeypatch.setattr(gp, "_slsqp", run)
+    return counts
+
+
+def test_a_stop_whose_point_fails_the_check_stays_infeasible(monkeypatch):
+    counts = runs(monkeypatch, drift)
+
+    with pytest.raises(Infeasible, match="SLSQP stopped") as caught:
+        solve(box())
+    assert {"wall", "floor"} <= set(caught.value.constraints)
+    assert len(counts) == 1
+
+
+@pytest.mark.parametrize("again", [None, stop, stay])
+def test_a_stop_confirmed_by_a_restart_is_the_optimum(monkeypatch, again):
+    counts   = runs(monkeypatch, stop, *([again] if again else []))
+    solution = solve(box())
+
+    assert len(counts) == 2
+    assert 1 / solution.objective == pytest.approx(200.0, rel=1e-4)
+    assert solution.iterations == sum(counts)
+
+
+@pytest.mark.parametrize("share, confirmed", [(0.9, True), (1.1, False)])
+def test_a_restart_lower_by_more_than_the_check_tolerance_does_not_confirm(monkeypatch, share,
+                                                                           confirmed):
+    runs(monkeypatch, higher(share), stop)
+
+    if confirmed:
+        assert 1 / solve(box()).objective == pytest.approx(200.0, rel=1e-4)
+    else:
+        with pytest.raises(Infeasible, match="SLSQP stopped"):
+            solve(box())
+
+
+def test_a_restart_that_stops_at_a_point_failing_the_check_does_not_confirm(monkeypatch):
+    runs(monkeypatch, stop, drift)
+
+    with pytest.raises(Infeasible, match="SLSQP stopped"):
+        solve(box())
+
+
+def test_a_stop_at_a_feasible_point_away_from_the_optimum_is_not_confirmed(monkeypatch):
+    assert check(box(), {"h": 1.0, "w": 1.0, "d": 2.0})[0] == []
+    runs(monkeypatch, elsewhere, stay)
+
+    with pytest.raises(Infeasible, match="SLSQP stopped"):
+        solve(box())
+
+
+@pytest.mark.parametrize("share, confirmed", [(0.9, True), (1.1, False)])
+def test_a_stop_confirmed_by_a_restart_needs_its_kkt_residual(monkeypatch, share, confirmed):
+    kkt = gp._kkt
+    monkeypatch.setattr(gp, "_kkt",
+                        lambda compiled, y: kkt(compiled, y)[:2] + (share * gp.STATIONARY,))
+    runs(monkeypatch, stop, stop)
+
+    if confirmed:
+        assert 1 / solve(box()).objective == pytest.approx(200.0, rel=1e-4)
+    else:
+        with pytest.raises(Infeasible, match="SLSQP stopped"):
+            solve(box())
+
+
+# ----------------------------------------------------------------------
+# Ties of a pin and a limit
+# ----------------------------------------------------------------------
+
+# A pin x = 3(1 + e), by an equality or a bound with equal limits, against
+# x <= 3, or x = 3 / (1 + e) against x >= 3, with y free to settle at 2.
+
+TIES = np.geomspace(3e-16, 1e-6, 21).tolist()
+
+
+def pinned(value, pin, limit, pin_first, above, power=1.0, limit_power=1.0):
+    program = Program()
+    x, y = program.variable("x"), program.variable("y")
+    program.minimise(x * y)
+    program.bound("x_range", x, low=1.0, high=10.0)
+    program.bound("y_range", y, low=2.0, high=10.0)
+    held, edge = x ** power, 3.0 ** limit_power
+    if pin == "equal":
+        declare_pin = lambda: program.equal("pin", held, value)
+    else:
+        declare_pin = lambda: program.bound("pin", held, low=value, high=value)
+    if limit == "at_most" and above:
+        declare_limit = lambda: program.at_most("limit", x ** limit_power, edge)
+    elif limit == "at_most":
+        declare_limit = lambda: program.at_most("limit", edge * x ** -limit_power, 1.0)
+    else:
+        side = {"high": edge} if above else {"low": edge}
+        declare_limit = lambda: program.bound("limit", x ** limit_power, **side)
+    for declare in ((declare_pin, declare_limit) if pin_first else (declare_limit, declare_pin)):
+        declare()
+    return program
+
+
+FORMS = pytest.mark.parametrize("pin, limit, pin_first, above", [
+    (pin, limit, pin_first, above) for pin in ("equal", "bound") for limit in ("at_most", "bound")
+    for pin_first in (True, False) for above in (True, False)])
+
+
+@FORMS
+@pytest.mark.parametrize("tie", TIES, ids=lambda tie: f"{tie:.2e}")
+def test_a_pin_in_a_tie_with_a_limit_solves(tie, pin, limit, pin_first, above):
+    value    = 3.0 * (1 + tie) if above else 3.0 / (1 + tie)
+    program  = pinned(value, pin, limit, pin_first, above)
+    solution = solve(program)
+
+    assert solution.values["x"] == pytest.approx(3.0, rel=1.1e-6)
+    assert solution.values["y"] == pytest.approx(2.0, rel=1e-9)
+    assert check(program, solution.values)[0] == []
+
+
+@FORMS
+def test_a_pin_in_conflict_with_a_limit_is_named(pin, limit, pin_first, above):
+    value = 3.0 * (1 + 1e-3) if above else 3.0 / (1 + 1e-3)
+
+    with pytest.raises(Infeasible, match="conflict") as caught:
+        solve(pinned(value, pin, limit, pin_first, above))
+    assert set(caught.value.constraints) == {"pin", "limit"}
+
+
+# A pin on a product of two variables against the corner of their box.
+# At a tie of 1e-6 points that pass the check exist just outside the
+# corner, but SLSQP runs to its iteration limit without reaching one. The
+# case is listed as gwaith:cases:engine_product_tie.
+
+PRODUCT_MISS = pytest.mark.xfail(strict=True, raises=Infeasible,
+                                 reason="listed as gwaith:cases:engine_product_tie")
+
+
+@pytest.mark.parametrize("tie", [pytest.param(tie, marks=PRODUCT_MISS) if tie >= 1e-6 else tie
+                                 for tie in TIES], ids=lambda tie: f"{tie:.2e}")
+def test_a_product_pin_in_a_tie_with_a_box_corner(tie):
+    program = Program()
+    x, y = program.variable("x"), program.variable("y")
+    program.minimise(x + y)
+    program.bound("x_range", x, low=1.0, high=3.0)
+    program.bound("y_range", y, low=1.0, high=2.0)
+    program.equal("pin", x * y, 6.0 * (1 + tie))
+
+    solution = solve(program)
+    assert check(program, solution.values)[0] == []
+
+
+# Edges a and c of slopes p and q meet where p(a - y) = q(y - c), with an
+# excess of p q (a - c) / (p + q) on both rows.
+
+@pytest.mark.parametrize("share, solved", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("power, limit_power", [(1.0, 1.0), (2.0, 1.0), (1.0, 2.0)])
+@pytest.mark.parametrize("pin", ["equal", "bound"])
+def test_a_tie_solves_just_inside_the_check_tolerance(share, solved, power, limit_power, pin):
+    gap     = share * gp.CHECK_TOLERANCE * (power + limit_power) / (power * limit_power)
+    value   = 3.0 ** power * math.exp(power * gap)
+    program = pinned(value, pin, "bound", True, True, power, limit_power)
+
+    if solved:
+        solution = solve(program)
+        assert check(program, solution.values)[0] == []
+    else:
+        with pytest.raises(Infeasible, match="conflict") as caught:
+            solve(program)
+        assert set(caught.value.constraints) == {"pin", "limit"}
+
+
+@pytest.mark.parametrize("shallow_first", [True, False])
+def test_the_steeper_of_two_equal_edges_sets_a_tie(shallow_first):
+    # With t the check tolerance, x <= 3 alone would meet a pin x = 3 exp(1.75 t)
+    # within t, but x^2 <= 9 on the same edge would then exceed its limit by 1.75 t.
+    program = Program()
+    x = program.variable("x")
+    program.minimise(x)
+    program.bound("x_range", x, low=1.0, high=10.0)
+    program.equal("pin", x, 3.0 * math.exp(1.75 * gp.CHECK_TOLERANCE))
+    limits = [("shallow", x, 3.0), ("steep", x ** 2, 9.0)]
+    for name, held, high in (limits if shallow_first else limits[::-1]):
+        program.bound(name, held, high=high)
+
+    with pytest.raises(Infeasible, match="conflict") as caught:
+        solve(program)
+    assert "pin" in caught.value.constraints
+
+
+# ----------------------------------------------------------------------
+# Boxes
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("objective, limit", [
+    (lambda x: x, lambda program, x: program.at_most("cap", x, 10.0)),
+    (lambda x: 1 + 1 / x, lambda program, x: program.bound("x_min", x, low=1.0)),
+    (lambda x: 1 / x, lambda program, x: program.bound("x_max", x, high=10.0)),
+    (lambda x: x, lambda program, x: program.equal("x_pin", x, 3.0)),
+    (lambda x: x, lambda program, x: None),
+], ids=["at_most", "low", "high", "equality", "none"])
+def test_a_variable_without_a_box_is_refused(objective, limit):
+    # The first two are unbounded programs
+    program = Program()
+    x, y = program.variable("x"), program.variable("y")
+    program.minimise(objective(x) + y)
+    program.bound("y_range", y, low=1.0, high=10.0)
+    limit(program, x)
+
+    with pytest.raises(ProgramError, match="^variable x has no box"):
+        solve(program)
+
+
+@pytest.mark.parametrize("first, last", [("x", "z"), ("z", "x")])
+def test_every_variable_without_a_box_is_named(first, last):
+    program = Program()
+    for name in (first, "y", last):
+        program.variable(name)
+    program.minimise(variable("x") + variable("y") + variable("z"))
+    program.bound("y_range", "y", low=1.0, high=10.0)
+
+    with pytest.raises(ProgramError, match=f"^variables {first}, {last} have no box"):
+        solve(program)
+
+
+def test_a_boxed_program_that_was_unbounded_solves_at_its_edge():
+    program = Program()
+    x = program.variable("x")
+    program.minimise(1 + 1 / x)
+    program.bound("x_range", x, low=1.0, high=1000.0)
+    solution = solve(program)
+
+    assert solution.values["x"] == pytest.approx(1000.0, rel=1e-9)
+    assert solution.objective == pytest.approx(1.001, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+@pytest.mark.parametrize("power, edge", [(1.0, 2.0), (-1.0, 5.0)])
+def test_the_tightest_box_edges_count_in_both_orders(first, second, power, edge):
+    program = Program()
+    x = program.variable("x")
+    program.minimise(x ** power)
+    limits = {"a": (2.0, 10.0), "b": (1.0, 5.0)}
+    for name in (first, second):
+        program.bound(name, x, low=limits[name][0], high=limits[name][1])
+
+    assert program.boxes()["x"] == pytest.approx([math.log(2.0), math.log(5.0)])
+    assert program.start()["x"] == pytest.approx(0.5 * math.log(10.0))
+    assert solve(program).values["x"] == pytest.approx(edge, rel=1e-9)
+
+
+# ----------------------------------------------------------------------
+# Float range
+# ----------------------------------------------------------------------
+
+LOG_MAX = math.log(sys.float_info.max)
+LOG_MIN = math.log(sys.float_info.min)
+
+
+def test_a_coefficient_just_inside_the_float_range_is_kept():
+    assert Monomial(10 ** 308, {"x": 1.0}).log_coefficient == pytest.approx(308 * math.log(10))
+
+
+@pytest.mark.parametrize("number", [10 ** 309, 10 ** 400, -10 ** 400])
+def test_a_whole_number_past_the_float_range_is_refused(number):
+    x = variable("x")
+
+    with pytest.raises(ProgramError, match="coefficient must be a finite number, not an integer"):
+        Monomial(number, {"x": 1.0})
+    with pytest.raises(ProgramError, match="scale factor must be a finite number"):
+        x * number
+    with pytest.raises(ProgramError, match="power must be a finite number"):
+        x ** number
+    with pytest.raises(ProgramError, match="high limit of cap must be a finite number"):
+        Program().bound("cap", "x", high=number)
+
+
+@pytest.mark.parametrize("log_coefficient", [1000.0, -1000.0])
+def test_an_expression_past_the_float_range_is_refused_on_evaluation(log_coefficient):
+    monomial = Monomial.from_log(log_coefficient, {"x": 1.0})
+
+    assert repr(monomial) == f"Monomial(exp({log_coefficient:g}) * x**1)"
+    with pytest.raises(ProgramError, match=r"the coefficient is exp\("):
+        monomial.coefficient
+    for expression in (monomial, MaxMonomial([monomial]), monomial + monomial):
+        with pytest.raises(ProgramError, match=r"the expression is exp\("):
+            expression.evaluate({"x": 1.0})
+
+
+def test_an_expression_just_inside_the_float_range_evaluates():
+    monomial = Monomial.from_log(LOG_MAX - 1e-9, {"x": 1.0})
+    assert monomial.evaluate({"x": 1.0}) == pytest.approx(sys.float_info.max, rel=1e-8)
+
+
+def scaled(log_scale):
+    """Minimise exp(LOG_SCALE) x on 1 <= x <= 10, whose optimum is exp(LOG_SCALE)."""
+    program = Program()
+    x = program.variable("x")
+    program.minimise(Monomial.from_log(log_scale, {"x": 1.0}))
+    program.bound("x_range", x, low=1.0, high=10.0)
+    return program
+
+
+@pytest.mark.parametrize("log_scale", [LOG_MAX - 1e-9, LOG_MIN + 1e-9])
+def test_an_objective_just_inside_the_float_range_solves(log_scale):
+    solution = solve(scaled(log_scale))
+
+    assert math.log(solution.objective) == pytest.approx(log_scale, abs=1e-12)
+
+
+@pytest.mark.parametrize("log_scale", [LOG_MAX + 1e-9, math.log(1e308) + math.log(10.0),
+                                       LOG_MIN - 1e-9, math.log(1e-320), -1000.0])
+def test_an_objective_past_the_float_range_is_refused(log_scale):
+    with pytest.raises(ProgramError, match=r"the objective at the optimum is exp\(") as caught:
+        solve(scaled(log_scale))
+    assert f"exp({log_scale:.6g})" in str(caught.value)
+
+
+@pytest.mark.parametrize("root, refused", [(1e154, False), (1.5e154, True),
+                                           (2e-154, False), (1e-154, True)])
+def test_a_variable_value_past_the_float_range_is_refused(root, refused):
+    program = Program()
+    x = program.variable("x")
+    program.minimise(x ** 0.5)
+    program.bound("root", x ** 0.5, low=root, high=root)
+
+    if refused:
+        with pytest.raises(ProgramError, match="the value of x at the optimum"):
+            solve(program)
+    else:
+        assert solve(program).values["x"] == pytest.approx(root ** 2, rel=1e-9)
 
 
 # ----------------------------------------------------------------------
@@ -614,10 +1047,38 @@ def test_a_garbled_model_fails(model, names):
         MaxMonomial.from_model(model, names)
 
 
+@pytest.mark.parametrize("declare", [
+    lambda program, x, y: program.equal("same", x, x),
+    lambda program, x, y: program.equal("same", x, 2 * x),
+    lambda program, x, y: program.at_most("same", x * y, y * x),
+    lambda program, x, y: program.at_most("same", MaxMonomial([x, 2 * x]), 3 * x),
+    lambda program, x, y: program.bound("same", x / x, low=0.5, high=2.0),
+    lambda program, x, y: program.consistency("same", MaxMonomial([x]), x),
+])
+def test_a_constraint_without_a_variable_is_refused(declare):
+    program = Program()
+    x, y = program.variable("x"), program.variable("y")
+
+    with pytest.raises(ProgramError, match="constraint same holds no variable"):
+        declare(program, x, y)
+    assert "same" not in program.constraints
+
+
+def test_a_constraint_that_cancels_in_part_keeps_its_variable():
+    program = Program()
+    x, y = program.variable("x"), program.variable("y")
+    program.minimise(x + y)
+    program.equal("ratio", x * y, 2 * y)
+    program.bound("x_range", x, low=0.1, high=10.0)
+    program.bound("y_range", y, low=0.1, high=10.0)
+
+    assert solve(program).values["x"] == pytest.approx(2.0, rel=1e-9)
+
+
 def test_garbled_programs_fail():
     program = Program()
     x = program.variable("x")
-    program.bound("x_range", x, low=1.0)
+    program.bound("x_range", x, low=1.0, high=10.0)
 
     with pytest.raises(ProgramError, match="declared twice"):
         program.variable("x")
@@ -636,7 +1097,7 @@ def test_garbled_programs_fail():
     with pytest.raises(ProgramError, match="posynomial cannot be an upper bound"):
         program.at_most("sum", x, x + 1)
 
-    program.consistency("id", MaxMonomial([x]), "x")
+    program.consistency("id", MaxMonomial([x ** 2]), "x")
     program.minimise(x)
     with pytest.raises(ProgramError, match="no piece"):
         program.compile({"id": 3})
