@@ -6,8 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .ngspice import SpiceError, parse_figures
-from .results import ResultsError, replace_section, sim_run_name
+from .results import ResultsError, read_runs, replace_section, sim_run_name
 
 BEGIN = "<!-- input range begin: written by python -m gwaith_posy.inputrange from the run named below; do not edit -->"
 END   = "<!-- input range end -->"
@@ -23,27 +22,18 @@ FIGURES = ("low_v", "high_v", "low_row", "high_row")
 
 def read_range(folder, corners, vdd):
     """Figures of the icmr bench at each corner, from the run logs under FOLDER."""
-    folder = Path(folder)
-    if not folder.is_dir():
+    if not Path(folder).is_dir():
         raise ResultsError(f"{folder} is missing; run make icmr first")
     if not corners:
         raise ResultsError("no corner is named for the input range")
 
+    runs = read_runs(folder, [f"{corner}_vdd_{vdd}" for corner in corners], FIGURES)
     ranges = {}
     for corner in corners:
-        log = folder / f"{corner}_vdd_{vdd}" / "run.log"
-        if not log.is_file():
-            raise ResultsError(f"{log} is missing")
-        try:
-            figures = parse_figures(log.read_text())
-        except SpiceError as error:
-            raise ResultsError(f"{log}: {error}") from None
-        missing = [name for name in FIGURES if name not in figures]
-        if missing:
-            raise ResultsError(f"{log} prints no {', '.join(missing)}")
+        figures = runs[f"{corner}_vdd_{vdd}"]
         for side in ("low_row", "high_row"):
             if figures[side] not in ROWS:
-                raise ResultsError(f"{log} names row code {figures[side]:g} as {side}, not 1, 2 or 3")
+                raise ResultsError(f"{folder}/{corner}_vdd_{vdd}: {side} is row code {figures[side]:g}, not 1, 2 or 3")
         ranges[corner] = figures
     return ranges
 

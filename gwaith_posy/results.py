@@ -11,8 +11,14 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-BEGIN = "<!-- results begin: written by python -m gwaith_posy.results from the run named below; do not edit -->"
-END   = "<!-- results end -->"
+from .ngspice import SpiceError, parse_figures
+
+BEGIN      = "<!-- results begin: written by python -m gwaith_posy.results from the run named below; do not edit -->"
+END        = "<!-- results end -->"
+STEP_BEGIN = "<!-- step begin: written by python -m gwaith_posy.results from the run named below; do not edit -->"
+STEP_END   = "<!-- step end -->"
+
+STEP_FIGURES = ("settle_ns", "slew_vus")
 
 
 class ResultsError(Exception):
@@ -123,6 +129,29 @@ def run_name(report_path, commit_path, block):
     return f"signoff {report['version']} run of signoff/{block}.toml on commit {commit}, verdict {report['verdict']}"
 
 
+def read_runs(folder, places, figures):
+    """FIGURES printed in the run log of each of PLACES, the run folders under FOLDER."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ResultsError(f"{folder} is missing")
+    if not places:
+        raise ResultsError(f"no run of {folder} is named")
+    runs = {}
+    for place in places:
+        log = folder / place / "run.log"
+        if not log.is_file():
+            raise ResultsError(f"{log} is missing")
+        try:
+            printed = parse_figures(log.read_text())
+        except SpiceError as error:
+            raise ResultsError(f"{log}: {error}") from None
+        missing = [name for name in figures if name not in printed]
+        if missing:
+            raise ResultsError(f"{log} prints no {', '.join(missing)}")
+        runs[place] = printed
+    return runs
+
+
 def sim_run_name(run_path, bench):
     """A signoff sim run of BENCH, from the version and commit that make wrote down."""
     path = Path(run_path)
@@ -207,6 +236,21 @@ def tables(rows, run, corners):
     return "\n".join(lines)
 
 
+def step_table(runs, run):
+    """Settling and slope of the step bench at each corner."""
+    settle = max(runs, key=lambda corner: runs[corner]["settle_ns"])
+    slope  = min(runs, key=lambda corner: runs[corner]["slew_vus"])
+    lines = [STEP_BEGIN, "",
+             f"Table 5.5 gives both figures of the step bench at each corner, from the {run}, simulated on the "
+             f"extracted layout. The longest settling time is {runs[settle]['settle_ns']:.4g} ns at {settle}, "
+             f"and the least slope {runs[slope]['slew_vus']:.4g} V/us at {slope}.", "",
+             "| corner | settle_ns (ns) | slew_vus (V/us) |", "|---|---|---|"]
+    for corner, figures in runs.items():
+        lines.append(f"| {corner} | {number_text(figures['settle_ns'])} | {number_text(figures['slew_vus'])} |")
+    lines += ["", STEP_END]
+    return "\n".join(lines)
+
+
 def replace_section(text, section, begin=BEGIN, end=END):
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise ResultsError(f"the datasheet needs exactly one marker pair {begin[:40]}...")
@@ -231,8 +275,16 @@ def main(argv=None):
         read_values(root / "build" / "signoff" / options.block / "spec" / "values.csv", rows)
         run = run_name(root / "build" / "signoff" / options.block / "report.json",
                        root / "build" / f"{options.block}.commit", options.block)
+        corners = read_corners(limits)
         sheet = root / "doc" / f"{options.block}.md"
-        sheet.write_text(replace_section(sheet.read_text(), tables(rows, run, read_corners(limits))))
+        text = replace_section(sheet.read_text(), tables(rows, run, corners))
+
+        # step bench figures, for a datasheet that holds their markers
+        if STEP_BEGIN in text:
+            steps = read_runs(root / "build" / "signoff" / options.block / "spec" / "step", corners,
+                              STEP_FIGURES)
+            text = replace_section(text, step_table(steps, run), STEP_BEGIN, STEP_END)
+        sheet.write_text(text)
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -115,3 +115,54 @@ def test_run_name_needs_the_report_and_the_commit(tmp_path):
     with pytest.raises(results.ResultsError, match="has no verdict"):
         results.run_name(report, commit, "block")
 
+
+
+# ----------------------------------------------------------------------
+# Step bench figures
+# ----------------------------------------------------------------------
+
+STEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def write_runs(folder, figures):
+    for place, (settle, slope) in figures.items():
+        (folder / place).mkdir(parents=True)
+        (folder / place / "run.log").write_text(f"up_at = 1e-08\nsettle_ns = {settle}\nslew_vus = {slope}\n")
+    return folder
+
+
+@pytest.mark.parametrize("order", [STEP_CORNERS, STEP_CORNERS[::-1]])
+def test_step_table_takes_longest_settling_and_least_slope(tmp_path, order):
+    figures = {"tt": (27.3, 8.6), "ss_cold": (30.7, 7.9), "ff_hot": (24.9, 9.3)}
+    folder = write_runs(tmp_path, {corner: figures[corner] for corner in order})
+    text = results.step_table(results.read_runs(folder, order, results.STEP_FIGURES), "test run")
+
+    assert "The longest settling time is 30.7 ns at ss_cold, and the least slope 7.9 V/us at ss_cold." in text
+    assert "| ff_hot | 24.9 | 9.3 |" in text
+
+
+def test_step_table_worst_figures_of_two_corners(tmp_path):
+    folder = write_runs(tmp_path, {"tt": (27.3, 7.5), "ss_cold": (30.7, 7.9), "ff_hot": (24.9, 9.3)})
+    text = results.step_table(results.read_runs(folder, STEP_CORNERS, results.STEP_FIGURES), "run")
+    assert "30.7 ns at ss_cold, and the least slope 7.5 V/us at tt." in text
+
+
+def test_runs_of_a_missing_corner_fail(tmp_path):
+    folder = write_runs(tmp_path, {"tt": (27.3, 8.6), "ss_cold": (30.7, 7.9)})
+    with pytest.raises(results.ResultsError, match="ff_hot/run.log is missing"):
+        results.read_runs(folder, STEP_CORNERS, results.STEP_FIGURES)
+
+
+@pytest.mark.parametrize("text, words", [("step failed: the output does not settle\n", "prints no settle_ns, slew_vus"),
+                                         ("settle_ns = 30.7\n", "prints no slew_vus"),
+                                         ("settle_ns = 3o.7\nslew_vus = 7.9\n", "garbled figure line")])
+def test_a_step_run_without_its_figures_fails(tmp_path, text, words):
+    folder = write_runs(tmp_path, {corner: (27.3, 8.6) for corner in STEP_CORNERS})
+    (folder / "ss_cold" / "run.log").write_text(text)
+    with pytest.raises(results.ResultsError, match=words):
+        results.read_runs(folder, STEP_CORNERS, results.STEP_FIGURES)
+
+
+def test_runs_of_a_missing_bench_fail(tmp_path):
+    with pytest.raises(results.ResultsError, match="step is missing"):
+        results.read_runs(tmp_path / "step", STEP_CORNERS, results.STEP_FIGURES)
