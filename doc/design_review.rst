@@ -87,3 +87,58 @@ A second reading of the plan and the specification raised the three cases below.
      - An offset figure taken as V(OUT) - V(INP), or as an absolute value, can pass the offset row with a three-sigma offset beyond 15 mV, because the row bounds mean plus three sigma from above only.
      - The offset bench prints vos_mv as the signed V(INP) - V(OUT).
      - Fixed in ``benches/offset.sch``. ``tests/test_benches.py`` runs the bench on stand-ins with a known offset of each sign.
+
+3 Review of the signed-off OTA and the engine
+=============================================
+
+A review of the signed-off first cut and of the geometric-program engine found the eight faults below, each shown by a run. At the same time the specification was made stricter in two places: the output_swing row is read at the dc_gain limit, and the stretch row settling_time was added. Each row gives the failing case, its severity, the fix at its cause, and the test or run that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The swing bench ended the span 6 dB below the peak gain, where the gain is only about 37.9 dB at ss and 85 °C, so the row was judged below the dc_gain limit. Read at 40 dB, the span on the schematic at 1.62 V is 0.941 V at ss and 85 °C and 0.936 V at sf and 85 °C.
+     - high
+     - ``benches/swing.sch`` ends the span where dV(OUT)/dV(INP) falls to 100 V/V, the 40 dB of the dc_gain row, and prints no figure unless the gain crosses that level on both sides. The output stage was not re-sized, because the row is met after extraction.
+     - ``tests/test_benches.py`` holds the bench against the transfer curve at tt and against tanh stand-ins with edges at 100 V/V, unequal slopes in both orders, a span of 0.899 V and a peak of 99 V/V, which must print no figure. The sign-off run on commit 659a56d reads a worst span of 0.941 V at sf_1v62_hot on the RC-extracted layout (``doc/ota.md`` Table 5.1).
+   * - 2
+     - The cell was extracted with capacitance only, so the wire resistance in series with the mirror poles and the 1 pF load did not reach the phase margin.
+     - medium
+     - ``parasitics = "rc"`` on the cell in ``signoff/ota.toml``.
+     - The sign-off run on commit 659a56d passed with a worst phase margin of 65.9° at ss_1v62_cold, against 66.1° with capacitance only on commit 8be5cb7. CI_TIME
+   * - 3
+     - The OTA had no step-settling bench, although settling sets the conversion time of a column.
+     - medium
+     - ``benches/step.sch`` steps INP by 100 mV up and down about 0.9 V in unity feedback with 1 pF, and prints the longer 0.1 % settling time (``settle_ns``) and the lesser 10 to 90 % slope (``slew_vus``). It feeds the stretch row settling_time at all 21 corners.
+     - ``tests/test_step.py`` reads one-pole stand-ins at 54.9 and 55.1 ns, slew-limited stand-ins slower on each edge in turn, and stand-ins that ring, settle late or do not follow the step, which must print no figure. At tt on the schematic the bench reads 24.8 ns against 27.4 ns of a two-pole loop with the loop bench's crossover and margin. The sign-off run on commit 659a56d reads a worst 30.7 ns at ss_1v62_hot (``doc/ota.md`` Table 5.2).
+   * - 4
+     - No target ran the 500 samples that the specification asks for beside the 40 in CI, and with 40 samples the 95 % upper bound on sigma is 1.28 times the estimate.
+     - medium
+     - ``make mc`` runs the offset bench on 500 fixed-seed samples at tt and 1.62 V through ``signoff sim`` on the extracted layout, and ``gwaith_posy/montecarlo.py`` writes mean, sigma and mean plus and minus three sigma into the datasheet.
+     - ``tests/test_montecarlo.py`` holds the statistics against a hand calculation and refuses missing, extra, garbled and mixed sample runs. The run on commit 89e96ad gave a mean of +1.35 mV, a sigma of 3.35 mV and 11.40 mV at mean plus three sigma (``doc/ota.md`` Table 5.4).
+   * - 5
+     - The datasheet said that the block drives 1 pF in unity feedback, but its swing holds only with both inputs at 0.9 V. As a follower at 1.62 V the loop crosses 0 dB above 20 MHz only for inputs from about 0.64 to 1.13 V at tt and 27 °C.
+     - medium
+     - ``doc/ota.md`` section 1 states the CDS use with a fixed 0.9 V reference. ``benches/icmr.sch`` bisects the follower's input level against the dc_gain, gbw and phase_margin rows, and ``make icmr`` writes the range at the eleven 1.62 V corners of the swing row into section 6.1.
+     - ``tests/test_icmr.py`` reads stand-ins with known edges, lopsided both ways and limited by each row, and holds the bench at tt against a 2 mV sweep of the loop bench within its bracket plus 1 mV. The run on commit 627e284 gives a range common to all eleven corners of 0.684 V (fs_1v62_cold) to 1.004 V (sf_1v62_cold).
+   * - 6
+     - Three stretch rows without a bench carried ``tool:`` reasons, although the missing benches are parts of the project and signoff is right to refuse a pending row under which nothing fails.
+     - low
+     - The rows are ``gwaith:benches:ota.noise``, ``ota.psrr`` and ``ota.yield`` with plain reasons. ``gwaith:benches:ota.step`` stood until the step bench landed.
+     - ``signoff lock`` passes against the locked pending list, which allows no ``ota:`` row, and ``.ci/run`` prints the list.
+   * - 7
+     - On 2 of 160 random feasible programs the engine raised Infeasible after SLSQP stopped with "Positive directional derivative for linesearch", although the stopped point passed the check and matched the best objective to 1e-8, so the sub-space search would have dropped a feasible combination.
+     - high
+     - A stopped solve whose point passes the check is run again from that point with a fresh Hessian. It is a solution when the restart succeeds, or stops at a point that passes the check, lies no more than the check's tolerance lower and meets the KKT conditions within 1e-5. A stopped point that fails the check stays Infeasible.
+     - ``tests/test_gp.py`` solves both programs of ``tests/fixtures/engine-false-infeasible.json`` (copied unchanged from the review's probe) to their best objective within 1e-7 in log terms, and keeps stops that fail the check, restarts that fall too far or fail the check, and stops away from the optimum as Infeasible.
+   * - 8
+     - A pin x = 3(1 + ε) against x ≤ 3 stopped SLSQP for 13 of 21 values of ε from 3e-16 to 1e-6. A coefficient of 10**400 raised OverflowError, an objective above 1e308 crashed, one below 1e-308 was returned as 0, x = x raised "Singular matrix C", and min 1 + 1/x with x ≥ 1 was returned as solved at x = 9.3e9.
+     - medium
+     - A single-variable equality becomes two box edges, and crossed edges whose common excess is within the check's tolerance are met where both rows exceed their limits alike. Numbers outside the float range, objectives and values outside the normal float range, constraints without a variable and variables without a finite box are refused with a ProgramError that names them.
+     - ``tests/test_gp.py`` solves all 21 ties in both pin forms, both limit forms and both orders, names the pin and the limit at ε = 1e-3, and tests each refusal, the float range just inside and just past its edge. A pin on the product x·y against the corner of its box still fails at ε = 1e-6 and is listed as ``gwaith:cases:engine_product_tie``.

@@ -118,7 +118,7 @@ Table 5.3 gives the rows judged on a statistic of mismatch samples. For a 3sigma
 
 <!-- results end -->
 
-The offset row is judged on 40 samples in every sign-off. `make mc` runs the same bench on 500 samples with the same seeds outside CI, on the extracted layout at tt and 1.62 V, and writes the table below.
+The offset row is judged on 40 samples in every sign-off. `make mc` runs the same bench on 500 fixed-seed samples outside CI, on the extracted layout at tt and 1.62 V, and writes the table below.
 
 <!-- monte carlo begin: written by python -m gwaith_posy.montecarlo from the run named below; do not edit -->
 
@@ -133,7 +133,39 @@ Table 5.4 gives the offset over 500 mismatch samples at tt and 1.62 V, from the 
 
 <!-- monte carlo end -->
 
-The stretch rows input_noise, psrr and mc_yield have no bench yet and are not measured. signoff gates nothing on a stretch row, and their benches stand in `signoff/pending`. The settling_time row is measured by the step bench at every corner and appears in Tables 5.1 and 5.2.
+The step bench runs at every corner of every sign-off for the stretch row settling_time, and also prints the 10 to 90 % slope of the output. As section 4.2 notes, a 100 mV step does not fully slew the block, so the slope is not the slew limit.
+
+<!-- step begin: written by python -m gwaith_posy.results from the run named below; do not edit -->
+
+Table 5.5 gives both figures of the step bench at each corner, from the signoff 1.6c run of signoff/ota.toml on commit 659a56d, verdict PASS, simulated on the extracted layout. The longest settling time is 30.67 ns at ss_1v62_hot, and the least slope 7.834 V/us at ss_1v62_hot.
+
+| corner | settle_ns (ns) | slew_vus (V/us) |
+|---|---|---|
+| tt | 27.34 | 8.601 |
+| tt_1v62_cold | 25.66 | 8.993 |
+| tt_1v62_hot | 30.29 | 7.88 |
+| tt_1v98_cold | 25.24 | 9.15 |
+| tt_1v98_hot | 29.85 | 8.019 |
+| ss_1v62_cold | 25.95 | 8.941 |
+| ss_1v62_hot | 30.67 | 7.834 |
+| ss_1v98_cold | 25.53 | 9.097 |
+| ss_1v98_hot | 30.22 | 7.97 |
+| ff_1v62_cold | 25.37 | 9.042 |
+| ff_1v62_hot | 29.89 | 7.926 |
+| ff_1v98_cold | 24.96 | 9.202 |
+| ff_1v98_hot | 29.46 | 8.068 |
+| sf_1v62_cold | 26.63 | 8.863 |
+| sf_1v62_hot | 30 | 7.916 |
+| sf_1v98_cold | 24.91 | 9.213 |
+| sf_1v98_hot | 29.47 | 8.074 |
+| fs_1v62_cold | 25.99 | 8.936 |
+| fs_1v62_hot | 30.66 | 7.834 |
+| fs_1v98_cold | 25.62 | 9.086 |
+| fs_1v98_hot | 30.24 | 7.964 |
+
+<!-- step end -->
+
+The stretch rows input_noise, psrr and mc_yield have no bench yet and are not measured. signoff gates nothing on a stretch row, and their benches stand in `signoff/pending`.
 
 ## 6 Special cases
 
