@@ -9,8 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .ngspice import SpiceError, parse_figures
-from .results import ResultsError, replace_section, sim_run_name
+from .results import ResultsError, read_runs, replace_section, sim_run_name
 
 BEGIN = "<!-- monte carlo begin: written by python -m gwaith_posy.montecarlo from the run named below; do not edit -->"
 END   = "<!-- monte carlo end -->"
@@ -18,10 +17,6 @@ END   = "<!-- monte carlo end -->"
 FIGURE = "vos_mv"
 SAMPLE = re.compile(r"^(?P<place>.+)_sample_(?P<number>\d+)$")
 PLACE  = re.compile(r"^(?P<corner>.+?)_vdd_(?P<vdd>[0-9.]+)$")
-
-
-class MonteCarloError(Exception):
-    """The sample runs cannot be read into statistics."""
 
 
 @dataclass(frozen=True)
@@ -51,43 +46,34 @@ def read_samples(folder, count, figure=FIGURE):
     """
     folder = Path(folder)
     if not folder.is_dir():
-        raise MonteCarloError(f"{folder} is missing; run make mc first")
+        raise ResultsError(f"{folder} is missing; run make mc first")
 
-    runs, places = {}, set()
+    numbers, places = set(), set()
     for path in sorted(folder.iterdir()):
         match = SAMPLE.match(path.name)
         if not path.is_dir() or not match:
-            raise MonteCarloError(f"{path} is not a sample run")
+            raise ResultsError(f"{path} is not a sample run")
         places.add(match["place"])
-        runs[int(match["number"])] = path
+        numbers.add(int(match["number"]))
     if len(places) > 1:
-        raise MonteCarloError(f"{folder} holds samples of {len(places)} places: {', '.join(sorted(places))}")
-    if sorted(runs) != list(range(1, count + 1)):
-        missing = sorted(set(range(1, count + 1)) - set(runs))
-        extra   = sorted(set(runs) - set(range(1, count + 1)))
-        raise MonteCarloError(f"{folder} does not hold exactly samples 1 to {count} "
-                              f"(missing {missing[:5]}, extra {extra[:5]})")
+        raise ResultsError(f"{folder} holds samples of {len(places)} places: {', '.join(sorted(places))}")
+    if numbers != set(range(1, count + 1)):
+        missing = sorted(set(range(1, count + 1)) - numbers)
+        extra   = sorted(numbers - set(range(1, count + 1)))
+        raise ResultsError(f"{folder} does not hold exactly samples 1 to {count} "
+                           f"(missing {missing[:5]}, extra {extra[:5]})")
 
-    values = []
-    for number in range(1, count + 1):
-        log = runs[number] / "run.log"
-        if not log.is_file():
-            raise MonteCarloError(f"{log} is missing")
-        try:
-            figures = parse_figures(log.read_text())
-        except SpiceError as error:
-            raise MonteCarloError(f"{log}: {error}") from None
-        if figure not in figures:
-            raise MonteCarloError(f"{log} prints no {figure}")
-        values.append(figures[figure])
-    return values, places.pop()
+    place = places.pop()
+    samples = [f"{place}_sample_{number}" for number in range(1, count + 1)]
+    runs = read_runs(folder, samples, (figure,))
+    return [runs[sample][figure] for sample in samples], place
 
 
 def statistics(values):
     """Mean and sample standard deviation, with n - 1 in the denominator."""
     count = len(values)
     if count < 2:
-        raise MonteCarloError(f"statistics need at least two samples, not {count}")
+        raise ResultsError(f"statistics need at least two samples, not {count}")
     mean  = math.fsum(values) / count
     sigma = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (count - 1))
     return Statistics(count, mean, sigma)
@@ -134,7 +120,7 @@ def main(argv=None):
         sheet = root / "doc" / f"{options.block}.md"
         sheet.write_text(replace_section(sheet.read_text(), section(statistics(values), place, run),
                                          BEGIN, END))
-    except (MonteCarloError, ResultsError) as error:
+    except ResultsError as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 1
     return 0

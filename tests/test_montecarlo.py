@@ -67,38 +67,38 @@ def test_a_missing_sample_fails(tmp_path):
     folder = write_samples(tmp_path, [1, 2, 3, 4])
     (folder / f"{PLACE}_sample_3" / "run.log").unlink()
     (folder / f"{PLACE}_sample_3").rmdir()
-    with pytest.raises(montecarlo.MonteCarloError, match="exactly samples 1 to 4"):
+    with pytest.raises(results.ResultsError, match="exactly samples 1 to 4"):
         montecarlo.read_samples(folder, 4)
 
 
 def test_fewer_samples_than_asked_fail(tmp_path):
-    with pytest.raises(montecarlo.MonteCarloError, match="exactly samples 1 to 500"):
+    with pytest.raises(results.ResultsError, match="exactly samples 1 to 500"):
         montecarlo.read_samples(write_samples(tmp_path, [1, 2, 3]), 500)
 
 
 def test_more_samples_than_asked_fail(tmp_path):
-    with pytest.raises(montecarlo.MonteCarloError, match="extra \\[4\\]"):
+    with pytest.raises(results.ResultsError, match="extra \\[4\\]"):
         montecarlo.read_samples(write_samples(tmp_path, [1, 2, 3, 4]), 3)
 
 
 def test_a_missing_log_fails(tmp_path):
     folder = write_samples(tmp_path, [1, 2])
     (folder / f"{PLACE}_sample_2" / "run.log").unlink()
-    with pytest.raises(montecarlo.MonteCarloError, match="run.log is missing"):
+    with pytest.raises(results.ResultsError, match="run.log is missing"):
         montecarlo.read_samples(folder, 2)
 
 
 def test_a_garbled_figure_fails(tmp_path):
     folder = write_samples(tmp_path, [1, 2])
     (folder / f"{PLACE}_sample_1" / "run.log").write_text("vos_mv = 1.2.3\n")
-    with pytest.raises(montecarlo.MonteCarloError, match="garbled figure line"):
+    with pytest.raises(results.ResultsError, match="garbled figure line"):
         montecarlo.read_samples(folder, 2)
 
 
 def test_a_log_without_the_figure_fails(tmp_path):
     folder = write_samples(tmp_path, [1, 2])
     (folder / f"{PLACE}_sample_2" / "run.log").write_text("simulation interrupted\n")
-    with pytest.raises(montecarlo.MonteCarloError, match="prints no vos_mv"):
+    with pytest.raises(results.ResultsError, match="prints no vos_mv"):
         montecarlo.read_samples(folder, 2)
 
 
@@ -107,24 +107,24 @@ def test_samples_of_two_places_fail(tmp_path):
     other = folder / "ss_vdd_1.62_sample_3"
     other.mkdir()
     (other / "run.log").write_text("vos_mv = 3\n")
-    with pytest.raises(montecarlo.MonteCarloError, match="samples of 2 places"):
+    with pytest.raises(results.ResultsError, match="samples of 2 places"):
         montecarlo.read_samples(folder, 3)
 
 
 def test_a_stray_folder_fails(tmp_path):
     folder = write_samples(tmp_path, [1, 2])
     (folder / "notes").mkdir()
-    with pytest.raises(montecarlo.MonteCarloError, match="is not a sample run"):
+    with pytest.raises(results.ResultsError, match="is not a sample run"):
         montecarlo.read_samples(folder, 2)
 
 
 def test_a_missing_folder_fails(tmp_path):
-    with pytest.raises(montecarlo.MonteCarloError, match="run make mc first"):
+    with pytest.raises(results.ResultsError, match="run make mc first"):
         montecarlo.read_samples(tmp_path / "absent", 2)
 
 
 def test_one_sample_has_no_sigma():
-    with pytest.raises(montecarlo.MonteCarloError, match="at least two samples"):
+    with pytest.raises(results.ResultsError, match="at least two samples"):
         montecarlo.statistics([1.0])
 
 
