@@ -111,7 +111,7 @@ A review of the signed-off first cut and of the geometric-program engine found t
      - The cell was extracted with capacitance only, so the wire resistance in series with the mirror poles and the 1 pF load did not reach the phase margin.
      - medium
      - ``parasitics = "rc"`` on the cell in ``signoff/ota.toml``.
-     - The sign-off run on commit 659a56d passed with a worst phase margin of 65.9° at ss_1v62_cold, against 66.1° with capacitance only on commit 8be5cb7. CI_TIME
+     - The sign-off run on commit 659a56d passed with a worst phase margin of 65.9° at ss_1v62_cold, against 66.1° with capacitance only on commit 8be5cb7. On a clean clone of commit afc2975 with an empty HOME, ``.ci/run`` took 220 s on this 8-core machine, 79 s of it in the pytest suite and 127 s in ``signoff run`` with both faults.
    * - 3
      - The OTA had no step-settling bench, although settling sets the conversion time of a column.
      - medium
