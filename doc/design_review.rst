@@ -116,7 +116,7 @@ A review of the signed-off first cut and of the geometric-program engine found t
      - The OTA had no step-settling bench, although settling sets the conversion time of a column.
      - medium
      - ``benches/step.sch`` steps INP by 100 mV up and down about 0.9 V in unity feedback with 1 pF, and prints the longer 0.1 % settling time (``settle_ns``) and the lesser 10 to 90 % slope (``slew_vus``). It feeds the stretch row settling_time at all 21 corners.
-     - ``tests/test_step.py`` reads one-pole stand-ins at 54.9 and 55.1 ns, slew-limited stand-ins slower on each edge in turn, and stand-ins that ring, settle late or do not follow the step, which must print no figure. At tt on the schematic the bench reads 24.8 ns against 27.4 ns of a two-pole loop with the loop bench's crossover and margin. The sign-off run on commit 659a56d reads a worst 30.7 ns at ss_1v62_hot (``doc/ota.md`` Table 5.2).
+     - ``tests/test_step.py`` reads one-pole stand-ins at 54.9 and 55.1 ns, slew-limited stand-ins slower on each edge in turn, and stand-ins that ring, settle late or do not follow the step, which must print no figure. In a run on the schematic of commit 0209469 at tt, the bench reads 24.8 ns against 27.4 ns of a two-pole loop with the loop bench's crossover and margin. The sign-off run on commit 659a56d reads a worst 30.7 ns at ss_1v62_hot (``doc/ota.md`` Table 5.2).
    * - 4
      - No target ran the 500 samples that the specification asks for beside the 40 in CI, and with 40 samples the 95 % upper bound on sigma is 1.28 times the estimate.
      - medium

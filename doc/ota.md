@@ -61,7 +61,7 @@ The device quantities in this section were read from single-device ngspice opera
 6. Output swing, at 1.62 V and 85 °C. The swing row ends the span where the open-loop gain falls to the 40 dB of the dc_gain row. The peak gain there is only about 43.6 dB, so each output device may lose little of its output resistance before the span ends, and in the sign-off run of section 5 this happened with about 0.33 V across M7 and 0.35 V across M6, roughly 0.2 V above their vdsat of about 0.12 and 0.15 V. The span is then about 1.62 - 0.35 - 0.33 = 0.94 V against 0.9 V. This margin is small and is the first thing that the program must widen.
 7. Offset, at tt and 1.62 V. An 80-sample mismatch run of single devices of the four matched sizes (a hand run, deck not committed) gave A_VT of about 4.8 mV·um for the nfet and 8 mV·um for the pfet. Referred to the input, the pairs give 1.05 mV (M1/M2), 2.6 mV (M3/M4, scaled by gm3/gm1 = 0.52), 1.7 mV (M5/M6) and 1.0 mV (M7/M8, scaled by gm7/(S·gm1) = 0.71), so sigma is 3.4 mV and three sigma 10.3 mV. The systematic term ΔV·(gds6 + gds7)/(S·gm1), with ΔV of about 0.25 V between each mirror's diode and output, adds about 1.3 mV of positive V(INP) - V(OUT), for about 11.6 mV against the 15 mV limit.
 
-8. Step settling, at tt and 1.8 V. The loop bench gives a crossover of 28.8 MHz and a phase margin of 70.7° on the schematic. A two-pole loop with the same crossover and margin, whose second pole then lies at 2.86 times the crossover, settles to 0.1 % in 27.4 ns, and the step bench reads 24.8 ns on the schematic (`tests/test_step.py`). A 100 mV step does not fully slew the block, whose slew limit is S·I_tail/CL, about 18.5 V/us at the 9.2 uA that the tail carries there. The 10 to 90 % slope that the bench prints as slew_vus is 8.6 V/us, which the same two-pole loop with a tanh-limited input pair reproduces within 2 %.
+8. Step settling, at tt and 1.8 V. In a run of the loop and step benches on the schematic of commit 0209469, the loop bench gives a crossover of 28.8 MHz and a phase margin of 70.7°. A two-pole loop with the same crossover and margin, whose second pole then lies at 2.86 times the crossover, settles to 0.1 % in 27.4 ns, and the step bench reads 24.8 ns (`tests/test_step.py` holds the two within 25 %). A 100 mV step does not fully slew the block, whose slew limit is S·I_tail/CL, about 18.5 V/us at the 9.2 uA that the tail carries in that run. The 10 to 90 % slope that the bench prints as slew_vus is 8.6 V/us, which the same two-pole loop with a tanh-limited input pair reproduces within 2 %.
 
 ## 5 Sign-off results
 
