@@ -56,12 +56,13 @@ def parse_corner(corner):
 # Grid
 # ----------------------------------------------------------------------
 
-LENGTHS      = (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
-WIDTH_SPAN   = (0.42, 60.0)
-WIDTH_COUNT  = 6
-FINGER_MOST  = 4.0
-LAYOUT_GRID  = 0.01
-DIFFUSION    = 0.29    # um, source and drain length of the xschem symbols
+LENGTHS       = (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
+WIDTH_SPAN    = (0.42, 60.0)
+WIDTH_COUNT   = 6
+FINGER_COUNTS = (1, 2, 4, 8, 16)
+FINGER_SPAN   = (0.42, 4.0)   # um, narrowest and widest finger
+LAYOUT_GRID   = 0.01
+DIFFUSION     = 0.29    # um, source and drain length of the xschem symbols
 
 # (start, stop, step) in volts, pfet values as Vsg and Vsd
 GATE  = {"nfet_01v8": (0.2, 1.8, 0.01), "pfet_01v8": (0.4, 1.8, 0.01)}
@@ -69,26 +70,30 @@ DRAIN = (0.05, 1.8, 0.05)
 BODY  = {"nfet_01v8": (0.0, 0.25, 0.5, 0.75), "pfet_01v8": (0.0,)}
 
 
-def fingers(width):
-    """Finger count of a device of total WIDTH in um.
+# The narrowest finger is the lower edge of the narrowest model bin swept.
+# Fingers stay below the kit's bin edges at 5 and 7 um, across which the
+# current per width of a 0.5 um device steps by about a sixth, and below
+# the 4 um that the layout draws at most.
 
-    A device up to 4 um wide is one finger of its full width. A wider
-    one has the fewest fingers no wider than 4 um, which leaves each
-    finger between 2 and 4 um. The narrowest swept width is 0.42 um,
-    the lower edge of the narrowest model bin, so no finger falls
-    below the bins.
+def finger_counts(width):
+    """The swept finger counts of a device of total WIDTH in um."""
+    least, most = FINGER_SPAN
+    return tuple(count for count in FINGER_COUNTS
+                 if least - 1e-9 <= width / count <= most + 1e-9)
+
+
+def shapes():
+    """(total width, finger count) of every swept device, widths log-spaced.
+
+    Each width is rounded so that every finger count it is swept at gives
+    fingers on the layout grid.
     """
-    return max(1, math.ceil(width / FINGER_MOST - 1e-9))
-
-
-def widths():
-    """The six total widths, log-spaced, each a whole number of grid fingers."""
     least, most = WIDTH_SPAN
     chosen = []
     for target in np.geomspace(least, most, WIDTH_COUNT):
-        count = fingers(target)
-        finger = round(target / count / LAYOUT_GRID) * LAYOUT_GRID
-        chosen.append(round(count * finger, 2))
+        unit = LAYOUT_GRID * max(finger_counts(target))
+        width = round(round(target / unit) * unit, 2)
+        chosen += [(width, count) for count in finger_counts(width)]
     return tuple(chosen)
 
 
@@ -113,18 +118,22 @@ def steps(start, stop, step):
 @dataclass(frozen=True)
 class Grid:
     lengths: tuple
-    widths:  tuple
+    shapes:  tuple     # (total width, finger count) of each device
     body:    tuple
     gate:    tuple
     drain:   tuple
 
     @classmethod
     def full(cls, device):
-        return cls(LENGTHS, widths(), BODY[device], GATE[device], DRAIN)
+        return cls(LENGTHS, shapes(), BODY[device], GATE[device], DRAIN)
+
+    @property
+    def widths(self):
+        return tuple(width for width, _ in self.shapes)
 
     @property
     def fingers(self):
-        return tuple(fingers(width) for width in self.widths)
+        return tuple(count for _, count in self.shapes)
 
     @property
     def vgs(self):

@@ -90,6 +90,7 @@ class Fit:
     tolerance: float
     trial:     int
     points:    int
+    steps:     tuple = ()    # (tolerance, RMRSE, model) of every tolerance tried
 
 
 @dataclass(frozen=True)
@@ -259,13 +260,21 @@ def fit(log_inputs, log_outputs, settings, seed, constrained=True):
     starts = [kmeans(scores, settings.partitions, np.random.default_rng([seed, 1, trial]))
               for trial in range(settings.trials)]
 
+    # Back from standard scores
+    def unscale(planes):
+        exponents = planes[:, 1:] / scale
+        return MaxAffine(exponents, planes[:, 0] - exponents @ centre)
+
     # Each tolerance starts every trial where the last one left it, which
     # saves most iterations of the higher tolerances.
+    tried = []
+
     def derive(tolerance):
         trials = [_alternate(scores, outputs, labels, settings.iterations, tolerance, constrained)
                   for labels in starts]
         starts[:] = [labels for _, _, labels in trials]
         trial = least([score for _, score, _ in trials])
+        tried.append((tolerance, trials[trial][1], unscale(trials[trial][0])))
         return trials[trial][0], trials[trial][1], trial
 
     if constrained:
@@ -274,10 +283,8 @@ def fit(log_inputs, log_outputs, settings, seed, constrained=True):
     else:
         tolerance, (planes, score, trial) = 0.0, derive(0.0)
 
-    # Back from standard scores
-    exponents = planes[:, 1:] / scale
-    model = MaxAffine(exponents, planes[:, 0] - exponents @ centre)
-    return Fit(model=model, rmrse=score, tolerance=tolerance, trial=trial, points=points)
+    return Fit(model=unscale(planes), rmrse=score, tolerance=tolerance, trial=trial,
+               points=points, steps=tuple(tried))
 
 
 def least(scores):

@@ -12,8 +12,8 @@ from . import kit, ngspice
 # (W, L) in um of the four sizes, smallest first
 SIZES = ((1.0, 0.5), (2.0, 1.0), (5.0, 2.0), (10.0, 4.0))
 
-PAIRS = 25     # matched pairs of each size in one deck
-RUNS  = 4      # decks, each with its own seed, so 100 pairs a size
+PAIRS = 50     # matched pairs of each size in one deck
+RUNS  = 20     # decks, each with its own seed, so 1000 pairs a size
 SEED  = 2400   # seed of the first deck; the others follow it
 
 # Gate overdrive of the beta measurement, past the typical threshold.

@@ -20,6 +20,10 @@ LENGTH_BANDS = (
 # One interior length of each band, held out of every fit
 HELD_OUT_LENGTHS = (0.25, 0.7, 1.4, 2.8, 5.7)
 
+# Narrowest and widest finger in um that a program may draw, the span
+# of the sweeps
+FINGER_SPAN = (0.42, 4.0)
+
 # Inversion-coefficient bands, lower edge included. Points below the
 # weak band's lower edge are leakage-dominated and no design uses them.
 INVERSION_BANDS = (
@@ -127,6 +131,8 @@ def write_map(path, currents):
     """models/subspaces.toml, with the I0 of each device."""
     lines = [GENERATED, "# Held-out interior lengths, um",
              "held_out_lengths = [" + ", ".join(f"{value:g}" for value in HELD_OUT_LENGTHS) + "]",
+             "", "# Narrowest and widest finger that a program may draw, um",
+             "finger_um = [" + ", ".join(f"{value:g}" for value in FINGER_SPAN) + "]",
              "", "# Technology current I0 of each device, A per square", "[i0]"]
     for device, value in sorted(currents.items()):
         lines.append(f'{device} = {value:.6e}')
@@ -147,8 +153,11 @@ def read_map(path):
         currents = {device: float(value) for device, value in table["i0"].items()}
         boxes = [Subspace(entry["name"], *map(float, entry["l_um"]), *map(float, entry["ic"]))
                  for entry in table["subspace"]]
+        least, most = map(float, table["finger_um"])
     except (KeyError, TypeError, ValueError) as error:
         raise SubspaceError(f"{path} is garbled: {error}") from None
     if [box.name for box in boxes] != [box.name for box in all_subspaces()]:
         raise SubspaceError(f"{path} holds other sub-spaces than this code; refit the typical corner")
-    return currents, boxes
+    if not 0 < least < most:
+        raise SubspaceError(f"{path} gives a finger span of {least:g} to {most:g} um")
+    return currents, boxes, (least, most)

@@ -19,10 +19,11 @@ from gwaith_posy.characterise import Grid, SweepError
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
 
-# one length, two widths (one and two fingers), coarse steps
+# one length, two devices (one and two fingers), coarse steps
+SHAPES = ((3.06, 1), (8.0, 2))
 SMALL = {
-    "nfet_01v8": Grid((0.5,), (3.06, 8.0), (0.0, 0.5), (0.2, 1.8, 0.2), (0.1, 1.8, 0.1)),
-    "pfet_01v8": Grid((0.5,), (3.06, 8.0), (0.0,),     (0.4, 1.8, 0.2), (0.1, 1.8, 0.1)),
+    "nfet_01v8": Grid((0.5,), SHAPES, (0.0, 0.5), (0.2, 1.8, 0.2), (0.1, 1.8, 0.1)),
+    "pfet_01v8": Grid((0.5,), SHAPES, (0.0,),     (0.4, 1.8, 0.2), (0.1, 1.8, 0.1)),
 }
 
 # Vgs or Vsg, Vds or Vsd of the direct decks, and the sign that turns the
@@ -72,25 +73,28 @@ def test_the_full_grid_follows_the_plan():
     nfet, pfet = Grid.full("nfet_01v8"), Grid.full("pfet_01v8")
 
     assert nfet.lengths == (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
-    assert nfet.widths == (0.42, 1.13, 3.06, 8.25, 22.26, 60.0)
-    assert nfet.fingers == (1, 1, 1, 3, 6, 15)
+    assert sorted(set(nfet.widths)) == [0.42, 1.14, 3.04, 8.32, 22.24, 60.0]
+    assert nfet.fingers == (1, 1, 2, 1, 2, 4, 4, 8, 16, 8, 16, 16)
+    assert pfet.shapes == nfet.shapes
     assert nfet.body == (0.0, 0.25, 0.5, 0.75) and pfet.body == (0.0,)
     assert len(nfet.vgs) == 161 and nfet.vgs[0] == 0.2 and nfet.vgs[-1] == 1.8
     assert len(pfet.vgs) == 141 and pfet.vgs[0] == 0.4 and pfet.vgs[-1] == 1.8
     assert len(nfet.vds) == 36 and nfet.vds[0] == 0.05 and nfet.vds[-1] == 1.8
 
-    for width, count in zip(nfet.widths, nfet.fingers):
+    for width, count in nfet.shapes:
         finger = width / count
         assert round(finger, 2) == pytest.approx(finger)
-        assert count == 1 or 2 < finger <= 4
+        assert 0.42 <= finger <= 4
 
 
-def test_the_finger_rule_at_its_limit():
-    assert characterise.fingers(0.42) == 1
-    assert characterise.fingers(4.0) == 1
-    assert characterise.fingers(4.01) == 2
-    assert characterise.fingers(8.0) == 2
-    assert characterise.fingers(8.01) == 3
+def test_the_finger_counts_at_their_limits():
+    assert characterise.finger_counts(0.42) == (1,)
+    assert characterise.finger_counts(0.83) == (1,)
+    assert characterise.finger_counts(0.84) == (1, 2)
+    assert characterise.finger_counts(4.0) == (1, 2, 4, 8)
+    assert characterise.finger_counts(4.01) == (2, 4, 8)
+    assert characterise.finger_counts(64.0) == (16,)
+    assert characterise.finger_counts(64.01) == ()
 
 
 def test_diffusion_follows_the_symbol_formula():

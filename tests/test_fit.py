@@ -16,20 +16,21 @@ LENGTHS  = (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
 
 
 def synthetic_sweep(path, i0=1e-7, slope=1.3, thermal=0.02585):
-    """EKV currents with smooth positive capacitances and conductances."""
-    l, w = np.array(LENGTHS), np.array([1.0, 20.0])
-    vsb, vgs, vds = np.array([0.0]), np.arange(0.25, 1.8001, 0.02), np.array([0.3, 0.6, 0.9, 1.2, 1.5])
-    L, W, _, VGS, VDS = np.meshgrid(l, w, vsb, vgs, vds, indexing="ij")
-    threshold = 0.4 + 0.05 / L
+    """EKV currents with a body effect and smooth positive capacitances and conductances."""
+    l, w, nf = np.array(LENGTHS), np.array([1.0, 2.0, 20.0, 20.0]), np.array([1, 2, 4, 8])
+    vsb, vgs, vds = np.array([0.0, 0.5]), np.arange(0.25, 1.8001, 0.02), np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    L, W, VSB, VGS, VDS = np.meshgrid(l, w, vsb, vgs, vds, indexing="ij")
+    NF = np.broadcast_to(nf[None, :, None, None, None], L.shape)
+    threshold = 0.4 + 0.05 / L + 0.3 * (np.sqrt(0.8 + VSB) - np.sqrt(0.8))
     ic = np.log1p(np.exp((VGS - threshold) / (2 * slope * thermal))) ** 2
     current = i0 * W / L * ic * (1 + 0.1 * VDS / L)
     gm = current * 2 / (slope * thermal * (1 + np.sqrt(1 + 4 * ic)))
     area = W * L * 1e-14
-    sweep = {"l": l, "w": w, "vsb": vsb, "vgs": vgs, "vds": vds,
-             "id": current, "gm": gm, "gds": current * 0.1 / L + 1e-15,
+    sweep = {"l": l, "w": w, "nf": nf, "vsb": vsb, "vgs": vgs, "vds": vds,
+             "id": current, "gm": gm, "gmbs": 0.2 * gm, "gds": current * 0.1 / L + 1e-15,
              "vdsat": 2 * slope * thermal * np.sqrt(1 + ic),
              "cgs": area * (0.3 + 0.4 * ic / (1 + ic)), "cgd": W * 3e-16 * (1 + 0.1 / VDS),
-             "cdb": W * 5e-16 / np.sqrt(1 + VDS), "csb": W * 5e-16 * np.ones_like(VDS),
+             "cdb": W * 5e-16 / np.sqrt(1 + VDS) * (1 + 1 / NF), "csb": W * 5e-16 * (1 + 0.5 / NF),
              "cgg": area * (0.5 + 0.3 * ic / (1 + ic))}
     np.savez(path, **sweep)
     return path
@@ -51,9 +52,29 @@ def test_every_filled_subspace_has_every_quantity(built):
     assert path.name == "nfet_01v8_tt.json"
     assert filled
     for name, entry in filled.items():
-        assert set(entry["quantities"]) == set(fit.QUANTITIES), name
+        assert list(entry["quantities"]) == fit.quantities_of("nfet_01v8"), name
         for quantity, model in entry["quantities"].items():
-            assert len(model["exponents"][0]) == len(fit.QUANTITIES[quantity][2])
+            assert model["variables"] == list(fit.variables_of("nfet_01v8", quantity))
+            assert len(model["exponents"][0]) == len(model["variables"])
+
+
+def test_the_nfet_fits_take_vsb_and_the_pfet_fits_do_not():
+    assert fit.variables_of("nfet_01v8", "gm")[-1] == "vsb_phi"
+    assert fit.variables_of("nfet_01v8", "cdb")[-1] == "vsb_phi"
+    assert "vsb_phi" not in fit.variables_of("pfet_01v8", "gm")
+    assert "gmb" in fit.quantities_of("nfet_01v8") and "gmb" not in fit.quantities_of("pfet_01v8")
+    for quantity in fit.QUANTITIES:
+        assert "nf" in fit.variables_of("pfet_01v8", quantity)
+
+
+def test_the_model_file_states_every_unit(built):
+    _, _, document = built
+    named = {name for names in document["variables"].values() for name in names}
+
+    assert named | set(document["variables"]) <= set(document["units"])
+    assert document["units"]["id"] == "A" and document["units"]["w"] == "um"
+    assert document["units"]["inv_gm"] == "ohm" and document["units"]["cdb"] == "F"
+    assert document["meanings"]["vsb_phi"] == f"Vsb + {fit.BODY_POTENTIAL} V"
 
 
 def test_held_out_points_are_scored_and_never_trained(built):
@@ -65,11 +86,18 @@ def test_held_out_points_are_scored_and_never_trained(built):
     for model in scored:
         assert 0 <= model["held_out_error"]["mean"] <= model["held_out_error"]["max"] * (1 + 1e-9)
     columns = fit.points(fit.load_sweep(built[0] / "sweep.npz"))
-    held = fit.held_out(columns)
+    sets, held = fit.held_out(columns)
     lengths = np.round(columns["l"], 6)
     for length in subspaces.HELD_OUT_LENGTHS:
         assert held[lengths == round(length, 6)].all()
-    assert 0.15 < held[~np.isin(lengths, subspaces.HELD_OUT_LENGTHS)].mean() < 0.25
+    assert held[columns["nf"] == fit.HELD_FINGERS].all()
+    assert held[np.isclose(columns["vsb"], fit.HELD_BODY)].all()
+    rest = ~(sets["length"] | sets["fingers"] | sets["body"])
+    assert 0.15 < held[rest].mean() < 0.25
+    assert np.array_equal(sets["drawn"], held & rest)
+    for model in scored:
+        for name, part in model["held_out_sets"].items():
+            assert part["points"] > 0 and part["mean"] <= part["max"] * (1 + 1e-9), name
 
 
 def test_the_inverse_gm_fit_bounds_the_reciprocal(built):
@@ -77,7 +105,7 @@ def test_the_inverse_gm_fit_bounds_the_reciprocal(built):
     entry = next(entry for entry in document["subspaces"].values() if entry["quantities"])
     gm, inverse = entry["quantities"]["gm"], entry["quantities"]["inv_gm"]
 
-    assert gm["variables"] == inverse["variables"] == ["w", "l", "vgs", "vds", "id"]
+    assert gm["variables"] == inverse["variables"] == ["w", "l", "vgs", "vds", "id", "nf", "vsb_phi"]
     assert np.sign(gm["exponents"][0][4]) == -np.sign(inverse["exponents"][0][4])
 
 
@@ -128,20 +156,31 @@ def test_a_missing_array_or_a_bad_value_fails(tmp_path):
         fit.load_sweep(tmp_path / "garbled.npz")
 
 
-def test_gm_and_gds_are_slopes_of_the_terminal_current(tmp_path):
+def test_gm_gds_and_gmb_are_slopes_of_the_terminal_current(tmp_path):
     sweep = dict(np.load(synthetic_sweep(tmp_path / "sweep.npz")))
     sweep["gm"] = sweep["gm"] * 2
     sweep["gds"] = sweep["gds"] * 3
     columns = fit.points(sweep)
-    current = sweep["id"][:, :, 0]
+    current = sweep["id"]
+    terminal = np.gradient(current, sweep["vgs"], axis=3)
 
-    assert np.allclose(columns["gm"], np.gradient(current, sweep["vgs"], axis=2).ravel())
-    assert np.allclose(columns["gds"], np.gradient(current, sweep["vds"], axis=3).ravel())
+    assert np.allclose(columns["gm"], terminal.ravel())
+    assert np.allclose(columns["gds"], np.gradient(current, sweep["vds"], axis=4).ravel())
+    # ngspice's gmbs, here a tenth of its doubled gm, scaled as gm is
+    assert np.allclose(columns["gmb"], 0.1 * terminal.ravel())
     # the EKV slope at one interior point, by hand
-    index = (6, 1, 40, 2)
+    index = (6, 1, 1, 40, 2)
     step = sweep["vgs"][1] - sweep["vgs"][0]
-    slope = (current[6, 1, 41, 2] - current[6, 1, 39, 2]) / (2 * step)
+    slope = (current[6, 1, 1, 41, 2] - current[6, 1, 1, 39, 2]) / (2 * step)
     assert columns["gm"].reshape(current.shape)[index] == pytest.approx(slope, rel=1e-12)
+
+
+def test_a_sweep_without_a_grounded_plane_fails(tmp_path):
+    sweep = dict(np.load(synthetic_sweep(tmp_path / "sweep.npz")))
+    sweep["vsb"] = sweep["vsb"] + 0.25
+
+    with pytest.raises(fit.ModelError, match="no Vsb = 0 plane"):
+        fit.points(sweep)
 
 
 @pytest.mark.parametrize("arguments, words", [

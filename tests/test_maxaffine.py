@@ -343,3 +343,17 @@ def test_a_garbled_model_file_fails(data, words):
 def test_garbled_settings_fail(name, words):
     with pytest.raises(FitError, match=words):
         maxaffine.load_settings(CASES / name)
+
+
+def test_every_tolerance_tried_is_recorded_and_the_best_kept():
+    outputs = maxaffine.to_log(FUNCTIONS["function_3"], "function 3")
+    result = maxaffine.fit(GRID, outputs, SETTINGS, seed=2)
+    tolerances = [tolerance for tolerance, _, _ in result.steps]
+    errors = [error for _, error, _ in result.steps]
+
+    assert tolerances == pytest.approx([SETTINGS.tolerance_step * number for number in range(len(tolerances))])
+    assert len(tolerances) <= SETTINGS.tolerance_steps + 1
+    chosen = tolerances.index(result.tolerance)
+    assert errors[chosen] == result.rmrse == min(errors)
+    assert all(later < earlier for earlier, later in zip(errors[:chosen], errors[1:chosen + 1]))
+    assert chosen == len(tolerances) - 1 or errors[chosen + 1] >= errors[chosen]

@@ -14,62 +14,100 @@ ROOT   = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "models"
 CASES  = ROOT / "tests" / "cases" / "fit"
 
-# One bias at the held-out length 0.7 um, so never seen by any fit.
-# Gate and drain voltages are Vgs and Vds, or Vsg and Vsd for the pfet.
+# One bias at the held-out length 0.7 um, finger count 4 and, for the
+# nfet, Vsb plane 0.5 V, so never seen by any fit. Gate and drain voltages
+# are Vgs and Vds over the source, or Vsg and Vsd for the pfet.
 HELD_OUT_BIAS = {
-    "nfet_01v8": {"l": 0.7, "w": characterise.widths()[3], "vgs": 0.70, "vds": 0.90},
-    "pfet_01v8": {"l": 0.7, "w": characterise.widths()[3], "vgs": 1.20, "vds": 0.90},
+    "nfet_01v8": {"l": 0.7, "w": 8.32, "nf": 4, "vsb": 0.5, "vgs": 0.90, "vds": 0.90},
+    "pfet_01v8": {"l": 0.7, "w": 8.32, "nf": 4, "vsb": 0.0, "vgs": 1.20, "vds": 0.90},
 }
-CHECKED = ("id", "gm", "gds", "cgg")
+CHECKED = {"nfet_01v8": ("id", "gm", "gds", "gmb", "cgg"), "pfet_01v8": ("id", "gm", "gds", "cgg")}
 STEP    = 1e-3
+
+# A fitted gmb this far from the slope of the terminal current fails,
+# well inside a factor of 2
+GMB_AGREEMENT = 0.15
 
 
 def operating_point(device, bias):
+    """ngspice's operating point and the slopes of the terminal current.
+
+    The nfet's source is lifted Vsb above its grounded bulk, as the input
+    pair's is, and gate and drain ride on it.
+    """
     model = f"sky130_fd_pr__{device}"
     sign = -1 if device.startswith("pfet") else 1
-    count = characterise.fingers(bias["w"])
-    shape = " ".join(f"{key}={value:.6g}" for key, value in characterise.diffusion(bias["w"], count).items())
+    source = bias["vsb"]
+    shape = " ".join(f"{key}={value:.6g}" for key, value in characterise.diffusion(bias["w"], bias["nf"]).items())
     lines = [f"* held-out point of {model}",
-             f"Vgate gate 0 {sign * bias['vgs']}", f"Vdrain drain 0 {sign * bias['vds']}",
-             f"Xdevice drain gate 0 0 {model} L={bias['l']} W={bias['w']} nf={count} {shape}",
+             f"Vsource source 0 {sign * source}", "Vbulk bulk 0 0",
+             f"Vgate gate 0 {sign * (source + bias['vgs'])}", f"Vdrain drain 0 {sign * (source + bias['vds'])}",
+             f"Xdevice drain gate source bulk {model} L={bias['l']} W={bias['w']} nf={bias['nf']} {shape}",
              ".control", "op"]
     for term in characterise.OPERATING:
         lines += [f"let {term} = {kit.device_quantity('xdevice', model, term)}", f"print {term}"]
     # terminal slopes, as the fit takes them, by steps of 1 mV
     slopes = []
-    for source, value in (("Vgate", bias["vgs"]), ("Vdrain", bias["vds"])):
+    for name, value in (("Vgate", source + bias["vgs"]), ("Vdrain", source + bias["vds"]), ("Vbulk", 0.0)):
         for side, offset in (("up", STEP), ("down", -STEP)):
-            lines += [f"alter {source} dc={sign * (value + offset)}", "op",
-                      f"let {source.lower()}_{side} = abs(i(Vdrain))", f"print {source.lower()}_{side}"]
-            slopes.append(f"{source.lower()}_{side}")
-        lines.append(f"alter {source} dc={sign * value}")
+            lines += [f"alter {name} dc={sign * (value + offset)}", "op",
+                      f"let {name.lower()}_{side} = abs(i(Vdrain))", f"print {name.lower()}_{side}"]
+            slopes.append(f"{name.lower()}_{side}")
+        lines.append(f"alter {name} dc={sign * value}")
     lines += [".endc", ".end"]
     values = ngspice.run("\n".join(lines) + "\n", (*characterise.OPERATING, *slopes),
                          name=f"held_{device}").figures
     found = characterise.compose(values)
     found["id"] = abs(found["id"])
+    found["gm_inner"] = found["gm"]
     found["gm"] = (values["vgate_up"] - values["vgate_down"]) / (2 * STEP)
     found["gds"] = (values["vdrain_up"] - values["vdrain_down"]) / (2 * STEP)
+    found["gmb"] = (values["vbulk_up"] - values["vbulk_down"]) / (2 * STEP)
     return found
 
 
+def model_at(document, bias, current):
+    ic = subspaces.inversion_coefficient(current, bias["w"], bias["l"], document["i0_a"])
+    name = fit.subspace_of(document, bias["l"], ic)
+    return name, {**bias, "id": current}
+
+
+@pytest.fixture(scope="module")
+def held_out_points():
+    return {device: operating_point(device, bias) for device, bias in HELD_OUT_BIAS.items()}
+
+
 @pytest.mark.parametrize("device", sorted(HELD_OUT_BIAS))
-def test_held_out_point_within_the_reported_error(device):
+def test_held_out_point_within_the_reported_error(device, held_out_points):
     document = fit.load_model(MODELS / f"{device}_tt.json")
     bias = HELD_OUT_BIAS[device]
-    simulated = operating_point(device, bias)
+    simulated = held_out_points[device]
     assert bias["vds"] >= simulated["vdsat"] + fit.SATURATION_MARGIN
 
-    ic = subspaces.inversion_coefficient(simulated["id"], bias["w"], bias["l"], document["i0_a"])
-    name = fit.subspace_of(document, bias["l"], ic)
-    values = {**bias, "id": simulated["id"]}
-    for quantity in CHECKED:
+    name, values = model_at(document, bias, simulated["id"])
+    for quantity in CHECKED[device]:
         entry = document["subspaces"][name]["quantities"][quantity]
         predicted = fit.predict(document, name, quantity, values)
         error = abs(predicted / simulated[quantity] - 1)
         print(f"{device} {name} {quantity}: model {predicted:.4g}, ngspice {simulated[quantity]:.4g}, "
               f"error {100 * error:.2f} %, reported max {100 * entry['held_out_error']['max']:.2f} %")
         assert error <= entry["held_out_error"]["max"] * 1.001, quantity
+
+
+def test_the_fitted_gmb_matches_the_slope_of_the_terminal_current(held_out_points):
+    """The bulk is stepped by 1 mV each way at the nfet's held-out point."""
+    document = fit.load_model(MODELS / "nfet_01v8_tt.json")
+    bias = HELD_OUT_BIAS["nfet_01v8"]
+    simulated = held_out_points["nfet_01v8"]
+    name, values = model_at(document, bias, simulated["id"])
+
+    predicted = fit.predict(document, name, "gmb", values)
+    print(f"gmb in {name}: model {predicted:.4g} S, slope {simulated['gmb']:.4g} S, "
+          f"ngspice gmbs {simulated['gmbs']:.4g} S")
+    assert abs(predicted / simulated["gmb"] - 1) < GMB_AGREEMENT
+    # the fit's scaling of gmbs by the terminal to inner gm, at this point
+    scaled = simulated["gmbs"] * simulated["gm"] / simulated["gm_inner"]
+    assert scaled == pytest.approx(simulated["gmb"], rel=0.02)
 
 
 def test_fixture_refits_the_committed_coefficients_exactly():
@@ -89,7 +127,7 @@ def test_fixture_refits_the_committed_coefficients_exactly():
 
 
 def test_the_map_and_the_models_agree():
-    currents, boxes = subspaces.read_map(MODELS / "subspaces.toml")
+    currents, boxes, fingers = subspaces.read_map(MODELS / "subspaces.toml")
     for device in HELD_OUT_BIAS:
         document = fit.load_model(MODELS / f"{device}_tt.json")
         assert document["i0_a"] == pytest.approx(currents[device], rel=1e-6)
