@@ -362,7 +362,10 @@ def build(device, corner, sweep_path, settings_path, jobs, out_folder=None, map_
 
     path = model_path(device, corner, out_folder)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(dump(document))
+    # In one step, because fits of other corners may be reading the folder
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(dump(document))
+    os.replace(partial, path)
     return path, document
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -84,7 +85,9 @@ def write(models_folder, report_path):
             lines += ["", f"The Pelgrom coefficients at this corner are A_VT = {found['a_vt_mv_um']:.2f} mV um "
                           f"and A_beta = {found['a_beta_pct_um']:.3f} % um, from {sum(found['pairs'])} pairs "
                           f"of {len(found['pairs'])} sizes."]
-    Path(report_path).write_text("\n".join(lines) + "\n")
+    partial = Path(report_path).with_name(Path(report_path).name + ".partial")
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, report_path)
 
 
 if __name__ == "__main__":
