@@ -296,10 +296,11 @@ def build(device, corner, sweep_path, settings_path, jobs, out_folder=None, map_
     subspaces.check_lengths(sweep["l"])
     columns = points(sweep)
 
-    # Map, made at typical only
+    # Map, made at typical only. The other device's I0 is kept from the old
+    # map, which may be of an earlier layout.
     map_path = Path(map_path or ROOT / "models" / "subspaces.toml")
     if corner == "tt":
-        currents = subspaces.read_map(map_path)[0] if map_path.is_file() else {}
+        currents = subspaces.read_currents(map_path) if map_path.is_file() else {}
         currents[device] = subspaces.technology_current(sweep)
         subspaces.write_map(map_path, currents)
     currents, _, _ = subspaces.read_map(map_path)

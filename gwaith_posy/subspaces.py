@@ -144,6 +144,16 @@ def write_map(path, currents):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def read_currents(path):
+    """The I0 table alone, from a map of this or an earlier layout."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+        return {device: float(value) for device, value in table["i0"].items()}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise SubspaceError(f"{path} has no readable I0 table: {error}") from None
+
+
 def read_map(path):
     path = Path(path)
     if not path.is_file():

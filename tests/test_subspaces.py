@@ -97,3 +97,16 @@ def test_a_missing_or_garbled_map_fails(tmp_path):
     (tmp_path / "garbled.toml").write_text("[i0]\nnfet_01v8 = 1e-7\n")
     with pytest.raises(subspaces.SubspaceError, match="garbled"):
         subspaces.read_map(tmp_path / "garbled.toml")
+
+
+def test_the_currents_of_an_older_map_are_read_and_a_garbled_table_fails(tmp_path):
+    path = tmp_path / "subspaces.toml"
+    path.write_text("[i0]\nnfet_01v8 = 1.5e-7\npfet_01v8 = 3.25e-8\n")
+    assert subspaces.read_currents(path) == {"nfet_01v8": 1.5e-7, "pfet_01v8": 3.25e-8}
+
+    path.write_text("[i0]\nnfet_01v8 = \"fast\"\n")
+    with pytest.raises(subspaces.SubspaceError, match="no readable I0 table"):
+        subspaces.read_currents(path)
+    path.write_text("held_out_lengths = [0.25]\n")
+    with pytest.raises(subspaces.SubspaceError, match="no readable I0 table"):
+        subspaces.read_currents(path)
