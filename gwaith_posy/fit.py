@@ -72,7 +72,6 @@ FIT_SEED     = 4100   # first seed of the fits, one more for each job
 HELD_SHARE   = 5      # one point in HELD_SHARE of the remaining points
 HELD_FINGERS = 4      # finger count held out of every fit
 HELD_BODY    = 0.5    # V, Vsb plane held out of every fit in Vsb
-NARROW       = 1.2    # um, total widths up to this are scored apart
 LEAST_POINTS = 60     # fewer training points than this make no model
 
 # The tolerance cap of blocks/fit.toml before it was raised; each model
@@ -226,7 +225,8 @@ def jobs_of(columns, device, i0, settings):
     sets, held = held_out(columns)
     saturated = columns["vds"] >= columns["vdsat"] + SATURATION_MARGIN
     grounded = np.abs(columns["vsb"]) <= 1e-9
-    narrow = columns["w"] <= NARROW + 1e-9
+    finger = np.round(columns["w"] / columns["nf"], 2)
+    widths = np.unique(finger)
     names = quantities_of(device)
     empty = []
     plans = []
@@ -253,7 +253,7 @@ def jobs_of(columns, device, i0, settings):
                     train, settings.training_points, replace=False))
             test = np.flatnonzero(usable & held)
             groups = {key: mask[test] for key, mask in sets.items()}
-            groups["narrow"], groups["wide"] = narrow[test], ~narrow[test]
+            groups.update({f"finger {width:g}": finger[test] == width for width in widths})
             yield (quantity, name, variables_of(device, quantity), seed,
                    design(columns, device, quantity, train), design(columns, device, quantity, test),
                    groups, settings)
@@ -343,8 +343,7 @@ def build(device, corner, sweep_path, settings_path, jobs, out_folder=None, map_
         "meanings":   {name: MEANINGS[name] for name in used},
         "held_out":   {"lengths_um": list(subspaces.HELD_OUT_LENGTHS), "fingers": HELD_FINGERS,
                        "vsb_v": HELD_BODY if BODY_QUANTITIES[device] else None,
-                       "share": f"1 in {HELD_SHARE} of the other points, seed {HELD_SEED}",
-                       "narrow_um": NARROW},
+                       "share": f"1 in {HELD_SHARE} of the other points, seed {HELD_SEED}"},
         "subspaces":  {box.name: {"l_um": [box.l_low, box.l_high], "ic": [box.ic_low, box.ic_high],
                                   "quantities": {quantity: models[box.name][quantity]
                                                  for quantity in variables

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import json
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,8 @@ import pytest
 
 from gwaith_posy import fit, model_report, subspaces
 
-CASES    = Path(__file__).resolve().parent / "cases" / "fit"
+ROOT     = Path(__file__).resolve().parents[1]
+CASES    = ROOT / "tests" / "cases" / "fit"
 SETTINGS = CASES / "settings.toml"
 LENGTHS  = (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
 
@@ -195,3 +197,11 @@ def test_the_command_fails_with_a_clear_message(tmp_path, capsys, arguments, wor
 
     assert fit.main(arguments) == 1
     assert words in capsys.readouterr().err
+
+
+def test_make_models_refuses_a_device_that_is_not_in_the_kit():
+    run = subprocess.run(["make", "--no-print-directory", "models", "DEVICES=nokit_01v8", "JOBS=1"],
+                         cwd=ROOT, capture_output=True, text=True)
+
+    assert run.returncode != 0
+    assert "invalid choice: 'nokit_01v8'" in run.stderr
