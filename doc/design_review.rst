@@ -78,7 +78,7 @@ A second reading of the plan and the specification raised the three cases below.
    * - S1
      - The device models have no body effect. A single nfet_01v8 (W 2 um, L 0.5 um, tt, 27 °C) raised its threshold from 0.631 V to 0.795 V when its source was lifted 0.8 V above the bulk, and gmb/gm was 0.15 there, so the follower gain and the top of the column range cannot be predicted without Vsb. The case held.
      - Characterisation sweeps Vsb for the nfet and saves and fits gmb. M1, M2, MSF and MSEL use the Vsb that the node voltages give them.
-     - Partly built. The nfet sweeps carry Vsb planes of 0, 0.25, 0.5 and 0.75 V and save gmbs for both devices, but the models are fitted at Vsb = 0 only, so the case stays listed as ``gwaith:cases:body_effect``. ``tests/test_review_cases.py`` repeats the simulation above, so that the size of the effect stays on record.
+     - Built. Every nfet model takes Vsb + 0.8 V as a variable and gmb is fitted, with the 0.5 V plane held out (``doc/models.md`` section 2). ``tests/test_review_cases.py`` repeats the simulation above and holds the typical models against ngspice with the same device lifted to Vsb = 0.75 V, and ``tests/test_models.py`` holds a fitted gmb against a 1 mV bulk-step slope at a held-out point.
    * - S2
      - A wrong corner model passes a prediction check made only at typical, and the scaling step of the plan then hides it in a committed ratio.
      - The unscaled prediction check runs at all eleven fitted process and temperature pairs, at 1.62 V for the extremes, with the same 15 % limit.

@@ -57,10 +57,11 @@ def test_a_max_monomial_from_a_stored_model_matches_the_fit():
     data  = json.loads(MODEL.read_text())
     space = next(iter(data["subspaces"].values()))
     model = space["quantities"]["id"]
-    names = ["w1", "l1", "vgs1", "vds1"]
+    names = ["w1", "l1", "vgs1", "vds1", "nf1", "vsb_phi1"]
+    assert model["variables"] == ["w", "l", "vgs", "vds", "nf", "vsb_phi"]
     peak  = MaxMonomial.from_model(model, names)
     fit   = MaxAffine.from_dict({key: model[key] for key in ("exponents", "log_coefficients")})
-    point = {"w1": 4.0, "l1": 0.3, "vgs1": 0.45, "vds1": 0.9}
+    point = {"w1": 4.0, "l1": 0.3, "vgs1": 0.45, "vds1": 0.9, "nf1": 2.0, "vsb_phi1": 1.0}
     logs  = np.log([[point[name] for name in names]])
 
     assert len(peak.pieces) == fit.pieces
@@ -361,12 +362,14 @@ def test_a_device_on_a_stored_model_settles_on_its_largest_piece():
     data    = json.loads(MODEL.read_text())
     space   = data["subspaces"]["l2.strong1"]
     models  = space["quantities"]
-    names   = ["w", "l", "vgs", "vds", "id"]
     program = Program()
-    w, l, vgs, vds, current = (program.variable(name) for name in names)
-    drain   = MaxMonomial.from_model(models["id"], names[:4])
+    w, l, vgs, vds, current, fingers, body = (program.variable(name) for name in
+                                               ("w", "l", "vgs", "vds", "id", "nf", "vsb_phi"))
+    drain   = MaxMonomial.from_model(models["id"], models["id"]["variables"])
     program.minimise(current)
-    program.at_most("gm_min", MaxMonomial.from_model(models["inv_gm"], names), 1 / 50e-6)
+    program.at_most("gm_min", MaxMonomial.from_model(models["inv_gm"], models["inv_gm"]["variables"]), 1 / 50e-6)
+    program.bound("nf_fixed", fingers, low=4.0, high=4.0)
+    program.bound("vsb_grounded", body, low=data["body_potential_v"], high=data["body_potential_v"])
     program.consistency("consistency", drain, current)
     program.bound("w_range", w, low=0.42, high=60.0)
     program.bound("l_range", l, low=space["l_um"][0], high=space["l_um"][1])

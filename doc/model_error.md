@@ -2,66 +2,192 @@
 
 # Model error report
 
-## 1 Runs
+## 1 Summary
 
-Each model file below was made by the run named in its row. The times are wall-clock seconds of that run, the fit time includes the Pelgrom Monte Carlo at tt, and the cores are those the run was allowed to use. The budget of one device at one corner is 10 minutes on 2 cores.
+The table below counts, for each model file, the models whose mean held-out error is above 10 %, the level that thesis Table 3.3 reports for its sub-space models, and names each of them with its mean error.
 
-| model file | command | commit | characterise (s) | fit (s) | workers | cores |
-|---|---|---|---|---|---|---|
-| `models/nfet_01v8_tt.json` | `gwaith-posy fit nfet_01v8 --corner tt --jobs 2` | 3f2f521 | 31 | 235 | 2 | 2 |
-| `models/nfet_01v8_ff_cold.json` | `gwaith-posy fit nfet_01v8 --corner ff_cold --jobs 8` | 92eadf5 | 13 | 16 | 8 | not recorded |
-| `models/nfet_01v8_ff_hot.json` | `gwaith-posy fit nfet_01v8 --corner ff_hot --jobs 8` | 92eadf5 | 12 | 16 | 8 | not recorded |
-| `models/nfet_01v8_fs_cold.json` | `gwaith-posy fit nfet_01v8 --corner fs_cold --jobs 8` | 92eadf5 | 11 | 15 | 8 | not recorded |
-| `models/nfet_01v8_fs_hot.json` | `gwaith-posy fit nfet_01v8 --corner fs_hot --jobs 8` | 92eadf5 | 12 | 14 | 8 | not recorded |
-| `models/nfet_01v8_sf_cold.json` | `gwaith-posy fit nfet_01v8 --corner sf_cold --jobs 8` | 92eadf5 | 14 | 17 | 8 | not recorded |
-| `models/nfet_01v8_sf_hot.json` | `gwaith-posy fit nfet_01v8 --corner sf_hot --jobs 8` | 92eadf5 | 13 | 14 | 8 | not recorded |
-| `models/nfet_01v8_ss_cold.json` | `gwaith-posy fit nfet_01v8 --corner ss_cold --jobs 8` | 92eadf5 | 13 | 16 | 8 | not recorded |
-| `models/nfet_01v8_ss_hot.json` | `gwaith-posy fit nfet_01v8 --corner ss_hot --jobs 8` | 92eadf5 | 12 | 16 | 8 | not recorded |
-| `models/nfet_01v8_tt_cold.json` | `gwaith-posy fit nfet_01v8 --corner tt_cold --jobs 8` | 92eadf5 | 12 | 16 | 8 | not recorded |
-| `models/nfet_01v8_tt_hot.json` | `gwaith-posy fit nfet_01v8 --corner tt_hot --jobs 8` | 92eadf5 | 11 | 14 | 8 | not recorded |
-| `models/pfet_01v8_tt.json` | `gwaith-posy fit pfet_01v8 --corner tt --jobs 2` | 3f2f521 | 29 | 79 | 2 | 2 |
-| `models/pfet_01v8_ff_cold.json` | `gwaith-posy fit pfet_01v8 --corner ff_cold --jobs 8` | 92eadf5 | 8 | 14 | 8 | not recorded |
-| `models/pfet_01v8_ff_hot.json` | `gwaith-posy fit pfet_01v8 --corner ff_hot --jobs 8` | 92eadf5 | 9 | 16 | 8 | not recorded |
-| `models/pfet_01v8_fs_cold.json` | `gwaith-posy fit pfet_01v8 --corner fs_cold --jobs 8` | 92eadf5 | 9 | 13 | 8 | not recorded |
-| `models/pfet_01v8_fs_hot.json` | `gwaith-posy fit pfet_01v8 --corner fs_hot --jobs 8` | 92eadf5 | 9 | 14 | 8 | not recorded |
-| `models/pfet_01v8_sf_cold.json` | `gwaith-posy fit pfet_01v8 --corner sf_cold --jobs 8` | 92eadf5 | 8 | 16 | 8 | not recorded |
-| `models/pfet_01v8_sf_hot.json` | `gwaith-posy fit pfet_01v8 --corner sf_hot --jobs 8` | 92eadf5 | 9 | 14 | 8 | not recorded |
-| `models/pfet_01v8_ss_cold.json` | `gwaith-posy fit pfet_01v8 --corner ss_cold --jobs 8` | 92eadf5 | 9 | 15 | 8 | not recorded |
-| `models/pfet_01v8_ss_hot.json` | `gwaith-posy fit pfet_01v8 --corner ss_hot --jobs 8` | 92eadf5 | 9 | 15 | 8 | not recorded |
-| `models/pfet_01v8_tt_cold.json` | `gwaith-posy fit pfet_01v8 --corner tt_cold --jobs 8` | 92eadf5 | 9 | 14 | 8 | not recorded |
-| `models/pfet_01v8_tt_hot.json` | `gwaith-posy fit pfet_01v8 --corner tt_hot --jobs 8` | 92eadf5 | 9 | 15 | 8 | not recorded |
+| model file | models | above 10 % | models above 10 % |
+|---|---|---|---|
+| `nfet_01v8_tt.json` | 253 | 12 | gds in l1.weak (11 %), id in l1.weak (27 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (20 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (11 %), gds in l3.strong2 (11 %), gds in l5.weak (17 %), gds in l5.moderate1 (18 %), gds in l5.moderate2 (17 %), gds in l5.strong1 (15 %) |
+| `nfet_01v8_ff_cold.json` | 275 | 14 | gds in l1.weak (16 %), id in l1.weak (38 %), gds in l1.moderate1 (14 %), id in l1.moderate1 (28 %), gds in l1.moderate2 (11 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (16 %), id in l4.weak (10 %), gds in l5.weak (18 %), gds in l5.moderate1 (21 %), gds in l5.moderate2 (18 %), gds in l5.strong1 (15 %), gds in l5.strong2 (11 %) |
+| `nfet_01v8_ff_hot.json` | 242 | 14 | gds in l1.weak (16 %), id in l1.weak (30 %), gds in l1.moderate1 (16 %), gmb in l1.moderate1 (11 %), id in l1.moderate1 (22 %), gds in l1.moderate2 (11 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (15 %), gds in l4.strong2 (11 %), gds in l5.weak (20 %), gds in l5.moderate1 (20 %), gds in l5.moderate2 (17 %), gds in l5.strong1 (13 %) |
+| `nfet_01v8_fs_cold.json` | 253 | 14 | id in l1.weak (40 %), id in l1.moderate1 (26 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (16 %), gmb in l1.strong1 (12 %), id in l2.weak (15 %), id in l2.moderate1 (10 %), id in l2.moderate2 (10 %), id in l3.weak (11 %), id in l4.weak (10 %), gds in l5.weak (16 %), gds in l5.moderate1 (17 %), gds in l5.moderate2 (18 %), gds in l5.strong1 (15 %) |
+| `nfet_01v8_fs_hot.json` | 220 | 10 | id in l1.weak (30 %), id in l1.moderate1 (22 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (11 %), id in l2.weak (11 %), gds in l5.weak (17 %), gds in l5.moderate1 (20 %), gds in l5.moderate2 (18 %), gds in l5.strong1 (13 %) |
+| `nfet_01v8_sf_cold.json` | 264 | 14 | gds in l1.weak (14 %), id in l1.weak (31 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (22 %), gds in l1.moderate2 (10 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (13 %), id in l2.weak (10 %), id in l3.weak (10 %), gds in l5.weak (18 %), gds in l5.moderate1 (17 %), gds in l5.moderate2 (17 %), gds in l5.strong1 (14 %) |
+| `nfet_01v8_sf_hot.json` | 242 | 12 | gds in l1.weak (13 %), id in l1.weak (26 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (18 %), gds in l1.moderate2 (10 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (11 %), gmb in l1.strong1 (12 %), gds in l5.weak (17 %), gds in l5.moderate1 (17 %), gds in l5.moderate2 (17 %), gds in l5.strong1 (14 %) |
+| `nfet_01v8_ss_cold.json` | 253 | 12 | gds in l1.weak (10 %), id in l1.weak (41 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (22 %), gmb in l1.moderate2 (10 %), id in l1.moderate2 (15 %), id in l2.weak (13 %), gds in l5.weak (22 %), gds in l5.moderate1 (21 %), gds in l5.moderate2 (22 %), gds in l5.strong1 (16 %), gds in l5.strong2 (13 %) |
+| `nfet_01v8_ss_hot.json` | 220 | 8 | id in l1.weak (31 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (21 %), id in l1.moderate2 (13 %), gds in l5.weak (21 %), gds in l5.moderate1 (21 %), gds in l5.moderate2 (19 %), gds in l5.strong1 (14 %) |
+| `nfet_01v8_tt_cold.json` | 264 | 13 | gds in l1.weak (12 %), id in l1.weak (30 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (21 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (13 %), id in l2.weak (10 %), gds in l2.strong2 (13 %), gds in l5.weak (18 %), gds in l5.moderate1 (19 %), gds in l5.moderate2 (18 %), gds in l5.strong1 (14 %) |
+| `nfet_01v8_tt_hot.json` | 220 | 11 | gds in l1.weak (12 %), id in l1.weak (26 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (19 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (12 %), gmb in l1.strong1 (11 %), gds in l5.weak (17 %), gds in l5.moderate1 (18 %), gds in l5.moderate2 (17 %), gds in l5.strong1 (12 %) |
+| `pfet_01v8_tt.json` | 200 | 13 | gds in l1.weak (13 %), id in l1.weak (18 %), cgd in l1.weak (14 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (16 %), cgd in l1.moderate1 (23 %), id in l1.moderate2 (10 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l2.weak (11 %), gds in l2.moderate1 (11 %), gds in l4.weak (12 %), gds in l4.moderate1 (12 %) |
+| `pfet_01v8_ff_cold.json` | 200 | 15 | gds in l1.weak (36 %), id in l1.weak (33 %), cgd in l1.weak (26 %), gds in l1.moderate1 (23 %), id in l1.moderate1 (30 %), vdsat in l1.moderate1 (13 %), cgd in l1.moderate1 (35 %), gds in l1.moderate2 (17 %), id in l1.moderate2 (14 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l2.weak (11 %), gds in l2.moderate1 (12 %), gds in l4.weak (15 %), gds in l4.moderate1 (12 %) |
+| `pfet_01v8_ff_hot.json` | 200 | 15 | gds in l1.weak (15 %), id in l1.weak (16 %), cgd in l1.weak (16 %), gds in l1.moderate1 (20 %), id in l1.moderate1 (19 %), cgd in l1.moderate1 (35 %), gds in l1.moderate2 (14 %), id in l1.moderate2 (10 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (43 %), gds in l2.weak (10 %), gds in l2.moderate1 (10 %), gds in l4.weak (16 %), gds in l4.moderate1 (13 %), gds in l5.weak (12 %) |
+| `pfet_01v8_fs_cold.json` | 200 | 14 | gds in l1.weak (21 %), id in l1.weak (22 %), cgd in l1.weak (15 %), gds in l1.moderate1 (24 %), id in l1.moderate1 (23 %), cgd in l1.moderate1 (25 %), gds in l1.moderate2 (14 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (42 %), cgd in l1.strong1 (44 %), gds in l2.weak (11 %), gds in l2.moderate1 (11 %), gds in l4.weak (12 %), gds in l4.moderate1 (11 %) |
+| `pfet_01v8_fs_hot.json` | 200 | 12 | gds in l1.weak (12 %), id in l1.weak (12 %), gds in l1.moderate1 (21 %), id in l1.moderate1 (14 %), cgd in l1.moderate1 (21 %), gds in l1.moderate2 (12 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l2.moderate1 (12 %), gds in l4.weak (13 %), gds in l4.moderate1 (11 %), gds in l5.weak (13 %) |
+| `pfet_01v8_sf_cold.json` | 200 | 11 | gds in l1.weak (12 %), id in l1.weak (26 %), cgd in l1.weak (15 %), gds in l1.moderate1 (14 %), id in l1.moderate1 (25 %), cgd in l1.moderate1 (25 %), id in l1.moderate2 (15 %), cgd in l1.moderate2 (41 %), cgd in l1.strong1 (45 %), gds in l4.weak (14 %), gds in l4.moderate1 (11 %) |
+| `pfet_01v8_sf_hot.json` | 200 | 11 | gds in l1.weak (11 %), id in l1.weak (22 %), cgd in l1.weak (13 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (17 %), cgd in l1.moderate1 (20 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l4.weak (17 %), gds in l5.weak (13 %) |
+| `pfet_01v8_ss_cold.json` | 200 | 12 | gds in l1.weak (17 %), id in l1.weak (16 %), cgd in l1.weak (10 %), gds in l1.moderate1 (26 %), id in l1.moderate1 (16 %), cgd in l1.moderate1 (15 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (21 %), cgd in l1.strong1 (23 %), gds in l2.moderate1 (11 %), gds in l4.weak (13 %), gds in l4.moderate1 (12 %) |
+| `pfet_01v8_ss_hot.json` | 200 | 13 | gds in l1.weak (12 %), id in l1.weak (15 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (12 %), cgd in l1.moderate1 (13 %), cgd in l1.moderate2 (20 %), cgd in l1.strong1 (22 %), gds in l2.weak (11 %), gds in l2.moderate1 (10 %), gds in l4.weak (15 %), gds in l4.moderate1 (16 %), gds in l5.weak (14 %), gds in l5.moderate1 (11 %) |
+| `pfet_01v8_tt_cold.json` | 200 | 13 | gds in l1.weak (17 %), id in l1.weak (22 %), cgd in l1.weak (15 %), gds in l1.moderate1 (22 %), id in l1.moderate1 (22 %), cgd in l1.moderate1 (26 %), gds in l1.moderate2 (10 %), id in l1.moderate2 (12 %), cgd in l1.moderate2 (41 %), cgd in l1.strong1 (45 %), gds in l2.moderate1 (11 %), gds in l4.weak (13 %), gds in l4.moderate1 (12 %) |
+| `pfet_01v8_tt_hot.json` | 200 | 12 | gds in l1.weak (10 %), id in l1.weak (16 %), cgd in l1.weak (12 %), gds in l1.moderate1 (15 %), id in l1.moderate1 (15 %), cgd in l1.moderate1 (20 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l2.moderate1 (13 %), gds in l4.weak (13 %), gds in l4.moderate1 (13 %), gds in l5.weak (13 %) |
 
-## 2 nfet_01v8 at tt
+In all, 275 models of 4906 are above the level.
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
+## 2 Runs
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 3.3 / 14.8 | 1.3 / 6.8 | 11.1 / 56.3 | 31.2 / 117.0 | 1.2 / 10.9 | 3.8 / 13.2 | 0.5 / 8.8 | 6.5 / 66.7 | 3.4 / 10.6 | 1.3 / 5.4 |
-| l1.moderate1 | 3.4 / 16.8 | 2.8 / 9.9 | 14.8 / 56.9 | 24.8 / 94.5 | 4.4 / 29.7 | 2.2 / 11.7 | 0.8 / 10.0 | 5.4 / 53.5 | 3.6 / 38.7 | 0.9 / 3.5 |
-| l1.moderate2 | 6.0 / 21.1 | 2.9 / 10.6 | 8.8 / 34.7 | 14.3 / 76.1 | 7.1 / 29.3 | 1.4 / 7.1 | 0.8 / 10.4 | 5.3 / 19.4 | 3.5 / 10.2 | 0.7 / 2.4 |
-| l1.strong1 | 5.2 / 21.2 | 1.1 / 8.1 | 6.0 / 41.1 | 11.3 / 40.1 | 4.1 / 15.2 | 2.8 / 18.4 | 1.4 / 23.5 | 5.0 / 25.7 | 3.5 / 16.8 | 0.9 / 2.1 |
-| l2.weak | 2.1 / 5.5 | 0.4 / 2.2 | 8.8 / 27.7 | 4.9 / 16.1 | 1.3 / 6.0 | 3.3 / 11.7 | 0.7 / 19.7 | 6.2 / 38.0 | 3.0 / 10.4 | 1.5 / 6.2 |
-| l2.moderate1 | 1.8 / 9.0 | 2.0 / 6.2 | 10.9 / 31.3 | 5.6 / 15.1 | 2.3 / 5.0 | 1.3 / 4.7 | 0.9 / 8.1 | 5.1 / 17.8 | 2.5 / 7.9 | 0.8 / 3.1 |
-| l2.moderate2 | 1.2 / 7.0 | 0.9 / 6.1 | 8.5 / 28.4 | 10.3 / 26.1 | 2.4 / 7.7 | 1.0 / 3.8 | 1.1 / 8.3 | 4.9 / 17.9 | 2.4 / 7.5 | 1.0 / 3.1 |
-| l2.strong1 | 1.4 / 7.9 | 1.3 / 5.5 | 4.1 / 18.2 | 10.6 / 28.1 | 3.1 / 9.8 | 1.3 / 6.2 | 2.4 / 19.0 | 4.7 / 17.1 | 2.4 / 13.1 | 0.7 / 2.4 |
-| l3.weak | 1.2 / 5.5 | 0.9 / 2.9 | 4.8 / 22.0 | 4.3 / 15.5 | 1.5 / 4.8 | 5.3 / 13.7 | 0.3 / 11.3 | 5.7 / 23.1 | 2.6 / 11.9 | 2.3 / 6.0 |
-| l3.moderate1 | 3.8 / 9.6 | 0.6 / 3.9 | 3.9 / 30.2 | 4.2 / 15.2 | 1.6 / 5.0 | 1.7 / 4.9 | 0.4 / 11.8 | 5.1 / 18.3 | 2.0 / 7.0 | 0.9 / 4.2 |
-| l3.moderate2 | 2.4 / 10.3 | 1.0 / 4.8 | 3.1 / 19.9 | 10.3 / 23.6 | 2.8 / 7.4 | 1.5 / 4.1 | 0.5 / 14.9 | 4.9 / 16.9 | 2.2 / 6.4 | 0.8 / 3.7 |
-| l3.strong1 | 2.5 / 6.9 | 1.1 / 7.9 | 5.0 / 22.2 | 10.4 / 31.0 | 4.5 / 10.0 | 1.7 / 4.7 | 1.6 / 25.9 | 4.8 / 25.8 | 1.8 / 7.3 | 0.5 / 2.3 |
-| l3.strong2 | 1.2 / 4.5 | 1.0 / 3.2 | 15.0 / 47.7 | 3.6 / 6.6 | 2.5 / 3.9 | 1.3 / 3.8 | 1.0 / 14.8 | 3.8 / 17.2 | 1.8 / 8.9 | 0.3 / 1.7 |
-| l4.weak | 1.4 / 3.3 | 0.7 / 2.5 | 2.9 / 10.7 | 6.0 / 20.5 | 0.9 / 5.1 | 4.3 / 13.0 | 0.4 / 20.3 | 5.3 / 21.5 | 2.2 / 9.7 | 1.1 / 4.2 |
-| l4.moderate1 | 2.1 / 8.6 | 0.3 / 2.3 | 2.4 / 15.2 | 5.4 / 11.4 | 1.5 / 4.3 | 0.9 / 5.4 | 0.4 / 10.4 | 4.9 / 18.0 | 1.6 / 5.0 | 0.8 / 3.3 |
-| l4.moderate2 | 1.9 / 9.9 | 0.7 / 2.8 | 1.7 / 11.2 | 9.3 / 28.2 | 2.3 / 7.8 | 0.8 / 3.5 | 0.5 / 15.8 | 4.8 / 16.9 | 1.4 / 4.5 | 0.7 / 3.8 |
-| l4.strong1 | 1.4 / 5.8 | 0.7 / 5.1 | 1.8 / 18.3 | 8.8 / 29.5 | 2.5 / 8.5 | 0.6 / 2.8 | 1.7 / 22.2 | 4.7 / 19.7 | 1.4 / 4.4 | 0.9 / 3.0 |
-| l4.strong2 | 1.5 / 4.5 | 0.4 / 2.7 | 2.3 / 27.0 | 1.7 / 6.5 | 0.7 / 1.6 | 0.5 / 2.7 | 1.7 / 10.7 | 3.5 / 16.5 | 1.1 / 3.9 | 0.4 / 1.8 |
-| l5.weak | 1.3 / 3.7 | 0.2 / 1.2 | 4.5 / 19.5 | 3.3 / 19.2 | 0.3 / 1.3 | 2.5 / 8.7 | 0.5 / 15.0 | 5.0 / 19.2 | 2.1 / 7.6 | 0.9 / 4.8 |
-| l5.moderate1 | 2.0 / 7.9 | 0.3 / 2.1 | 3.4 / 14.4 | 4.0 / 12.7 | 0.8 / 2.3 | 1.1 / 5.4 | 0.5 / 8.8 | 4.8 / 18.0 | 1.2 / 4.8 | 0.6 / 2.7 |
-| l5.moderate2 | 1.3 / 7.1 | 0.6 / 2.9 | 3.6 / 17.9 | 10.7 / 27.5 | 2.0 / 7.3 | 0.9 / 4.5 | 0.8 / 15.5 | 4.7 / 17.1 | 1.1 / 3.5 | 1.1 / 3.8 |
-| l5.strong1 | 0.9 / 5.7 | 1.0 / 5.9 | 3.1 / 20.3 | 8.4 / 32.8 | 1.8 / 7.9 | 0.9 / 2.7 | 2.3 / 27.4 | 5.0 / 19.6 | 1.1 / 3.7 | 0.8 / 2.6 |
-| l5.strong2 | 0.7 / 3.3 | 0.1 / 0.6 | 2.2 / 11.1 | 2.0 / 6.5 | 0.4 / 0.9 | 0.9 / 2.7 | 0.8 / 5.1 | 3.5 / 15.3 | 0.8 / 2.7 | 0.2 / 0.4 |
+Each model file was made by the run named in its row. The times are wall-clock seconds of that run, the fit time includes the Pelgrom Monte Carlo at tt, and the cores are those the run was allowed to use. The budget of one device at one corner is 10 minutes on 2 cores.
 
-13 of 230 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (11 %), id in l1.weak (31 %), gds in l1.moderate1 (15 %), id in l1.moderate1 (25 %), id in l1.moderate2 (14 %), id in l1.strong1 (11 %), gds in l2.moderate1 (11 %), id in l2.moderate2 (10 %), id in l2.strong1 (11 %), id in l3.moderate2 (10 %), id in l3.strong1 (10 %), gds in l3.strong2 (15 %), id in l5.moderate2 (11 %).
+| model file | command | commit | characterise (s) | fit (s) | total (s) | cores | within budget |
+|---|---|---|---|---|---|---|---|
+| `nfet_01v8_tt.json` | `gwaith-posy fit nfet_01v8 --corner tt --jobs 2` | b5baf8f | 43 | 103 | 146 | 2 | yes |
+| `nfet_01v8_ff_cold.json` | `gwaith-posy fit nfet_01v8 --corner ff_cold --jobs 2` | b5baf8f | 43 | 62 | 105 | 2 | yes |
+| `nfet_01v8_ff_hot.json` | `gwaith-posy fit nfet_01v8 --corner ff_hot --jobs 2` | b5baf8f | 43 | 52 | 95 | 2 | yes |
+| `nfet_01v8_fs_cold.json` | `gwaith-posy fit nfet_01v8 --corner fs_cold --jobs 2` | b5baf8f | 46 | 61 | 106 | 2 | yes |
+| `nfet_01v8_fs_hot.json` | `gwaith-posy fit nfet_01v8 --corner fs_hot --jobs 2` | b5baf8f | 43 | 53 | 96 | 2 | yes |
+| `nfet_01v8_sf_cold.json` | `gwaith-posy fit nfet_01v8 --corner sf_cold --jobs 2` | b5baf8f | 46 | 62 | 108 | 2 | yes |
+| `nfet_01v8_sf_hot.json` | `gwaith-posy fit nfet_01v8 --corner sf_hot --jobs 2` | b5baf8f | 43 | 53 | 95 | 2 | yes |
+| `nfet_01v8_ss_cold.json` | `gwaith-posy fit nfet_01v8 --corner ss_cold --jobs 2` | b5baf8f | 44 | 58 | 103 | 2 | yes |
+| `nfet_01v8_ss_hot.json` | `gwaith-posy fit nfet_01v8 --corner ss_hot --jobs 2` | b5baf8f | 46 | 54 | 100 | 2 | yes |
+| `nfet_01v8_tt_cold.json` | `gwaith-posy fit nfet_01v8 --corner tt_cold --jobs 2` | b5baf8f | 45 | 61 | 106 | 2 | yes |
+| `nfet_01v8_tt_hot.json` | `gwaith-posy fit nfet_01v8 --corner tt_hot --jobs 2` | b5baf8f | 43 | 52 | 96 | 2 | yes |
+| `pfet_01v8_tt.json` | `gwaith-posy fit pfet_01v8 --corner tt --jobs 2` | b5baf8f | 24 | 85 | 109 | 2 | yes |
+| `pfet_01v8_ff_cold.json` | `gwaith-posy fit pfet_01v8 --corner ff_cold --jobs 2` | b5baf8f | 25 | 39 | 64 | 2 | yes |
+| `pfet_01v8_ff_hot.json` | `gwaith-posy fit pfet_01v8 --corner ff_hot --jobs 2` | b5baf8f | 25 | 36 | 61 | 2 | yes |
+| `pfet_01v8_fs_cold.json` | `gwaith-posy fit pfet_01v8 --corner fs_cold --jobs 2` | b5baf8f | 25 | 36 | 61 | 2 | yes |
+| `pfet_01v8_fs_hot.json` | `gwaith-posy fit pfet_01v8 --corner fs_hot --jobs 2` | b5baf8f | 26 | 37 | 62 | 2 | yes |
+| `pfet_01v8_sf_cold.json` | `gwaith-posy fit pfet_01v8 --corner sf_cold --jobs 2` | b5baf8f | 25 | 40 | 65 | 2 | yes |
+| `pfet_01v8_sf_hot.json` | `gwaith-posy fit pfet_01v8 --corner sf_hot --jobs 2` | b5baf8f | 25 | 40 | 65 | 2 | yes |
+| `pfet_01v8_ss_cold.json` | `gwaith-posy fit pfet_01v8 --corner ss_cold --jobs 2` | b5baf8f | 24 | 38 | 62 | 2 | yes |
+| `pfet_01v8_ss_hot.json` | `gwaith-posy fit pfet_01v8 --corner ss_hot --jobs 2` | b5baf8f | 27 | 41 | 68 | 2 | yes |
+| `pfet_01v8_tt_cold.json` | `gwaith-posy fit pfet_01v8 --corner tt_cold --jobs 2` | b5baf8f | 25 | 38 | 63 | 2 | yes |
+| `pfet_01v8_tt_hot.json` | `gwaith-posy fit pfet_01v8 --corner tt_hot --jobs 2` | b5baf8f | 26 | 38 | 65 | 2 | yes |
+
+## 3 Tolerance stepping
+
+The tolerance of the constrained fit steps up while the training RMRSE falls, at most the number of times that `blocks/fit.toml` allows. Each model also records its held-out error at the former cap of two steps, from the same run. The table below gives, per model file, how many models stepped more than twice, the most steps taken, and the mean held-out error of all models at two steps and as fitted.
+
+| model file | models | more than two steps | most steps | mean at two steps (%) | mean as fitted (%) |
+|---|---|---|---|---|---|
+| `nfet_01v8_tt.json` | 253 | 72 | 10 | 3.22 | 2.93 |
+| `nfet_01v8_ff_cold.json` | 275 | 87 | 9 | 3.36 | 3.07 |
+| `nfet_01v8_ff_hot.json` | 242 | 77 | 10 | 3.26 | 3.02 |
+| `nfet_01v8_fs_cold.json` | 253 | 87 | 12 | 3.62 | 3.16 |
+| `nfet_01v8_fs_hot.json` | 220 | 72 | 10 | 3.41 | 3.06 |
+| `nfet_01v8_sf_cold.json` | 264 | 94 | 12 | 3.30 | 3.01 |
+| `nfet_01v8_sf_hot.json` | 242 | 70 | 10 | 3.12 | 2.89 |
+| `nfet_01v8_ss_cold.json` | 253 | 85 | 11 | 3.58 | 3.24 |
+| `nfet_01v8_ss_hot.json` | 220 | 75 | 9 | 3.45 | 3.11 |
+| `nfet_01v8_tt_cold.json` | 264 | 85 | 10 | 3.37 | 3.08 |
+| `nfet_01v8_tt_hot.json` | 220 | 73 | 10 | 3.24 | 2.96 |
+| `pfet_01v8_tt.json` | 200 | 55 | 11 | 3.41 | 3.29 |
+| `pfet_01v8_ff_cold.json` | 200 | 49 | 18 | 4.15 | 4.06 |
+| `pfet_01v8_ff_hot.json` | 200 | 43 | 15 | 3.55 | 3.44 |
+| `pfet_01v8_fs_cold.json` | 200 | 54 | 13 | 3.70 | 3.62 |
+| `pfet_01v8_fs_hot.json` | 200 | 49 | 10 | 3.22 | 3.15 |
+| `pfet_01v8_sf_cold.json` | 200 | 53 | 9 | 3.77 | 3.63 |
+| `pfet_01v8_sf_hot.json` | 200 | 50 | 10 | 3.43 | 3.27 |
+| `pfet_01v8_ss_cold.json` | 200 | 52 | 8 | 3.45 | 3.24 |
+| `pfet_01v8_ss_hot.json` | 200 | 58 | 10 | 3.14 | 3.00 |
+| `pfet_01v8_tt_cold.json` | 200 | 50 | 11 | 3.61 | 3.52 |
+| `pfet_01v8_tt_hot.json` | 200 | 47 | 8 | 3.21 | 3.12 |
+
+## 4 nfet_01v8 at tt
+
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
+
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.4 / 32.9 | 0.7 / 7.0 | 11.4 / 92.2 | 6.0 / 23.7 | 27.2 / 267.5 | 1.3 / 14.2 | 4.3 / 21.8 | 1.0 / 12.4 | 3.0 / 20.4 | 2.6 / 11.6 | 1.7 / 11.0 |
+| l1.moderate1 | 2.3 / 18.0 | 2.2 / 16.5 | 12.9 / 117.5 | 7.2 / 32.2 | 19.8 / 185.1 | 5.1 / 33.5 | 2.6 / 13.9 | 1.0 / 11.8 | 2.3 / 14.7 | 2.0 / 10.7 | 0.8 / 5.4 |
+| l1.moderate2 | 4.6 / 36.2 | 1.4 / 16.9 | 8.9 / 46.2 | 10.8 / 44.4 | 12.9 / 120.3 | 6.2 / 30.7 | 1.5 / 9.3 | 1.2 / 14.6 | 1.7 / 13.7 | 2.2 / 10.4 | 0.7 / 3.5 |
+| l1.strong1 | 4.4 / 31.1 | 1.0 / 22.1 | 6.1 / 46.8 | 11.3 / 44.2 | 8.0 / 51.9 | 4.1 / 19.0 | 1.4 / 19.4 | 1.7 / 38.7 | 1.5 / 27.1 | 2.2 / 11.2 | 0.5 / 2.5 |
+| l2.weak | 1.5 / 5.2 | 0.6 / 3.9 | 6.6 / 34.3 | 1.5 / 5.7 | 10.0 / 34.4 | 1.6 / 9.3 | 3.5 / 15.2 | 0.6 / 33.4 | 2.5 / 17.5 | 2.4 / 13.3 | 2.2 / 11.6 |
+| l2.moderate1 | 2.0 / 7.9 | 1.4 / 5.4 | 6.2 / 36.0 | 2.0 / 10.2 | 8.3 / 27.3 | 2.6 / 9.0 | 1.1 / 6.3 | 0.8 / 21.5 | 1.9 / 14.7 | 1.8 / 9.3 | 0.9 / 7.4 |
+| l2.moderate2 | 1.8 / 9.2 | 1.0 / 5.5 | 5.8 / 30.7 | 2.6 / 10.7 | 8.8 / 40.9 | 3.4 / 12.6 | 0.9 / 5.1 | 1.1 / 20.9 | 1.3 / 13.2 | 1.8 / 8.4 | 0.6 / 3.2 |
+| l2.strong1 | 1.7 / 12.1 | 1.2 / 6.7 | 3.3 / 23.2 | 2.7 / 12.7 | 7.1 / 29.5 | 3.5 / 12.4 | 1.1 / 6.9 | 2.0 / 62.1 | 1.6 / 21.3 | 1.7 / 6.7 | 0.4 / 3.6 |
+| l3.weak | 1.9 / 6.9 | 0.4 / 3.3 | 4.9 / 27.3 | 1.8 / 5.7 | 8.7 / 44.4 | 2.2 / 8.0 | 4.2 / 16.9 | 0.4 / 50.5 | 2.7 / 28.0 | 2.6 / 12.3 | 1.6 / 8.7 |
+| l3.moderate1 | 2.1 / 15.1 | 1.0 / 4.4 | 4.2 / 28.2 | 2.8 / 8.5 | 7.7 / 23.9 | 2.5 / 8.5 | 1.3 / 6.6 | 0.5 / 18.9 | 1.7 / 20.2 | 1.7 / 8.6 | 0.9 / 8.7 |
+| l3.moderate2 | 1.8 / 11.2 | 1.0 / 5.1 | 3.0 / 33.3 | 2.3 / 13.1 | 8.4 / 34.7 | 4.1 / 11.9 | 0.9 / 6.0 | 0.6 / 27.1 | 1.4 / 19.7 | 1.6 / 7.1 | 0.7 / 3.8 |
+| l3.strong1 | 1.8 / 10.8 | 1.4 / 7.9 | 2.7 / 25.8 | 3.5 / 11.5 | 6.7 / 36.3 | 4.1 / 12.4 | 1.0 / 6.3 | 1.8 / 73.9 | 1.7 / 28.8 | 1.4 / 5.6 | 0.4 / 3.8 |
+| l3.strong2 | 5.2 / 37.3 | 1.3 / 9.0 | 11.0 / 32.2 | 3.1 / 10.5 | 2.0 / 4.9 | 1.8 / 3.9 | 2.2 / 18.2 | 0.6 / 20.1 | 0.6 / 6.6 | 2.2 / 19.9 | 1.7 / 18.7 |
+| l4.weak | 0.8 / 7.6 | 0.6 / 2.7 | 4.1 / 19.3 | 1.3 / 4.9 | 8.9 / 36.5 | 1.1 / 6.3 | 3.7 / 15.7 | 0.5 / 21.9 | 2.2 / 32.7 | 2.4 / 10.7 | 1.5 / 9.6 |
+| l4.moderate1 | 1.9 / 9.1 | 0.5 / 4.0 | 2.5 / 24.5 | 2.1 / 9.3 | 7.2 / 28.2 | 1.8 / 5.6 | 1.3 / 6.8 | 0.6 / 23.0 | 1.5 / 17.8 | 1.3 / 6.2 | 0.8 / 6.7 |
+| l4.moderate2 | 1.9 / 12.6 | 1.0 / 5.3 | 2.1 / 21.8 | 2.5 / 11.4 | 8.4 / 36.4 | 3.0 / 13.5 | 0.8 / 4.4 | 0.9 / 28.2 | 1.2 / 27.0 | 1.1 / 4.9 | 0.6 / 4.0 |
+| l4.strong1 | 1.7 / 7.3 | 0.5 / 5.5 | 2.7 / 24.0 | 2.8 / 14.3 | 6.8 / 29.5 | 3.1 / 12.1 | 0.7 / 3.6 | 2.0 / 56.7 | 1.8 / 28.6 | 1.1 / 4.0 | 0.8 / 3.3 |
+| l4.strong2 | 1.2 / 7.1 | 0.6 / 5.3 | 2.1 / 28.1 | 2.6 / 19.7 | 1.0 / 10.0 | 0.8 / 3.1 | 1.7 / 93.7 | 1.4 / 19.6 | 0.6 / 14.4 | 1.1 / 13.9 | 0.3 / 1.1 |
+| l5.weak | 0.6 / 3.8 | 0.2 / 1.3 | 17.1 / 105.5 | 1.4 / 5.0 | 8.5 / 37.6 | 0.3 / 3.3 | 2.5 / 16.4 | 0.6 / 29.6 | 1.9 / 32.5 | 2.6 / 10.2 | 1.8 / 7.8 |
+| l5.moderate1 | 2.3 / 8.6 | 0.4 / 2.5 | 18.3 / 118.4 | 2.0 / 10.4 | 6.1 / 26.7 | 1.2 / 6.4 | 1.4 / 7.0 | 0.7 / 20.9 | 1.4 / 17.6 | 0.9 / 4.6 | 0.7 / 3.5 |
+| l5.moderate2 | 1.4 / 7.0 | 0.5 / 3.9 | 16.7 / 68.5 | 1.9 / 8.7 | 7.9 / 37.8 | 3.1 / 12.4 | 1.1 / 5.2 | 1.1 / 32.3 | 1.4 / 30.0 | 0.8 / 5.3 | 0.5 / 3.3 |
+| l5.strong1 | 0.7 / 6.0 | 0.3 / 2.6 | 14.5 / 75.9 | 1.5 / 7.8 | 6.3 / 23.4 | 3.0 / 12.3 | 1.0 / 4.1 | 2.4 / 42.0 | 2.1 / 35.4 | 0.7 / 3.4 | 0.6 / 2.6 |
+| l5.strong2 | 1.3 / 7.2 | 0.5 / 5.4 | 7.0 / 70.6 | 1.6 / 10.3 | 1.8 / 9.7 | 0.7 / 3.2 | 0.8 / 3.4 | 0.7 / 6.3 | 0.6 / 4.4 | 1.8 / 13.4 | 0.2 / 1.3 |
+
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.1 / 20.4 | 2.0 / 6.5 | 17.6 / 196.5 |
+| l1.moderate1 | 2.4 / 10.0 | 1.2 / 4.8 | 12.6 / 137.4 |
+| l1.moderate2 | 2.0 / 10.3 | 1.2 / 6.0 | 9.6 / 93.8 |
+| l1.strong1 | 1.5 / 25.8 | 1.2 / 4.6 | 7.3 / 35.2 |
+| l2.weak | 2.6 / 14.3 | 1.8 / 11.0 | 9.3 / 34.4 |
+| l2.moderate1 | 1.9 / 9.2 | 1.1 / 4.7 | 7.9 / 27.3 |
+| l2.moderate2 | 1.3 / 11.7 | 1.1 / 7.6 | 8.8 / 31.5 |
+| l2.strong1 | 1.7 / 19.9 | 1.0 / 6.6 | 6.9 / 24.7 |
+| l3.weak | 2.7 / 18.9 | 1.8 / 6.7 | 8.0 / 34.3 |
+| l3.moderate1 | 1.6 / 17.7 | 1.1 / 4.8 | 6.6 / 23.1 |
+| l3.moderate2 | 1.5 / 15.7 | 0.9 / 4.1 | 8.5 / 28.9 |
+| l3.strong1 | 1.9 / 25.0 | 0.9 / 3.4 | 6.7 / 27.6 |
+| l3.strong2 | 0.6 / 4.1 | 1.1 / 19.0 | 1.8 / 4.2 |
+| l4.weak | 2.2 / 21.1 | 1.6 / 7.0 | 8.6 / 36.0 |
+| l4.moderate1 | 1.5 / 12.5 | 0.8 / 5.0 | 6.7 / 23.8 |
+| l4.moderate2 | 1.2 / 15.0 | 0.8 / 4.0 | 8.3 / 25.8 |
+| l4.strong1 | 1.8 / 27.1 | 0.8 / 3.2 | 6.8 / 25.6 |
+| l4.strong2 | 0.7 / 8.5 | 0.4 / 12.1 | 0.8 / 9.3 |
+| l5.weak | 1.7 / 14.6 | 2.2 / 10.2 | 8.5 / 32.3 |
+| l5.moderate1 | 1.3 / 13.6 | 0.8 / 3.5 | 6.5 / 22.1 |
+| l5.moderate2 | 1.5 / 21.5 | 0.7 / 3.5 | 7.9 / 28.9 |
+| l5.strong1 | 2.1 / 31.8 | 0.6 / 2.5 | 6.1 / 20.3 |
+| l5.strong2 | 0.5 / 3.7 | 1.1 / 12.2 | 1.6 / 8.0 |
+
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
+
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 22.2 / 132.8 | 2.1 / 24.5 | 8.1 / 48.2 | 5.4 / 21.6 | 1.1 / 14.2 |
+| l1.moderate1 | 17.2 / 126.4 | 2.2 / 11.5 | 8.9 / 80.9 | 6.4 / 27.2 | 4.6 / 33.5 |
+| l1.moderate2 | 12.4 / 73.8 | 4.1 / 27.0 | 6.7 / 36.7 | 9.5 / 37.7 | 6.4 / 30.7 |
+| l1.strong1 | 8.6 / 42.6 | 4.0 / 27.2 | 4.7 / 44.2 | 10.2 / 31.5 | 3.9 / 16.0 |
+| l2.weak | 11.1 / 33.4 | 1.5 / 4.8 | 6.2 / 32.2 | 1.5 / 4.5 | 1.4 / 9.3 |
+| l2.moderate1 | 9.2 / 27.3 | 2.0 / 6.9 | 5.5 / 28.5 | 1.8 / 10.2 | 2.4 / 9.0 |
+| l2.moderate2 | 9.7 / 29.0 | 2.0 / 9.2 | 4.9 / 30.1 | 2.6 / 9.2 | 3.8 / 11.5 |
+| l2.strong1 | 8.3 / 28.9 | 1.5 / 12.1 | 3.1 / 19.3 | 2.5 / 12.6 | 3.7 / 11.2 |
+| l3.weak | 10.1 / 32.9 | 1.7 / 5.6 | 4.6 / 25.3 | 1.9 / 5.7 | 1.9 / 7.2 |
+| l3.moderate1 | 7.8 / 22.4 | 2.1 / 8.5 | 3.8 / 28.2 | 2.9 / 8.5 | 2.3 / 8.5 |
+| l3.moderate2 | 9.4 / 30.6 | 2.0 / 7.7 | 2.7 / 22.2 | 2.5 / 8.0 | 4.5 / 10.7 |
+| l3.strong1 | 7.5 / 29.3 | 1.7 / 10.8 | 2.7 / 25.5 | 3.3 / 11.5 | 4.3 / 11.7 |
+| l3.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
+| l4.weak | 10.0 / 33.5 | 0.9 / 5.4 | 3.6 / 19.0 | 1.6 / 4.2 | 1.0 / 5.1 |
+| l4.moderate1 | 8.2 / 24.1 | 1.9 / 8.2 | 2.3 / 24.5 | 2.1 / 7.3 | 1.8 / 5.2 |
+| l4.moderate2 | 10.0 / 27.7 | 2.3 / 8.0 | 2.0 / 21.8 | 2.8 / 8.1 | 3.2 / 10.3 |
+| l4.strong1 | 8.5 / 26.4 | 1.4 / 6.6 | 2.5 / 20.7 | 2.8 / 14.0 | 3.7 / 10.6 |
+| l4.strong2 | 6.6 / 10.0 | 1.3 / 7.1 | 2.4 / 7.0 | 16.7 / 19.7 | 2.7 / 3.1 |
+| l5.weak | 10.5 / 35.4 | 0.7 / 3.2 | 18.7 / 64.8 | 1.7 / 4.9 | 0.3 / 3.3 |
+| l5.moderate1 | 7.5 / 22.1 | 2.5 / 7.3 | 19.5 / 82.4 | 2.1 / 8.6 | 1.4 / 6.4 |
+| l5.moderate2 | 8.5 / 32.3 | 1.4 / 5.7 | 18.3 / 61.9 | 2.1 / 7.6 | 3.7 / 10.1 |
+| l5.strong1 | 7.8 / 22.3 | 0.7 / 5.7 | 15.5 / 65.6 | 1.6 / 6.5 | 3.7 / 12.2 |
+| l5.strong2 | 7.9 / 9.7 | 1.6 / 7.2 | 37.4 / 70.6 | 5.2 / 10.3 | 2.9 / 3.2 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 10.6 | 6.5 | 7.2 | 6.8 | 9.0 | 9.1 | 10.3 | 9.4 | 6.3 | 11.3 | 9.5 | 6.5 |
+| l2 | 5.5 | 5.8 | 5.7 | 3.6 | 4.8 | 4.2 | 2.8 | 3.0 | 3.2 | 6.7 | 5.1 | 7.0 |
+| l3 | 6.3 | 4.0 | 3.5 | 3.5 | 3.5 | 2.7 | 2.2 | 2.5 | 2.4 | 3.2 | 2.7 | 4.1 |
+| l4 | 3.9 | 3.0 | 6.5 | 3.4 | 2.0 | 1.9 | 1.9 | 2.0 | 1.9 | 2.2 | 2.4 | 2.3 |
+| l5 | 6.2 | 8.5 | 9.0 | 18.0 | 27.2 | 21.4 | 23.4 | 22.1 | 15.0 | 15.7 | 10.0 | 11.3 |
+
+12 of 253 models have a mean held-out error above 10 %: gds in l1.weak (11 %), id in l1.weak (27 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (20 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (11 %), gds in l3.strong2 (11 %), gds in l5.weak (17 %), gds in l5.moderate1 (18 %), gds in l5.moderate2 (17 %), gds in l5.strong1 (15 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -70,6 +196,7 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | gm | 0 | too few swept points |
 | l1.strong2 | inv_gm | 0 | too few swept points |
 | l1.strong2 | gds | 0 | too few swept points |
+| l1.strong2 | gmb | 0 | too few swept points |
 | l1.strong2 | id | 0 | too few swept points |
 | l1.strong2 | vdsat | 0 | too few swept points |
 | l1.strong2 | cgs | 0 | too few swept points |
@@ -77,83 +204,218 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 208 | 208 points in 5 variables do not span the input space |
-| l2.strong2 | inv_gm | 208 | 208 points in 5 variables do not span the input space |
-| l2.strong2 | gds | 208 | 208 points in 5 variables do not span the input space |
-| l2.strong2 | id | 208 | 208 points in 4 variables do not span the input space |
-| l2.strong2 | vdsat | 208 | 208 points in 4 variables do not span the input space |
-| l2.strong2 | cgs | 208 | 208 points in 4 variables do not span the input space |
-| l2.strong2 | cgd | 208 | 208 points in 4 variables do not span the input space |
-| l2.strong2 | cdb | 208 | 208 points in 4 variables do not span the input space |
-| l2.strong2 | csb | 208 | 208 points in 4 variables do not span the input space |
-| l2.strong2 | cgg | 208 | 208 points in 4 variables do not span the input space |
+| l2.strong2 | gm | 197 | 197 points in 7 variables do not span the input space |
+| l2.strong2 | inv_gm | 197 | 197 points in 7 variables do not span the input space |
+| l2.strong2 | gds | 197 | 197 points in 7 variables do not span the input space |
+| l2.strong2 | gmb | 197 | 197 points in 7 variables do not span the input space |
+| l2.strong2 | id | 197 | 197 points in 6 variables do not span the input space |
+| l2.strong2 | vdsat | 197 | 197 points in 6 variables do not span the input space |
+| l2.strong2 | cgs | 197 | 197 points in 6 variables do not span the input space |
+| l2.strong2 | cgd | 197 | 197 points in 6 variables do not span the input space |
+| l2.strong2 | cdb | 197 | 197 points in 6 variables do not span the input space |
+| l2.strong2 | csb | 197 | 197 points in 6 variables do not span the input space |
+| l2.strong2 | cgg | 197 | 197 points in 6 variables do not span the input space |
 
-The Pelgrom coefficients at this corner are A_VT = 6.81 mV um and A_beta = 0.042 % um, from 400 pairs of 4 sizes.
+The Pelgrom coefficients at this corner are A_VT = 6.78 mV um and A_beta = 0.042 % um, from 4000 pairs of 4 sizes.
 
-## 3 nfet_01v8 at ff_cold
+## 5 nfet_01v8 at ff_cold
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 10.3 / 40.7 | 3.9 / 12.5 | 29.1 / 102.5 | 57.8 / 233.0 | 1.9 / 11.6 | 4.5 / 43.7 | 0.8 / 11.9 | 6.8 / 35.4 | 3.5 / 10.7 | 1.5 / 7.0 |
-| l1.moderate1 | 4.2 / 29.4 | 6.9 / 22.2 | 28.2 / 88.4 | 36.9 / 161.3 | 5.5 / 31.6 | 2.6 / 13.4 | 1.0 / 13.0 | 5.5 / 20.9 | 3.4 / 12.2 | 1.0 / 5.8 |
-| l1.moderate2 | 6.3 / 37.2 | 5.5 / 22.2 | 9.6 / 33.4 | 16.8 / 86.4 | 6.9 / 27.9 | 1.8 / 8.8 | 1.1 / 13.5 | 5.2 / 18.2 | 3.5 / 11.0 | 0.9 / 3.1 |
-| l1.strong1 | 7.9 / 59.0 | 1.7 / 17.5 | 9.0 / 40.0 | 13.6 / 67.3 | 5.2 / 19.0 | 3.5 / 20.6 | 2.0 / 37.8 | 5.3 / 31.7 | 3.8 / 11.8 | 0.6 / 2.3 |
-| l1.strong2 | 0.6 / 6.7 | 0.3 / 2.2 | 0.7 / 10.3 | 0.2 / 2.1 | 0.2 / 1.0 | 0.3 / 3.0 | 0.5 / 14.4 | 5.1 / 15.3 | 2.7 / 7.3 | 0.2 / 1.3 |
-| l2.weak | 1.8 / 6.1 | 0.4 / 2.8 | 11.3 / 36.8 | 6.4 / 17.5 | 1.6 / 6.2 | 3.3 / 10.5 | 0.6 / 25.2 | 6.5 / 23.8 | 3.3 / 13.4 | 1.6 / 5.5 |
-| l2.moderate1 | 1.6 / 8.6 | 1.1 / 4.8 | 13.4 / 37.8 | 6.0 / 16.8 | 2.8 / 6.7 | 1.2 / 66.3 | 0.9 / 12.4 | 5.2 / 19.3 | 2.3 / 7.2 | 1.3 / 4.4 |
-| l2.moderate2 | 2.1 / 8.6 | 0.7 / 6.8 | 10.4 / 37.0 | 9.7 / 24.9 | 3.1 / 7.1 | 0.7 / 4.2 | 1.2 / 10.6 | 5.0 / 18.1 | 2.4 / 7.3 | 1.0 / 3.3 |
-| l2.strong1 | 1.5 / 14.0 | 2.1 / 7.0 | 4.4 / 22.9 | 12.4 / 40.5 | 5.0 / 12.2 | 2.4 / 10.6 | 2.2 / 20.2 | 4.8 / 18.1 | 2.2 / 7.2 | 0.7 / 2.3 |
-| l2.strong2 | 1.3 / 16.5 | 2.4 / 6.5 | 4.5 / 37.7 | 1.6 / 4.5 | 0.4 / 1.4 | 1.1 / 7.4 | 2.6 / 40.5 | 4.6 / 19.5 | 2.2 / 6.8 | 0.5 / 2.5 |
-| l3.weak | 2.3 / 6.6 | 0.5 / 2.0 | 4.3 / 17.3 | 3.6 / 15.8 | 1.4 / 5.7 | 4.6 / 11.5 | 0.2 / 8.4 | 5.6 / 21.4 | 2.4 / 10.0 | 2.3 / 5.5 |
-| l3.moderate1 | 2.4 / 7.4 | 0.6 / 4.2 | 3.1 / 22.4 | 4.8 / 13.0 | 1.5 / 4.0 | 2.2 / 5.6 | 0.5 / 12.5 | 5.1 / 18.0 | 1.8 / 5.6 | 1.3 / 3.9 |
-| l3.moderate2 | 1.7 / 9.2 | 1.0 / 4.7 | 3.0 / 19.0 | 9.6 / 25.0 | 2.6 / 7.1 | 0.9 / 4.7 | 0.6 / 20.0 | 5.0 / 16.6 | 1.7 / 5.9 | 0.8 / 2.6 |
-| l3.strong1 | 2.9 / 8.7 | 1.4 / 8.3 | 3.9 / 22.0 | 10.0 / 34.7 | 4.6 / 11.1 | 1.6 / 5.0 | 1.9 / 25.1 | 4.8 / 21.0 | 1.6 / 5.9 | 0.6 / 2.8 |
-| l3.strong2 | 1.8 / 8.9 | 0.8 / 3.3 | 10.8 / 28.2 | 3.1 / 7.7 | 3.2 / 5.3 | 1.3 / 5.0 | 2.0 / 19.3 | 4.5 / 15.0 | 1.5 / 4.4 | 0.7 / 2.0 |
-| l4.weak | 2.0 / 4.5 | 0.4 / 1.8 | 4.2 / 14.5 | 4.3 / 20.0 | 0.9 / 4.0 | 3.4 / 11.1 | 0.4 / 20.9 | 5.2 / 19.7 | 1.8 / 6.6 | 0.9 / 3.9 |
-| l4.moderate1 | 2.3 / 7.8 | 0.4 / 3.5 | 2.3 / 18.5 | 5.3 / 14.1 | 1.4 / 3.2 | 0.8 / 6.1 | 0.6 / 15.2 | 5.0 / 18.9 | 1.4 / 4.7 | 0.5 / 2.4 |
-| l4.moderate2 | 1.6 / 8.7 | 0.8 / 3.8 | 1.3 / 15.8 | 9.1 / 31.1 | 2.3 / 12.0 | 0.8 / 4.2 | 1.0 / 25.4 | 4.7 / 16.5 | 1.3 / 4.0 | 0.8 / 3.4 |
-| l4.strong1 | 1.3 / 7.9 | 1.1 / 4.4 | 1.5 / 14.1 | 8.3 / 27.9 | 2.4 / 8.8 | 0.6 / 2.9 | 1.6 / 26.4 | 4.9 / 30.6 | 1.1 / 4.0 | 0.6 / 3.6 |
-| l4.strong2 | 1.4 / 4.7 | 0.2 / 1.3 | 2.0 / 8.6 | 1.8 / 4.6 | 1.1 / 2.3 | 0.6 / 2.2 | 1.8 / 12.7 | 4.3 / 14.8 | 1.1 / 3.6 | 0.4 / 1.7 |
-| l5.weak | 1.6 / 4.1 | 0.2 / 1.9 | 6.3 / 24.9 | 3.1 / 21.1 | 0.3 / 2.1 | 1.7 / 9.1 | 0.3 / 8.8 | 5.0 / 19.3 | 1.5 / 5.7 | 0.7 / 3.3 |
-| l5.moderate1 | 2.1 / 7.0 | 0.5 / 4.3 | 8.6 / 20.7 | 3.8 / 12.0 | 0.5 / 1.5 | 0.6 / 6.1 | 0.7 / 19.2 | 4.8 / 16.9 | 1.0 / 3.4 | 1.0 / 3.2 |
-| l5.moderate2 | 1.9 / 8.8 | 0.6 / 2.8 | 5.2 / 25.1 | 9.0 / 22.7 | 2.3 / 6.9 | 1.2 / 5.9 | 1.1 / 35.3 | 4.7 / 26.3 | 0.9 / 3.5 | 1.0 / 3.7 |
-| l5.strong1 | 0.8 / 4.0 | 1.0 / 5.6 | 4.4 / 23.7 | 7.7 / 21.2 | 2.1 / 13.9 | 0.7 / 3.3 | 1.8 / 35.2 | 5.2 / 26.1 | 1.1 / 4.2 | 0.6 / 1.8 |
-| l5.strong2 | 0.7 / 3.7 | 0.1 / 0.6 | 3.4 / 20.7 | 1.3 / 4.1 | 0.6 / 1.2 | 0.9 / 2.4 | 0.8 / 5.5 | 4.2 / 14.1 | 0.7 / 2.6 | 0.2 / 0.6 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.5 / 36.4 | 1.6 / 11.6 | 16.0 / 318.3 | 6.8 / 31.2 | 37.9 / 582.0 | 1.5 / 13.1 | 4.8 / 27.5 | 0.9 / 16.7 | 2.8 / 20.8 | 2.6 / 11.9 | 2.0 / 13.6 |
+| l1.moderate1 | 2.7 / 29.1 | 2.8 / 23.6 | 14.1 / 150.6 | 8.2 / 51.2 | 27.7 / 389.2 | 5.7 / 36.5 | 2.8 / 17.0 | 1.2 / 15.7 | 2.3 / 14.9 | 2.2 / 10.6 | 0.9 / 6.3 |
+| l1.moderate2 | 4.6 / 49.0 | 2.5 / 37.5 | 11.1 / 81.6 | 11.9 / 45.6 | 14.1 / 176.8 | 6.8 / 36.4 | 1.7 / 11.7 | 1.2 / 15.7 | 1.7 / 14.1 | 2.4 / 11.6 | 0.6 / 3.8 |
+| l1.strong1 | 5.4 / 65.7 | 1.2 / 29.5 | 7.9 / 57.7 | 16.4 / 70.4 | 8.7 / 67.2 | 4.9 / 23.1 | 1.9 / 24.3 | 2.3 / 66.5 | 1.9 / 37.0 | 2.7 / 12.5 | 0.8 / 3.9 |
+| l1.strong2 | 1.0 / 7.5 | 0.1 / 11.6 | 2.1 / 9.9 | 2.2 / 24.5 | 0.3 / 8.5 | 0.5 / 2.8 | 0.5 / 6.5 | 0.2 / 3.9 | 0.4 / 4.0 | 1.9 / 46.7 | 0.3 / 0.7 |
+| l2.weak | 1.9 / 7.1 | 0.7 / 4.2 | 8.1 / 77.4 | 2.0 / 7.3 | 10.0 / 41.2 | 1.8 / 8.9 | 4.1 / 14.7 | 0.6 / 25.8 | 2.6 / 31.8 | 3.1 / 14.6 | 2.5 / 9.7 |
+| l2.moderate1 | 2.0 / 8.9 | 1.4 / 6.6 | 8.0 / 45.1 | 1.9 / 10.8 | 7.8 / 27.6 | 2.6 / 10.2 | 0.9 / 6.5 | 0.8 / 13.2 | 2.0 / 13.9 | 1.8 / 8.6 | 1.0 / 4.9 |
+| l2.moderate2 | 2.2 / 10.2 | 0.5 / 3.8 | 7.7 / 40.0 | 3.1 / 11.8 | 9.1 / 38.9 | 3.0 / 12.1 | 0.7 / 5.0 | 1.0 / 27.9 | 1.5 / 13.8 | 1.8 / 8.1 | 1.1 / 3.8 |
+| l2.strong1 | 1.8 / 16.5 | 1.8 / 9.6 | 3.7 / 26.2 | 2.8 / 18.0 | 8.9 / 43.5 | 3.7 / 15.3 | 1.3 / 10.8 | 2.0 / 45.9 | 1.6 / 30.0 | 1.7 / 7.5 | 0.7 / 4.7 |
+| l2.strong2 | 1.7 / 15.9 | 1.6 / 6.0 | 3.1 / 12.1 | 4.1 / 18.8 | 1.9 / 16.4 | 1.3 / 5.2 | 0.9 / 6.3 | 2.0 / 38.2 | 0.7 / 16.8 | 1.8 / 48.8 | 0.4 / 10.8 |
+| l3.weak | 2.2 / 6.9 | 0.6 / 5.2 | 4.4 / 20.5 | 2.1 / 6.6 | 9.5 / 40.0 | 2.3 / 8.5 | 3.7 / 14.4 | 0.4 / 35.0 | 2.5 / 23.6 | 2.3 / 9.9 | 1.9 / 12.7 |
+| l3.moderate1 | 2.1 / 10.1 | 1.4 / 5.9 | 4.0 / 31.7 | 2.3 / 7.8 | 8.8 / 31.9 | 2.7 / 8.4 | 1.3 / 7.8 | 0.5 / 32.5 | 2.0 / 26.7 | 1.7 / 8.8 | 0.7 / 4.1 |
+| l3.moderate2 | 1.7 / 9.3 | 1.1 / 5.7 | 3.1 / 20.2 | 2.0 / 10.9 | 8.4 / 39.6 | 4.0 / 13.6 | 0.9 / 5.9 | 0.6 / 32.7 | 1.5 / 30.1 | 1.4 / 6.1 | 0.5 / 3.9 |
+| l3.strong1 | 3.0 / 11.8 | 1.4 / 7.4 | 2.6 / 17.5 | 4.1 / 16.3 | 8.4 / 42.3 | 4.7 / 15.1 | 1.2 / 7.3 | 1.8 / 53.9 | 1.8 / 39.5 | 1.4 / 6.6 | 0.4 / 4.9 |
+| l3.strong2 | 2.1 / 9.5 | 1.3 / 8.1 | 4.0 / 21.9 | 4.4 / 14.3 | 1.7 / 6.1 | 2.3 / 5.2 | 1.5 / 5.8 | 2.1 / 29.5 | 0.9 / 10.6 | 1.3 / 5.4 | 0.4 / 2.5 |
+| l4.weak | 1.1 / 6.4 | 0.6 / 5.2 | 3.9 / 20.7 | 1.3 / 5.6 | 10.1 / 43.6 | 1.0 / 5.4 | 3.6 / 13.1 | 0.5 / 21.6 | 1.9 / 25.1 | 2.4 / 9.6 | 1.9 / 8.1 |
+| l4.moderate1 | 2.2 / 9.2 | 1.0 / 5.8 | 2.7 / 24.1 | 2.6 / 9.2 | 6.9 / 29.7 | 1.8 / 7.5 | 1.3 / 7.4 | 0.6 / 27.3 | 1.5 / 24.4 | 1.0 / 5.1 | 0.8 / 3.8 |
+| l4.moderate2 | 1.9 / 9.3 | 1.0 / 5.5 | 2.7 / 21.5 | 1.9 / 11.5 | 8.6 / 35.1 | 3.3 / 10.7 | 0.8 / 6.5 | 0.8 / 34.3 | 1.3 / 40.1 | 1.0 / 5.0 | 1.1 / 4.8 |
+| l4.strong1 | 1.4 / 9.6 | 0.8 / 8.6 | 3.0 / 22.6 | 1.8 / 7.7 | 6.6 / 32.2 | 3.4 / 14.2 | 1.6 / 4.5 | 1.9 / 39.2 | 1.7 / 41.8 | 0.9 / 4.2 | 0.8 / 3.2 |
+| l4.strong2 | 2.1 / 6.8 | 0.9 / 6.2 | 3.5 / 22.6 | 2.5 / 9.1 | 0.9 / 3.8 | 1.2 / 3.2 | 1.6 / 4.0 | 1.7 / 17.5 | 1.0 / 12.2 | 0.9 / 3.6 | 0.3 / 1.3 |
+| l5.weak | 0.9 / 5.2 | 0.4 / 2.5 | 18.4 / 114.4 | 1.6 / 5.1 | 9.1 / 46.6 | 0.4 / 3.1 | 3.5 / 13.2 | 0.5 / 19.4 | 1.7 / 25.8 | 2.2 / 12.5 | 1.6 / 7.9 |
+| l5.moderate1 | 2.2 / 7.5 | 0.5 / 3.8 | 21.3 / 117.1 | 2.6 / 9.6 | 6.5 / 25.7 | 1.3 / 5.5 | 1.1 / 7.6 | 0.7 / 37.7 | 1.3 / 23.5 | 0.8 / 4.2 | 0.7 / 5.4 |
+| l5.moderate2 | 1.3 / 7.9 | 0.4 / 3.2 | 18.2 / 105.0 | 2.1 / 9.0 | 8.9 / 45.6 | 3.0 / 12.6 | 0.9 / 6.9 | 0.9 / 57.0 | 1.3 / 51.8 | 0.8 / 3.9 | 0.6 / 3.3 |
+| l5.strong1 | 0.6 / 4.4 | 1.0 / 3.8 | 15.3 / 90.6 | 1.4 / 8.5 | 6.6 / 29.7 | 3.2 / 11.4 | 1.6 / 4.5 | 2.2 / 42.3 | 2.3 / 49.7 | 0.7 / 20.3 | 0.6 / 2.5 |
+| l5.strong2 | 0.8 / 4.6 | 0.4 / 2.3 | 11.0 / 56.0 | 1.3 / 6.0 | 0.7 / 3.4 | 0.4 / 1.2 | 1.1 / 3.3 | 0.9 / 10.5 | 1.0 / 9.0 | 0.7 / 3.5 | 0.2 / 0.8 |
 
-12 of 250 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gm in l1.weak (10 %), gds in l1.weak (29 %), id in l1.weak (58 %), gds in l1.moderate1 (28 %), id in l1.moderate1 (37 %), id in l1.moderate2 (17 %), id in l1.strong1 (14 %), gds in l2.weak (11 %), gds in l2.moderate1 (13 %), gds in l2.moderate2 (10 %), id in l2.strong1 (12 %), gds in l3.strong2 (11 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
 
-## 4 nfet_01v8 at ff_hot
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.1 / 20.8 | 1.6 / 10.3 | 23.2 / 343.2 |
+| l1.moderate1 | 2.3 / 12.6 | 1.3 / 4.5 | 18.0 / 260.9 |
+| l1.moderate2 | 1.9 / 12.5 | 1.3 / 5.6 | 10.3 / 95.0 |
+| l1.strong1 | 2.1 / 32.7 | 1.5 / 6.5 | 8.5 / 64.2 |
+| l1.strong2 | 0.4 / 2.6 | 1.5 / 2.3 | 0.4 / 0.7 |
+| l2.weak | 3.0 / 19.3 | 2.2 / 7.2 | 9.3 / 35.1 |
+| l2.moderate1 | 2.1 / 13.4 | 1.2 / 5.2 | 7.2 / 22.4 |
+| l2.moderate2 | 1.7 / 13.8 | 1.1 / 7.3 | 8.7 / 33.5 |
+| l2.strong1 | 1.7 / 27.3 | 1.1 / 4.4 | 8.5 / 32.5 |
+| l2.strong2 | 0.7 / 10.6 | 1.2 / 17.5 | 1.3 / 4.6 |
+| l3.weak | 2.9 / 20.1 | 1.9 / 7.3 | 8.6 / 35.7 |
+| l3.moderate1 | 2.0 / 26.1 | 1.2 / 4.4 | 7.3 / 26.6 |
+| l3.moderate2 | 1.4 / 27.0 | 0.9 / 3.9 | 8.4 / 26.8 |
+| l3.strong1 | 1.7 / 39.5 | 0.9 / 3.6 | 8.5 / 31.4 |
+| l3.strong2 | 0.9 / 10.1 | 0.8 / 3.1 | 1.3 / 5.3 |
+| l4.weak | 1.9 / 25.1 | 1.9 / 7.4 | 9.8 / 31.6 |
+| l4.moderate1 | 1.6 / 15.4 | 0.8 / 4.6 | 6.6 / 23.7 |
+| l4.moderate2 | 1.6 / 30.7 | 0.7 / 4.5 | 8.4 / 31.7 |
+| l4.strong1 | 1.8 / 41.8 | 0.6 / 2.3 | 6.4 / 26.3 |
+| l4.strong2 | 1.0 / 9.5 | 0.6 / 2.0 | 0.8 / 3.0 |
+| l5.weak | 1.7 / 20.2 | 2.0 / 12.5 | 8.8 / 46.6 |
+| l5.moderate1 | 1.3 / 23.5 | 0.7 / 3.7 | 6.5 / 24.4 |
+| l5.moderate2 | 1.4 / 51.8 | 0.7 / 3.9 | 8.5 / 31.2 |
+| l5.strong1 | 2.4 / 41.0 | 0.5 / 11.1 | 6.5 / 24.3 |
+| l5.strong2 | 0.9 / 5.1 | 0.5 / 2.1 | 1.0 / 2.8 |
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.5 / 8.4 | 6.0 / 36.9 | 24.0 / 79.5 | 47.1 / 176.9 | 1.5 / 10.6 | 3.4 / 14.0 | 0.6 / 9.4 | 6.4 / 50.3 | 3.5 / 20.3 | 1.1 / 5.2 |
-| l1.moderate1 | 3.9 / 20.6 | 4.5 / 16.3 | 25.7 / 87.1 | 31.8 / 127.9 | 4.3 / 25.3 | 2.1 / 10.3 | 0.9 / 7.9 | 5.7 / 21.6 | 3.4 / 24.2 | 0.8 / 3.7 |
-| l1.moderate2 | 6.7 / 35.9 | 3.3 / 19.6 | 11.0 / 54.5 | 13.6 / 76.1 | 5.5 / 26.3 | 1.5 / 7.1 | 1.0 / 7.9 | 5.3 / 18.8 | 3.6 / 10.5 | 0.7 / 2.3 |
-| l1.strong1 | 7.3 / 26.4 | 1.6 / 15.1 | 7.8 / 40.5 | 9.1 / 34.4 | 4.8 / 17.5 | 1.8 / 15.2 | 1.5 / 23.9 | 5.2 / 19.6 | 3.6 / 14.4 | 0.5 / 2.1 |
-| l2.weak | 1.5 / 4.6 | 0.5 / 2.5 | 10.6 / 36.2 | 3.7 / 17.7 | 1.3 / 4.8 | 2.4 / 8.7 | 0.5 / 8.5 | 6.1 / 27.9 | 3.1 / 11.7 | 1.9 / 7.1 |
-| l2.moderate1 | 2.7 / 6.7 | 1.4 / 7.9 | 10.8 / 37.3 | 4.9 / 13.5 | 2.9 / 7.5 | 1.3 / 3.9 | 0.9 / 9.6 | 5.1 / 22.2 | 2.6 / 7.7 | 1.2 / 3.3 |
-| l2.moderate2 | 1.9 / 10.6 | 1.6 / 7.7 | 9.3 / 35.1 | 8.9 / 20.6 | 2.6 / 6.3 | 0.7 / 4.0 | 1.1 / 8.2 | 5.0 / 18.4 | 2.5 / 7.0 | 1.2 / 3.7 |
-| l2.strong1 | 1.3 / 9.6 | 2.3 / 6.5 | 4.5 / 20.3 | 8.4 / 26.8 | 2.0 / 7.3 | 0.7 / 4.6 | 1.8 / 15.2 | 4.7 / 17.0 | 2.6 / 8.0 | 0.8 / 2.7 |
-| l3.weak | 0.8 / 5.0 | 1.3 / 4.4 | 4.0 / 23.6 | 4.6 / 20.8 | 1.3 / 4.8 | 3.7 / 9.3 | 0.3 / 23.1 | 5.8 / 27.6 | 2.5 / 9.7 | 1.7 / 5.8 |
-| l3.moderate1 | 2.4 / 6.2 | 0.4 / 3.2 | 3.3 / 17.0 | 5.0 / 14.5 | 1.7 / 5.0 | 1.3 / 8.1 | 0.4 / 11.7 | 5.1 / 17.9 | 1.9 / 6.4 | 1.4 / 3.5 |
-| l3.moderate2 | 2.0 / 8.7 | 1.2 / 4.6 | 3.1 / 17.7 | 8.2 / 18.9 | 2.8 / 6.6 | 1.1 / 5.0 | 0.7 / 17.6 | 4.9 / 16.5 | 1.7 / 5.3 | 1.1 / 3.4 |
-| l3.strong1 | 2.9 / 8.2 | 1.2 / 6.4 | 3.5 / 18.5 | 8.3 / 29.7 | 3.5 / 9.2 | 1.2 / 4.5 | 1.7 / 24.1 | 4.7 / 16.9 | 1.7 / 10.6 | 1.2 / 3.9 |
-| l4.weak | 0.8 / 2.8 | 0.8 / 3.0 | 2.4 / 8.6 | 3.9 / 22.3 | 0.8 / 4.1 | 2.8 / 10.1 | 0.5 / 26.6 | 5.2 / 19.4 | 1.9 / 11.2 | 1.3 / 4.7 |
-| l4.moderate1 | 2.3 / 6.6 | 0.2 / 1.5 | 2.3 / 14.3 | 4.2 / 11.9 | 1.3 / 3.0 | 1.5 / 8.2 | 0.5 / 14.2 | 5.0 / 18.1 | 1.4 / 4.7 | 0.7 / 3.1 |
-| l4.moderate2 | 1.9 / 9.7 | 0.7 / 5.6 | 1.6 / 17.8 | 8.1 / 22.6 | 2.6 / 6.2 | 0.9 / 4.1 | 0.7 / 15.6 | 4.7 / 15.9 | 1.3 / 4.5 | 0.8 / 3.6 |
-| l4.strong1 | 1.3 / 5.7 | 0.7 / 3.1 | 1.5 / 13.4 | 6.5 / 21.0 | 2.5 / 6.8 | 0.7 / 3.3 | 1.9 / 25.9 | 4.7 / 17.8 | 1.2 / 3.9 | 1.0 / 2.8 |
-| l4.strong2 | 2.5 / 6.3 | 0.7 / 4.9 | 3.7 / 21.6 | 0.7 / 2.2 | 0.6 / 1.5 | 0.6 / 2.0 | 4.0 / 35.4 | 5.7 / 22.8 | 1.1 / 4.0 | 0.3 / 1.6 |
-| l5.weak | 0.7 / 2.4 | 0.1 / 0.9 | 6.8 / 20.5 | 2.7 / 18.7 | 0.3 / 1.3 | 1.5 / 7.3 | 0.5 / 18.4 | 5.2 / 19.3 | 1.7 / 8.5 | 1.0 / 4.1 |
-| l5.moderate1 | 2.3 / 6.8 | 0.4 / 2.7 | 6.5 / 18.8 | 3.4 / 11.1 | 0.8 / 2.8 | 1.3 / 6.3 | 0.6 / 14.4 | 4.8 / 16.7 | 1.5 / 4.7 | 0.6 / 2.2 |
-| l5.moderate2 | 1.9 / 9.6 | 0.5 / 3.7 | 4.5 / 21.7 | 8.4 / 22.6 | 2.3 / 6.6 | 1.0 / 4.4 | 0.8 / 18.5 | 4.7 / 18.0 | 1.3 / 4.0 | 1.1 / 3.0 |
-| l5.strong1 | 1.0 / 4.3 | 1.2 / 4.3 | 4.1 / 24.7 | 6.0 / 19.9 | 1.9 / 6.1 | 1.4 / 4.2 | 1.9 / 20.6 | 5.2 / 19.7 | 1.1 / 4.1 | 0.8 / 2.0 |
-| l5.strong2 | 0.9 / 3.2 | 0.2 / 0.6 | 2.3 / 10.3 | 0.7 / 1.8 | 0.5 / 0.8 | 0.6 / 1.2 | 0.7 / 3.4 | 4.1 / 15.0 | 1.2 / 4.5 | 0.1 / 0.5 |
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 32.5 / 263.8 | 2.3 / 27.7 | 10.2 / 237.3 | 6.1 / 27.4 | 1.2 / 13.1 |
+| l1.moderate1 | 20.8 / 197.3 | 2.4 / 17.4 | 10.6 / 74.6 | 6.8 / 26.6 | 5.2 / 36.5 |
+| l1.moderate2 | 13.4 / 126.1 | 4.1 / 25.2 | 8.5 / 51.9 | 11.0 / 40.5 | 6.9 / 36.4 |
+| l1.strong1 | 8.4 / 56.5 | 4.8 / 55.7 | 6.4 / 56.4 | 15.5 / 51.1 | 4.5 / 23.1 |
+| l1.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
+| l2.weak | 11.3 / 31.1 | 1.7 / 6.3 | 7.1 / 62.7 | 1.9 / 6.1 | 1.5 / 7.9 |
+| l2.moderate1 | 8.7 / 23.6 | 1.9 / 8.6 | 6.6 / 34.6 | 1.8 / 10.5 | 2.6 / 10.2 |
+| l2.moderate2 | 10.1 / 28.7 | 2.3 / 10.2 | 6.3 / 38.5 | 3.2 / 10.5 | 3.3 / 10.3 |
+| l2.strong1 | 9.6 / 37.9 | 1.7 / 14.6 | 3.4 / 25.1 | 2.6 / 12.4 | 3.7 / 14.7 |
+| l2.strong2 | 1.3 / 16.4 | 1.5 / 5.8 | 3.0 / 11.3 | 1.8 / 8.2 | 1.1 / 5.2 |
+| l3.weak | 10.8 / 34.3 | 2.0 / 6.9 | 4.1 / 20.3 | 1.9 / 6.6 | 1.9 / 7.3 |
+| l3.moderate1 | 9.2 / 31.9 | 2.0 / 9.6 | 3.7 / 19.2 | 2.3 / 7.0 | 2.2 / 8.3 |
+| l3.moderate2 | 9.9 / 30.2 | 1.8 / 8.7 | 2.8 / 20.2 | 2.1 / 9.2 | 4.2 / 12.4 |
+| l3.strong1 | 9.0 / 35.8 | 2.4 / 11.8 | 2.5 / 15.0 | 3.5 / 15.1 | 4.9 / 13.9 |
+| l3.strong2 | 1.1 / 5.1 | 1.7 / 8.4 | 3.3 / 21.4 | 3.5 / 14.3 | 1.7 / 5.1 |
+| l4.weak | 11.2 / 32.4 | 1.1 / 4.9 | 3.7 / 20.7 | 1.6 / 4.5 | 0.9 / 5.4 |
+| l4.moderate1 | 7.8 / 29.7 | 2.3 / 7.2 | 2.5 / 18.8 | 3.0 / 7.6 | 1.8 / 7.2 |
+| l4.moderate2 | 9.8 / 24.6 | 2.1 / 6.7 | 2.3 / 21.5 | 2.0 / 8.1 | 3.7 / 9.4 |
+| l4.strong1 | 7.5 / 28.4 | 1.4 / 8.4 | 2.6 / 22.6 | 2.0 / 7.4 | 4.0 / 11.0 |
+| l4.strong2 | 0.8 / 2.8 | 1.6 / 5.8 | 2.8 / 22.6 | 2.7 / 9.1 | 1.1 / 3.2 |
+| l5.weak | 10.9 / 31.4 | 1.0 / 4.4 | 19.9 / 60.2 | 1.7 / 5.1 | 0.3 / 3.1 |
+| l5.moderate1 | 8.3 / 24.4 | 2.3 / 7.0 | 20.9 / 58.9 | 2.9 / 8.2 | 1.6 / 5.0 |
+| l5.moderate2 | 10.0 / 35.2 | 1.4 / 6.5 | 19.1 / 65.2 | 2.3 / 8.2 | 3.4 / 9.6 |
+| l5.strong1 | 8.1 / 27.7 | 0.6 / 4.3 | 16.2 / 65.3 | 1.5 / 6.1 | 4.0 / 9.3 |
+| l5.strong2 | 0.6 / 2.5 | 0.9 / 4.3 | 12.4 / 56.0 | 1.7 / 6.0 | 0.4 / 1.2 |
 
-8 of 220 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (24 %), id in l1.weak (47 %), gds in l1.moderate1 (26 %), id in l1.moderate1 (32 %), gds in l1.moderate2 (11 %), id in l1.moderate2 (14 %), gds in l2.weak (11 %), gds in l2.moderate1 (11 %).
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 10.9 | 9.7 | 10.7 | 8.2 | 9.7 | 11.6 | 12.2 | 12.0 | 8.0 | 12.9 | 12.0 | 9.5 |
+| l2 | 5.3 | 8.7 | 5.8 | 4.4 | 4.5 | 4.4 | 3.9 | 3.3 | 4.0 | 7.0 | 6.4 | 9.5 |
+| l3 | 4.5 | 3.1 | 2.9 | 3.9 | 4.0 | 3.0 | 2.6 | 2.5 | 2.4 | 3.2 | 2.5 | 3.5 |
+| l4 | 3.0 | 6.4 | 7.9 | 4.4 | 2.1 | 1.8 | 1.8 | 1.8 | 1.8 | 1.9 | 2.0 | 2.1 |
+| l5 | 8.3 | 10.1 | 11.5 | 20.7 | 28.5 | 23.3 | 25.0 | 21.0 | 13.5 | 13.8 | 10.8 | 11.0 |
+
+14 of 275 models have a mean held-out error above 10 %: gds in l1.weak (16 %), id in l1.weak (38 %), gds in l1.moderate1 (14 %), id in l1.moderate1 (28 %), gds in l1.moderate2 (11 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (16 %), id in l4.weak (10 %), gds in l5.weak (18 %), gds in l5.moderate1 (21 %), gds in l5.moderate2 (18 %), gds in l5.strong1 (15 %), gds in l5.strong2 (11 %).
+
+## 6 nfet_01v8 at ff_hot
+
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
+
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.2 / 23.4 | 1.7 / 20.0 | 16.1 / 216.4 | 8.1 / 38.6 | 29.6 / 335.1 | 1.3 / 12.7 | 3.9 / 23.1 | 0.8 / 12.6 | 2.4 / 14.8 | 2.6 / 10.5 | 1.6 / 11.2 |
+| l1.moderate1 | 2.3 / 12.9 | 2.2 / 24.7 | 16.3 / 151.5 | 10.8 / 103.1 | 22.1 / 261.2 | 4.7 / 31.5 | 2.4 / 16.0 | 1.0 / 13.2 | 2.0 / 12.2 | 2.2 / 10.7 | 0.8 / 5.6 |
+| l1.moderate2 | 5.2 / 29.0 | 1.8 / 23.2 | 11.2 / 70.1 | 11.8 / 49.5 | 12.7 / 126.1 | 5.8 / 31.7 | 1.7 / 10.5 | 1.2 / 11.7 | 1.5 / 11.6 | 2.0 / 11.0 | 0.6 / 3.9 |
+| l1.strong1 | 5.4 / 41.0 | 1.3 / 14.0 | 7.9 / 57.7 | 14.9 / 78.1 | 7.3 / 46.2 | 4.6 / 18.2 | 1.4 / 19.6 | 1.7 / 20.7 | 1.4 / 23.9 | 2.3 / 11.6 | 0.7 / 3.5 |
+| l2.weak | 1.2 / 48.2 | 0.5 / 3.6 | 8.1 / 46.0 | 1.8 / 6.2 | 9.5 / 36.6 | 1.5 / 11.6 | 3.8 / 12.9 | 0.6 / 29.8 | 2.7 / 14.8 | 2.8 / 12.7 | 2.3 / 8.5 |
+| l2.moderate1 | 2.3 / 8.6 | 0.6 / 4.2 | 7.7 / 42.6 | 2.1 / 8.9 | 8.1 / 29.6 | 2.8 / 9.9 | 1.1 / 5.4 | 0.8 / 23.7 | 1.8 / 16.1 | 1.8 / 8.3 | 1.0 / 4.3 |
+| l2.moderate2 | 2.2 / 12.4 | 1.0 / 4.5 | 6.4 / 36.4 | 2.9 / 13.4 | 8.2 / 35.7 | 3.1 / 10.8 | 0.8 / 4.3 | 1.0 / 19.2 | 1.2 / 14.4 | 1.7 / 15.1 | 0.6 / 4.9 |
+| l2.strong1 | 1.4 / 12.4 | 1.4 / 6.8 | 3.5 / 24.1 | 3.0 / 16.2 | 6.4 / 40.5 | 2.7 / 9.8 | 0.6 / 4.8 | 1.6 / 27.8 | 1.2 / 25.8 | 1.7 / 6.7 | 0.4 / 3.9 |
+| l3.weak | 1.5 / 6.2 | 0.4 / 2.7 | 4.4 / 34.2 | 1.6 / 5.3 | 8.1 / 34.0 | 2.2 / 8.5 | 3.8 / 14.9 | 0.3 / 44.3 | 2.5 / 29.5 | 2.7 / 13.6 | 1.7 / 7.8 |
+| l3.moderate1 | 2.6 / 8.2 | 0.5 / 3.4 | 3.7 / 17.6 | 2.7 / 8.2 | 7.3 / 23.6 | 2.5 / 8.7 | 1.5 / 5.8 | 0.6 / 37.1 | 1.6 / 20.7 | 1.8 / 8.6 | 0.9 / 5.3 |
+| l3.moderate2 | 1.4 / 15.6 | 1.1 / 6.3 | 2.9 / 34.2 | 2.4 / 13.4 | 8.8 / 45.5 | 4.3 / 12.7 | 0.9 / 4.9 | 0.9 / 30.4 | 1.4 / 27.1 | 1.5 / 9.5 | 0.7 / 4.4 |
+| l3.strong1 | 2.3 / 11.1 | 1.3 / 7.7 | 2.5 / 15.9 | 3.6 / 14.2 | 6.1 / 35.3 | 3.5 / 10.1 | 0.7 / 5.4 | 1.7 / 40.7 | 1.6 / 23.2 | 1.3 / 6.3 | 0.4 / 3.7 |
+| l4.weak | 0.8 / 4.8 | 0.5 / 2.5 | 3.4 / 16.0 | 1.0 / 4.8 | 7.3 / 36.0 | 0.8 / 3.7 | 3.6 / 15.4 | 0.5 / 27.1 | 2.0 / 31.7 | 2.3 / 11.6 | 1.4 / 8.6 |
+| l4.moderate1 | 2.3 / 8.3 | 0.4 / 3.5 | 2.1 / 23.4 | 2.5 / 6.9 | 5.9 / 23.1 | 1.4 / 6.2 | 1.3 / 5.9 | 0.6 / 17.8 | 1.5 / 23.5 | 1.4 / 8.0 | 0.8 / 3.6 |
+| l4.moderate2 | 1.9 / 15.1 | 0.6 / 4.2 | 2.3 / 21.0 | 2.2 / 14.6 | 9.3 / 29.7 | 3.0 / 10.8 | 0.8 / 5.4 | 0.9 / 29.9 | 1.5 / 29.5 | 1.0 / 5.4 | 0.6 / 3.9 |
+| l4.strong1 | 1.0 / 8.4 | 0.5 / 4.3 | 2.9 / 21.3 | 2.1 / 9.4 | 5.7 / 33.9 | 2.5 / 12.6 | 1.5 / 3.8 | 1.8 / 47.5 | 1.8 / 42.1 | 1.0 / 3.8 | 0.9 / 3.2 |
+| l4.strong2 | 0.9 / 5.1 | 0.4 / 4.4 | 10.8 / 38.9 | 1.1 / 4.6 | 1.3 / 13.9 | 0.5 / 1.5 | 0.4 / 1.1 | 2.6 / 37.3 | 1.9 / 25.6 | 0.4 / 0.9 | 0.2 / 1.0 |
+| l5.weak | 1.1 / 3.4 | 0.2 / 1.5 | 20.0 / 98.8 | 1.1 / 5.3 | 7.9 / 33.0 | 0.3 / 2.4 | 2.9 / 10.8 | 0.7 / 26.3 | 1.6 / 22.8 | 2.0 / 9.6 | 1.3 / 9.4 |
+| l5.moderate1 | 2.1 / 7.3 | 0.4 / 3.0 | 20.4 / 183.9 | 2.5 / 8.2 | 5.6 / 22.9 | 1.2 / 5.8 | 1.1 / 5.9 | 0.8 / 21.8 | 1.6 / 21.1 | 0.9 / 4.6 | 0.6 / 4.9 |
+| l5.moderate2 | 1.9 / 11.0 | 0.5 / 3.5 | 17.1 / 88.3 | 1.7 / 11.1 | 8.4 / 40.4 | 2.9 / 10.9 | 0.9 / 5.5 | 1.1 / 27.3 | 1.5 / 43.3 | 0.8 / 4.7 | 0.5 / 3.5 |
+| l5.strong1 | 0.7 / 5.9 | 1.2 / 5.2 | 13.3 / 100.0 | 1.4 / 7.3 | 5.5 / 26.8 | 2.3 / 9.9 | 1.5 / 4.5 | 2.3 / 79.6 | 2.0 / 35.9 | 0.7 / 3.5 | 0.8 / 3.0 |
+| l5.strong2 | 1.2 / 5.2 | 0.2 / 0.8 | 4.6 / 32.9 | 1.0 / 3.4 | 0.5 / 1.7 | 0.4 / 0.7 | 0.3 / 0.9 | 0.8 / 4.8 | 0.7 / 17.3 | 0.5 / 1.9 | 0.1 / 0.3 |
+
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 2.6 / 14.4 | 2.2 / 7.8 | 18.2 / 218.9 |
+| l1.moderate1 | 2.0 / 12.2 | 1.3 / 5.7 | 14.5 / 188.0 |
+| l1.moderate2 | 1.6 / 9.8 | 1.1 / 5.0 | 9.7 / 89.4 |
+| l1.strong1 | 1.7 / 20.5 | 1.4 / 6.0 | 6.6 / 38.2 |
+| l2.weak | 3.2 / 10.0 | 1.9 / 5.8 | 9.5 / 34.1 |
+| l2.moderate1 | 1.8 / 12.2 | 1.2 / 7.6 | 8.2 / 25.8 |
+| l2.moderate2 | 1.2 / 10.0 | 1.0 / 5.9 | 8.3 / 34.3 |
+| l2.strong1 | 1.3 / 25.5 | 1.1 / 5.0 | 6.1 / 25.8 |
+| l3.weak | 2.8 / 20.5 | 2.1 / 7.6 | 8.3 / 30.4 |
+| l3.moderate1 | 1.5 / 17.0 | 1.4 / 5.0 | 6.9 / 23.5 |
+| l3.moderate2 | 1.2 / 22.5 | 1.0 / 9.1 | 8.3 / 28.1 |
+| l3.strong1 | 1.6 / 22.8 | 0.9 / 3.1 | 5.9 / 22.9 |
+| l4.weak | 2.0 / 22.2 | 1.9 / 8.0 | 7.2 / 27.4 |
+| l4.moderate1 | 1.6 / 17.1 | 1.0 / 3.9 | 5.3 / 17.9 |
+| l4.moderate2 | 1.5 / 24.2 | 0.9 / 4.4 | 9.1 / 29.6 |
+| l4.strong1 | 1.8 / 42.1 | 0.8 / 3.7 | 5.5 / 28.8 |
+| l4.strong2 | 0.3 / 1.1 | 0.2 / 0.6 | 0.9 / 1.1 |
+| l5.weak | 1.6 / 20.3 | 1.8 / 9.6 | 7.6 / 29.8 |
+| l5.moderate1 | 1.5 / 14.7 | 0.8 / 4.2 | 6.2 / 20.0 |
+| l5.moderate2 | 1.7 / 20.6 | 0.8 / 4.0 | 8.6 / 28.7 |
+| l5.strong1 | 1.9 / 27.1 | 0.6 / 2.6 | 5.2 / 22.0 |
+| l5.strong2 | 0.4 / 1.8 | 0.7 / 1.1 | 0.8 / 1.7 |
+
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
+
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 23.2 / 250.8 | 1.9 / 13.9 | 12.8 / 94.6 | 6.7 / 25.0 | 1.2 / 12.7 |
+| l1.moderate1 | 17.4 / 187.8 | 2.1 / 8.7 | 11.4 / 118.2 | 8.1 / 27.0 | 4.2 / 31.5 |
+| l1.moderate2 | 12.4 / 88.5 | 4.8 / 19.6 | 8.8 / 52.1 | 10.5 / 43.9 | 5.9 / 31.7 |
+| l1.strong1 | 7.7 / 37.8 | 4.8 / 40.9 | 6.2 / 54.9 | 14.0 / 46.4 | 4.2 / 16.2 |
+| l2.weak | 10.4 / 34.1 | 1.2 / 12.4 | 6.9 / 42.7 | 1.7 / 5.9 | 1.3 / 5.4 |
+| l2.moderate1 | 8.1 / 25.3 | 2.3 / 7.0 | 6.5 / 37.0 | 2.0 / 7.5 | 2.6 / 9.9 |
+| l2.moderate2 | 9.0 / 25.5 | 2.2 / 12.4 | 5.3 / 35.2 | 2.9 / 13.4 | 3.3 / 8.8 |
+| l2.strong1 | 7.4 / 27.1 | 1.4 / 9.8 | 3.3 / 22.0 | 2.8 / 11.9 | 2.9 / 8.4 |
+| l3.weak | 9.5 / 30.1 | 1.6 / 5.1 | 4.0 / 22.2 | 1.8 / 5.3 | 1.9 / 7.1 |
+| l3.moderate1 | 6.9 / 20.7 | 2.5 / 8.1 | 3.4 / 17.6 | 2.8 / 8.2 | 2.3 / 8.6 |
+| l3.moderate2 | 11.1 / 32.8 | 1.6 / 10.6 | 2.7 / 25.9 | 2.6 / 9.7 | 5.1 / 12.7 |
+| l3.strong1 | 7.2 / 29.9 | 2.0 / 11.1 | 2.5 / 14.1 | 3.4 / 12.6 | 3.6 / 10.1 |
+| l4.weak | 8.5 / 31.3 | 0.9 / 4.6 | 3.3 / 14.6 | 1.2 / 3.3 | 0.8 / 3.2 |
+| l4.moderate1 | 6.8 / 22.8 | 2.3 / 6.3 | 2.0 / 22.7 | 2.6 / 6.7 | 1.6 / 6.2 |
+| l4.moderate2 | 11.3 / 25.4 | 2.1 / 9.5 | 2.1 / 21.0 | 2.3 / 11.1 | 3.7 / 8.1 |
+| l4.strong1 | 7.2 / 28.2 | 1.0 / 8.4 | 2.6 / 21.1 | 2.3 / 9.4 | 2.9 / 11.5 |
+| l4.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
+| l5.weak | 9.4 / 28.5 | 1.3 / 3.3 | 19.8 / 60.5 | 1.2 / 4.5 | 0.3 / 2.4 |
+| l5.moderate1 | 6.8 / 18.7 | 2.2 / 7.3 | 22.0 / 63.5 | 2.6 / 7.7 | 1.3 / 5.8 |
+| l5.moderate2 | 10.1 / 27.0 | 2.1 / 9.4 | 18.2 / 61.2 | 1.9 / 8.9 | 3.4 / 8.1 |
+| l5.strong1 | 7.0 / 24.0 | 0.7 / 5.7 | 14.2 / 70.3 | 1.5 / 6.3 | 2.7 / 7.9 |
+| l5.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 10.1 | 10.1 | 10.5 | 8.2 | 10.9 | 12.1 | 13.5 | 13.2 | 8.4 | 13.9 | 14.0 | 11.0 |
+| l2 | 5.9 | 8.1 | 5.5 | 4.2 | 4.1 | 5.0 | 3.5 | 3.0 | 4.1 | 7.0 | 6.5 | 9.1 |
+| l3 | 4.4 | 3.3 | 3.1 | 3.8 | 3.3 | 2.8 | 1.9 | 2.0 | 2.4 | 3.1 | 2.7 | 4.3 |
+| l4 | 3.1 | 5.0 | 5.8 | 4.0 | 2.0 | 1.8 | 1.8 | 1.8 | 1.7 | 1.9 | 2.1 | 2.2 |
+| l5 | 7.7 | 10.0 | 10.5 | 19.9 | 27.6 | 22.0 | 24.4 | 20.9 | 13.8 | 13.8 | 11.1 | 11.2 |
+
+14 of 242 models have a mean held-out error above 10 %: gds in l1.weak (16 %), id in l1.weak (30 %), gds in l1.moderate1 (16 %), gmb in l1.moderate1 (11 %), id in l1.moderate1 (22 %), gds in l1.moderate2 (11 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (15 %), gds in l4.strong2 (11 %), gds in l5.weak (20 %), gds in l5.moderate1 (20 %), gds in l5.moderate2 (17 %), gds in l5.strong1 (13 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -162,6 +424,7 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | gm | 0 | too few swept points |
 | l1.strong2 | inv_gm | 0 | too few swept points |
 | l1.strong2 | gds | 0 | too few swept points |
+| l1.strong2 | gmb | 0 | too few swept points |
 | l1.strong2 | id | 0 | too few swept points |
 | l1.strong2 | vdsat | 0 | too few swept points |
 | l1.strong2 | cgs | 0 | too few swept points |
@@ -169,58 +432,126 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 7 | too few swept points |
-| l2.strong2 | inv_gm | 7 | too few swept points |
-| l2.strong2 | gds | 7 | too few swept points |
-| l2.strong2 | id | 7 | too few swept points |
-| l2.strong2 | vdsat | 7 | too few swept points |
-| l2.strong2 | cgs | 7 | too few swept points |
-| l2.strong2 | cgd | 7 | too few swept points |
-| l2.strong2 | cdb | 7 | too few swept points |
-| l2.strong2 | csb | 7 | too few swept points |
-| l2.strong2 | cgg | 7 | too few swept points |
-| l3.strong2 | gm | 25 | too few swept points |
-| l3.strong2 | inv_gm | 25 | too few swept points |
-| l3.strong2 | gds | 25 | too few swept points |
-| l3.strong2 | id | 25 | too few swept points |
-| l3.strong2 | vdsat | 25 | too few swept points |
-| l3.strong2 | cgs | 25 | too few swept points |
-| l3.strong2 | cgd | 25 | too few swept points |
-| l3.strong2 | cdb | 25 | too few swept points |
-| l3.strong2 | csb | 25 | too few swept points |
-| l3.strong2 | cgg | 25 | too few swept points |
+| l2.strong2 | gm | 11 | too few swept points |
+| l2.strong2 | inv_gm | 11 | too few swept points |
+| l2.strong2 | gds | 11 | too few swept points |
+| l2.strong2 | gmb | 11 | too few swept points |
+| l2.strong2 | id | 11 | too few swept points |
+| l2.strong2 | vdsat | 11 | too few swept points |
+| l2.strong2 | cgs | 11 | too few swept points |
+| l2.strong2 | cgd | 11 | too few swept points |
+| l2.strong2 | cdb | 11 | too few swept points |
+| l2.strong2 | csb | 11 | too few swept points |
+| l2.strong2 | cgg | 11 | too few swept points |
+| l3.strong2 | gm | 42 | too few swept points |
+| l3.strong2 | inv_gm | 42 | too few swept points |
+| l3.strong2 | gds | 42 | too few swept points |
+| l3.strong2 | gmb | 42 | too few swept points |
+| l3.strong2 | id | 42 | too few swept points |
+| l3.strong2 | vdsat | 42 | too few swept points |
+| l3.strong2 | cgs | 42 | too few swept points |
+| l3.strong2 | cgd | 42 | too few swept points |
+| l3.strong2 | cdb | 42 | too few swept points |
+| l3.strong2 | csb | 42 | too few swept points |
+| l3.strong2 | cgg | 42 | too few swept points |
 
-## 5 nfet_01v8 at fs_cold
+## 7 nfet_01v8 at fs_cold
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 3.0 / 30.3 | 1.1 / 9.0 | 12.2 / 76.8 | 44.3 / 194.2 | 1.6 / 13.1 | 7.4 / 18.9 | 0.6 / 9.7 | 6.7 / 32.9 | 3.7 / 14.0 | 2.9 / 8.0 |
-| l1.moderate1 | 5.1 / 33.0 | 2.4 / 10.4 | 9.1 / 43.2 | 31.6 / 101.3 | 9.8 / 33.4 | 4.0 / 11.8 | 0.8 / 8.8 | 5.7 / 20.4 | 3.5 / 19.3 | 1.7 / 4.5 |
-| l1.moderate2 | 6.1 / 28.5 | 1.7 / 6.0 | 9.2 / 32.2 | 23.9 / 123.5 | 13.0 / 32.2 | 1.6 / 8.4 | 0.8 / 16.6 | 5.3 / 21.5 | 3.6 / 14.0 | 1.2 / 3.4 |
-| l1.strong1 | 4.5 / 25.9 | 1.1 / 12.7 | 6.8 / 37.3 | 14.9 / 44.1 | 4.0 / 13.1 | 3.0 / 19.0 | 1.6 / 42.8 | 5.3 / 58.2 | 3.5 / 10.4 | 0.7 / 2.1 |
-| l2.weak | 1.6 / 9.8 | 0.5 / 3.3 | 10.9 / 29.8 | 13.3 / 34.6 | 1.9 / 6.8 | 2.9 / 14.0 | 0.8 / 9.0 | 6.4 / 31.3 | 2.9 / 9.4 | 1.8 / 5.8 |
-| l2.moderate1 | 1.5 / 8.8 | 1.0 / 4.8 | 13.2 / 30.8 | 12.3 / 31.5 | 4.2 / 8.1 | 1.5 / 5.2 | 1.0 / 11.8 | 5.7 / 34.2 | 2.9 / 14.3 | 1.5 / 4.3 |
-| l2.moderate2 | 1.0 / 6.4 | 0.8 / 5.4 | 9.1 / 26.8 | 13.1 / 32.5 | 3.3 / 11.4 | 1.2 / 4.2 | 1.6 / 18.3 | 5.1 / 19.7 | 2.7 / 19.1 | 1.1 / 3.4 |
-| l2.strong1 | 1.2 / 8.3 | 1.5 / 9.1 | 4.3 / 16.2 | 13.0 / 42.1 | 4.4 / 10.3 | 2.5 / 8.8 | 2.5 / 20.2 | 4.8 / 19.8 | 2.6 / 7.5 | 0.6 / 2.7 |
-| l3.weak | 2.9 / 9.4 | 0.7 / 4.6 | 4.8 / 26.2 | 7.4 / 20.9 | 1.6 / 5.1 | 5.6 / 33.9 | 0.4 / 18.4 | 5.9 / 30.0 | 2.7 / 11.5 | 2.3 / 5.9 |
-| l3.moderate1 | 1.8 / 9.9 | 1.2 / 5.1 | 3.3 / 15.0 | 8.9 / 22.7 | 2.5 / 5.8 | 2.0 / 6.3 | 0.5 / 17.9 | 5.2 / 19.7 | 2.5 / 7.1 | 1.1 / 3.2 |
-| l3.moderate2 | 1.3 / 5.6 | 1.5 / 7.5 | 3.1 / 20.3 | 12.6 / 31.8 | 3.7 / 8.5 | 1.4 / 5.6 | 0.9 / 23.7 | 4.9 / 19.4 | 2.0 / 8.0 | 0.9 / 3.4 |
-| l3.strong1 | 3.1 / 8.9 | 1.6 / 9.1 | 4.6 / 22.0 | 12.4 / 40.8 | 4.5 / 10.8 | 1.4 / 6.3 | 1.8 / 30.8 | 4.8 / 21.0 | 2.2 / 9.6 | 1.0 / 3.2 |
-| l3.strong2 | 1.0 / 8.8 | 1.3 / 7.5 | 8.2 / 24.0 | 3.5 / 9.1 | 2.8 / 4.5 | 2.3 / 27.9 | 1.3 / 15.8 | 4.3 / 14.0 | 1.9 / 6.5 | 0.7 / 2.7 |
-| l4.weak | 1.2 / 4.3 | 0.6 / 2.5 | 5.9 / 13.3 | 6.6 / 17.1 | 1.0 / 4.7 | 4.1 / 14.5 | 0.3 / 9.9 | 5.6 / 22.8 | 2.3 / 8.8 | 1.4 / 4.8 |
-| l4.moderate1 | 2.0 / 9.4 | 0.4 / 2.4 | 2.3 / 13.8 | 7.6 / 19.8 | 1.2 / 3.9 | 1.0 / 7.1 | 0.6 / 13.7 | 4.9 / 17.8 | 1.9 / 6.6 | 0.8 / 3.6 |
-| l4.moderate2 | 0.9 / 5.3 | 0.8 / 3.5 | 1.8 / 14.7 | 11.9 / 29.6 | 3.3 / 7.0 | 0.8 / 5.5 | 0.8 / 18.6 | 4.8 / 28.4 | 1.7 / 4.8 | 0.6 / 2.9 |
-| l4.strong1 | 1.1 / 6.7 | 1.0 / 6.8 | 1.6 / 16.6 | 10.4 / 27.7 | 3.4 / 7.4 | 0.9 / 3.8 | 1.7 / 46.6 | 4.8 / 17.9 | 1.5 / 4.5 | 0.8 / 2.5 |
-| l4.strong2 | 1.1 / 3.8 | 0.5 / 4.5 | 2.2 / 14.9 | 2.7 / 7.5 | 1.0 / 1.7 | 0.5 / 2.3 | 1.6 / 15.3 | 4.1 / 14.8 | 1.3 / 4.1 | 0.4 / 1.9 |
-| l5.weak | 1.0 / 4.6 | 0.2 / 1.3 | 6.3 / 17.0 | 5.1 / 16.6 | 0.3 / 0.9 | 2.0 / 11.0 | 0.3 / 9.4 | 5.4 / 22.2 | 2.0 / 6.8 | 0.9 / 3.8 |
-| l5.moderate1 | 1.7 / 6.3 | 0.6 / 4.5 | 3.3 / 13.2 | 8.7 / 23.3 | 1.0 / 2.5 | 1.2 / 8.7 | 0.7 / 16.4 | 5.0 / 27.4 | 1.3 / 3.7 | 1.0 / 3.4 |
-| l5.moderate2 | 0.7 / 3.9 | 0.6 / 3.0 | 3.7 / 15.0 | 13.2 / 41.0 | 2.5 / 9.9 | 1.3 / 5.6 | 0.8 / 26.9 | 5.0 / 21.0 | 1.0 / 5.4 | 1.0 / 2.8 |
-| l5.strong1 | 1.4 / 4.0 | 0.8 / 4.0 | 3.5 / 26.0 | 10.9 / 32.9 | 2.2 / 8.6 | 1.0 / 3.8 | 2.3 / 37.6 | 4.9 / 25.9 | 1.0 / 3.1 | 0.6 / 1.7 |
-| l5.strong2 | 1.3 / 3.7 | 0.1 / 1.4 | 2.7 / 17.9 | 2.9 / 24.4 | 0.6 / 1.2 | 0.4 / 3.0 | 0.7 / 5.8 | 3.8 / 15.2 | 0.8 / 2.8 | 0.2 / 0.6 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.9 / 13.3 | 1.0 / 8.5 | 9.1 / 219.9 | 7.5 / 28.1 | 40.1 / 421.0 | 1.6 / 17.8 | 5.6 / 30.1 | 0.7 / 23.0 | 3.0 / 18.4 | 2.5 / 10.2 | 2.8 / 15.3 |
+| l1.moderate1 | 2.4 / 17.8 | 2.1 / 16.0 | 8.8 / 85.9 | 9.0 / 31.7 | 26.2 / 251.1 | 7.0 / 41.2 | 3.0 / 17.1 | 1.1 / 29.2 | 2.6 / 16.6 | 2.1 / 11.4 | 1.4 / 7.3 |
+| l1.moderate2 | 4.6 / 36.7 | 1.4 / 26.4 | 8.5 / 45.3 | 12.1 / 38.4 | 16.3 / 124.6 | 7.7 / 36.4 | 1.6 / 9.4 | 1.3 / 17.3 | 1.8 / 11.7 | 2.1 / 10.5 | 0.6 / 5.1 |
+| l1.strong1 | 4.4 / 29.0 | 1.0 / 14.6 | 6.3 / 50.7 | 12.3 / 42.9 | 8.6 / 55.8 | 3.9 / 19.5 | 1.9 / 20.9 | 1.9 / 45.6 | 1.7 / 28.1 | 2.1 / 10.7 | 0.9 / 3.4 |
+| l2.weak | 2.1 / 7.6 | 0.7 / 5.9 | 7.2 / 36.5 | 2.0 / 6.5 | 15.2 / 58.2 | 1.8 / 8.2 | 4.2 / 18.1 | 0.6 / 23.4 | 2.8 / 17.4 | 2.3 / 11.0 | 2.6 / 9.5 |
+| l2.moderate1 | 2.0 / 8.8 | 1.4 / 7.5 | 6.9 / 35.8 | 2.2 / 11.4 | 10.3 / 33.7 | 3.1 / 13.9 | 1.5 / 8.1 | 0.8 / 28.8 | 2.0 / 11.5 | 1.9 / 11.7 | 1.0 / 4.6 |
+| l2.moderate2 | 2.1 / 10.6 | 1.0 / 6.6 | 6.3 / 32.2 | 2.6 / 10.7 | 10.2 / 40.9 | 3.6 / 13.9 | 1.0 / 5.2 | 1.2 / 35.0 | 1.3 / 12.2 | 1.9 / 8.9 | 0.5 / 3.7 |
+| l2.strong1 | 1.4 / 10.8 | 1.8 / 11.5 | 3.5 / 24.1 | 2.8 / 13.1 | 8.5 / 41.9 | 4.4 / 13.7 | 1.0 / 8.2 | 2.0 / 36.9 | 1.3 / 24.9 | 1.9 / 7.6 | 0.4 / 3.2 |
+| l3.weak | 2.4 / 10.1 | 0.7 / 5.7 | 4.1 / 21.2 | 2.2 / 7.6 | 11.4 / 43.0 | 2.4 / 8.6 | 3.8 / 18.3 | 0.4 / 23.0 | 2.9 / 24.1 | 2.5 / 12.1 | 1.7 / 10.2 |
+| l3.moderate1 | 2.3 / 10.2 | 1.6 / 6.3 | 4.1 / 22.8 | 2.5 / 9.2 | 9.2 / 30.3 | 3.2 / 12.0 | 1.5 / 7.3 | 0.6 / 26.8 | 2.1 / 20.4 | 1.8 / 9.8 | 0.8 / 5.9 |
+| l3.moderate2 | 1.4 / 7.8 | 1.1 / 7.8 | 3.1 / 19.7 | 2.1 / 9.0 | 9.2 / 45.3 | 4.0 / 13.5 | 1.0 / 6.0 | 0.7 / 29.1 | 1.3 / 25.4 | 1.6 / 7.7 | 0.8 / 3.1 |
+| l3.strong1 | 1.8 / 11.0 | 1.3 / 12.8 | 2.6 / 18.4 | 3.2 / 12.5 | 8.3 / 36.3 | 4.3 / 12.3 | 1.1 / 6.2 | 1.9 / 47.7 | 1.6 / 31.1 | 1.5 / 7.2 | 0.5 / 3.6 |
+| l3.strong2 | 1.6 / 8.8 | 1.6 / 7.9 | 4.7 / 33.6 | 3.3 / 11.2 | 2.0 / 5.8 | 2.4 / 5.2 | 1.8 / 7.6 | 1.8 / 40.9 | 0.6 / 12.2 | 1.2 / 12.9 | 0.4 / 2.1 |
+| l4.weak | 1.3 / 6.5 | 0.7 / 5.0 | 4.7 / 21.4 | 1.4 / 5.6 | 10.2 / 36.7 | 1.3 / 7.3 | 4.2 / 18.1 | 0.5 / 39.5 | 2.1 / 26.5 | 2.3 / 11.9 | 1.7 / 10.4 |
+| l4.moderate1 | 2.6 / 9.4 | 1.0 / 5.3 | 2.6 / 17.5 | 2.0 / 9.5 | 7.4 / 26.1 | 2.1 / 9.7 | 1.3 / 7.8 | 0.6 / 24.9 | 1.5 / 31.6 | 1.2 / 6.5 | 0.7 / 4.7 |
+| l4.moderate2 | 1.1 / 7.0 | 1.2 / 5.5 | 2.1 / 24.6 | 2.0 / 8.8 | 9.2 / 39.6 | 3.3 / 15.4 | 0.9 / 6.5 | 0.9 / 44.7 | 1.4 / 24.2 | 1.1 / 5.5 | 1.2 / 4.5 |
+| l4.strong1 | 1.0 / 9.2 | 0.8 / 6.8 | 2.4 / 22.2 | 2.2 / 8.5 | 6.8 / 34.3 | 3.4 / 10.8 | 1.6 / 4.4 | 2.2 / 44.6 | 1.6 / 39.3 | 1.1 / 4.6 | 0.4 / 2.5 |
+| l4.strong2 | 1.9 / 11.0 | 0.7 / 5.2 | 1.8 / 71.7 | 3.1 / 12.7 | 2.1 / 9.2 | 0.7 / 1.9 | 1.6 / 3.2 | 1.8 / 40.1 | 0.7 / 8.3 | 1.0 / 14.0 | 0.3 / 0.9 |
+| l5.weak | 1.0 / 5.5 | 0.3 / 2.4 | 16.2 / 92.3 | 1.7 / 5.6 | 10.0 / 51.5 | 0.4 / 3.3 | 3.4 / 13.1 | 0.5 / 15.6 | 2.1 / 20.4 | 2.3 / 9.1 | 1.7 / 7.4 |
+| l5.moderate1 | 2.2 / 8.2 | 0.4 / 4.1 | 17.0 / 95.8 | 2.0 / 8.6 | 7.7 / 29.7 | 1.6 / 6.6 | 1.7 / 7.9 | 0.6 / 35.9 | 1.4 / 31.4 | 0.9 / 4.9 | 0.6 / 3.9 |
+| l5.moderate2 | 0.8 / 6.4 | 0.4 / 3.8 | 17.5 / 96.7 | 1.7 / 7.6 | 8.5 / 48.9 | 3.0 / 15.3 | 1.3 / 7.7 | 1.0 / 52.9 | 1.3 / 38.5 | 0.8 / 4.1 | 0.5 / 3.3 |
+| l5.strong1 | 0.5 / 4.9 | 0.4 / 3.8 | 14.8 / 99.7 | 1.6 / 7.4 | 7.3 / 29.7 | 3.4 / 13.6 | 1.0 / 61.7 | 2.3 / 80.3 | 1.8 / 47.1 | 0.7 / 4.5 | 0.6 / 2.3 |
+| l5.strong2 | 1.1 / 5.6 | 0.3 / 2.0 | 9.8 / 119.0 | 1.1 / 6.1 | 0.8 / 3.3 | 0.7 / 2.0 | 0.5 / 3.4 | 0.7 / 7.8 | 0.7 / 6.6 | 0.7 / 3.2 | 0.1 / 1.2 |
 
-18 of 230 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (12 %), id in l1.weak (44 %), id in l1.moderate1 (32 %), id in l1.moderate2 (24 %), vdsat in l1.moderate2 (13 %), id in l1.strong1 (15 %), gds in l2.weak (11 %), id in l2.weak (13 %), gds in l2.moderate1 (13 %), id in l2.moderate1 (12 %), id in l2.moderate2 (13 %), id in l2.strong1 (13 %), id in l3.moderate2 (13 %), id in l3.strong1 (12 %), id in l4.moderate2 (12 %), id in l4.strong1 (10 %), id in l5.moderate2 (13 %), id in l5.strong1 (11 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.1 / 18.4 | 1.7 / 6.4 | 37.7 / 169.0 |
+| l1.moderate1 | 2.6 / 11.3 | 1.1 / 7.1 | 24.2 / 119.0 |
+| l1.moderate2 | 1.6 / 10.6 | 1.2 / 8.6 | 16.0 / 71.0 |
+| l1.strong1 | 1.8 / 28.1 | 1.2 / 6.6 | 8.1 / 36.3 |
+| l2.weak | 2.7 / 16.1 | 1.4 / 8.1 | 16.8 / 45.3 |
+| l2.moderate1 | 2.0 / 8.6 | 1.0 / 10.4 | 11.1 / 31.5 |
+| l2.moderate2 | 1.3 / 9.6 | 1.2 / 3.6 | 10.2 / 33.2 |
+| l2.strong1 | 1.4 / 24.3 | 1.4 / 6.0 | 8.6 / 25.8 |
+| l3.weak | 2.9 / 17.1 | 1.7 / 6.8 | 12.5 / 40.6 |
+| l3.moderate1 | 2.1 / 13.8 | 1.0 / 4.7 | 9.6 / 29.3 |
+| l3.moderate2 | 1.3 / 24.1 | 0.9 / 3.9 | 9.4 / 27.4 |
+| l3.strong1 | 1.8 / 30.2 | 0.9 / 3.1 | 8.1 / 29.3 |
+| l3.strong2 | 0.7 / 4.8 | 1.0 / 3.0 | 1.5 / 5.6 |
+| l4.weak | 2.1 / 15.9 | 1.6 / 8.5 | 10.8 / 35.1 |
+| l4.moderate1 | 1.7 / 18.9 | 0.7 / 4.4 | 7.6 / 26.1 |
+| l4.moderate2 | 1.5 / 19.9 | 0.8 / 3.3 | 9.0 / 27.5 |
+| l4.strong1 | 1.7 / 32.7 | 0.5 / 2.3 | 6.8 / 28.3 |
+| l4.strong2 | 0.6 / 7.1 | 0.6 / 2.4 | 2.3 / 5.2 |
+| l5.weak | 2.4 / 20.4 | 1.9 / 6.7 | 10.2 / 33.6 |
+| l5.moderate1 | 1.4 / 28.3 | 0.7 / 3.8 | 8.3 / 24.4 |
+| l5.moderate2 | 1.4 / 25.9 | 0.6 / 3.7 | 8.7 / 45.7 |
+| l5.strong1 | 2.0 / 39.8 | 0.5 / 2.8 | 7.3 / 21.3 |
+| l5.strong2 | 0.6 / 4.9 | 0.6 / 1.8 | 0.9 / 2.6 |
+
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
+
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 37.8 / 206.5 | 1.8 / 13.3 | 8.4 / 151.9 | 6.7 / 22.0 | 1.6 / 17.8 |
+| l1.moderate1 | 24.8 / 151.8 | 2.1 / 9.9 | 7.5 / 50.1 | 7.9 / 25.7 | 6.8 / 41.2 |
+| l1.moderate2 | 16.2 / 84.1 | 4.1 / 19.5 | 6.5 / 41.3 | 10.9 / 33.1 | 7.1 / 33.0 |
+| l1.strong1 | 9.5 / 39.6 | 3.9 / 26.3 | 5.0 / 48.6 | 11.2 / 34.7 | 3.6 / 16.8 |
+| l2.weak | 16.0 / 46.4 | 2.1 / 7.6 | 6.5 / 35.7 | 1.9 / 6.5 | 1.7 / 7.4 |
+| l2.moderate1 | 11.6 / 33.7 | 2.1 / 8.4 | 5.9 / 29.9 | 2.1 / 9.8 | 3.2 / 13.9 |
+| l2.moderate2 | 11.6 / 30.5 | 2.2 / 8.5 | 5.2 / 27.2 | 2.5 / 10.3 | 4.1 / 11.6 |
+| l2.strong1 | 9.4 / 36.0 | 1.3 / 10.8 | 3.2 / 23.5 | 2.4 / 12.0 | 4.5 / 12.5 |
+| l3.weak | 12.0 / 38.0 | 2.2 / 6.8 | 3.9 / 20.8 | 2.0 / 7.6 | 2.1 / 8.6 |
+| l3.moderate1 | 9.0 / 27.2 | 2.4 / 10.2 | 3.9 / 19.8 | 2.4 / 9.2 | 3.2 / 12.0 |
+| l3.moderate2 | 10.7 / 27.4 | 1.6 / 6.8 | 2.8 / 19.7 | 2.3 / 8.6 | 4.5 / 13.5 |
+| l3.strong1 | 9.5 / 33.9 | 1.6 / 10.5 | 2.6 / 15.9 | 2.9 / 11.4 | 4.6 / 11.5 |
+| l3.strong2 | 1.4 / 3.4 | 1.7 / 6.8 | 3.5 / 21.2 | 1.9 / 9.1 | 1.6 / 5.2 |
+| l4.weak | 12.0 / 36.6 | 1.3 / 5.7 | 4.1 / 20.9 | 1.7 / 4.6 | 1.3 / 6.9 |
+| l4.moderate1 | 8.0 / 20.9 | 2.6 / 9.0 | 2.3 / 17.1 | 2.1 / 8.8 | 2.3 / 9.7 |
+| l4.moderate2 | 11.3 / 28.6 | 1.3 / 5.8 | 1.9 / 22.8 | 2.3 / 7.3 | 3.9 / 14.3 |
+| l4.strong1 | 8.0 / 31.1 | 1.0 / 9.2 | 2.4 / 22.2 | 2.3 / 8.5 | 3.8 / 9.5 |
+| l4.strong2 | 2.3 / 9.2 | 1.9 / 11.0 | 2.0 / 71.7 | 3.0 / 12.7 | 0.5 / 1.4 |
+| l5.weak | 11.9 / 34.9 | 1.0 / 4.7 | 18.1 / 78.1 | 1.9 / 5.4 | 0.4 / 3.3 |
+| l5.moderate1 | 9.2 / 28.5 | 2.5 / 7.4 | 18.4 / 56.2 | 2.1 / 8.0 | 2.0 / 6.6 |
+| l5.moderate2 | 10.5 / 42.2 | 0.9 / 5.6 | 18.4 / 90.9 | 1.9 / 7.2 | 3.3 / 12.3 |
+| l5.strong1 | 9.2 / 22.6 | 0.5 / 4.9 | 15.9 / 80.8 | 1.8 / 6.7 | 4.1 / 11.0 |
+| l5.strong2 | 0.8 / 2.7 | 1.1 / 3.2 | 10.1 / 119.0 | 1.5 / 6.1 | 0.8 / 1.6 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 6.2 | 7.6 | 6.3 | 7.9 | 7.9 | 7.9 | 8.7 | 8.4 | 5.7 | 10.0 | 8.4 | 5.5 |
+| l2 | 6.0 | 6.2 | 6.5 | 3.6 | 4.8 | 4.5 | 3.4 | 3.1 | 3.3 | 7.3 | 5.7 | 7.6 |
+| l3 | 6.0 | 4.9 | 2.8 | 2.9 | 3.3 | 2.8 | 2.0 | 2.4 | 2.1 | 3.0 | 2.6 | 3.7 |
+| l4 | 4.3 | 2.0 | 4.3 | 3.6 | 2.1 | 2.3 | 1.7 | 2.2 | 2.1 | 2.3 | 2.5 | 2.6 |
+| l5 | 8.4 | 7.9 | 8.6 | 18.0 | 28.0 | 22.8 | 22.5 | 20.2 | 14.0 | 14.0 | 10.7 | 11.2 |
+
+14 of 253 models have a mean held-out error above 10 %: id in l1.weak (40 %), id in l1.moderate1 (26 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (16 %), gmb in l1.strong1 (12 %), id in l2.weak (15 %), id in l2.moderate1 (10 %), id in l2.moderate2 (10 %), id in l3.weak (11 %), id in l4.weak (10 %), gds in l5.weak (16 %), gds in l5.moderate1 (17 %), gds in l5.moderate2 (18 %), gds in l5.strong1 (15 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -229,6 +560,7 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | gm | 0 | too few swept points |
 | l1.strong2 | inv_gm | 0 | too few swept points |
 | l1.strong2 | gds | 0 | too few swept points |
+| l1.strong2 | gmb | 0 | too few swept points |
 | l1.strong2 | id | 0 | too few swept points |
 | l1.strong2 | vdsat | 0 | too few swept points |
 | l1.strong2 | cgs | 0 | too few swept points |
@@ -236,45 +568,1020 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 911 | 911 points in 5 variables do not span the input space |
-| l2.strong2 | inv_gm | 911 | 911 points in 5 variables do not span the input space |
-| l2.strong2 | gds | 911 | 911 points in 5 variables do not span the input space |
-| l2.strong2 | id | 911 | 911 points in 4 variables do not span the input space |
-| l2.strong2 | vdsat | 911 | 911 points in 4 variables do not span the input space |
-| l2.strong2 | cgs | 911 | 911 points in 4 variables do not span the input space |
-| l2.strong2 | cgd | 911 | 911 points in 4 variables do not span the input space |
-| l2.strong2 | cdb | 911 | 911 points in 4 variables do not span the input space |
-| l2.strong2 | csb | 911 | 911 points in 4 variables do not span the input space |
-| l2.strong2 | cgg | 911 | 911 points in 4 variables do not span the input space |
+| l2.strong2 | gm | 1564 | 1564 points in 7 variables do not span the input space |
+| l2.strong2 | inv_gm | 1564 | 1564 points in 7 variables do not span the input space |
+| l2.strong2 | gds | 1564 | 1564 points in 7 variables do not span the input space |
+| l2.strong2 | gmb | 1564 | 1564 points in 7 variables do not span the input space |
+| l2.strong2 | id | 1564 | 1564 points in 6 variables do not span the input space |
+| l2.strong2 | vdsat | 1564 | 1564 points in 6 variables do not span the input space |
+| l2.strong2 | cgs | 1564 | 1564 points in 6 variables do not span the input space |
+| l2.strong2 | cgd | 1564 | 1564 points in 6 variables do not span the input space |
+| l2.strong2 | cdb | 1564 | 1564 points in 6 variables do not span the input space |
+| l2.strong2 | csb | 1564 | 1564 points in 6 variables do not span the input space |
+| l2.strong2 | cgg | 1564 | 1564 points in 6 variables do not span the input space |
 
-## 6 nfet_01v8 at fs_hot
+## 8 nfet_01v8 at fs_hot
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
+
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.7 / 20.2 | 0.7 / 4.2 | 8.9 / 135.8 | 6.9 / 46.3 | 30.2 / 401.8 | 1.3 / 15.0 | 4.3 / 25.0 | 0.8 / 15.3 | 2.6 / 15.0 | 2.3 / 11.1 | 2.1 / 11.2 |
+| l1.moderate1 | 2.3 / 9.7 | 1.2 / 11.3 | 9.4 / 121.4 | 8.6 / 29.6 | 22.2 / 199.9 | 6.1 / 39.0 | 2.8 / 15.0 | 0.9 / 12.3 | 2.4 / 16.4 | 2.1 / 10.8 | 1.1 / 6.2 |
+| l1.moderate2 | 4.4 / 27.4 | 1.1 / 7.4 | 8.9 / 42.6 | 10.7 / 32.5 | 13.7 / 106.5 | 6.9 / 38.0 | 1.6 / 8.8 | 1.2 / 14.8 | 1.6 / 14.0 | 2.1 / 10.2 | 0.6 / 4.9 |
+| l1.strong1 | 4.4 / 26.8 | 1.0 / 11.1 | 6.2 / 47.9 | 11.3 / 41.2 | 7.4 / 46.2 | 4.1 / 19.6 | 1.1 / 18.1 | 1.3 / 17.1 | 1.3 / 12.6 | 2.1 / 10.0 | 0.7 / 3.1 |
+| l2.weak | 1.6 / 7.5 | 0.4 / 6.3 | 7.5 / 36.1 | 1.8 / 5.7 | 10.6 / 42.7 | 1.6 / 8.2 | 3.0 / 17.3 | 0.6 / 20.4 | 2.6 / 15.4 | 2.4 / 12.5 | 2.1 / 7.9 |
+| l2.moderate1 | 2.0 / 8.5 | 0.7 / 3.6 | 6.2 / 37.7 | 2.2 / 9.4 | 9.8 / 38.6 | 2.9 / 12.0 | 1.3 / 6.7 | 0.8 / 22.2 | 1.8 / 18.2 | 1.9 / 9.1 | 1.0 / 4.4 |
+| l2.moderate2 | 1.6 / 8.2 | 1.1 / 6.2 | 5.6 / 30.0 | 2.0 / 11.6 | 9.8 / 31.0 | 3.4 / 14.4 | 0.9 / 6.5 | 1.1 / 15.5 | 1.3 / 11.9 | 1.9 / 8.4 | 0.6 / 3.5 |
+| l2.strong1 | 1.0 / 9.0 | 1.0 / 5.6 | 3.2 / 20.7 | 3.0 / 12.0 | 6.0 / 26.1 | 2.4 / 10.5 | 0.8 / 11.2 | 1.3 / 32.1 | 1.1 / 19.1 | 1.7 / 6.7 | 0.7 / 4.7 |
+| l3.weak | 1.9 / 8.0 | 0.4 / 3.0 | 4.7 / 21.0 | 1.7 / 7.3 | 8.9 / 45.1 | 2.2 / 8.0 | 3.8 / 14.9 | 0.3 / 46.4 | 2.3 / 15.2 | 2.6 / 12.6 | 2.0 / 10.6 |
+| l3.moderate1 | 2.3 / 9.5 | 0.6 / 5.3 | 4.0 / 27.0 | 2.3 / 11.8 | 8.5 / 26.3 | 2.7 / 8.9 | 1.6 / 7.0 | 0.6 / 66.4 | 2.1 / 22.9 | 1.9 / 10.5 | 0.9 / 5.1 |
+| l3.moderate2 | 1.0 / 9.6 | 1.4 / 8.2 | 3.0 / 21.5 | 2.0 / 8.6 | 8.8 / 37.6 | 3.4 / 12.9 | 1.3 / 6.3 | 0.7 / 46.0 | 1.7 / 18.0 | 1.6 / 7.2 | 0.8 / 4.3 |
+| l3.strong1 | 1.4 / 9.4 | 1.2 / 8.5 | 3.0 / 16.9 | 2.5 / 10.8 | 5.8 / 21.7 | 2.9 / 11.6 | 0.7 / 9.0 | 1.6 / 50.6 | 1.4 / 21.1 | 1.5 / 6.6 | 0.4 / 3.6 |
+| l4.weak | 0.9 / 5.6 | 0.7 / 4.1 | 3.5 / 15.5 | 1.3 / 4.9 | 9.0 / 35.2 | 1.2 / 6.8 | 3.7 / 12.7 | 0.6 / 32.4 | 1.9 / 22.9 | 2.6 / 12.9 | 1.5 / 8.5 |
+| l4.moderate1 | 1.9 / 8.8 | 0.4 / 3.6 | 2.5 / 24.4 | 2.0 / 9.3 | 6.2 / 22.3 | 1.9 / 9.4 | 1.3 / 6.4 | 0.7 / 27.7 | 1.4 / 20.3 | 1.3 / 7.5 | 0.7 / 5.7 |
+| l4.moderate2 | 1.3 / 7.9 | 0.6 / 5.9 | 2.8 / 20.0 | 2.0 / 9.9 | 9.3 / 38.0 | 2.9 / 12.7 | 0.9 / 5.8 | 0.9 / 22.5 | 1.5 / 23.8 | 1.2 / 5.8 | 0.7 / 4.0 |
+| l4.strong1 | 0.9 / 6.1 | 0.4 / 3.9 | 2.4 / 19.0 | 2.6 / 10.8 | 5.2 / 24.5 | 2.4 / 11.7 | 1.4 / 4.0 | 1.9 / 60.2 | 1.8 / 19.4 | 1.1 / 5.4 | 0.8 / 2.9 |
+| l5.weak | 1.2 / 3.9 | 0.2 / 1.4 | 16.8 / 71.7 | 1.1 / 4.9 | 8.2 / 34.2 | 0.3 / 2.8 | 2.4 / 11.5 | 0.5 / 27.7 | 1.7 / 32.8 | 2.2 / 9.8 | 1.5 / 7.2 |
+| l5.moderate1 | 2.4 / 8.3 | 0.4 / 3.2 | 19.6 / 122.6 | 2.1 / 10.6 | 6.9 / 24.6 | 1.3 / 5.5 | 1.4 / 6.8 | 0.8 / 19.1 | 1.4 / 17.7 | 1.0 / 5.3 | 0.7 / 4.8 |
+| l5.moderate2 | 1.3 / 8.8 | 0.6 / 5.1 | 18.3 / 88.7 | 1.5 / 7.5 | 7.8 / 39.4 | 3.1 / 12.8 | 1.1 / 7.3 | 1.0 / 55.1 | 1.3 / 26.5 | 0.9 / 4.9 | 0.5 / 3.9 |
+| l5.strong1 | 0.6 / 4.6 | 0.8 / 2.9 | 13.1 / 67.9 | 1.7 / 9.8 | 5.8 / 20.5 | 2.3 / 8.5 | 1.7 / 4.8 | 2.2 / 48.2 | 1.9 / 28.8 | 0.8 / 3.8 | 0.7 / 2.4 |
+
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 2.6 / 14.0 | 1.4 / 6.1 | 26.2 / 70.4 |
+| l1.moderate1 | 2.5 / 16.4 | 1.3 / 5.3 | 19.0 / 120.0 |
+| l1.moderate2 | 1.7 / 10.2 | 1.2 / 4.4 | 12.7 / 64.2 |
+| l1.strong1 | 1.3 / 12.6 | 1.2 / 5.0 | 7.1 / 28.4 |
+| l2.weak | 2.8 / 13.7 | 1.6 / 8.9 | 10.9 / 36.8 |
+| l2.moderate1 | 1.8 / 8.0 | 1.1 / 4.9 | 10.6 / 32.4 |
+| l2.moderate2 | 1.3 / 7.0 | 1.2 / 3.4 | 9.8 / 29.0 |
+| l2.strong1 | 1.2 / 18.3 | 1.3 / 4.8 | 6.0 / 19.8 |
+| l3.weak | 2.4 / 13.8 | 1.7 / 9.3 | 9.3 / 32.7 |
+| l3.moderate1 | 2.3 / 17.4 | 1.1 / 6.4 | 9.1 / 25.8 |
+| l3.moderate2 | 2.0 / 18.0 | 0.8 / 5.9 | 8.9 / 24.9 |
+| l3.strong1 | 1.6 / 20.2 | 0.9 / 5.3 | 5.8 / 20.2 |
+| l4.weak | 1.9 / 20.6 | 1.9 / 6.7 | 8.8 / 30.8 |
+| l4.moderate1 | 1.5 / 14.3 | 0.7 / 3.5 | 6.4 / 19.9 |
+| l4.moderate2 | 1.6 / 17.0 | 0.8 / 3.7 | 9.3 / 25.5 |
+| l4.strong1 | 1.9 / 19.2 | 0.7 / 4.1 | 5.2 / 22.4 |
+| l5.weak | 1.7 / 28.6 | 1.8 / 7.1 | 8.1 / 30.9 |
+| l5.moderate1 | 1.4 / 14.6 | 0.9 / 4.3 | 7.1 / 24.4 |
+| l5.moderate2 | 1.4 / 23.5 | 0.9 / 3.6 | 8.0 / 29.3 |
+| l5.strong1 | 1.8 / 25.5 | 0.7 / 3.2 | 5.7 / 18.3 |
+
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
+
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 29.6 / 179.9 | 1.5 / 7.8 | 8.2 / 67.4 | 6.5 / 29.4 | 1.4 / 14.6 |
+| l1.moderate1 | 20.2 / 116.0 | 2.3 / 9.4 | 7.6 / 86.7 | 7.7 / 27.3 | 6.0 / 39.0 |
+| l1.moderate2 | 13.5 / 78.5 | 4.1 / 17.2 | 6.7 / 40.8 | 9.2 / 28.8 | 6.6 / 37.3 |
+| l1.strong1 | 7.8 / 39.6 | 3.8 / 17.3 | 4.9 / 44.3 | 10.3 / 33.5 | 3.8 / 16.5 |
+| l2.weak | 11.5 / 36.5 | 1.5 / 5.2 | 6.7 / 33.9 | 1.8 / 5.7 | 1.4 / 6.4 |
+| l2.moderate1 | 11.1 / 32.5 | 2.0 / 8.5 | 5.4 / 30.3 | 2.2 / 9.4 | 3.0 / 12.0 |
+| l2.moderate2 | 11.4 / 29.0 | 1.5 / 8.1 | 4.7 / 29.1 | 2.2 / 11.6 | 3.8 / 12.4 |
+| l2.strong1 | 7.1 / 21.2 | 1.0 / 8.3 | 3.1 / 16.9 | 2.6 / 11.4 | 2.6 / 9.3 |
+| l3.weak | 10.4 / 31.3 | 1.8 / 6.1 | 4.3 / 19.2 | 1.8 / 5.5 | 1.9 / 7.8 |
+| l3.moderate1 | 8.4 / 25.1 | 2.4 / 9.5 | 3.6 / 25.3 | 2.4 / 8.0 | 2.7 / 8.7 |
+| l3.moderate2 | 10.4 / 27.0 | 1.0 / 6.3 | 2.7 / 20.3 | 2.2 / 7.2 | 3.7 / 10.6 |
+| l3.strong1 | 7.1 / 20.5 | 1.2 / 8.5 | 2.8 / 16.9 | 2.5 / 9.6 | 3.2 / 10.4 |
+| l4.weak | 10.9 / 29.6 | 1.0 / 5.1 | 3.4 / 15.5 | 1.5 / 4.3 | 1.2 / 4.9 |
+| l4.moderate1 | 7.1 / 20.8 | 1.9 / 8.8 | 2.5 / 20.1 | 2.1 / 9.3 | 2.0 / 6.1 |
+| l4.moderate2 | 11.4 / 27.6 | 1.4 / 6.9 | 2.5 / 19.8 | 2.3 / 7.6 | 3.3 / 9.4 |
+| l4.strong1 | 6.2 / 18.8 | 0.8 / 5.6 | 2.3 / 18.9 | 2.6 / 10.8 | 2.9 / 9.1 |
+| l5.weak | 9.7 / 30.9 | 1.3 / 3.9 | 18.7 / 61.1 | 1.2 / 4.2 | 0.3 / 2.2 |
+| l5.moderate1 | 8.3 / 23.9 | 2.5 / 6.8 | 20.7 / 58.9 | 2.2 / 9.3 | 1.5 / 4.2 |
+| l5.moderate2 | 8.5 / 26.1 | 1.3 / 6.0 | 19.1 / 63.0 | 1.6 / 7.5 | 3.6 / 9.7 |
+| l5.strong1 | 7.5 / 19.0 | 0.6 / 4.6 | 14.6 / 60.0 | 1.7 / 7.4 | 2.7 / 6.8 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 6.3 | 8.2 | 7.1 | 7.1 | 7.9 | 7.7 | 9.0 | 8.5 | 5.9 | 10.9 | 9.7 | 6.3 |
+| l2 | 6.0 | 5.8 | 6.3 | 3.5 | 4.6 | 4.7 | 2.9 | 3.0 | 3.5 | 7.4 | 5.4 | 7.3 |
+| l3 | 6.2 | 5.2 | 3.4 | 3.3 | 3.7 | 2.7 | 2.1 | 2.4 | 2.5 | 3.2 | 2.9 | 3.9 |
+| l4 | 3.9 | 2.6 | 4.7 | 3.5 | 2.0 | 2.0 | 1.8 | 2.0 | 2.0 | 2.4 | 2.6 | 2.7 |
+| l5 | 7.0 | 7.0 | 8.2 | 18.6 | 27.7 | 21.9 | 22.9 | 22.4 | 15.4 | 14.5 | 10.6 | 10.8 |
+
+10 of 220 models have a mean held-out error above 10 %: id in l1.weak (30 %), id in l1.moderate1 (22 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (11 %), id in l2.weak (11 %), gds in l5.weak (17 %), gds in l5.moderate1 (20 %), gds in l5.moderate2 (18 %), gds in l5.strong1 (13 %).
+
+The quantities below have no model in the sub-space named, for the reason given.
+
+| sub-space | quantity | training points | reason |
+|---|---|---|---|
+| l1.strong2 | gm | 0 | too few swept points |
+| l1.strong2 | inv_gm | 0 | too few swept points |
+| l1.strong2 | gds | 0 | too few swept points |
+| l1.strong2 | gmb | 0 | too few swept points |
+| l1.strong2 | id | 0 | too few swept points |
+| l1.strong2 | vdsat | 0 | too few swept points |
+| l1.strong2 | cgs | 0 | too few swept points |
+| l1.strong2 | cgd | 0 | too few swept points |
+| l1.strong2 | cdb | 0 | too few swept points |
+| l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cgg | 0 | too few swept points |
+| l2.strong2 | gm | 0 | too few swept points |
+| l2.strong2 | inv_gm | 0 | too few swept points |
+| l2.strong2 | gds | 0 | too few swept points |
+| l2.strong2 | gmb | 0 | too few swept points |
+| l2.strong2 | id | 0 | too few swept points |
+| l2.strong2 | vdsat | 0 | too few swept points |
+| l2.strong2 | cgs | 0 | too few swept points |
+| l2.strong2 | cgd | 0 | too few swept points |
+| l2.strong2 | cdb | 0 | too few swept points |
+| l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cgg | 0 | too few swept points |
+| l3.strong2 | gm | 0 | too few swept points |
+| l3.strong2 | inv_gm | 0 | too few swept points |
+| l3.strong2 | gds | 0 | too few swept points |
+| l3.strong2 | gmb | 0 | too few swept points |
+| l3.strong2 | id | 0 | too few swept points |
+| l3.strong2 | vdsat | 0 | too few swept points |
+| l3.strong2 | cgs | 0 | too few swept points |
+| l3.strong2 | cgd | 0 | too few swept points |
+| l3.strong2 | cdb | 0 | too few swept points |
+| l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cgg | 0 | too few swept points |
+| l4.strong2 | gm | 0 | too few swept points |
+| l4.strong2 | inv_gm | 0 | too few swept points |
+| l4.strong2 | gds | 0 | too few swept points |
+| l4.strong2 | gmb | 0 | too few swept points |
+| l4.strong2 | id | 0 | too few swept points |
+| l4.strong2 | vdsat | 0 | too few swept points |
+| l4.strong2 | cgs | 0 | too few swept points |
+| l4.strong2 | cgd | 0 | too few swept points |
+| l4.strong2 | cdb | 0 | too few swept points |
+| l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cgg | 0 | too few swept points |
+| l5.strong2 | gm | 0 | too few swept points |
+| l5.strong2 | inv_gm | 0 | too few swept points |
+| l5.strong2 | gds | 0 | too few swept points |
+| l5.strong2 | gmb | 0 | too few swept points |
+| l5.strong2 | id | 0 | too few swept points |
+| l5.strong2 | vdsat | 0 | too few swept points |
+| l5.strong2 | cgs | 0 | too few swept points |
+| l5.strong2 | cgd | 0 | too few swept points |
+| l5.strong2 | cdb | 0 | too few swept points |
+| l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cgg | 0 | too few swept points |
+
+## 9 nfet_01v8 at sf_cold
+
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
+
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.4 / 32.3 | 1.2 / 13.8 | 13.9 / 323.3 | 6.5 / 42.8 | 30.7 / 357.8 | 1.4 / 14.8 | 4.6 / 21.9 | 0.7 / 24.0 | 2.9 / 20.2 | 2.7 / 10.3 | 1.9 / 14.5 |
+| l1.moderate1 | 2.2 / 12.7 | 2.4 / 20.7 | 13.2 / 187.5 | 7.1 / 38.9 | 22.4 / 236.7 | 5.3 / 34.5 | 2.4 / 12.6 | 0.9 / 17.9 | 2.2 / 13.0 | 2.1 / 11.3 | 0.8 / 4.7 |
+| l1.moderate2 | 4.8 / 27.9 | 1.5 / 23.3 | 10.0 / 58.4 | 10.8 / 37.7 | 13.1 / 117.1 | 6.1 / 29.3 | 1.5 / 10.5 | 1.3 / 13.9 | 1.5 / 13.1 | 2.3 / 11.2 | 0.6 / 3.8 |
+| l1.strong1 | 5.6 / 42.6 | 1.0 / 18.0 | 6.0 / 41.9 | 12.6 / 54.7 | 9.1 / 62.4 | 4.5 / 17.8 | 1.7 / 24.6 | 2.2 / 42.5 | 1.8 / 60.7 | 2.4 / 11.6 | 0.4 / 3.7 |
+| l2.weak | 1.7 / 6.2 | 0.7 / 6.2 | 7.0 / 36.1 | 1.8 / 6.5 | 10.1 / 41.8 | 1.5 / 8.7 | 3.7 / 14.2 | 0.8 / 28.8 | 2.4 / 19.5 | 2.8 / 12.7 | 2.4 / 8.3 |
+| l2.moderate1 | 2.0 / 9.5 | 1.2 / 5.3 | 7.0 / 39.2 | 2.0 / 11.6 | 7.4 / 25.3 | 2.7 / 14.1 | 1.1 / 5.5 | 0.9 / 20.4 | 2.1 / 21.0 | 1.7 / 9.3 | 0.8 / 4.0 |
+| l2.moderate2 | 2.3 / 14.8 | 0.6 / 5.6 | 5.7 / 32.6 | 3.1 / 13.1 | 9.2 / 41.0 | 3.4 / 12.7 | 0.8 / 4.9 | 1.2 / 22.8 | 1.3 / 18.4 | 1.7 / 8.5 | 0.5 / 3.3 |
+| l2.strong1 | 1.7 / 15.9 | 1.5 / 7.3 | 3.4 / 21.8 | 2.8 / 10.9 | 9.3 / 37.8 | 4.0 / 16.7 | 1.1 / 10.7 | 2.4 / 33.8 | 1.5 / 40.8 | 1.7 / 18.2 | 0.4 / 4.0 |
+| l2.strong2 | 2.0 / 15.0 | 1.2 / 5.4 | 3.1 / 25.2 | 2.6 / 13.6 | 1.8 / 9.8 | 1.1 / 5.5 | 1.4 / 9.6 | 2.6 / 62.3 | 1.3 / 38.5 | 1.7 / 28.9 | 0.6 / 8.0 |
+| l3.weak | 2.2 / 6.9 | 0.6 / 5.0 | 4.3 / 26.0 | 2.3 / 7.3 | 10.5 / 42.8 | 2.0 / 8.0 | 3.8 / 15.6 | 0.4 / 25.2 | 2.8 / 35.9 | 2.2 / 12.1 | 1.7 / 8.9 |
+| l3.moderate1 | 2.6 / 12.1 | 1.2 / 7.2 | 4.2 / 23.9 | 2.6 / 10.7 | 9.5 / 30.5 | 2.5 / 9.8 | 1.5 / 7.4 | 0.4 / 26.4 | 1.7 / 25.9 | 1.8 / 9.8 | 1.0 / 4.9 |
+| l3.moderate2 | 2.0 / 10.5 | 1.0 / 6.9 | 3.2 / 21.7 | 3.0 / 10.0 | 9.1 / 42.9 | 4.1 / 14.2 | 0.8 / 5.1 | 0.7 / 41.5 | 1.3 / 35.1 | 1.5 / 7.9 | 0.6 / 4.3 |
+| l3.strong1 | 3.6 / 12.8 | 1.3 / 13.6 | 2.7 / 21.8 | 3.2 / 12.3 | 8.2 / 33.5 | 4.8 / 15.6 | 1.4 / 6.6 | 1.8 / 43.2 | 1.6 / 41.2 | 1.2 / 5.6 | 0.4 / 3.6 |
+| l3.strong2 | 2.0 / 15.9 | 1.6 / 8.2 | 7.6 / 34.0 | 4.6 / 12.9 | 1.9 / 6.3 | 2.3 / 5.9 | 1.3 / 6.9 | 2.4 / 34.2 | 1.2 / 16.9 | 1.1 / 5.5 | 0.4 / 2.6 |
+| l4.weak | 1.1 / 6.3 | 0.6 / 5.9 | 3.7 / 20.6 | 1.4 / 4.8 | 9.7 / 42.2 | 1.1 / 5.4 | 4.4 / 13.4 | 0.6 / 29.1 | 2.1 / 31.2 | 2.4 / 10.0 | 2.1 / 11.6 |
+| l4.moderate1 | 2.4 / 10.5 | 1.0 / 5.6 | 2.8 / 19.4 | 2.0 / 9.4 | 6.9 / 24.7 | 1.6 / 8.0 | 1.1 / 7.4 | 0.6 / 25.8 | 1.8 / 29.6 | 1.0 / 5.6 | 0.7 / 5.0 |
+| l4.moderate2 | 1.5 / 10.0 | 0.8 / 5.0 | 2.2 / 22.8 | 2.0 / 10.9 | 8.9 / 35.7 | 3.0 / 13.1 | 0.8 / 6.6 | 1.0 / 43.8 | 1.4 / 27.5 | 1.0 / 4.5 | 0.5 / 4.7 |
+| l4.strong1 | 1.8 / 10.4 | 0.7 / 10.8 | 2.3 / 22.1 | 2.8 / 10.7 | 6.7 / 27.0 | 3.0 / 14.1 | 1.7 / 4.7 | 1.9 / 39.6 | 2.0 / 40.8 | 0.8 / 3.8 | 0.6 / 2.6 |
+| l4.strong2 | 2.6 / 8.3 | 0.6 / 4.8 | 2.1 / 19.5 | 3.2 / 12.4 | 1.1 / 4.5 | 1.1 / 3.3 | 1.4 / 3.5 | 2.0 / 41.3 | 1.0 / 11.9 | 0.8 / 3.7 | 0.3 / 1.8 |
+| l5.weak | 0.9 / 5.6 | 0.3 / 2.4 | 17.8 / 217.3 | 1.5 / 5.3 | 8.3 / 50.7 | 0.4 / 3.2 | 2.8 / 13.8 | 0.6 / 40.6 | 1.7 / 28.1 | 2.1 / 11.6 | 1.5 / 8.9 |
+| l5.moderate1 | 2.4 / 8.8 | 0.5 / 3.0 | 17.4 / 88.7 | 2.1 / 9.8 | 6.7 / 23.6 | 1.2 / 5.0 | 1.2 / 7.2 | 0.7 / 36.4 | 1.2 / 24.8 | 0.9 / 4.6 | 0.7 / 5.4 |
+| l5.moderate2 | 1.7 / 8.7 | 0.4 / 2.4 | 17.4 / 67.8 | 2.2 / 9.7 | 8.0 / 41.5 | 2.9 / 13.9 | 1.1 / 6.3 | 1.0 / 55.0 | 1.5 / 52.8 | 0.8 / 4.3 | 0.5 / 3.4 |
+| l5.strong1 | 0.8 / 6.0 | 0.4 / 4.3 | 14.2 / 63.9 | 2.0 / 12.8 | 6.8 / 28.2 | 3.0 / 15.5 | 0.9 / 5.1 | 2.2 / 79.2 | 2.3 / 49.1 | 0.8 / 3.7 | 0.6 / 2.7 |
+| l5.strong2 | 0.7 / 4.8 | 0.3 / 1.7 | 8.1 / 185.6 | 1.5 / 7.2 | 1.0 / 3.3 | 0.8 / 2.1 | 1.3 / 3.7 | 1.0 / 11.8 | 1.0 / 8.0 | 1.0 / 3.7 | 0.2 / 1.2 |
+
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.5 / 17.8 | 2.2 / 8.0 | 20.2 / 262.6 |
+| l1.moderate1 | 2.3 / 9.7 | 1.3 / 4.6 | 14.2 / 171.7 |
+| l1.moderate2 | 1.4 / 11.2 | 1.4 / 5.6 | 10.8 / 89.6 |
+| l1.strong1 | 2.0 / 39.4 | 1.4 / 6.2 | 9.2 / 38.2 |
+| l2.weak | 2.5 / 14.8 | 2.3 / 6.8 | 9.9 / 37.6 |
+| l2.moderate1 | 2.2 / 11.3 | 1.2 / 7.9 | 7.1 / 22.5 |
+| l2.moderate2 | 1.3 / 18.4 | 1.1 / 6.3 | 8.8 / 40.5 |
+| l2.strong1 | 1.6 / 40.8 | 1.1 / 14.7 | 9.0 / 28.4 |
+| l2.strong2 | 0.7 / 12.8 | 1.2 / 12.7 | 1.2 / 3.8 |
+| l3.weak | 2.9 / 35.9 | 1.9 / 12.1 | 9.4 / 34.9 |
+| l3.moderate1 | 1.6 / 20.7 | 1.1 / 4.5 | 8.6 / 27.7 |
+| l3.moderate2 | 1.3 / 35.1 | 0.9 / 3.4 | 8.8 / 32.3 |
+| l3.strong1 | 1.6 / 41.2 | 0.7 / 3.5 | 7.9 / 32.6 |
+| l3.strong2 | 1.2 / 12.9 | 0.7 / 2.7 | 1.6 / 5.7 |
+| l4.weak | 2.1 / 31.2 | 2.1 / 9.0 | 9.0 / 35.1 |
+| l4.moderate1 | 1.8 / 16.5 | 0.9 / 4.1 | 7.8 / 22.8 |
+| l4.moderate2 | 1.5 / 21.0 | 0.7 / 3.6 | 8.7 / 29.9 |
+| l4.strong1 | 2.1 / 33.9 | 0.5 / 2.5 | 6.7 / 23.9 |
+| l4.strong2 | 1.0 / 9.6 | 0.4 / 1.5 | 0.9 / 3.8 |
+| l5.weak | 1.7 / 14.0 | 1.9 / 11.6 | 8.4 / 50.7 |
+| l5.moderate1 | 1.3 / 24.4 | 0.9 / 3.7 | 7.3 / 22.2 |
+| l5.moderate2 | 1.5 / 52.8 | 0.6 / 4.3 | 8.1 / 29.3 |
+| l5.strong1 | 2.5 / 34.6 | 0.5 / 2.3 | 6.5 / 24.3 |
+| l5.strong2 | 0.9 / 5.3 | 1.0 / 3.1 | 1.3 / 3.3 |
+
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
+
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 24.3 / 190.4 | 2.2 / 28.4 | 8.8 / 167.8 | 5.2 / 23.8 | 1.2 / 14.8 |
+| l1.moderate1 | 18.8 / 153.3 | 2.1 / 10.0 | 9.9 / 102.7 | 6.2 / 24.6 | 4.8 / 34.5 |
+| l1.moderate2 | 12.4 / 79.5 | 4.4 / 23.5 | 8.0 / 53.6 | 9.8 / 29.6 | 6.0 / 25.1 |
+| l1.strong1 | 8.8 / 58.8 | 4.9 / 40.8 | 4.8 / 40.0 | 11.7 / 35.5 | 4.5 / 17.8 |
+| l2.weak | 11.6 / 35.3 | 1.6 / 6.2 | 6.5 / 31.1 | 1.7 / 6.0 | 1.4 / 8.7 |
+| l2.moderate1 | 8.0 / 22.8 | 2.0 / 9.3 | 5.8 / 33.3 | 1.9 / 10.0 | 2.7 / 14.1 |
+| l2.moderate2 | 9.4 / 31.9 | 2.3 / 14.8 | 4.9 / 32.6 | 3.0 / 13.1 | 3.8 / 11.1 |
+| l2.strong1 | 10.3 / 35.7 | 1.7 / 13.8 | 3.2 / 20.9 | 2.6 / 10.5 | 3.9 / 13.7 |
+| l2.strong2 | 1.0 / 6.1 | 1.8 / 7.3 | 3.2 / 17.2 | 1.4 / 6.0 | 0.8 / 5.5 |
+| l3.weak | 10.3 / 34.6 | 2.0 / 6.7 | 4.1 / 24.0 | 2.1 / 7.3 | 1.8 / 7.3 |
+| l3.moderate1 | 10.5 / 30.5 | 2.5 / 9.6 | 4.0 / 23.8 | 2.6 / 8.5 | 2.4 / 9.8 |
+| l3.moderate2 | 10.9 / 27.9 | 2.1 / 9.2 | 2.8 / 21.6 | 2.8 / 9.1 | 4.6 / 11.6 |
+| l3.strong1 | 9.5 / 30.6 | 2.9 / 12.7 | 2.7 / 19.8 | 2.9 / 12.3 | 5.0 / 14.8 |
+| l3.strong2 | 1.2 / 5.1 | 1.7 / 9.2 | 6.1 / 34.0 | 3.4 / 12.2 | 1.8 / 5.9 |
+| l4.weak | 10.5 / 33.2 | 1.2 / 5.7 | 3.4 / 18.9 | 1.6 / 4.5 | 1.0 / 5.4 |
+| l4.moderate1 | 7.6 / 23.0 | 2.4 / 10.5 | 2.8 / 19.4 | 2.0 / 7.7 | 1.7 / 7.1 |
+| l4.moderate2 | 10.2 / 26.6 | 1.6 / 8.8 | 2.0 / 19.9 | 2.1 / 9.1 | 3.4 / 10.8 |
+| l4.strong1 | 7.6 / 25.4 | 1.8 / 9.6 | 2.3 / 22.1 | 2.9 / 10.3 | 3.3 / 13.0 |
+| l4.strong2 | 1.0 / 4.3 | 2.2 / 8.3 | 1.9 / 17.6 | 3.4 / 12.4 | 1.0 / 3.3 |
+| l5.weak | 9.8 / 34.2 | 0.9 / 4.8 | 18.8 / 62.1 | 1.7 / 5.2 | 0.3 / 3.2 |
+| l5.moderate1 | 8.1 / 22.2 | 2.5 / 6.6 | 18.1 / 56.6 | 2.2 / 7.7 | 1.3 / 5.0 |
+| l5.moderate2 | 8.7 / 30.0 | 1.8 / 6.6 | 18.6 / 58.4 | 2.4 / 8.3 | 3.3 / 10.2 |
+| l5.strong1 | 8.2 / 23.6 | 0.8 / 5.1 | 15.5 / 59.9 | 2.2 / 8.9 | 3.6 / 11.9 |
+| l5.strong2 | 0.9 / 3.3 | 0.7 / 4.7 | 9.7 / 56.7 | 1.9 / 7.2 | 0.9 / 2.1 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 9.9 | 7.1 | 10.2 | 6.5 | 9.2 | 9.6 | 10.4 | 9.7 | 6.5 | 11.2 | 10.0 | 6.5 |
+| l2 | 5.4 | 5.8 | 5.8 | 3.5 | 4.4 | 4.4 | 3.3 | 3.2 | 3.5 | 6.5 | 5.4 | 7.4 |
+| l3 | 6.7 | 4.9 | 3.4 | 3.0 | 3.5 | 2.8 | 2.7 | 2.6 | 2.5 | 3.5 | 3.0 | 3.7 |
+| l4 | 4.5 | 3.0 | 4.6 | 2.7 | 2.1 | 1.9 | 1.8 | 1.8 | 1.8 | 2.1 | 2.2 | 2.4 |
+| l5 | 7.1 | 7.3 | 8.3 | 17.8 | 27.7 | 22.4 | 23.4 | 21.2 | 13.9 | 13.0 | 9.7 | 10.2 |
+
+14 of 264 models have a mean held-out error above 10 %: gds in l1.weak (14 %), id in l1.weak (31 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (22 %), gds in l1.moderate2 (10 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (13 %), id in l2.weak (10 %), id in l3.weak (10 %), gds in l5.weak (18 %), gds in l5.moderate1 (17 %), gds in l5.moderate2 (17 %), gds in l5.strong1 (14 %).
+
+The quantities below have no model in the sub-space named, for the reason given.
+
+| sub-space | quantity | training points | reason |
+|---|---|---|---|
+| l1.strong2 | gm | 281 | the 7 log inputs depend on one another |
+| l1.strong2 | inv_gm | 281 | the 7 log inputs depend on one another |
+| l1.strong2 | gds | 281 | the 7 log inputs depend on one another |
+| l1.strong2 | gmb | 281 | the 7 log inputs depend on one another |
+| l1.strong2 | id | 281 | the 6 log inputs depend on one another |
+| l1.strong2 | vdsat | 281 | the 6 log inputs depend on one another |
+| l1.strong2 | cgs | 281 | the 6 log inputs depend on one another |
+| l1.strong2 | cgd | 281 | the 6 log inputs depend on one another |
+| l1.strong2 | cdb | 281 | the 6 log inputs depend on one another |
+| l1.strong2 | csb | 281 | the 6 log inputs depend on one another |
+| l1.strong2 | cgg | 281 | the 6 log inputs depend on one another |
+
+## 10 nfet_01v8 at sf_hot
+
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
+
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.4 / 11.8 | 0.7 / 16.1 | 12.8 / 626.7 | 7.8 / 86.5 | 26.2 / 229.4 | 1.2 / 12.7 | 3.4 / 19.3 | 0.9 / 16.4 | 2.5 / 17.0 | 2.3 / 10.9 | 1.6 / 8.6 |
+| l1.moderate1 | 2.0 / 10.6 | 1.5 / 14.7 | 12.9 / 344.9 | 7.3 / 36.2 | 17.9 / 188.9 | 4.3 / 29.3 | 2.3 / 11.8 | 1.0 / 16.1 | 2.2 / 12.6 | 2.1 / 10.6 | 0.8 / 5.3 |
+| l1.moderate2 | 4.6 / 25.8 | 1.3 / 10.5 | 10.3 / 58.9 | 10.5 / 38.7 | 11.5 / 108.5 | 5.6 / 26.2 | 1.6 / 8.1 | 1.1 / 10.7 | 1.5 / 12.6 | 2.1 / 9.8 | 0.6 / 4.2 |
+| l1.strong1 | 4.9 / 48.7 | 1.1 / 17.2 | 5.5 / 41.0 | 11.8 / 41.1 | 7.4 / 41.9 | 4.3 / 15.4 | 1.2 / 19.1 | 1.5 / 21.5 | 1.5 / 27.0 | 2.2 / 10.2 | 0.4 / 3.6 |
+| l2.weak | 1.1 / 6.0 | 0.4 / 3.3 | 6.8 / 40.2 | 1.8 / 6.4 | 8.8 / 35.1 | 1.4 / 7.9 | 3.2 / 12.3 | 0.5 / 27.1 | 2.3 / 22.0 | 2.4 / 11.9 | 1.9 / 7.6 |
+| l2.moderate1 | 2.4 / 8.6 | 0.6 / 3.6 | 6.7 / 40.0 | 2.2 / 8.8 | 7.9 / 28.1 | 2.7 / 9.6 | 1.2 / 6.9 | 0.8 / 37.4 | 1.6 / 18.1 | 1.8 / 8.6 | 0.9 / 6.8 |
+| l2.moderate2 | 2.4 / 11.6 | 0.9 / 5.5 | 5.0 / 29.5 | 3.3 / 13.1 | 9.1 / 40.6 | 3.3 / 11.6 | 0.8 / 8.1 | 1.0 / 17.4 | 1.3 / 19.0 | 1.7 / 7.5 | 0.6 / 4.8 |
+| l2.strong1 | 1.7 / 13.8 | 1.2 / 7.1 | 3.1 / 18.4 | 3.0 / 12.6 | 6.2 / 34.5 | 2.4 / 11.4 | 0.8 / 7.2 | 1.6 / 33.1 | 1.4 / 21.5 | 1.6 / 6.2 | 0.8 / 4.4 |
+| l3.weak | 1.5 / 8.7 | 0.4 / 13.6 | 4.1 / 21.7 | 1.7 / 10.6 | 8.2 / 44.4 | 2.1 / 8.5 | 3.9 / 16.0 | 0.4 / 28.8 | 2.5 / 33.7 | 2.3 / 11.9 | 1.7 / 7.1 |
+| l3.moderate1 | 2.8 / 9.5 | 0.5 / 4.2 | 4.1 / 24.9 | 2.3 / 9.7 | 7.1 / 23.4 | 2.3 / 8.4 | 1.5 / 7.1 | 0.5 / 28.5 | 2.1 / 23.3 | 1.7 / 8.3 | 0.9 / 6.9 |
+| l3.moderate2 | 2.4 / 12.8 | 0.9 / 6.5 | 3.0 / 23.2 | 3.1 / 13.6 | 8.5 / 37.3 | 3.8 / 11.0 | 1.0 / 5.8 | 0.7 / 32.3 | 1.5 / 23.4 | 1.4 / 7.5 | 0.7 / 4.9 |
+| l3.strong1 | 1.9 / 10.9 | 1.0 / 6.8 | 2.9 / 18.4 | 3.5 / 14.8 | 5.9 / 26.2 | 2.9 / 11.7 | 0.9 / 5.7 | 1.7 / 38.0 | 1.9 / 38.6 | 1.4 / 7.2 | 0.5 / 3.5 |
+| l4.weak | 0.9 / 8.7 | 0.6 / 10.0 | 3.4 / 16.2 | 1.2 / 8.8 | 8.2 / 40.7 | 1.0 / 5.9 | 3.8 / 12.7 | 0.5 / 29.6 | 2.0 / 33.1 | 2.3 / 9.5 | 1.4 / 10.5 |
+| l4.moderate1 | 2.3 / 8.0 | 0.3 / 3.0 | 2.9 / 20.5 | 2.0 / 8.3 | 6.2 / 25.8 | 1.3 / 4.9 | 1.4 / 5.8 | 0.7 / 27.0 | 1.5 / 24.8 | 1.2 / 5.4 | 0.8 / 6.7 |
+| l4.moderate2 | 2.5 / 14.3 | 0.5 / 9.0 | 2.3 / 27.9 | 2.7 / 13.3 | 8.3 / 35.8 | 3.0 / 13.3 | 0.9 / 5.5 | 0.9 / 41.4 | 1.5 / 33.7 | 1.0 / 5.8 | 0.6 / 3.4 |
+| l4.strong1 | 1.3 / 8.9 | 0.4 / 3.4 | 2.6 / 20.5 | 2.8 / 13.7 | 6.2 / 23.5 | 2.4 / 12.4 | 0.7 / 4.1 | 1.9 / 61.4 | 1.8 / 50.6 | 0.9 / 4.6 | 0.9 / 3.5 |
+| l4.strong2 | 1.0 / 5.1 | 0.3 / 1.6 | 5.5 / 47.2 | 0.9 / 4.5 | 2.6 / 21.2 | 0.5 / 0.8 | 2.9 / 19.9 | 3.3 / 35.5 | 2.3 / 23.0 | 3.4 / 20.8 | 0.2 / 0.6 |
+| l5.weak | 1.1 / 9.0 | 0.2 / 7.0 | 17.0 / 100.3 | 1.0 / 9.8 | 8.0 / 37.8 | 0.3 / 4.0 | 2.4 / 11.2 | 0.7 / 35.5 | 1.7 / 32.9 | 2.1 / 10.6 | 1.5 / 8.5 |
+| l5.moderate1 | 2.2 / 8.5 | 0.4 / 2.7 | 17.2 / 239.3 | 2.1 / 12.7 | 6.1 / 22.6 | 1.3 / 4.8 | 1.0 / 6.1 | 0.8 / 24.7 | 1.6 / 22.0 | 0.9 / 6.9 | 0.7 / 4.1 |
+| l5.moderate2 | 2.1 / 9.8 | 0.5 / 3.2 | 17.4 / 95.8 | 1.9 / 10.7 | 8.7 / 33.6 | 2.9 / 12.3 | 1.0 / 6.5 | 1.1 / 48.0 | 1.6 / 33.9 | 0.8 / 4.3 | 0.6 / 3.5 |
+| l5.strong1 | 0.9 / 6.4 | 0.4 / 3.3 | 13.5 / 77.5 | 1.7 / 8.0 | 5.3 / 25.7 | 2.4 / 9.8 | 1.6 / 4.7 | 2.2 / 68.5 | 2.2 / 48.4 | 0.6 / 3.5 | 0.7 / 2.9 |
+| l5.strong2 | 0.6 / 2.9 | 0.3 / 1.1 | 4.7 / 20.7 | 0.4 / 2.4 | 7.6 / 19.2 | 0.4 / 0.7 | 0.2 / 0.4 | 1.3 / 19.9 | 1.2 / 29.5 | 0.2 / 0.5 | 0.1 / 0.3 |
+
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 2.9 / 14.7 | 1.5 / 7.2 | 15.8 / 161.8 |
+| l1.moderate1 | 2.4 / 9.5 | 1.4 / 4.7 | 12.6 / 145.2 |
+| l1.moderate2 | 1.5 / 10.1 | 1.2 / 4.4 | 9.3 / 67.5 |
+| l1.strong1 | 1.6 / 24.7 | 1.3 / 6.1 | 6.6 / 33.0 |
+| l2.weak | 2.4 / 13.0 | 1.9 / 6.9 | 9.0 / 32.9 |
+| l2.moderate1 | 1.6 / 11.3 | 1.3 / 4.9 | 8.0 / 28.1 |
+| l2.moderate2 | 1.3 / 10.0 | 1.1 / 4.3 | 9.1 / 31.2 |
+| l2.strong1 | 1.6 / 21.5 | 1.1 / 5.9 | 6.0 / 21.9 |
+| l3.weak | 2.8 / 18.0 | 1.8 / 7.7 | 7.6 / 29.9 |
+| l3.moderate1 | 2.2 / 15.1 | 1.1 / 4.4 | 6.3 / 22.5 |
+| l3.moderate2 | 1.7 / 23.4 | 0.9 / 3.5 | 8.2 / 28.6 |
+| l3.strong1 | 2.1 / 28.1 | 0.8 / 3.7 | 5.8 / 22.8 |
+| l4.weak | 1.8 / 21.8 | 1.9 / 7.3 | 7.9 / 30.1 |
+| l4.moderate1 | 1.5 / 18.3 | 0.9 / 3.8 | 5.3 / 18.0 |
+| l4.moderate2 | 1.6 / 21.9 | 0.8 / 3.8 | 7.8 / 29.2 |
+| l4.strong1 | 1.8 / 43.8 | 0.6 / 3.0 | 6.0 / 21.6 |
+| l4.strong2 | 0.5 / 1.6 | 20.7 / 20.8 | 14.9 / 21.2 |
+| l5.weak | 1.8 / 32.9 | 1.9 / 9.6 | 7.7 / 32.1 |
+| l5.moderate1 | 1.6 / 18.3 | 0.7 / 3.2 | 7.6 / 22.6 |
+| l5.moderate2 | 1.8 / 24.1 | 0.8 / 3.7 | 8.6 / 28.4 |
+| l5.strong1 | 2.2 / 32.9 | 0.5 / 2.1 | 5.2 / 22.9 |
+| l5.strong2 | 0.8 / 3.3 | 0.2 / 0.3 | 3.9 / 19.2 |
+
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
+
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 20.8 / 179.6 | 1.2 / 8.9 | 9.3 / 104.8 | 5.5 / 18.4 | 1.1 / 12.7 |
+| l1.moderate1 | 14.3 / 129.3 | 2.0 / 10.0 | 10.1 / 238.4 | 6.2 / 23.7 | 4.0 / 29.3 |
+| l1.moderate2 | 11.6 / 71.1 | 4.2 / 23.5 | 8.2 / 48.2 | 9.6 / 29.1 | 5.8 / 26.2 |
+| l1.strong1 | 7.9 / 33.7 | 4.3 / 47.9 | 4.5 / 37.3 | 11.0 / 34.1 | 4.0 / 14.4 |
+| l2.weak | 10.0 / 31.3 | 1.2 / 5.4 | 6.1 / 29.3 | 1.8 / 6.4 | 1.2 / 7.9 |
+| l2.moderate1 | 8.3 / 28.1 | 2.3 / 7.9 | 5.5 / 30.3 | 2.0 / 7.8 | 2.4 / 9.6 |
+| l2.moderate2 | 10.2 / 29.2 | 2.5 / 11.6 | 4.3 / 27.9 | 3.4 / 13.1 | 4.0 / 10.7 |
+| l2.strong1 | 7.1 / 32.5 | 1.7 / 12.0 | 3.0 / 17.4 | 2.9 / 12.5 | 2.7 / 9.6 |
+| l3.weak | 9.6 / 44.4 | 1.6 / 5.3 | 4.0 / 19.0 | 2.0 / 5.7 | 1.8 / 6.8 |
+| l3.moderate1 | 7.4 / 22.8 | 2.7 / 8.6 | 3.9 / 24.7 | 2.2 / 7.4 | 2.1 / 7.4 |
+| l3.moderate2 | 9.7 / 27.3 | 2.4 / 11.9 | 2.7 / 23.0 | 3.2 / 10.0 | 4.0 / 10.4 |
+| l3.strong1 | 6.9 / 25.4 | 1.6 / 10.9 | 2.8 / 17.7 | 3.4 / 11.9 | 3.0 / 9.3 |
+| l4.weak | 9.3 / 31.5 | 1.0 / 5.1 | 3.2 / 15.9 | 1.5 / 4.3 | 0.9 / 3.9 |
+| l4.moderate1 | 7.1 / 24.0 | 2.2 / 8.0 | 2.8 / 20.5 | 2.0 / 7.7 | 1.4 / 4.9 |
+| l4.moderate2 | 9.7 / 27.1 | 2.5 / 11.3 | 2.2 / 27.9 | 3.0 / 10.9 | 3.5 / 10.4 |
+| l4.strong1 | 7.8 / 20.8 | 1.2 / 8.9 | 2.5 / 20.5 | 2.9 / 10.6 | 2.8 / 10.5 |
+| l4.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
+| l5.weak | 9.7 / 30.1 | 1.2 / 3.3 | 18.4 / 96.1 | 1.2 / 3.8 | 0.3 / 4.0 |
+| l5.moderate1 | 7.4 / 19.6 | 2.3 / 8.0 | 18.1 / 59.5 | 2.1 / 10.5 | 1.4 / 4.7 |
+| l5.moderate2 | 9.8 / 26.9 | 2.2 / 9.7 | 18.7 / 59.6 | 2.1 / 9.2 | 3.5 / 8.6 |
+| l5.strong1 | 6.8 / 21.6 | 0.9 / 6.4 | 14.3 / 62.7 | 1.8 / 7.6 | 2.8 / 8.1 |
+| l5.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 11.0 | 7.1 | 10.1 | 5.8 | 8.3 | 8.9 | 9.6 | 9.2 | 6.4 | 12.0 | 11.4 | 7.7 |
+| l2 | 4.9 | 5.5 | 5.4 | 3.5 | 4.5 | 4.4 | 2.5 | 2.9 | 3.7 | 6.7 | 5.3 | 7.2 |
+| l3 | 5.9 | 5.3 | 3.0 | 3.0 | 4.0 | 2.6 | 2.3 | 2.3 | 2.4 | 3.2 | 2.6 | 3.5 |
+| l4 | 4.4 | 3.6 | 4.5 | 3.0 | 2.2 | 2.0 | 1.9 | 1.9 | 2.0 | 2.3 | 2.6 | 2.5 |
+| l5 | 9.7 | 8.0 | 9.3 | 17.6 | 26.6 | 21.2 | 22.6 | 21.2 | 14.1 | 13.2 | 10.3 | 10.9 |
+
+12 of 242 models have a mean held-out error above 10 %: gds in l1.weak (13 %), id in l1.weak (26 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (18 %), gds in l1.moderate2 (10 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (11 %), gmb in l1.strong1 (12 %), gds in l5.weak (17 %), gds in l5.moderate1 (17 %), gds in l5.moderate2 (17 %), gds in l5.strong1 (14 %).
+
+The quantities below have no model in the sub-space named, for the reason given.
+
+| sub-space | quantity | training points | reason |
+|---|---|---|---|
+| l1.strong2 | gm | 0 | too few swept points |
+| l1.strong2 | inv_gm | 0 | too few swept points |
+| l1.strong2 | gds | 0 | too few swept points |
+| l1.strong2 | gmb | 0 | too few swept points |
+| l1.strong2 | id | 0 | too few swept points |
+| l1.strong2 | vdsat | 0 | too few swept points |
+| l1.strong2 | cgs | 0 | too few swept points |
+| l1.strong2 | cgd | 0 | too few swept points |
+| l1.strong2 | cdb | 0 | too few swept points |
+| l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cgg | 0 | too few swept points |
+| l2.strong2 | gm | 0 | too few swept points |
+| l2.strong2 | inv_gm | 0 | too few swept points |
+| l2.strong2 | gds | 0 | too few swept points |
+| l2.strong2 | gmb | 0 | too few swept points |
+| l2.strong2 | id | 0 | too few swept points |
+| l2.strong2 | vdsat | 0 | too few swept points |
+| l2.strong2 | cgs | 0 | too few swept points |
+| l2.strong2 | cgd | 0 | too few swept points |
+| l2.strong2 | cdb | 0 | too few swept points |
+| l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cgg | 0 | too few swept points |
+| l3.strong2 | gm | 21 | too few swept points |
+| l3.strong2 | inv_gm | 21 | too few swept points |
+| l3.strong2 | gds | 21 | too few swept points |
+| l3.strong2 | gmb | 21 | too few swept points |
+| l3.strong2 | id | 21 | too few swept points |
+| l3.strong2 | vdsat | 21 | too few swept points |
+| l3.strong2 | cgs | 21 | too few swept points |
+| l3.strong2 | cgd | 21 | too few swept points |
+| l3.strong2 | cdb | 21 | too few swept points |
+| l3.strong2 | csb | 21 | too few swept points |
+| l3.strong2 | cgg | 21 | too few swept points |
+
+## 11 nfet_01v8 at ss_cold
+
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
+
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.2 / 19.7 | 1.5 / 11.6 | 10.4 / 237.6 | 6.7 / 20.6 | 40.5 / 249.8 | 1.6 / 37.1 | 5.5 / 33.9 | 0.9 / 24.9 | 3.2 / 18.1 | 2.5 / 11.4 | 2.5 / 15.7 |
+| l1.moderate1 | 2.4 / 16.0 | 1.9 / 8.1 | 11.1 / 171.6 | 7.6 / 33.5 | 22.5 / 151.2 | 6.9 / 44.0 | 2.6 / 16.4 | 0.9 / 41.2 | 2.4 / 35.2 | 2.1 / 11.1 | 1.0 / 7.2 |
+| l1.moderate2 | 4.8 / 43.0 | 1.3 / 10.5 | 8.5 / 51.7 | 10.2 / 34.1 | 15.1 / 97.5 | 8.0 / 40.7 | 1.6 / 10.0 | 1.2 / 15.4 | 1.6 / 10.7 | 2.1 / 9.4 | 0.6 / 4.0 |
+| l1.strong1 | 3.8 / 37.9 | 1.1 / 25.6 | 5.8 / 48.2 | 9.8 / 40.7 | 8.8 / 43.8 | 3.9 / 17.7 | 1.9 / 21.2 | 2.0 / 59.2 | 1.5 / 25.7 | 2.1 / 10.6 | 0.6 / 3.3 |
+| l2.weak | 2.1 / 7.1 | 0.8 / 6.1 | 7.0 / 32.2 | 1.9 / 6.6 | 12.6 / 83.2 | 2.4 / 12.0 | 4.9 / 20.7 | 0.6 / 29.8 | 2.9 / 18.6 | 2.4 / 11.3 | 2.1 / 9.2 |
+| l2.moderate1 | 2.3 / 8.7 | 2.4 / 11.1 | 6.8 / 33.2 | 2.2 / 11.7 | 8.7 / 33.8 | 3.5 / 12.6 | 1.5 / 7.8 | 0.8 / 16.5 | 1.9 / 17.4 | 1.8 / 9.0 | 0.8 / 4.6 |
+| l2.moderate2 | 2.0 / 8.2 | 1.0 / 6.6 | 5.4 / 27.0 | 2.6 / 11.1 | 9.2 / 37.7 | 3.7 / 17.3 | 1.6 / 10.6 | 1.1 / 22.4 | 1.4 / 13.0 | 1.8 / 7.9 | 0.6 / 4.2 |
+| l2.strong1 | 1.6 / 13.4 | 1.4 / 8.2 | 3.1 / 22.8 | 2.5 / 11.3 | 8.3 / 46.8 | 3.8 / 18.8 | 1.4 / 9.9 | 2.1 / 58.1 | 1.3 / 38.8 | 1.8 / 7.5 | 0.4 / 4.0 |
+| l3.weak | 2.5 / 8.7 | 0.7 / 8.0 | 4.8 / 19.3 | 2.3 / 6.9 | 9.8 / 50.6 | 2.7 / 8.9 | 4.1 / 16.0 | 0.4 / 32.2 | 2.5 / 27.1 | 2.4 / 12.9 | 1.7 / 8.8 |
+| l3.moderate1 | 2.7 / 13.0 | 1.8 / 8.6 | 3.9 / 22.7 | 2.4 / 9.6 | 8.7 / 29.7 | 3.0 / 11.2 | 1.8 / 8.3 | 0.5 / 23.9 | 1.8 / 22.1 | 1.9 / 10.0 | 1.1 / 5.3 |
+| l3.moderate2 | 1.7 / 11.1 | 1.1 / 7.7 | 3.8 / 26.0 | 2.4 / 10.4 | 9.7 / 46.9 | 4.3 / 18.2 | 2.0 / 9.8 | 0.7 / 33.5 | 1.4 / 20.7 | 1.7 / 7.8 | 0.9 / 4.8 |
+| l3.strong1 | 2.1 / 13.8 | 1.2 / 10.0 | 2.6 / 27.7 | 3.0 / 12.7 | 8.2 / 43.1 | 4.4 / 16.1 | 1.7 / 18.1 | 2.1 / 53.1 | 1.5 / 27.3 | 1.5 / 6.4 | 0.5 / 4.1 |
+| l3.strong2 | 2.3 / 12.0 | 1.8 / 9.5 | 4.0 / 38.6 | 3.1 / 22.7 | 2.2 / 6.2 | 2.4 / 7.3 | 3.6 / 26.0 | 1.4 / 99.3 | 0.5 / 11.5 | 1.2 / 75.1 | 0.4 / 3.4 |
+| l4.weak | 1.3 / 6.4 | 0.7 / 5.9 | 4.0 / 22.1 | 1.6 / 5.7 | 9.6 / 41.5 | 1.4 / 6.7 | 3.9 / 17.7 | 0.6 / 53.6 | 2.2 / 32.1 | 2.3 / 8.9 | 1.6 / 8.5 |
+| l4.moderate1 | 2.1 / 11.2 | 0.9 / 6.5 | 2.9 / 24.0 | 2.4 / 9.8 | 7.1 / 31.3 | 2.4 / 10.2 | 1.5 / 8.0 | 0.8 / 41.1 | 1.5 / 33.9 | 1.2 / 5.4 | 0.6 / 3.7 |
+| l4.moderate2 | 1.3 / 11.3 | 0.9 / 5.9 | 2.7 / 22.8 | 2.1 / 18.9 | 9.5 / 46.5 | 3.9 / 19.6 | 0.8 / 6.3 | 1.1 / 36.1 | 1.3 / 20.2 | 1.1 / 4.8 | 0.7 / 3.1 |
+| l4.strong1 | 1.7 / 8.4 | 0.8 / 8.5 | 3.4 / 31.2 | 3.7 / 14.7 | 7.2 / 40.4 | 3.2 / 14.0 | 0.8 / 3.5 | 2.1 / 49.1 | 1.6 / 41.9 | 1.1 / 3.9 | 0.7 / 3.1 |
+| l4.strong2 | 1.3 / 4.5 | 0.7 / 5.6 | 2.2 / 78.8 | 5.4 / 11.6 | 1.6 / 32.5 | 1.0 / 2.7 | 1.6 / 50.5 | 1.4 / 27.6 | 0.7 / 8.6 | 0.9 / 24.0 | 0.3 / 2.3 |
+| l5.weak | 1.1 / 5.6 | 0.3 / 3.3 | 21.7 / 161.7 | 1.9 / 7.5 | 9.1 / 44.7 | 0.4 / 2.6 | 3.2 / 15.2 | 0.6 / 35.5 | 2.0 / 28.3 | 2.8 / 12.7 | 1.9 / 7.7 |
+| l5.moderate1 | 1.8 / 9.1 | 0.5 / 4.9 | 21.4 / 89.0 | 2.4 / 10.6 | 7.2 / 29.7 | 1.3 / 6.4 | 1.8 / 9.9 | 0.7 / 36.0 | 1.4 / 22.3 | 1.0 / 5.0 | 0.7 / 4.7 |
+| l5.moderate2 | 1.1 / 5.7 | 0.4 / 3.1 | 22.1 / 101.6 | 1.9 / 8.6 | 9.7 / 71.2 | 3.1 / 15.5 | 1.5 / 7.0 | 1.1 / 37.0 | 1.3 / 33.1 | 1.0 / 4.6 | 1.2 / 5.6 |
+| l5.strong1 | 0.7 / 5.3 | 0.4 / 5.4 | 15.7 / 93.4 | 1.8 / 10.0 | 7.0 / 37.7 | 3.2 / 13.7 | 1.2 / 5.0 | 2.5 / 84.1 | 1.9 / 49.5 | 0.8 / 3.5 | 0.6 / 2.3 |
+| l5.strong2 | 1.0 / 4.6 | 0.4 / 2.2 | 12.8 / 7881.4 | 1.0 / 6.2 | 1.4 / 127.9 | 0.8 / 1.9 | 0.8 / 67.1 | 0.7 / 9.6 | 0.7 / 7.2 | 1.3 / 131.9 | 0.8 / 129.1 |
+
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.5 / 14.3 | 1.7 / 7.4 | 43.3 / 84.2 |
+| l1.moderate1 | 2.6 / 26.4 | 1.3 / 4.7 | 22.3 / 76.2 |
+| l1.moderate2 | 1.6 / 8.2 | 1.3 / 5.2 | 14.5 / 64.0 |
+| l1.strong1 | 1.5 / 25.7 | 1.3 / 5.6 | 8.3 / 34.7 |
+| l2.weak | 2.7 / 16.5 | 1.6 / 5.1 | 12.2 / 38.9 |
+| l2.moderate1 | 1.8 / 11.3 | 1.0 / 5.5 | 9.1 / 26.6 |
+| l2.moderate2 | 1.4 / 7.7 | 1.1 / 4.1 | 9.4 / 28.6 |
+| l2.strong1 | 1.3 / 18.9 | 1.2 / 3.8 | 8.2 / 40.3 |
+| l3.weak | 2.5 / 18.6 | 1.5 / 5.3 | 9.2 / 36.8 |
+| l3.moderate1 | 1.9 / 21.6 | 1.1 / 3.7 | 9.3 / 27.8 |
+| l3.moderate2 | 1.5 / 16.8 | 1.1 / 5.3 | 10.3 / 34.8 |
+| l3.strong1 | 1.8 / 17.1 | 0.9 / 3.7 | 8.3 / 29.6 |
+| l3.strong2 | 0.6 / 8.0 | 0.7 / 3.9 | 1.8 / 6.0 |
+| l4.weak | 2.5 / 19.3 | 1.5 / 7.1 | 9.5 / 33.9 |
+| l4.moderate1 | 1.4 / 17.8 | 0.7 / 3.9 | 7.4 / 23.9 |
+| l4.moderate2 | 1.4 / 16.3 | 0.8 / 3.7 | 9.5 / 27.3 |
+| l4.strong1 | 1.7 / 30.7 | 0.6 / 2.8 | 7.3 / 29.7 |
+| l4.strong2 | 0.8 / 7.8 | 0.4 / 1.9 | 1.4 / 4.1 |
+| l5.weak | 2.0 / 22.0 | 2.4 / 8.6 | 9.4 / 42.4 |
+| l5.moderate1 | 1.5 / 20.3 | 0.9 / 3.7 | 7.6 / 23.9 |
+| l5.moderate2 | 1.4 / 33.1 | 0.7 / 4.0 | 9.8 / 42.1 |
+| l5.strong1 | 1.9 / 36.7 | 0.4 / 2.2 | 7.0 / 31.7 |
+| l5.strong2 | 0.7 / 4.8 | 0.7 / 1.8 | 1.4 / 3.4 |
+
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
+
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 39.8 / 122.8 | 2.1 / 10.9 | 8.9 / 180.1 | 6.5 / 20.4 | 1.5 / 18.5 |
+| l1.moderate1 | 21.4 / 89.4 | 2.2 / 9.9 | 8.6 / 146.7 | 7.0 / 21.3 | 6.4 / 43.7 |
+| l1.moderate2 | 15.5 / 63.6 | 4.3 / 24.0 | 6.7 / 49.9 | 9.0 / 27.3 | 8.2 / 39.3 |
+| l1.strong1 | 9.4 / 35.0 | 3.3 / 37.9 | 4.9 / 45.5 | 9.1 / 29.7 | 3.8 / 17.2 |
+| l2.weak | 14.1 / 44.1 | 2.0 / 6.2 | 6.4 / 29.6 | 1.9 / 6.6 | 2.1 / 10.6 |
+| l2.moderate1 | 9.8 / 31.8 | 2.4 / 8.7 | 5.9 / 24.2 | 2.2 / 9.2 | 3.8 / 12.6 |
+| l2.moderate2 | 10.3 / 37.3 | 2.3 / 7.5 | 4.8 / 25.0 | 2.7 / 9.5 | 4.3 / 14.0 |
+| l2.strong1 | 8.9 / 40.6 | 1.5 / 12.4 | 3.0 / 20.8 | 2.3 / 11.3 | 3.9 / 14.9 |
+| l3.weak | 11.3 / 37.7 | 2.3 / 7.2 | 4.4 / 19.2 | 2.1 / 6.9 | 2.4 / 7.8 |
+| l3.moderate1 | 8.3 / 27.4 | 2.7 / 11.7 | 3.6 / 20.7 | 2.3 / 9.6 | 3.1 / 11.2 |
+| l3.moderate2 | 11.0 / 31.8 | 1.9 / 8.9 | 3.3 / 25.0 | 2.6 / 9.6 | 4.6 / 14.3 |
+| l3.strong1 | 9.2 / 35.1 | 1.8 / 12.1 | 2.5 / 26.6 | 2.7 / 10.9 | 4.5 / 12.7 |
+| l3.strong2 | 1.0 / 3.5 | 1.8 / 12.0 | 2.7 / 38.6 | 2.0 / 19.3 | 1.7 / 4.8 |
+| l4.weak | 12.1 / 37.9 | 1.3 / 5.5 | 3.6 / 22.1 | 1.8 / 5.1 | 1.4 / 5.8 |
+| l4.moderate1 | 8.2 / 31.3 | 2.1 / 9.6 | 2.6 / 24.0 | 2.5 / 8.5 | 2.8 / 10.2 |
+| l4.moderate2 | 11.1 / 33.9 | 1.4 / 8.3 | 2.5 / 21.5 | 2.4 / 8.8 | 4.5 / 12.2 |
+| l4.strong1 | 8.5 / 35.8 | 1.5 / 7.6 | 3.1 / 30.4 | 3.6 / 14.7 | 3.7 / 12.1 |
+| l4.strong2 | 1.8 / 32.5 | 1.1 / 3.9 | 1.8 / 78.8 | 3.8 / 10.2 | 0.8 / 2.4 |
+| l5.weak | 11.2 / 32.0 | 1.1 / 4.6 | 21.6 / 98.0 | 2.1 / 6.0 | 0.3 / 1.9 |
+| l5.moderate1 | 7.6 / 22.7 | 1.9 / 7.5 | 22.3 / 65.0 | 2.7 / 7.9 | 1.7 / 6.4 |
+| l5.moderate2 | 11.2 / 55.4 | 1.2 / 4.9 | 22.5 / 67.3 | 2.0 / 7.4 | 3.5 / 10.8 |
+| l5.strong1 | 8.7 / 35.8 | 0.7 / 5.3 | 16.1 / 70.8 | 2.0 / 7.3 | 3.9 / 12.4 |
+| l5.strong2 | 2.0 / 39.4 | 0.9 / 4.6 | 30.6 / 659.9 | 1.0 / 6.2 | 0.8 / 1.8 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 8.8 | 9.6 | 9.4 | 7.4 | 7.5 | 8.0 | 7.7 | 7.3 | 5.1 | 8.8 | 8.6 | 5.6 |
+| l2 | 5.8 | 4.5 | 6.4 | 3.2 | 4.7 | 4.4 | 3.1 | 3.7 | 3.1 | 5.8 | 5.2 | 6.6 |
+| l3 | 8.0 | 4.3 | 3.2 | 3.0 | 3.5 | 2.6 | 2.0 | 3.0 | 2.2 | 2.7 | 2.8 | 3.8 |
+| l4 | 6.9 | 3.1 | 6.4 | 4.4 | 2.3 | 2.1 | 2.1 | 2.2 | 2.2 | 2.4 | 2.6 | 2.7 |
+| l5 | 16.1 | 11.5 | 13.2 | 20.8 | 31.6 | 26.2 | 20.0 | 24.2 | 17.0 | 16.0 | 12.0 | 11.4 |
+
+12 of 253 models have a mean held-out error above 10 %: gds in l1.weak (10 %), id in l1.weak (41 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (22 %), gmb in l1.moderate2 (10 %), id in l1.moderate2 (15 %), id in l2.weak (13 %), gds in l5.weak (22 %), gds in l5.moderate1 (21 %), gds in l5.moderate2 (22 %), gds in l5.strong1 (16 %), gds in l5.strong2 (13 %).
+
+The quantities below have no model in the sub-space named, for the reason given.
+
+| sub-space | quantity | training points | reason |
+|---|---|---|---|
+| l1.strong2 | gm | 0 | too few swept points |
+| l1.strong2 | inv_gm | 0 | too few swept points |
+| l1.strong2 | gds | 0 | too few swept points |
+| l1.strong2 | gmb | 0 | too few swept points |
+| l1.strong2 | id | 0 | too few swept points |
+| l1.strong2 | vdsat | 0 | too few swept points |
+| l1.strong2 | cgs | 0 | too few swept points |
+| l1.strong2 | cgd | 0 | too few swept points |
+| l1.strong2 | cdb | 0 | too few swept points |
+| l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cgg | 0 | too few swept points |
+| l2.strong2 | gm | 1252 | 1252 points in 7 variables do not span the input space |
+| l2.strong2 | inv_gm | 1252 | 1252 points in 7 variables do not span the input space |
+| l2.strong2 | gds | 1252 | 1252 points in 7 variables do not span the input space |
+| l2.strong2 | gmb | 1252 | 1252 points in 7 variables do not span the input space |
+| l2.strong2 | id | 1252 | 1252 points in 6 variables do not span the input space |
+| l2.strong2 | vdsat | 1252 | 1252 points in 6 variables do not span the input space |
+| l2.strong2 | cgs | 1252 | 1252 points in 6 variables do not span the input space |
+| l2.strong2 | cgd | 1252 | 1252 points in 6 variables do not span the input space |
+| l2.strong2 | cdb | 1252 | 1252 points in 6 variables do not span the input space |
+| l2.strong2 | csb | 1252 | 1252 points in 6 variables do not span the input space |
+| l2.strong2 | cgg | 1252 | 1252 points in 6 variables do not span the input space |
+
+## 12 nfet_01v8 at ss_hot
+
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
+
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.9 / 14.0 | 1.4 / 17.4 | 9.4 / 215.5 | 5.7 / 22.2 | 31.1 / 366.9 | 1.2 / 16.7 | 4.9 / 30.3 | 0.6 / 11.5 | 2.5 / 16.4 | 2.3 / 13.3 | 2.0 / 14.1 |
+| l1.moderate1 | 2.7 / 20.3 | 1.1 / 11.1 | 11.3 / 133.3 | 7.0 / 51.0 | 20.7 / 145.6 | 5.4 / 40.6 | 2.7 / 18.3 | 1.4 / 17.4 | 2.4 / 13.5 | 2.1 / 10.6 | 0.9 / 5.9 |
+| l1.moderate2 | 4.5 / 29.2 | 1.1 / 8.0 | 8.6 / 41.2 | 9.6 / 36.5 | 12.9 / 92.6 | 6.6 / 33.6 | 1.6 / 10.5 | 1.2 / 16.4 | 1.7 / 10.7 | 2.0 / 9.9 | 0.7 / 4.0 |
+| l1.strong1 | 3.9 / 24.7 | 1.1 / 11.6 | 5.9 / 44.0 | 9.2 / 35.5 | 7.2 / 44.6 | 4.1 / 15.2 | 1.1 / 17.3 | 1.4 / 21.4 | 1.3 / 13.1 | 2.0 / 18.2 | 0.7 / 2.8 |
+| l2.weak | 1.7 / 8.0 | 0.4 / 2.2 | 6.7 / 27.7 | 1.8 / 6.4 | 9.0 / 38.2 | 1.9 / 11.3 | 3.2 / 20.7 | 0.5 / 32.6 | 2.8 / 15.4 | 2.4 / 12.5 | 2.0 / 7.5 |
+| l2.moderate1 | 2.0 / 9.2 | 0.6 / 4.3 | 6.3 / 30.7 | 2.2 / 12.2 | 8.1 / 27.3 | 3.6 / 15.1 | 1.6 / 11.6 | 0.8 / 80.3 | 1.7 / 14.8 | 1.8 / 9.2 | 0.8 / 4.8 |
+| l2.moderate2 | 2.0 / 8.1 | 1.2 / 6.3 | 5.2 / 24.9 | 2.4 / 11.2 | 9.0 / 40.2 | 3.5 / 12.4 | 1.6 / 9.5 | 1.0 / 25.1 | 1.4 / 11.5 | 1.8 / 9.3 | 0.7 / 4.6 |
+| l2.strong1 | 1.6 / 12.1 | 1.0 / 6.5 | 2.9 / 17.3 | 2.5 / 12.0 | 6.4 / 23.9 | 2.5 / 10.4 | 1.7 / 10.9 | 1.7 / 50.0 | 1.1 / 16.9 | 1.8 / 6.7 | 0.5 / 4.2 |
+| l3.weak | 2.0 / 8.8 | 0.5 / 5.9 | 4.3 / 21.7 | 2.1 / 6.8 | 8.6 / 40.7 | 2.8 / 12.4 | 3.4 / 19.6 | 0.5 / 74.3 | 2.3 / 23.0 | 2.5 / 12.8 | 1.9 / 8.5 |
+| l3.moderate1 | 2.7 / 10.4 | 0.7 / 5.1 | 3.9 / 21.9 | 2.9 / 15.4 | 7.7 / 29.3 | 3.1 / 12.4 | 1.8 / 11.4 | 0.6 / 25.4 | 1.7 / 20.3 | 1.8 / 10.9 | 1.2 / 5.3 |
+| l3.moderate2 | 1.9 / 11.9 | 1.4 / 8.1 | 3.2 / 29.7 | 2.9 / 12.9 | 8.5 / 41.3 | 3.4 / 13.0 | 1.4 / 15.1 | 0.8 / 29.7 | 1.5 / 21.3 | 1.6 / 9.3 | 0.8 / 4.7 |
+| l3.strong1 | 1.5 / 11.0 | 1.1 / 10.1 | 2.9 / 21.0 | 2.3 / 12.5 | 6.5 / 27.8 | 2.8 / 9.9 | 1.5 / 13.3 | 2.0 / 79.1 | 1.5 / 24.6 | 1.5 / 7.5 | 0.6 / 4.5 |
+| l4.weak | 1.0 / 5.7 | 0.7 / 5.0 | 5.0 / 21.4 | 1.5 / 6.6 | 8.0 / 44.4 | 1.4 / 15.8 | 3.5 / 11.8 | 0.7 / 41.7 | 2.0 / 29.6 | 2.3 / 10.4 | 1.5 / 7.5 |
+| l4.moderate1 | 2.1 / 10.1 | 0.4 / 4.5 | 3.0 / 27.4 | 2.6 / 11.9 | 6.6 / 33.8 | 1.9 / 8.3 | 1.5 / 7.2 | 0.8 / 29.0 | 1.6 / 30.7 | 1.3 / 8.1 | 0.9 / 4.6 |
+| l4.moderate2 | 2.0 / 12.2 | 0.6 / 7.6 | 3.2 / 28.0 | 2.7 / 12.1 | 9.0 / 44.8 | 3.1 / 13.4 | 0.9 / 5.6 | 1.0 / 52.7 | 1.3 / 22.0 | 1.1 / 8.4 | 0.7 / 4.4 |
+| l4.strong1 | 1.3 / 5.5 | 0.5 / 4.5 | 3.2 / 26.9 | 3.4 / 12.4 | 5.5 / 27.0 | 2.3 / 10.2 | 1.4 / 3.7 | 2.1 / 61.4 | 1.6 / 49.2 | 1.2 / 12.7 | 0.5 / 3.5 |
+| l5.weak | 1.5 / 4.6 | 0.2 / 2.4 | 20.8 / 136.7 | 1.3 / 4.9 | 7.9 / 39.5 | 0.3 / 3.2 | 2.5 / 11.4 | 0.7 / 25.4 | 1.9 / 32.7 | 2.2 / 10.1 | 1.5 / 6.6 |
+| l5.moderate1 | 1.9 / 11.5 | 0.4 / 4.4 | 21.0 / 119.9 | 2.2 / 10.4 | 7.0 / 29.7 | 1.3 / 6.9 | 1.4 / 7.0 | 0.8 / 22.5 | 1.3 / 21.2 | 1.1 / 5.9 | 0.7 / 4.0 |
+| l5.moderate2 | 1.6 / 8.4 | 0.6 / 5.8 | 19.4 / 153.8 | 1.8 / 7.5 | 8.6 / 43.1 | 2.9 / 11.2 | 1.2 / 7.7 | 1.2 / 40.2 | 1.4 / 26.9 | 0.9 / 6.2 | 0.6 / 4.3 |
+| l5.strong1 | 0.7 / 5.0 | 0.6 / 4.9 | 13.5 / 120.8 | 1.5 / 10.6 | 5.5 / 22.4 | 2.2 / 8.4 | 1.0 / 3.8 | 2.2 / 50.8 | 2.0 / 31.7 | 0.7 / 3.7 | 0.8 / 3.1 |
+
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 2.7 / 13.3 | 1.3 / 6.5 | 29.9 / 120.7 |
+| l1.moderate1 | 2.4 / 11.4 | 1.4 / 9.9 | 18.8 / 90.5 |
+| l1.moderate2 | 1.8 / 8.2 | 1.4 / 5.3 | 12.3 / 61.5 |
+| l1.strong1 | 1.4 / 11.9 | 1.3 / 13.4 | 6.5 / 29.6 |
+| l2.weak | 3.1 / 14.4 | 1.6 / 5.3 | 8.7 / 33.8 |
+| l2.moderate1 | 1.7 / 7.3 | 1.0 / 4.4 | 8.0 / 25.2 |
+| l2.moderate2 | 1.5 / 10.5 | 1.1 / 4.2 | 8.9 / 34.4 |
+| l2.strong1 | 1.0 / 16.9 | 1.5 / 4.5 | 6.4 / 20.7 |
+| l3.weak | 2.4 / 23.0 | 1.5 / 5.8 | 9.3 / 29.3 |
+| l3.moderate1 | 1.6 / 16.8 | 0.9 / 5.3 | 7.3 / 22.2 |
+| l3.moderate2 | 1.5 / 15.7 | 0.7 / 6.6 | 8.8 / 29.2 |
+| l3.strong1 | 1.6 / 24.0 | 0.7 / 2.7 | 6.6 / 19.4 |
+| l4.weak | 2.2 / 29.6 | 1.4 / 6.1 | 8.3 / 31.1 |
+| l4.moderate1 | 1.4 / 17.5 | 0.8 / 4.0 | 6.6 / 33.8 |
+| l4.moderate2 | 1.5 / 16.8 | 0.6 / 6.1 | 8.9 / 28.1 |
+| l4.strong1 | 1.5 / 49.2 | 0.6 / 8.1 | 5.6 / 17.5 |
+| l5.weak | 1.8 / 26.3 | 1.9 / 8.9 | 8.2 / 29.7 |
+| l5.moderate1 | 1.2 / 16.3 | 0.9 / 5.1 | 7.0 / 25.0 |
+| l5.moderate2 | 1.6 / 22.5 | 0.9 / 3.6 | 9.2 / 28.3 |
+| l5.strong1 | 2.2 / 22.7 | 0.6 / 2.7 | 5.4 / 18.2 |
+
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
+
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 28.3 / 207.3 | 1.8 / 11.3 | 8.4 / 129.1 | 5.5 / 21.1 | 1.2 / 15.9 |
+| l1.moderate1 | 19.3 / 116.8 | 2.7 / 11.2 | 8.1 / 108.1 | 5.9 / 23.9 | 5.3 / 40.6 |
+| l1.moderate2 | 12.8 / 65.9 | 4.1 / 21.0 | 6.7 / 39.2 | 8.4 / 29.1 | 6.5 / 33.4 |
+| l1.strong1 | 7.6 / 27.3 | 3.3 / 19.0 | 5.0 / 39.5 | 8.4 / 30.9 | 3.8 / 15.1 |
+| l2.weak | 10.3 / 34.0 | 1.6 / 7.5 | 6.2 / 25.6 | 1.8 / 5.8 | 1.7 / 9.2 |
+| l2.moderate1 | 8.3 / 25.8 | 2.0 / 9.0 | 5.5 / 27.4 | 2.2 / 9.7 | 3.4 / 15.1 |
+| l2.moderate2 | 9.4 / 30.9 | 2.1 / 8.1 | 4.5 / 23.3 | 2.6 / 9.0 | 3.9 / 11.2 |
+| l2.strong1 | 7.5 / 22.2 | 1.4 / 10.4 | 2.8 / 16.1 | 2.4 / 11.7 | 2.7 / 8.6 |
+| l3.weak | 9.9 / 30.5 | 2.0 / 7.3 | 4.0 / 21.4 | 2.3 / 6.8 | 2.5 / 12.4 |
+| l3.moderate1 | 8.6 / 29.3 | 2.6 / 9.3 | 3.7 / 20.3 | 2.9 / 8.9 | 3.0 / 11.6 |
+| l3.moderate2 | 9.5 / 27.4 | 2.1 / 10.1 | 2.9 / 29.6 | 3.0 / 9.4 | 3.7 / 11.3 |
+| l3.strong1 | 8.2 / 19.3 | 1.3 / 10.2 | 2.7 / 20.0 | 2.1 / 11.1 | 3.1 / 9.1 |
+| l4.weak | 9.4 / 36.9 | 1.1 / 5.4 | 4.6 / 20.9 | 1.8 / 5.5 | 1.4 / 15.8 |
+| l4.moderate1 | 7.8 / 29.5 | 2.1 / 10.1 | 2.7 / 24.2 | 2.7 / 8.2 | 2.1 / 7.9 |
+| l4.moderate2 | 10.9 / 26.9 | 2.1 / 8.6 | 2.8 / 26.7 | 3.0 / 9.1 | 3.5 / 10.6 |
+| l4.strong1 | 6.8 / 19.8 | 1.2 / 5.5 | 2.9 / 26.4 | 2.8 / 10.5 | 2.9 / 8.8 |
+| l5.weak | 9.7 / 31.0 | 1.8 / 4.6 | 21.1 / 79.7 | 1.4 / 4.9 | 0.3 / 3.0 |
+| l5.moderate1 | 8.3 / 22.6 | 2.0 / 11.5 | 20.5 / 65.5 | 2.3 / 10.0 | 1.5 / 6.9 |
+| l5.moderate2 | 9.2 / 35.8 | 1.6 / 6.4 | 19.8 / 85.3 | 2.0 / 6.4 | 3.5 / 9.6 |
+| l5.strong1 | 7.3 / 18.8 | 0.7 / 5.0 | 13.8 / 72.3 | 1.6 / 6.9 | 2.6 / 6.8 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 9.6 | 9.7 | 9.0 | 7.2 | 7.7 | 7.5 | 8.5 | 7.5 | 5.0 | 8.9 | 9.2 | 6.7 |
+| l2 | 5.9 | 4.9 | 6.0 | 3.1 | 4.8 | 4.7 | 2.9 | 3.6 | 3.2 | 5.9 | 5.2 | 6.0 |
+| l3 | 7.9 | 3.9 | 3.1 | 3.0 | 3.5 | 2.7 | 2.1 | 2.9 | 2.5 | 3.0 | 2.7 | 3.6 |
+| l4 | 6.1 | 2.8 | 9.2 | 5.7 | 2.3 | 2.2 | 2.0 | 2.1 | 2.0 | 2.4 | 2.6 | 2.6 |
+| l5 | 16.5 | 13.6 | 12.7 | 19.7 | 29.9 | 20.9 | 18.9 | 21.1 | 15.4 | 14.5 | 11.6 | 10.1 |
+
+8 of 220 models have a mean held-out error above 10 %: id in l1.weak (31 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (21 %), id in l1.moderate2 (13 %), gds in l5.weak (21 %), gds in l5.moderate1 (21 %), gds in l5.moderate2 (19 %), gds in l5.strong1 (14 %).
+
+The quantities below have no model in the sub-space named, for the reason given.
+
+| sub-space | quantity | training points | reason |
+|---|---|---|---|
+| l1.strong2 | gm | 0 | too few swept points |
+| l1.strong2 | inv_gm | 0 | too few swept points |
+| l1.strong2 | gds | 0 | too few swept points |
+| l1.strong2 | gmb | 0 | too few swept points |
+| l1.strong2 | id | 0 | too few swept points |
+| l1.strong2 | vdsat | 0 | too few swept points |
+| l1.strong2 | cgs | 0 | too few swept points |
+| l1.strong2 | cgd | 0 | too few swept points |
+| l1.strong2 | cdb | 0 | too few swept points |
+| l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cgg | 0 | too few swept points |
+| l2.strong2 | gm | 0 | too few swept points |
+| l2.strong2 | inv_gm | 0 | too few swept points |
+| l2.strong2 | gds | 0 | too few swept points |
+| l2.strong2 | gmb | 0 | too few swept points |
+| l2.strong2 | id | 0 | too few swept points |
+| l2.strong2 | vdsat | 0 | too few swept points |
+| l2.strong2 | cgs | 0 | too few swept points |
+| l2.strong2 | cgd | 0 | too few swept points |
+| l2.strong2 | cdb | 0 | too few swept points |
+| l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cgg | 0 | too few swept points |
+| l3.strong2 | gm | 0 | too few swept points |
+| l3.strong2 | inv_gm | 0 | too few swept points |
+| l3.strong2 | gds | 0 | too few swept points |
+| l3.strong2 | gmb | 0 | too few swept points |
+| l3.strong2 | id | 0 | too few swept points |
+| l3.strong2 | vdsat | 0 | too few swept points |
+| l3.strong2 | cgs | 0 | too few swept points |
+| l3.strong2 | cgd | 0 | too few swept points |
+| l3.strong2 | cdb | 0 | too few swept points |
+| l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cgg | 0 | too few swept points |
+| l4.strong2 | gm | 0 | too few swept points |
+| l4.strong2 | inv_gm | 0 | too few swept points |
+| l4.strong2 | gds | 0 | too few swept points |
+| l4.strong2 | gmb | 0 | too few swept points |
+| l4.strong2 | id | 0 | too few swept points |
+| l4.strong2 | vdsat | 0 | too few swept points |
+| l4.strong2 | cgs | 0 | too few swept points |
+| l4.strong2 | cgd | 0 | too few swept points |
+| l4.strong2 | cdb | 0 | too few swept points |
+| l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cgg | 0 | too few swept points |
+| l5.strong2 | gm | 0 | too few swept points |
+| l5.strong2 | inv_gm | 0 | too few swept points |
+| l5.strong2 | gds | 0 | too few swept points |
+| l5.strong2 | gmb | 0 | too few swept points |
+| l5.strong2 | id | 0 | too few swept points |
+| l5.strong2 | vdsat | 0 | too few swept points |
+| l5.strong2 | cgs | 0 | too few swept points |
+| l5.strong2 | cgd | 0 | too few swept points |
+| l5.strong2 | cdb | 0 | too few swept points |
+| l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cgg | 0 | too few swept points |
+
+## 13 nfet_01v8 at tt_cold
+
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
+
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.3 / 25.5 | 1.1 / 8.7 | 12.2 / 105.6 | 5.9 / 24.5 | 30.4 / 313.3 | 1.4 / 15.3 | 4.8 / 26.3 | 0.9 / 27.7 | 3.2 / 18.4 | 2.5 / 11.3 | 1.9 / 12.1 |
+| l1.moderate1 | 2.4 / 20.4 | 2.6 / 22.1 | 11.7 / 78.1 | 7.4 / 59.6 | 21.1 / 208.4 | 5.7 / 36.0 | 2.7 / 13.5 | 1.0 / 14.6 | 2.3 / 13.1 | 2.0 / 11.1 | 0.9 / 5.1 |
+| l1.moderate2 | 4.7 / 48.4 | 1.4 / 14.7 | 9.0 / 45.6 | 11.4 / 35.2 | 14.3 / 135.2 | 6.6 / 33.0 | 1.5 / 14.9 | 1.2 / 25.5 | 1.6 / 13.6 | 2.2 / 10.6 | 0.6 / 4.1 |
+| l1.strong1 | 4.4 / 40.8 | 1.0 / 24.6 | 6.3 / 46.8 | 12.8 / 40.8 | 8.4 / 50.9 | 4.2 / 17.9 | 1.6 / 23.5 | 2.0 / 53.7 | 1.7 / 40.8 | 2.2 / 11.2 | 0.8 / 3.3 |
+| l2.weak | 2.0 / 6.8 | 0.8 / 5.4 | 7.0 / 38.1 | 1.9 / 6.2 | 10.4 / 35.8 | 1.6 / 8.1 | 4.2 / 14.9 | 0.5 / 22.6 | 2.6 / 18.7 | 2.3 / 10.6 | 2.4 / 8.9 |
+| l2.moderate1 | 2.0 / 10.1 | 1.8 / 7.6 | 7.1 / 38.8 | 2.0 / 10.9 | 8.6 / 28.3 | 2.8 / 12.7 | 1.2 / 6.5 | 1.0 / 23.8 | 1.9 / 14.7 | 1.7 / 8.7 | 0.8 / 3.8 |
+| l2.moderate2 | 2.1 / 9.8 | 0.6 / 6.4 | 6.1 / 32.5 | 3.2 / 10.7 | 9.0 / 32.5 | 4.2 / 13.9 | 0.8 / 4.8 | 1.2 / 18.3 | 1.3 / 14.7 | 1.8 / 8.1 | 0.5 / 3.9 |
+| l2.strong1 | 1.6 / 12.5 | 1.5 / 8.8 | 3.4 / 21.6 | 3.0 / 11.5 | 8.8 / 35.3 | 4.4 / 15.4 | 1.5 / 10.1 | 2.2 / 42.8 | 1.6 / 34.6 | 1.7 / 7.1 | 0.4 / 4.3 |
+| l2.strong2 | 2.6 / 13.7 | 3.7 / 32.4 | 13.1 / 175.7 | 3.5 / 25.5 | 3.1 / 9.9 | 1.6 / 14.6 | 1.7 / 8.2 | 4.9 / 89.3 | 1.9 / 35.4 | 3.1 / 20.0 | 1.4 / 12.2 |
+| l3.weak | 2.4 / 7.4 | 0.6 / 5.5 | 4.8 / 26.6 | 2.2 / 6.7 | 9.1 / 39.0 | 2.2 / 8.1 | 3.7 / 14.4 | 0.4 / 34.4 | 2.7 / 20.9 | 2.6 / 12.0 | 1.7 / 9.6 |
+| l3.moderate1 | 2.3 / 9.9 | 1.5 / 6.2 | 4.0 / 25.7 | 2.7 / 9.5 | 8.8 / 28.5 | 2.5 / 9.7 | 1.3 / 7.0 | 0.5 / 57.9 | 2.0 / 48.3 | 1.7 / 8.7 | 0.9 / 3.9 |
+| l3.moderate2 | 1.5 / 9.7 | 0.9 / 4.1 | 3.4 / 19.5 | 2.1 / 9.4 | 9.3 / 43.3 | 3.8 / 12.6 | 1.0 / 6.2 | 0.7 / 28.0 | 1.4 / 32.7 | 1.6 / 8.4 | 0.7 / 3.5 |
+| l3.strong1 | 2.6 / 12.9 | 1.4 / 8.2 | 2.6 / 19.0 | 3.6 / 13.2 | 8.3 / 42.6 | 4.2 / 13.0 | 1.2 / 7.1 | 1.9 / 48.1 | 1.7 / 38.9 | 1.3 / 6.5 | 0.4 / 4.4 |
+| l3.strong2 | 1.9 / 15.9 | 2.1 / 9.7 | 3.2 / 18.3 | 4.0 / 10.5 | 1.8 / 6.1 | 2.4 / 5.4 | 1.4 / 5.7 | 1.8 / 42.7 | 0.9 / 13.7 | 1.2 / 5.6 | 0.4 / 2.9 |
+| l4.weak | 1.2 / 6.3 | 0.6 / 5.7 | 3.6 / 20.7 | 1.3 / 4.5 | 8.8 / 36.9 | 1.1 / 5.4 | 4.4 / 14.5 | 0.6 / 28.1 | 2.0 / 36.6 | 2.4 / 10.8 | 1.8 / 9.3 |
+| l4.moderate1 | 2.5 / 8.0 | 1.0 / 5.4 | 2.7 / 24.2 | 1.9 / 9.3 | 7.2 / 31.0 | 2.0 / 6.8 | 1.2 / 7.3 | 0.6 / 33.2 | 1.7 / 24.9 | 1.0 / 5.1 | 0.7 / 5.8 |
+| l4.moderate2 | 1.7 / 9.9 | 0.9 / 5.1 | 2.0 / 25.1 | 2.5 / 9.6 | 9.2 / 31.4 | 3.4 / 11.8 | 0.9 / 6.9 | 0.9 / 41.2 | 1.4 / 24.6 | 1.0 / 5.1 | 0.5 / 13.7 |
+| l4.strong1 | 2.0 / 7.8 | 0.8 / 6.7 | 2.2 / 19.7 | 2.5 / 11.0 | 6.7 / 27.9 | 3.5 / 12.7 | 1.6 / 4.1 | 1.9 / 60.6 | 1.7 / 36.4 | 1.0 / 4.2 | 0.7 / 3.1 |
+| l4.strong2 | 1.8 / 6.4 | 0.7 / 4.6 | 2.3 / 30.4 | 2.9 / 10.9 | 1.2 / 26.9 | 1.1 / 3.3 | 1.4 / 3.9 | 1.7 / 24.2 | 0.8 / 9.5 | 1.6 / 69.6 | 0.2 / 1.2 |
+| l5.weak | 1.0 / 4.8 | 0.2 / 2.7 | 18.1 / 73.1 | 1.9 / 6.4 | 8.4 / 41.2 | 0.4 / 3.3 | 3.1 / 11.8 | 0.6 / 22.6 | 1.9 / 22.1 | 2.5 / 10.2 | 1.8 / 8.7 |
+| l5.moderate1 | 1.8 / 8.8 | 0.5 / 3.5 | 19.2 / 88.7 | 2.1 / 10.9 | 7.1 / 23.0 | 1.3 / 6.0 | 1.1 / 8.0 | 0.7 / 37.0 | 1.5 / 24.9 | 0.8 / 4.3 | 0.6 / 3.9 |
+| l5.moderate2 | 1.2 / 6.4 | 0.4 / 2.8 | 17.6 / 176.5 | 2.0 / 7.6 | 8.4 / 40.7 | 2.8 / 15.2 | 1.1 / 6.8 | 1.1 / 53.2 | 1.5 / 43.3 | 0.8 / 5.4 | 0.5 / 3.4 |
+| l5.strong1 | 0.7 / 6.5 | 0.4 / 3.0 | 14.4 / 70.1 | 1.7 / 7.6 | 6.5 / 28.4 | 3.3 / 14.7 | 1.8 / 4.9 | 2.4 / 69.5 | 2.1 / 39.2 | 0.8 / 4.0 | 0.3 / 2.5 |
+| l5.strong2 | 1.2 / 5.5 | 0.3 / 2.0 | 9.4 / 82.0 | 1.2 / 6.4 | 0.7 / 3.1 | 0.8 / 1.9 | 1.1 / 5.2 | 0.8 / 13.9 | 0.9 / 8.2 | 0.7 / 6.4 | 0.1 / 0.7 |
+
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.7 / 17.4 | 1.8 / 6.5 | 20.4 / 211.8 |
+| l1.moderate1 | 2.5 / 10.4 | 1.2 / 5.7 | 13.6 / 155.8 |
+| l1.moderate2 | 1.5 / 10.7 | 1.3 / 5.9 | 11.1 / 107.0 |
+| l1.strong1 | 1.9 / 40.8 | 1.3 / 6.9 | 8.1 / 37.9 |
+| l2.weak | 3.0 / 13.4 | 1.6 / 6.0 | 9.6 / 35.6 |
+| l2.moderate1 | 1.9 / 10.9 | 1.1 / 6.2 | 8.7 / 24.5 |
+| l2.moderate2 | 1.3 / 8.6 | 1.2 / 5.6 | 8.7 / 31.6 |
+| l2.strong1 | 1.7 / 24.8 | 1.1 / 6.8 | 8.5 / 31.3 |
+| l2.strong2 | 1.2 / 31.5 | 2.1 / 11.4 | 1.9 / 8.3 |
+| l3.weak | 2.5 / 14.9 | 1.9 / 6.7 | 8.4 / 35.3 |
+| l3.moderate1 | 1.8 / 35.3 | 1.1 / 4.2 | 8.4 / 28.5 |
+| l3.moderate2 | 1.5 / 25.6 | 1.1 / 6.4 | 9.5 / 33.6 |
+| l3.strong1 | 1.5 / 29.8 | 0.9 / 5.3 | 8.1 / 36.7 |
+| l3.strong2 | 1.1 / 13.7 | 1.0 / 5.6 | 1.5 / 5.6 |
+| l4.weak | 2.0 / 20.8 | 1.8 / 10.8 | 8.1 / 36.9 |
+| l4.moderate1 | 1.5 / 17.3 | 0.7 / 3.6 | 7.1 / 28.8 |
+| l4.moderate2 | 1.5 / 23.5 | 0.7 / 3.5 | 9.1 / 27.4 |
+| l4.strong1 | 2.0 / 33.1 | 0.6 / 3.0 | 6.8 / 24.8 |
+| l4.strong2 | 0.8 / 7.5 | 0.5 / 1.9 | 1.0 / 3.5 |
+| l5.weak | 2.0 / 22.1 | 2.1 / 8.3 | 8.4 / 41.2 |
+| l5.moderate1 | 1.6 / 20.3 | 0.7 / 3.9 | 6.7 / 22.8 |
+| l5.moderate2 | 1.7 / 28.8 | 0.7 / 4.0 | 8.7 / 37.2 |
+| l5.strong1 | 2.0 / 35.9 | 0.6 / 3.4 | 6.4 / 22.4 |
+| l5.strong2 | 0.8 / 6.1 | 0.7 / 1.9 | 1.0 / 2.3 |
+
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
+
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 25.9 / 162.2 | 2.1 / 20.6 | 9.0 / 53.2 | 5.4 / 24.5 | 1.3 / 15.3 |
+| l1.moderate1 | 18.4 / 117.9 | 2.1 / 8.9 | 8.7 / 64.6 | 6.2 / 25.7 | 5.2 / 36.0 |
+| l1.moderate2 | 14.3 / 96.7 | 4.2 / 31.4 | 6.9 / 43.9 | 10.5 / 31.3 | 6.9 / 33.0 |
+| l1.strong1 | 8.0 / 39.9 | 4.2 / 32.0 | 4.9 / 45.3 | 11.9 / 35.6 | 4.1 / 17.1 |
+| l2.weak | 12.4 / 35.8 | 1.9 / 6.8 | 6.4 / 34.3 | 1.7 / 6.2 | 1.4 / 7.6 |
+| l2.moderate1 | 9.4 / 24.5 | 2.0 / 8.3 | 5.9 / 32.9 | 1.9 / 9.9 | 2.9 / 12.7 |
+| l2.moderate2 | 9.6 / 26.0 | 2.3 / 9.8 | 5.1 / 30.9 | 3.3 / 10.6 | 4.6 / 13.9 |
+| l2.strong1 | 9.5 / 29.9 | 1.5 / 11.7 | 3.2 / 19.6 | 2.6 / 11.3 | 4.5 / 13.0 |
+| l2.strong2 | 6.5 / 9.9 | 3.3 / 8.0 | 3.5 / 10.0 | 14.7 / 25.5 | 1.4 / 4.1 |
+| l3.weak | 10.5 / 32.3 | 2.2 / 7.3 | 4.5 / 26.3 | 2.1 / 6.7 | 1.9 / 7.1 |
+| l3.moderate1 | 9.0 / 28.5 | 2.2 / 8.3 | 3.7 / 24.3 | 2.6 / 9.5 | 2.5 / 9.7 |
+| l3.moderate2 | 11.0 / 33.3 | 1.7 / 8.6 | 3.0 / 19.5 | 2.2 / 9.0 | 4.2 / 12.6 |
+| l3.strong1 | 9.7 / 33.5 | 2.2 / 11.3 | 2.5 / 18.6 | 3.1 / 12.2 | 4.1 / 11.9 |
+| l3.strong2 | 1.1 / 4.5 | 1.6 / 10.1 | 3.1 / 18.3 | 3.1 / 9.7 | 1.8 / 5.4 |
+| l4.weak | 10.3 / 33.2 | 1.2 / 5.9 | 3.2 / 20.6 | 1.6 / 4.3 | 1.0 / 4.1 |
+| l4.moderate1 | 7.8 / 22.3 | 2.5 / 7.8 | 2.6 / 17.6 | 2.0 / 8.5 | 1.9 / 5.6 |
+| l4.moderate2 | 10.8 / 26.4 | 1.8 / 7.4 | 1.9 / 21.3 | 2.7 / 7.9 | 3.9 / 10.1 |
+| l4.strong1 | 7.8 / 25.5 | 1.5 / 6.7 | 2.2 / 18.6 | 2.7 / 9.7 | 3.9 / 11.2 |
+| l4.strong2 | 1.2 / 26.9 | 1.3 / 5.9 | 2.2 / 30.4 | 3.1 / 10.9 | 1.0 / 3.3 |
+| l5.weak | 10.4 / 30.5 | 1.0 / 4.6 | 19.2 / 73.1 | 2.1 / 5.8 | 0.3 / 3.3 |
+| l5.moderate1 | 8.8 / 23.0 | 1.7 / 8.8 | 20.0 / 58.0 | 2.2 / 8.4 | 1.5 / 6.0 |
+| l5.moderate2 | 9.2 / 34.7 | 1.2 / 5.7 | 18.8 / 63.6 | 2.2 / 7.0 | 3.1 / 9.8 |
+| l5.strong1 | 7.4 / 27.0 | 0.6 / 5.1 | 15.5 / 58.1 | 1.9 / 7.0 | 4.0 / 10.7 |
+| l5.strong2 | 0.7 / 2.1 | 1.1 / 5.5 | 11.1 / 61.6 | 1.7 / 6.4 | 0.9 / 1.9 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 10.2 | 6.3 | 6.9 | 7.2 | 9.2 | 9.1 | 10.4 | 9.4 | 6.2 | 11.0 | 9.6 | 6.1 |
+| l2 | 5.8 | 5.8 | 5.7 | 3.4 | 4.5 | 4.8 | 3.2 | 3.4 | 3.7 | 7.4 | 5.5 | 7.6 |
+| l3 | 5.8 | 4.1 | 3.4 | 3.3 | 3.5 | 2.6 | 2.2 | 2.5 | 2.3 | 3.1 | 2.7 | 3.8 |
+| l4 | 4.1 | 2.5 | 4.1 | 2.7 | 2.2 | 2.0 | 1.8 | 1.9 | 1.8 | 2.0 | 2.3 | 2.0 |
+| l5 | 8.4 | 7.3 | 9.2 | 18.4 | 28.6 | 21.1 | 23.1 | 21.6 | 15.0 | 13.8 | 10.0 | 11.8 |
+
+13 of 264 models have a mean held-out error above 10 %: gds in l1.weak (12 %), id in l1.weak (30 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (21 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (13 %), id in l2.weak (10 %), gds in l2.strong2 (13 %), gds in l5.weak (18 %), gds in l5.moderate1 (19 %), gds in l5.moderate2 (18 %), gds in l5.strong1 (14 %).
+
+The quantities below have no model in the sub-space named, for the reason given.
+
+| sub-space | quantity | training points | reason |
+|---|---|---|---|
+| l1.strong2 | gm | 12 | too few swept points |
+| l1.strong2 | inv_gm | 12 | too few swept points |
+| l1.strong2 | gds | 12 | too few swept points |
+| l1.strong2 | gmb | 12 | too few swept points |
+| l1.strong2 | id | 12 | too few swept points |
+| l1.strong2 | vdsat | 12 | too few swept points |
+| l1.strong2 | cgs | 12 | too few swept points |
+| l1.strong2 | cgd | 12 | too few swept points |
+| l1.strong2 | cdb | 12 | too few swept points |
+| l1.strong2 | csb | 12 | too few swept points |
+| l1.strong2 | cgg | 12 | too few swept points |
+
+## 14 nfet_01v8 at tt_hot
+
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.249e-06 A per square.
+
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.7 / 12.9 | 0.7 / 5.7 | 11.7 / 227.6 | 6.6 / 38.8 | 25.8 / 254.2 | 1.2 / 13.1 | 3.9 / 22.4 | 0.8 / 15.6 | 2.4 / 21.1 | 2.3 / 11.1 | 1.6 / 10.7 |
+| l1.moderate1 | 2.3 / 10.0 | 1.6 / 13.1 | 11.4 / 119.7 | 8.2 / 59.9 | 18.7 / 183.8 | 4.5 / 33.4 | 2.4 / 12.6 | 1.0 / 14.5 | 2.1 / 13.2 | 2.1 / 11.1 | 0.8 / 4.5 |
+| l1.moderate2 | 4.8 / 32.4 | 1.1 / 10.7 | 9.2 / 42.9 | 11.1 / 33.0 | 12.3 / 109.3 | 6.1 / 26.0 | 1.6 / 8.0 | 1.0 / 9.9 | 1.5 / 10.6 | 2.1 / 10.2 | 0.6 / 3.5 |
+| l1.strong1 | 4.4 / 23.9 | 1.0 / 13.5 | 5.6 / 45.0 | 11.5 / 39.9 | 7.0 / 42.8 | 4.3 / 17.2 | 1.4 / 17.7 | 1.5 / 27.3 | 1.3 / 15.9 | 2.1 / 10.2 | 0.9 / 3.2 |
+| l2.weak | 1.3 / 6.6 | 0.4 / 3.0 | 7.2 / 31.7 | 1.8 / 6.1 | 8.8 / 54.8 | 1.4 / 20.3 | 3.4 / 13.4 | 0.5 / 17.2 | 2.3 / 19.6 | 2.9 / 12.6 | 2.1 / 8.4 |
+| l2.moderate1 | 1.9 / 10.4 | 0.6 / 4.3 | 6.1 / 36.5 | 2.1 / 9.9 | 8.0 / 25.1 | 2.7 / 9.9 | 1.1 / 5.9 | 0.7 / 15.2 | 1.7 / 18.9 | 1.8 / 8.8 | 0.9 / 6.9 |
+| l2.moderate2 | 1.9 / 9.6 | 1.2 / 5.1 | 5.1 / 30.5 | 2.4 / 13.8 | 9.4 / 40.8 | 3.5 / 11.4 | 0.9 / 6.0 | 1.0 / 19.4 | 1.4 / 11.7 | 1.7 / 6.8 | 0.6 / 4.0 |
+| l2.strong1 | 1.5 / 11.7 | 1.1 / 5.9 | 3.3 / 17.9 | 3.0 / 12.5 | 6.0 / 25.8 | 2.4 / 9.6 | 0.9 / 5.4 | 1.6 / 37.6 | 1.3 / 28.8 | 1.8 / 9.1 | 0.8 / 3.5 |
+| l3.weak | 1.5 / 6.1 | 0.4 / 21.6 | 4.8 / 18.3 | 1.7 / 6.0 | 7.7 / 35.4 | 2.1 / 9.0 | 4.2 / 14.8 | 0.4 / 30.7 | 2.5 / 22.3 | 2.5 / 12.5 | 1.7 / 8.1 |
+| l3.moderate1 | 2.9 / 10.1 | 0.6 / 6.0 | 3.8 / 22.3 | 2.2 / 10.0 | 7.3 / 25.5 | 2.6 / 9.8 | 1.4 / 6.7 | 0.6 / 29.9 | 1.8 / 25.9 | 1.9 / 8.7 | 1.0 / 4.8 |
+| l3.moderate2 | 1.7 / 13.2 | 1.0 / 6.6 | 3.0 / 20.7 | 2.7 / 12.0 | 8.3 / 38.7 | 4.0 / 12.5 | 1.0 / 5.8 | 0.8 / 32.3 | 1.4 / 20.8 | 1.6 / 8.0 | 0.7 / 4.5 |
+| l3.strong1 | 1.8 / 10.2 | 1.1 / 7.9 | 2.6 / 19.1 | 2.6 / 12.5 | 5.8 / 62.6 | 3.0 / 10.2 | 0.8 / 5.5 | 1.7 / 54.8 | 1.8 / 32.1 | 1.4 / 6.4 | 1.0 / 4.1 |
+| l4.weak | 0.9 / 5.5 | 0.6 / 3.3 | 3.4 / 18.5 | 1.4 / 5.1 | 7.8 / 31.7 | 1.0 / 5.5 | 3.3 / 13.6 | 0.5 / 36.2 | 1.9 / 24.6 | 2.3 / 9.9 | 1.5 / 6.7 |
+| l4.moderate1 | 2.5 / 10.1 | 0.4 / 3.5 | 2.3 / 16.1 | 2.2 / 9.4 | 5.7 / 22.3 | 1.3 / 5.8 | 1.3 / 5.8 | 0.8 / 22.2 | 1.6 / 23.0 | 1.2 / 7.8 | 0.6 / 3.7 |
+| l4.moderate2 | 1.6 / 12.8 | 0.6 / 4.6 | 2.4 / 20.5 | 2.1 / 13.5 | 7.8 / 35.8 | 2.8 / 13.9 | 0.8 / 6.4 | 1.0 / 35.1 | 1.4 / 26.9 | 1.1 / 6.8 | 0.6 / 4.1 |
+| l4.strong1 | 1.5 / 6.3 | 0.3 / 5.2 | 2.3 / 18.9 | 2.8 / 10.6 | 5.4 / 22.9 | 2.4 / 10.6 | 1.4 / 4.1 | 2.0 / 51.9 | 1.7 / 44.7 | 1.0 / 8.1 | 0.9 / 3.6 |
+| l5.weak | 0.5 / 3.7 | 0.2 / 1.4 | 17.2 / 75.0 | 1.1 / 4.6 | 7.4 / 37.1 | 0.3 / 3.0 | 2.3 / 10.1 | 0.6 / 35.1 | 2.2 / 31.6 | 2.4 / 11.4 | 1.4 / 9.1 |
+| l5.moderate1 | 2.3 / 9.5 | 0.3 / 2.8 | 18.5 / 241.4 | 2.1 / 11.7 | 5.5 / 22.6 | 1.1 / 4.5 | 1.2 / 7.9 | 0.8 / 28.6 | 1.4 / 24.1 | 1.0 / 4.7 | 0.8 / 3.7 |
+| l5.moderate2 | 1.6 / 8.3 | 0.5 / 4.4 | 16.9 / 95.2 | 1.8 / 7.5 | 8.6 / 32.6 | 3.0 / 10.6 | 0.9 / 6.7 | 1.0 / 45.3 | 1.5 / 29.2 | 0.9 / 5.0 | 0.6 / 3.4 |
+| l5.strong1 | 0.7 / 5.6 | 0.5 / 2.7 | 12.5 / 128.8 | 1.5 / 7.9 | 5.7 / 20.4 | 2.4 / 8.5 | 1.8 / 5.3 | 2.2 / 75.3 | 2.1 / 51.5 | 0.7 / 3.6 | 0.8 / 2.7 |
+
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 2.5 / 16.5 | 1.5 / 6.7 | 16.5 / 201.0 |
+| l1.moderate1 | 2.1 / 13.2 | 1.3 / 5.0 | 12.4 / 136.9 |
+| l1.moderate2 | 1.5 / 10.0 | 1.2 / 5.0 | 9.5 / 90.2 |
+| l1.strong1 | 1.4 / 14.1 | 1.3 / 4.8 | 6.7 / 30.9 |
+| l2.weak | 2.4 / 13.4 | 1.9 / 8.4 | 8.5 / 34.2 |
+| l2.moderate1 | 1.7 / 10.5 | 1.2 / 4.1 | 7.4 / 25.1 |
+| l2.moderate2 | 1.5 / 11.1 | 1.1 / 4.8 | 8.8 / 37.5 |
+| l2.strong1 | 1.4 / 27.7 | 1.3 / 7.5 | 5.9 / 24.1 |
+| l3.weak | 2.4 / 14.2 | 1.7 / 6.1 | 7.4 / 28.7 |
+| l3.moderate1 | 1.8 / 25.9 | 1.2 / 3.9 | 6.4 / 22.5 |
+| l3.moderate2 | 1.4 / 20.3 | 0.9 / 4.0 | 8.5 / 25.4 |
+| l3.strong1 | 2.1 / 25.6 | 0.8 / 3.0 | 5.6 / 23.5 |
+| l4.weak | 1.7 / 24.6 | 1.6 / 6.4 | 7.7 / 28.4 |
+| l4.moderate1 | 1.5 / 13.0 | 0.8 / 4.2 | 5.2 / 17.9 |
+| l4.moderate2 | 1.6 / 21.2 | 0.8 / 4.2 | 7.7 / 26.7 |
+| l4.strong1 | 2.0 / 33.9 | 0.8 / 6.9 | 5.4 / 18.2 |
+| l5.weak | 2.2 / 27.6 | 2.1 / 8.9 | 7.7 / 33.7 |
+| l5.moderate1 | 1.4 / 19.3 | 0.9 / 4.2 | 5.5 / 19.8 |
+| l5.moderate2 | 1.6 / 26.3 | 0.9 / 4.0 | 8.7 / 32.6 |
+| l5.strong1 | 2.2 / 40.8 | 0.6 / 2.5 | 5.6 / 17.3 |
+
+The table below gives the errors on the held-out Vsb plane of 0.5 V.
+
+| sub-space | id | gm | gds | gmb | vdsat |
+|---|---|---|---|---|---|
+| l1.weak | 20.7 / 168.6 | 1.5 / 9.3 | 8.8 / 120.4 | 5.5 / 21.9 | 1.1 / 13.1 |
+| l1.moderate1 | 14.9 / 86.5 | 2.2 / 9.6 | 8.4 / 77.5 | 6.8 / 28.7 | 4.0 / 33.4 |
+| l1.moderate2 | 11.9 / 77.0 | 4.3 / 18.2 | 7.1 / 36.7 | 9.6 / 28.6 | 6.4 / 26.0 |
+| l1.strong1 | 7.0 / 30.2 | 3.9 / 20.7 | 4.6 / 41.1 | 10.4 / 34.3 | 4.0 / 14.4 |
+| l2.weak | 10.2 / 32.5 | 1.3 / 5.8 | 6.5 / 29.9 | 1.9 / 5.8 | 1.2 / 8.0 |
+| l2.moderate1 | 8.8 / 25.1 | 1.9 / 9.7 | 5.4 / 26.1 | 2.0 / 8.5 | 2.6 / 9.9 |
+| l2.moderate2 | 10.7 / 29.2 | 2.0 / 8.6 | 4.4 / 28.2 | 2.5 / 10.7 | 4.0 / 11.3 |
+| l2.strong1 | 6.7 / 25.2 | 1.4 / 10.7 | 3.1 / 16.6 | 2.6 / 12.5 | 2.7 / 8.9 |
+| l3.weak | 9.0 / 28.0 | 1.7 / 5.7 | 4.5 / 18.3 | 2.1 / 6.0 | 1.9 / 6.5 |
+| l3.moderate1 | 7.3 / 24.5 | 2.7 / 9.5 | 3.5 / 21.7 | 2.2 / 8.2 | 2.4 / 8.1 |
+| l3.moderate2 | 9.6 / 31.9 | 1.9 / 9.6 | 2.8 / 20.6 | 2.8 / 8.6 | 4.4 / 11.9 |
+| l3.strong1 | 7.0 / 22.8 | 1.6 / 9.6 | 2.6 / 19.1 | 2.5 / 11.2 | 3.1 / 9.2 |
+| l4.weak | 10.0 / 29.9 | 1.0 / 5.0 | 3.4 / 17.6 | 1.6 / 4.5 | 1.0 / 4.0 |
+| l4.moderate1 | 6.8 / 22.3 | 2.7 / 8.5 | 2.2 / 16.1 | 2.2 / 6.7 | 1.4 / 4.2 |
+| l4.moderate2 | 8.6 / 28.8 | 1.8 / 9.9 | 2.2 / 18.5 | 2.3 / 9.9 | 3.2 / 9.2 |
+| l4.strong1 | 6.5 / 19.4 | 1.2 / 5.9 | 2.3 / 18.9 | 2.7 / 10.4 | 2.9 / 9.8 |
+| l5.weak | 9.1 / 25.0 | 0.6 / 3.5 | 19.1 / 57.7 | 1.2 / 4.6 | 0.3 / 3.0 |
+| l5.moderate1 | 6.8 / 19.5 | 2.4 / 7.7 | 18.9 / 58.2 | 2.2 / 8.1 | 1.3 / 3.6 |
+| l5.moderate2 | 10.9 / 27.7 | 1.8 / 6.8 | 18.3 / 60.6 | 2.0 / 7.2 | 3.5 / 8.1 |
+| l5.strong1 | 7.4 / 17.6 | 0.7 / 4.4 | 13.8 / 80.7 | 1.7 / 7.4 | 2.9 / 7.5 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 9.7 | 7.3 | 7.7 | 6.7 | 7.9 | 8.6 | 9.6 | 8.9 | 6.1 | 11.5 | 10.1 | 7.0 |
+| l2 | 5.0 | 5.5 | 6.2 | 3.4 | 4.7 | 4.3 | 2.9 | 2.9 | 3.5 | 6.8 | 5.6 | 7.5 |
+| l3 | 5.9 | 3.9 | 3.7 | 3.4 | 3.6 | 2.7 | 2.2 | 2.3 | 2.3 | 3.0 | 2.4 | 3.9 |
+| l4 | 4.0 | 2.8 | 3.9 | 3.8 | 2.0 | 1.9 | 1.6 | 1.9 | 1.8 | 2.1 | 2.2 | 1.9 |
+| l5 | 7.5 | 6.5 | 8.3 | 17.5 | 27.2 | 21.1 | 23.3 | 20.8 | 13.7 | 13.9 | 10.5 | 9.4 |
+
+11 of 220 models have a mean held-out error above 10 %: gds in l1.weak (12 %), id in l1.weak (26 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (19 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (12 %), gmb in l1.strong1 (11 %), gds in l5.weak (17 %), gds in l5.moderate1 (18 %), gds in l5.moderate2 (17 %), gds in l5.strong1 (12 %).
+
+The quantities below have no model in the sub-space named, for the reason given.
+
+| sub-space | quantity | training points | reason |
+|---|---|---|---|
+| l1.strong2 | gm | 0 | too few swept points |
+| l1.strong2 | inv_gm | 0 | too few swept points |
+| l1.strong2 | gds | 0 | too few swept points |
+| l1.strong2 | gmb | 0 | too few swept points |
+| l1.strong2 | id | 0 | too few swept points |
+| l1.strong2 | vdsat | 0 | too few swept points |
+| l1.strong2 | cgs | 0 | too few swept points |
+| l1.strong2 | cgd | 0 | too few swept points |
+| l1.strong2 | cdb | 0 | too few swept points |
+| l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cgg | 0 | too few swept points |
+| l2.strong2 | gm | 0 | too few swept points |
+| l2.strong2 | inv_gm | 0 | too few swept points |
+| l2.strong2 | gds | 0 | too few swept points |
+| l2.strong2 | gmb | 0 | too few swept points |
+| l2.strong2 | id | 0 | too few swept points |
+| l2.strong2 | vdsat | 0 | too few swept points |
+| l2.strong2 | cgs | 0 | too few swept points |
+| l2.strong2 | cgd | 0 | too few swept points |
+| l2.strong2 | cdb | 0 | too few swept points |
+| l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cgg | 0 | too few swept points |
+| l3.strong2 | gm | 0 | too few swept points |
+| l3.strong2 | inv_gm | 0 | too few swept points |
+| l3.strong2 | gds | 0 | too few swept points |
+| l3.strong2 | gmb | 0 | too few swept points |
+| l3.strong2 | id | 0 | too few swept points |
+| l3.strong2 | vdsat | 0 | too few swept points |
+| l3.strong2 | cgs | 0 | too few swept points |
+| l3.strong2 | cgd | 0 | too few swept points |
+| l3.strong2 | cdb | 0 | too few swept points |
+| l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cgg | 0 | too few swept points |
+| l4.strong2 | gm | 2 | too few swept points |
+| l4.strong2 | inv_gm | 2 | too few swept points |
+| l4.strong2 | gds | 2 | too few swept points |
+| l4.strong2 | gmb | 2 | too few swept points |
+| l4.strong2 | id | 2 | too few swept points |
+| l4.strong2 | vdsat | 2 | too few swept points |
+| l4.strong2 | cgs | 2 | too few swept points |
+| l4.strong2 | cgd | 2 | too few swept points |
+| l4.strong2 | cdb | 2 | too few swept points |
+| l4.strong2 | csb | 2 | too few swept points |
+| l4.strong2 | cgg | 2 | too few swept points |
+| l5.strong2 | gm | 42 | too few swept points |
+| l5.strong2 | inv_gm | 42 | too few swept points |
+| l5.strong2 | gds | 42 | too few swept points |
+| l5.strong2 | gmb | 42 | too few swept points |
+| l5.strong2 | id | 42 | too few swept points |
+| l5.strong2 | vdsat | 42 | too few swept points |
+| l5.strong2 | cgs | 42 | too few swept points |
+| l5.strong2 | cgd | 42 | too few swept points |
+| l5.strong2 | cdb | 42 | too few swept points |
+| l5.strong2 | csb | 42 | too few swept points |
+| l5.strong2 | cgg | 42 | too few swept points |
+
+## 15 pfet_01v8 at tt
+
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.0 / 6.0 | 1.5 / 5.0 | 9.2 / 43.3 | 36.1 / 173.6 | 1.3 / 11.0 | 4.7 / 13.2 | 0.4 / 7.3 | 6.3 / 30.4 | 3.8 / 13.2 | 1.7 / 4.5 |
-| l1.moderate1 | 3.4 / 15.4 | 1.4 / 5.4 | 12.0 / 51.6 | 24.9 / 91.8 | 6.7 / 27.4 | 2.8 / 9.8 | 0.7 / 7.9 | 6.0 / 24.8 | 3.6 / 15.5 | 1.3 / 17.3 |
-| l1.moderate2 | 6.3 / 31.6 | 1.6 / 5.9 | 7.9 / 30.6 | 20.6 / 81.7 | 10.1 / 28.3 | 1.6 / 6.7 | 0.9 / 8.0 | 5.3 / 19.4 | 3.6 / 17.7 | 1.1 / 2.7 |
-| l1.strong1 | 4.5 / 24.4 | 1.3 / 15.7 | 6.6 / 37.5 | 11.3 / 32.5 | 4.3 / 11.6 | 2.1 / 14.4 | 1.1 / 15.3 | 5.0 / 19.9 | 3.6 / 11.7 | 1.0 / 2.3 |
-| l2.weak | 2.2 / 6.0 | 0.6 / 3.6 | 8.8 / 26.8 | 5.9 / 20.7 | 1.3 / 4.8 | 3.5 / 11.9 | 0.8 / 21.1 | 6.4 / 25.9 | 3.3 / 10.4 | 2.3 / 7.4 |
-| l2.moderate1 | 1.7 / 8.5 | 0.5 / 4.2 | 11.8 / 32.3 | 8.5 / 23.3 | 2.6 / 6.0 | 1.7 / 4.4 | 1.1 / 9.1 | 5.2 / 19.6 | 2.8 / 9.0 | 1.3 / 5.2 |
-| l2.moderate2 | 1.0 / 6.3 | 0.9 / 4.3 | 8.1 / 26.6 | 12.7 / 32.3 | 2.6 / 8.0 | 1.0 / 3.4 | 1.6 / 8.3 | 5.2 / 19.1 | 3.4 / 9.9 | 1.1 / 3.4 |
-| l2.strong1 | 1.1 / 6.2 | 1.6 / 7.1 | 4.2 / 17.4 | 8.5 / 23.2 | 2.4 / 7.5 | 1.1 / 3.8 | 2.1 / 15.3 | 4.8 / 29.1 | 2.6 / 7.7 | 0.7 / 2.5 |
-| l3.weak | 2.0 / 7.0 | 0.5 / 3.3 | 4.8 / 28.8 | 5.0 / 13.7 | 1.5 / 5.5 | 4.5 / 12.0 | 0.3 / 15.5 | 6.1 / 28.7 | 2.9 / 14.2 | 1.8 / 5.5 |
-| l3.moderate1 | 3.1 / 8.5 | 0.5 / 5.0 | 3.9 / 19.6 | 6.1 / 14.6 | 2.1 / 6.0 | 2.4 / 7.0 | 0.4 / 10.6 | 5.1 / 18.0 | 2.5 / 6.9 | 1.4 / 4.6 |
-| l3.moderate2 | 1.0 / 6.1 | 1.6 / 5.2 | 3.4 / 17.5 | 11.8 / 28.0 | 2.6 / 6.3 | 1.9 / 4.9 | 0.6 / 14.2 | 5.1 / 19.0 | 2.2 / 19.6 | 0.7 / 3.4 |
-| l3.strong1 | 1.8 / 6.4 | 1.6 / 9.8 | 4.2 / 23.9 | 8.3 / 21.0 | 3.2 / 7.5 | 1.8 / 4.0 | 1.5 / 19.8 | 4.9 / 17.0 | 2.0 / 5.8 | 0.7 / 3.0 |
-| l4.weak | 1.5 / 6.2 | 0.9 / 2.8 | 2.3 / 12.2 | 5.8 / 19.4 | 0.9 / 4.9 | 4.4 / 13.6 | 0.5 / 20.3 | 5.5 / 22.0 | 2.2 / 8.1 | 1.6 / 5.1 |
-| l4.moderate1 | 2.0 / 8.2 | 0.5 / 3.5 | 3.2 / 17.5 | 5.5 / 14.1 | 0.9 / 3.8 | 1.1 / 6.8 | 0.6 / 12.6 | 5.0 / 18.4 | 1.9 / 6.6 | 0.8 / 4.0 |
-| l4.moderate2 | 0.9 / 5.2 | 0.9 / 3.8 | 1.7 / 15.6 | 10.6 / 27.3 | 2.3 / 7.7 | 1.0 / 4.8 | 0.7 / 14.5 | 5.0 / 17.8 | 1.7 / 4.9 | 0.8 / 3.0 |
-| l4.strong1 | 1.1 / 4.2 | 0.7 / 2.9 | 1.9 / 19.6 | 7.3 / 24.6 | 2.4 / 6.9 | 0.9 / 3.6 | 1.6 / 23.7 | 4.9 / 19.0 | 1.6 / 4.4 | 1.0 / 3.3 |
-| l5.weak | 1.3 / 3.8 | 0.2 / 1.1 | 5.5 / 13.4 | 5.7 / 18.9 | 0.4 / 2.0 | 2.0 / 6.7 | 0.4 / 12.6 | 5.1 / 19.2 | 2.0 / 9.0 | 1.1 / 4.5 |
-| l5.moderate1 | 2.1 / 6.5 | 0.2 / 2.0 | 3.9 / 17.8 | 6.1 / 18.7 | 1.1 / 3.0 | 1.2 / 7.5 | 0.6 / 15.4 | 5.0 / 17.5 | 1.7 / 5.9 | 0.7 / 2.4 |
-| l5.moderate2 | 1.0 / 5.5 | 0.6 / 3.1 | 3.7 / 17.5 | 11.2 / 33.3 | 2.2 / 6.9 | 1.2 / 5.1 | 0.9 / 18.9 | 4.8 / 16.7 | 1.3 / 4.9 | 1.2 / 4.6 |
-| l5.strong1 | 1.1 / 4.4 | 1.1 / 5.8 | 3.7 / 18.2 | 7.2 / 25.8 | 2.1 / 6.1 | 1.1 / 3.4 | 1.7 / 21.2 | 4.9 / 19.8 | 1.1 / 3.8 | 0.8 / 2.3 |
+| l1.weak | 3.9 / 28.8 | 6.0 / 51.3 | 13.3 / 72.7 | 18.3 / 402.8 | 3.0 / 18.0 | 6.9 / 72.6 | 14.4 / 30.8 | 3.3 / 14.7 | 2.7 / 10.6 | 3.1 / 16.5 |
+| l1.moderate1 | 2.7 / 17.1 | 0.8 / 5.8 | 18.2 / 145.6 | 15.9 / 257.0 | 8.2 / 66.5 | 3.8 / 21.7 | 23.4 / 57.3 | 2.7 / 10.5 | 2.7 / 10.7 | 2.1 / 11.5 |
+| l1.moderate2 | 3.4 / 16.6 | 2.6 / 13.7 | 9.0 / 77.0 | 10.2 / 123.7 | 4.7 / 47.5 | 2.1 / 12.6 | 38.9 / 106.2 | 3.0 / 12.0 | 2.6 / 13.2 | 1.3 / 5.3 |
+| l1.strong1 | 5.7 / 23.1 | 1.8 / 17.3 | 4.4 / 30.9 | 4.9 / 30.0 | 3.3 / 16.7 | 1.5 / 6.5 | 43.9 / 125.0 | 3.1 / 9.0 | 2.4 / 12.3 | 0.6 / 2.3 |
+| l2.weak | 1.3 / 6.8 | 3.1 / 37.9 | 10.8 / 52.1 | 4.9 / 28.2 | 1.3 / 5.7 | 2.1 / 12.0 | 1.2 / 12.8 | 2.8 / 14.0 | 2.3 / 9.1 | 1.2 / 5.6 |
+| l2.moderate1 | 2.4 / 10.9 | 0.5 / 3.1 | 10.9 / 52.5 | 3.4 / 15.5 | 1.7 / 5.0 | 1.3 / 5.8 | 2.1 / 10.8 | 1.6 / 12.7 | 2.4 / 10.0 | 0.9 / 4.3 |
+| l2.moderate2 | 1.9 / 7.6 | 0.9 / 3.7 | 7.4 / 42.2 | 6.5 / 24.8 | 2.3 / 9.9 | 1.3 / 10.5 | 2.6 / 14.6 | 0.9 / 6.5 | 2.3 / 9.8 | 0.9 / 3.9 |
+| l2.strong1 | 1.2 / 6.7 | 0.7 / 3.6 | 3.6 / 24.0 | 3.5 / 11.5 | 1.7 / 7.2 | 0.6 / 4.2 | 2.8 / 19.8 | 0.4 / 4.5 | 2.3 / 9.1 | 0.9 / 3.0 |
+| l3.weak | 1.0 / 7.7 | 3.4 / 10.5 | 4.0 / 23.5 | 3.9 / 18.6 | 1.0 / 6.4 | 1.8 / 8.0 | 0.6 / 13.5 | 2.8 / 14.7 | 2.6 / 12.4 | 1.0 / 6.8 |
+| l3.moderate1 | 2.3 / 8.4 | 0.8 / 2.7 | 4.1 / 24.9 | 3.1 / 17.3 | 1.1 / 4.0 | 1.3 / 7.9 | 0.6 / 19.0 | 1.4 / 13.4 | 1.4 / 6.9 | 0.8 / 4.8 |
+| l3.moderate2 | 2.3 / 9.2 | 0.4 / 3.0 | 4.5 / 27.2 | 6.1 / 22.4 | 2.4 / 8.7 | 1.4 / 8.6 | 0.9 / 19.5 | 0.8 / 8.1 | 1.3 / 6.1 | 1.0 / 4.1 |
+| l3.strong1 | 1.2 / 4.7 | 0.8 / 5.0 | 4.1 / 22.2 | 3.3 / 9.8 | 2.1 / 7.0 | 1.2 / 3.7 | 1.1 / 32.9 | 0.5 / 6.4 | 1.3 / 4.9 | 0.9 / 3.1 |
+| l4.weak | 1.0 / 5.9 | 2.7 / 8.9 | 12.5 / 50.8 | 2.7 / 15.5 | 0.4 / 2.6 | 3.0 / 10.6 | 0.7 / 23.5 | 2.1 / 12.8 | 2.0 / 10.3 | 0.9 / 4.1 |
+| l4.moderate1 | 2.5 / 8.1 | 0.5 / 2.9 | 11.6 / 48.5 | 4.0 / 20.6 | 0.9 / 4.5 | 1.3 / 4.7 | 0.6 / 11.3 | 1.2 / 14.4 | 1.5 / 6.6 | 0.8 / 3.1 |
+| l4.moderate2 | 2.4 / 9.6 | 1.0 / 5.3 | 5.7 / 38.1 | 6.2 / 39.1 | 2.2 / 7.7 | 1.4 / 4.7 | 1.1 / 21.0 | 0.9 / 20.7 | 1.3 / 4.9 | 0.8 / 3.7 |
+| l4.strong1 | 1.2 / 4.8 | 0.9 / 3.7 | 4.6 / 24.8 | 2.4 / 9.2 | 1.3 / 5.5 | 0.3 / 1.5 | 1.1 / 22.0 | 0.8 / 11.3 | 1.2 / 4.3 | 0.3 / 1.8 |
+| l5.weak | 1.8 / 8.2 | 3.5 / 27.9 | 8.3 / 38.9 | 3.6 / 18.7 | 0.4 / 3.1 | 2.4 / 8.4 | 0.6 / 22.1 | 1.7 / 15.0 | 2.6 / 13.6 | 1.0 / 6.0 |
+| l5.moderate1 | 2.9 / 8.4 | 0.6 / 4.8 | 5.8 / 28.6 | 2.8 / 14.0 | 0.7 / 4.1 | 1.4 / 6.1 | 0.9 / 17.1 | 0.9 / 22.9 | 1.4 / 6.4 | 0.8 / 4.3 |
+| l5.moderate2 | 1.7 / 8.1 | 1.0 / 6.5 | 7.1 / 44.0 | 6.0 / 22.8 | 2.1 / 10.9 | 1.3 / 4.8 | 1.4 / 29.5 | 0.9 / 20.4 | 1.1 / 5.0 | 0.9 / 3.6 |
+| l5.strong1 | 0.4 / 4.0 | 0.9 / 4.1 | 5.7 / 27.0 | 2.3 / 9.1 | 1.1 / 4.6 | 0.9 / 2.5 | 1.4 / 28.4 | 0.9 / 14.7 | 0.8 / 3.6 | 0.7 / 2.5 |
 
-11 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: id in l1.weak (36 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (25 %), id in l1.moderate2 (21 %), vdsat in l1.moderate2 (10 %), id in l1.strong1 (11 %), gds in l2.moderate1 (12 %), id in l2.moderate2 (13 %), id in l3.moderate2 (12 %), id in l4.moderate2 (11 %), id in l5.moderate2 (11 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.8 / 12.9 | 1.8 / 5.4 | 11.3 / 205.1 |
+| l1.moderate1 | 2.9 / 9.7 | 1.9 / 5.6 | 12.4 / 154.3 |
+| l1.moderate2 | 3.1 / 8.8 | 1.4 / 13.2 | 9.2 / 80.4 |
+| l1.strong1 | 3.2 / 9.0 | 1.2 / 4.8 | 4.1 / 24.8 |
+| l2.weak | 3.0 / 14.0 | 1.6 / 4.7 | 4.5 / 28.2 |
+| l2.moderate1 | 1.7 / 5.3 | 1.4 / 4.1 | 2.6 / 13.3 |
+| l2.moderate2 | 1.1 / 4.9 | 1.2 / 4.0 | 6.4 / 21.0 |
+| l2.strong1 | 0.5 / 3.7 | 1.4 / 3.3 | 3.1 / 10.5 |
+| l3.weak | 3.1 / 11.4 | 1.7 / 5.4 | 3.2 / 13.9 |
+| l3.moderate1 | 1.5 / 13.4 | 1.1 / 4.2 | 2.2 / 7.8 |
+| l3.moderate2 | 0.8 / 5.9 | 0.9 / 3.7 | 6.4 / 18.7 |
+| l3.strong1 | 0.7 / 4.6 | 1.0 / 2.7 | 3.1 / 8.4 |
+| l4.weak | 2.1 / 12.8 | 1.4 / 5.3 | 3.2 / 14.3 |
+| l4.moderate1 | 1.1 / 8.3 | 1.1 / 4.0 | 3.0 / 11.3 |
+| l4.moderate2 | 0.9 / 16.0 | 0.9 / 3.9 | 6.0 / 17.8 |
+| l4.strong1 | 1.0 / 11.3 | 0.8 / 2.7 | 2.3 / 8.2 |
+| l5.weak | 1.7 / 15.0 | 1.7 / 7.8 | 3.0 / 16.9 |
+| l5.moderate1 | 0.9 / 12.8 | 1.2 / 3.9 | 1.9 / 8.8 |
+| l5.moderate2 | 1.0 / 18.3 | 1.0 / 4.3 | 5.9 / 17.7 |
+| l5.strong1 | 1.0 / 14.7 | 0.7 / 2.6 | 2.5 / 7.4 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 16.8 | 21.0 | 13.7 | 8.0 | 14.4 | 11.9 | 6.5 | 5.5 | 3.7 | 7.2 | 9.2 | 9.8 |
+| l2 | 10.6 | 8.9 | 10.7 | 4.1 | 11.5 | 10.6 | 9.3 | 9.2 | 5.1 | 5.9 | 5.5 | 4.9 |
+| l3 | 7.6 | 3.6 | 5.6 | 5.4 | 3.7 | 3.3 | 3.3 | 4.0 | 3.1 | 3.4 | 2.4 | 4.2 |
+| l4 | 4.6 | 6.4 | 4.8 | 9.0 | 14.9 | 12.7 | 11.9 | 10.7 | 6.3 | 6.1 | 3.4 | 5.4 |
+| l5 | 6.3 | 5.4 | 10.1 | 7.8 | 10.5 | 6.4 | 6.3 | 6.2 | 5.5 | 5.1 | 5.5 | 6.0 |
+
+13 of 200 models have a mean held-out error above 10 %: gds in l1.weak (13 %), id in l1.weak (18 %), cgd in l1.weak (14 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (16 %), cgd in l1.moderate1 (23 %), id in l1.moderate2 (10 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l2.weak (11 %), gds in l2.moderate1 (11 %), gds in l4.weak (12 %), gds in l4.moderate1 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -331,191 +1638,71 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | csb | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-## 7 nfet_01v8 at sf_cold
+The Pelgrom coefficients at this corner are A_VT = 8.30 mV um and A_beta = 0.087 % um, from 4000 pairs of 4 sizes.
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
+## 16 pfet_01v8 at ff_cold
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 8.8 / 39.1 | 1.8 / 5.9 | 25.0 / 78.4 | 41.3 / 114.7 | 1.5 / 11.2 | 3.9 / 16.2 | 0.6 / 11.7 | 6.3 / 27.6 | 3.3 / 10.4 | 1.3 / 5.4 |
-| l1.moderate1 | 3.2 / 14.5 | 5.7 / 20.8 | 24.7 / 77.0 | 26.9 / 91.9 | 4.5 / 26.7 | 2.2 / 9.8 | 0.8 / 11.0 | 5.8 / 21.4 | 3.4 / 9.8 | 0.6 / 3.1 |
-| l1.moderate2 | 5.4 / 19.5 | 3.9 / 17.2 | 9.3 / 36.6 | 13.5 / 71.7 | 6.5 / 24.0 | 1.5 / 6.5 | 0.8 / 13.5 | 5.2 / 20.8 | 3.4 / 11.6 | 0.8 / 3.5 |
-| l1.strong1 | 6.3 / 27.9 | 1.3 / 12.1 | 5.8 / 39.6 | 12.9 / 53.6 | 4.6 / 15.9 | 3.6 / 35.7 | 2.2 / 51.6 | 5.2 / 42.6 | 3.9 / 12.2 | 1.0 / 3.9 |
-| l1.strong2 | 0.3 / 1.5 | 0.1 / 0.3 | 0.2 / 1.0 | 0.4 / 1.4 | 0.2 / 0.7 | 0.4 / 1.3 | 0.3 / 0.9 | 6.2 / 14.7 | 2.9 / 9.5 | 0.1 / 0.2 |
-| l2.weak | 2.2 / 6.9 | 0.4 / 4.4 | 8.8 / 27.3 | 6.4 / 18.0 | 1.2 / 4.9 | 3.5 / 12.3 | 0.6 / 12.5 | 6.1 / 68.7 | 3.1 / 12.9 | 1.9 / 6.5 |
-| l2.moderate1 | 1.9 / 7.1 | 1.3 / 7.1 | 10.7 / 30.1 | 6.1 / 16.2 | 1.9 / 3.7 | 0.9 / 4.4 | 0.9 / 14.5 | 5.1 / 20.0 | 2.4 / 6.7 | 1.0 / 3.8 |
-| l2.moderate2 | 2.4 / 14.7 | 0.7 / 6.2 | 8.9 / 28.9 | 10.1 / 24.5 | 3.1 / 8.0 | 0.8 / 4.6 | 1.2 / 23.1 | 4.9 / 17.5 | 2.1 / 6.7 | 0.9 / 4.1 |
-| l2.strong1 | 1.9 / 10.8 | 2.0 / 8.0 | 4.6 / 22.8 | 12.8 / 38.1 | 4.5 / 11.7 | 2.5 / 6.8 | 2.6 / 21.7 | 4.7 / 16.3 | 2.3 / 7.4 | 0.6 / 2.8 |
-| l2.strong2 | 1.0 / 11.8 | 2.0 / 5.4 | 6.0 / 37.2 | 2.4 / 6.6 | 0.7 / 3.2 | 1.3 / 6.6 | 3.1 / 33.7 | 4.8 / 19.9 | 2.5 / 16.0 | 0.5 / 2.5 |
-| l3.weak | 2.0 / 6.7 | 0.3 / 3.0 | 4.7 / 25.3 | 3.6 / 15.7 | 1.4 / 5.0 | 5.0 / 13.8 | 0.3 / 11.8 | 5.7 / 28.4 | 2.8 / 11.0 | 1.7 / 6.0 |
-| l3.moderate1 | 3.0 / 8.4 | 0.6 / 3.6 | 3.4 / 23.7 | 4.8 / 16.4 | 1.4 / 4.3 | 1.6 / 6.4 | 0.5 / 13.1 | 5.1 / 20.2 | 1.9 / 6.0 | 0.7 / 3.0 |
-| l3.moderate2 | 2.5 / 10.8 | 1.0 / 4.8 | 3.1 / 18.4 | 9.5 / 25.4 | 2.9 / 7.6 | 1.0 / 5.8 | 0.7 / 20.8 | 4.8 / 25.0 | 1.8 / 6.3 | 0.7 / 2.3 |
-| l3.strong1 | 2.8 / 10.4 | 1.3 / 8.0 | 4.4 / 22.2 | 11.0 / 38.3 | 5.1 / 11.3 | 1.7 / 5.1 | 1.7 / 28.4 | 4.9 / 31.1 | 1.6 / 5.6 | 0.6 / 3.1 |
-| l3.strong2 | 1.6 / 4.6 | 0.9 / 4.5 | 8.7 / 29.6 | 2.8 / 7.9 | 2.8 / 5.1 | 1.6 / 4.4 | 1.5 / 19.4 | 4.4 / 14.9 | 1.4 / 4.0 | 0.4 / 1.4 |
-| l4.weak | 1.8 / 4.7 | 0.4 / 1.8 | 4.6 / 16.1 | 4.9 / 29.5 | 1.0 / 4.9 | 2.7 / 11.3 | 0.4 / 11.7 | 5.3 / 20.7 | 1.7 / 6.4 | 1.5 / 4.2 |
-| l4.moderate1 | 2.0 / 7.8 | 0.4 / 3.4 | 2.5 / 12.6 | 4.6 / 12.9 | 1.4 / 3.7 | 1.5 / 6.4 | 0.5 / 21.0 | 5.0 / 19.1 | 1.1 / 3.9 | 0.5 / 2.6 |
-| l4.moderate2 | 2.2 / 9.3 | 0.8 / 3.3 | 1.8 / 14.3 | 9.1 / 27.8 | 2.3 / 6.9 | 0.9 / 5.6 | 0.8 / 32.3 | 4.7 / 37.8 | 1.2 / 5.9 | 0.8 / 3.3 |
-| l4.strong1 | 1.7 / 6.6 | 1.0 / 7.2 | 2.0 / 16.9 | 9.1 / 25.5 | 2.7 / 9.2 | 0.5 / 2.8 | 1.5 / 34.3 | 4.8 / 22.9 | 1.2 / 3.4 | 0.8 / 2.3 |
-| l4.strong2 | 1.4 / 4.0 | 0.4 / 3.4 | 3.1 / 11.2 | 2.5 / 6.9 | 1.1 / 1.9 | 0.8 / 2.2 | 1.8 / 14.6 | 4.0 / 14.2 | 1.1 / 3.8 | 0.3 / 1.4 |
-| l5.weak | 1.6 / 4.4 | 0.3 / 1.6 | 6.5 / 17.4 | 3.3 / 17.3 | 0.3 / 1.4 | 1.4 / 11.1 | 0.4 / 10.4 | 4.9 / 19.9 | 1.6 / 5.6 | 0.8 / 4.9 |
-| l5.moderate1 | 2.2 / 8.4 | 0.6 / 5.6 | 4.6 / 17.1 | 3.7 / 11.2 | 0.5 / 1.7 | 0.7 / 6.4 | 0.5 / 27.5 | 4.8 / 16.8 | 0.9 / 3.8 | 0.8 / 4.7 |
-| l5.moderate2 | 2.5 / 8.7 | 0.5 / 2.7 | 4.0 / 19.0 | 9.8 / 29.1 | 2.4 / 6.6 | 0.8 / 4.7 | 1.3 / 26.6 | 4.9 / 22.5 | 0.9 / 4.0 | 1.0 / 3.7 |
-| l5.strong1 | 0.9 / 4.3 | 0.7 / 3.9 | 3.2 / 20.3 | 8.4 / 28.2 | 1.9 / 12.4 | 0.9 / 3.7 | 2.0 / 41.0 | 4.9 / 24.0 | 0.8 / 3.1 | 0.6 / 1.8 |
-| l5.strong2 | 0.7 / 3.4 | 0.1 / 0.6 | 2.1 / 7.8 | 2.3 / 7.1 | 0.6 / 1.3 | 0.5 / 2.0 | 0.9 / 6.3 | 3.8 / 14.3 | 1.0 / 3.5 | 0.2 / 0.6 |
-
-10 of 250 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (25 %), id in l1.weak (41 %), gds in l1.moderate1 (25 %), id in l1.moderate1 (27 %), id in l1.moderate2 (13 %), id in l1.strong1 (13 %), gds in l2.moderate1 (11 %), id in l2.moderate2 (10 %), id in l2.strong1 (13 %), id in l3.strong1 (11 %).
-
-## 8 nfet_01v8 at sf_hot
-
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 3.5 / 15.0 | 1.8 / 12.6 | 16.5 / 62.2 | 37.2 / 119.7 | 1.2 / 10.2 | 2.9 / 12.6 | 0.5 / 12.1 | 6.0 / 23.9 | 3.4 / 25.3 | 0.9 / 4.0 |
-| l1.moderate1 | 3.3 / 17.5 | 3.7 / 15.2 | 22.3 / 72.2 | 24.2 / 95.2 | 3.5 / 24.6 | 1.8 / 7.8 | 0.7 / 8.4 | 5.4 / 19.5 | 3.3 / 9.5 | 0.6 / 2.6 |
-| l1.moderate2 | 6.4 / 22.3 | 2.5 / 15.3 | 10.4 / 36.2 | 11.5 / 53.1 | 4.8 / 21.0 | 1.5 / 5.8 | 0.8 / 9.6 | 5.4 / 21.9 | 3.4 / 11.8 | 0.6 / 2.5 |
-| l1.strong1 | 7.2 / 23.1 | 1.2 / 10.7 | 5.9 / 36.1 | 9.2 / 35.1 | 4.7 / 13.9 | 2.5 / 14.5 | 1.2 / 18.3 | 4.9 / 17.3 | 3.5 / 15.7 | 1.0 / 2.6 |
-| l2.weak | 1.3 / 4.0 | 0.5 / 2.2 | 8.7 / 27.0 | 3.6 / 15.4 | 1.1 / 5.6 | 2.2 / 8.6 | 0.7 / 6.8 | 5.8 / 22.0 | 3.0 / 10.2 | 1.7 / 6.4 |
-| l2.moderate1 | 2.7 / 10.7 | 0.9 / 6.4 | 9.8 / 31.3 | 4.6 / 12.9 | 1.7 / 5.6 | 1.3 / 6.2 | 0.8 / 23.2 | 5.2 / 18.9 | 2.5 / 7.5 | 1.1 / 4.2 |
-| l2.moderate2 | 2.7 / 11.0 | 1.2 / 7.0 | 7.9 / 26.4 | 8.5 / 21.8 | 2.4 / 6.8 | 1.0 / 4.0 | 1.2 / 10.5 | 4.9 / 17.0 | 2.3 / 6.9 | 1.0 / 3.9 |
-| l2.strong1 | 1.6 / 11.8 | 1.5 / 8.2 | 4.3 / 18.6 | 8.3 / 23.9 | 2.3 / 7.1 | 1.1 / 4.4 | 1.7 / 14.9 | 4.7 / 17.1 | 2.9 / 10.6 | 0.7 / 2.2 |
-| l3.weak | 0.8 / 7.5 | 1.5 / 7.2 | 3.8 / 21.4 | 4.8 / 17.1 | 1.3 / 5.3 | 3.4 / 9.2 | 0.4 / 23.5 | 5.3 / 19.1 | 2.4 / 9.8 | 1.9 / 5.4 |
-| l3.moderate1 | 2.9 / 8.0 | 0.3 / 2.8 | 3.8 / 20.1 | 4.8 / 16.8 | 1.3 / 4.9 | 2.4 / 6.2 | 0.4 / 13.6 | 5.1 / 18.2 | 1.8 / 5.5 | 1.2 / 3.7 |
-| l3.moderate2 | 3.4 / 14.6 | 0.8 / 4.3 | 3.2 / 21.0 | 8.8 / 23.8 | 3.1 / 7.6 | 1.1 / 4.7 | 0.7 / 19.9 | 5.0 / 18.3 | 1.7 / 10.6 | 0.6 / 2.5 |
-| l3.strong1 | 2.5 / 8.6 | 1.3 / 8.9 | 3.8 / 16.1 | 7.8 / 23.0 | 3.3 / 8.0 | 1.7 / 4.5 | 1.4 / 22.9 | 4.6 / 23.6 | 1.6 / 5.1 | 1.1 / 3.6 |
-| l4.weak | 0.9 / 21.2 | 1.0 / 6.7 | 2.5 / 9.7 | 3.7 / 27.0 | 1.0 / 5.2 | 2.7 / 13.5 | 0.4 / 15.4 | 5.2 / 19.4 | 1.9 / 7.8 | 1.2 / 4.1 |
-| l4.moderate1 | 1.8 / 7.7 | 0.3 / 2.7 | 2.3 / 12.0 | 3.6 / 11.7 | 1.3 / 3.0 | 1.2 / 5.9 | 0.4 / 10.0 | 4.9 / 22.8 | 1.5 / 4.8 | 0.7 / 4.8 |
-| l4.moderate2 | 2.7 / 14.1 | 0.7 / 4.3 | 1.6 / 16.0 | 8.3 / 20.9 | 2.6 / 6.7 | 1.0 / 4.8 | 0.7 / 14.2 | 4.7 / 25.0 | 1.4 / 4.2 | 0.6 / 3.0 |
-| l4.strong1 | 1.4 / 5.7 | 0.6 / 4.9 | 1.8 / 18.2 | 6.8 / 24.7 | 2.4 / 6.6 | 0.6 / 3.3 | 1.9 / 20.0 | 4.9 / 17.9 | 1.3 / 4.2 | 1.0 / 2.9 |
-| l4.strong2 | 0.8 / 2.5 | 0.6 / 3.5 | 3.2 / 27.9 | 0.5 / 1.1 | 0.5 / 0.9 | 0.6 / 17.1 | 4.6 / 36.5 | 2.9 / 24.5 | 0.7 / 2.0 | 0.2 / 1.0 |
-| l5.weak | 0.8 / 5.0 | 0.4 / 6.3 | 4.3 / 21.6 | 2.7 / 19.3 | 0.3 / 1.8 | 0.9 / 6.7 | 0.6 / 17.1 | 5.1 / 18.4 | 1.6 / 7.8 | 0.8 / 3.4 |
-| l5.moderate1 | 2.3 / 6.6 | 0.2 / 1.7 | 3.5 / 14.5 | 3.5 / 12.1 | 0.6 / 2.2 | 0.6 / 5.5 | 0.6 / 12.6 | 4.7 / 17.4 | 1.4 / 5.3 | 0.9 / 3.0 |
-| l5.moderate2 | 2.4 / 9.4 | 0.4 / 3.2 | 3.7 / 16.6 | 9.0 / 22.6 | 2.1 / 5.6 | 0.8 / 4.4 | 0.9 / 26.5 | 4.6 / 20.1 | 1.2 / 4.6 | 1.1 / 4.0 |
-| l5.strong1 | 1.0 / 4.4 | 1.2 / 5.0 | 2.9 / 20.7 | 6.5 / 19.7 | 1.9 / 5.5 | 1.5 / 4.0 | 2.0 / 18.4 | 4.9 / 18.1 | 1.1 / 4.9 | 0.8 / 2.3 |
-| l5.strong2 | 0.8 / 3.6 | 0.2 / 0.5 | 1.8 / 6.1 | 0.3 / 1.1 | 0.5 / 0.8 | 0.3 / 0.6 | 0.6 / 3.1 | 0.5 / 2.5 | 0.3 / 0.7 | 0.1 / 0.2 |
+| l1.weak | 3.5 / 25.6 | 3.2 / 29.5 | 35.7 / 415.1 | 33.5 / 866.3 | 4.7 / 46.4 | 9.2 / 101.9 | 26.4 / 117.4 | 3.8 / 20.2 | 2.7 / 10.7 | 3.3 / 24.9 |
+| l1.moderate1 | 3.4 / 27.1 | 1.4 / 7.8 | 22.9 / 103.1 | 29.8 / 549.0 | 13.0 / 90.6 | 4.4 / 28.2 | 34.9 / 260.1 | 3.9 / 13.1 | 2.8 / 9.9 | 2.5 / 9.5 |
+| l1.moderate2 | 4.3 / 19.4 | 3.2 / 11.7 | 17.3 / 140.4 | 13.6 / 152.4 | 6.6 / 66.7 | 2.7 / 15.8 | 39.2 / 685.3 | 5.4 / 17.2 | 2.6 / 11.3 | 1.3 / 5.4 |
+| l1.strong1 | 6.9 / 31.7 | 3.0 / 36.7 | 7.8 / 47.3 | 7.2 / 47.1 | 4.5 / 23.0 | 1.8 / 7.7 | 43.8 / 233.0 | 5.8 / 16.0 | 2.6 / 12.9 | 0.5 / 2.1 |
+| l2.weak | 1.0 / 8.8 | 3.3 / 26.3 | 10.7 / 75.4 | 6.3 / 18.9 | 1.4 / 6.2 | 2.2 / 12.4 | 1.6 / 13.2 | 2.8 / 17.1 | 2.4 / 9.5 | 1.0 / 3.8 |
+| l2.moderate1 | 2.6 / 8.5 | 0.7 / 3.4 | 11.6 / 60.5 | 4.3 / 19.6 | 1.6 / 4.7 | 1.2 / 6.0 | 2.4 / 11.0 | 1.5 / 6.9 | 2.4 / 11.3 | 0.8 / 4.6 |
+| l2.moderate2 | 2.2 / 7.4 | 0.9 / 3.4 | 7.6 / 61.7 | 6.6 / 91.8 | 2.4 / 10.1 | 1.3 / 6.0 | 3.2 / 13.9 | 1.0 / 9.2 | 2.3 / 11.2 | 0.8 / 3.6 |
+| l2.strong1 | 1.4 / 7.3 | 0.8 / 4.9 | 5.4 / 26.6 | 3.9 / 11.9 | 1.9 / 9.9 | 1.2 / 3.7 | 3.1 / 17.0 | 0.5 / 6.5 | 2.6 / 12.2 | 0.8 / 2.4 |
+| l3.weak | 0.8 / 5.5 | 2.5 / 9.2 | 4.6 / 29.7 | 2.7 / 18.1 | 1.1 / 6.2 | 3.0 / 11.0 | 0.8 / 18.7 | 2.6 / 16.9 | 2.8 / 12.9 | 1.3 / 6.4 |
+| l3.moderate1 | 2.6 / 9.3 | 0.5 / 2.7 | 4.8 / 22.6 | 2.7 / 15.9 | 1.0 / 3.9 | 1.7 / 5.2 | 0.7 / 9.5 | 1.4 / 9.0 | 1.4 / 5.3 | 1.5 / 5.4 |
+| l3.moderate2 | 1.8 / 8.0 | 0.6 / 3.1 | 5.9 / 26.5 | 6.3 / 21.6 | 2.5 / 11.7 | 1.2 / 4.4 | 0.9 / 20.3 | 0.8 / 10.6 | 1.3 / 5.4 | 0.8 / 5.3 |
+| l3.strong1 | 0.9 / 5.8 | 0.9 / 4.7 | 3.7 / 18.1 | 3.9 / 11.2 | 2.4 / 9.1 | 0.5 / 2.1 | 1.0 / 18.0 | 0.5 / 8.4 | 1.3 / 11.8 | 0.8 / 2.6 |
+| l4.weak | 0.7 / 4.5 | 2.1 / 11.1 | 14.9 / 53.9 | 3.5 / 20.3 | 0.5 / 4.6 | 3.7 / 13.2 | 0.9 / 30.3 | 2.0 / 22.2 | 3.5 / 13.3 | 1.0 / 6.8 |
+| l4.moderate1 | 2.7 / 11.4 | 0.5 / 3.4 | 12.0 / 47.8 | 5.0 / 21.8 | 1.5 / 6.8 | 1.5 / 5.3 | 0.8 / 17.0 | 1.4 / 23.2 | 1.9 / 7.0 | 1.3 / 6.6 |
+| l4.moderate2 | 3.0 / 7.7 | 1.1 / 3.3 | 7.6 / 46.7 | 7.2 / 26.2 | 2.7 / 8.4 | 1.3 / 4.8 | 1.3 / 29.5 | 0.9 / 16.9 | 1.8 / 5.9 | 0.9 / 3.4 |
+| l4.strong1 | 0.9 / 4.3 | 1.1 / 4.9 | 4.0 / 19.7 | 3.1 / 10.7 | 1.5 / 5.1 | 0.8 / 2.2 | 1.5 / 17.4 | 0.8 / 13.3 | 1.8 / 5.2 | 0.5 / 2.4 |
+| l5.weak | 1.5 / 7.7 | 3.1 / 11.5 | 7.3 / 30.3 | 4.8 / 27.0 | 0.7 / 4.2 | 3.1 / 14.2 | 0.8 / 26.1 | 1.9 / 33.1 | 3.1 / 12.4 | 1.3 / 10.2 |
+| l5.moderate1 | 3.0 / 8.0 | 0.8 / 6.7 | 6.6 / 27.1 | 4.0 / 22.9 | 1.2 / 7.3 | 1.5 / 7.5 | 0.9 / 21.4 | 1.0 / 22.3 | 1.4 / 5.1 | 1.1 / 5.7 |
+| l5.moderate2 | 2.3 / 8.5 | 0.8 / 5.3 | 7.2 / 37.8 | 6.8 / 27.1 | 2.5 / 8.5 | 1.3 / 4.6 | 1.3 / 31.0 | 0.9 / 17.1 | 1.0 / 5.0 | 0.9 / 4.7 |
+| l5.strong1 | 0.7 / 4.1 | 0.9 / 4.7 | 5.5 / 26.0 | 2.9 / 11.8 | 1.3 / 5.4 | 0.5 / 1.7 | 1.6 / 29.5 | 1.1 / 15.8 | 0.9 / 3.6 | 0.5 / 1.9 |
 
-6 of 220 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (17 %), id in l1.weak (37 %), gds in l1.moderate1 (22 %), id in l1.moderate1 (24 %), gds in l1.moderate2 (10 %), id in l1.moderate2 (12 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
 
-The quantities below have no model in the sub-space named, for the reason given.
-
-| sub-space | quantity | training points | reason |
+| sub-space | cdb | csb | id |
 |---|---|---|---|
-| l1.strong2 | gm | 0 | too few swept points |
-| l1.strong2 | inv_gm | 0 | too few swept points |
-| l1.strong2 | gds | 0 | too few swept points |
-| l1.strong2 | id | 0 | too few swept points |
-| l1.strong2 | vdsat | 0 | too few swept points |
-| l1.strong2 | cgs | 0 | too few swept points |
-| l1.strong2 | cgd | 0 | too few swept points |
-| l1.strong2 | cdb | 0 | too few swept points |
-| l1.strong2 | csb | 0 | too few swept points |
-| l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 0 | too few swept points |
-| l2.strong2 | inv_gm | 0 | too few swept points |
-| l2.strong2 | gds | 0 | too few swept points |
-| l2.strong2 | id | 0 | too few swept points |
-| l2.strong2 | vdsat | 0 | too few swept points |
-| l2.strong2 | cgs | 0 | too few swept points |
-| l2.strong2 | cgd | 0 | too few swept points |
-| l2.strong2 | cdb | 0 | too few swept points |
-| l2.strong2 | csb | 0 | too few swept points |
-| l2.strong2 | cgg | 0 | too few swept points |
-| l3.strong2 | gm | 17 | too few swept points |
-| l3.strong2 | inv_gm | 17 | too few swept points |
-| l3.strong2 | gds | 17 | too few swept points |
-| l3.strong2 | id | 17 | too few swept points |
-| l3.strong2 | vdsat | 17 | too few swept points |
-| l3.strong2 | cgs | 17 | too few swept points |
-| l3.strong2 | cgd | 17 | too few swept points |
-| l3.strong2 | cdb | 17 | too few swept points |
-| l3.strong2 | csb | 17 | too few swept points |
-| l3.strong2 | cgg | 17 | too few swept points |
+| l1.weak | 4.1 / 19.7 | 2.0 / 7.6 | 19.3 / 521.9 |
+| l1.moderate1 | 4.2 / 12.3 | 2.3 / 8.9 | 17.3 / 229.0 |
+| l1.moderate2 | 5.6 / 17.1 | 1.5 / 5.8 | 9.2 / 97.3 |
+| l1.strong1 | 5.7 / 16.0 | 1.1 / 3.6 | 5.0 / 34.5 |
+| l2.weak | 3.0 / 17.1 | 1.9 / 5.5 | 5.5 / 18.4 |
+| l2.moderate1 | 1.5 / 6.9 | 1.7 / 5.2 | 3.9 / 18.0 |
+| l2.moderate2 | 1.1 / 7.1 | 1.5 / 6.0 | 6.5 / 32.8 |
+| l2.strong1 | 0.5 / 4.9 | 1.9 / 5.1 | 3.6 / 10.9 |
+| l3.weak | 3.0 / 16.9 | 1.9 / 6.2 | 2.5 / 7.3 |
+| l3.moderate1 | 1.4 / 7.3 | 1.2 / 4.3 | 2.3 / 8.1 |
+| l3.moderate2 | 0.8 / 8.5 | 1.0 / 3.9 | 6.4 / 18.9 |
+| l3.strong1 | 0.6 / 6.8 | 1.0 / 6.4 | 3.9 / 11.2 |
+| l4.weak | 2.2 / 14.9 | 2.5 / 7.5 | 4.5 / 15.3 |
+| l4.moderate1 | 1.7 / 22.9 | 1.5 / 3.7 | 4.7 / 18.6 |
+| l4.moderate2 | 1.0 / 16.1 | 1.2 / 3.7 | 6.8 / 23.2 |
+| l4.strong1 | 0.9 / 13.2 | 1.2 / 3.6 | 2.7 / 9.0 |
+| l5.weak | 2.0 / 16.6 | 2.5 / 10.8 | 4.1 / 14.8 |
+| l5.moderate1 | 1.1 / 16.8 | 1.5 / 4.4 | 2.9 / 11.8 |
+| l5.moderate2 | 0.9 / 13.6 | 1.0 / 3.8 | 6.5 / 21.1 |
+| l5.strong1 | 1.3 / 12.7 | 0.8 / 2.3 | 2.8 / 8.3 |
 
-## 9 nfet_01v8 at ss_cold
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 29.9 | 40.5 | 32.2 | 9.9 | 16.5 | 14.7 | 8.9 | 10.0 | 8.2 | 23.7 | 28.4 | 33.1 |
+| l2 | 10.9 | 8.0 | 5.9 | 6.6 | 14.8 | 13.1 | 10.9 | 9.3 | 4.1 | 7.3 | 7.5 | 5.5 |
+| l3 | 5.0 | 3.2 | 5.9 | 5.4 | 6.3 | 4.9 | 7.0 | 4.7 | 3.1 | 3.6 | 3.4 | 4.4 |
+| l4 | 4.1 | 8.3 | 11.9 | 9.1 | 15.6 | 14.5 | 13.3 | 12.5 | 6.2 | 5.7 | 4.0 | 3.3 |
+| l5 | 6.7 | 6.3 | 6.8 | 5.9 | 9.0 | 8.2 | 7.6 | 7.0 | 5.0 | 5.1 | 6.1 | 7.7 |
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.6 / 24.8 | 1.8 / 9.3 | 6.6 / 34.7 | 37.7 / 124.9 | 1.5 / 14.6 | 6.5 / 18.8 | 0.4 / 11.0 | 7.0 / 29.4 | 3.5 / 12.1 | 2.3 / 6.3 |
-| l1.moderate1 | 4.8 / 33.6 | 3.2 / 15.1 | 8.8 / 39.2 | 25.2 / 144.3 | 8.7 / 30.6 | 2.7 / 9.6 | 0.6 / 21.7 | 5.7 / 34.4 | 3.5 / 71.0 | 0.9 / 3.1 |
-| l1.moderate2 | 5.3 / 38.8 | 1.4 / 5.4 | 9.2 / 34.0 | 24.0 / 79.1 | 11.0 / 30.1 | 1.4 / 6.2 | 0.7 / 13.1 | 5.4 / 22.1 | 3.4 / 18.6 | 1.0 / 3.2 |
-| l1.strong1 | 3.8 / 25.1 | 1.1 / 19.5 | 6.3 / 42.9 | 14.7 / 51.8 | 3.8 / 14.6 | 2.8 / 18.6 | 1.5 / 37.2 | 5.2 / 21.0 | 3.5 / 56.0 | 0.7 / 1.8 |
-| l2.weak | 2.3 / 6.7 | 0.6 / 5.1 | 7.2 / 22.0 | 9.4 / 25.5 | 2.2 / 8.1 | 3.5 / 12.1 | 0.8 / 13.1 | 6.5 / 27.8 | 3.0 / 10.7 | 1.9 / 5.8 |
-| l2.moderate1 | 1.4 / 6.6 | 1.1 / 8.6 | 9.6 / 27.3 | 9.0 / 26.4 | 3.5 / 6.3 | 2.5 / 7.4 | 0.9 / 14.0 | 5.6 / 21.3 | 2.8 / 8.0 | 1.4 / 3.9 |
-| l2.moderate2 | 1.0 / 5.8 | 0.7 / 4.0 | 7.4 / 22.4 | 13.0 / 33.4 | 3.6 / 9.0 | 2.8 / 7.9 | 1.3 / 14.7 | 5.1 / 20.3 | 2.4 / 7.8 | 1.4 / 4.2 |
-| l2.strong1 | 1.3 / 10.3 | 1.4 / 8.0 | 3.9 / 16.3 | 13.2 / 39.1 | 4.3 / 10.9 | 2.6 / 9.5 | 2.3 / 19.4 | 4.7 / 16.5 | 2.5 / 7.4 | 1.1 / 3.2 |
-| l3.weak | 2.5 / 7.0 | 0.5 / 3.9 | 5.9 / 21.6 | 4.1 / 18.4 | 1.9 / 7.0 | 5.0 / 14.3 | 0.3 / 9.0 | 5.8 / 24.6 | 2.6 / 10.9 | 2.3 / 9.2 |
-| l3.moderate1 | 3.2 / 9.9 | 1.4 / 6.5 | 3.9 / 21.4 | 7.6 / 21.5 | 1.9 / 4.8 | 2.7 / 6.2 | 0.4 / 16.3 | 5.0 / 20.3 | 2.4 / 6.6 | 0.9 / 3.7 |
-| l3.moderate2 | 2.2 / 9.8 | 1.3 / 6.7 | 3.6 / 24.5 | 13.3 / 43.6 | 2.6 / 10.2 | 3.8 / 7.4 | 0.7 / 21.3 | 5.0 / 18.1 | 1.9 / 5.4 | 1.3 / 3.4 |
-| l3.strong1 | 2.7 / 10.5 | 1.6 / 9.6 | 5.0 / 20.9 | 13.0 / 35.3 | 5.2 / 12.8 | 4.0 / 9.5 | 1.6 / 43.4 | 4.6 / 22.6 | 1.8 / 5.3 | 0.8 / 3.1 |
-| l3.strong2 | 2.1 / 6.9 | 0.9 / 3.6 | 6.1 / 32.0 | 5.3 / 15.0 | 3.0 / 5.0 | 4.6 / 8.5 | 1.3 / 16.4 | 3.5 / 17.5 | 1.7 / 5.5 | 0.6 / 2.3 |
-| l4.weak | 1.6 / 4.9 | 0.7 / 2.3 | 6.0 / 20.7 | 6.8 / 20.3 | 1.1 / 6.4 | 4.5 / 14.8 | 0.3 / 10.2 | 5.4 / 20.1 | 1.9 / 9.0 | 1.3 / 5.2 |
-| l4.moderate1 | 2.8 / 9.4 | 0.6 / 3.1 | 2.8 / 21.7 | 6.8 / 18.1 | 1.6 / 4.6 | 1.8 / 6.4 | 0.5 / 18.0 | 5.0 / 19.3 | 1.8 / 5.5 | 0.9 / 3.2 |
-| l4.moderate2 | 1.9 / 10.8 | 1.0 / 4.8 | 2.4 / 24.2 | 13.0 / 49.9 | 3.0 / 8.8 | 0.9 / 6.0 | 0.9 / 18.6 | 4.7 / 17.2 | 1.7 / 5.2 | 0.8 / 3.4 |
-| l4.strong1 | 1.3 / 6.0 | 1.1 / 8.5 | 3.1 / 26.0 | 12.5 / 37.1 | 2.9 / 8.5 | 0.7 / 4.0 | 2.1 / 27.5 | 4.9 / 23.1 | 1.6 / 4.4 | 1.0 / 2.7 |
-| l4.strong2 | 1.8 / 5.5 | 0.4 / 5.9 | 2.3 / 33.5 | 4.6 / 14.9 | 1.1 / 1.9 | 0.6 / 3.4 | 1.5 / 76.3 | 3.4 / 18.5 | 1.3 / 3.4 | 0.3 / 1.6 |
-| l5.weak | 1.5 / 4.7 | 0.2 / 1.3 | 6.1 / 16.0 | 4.8 / 16.3 | 0.4 / 1.9 | 2.0 / 9.0 | 0.4 / 14.9 | 5.2 / 19.1 | 1.8 / 7.3 | 1.0 / 4.2 |
-| l5.moderate1 | 1.7 / 7.6 | 0.7 / 4.4 | 3.4 / 17.1 | 8.9 / 23.8 | 0.7 / 1.8 | 1.3 / 7.2 | 0.8 / 15.9 | 4.8 / 18.1 | 1.2 / 4.5 | 0.7 / 3.0 |
-| l5.moderate2 | 0.9 / 4.5 | 0.5 / 2.0 | 3.5 / 17.4 | 15.1 / 60.3 | 2.2 / 6.8 | 1.4 / 6.8 | 1.0 / 32.7 | 4.8 / 15.6 | 1.0 / 3.9 | 1.0 / 2.5 |
-| l5.strong1 | 0.7 / 3.7 | 0.7 / 3.1 | 3.0 / 20.4 | 12.2 / 40.1 | 2.2 / 7.9 | 1.1 / 3.4 | 1.8 / 43.6 | 4.8 / 24.2 | 1.1 / 4.7 | 0.7 / 2.0 |
-| l5.strong2 | 1.0 / 3.9 | 0.1 / 0.8 | 2.3 / 11.7 | 4.6 / 16.6 | 0.6 / 1.7 | 1.5 / 3.8 | 0.8 / 5.7 | 3.3 / 14.6 | 0.8 / 2.8 | 0.3 / 0.8 |
-
-13 of 230 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: id in l1.weak (38 %), id in l1.moderate1 (25 %), id in l1.moderate2 (24 %), vdsat in l1.moderate2 (11 %), id in l1.strong1 (15 %), id in l2.moderate2 (13 %), id in l2.strong1 (13 %), id in l3.moderate2 (13 %), id in l3.strong1 (13 %), id in l4.moderate2 (13 %), id in l4.strong1 (13 %), id in l5.moderate2 (15 %), id in l5.strong1 (12 %).
-
-The quantities below have no model in the sub-space named, for the reason given.
-
-| sub-space | quantity | training points | reason |
-|---|---|---|---|
-| l1.strong2 | gm | 0 | too few swept points |
-| l1.strong2 | inv_gm | 0 | too few swept points |
-| l1.strong2 | gds | 0 | too few swept points |
-| l1.strong2 | id | 0 | too few swept points |
-| l1.strong2 | vdsat | 0 | too few swept points |
-| l1.strong2 | cgs | 0 | too few swept points |
-| l1.strong2 | cgd | 0 | too few swept points |
-| l1.strong2 | cdb | 0 | too few swept points |
-| l1.strong2 | csb | 0 | too few swept points |
-| l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 820 | 820 points in 5 variables do not span the input space |
-| l2.strong2 | inv_gm | 820 | 820 points in 5 variables do not span the input space |
-| l2.strong2 | gds | 820 | 820 points in 5 variables do not span the input space |
-| l2.strong2 | id | 820 | 820 points in 4 variables do not span the input space |
-| l2.strong2 | vdsat | 820 | 820 points in 4 variables do not span the input space |
-| l2.strong2 | cgs | 820 | 820 points in 4 variables do not span the input space |
-| l2.strong2 | cgd | 820 | 820 points in 4 variables do not span the input space |
-| l2.strong2 | cdb | 820 | 820 points in 4 variables do not span the input space |
-| l2.strong2 | csb | 820 | 820 points in 4 variables do not span the input space |
-| l2.strong2 | cgg | 820 | 820 points in 4 variables do not span the input space |
-
-## 10 nfet_01v8 at ss_hot
-
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
-
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.5 / 9.1 | 2.7 / 8.7 | 8.0 / 60.7 | 29.8 / 161.1 | 0.9 / 11.4 | 4.5 / 13.9 | 0.3 / 5.1 | 6.5 / 25.7 | 3.6 / 14.5 | 1.5 / 4.6 |
-| l1.moderate1 | 3.9 / 24.7 | 1.4 / 5.8 | 11.2 / 45.2 | 18.9 / 76.1 | 5.5 / 26.1 | 2.3 / 8.7 | 0.5 / 8.1 | 5.9 / 50.7 | 3.4 / 12.1 | 1.3 / 3.1 |
-| l1.moderate2 | 6.0 / 30.9 | 1.5 / 6.3 | 8.4 / 32.9 | 17.8 / 80.8 | 8.6 / 24.2 | 1.3 / 6.1 | 0.7 / 9.6 | 5.2 / 19.0 | 3.5 / 14.5 | 0.8 / 2.6 |
-| l1.strong1 | 4.3 / 23.0 | 1.2 / 13.9 | 5.4 / 31.3 | 11.5 / 32.3 | 4.3 / 11.2 | 2.1 / 14.2 | 0.9 / 17.6 | 4.9 / 44.4 | 3.5 / 31.9 | 0.8 / 2.6 |
-| l2.weak | 2.2 / 7.6 | 0.6 / 2.3 | 6.8 / 19.9 | 4.7 / 16.3 | 1.6 / 6.3 | 3.0 / 11.4 | 0.7 / 8.7 | 6.0 / 29.0 | 3.2 / 10.5 | 1.7 / 6.4 |
-| l2.moderate1 | 2.4 / 11.0 | 0.8 / 4.9 | 10.3 / 25.3 | 6.2 / 19.1 | 3.3 / 6.2 | 2.1 / 7.2 | 0.8 / 10.8 | 5.1 / 43.4 | 2.8 / 8.6 | 1.2 / 4.1 |
-| l2.moderate2 | 0.9 / 5.8 | 1.1 / 5.2 | 6.9 / 21.0 | 11.9 / 31.5 | 2.7 / 8.0 | 1.8 / 6.9 | 1.4 / 17.4 | 5.0 / 17.5 | 2.7 / 8.0 | 1.3 / 5.8 |
-| l2.strong1 | 1.6 / 7.4 | 1.2 / 5.6 | 3.9 / 18.9 | 9.2 / 27.0 | 2.4 / 8.1 | 2.8 / 8.9 | 2.0 / 15.9 | 4.6 / 15.7 | 2.5 / 13.9 | 1.2 / 3.0 |
-| l3.weak | 1.9 / 7.2 | 0.9 / 3.1 | 5.2 / 23.7 | 4.7 / 13.5 | 1.8 / 7.3 | 4.3 / 12.1 | 0.3 / 26.7 | 5.8 / 20.8 | 2.9 / 11.8 | 2.0 / 5.8 |
-| l3.moderate1 | 4.1 / 11.9 | 0.7 / 3.6 | 4.0 / 26.7 | 6.0 / 14.5 | 1.8 / 5.7 | 2.5 / 7.6 | 0.5 / 10.4 | 5.1 / 59.3 | 2.0 / 6.9 | 1.2 / 6.0 |
-| l3.moderate2 | 1.2 / 10.5 | 1.0 / 3.9 | 3.6 / 19.3 | 13.7 / 45.9 | 2.5 / 8.6 | 3.3 / 7.0 | 0.7 / 21.4 | 4.8 / 17.0 | 2.2 / 12.8 | 0.7 / 2.6 |
-| l3.strong1 | 1.8 / 5.9 | 1.5 / 8.3 | 6.1 / 26.4 | 10.2 / 29.7 | 3.2 / 9.3 | 3.5 / 9.0 | 2.1 / 28.6 | 4.7 / 16.1 | 2.0 / 6.2 | 0.7 / 3.8 |
-| l4.weak | 1.5 / 4.7 | 0.6 / 3.1 | 2.7 / 13.5 | 6.1 / 22.5 | 1.0 / 6.5 | 3.9 / 13.7 | 0.5 / 17.7 | 5.4 / 20.9 | 2.3 / 10.2 | 1.5 / 5.4 |
-| l4.moderate1 | 2.9 / 9.9 | 0.5 / 4.7 | 2.8 / 12.8 | 5.5 / 12.6 | 1.7 / 4.9 | 1.9 / 11.4 | 0.6 / 12.7 | 5.0 / 17.7 | 1.6 / 6.5 | 0.8 / 4.8 |
-| l4.moderate2 | 1.9 / 10.3 | 0.5 / 3.1 | 2.6 / 22.4 | 11.7 / 38.9 | 2.2 / 8.1 | 1.4 / 4.1 | 0.8 / 14.3 | 4.9 / 55.4 | 1.5 / 5.3 | 0.6 / 4.1 |
-| l4.strong1 | 1.2 / 4.7 | 1.0 / 6.8 | 2.4 / 28.8 | 8.8 / 33.3 | 2.3 / 6.7 | 0.8 / 3.3 | 2.1 / 19.5 | 4.8 / 16.5 | 1.4 / 4.2 | 1.1 / 3.0 |
-| l5.weak | 1.5 / 5.0 | 0.2 / 1.2 | 4.9 / 21.3 | 5.3 / 20.5 | 0.4 / 1.6 | 2.3 / 7.2 | 0.5 / 15.1 | 5.0 / 17.1 | 2.2 / 10.7 | 1.1 / 3.8 |
-| l5.moderate1 | 2.2 / 7.5 | 0.3 / 2.3 | 3.3 / 18.3 | 5.6 / 17.8 | 1.2 / 4.7 | 1.3 / 6.4 | 0.7 / 15.2 | 4.9 / 16.9 | 1.5 / 8.0 | 0.8 / 3.3 |
-| l5.moderate2 | 1.1 / 6.6 | 0.5 / 4.6 | 3.5 / 22.1 | 11.8 / 36.1 | 2.2 / 8.2 | 1.2 / 5.9 | 1.2 / 27.1 | 4.8 / 20.0 | 1.4 / 5.3 | 1.1 / 4.0 |
-| l5.strong1 | 0.9 / 4.4 | 0.9 / 4.2 | 2.7 / 16.7 | 8.0 / 23.7 | 2.0 / 6.4 | 1.1 / 3.9 | 2.3 / 25.7 | 4.7 / 18.6 | 1.2 / 4.4 | 0.8 / 2.5 |
-
-11 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: id in l1.weak (30 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (19 %), id in l1.moderate2 (18 %), id in l1.strong1 (12 %), gds in l2.moderate1 (10 %), id in l2.moderate2 (12 %), id in l3.moderate2 (14 %), id in l3.strong1 (10 %), id in l4.moderate2 (12 %), id in l5.moderate2 (12 %).
+15 of 200 models have a mean held-out error above 10 %: gds in l1.weak (36 %), id in l1.weak (33 %), cgd in l1.weak (26 %), gds in l1.moderate1 (23 %), id in l1.moderate1 (30 %), vdsat in l1.moderate1 (13 %), cgd in l1.moderate1 (35 %), gds in l1.moderate2 (17 %), id in l1.moderate2 (14 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l2.weak (11 %), gds in l2.moderate1 (12 %), gds in l4.weak (15 %), gds in l4.moderate1 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -572,166 +1759,69 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | csb | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-## 11 nfet_01v8 at tt_cold
+## 17 pfet_01v8 at ff_hot
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 3.1 / 17.3 | 1.2 / 5.7 | 17.1 / 73.3 | 32.0 / 121.0 | 1.3 / 13.1 | 4.6 / 15.8 | 0.6 / 13.3 | 6.9 / 53.1 | 3.5 / 76.9 | 1.6 / 5.8 |
-| l1.moderate1 | 4.7 / 34.2 | 3.4 / 9.2 | 13.0 / 49.1 | 21.9 / 90.2 | 5.4 / 29.8 | 2.5 / 10.1 | 0.7 / 11.1 | 5.6 / 23.3 | 3.7 / 74.0 | 1.2 / 4.3 |
-| l1.moderate2 | 6.5 / 39.1 | 2.1 / 7.6 | 8.3 / 36.3 | 15.9 / 74.5 | 7.7 / 28.3 | 1.6 / 7.4 | 0.8 / 10.0 | 5.3 / 40.5 | 3.5 / 72.5 | 0.9 / 2.4 |
-| l1.strong1 | 5.1 / 28.6 | 1.3 / 20.4 | 6.3 / 40.1 | 12.9 / 49.1 | 4.2 / 21.6 | 3.3 / 19.4 | 1.9 / 36.7 | 5.1 / 30.1 | 3.5 / 28.0 | 1.0 / 2.6 |
-| l2.weak | 1.9 / 6.9 | 0.5 / 4.9 | 8.4 / 29.0 | 6.8 / 16.0 | 1.5 / 5.0 | 2.9 / 10.0 | 0.8 / 10.1 | 6.7 / 25.3 | 3.2 / 11.9 | 2.4 / 7.6 |
-| l2.moderate1 | 2.1 / 6.3 | 1.4 / 4.5 | 11.6 / 32.8 | 6.6 / 20.0 | 2.7 / 5.2 | 1.3 / 4.5 | 0.9 / 10.5 | 5.5 / 19.9 | 2.7 / 8.7 | 0.8 / 3.2 |
-| l2.moderate2 | 1.9 / 7.4 | 0.7 / 6.5 | 9.2 / 30.4 | 10.9 / 24.9 | 3.0 / 8.7 | 0.9 / 3.7 | 1.2 / 13.2 | 5.0 / 18.8 | 2.5 / 7.6 | 1.1 / 3.7 |
-| l2.strong1 | 1.4 / 8.6 | 1.5 / 7.8 | 4.7 / 21.4 | 13.3 / 30.8 | 4.3 / 11.6 | 2.4 / 9.5 | 3.1 / 32.3 | 4.6 / 16.9 | 2.4 / 16.2 | 0.5 / 2.1 |
-| l2.strong2 | 1.8 / 8.2 | 3.8 / 12.7 | 9.2 / 38.2 | 2.8 / 5.8 | 2.2 / 14.7 | 1.1 / 6.7 | 7.5 / 71.4 | 6.5 / 34.1 | 2.4 / 8.7 | 4.5 / 39.2 |
-| l3.weak | 2.5 / 7.1 | 0.6 / 2.7 | 5.3 / 22.2 | 3.3 / 14.0 | 1.5 / 4.8 | 4.7 / 13.7 | 0.3 / 19.8 | 5.8 / 23.4 | 2.7 / 11.0 | 2.6 / 7.3 |
-| l3.moderate1 | 3.0 / 9.4 | 1.0 / 4.8 | 3.5 / 19.5 | 5.3 / 15.9 | 1.7 / 4.8 | 2.2 / 5.6 | 0.5 / 13.2 | 5.2 / 18.1 | 2.0 / 5.6 | 1.0 / 3.2 |
-| l3.moderate2 | 2.3 / 9.1 | 1.2 / 6.3 | 3.5 / 24.6 | 10.6 / 26.6 | 2.4 / 7.5 | 1.2 / 5.5 | 0.8 / 19.5 | 5.0 / 17.4 | 2.1 / 8.1 | 0.7 / 3.2 |
-| l3.strong1 | 2.8 / 8.0 | 1.5 / 9.1 | 4.3 / 20.8 | 11.1 / 35.8 | 5.0 / 11.8 | 1.7 / 4.1 | 1.9 / 41.3 | 4.7 / 23.5 | 1.7 / 5.0 | 0.6 / 2.4 |
-| l3.strong2 | 1.8 / 8.0 | 1.7 / 4.7 | 6.5 / 20.7 | 3.0 / 8.2 | 2.7 / 4.8 | 1.7 / 4.0 | 1.3 / 16.6 | 4.4 / 14.1 | 1.7 / 21.4 | 0.4 / 1.2 |
-| l4.weak | 1.5 / 3.9 | 0.5 / 2.0 | 3.9 / 12.3 | 6.1 / 21.9 | 1.0 / 4.7 | 4.4 / 10.9 | 0.3 / 9.3 | 5.2 / 20.2 | 1.9 / 7.7 | 1.2 / 4.3 |
-| l4.moderate1 | 2.1 / 8.6 | 0.5 / 4.2 | 2.5 / 23.1 | 5.5 / 13.2 | 1.5 / 4.4 | 2.1 / 6.0 | 0.7 / 13.3 | 5.0 / 18.3 | 1.7 / 5.1 | 0.6 / 2.7 |
-| l4.moderate2 | 2.0 / 9.4 | 0.6 / 4.7 | 1.7 / 14.1 | 10.6 / 27.1 | 2.3 / 8.9 | 0.7 / 5.8 | 0.6 / 22.9 | 4.7 / 17.3 | 1.2 / 4.5 | 0.8 / 3.0 |
-| l4.strong1 | 1.7 / 5.4 | 0.9 / 6.3 | 1.7 / 18.5 | 9.8 / 33.0 | 2.5 / 7.7 | 0.8 / 3.5 | 1.7 / 225.6 | 4.8 / 20.9 | 1.4 / 5.4 | 0.6 / 2.2 |
-| l4.strong2 | 1.5 / 4.3 | 0.4 / 4.2 | 3.0 / 24.1 | 3.0 / 7.9 | 1.0 / 1.7 | 0.5 / 2.1 | 1.7 / 14.0 | 4.2 / 14.5 | 1.2 / 4.7 | 0.4 / 2.2 |
-| l5.weak | 1.1 / 4.0 | 0.3 / 1.4 | 6.1 / 17.6 | 3.5 / 19.2 | 0.3 / 1.6 | 1.8 / 10.5 | 0.4 / 9.7 | 5.2 / 19.6 | 1.7 / 6.1 | 0.8 / 3.5 |
-| l5.moderate1 | 2.4 / 10.3 | 0.4 / 2.3 | 3.5 / 25.0 | 4.7 / 14.2 | 0.7 / 1.8 | 1.4 / 6.0 | 0.8 / 17.4 | 4.9 / 17.8 | 0.9 / 3.9 | 0.5 / 2.2 |
-| l5.moderate2 | 1.2 / 5.0 | 0.5 / 3.1 | 3.4 / 16.9 | 10.9 / 31.5 | 2.1 / 8.5 | 0.9 / 5.6 | 1.1 / 29.8 | 4.7 / 26.2 | 0.9 / 4.1 | 0.9 / 3.0 |
-| l5.strong1 | 0.6 / 3.7 | 0.8 / 5.4 | 3.0 / 43.6 | 9.5 / 30.5 | 2.0 / 8.3 | 0.7 / 3.2 | 1.9 / 33.7 | 4.8 / 26.5 | 1.0 / 3.3 | 0.6 / 1.9 |
-| l5.strong2 | 0.9 / 3.4 | 0.1 / 1.1 | 2.4 / 11.1 | 2.5 / 6.3 | 0.6 / 1.0 | 1.1 / 3.0 | 1.1 / 5.9 | 3.7 / 14.0 | 0.9 / 2.6 | 0.2 / 0.6 |
+| l1.weak | 2.8 / 16.7 | 5.7 / 122.3 | 15.4 / 103.2 | 16.5 / 145.8 | 3.0 / 19.9 | 5.2 / 38.5 | 15.7 / 61.2 | 3.4 / 48.7 | 3.1 / 9.9 | 4.8 / 20.7 |
+| l1.moderate1 | 2.7 / 23.8 | 1.5 / 7.0 | 19.8 / 122.7 | 18.5 / 353.5 | 10.0 / 68.5 | 6.8 / 28.9 | 35.3 / 161.3 | 3.3 / 19.8 | 3.3 / 11.0 | 3.1 / 10.9 |
+| l1.moderate2 | 4.4 / 22.5 | 2.7 / 14.6 | 13.8 / 98.8 | 10.4 / 189.1 | 6.1 / 69.1 | 2.1 / 15.0 | 38.5 / 504.0 | 5.2 / 14.7 | 2.6 / 10.5 | 1.1 / 6.4 |
+| l1.strong1 | 7.3 / 25.4 | 2.2 / 34.1 | 5.7 / 28.9 | 6.2 / 42.2 | 4.2 / 21.1 | 1.6 / 7.1 | 43.3 / 394.2 | 5.9 / 16.4 | 2.7 / 53.0 | 0.8 / 2.5 |
+| l2.weak | 1.2 / 7.3 | 1.8 / 23.9 | 10.5 / 73.2 | 4.5 / 28.9 | 1.4 / 5.9 | 1.3 / 6.7 | 1.2 / 8.7 | 2.4 / 11.5 | 2.4 / 8.3 | 0.9 / 3.4 |
+| l2.moderate1 | 2.1 / 7.0 | 0.3 / 1.8 | 10.3 / 60.9 | 3.4 / 17.3 | 1.9 / 5.0 | 1.3 / 6.2 | 2.0 / 12.9 | 1.6 / 9.7 | 2.3 / 10.0 | 0.7 / 3.7 |
+| l2.moderate2 | 2.5 / 7.9 | 0.7 / 3.0 | 6.6 / 60.0 | 5.5 / 24.5 | 2.1 / 10.1 | 1.3 / 5.2 | 2.7 / 13.9 | 0.9 / 6.8 | 2.2 / 9.9 | 0.8 / 3.9 |
+| l2.strong1 | 1.4 / 6.2 | 0.8 / 4.3 | 4.1 / 22.1 | 3.9 / 12.0 | 1.8 / 9.8 | 0.8 / 5.0 | 2.9 / 18.1 | 0.4 / 5.0 | 2.6 / 10.9 | 1.0 / 3.1 |
+| l3.weak | 1.4 / 6.3 | 1.6 / 9.2 | 5.4 / 24.5 | 3.0 / 16.2 | 1.1 / 5.8 | 1.1 / 7.3 | 0.4 / 20.1 | 2.2 / 12.9 | 1.9 / 10.7 | 0.6 / 5.0 |
+| l3.moderate1 | 2.0 / 8.3 | 0.5 / 3.0 | 5.0 / 33.8 | 2.1 / 8.8 | 1.1 / 4.2 | 1.1 / 5.0 | 0.6 / 13.2 | 1.4 / 9.3 | 1.5 / 6.9 | 0.7 / 4.2 |
+| l3.moderate2 | 1.5 / 8.7 | 0.6 / 4.0 | 4.8 / 40.4 | 5.7 / 41.1 | 2.0 / 7.5 | 1.3 / 4.4 | 0.8 / 19.8 | 0.8 / 13.2 | 1.5 / 6.0 | 0.9 / 3.8 |
+| l3.strong1 | 1.3 / 5.0 | 0.8 / 4.1 | 5.2 / 31.1 | 3.4 / 11.7 | 2.1 / 9.3 | 0.6 / 3.4 | 1.4 / 17.7 | 0.4 / 9.6 | 1.4 / 6.6 | 1.1 / 3.2 |
+| l4.weak | 0.9 / 4.6 | 1.3 / 4.9 | 15.8 / 62.2 | 2.0 / 11.2 | 0.4 / 2.1 | 1.8 / 6.1 | 0.3 / 12.8 | 2.4 / 11.6 | 2.0 / 11.3 | 0.8 / 4.2 |
+| l4.moderate1 | 2.0 / 7.5 | 0.4 / 3.1 | 13.2 / 59.2 | 1.4 / 6.6 | 0.5 / 1.7 | 1.3 / 4.8 | 0.5 / 11.1 | 1.1 / 15.1 | 1.3 / 6.3 | 1.1 / 4.4 |
+| l4.moderate2 | 2.0 / 8.5 | 0.5 / 3.6 | 5.6 / 35.1 | 6.1 / 22.8 | 2.0 / 7.4 | 1.4 / 5.0 | 1.0 / 24.0 | 0.7 / 11.9 | 1.4 / 5.2 | 0.9 / 3.8 |
+| l4.strong1 | 0.7 / 3.9 | 0.8 / 3.8 | 4.3 / 26.0 | 2.6 / 11.4 | 1.3 / 5.6 | 0.4 / 2.5 | 1.0 / 18.4 | 0.7 / 11.4 | 1.2 / 5.0 | 0.7 / 2.1 |
+| l5.weak | 1.4 / 6.3 | 1.8 / 7.7 | 12.2 / 65.1 | 4.3 / 27.9 | 0.4 / 2.0 | 2.2 / 8.4 | 0.4 / 11.8 | 1.8 / 13.4 | 1.7 / 6.2 | 0.9 / 4.7 |
+| l5.moderate1 | 2.2 / 7.8 | 0.5 / 4.4 | 9.6 / 44.1 | 1.6 / 6.9 | 0.6 / 2.9 | 1.5 / 5.4 | 0.7 / 12.6 | 0.9 / 13.2 | 1.3 / 4.8 | 0.8 / 3.7 |
+| l5.moderate2 | 1.3 / 7.2 | 0.9 / 4.0 | 6.4 / 51.3 | 5.3 / 31.2 | 2.3 / 7.2 | 1.5 / 6.0 | 1.1 / 33.6 | 0.9 / 17.2 | 1.3 / 5.5 | 0.9 / 4.2 |
+| l5.strong1 | 0.6 / 3.4 | 1.3 / 5.3 | 5.4 / 24.5 | 2.7 / 10.0 | 1.4 / 7.1 | 1.1 / 3.3 | 1.5 / 21.6 | 1.0 / 13.0 | 0.7 / 3.4 | 0.9 / 3.0 |
 
-13 of 240 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (17 %), id in l1.weak (32 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (22 %), id in l1.moderate2 (16 %), id in l1.strong1 (13 %), gds in l2.moderate1 (12 %), id in l2.moderate2 (11 %), id in l2.strong1 (13 %), id in l3.moderate2 (11 %), id in l3.strong1 (11 %), id in l4.moderate2 (11 %), id in l5.moderate2 (11 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
 
-The quantities below have no model in the sub-space named, for the reason given.
-
-| sub-space | quantity | training points | reason |
+| sub-space | cdb | csb | id |
 |---|---|---|---|
-| l1.strong2 | gm | 10 | too few swept points |
-| l1.strong2 | inv_gm | 10 | too few swept points |
-| l1.strong2 | gds | 10 | too few swept points |
-| l1.strong2 | id | 10 | too few swept points |
-| l1.strong2 | vdsat | 10 | too few swept points |
-| l1.strong2 | cgs | 10 | too few swept points |
-| l1.strong2 | cgd | 10 | too few swept points |
-| l1.strong2 | cdb | 10 | too few swept points |
-| l1.strong2 | csb | 10 | too few swept points |
-| l1.strong2 | cgg | 10 | too few swept points |
+| l1.weak | 3.1 / 10.1 | 2.7 / 9.1 | 7.0 / 80.4 |
+| l1.moderate1 | 3.6 / 19.8 | 2.6 / 7.2 | 12.7 / 208.3 |
+| l1.moderate2 | 5.5 / 14.7 | 1.6 / 7.8 | 8.2 / 104.6 |
+| l1.strong1 | 5.9 / 16.3 | 1.2 / 53.0 | 5.1 / 35.1 |
+| l2.weak | 2.7 / 8.1 | 1.9 / 6.1 | 4.3 / 19.7 |
+| l2.moderate1 | 1.8 / 5.4 | 1.6 / 5.3 | 3.1 / 15.5 |
+| l2.moderate2 | 1.0 / 4.8 | 1.3 / 4.4 | 5.4 / 22.6 |
+| l2.strong1 | 0.5 / 4.3 | 1.8 / 4.5 | 3.6 / 10.1 |
+| l3.weak | 2.3 / 10.6 | 1.6 / 4.4 | 2.9 / 14.7 |
+| l3.moderate1 | 1.4 / 6.0 | 1.0 / 4.3 | 2.9 / 8.8 |
+| l3.moderate2 | 0.9 / 13.2 | 1.0 / 5.1 | 5.9 / 17.9 |
+| l3.strong1 | 0.5 / 7.7 | 1.0 / 3.3 | 3.3 / 9.9 |
+| l4.weak | 3.1 / 9.8 | 1.5 / 4.1 | 2.5 / 11.2 |
+| l4.moderate1 | 1.0 / 8.9 | 1.0 / 3.2 | 1.8 / 6.6 |
+| l4.moderate2 | 0.7 / 9.0 | 1.1 / 3.9 | 5.7 / 21.2 |
+| l4.strong1 | 1.0 / 11.4 | 1.0 / 2.9 | 2.5 / 8.2 |
+| l5.weak | 1.9 / 12.6 | 1.6 / 4.5 | 3.9 / 18.8 |
+| l5.moderate1 | 0.9 / 9.7 | 1.2 / 4.8 | 1.8 / 6.9 |
+| l5.moderate2 | 1.1 / 17.2 | 1.2 / 5.0 | 5.5 / 16.7 |
+| l5.strong1 | 1.1 / 13.0 | 0.9 / 3.0 | 2.6 / 8.4 |
 
-## 12 nfet_01v8 at tt_hot
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 23.9 | 25.2 | 18.1 | 6.8 | 16.0 | 14.2 | 7.6 | 6.8 | 2.8 | 10.7 | 12.5 | 16.9 |
+| l2 | 8.0 | 4.9 | 5.4 | 5.8 | 13.3 | 12.3 | 10.3 | 9.5 | 4.6 | 6.2 | 6.2 | 4.9 |
+| l3 | 8.2 | 2.9 | 7.7 | 6.3 | 5.9 | 5.0 | 5.5 | 4.1 | 3.3 | 3.9 | 3.3 | 5.4 |
+| l4 | 5.2 | 10.9 | 11.9 | 10.5 | 15.9 | 13.1 | 11.5 | 10.1 | 5.8 | 4.9 | 3.6 | 3.6 |
+| l5 | 6.1 | 5.2 | 9.3 | 10.3 | 15.0 | 12.0 | 7.9 | 7.1 | 5.4 | 5.2 | 6.1 | 6.3 |
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.4 / 8.1 | 1.5 / 7.1 | 13.7 / 61.5 | 31.7 / 105.6 | 1.1 / 10.7 | 3.5 / 14.9 | 0.4 / 6.5 | 6.4 / 23.1 | 3.5 / 44.4 | 1.0 / 4.4 |
-| l1.moderate1 | 2.9 / 14.6 | 6.0 / 26.8 | 19.1 / 66.9 | 23.8 / 83.6 | 3.6 / 28.6 | 2.0 / 9.6 | 0.7 / 7.9 | 6.3 / 227.5 | 3.5 / 13.5 | 0.6 / 2.9 |
-| l1.moderate2 | 6.3 / 24.4 | 2.0 / 7.7 | 8.7 / 32.7 | 12.9 / 49.5 | 5.9 / 26.1 | 1.4 / 7.2 | 0.7 / 14.3 | 5.3 / 23.2 | 3.5 / 12.4 | 0.7 / 2.5 |
-| l1.strong1 | 5.3 / 19.9 | 1.3 / 14.6 | 6.4 / 40.6 | 9.6 / 35.5 | 4.6 / 14.4 | 2.0 / 13.1 | 1.2 / 15.3 | 4.9 / 17.9 | 3.8 / 61.8 | 0.8 / 2.3 |
-| l2.weak | 1.8 / 5.5 | 0.6 / 2.4 | 8.4 / 25.3 | 3.9 / 14.7 | 1.1 / 5.3 | 2.6 / 10.5 | 0.7 / 6.5 | 6.2 / 22.9 | 3.1 / 10.8 | 1.7 / 6.9 |
-| l2.moderate1 | 2.1 / 7.5 | 1.1 / 8.0 | 11.9 / 35.2 | 5.7 / 14.2 | 2.9 / 5.9 | 1.4 / 4.8 | 0.8 / 9.5 | 5.3 / 19.3 | 2.6 / 8.2 | 1.1 / 3.4 |
-| l2.moderate2 | 1.3 / 6.6 | 1.1 / 4.6 | 8.1 / 26.7 | 9.7 / 26.8 | 2.8 / 6.6 | 0.8 / 4.5 | 1.1 / 8.2 | 5.1 / 17.8 | 2.5 / 7.8 | 1.3 / 4.8 |
-| l2.strong1 | 1.4 / 7.2 | 1.4 / 7.0 | 4.1 / 16.8 | 8.6 / 24.0 | 2.5 / 8.4 | 1.2 / 4.4 | 2.1 / 17.2 | 4.7 / 16.4 | 2.4 / 7.4 | 0.7 / 2.7 |
-| l3.weak | 1.4 / 5.2 | 1.1 / 3.1 | 4.7 / 21.7 | 4.6 / 19.5 | 1.4 / 5.4 | 4.8 / 12.6 | 0.3 / 14.4 | 5.2 / 24.8 | 2.7 / 10.1 | 1.9 / 6.0 |
-| l3.moderate1 | 2.8 / 7.8 | 0.5 / 4.2 | 4.3 / 22.5 | 4.8 / 14.5 | 1.6 / 4.6 | 2.0 / 6.3 | 0.4 / 10.5 | 5.1 / 18.8 | 2.4 / 6.2 | 1.7 / 4.4 |
-| l3.moderate2 | 2.2 / 11.3 | 1.3 / 6.2 | 3.4 / 20.1 | 9.4 / 26.0 | 2.9 / 7.3 | 1.3 / 5.0 | 0.7 / 21.4 | 5.1 / 17.7 | 2.1 / 7.9 | 0.8 / 3.3 |
-| l3.strong1 | 1.6 / 7.0 | 1.2 / 6.1 | 4.0 / 19.3 | 8.1 / 25.1 | 3.4 / 8.1 | 1.8 / 3.9 | 1.3 / 23.2 | 4.9 / 16.9 | 1.9 / 5.5 | 0.7 / 3.5 |
-| l4.weak | 1.1 / 3.4 | 0.9 / 3.0 | 2.2 / 10.3 | 5.1 / 25.0 | 0.9 / 4.8 | 3.4 / 11.5 | 0.4 / 20.3 | 5.3 / 20.4 | 2.0 / 8.6 | 1.3 / 5.6 |
-| l4.moderate1 | 2.1 / 7.6 | 0.3 / 2.9 | 2.3 / 16.1 | 5.1 / 12.7 | 1.6 / 3.5 | 1.8 / 6.7 | 0.5 / 9.6 | 5.1 / 18.3 | 1.8 / 5.0 | 0.7 / 4.3 |
-| l4.moderate2 | 1.9 / 10.4 | 0.8 / 4.0 | 1.6 / 11.8 | 8.7 / 23.6 | 2.1 / 8.7 | 0.7 / 4.3 | 0.8 / 12.6 | 4.8 / 17.7 | 1.4 / 5.1 | 0.7 / 3.1 |
-| l4.strong1 | 1.2 / 4.5 | 0.5 / 4.3 | 1.9 / 18.4 | 7.2 / 21.7 | 2.2 / 7.9 | 0.6 / 3.1 | 1.8 / 20.2 | 4.7 / 16.8 | 1.5 / 4.4 | 1.0 / 2.8 |
-| l5.weak | 0.9 / 3.1 | 0.2 / 1.0 | 4.7 / 12.1 | 3.4 / 16.6 | 0.3 / 1.6 | 1.7 / 6.6 | 0.6 / 23.2 | 5.2 / 19.0 | 1.9 / 8.8 | 1.1 / 5.5 |
-| l5.moderate1 | 2.6 / 7.0 | 0.3 / 2.0 | 3.4 / 14.5 | 4.1 / 14.6 | 1.0 / 3.9 | 1.4 / 5.0 | 0.5 / 11.0 | 4.8 / 17.3 | 1.5 / 5.6 | 0.6 / 3.0 |
-| l5.moderate2 | 1.5 / 8.1 | 0.5 / 2.7 | 3.5 / 19.7 | 9.5 / 24.0 | 2.2 / 6.3 | 1.0 / 4.8 | 0.9 / 32.3 | 4.9 / 19.0 | 1.3 / 5.1 | 1.2 / 4.0 |
-| l5.strong1 | 0.8 / 4.3 | 1.2 / 5.9 | 2.6 / 19.5 | 6.9 / 24.6 | 2.0 / 7.2 | 0.8 / 6.0 | 1.8 / 40.9 | 4.8 / 24.7 | 1.3 / 4.5 | 0.8 / 2.4 |
-
-6 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (14 %), id in l1.weak (32 %), gds in l1.moderate1 (19 %), id in l1.moderate1 (24 %), id in l1.moderate2 (13 %), gds in l2.moderate1 (12 %).
-
-The quantities below have no model in the sub-space named, for the reason given.
-
-| sub-space | quantity | training points | reason |
-|---|---|---|---|
-| l1.strong2 | gm | 0 | too few swept points |
-| l1.strong2 | inv_gm | 0 | too few swept points |
-| l1.strong2 | gds | 0 | too few swept points |
-| l1.strong2 | id | 0 | too few swept points |
-| l1.strong2 | vdsat | 0 | too few swept points |
-| l1.strong2 | cgs | 0 | too few swept points |
-| l1.strong2 | cgd | 0 | too few swept points |
-| l1.strong2 | cdb | 0 | too few swept points |
-| l1.strong2 | csb | 0 | too few swept points |
-| l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 0 | too few swept points |
-| l2.strong2 | inv_gm | 0 | too few swept points |
-| l2.strong2 | gds | 0 | too few swept points |
-| l2.strong2 | id | 0 | too few swept points |
-| l2.strong2 | vdsat | 0 | too few swept points |
-| l2.strong2 | cgs | 0 | too few swept points |
-| l2.strong2 | cgd | 0 | too few swept points |
-| l2.strong2 | cdb | 0 | too few swept points |
-| l2.strong2 | csb | 0 | too few swept points |
-| l2.strong2 | cgg | 0 | too few swept points |
-| l3.strong2 | gm | 0 | too few swept points |
-| l3.strong2 | inv_gm | 0 | too few swept points |
-| l3.strong2 | gds | 0 | too few swept points |
-| l3.strong2 | id | 0 | too few swept points |
-| l3.strong2 | vdsat | 0 | too few swept points |
-| l3.strong2 | cgs | 0 | too few swept points |
-| l3.strong2 | cgd | 0 | too few swept points |
-| l3.strong2 | cdb | 0 | too few swept points |
-| l3.strong2 | csb | 0 | too few swept points |
-| l3.strong2 | cgg | 0 | too few swept points |
-| l4.strong2 | gm | 1 | too few swept points |
-| l4.strong2 | inv_gm | 1 | too few swept points |
-| l4.strong2 | gds | 1 | too few swept points |
-| l4.strong2 | id | 1 | too few swept points |
-| l4.strong2 | vdsat | 1 | too few swept points |
-| l4.strong2 | cgs | 1 | too few swept points |
-| l4.strong2 | cgd | 1 | too few swept points |
-| l4.strong2 | cdb | 1 | too few swept points |
-| l4.strong2 | csb | 1 | too few swept points |
-| l4.strong2 | cgg | 1 | too few swept points |
-| l5.strong2 | gm | 54 | too few swept points |
-| l5.strong2 | inv_gm | 54 | too few swept points |
-| l5.strong2 | gds | 54 | too few swept points |
-| l5.strong2 | id | 54 | too few swept points |
-| l5.strong2 | vdsat | 54 | too few swept points |
-| l5.strong2 | cgs | 54 | too few swept points |
-| l5.strong2 | cgd | 54 | too few swept points |
-| l5.strong2 | cdb | 54 | too few swept points |
-| l5.strong2 | csb | 54 | too few swept points |
-| l5.strong2 | cgg | 54 | too few swept points |
-
-## 13 pfet_01v8 at tt
-
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
-
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.8 / 24.8 | 5.9 / 46.4 | 40.3 / 705.0 | 20.4 / 385.9 | 3.4 / 31.3 | 7.2 / 69.7 | 18.2 / 41.2 | 5.9 / 26.0 | 3.0 / 9.4 | 2.4 / 12.0 |
-| l1.moderate1 | 3.1 / 19.6 | 0.9 / 8.0 | 20.6 / 82.5 | 18.4 / 199.9 | 9.3 / 59.2 | 3.5 / 18.3 | 27.0 / 61.8 | 4.6 / 17.6 | 2.9 / 8.7 | 2.0 / 12.0 |
-| l1.moderate2 | 4.6 / 14.7 | 2.0 / 9.7 | 8.8 / 45.5 | 10.7 / 90.9 | 5.1 / 37.4 | 1.6 / 9.3 | 45.7 / 101.5 | 5.8 / 21.6 | 2.8 / 9.0 | 1.5 / 6.8 |
-| l1.strong1 | 7.1 / 21.1 | 1.4 / 9.6 | 4.1 / 24.6 | 5.8 / 26.1 | 3.7 / 13.1 | 1.5 / 6.4 | 49.3 / 104.7 | 5.8 / 28.9 | 2.8 / 9.3 | 0.5 / 2.4 |
-| l2.weak | 0.5 / 4.8 | 3.5 / 27.5 | 9.0 / 65.8 | 5.0 / 18.4 | 1.0 / 3.8 | 1.9 / 9.4 | 1.5 / 11.7 | 5.5 / 26.1 | 2.1 / 10.2 | 0.7 / 5.1 |
-| l2.moderate1 | 2.3 / 8.8 | 0.8 / 3.3 | 9.9 / 61.2 | 3.7 / 14.1 | 1.4 / 4.2 | 1.7 / 6.9 | 2.1 / 11.7 | 3.7 / 16.3 | 2.2 / 10.6 | 1.1 / 3.5 |
-| l2.moderate2 | 1.7 / 8.7 | 0.6 / 4.1 | 6.1 / 57.0 | 8.2 / 33.3 | 2.2 / 8.6 | 1.3 / 5.5 | 2.6 / 12.2 | 3.7 / 15.5 | 3.0 / 11.2 | 0.9 / 3.6 |
-| l2.strong1 | 1.7 / 4.7 | 0.4 / 2.3 | 4.1 / 26.7 | 3.1 / 9.1 | 1.3 / 5.5 | 0.7 / 3.0 | 2.4 / 13.3 | 3.6 / 13.0 | 3.3 / 9.8 | 0.7 / 2.5 |
-| l3.weak | 0.8 / 4.7 | 3.4 / 11.9 | 4.8 / 22.0 | 5.1 / 23.1 | 1.1 / 4.1 | 2.5 / 8.5 | 0.6 / 16.3 | 5.3 / 23.2 | 2.2 / 9.7 | 1.0 / 4.3 |
-| l3.moderate1 | 2.9 / 9.6 | 0.8 / 3.7 | 3.6 / 23.4 | 3.4 / 9.2 | 1.1 / 4.7 | 1.2 / 4.5 | 0.7 / 16.6 | 3.6 / 15.5 | 1.2 / 4.7 | 1.0 / 3.6 |
-| l3.moderate2 | 2.4 / 7.7 | 1.0 / 5.1 | 5.3 / 24.7 | 9.0 / 24.9 | 2.4 / 9.3 | 1.4 / 5.3 | 1.0 / 18.6 | 3.6 / 23.1 | 1.6 / 5.4 | 0.9 / 3.8 |
-| l3.strong1 | 0.9 / 4.5 | 1.0 / 5.8 | 4.4 / 20.7 | 2.4 / 8.6 | 1.6 / 5.0 | 1.2 / 3.1 | 1.2 / 16.9 | 3.5 / 12.9 | 1.6 / 5.2 | 0.6 / 2.3 |
-| l4.weak | 0.4 / 2.3 | 3.0 / 8.5 | 9.6 / 47.5 | 3.5 / 14.0 | 0.5 / 3.1 | 1.9 / 7.9 | 0.7 / 12.7 | 4.4 / 19.8 | 2.3 / 10.2 | 0.8 / 5.1 |
-| l4.moderate1 | 2.4 / 7.0 | 0.4 / 2.0 | 7.6 / 41.7 | 3.0 / 9.3 | 1.1 / 3.4 | 0.8 / 3.6 | 0.7 / 12.1 | 3.3 / 19.0 | 0.8 / 3.7 | 0.6 / 2.8 |
-| l4.moderate2 | 1.9 / 7.6 | 0.3 / 2.6 | 5.5 / 30.8 | 9.0 / 24.4 | 2.1 / 12.4 | 1.1 / 4.1 | 1.2 / 24.0 | 3.4 / 15.7 | 1.0 / 3.9 | 0.8 / 4.1 |
-| l4.strong1 | 0.5 / 4.7 | 0.9 / 3.3 | 4.8 / 25.1 | 2.1 / 8.1 | 1.1 / 3.7 | 0.8 / 2.5 | 1.2 / 14.0 | 3.5 / 12.5 | 1.3 / 3.6 | 0.2 / 1.2 |
-| l5.weak | 0.3 / 2.4 | 2.9 / 8.9 | 5.8 / 21.0 | 3.6 / 18.1 | 0.4 / 2.5 | 2.0 / 7.7 | 0.6 / 15.1 | 4.0 / 20.5 | 1.7 / 8.2 | 0.7 / 3.7 |
-| l5.moderate1 | 2.5 / 7.5 | 0.5 / 3.6 | 4.3 / 16.7 | 3.5 / 9.3 | 0.9 / 4.5 | 0.9 / 3.3 | 0.8 / 11.7 | 3.2 / 14.6 | 0.9 / 3.2 | 1.1 / 5.8 |
-| l5.moderate2 | 1.6 / 7.2 | 0.2 / 2.4 | 5.0 / 31.6 | 8.0 / 32.6 | 2.2 / 10.3 | 1.1 / 4.7 | 1.5 / 25.8 | 3.4 / 14.3 | 0.9 / 4.3 | 0.8 / 3.9 |
-| l5.strong1 | 1.2 / 3.1 | 0.8 / 4.1 | 4.3 / 26.3 | 1.9 / 9.2 | 0.9 / 3.3 | 0.5 / 1.2 | 1.7 / 21.4 | 3.3 / 12.8 | 0.7 / 2.4 | 0.4 / 1.7 |
-
-9 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (40 %), id in l1.weak (20 %), cgd in l1.weak (18 %), gds in l1.moderate1 (21 %), id in l1.moderate1 (18 %), cgd in l1.moderate1 (27 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (46 %), cgd in l1.strong1 (49 %).
+15 of 200 models have a mean held-out error above 10 %: gds in l1.weak (15 %), id in l1.weak (16 %), cgd in l1.weak (16 %), gds in l1.moderate1 (20 %), id in l1.moderate1 (19 %), cgd in l1.moderate1 (35 %), gds in l1.moderate2 (14 %), id in l1.moderate2 (10 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (43 %), gds in l2.weak (10 %), gds in l2.moderate1 (10 %), gds in l4.weak (16 %), gds in l4.moderate1 (13 %), gds in l5.weak (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -788,36 +1878,69 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | csb | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-The Pelgrom coefficients at this corner are A_VT = 8.34 mV um and A_beta = 0.087 % um, from 400 pairs of 4 sizes.
+## 18 pfet_01v8 at fs_cold
 
-## 14 pfet_01v8 at ff_cold
-
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 3.3 / 17.2 | 2.9 / 30.6 | 63.8 / 1251.6 | 34.9 / 859.4 | 5.2 / 49.7 | 10.1 / 106.1 | 33.5 / 175.5 | 6.7 / 58.5 | 2.9 / 11.5 | 3.3 / 21.0 |
-| l1.moderate1 | 3.5 / 20.7 | 1.0 / 6.7 | 46.2 / 310.2 | 29.2 / 376.4 | 13.6 / 109.5 | 5.1 / 24.4 | 41.7 / 148.5 | 5.8 / 20.8 | 2.6 / 8.6 | 1.8 / 12.1 |
-| l1.moderate2 | 5.6 / 20.1 | 3.3 / 11.7 | 20.9 / 167.1 | 13.8 / 157.2 | 6.8 / 59.3 | 1.9 / 10.2 | 34.8 / 173.8 | 7.1 / 27.7 | 3.1 / 39.4 | 1.5 / 6.5 |
-| l1.strong1 | 10.5 / 23.0 | 4.4 / 31.1 | 8.7 / 72.4 | 7.2 / 39.9 | 5.0 / 20.4 | 1.9 / 8.6 | 41.8 / 168.7 | 9.1 / 27.3 | 3.0 / 8.8 | 0.6 / 1.7 |
-| l2.weak | 0.6 / 6.1 | 2.5 / 23.9 | 9.8 / 69.4 | 6.3 / 20.7 | 0.9 / 4.4 | 2.5 / 10.7 | 1.7 / 7.5 | 5.5 / 27.3 | 2.0 / 9.3 | 0.9 / 2.9 |
-| l2.moderate1 | 2.8 / 9.2 | 0.4 / 3.1 | 9.2 / 70.4 | 5.1 / 20.2 | 2.5 / 6.7 | 1.4 / 6.0 | 2.4 / 12.4 | 3.9 / 17.2 | 2.4 / 11.3 | 1.2 / 3.3 |
-| l2.moderate2 | 1.9 / 7.2 | 0.7 / 2.2 | 8.6 / 68.6 | 8.8 / 28.1 | 3.0 / 8.3 | 1.2 / 6.7 | 3.0 / 13.1 | 3.7 / 15.7 | 2.8 / 12.8 | 0.8 / 3.6 |
-| l2.strong1 | 1.6 / 7.7 | 0.6 / 2.4 | 5.7 / 31.1 | 3.2 / 14.4 | 1.3 / 5.1 | 1.1 / 3.1 | 2.6 / 15.6 | 3.5 / 14.2 | 3.2 / 12.7 | 0.4 / 2.1 |
-| l3.weak | 0.6 / 5.0 | 3.2 / 11.7 | 3.6 / 14.7 | 5.2 / 20.1 | 1.0 / 4.4 | 2.9 / 8.6 | 0.8 / 13.2 | 5.3 / 25.8 | 2.6 / 10.0 | 0.7 / 3.5 |
-| l3.moderate1 | 2.3 / 7.3 | 1.0 / 3.3 | 3.7 / 15.5 | 4.3 / 13.1 | 1.6 / 4.1 | 1.2 / 3.8 | 0.9 / 11.2 | 3.5 / 15.8 | 1.1 / 4.1 | 0.7 / 2.2 |
-| l3.moderate2 | 1.9 / 7.0 | 0.6 / 3.2 | 4.5 / 22.4 | 9.0 / 29.7 | 2.4 / 9.6 | 1.4 / 4.1 | 1.1 / 15.9 | 3.6 / 14.9 | 2.0 / 5.9 | 0.9 / 3.9 |
-| l3.strong1 | 1.0 / 4.5 | 0.8 / 4.4 | 3.6 / 14.5 | 3.7 / 10.3 | 1.5 / 5.5 | 1.1 / 2.9 | 1.2 / 19.0 | 3.5 / 12.7 | 1.7 / 6.9 | 0.4 / 2.0 |
-| l4.weak | 0.3 / 2.9 | 1.8 / 6.2 | 9.7 / 44.6 | 5.2 / 23.6 | 0.6 / 3.0 | 3.3 / 13.6 | 0.9 / 32.2 | 4.5 / 23.9 | 2.5 / 10.0 | 1.4 / 6.4 |
-| l4.moderate1 | 2.1 / 7.2 | 0.4 / 2.4 | 7.1 / 42.8 | 5.3 / 19.7 | 1.4 / 3.7 | 1.3 / 5.3 | 0.8 / 17.3 | 3.2 / 15.4 | 0.8 / 3.0 | 0.6 / 4.8 |
-| l4.moderate2 | 2.5 / 6.9 | 0.7 / 5.0 | 4.8 / 32.9 | 10.2 / 32.7 | 2.6 / 8.1 | 1.1 / 3.9 | 1.2 / 23.7 | 3.6 / 15.1 | 1.0 / 12.0 | 0.9 / 4.5 |
-| l4.strong1 | 0.8 / 3.8 | 1.0 / 4.3 | 4.9 / 25.0 | 2.6 / 9.3 | 1.1 / 5.2 | 0.2 / 1.0 | 1.4 / 17.6 | 3.4 / 12.9 | 1.2 / 4.3 | 0.2 / 1.2 |
-| l5.weak | 0.5 / 2.1 | 1.7 / 5.9 | 8.3 / 29.4 | 3.6 / 14.2 | 0.5 / 2.8 | 2.5 / 10.8 | 0.7 / 14.9 | 4.2 / 20.2 | 2.5 / 9.9 | 0.9 / 6.0 |
-| l5.moderate1 | 2.5 / 7.5 | 0.6 / 4.2 | 5.2 / 21.2 | 3.6 / 12.3 | 1.3 / 3.1 | 0.8 / 3.4 | 0.9 / 12.3 | 3.0 / 14.5 | 1.1 / 4.0 | 1.1 / 4.0 |
-| l5.moderate2 | 1.5 / 7.2 | 0.3 / 2.1 | 5.6 / 30.6 | 8.7 / 27.9 | 2.4 / 9.6 | 1.0 / 3.7 | 1.5 / 22.2 | 3.3 / 14.1 | 0.8 / 3.2 | 0.7 / 3.1 |
-| l5.strong1 | 0.5 / 3.3 | 0.7 / 3.7 | 4.2 / 23.4 | 2.2 / 9.2 | 1.0 / 3.9 | 0.4 / 1.1 | 1.5 / 21.1 | 3.3 / 13.6 | 0.6 / 2.1 | 0.4 / 1.7 |
+| l1.weak | 2.9 / 21.9 | 3.4 / 20.3 | 21.0 / 146.1 | 22.2 / 382.0 | 3.9 / 31.6 | 7.1 / 76.2 | 15.0 / 41.1 | 3.5 / 16.7 | 2.6 / 10.0 | 3.0 / 27.4 |
+| l1.moderate1 | 3.4 / 23.4 | 0.9 / 5.5 | 24.5 / 167.2 | 23.3 / 293.2 | 9.7 / 68.4 | 3.1 / 23.4 | 25.4 / 62.7 | 2.9 / 13.1 | 2.6 / 9.3 | 1.8 / 8.2 |
+| l1.moderate2 | 3.8 / 18.0 | 1.3 / 6.5 | 13.9 / 89.7 | 11.2 / 118.4 | 5.2 / 51.1 | 2.2 / 13.4 | 41.8 / 162.2 | 3.3 / 10.2 | 2.5 / 12.4 | 1.0 / 5.0 |
+| l1.strong1 | 5.4 / 24.3 | 2.2 / 10.9 | 5.6 / 55.3 | 5.8 / 36.5 | 3.3 / 17.8 | 1.8 / 9.1 | 44.3 / 119.0 | 3.7 / 12.2 | 2.6 / 13.2 | 0.6 / 2.2 |
+| l2.weak | 0.9 / 6.2 | 2.9 / 15.8 | 10.6 / 65.0 | 6.3 / 24.8 | 1.4 / 5.5 | 2.5 / 11.1 | 1.5 / 16.2 | 3.0 / 16.1 | 2.2 / 9.3 | 1.0 / 3.5 |
+| l2.moderate1 | 2.5 / 7.5 | 0.9 / 5.8 | 11.4 / 71.7 | 4.0 / 17.5 | 1.6 / 4.7 | 1.3 / 7.7 | 2.2 / 12.8 | 1.5 / 13.0 | 2.5 / 10.7 | 0.9 / 4.6 |
+| l2.moderate2 | 2.5 / 7.7 | 0.7 / 2.9 | 6.8 / 54.2 | 7.9 / 23.8 | 2.7 / 10.0 | 1.2 / 5.8 | 2.8 / 19.8 | 1.0 / 10.8 | 2.3 / 14.1 | 0.9 / 4.1 |
+| l2.strong1 | 1.4 / 8.6 | 0.6 / 3.8 | 5.3 / 27.8 | 4.1 / 15.6 | 1.7 / 6.8 | 0.6 / 4.1 | 3.0 / 19.7 | 0.5 / 5.1 | 2.4 / 9.6 | 0.9 / 3.1 |
+| l3.weak | 0.8 / 4.8 | 2.4 / 11.1 | 4.4 / 27.1 | 4.5 / 25.2 | 1.1 / 6.0 | 2.6 / 10.9 | 0.8 / 14.2 | 2.4 / 27.5 | 2.2 / 9.3 | 1.4 / 6.2 |
+| l3.moderate1 | 2.4 / 8.4 | 0.8 / 4.3 | 4.7 / 30.6 | 3.2 / 22.8 | 0.8 / 3.6 | 1.8 / 6.3 | 0.8 / 15.8 | 1.5 / 14.8 | 1.4 / 5.6 | 1.0 / 3.5 |
+| l3.moderate2 | 3.2 / 9.2 | 0.5 / 2.5 | 5.1 / 29.5 | 6.7 / 22.8 | 2.6 / 9.3 | 1.3 / 4.2 | 0.9 / 18.3 | 0.8 / 10.6 | 1.3 / 5.7 | 0.9 / 3.9 |
+| l3.strong1 | 1.3 / 5.4 | 0.9 / 5.0 | 3.6 / 18.2 | 3.8 / 12.1 | 2.3 / 7.8 | 0.4 / 3.0 | 1.1 / 22.4 | 0.5 / 9.3 | 1.2 / 4.7 | 0.8 / 3.0 |
+| l4.weak | 0.7 / 5.3 | 2.4 / 11.2 | 12.1 / 51.2 | 4.4 / 20.9 | 0.6 / 3.4 | 3.4 / 12.6 | 0.9 / 29.4 | 2.6 / 19.6 | 3.2 / 15.6 | 1.2 / 6.5 |
+| l4.moderate1 | 2.2 / 10.1 | 0.6 / 3.7 | 11.2 / 54.1 | 4.7 / 22.4 | 1.5 / 6.3 | 1.5 / 6.4 | 0.8 / 15.8 | 1.3 / 29.4 | 1.5 / 7.0 | 1.0 / 7.2 |
+| l4.moderate2 | 2.1 / 7.8 | 1.3 / 4.1 | 6.9 / 33.1 | 7.1 / 23.2 | 2.6 / 10.1 | 1.3 / 4.6 | 1.4 / 29.1 | 0.9 / 23.6 | 1.8 / 5.5 | 0.9 / 4.7 |
+| l4.strong1 | 1.1 / 4.6 | 1.2 / 5.6 | 3.9 / 29.2 | 3.1 / 11.5 | 1.5 / 5.5 | 0.3 / 1.5 | 1.4 / 23.9 | 0.7 / 20.2 | 1.6 / 5.1 | 0.3 / 2.3 |
+| l5.weak | 1.3 / 7.6 | 3.0 / 10.3 | 7.5 / 33.4 | 5.5 / 32.4 | 0.6 / 3.5 | 3.2 / 15.4 | 0.7 / 19.8 | 2.2 / 32.9 | 3.0 / 14.7 | 1.2 / 8.3 |
+| l5.moderate1 | 2.5 / 7.5 | 0.9 / 6.8 | 7.0 / 34.1 | 4.3 / 30.2 | 1.0 / 6.2 | 1.5 / 6.9 | 1.1 / 15.2 | 1.0 / 18.2 | 1.4 / 7.0 | 0.9 / 5.5 |
+| l5.moderate2 | 2.3 / 8.1 | 0.9 / 5.6 | 6.7 / 32.7 | 6.7 / 22.4 | 2.4 / 9.3 | 1.1 / 3.9 | 2.1 / 28.5 | 1.0 / 17.7 | 1.0 / 4.7 | 0.9 / 4.3 |
+| l5.strong1 | 0.9 / 4.8 | 0.8 / 4.0 | 5.7 / 27.2 | 2.9 / 10.2 | 1.3 / 4.9 | 0.8 / 2.6 | 1.6 / 26.8 | 1.1 / 15.8 | 0.7 / 3.3 | 0.6 / 2.4 |
 
-14 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (64 %), id in l1.weak (35 %), cgs in l1.weak (10 %), cgd in l1.weak (34 %), gds in l1.moderate1 (46 %), id in l1.moderate1 (29 %), vdsat in l1.moderate1 (14 %), cgd in l1.moderate1 (42 %), gds in l1.moderate2 (21 %), id in l1.moderate2 (14 %), cgd in l1.moderate2 (35 %), gm in l1.strong1 (11 %), cgd in l1.strong1 (42 %), id in l4.moderate2 (10 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.9 / 11.8 | 2.2 / 7.1 | 14.5 / 270.2 |
+| l1.moderate1 | 3.1 / 10.2 | 2.2 / 7.3 | 15.2 / 190.4 |
+| l1.moderate2 | 3.3 / 9.6 | 1.3 / 8.0 | 8.2 / 85.8 |
+| l1.strong1 | 3.8 / 12.2 | 1.2 / 3.7 | 4.5 / 24.8 |
+| l2.weak | 3.2 / 13.9 | 1.8 / 7.4 | 5.5 / 24.8 |
+| l2.moderate1 | 1.5 / 6.4 | 1.5 / 4.2 | 3.5 / 17.5 |
+| l2.moderate2 | 1.1 / 5.3 | 1.2 / 14.1 | 7.0 / 23.8 |
+| l2.strong1 | 0.7 / 5.1 | 1.3 / 3.2 | 3.8 / 11.0 |
+| l3.weak | 2.5 / 13.6 | 1.7 / 5.2 | 4.2 / 17.6 |
+| l3.moderate1 | 1.6 / 10.7 | 1.0 / 4.1 | 2.7 / 9.1 |
+| l3.moderate2 | 0.8 / 9.5 | 1.1 / 4.2 | 6.6 / 18.6 |
+| l3.strong1 | 0.6 / 6.0 | 0.9 / 2.9 | 3.4 / 9.9 |
+| l4.weak | 3.1 / 15.8 | 2.3 / 6.1 | 6.0 / 20.9 |
+| l4.moderate1 | 1.2 / 17.2 | 1.2 / 3.5 | 4.7 / 14.8 |
+| l4.moderate2 | 1.0 / 16.4 | 1.1 / 4.0 | 6.7 / 21.8 |
+| l4.strong1 | 0.9 / 13.8 | 1.0 / 3.5 | 3.2 / 9.1 |
+| l5.weak | 2.2 / 32.9 | 2.4 / 10.3 | 4.6 / 18.3 |
+| l5.moderate1 | 1.1 / 17.8 | 1.4 / 4.5 | 3.1 / 15.2 |
+| l5.moderate2 | 1.0 / 15.5 | 0.9 / 4.1 | 6.1 / 22.4 |
+| l5.strong1 | 1.2 / 12.1 | 0.5 / 2.2 | 3.1 / 10.2 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 17.1 | 22.5 | 19.9 | 13.7 | 11.5 | 9.7 | 5.4 | 9.1 | 6.9 | 16.6 | 23.7 | 21.5 |
+| l2 | 11.2 | 6.8 | 9.2 | 7.0 | 13.1 | 11.4 | 9.5 | 9.5 | 4.6 | 6.0 | 5.6 | 4.4 |
+| l3 | 7.5 | 3.9 | 5.0 | 5.2 | 4.5 | 4.5 | 3.5 | 4.2 | 3.3 | 2.9 | 2.9 | 4.3 |
+| l4 | 3.2 | 4.6 | 6.3 | 8.3 | 15.4 | 13.7 | 11.6 | 10.7 | 6.2 | 5.7 | 4.0 | 4.0 |
+| l5 | 6.3 | 6.0 | 7.6 | 6.9 | 9.1 | 5.5 | 8.0 | 6.3 | 5.2 | 5.2 | 6.1 | 8.2 |
+
+14 of 200 models have a mean held-out error above 10 %: gds in l1.weak (21 %), id in l1.weak (22 %), cgd in l1.weak (15 %), gds in l1.moderate1 (24 %), id in l1.moderate1 (23 %), cgd in l1.moderate1 (25 %), gds in l1.moderate2 (14 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (42 %), cgd in l1.strong1 (44 %), gds in l2.weak (11 %), gds in l2.moderate1 (11 %), gds in l4.weak (12 %), gds in l4.moderate1 (11 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -874,34 +1997,69 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | csb | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-## 15 pfet_01v8 at ff_hot
+## 19 pfet_01v8 at fs_hot
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.3 / 20.2 | 4.0 / 35.3 | 33.0 / 172.2 | 21.0 / 141.8 | 4.4 / 24.5 | 6.7 / 39.1 | 21.1 / 47.8 | 5.4 / 19.2 | 3.6 / 10.5 | 2.0 / 12.4 |
-| l1.moderate1 | 3.0 / 14.9 | 1.5 / 4.9 | 65.3 / 968.9 | 26.1 / 369.0 | 11.1 / 73.1 | 6.9 / 25.0 | 40.0 / 117.8 | 5.6 / 21.8 | 3.1 / 9.2 | 3.1 / 8.9 |
-| l1.moderate2 | 5.6 / 16.5 | 5.6 / 22.7 | 15.8 / 149.8 | 11.9 / 139.9 | 5.6 / 54.8 | 1.8 / 10.7 | 31.4 / 1736.1 | 7.6 / 27.1 | 3.2 / 9.1 | 2.0 / 7.5 |
-| l1.strong1 | 10.7 / 23.8 | 3.8 / 37.2 | 6.7 / 59.1 | 7.4 / 35.0 | 5.2 / 21.2 | 1.4 / 7.1 | 40.8 / 156.2 | 8.9 / 27.3 | 3.3 / 9.0 | 0.6 / 2.3 |
-| l2.weak | 0.8 / 3.8 | 3.2 / 34.8 | 10.2 / 78.3 | 5.8 / 28.3 | 1.0 / 3.8 | 1.6 / 8.8 | 1.0 / 20.0 | 5.1 / 19.6 | 2.2 / 7.9 | 0.9 / 2.7 |
-| l2.moderate1 | 2.1 / 8.2 | 0.5 / 3.2 | 9.7 / 60.2 | 3.9 / 16.4 | 1.5 / 4.9 | 1.2 / 7.5 | 2.3 / 11.5 | 3.9 / 16.7 | 2.0 / 10.6 | 0.6 / 2.3 |
-| l2.moderate2 | 2.9 / 9.2 | 0.7 / 3.0 | 6.4 / 59.5 | 6.8 / 25.3 | 2.0 / 10.2 | 1.4 / 7.2 | 2.6 / 14.7 | 3.8 / 15.3 | 2.7 / 12.5 | 0.9 / 3.6 |
-| l2.strong1 | 1.5 / 5.8 | 0.5 / 4.0 | 3.9 / 28.3 | 3.5 / 12.1 | 1.5 / 7.2 | 1.1 / 4.0 | 2.8 / 11.5 | 3.8 / 13.0 | 3.2 / 12.5 | 0.7 / 3.1 |
-| l3.weak | 0.7 / 2.7 | 1.9 / 10.0 | 4.2 / 19.8 | 4.1 / 12.8 | 1.0 / 4.6 | 1.0 / 4.4 | 0.4 / 15.6 | 4.9 / 21.0 | 2.3 / 10.3 | 0.8 / 3.2 |
-| l3.moderate1 | 2.1 / 7.4 | 0.3 / 2.6 | 4.1 / 19.5 | 2.5 / 9.9 | 1.1 / 3.7 | 0.9 / 3.7 | 0.5 / 13.1 | 3.8 / 15.7 | 1.5 / 5.2 | 0.5 / 1.7 |
-| l3.moderate2 | 1.7 / 8.1 | 0.4 / 3.1 | 5.4 / 26.9 | 7.1 / 22.7 | 1.9 / 8.4 | 1.3 / 4.9 | 1.0 / 16.4 | 3.6 / 14.3 | 1.6 / 5.4 | 0.9 / 3.5 |
-| l3.strong1 | 1.1 / 5.5 | 1.0 / 5.4 | 4.4 / 18.9 | 2.8 / 11.8 | 1.4 / 7.6 | 1.3 / 3.1 | 1.3 / 15.5 | 3.7 / 12.9 | 1.7 / 4.8 | 0.8 / 2.4 |
-| l4.weak | 0.5 / 2.1 | 1.3 / 4.9 | 9.4 / 43.1 | 3.2 / 15.8 | 0.5 / 2.9 | 1.0 / 5.0 | 0.4 / 10.7 | 4.6 / 25.1 | 1.4 / 9.3 | 0.7 / 3.5 |
-| l4.moderate1 | 2.1 / 6.4 | 0.4 / 2.3 | 5.8 / 38.8 | 2.6 / 10.1 | 1.0 / 3.5 | 0.8 / 4.4 | 0.6 / 12.2 | 3.4 / 15.1 | 0.8 / 3.7 | 0.7 / 3.0 |
-| l4.moderate2 | 1.6 / 8.2 | 0.4 / 3.5 | 4.6 / 29.7 | 7.6 / 21.4 | 2.0 / 7.0 | 1.1 / 4.6 | 0.9 / 18.4 | 3.4 / 14.4 | 1.4 / 4.7 | 0.8 / 3.7 |
-| l4.strong1 | 0.7 / 3.8 | 0.7 / 3.6 | 5.1 / 24.3 | 2.3 / 8.2 | 1.1 / 4.9 | 0.9 / 2.1 | 1.1 / 17.3 | 3.5 / 12.5 | 1.3 / 4.3 | 0.5 / 1.8 |
-| l5.weak | 0.6 / 2.1 | 1.5 / 6.4 | 9.4 / 51.1 | 4.1 / 13.8 | 0.4 / 2.4 | 1.5 / 6.6 | 0.5 / 14.1 | 3.8 / 17.9 | 1.0 / 6.2 | 0.9 / 3.4 |
-| l5.moderate1 | 2.1 / 6.0 | 0.4 / 2.8 | 7.5 / 32.3 | 2.6 / 11.0 | 0.9 / 4.4 | 0.9 / 4.4 | 0.8 / 16.6 | 3.3 / 14.9 | 0.8 / 3.7 | 0.9 / 3.8 |
-| l5.moderate2 | 1.6 / 7.9 | 0.5 / 3.1 | 5.2 / 26.5 | 7.2 / 23.3 | 1.9 / 6.6 | 1.2 / 4.6 | 1.6 / 34.8 | 3.6 / 17.6 | 1.0 / 4.5 | 0.9 / 3.9 |
-| l5.strong1 | 1.5 / 4.4 | 0.8 / 3.8 | 4.4 / 27.8 | 2.2 / 8.1 | 1.1 / 4.5 | 0.7 / 1.7 | 2.0 / 21.3 | 3.2 / 15.1 | 0.5 / 2.6 | 0.6 / 2.0 |
+| l1.weak | 2.0 / 16.5 | 3.6 / 35.1 | 12.4 / 82.8 | 12.4 / 83.0 | 3.0 / 19.1 | 3.6 / 24.8 | 7.6 / 55.7 | 2.6 / 15.7 | 3.2 / 11.2 | 4.3 / 45.8 |
+| l1.moderate1 | 2.7 / 12.2 | 1.4 / 7.9 | 21.0 / 88.6 | 14.5 / 218.2 | 9.1 / 59.5 | 4.2 / 19.4 | 21.5 / 53.4 | 2.7 / 10.5 | 3.1 / 10.5 | 1.6 / 7.0 |
+| l1.moderate2 | 3.9 / 15.6 | 1.7 / 8.9 | 11.7 / 86.0 | 9.3 / 122.4 | 4.9 / 46.6 | 1.8 / 11.4 | 39.3 / 130.5 | 3.5 / 11.2 | 2.8 / 12.0 | 1.3 / 5.5 |
+| l1.strong1 | 5.5 / 23.5 | 1.8 / 17.2 | 4.6 / 38.3 | 5.4 / 28.4 | 3.4 / 16.8 | 1.5 / 7.0 | 43.7 / 99.8 | 3.5 / 10.4 | 2.6 / 12.7 | 0.8 / 3.4 |
+| l2.weak | 1.1 / 7.2 | 2.5 / 18.5 | 9.4 / 65.2 | 5.1 / 27.8 | 1.3 / 6.0 | 1.5 / 8.1 | 1.2 / 15.9 | 2.5 / 10.4 | 2.4 / 8.3 | 1.0 / 4.9 |
+| l2.moderate1 | 2.3 / 8.4 | 0.3 / 2.2 | 11.7 / 58.3 | 3.7 / 17.5 | 2.1 / 5.4 | 1.4 / 6.4 | 2.5 / 13.4 | 1.5 / 10.9 | 2.2 / 10.3 | 0.8 / 4.2 |
+| l2.moderate2 | 2.7 / 9.4 | 0.7 / 2.9 | 6.7 / 46.6 | 5.8 / 27.7 | 2.0 / 9.6 | 1.4 / 5.9 | 2.5 / 16.4 | 0.8 / 6.0 | 2.3 / 9.1 | 1.0 / 3.7 |
+| l2.strong1 | 1.7 / 5.3 | 0.8 / 6.0 | 3.4 / 19.9 | 4.2 / 13.6 | 1.7 / 8.1 | 0.7 / 4.3 | 2.8 / 18.6 | 0.4 / 4.3 | 2.4 / 9.6 | 1.1 / 3.3 |
+| l3.weak | 1.0 / 8.1 | 1.8 / 7.3 | 4.5 / 40.4 | 3.6 / 19.0 | 1.1 / 6.2 | 1.0 / 6.5 | 0.3 / 14.2 | 2.1 / 16.4 | 2.0 / 10.9 | 0.6 / 4.3 |
+| l3.moderate1 | 2.1 / 7.3 | 0.3 / 3.0 | 4.2 / 25.0 | 2.3 / 10.2 | 1.3 / 5.0 | 1.1 / 4.7 | 0.5 / 17.6 | 1.3 / 9.2 | 1.5 / 6.8 | 0.7 / 4.6 |
+| l3.moderate2 | 2.5 / 10.2 | 0.5 / 2.9 | 4.2 / 23.1 | 5.3 / 20.5 | 2.0 / 7.9 | 1.3 / 6.4 | 0.8 / 17.7 | 0.7 / 13.4 | 1.3 / 5.9 | 1.0 / 4.0 |
+| l3.strong1 | 1.4 / 5.6 | 0.8 / 4.0 | 3.9 / 30.1 | 3.8 / 11.1 | 2.0 / 8.9 | 0.5 / 3.1 | 1.2 / 19.6 | 0.5 / 6.7 | 1.2 / 4.4 | 1.1 / 3.7 |
+| l4.weak | 0.9 / 5.2 | 1.4 / 8.5 | 13.4 / 65.1 | 2.4 / 14.6 | 0.5 / 2.7 | 1.4 / 7.0 | 0.4 / 12.2 | 2.1 / 14.0 | 1.8 / 9.4 | 0.6 / 3.5 |
+| l4.moderate1 | 2.1 / 6.7 | 0.4 / 2.2 | 11.4 / 56.7 | 1.5 / 7.8 | 0.6 / 1.8 | 1.0 / 4.6 | 0.6 / 13.9 | 1.2 / 10.0 | 1.3 / 5.4 | 0.6 / 3.0 |
+| l4.moderate2 | 1.5 / 8.9 | 0.7 / 5.0 | 7.5 / 37.7 | 5.7 / 17.5 | 2.0 / 7.5 | 1.3 / 5.1 | 0.9 / 25.5 | 0.7 / 13.6 | 1.3 / 5.2 | 0.8 / 3.6 |
+| l4.strong1 | 0.8 / 5.2 | 1.3 / 4.1 | 4.7 / 24.0 | 2.7 / 9.3 | 1.4 / 6.6 | 1.2 / 3.5 | 1.1 / 19.7 | 0.6 / 10.3 | 1.1 / 4.2 | 1.0 / 3.3 |
+| l5.weak | 2.3 / 6.9 | 2.0 / 11.5 | 12.8 / 59.0 | 4.3 / 35.7 | 0.5 / 3.3 | 2.5 / 9.1 | 0.5 / 10.9 | 2.0 / 14.7 | 1.8 / 6.2 | 1.0 / 5.7 |
+| l5.moderate1 | 2.1 / 7.4 | 0.4 / 3.6 | 9.1 / 53.4 | 1.6 / 8.0 | 0.7 / 4.1 | 1.3 / 5.0 | 0.7 / 13.9 | 1.0 / 19.8 | 1.5 / 5.8 | 0.8 / 3.7 |
+| l5.moderate2 | 1.5 / 8.0 | 0.6 / 3.7 | 6.7 / 38.9 | 5.5 / 19.9 | 1.9 / 11.4 | 1.4 / 5.7 | 1.3 / 44.2 | 0.9 / 19.4 | 1.4 / 6.0 | 0.9 / 4.6 |
+| l5.strong1 | 0.5 / 4.8 | 1.0 / 5.5 | 5.4 / 25.2 | 2.5 / 10.9 | 1.5 / 7.4 | 1.1 / 3.2 | 1.7 / 23.1 | 1.0 / 18.8 | 0.7 / 3.3 | 0.9 / 2.9 |
 
-13 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (33 %), id in l1.weak (21 %), cgd in l1.weak (21 %), gds in l1.moderate1 (65 %), id in l1.moderate1 (26 %), vdsat in l1.moderate1 (11 %), cgd in l1.moderate1 (40 %), gds in l1.moderate2 (16 %), id in l1.moderate2 (12 %), cgd in l1.moderate2 (31 %), gm in l1.strong1 (11 %), cgd in l1.strong1 (41 %), gds in l2.weak (10 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 2.8 / 8.9 | 2.8 / 10.4 | 7.3 / 39.9 |
+| l1.moderate1 | 2.9 / 9.3 | 2.4 / 6.1 | 10.9 / 173.9 |
+| l1.moderate2 | 3.8 / 11.2 | 1.7 / 4.8 | 7.1 / 92.1 |
+| l1.strong1 | 3.7 / 10.4 | 1.1 / 3.4 | 4.5 / 24.1 |
+| l2.weak | 2.7 / 9.1 | 1.9 / 6.4 | 4.8 / 23.7 |
+| l2.moderate1 | 1.6 / 6.1 | 1.5 / 5.5 | 3.6 / 17.5 |
+| l2.moderate2 | 0.8 / 5.1 | 1.5 / 5.7 | 5.9 / 24.4 |
+| l2.strong1 | 0.5 / 2.7 | 1.3 / 4.2 | 4.0 / 10.5 |
+| l3.weak | 2.4 / 16.4 | 1.8 / 5.0 | 3.6 / 16.9 |
+| l3.moderate1 | 1.4 / 5.4 | 1.3 / 4.7 | 2.6 / 8.5 |
+| l3.moderate2 | 0.7 / 8.3 | 1.0 / 4.5 | 5.6 / 18.6 |
+| l3.strong1 | 0.6 / 6.4 | 1.0 / 3.4 | 4.2 / 11.1 |
+| l4.weak | 2.5 / 9.6 | 1.3 / 4.2 | 3.0 / 14.0 |
+| l4.moderate1 | 1.7 / 7.7 | 0.9 / 4.3 | 2.2 / 7.8 |
+| l4.moderate2 | 0.7 / 8.6 | 1.0 / 4.9 | 5.7 / 16.5 |
+| l4.strong1 | 0.7 / 9.8 | 0.9 / 3.4 | 2.7 / 8.4 |
+| l5.weak | 2.6 / 11.7 | 1.3 / 5.4 | 4.1 / 16.3 |
+| l5.moderate1 | 1.0 / 12.0 | 1.3 / 4.0 | 2.1 / 7.4 |
+| l5.moderate2 | 1.0 / 16.0 | 1.3 / 4.6 | 5.7 / 19.9 |
+| l5.strong1 | 1.0 / 17.1 | 0.8 / 2.6 | 2.6 / 8.6 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 14.0 | 16.4 | 14.0 | 11.3 | 10.3 | 7.7 | 3.8 | 4.6 | 5.0 | 12.9 | 15.2 | 16.1 |
+| l2 | 9.6 | 4.5 | 9.9 | 4.4 | 10.7 | 9.4 | 8.6 | 8.6 | 4.9 | 6.7 | 5.6 | 4.7 |
+| l3 | 8.8 | 4.0 | 5.1 | 4.0 | 4.1 | 4.1 | 2.9 | 3.9 | 3.1 | 3.5 | 2.4 | 5.0 |
+| l4 | 3.9 | 8.6 | 7.6 | 10.1 | 15.9 | 12.9 | 11.3 | 10.2 | 6.3 | 5.7 | 4.3 | 5.8 |
+| l5 | 5.7 | 6.6 | 10.0 | 10.5 | 14.5 | 10.8 | 7.1 | 6.8 | 6.2 | 5.7 | 5.9 | 6.4 |
+
+12 of 200 models have a mean held-out error above 10 %: gds in l1.weak (12 %), id in l1.weak (12 %), gds in l1.moderate1 (21 %), id in l1.moderate1 (14 %), cgd in l1.moderate1 (21 %), gds in l1.moderate2 (12 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l2.moderate1 (12 %), gds in l4.weak (13 %), gds in l4.moderate1 (11 %), gds in l5.weak (13 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -958,34 +2116,69 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | csb | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-## 16 pfet_01v8 at fs_cold
+## 20 pfet_01v8 at sf_cold
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 3.1 / 20.4 | 2.5 / 26.2 | 27.6 / 131.3 | 28.4 / 331.8 | 4.7 / 33.6 | 7.3 / 79.8 | 21.3 / 46.6 | 5.9 / 27.4 | 3.3 / 36.5 | 3.0 / 21.3 |
-| l1.moderate1 | 3.3 / 26.0 | 1.4 / 6.5 | 48.2 / 564.5 | 23.5 / 221.3 | 9.5 / 61.5 | 3.0 / 13.1 | 31.2 / 67.7 | 5.3 / 46.3 | 2.6 / 9.1 | 3.4 / 8.4 |
-| l1.moderate2 | 4.4 / 14.7 | 2.1 / 8.9 | 14.0 / 103.2 | 12.1 / 87.2 | 5.8 / 41.0 | 1.5 / 8.3 | 46.9 / 93.9 | 6.0 / 22.7 | 2.7 / 8.1 | 1.4 / 5.5 |
-| l1.strong1 | 8.3 / 22.9 | 3.0 / 12.0 | 8.6 / 454.9 | 6.8 / 25.2 | 4.1 / 14.1 | 1.3 / 6.5 | 49.4 / 90.3 | 6.0 / 21.3 | 2.8 / 8.8 | 0.5 / 1.8 |
-| l2.weak | 0.6 / 6.4 | 2.7 / 20.1 | 8.0 / 65.5 | 6.3 / 19.3 | 0.9 / 3.5 | 2.5 / 12.4 | 1.4 / 10.0 | 4.6 / 20.8 | 2.1 / 11.2 | 0.9 / 2.6 |
-| l2.moderate1 | 2.8 / 9.1 | 3.0 / 10.9 | 8.7 / 58.6 | 4.7 / 19.3 | 2.0 / 5.3 | 1.4 / 5.9 | 2.7 / 14.6 | 3.7 / 15.7 | 2.2 / 11.7 | 0.8 / 2.9 |
-| l2.moderate2 | 2.1 / 9.5 | 0.6 / 3.1 | 6.3 / 63.0 | 8.7 / 26.7 | 2.5 / 9.5 | 1.1 / 5.3 | 2.7 / 13.3 | 3.7 / 14.9 | 3.0 / 12.0 | 0.9 / 3.4 |
-| l2.strong1 | 1.7 / 7.3 | 0.6 / 3.1 | 4.5 / 27.5 | 3.6 / 11.7 | 1.4 / 5.0 | 0.8 / 3.0 | 2.5 / 16.2 | 3.6 / 13.1 | 3.3 / 12.1 | 0.7 / 2.3 |
-| l3.weak | 0.6 / 4.4 | 2.8 / 11.2 | 4.5 / 24.3 | 6.0 / 25.9 | 1.0 / 3.4 | 2.9 / 8.5 | 0.7 / 14.4 | 5.2 / 20.8 | 3.0 / 10.2 | 0.8 / 4.6 |
-| l3.moderate1 | 2.5 / 7.7 | 0.9 / 5.5 | 4.2 / 19.8 | 4.8 / 17.7 | 1.5 / 3.4 | 1.1 / 3.7 | 0.8 / 14.7 | 3.4 / 15.7 | 1.2 / 4.1 | 0.7 / 2.4 |
-| l3.moderate2 | 3.0 / 7.8 | 0.6 / 3.2 | 5.1 / 19.4 | 9.7 / 26.0 | 2.4 / 8.3 | 1.3 / 4.4 | 0.9 / 20.2 | 3.5 / 14.5 | 1.5 / 4.9 | 0.8 / 4.1 |
-| l3.strong1 | 1.3 / 4.8 | 1.1 / 7.4 | 3.9 / 19.1 | 4.0 / 11.1 | 1.4 / 4.4 | 1.2 / 3.0 | 1.1 / 17.9 | 3.4 / 12.7 | 1.4 / 4.6 | 0.6 / 2.3 |
-| l4.weak | 0.2 / 2.4 | 1.8 / 9.2 | 8.9 / 46.2 | 3.5 / 13.7 | 0.6 / 3.2 | 2.3 / 9.0 | 0.7 / 11.2 | 4.2 / 26.5 | 2.4 / 9.2 | 1.0 / 5.8 |
-| l4.moderate1 | 2.3 / 8.2 | 0.2 / 2.0 | 7.2 / 42.1 | 3.4 / 11.7 | 1.2 / 3.2 | 0.9 / 3.4 | 0.7 / 9.1 | 3.1 / 15.0 | 0.7 / 4.1 | 0.7 / 3.7 |
-| l4.moderate2 | 1.8 / 5.8 | 0.2 / 3.1 | 5.4 / 32.2 | 8.9 / 28.1 | 2.4 / 13.8 | 1.0 / 3.7 | 1.3 / 21.9 | 3.5 / 19.3 | 1.1 / 4.0 | 0.7 / 3.3 |
-| l4.strong1 | 0.6 / 3.7 | 0.8 / 3.7 | 6.0 / 25.3 | 2.6 / 9.9 | 1.2 / 4.2 | 0.7 / 1.8 | 1.4 / 28.2 | 3.4 / 13.2 | 0.8 / 4.5 | 0.2 / 1.2 |
-| l5.weak | 0.3 / 1.7 | 1.9 / 10.0 | 7.3 / 27.2 | 5.0 / 19.8 | 0.6 / 3.4 | 2.7 / 9.8 | 0.7 / 23.5 | 3.9 / 22.7 | 2.4 / 9.1 | 0.8 / 3.7 |
-| l5.moderate1 | 2.3 / 6.9 | 0.5 / 2.7 | 4.5 / 19.3 | 4.2 / 11.7 | 1.1 / 3.0 | 0.9 / 3.1 | 0.9 / 13.9 | 3.0 / 14.2 | 0.7 / 3.4 | 0.6 / 3.1 |
-| l5.moderate2 | 2.1 / 6.7 | 0.4 / 3.5 | 5.0 / 32.9 | 9.4 / 29.2 | 2.5 / 10.9 | 1.0 / 4.2 | 1.6 / 29.0 | 3.3 / 17.7 | 1.0 / 3.4 | 0.7 / 3.9 |
-| l5.strong1 | 0.5 / 4.2 | 0.7 / 4.7 | 4.2 / 26.0 | 2.7 / 9.4 | 1.1 / 3.9 | 0.2 / 1.0 | 1.9 / 23.3 | 3.1 / 13.5 | 0.7 / 2.2 | 0.2 / 1.0 |
+| l1.weak | 2.5 / 21.3 | 3.3 / 19.7 | 12.4 / 60.6 | 25.8 / 413.7 | 2.7 / 22.0 | 8.6 / 82.6 | 15.4 / 34.6 | 3.3 / 15.4 | 2.7 / 18.7 | 3.5 / 21.9 |
+| l1.moderate1 | 3.0 / 39.7 | 1.0 / 6.7 | 13.9 / 100.5 | 24.5 / 257.8 | 8.6 / 65.2 | 4.0 / 23.4 | 24.8 / 59.0 | 2.8 / 10.6 | 2.6 / 11.5 | 2.0 / 11.1 |
+| l1.moderate2 | 3.5 / 16.5 | 1.8 / 10.9 | 8.8 / 95.2 | 14.6 / 175.6 | 6.7 / 57.7 | 2.6 / 12.8 | 41.1 / 115.5 | 3.1 / 10.2 | 2.5 / 11.7 | 1.0 / 7.8 |
+| l1.strong1 | 5.1 / 23.3 | 1.3 / 10.2 | 5.2 / 30.4 | 6.0 / 36.1 | 3.3 / 23.3 | 1.7 / 7.0 | 44.9 / 107.5 | 3.0 / 8.5 | 2.3 / 12.3 | 0.5 / 1.7 |
+| l2.weak | 1.4 / 8.1 | 2.5 / 17.0 | 9.4 / 54.9 | 7.6 / 200.0 | 1.4 / 7.9 | 3.4 / 14.0 | 1.6 / 10.7 | 2.9 / 14.7 | 2.4 / 10.3 | 1.4 / 6.5 |
+| l2.moderate1 | 2.5 / 8.4 | 1.0 / 4.5 | 8.9 / 52.1 | 6.7 / 25.7 | 2.4 / 32.4 | 1.7 / 6.8 | 2.7 / 15.4 | 1.7 / 8.1 | 2.3 / 9.0 | 1.1 / 5.5 |
+| l2.moderate2 | 1.7 / 6.3 | 1.3 / 6.4 | 6.8 / 49.3 | 7.5 / 28.1 | 3.0 / 14.3 | 1.4 / 6.6 | 2.9 / 14.9 | 1.0 / 7.3 | 2.3 / 10.6 | 0.9 / 4.6 |
+| l2.strong1 | 1.1 / 6.1 | 1.0 / 5.2 | 4.6 / 21.2 | 2.9 / 11.5 | 1.6 / 6.2 | 1.3 / 3.7 | 2.9 / 16.9 | 0.4 / 3.2 | 2.2 / 8.9 | 0.8 / 2.9 |
+| l3.weak | 1.3 / 7.7 | 2.8 / 10.9 | 5.6 / 71.5 | 6.1 / 24.1 | 1.1 / 5.9 | 3.7 / 13.4 | 0.8 / 19.3 | 2.8 / 14.1 | 2.8 / 13.1 | 1.1 / 6.5 |
+| l3.moderate1 | 2.5 / 8.8 | 0.6 / 3.3 | 4.1 / 17.9 | 4.9 / 21.4 | 1.5 / 5.1 | 1.6 / 7.0 | 0.8 / 15.2 | 1.5 / 8.0 | 1.5 / 7.2 | 0.9 / 4.7 |
+| l3.moderate2 | 2.1 / 6.5 | 0.6 / 4.3 | 5.4 / 38.6 | 7.5 / 28.5 | 2.7 / 8.9 | 1.4 / 5.5 | 0.8 / 17.4 | 0.9 / 10.7 | 1.4 / 6.3 | 1.0 / 3.8 |
+| l3.strong1 | 0.9 / 5.0 | 0.9 / 7.7 | 4.3 / 21.2 | 3.6 / 10.2 | 1.9 / 6.3 | 1.2 / 3.4 | 0.9 / 16.3 | 0.4 / 7.3 | 1.5 / 5.6 | 0.8 / 2.6 |
+| l4.weak | 0.8 / 4.7 | 2.7 / 15.2 | 14.3 / 50.0 | 5.0 / 31.6 | 0.6 / 6.7 | 4.0 / 16.9 | 1.0 / 25.1 | 2.8 / 23.3 | 3.0 / 12.9 | 1.5 / 7.1 |
+| l4.moderate1 | 2.3 / 8.5 | 0.6 / 3.3 | 11.5 / 50.7 | 5.6 / 29.5 | 1.8 / 10.8 | 1.4 / 7.0 | 0.8 / 19.0 | 1.3 / 18.5 | 1.8 / 7.4 | 0.9 / 6.2 |
+| l4.moderate2 | 2.8 / 7.0 | 0.8 / 4.4 | 8.0 / 43.9 | 7.2 / 24.5 | 2.8 / 12.8 | 1.3 / 4.3 | 1.8 / 36.4 | 0.8 / 18.1 | 1.6 / 5.2 | 0.9 / 3.7 |
+| l4.strong1 | 0.9 / 3.6 | 1.3 / 5.1 | 4.5 / 22.6 | 2.2 / 7.6 | 1.3 / 4.7 | 0.8 / 2.4 | 1.3 / 20.5 | 0.8 / 17.7 | 1.3 / 4.8 | 0.2 / 1.5 |
+| l5.weak | 1.2 / 6.3 | 3.1 / 14.9 | 9.2 / 42.9 | 5.0 / 31.1 | 0.6 / 7.2 | 3.5 / 16.3 | 0.7 / 27.8 | 1.8 / 24.8 | 3.1 / 14.9 | 1.2 / 9.6 |
+| l5.moderate1 | 2.4 / 8.6 | 0.7 / 3.0 | 8.2 / 32.4 | 4.1 / 22.6 | 1.2 / 11.2 | 1.5 / 7.0 | 0.9 / 19.3 | 0.9 / 17.1 | 1.4 / 6.8 | 1.0 / 7.2 |
+| l5.moderate2 | 2.2 / 6.4 | 1.1 / 5.2 | 7.1 / 31.4 | 7.0 / 26.1 | 2.5 / 9.7 | 1.2 / 3.8 | 1.5 / 29.2 | 0.9 / 19.8 | 1.0 / 4.8 | 0.9 / 3.6 |
+| l5.strong1 | 0.9 / 4.5 | 0.9 / 4.2 | 5.3 / 22.9 | 2.3 / 8.4 | 1.1 / 5.9 | 0.5 / 2.4 | 1.4 / 17.0 | 1.0 / 14.6 | 0.9 / 4.1 | 0.5 / 1.9 |
 
-10 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (28 %), id in l1.weak (28 %), cgd in l1.weak (21 %), gds in l1.moderate1 (48 %), id in l1.moderate1 (24 %), cgd in l1.moderate1 (31 %), gds in l1.moderate2 (14 %), id in l1.moderate2 (12 %), cgd in l1.moderate2 (47 %), cgd in l1.strong1 (49 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.6 / 13.0 | 1.5 / 17.4 | 22.7 / 78.1 |
+| l1.moderate1 | 3.0 / 8.3 | 1.5 / 8.8 | 25.0 / 70.5 |
+| l1.moderate2 | 3.1 / 9.8 | 1.6 / 7.1 | 13.0 / 98.6 |
+| l1.strong1 | 3.0 / 8.5 | 1.3 / 9.7 | 5.2 / 23.5 |
+| l2.weak | 3.3 / 14.7 | 1.4 / 5.6 | 7.0 / 42.3 |
+| l2.moderate1 | 1.8 / 5.9 | 1.2 / 5.1 | 6.2 / 17.2 |
+| l2.moderate2 | 1.1 / 5.7 | 1.1 / 4.3 | 7.3 / 24.1 |
+| l2.strong1 | 0.5 / 2.9 | 1.3 / 3.0 | 2.5 / 7.2 |
+| l3.weak | 3.2 / 9.9 | 1.8 / 6.0 | 5.2 / 17.6 |
+| l3.moderate1 | 1.5 / 6.9 | 1.1 / 3.9 | 4.4 / 13.9 |
+| l3.moderate2 | 0.9 / 7.4 | 1.1 / 4.3 | 7.5 / 22.8 |
+| l3.strong1 | 0.5 / 4.9 | 1.0 / 3.1 | 3.2 / 9.6 |
+| l4.weak | 3.5 / 14.7 | 2.2 / 6.5 | 4.6 / 18.6 |
+| l4.moderate1 | 1.3 / 18.5 | 1.2 / 5.6 | 5.5 / 22.8 |
+| l4.moderate2 | 0.9 / 13.3 | 1.0 / 5.2 | 6.6 / 19.2 |
+| l4.strong1 | 0.8 / 11.1 | 0.7 / 2.5 | 2.2 / 7.4 |
+| l5.weak | 1.9 / 14.0 | 2.3 / 8.5 | 3.3 / 21.6 |
+| l5.moderate1 | 0.9 / 14.5 | 1.0 / 3.5 | 3.3 / 9.4 |
+| l5.moderate2 | 1.1 / 15.3 | 0.9 / 3.7 | 6.6 / 20.0 |
+| l5.strong1 | 1.1 / 10.3 | 0.9 / 2.8 | 2.1 / 7.9 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 11.2 | 22.3 | 9.4 | 5.7 | 11.7 | 9.8 | 5.1 | 5.4 | 4.7 | 10.7 | 15.5 | 12.6 |
+| l2 | 9.6 | 6.6 | 8.3 | 5.3 | 11.2 | 11.1 | 8.5 | 8.2 | 4.4 | 6.4 | 5.9 | 4.4 |
+| l3 | 8.4 | 4.2 | 7.5 | 6.4 | 4.6 | 4.7 | 3.1 | 5.2 | 3.7 | 3.7 | 2.8 | 4.0 |
+| l4 | 4.7 | 6.0 | 6.8 | 11.5 | 16.9 | 15.1 | 11.9 | 13.1 | 7.2 | 6.3 | 4.2 | 4.5 |
+| l5 | 9.2 | 6.3 | 11.3 | 9.2 | 10.3 | 6.2 | 6.2 | 6.7 | 5.4 | 5.2 | 4.5 | 5.6 |
+
+11 of 200 models have a mean held-out error above 10 %: gds in l1.weak (12 %), id in l1.weak (26 %), cgd in l1.weak (15 %), gds in l1.moderate1 (14 %), id in l1.moderate1 (25 %), cgd in l1.moderate1 (25 %), id in l1.moderate2 (15 %), cgd in l1.moderate2 (41 %), cgd in l1.strong1 (45 %), gds in l4.weak (14 %), gds in l4.moderate1 (11 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1042,34 +2235,69 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | csb | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-## 17 pfet_01v8 at fs_hot
+## 21 pfet_01v8 at sf_hot
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.5 / 13.2 | 5.7 / 31.6 | 16.0 / 53.8 | 17.5 / 127.8 | 3.8 / 19.5 | 4.5 / 24.3 | 13.6 / 30.2 | 5.5 / 20.1 | 3.8 / 10.8 | 5.6 / 46.2 |
-| l1.moderate1 | 2.8 / 17.9 | 1.4 / 6.4 | 98.8 / 1839.3 | 19.0 / 197.2 | 9.5 / 50.9 | 4.3 / 14.9 | 25.6 / 58.8 | 5.1 / 29.3 | 3.6 / 33.4 | 2.2 / 14.5 |
-| l1.moderate2 | 5.4 / 16.7 | 3.4 / 15.6 | 15.0 / 149.7 | 9.4 / 90.8 | 4.6 / 41.5 | 1.5 / 8.2 | 46.2 / 101.3 | 6.1 / 21.1 | 2.9 / 8.5 | 1.1 / 4.9 |
-| l1.strong1 | 8.1 / 18.5 | 2.4 / 19.5 | 5.5 / 74.1 | 6.2 / 23.2 | 4.4 / 15.4 | 1.1 / 6.2 | 48.7 / 98.4 | 6.0 / 21.1 | 3.0 / 9.3 | 0.7 / 2.3 |
-| l2.weak | 0.8 / 3.2 | 2.5 / 21.6 | 8.7 / 66.3 | 5.5 / 28.7 | 0.9 / 4.2 | 1.4 / 6.9 | 1.2 / 19.5 | 4.9 / 20.4 | 2.2 / 8.8 | 0.9 / 2.9 |
-| l2.moderate1 | 2.4 / 12.7 | 1.9 / 7.6 | 8.6 / 50.1 | 3.7 / 15.0 | 1.5 / 4.7 | 1.4 / 6.2 | 2.0 / 14.1 | 4.0 / 16.9 | 2.7 / 10.7 | 1.0 / 2.5 |
-| l2.moderate2 | 2.2 / 9.5 | 0.7 / 2.8 | 6.9 / 48.8 | 7.2 / 21.1 | 2.4 / 8.9 | 1.2 / 4.6 | 2.4 / 13.0 | 3.7 / 15.1 | 3.0 / 12.0 | 0.9 / 3.5 |
-| l2.strong1 | 1.7 / 5.4 | 0.6 / 3.6 | 4.4 / 24.6 | 3.7 / 10.9 | 1.5 / 7.6 | 0.6 / 2.7 | 2.5 / 11.7 | 3.7 / 13.2 | 3.1 / 13.7 | 0.8 / 2.6 |
-| l3.weak | 1.0 / 4.7 | 2.1 / 8.7 | 5.0 / 32.1 | 4.2 / 15.4 | 1.0 / 3.9 | 1.4 / 6.8 | 0.3 / 14.5 | 4.4 / 18.1 | 1.9 / 8.5 | 1.0 / 3.8 |
-| l3.moderate1 | 2.3 / 9.3 | 0.8 / 3.8 | 5.0 / 18.3 | 2.5 / 7.9 | 1.3 / 4.1 | 1.0 / 4.7 | 0.6 / 11.2 | 3.6 / 16.3 | 1.3 / 4.5 | 0.7 / 2.6 |
-| l3.moderate2 | 2.0 / 8.3 | 0.6 / 4.0 | 4.9 / 28.1 | 7.6 / 20.6 | 2.2 / 8.0 | 1.4 / 3.9 | 0.9 / 13.4 | 3.7 / 15.4 | 1.7 / 5.2 | 0.8 / 3.6 |
-| l3.strong1 | 1.5 / 4.9 | 0.8 / 3.9 | 4.6 / 22.4 | 3.3 / 10.7 | 1.6 / 6.0 | 1.3 / 3.2 | 1.3 / 16.6 | 3.6 / 12.7 | 1.6 / 4.6 | 0.8 / 2.4 |
-| l4.weak | 0.4 / 1.9 | 1.3 / 4.2 | 8.8 / 45.0 | 3.0 / 10.3 | 0.5 / 3.0 | 1.0 / 4.6 | 0.4 / 15.4 | 4.5 / 18.8 | 1.7 / 9.3 | 0.7 / 3.0 |
-| l4.moderate1 | 2.3 / 6.7 | 0.4 / 2.1 | 6.8 / 38.9 | 2.3 / 8.7 | 0.9 / 4.7 | 0.8 / 3.6 | 0.6 / 14.4 | 3.5 / 14.5 | 0.7 / 3.7 | 0.5 / 2.1 |
-| l4.moderate2 | 1.8 / 7.2 | 0.4 / 4.0 | 5.8 / 29.9 | 7.0 / 21.8 | 1.8 / 7.3 | 1.1 / 4.8 | 0.9 / 28.2 | 3.5 / 14.1 | 1.2 / 4.6 | 0.8 / 3.2 |
-| l4.strong1 | 0.7 / 4.9 | 1.1 / 3.8 | 7.3 / 46.4 | 2.4 / 10.8 | 1.1 / 5.0 | 0.8 / 2.0 | 1.2 / 15.4 | 3.4 / 12.4 | 1.1 / 4.9 | 0.5 / 1.6 |
-| l5.weak | 0.4 / 2.6 | 1.4 / 4.3 | 9.4 / 54.3 | 4.0 / 20.4 | 0.5 / 2.8 | 1.3 / 6.7 | 0.5 / 22.4 | 3.9 / 18.4 | 1.2 / 5.7 | 0.7 / 3.3 |
-| l5.moderate1 | 2.1 / 5.1 | 0.2 / 1.6 | 6.0 / 33.8 | 2.7 / 10.0 | 0.9 / 4.1 | 0.8 / 4.6 | 0.8 / 13.7 | 3.2 / 15.1 | 0.9 / 4.5 | 1.0 / 4.1 |
-| l5.moderate2 | 1.8 / 8.4 | 0.4 / 2.7 | 4.8 / 29.9 | 7.8 / 22.8 | 2.0 / 7.3 | 1.2 / 4.9 | 1.9 / 24.7 | 3.4 / 15.7 | 1.1 / 4.6 | 0.9 / 3.8 |
-| l5.strong1 | 0.7 / 3.6 | 0.9 / 4.2 | 4.7 / 27.5 | 2.1 / 7.1 | 1.2 / 5.3 | 0.6 / 2.0 | 1.9 / 30.6 | 3.3 / 15.7 | 0.6 / 3.1 | 0.7 / 2.3 |
+| l1.weak | 4.3 / 27.7 | 4.9 / 38.3 | 10.9 / 51.9 | 22.4 / 552.9 | 2.1 / 20.1 | 5.8 / 59.7 | 12.5 / 26.4 | 2.8 / 13.7 | 3.0 / 10.9 | 3.7 / 43.6 |
+| l1.moderate1 | 2.3 / 11.2 | 0.9 / 5.8 | 12.8 / 77.9 | 17.3 / 244.8 | 6.9 / 50.0 | 2.5 / 26.3 | 20.0 / 49.9 | 2.5 / 13.7 | 2.7 / 12.3 | 2.0 / 12.7 |
+| l1.moderate2 | 3.8 / 19.2 | 1.7 / 8.7 | 7.4 / 56.1 | 10.8 / 113.2 | 6.0 / 45.8 | 2.0 / 12.8 | 38.8 / 122.7 | 3.1 / 10.0 | 2.7 / 11.5 | 1.4 / 9.1 |
+| l1.strong1 | 5.4 / 19.8 | 1.2 / 11.6 | 4.3 / 27.0 | 5.2 / 31.9 | 3.5 / 24.4 | 1.5 / 6.1 | 43.6 / 113.7 | 2.9 / 8.2 | 2.5 / 11.7 | 0.8 / 3.3 |
+| l2.weak | 2.0 / 6.9 | 1.9 / 15.0 | 9.0 / 58.1 | 6.6 / 32.1 | 1.2 / 6.7 | 2.7 / 14.8 | 1.1 / 13.2 | 2.6 / 12.5 | 2.4 / 9.0 | 1.5 / 7.3 |
+| l2.moderate1 | 2.6 / 8.2 | 0.4 / 4.3 | 8.6 / 46.8 | 5.8 / 25.5 | 2.5 / 8.3 | 1.6 / 9.0 | 2.4 / 17.1 | 1.7 / 8.2 | 2.1 / 8.7 | 1.1 / 5.3 |
+| l2.moderate2 | 1.6 / 7.2 | 1.1 / 6.1 | 6.4 / 44.3 | 6.4 / 23.7 | 2.7 / 9.9 | 1.4 / 7.2 | 3.0 / 24.4 | 0.9 / 5.1 | 2.3 / 9.6 | 0.9 / 4.9 |
+| l2.strong1 | 1.4 / 5.6 | 1.0 / 4.4 | 4.2 / 22.4 | 3.3 / 13.2 | 1.9 / 7.7 | 0.7 / 3.7 | 2.9 / 13.7 | 0.5 / 5.6 | 2.5 / 8.1 | 0.4 / 2.5 |
+| l3.weak | 1.6 / 6.8 | 1.8 / 7.0 | 5.3 / 42.7 | 5.6 / 32.3 | 1.1 / 6.6 | 2.4 / 15.6 | 0.4 / 15.3 | 2.2 / 11.2 | 2.1 / 12.3 | 0.9 / 7.4 |
+| l3.moderate1 | 2.5 / 7.3 | 0.4 / 2.7 | 3.8 / 26.9 | 4.7 / 23.2 | 1.6 / 5.8 | 1.5 / 8.6 | 0.6 / 15.4 | 1.4 / 7.0 | 1.6 / 7.5 | 0.8 / 6.1 |
+| l3.moderate2 | 1.5 / 7.0 | 0.9 / 4.3 | 4.3 / 27.7 | 6.0 / 23.5 | 2.4 / 9.2 | 1.4 / 6.1 | 0.9 / 20.5 | 0.7 / 10.2 | 1.4 / 7.1 | 0.9 / 4.6 |
+| l3.strong1 | 1.4 / 7.1 | 0.7 / 3.6 | 5.2 / 32.4 | 2.8 / 9.5 | 2.4 / 8.1 | 0.5 / 2.9 | 1.1 / 19.8 | 0.4 / 5.9 | 1.4 / 4.7 | 1.0 / 3.6 |
+| l4.weak | 1.0 / 4.0 | 1.5 / 4.4 | 16.6 / 83.9 | 3.4 / 21.6 | 0.5 / 3.1 | 1.7 / 10.4 | 0.4 / 15.3 | 2.0 / 11.9 | 1.8 / 11.8 | 1.1 / 5.4 |
+| l4.moderate1 | 2.0 / 7.3 | 0.4 / 2.7 | 9.8 / 72.4 | 2.7 / 14.8 | 0.9 / 3.2 | 1.1 / 4.9 | 0.6 / 12.2 | 1.1 / 10.5 | 1.5 / 6.8 | 1.1 / 4.8 |
+| l4.moderate2 | 1.7 / 7.4 | 0.4 / 4.1 | 5.8 / 34.7 | 5.9 / 20.6 | 1.9 / 9.4 | 1.4 / 5.2 | 1.0 / 35.0 | 0.7 / 13.6 | 1.4 / 6.0 | 0.8 / 4.2 |
+| l4.strong1 | 0.6 / 4.4 | 1.4 / 3.4 | 4.2 / 22.5 | 2.2 / 8.6 | 1.2 / 6.7 | 1.0 / 2.9 | 1.0 / 16.5 | 0.6 / 8.9 | 1.0 / 4.5 | 0.3 / 1.5 |
+| l5.weak | 1.7 / 6.8 | 2.0 / 7.8 | 13.1 / 92.3 | 6.5 / 61.7 | 0.7 / 4.4 | 2.8 / 10.4 | 0.6 / 14.2 | 2.0 / 14.0 | 2.1 / 10.6 | 1.0 / 4.5 |
+| l5.moderate1 | 2.1 / 7.5 | 0.3 / 2.2 | 9.7 / 44.7 | 3.9 / 15.0 | 1.6 / 5.6 | 1.5 / 5.4 | 0.8 / 17.5 | 0.9 / 11.9 | 1.4 / 5.2 | 0.9 / 3.8 |
+| l5.moderate2 | 1.1 / 7.3 | 1.1 / 4.4 | 6.2 / 40.2 | 5.9 / 26.8 | 2.4 / 8.0 | 1.5 / 5.9 | 1.4 / 44.6 | 0.8 / 16.7 | 1.3 / 5.6 | 0.9 / 3.8 |
+| l5.strong1 | 0.6 / 4.5 | 1.1 / 5.4 | 4.9 / 22.0 | 2.1 / 7.9 | 1.6 / 6.3 | 0.9 / 2.7 | 1.9 / 22.9 | 0.8 / 10.2 | 0.8 / 3.7 | 0.4 / 2.0 |
 
-9 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (16 %), id in l1.weak (17 %), cgd in l1.weak (14 %), gds in l1.moderate1 (99 %), id in l1.moderate1 (19 %), cgd in l1.moderate1 (26 %), gds in l1.moderate2 (15 %), cgd in l1.moderate2 (46 %), cgd in l1.strong1 (49 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.1 / 8.4 | 1.9 / 5.1 | 16.7 / 256.9 |
+| l1.moderate1 | 2.8 / 13.7 | 1.6 / 7.3 | 14.8 / 67.5 |
+| l1.moderate2 | 3.4 / 10.0 | 1.6 / 5.9 | 10.8 / 58.0 |
+| l1.strong1 | 3.2 / 8.2 | 1.4 / 7.4 | 5.1 / 15.0 |
+| l2.weak | 2.8 / 11.1 | 1.4 / 4.0 | 6.9 / 23.9 |
+| l2.moderate1 | 1.8 / 4.8 | 1.2 / 5.9 | 5.9 / 14.8 |
+| l2.moderate2 | 1.0 / 4.5 | 1.3 / 6.6 | 6.3 / 21.6 |
+| l2.strong1 | 0.7 / 2.8 | 1.5 / 3.1 | 3.3 / 7.4 |
+| l3.weak | 2.4 / 10.7 | 1.5 / 3.9 | 6.2 / 22.5 |
+| l3.moderate1 | 1.4 / 4.9 | 1.0 / 4.3 | 5.2 / 16.7 |
+| l3.moderate2 | 0.7 / 10.2 | 1.0 / 7.1 | 6.2 / 20.8 |
+| l3.strong1 | 0.5 / 4.2 | 1.1 / 4.0 | 2.9 / 6.9 |
+| l4.weak | 2.3 / 11.6 | 1.1 / 3.7 | 3.3 / 10.4 |
+| l4.moderate1 | 1.0 / 7.7 | 1.1 / 4.0 | 2.6 / 8.7 |
+| l4.moderate2 | 0.7 / 10.7 | 1.0 / 4.3 | 6.0 / 16.3 |
+| l4.strong1 | 0.6 / 6.9 | 0.7 / 2.2 | 2.2 / 6.9 |
+| l5.weak | 2.2 / 11.6 | 1.6 / 6.4 | 6.9 / 40.2 |
+| l5.moderate1 | 0.9 / 8.0 | 1.2 / 4.5 | 4.7 / 12.7 |
+| l5.moderate2 | 0.8 / 16.7 | 1.1 / 4.8 | 6.1 / 17.4 |
+| l5.strong1 | 0.9 / 10.0 | 0.6 / 2.0 | 2.1 / 6.3 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 6.6 | 13.5 | 10.1 | 5.8 | 13.5 | 11.9 | 5.7 | 6.8 | 3.4 | 8.1 | 10.0 | 10.5 |
+| l2 | 9.6 | 6.1 | 5.9 | 5.8 | 10.6 | 10.6 | 8.0 | 8.0 | 4.5 | 5.4 | 4.8 | 4.1 |
+| l3 | 5.0 | 6.3 | 8.3 | 7.2 | 3.7 | 3.6 | 3.0 | 3.9 | 3.6 | 3.4 | 2.4 | 4.3 |
+| l4 | 4.1 | 7.5 | 8.6 | 10.4 | 15.9 | 14.1 | 10.4 | 11.3 | 6.4 | 5.5 | 4.2 | 6.2 |
+| l5 | 6.2 | 4.9 | 5.6 | 10.9 | 15.7 | 13.1 | 7.7 | 9.4 | 5.2 | 5.2 | 5.5 | 7.7 |
+
+11 of 200 models have a mean held-out error above 10 %: gds in l1.weak (11 %), id in l1.weak (22 %), cgd in l1.weak (13 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (17 %), cgd in l1.moderate1 (20 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l4.weak (17 %), gds in l5.weak (13 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1126,34 +2354,69 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | csb | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-## 18 pfet_01v8 at sf_cold
+## 22 pfet_01v8 at ss_cold
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 3.0 / 24.9 | 3.0 / 14.6 | 16.3 / 72.2 | 22.8 / 374.4 | 3.0 / 28.0 | 7.0 / 75.1 | 20.1 / 39.8 | 6.2 / 27.2 | 3.0 / 11.2 | 2.6 / 18.3 |
-| l1.moderate1 | 3.3 / 12.5 | 1.0 / 4.8 | 18.5 / 127.2 | 20.8 / 163.2 | 7.6 / 59.5 | 3.6 / 26.1 | 30.0 / 64.7 | 5.2 / 26.6 | 2.7 / 9.1 | 1.3 / 12.6 |
-| l1.moderate2 | 5.1 / 18.4 | 1.8 / 10.0 | 8.8 / 45.5 | 16.4 / 104.9 | 6.8 / 50.6 | 2.0 / 10.3 | 46.2 / 112.7 | 4.9 / 19.2 | 2.8 / 10.3 | 1.3 / 6.7 |
-| l1.strong1 | 7.3 / 17.6 | 1.3 / 7.9 | 4.9 / 21.7 | 7.1 / 28.8 | 3.3 / 16.3 | 1.5 / 6.7 | 49.6 / 81.9 | 5.7 / 39.8 | 2.9 / 9.5 | 0.7 / 3.0 |
-| l2.weak | 1.3 / 10.8 | 1.9 / 14.4 | 8.7 / 67.8 | 5.6 / 18.3 | 1.0 / 3.9 | 3.3 / 13.0 | 1.8 / 17.0 | 5.1 / 24.1 | 2.1 / 9.1 | 1.0 / 3.5 |
-| l2.moderate1 | 2.9 / 9.6 | 0.6 / 3.5 | 8.5 / 62.5 | 4.3 / 17.0 | 2.0 / 5.9 | 1.3 / 6.3 | 2.6 / 11.1 | 3.9 / 17.7 | 2.4 / 10.2 | 1.1 / 3.4 |
-| l2.moderate2 | 2.0 / 7.9 | 0.6 / 3.1 | 8.2 / 62.2 | 10.2 / 31.7 | 2.6 / 9.2 | 1.1 / 5.7 | 2.9 / 12.2 | 3.7 / 14.3 | 3.0 / 11.2 | 0.8 / 3.5 |
-| l2.strong1 | 1.6 / 6.9 | 0.6 / 2.4 | 4.7 / 28.1 | 2.6 / 9.8 | 1.1 / 4.3 | 0.9 / 2.6 | 2.8 / 10.3 | 3.5 / 13.0 | 3.2 / 11.3 | 0.6 / 2.3 |
-| l3.weak | 0.8 / 7.0 | 3.2 / 12.4 | 4.6 / 21.6 | 6.0 / 19.7 | 1.2 / 5.3 | 3.5 / 11.7 | 1.1 / 23.1 | 4.6 / 25.5 | 2.7 / 10.2 | 1.0 / 4.5 |
-| l3.moderate1 | 2.4 / 8.4 | 0.8 / 3.0 | 3.5 / 12.8 | 4.5 / 17.4 | 1.8 / 3.7 | 1.5 / 4.6 | 0.8 / 16.8 | 3.5 / 15.8 | 1.3 / 3.9 | 0.8 / 2.9 |
-| l3.moderate2 | 4.0 / 8.8 | 0.8 / 4.7 | 3.7 / 22.7 | 10.3 / 27.1 | 2.7 / 13.4 | 1.4 / 7.0 | 1.0 / 21.9 | 3.6 / 14.8 | 1.6 / 6.0 | 0.9 / 3.9 |
-| l3.strong1 | 1.2 / 4.3 | 0.8 / 3.9 | 4.5 / 23.9 | 3.2 / 11.4 | 1.1 / 4.0 | 1.2 / 3.1 | 1.2 / 14.7 | 3.5 / 13.6 | 1.6 / 5.1 | 0.3 / 2.7 |
-| l4.weak | 0.3 / 3.0 | 2.1 / 8.9 | 10.4 / 48.8 | 4.3 / 16.0 | 0.6 / 3.5 | 2.5 / 8.3 | 0.8 / 13.5 | 4.9 / 25.3 | 2.1 / 8.7 | 0.9 / 4.5 |
-| l4.moderate1 | 2.0 / 7.5 | 0.4 / 2.6 | 7.5 / 42.2 | 4.2 / 14.0 | 1.2 / 4.2 | 1.0 / 3.6 | 0.9 / 11.1 | 3.4 / 17.5 | 0.8 / 3.7 | 1.2 / 5.7 |
-| l4.moderate2 | 1.4 / 6.9 | 0.4 / 2.3 | 5.0 / 32.6 | 9.6 / 28.4 | 2.6 / 8.7 | 1.0 / 4.2 | 1.3 / 21.1 | 3.4 / 16.4 | 1.1 / 4.5 | 0.8 / 3.7 |
-| l4.strong1 | 0.7 / 4.5 | 0.9 / 3.9 | 4.8 / 24.5 | 2.4 / 8.0 | 0.9 / 3.2 | 0.3 / 1.0 | 1.3 / 17.8 | 3.3 / 13.0 | 0.9 / 3.9 | 0.1 / 1.0 |
-| l5.weak | 0.3 / 1.3 | 1.5 / 6.5 | 5.8 / 21.7 | 5.6 / 22.7 | 0.6 / 3.4 | 2.9 / 8.3 | 0.8 / 20.6 | 4.0 / 29.0 | 2.4 / 9.7 | 0.8 / 4.4 |
-| l5.moderate1 | 2.0 / 7.5 | 1.0 / 8.9 | 4.8 / 21.4 | 4.9 / 15.1 | 1.2 / 3.6 | 1.2 / 3.9 | 0.9 / 15.5 | 3.1 / 14.9 | 0.7 / 3.5 | 0.6 / 2.9 |
-| l5.moderate2 | 1.6 / 8.5 | 0.4 / 2.9 | 5.2 / 33.6 | 9.7 / 30.8 | 2.7 / 12.4 | 1.0 / 4.5 | 1.5 / 27.2 | 3.3 / 14.1 | 0.9 / 3.8 | 0.9 / 3.6 |
-| l5.strong1 | 1.3 / 3.4 | 0.7 / 3.3 | 4.3 / 20.2 | 2.0 / 6.3 | 0.9 / 3.6 | 0.4 / 1.1 | 1.5 / 23.5 | 3.3 / 12.6 | 0.7 / 2.4 | 0.1 / 0.8 |
+| l1.weak | 2.4 / 22.2 | 2.8 / 17.8 | 17.2 / 543.0 | 16.4 / 180.0 | 2.4 / 18.4 | 6.0 / 59.8 | 10.2 / 23.9 | 3.5 / 14.5 | 2.7 / 10.8 | 3.0 / 17.6 |
+| l1.moderate1 | 3.2 / 18.2 | 1.0 / 6.1 | 26.3 / 1338.5 | 16.5 / 178.0 | 6.7 / 52.4 | 3.2 / 24.2 | 15.5 / 38.3 | 2.3 / 13.7 | 2.5 / 12.6 | 2.1 / 9.4 |
+| l1.moderate2 | 3.1 / 13.5 | 2.3 / 8.9 | 8.3 / 50.6 | 11.0 / 91.3 | 5.0 / 32.5 | 2.2 / 13.2 | 21.1 / 79.0 | 2.0 / 8.3 | 2.4 / 31.5 | 1.0 / 5.8 |
+| l1.strong1 | 4.3 / 15.5 | 1.5 / 7.8 | 4.5 / 31.6 | 5.2 / 30.9 | 2.8 / 13.3 | 1.8 / 6.8 | 23.3 / 51.1 | 1.9 / 5.7 | 2.3 / 12.7 | 0.6 / 2.2 |
+| l2.weak | 1.3 / 7.4 | 2.2 / 13.7 | 9.8 / 52.4 | 4.9 / 20.0 | 1.2 / 6.2 | 3.1 / 16.9 | 1.4 / 16.6 | 2.9 / 22.6 | 2.5 / 11.2 | 1.5 / 10.4 |
+| l2.moderate1 | 2.6 / 10.5 | 0.7 / 6.2 | 10.7 / 51.4 | 4.5 / 23.9 | 1.8 / 8.9 | 1.5 / 6.7 | 2.0 / 10.8 | 1.6 / 11.4 | 2.3 / 10.5 | 1.1 / 6.9 |
+| l2.moderate2 | 2.0 / 5.7 | 0.8 / 5.8 | 7.5 / 48.6 | 7.2 / 26.2 | 2.8 / 12.1 | 1.3 / 6.3 | 2.5 / 17.3 | 0.9 / 7.7 | 2.3 / 9.4 | 0.9 / 5.8 |
+| l2.strong1 | 1.3 / 5.4 | 0.8 / 7.0 | 5.8 / 37.5 | 3.4 / 9.9 | 1.8 / 6.2 | 0.7 / 3.3 | 2.8 / 24.5 | 0.4 / 4.1 | 2.3 / 9.5 | 0.9 / 4.0 |
+| l3.weak | 1.2 / 5.9 | 3.2 / 14.0 | 6.2 / 38.9 | 4.9 / 31.7 | 1.1 / 6.4 | 3.7 / 58.7 | 0.9 / 29.9 | 2.6 / 23.6 | 2.4 / 9.4 | 1.3 / 8.4 |
+| l3.moderate1 | 2.4 / 15.4 | 0.7 / 3.7 | 7.4 / 45.6 | 4.2 / 20.4 | 0.8 / 3.7 | 1.7 / 7.9 | 0.8 / 27.3 | 1.6 / 24.5 | 1.5 / 8.1 | 1.0 / 6.5 |
+| l3.moderate2 | 3.5 / 8.8 | 0.6 / 4.7 | 5.4 / 30.8 | 7.0 / 23.2 | 2.8 / 9.9 | 1.4 / 5.6 | 1.1 / 26.7 | 0.9 / 13.0 | 1.3 / 7.1 | 0.9 / 4.5 |
+| l3.strong1 | 1.4 / 4.9 | 1.3 / 8.2 | 5.2 / 26.2 | 3.2 / 9.2 | 2.2 / 8.1 | 0.5 / 3.1 | 1.1 / 22.5 | 0.5 / 10.7 | 1.4 / 9.6 | 0.9 / 4.2 |
+| l4.weak | 0.8 / 7.1 | 2.5 / 12.9 | 13.3 / 52.2 | 4.6 / 133.3 | 0.7 / 8.7 | 4.0 / 19.2 | 1.1 / 27.7 | 2.1 / 20.6 | 3.0 / 13.9 | 1.3 / 7.0 |
+| l4.moderate1 | 2.4 / 6.8 | 0.7 / 3.1 | 12.0 / 53.6 | 4.9 / 28.3 | 1.5 / 11.5 | 1.8 / 7.6 | 0.8 / 18.7 | 1.2 / 15.5 | 1.5 / 6.5 | 1.0 / 5.4 |
+| l4.moderate2 | 2.4 / 7.3 | 0.9 / 4.6 | 7.0 / 45.4 | 6.9 / 25.6 | 3.1 / 12.6 | 1.3 / 4.8 | 1.2 / 24.7 | 1.0 / 14.4 | 1.6 / 5.2 | 1.0 / 3.8 |
+| l4.strong1 | 1.0 / 4.8 | 1.6 / 6.9 | 4.8 / 28.7 | 2.4 / 8.0 | 1.4 / 5.8 | 0.5 / 1.9 | 1.2 / 15.7 | 0.7 / 13.4 | 1.2 / 3.7 | 0.2 / 1.8 |
+| l5.weak | 1.5 / 6.8 | 3.0 / 12.9 | 7.5 / 33.4 | 4.9 / 41.2 | 0.7 / 9.3 | 3.6 / 18.8 | 0.8 / 71.9 | 1.9 / 25.0 | 2.8 / 15.8 | 1.5 / 9.8 |
+| l5.moderate1 | 2.5 / 8.1 | 0.8 / 5.8 | 7.0 / 30.7 | 4.4 / 33.9 | 1.4 / 10.3 | 1.5 / 7.4 | 1.1 / 29.6 | 1.0 / 18.4 | 1.3 / 7.6 | 1.1 / 6.3 |
+| l5.moderate2 | 2.8 / 10.0 | 0.8 / 5.6 | 7.3 / 42.0 | 6.8 / 25.0 | 2.6 / 10.9 | 1.2 / 4.6 | 1.8 / 32.5 | 1.2 / 20.7 | 1.0 / 5.5 | 0.9 / 4.3 |
+| l5.strong1 | 1.0 / 4.6 | 0.7 / 4.3 | 6.2 / 23.7 | 2.3 / 9.1 | 1.1 / 5.2 | 0.9 / 3.2 | 1.6 / 30.0 | 1.2 / 22.3 | 0.7 / 3.1 | 0.6 / 2.6 |
 
-12 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (16 %), id in l1.weak (23 %), cgd in l1.weak (20 %), gds in l1.moderate1 (19 %), id in l1.moderate1 (21 %), cgd in l1.moderate1 (30 %), id in l1.moderate2 (16 %), cgd in l1.moderate2 (46 %), cgd in l1.strong1 (50 %), id in l2.moderate2 (10 %), id in l3.moderate2 (10 %), gds in l4.weak (10 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.9 / 11.2 | 1.8 / 6.2 | 13.2 / 67.2 |
+| l1.moderate1 | 2.3 / 9.7 | 1.6 / 12.6 | 11.5 / 56.4 |
+| l1.moderate2 | 2.2 / 6.8 | 1.3 / 5.2 | 9.5 / 51.3 |
+| l1.strong1 | 2.0 / 5.7 | 1.2 / 6.9 | 4.2 / 23.5 |
+| l2.weak | 3.1 / 13.6 | 1.5 / 6.6 | 3.0 / 14.7 |
+| l2.moderate1 | 1.7 / 6.3 | 1.1 / 4.9 | 3.1 / 17.2 |
+| l2.moderate2 | 1.0 / 5.9 | 1.1 / 6.1 | 6.8 / 23.0 |
+| l2.strong1 | 0.5 / 4.1 | 1.1 / 5.2 | 2.8 / 8.8 |
+| l3.weak | 3.1 / 11.4 | 1.5 / 6.8 | 3.0 / 9.4 |
+| l3.moderate1 | 1.8 / 7.9 | 0.9 / 4.0 | 2.3 / 12.8 |
+| l3.moderate2 | 1.0 / 9.2 | 0.9 / 3.7 | 6.3 / 21.5 |
+| l3.strong1 | 0.7 / 5.0 | 0.8 / 5.5 | 2.8 / 8.3 |
+| l4.weak | 2.4 / 15.3 | 1.8 / 5.2 | 4.3 / 28.2 |
+| l4.moderate1 | 1.2 / 15.5 | 1.0 / 3.9 | 4.3 / 18.5 |
+| l4.moderate2 | 1.6 / 11.6 | 0.9 / 3.4 | 6.6 / 20.4 |
+| l4.strong1 | 0.8 / 13.4 | 0.8 / 2.6 | 2.5 / 8.0 |
+| l5.weak | 1.9 / 17.4 | 2.3 / 10.3 | 3.4 / 15.2 |
+| l5.moderate1 | 1.0 / 10.3 | 1.0 / 3.5 | 3.8 / 12.8 |
+| l5.moderate2 | 1.6 / 14.5 | 0.8 / 3.9 | 6.4 / 19.5 |
+| l5.strong1 | 1.3 / 10.1 | 0.5 / 1.5 | 2.5 / 8.2 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 12.3 | 15.3 | 53.8 | 8.8 | 11.7 | 9.9 | 4.9 | 5.4 | 4.4 | 8.4 | 11.1 | 10.6 |
+| l2 | 12.1 | 5.9 | 19.4 | 6.2 | 9.2 | 9.1 | 9.1 | 8.2 | 4.9 | 6.0 | 5.6 | 5.1 |
+| l3 | 11.9 | 3.7 | 11.7 | 7.8 | 5.1 | 5.1 | 2.9 | 5.4 | 4.1 | 3.7 | 2.8 | 4.6 |
+| l4 | 5.7 | 8.9 | 5.3 | 10.0 | 16.1 | 13.8 | 11.5 | 11.2 | 6.8 | 6.4 | 3.6 | 4.7 |
+| l5 | 5.5 | 4.9 | 10.4 | 8.2 | 9.5 | 6.7 | 7.9 | 7.6 | 5.7 | 4.9 | 5.2 | 6.8 |
+
+12 of 200 models have a mean held-out error above 10 %: gds in l1.weak (17 %), id in l1.weak (16 %), cgd in l1.weak (10 %), gds in l1.moderate1 (26 %), id in l1.moderate1 (16 %), cgd in l1.moderate1 (15 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (21 %), cgd in l1.strong1 (23 %), gds in l2.moderate1 (11 %), gds in l4.weak (13 %), gds in l4.moderate1 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1210,34 +2473,69 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | csb | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-## 19 pfet_01v8 at sf_hot
+## 23 pfet_01v8 at ss_hot
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.4 / 15.4 | 4.3 / 22.7 | 9.1 / 54.4 | 21.4 / 463.3 | 2.4 / 19.0 | 6.2 / 57.3 | 15.7 / 30.7 | 5.7 / 24.8 | 3.2 / 11.9 | 2.3 / 12.9 |
-| l1.moderate1 | 2.4 / 11.6 | 0.9 / 3.3 | 12.9 / 48.7 | 15.9 / 183.8 | 7.1 / 51.2 | 2.1 / 31.1 | 24.6 / 57.3 | 5.1 / 22.2 | 3.2 / 9.6 | 1.8 / 13.3 |
-| l1.moderate2 | 5.3 / 15.5 | 2.2 / 8.2 | 6.6 / 27.8 | 12.8 / 102.5 | 5.6 / 47.1 | 1.7 / 13.7 | 44.3 / 123.8 | 5.5 / 20.0 | 3.3 / 9.4 | 1.7 / 9.3 |
-| l1.strong1 | 6.9 / 17.5 | 1.7 / 9.8 | 4.0 / 22.4 | 5.8 / 29.4 | 3.9 / 16.8 | 1.3 / 5.7 | 49.3 / 81.9 | 5.4 / 19.6 | 3.2 / 13.2 | 0.7 / 2.8 |
-| l2.weak | 1.2 / 10.3 | 1.9 / 20.9 | 9.0 / 67.9 | 5.2 / 24.2 | 1.1 / 5.3 | 1.7 / 7.3 | 1.2 / 18.3 | 4.8 / 20.3 | 2.4 / 9.0 | 1.1 / 5.4 |
-| l2.moderate1 | 2.0 / 8.3 | 0.5 / 4.3 | 8.8 / 52.9 | 3.7 / 15.1 | 2.0 / 5.4 | 1.1 / 5.8 | 1.8 / 18.2 | 4.3 / 18.9 | 2.7 / 17.5 | 0.6 / 3.1 |
-| l2.moderate2 | 2.1 / 9.0 | 0.8 / 3.6 | 5.8 / 53.9 | 7.9 / 27.5 | 2.3 / 9.4 | 1.3 / 5.9 | 2.6 / 13.9 | 3.7 / 14.7 | 3.0 / 10.8 | 0.9 / 3.9 |
-| l2.strong1 | 1.7 / 5.1 | 0.6 / 3.6 | 3.7 / 23.3 | 2.8 / 11.9 | 1.3 / 6.7 | 0.8 / 3.0 | 2.8 / 14.4 | 3.7 / 13.2 | 3.4 / 9.2 | 0.7 / 2.4 |
-| l3.weak | 1.2 / 5.2 | 1.8 / 10.7 | 5.0 / 17.6 | 4.9 / 20.8 | 1.3 / 5.5 | 1.7 / 6.4 | 0.5 / 13.1 | 4.8 / 23.7 | 2.4 / 8.6 | 1.0 / 4.4 |
-| l3.moderate1 | 2.7 / 7.9 | 0.5 / 3.3 | 5.0 / 21.5 | 3.9 / 14.2 | 1.2 / 5.3 | 0.9 / 3.7 | 0.8 / 23.0 | 3.8 / 15.3 | 1.6 / 6.3 | 0.9 / 3.3 |
-| l3.moderate2 | 2.1 / 11.2 | 0.6 / 4.7 | 5.2 / 24.6 | 8.5 / 25.9 | 2.5 / 11.1 | 1.6 / 4.6 | 1.0 / 21.2 | 3.9 / 15.0 | 1.8 / 5.8 | 0.8 / 3.6 |
-| l3.strong1 | 1.3 / 4.7 | 0.8 / 4.3 | 4.2 / 22.5 | 2.2 / 7.9 | 1.4 / 5.7 | 1.2 / 3.0 | 1.5 / 14.7 | 3.6 / 13.4 | 2.0 / 5.9 | 0.4 / 2.4 |
-| l4.weak | 0.4 / 2.3 | 1.5 / 4.3 | 10.0 / 65.4 | 3.2 / 50.5 | 0.6 / 2.8 | 1.2 / 5.2 | 0.5 / 10.1 | 4.9 / 23.9 | 1.2 / 8.2 | 0.8 / 3.3 |
-| l4.moderate1 | 2.2 / 6.6 | 0.2 / 2.1 | 6.7 / 46.3 | 2.6 / 10.0 | 1.0 / 3.3 | 0.9 / 3.9 | 0.7 / 11.9 | 3.4 / 15.3 | 0.9 / 3.3 | 0.7 / 3.2 |
-| l4.moderate2 | 1.6 / 12.6 | 0.4 / 3.2 | 5.7 / 23.5 | 7.2 / 26.5 | 2.0 / 7.5 | 1.2 / 7.1 | 1.2 / 24.8 | 3.5 / 13.9 | 1.3 / 4.7 | 0.9 / 3.4 |
-| l4.strong1 | 0.7 / 4.5 | 0.5 / 3.3 | 6.1 / 20.4 | 1.8 / 8.1 | 1.1 / 3.7 | 0.3 / 1.1 | 1.2 / 12.5 | 3.5 / 12.9 | 1.2 / 5.2 | 0.2 / 0.9 |
-| l5.weak | 0.2 / 1.5 | 1.5 / 4.4 | 9.7 / 80.2 | 4.9 / 18.1 | 0.7 / 3.3 | 1.7 / 7.8 | 0.6 / 16.6 | 3.9 / 19.1 | 1.5 / 7.8 | 1.0 / 3.8 |
-| l5.moderate1 | 2.2 / 6.3 | 0.3 / 2.7 | 7.1 / 49.0 | 3.6 / 9.2 | 1.3 / 3.4 | 1.0 / 4.4 | 0.8 / 14.2 | 3.4 / 15.0 | 0.9 / 5.5 | 0.7 / 3.7 |
-| l5.moderate2 | 1.8 / 6.7 | 0.6 / 4.5 | 5.1 / 31.7 | 7.6 / 21.0 | 2.1 / 8.3 | 1.3 / 4.5 | 1.5 / 31.5 | 3.5 / 25.5 | 1.1 / 4.6 | 0.9 / 4.0 |
-| l5.strong1 | 0.8 / 3.6 | 0.9 / 4.9 | 4.3 / 25.2 | 2.0 / 6.3 | 1.1 / 4.5 | 0.7 / 1.7 | 1.8 / 26.3 | 3.4 / 13.2 | 0.7 / 2.9 | 0.5 / 1.9 |
+| l1.weak | 2.5 / 15.8 | 4.8 / 37.9 | 12.4 / 48.8 | 14.7 / 215.5 | 2.1 / 14.4 | 4.9 / 42.4 | 8.9 / 20.2 | 2.7 / 15.5 | 3.0 / 13.0 | 3.8 / 29.0 |
+| l1.moderate1 | 2.4 / 15.6 | 1.0 / 6.5 | 11.7 / 87.1 | 12.0 / 137.1 | 5.6 / 32.2 | 2.3 / 20.7 | 12.9 / 35.0 | 2.1 / 9.1 | 2.8 / 13.5 | 2.1 / 10.6 |
+| l1.moderate2 | 3.6 / 14.7 | 1.3 / 6.9 | 7.7 / 51.7 | 9.6 / 94.7 | 5.1 / 38.1 | 1.8 / 10.0 | 20.2 / 47.5 | 1.9 / 39.1 | 2.6 / 12.4 | 1.2 / 6.9 |
+| l1.strong1 | 4.5 / 15.4 | 0.9 / 9.0 | 4.3 / 41.3 | 4.6 / 26.3 | 3.4 / 15.4 | 1.5 / 6.9 | 22.4 / 50.1 | 1.8 / 5.1 | 2.5 / 12.9 | 0.8 / 2.7 |
+| l2.weak | 2.2 / 7.9 | 1.8 / 16.9 | 10.9 / 57.2 | 5.7 / 28.7 | 1.3 / 6.6 | 2.6 / 15.4 | 0.9 / 12.5 | 2.4 / 10.9 | 2.4 / 10.1 | 1.7 / 18.6 |
+| l2.moderate1 | 2.0 / 9.4 | 0.4 / 4.7 | 10.3 / 49.0 | 4.7 / 25.5 | 2.0 / 7.1 | 1.6 / 10.6 | 1.7 / 11.5 | 1.7 / 6.4 | 2.4 / 11.2 | 1.3 / 7.6 |
+| l2.moderate2 | 2.1 / 7.0 | 0.6 / 4.2 | 6.0 / 32.8 | 5.9 / 25.1 | 2.4 / 12.7 | 1.4 / 6.8 | 2.5 / 20.7 | 0.9 / 8.0 | 2.4 / 9.7 | 1.0 / 5.8 |
+| l2.strong1 | 1.6 / 6.6 | 0.8 / 3.9 | 4.0 / 26.1 | 3.5 / 13.9 | 1.8 / 9.9 | 0.6 / 2.9 | 2.4 / 20.4 | 0.4 / 4.6 | 2.5 / 9.3 | 1.0 / 4.3 |
+| l3.weak | 1.9 / 7.3 | 1.9 / 10.1 | 5.7 / 33.2 | 5.9 / 32.3 | 1.2 / 6.3 | 2.4 / 14.3 | 0.4 / 15.9 | 2.2 / 13.6 | 2.1 / 11.9 | 1.1 / 8.8 |
+| l3.moderate1 | 2.5 / 10.2 | 0.4 / 4.6 | 4.8 / 29.2 | 4.6 / 19.6 | 1.5 / 5.4 | 1.4 / 10.4 | 0.6 / 14.4 | 1.4 / 9.4 | 1.7 / 8.8 | 0.9 / 7.7 |
+| l3.moderate2 | 2.1 / 9.1 | 0.4 / 4.1 | 5.9 / 41.2 | 6.1 / 28.2 | 2.4 / 14.7 | 1.6 / 7.1 | 0.9 / 28.9 | 0.8 / 10.6 | 1.4 / 8.1 | 1.0 / 5.3 |
+| l3.strong1 | 1.7 / 6.6 | 0.6 / 4.2 | 5.9 / 41.0 | 3.2 / 22.8 | 2.1 / 8.9 | 0.8 / 3.5 | 1.2 / 37.6 | 0.4 / 7.2 | 1.3 / 5.0 | 0.4 / 3.2 |
+| l4.weak | 0.8 / 5.4 | 1.7 / 5.9 | 15.3 / 67.8 | 2.8 / 32.0 | 0.6 / 4.9 | 1.4 / 10.5 | 0.4 / 13.5 | 2.4 / 10.8 | 2.0 / 10.5 | 0.7 / 4.1 |
+| l4.moderate1 | 2.4 / 8.5 | 0.6 / 4.2 | 16.3 / 68.0 | 2.0 / 11.2 | 0.7 / 3.3 | 1.4 / 5.2 | 0.5 / 17.9 | 1.1 / 10.3 | 1.3 / 6.7 | 0.6 / 3.3 |
+| l4.moderate2 | 1.5 / 9.2 | 0.5 / 3.1 | 5.7 / 47.4 | 6.3 / 24.7 | 2.1 / 7.1 | 1.3 / 6.7 | 0.9 / 21.2 | 0.8 / 15.0 | 1.3 / 5.8 | 0.8 / 3.9 |
+| l4.strong1 | 0.9 / 4.5 | 1.0 / 4.0 | 5.9 / 30.1 | 3.0 / 11.0 | 1.5 / 9.1 | 0.5 / 2.3 | 1.1 / 20.7 | 0.5 / 11.6 | 1.3 / 5.8 | 0.7 / 2.2 |
+| l5.weak | 1.5 / 4.8 | 2.3 / 13.2 | 14.4 / 73.2 | 9.0 / 56.3 | 0.8 / 6.5 | 2.3 / 8.6 | 0.6 / 12.2 | 1.8 / 12.6 | 2.0 / 8.9 | 1.0 / 6.0 |
+| l5.moderate1 | 2.4 / 7.3 | 0.7 / 4.3 | 11.4 / 57.4 | 3.0 / 11.9 | 1.6 / 8.3 | 1.6 / 6.0 | 0.9 / 18.2 | 0.9 / 14.3 | 1.4 / 6.8 | 1.1 / 4.4 |
+| l5.moderate2 | 1.2 / 7.1 | 0.6 / 3.6 | 6.8 / 40.7 | 6.1 / 27.3 | 2.7 / 11.6 | 1.6 / 5.5 | 1.4 / 41.0 | 0.7 / 23.0 | 1.4 / 6.5 | 0.9 / 4.4 |
+| l5.strong1 | 0.6 / 3.8 | 0.9 / 5.6 | 6.2 / 31.4 | 2.1 / 8.9 | 1.8 / 18.1 | 1.0 / 3.4 | 2.0 / 41.6 | 0.9 / 14.2 | 0.8 / 3.2 | 0.9 / 2.7 |
 
-9 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: id in l1.weak (21 %), cgd in l1.weak (16 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (16 %), cgd in l1.moderate1 (25 %), id in l1.moderate2 (13 %), cgd in l1.moderate2 (44 %), cgd in l1.strong1 (49 %), gds in l4.weak (10 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 2.8 / 11.5 | 1.9 / 6.2 | 11.7 / 132.0 |
+| l1.moderate1 | 2.3 / 7.7 | 1.7 / 4.5 | 9.9 / 54.9 |
+| l1.moderate2 | 2.0 / 6.4 | 1.4 / 5.1 | 8.5 / 55.5 |
+| l1.strong1 | 1.9 / 4.8 | 1.4 / 4.7 | 4.2 / 21.1 |
+| l2.weak | 2.5 / 10.6 | 1.4 / 5.5 | 5.9 / 22.1 |
+| l2.moderate1 | 1.8 / 5.3 | 1.3 / 5.4 | 3.9 / 13.5 |
+| l2.moderate2 | 1.0 / 8.0 | 1.3 / 6.1 | 6.0 / 25.0 |
+| l2.strong1 | 0.6 / 3.0 | 1.3 / 3.5 | 3.4 / 9.2 |
+| l3.weak | 2.4 / 12.8 | 1.6 / 4.8 | 5.6 / 19.8 |
+| l3.moderate1 | 1.4 / 5.2 | 1.3 / 5.2 | 4.5 / 13.2 |
+| l3.moderate2 | 0.8 / 7.6 | 0.9 / 5.5 | 6.2 / 26.9 |
+| l3.strong1 | 0.5 / 3.2 | 1.1 / 3.1 | 3.4 / 16.2 |
+| l4.weak | 3.3 / 8.2 | 1.4 / 4.5 | 2.5 / 9.3 |
+| l4.moderate1 | 1.0 / 5.9 | 0.8 / 3.7 | 2.0 / 8.1 |
+| l4.moderate2 | 0.9 / 15.0 | 0.9 / 4.6 | 6.5 / 18.8 |
+| l4.strong1 | 0.7 / 7.7 | 1.0 / 2.6 | 2.9 / 8.0 |
+| l5.weak | 1.8 / 9.2 | 1.6 / 5.5 | 8.2 / 33.1 |
+| l5.moderate1 | 0.9 / 10.5 | 1.0 / 4.7 | 2.6 / 11.5 |
+| l5.moderate2 | 0.7 / 19.3 | 1.2 / 4.0 | 6.1 / 22.5 |
+| l5.strong1 | 0.9 / 13.1 | 0.7 / 2.0 | 2.2 / 7.5 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 5.7 | 8.5 | 24.0 | 7.1 | 12.3 | 9.5 | 5.5 | 4.3 | 3.5 | 8.3 | 9.8 | 8.6 |
+| l2 | 9.3 | 8.1 | 13.5 | 5.2 | 9.1 | 9.1 | 8.1 | 8.3 | 5.1 | 5.4 | 5.0 | 4.8 |
+| l3 | 8.3 | 3.8 | 11.6 | 8.1 | 4.5 | 4.2 | 3.0 | 4.5 | 3.8 | 4.7 | 3.3 | 6.5 |
+| l4 | 4.9 | 10.3 | 10.5 | 12.5 | 17.4 | 14.9 | 12.1 | 11.6 | 7.4 | 6.6 | 4.4 | 5.0 |
+| l5 | 6.6 | 5.9 | 7.9 | 12.5 | 17.0 | 14.6 | 8.2 | 11.3 | 6.7 | 5.5 | 6.4 | 7.5 |
+
+13 of 200 models have a mean held-out error above 10 %: gds in l1.weak (12 %), id in l1.weak (15 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (12 %), cgd in l1.moderate1 (13 %), cgd in l1.moderate2 (20 %), cgd in l1.strong1 (22 %), gds in l2.weak (11 %), gds in l2.moderate1 (10 %), gds in l4.weak (15 %), gds in l4.moderate1 (16 %), gds in l5.weak (14 %), gds in l5.moderate1 (11 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1294,34 +2592,69 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | csb | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-## 20 pfet_01v8 at ss_cold
+## 24 pfet_01v8 at tt_cold
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.8 / 13.2 | 2.6 / 12.1 | 22.7 / 197.6 | 18.1 / 210.9 | 2.5 / 18.6 | 6.5 / 57.1 | 13.4 / 27.8 | 6.0 / 26.9 | 2.8 / 9.5 | 2.6 / 15.1 |
-| l1.moderate1 | 3.1 / 13.3 | 1.1 / 6.1 | 17.8 / 68.4 | 16.1 / 135.8 | 6.8 / 43.8 | 2.7 / 20.2 | 19.2 / 42.3 | 4.5 / 17.6 | 2.7 / 9.0 | 1.8 / 10.2 |
-| l1.moderate2 | 4.8 / 15.1 | 1.5 / 7.7 | 8.4 / 52.0 | 14.8 / 77.2 | 5.2 / 32.2 | 1.5 / 7.0 | 26.9 / 53.0 | 4.6 / 19.8 | 3.0 / 9.1 | 1.3 / 5.8 |
-| l1.strong1 | 6.1 / 15.7 | 1.5 / 8.6 | 3.4 / 20.8 | 5.8 / 21.1 | 3.8 / 10.2 | 1.2 / 4.7 | 27.6 / 53.0 | 4.2 / 17.0 | 3.3 / 16.5 | 0.9 / 2.5 |
-| l2.weak | 0.9 / 4.5 | 2.0 / 20.1 | 8.1 / 57.3 | 5.1 / 13.7 | 0.8 / 4.1 | 2.6 / 9.0 | 1.5 / 17.0 | 5.5 / 25.8 | 2.1 / 9.3 | 0.9 / 4.4 |
-| l2.moderate1 | 2.9 / 13.3 | 1.8 / 7.2 | 9.1 / 53.4 | 4.3 / 16.7 | 1.9 / 4.7 | 1.2 / 6.2 | 1.6 / 5.5 | 3.7 / 15.6 | 2.4 / 9.8 | 1.1 / 3.1 |
-| l2.moderate2 | 2.3 / 7.7 | 0.5 / 3.0 | 6.9 / 55.4 | 10.2 / 27.1 | 2.6 / 9.5 | 1.2 / 5.2 | 2.5 / 11.5 | 3.6 / 14.8 | 3.3 / 10.0 | 0.8 / 4.6 |
-| l2.strong1 | 1.5 / 6.4 | 0.4 / 3.3 | 4.0 / 29.2 | 3.2 / 10.9 | 1.2 / 4.3 | 0.7 / 3.1 | 2.2 / 9.9 | 3.6 / 13.7 | 3.6 / 10.7 | 0.5 / 2.1 |
-| l3.weak | 0.7 / 4.3 | 2.9 / 12.0 | 6.5 / 39.3 | 5.5 / 29.8 | 1.1 / 4.6 | 4.5 / 15.6 | 0.9 / 25.9 | 5.2 / 23.6 | 2.6 / 9.7 | 1.0 / 6.8 |
-| l3.moderate1 | 2.6 / 12.3 | 1.1 / 4.7 | 4.3 / 18.0 | 5.1 / 20.3 | 1.3 / 5.0 | 1.9 / 7.2 | 0.8 / 10.6 | 3.6 / 15.7 | 1.4 / 3.9 | 0.9 / 3.4 |
-| l3.moderate2 | 4.5 / 9.5 | 0.8 / 4.5 | 4.8 / 33.0 | 9.9 / 31.7 | 2.7 / 8.2 | 1.5 / 4.2 | 1.0 / 18.3 | 3.7 / 14.2 | 1.6 / 5.1 | 0.7 / 3.8 |
-| l3.strong1 | 1.9 / 6.9 | 0.9 / 5.6 | 3.5 / 22.8 | 3.7 / 11.6 | 1.4 / 3.9 | 1.3 / 3.4 | 1.1 / 12.5 | 3.5 / 13.3 | 1.5 / 12.7 | 0.3 / 1.8 |
-| l4.weak | 0.5 / 2.6 | 2.1 / 10.8 | 10.9 / 51.4 | 4.0 / 18.4 | 0.7 / 3.5 | 2.5 / 9.5 | 0.8 / 25.6 | 4.5 / 29.4 | 2.3 / 9.1 | 0.8 / 3.0 |
-| l4.moderate1 | 2.1 / 9.7 | 0.5 / 3.8 | 8.4 / 44.0 | 3.5 / 12.5 | 1.3 / 3.6 | 1.0 / 3.6 | 0.8 / 12.0 | 3.3 / 15.3 | 0.8 / 3.9 | 0.6 / 3.0 |
-| l4.moderate2 | 1.9 / 7.2 | 0.5 / 5.4 | 5.1 / 25.4 | 9.7 / 32.7 | 2.5 / 8.9 | 1.0 / 3.4 | 1.2 / 23.3 | 3.4 / 15.5 | 1.2 / 4.8 | 0.7 / 4.1 |
-| l4.strong1 | 0.6 / 5.7 | 1.5 / 5.6 | 5.8 / 31.8 | 1.9 / 7.4 | 1.1 / 3.9 | 0.9 / 3.2 | 1.2 / 16.6 | 3.4 / 12.9 | 1.0 / 4.1 | 0.1 / 0.9 |
-| l5.weak | 0.6 / 7.6 | 2.5 / 14.4 | 6.3 / 22.9 | 5.2 / 22.8 | 0.6 / 3.5 | 4.3 / 16.0 | 0.9 / 28.2 | 4.1 / 25.9 | 2.7 / 12.7 | 1.0 / 5.9 |
-| l5.moderate1 | 2.4 / 8.8 | 0.7 / 6.2 | 5.4 / 24.3 | 5.3 / 19.7 | 1.4 / 3.0 | 1.0 / 3.7 | 1.0 / 16.4 | 3.1 / 14.4 | 0.8 / 2.6 | 1.0 / 5.0 |
-| l5.moderate2 | 2.7 / 7.6 | 0.4 / 3.4 | 4.9 / 23.3 | 9.3 / 28.0 | 2.7 / 9.4 | 1.3 / 3.8 | 2.1 / 31.1 | 3.3 / 17.8 | 0.9 / 3.6 | 0.9 / 5.0 |
-| l5.strong1 | 1.5 / 4.7 | 0.6 / 4.3 | 5.5 / 27.6 | 2.1 / 6.1 | 0.9 / 3.4 | 0.5 / 1.2 | 2.0 / 19.9 | 3.2 / 12.4 | 0.7 / 2.5 | 0.2 / 1.4 |
+| l1.weak | 2.5 / 24.2 | 3.2 / 23.7 | 17.2 / 107.4 | 22.4 / 383.3 | 3.2 / 20.2 | 7.9 / 80.3 | 15.2 / 37.0 | 3.3 / 16.4 | 2.7 / 10.8 | 2.8 / 21.2 |
+| l1.moderate1 | 3.0 / 20.7 | 1.2 / 6.0 | 21.7 / 134.3 | 21.6 / 340.3 | 9.1 / 59.2 | 3.8 / 24.8 | 25.6 / 61.9 | 3.0 / 10.3 | 2.7 / 11.3 | 2.1 / 8.5 |
+| l1.moderate2 | 3.5 / 16.3 | 2.7 / 8.8 | 10.4 / 92.4 | 11.7 / 142.0 | 5.7 / 51.6 | 2.4 / 13.8 | 41.5 / 164.9 | 3.1 / 9.5 | 2.4 / 11.4 | 1.0 / 5.2 |
+| l1.strong1 | 5.7 / 19.3 | 1.5 / 8.6 | 5.0 / 28.7 | 5.6 / 36.2 | 3.2 / 16.9 | 1.8 / 6.7 | 44.9 / 104.1 | 3.2 / 9.0 | 2.4 / 13.0 | 0.5 / 2.0 |
+| l2.weak | 0.9 / 7.8 | 2.5 / 15.1 | 9.0 / 57.4 | 4.5 / 16.4 | 1.1 / 5.7 | 2.8 / 11.3 | 1.4 / 8.8 | 3.0 / 14.6 | 2.4 / 9.0 | 1.2 / 6.8 |
+| l2.moderate1 | 2.6 / 8.0 | 0.6 / 2.6 | 11.4 / 59.9 | 4.3 / 20.4 | 1.5 / 5.2 | 1.3 / 6.0 | 2.7 / 12.4 | 1.7 / 9.6 | 2.4 / 9.1 | 0.9 / 4.1 |
+| l2.moderate2 | 1.9 / 6.1 | 0.8 / 3.6 | 6.4 / 47.6 | 7.0 / 27.2 | 2.5 / 10.7 | 1.3 / 6.3 | 2.7 / 15.3 | 1.0 / 7.1 | 2.4 / 10.1 | 0.9 / 3.8 |
+| l2.strong1 | 1.1 / 6.2 | 0.9 / 5.0 | 4.2 / 21.7 | 3.4 / 11.6 | 1.6 / 7.0 | 1.3 / 3.8 | 3.2 / 15.5 | 0.4 / 5.4 | 2.3 / 10.0 | 0.8 / 2.7 |
+| l3.weak | 0.8 / 5.6 | 2.8 / 10.4 | 4.7 / 28.8 | 3.7 / 26.9 | 1.0 / 6.3 | 3.3 / 10.1 | 0.7 / 32.3 | 2.7 / 25.2 | 2.8 / 12.0 | 1.0 / 5.9 |
+| l3.moderate1 | 2.3 / 8.0 | 0.6 / 3.6 | 6.3 / 42.4 | 3.1 / 22.3 | 0.7 / 3.2 | 1.5 / 4.7 | 0.7 / 11.1 | 1.4 / 10.9 | 1.3 / 5.9 | 0.9 / 5.3 |
+| l3.moderate2 | 2.0 / 7.0 | 0.5 / 3.0 | 4.5 / 25.0 | 7.0 / 21.7 | 2.8 / 11.5 | 1.3 / 4.4 | 0.9 / 19.5 | 0.9 / 12.8 | 1.3 / 5.5 | 0.8 / 3.7 |
+| l3.strong1 | 1.4 / 4.7 | 1.0 / 5.5 | 3.9 / 17.8 | 3.8 / 11.7 | 2.1 / 7.1 | 0.5 / 2.1 | 0.9 / 19.4 | 0.7 / 6.8 | 1.3 / 5.7 | 0.8 / 3.0 |
+| l4.weak | 0.7 / 4.5 | 2.4 / 9.7 | 13.3 / 52.8 | 4.5 / 25.0 | 0.6 / 4.7 | 3.7 / 18.9 | 0.9 / 28.5 | 2.4 / 16.8 | 3.1 / 12.6 | 1.3 / 6.9 |
+| l4.moderate1 | 2.3 / 11.6 | 0.7 / 3.6 | 11.8 / 55.0 | 5.1 / 25.2 | 1.5 / 7.2 | 1.4 / 5.8 | 1.0 / 25.2 | 1.3 / 20.1 | 1.5 / 5.6 | 0.9 / 3.8 |
+| l4.moderate2 | 2.4 / 7.4 | 1.3 / 4.9 | 5.9 / 45.2 | 7.2 / 26.0 | 2.6 / 9.3 | 1.2 / 4.2 | 1.1 / 25.5 | 0.8 / 23.8 | 1.8 / 5.6 | 0.8 / 4.5 |
+| l4.strong1 | 0.9 / 4.7 | 1.1 / 6.1 | 3.8 / 23.8 | 2.7 / 9.3 | 1.4 / 5.8 | 0.8 / 2.1 | 1.2 / 19.1 | 0.8 / 15.4 | 1.4 / 5.0 | 0.2 / 1.3 |
+| l5.weak | 1.0 / 5.6 | 3.2 / 10.8 | 8.0 / 48.5 | 4.2 / 27.5 | 0.5 / 4.2 | 3.4 / 15.5 | 0.8 / 21.0 | 1.9 / 35.0 | 3.1 / 14.9 | 1.2 / 7.4 |
+| l5.moderate1 | 2.3 / 7.6 | 0.8 / 6.6 | 6.9 / 30.0 | 4.0 / 25.5 | 0.8 / 6.6 | 1.4 / 6.4 | 1.0 / 22.3 | 1.0 / 20.8 | 1.5 / 7.9 | 0.9 / 4.6 |
+| l5.moderate2 | 2.5 / 8.6 | 0.6 / 4.1 | 6.2 / 38.9 | 7.1 / 26.1 | 2.4 / 10.4 | 1.2 / 4.5 | 1.6 / 28.7 | 0.9 / 18.3 | 0.9 / 5.1 | 0.8 / 3.9 |
+| l5.strong1 | 0.8 / 4.9 | 0.9 / 4.7 | 5.3 / 23.3 | 2.5 / 10.0 | 1.1 / 5.5 | 0.8 / 2.5 | 1.7 / 25.0 | 1.0 / 23.9 | 0.8 / 3.1 | 0.6 / 2.1 |
 
-11 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (23 %), id in l1.weak (18 %), cgd in l1.weak (13 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (16 %), cgd in l1.moderate1 (19 %), id in l1.moderate2 (15 %), cgd in l1.moderate2 (27 %), cgd in l1.strong1 (28 %), id in l2.moderate2 (10 %), gds in l4.weak (11 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
+
+| sub-space | cdb | csb | id |
+|---|---|---|---|
+| l1.weak | 3.4 / 12.4 | 2.0 / 6.6 | 14.6 / 234.3 |
+| l1.moderate1 | 3.3 / 10.3 | 1.9 / 8.0 | 13.4 / 216.1 |
+| l1.moderate2 | 3.2 / 9.5 | 1.5 / 4.9 | 9.3 / 72.7 |
+| l1.strong1 | 3.4 / 8.9 | 1.1 / 8.0 | 4.2 / 24.6 |
+| l2.weak | 3.4 / 13.4 | 1.7 / 5.9 | 3.9 / 16.4 |
+| l2.moderate1 | 1.7 / 6.3 | 1.4 / 4.5 | 3.7 / 17.7 |
+| l2.moderate2 | 1.2 / 4.8 | 1.2 / 6.2 | 6.7 / 21.8 |
+| l2.strong1 | 0.4 / 5.4 | 1.3 / 4.0 | 3.1 / 9.3 |
+| l3.weak | 3.1 / 13.0 | 1.7 / 5.2 | 2.8 / 8.4 |
+| l3.moderate1 | 1.6 / 7.0 | 1.0 / 3.9 | 2.2 / 11.8 |
+| l3.moderate2 | 0.9 / 6.7 | 1.0 / 3.8 | 7.2 / 17.5 |
+| l3.strong1 | 0.9 / 5.7 | 0.8 / 2.6 | 3.2 / 9.5 |
+| l4.weak | 2.8 / 13.9 | 2.0 / 6.1 | 4.4 / 17.7 |
+| l4.moderate1 | 1.3 / 19.3 | 1.4 / 3.6 | 4.6 / 20.6 |
+| l4.moderate2 | 0.9 / 15.9 | 1.2 / 3.9 | 6.5 / 21.1 |
+| l4.strong1 | 1.0 / 9.8 | 0.8 / 3.0 | 2.6 / 7.9 |
+| l5.weak | 2.0 / 15.2 | 2.1 / 7.7 | 3.0 / 14.1 |
+| l5.moderate1 | 1.0 / 18.3 | 1.2 / 4.0 | 2.7 / 8.7 |
+| l5.moderate2 | 1.0 / 16.4 | 0.9 / 4.5 | 6.7 / 22.1 |
+| l5.strong1 | 1.0 / 12.8 | 0.7 / 1.8 | 2.5 / 8.1 |
+
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
+
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 20.9 | 24.9 | 20.4 | 9.5 | 14.2 | 11.8 | 6.5 | 5.7 | 4.4 | 9.9 | 12.8 | 13.7 |
+| l2 | 9.4 | 7.4 | 10.6 | 4.1 | 12.2 | 11.1 | 8.8 | 8.6 | 4.7 | 4.8 | 4.0 | 4.5 |
+| l3 | 7.4 | 3.8 | 7.5 | 5.2 | 5.2 | 4.8 | 3.7 | 4.4 | 3.4 | 3.4 | 2.9 | 3.8 |
+| l4 | 4.2 | 5.2 | 4.9 | 8.6 | 14.4 | 12.8 | 11.6 | 11.5 | 6.7 | 6.1 | 4.4 | 5.4 |
+| l5 | 7.0 | 5.2 | 8.8 | 7.6 | 9.3 | 5.4 | 6.6 | 5.8 | 4.9 | 5.8 | 4.7 | 6.6 |
+
+13 of 200 models have a mean held-out error above 10 %: gds in l1.weak (17 %), id in l1.weak (22 %), cgd in l1.weak (15 %), gds in l1.moderate1 (22 %), id in l1.moderate1 (22 %), cgd in l1.moderate1 (26 %), gds in l1.moderate2 (10 %), id in l1.moderate2 (12 %), cgd in l1.moderate2 (41 %), cgd in l1.strong1 (45 %), gds in l2.moderate1 (11 %), gds in l4.weak (13 %), gds in l4.moderate1 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1378,202 +2711,69 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | csb | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-## 21 pfet_01v8 at ss_hot
+## 25 pfet_01v8 at tt_hot
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
+Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.240e-07 A per square.
 
 | sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.7 / 25.1 | 4.5 / 32.5 | 10.6 / 57.8 | 14.3 / 197.5 | 2.3 / 14.4 | 6.0 / 39.9 | 11.1 / 22.3 | 5.5 / 23.9 | 3.2 / 10.6 | 2.3 / 10.8 |
-| l1.moderate1 | 2.7 / 12.7 | 0.6 / 4.1 | 13.9 / 58.9 | 13.6 / 108.2 | 6.5 / 34.5 | 3.8 / 19.5 | 16.6 / 36.8 | 5.3 / 101.5 | 2.9 / 11.1 | 1.9 / 11.7 |
-| l1.moderate2 | 5.8 / 15.8 | 1.8 / 8.0 | 7.6 / 34.4 | 11.5 / 72.4 | 4.6 / 27.8 | 1.7 / 9.6 | 25.0 / 50.0 | 4.4 / 17.2 | 3.1 / 9.0 | 1.1 / 6.9 |
-| l1.strong1 | 5.5 / 16.0 | 1.5 / 9.3 | 3.1 / 18.5 | 6.4 / 20.8 | 3.7 / 10.4 | 0.9 / 4.3 | 27.4 / 52.8 | 4.2 / 16.2 | 3.1 / 15.7 | 0.6 / 3.1 |
-| l2.weak | 1.1 / 6.8 | 1.6 / 7.9 | 8.8 / 59.8 | 4.8 / 24.3 | 0.9 / 6.1 | 2.0 / 8.4 | 1.6 / 18.1 | 4.4 / 17.6 | 2.3 / 7.8 | 1.1 / 5.0 |
-| l2.moderate1 | 2.3 / 8.7 | 0.3 / 3.0 | 8.9 / 41.3 | 3.9 / 16.1 | 1.8 / 5.1 | 1.2 / 7.3 | 1.8 / 13.2 | 3.9 / 17.4 | 2.8 / 9.2 | 0.9 / 3.5 |
-| l2.moderate2 | 2.2 / 9.1 | 0.6 / 2.6 | 6.7 / 46.8 | 7.5 / 24.7 | 2.3 / 9.5 | 1.2 / 4.7 | 2.3 / 17.9 | 3.8 / 15.0 | 3.2 / 9.8 | 0.9 / 4.0 |
-| l2.strong1 | 2.6 / 7.4 | 1.0 / 3.2 | 3.4 / 22.0 | 2.8 / 10.5 | 1.4 / 6.6 | 0.7 / 2.9 | 2.3 / 13.9 | 3.7 / 13.4 | 3.4 / 9.7 | 0.7 / 2.4 |
-| l3.weak | 1.2 / 5.9 | 2.2 / 10.2 | 5.6 / 25.4 | 5.3 / 27.6 | 1.4 / 6.0 | 2.4 / 11.5 | 0.4 / 20.5 | 4.6 / 18.7 | 2.2 / 8.9 | 1.2 / 6.2 |
-| l3.moderate1 | 2.4 / 8.5 | 0.4 / 3.9 | 4.3 / 25.3 | 4.6 / 17.9 | 1.4 / 4.8 | 1.7 / 5.5 | 0.7 / 14.9 | 3.7 / 17.9 | 1.7 / 6.0 | 1.2 / 4.2 |
-| l3.moderate2 | 2.5 / 9.5 | 0.4 / 3.4 | 6.0 / 25.6 | 8.5 / 25.1 | 2.3 / 11.8 | 1.4 / 4.7 | 1.1 / 22.7 | 3.6 / 13.9 | 1.8 / 5.6 | 0.9 / 3.6 |
-| l3.strong1 | 2.5 / 7.6 | 0.7 / 4.6 | 5.6 / 24.1 | 3.2 / 9.3 | 1.7 / 6.8 | 0.5 / 2.0 | 1.4 / 18.8 | 3.7 / 24.6 | 1.6 / 4.8 | 0.8 / 2.4 |
-| l4.weak | 0.4 / 2.0 | 1.5 / 4.2 | 10.6 / 64.2 | 3.9 / 17.8 | 0.7 / 2.6 | 1.6 / 6.9 | 0.5 / 11.2 | 4.2 / 22.0 | 1.1 / 8.0 | 0.7 / 3.0 |
-| l4.moderate1 | 2.4 / 6.9 | 0.5 / 2.2 | 7.3 / 42.9 | 2.6 / 8.1 | 0.9 / 3.2 | 0.9 / 4.9 | 0.6 / 11.6 | 3.6 / 15.2 | 0.8 / 3.8 | 0.6 / 2.5 |
-| l4.moderate2 | 2.1 / 8.0 | 0.5 / 5.3 | 5.8 / 25.2 | 8.6 / 27.8 | 2.0 / 7.4 | 1.2 / 4.5 | 1.1 / 22.3 | 3.4 / 13.8 | 1.3 / 4.1 | 0.8 / 3.4 |
-| l4.strong1 | 0.9 / 5.4 | 0.8 / 3.1 | 5.9 / 24.2 | 2.5 / 11.1 | 1.2 / 5.5 | 0.9 / 2.6 | 1.2 / 15.4 | 3.5 / 12.5 | 1.2 / 4.3 | 0.4 / 1.6 |
-| l5.weak | 0.9 / 6.4 | 1.8 / 9.0 | 9.7 / 69.6 | 5.3 / 23.5 | 1.0 / 3.6 | 1.7 / 7.2 | 0.6 / 18.6 | 3.9 / 27.1 | 1.6 / 7.7 | 1.0 / 4.8 |
-| l5.moderate1 | 2.2 / 6.0 | 0.5 / 2.4 | 7.3 / 70.4 | 3.3 / 8.4 | 1.4 / 4.0 | 0.9 / 4.2 | 0.8 / 18.3 | 3.2 / 14.1 | 0.8 / 4.1 | 0.8 / 3.3 |
-| l5.moderate2 | 2.0 / 8.9 | 0.5 / 4.2 | 4.8 / 27.5 | 7.9 / 32.7 | 2.3 / 12.1 | 1.2 / 4.3 | 2.0 / 31.6 | 3.4 / 16.2 | 1.1 / 4.9 | 0.9 / 4.4 |
-| l5.strong1 | 0.9 / 3.4 | 1.0 / 6.5 | 5.0 / 39.1 | 2.1 / 6.1 | 1.3 / 6.5 | 0.7 / 2.2 | 2.7 / 60.6 | 3.2 / 14.1 | 0.6 / 2.7 | 0.6 / 2.0 |
+| l1.weak | 2.6 / 16.1 | 4.9 / 50.5 | 10.2 / 64.0 | 15.6 / 292.2 | 2.4 / 15.0 | 5.9 / 48.9 | 11.7 / 36.3 | 2.7 / 12.4 | 2.6 / 10.8 | 2.7 / 12.6 |
+| l1.moderate1 | 2.7 / 16.8 | 1.0 / 5.4 | 15.1 / 110.1 | 15.1 / 267.2 | 7.4 / 55.4 | 3.9 / 19.5 | 20.5 / 63.1 | 2.6 / 10.1 | 3.0 / 11.7 | 2.1 / 10.8 |
+| l1.moderate2 | 3.6 / 24.1 | 2.1 / 8.0 | 7.7 / 60.1 | 9.4 / 127.7 | 4.6 / 39.7 | 1.8 / 11.3 | 38.8 / 99.3 | 2.9 / 9.6 | 2.6 / 11.3 | 1.2 / 6.1 |
+| l1.strong1 | 5.6 / 20.5 | 0.9 / 8.2 | 4.1 / 26.6 | 4.8 / 26.5 | 3.4 / 19.3 | 1.4 / 6.4 | 43.7 / 92.0 | 3.1 / 10.0 | 2.5 / 12.4 | 1.0 / 3.7 |
+| l2.weak | 1.3 / 6.9 | 2.2 / 18.5 | 9.6 / 65.2 | 4.5 / 26.7 | 1.3 / 6.7 | 1.9 / 12.7 | 1.6 / 12.4 | 2.3 / 10.6 | 2.4 / 8.7 | 1.2 / 5.3 |
+| l2.moderate1 | 2.0 / 8.0 | 0.3 / 2.4 | 12.7 / 59.3 | 3.2 / 13.2 | 1.7 / 4.9 | 1.4 / 6.6 | 2.6 / 11.5 | 1.6 / 8.3 | 2.4 / 11.5 | 0.9 / 5.1 |
+| l2.moderate2 | 2.3 / 8.8 | 0.8 / 4.1 | 5.6 / 47.3 | 5.9 / 23.9 | 2.1 / 10.9 | 1.3 / 7.0 | 2.6 / 16.3 | 0.9 / 7.7 | 2.4 / 11.0 | 0.9 / 4.2 |
+| l2.strong1 | 1.4 / 7.1 | 0.9 / 5.8 | 4.1 / 21.3 | 3.7 / 12.3 | 1.9 / 7.7 | 0.7 / 4.3 | 2.9 / 18.0 | 0.4 / 5.5 | 2.4 / 8.8 | 1.0 / 3.1 |
+| l3.weak | 1.3 / 5.3 | 1.7 / 7.4 | 5.0 / 46.2 | 4.2 / 24.6 | 1.1 / 6.3 | 1.5 / 9.6 | 0.3 / 15.7 | 2.2 / 15.9 | 1.9 / 10.7 | 0.7 / 9.0 |
+| l3.moderate1 | 2.3 / 7.7 | 0.4 / 3.5 | 4.3 / 26.9 | 2.9 / 11.8 | 1.0 / 5.0 | 1.1 / 5.7 | 0.6 / 18.3 | 1.3 / 9.5 | 1.5 / 6.5 | 0.7 / 5.3 |
+| l3.moderate2 | 2.0 / 7.5 | 0.4 / 3.0 | 5.3 / 36.2 | 5.5 / 21.2 | 2.0 / 7.4 | 1.4 / 6.0 | 1.1 / 19.7 | 0.8 / 12.1 | 1.5 / 6.9 | 0.9 / 4.1 |
+| l3.strong1 | 1.8 / 7.5 | 0.6 / 4.4 | 4.8 / 30.5 | 3.2 / 10.2 | 2.0 / 7.9 | 0.7 / 3.2 | 1.5 / 19.9 | 0.4 / 7.4 | 1.3 / 4.5 | 0.9 / 3.3 |
+| l4.weak | 1.0 / 5.1 | 1.3 / 4.9 | 12.6 / 53.9 | 2.5 / 15.3 | 0.4 / 2.6 | 1.4 / 6.0 | 0.4 / 11.0 | 2.4 / 19.1 | 1.9 / 11.0 | 0.8 / 5.9 |
+| l4.moderate1 | 2.2 / 7.0 | 0.5 / 4.6 | 12.6 / 64.5 | 1.7 / 8.0 | 0.5 / 2.1 | 1.0 / 4.7 | 0.5 / 11.8 | 1.1 / 15.3 | 1.4 / 5.9 | 1.0 / 3.7 |
+| l4.moderate2 | 1.4 / 7.4 | 0.7 / 5.0 | 5.1 / 35.1 | 5.5 / 21.9 | 2.2 / 6.8 | 1.3 / 5.4 | 0.8 / 27.5 | 0.7 / 12.6 | 1.3 / 5.3 | 0.8 / 4.0 |
+| l4.strong1 | 0.9 / 4.7 | 1.4 / 5.1 | 4.6 / 24.9 | 2.6 / 11.4 | 1.3 / 7.1 | 1.1 / 3.1 | 1.0 / 23.4 | 0.6 / 11.9 | 1.2 / 5.2 | 0.3 / 1.5 |
+| l5.weak | 1.2 / 5.1 | 1.9 / 9.0 | 13.0 / 103.3 | 4.9 / 34.9 | 0.5 / 3.6 | 1.9 / 8.3 | 0.5 / 16.9 | 1.8 / 23.2 | 1.9 / 6.9 | 0.9 / 5.5 |
+| l5.moderate1 | 2.3 / 6.4 | 0.5 / 2.8 | 9.4 / 51.3 | 2.0 / 8.1 | 1.0 / 3.7 | 1.5 / 5.1 | 0.7 / 15.9 | 0.9 / 12.8 | 1.4 / 5.3 | 0.8 / 3.8 |
+| l5.moderate2 | 1.2 / 6.9 | 1.0 / 5.5 | 6.3 / 38.3 | 5.6 / 20.3 | 2.1 / 7.4 | 1.5 / 6.5 | 1.1 / 31.9 | 0.9 / 16.3 | 1.3 / 9.6 | 0.9 / 3.9 |
+| l5.strong1 | 0.7 / 3.6 | 1.0 / 5.6 | 5.3 / 23.3 | 2.3 / 8.3 | 1.5 / 6.8 | 0.9 / 2.5 | 1.6 / 25.1 | 1.0 / 13.7 | 0.7 / 3.6 | 0.9 / 3.1 |
 
-10 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (11 %), id in l1.weak (14 %), cgd in l1.weak (11 %), gds in l1.moderate1 (14 %), id in l1.moderate1 (14 %), cgd in l1.moderate1 (17 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (25 %), cgd in l1.strong1 (27 %), gds in l4.weak (11 %).
+The table below gives the errors at the held-out finger count of 4, which no fit saw, for the diffusion capacitances and the drain current.
 
-The quantities below have no model in the sub-space named, for the reason given.
-
-| sub-space | quantity | training points | reason |
+| sub-space | cdb | csb | id |
 |---|---|---|---|
-| l1.strong2 | gm | 0 | too few swept points |
-| l1.strong2 | inv_gm | 0 | too few swept points |
-| l1.strong2 | gds | 0 | too few swept points |
-| l1.strong2 | id | 0 | too few swept points |
-| l1.strong2 | vdsat | 0 | too few swept points |
-| l1.strong2 | cgs | 0 | too few swept points |
-| l1.strong2 | cgd | 0 | too few swept points |
-| l1.strong2 | cdb | 0 | too few swept points |
-| l1.strong2 | csb | 0 | too few swept points |
-| l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 0 | too few swept points |
-| l2.strong2 | inv_gm | 0 | too few swept points |
-| l2.strong2 | gds | 0 | too few swept points |
-| l2.strong2 | id | 0 | too few swept points |
-| l2.strong2 | vdsat | 0 | too few swept points |
-| l2.strong2 | cgs | 0 | too few swept points |
-| l2.strong2 | cgd | 0 | too few swept points |
-| l2.strong2 | cdb | 0 | too few swept points |
-| l2.strong2 | csb | 0 | too few swept points |
-| l2.strong2 | cgg | 0 | too few swept points |
-| l3.strong2 | gm | 0 | too few swept points |
-| l3.strong2 | inv_gm | 0 | too few swept points |
-| l3.strong2 | gds | 0 | too few swept points |
-| l3.strong2 | id | 0 | too few swept points |
-| l3.strong2 | vdsat | 0 | too few swept points |
-| l3.strong2 | cgs | 0 | too few swept points |
-| l3.strong2 | cgd | 0 | too few swept points |
-| l3.strong2 | cdb | 0 | too few swept points |
-| l3.strong2 | csb | 0 | too few swept points |
-| l3.strong2 | cgg | 0 | too few swept points |
-| l4.strong2 | gm | 0 | too few swept points |
-| l4.strong2 | inv_gm | 0 | too few swept points |
-| l4.strong2 | gds | 0 | too few swept points |
-| l4.strong2 | id | 0 | too few swept points |
-| l4.strong2 | vdsat | 0 | too few swept points |
-| l4.strong2 | cgs | 0 | too few swept points |
-| l4.strong2 | cgd | 0 | too few swept points |
-| l4.strong2 | cdb | 0 | too few swept points |
-| l4.strong2 | csb | 0 | too few swept points |
-| l4.strong2 | cgg | 0 | too few swept points |
-| l5.strong2 | gm | 0 | too few swept points |
-| l5.strong2 | inv_gm | 0 | too few swept points |
-| l5.strong2 | gds | 0 | too few swept points |
-| l5.strong2 | id | 0 | too few swept points |
-| l5.strong2 | vdsat | 0 | too few swept points |
-| l5.strong2 | cgs | 0 | too few swept points |
-| l5.strong2 | cgd | 0 | too few swept points |
-| l5.strong2 | cdb | 0 | too few swept points |
-| l5.strong2 | csb | 0 | too few swept points |
-| l5.strong2 | cgg | 0 | too few swept points |
+| l1.weak | 3.0 / 8.2 | 1.7 / 3.9 | 9.4 / 127.0 |
+| l1.moderate1 | 2.9 / 9.5 | 2.1 / 5.4 | 11.0 / 168.9 |
+| l1.moderate2 | 3.0 / 9.6 | 1.7 / 5.5 | 7.7 / 102.3 |
+| l1.strong1 | 3.1 / 10.0 | 1.2 / 4.2 | 4.0 / 19.9 |
+| l2.weak | 2.6 / 9.5 | 1.8 / 4.0 | 4.0 / 18.2 |
+| l2.moderate1 | 1.7 / 5.6 | 1.4 / 4.3 | 2.8 / 10.3 |
+| l2.moderate2 | 0.9 / 5.1 | 1.4 / 6.9 | 5.7 / 20.7 |
+| l2.strong1 | 0.6 / 5.5 | 1.5 / 3.5 | 3.2 / 10.3 |
+| l3.weak | 2.4 / 15.9 | 1.5 / 3.7 | 3.9 / 16.2 |
+| l3.moderate1 | 1.3 / 6.3 | 1.2 / 4.7 | 2.8 / 7.8 |
+| l3.moderate2 | 0.8 / 10.4 | 1.0 / 6.7 | 5.8 / 15.6 |
+| l3.strong1 | 0.6 / 7.4 | 1.0 / 2.8 | 3.1 / 8.0 |
+| l4.weak | 3.0 / 15.5 | 1.3 / 6.0 | 2.6 / 8.6 |
+| l4.moderate1 | 1.1 / 10.1 | 0.9 / 4.1 | 1.8 / 8.0 |
+| l4.moderate2 | 0.8 / 8.0 | 1.0 / 4.4 | 5.6 / 19.5 |
+| l4.strong1 | 0.8 / 6.7 | 1.0 / 2.7 | 2.4 / 8.1 |
+| l5.weak | 2.1 / 19.2 | 1.4 / 4.7 | 5.1 / 26.4 |
+| l5.moderate1 | 1.0 / 10.8 | 1.3 / 4.3 | 2.0 / 6.2 |
+| l5.moderate2 | 1.0 / 14.6 | 1.1 / 4.2 | 5.8 / 19.0 |
+| l5.strong1 | 1.1 / 11.8 | 0.6 / 3.6 | 2.4 / 7.2 |
 
-## 22 pfet_01v8 at tt_cold
+The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
+| band | 0.42 | 0.52 | 0.57 | 0.76 | 1.04 | 1.14 | 1.39 | 1.52 | 2.08 | 2.78 | 3.04 | 3.75 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1 | 12.2 | 14.9 | 9.5 | 6.9 | 12.9 | 10.5 | 5.7 | 4.6 | 3.3 | 7.4 | 8.2 | 8.8 |
+| l2 | 9.9 | 6.7 | 10.3 | 4.6 | 11.2 | 10.4 | 9.6 | 9.2 | 4.9 | 5.6 | 4.4 | 4.4 |
+| l3 | 5.8 | 5.7 | 9.8 | 6.3 | 3.5 | 4.2 | 3.2 | 4.2 | 3.6 | 3.9 | 3.0 | 4.6 |
+| l4 | 3.8 | 7.2 | 6.0 | 8.9 | 14.6 | 12.1 | 11.1 | 10.0 | 6.6 | 6.1 | 3.8 | 5.7 |
+| l5 | 6.3 | 5.4 | 8.6 | 10.6 | 14.5 | 12.5 | 7.1 | 7.8 | 5.9 | 6.1 | 6.3 | 6.2 |
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.5 / 13.6 | 2.8 / 18.2 | 24.3 / 85.7 | 23.7 / 345.5 | 3.7 / 36.4 | 6.6 / 66.1 | 19.8 / 40.9 | 6.3 / 34.0 | 3.0 / 9.5 | 3.0 / 16.0 |
-| l1.moderate1 | 3.3 / 18.5 | 1.0 / 7.6 | 26.9 / 103.9 | 21.1 / 227.1 | 8.6 / 65.0 | 3.1 / 20.2 | 29.8 / 66.0 | 5.1 / 25.9 | 2.6 / 9.5 | 3.3 / 11.1 |
-| l1.moderate2 | 4.5 / 17.7 | 3.0 / 8.7 | 11.3 / 52.9 | 11.9 / 95.6 | 5.7 / 44.5 | 1.8 / 9.0 | 47.1 / 97.9 | 4.9 / 20.6 | 2.8 / 8.8 | 1.3 / 5.5 |
-| l1.strong1 | 8.0 / 18.8 | 1.3 / 8.0 | 4.1 / 29.7 | 6.1 / 28.5 | 3.8 / 11.7 | 1.5 / 7.5 | 49.9 / 98.0 | 5.7 / 20.4 | 2.9 / 13.9 | 0.5 / 1.8 |
-| l2.weak | 0.7 / 5.1 | 2.1 / 15.4 | 7.3 / 63.4 | 5.5 / 15.0 | 1.0 / 3.9 | 2.4 / 11.7 | 1.5 / 8.4 | 5.7 / 24.4 | 1.9 / 8.6 | 0.7 / 3.7 |
-| l2.moderate1 | 2.9 / 9.1 | 1.8 / 9.1 | 9.8 / 66.7 | 4.5 / 18.6 | 1.8 / 4.8 | 1.4 / 4.6 | 2.3 / 13.7 | 3.9 / 34.2 | 2.5 / 11.2 | 0.9 / 3.2 |
-| l2.moderate2 | 1.5 / 8.9 | 0.6 / 3.0 | 7.2 / 61.8 | 9.1 / 32.3 | 2.5 / 10.4 | 1.2 / 5.7 | 2.9 / 13.9 | 3.8 / 14.4 | 3.0 / 11.3 | 0.8 / 3.3 |
-| l2.strong1 | 1.7 / 7.0 | 0.6 / 3.4 | 4.2 / 29.6 | 3.9 / 8.9 | 1.2 / 4.6 | 0.8 / 2.9 | 2.5 / 13.3 | 3.7 / 13.2 | 3.1 / 11.7 | 0.4 / 1.9 |
-| l3.weak | 0.7 / 4.7 | 2.6 / 11.4 | 4.0 / 23.7 | 5.9 / 24.1 | 1.0 / 3.5 | 3.2 / 10.4 | 0.8 / 20.5 | 5.2 / 19.6 | 2.7 / 9.7 | 0.9 / 5.5 |
-| l3.moderate1 | 2.7 / 8.7 | 0.9 / 4.5 | 4.2 / 16.8 | 4.8 / 16.8 | 1.2 / 4.9 | 1.2 / 3.6 | 1.0 / 14.9 | 3.7 / 15.8 | 1.2 / 4.4 | 0.8 / 3.4 |
-| l3.moderate2 | 3.4 / 7.6 | 0.9 / 3.9 | 4.6 / 25.8 | 9.5 / 26.2 | 2.6 / 8.4 | 1.3 / 3.7 | 1.0 / 14.2 | 3.6 / 15.3 | 1.5 / 5.1 | 0.8 / 3.6 |
-| l3.strong1 | 1.5 / 6.4 | 1.2 / 6.4 | 3.7 / 15.9 | 3.8 / 11.4 | 1.3 / 4.2 | 1.2 / 3.0 | 1.1 / 17.7 | 3.5 / 13.6 | 1.5 / 4.8 | 0.3 / 1.6 |
-| l4.weak | 0.2 / 1.7 | 2.2 / 10.0 | 9.9 / 48.5 | 3.8 / 15.6 | 0.6 / 3.8 | 2.6 / 8.7 | 0.8 / 13.6 | 4.2 / 28.6 | 2.5 / 10.3 | 1.1 / 4.3 |
-| l4.moderate1 | 2.5 / 7.0 | 0.3 / 2.4 | 7.1 / 43.4 | 4.2 / 13.7 | 1.4 / 4.9 | 0.8 / 3.4 | 0.8 / 11.1 | 3.2 / 15.3 | 1.1 / 3.9 | 0.7 / 2.7 |
-| l4.moderate2 | 1.3 / 7.6 | 0.3 / 2.8 | 5.7 / 31.8 | 9.4 / 23.1 | 2.5 / 9.4 | 1.0 / 4.2 | 1.2 / 21.9 | 3.5 / 16.0 | 1.0 / 3.9 | 0.7 / 3.3 |
-| l4.strong1 | 0.8 / 4.6 | 0.8 / 3.8 | 5.0 / 25.9 | 2.3 / 7.5 | 1.1 / 3.6 | 0.7 / 2.1 | 1.3 / 18.5 | 3.5 / 13.5 | 1.1 / 4.0 | 0.1 / 0.9 |
-| l5.weak | 0.3 / 1.2 | 1.6 / 7.4 | 6.2 / 19.9 | 5.1 / 21.5 | 0.5 / 3.1 | 2.6 / 9.1 | 0.8 / 18.4 | 4.0 / 36.1 | 2.9 / 10.8 | 0.9 / 5.7 |
-| l5.moderate1 | 2.4 / 7.4 | 0.9 / 7.4 | 4.7 / 18.6 | 5.0 / 17.3 | 1.2 / 3.0 | 1.1 / 3.9 | 1.0 / 16.7 | 3.0 / 14.3 | 1.0 / 3.7 | 0.7 / 3.1 |
-| l5.moderate2 | 1.8 / 5.5 | 0.3 / 3.1 | 5.4 / 31.3 | 9.3 / 25.2 | 2.4 / 9.5 | 1.0 / 4.0 | 1.9 / 26.3 | 3.3 / 13.7 | 0.9 / 3.5 | 0.9 / 3.5 |
-| l5.strong1 | 0.7 / 3.6 | 0.7 / 3.7 | 4.5 / 22.7 | 2.0 / 9.4 | 0.9 / 3.8 | 0.5 / 1.1 | 1.4 / 26.8 | 3.3 / 12.8 | 0.6 / 2.7 | 0.3 / 1.4 |
-
-10 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (24 %), id in l1.weak (24 %), cgd in l1.weak (20 %), gds in l1.moderate1 (27 %), id in l1.moderate1 (21 %), cgd in l1.moderate1 (30 %), gds in l1.moderate2 (11 %), id in l1.moderate2 (12 %), cgd in l1.moderate2 (47 %), cgd in l1.strong1 (50 %).
-
-The quantities below have no model in the sub-space named, for the reason given.
-
-| sub-space | quantity | training points | reason |
-|---|---|---|---|
-| l1.strong2 | gm | 0 | too few swept points |
-| l1.strong2 | inv_gm | 0 | too few swept points |
-| l1.strong2 | gds | 0 | too few swept points |
-| l1.strong2 | id | 0 | too few swept points |
-| l1.strong2 | vdsat | 0 | too few swept points |
-| l1.strong2 | cgs | 0 | too few swept points |
-| l1.strong2 | cgd | 0 | too few swept points |
-| l1.strong2 | cdb | 0 | too few swept points |
-| l1.strong2 | csb | 0 | too few swept points |
-| l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 0 | too few swept points |
-| l2.strong2 | inv_gm | 0 | too few swept points |
-| l2.strong2 | gds | 0 | too few swept points |
-| l2.strong2 | id | 0 | too few swept points |
-| l2.strong2 | vdsat | 0 | too few swept points |
-| l2.strong2 | cgs | 0 | too few swept points |
-| l2.strong2 | cgd | 0 | too few swept points |
-| l2.strong2 | cdb | 0 | too few swept points |
-| l2.strong2 | csb | 0 | too few swept points |
-| l2.strong2 | cgg | 0 | too few swept points |
-| l3.strong2 | gm | 0 | too few swept points |
-| l3.strong2 | inv_gm | 0 | too few swept points |
-| l3.strong2 | gds | 0 | too few swept points |
-| l3.strong2 | id | 0 | too few swept points |
-| l3.strong2 | vdsat | 0 | too few swept points |
-| l3.strong2 | cgs | 0 | too few swept points |
-| l3.strong2 | cgd | 0 | too few swept points |
-| l3.strong2 | cdb | 0 | too few swept points |
-| l3.strong2 | csb | 0 | too few swept points |
-| l3.strong2 | cgg | 0 | too few swept points |
-| l4.strong2 | gm | 0 | too few swept points |
-| l4.strong2 | inv_gm | 0 | too few swept points |
-| l4.strong2 | gds | 0 | too few swept points |
-| l4.strong2 | id | 0 | too few swept points |
-| l4.strong2 | vdsat | 0 | too few swept points |
-| l4.strong2 | cgs | 0 | too few swept points |
-| l4.strong2 | cgd | 0 | too few swept points |
-| l4.strong2 | cdb | 0 | too few swept points |
-| l4.strong2 | csb | 0 | too few swept points |
-| l4.strong2 | cgg | 0 | too few swept points |
-| l5.strong2 | gm | 0 | too few swept points |
-| l5.strong2 | inv_gm | 0 | too few swept points |
-| l5.strong2 | gds | 0 | too few swept points |
-| l5.strong2 | id | 0 | too few swept points |
-| l5.strong2 | vdsat | 0 | too few swept points |
-| l5.strong2 | cgs | 0 | too few swept points |
-| l5.strong2 | cgd | 0 | too few swept points |
-| l5.strong2 | cdb | 0 | too few swept points |
-| l5.strong2 | csb | 0 | too few swept points |
-| l5.strong2 | cgg | 0 | too few swept points |
-
-## 23 pfet_01v8 at tt_hot
-
-Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
-
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.9 / 22.3 | 5.0 / 47.3 | 10.7 / 58.9 | 19.9 / 310.9 | 3.1 / 19.9 | 6.6 / 46.8 | 15.7 / 30.9 | 5.5 / 20.2 | 3.9 / 36.4 | 1.9 / 9.9 |
-| l1.moderate1 | 2.6 / 15.4 | 1.0 / 6.3 | 20.2 / 137.0 | 16.3 / 158.8 | 9.3 / 48.6 | 3.9 / 19.5 | 24.5 / 57.2 | 4.7 / 28.7 | 3.2 / 9.7 | 3.2 / 11.7 |
-| l1.moderate2 | 5.0 / 14.7 | 2.2 / 8.9 | 7.9 / 57.1 | 9.5 / 81.4 | 4.8 / 40.4 | 1.5 / 10.2 | 46.3 / 81.2 | 5.8 / 21.8 | 3.3 / 8.6 | 1.1 / 7.8 |
-| l1.strong1 | 8.2 / 18.4 | 1.5 / 14.4 | 4.3 / 24.3 | 5.7 / 25.7 | 4.0 / 11.6 | 1.1 / 6.0 | 49.1 / 122.6 | 5.7 / 20.2 | 3.3 / 15.9 | 0.7 / 2.7 |
-| l2.weak | 0.8 / 5.3 | 2.0 / 24.5 | 8.1 / 66.4 | 5.5 / 27.1 | 0.8 / 3.7 | 1.5 / 5.8 | 1.1 / 10.9 | 4.6 / 20.7 | 2.2 / 7.0 | 1.0 / 5.3 |
-| l2.moderate1 | 2.0 / 8.2 | 1.9 / 10.5 | 8.9 / 51.1 | 3.4 / 14.9 | 1.9 / 6.0 | 1.2 / 6.1 | 2.0 / 12.6 | 3.8 / 15.9 | 2.3 / 11.5 | 0.5 / 2.3 |
-| l2.moderate2 | 2.0 / 9.4 | 0.6 / 3.2 | 7.1 / 55.2 | 6.7 / 22.5 | 2.0 / 8.3 | 1.2 / 5.3 | 2.5 / 13.1 | 3.8 / 14.6 | 3.1 / 11.3 | 0.9 / 3.5 |
-| l2.strong1 | 1.7 / 6.6 | 0.5 / 3.0 | 3.9 / 25.1 | 3.5 / 10.5 | 1.3 / 5.9 | 0.7 / 2.9 | 2.5 / 11.6 | 3.6 / 13.1 | 2.9 / 11.0 | 0.5 / 2.0 |
-| l3.weak | 1.1 / 4.4 | 1.7 / 9.8 | 5.2 / 22.2 | 4.6 / 23.8 | 1.0 / 4.4 | 1.6 / 6.1 | 0.4 / 18.7 | 4.8 / 23.7 | 2.2 / 8.3 | 0.9 / 4.2 |
-| l3.moderate1 | 2.6 / 7.9 | 0.6 / 3.5 | 4.5 / 21.2 | 3.4 / 10.8 | 1.2 / 4.1 | 1.1 / 4.3 | 0.7 / 15.0 | 3.6 / 16.1 | 1.4 / 4.4 | 0.8 / 3.0 |
-| l3.moderate2 | 2.0 / 8.1 | 0.8 / 2.7 | 5.5 / 22.7 | 7.2 / 23.2 | 2.1 / 9.1 | 1.4 / 4.4 | 1.1 / 16.8 | 3.5 / 14.1 | 1.6 / 5.5 | 0.9 / 3.9 |
-| l3.strong1 | 1.4 / 5.4 | 0.7 / 4.4 | 4.7 / 23.0 | 3.0 / 9.0 | 1.4 / 5.6 | 1.4 / 3.3 | 1.2 / 15.5 | 3.6 / 12.6 | 1.7 / 5.6 | 0.4 / 2.5 |
-| l4.weak | 0.3 / 1.3 | 1.4 / 4.0 | 9.5 / 67.3 | 3.0 / 11.6 | 0.5 / 2.5 | 1.1 / 4.7 | 0.5 / 16.8 | 4.2 / 17.6 | 1.3 / 6.5 | 0.8 / 2.6 |
-| l4.moderate1 | 2.0 / 6.6 | 0.2 / 1.6 | 7.3 / 39.7 | 2.6 / 8.3 | 0.9 / 3.1 | 0.8 / 3.7 | 0.6 / 12.8 | 3.4 / 15.4 | 1.0 / 3.8 | 0.5 / 2.3 |
-| l4.moderate2 | 1.7 / 7.1 | 0.3 / 3.3 | 5.4 / 25.6 | 7.4 / 22.8 | 1.9 / 7.3 | 1.2 / 5.5 | 0.9 / 23.9 | 3.5 / 14.8 | 1.2 / 4.0 | 0.8 / 3.2 |
-| l4.strong1 | 0.7 / 5.2 | 1.2 / 4.3 | 5.3 / 43.1 | 2.1 / 6.2 | 1.0 / 4.4 | 0.7 / 1.7 | 1.2 / 17.0 | 3.5 / 12.5 | 1.2 / 4.6 | 0.5 / 1.5 |
-| l5.weak | 0.5 / 3.0 | 1.5 / 3.9 | 9.8 / 60.8 | 4.1 / 14.4 | 0.5 / 2.0 | 1.5 / 6.7 | 0.7 / 18.4 | 4.1 / 18.8 | 1.3 / 6.4 | 0.9 / 3.1 |
-| l5.moderate1 | 1.9 / 6.7 | 0.3 / 3.0 | 7.7 / 45.3 | 3.3 / 8.4 | 1.2 / 3.1 | 0.9 / 4.3 | 0.8 / 14.8 | 3.2 / 14.2 | 0.7 / 4.0 | 0.7 / 4.8 |
-| l5.moderate2 | 1.6 / 8.4 | 0.4 / 3.5 | 5.1 / 29.5 | 7.3 / 27.0 | 2.0 / 8.4 | 1.3 / 4.7 | 1.7 / 23.8 | 3.5 / 18.7 | 1.0 / 4.5 | 0.9 / 4.5 |
-| l5.strong1 | 0.9 / 4.0 | 0.8 / 4.6 | 4.7 / 24.5 | 2.3 / 7.3 | 1.1 / 6.1 | 0.7 / 1.6 | 1.8 / 20.5 | 3.3 / 13.5 | 0.6 / 2.6 | 0.6 / 2.0 |
-
-8 of 200 models have a mean held-out error above 10 %, the level that thesis Table 3.3 reports for its sub-space models: gds in l1.weak (11 %), id in l1.weak (20 %), cgd in l1.weak (16 %), gds in l1.moderate1 (20 %), id in l1.moderate1 (16 %), cgd in l1.moderate1 (25 %), cgd in l1.moderate2 (46 %), cgd in l1.strong1 (49 %).
+12 of 200 models have a mean held-out error above 10 %: gds in l1.weak (10 %), id in l1.weak (16 %), cgd in l1.weak (12 %), gds in l1.moderate1 (15 %), id in l1.moderate1 (15 %), cgd in l1.moderate1 (20 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l2.moderate1 (13 %), gds in l4.weak (13 %), gds in l4.moderate1 (13 %), gds in l5.weak (13 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
