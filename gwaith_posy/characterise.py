@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import math
 import os
 import shlex
 import sys
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, ngspice
+from . import kit, ngspice, subspaces
 
 SWEEP_ROOT = ngspice.ROOT / "build" / "sweeps"
 RAW        = "sweep.raw"
@@ -60,7 +59,6 @@ LENGTHS       = (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
 WIDTH_SPAN    = (0.42, 60.0)
 WIDTH_COUNT   = 6
 FINGER_COUNTS = (1, 2, 4, 8, 16)
-FINGER_SPAN   = (0.42, 4.0)   # um, narrowest and widest finger
 LAYOUT_GRID   = 0.01
 DIFFUSION     = 0.29    # um, source and drain length of the xschem symbols
 
@@ -77,7 +75,7 @@ BODY  = {"nfet_01v8": (0.0, 0.25, 0.5, 0.75), "pfet_01v8": (0.0,)}
 
 def finger_counts(width):
     """The swept finger counts of a device of total WIDTH in um."""
-    least, most = FINGER_SPAN
+    least, most = subspaces.FINGER_SPAN
     return tuple(count for count in FINGER_COUNTS
                  if least - 1e-9 <= width / count <= most + 1e-9)
 
