@@ -25,11 +25,11 @@ The variables are given in the table below. Every model file repeats these units
 
 The nfet sources of M1, M2, MSF and MSEL sit above the substrate. A grounded source has Vsb = 0, which has no logarithm, so every nfet model takes vsb_phi = Vsb + 0.8 V, with 0.8 V standing for the surface potential 2φF of the body-effect law Vth = Vth0 + γ(√(2φF + Vsb) − √(2φF)). In a program, vsb_phi is a positive variable tied to the source node by vsb_phi ≥ Vs + 0.8 V, a posynomial bound. The sweeps hold Vsb planes of 0, 0.25, 0.5 and 0.75 V, so a source more than 0.75 V above the substrate is outside the models. The pfet keeps its source at its well in every block and is fitted at Vsb = 0 alone.
 
-gmb is the slope of the terminal current against the bulk voltage. ngspice's gmbs belongs to the device inside the kit's series resistances, which divide gm and gmb by the same factor, so the fit takes gmbs times the terminal gm over ngspice's gm. At the held-out nfet point of `tests/test_models.py` (L 0.7 um, W 8.32 um, 4 fingers, Vsb 0.5 V) the typical model gives 92.5 uS against a 1 mV bulk-step slope of 99.7 uS in ngspice, and the test fails beyond 15 %. With the S1 device of the design review (W 2 um, L 0.5 um, Vgs 1.2 V) lifted to Vsb = 0.75 V, the model's current falls to 0.665 of its grounded value against 0.625 in ngspice (`tests/test_review_cases.py`).
+gmb is the slope of the terminal current against the bulk voltage. ngspice's gmbs belongs to the device inside the kit's series resistances, which divide gm and gmb by the same factor, so the fit takes gmbs times the terminal gm over ngspice's gm. In a run of `tests/test_models.py` and `tests/test_review_cases.py` on commit eaa18c9, with the models of the refit of section 4, the typical model gives 92.5 uS at the held-out nfet point (L 0.7 um, W 8.32 um, 4 fingers, Vsb 0.5 V) against a 1 mV bulk-step slope of 99.7 uS in ngspice, and the test fails beyond 15 %. With the S1 device of the design review (W 2 um, L 0.5 um, Vgs 1.2 V) lifted to Vsb = 0.75 V, the model's current falls to 0.665 of its grounded value in the same run, against 0.625 in ngspice.
 
 ## 3 Finger count
 
-The kit's model bins follow the finger width, and two fingers share one drain, so every model takes the finger count. At L 0.5 um and Vgs 0.8 V, an 8.24 um nfet carried 77 uA as one finger and 59 uA as eight fingers of 1.03 um, in a trial sweep at tt made while the grid was chosen. Each swept width is therefore drawn with the counts of 1, 2, 4, 8 and 16 whose fingers are 0.42 to 4 um wide, the span written as `finger_um` in `models/subspaces.toml`. Wider fingers cross the kit's bin edges at 5 and 7 um, across which the current per width steps by about a sixth. The swept devices are given in the table below.
+The kit's model bins follow the finger width, and two fingers share one drain, so every model takes the finger count. In direct ngspice operating points at tt on commit eaa18c9 (L 0.5 um, Vgs 0.8 V, Vds 0.9 V), an 8.32 um nfet carried 78.3 uA as one finger and 60.3 uA as eight fingers of 1.04 um. Each swept width is therefore drawn with the counts of 1, 2, 4, 8 and 16 whose fingers are 0.42 to 4 um wide, the span written as `finger_um` in `models/subspaces.toml`. Wider fingers cross the kit's bin edges at 5 and 7 um. In the same runs a 22.24 um device carried 9.49 uA per um as one finger and 8.08 uA per um as eight fingers of 2.78 um, a step of about a sixth. The swept devices are given in the table below.
 
 | total width (um) | finger counts | finger widths (um) |
 |---|---|---|
@@ -56,15 +56,15 @@ The tolerance of the constraint that keeps each plane below the data outside its
 
 ## 7 Mismatch
 
-The Pelgrom coefficients come from 1,000 pairs of each of four sizes (W/L of 1/0.5, 2/1, 5/2 and 10/4 um) in the kit's mismatch corner, 20 decks of 50 pairs with seeds 2400 to 2419. The table below compares them with the 100 pairs per size of the models before the refit (commit 3f2f521).
+The Pelgrom coefficients come from 1,000 pairs of each of four sizes (W/L of 1/0.5, 2/1, 5/2 and 10/4 um) in the kit's mismatch corner, 20 decks of 50 pairs with seeds 2400 to 2419. The table below compares the coefficients of the refit of section 4 with those from 100 pairs per size in the models before it (commit 3f2f521).
 
 | device | A_VT, 100 pairs (mV um) | A_VT, 1,000 pairs (mV um) | A_beta, 100 pairs (% um) | A_beta, 1,000 pairs (% um) |
 |---|---|---|---|---|
 | nfet_01v8 | 6.812 | 6.776 | 0.0416 | 0.0418 |
 | pfet_01v8 | 8.337 | 8.297 | 0.0872 | 0.0868 |
 
-The beta differences do not scale as 1/√(WL) (the nfet's sigma is 0.036 % at 1/0.5 um and 0.064 % at 2/1 um), so A_beta is a least-squares figure of little weight. The kit's mismatch acts almost wholly through the threshold.
+The beta differences do not scale as 1/√(WL) (in the refit of section 4 the nfet's sigma is 0.036 % at 1/0.5 um and 0.064 % at 2/1 um), so A_beta is a least-squares figure of little weight. The kit's mismatch acts almost wholly through the threshold.
 
 ## 8 Known errors
 
-The models miss the 10 % mean error of thesis Table 3.3 in the places named in section 1 of `doc/model_error.md`, most of them id and gds in band l1, gds in band l5 and the pfet's cgd in band l1. gds errors follow the kit's finger-width bins rather than narrowness alone. In the pfet at ss and 85 °C, for example, the error of gds in band l1 is highest at 0.57 um fingers, and in band l4 at fingers of 1.04 and 1.14 um. No least finger width removes the failing cells without also removing good ones, and a trial fit with 24 partitions in place of 12 moved the pfet's gds errors at ss and 85 °C in four sub-spaces of bands l1 to l3 by −0.5 to +1.3 points, so the span stays at 0.42 to 4 um and the cells stay listed under `gwaith:cases:model_error`.
+The models miss the 10 % mean error of thesis Table 3.3 in the places named in section 1 of `doc/model_error.md`, most of them id and gds in band l1, gds in band l5 and the pfet's cgd in band l1. gds errors follow the kit's finger-width bins rather than narrowness alone. In the pfet at ss and 85 °C of the refit of section 4, for example, the error of gds in band l1 is highest at 0.57 um fingers, and in band l4 at fingers of 1.04 and 1.14 um. No least finger width removes the failing cells without also removing good ones, and a trial fit with 24 partitions in place of 12, on the ss and 85 °C sweep of an earlier refit on commit 5680f1f with the same grid, moved the pfet's gds errors at ss and 85 °C in four sub-spaces of bands l1 to l3 by −0.5 to +1.3 points, so the span stays at 0.42 to 4 um and the cells stay listed under `gwaith:cases:model_error`.
