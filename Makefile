@@ -20,7 +20,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_NETLISTS  := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all ota mc icmr netlists layout views results models models-corners test unit venv lock clean
+.PHONY: all ota mc icmr netlists layout views results models models-corners ota-sizing size size-exhaustive test unit venv lock clean
 .DELETE_ON_ERROR:
 
 all: ota
@@ -49,6 +49,26 @@ models-corners: venv
 	    $(GWAITH_POSY) fit $$device --corner $$corner --jobs $(JOBS) || exit 1; \
 	  done; \
 	done
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+
+SIZE_JOBS ?= 8
+
+# The committed combination of blocks/ota.toml, re-solved in CI
+ota-sizing: venv
+	$(GWAITH_POSY) size ota
+
+# Staged sub-space search, never run by CI; writes the choice into blocks/ota.toml
+size: venv
+	$(GWAITH_POSY) size ota --search staged --jobs $(SIZE_JOBS)
+	$(GWAITH_POSY) size ota
+	$(PYTHON) -m gwaith_posy.sizing_report ota
+
+# Every searched combination with corner iteration, never run by CI
+size-exhaustive: venv
+	$(GWAITH_POSY) size ota --search exhaustive --jobs $(SIZE_JOBS)
 
 # ----------------------------------------------------------------------
 # Netlists
@@ -135,7 +155,7 @@ unit: venv netlists
 	$(PYTHON) -m pytest -q tests
 
 # Each stage prints its time, and the pending list is printed whatever the verdict.
-TEST_STAGES := venv netlists layout unit ota
+TEST_STAGES := venv netlists layout unit ota-sizing ota
 
 test:
 	@status=0; \

@@ -10,6 +10,7 @@ import sys
 STAGES = (
     ("characterise", "gwaith_posy.characterise", "sweep a device in ngspice at one corner"),
     ("fit",          "gwaith_posy.fit",          "fit the sub-space max-monomial models of a device"),
+    ("size",         "gwaith_posy.size",         "size a block by its geometric program"),
 )
 
 

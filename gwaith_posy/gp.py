@@ -11,6 +11,7 @@ from numbers import Real
 import numpy as np
 from scipy.optimize import Bounds, lsq_linear, minimize
 
+from gwaith_posy import interior
 from gwaith_posy.maxaffine import FitError, MaxAffine
 
 TYPICAL = "tt"
@@ -36,6 +37,13 @@ CHECK_TOLERANCE   = min(EQUALITY_RESIDUAL, math.log1p(INEQUALITY_SLACK))
 STATIONARY        = math.sqrt(SOLVER_FTOL)
 
 OBJECTIVE = "objective"     # reserved for the objective's epigraph rows
+
+# Solvers of one round. SLSQP builds its Hessian from about as many
+# iterations as there are variables, each a dense QP over every row, so
+# a program of several hundred variables solves far faster by the
+# primal-dual interior-point GP solver of cvxopt.
+SLSQP    = "slsqp"
+INTERIOR = "interior"
 
 
 class ProgramError(ValueError):
@@ -484,10 +492,13 @@ class _Consistency:
 class Program:
     """A posynomial objective to minimise under named GP constraints."""
 
-    def __init__(self):
+    def __init__(self, method=SLSQP):
+        if method not in (SLSQP, INTERIOR):
+            raise ProgramError(f"method must be {SLSQP} or {INTERIOR}, not {method!r}")
         self.variables   = {}
         self.objective   = None
         self.constraints = {}
+        self.method      = method
 
     def variable(self, name, start=None):
         """Declare a positive variable and return it as a monomial."""
@@ -598,11 +609,17 @@ class Program:
         return {name: 0.5 * sum(boxes[name]) if start is None else math.log(start)
                 for name, start in self.variables.items()}
 
-    def compile(self, active=None):
-        """Rows in log space with ACTIVE pieces, by default the largest at the start."""
+    def compile(self, active=None, logs=None):
+        """Rows in log space with ACTIVE pieces, by default the largest at the start.
+
+        LOGS, a map of variable names to natural logs, overrides the start
+        of the variables it names.
+        """
         if self.objective is None:
             raise ProgramError("the program has no objective, which Program.minimise sets")
         start  = self.start()
+        if logs is not None:
+            start.update({name: float(value) for name, value in logs.items() if name in start})
         chosen = {}
         if active is not None:
             unknown = sorted(set(active) - {name for name, constraint in self.constraints.items()
@@ -893,7 +910,7 @@ class _Round:
     failure:     Infeasible | None
 
 
-def solve(program, rounds=ACTIVE_ROUNDS):
+def solve(program, rounds=ACTIVE_ROUNDS, active=None, start=None):
     """Checked optimum of PROGRAM, by active-piece iteration over its consistency constraints.
 
     Each round solves with fixed active pieces and then takes, for every
@@ -901,6 +918,9 @@ def solve(program, rounds=ACTIVE_ROUNDS):
     round's point, or at the point of least excess when the round has no
     feasible point. The loop ends when the pieces repeat a solved round or
     after ROUNDS solves. The feasible round of least objective is returned.
+    ACTIVE gives starting pieces by constraint name, as a recorded solve
+    left them; names that the program lacks are skipped. START maps
+    variable names to positive starting values, as a warm start.
 
     The solve runs in log space, so it finds the optimum of an objective
     of any size, but the Solution holds plain floats. An optimum whose
@@ -914,7 +934,14 @@ def solve(program, rounds=ACTIVE_ROUNDS):
     if isinstance(rounds, bool) or not isinstance(rounds, int) or rounds < 1:
         raise ProgramError(f"rounds must be a whole number of at least 1, not {rounds!r}")
 
-    compiled = program.compile()
+    if active is not None:
+        active = {name: piece for name, piece in active.items()
+                  if isinstance(program.constraints.get(name), _Consistency)}
+    logs = None
+    if start is not None:
+        logs = {name: math.log(_positive(value, f"the start of {name}"))
+                for name, value in start.items() if name in program.variables}
+    compiled = program.compile(active, logs)
     tried    = set()
     best     = failure = None
     settled  = False
@@ -931,7 +958,9 @@ def solve(program, rounds=ACTIVE_ROUNDS):
         if tuple(sorted(update.items())) in tried:
             settled = True
             break
-        compiled = program.compile(update)
+
+        # The next round starts where this one ended
+        compiled = program.compile(update, compiled.logs(outcome.y))
 
     if best is None:
         raise failure
@@ -981,7 +1010,21 @@ def _solve_round(compiled):
     if compiled.box_conflict:
         return _conflict(compiled, None)
 
-    result = _slsqp(compiled, compiled.start)
+    if compiled.program.method == INTERIOR:
+        result = interior.minimise(compiled)
+        if isinstance(result, interior.Conflict):
+            violated, binding = _check(compiled.program, compiled.logs(result.x))
+            names = [name for name, weight in zip(compiled.row_names, result.multipliers)
+                     if weight > MULTIPLIER_FLOOR and name != OBJECTIVE]
+            return _Round(result.x, result.multipliers, None, Infeasible(
+                f"the constraints conflict, the least excess is {result.excess:.4g} in log space",
+                list(dict.fromkeys(names)) or violated))
+        if not result.success:
+            violated, binding = _check(compiled.program, compiled.logs(result.x))
+            return _Round(result.x, np.zeros(compiled.rows.count), None,
+                          Infeasible(f"the interior-point solve stopped ({result.message})", violated))
+    else:
+        result = _slsqp(compiled, compiled.start)
     if not result.success:
         restart = _restart(compiled, result)
         if restart is None:
@@ -997,7 +1040,7 @@ def _solve_round(compiled):
     violated, binding = _check(compiled.program, logs)
     if violated:
         return _Round(y, weights, None, Infeasible(
-            f"the SLSQP optimum fails the check after {result.nit} iterations",
+            f"the {compiled.program.method} optimum fails the check after {result.nit} iterations",
             violated + binding))
 
     # Sensitivities by constraint

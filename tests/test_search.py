@@ -2,6 +2,7 @@
 # test_search.py   Sub-space search on toy solves
 # ----------------------------------------------------------------------
 
+import functools
 import io
 import sys
 import tomllib
@@ -278,3 +279,204 @@ def test_a_garbled_or_missing_section_fails(tmp_path, change):
 def test_a_missing_block_file_fails(tmp_path):
     with pytest.raises(search.ChoiceError, match="missing"):
         search.read_choice(tmp_path / "absent.toml")
+
+
+# ----------------------------------------------------------------------
+# Staged search
+# ----------------------------------------------------------------------
+
+WEAK   = ["l1.weak", "l2.weak", "l3.weak", "l4.weak", "l5.weak"]
+LOAD_2 = ["l2.weak", "l2.moderate1", "l2.moderate2", "l2.strong1", "l2.strong2"]
+
+
+def run_staged(pairs, typical, full, carried, loads=LOADS, **options):
+    options.setdefault("jobs", 2)
+    options.setdefault("progress", io.StringIO())
+    admissible = {"input_pair": list(pairs), "loads": list(loads)}
+    return search.staged(admissible, typical, full, carried, **options)
+
+
+def with_log(tmp_path, solve):
+    """SOLVE logging its calls, and a reader of the combinations solved."""
+    log = tmp_path / "full.log"
+
+    def solved():
+        return log.read_text().splitlines() if log.exists() else []
+    return functools.partial(toy.logged, solve, str(log)), solved
+
+
+def test_neighbours_of_a_corner_box_and_an_inner_box():
+    assert search.neighbours("l1.weak") == ["l1.moderate1", "l2.weak"]
+    assert search.neighbours("l5.strong2") == ["l4.strong2", "l5.strong1"]
+    assert search.neighbours("l3.moderate2") == ["l2.moderate2", "l3.moderate1",
+                                                 "l3.strong1", "l4.moderate2"]
+
+
+@pytest.mark.parametrize("name", ["l6.weak", "l3.medium", "l3", "l3.weak.x", "", None])
+def test_neighbours_of_an_unknown_name_fail(name):
+    with pytest.raises(search.SearchError, match="not a sub-space name"):
+        search.neighbours(name)
+
+
+@pytest.mark.parametrize("entries, order", [
+    ({0: (12.0, 30.0), 1: (10.0, 40.0), 2: (11.0, 20.0)}, [1, 2]),
+    ({0: (11.0, 20.0), 1: (10.0, 40.0), 2: (12.0, 30.0)}, [1, 0]),
+    ({0: (10.0, 20.0), 1: (10.0 * 1.000999, 10.0)}, [1, 0]),
+    ({0: (10.0 * 1.000999, 10.0), 1: (10.0, 20.0)}, [0, 1]),
+    ({0: (10.0, 20.0), 1: (10.0 * 1.001001, 5.0)}, [0, 1]),
+    ({0: (10.0 * 1.001001, 5.0), 1: (10.0, 20.0)}, [1, 0]),
+    ({3: (10.0, 10.0), 1: (10.0, 10.0)}, [1, 3]),
+])
+def test_ranking_follows_the_tie_rule_then_the_index(entries, order):
+    assert search.ranked(entries, 2) == order
+
+
+@pytest.mark.parametrize("pairs", [["l1.weak", "l2.weak", "l3.weak"],
+                                   ["l3.weak", "l2.weak", "l1.weak"]])
+@pytest.mark.parametrize("loads", [LOADS, LOADS[::-1]])
+def test_the_best_typical_combinations_are_carried(tmp_path, pairs, loads):
+    full, solved = with_log(tmp_path, toy.unequal)
+    staged = run_staged(pairs, toy.unequal, full, 3, loads=loads)
+
+    assert set(solved()[:3]) == {"input_pair=l2.weak loads=l2.moderate1",
+                                 "input_pair=l3.weak loads=l2.moderate1",
+                                 "input_pair=l1.weak loads=l2.moderate1"}
+    assert staged.record["corner_programs"] == staged.record["carried"] == 3
+    assert staged.outcome.combination == {"input_pair": "l2.weak", "loads": "l2.moderate1"}
+    assert (staged.outcome.feasible, staged.outcome.combinations) == (6, 6)
+
+
+def test_fewer_feasible_combinations_than_carried_are_all_carried():
+    staged = run_staged(["l1.weak", "l2.weak"], toy.partly_infeasible, toy.unequal, 8)
+
+    assert staged.record["carried"] == 2
+    assert staged.outcome.reasons == {"phase margin below 60 degrees": 2}
+
+
+@pytest.mark.parametrize("pairs, carried", [
+    (["l1.moderate1", "l2.moderate1"], "input_pair=l2.moderate1 loads=l2.moderate1"),
+    (["l2.moderate1", "l1.moderate1"], "input_pair=l2.moderate1 loads=l2.moderate1"),
+    (["l1.moderate1", "l3.moderate1"], "input_pair=l1.moderate1 loads=l2.moderate1"),
+    (["l3.moderate1", "l1.moderate1"], "input_pair=l1.moderate1 loads=l2.moderate1"),
+])
+def test_a_tie_goes_to_the_smaller_area_only_inside_the_window(tmp_path, pairs, carried):
+    full, solved = with_log(tmp_path, toy.tied)
+    staged = run_staged(pairs, toy.tied, full, 1)
+
+    assert solved()[0] == carried
+    assert search.describe(staged.outcome.combination) == carried
+    assert staged.record["moves"] == 0
+
+
+@pytest.mark.parametrize("full, failed", [(toy.corner_infeasible, 1), (toy.corner_worse, 0)])
+def test_the_corners_can_reverse_the_typical_ranking(full, failed):
+    staged = run_staged(["l1.weak", "l2.weak", "l3.weak"], toy.unequal, full, 2)
+
+    assert staged.outcome.combination == {"input_pair": "l3.weak", "loads": "l2.moderate1"}
+    assert staged.outcome.objective == pytest.approx(11.0e-6)
+    assert staged.outcome.reasons == {}
+    assert staged.record["corner_infeasible"] == failed
+
+
+def test_the_moves_walk_two_boxes_and_stop(tmp_path):
+    full, solved = with_log(tmp_path, toy.bowl)
+    staged = run_staged(WEAK, toy.slope, full, 1, loads=["l2.strong1"])
+
+    assert staged.outcome.combination == {"input_pair": "l3.weak", "loads": "l2.strong1"}
+    assert staged.outcome.objective == pytest.approx(10.0e-6)
+    assert [line.split()[0] for line in solved()] == [
+        "input_pair=l1.weak", "input_pair=l2.weak", "input_pair=l3.weak", "input_pair=l4.weak"]
+    assert (staged.record["moves"], staged.record["passes"]) == (2, 3)
+
+
+def test_the_moves_never_solve_a_combination_twice(tmp_path):
+    full, solved = with_log(tmp_path, toy.bowl)
+    staged = run_staged(WEAK, toy.slope, full, 1, loads=LOAD_2)
+    record = staged.record
+
+    assert staged.outcome.combination == toy.BOWL
+    assert len(solved()) == len(set(solved())) == 13
+    assert (record["moves"], record["passes"], record["move_programs"]) == (5, 4, 12)
+    assert record["programs"] == (record["typical_programs"] + record["corner_programs"]
+                                  + record["move_programs"]) == 25 + 1 + 12
+
+
+def test_the_moves_never_enter_a_pruned_box(tmp_path):
+    full, solved = with_log(tmp_path, toy.bowl)
+    staged = run_staged(WEAK, toy.slope, full, 1, loads=["l2.strong1"],
+                        keep=lambda group, name: name != "l3.weak")
+
+    assert staged.outcome.combination["input_pair"] == "l2.weak"
+    assert staged.outcome.pruned == 1
+    assert not any("l3.weak" in line for line in solved())
+
+
+def test_running_out_of_passes_fails():
+    with pytest.raises(search.SearchError, match="still moved after 2 passes"):
+        run_staged(WEAK, toy.slope, toy.bowl, 1, loads=["l2.strong1"], passes=2)
+
+
+def test_one_and_two_workers_stage_alike():
+    outcomes = [run_staged(WEAK, toy.slope, toy.bowl, 2, loads=LOAD_2, jobs=jobs)
+                for jobs in (1, 2)]
+
+    assert outcomes[0] == outcomes[1]
+
+
+def test_no_feasible_combination_at_the_corners_names_the_reasons():
+    with pytest.raises(search.SearchError, match="none of the 4 combinations carried") as caught:
+        run_staged(["l1.weak", "l2.weak", "l3.weak"], toy.unequal, toy.never_feasible, 4,
+                   infeasible=(search.Infeasible, toy.ToyInfeasible))
+
+    assert "     3  gain below 40 dB" in str(caught.value)
+    assert "     1  swing below 1 V" in str(caught.value)
+
+
+def test_no_feasible_combination_at_typical_fails():
+    with pytest.raises(search.SearchError, match="none of the 4 combinations is feasible at typ"):
+        run_staged(["l1.weak", "l2.weak"], toy.never_feasible, toy.unequal, 2,
+                   infeasible=(search.Infeasible, toy.ToyInfeasible))
+
+
+@pytest.mark.parametrize("typical, full, stage", [(toy.crashes, toy.unequal, "typical"),
+                                                  (toy.unequal, toy.crashes, "corner")])
+def test_a_crashing_staged_solve_names_its_combination_and_stage(typical, full, stage):
+    with pytest.raises(ValueError, match="singular matrix") as caught:
+        run_staged(["l1.weak"], typical, full, 1)
+
+    assert any("input_pair=l1.weak" in note and f"the {stage} stage" in note
+               for note in caught.value.__notes__)
+
+
+@pytest.mark.parametrize("options", [{"carried": 0}, {"carried": -1}, {"carried": True},
+                                     {"carried": 1.5}, {"carried": "8"}, {"passes": 0}])
+def test_bad_staged_options_fail(options):
+    options = {"carried": 1, **options}
+    with pytest.raises(search.SearchError, match="must be a positive count"):
+        run_staged(["l1.weak"], toy.unequal, toy.unequal, **options)
+
+
+def test_the_staged_progress_names_each_stage():
+    stream = io.StringIO()
+    run_staged(WEAK, toy.slope, toy.bowl, 1, loads=["l2.strong1"], progress=stream)
+    lines = stream.getvalue().splitlines()
+
+    assert lines[0] == ("search: 5 combinations of 2 groups on 2 workers, 0 pruned, "
+                        "best 1 carried to the corners")
+    assert "search: typical, 5 of 5 done, 5 feasible, best 8.0000e-05 A" in lines[1]
+    assert "search: corners, 1 of 1 done, 1 feasible, best 3.0000e-05 A" in lines[2]
+    assert lines[-2] == "search: pass 3 done, 0 moves, 3 move solves so far"
+    assert lines[-1].startswith("search: chose input_pair=l3.weak loads=l2.strong1")
+
+
+def test_the_staged_choice_and_record_read_back(tmp_path):
+    path = tmp_path / "toy.toml"
+    path.write_text(HAND_WRITTEN)
+    staged = run_staged(["l1.weak", "l2.weak", "l3.weak"], toy.partly_infeasible, toy.unequal,
+                        2, infeasible=(search.Infeasible, toy.ToyInfeasible))
+    search.write_choice(path, "toy", staged.outcome, staged.record)
+    choice = search.read_choice(path)
+
+    assert choice.extra == staged.record
+    assert choice.outcome == search.Outcome(**{**staged.outcome.__dict__, "result": None})
+    assert staged.outcome.result == toy.unequal(staged.outcome.combination)

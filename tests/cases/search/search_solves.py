@@ -4,7 +4,8 @@
 
 from dataclasses import dataclass
 
-from gwaith_posy.search import Infeasible
+from gwaith_posy.search import Infeasible, describe
+from gwaith_posy.subspaces import INVERSION_BANDS
 
 
 class ToyInfeasible(Exception):
@@ -36,6 +37,14 @@ LOADS = {
     "l2.moderate1": 1.0,
     "l2.moderate2": 1.5,
 }
+
+# Optimum of the full solve, two or more boxes from the typical one
+BOWL = {
+    "input_pair": "l3.weak",
+    "loads":      "l2.strong1",
+}
+
+INVERSIONS = [band for band, _, _ in INVERSION_BANDS]
 
 
 def unequal(combination):
@@ -90,3 +99,49 @@ def grid(combination):
     if first == second:
         raise Infeasible(f"diagonal {first}")
     return Result(10.0e-6 * (1 + 0.0005 * ((first + second) % 2)), float(abs(first - second)))
+
+
+# ----------------------------------------------------------------------
+# Staged search
+# ----------------------------------------------------------------------
+
+def logged(solve, log, combination):
+    """SOLVE, with one line per call appended to LOG."""
+    with open(log, "a") as stream:
+        stream.write(describe(combination) + "\n")
+    return solve(combination)
+
+
+def position(name):
+    length, inversion = name.split(".")
+    return int(length[1:]), INVERSIONS.index(inversion) + 1
+
+
+def slope(combination):
+    """Cheapest in the shortest, weakest boxes."""
+    steps = sum(sum(position(name)) for name in combination.values())
+    return Result(10.0e-6 * steps, 10.0)
+
+
+def bowl(combination):
+    """Cheapest at BOWL, one step dearer per band away from it."""
+    steps = 0
+    for group, name in combination.items():
+        here, there = position(name), position(BOWL[group])
+        steps += abs(here[0] - there[0]) + abs(here[1] - there[1])
+    return Result(10.0e-6 * (1 + steps), 10.0)
+
+
+def corner_infeasible(combination):
+    """The best input pair at typical fails at a corner."""
+    if combination["input_pair"] == "l2.weak":
+        raise Infeasible("phase margin below 60 degrees at ss")
+    return unequal(combination)
+
+
+def corner_worse(combination):
+    """The best input pair at typical draws twice its current at a corner."""
+    result = unequal(combination)
+    if combination["input_pair"] == "l2.weak":
+        return Result(2 * result.objective, result.gate_area)
+    return result

@@ -1,0 +1,1189 @@
+# ----------------------------------------------------------------------
+# ota.py   Geometric program of the symmetrical CDS amplifier
+# ----------------------------------------------------------------------
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .. import fit, gp, kit, subspaces
+from ..gp import MaxMonomial, Monomial, Program, variable
+
+ROOT = Path(__file__).resolve().parents[2]
+
+TYPICAL = "tt"
+NFET    = "nfet_01v8"
+PFET    = "pfet_01v8"
+
+# Binding rows of the limits file that the program holds
+ROWS = ("dc_gain", "gbw", "phase_margin", "supply_current", "offset_3sigma", "output_swing")
+
+# device: (type, width, length, fingers), as size variable names.
+# M2 and M4 are the mirror images of M1 and M3 and share their sizes.
+DEVICES = {
+    "M1":  (NFET, "w1",  "l1", "nf1"),
+    "M3":  (PFET, "w3",  "l3", "nf3"),
+    "M5":  (PFET, "w5",  "l3", "nf5"),
+    "M6":  (PFET, "w5",  "l3", "nf5"),
+    "M7":  (NFET, "w7",  "l7", "nf7"),
+    "M8":  (NFET, "w7",  "l7", "nf7"),
+    "M9":  (NFET, "w9",  "l9", "nf9"),
+    "M10": (NFET, "w10", "l9", "nf10"),
+}
+
+# Instances of each sized device in the schematic
+INSTANCES = {"M1": ("M1", "M2"), "M3": ("M3", "M4"), "M5": ("M5", "M6"),
+             "M7": ("M7", "M8"), "M9": ("M9",), "M10": ("M10",)}
+
+# Node voltages of one condition. The sources of M1 and M2 sit at the
+# tail, so their body term vsb1 is Vtail plus the fit's surface potential.
+STATE = ("vgs10", "vtail", "i9", "vgs1", "vds1", "vsb1", "vsg3", "i5", "vsd5", "vgs8", "i6", "i7")
+EDGES = ("v7lo", "i7lo", "v6hi", "i6hi")
+
+# Gate voltages held to the swept span of their device's fits
+GATES = {"vgs10": "nfet_gate_v", "vgs1": "nfet_gate_v", "vgs8": "nfet_gate_v", "vsg3": "pfet_gate_v"}
+
+SCAN         = 40        # steps of the first scan of a root with an unsafe far end
+SLACK        = 1e-3      # relative violation of an evaluated row that leaves it met
+ROOT_SPAN    = 1e-6      # V, narrowest bracket of a root search
+ANGLE        = 180.0 / math.pi
+
+
+class BlockError(RuntimeError):
+    """The block's facts, limits or models cannot be used."""
+
+
+# ----------------------------------------------------------------------
+# Facts and limits
+# ----------------------------------------------------------------------
+
+def _toml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"the {what} {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BlockError(f"the {what} {path} is garbled: {error}") from None
+
+
+def _positive(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value <= 0:
+        raise BlockError(f"{where}: {key} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _span(table, key, where):
+    value = table.get(key)
+    if not isinstance(value, list) or len(value) != 2:
+        raise BlockError(f"{where}: {key} must be a pair [low, high], not {value!r}")
+    low, high = (_positive({"edge": edge}, "edge", f"{where} {key}") for edge in value)
+    if low >= high:
+        raise BlockError(f"{where}: {key} has its low edge {low:g} above its high edge {high:g}")
+    return low, high
+
+
+def _count(table, key, where, least=1):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise BlockError(f"{where}: {key} must be a whole number of at least {least}, not {value!r}")
+    return value
+
+
+@dataclass(frozen=True)
+class Facts:
+    path:        Path
+    limits:      Path
+    kit:         str
+    input_cm:    float
+    load:        float
+    groups:      dict
+    margin:      float
+    start:       tuple
+    corner_rounds: int
+    offset_rounds: int
+    offset_settle: float
+    closing_rounds: int
+    closing_settle: float
+    bounds:      dict
+    grid:        float
+    ibias_grid:  float
+    carried:     int
+    search:      dict
+
+
+def read_facts(path):
+    path  = Path(path)
+    table = _toml(path, "block file")
+    where = str(path)
+    try:
+        conditions, program, bounds = table["conditions"], table["program"], table["bounds"]
+        groups, grid, search = table["groups"], table["grid"], table["search"]
+    except KeyError as error:
+        raise BlockError(f"{where} has no [{error.args[0]}] table") from None
+
+    # Groups cover every sized device once
+    members = [device for names in groups.values() for device in names]
+    if sorted(members) != sorted(DEVICES) or len(set(members)) != len(members):
+        raise BlockError(f"{where}: the groups must hold {', '.join(DEVICES)} once each, "
+                         f"not {members}")
+    start = program.get("start_corners", [])
+    if not isinstance(start, list) or not all(isinstance(name, str) for name in start):
+        raise BlockError(f"{where}: start_corners must be a list of corner names")
+
+    return Facts(path          = path,
+                 limits        = ROOT / table.get("limits", "signoff/ota.limits.toml"),
+                 kit           = str(table.get("kit", "")),
+                 input_cm      = _positive(conditions, "input_cm_v", where),
+                 load          = _positive(conditions, "load_f", where),
+                 groups        = {name: tuple(names) for name, names in groups.items()},
+                 margin        = _positive(program, "saturation_margin_v", where),
+                 start         = tuple(start),
+                 corner_rounds = _count(program, "corner_rounds", where),
+                 offset_rounds = _count(program, "offset_rounds", where),
+                 offset_settle = _positive(program, "offset_settle", where),
+                 closing_rounds = _count(program, "closing_rounds", where),
+                 closing_settle = _positive(program, "closing_settle", where),
+                 bounds        = {key: _span(bounds, key, where)
+                                  for key in ("w_um", "fingers", "ratio", "ibias_a",
+                                              "current_a", "voltage_v", "nfet_gate_v",
+                                              "pfet_gate_v")},
+                 grid          = _positive(grid, "size_um", where),
+                 ibias_grid    = _positive(grid, "ibias_a", where),
+                 carried       = _count(search, "carried", where),
+                 search        = _searched(search, groups, where))
+
+
+def _searched(search, groups, where):
+    boxes = search.get("boxes")
+    if not isinstance(boxes, dict) or set(boxes) != set(groups):
+        raise BlockError(f"{where}: [search.boxes] must list the searched boxes of every group")
+    known = set(boxes_by_name())
+    for group, names in boxes.items():
+        if not isinstance(names, list) or not names or any(name not in known for name in names):
+            raise BlockError(f"{where}: the searched boxes of {group} are garbled: {names!r}")
+    return {group: list(names) for group, names in boxes.items()}
+
+
+@dataclass(frozen=True)
+class Row:
+    name:    str
+    sense:   str          # "min" or "max"
+    limit:   float        # in the unit of the program, V/V, Hz, deg, A, V
+    unit:    str
+    corners: tuple        # None for every corner
+    vdd:     float        # supply of the row's own condition, or None
+    samples: int
+
+
+@dataclass(frozen=True)
+class Condition:
+    name:   str
+    corner: str           # model corner, tt or process_cold or process_hot
+    vdd:    float
+    temp:   float
+    rows:   tuple
+
+
+# Units of the limits file and the factor to program units
+UNITS = {"dB": None, "MHz": 1e6, "deg": 1.0, "uA": 1e-6, "mV": 1e-3, "V": 1.0}
+
+
+def model_corner(process, temp, where):
+    if process not in kit.PROCESS_CORNERS:
+        raise BlockError(f"{where}: unknown process {process!r}")
+    if temp == 27:
+        if process != TYPICAL:
+            raise BlockError(f"{where}: no models of {process} at 27 C")
+        return TYPICAL
+    if temp == -20:
+        return f"{process}_cold"
+    if temp == 85:
+        return f"{process}_hot"
+    raise BlockError(f"{where}: no models at {temp} C")
+
+
+def read_limits(path):
+    """Binding rows and the conditions that hold them, from a limits file."""
+    path  = Path(path)
+    table = _toml(path, "limits file")
+    where = str(path)
+    if table.get("kit") != "sky130":
+        raise BlockError(f"{where}: the limits are for kit {table.get('kit')!r}, "
+                         "and gwaith-posy sizes for sky130 alone")
+
+    corners = {}
+    for entry in table.get("corner", []):
+        try:
+            name, process = entry["name"], entry["process"]
+            vdd, temp = float(entry["vdd"]), float(entry["temp"])
+        except (KeyError, TypeError, ValueError):
+            raise BlockError(f"{where}: corner entry {entry!r} is garbled") from None
+        corners[name] = (model_corner(process, temp, where), vdd, temp)
+    if TYPICAL not in corners:
+        raise BlockError(f"{where} has no typical corner {TYPICAL}")
+
+    rows = {}
+    for entry in table.get("spec", []):
+        name = entry.get("name")
+        if name not in ROWS:
+            continue
+        sense = "min" if "min" in entry else "max" if "max" in entry else None
+        unit  = entry.get("unit")
+        if sense is None or unit not in UNITS:
+            raise BlockError(f"{where}: row {name} needs a min or max and a known unit")
+        value = entry[sense]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BlockError(f"{where}: row {name} has a limit {value!r}")
+        limit = 10 ** (value / 20) if unit == "dB" else value * UNITS[unit]
+        listed = entry.get("corners")
+        if listed is not None and (not isinstance(listed, list)
+                                   or any(corner not in corners for corner in listed)):
+            raise BlockError(f"{where}: row {name} lists unknown corners {listed!r}")
+        at = entry.get("at", {})
+        rows[name] = Row(name, sense, float(limit), unit, None if listed is None else tuple(listed),
+                         float(at["vdd"]) if "vdd" in at else None, int(entry.get("samples", 0)))
+    missing = [name for name in ROWS if name not in rows]
+    if missing:
+        raise BlockError(f"{where} has no row {', '.join(missing)}")
+    if rows["offset_3sigma"].samples < 2:
+        raise BlockError(f"{where}: row offset_3sigma needs a sample count")
+
+    # Conditions, one per corner and supply of some row
+    conditions = {}
+    for row in rows.values():
+        for corner in row.corners or tuple(corners):
+            model, vdd, temp = corners[corner]
+            if row.vdd is not None and row.vdd != vdd:
+                name, vdd = f"{corner}@{row.vdd:g}", row.vdd
+            else:
+                name = corner
+            held = conditions.get(name, Condition(name, model, vdd, temp, ()))
+            conditions[name] = Condition(name, model, vdd, temp, held.rows + (row.name,))
+    return rows, conditions
+
+
+def offset_target(row):
+    """Three-sigma target that a sigma from SAMPLES draws meets at two standard errors."""
+    return row.limit / (1 + 2 / math.sqrt(2 * (row.samples - 1)))
+
+
+# ----------------------------------------------------------------------
+# Models
+# ----------------------------------------------------------------------
+
+class Models:
+    """Fitted models of both devices at the corners in use, as arrays."""
+
+    def __init__(self, folder, corners):
+        self.folder = Path(folder)
+        self.documents = {}
+        for device in (NFET, PFET):
+            for corner in corners:
+                path = fit.model_path(device, corner, self.folder)
+                try:
+                    document = fit.load_model(path)
+                except fit.ModelError as error:
+                    raise BlockError(f"model file: {error}") from None
+                if document.get("device") != device or document.get("corner") != corner:
+                    raise BlockError(f"{path} holds {document.get('device')} at "
+                                     f"{document.get('corner')}, not {device} at {corner}")
+                self.documents[device, corner] = document
+        try:
+            self.currents, _, self.fingers = subspaces.read_map(self.folder / "subspaces.toml")
+        except subspaces.SubspaceError as error:
+            raise BlockError(str(error)) from None
+        self.arrays = {}
+
+    def entry(self, device, corner, box, quantity):
+        key = (device, corner, box, quantity)
+        if key not in self.arrays:
+            try:
+                model = self.documents[device, corner]["subspaces"][box]["quantities"][quantity]
+                exponents = np.array(model["exponents"], dtype=float)
+                offsets   = np.array(model["log_coefficients"], dtype=float)
+                names     = list(model["variables"])
+            except KeyError:
+                raise BlockError(f"no model of {quantity} of {device} at {corner} in {box}") from None
+            except (TypeError, ValueError) as error:
+                raise BlockError(f"the model of {quantity} of {device} at {corner} in {box} "
+                                 f"is garbled: {error}") from None
+            if exponents.ndim != 2 or exponents.shape != (offsets.size, len(names)) \
+                    or not np.all(np.isfinite(exponents)) or not np.all(np.isfinite(offsets)):
+                raise BlockError(f"the model of {quantity} of {device} at {corner} in {box} "
+                                 "is garbled")
+            self.arrays[key] = (names, exponents, offsets)
+        return self.arrays[key]
+
+    def has(self, device, corner, box, quantity):
+        return quantity in self.documents[device, corner]["subspaces"].get(box, {}).get("quantities", {})
+
+    def value(self, device, corner, box, quantity, inputs):
+        names, exponents, offsets = self.entry(device, corner, box, quantity)
+        logs = np.log([inputs[name] for name in names])
+        return float(np.exp(np.max(exponents @ logs + offsets)))
+
+    def expression(self, device, corner, box, quantity, inputs):
+        """The model as a max-monomial of program monomials and constants."""
+        names, exponents, offsets = self.entry(device, corner, box, quantity)
+        pieces = []
+        for row, offset in zip(exponents, offsets):
+            piece = Monomial.from_log(float(offset))
+            for name, power in zip(names, row):
+                value = inputs[name]
+                if isinstance(value, Monomial):
+                    piece = piece * value ** float(power)
+                else:
+                    piece = Monomial.from_log(piece.log_coefficient + float(power) * math.log(value),
+                                              piece.exponents)
+            pieces.append(piece)
+        return MaxMonomial(pieces)
+
+    def body(self, device):
+        return self.documents[device, TYPICAL].get("body_potential_v", fit.BODY_POTENTIAL)
+
+    def mismatch(self, device):
+        table = self.documents[device, TYPICAL].get("mismatch", {})
+        try:
+            return float(table["a_vt_mv_um"]) * 1e-3, float(table["a_beta_pct_um"]) * 1e-2
+        except (KeyError, TypeError, ValueError):
+            raise BlockError(f"the typical model of {device} has no Pelgrom coefficients") from None
+
+
+# ----------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------
+
+def terminals(state, vdd, vout, body):
+    """Vgs, Vds, Id and Vsb + 2phiF of every device from one condition's node values.
+
+    STATE maps the names of STATE to monomials in a program or to numbers
+    in an evaluation. The half-circuit currents follow from the tail.
+    """
+    half = 0.5 * state["i9"]
+    grounded = body
+    return {
+        "M10": {"vgs": state["vgs10"], "vds": state["vgs10"], "id": state["ibias"], "vsb_phi": grounded},
+        "M9":  {"vgs": state["vgs10"], "vds": state["vtail"], "id": state["i9"],    "vsb_phi": grounded},
+        "M1":  {"vgs": state["vgs1"],  "vds": state["vds1"],  "id": half,           "vsb_phi": state["vsb1"]},
+        "M3":  {"vgs": state["vsg3"],  "vds": state["vsg3"],  "id": half},
+        "M5":  {"vgs": state["vsg3"],  "vds": state["vsd5"],  "id": state["i5"]},
+        "M6":  {"vgs": state["vsg3"],  "vds": vdd - vout,     "id": state["i6"]},
+        "M8":  {"vgs": state["vgs8"],  "vds": state["vgs8"],  "id": state["i5"],    "vsb_phi": grounded},
+        "M7":  {"vgs": state["vgs8"],  "vds": vout,           "id": state["i7"],    "vsb_phi": grounded},
+    }
+
+
+def inputs_of(device, sizes, point):
+    """Model inputs of DEVICE from the size values and its terminal values."""
+    _, width, length, fingers = DEVICES[device]
+    values = {"w": sizes[width], "l": sizes[length], "nf": sizes[fingers]}
+    values.update(point)
+    return values
+
+
+def condensed(terms):
+    """The monomial that touches a sum of terms at the point given with them.
+
+    TERMS pairs each monomial or constant with its value at the point. The
+    result meets the sum and its log-log slope there, as in the
+    condensation of a signomial equality.
+    """
+    total = sum(value for _, value in terms)
+    result = Monomial(total)
+    for term, value in terms:
+        if isinstance(term, Monomial):
+            result = result * (term / value) ** (value / total)
+    return result
+
+
+def condition_current(design, point):
+    return design["ibias"] + point["i9"] + point["i5"] + point["i6"]
+
+
+def box_of(facts, combination, device):
+    for group, members in facts.groups.items():
+        if device in members:
+            return combination[group]
+    raise BlockError(f"device {device} is in no group")
+
+
+def boxes_by_name():
+    return {box.name: box for box in subspaces.all_subspaces()}
+
+
+# ----------------------------------------------------------------------
+# Program
+# ----------------------------------------------------------------------
+
+class Block:
+    """One sub-space combination of the OTA, its program and its evaluation."""
+
+    def __init__(self, facts, rows, conditions, models, combination):
+        self.facts       = facts
+        self.rows        = rows
+        self.conditions  = conditions
+        self.models      = models
+        self.combination = dict(combination)
+        unknown = sorted(set(facts.groups) ^ set(combination))
+        if unknown:
+            raise BlockError(f"the combination must name a box for every group, not {unknown}")
+        known = boxes_by_name()
+        for group, box in combination.items():
+            if box not in known:
+                raise BlockError(f"group {group} names an unknown sub-space {box}")
+        self.boxes  = {device: known[box_of(facts, combination, device)] for device in DEVICES}
+        self.vout   = facts.input_cm
+
+    def model(self, device, corner, quantity, sizes, point, program=True):
+        kind = DEVICES[device][0]
+        values = inputs_of(device, sizes, point)
+        box = self.boxes[device].name
+        if program:
+            return self.models.expression(kind, corner, box, quantity, values)
+        return self.models.value(kind, corner, box, quantity, values)
+
+    # ------------------------------------------------------------------
+    # Program build
+    # ------------------------------------------------------------------
+
+    def program(self, names, points, design, vsys=0.0, pinned=None):
+        """The program over the conditions NAMES, with the systematic offset VSYS in V.
+
+        POINTS holds the node values of each condition at the last design,
+        where the supply sums are condensed, and DESIGN the sizes there,
+        which with POINTS give every variable its start. PINNED maps size
+        variables to fixed values, for a re-solve with whole finger counts.
+        """
+        facts, bounds = self.facts, self.facts.bounds
+        program = Program(gp.INTERIOR)
+        pinned = pinned or {}
+
+        # Sizes
+        sizes = {name: program.variable(name, design[name]) for name in SIZES}
+        bounded = set()
+        least, most = self.models.fingers
+        for device, (kind, width, length, fingers) in DEVICES.items():
+            box = self.boxes[device]
+            if width not in bounded:
+                bounded.add(width)
+                program.bound(f"width_{width}", width, *bounds["w_um"])
+                program.bound(f"fingers_{fingers}", fingers, *bounds["fingers"])
+                program.bound(f"finger_width_{width}", sizes[width] / sizes[fingers],
+                              low=least, high=most)
+            if length not in bounded:
+                bounded.add(length)
+                program.bound(f"length_{length}", length, low=box.l_low, high=box.l_high)
+        program.bound("ratio", "s", *bounds["ratio"])
+        program.equal("mirror_ratio", sizes["w5"], sizes["s"] * sizes["w3"])
+        program.bound("ibias", "ibias", *bounds["ibias_a"])
+        for name, value in pinned.items():
+            program.bound(f"pinned_{name}", name, low=value, high=value)
+
+        # Supply current at the worst condition
+        worst = program.variable("itot", max(condition_current(design, points[name]) for name in names))
+        program.bound("itot", "itot", *bounds["current_a"])
+        for name in names:
+            condition = self.conditions[name]
+            known = dict(design)
+            state = self._state(program, condition, points[name], known)
+            self._condition(program, condition, sizes, state, points[name], known, vsys)
+            program.at_most(f"current@{name}",
+                            sizes["ibias"] + state["i9"] + state["i5"] + state["i6"], worst)
+        program.minimise(worst)
+        row = self.rows["supply_current"]
+        program.bound(row.name, "itot", high=row.limit)
+        return program
+
+    def _state(self, program, condition, point, known):
+        low, high = self.facts.bounds["voltage_v"]
+        ilow, ihigh = self.facts.bounds["current_a"]
+        state = {"ibias": variable("ibias")}
+        for name in STATE:
+            key = f"{name}@{condition.name}"
+            state[name] = program.variable(key, point[name])
+            known[key] = point[name]
+            if name.startswith("i"):
+                program.bound(key, key, low=ilow, high=ihigh)
+            else:
+                span = self.facts.bounds[GATES.get(name, "voltage_v")]
+                program.bound(key, key, low=max(low, span[0]), high=min(high, span[1], condition.vdd))
+        return state
+
+    def _condition(self, program, condition, sizes, state, point, known, vsys):
+        facts, corner, at = self.facts, condition.corner, f"@{condition.name}"
+        vdd, vout, margin = condition.vdd, self.vout, facts.margin
+        body = self.models.body(NFET)
+        points = terminals(state, vdd, vout, body)
+
+        def quantity(device, name, point=None):
+            return self.model(device, corner, name, sizes, point or points[device])
+
+        def bounded(label, expression, program_name):
+            """A variable at least EXPRESSION, starting at its value there."""
+            key = f"{program_name}{at}"
+            known[key] = gp._posynomial(expression).evaluate(known)
+            handle = program.variable(key, known[key])
+            program.bound(key, key, low=1e-30, high=1e30)
+            program.at_most(f"{label}{at}", expression, handle)
+            return handle
+
+        # Consistency and sub-space of every device
+        i0 = self.models.currents
+        for device, terminal in points.items():
+            kind, width, length, _ = DEVICES[device]
+            program.consistency(f"id_{device}{at}", quantity(device, "id"), terminal["id"])
+            box = self.boxes[device]
+            program.bound(f"ic_{device}{at}", terminal["id"] * sizes[length] / sizes[width] / i0[kind],
+                          low=box.ic_low, high=box.ic_high)
+
+        # Saturation with margin
+        for device in ("M1", "M5", "M6", "M7", "M9"):
+            program.at_most(f"saturation_{device}{at}", quantity(device, "vdsat") + margin,
+                            points[device]["vds"])
+
+        # Supply sums and common mode, thesis equations 5.2, 5.8 and 5.9,
+        # held as equalities condensed at the last point
+        sums = (("common_mode",   ("vgs1", "vtail"),         facts.input_cm),
+                ("supply_input",  ("vsg3", "vds1", "vtail"), vdd),
+                ("supply_mirror", ("vsd5", "vgs8"),          vdd))
+        for label, names, total in sums:
+            program.equal(f"{label}{at}", condensed([(state[name], point[name]) for name in names]), total)
+        program.equal(f"body_M1{at}", condensed([(state["vtail"], point["vtail"]), (body, body)]),
+                      state["vsb1"])
+
+        # Small-signal bounds
+        gm1 = bounded("gm_M1", quantity("M1", "gm"), "gm1")
+        r1  = bounded("inv_gm_M1", quantity("M1", "inv_gm"), "r1")
+        gm3 = bounded("gm_M3", quantity("M3", "gm"), "gm3")
+        r3  = bounded("inv_gm_M3", quantity("M3", "inv_gm"), "r3")
+        gm6 = bounded("gm_M6", quantity("M6", "gm"), "gm6")
+        r6  = bounded("inv_gm_M6", quantity("M6", "inv_gm"), "r6")
+        r8  = bounded("inv_gm_M8", quantity("M8", "inv_gm"), "r8")
+        gds6 = bounded("gds_M6", quantity("M6", "gds"), "gds6")
+        gds7 = bounded("gds_M7", quantity("M7", "gds"), "gds7")
+        rows = set(condition.rows)
+        transfer = gm3 * r1 * r6
+
+        # DC gain, design review R2
+        if "dc_gain" in rows:
+            program.at_most(f"dc_gain{at}", self.rows["dc_gain"].limit * transfer * (gds6 + gds7), 1.0)
+
+        # Unity-gain frequency and phase margin, design review R3 and R10
+        if "gbw" in rows or "phase_margin" in rows:
+            load = facts.load
+            node_a = (quantity("M3", "cgg") + quantity("M5", "cgg") + quantity("M3", "cdb")
+                      + quantity("M1", "cdb") + quantity("M1", "cgd"))
+            node_c = (quantity("M8", "cgg") + quantity("M7", "cgg") + quantity("M7", "cgd")
+                      + quantity("M8", "cdb") + quantity("M5", "cdb") + quantity("M5", "cgd"))
+            product = bounded("product", gm1 * gm6 * r3 / (2 * math.pi * load), "u")
+            x2 = bounded("pole_a", 2 * math.pi * node_a * product * r3, "x2")
+            x3 = bounded("pole_c", 2 * math.pi * node_c * product * r8, "x3")
+            output = (load + quantity("M6", "cdb") + quantity("M7", "cdb")
+                      + quantity("M6", "cgd") + quantity("M7", "cgd"))
+            factor = (1 + 0.5 * x2 ** 2) * (1 + 0.5 * x3 ** 2)
+            if "gbw" in rows:
+                program.at_most(f"gbw{at}", self.rows["gbw"].limit * 2 * math.pi * transfer
+                                * output * factor, 1.0)
+            if "phase_margin" in rows:
+                budget = (90.0 - self.rows["phase_margin"].limit) / ANGLE
+                program.at_most(f"phase_margin{at}", x2 + 0.5 * x3, budget)
+
+        # Output swing at the dc_gain limit
+        if "output_swing" in rows:
+            edges = {}
+            low, high = facts.bounds["voltage_v"]
+            starts = {"v7lo": 0.5 * vout, "v6hi": 0.5 * (vdd - vout),
+                      "i7lo": point["i7"], "i6hi": point["i6"]}
+            for name in EDGES:
+                key = f"{name}{at}"
+                edges[name] = program.variable(key, starts[name])
+                known[key] = starts[name]
+                if name.startswith("i"):
+                    program.bound(key, key, *facts.bounds["current_a"])
+            program.bound(f"v7lo{at}", f"v7lo{at}", low=low, high=vout)
+            program.bound(f"v6hi{at}", f"v6hi{at}", low=low, high=vdd - vout)
+            low_point  = dict(points["M7"], vds=edges["v7lo"], id=edges["i7lo"])
+            high_point = dict(points["M6"], vds=edges["v6hi"], id=edges["i6hi"])
+            program.consistency(f"id_M7_low{at}", quantity("M7", "id", low_point), edges["i7lo"])
+            program.consistency(f"id_M6_high{at}", quantity("M6", "id", high_point), edges["i6hi"])
+            gain = self.rows["dc_gain"].limit
+            program.at_most(f"output_swing_low{at}",
+                            gain * transfer * (gds6 + quantity("M7", "gds", low_point)), 1.0)
+            r6hi = bounded("inv_gm_M6_high", quantity("M6", "inv_gm", high_point), "r6hi")
+            program.at_most(f"output_swing_high{at}",
+                            gain * gm3 * r1 * r6hi * (quantity("M6", "gds", high_point) + gds7), 1.0)
+            program.at_most(f"output_swing{at}", edges["v7lo"] + edges["v6hi"],
+                            vdd - self.rows["output_swing"].limit)
+
+        # Offset over the four pairs plus the systematic term, design review R4
+        if "offset_3sigma" in rows:
+            target = offset_target(self.rows["offset_3sigma"]) - abs(vsys)
+            if target <= 0:
+                raise gp.Infeasible(f"the systematic offset {vsys * 1e3:.3g} mV leaves "
+                                    "no room for mismatch", [f"offset_3sigma{at}"])
+            gm7 = bounded("gm_M7", quantity("M7", "gm"), "gm7")
+            half = 0.5 * state["i9"]
+            output = gm3 * r1 * r6
+            terms = []
+            for device, gain, current, extra in (("M1", 1.0, half * r1, None),
+                                                 ("M3", gm3 * r1, half * r1, None),
+                                                 ("M5", gm3 * r1, state["i6"] * output, None),
+                                                 ("M7", gm7 * output, state["i7"] * output, None)):
+                kind, width, length, _ = DEVICES[device]
+                a_vt, a_beta = self.models.mismatch(kind)
+                area = sizes[width] * sizes[length]
+                terms += [a_vt ** 2 * gain ** 2 / area, a_beta ** 2 * current ** 2 / area]
+            program.at_most(f"offset_3sigma{at}", 9 * gp.Posynomial(terms), target ** 2)
+
+    def sum_residuals(self, points, names):
+        """Relative residual of every supply sum and body term at POINTS."""
+        residuals = {}
+        body = self.models.body(NFET)
+        for name in names:
+            point, vdd = points[name], self.conditions[name].vdd
+            residuals[f"common_mode@{name}"] = abs(point["vgs1"] + point["vtail"] - self.facts.input_cm) / self.facts.input_cm
+            residuals[f"supply_input@{name}"] = abs(point["vsg3"] + point["vds1"] + point["vtail"] - vdd) / vdd
+            residuals[f"supply_mirror@{name}"] = abs(point["vsd5"] + point["vgs8"] - vdd) / vdd
+            residuals[f"body_M1@{name}"] = abs(point["vtail"] + body - point["vsb1"]) / point["vsb1"]
+        return residuals
+
+    # ------------------------------------------------------------------
+    # Starting points
+    # ------------------------------------------------------------------
+
+    def guess(self):
+        """A design in the middle of every box, with round starting currents."""
+        least, most = self.models.fingers
+        currents = {"M1": 2e-6, "M3": 2e-6, "M5": 4e-6, "M6": 4e-6, "M7": 4e-6, "M8": 4e-6,
+                    "M9": 4e-6, "M10": 2e-6}
+        design = {"ibias": 2e-6}
+        for device, (kind, width, length, fingers) in DEVICES.items():
+            box = self.boxes[device]
+            size = math.sqrt(box.l_low * box.l_high)
+            ic = math.sqrt(box.ic_low * box.ic_high)
+            wide = currents[device] * size / (self.models.currents[kind] * ic)
+            wide = min(max(wide, self.facts.bounds["w_um"][0] * 1.01), self.facts.bounds["w_um"][1] * 0.99)
+            design[width], design[length] = wide, size
+            design[fingers] = min(max(math.ceil(wide / (0.9 * most)), 1), 16)
+            design[width] = max(wide, 1.01 * least * design[fingers])
+        design["s"] = design["w5"] / design["w3"]
+        if not self.facts.bounds["ratio"][0] <= design["s"] <= self.facts.bounds["ratio"][1]:
+            design["s"] = math.sqrt(self.facts.bounds["ratio"][0] * self.facts.bounds["ratio"][1])
+            design["w5"] = design["s"] * design["w3"]
+        return design
+
+    def start_point(self, design, condition):
+        """Node values of DESIGN at CONDITION, or round values where it has none."""
+        try:
+            return self.operating_point(design, condition)
+        except BlockError:
+            vdd = condition.vdd
+            return {"ibias": design["ibias"], "vgs10": 0.6, "vtail": 0.25, "i9": 2 * design["ibias"],
+                    "vgs1": self.vout - 0.25, "vds1": 0.4 * (vdd - 0.25), "vsb1": 0.25 + fit.BODY_POTENTIAL,
+                    "vsg3": 0.6 * (vdd - 0.25), "i5": 2 * design["ibias"], "vsd5": vdd - 0.6,
+                    "vgs8": 0.6, "i6": 2 * design["ibias"], "i7": 2 * design["ibias"]}
+
+    # ------------------------------------------------------------------
+    # Evaluation
+    # ------------------------------------------------------------------
+
+    def operating_point(self, design, condition):
+        """Node values of DESIGN at CONDITION from the models, by nested root searches."""
+        corner, vdd, vout = condition.corner, condition.vdd, self.vout
+        body = self.models.body(NFET)
+        sizes = design
+
+        def current(device, vgs, vds, vsb_phi=body):
+            point = {"vgs": vgs, "vds": vds, "vsb_phi": vsb_phi}
+            return self.model(device, corner, "id", sizes, point, program=False)
+
+        def root(function, low, high, what, scan=0):
+            """The lowest crossing, found by SCAN steps first where the far end is unsafe.
+
+            The fits hold saturated points only, so a device pushed into
+            triode at the far end of a bracket can read a current that
+            crosses back; the first crossing from the low end is the circuit's.
+            """
+            edges = np.linspace(low, high, scan + 2)
+            signs = [function(edge) for edge in edges]
+            for left, right, first, second in zip(edges, edges[1:], signs, signs[1:]):
+                if first == 0:
+                    return left
+                if first * second < 0:
+                    return brentq(function, left, right, xtol=ROOT_SPAN)
+            raise BlockError(f"no operating point of {what} at {condition.name} "
+                             f"between {low:.3g} and {high:.3g} V")
+
+        top = min(vdd, 1.8)
+        ibias = design["ibias"]
+        nfet, pfet = self.facts.bounds["nfet_gate_v"], self.facts.bounds["pfet_gate_v"]
+        vgs10 = root(lambda v: math.log(current("M10", v, v) / ibias), nfet[0], min(top, nfet[1]), "M10")
+
+        def load_voltage(half):
+            return root(lambda v: math.log(current("M3", v, v) / half), pfet[0], min(top, pfet[1]), "M3")
+
+        def tail_mismatch(vtail):
+            half = 0.5 * current("M9", vgs10, vtail)
+            vsg3 = load_voltage(half)
+            vds1 = vdd - vsg3 - vtail
+            if vds1 <= ROOT_SPAN:
+                return -50.0
+            return math.log(current("M1", self.vout - vtail, vds1, vtail + body) / half)
+
+        vtail = root(tail_mismatch, 1e-3, self.vout - 0.2, "the tail node", SCAN)
+        i9 = current("M9", vgs10, vtail)
+        vsg3 = load_voltage(0.5 * i9)
+        vds1 = vdd - vsg3 - vtail
+
+        def mirror_mismatch(vgs8):
+            return math.log(current("M8", vgs8, vgs8) / current("M5", vsg3, vdd - vgs8))
+
+        vgs8 = root(mirror_mismatch, nfet[0], min(top, nfet[1], vdd - 0.01), "M8", SCAN)
+        i5 = current("M5", vsg3, vdd - vgs8)
+        return {"ibias": ibias, "vgs10": vgs10, "vtail": vtail, "i9": i9, "vgs1": self.vout - vtail,
+                "vds1": vds1, "vsb1": vtail + body, "vsg3": vsg3, "i5": i5, "vsd5": vdd - vgs8,
+                "vgs8": vgs8, "i6": current("M6", vsg3, vdd - vout), "i7": current("M7", vgs8, vout)}
+
+    def evaluate(self, design, condition):
+        """Figures, margins and the operating point of DESIGN at CONDITION."""
+        state = self.operating_point(design, condition)
+        corner, vdd, vout = condition.corner, condition.vdd, self.vout
+        points = terminals(state, vdd, vout, self.models.body(NFET))
+
+        def value(device, name, point=None):
+            return self.model(device, corner, name, design, point or points[device], program=False)
+
+        gm1, gm3, gm6 = 1 / value("M1", "inv_gm"), value("M3", "gm"), 1 / value("M6", "inv_gm")
+        gds6, gds7 = value("M6", "gds"), value("M7", "gds")
+        load = self.facts.load
+        node_a = (value("M3", "cgg") + value("M5", "cgg") + value("M3", "cdb")
+                  + value("M1", "cdb") + value("M1", "cgd"))
+        node_c = (value("M8", "cgg") + value("M7", "cgg") + value("M7", "cgd")
+                  + value("M8", "cdb") + value("M5", "cdb") + value("M5", "cgd"))
+        output = load + value("M6", "cdb") + value("M7", "cdb") + value("M6", "cgd") + value("M7", "cgd")
+
+        gain = gm1 * gm6 / (gm3 * (gds6 + gds7))
+        product = gm1 * gm6 / (gm3 * 2 * math.pi * output)
+        poles = {"p1": (gds6 + gds7) / (2 * math.pi * output),
+                 "p2": 1 / (value("M3", "inv_gm") * 2 * math.pi * node_a),
+                 "p3": 1 / (value("M8", "inv_gm") * 2 * math.pi * node_c)}
+        unity = unity_frequency(gain, poles)
+        figures = {"gain": gain, "product": product, "gbw": unity,
+                   "phase_margin": phase_margin(unity, poles),
+                   "current": design["ibias"] + state["i9"] + state["i5"] + state["i6"],
+                   "ratio_x2": product * output / load / poles["p2"],
+                   "ratio_x3": product * output / load / poles["p3"]}
+        figures.update(poles)
+
+        rows = set(condition.rows)
+        if "output_swing" in rows:
+            figures["swing"], edges = self._swing(design, condition, points, gm1, gm3, gm6, gds6, gds7)
+            figures.update(edges)
+        if "offset_3sigma" in rows:
+            figures.update(self._offset(design, condition, state, points, gm1, gm3, gm6))
+
+        # Margins of the rows and of the program's own bounds
+        margins = {}
+        for name in condition.rows:
+            margins[name] = self.margin(name, figures)
+        for device in ("M1", "M5", "M6", "M7", "M9"):
+            point = points[device]
+            margins[f"saturation_{device}"] = (point["vds"] - value(device, "vdsat")
+                                               - self.facts.margin) / point["vds"]
+        for device, point in points.items():
+            kind, width, length, _ = DEVICES[device]
+            ic = point["id"] * design[length] / design[width] / self.models.currents[kind]
+            box = self.boxes[device]
+            margins[f"ic_{device}"] = min(ic / box.ic_low - 1, 1 - ic / box.ic_high)
+        return Evaluation(condition.name, state, figures, margins)
+
+    def margin(self, name, figures):
+        """Relative margin of a row, negative when the row is missed."""
+        row = self.rows[name]
+        key = {"dc_gain": "gain", "gbw": "gbw", "phase_margin": "phase_margin",
+               "supply_current": "current", "output_swing": "swing", "offset_3sigma": "offset"}[name]
+        limit = offset_target(row) if name == "offset_3sigma" else row.limit
+        figure = figures[key]
+        return (figure - limit) / limit if row.sense == "min" else (limit - figure) / limit
+
+    def _swing(self, design, condition, points, gm1, gm3, gm6, gds6, gds7):
+        corner, vdd, vout = condition.corner, condition.vdd, self.vout
+        least = self.rows["dc_gain"].limit
+
+        def low_gain(vds):
+            point = dict(points["M7"], vds=vds)
+            point["id"] = self.model("M7", corner, "id", design, point, program=False)
+            gds = self.model("M7", corner, "gds", design, point, program=False)
+            return math.log(gm1 * gm6 / (gm3 * (gds6 + gds)) / least)
+
+        def high_gain(vds):
+            point = dict(points["M6"], vds=vds)
+            point["id"] = self.model("M6", corner, "id", design, point, program=False)
+            gm = 1 / self.model("M6", corner, "inv_gm", design, point, program=False)
+            gds = self.model("M6", corner, "gds", design, point, program=False)
+            return math.log(gm1 * gm / (gm3 * (gds + gds7)) / least)
+
+        edges = {}
+        for name, function, top in (("v7lo", low_gain, vout), ("v6hi", high_gain, vdd - vout)):
+            if function(top) < 0:
+                edges[name] = top
+            elif function(1e-3) >= 0:
+                edges[name] = 1e-3
+            else:
+                edges[name] = brentq(function, 1e-3, top, xtol=ROOT_SPAN)
+        return max(0.0, vdd - edges["v7lo"] - edges["v6hi"]), edges
+
+    def _offset(self, design, condition, state, points, gm1, gm3, gm6):
+        corner = condition.corner
+
+        def value(device, name):
+            return self.model(device, corner, name, design, points[device], program=False)
+
+        transfer = gm1 * gm6 / gm3
+        half = 0.5 * state["i9"]
+        gm7 = value("M7", "gm")
+        pairs = {}
+        for device, gain, current in (("M1", 1.0, half / gm1),
+                                      ("M3", gm3 / gm1, half / gm1),
+                                      ("M5", gm3 / gm1, state["i6"] / transfer),
+                                      ("M7", gm7 / transfer, state["i7"] / transfer)):
+            kind, width, length, _ = DEVICES[device]
+            a_vt, a_beta = self.models.mismatch(kind)
+            area = design[width] * design[length]
+            pairs[device] = math.sqrt((a_vt * gain) ** 2 / area + (a_beta * current) ** 2 / area)
+        sigma = math.sqrt(sum(value ** 2 for value in pairs.values()))
+
+        # Systematic term from each mirror's drain difference
+        vdd, vout = condition.vdd, self.vout
+        imbalance = (value("M6", "gds") * (vdd - vout - state["vsg3"])
+                     - value("M5", "gds") * (state["vsd5"] - state["vsg3"])
+                     - value("M7", "gds") * (vout - state["vgs8"]))
+        systematic = imbalance / transfer
+        figures = {"sigma": sigma, "systematic": systematic, "offset": 3 * sigma + abs(systematic)}
+        figures.update({f"sigma_{device}": value for device, value in pairs.items()})
+        return figures
+
+
+@dataclass(frozen=True)
+class Evaluation:
+    condition: str
+    state:     dict
+    figures:   dict
+    margins:   dict
+
+    @property
+    def worst(self):
+        name = min(self.margins, key=self.margins.get)
+        return name, self.margins[name]
+
+
+# ----------------------------------------------------------------------
+# Frequency response
+# ----------------------------------------------------------------------
+
+def magnitude(frequency, gain, poles):
+    p1, p2, p3 = poles["p1"], poles["p2"], poles["p3"]
+    return gain * math.sqrt((1 + (frequency / (2 * p3)) ** 2)
+                            / ((1 + (frequency / p1) ** 2) * (1 + (frequency / p2) ** 2)
+                               * (1 + (frequency / p3) ** 2)))
+
+
+def unity_frequency(gain, poles):
+    """Frequency where the open-loop gain with the mirror zero falls to 1."""
+    if gain <= 1:
+        return 0.0
+    low, high = poles["p1"], poles["p1"] * gain * 10
+    return brentq(lambda f: math.log(magnitude(f, gain, poles)), low, high, xtol=1e-3)
+
+
+def phase_margin(frequency, poles):
+    """180 degrees less the full arctangent phase at FREQUENCY."""
+    p1, p2, p3 = poles["p1"], poles["p2"], poles["p3"]
+    shift = (math.atan(frequency / p1) + math.atan(frequency / p2) + math.atan(frequency / p3)
+             - math.atan(frequency / (2 * p3)))
+    return 180.0 - shift * ANGLE
+
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+
+SIZES    = ("w1", "l1", "nf1", "w3", "l3", "nf3", "w5", "nf5", "w7", "l7", "nf7",
+            "w9", "nf9", "w10", "nf10", "l9", "s", "ibias")
+FINGERS  = ("nf1", "nf3", "nf5", "nf7", "nf9", "nf10")
+WIDTHS   = {"nf1": "w1", "nf3": "w3", "nf5": "w5", "nf7": "w7", "nf9": "w9", "nf10": "w10"}
+LENGTHS  = ("l1", "l3", "l7", "l9")
+
+
+@dataclass(frozen=True)
+class Sizing:
+    """A solved combination: its design, corner set, evaluations and the program's trade-offs."""
+
+    combination: dict
+    corners:     tuple
+    design:      dict
+    evaluations: dict
+    solution:    object
+    systematic:  float
+    programs:    int
+    rounded:     bool = False
+
+    @property
+    def objective(self):
+        return max(evaluation.figures["current"] for evaluation in self.evaluations.values())
+
+    @property
+    def gate_area(self):
+        return gate_area(self.design)
+
+
+def gate_area(design):
+    pairs = (design["w1"] * design["l1"] + design["w3"] * design["l3"]
+             + design["w5"] * design["l3"] + design["w7"] * design["l7"])
+    return 2 * pairs + (design["w9"] + design["w10"]) * design["l9"]
+
+
+def design_of(solution):
+    return {name: solution.values[name] for name in SIZES}
+
+
+def typical_names(block):
+    return [name for name, condition in block.conditions.items() if condition.corner == TYPICAL]
+
+
+def solve(block, checked=None, start=(), pinned=None, active=None, design=None):
+    """Least-current design of BLOCK by corner iteration over the conditions CHECKED.
+
+    The program starts with the typical conditions and START, from DESIGN
+    or a guess. Each round condenses the supply sums at the last point
+    and solves. Once the sums have settled, the design is evaluated at
+    every checked condition, the one with the worst missed row is added
+    and the systematic offset is updated, until no row is missed.
+    """
+    facts = block.facts
+    checked = list(block.conditions) if checked is None else list(checked)
+    chosen = []
+    for name in typical_names(block) + list(start):
+        if name not in block.conditions:
+            raise BlockError(f"unknown corner {name} in the program's corner set")
+        if name not in chosen:
+            chosen.append(name)
+    design = dict(design or block.guess())
+    if pinned:
+        design.update(pinned)
+    points = {name: block.start_point(design, block.conditions[name]) for name in chosen}
+
+    systematic, programs, values = 0.0, 0, None
+    budget = facts.corner_rounds + facts.offset_rounds + facts.closing_rounds
+    for _ in range(budget):
+        program = block.program(chosen, points, design, systematic, pinned)
+        solution = gp.solve(program, active=active, start=values)
+        programs += 1
+        active, values = solution.active, solution.values
+        design = design_of(solution)
+
+        # Sums condensed again at the new point
+        points.update({name: dict({key: values[f"{key}@{name}"] for key in STATE}, ibias=design["ibias"])
+                       for name in chosen})
+        closed = max(block.sum_residuals(points, chosen).values()) <= facts.closing_settle
+
+        evaluations, worst = {}, (None, None, math.inf)
+        for name in checked:
+            try:
+                evaluation = block.evaluate(design, block.conditions[name])
+            except BlockError as error:
+                if name in chosen and closed:
+                    raise gp.Infeasible(f"the design has no operating point at {name}: {error}",
+                                        [name]) from None
+                evaluation, row, margin = None, "operating_point", -math.inf
+            else:
+                row, margin = evaluation.worst
+            evaluations[name] = evaluation
+            if margin < worst[2]:
+                worst = (name, row, margin)
+
+        # Systematic offset of this design for the next program
+        offset = [evaluation.figures["systematic"] for evaluation in evaluations.values()
+                  if evaluation is not None and "systematic" in evaluation.figures]
+        update = offset[0] if offset else 0.0
+        settled = abs(update - systematic) <= facts.offset_settle * max(abs(update), 1e-4)
+        systematic = update
+        if not closed:
+            continue
+
+        name, row, margin = worst
+        if margin >= -SLACK and settled:
+            return Sizing(block.combination, tuple(chosen), design, evaluations, solution,
+                          systematic, programs)
+        if margin < -SLACK and name in chosen and settled:
+            raise gp.Infeasible(f"condition {name} is in the program, yet the design "
+                                f"misses {row} there by {-margin:.3g}", [f"{row}@{name}"])
+        if margin < -SLACK and name not in chosen:
+            chosen.append(name)
+            points[name] = block.start_point(design, block.conditions[name])
+    raise gp.Infeasible(f"corner iteration ran out after {programs} programs", chosen)
+
+
+def round_design(block, design):
+    """Whole finger counts and widths, lengths and IBIAS on the layout grid."""
+    facts = block.facts
+    least, most = block.models.fingers
+    grid = facts.grid
+    rounded = dict(design)
+    for fingers, width in WIDTHS.items():
+        count = max(1, round(design[fingers]))
+        finger = min(max(design[width] / count, least), most)
+        finger = max(least, min(most, round(finger / grid) * grid))
+        rounded[fingers] = float(count)
+        rounded[width] = round(count * finger, 6)
+    for length in LENGTHS:
+        rounded[length] = round(round(design[length] / grid) * grid, 6)
+    rounded["ibias"] = round(design["ibias"] / facts.ibias_grid) * facts.ibias_grid
+    rounded["s"] = rounded["w5"] / rounded["w3"]
+    return rounded
+
+
+def size(block, checked=None, start=(), active=None):
+    """The rounded design: solve, fix whole finger counts, solve again, round and evaluate."""
+    first = solve(block, checked, start, active=active)
+    counts = round_design(block, first.design)
+    pinned = {name: counts[name] for name in FINGERS}
+    second = solve(block, checked, first.corners, pinned=pinned, active=first.solution.active,
+                   design=first.design)
+    design = round_design(block, second.design)
+    checked = list(block.conditions) if checked is None else list(checked)
+    evaluations = {name: block.evaluate(design, block.conditions[name]) for name in checked}
+    return Sizing(block.combination, second.corners, design, evaluations, second.solution,
+                  second.systematic, first.programs + second.programs, rounded=True)
+
+
+def load(block_path=None, limits_path=None, models_folder=None):
+    """Facts, rows, conditions and models of the OTA, checked."""
+    facts = read_facts(block_path or ROOT / "blocks" / "ota.toml")
+    if facts.kit != kit.PDK:
+        raise BlockError(f"{facts.path} names kit {facts.kit!r}, and gwaith-posy models {kit.PDK} alone")
+    rows, conditions = read_limits(limits_path or facts.limits)
+    corners = sorted({condition.corner for condition in conditions.values()})
+    models = Models(models_folder or ROOT / "models", corners)
+    return facts, rows, conditions, models
+
+
+# ----------------------------------------------------------------------
+# Search workers
+# ----------------------------------------------------------------------
+
+# The search forks its workers after load, so they find the block here
+CONTEXT = {}
+
+INFEASIBLE = (gp.Infeasible, BlockError)
+
+
+def set_context(facts, rows, conditions, models):
+    CONTEXT.update(facts=facts, rows=rows, conditions=conditions, models=models)
+
+
+def _block(combination):
+    if not CONTEXT:
+        raise BlockError("the search workers have no block; set_context comes first")
+    return Block(CONTEXT["facts"], CONTEXT["rows"], CONTEXT["conditions"], CONTEXT["models"],
+                 combination)
+
+
+def _short(error):
+    """An infeasibility as a reason that combinations can share: kinds of rows, no numbers."""
+    kinds = sorted({name.split("@")[0] for name in getattr(error, "constraints", ())})
+    words = re.sub(r"[-+]?\d[\d.]*(e[-+]?\d+)?", "N", getattr(error, "reason", str(error)))
+    words = re.sub(r" at [a-z]+_[0-9a-z_@.]+", "", words)
+    listed = ", ".join(kinds[:4]) + (f" and {len(kinds) - 4} more" if len(kinds) > 4 else "")
+    return gp.Infeasible(words, [listed] if listed else [])
+
+
+def solve_typical(combination):
+    """Least current at the typical conditions alone, for the first search stage."""
+    block = _block(combination)
+    try:
+        return solve(block, typical_names(block))
+    except INFEASIBLE as error:
+        raise _short(error) from None
+
+
+def solve_full(combination):
+    """Least current with corner iteration over every condition."""
+    try:
+        return solve(_block(combination))
+    except INFEASIBLE as error:
+        raise _short(error) from None
+
+
+def admissible(facts, models):
+    """The searched boxes of each group that every corner's models cover."""
+    lists = {}
+    for group, boxes in facts.search.items():
+        kinds = {DEVICES[device][0] for device in facts.groups[group]}
+        corners = {corner for _, corner in models.documents}
+        lists[group] = [box for box in boxes
+                        if all(models.has(kind, corner, box, "id") for kind in kinds for corner in corners)]
+        if not lists[group]:
+            raise BlockError(f"group {group} has no searched box with models at every corner")
+    return lists
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def sizes_table(design):
+    """W, L and finger count of every instance of the schematic."""
+    table = {}
+    for device, instances in INSTANCES.items():
+        _, width, length, fingers = DEVICES[device]
+        for instance in instances:
+            table[instance] = {"w_um": design[width], "l_um": design[length],
+                               "nf": int(round(design[fingers]))}
+    return table
+
+
+def record(block, sizing):
+    """sizing.json as a dict of plain numbers and names."""
+    solution = sizing.solution
+    binding = [name for name in solution.binding if "@" in name or name in ROWS]
+    costs = {name: solution.sensitivities[name] for name in solution.binding
+             if abs(solution.sensitivities.get(name, 0.0)) > 1e-6}
+    conditions = {}
+    for name, evaluation in sizing.evaluations.items():
+        condition = block.conditions[name]
+        conditions[name] = {"corner": condition.corner, "vdd_v": condition.vdd,
+                            "temp_c": condition.temp, "rows": list(condition.rows),
+                            "in_program": name in sizing.corners}
+        if evaluation is None:
+            conditions[name]["operating_point"] = None
+            continue
+        state = evaluation.state
+        conditions[name].update(
+            nodes_v={"tail": state["vtail"], "n1": condition.vdd - state["vsg3"],
+                     "n3": state["vgs8"], "bias": state["vgs10"], "out": block.vout},
+            currents_a={"M10": state["ibias"], "M9": state["i9"], "M1": 0.5 * state["i9"],
+                        "M5": state["i5"], "M6": state["i6"], "M7": state["i7"]},
+            state=state, figures=evaluation.figures, margins=evaluation.margins)
+    return {"combination": sizing.combination,
+            "corners": list(sizing.corners),
+            "instances": sizes_table(sizing.design),
+            "design": sizing.design,
+            "ibias_a": sizing.design["ibias"],
+            "ratio": sizing.design["w5"] / sizing.design["w3"],
+            "gate_area_um2": sizing.gate_area,
+            "supply_current_a": sizing.objective,
+            "systematic_offset_v": sizing.systematic,
+            "programs": sizing.programs,
+            "binding": binding,
+            "sensitivities": costs,
+            "active": dict(solution.active),
+            "conditions": conditions}
