@@ -1006,12 +1006,17 @@ def pick_piece(logs, pushes=None, current=None):
 
 
 def _solve_round(compiled):
-    """One SLSQP solve with fixed active pieces, checked in the original terms."""
+    """One solve with fixed active pieces, checked in the original terms."""
     if compiled.box_conflict:
         return _conflict(compiled, None)
 
     if compiled.program.method == INTERIOR:
         result = interior.minimise(compiled)
+
+        # Conflicting equalities are named by the feasibility search, whose
+        # excess counts the box as well
+        if isinstance(result, interior.Conflict) and result.linear:
+            return _conflict(compiled, None)
         if isinstance(result, interior.Conflict):
             violated, binding = _check(compiled.program, compiled.logs(result.x))
             names = [name for name, weight in zip(compiled.row_names, result.multipliers)

@@ -34,6 +34,7 @@ class Conflict:
     excess:      float
     multipliers: np.ndarray
     nit:         int
+    linear:      bool = False   # the linear equalities alone conflict
 
 
 @dataclass
@@ -104,7 +105,7 @@ def _form(compiled):
         start = start + np.linalg.lstsq(equal, -constant - equal @ start, rcond=None)[0]
         residual = float(np.abs(equal @ start + constant).max())
         if residual > FEASIBLE:
-            return None, Conflict(start, residual, np.zeros(rows.count), 0)
+            return None, Conflict(start, residual, np.zeros(rows.count), 0, linear=True)
     else:
         reduced, targets = np.zeros((0, columns)), np.zeros(0)
 
@@ -212,7 +213,7 @@ def minimise(compiled):
     if answer["status"] == "optimal":
         point = np.array(answer["x"]).ravel()
         value = float(_values(form.terms[:form.sizes[0]], form.offsets[:form.sizes[0]], point))
-        return Result(point, True, int(answer.get("iterations", 0)), value, "")
+        return Result(point, True, int(answer.get("iterations") or 0), value, "")
     return _least_excess(compiled, form, answer["status"])
 
 

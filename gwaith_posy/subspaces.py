@@ -158,7 +158,10 @@ def read_map(path):
     path = Path(path)
     if not path.is_file():
         raise SubspaceError(f"{path} is missing; fit the typical corner first")
-    table = tomllib.loads(path.read_text())
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SubspaceError(f"{path} is garbled: {error}") from None
     try:
         currents = {device: float(value) for device, value in table["i0"].items()}
         boxes = [Subspace(entry["name"], *map(float, entry["l_um"]), *map(float, entry["ic"]))

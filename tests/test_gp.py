@@ -22,6 +22,7 @@ from gwaith_posy.maxaffine import MaxAffine
 ROOT    = Path(__file__).resolve().parents[1]
 MODEL   = ROOT / "models" / "nfet_01v8_tt.json"
 STOPPED = ROOT / "tests" / "fixtures" / "engine-false-infeasible.json"
+METHODS = [gp.SLSQP, gp.INTERIOR]
 
 
 # ----------------------------------------------------------------------
@@ -96,8 +97,8 @@ RATIO = 2.0
 # moves by -1 per log of WALL, by -1/2 per log of FLOOR, and by
 # RATIO/(1 + RATIO) - 1/2 = 1/6 per log of RATIO.
 
-def box(wall=WALL, floor=FLOOR, ratio=RATIO):
-    program = Program()
+def box(wall=WALL, floor=FLOOR, ratio=RATIO, method=gp.SLSQP):
+    program = Program(method)
     h, w, d = (program.variable(name) for name in ("h", "w", "d"))
     program.minimise((h * w * d) ** -1)
     program.at_most("wall", 2 * h * w + 2 * h * d, wall)
@@ -123,6 +124,20 @@ def test_the_box_volume_meets_its_closed_form():
 def test_the_box_sensitivities_meet_their_closed_form():
     sensitivities = solve(box()).sensitivities
 
+    assert sensitivities["wall"] == pytest.approx(-1.0, abs=1e-5)
+    assert sensitivities["floor"] == pytest.approx(-0.5, abs=1e-5)
+    assert sensitivities["aspect_dw"] == pytest.approx(1 / 6, abs=1e-5)
+    assert sensitivities["aspect_hw"] == pytest.approx(0.0, abs=1e-8)
+
+
+def test_the_interior_method_meets_the_box_closed_form():
+    solution      = solve(box(method=gp.INTERIOR))
+    sensitivities = solution.sensitivities
+
+    assert 1 / solution.objective == pytest.approx(200.0, rel=1e-4)
+    for name, value in (("h", 4.0), ("w", 5.0), ("d", 10.0)):
+        assert solution.values[name] == pytest.approx(value, rel=1e-4)
+    assert set(solution.binding) == {"wall", "floor", "aspect_dw"}
     assert sensitivities["wall"] == pytest.approx(-1.0, abs=1e-5)
     assert sensitivities["floor"] == pytest.approx(-0.5, abs=1e-5)
     assert sensitivities["aspect_dw"] == pytest.approx(1 / 6, abs=1e-5)
@@ -273,8 +288,8 @@ def test_an_equality_holds_and_reports_its_sensitivity():
 # Id_cal(v) = max(v^2, v^4 / 4), whose pieces cross at v = 2. From a
 # start at v = 1 the first active piece is v^2.
 
-def device(pieces_swapped=False):
-    program = Program()
+def device(pieces_swapped=False, method=gp.SLSQP):
+    program = Program(method)
     v, i    = program.variable("v", start=1.0), program.variable("i", start=1.0)
     pieces  = [v ** 2, 0.25 * v ** 4]
     if pieces_swapped:
@@ -357,12 +372,12 @@ def test_a_tie_without_a_push_keeps_the_current_piece():
     assert pick_piece([0.5e-6, 0.0]) == 0
 
 
-def test_a_device_on_a_stored_model_settles_on_its_largest_piece():
-    # Least current for 50 uS at Vds = 0.9 V in one stored nfet sub-space
+def stored_device(method=gp.SLSQP):
+    """Least current for 50 uS at Vds = 0.9 V in one stored nfet sub-space, and its Id model."""
     data    = json.loads(MODEL.read_text())
     space   = data["subspaces"]["l2.strong1"]
     models  = space["quantities"]
-    program = Program()
+    program = Program(method)
     w, l, vgs, vds, current, fingers, body = (program.variable(name) for name in
                                                ("w", "l", "vgs", "vds", "id", "nf", "vsb_phi"))
     drain   = MaxMonomial.from_model(models["id"], models["id"]["variables"])
@@ -377,8 +392,10 @@ def test_a_device_on_a_stored_model_settles_on_its_largest_piece():
     program.bound("vds_fixed", vds, low=0.9, high=0.9)
     program.bound("vgs_range", vgs, low=0.2, high=1.8)
     program.bound("id_range", current, low=1e-12, high=1e-2)
-    solution = solve(program)
+    return program, drain
 
+
+def settled_on_largest_piece(program, drain, solution):
     assert solution.settled
     assert check(program, solution.values)[0] == []
     largest = math.log(drain.evaluate(solution.values))
@@ -388,12 +405,72 @@ def test_a_device_on_a_stored_model_settles_on_its_largest_piece():
     assert solution.values["vds"] == pytest.approx(0.9, rel=1e-9)
 
 
+def test_a_device_on_a_stored_model_settles_on_its_largest_piece():
+    program, drain = stored_device()
+    settled_on_largest_piece(program, drain, solve(program))
+
+
+def test_both_methods_meet_on_the_stored_device():
+    program, drain = stored_device(gp.INTERIOR)
+    solution       = solve(program)
+    reference      = solve(stored_device()[0])
+
+    print(f"interior {solution.objective:.10g} A, SLSQP {reference.objective:.10g} A")
+    settled_on_largest_piece(program, drain, solution)
+    assert solution.objective == pytest.approx(reference.objective, rel=1e-6)
+    assert solution.active == reference.active
+
+
+# ----------------------------------------------------------------------
+# Starts
+# ----------------------------------------------------------------------
+
+def highest_v(method):
+    """Maximise v with Id at most 16, whose optimum is v = 2 sqrt 2 on the piece v^4 / 4."""
+    program, v, i = device(method=method)
+    program.minimise(v ** -1)
+    program.bound("i_max", i, high=16.0)
+    return program
+
+
+@pytest.mark.parametrize("method", METHODS)
+@pytest.mark.parametrize("piece, rounds", [(0, 2), (1, 1)])
+def test_a_given_first_piece_ends_on_the_default_optimum(method, piece, rounds):
+    program = highest_v(method)
+    default = solve(program)
+
+    # A name the program lacks would stop compile, so solve must drop it
+    with pytest.raises(ProgramError, match="no consistency constraint gone"):
+        program.compile({"id": piece, "gone": 0})
+    solution = solve(program, active={"id": piece, "gone": 0, "i_max": 1})
+    assert solution.active == default.active == {"id": 1}
+    assert solution.rounds == rounds and solution.settled
+    assert solution.objective == pytest.approx(default.objective, rel=1e-9)
+    assert solution.values["v"] == pytest.approx(2 * math.sqrt(2), rel=1e-6)
+
+
+@pytest.mark.parametrize("method", METHODS)
+def test_a_warm_start_ends_on_the_default_optimum(method):
+    program  = highest_v(method)
+    solution = solve(program, start={"v": 2.5, "i": 10.0, "gone": 1.0})
+
+    assert solution.objective == pytest.approx(solve(program).objective, rel=1e-9)
+    assert solution.active == {"id": 1}
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan"), "2"])
+def test_a_warm_start_that_is_not_a_positive_number_fails(value):
+    with pytest.raises(ProgramError, match="the start of v"):
+        solve(highest_v(gp.SLSQP), start={"v": value})
+
+
 # ----------------------------------------------------------------------
 # Failures
 # ----------------------------------------------------------------------
 
-def test_conflicting_constraints_are_named():
-    program = Program()
+def conflicted(method=gp.SLSQP):
+    """Both x and y at least 2 with x y at most 1."""
+    program = Program(method)
     x, y = program.variable("x"), program.variable("y")
     program.minimise(x + y)
     program.bound("x_min", x, low=2.0)
@@ -402,9 +479,13 @@ def test_conflicting_constraints_are_named():
     program.at_most("spare", x / y, 10.0)
     program.bound("x_range", x, low=0.01, high=100.0)
     program.bound("y_range", y, low=0.01, high=100.0)
+    return program
 
+
+@pytest.mark.parametrize("method", METHODS)
+def test_conflicting_constraints_are_named(method):
     with pytest.raises(Infeasible, match="conflict") as caught:
-        solve(program)
+        solve(conflicted(method))
     assert set(caught.value.constraints) == {"x_min", "y_min", "area"}
     assert "area" in str(caught.value)
 
@@ -444,6 +525,26 @@ def test_conflicting_equalities_are_named():
     with pytest.raises(Infeasible) as caught:
         solve(program)
     assert set(caught.value.constraints) == {"one", "two"}
+
+
+@pytest.mark.parametrize("method, x_high", [
+    (gp.SLSQP, 100.0), (gp.INTERIOR, 100.0),
+    (gp.SLSQP, 1.1), (gp.INTERIOR, 1.1)])
+@pytest.mark.parametrize("first, second", [(2.0, 3.0), (3.0, 2.0)])
+def test_conflicting_product_equalities_are_named(method, x_high, first, second):
+    # Rows on x y hold two variables, so they are no box pins
+    program = Program(method)
+    x, y = program.variable("x"), program.variable("y")
+    program.minimise(x + y)
+    program.equal("first", x * y, first)
+    program.equal("second", x * y, second)
+    program.bound("x_range", x, low=1.0, high=x_high)
+    program.bound("y_range", y, low=0.01, high=100.0)
+
+    assert not program.compile().pinned.any()
+    with pytest.raises(Infeasible, match="conflict") as caught:
+        solve(program)
+    assert set(caught.value.constraints) == {"first", "second"}
 
 
 def test_a_solver_result_that_fails_the_check_raises(monkeypatch):
@@ -1001,6 +1102,12 @@ def test_a_non_positive_or_garbled_coefficient_fails(coefficient):
         Monomial(coefficient, {"x": 1.0})
     with pytest.raises(ProgramError):
         variable("x") * coefficient
+
+
+@pytest.mark.parametrize("method", ["newton", "", None, 1])
+def test_an_unknown_method_fails(method):
+    with pytest.raises(ProgramError, match="method must be slsqp or interior"):
+        Program(method)
 
 
 def test_an_unknown_variable_fails():

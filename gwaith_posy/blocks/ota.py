@@ -776,11 +776,14 @@ class Block:
                  "p2": 1 / (value("M3", "inv_gm") * 2 * math.pi * node_a),
                  "p3": 1 / (value("M8", "inv_gm") * 2 * math.pi * node_c)}
         unity = unity_frequency(gain, poles)
+
+        # The pole ratios of the phase bound, at the product's upper bound
+        upper = value("M1", "gm") * value("M6", "gm") * value("M3", "inv_gm") / (2 * math.pi * load)
         figures = {"gain": gain, "product": product, "gbw": unity,
                    "phase_margin": phase_margin(unity, poles),
                    "current": design["ibias"] + state["i9"] + state["i5"] + state["i6"],
-                   "ratio_x2": product * output / load / poles["p2"],
-                   "ratio_x3": product * output / load / poles["p3"]}
+                   "ratio_x2": upper / poles["p2"],
+                   "ratio_x3": upper / poles["p3"]}
         figures.update(poles)
 
         rows = set(condition.rows)
@@ -1140,6 +1143,15 @@ def admissible(facts, models):
 # Report
 # ----------------------------------------------------------------------
 
+# Rows that bound a model quantity or the worst current from above are
+# the program's own epigraphs, not limits a designer can move
+EPIGRAPHS = ("gm_", "inv_gm_", "gds_", "product", "pole_", "current")
+
+
+def is_limit(name):
+    return not name.split("@")[0].startswith(EPIGRAPHS)
+
+
 def sizes_table(design):
     """W, L and finger count of every instance of the schematic."""
     table = {}
@@ -1154,9 +1166,9 @@ def sizes_table(design):
 def record(block, sizing):
     """sizing.json as a dict of plain numbers and names."""
     solution = sizing.solution
-    binding = [name for name in solution.binding if "@" in name or name in ROWS]
+    binding = [name for name in solution.binding if is_limit(name)]
     costs = {name: solution.sensitivities[name] for name in solution.binding
-             if abs(solution.sensitivities.get(name, 0.0)) > 1e-6}
+             if abs(solution.sensitivities.get(name, 0.0)) > 1e-6 and is_limit(name)}
     conditions = {}
     for name, evaluation in sizing.evaluations.items():
         condition = block.conditions[name]
