@@ -20,27 +20,27 @@ The table below carries one row for each finding of the plan's design review (ni
      - Equal L, equal Vgs and a fixed current ratio pin each mirror output to its diode's Vds, so M7 and M9 lose their headroom and every sub-space combination is infeasible at ss, -20 °C and 1.62 V.
      - high
      - Mirrors keep equal L and Vgs only. Each device current is a variable at each corner, set by its own consistency constraint at the Vds that the circuit gives it.
-     - Partly. ``gp.Program.consistency`` gives each device current its own consistency constraint at each corner, and ``tests/test_gp.py`` runs it on the stored nfet models. The OTA program that uses it is not built yet. The hand-sized first cut shows the real circuit working there with the tail node near 0.22 V (``doc/ota.md`` section 4).
+     - The OTA program (``gwaith_posy/blocks/ota.py``) gives every device its own current and consistency constraint at each condition, at the Vds that the circuit gives it, with IBIAS alone shared. ``tests/test_ota_program.py`` solves it at ss, -20 °C and 1.62 V with the tail and the input pair above their saturation voltages plus the 50 mV margin, and checks that M5, M6 and M7 each carry the current of their own Vds.
    * - R2
      - The gain model (gm1/gm3)·S·gm6/(gds6 + gds7) counts the mirror ratio twice and overstates the gain by 6 to 10 dB.
      - high
      - The gain is (gm1/gm3)·gm6/(gds6 + gds7), as in thesis Table 5.5.
-     - Partly. ``tests/test_benches.py`` holds the corrected formula against the ``ac`` bench at tt. The program's own unit test waits for the program.
+     - ``tests/test_ota_program.py`` holds the program's gain at its solved design against (gm1/gm3)·gm6/(gds6 + gds7) from the same models, and its gain over its product against 2π·Cout/(gds6 + gds7). ``tests/test_ota_inputs.py`` holds the gain predicted for the first cut at tt against its ``ac`` bench (179.1 against 175.2 V/V), and ``tests/test_benches.py`` the formula against the bench.
    * - R3
      - The gbw row is a unity-gain frequency, which the non-dominant poles pull 5 to 10 % below the gain-bandwidth product that the program sizes.
      - high
      - The program sizes the product to 20 MHz times (1 + x2²/2)(1 + x3²/2).
-     - The ``ac`` bench measures the unity-gain frequency (``gbw_mhz``), which signoff's spec row judges. The program side is not covered yet.
+     - The program requires the product times (1 + x2²/2)(1 + x3²/2), and ``tests/test_ota_program.py`` checks both pole ratios against a hand calculation from the models and that the predicted unity-gain frequency meets the bound while staying below the product.
    * - R4
      - Binding rows sized exactly at their limits miss after extraction, and the offset sum leaves out the M5/M6 pair and the systematic term.
      - high
      - The offset sums all four pairs plus the systematic term against 12.2 mV, and the block is re-sized once with measured ratios after the first extracted sign-off.
-     - Not covered yet, because the programs are not built. The offset bench prints the signed offset, so the systematic term reaches the three-sigma figure (case S3).
+     - The program's offset row sums the four pairs and the systematic term against 15 mV/(1 + 2/√78). ``tests/test_ota_program.py`` holds the sum, each pair's share and the systematic term against a hand calculation at tt and 1.62 V. The calibration after the first extracted sign-off belongs to the next stage and is not done yet.
    * - R5
      - The full sub-space search takes over 100 minutes on 2 cores.
      - high
      - The search runs outside CI, and CI re-solves only the committed combination.
-     - Partly. ``gwaith_posy/search.py`` enumerates the combinations in worker processes and writes the chosen one into a generated section of ``blocks/BLOCK.toml``, which ``read_choice`` reads back for a lone re-solve (``tests/test_search.py``). No block program and no ``make size`` exist yet, so CI re-solves nothing so far.
+     - ``gwaith-posy size ota`` re-solves the combination committed in the generated section of ``blocks/ota.toml`` in CI (stage ``ota-sizing`` of ``make test``), and ``make size`` runs the search outside CI. On this 8-core machine the re-solve took 8 programs and about 42 s in one process. It walks the corners from typical as the search did, because a start on the whole recorded corner set stalls the solver (``gwaith:cases:interior_stall``).
    * - R6
      - The flipped-exponent fault cannot reach the prediction check, which read its predictions from a file that the fault does not touch.
      - medium
@@ -142,3 +142,43 @@ A review of the signed-off first cut and of the geometric-program engine found t
      - medium
      - A single-variable equality becomes two box edges, and crossed edges whose common excess is within the check's tolerance are met where both rows exceed their limits alike. Numbers outside the float range, objectives and values outside the normal float range, constraints without a variable and variables without a finite box are refused with a ProgramError that names them.
      - ``tests/test_gp.py`` solves all 21 ties in both pin forms, both limit forms and both orders, names the pin and the limit at ε = 1e-3, and tests each refusal, the float range just inside and just past its edge. A pin on the product x·y against the corner of its box still fails at ε = 1e-6 and is listed as ``gwaith:cases:engine_product_tie``.
+
+4 Findings of the second turn
+=============================
+
+The second turn of the plan review raised five findings (R10 to R14). The table gives for each the fix that the plan holds and the test or run that covers it. Findings whose part belongs to a later stage say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - A phase bound of xA + xB drops the mirror zero at twice the M8-node pole and holds about 10° of margin that the block does not need.
+     - high
+     - The shift is bounded by xA + xB/2, and the predicted phase margin is the full arctangent expression at the predicted crossing.
+     - ``tests/test_ota_program.py`` holds the predicted phase margin against the full arctangent expression with the zero, checks that the bound xA + xB/2 holds the shift, and that the margin without the zero is more than 1° lower.
+   * - R11
+     - Offset sigma judged on 40 samples carries 11 % of sampling error.
+     - high
+     - The prediction check compares offset sigma at tt and 1.62 V against 500 samples.
+     - Not covered yet. The prediction check is the next stage, listed under ``gwaith:prediction:ota.offset``.
+   * - R12
+     - A flipped exponent that raises gm1 need not move a figure past 15 %.
+     - medium
+     - A committed script picks a flip that moves a compared figure by at least 30 %.
+     - Not covered yet, listed as ``gwaith:faults:flipped_exponent``.
+   * - R13
+     - An exhaustive enumeration of every combination with corner iteration overruns its budget.
+     - medium
+     - ``make size`` solves every searched combination at typical, carries the best through corner iteration, and then moves one group at a time to a neighbouring box until no move lowers the current.
+     - ``make size`` on commit acc2328 solved the 384 searched combinations at typical (224 feasible), carried 8 through corner iteration and tried 6 neighbouring boxes without a move, in 1401 s on 8 workers, against the 30 minutes of the plan. The choice is the generated section of ``blocks/ota.toml`` and ``doc/ota_sizing.md`` section 4 gives the record. The exhaustive enumeration (``make size-exhaustive``) and a run on 2 cores are not done yet (``gwaith:cases:exhaustive_search``, ``gwaith:cases:search_two_cores``). ``tests/test_search.py`` covers the stages, the tie rule in both orders and the moves on toy solves.
+   * - R14
+     - The Optuna study confirms its best trial and the program's design on unequal terms.
+     - medium
+     - Both are confirmed by the same Monte Carlo.
+     - Not covered yet, listed as ``gwaith:optuna:ota``.

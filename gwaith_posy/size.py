@@ -72,14 +72,19 @@ def committed(facts):
 
 def size_committed(block_path, limits_path, models_folder, out):
     facts, rows, conditions, models = ota.load(block_path, limits_path, models_folder)
-    choice, corners, active = committed(facts)
+    choice, corners, _ = committed(facts)
     block = ota.Block(facts, rows, conditions, models, choice.outcome.combination)
+
+    # The re-solve walks the corners from typical as the search did. A
+    # program started on the whole recorded set from a guessed design can
+    # stall the interior-point solver.
     start = time.perf_counter()
-    sizing = ota.size(block, start=corners, active=active)
+    sizing = ota.size(block)
     seconds = time.perf_counter() - start
     document = ota.record(block, sizing)
     document.update(generated=f"written by gwaith-posy size ota on commit {commit()}; do not edit",
-                    seconds=seconds, limits=str(block.facts.limits), models=str(models.folder))
+                    seconds=seconds, limits=str(block.facts.limits), models=str(models.folder),
+                    searched_corners=list(corners), searched_objective_a=choice.outcome.objective)
     write_json(out, document)
     return document
 

@@ -1042,9 +1042,12 @@ def round_design(block, design):
     grid = facts.grid
     rounded = dict(design)
     for fingers, width in WIDTHS.items():
-        count = max(1, round(design[fingers]))
-        finger = min(max(design[width] / count, least), most)
-        finger = max(least, min(most, round(finger / grid) * grid))
+
+        # The nearest count whose fingers stay inside the fitted span, so
+        # that the total width is kept
+        count = min(max(round(design[fingers]), math.ceil(design[width] / most - 1e-9), 1),
+                    max(1, math.floor(design[width] / least + 1e-9)))
+        finger = max(least, min(most, round(design[width] / count / grid) * grid))
         rounded[fingers] = float(count)
         rounded[width] = round(count * finger, 6)
     for length in LENGTHS:
@@ -1055,17 +1058,23 @@ def round_design(block, design):
 
 
 def size(block, checked=None, start=(), active=None):
-    """The rounded design: solve, fix whole finger counts, solve again, round and evaluate."""
-    first = solve(block, checked, start, active=active)
-    counts = round_design(block, first.design)
-    pinned = {name: counts[name] for name in FINGERS}
-    second = solve(block, checked, first.corners, pinned=pinned, active=first.solution.active,
-                   design=first.design)
-    design = round_design(block, second.design)
+    """The rounded design: solve with corner iteration, round to the grid and evaluate.
+
+    The finger counts are rounded without a second solve, because a
+    program with them pinned can lose its inside point to the finger
+    width bounds. The rounded design's own evaluation is the prediction.
+    """
+    solved = solve(block, checked, start, active=active)
+    design = round_design(block, solved.design)
     checked = list(block.conditions) if checked is None else list(checked)
-    evaluations = {name: block.evaluate(design, block.conditions[name]) for name in checked}
-    return Sizing(block.combination, second.corners, design, evaluations, second.solution,
-                  second.systematic, first.programs + second.programs, rounded=True)
+    evaluations = {}
+    for name in checked:
+        try:
+            evaluations[name] = block.evaluate(design, block.conditions[name])
+        except BlockError:
+            evaluations[name] = None
+    return Sizing(block.combination, solved.corners, design, evaluations, solved.solution,
+                  solved.systematic, solved.programs, rounded=True)
 
 
 def load(block_path=None, limits_path=None, models_folder=None):
