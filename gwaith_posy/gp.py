@@ -1018,14 +1018,14 @@ def _solve_round(compiled):
         if isinstance(result, interior.Conflict) and result.linear:
             return _conflict(compiled, None)
         if isinstance(result, interior.Conflict):
-            violated, binding = _check(compiled.program, compiled.logs(result.x))
+            violated, _ = _check(compiled.program, compiled.logs(result.x))
             names = [name for name, weight in zip(compiled.row_names, result.multipliers)
                      if weight > MULTIPLIER_FLOOR and name != OBJECTIVE]
             return _Round(result.x, result.multipliers, None, Infeasible(
                 f"the constraints conflict, the least excess is {result.excess:.4g} in log space",
                 list(dict.fromkeys(names)) or violated))
         if not result.success:
-            violated, binding = _check(compiled.program, compiled.logs(result.x))
+            violated, _ = _check(compiled.program, compiled.logs(result.x))
             return _Round(result.x, np.zeros(compiled.rows.count), None,
                           Infeasible(f"the interior-point solve stopped ({result.message})", violated))
     else:
