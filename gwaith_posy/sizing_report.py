@@ -263,11 +263,6 @@ def shown(value, unit):
     return f"{in_unit(value, unit):.{DIGITS[unit]}f}"
 
 
-def offset_target(limit, samples):
-    """Three-sigma target that a sigma from SAMPLES draws meets at two standard errors."""
-    return limit / (1 + 2 / math.sqrt(2 * (samples - 1)))
-
-
 def percent(margin):
     return f"{100 * margin:.2f}"
 
@@ -453,7 +448,7 @@ def predicted(sizing, limits):
     conditions = sizing["conditions"]
     columns = [row for row in FIGURES if any(row in entry["rows"] for entry in conditions.values())]
     _, limit, offset_unit, samples = limits["offset_3sigma"]
-    target = offset_target(limit, samples)
+    target = ota.three_sigma_target(limit, samples)
     lines = ["## 2 Predicted figures", "",
              f"The table below gives the figures that the models predict for the design of section 1 "
              f"at every condition, from the run on commit {sizing['commit']}. The unity-gain "

@@ -270,9 +270,13 @@ def read_limits(path):
     return rows, conditions
 
 
-def offset_target(row):
+def three_sigma_target(limit, samples):
     """Three-sigma target that a sigma from SAMPLES draws meets at two standard errors."""
-    return row.limit / (1 + 2 / math.sqrt(2 * (row.samples - 1)))
+    return limit / (1 + 2 / math.sqrt(2 * (samples - 1)))
+
+
+def offset_target(row):
+    return three_sigma_target(row.limit, row.samples)
 
 
 # ----------------------------------------------------------------------
