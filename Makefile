@@ -20,7 +20,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_NETLISTS  := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all ota mc icmr netlists layout views results models models-corners ota-sizing size size-exhaustive test unit venv lock clean
+.PHONY: all ota mc icmr netlists layout views results models models-corners ota-sizing size size-exhaustive benchmark test unit venv lock probes clean
 .DELETE_ON_ERROR:
 
 all: ota
@@ -69,6 +69,10 @@ size: venv
 # Every searched combination with corner iteration, never run by CI
 size-exhaustive: venv
 	$(GWAITH_POSY) size ota --search exhaustive --jobs $(SIZE_JOBS)
+
+# Random programs on both solver paths, never run by CI; writes doc/gp_benchmark.md
+benchmark: venv
+	$(PYTHON) -m gwaith_posy.benchmark
 
 # ----------------------------------------------------------------------
 # Netlists
@@ -177,6 +181,10 @@ test:
 # CI never calls this; signoff's lock check compares the copies itself
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# Cases found by review runs, copied unchanged as test fixtures
+probes:
+	cp ../shared/probes/*.json tests/fixtures/
 
 clean:
 	rm -rf $(BUILD)

@@ -182,3 +182,63 @@ The second turn of the plan review raised five findings (R10 to R14). The table 
      - medium
      - Both are confirmed by the same Monte Carlo.
      - Not covered yet, listed as ``gwaith:optuna:ota``.
+
+5 Findings of the third turn
+============================
+
+The third turn of the plan review raised nine findings (R15 to R23), of which R18 concerns the engine and the others the models, the OTA program and the pixel readout. The table gives for each the fix that the plan holds and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R15
+     - The mirrors are drawn by finger width (M3 2 x 0.66 um, M5 2 x 2.63 um), so the kit's current gain is 2.0 where the program predicts 2.46, and the design misses the gbw row in ngspice.
+     - high
+     - The devices of a mirror share one finger width and one L, each ratio is a ratio of finger counts, and rounding is followed by a pinned solve.
+     - Not covered yet. The OTA program repair is a later stage.
+   * - R16
+     - M6 and M7 are in series but carry their own currents, which differ by 4.0 to 6.8 % at every condition.
+     - medium
+     - Devices in series carry one current variable at each condition, and the node between them is a result.
+     - Not covered yet. The OTA program repair is a later stage.
+   * - R17
+     - The sweep holds no odd finger counts above one and no Vsb above 0.75 V, and the held-out score never sees the design's finger geometry.
+     - medium
+     - Odd finger counts and Vsb planes to 1.4 V are swept, and the held-out score covers the committed design.
+     - Not covered yet, listed as ``gwaith:cases:model_error`` until the models are refitted.
+   * - R18
+     - The interior-point path answers Infeasible for 20 of 42 random programs that SLSQP solves, and 131 of the 160 combinations that the OTA search dropped at typical were left undecided.
+     - high
+     - A stopped interior solve whose point passes the check is kept and polished by SLSQP, a least excess is judged by its sign against its absolute gap, an undecided search falls back to the SLSQP least-excess search, the first certified conflict is kept, and every reported optimum is confirmed by SLSQP within 1e-6 in the log objective.
+     - ``tests/test_gp_draw.py`` solves the 22 cases of the two probe files on both paths to their least objective within 1e-6 and a fixed-seed draw of feasible and infeasible programs of its own. ``tests/test_gp.py`` covers the kept stop, the judgement of the excess just inside and just past its gap in both signs, the fallbacks, the first certified conflict in both orders and the confirmation just inside and just past its tolerance. The search record of ``doc/ota_sizing.md`` section 4 gives the decided counts of the new search.
+   * - R19
+     - A minimum-size MSEL leaves triode with PD at VDD, and so sets the top of the pixel's swing.
+     - high
+     - MSEL is sized at the kit's least length with its own consistency constraint, and the swing top is bounded where its gain falls to 0.7.
+     - Not covered yet. The pixel readout is not built.
+   * - R20
+     - An ideal PD leaves out the coupling through Cgs(MSF) and the leakage of MR, which move the settling time and make the column creep.
+     - high
+     - The settling time is fitted on the whole pixel, and the final value is COL at 10.4 us after SEL rises in both the fit and the bench.
+     - Not covered yet. The pixel readout is not built.
+   * - R21
+     - The follower's source reaches 1.32 V, above the swept Vsb span of the nfet models.
+     - medium
+     - Vsb planes go to 1.4 V, every program bounds Vsb to the swept span, and the pixel's prediction check adds ss and sf at 85 °C and 1.98 V.
+     - Not covered yet. The refit and the pixel readout are later stages.
+   * - R22
+     - One ngspice run costs 4 to 6 s of library load, so the 500-sample offset run does not fit the prediction check's budget on 2 cores.
+     - medium
+     - Monte Carlo samples are looped in one ngspice process per worker, and the flipped-exponent fault runs the typical part of the check only.
+     - Not covered yet, listed under ``gwaith:prediction:ota.offset``.
+   * - R23
+     - A model in total width and finger count carries the kit's bin structure as fit error, which is the 11 to 18 % low M3 current of R17.
+     - medium
+     - Every quantity except cdb and csb is fitted per finger in finger width and multiplied by the finger count.
+     - Not covered yet. The refit is a later stage.

@@ -18,6 +18,7 @@ TYPICAL = "tt"
 
 SOLVER_ITERATIONS = 500     # SLSQP iterations per solve
 SOLVER_FTOL       = 1e-10   # SLSQP precision goal on the log objective
+POLISH_FTOL       = 1e-14   # the same for a polish from a solved point
 ACTIVE_ROUNDS     = 8       # active-piece solves per program at most
 CORNER_ROUNDS     = 11      # corner solves at most, enough to add all ten extremes
 EQUALITY_RESIDUAL = 1e-6    # largest equality residual, log units
@@ -27,6 +28,7 @@ BINDING           = 1e-6    # log distance from a limit that counts as binding
 TIE               = 1e-6    # log distance within which two pieces tie
 MULTIPLIER_FLOOR  = 1e-8    # least multiplier that counts as a push
 PHASE_FLOOR       = -1.0    # least log excess the feasibility search may reach
+CONFIRM_TOLERANCE = 1e-6    # log objectives of an optimum and its SLSQP confirmation
 
 # Least excess the check allows on any row, log units
 CHECK_TOLERANCE   = min(EQUALITY_RESIDUAL, math.log1p(INEQUALITY_SLACK))
@@ -50,20 +52,39 @@ class ProgramError(ValueError):
     """An expression or program that is garbled or outside the GP forms."""
 
 
-class Infeasible(RuntimeError):
-    """No design: the constraints conflict, the solver stopped, or its result failed the check."""
+# Kinds of a failed solve
+CONFLICT  = "conflict"    # certified, with its least excess
+MISSED    = "missed"      # a row missed at a condition of the program
+UNDECIDED = "undecided"   # the solvers stopped short
+KINDS     = (CONFLICT, MISSED, UNDECIDED)
 
-    def __init__(self, reason, constraints=()):
+
+class Infeasible(RuntimeError):
+    """No design: the constraints conflict, a row is missed, or the solvers stopped short.
+
+    KIND is one of KINDS, and EXCESS the least excess in log space of a
+    certified conflict.
+    """
+
+    def __init__(self, reason, constraints=(), kind=UNDECIDED, excess=None):
+        if kind not in KINDS:
+            raise ProgramError(f"the kind of a failed solve must be one of {', '.join(KINDS)}, not {kind!r}")
         self.reason      = reason
         self.constraints = tuple(constraints)
+        self.kind        = kind
+        self.excess      = excess
         text = reason
         if self.constraints:
             text += f" (constraints {', '.join(self.constraints)})"
         super().__init__(text)
 
+    @property
+    def certified(self):
+        return self.kind == CONFLICT
+
     def __reduce__(self):
         # Keep the reason and names through a worker process's pickle
-        return type(self), (self.reason, self.constraints)
+        return type(self), (self.reason, self.constraints, self.kind, self.excess)
 
 
 UPPER_ONLY = "a max-monomial may only be bounded from above"
@@ -897,6 +918,8 @@ class Solution:
     settled:       bool
     iterations:    int
     kkt_residual:  float
+    method:        str = SLSQP
+    confirmed:     float | None = None   # SLSQP's log objective less the interior one
 
     def evaluate(self, expression):
         return _posynomial(expression).evaluate(self.values)
@@ -949,7 +972,8 @@ def solve(program, rounds=ACTIVE_ROUNDS, active=None, start=None):
         outcome = _solve_round(compiled)
         tried.add(tuple(sorted(compiled.active.items())))
         if outcome.solution is None:
-            failure = outcome.failure
+            if failure is None or not failure.certified:
+                failure = outcome.failure
         elif best is None or outcome.solution.objective < best.objective:
             best = outcome.solution
 
@@ -965,6 +989,31 @@ def solve(program, rounds=ACTIVE_ROUNDS, active=None, start=None):
     if best is None:
         raise failure
     return replace(best, rounds=number, settled=settled)
+
+
+def confirm(program, solution):
+    """SOLUTION solved again by SLSQP in log space, warm-started at its point.
+
+    The round keeps the solution's active pieces. The SLSQP optimum is
+    returned with the difference of its log objective from SOLUTION's,
+    which must lie within CONFIRM_TOLERANCE. A stop or a larger
+    difference raises Infeasible as undecided, naming both objectives.
+    """
+    if not isinstance(program, Program):
+        raise ProgramError(f"confirm needs a Program, not {program!r}")
+    logs = {name: math.log(_positive(value, f"the value of {name}"))
+            for name, value in solution.values.items() if name in program.variables}
+    compiled = program.compile(dict(solution.active), logs)
+    outcome = _solve_round(compiled, SLSQP)
+    if outcome.solution is None:
+        raise Infeasible(f"SLSQP did not confirm the {solution.method} optimum: "
+                         f"{outcome.failure.reason}", outcome.failure.constraints)
+    difference = math.log(outcome.solution.objective) - math.log(solution.objective)
+    if abs(difference) > CONFIRM_TOLERANCE:
+        raise Infeasible(f"SLSQP's optimum differs from the {solution.method} one by "
+                         f"{difference:.3g} in the log objective")
+    return replace(outcome.solution, iterations=outcome.solution.iterations,
+                   confirmed=difference, rounds=solution.rounds, settled=solution.settled)
 
 
 def _next_pieces(compiled, outcome):
@@ -1005,29 +1054,16 @@ def pick_piece(logs, pushes=None, current=None):
     return tied[0]
 
 
-def _solve_round(compiled):
+def _solve_round(compiled, method=None):
     """One solve with fixed active pieces, checked in the original terms."""
+    method = method or compiled.program.method
     if compiled.box_conflict:
         return _conflict(compiled, None)
 
-    if compiled.program.method == INTERIOR:
-        result = interior.minimise(compiled)
-
-        # Conflicting equalities are named by the feasibility search, whose
-        # excess counts the box as well
-        if isinstance(result, interior.Conflict) and result.linear:
-            return _conflict(compiled, None)
-        if isinstance(result, interior.Conflict):
-            violated, _ = _check(compiled.program, compiled.logs(result.x))
-            names = [name for name, weight in zip(compiled.row_names, result.multipliers)
-                     if weight > MULTIPLIER_FLOOR and name != OBJECTIVE]
-            return _Round(result.x, result.multipliers, None, Infeasible(
-                f"the constraints conflict, the least excess is {result.excess:.4g} in log space",
-                list(dict.fromkeys(names)) or violated))
-        if not result.success:
-            violated, _ = _check(compiled.program, compiled.logs(result.x))
-            return _Round(result.x, np.zeros(compiled.rows.count), None,
-                          Infeasible(f"the interior-point solve stopped ({result.message})", violated))
+    if method == INTERIOR:
+        result = _interior(compiled)
+        if isinstance(result, _Round):
+            return result
     else:
         result = _slsqp(compiled, compiled.start)
     if not result.success:
@@ -1035,6 +1071,8 @@ def _solve_round(compiled):
         if restart is None:
             return _conflict(compiled, result)
         result = restart
+    if method == SLSQP:
+        result = _polish(compiled, result)
 
     # Multipliers over all rows, box rows included
     y = result.x
@@ -1065,11 +1103,69 @@ def _solve_round(compiled):
                         rounds        = 1,
                         settled       = True,
                         iterations    = int(result.nit),
-                        kkt_residual  = residual)
+                        kkt_residual  = residual,
+                        method        = method)
     return _Round(y, weights, solution, None)
 
 
-def _slsqp(compiled, start):
+def _interior(compiled):
+    """The interior-point result of one round, kept, certified or handed to SLSQP.
+
+    A stopped run whose point passes the check is kept, and polished by
+    SLSQP where its duality gap is above CONFIRM_TOLERANCE. Otherwise its
+    least-excess search decides, by the sign of the excess against the
+    gap. A certified conflict ends the round, an inside point starts
+    SLSQP, and an undecided search falls back to the SLSQP least-excess
+    search of _conflict.
+    """
+    result = interior.minimise(compiled)
+    if isinstance(result, interior.Conflict):
+        return _conflict(compiled, None)
+    if result.success:
+        return result
+    if result.x is not None and _passes(compiled, result.x):
+        if result.gap is not None and abs(result.gap) <= CONFIRM_TOLERANCE:
+            result.success = True
+            return result
+        return _polish(compiled, result)
+
+    judged = interior.least_excess(compiled)
+    if isinstance(judged, interior.Conflict) and judged.linear:
+        return _conflict(compiled, None)
+    if isinstance(judged, interior.Conflict):
+        violated, _ = _check(compiled.program, compiled.logs(judged.x))
+        names = [name for name, weight in zip(compiled.row_names, judged.multipliers)
+                 if weight > MULTIPLIER_FLOOR and name != OBJECTIVE]
+        return _Round(judged.x, judged.multipliers, None, Infeasible(
+            f"the constraints conflict, the least excess is {judged.excess:.4g} in log space",
+            list(dict.fromkeys(names)) or violated, CONFLICT, judged.excess))
+    if isinstance(judged, interior.Inside):
+        return _slsqp(compiled, judged.x)
+    searched = _conflict(compiled, None, f"{result.message}, {judged.message}")
+    if searched.failure is not None:
+        return searched
+    return _slsqp(compiled, searched.y)
+
+
+def _polish(compiled, result):
+    """RESULT carried on by SLSQP to POLISH_FTOL, or RESULT itself if that does not help.
+
+    SLSQP at SOLVER_FTOL can end 1e-5 above the optimum of a badly
+    scaled program, on its step in the objective alone. From a solved
+    point a second run to the tighter goal closes that, and it often
+    ends on a stop at the rounding limit, which is kept when its point
+    passes the check no higher than RESULT.
+    """
+    polished = _slsqp(compiled, result.x, POLISH_FTOL)
+    if not _passes(compiled, polished.x) or not polished.fun <= compiled.objective(result.x):
+        result.success = True
+        return result
+    polished.success = True
+    polished.nit += result.nit
+    return polished
+
+
+def _slsqp(compiled, start, ftol=SOLVER_FTOL):
     constraints = []
     if not compiled.boxed.all():
         constraints.append({"type": "ineq",
@@ -1081,7 +1177,7 @@ def _slsqp(compiled, start):
                             "jac":  compiled.equality_jacobian})
     result = minimize(compiled.objective, start, jac=compiled.gradient, method="SLSQP",
                       bounds=compiled.bounds, constraints=constraints,
-                      options={"maxiter": SOLVER_ITERATIONS, "ftol": SOLVER_FTOL})
+                      options={"maxiter": SOLVER_ITERATIONS, "ftol": ftol})
 
     # SciPy gives no iteration count when the box fixes every variable
     result.setdefault("nit", 0)
@@ -1164,7 +1260,7 @@ def _check(program, logs):
     return violated, binding
 
 
-def _conflict(compiled, result):
+def _conflict(compiled, result, stopped=None):
     """Why a round found no design, from the point of least excess.
 
     The feasibility search minimises s with every row at most s, and an
@@ -1172,6 +1268,11 @@ def _conflict(compiled, result):
     above the equality residual the constraints conflict, and the rows
     with positive multipliers there are the conflicting set (a Farkas
     certificate). Otherwise the solver stopped on a feasible program.
+    STOPPED names an interior-point stop that handed the round over, and
+    then a point strictly inside every row comes back as a round without
+    a failure, for SLSQP to start from. A least excess within the check
+    tolerance of zero leaves the round undecided, because SLSQP runs to
+    its iteration limit on such a program.
     """
     columns = len(compiled.names)
     rows    = compiled.rows
@@ -1203,24 +1304,36 @@ def _conflict(compiled, result):
     excess      = float(z[-1])
     names       = compiled.row_names + compiled.equality_names * 2
 
-    if search.success and (excess >= EQUALITY_RESIDUAL or result is None):
+    if search.success and (excess >= EQUALITY_RESIDUAL or (result is None and stopped is None)):
         conflicting = list(dict.fromkeys(name for name, weight in zip(names, weights)
                                          if weight > MULTIPLIER_FLOOR and name != OBJECTIVE))
         return _Round(z[:-1], row_weights, None, Infeasible(
             f"the constraints conflict, the least excess is {excess:.4g} in log space",
-            conflicting))
+            conflicting, CONFLICT, excess))
+    if search.success and stopped is not None and excess < -CHECK_TOLERANCE:
+        return _Round(z[:-1], row_weights, None, None)
+
+    # Rows that meet only on their boundary, as at a tie of two pieces
+    if search.success and stopped is not None:
+        violated, binding = _check(compiled.program, compiled.logs(z[:-1]))
+        return _Round(z[:-1], row_weights, None, Infeasible(
+            f"the interior-point solve stopped ({stopped}), and the rows meet only on their "
+            f"boundary, the least excess is {excess:.3g} in log space", violated + binding, UNDECIDED))
 
     # Solver stopped
-    if result is None:
+    if stopped is not None:
+        reason = f"the interior-point solve stopped ({stopped})"
+        y      = z[:-1]
+    elif result is None:
         reason = f"the feasibility search stopped ({search.message})"
         y      = z[:-1]
     else:
         reason = f"SLSQP stopped after {result.nit} iterations ({result.message})"
         y      = result.x
-        if not search.success:
-            reason += f", and the feasibility search stopped too ({search.message})"
+    if not search.success and (stopped is not None or result is not None):
+        reason += f", and the feasibility search stopped too ({search.message})"
     violated, binding = _check(compiled.program, compiled.logs(y))
-    return _Round(y, row_weights, None, Infeasible(reason, violated + binding))
+    return _Round(y, row_weights, None, Infeasible(reason, violated + binding, UNDECIDED))
 
 
 # ----------------------------------------------------------------------
@@ -1267,7 +1380,7 @@ def solve_corners(build, evaluate, corners=(), typical=TYPICAL,
             return CornerSolution(solution, tuple(chosen), violations, number)
         if corner in chosen:
             raise Infeasible(f"corner {corner} is in the program, yet its evaluation "
-                             f"is violated by {worst:.4g}", [corner])
+                             f"is violated by {worst:.4g}", [corner], MISSED)
         chosen.append(corner)
 
     raise Infeasible(f"corner iteration ran out after {rounds} rounds",

@@ -11,7 +11,7 @@ from scipy import sparse
 ITERATIONS = 200      # primal-dual iterations per solve at most
 TOLERANCE  = 1e-8     # absolute and relative gap, log units of the objective
 FEASIBLE   = 1e-9     # largest row residual of a solution
-NEAR_GAP   = 1e-6     # relative gap of a stopped solve that is kept
+JUDGED     = 1e-6     # largest residual of a least-excess point that is judged
 RANK       = 1e-10    # relative singular value below which an equality row is dependent
 
 
@@ -24,6 +24,16 @@ class Result:
     nit:     int
     fun:     float
     message: str
+    gap:     float | None = None   # absolute duality gap of a stopped run
+
+
+@dataclass
+class Inside:
+    """A point strictly inside every row, found by a least-excess search."""
+
+    x:      np.ndarray
+    excess: float
+    nit:    int
 
 
 @dataclass
@@ -150,6 +160,8 @@ class _Rows:
         self.sums    = sparse.csr_matrix((np.ones(self.owner.size), (self.owner, np.arange(self.owner.size))),
                                          shape=(self.sizes.size, self.owner.size))
         self.start   = np.asarray(start, dtype=float)
+        self.steps   = 0
+
 
     def __call__(self, x=None, z=None):
         if x is None:
@@ -164,6 +176,7 @@ class _Rows:
         gradients = self.sums @ self.terms.multiply(weights[:, None]).tocsr()
         if z is None:
             return matrix(values), _cvx(gradients)
+        self.steps += 1
         duals = np.array(z).ravel()
         scaled = self.terms.multiply((weights * duals[self.owner])[:, None]).tocsr()
         hessian = self.terms.T @ scaled - gradients.T @ sparse.diags(duals) @ gradients
@@ -188,15 +201,21 @@ def _run(sizes, terms, offsets, linear, limits, equal, targets, start):
     try:
         answer = solvers.cp(rows, **arguments)
     except (ValueError, ArithmeticError) as error:
-        return {"status": f"failed ({error})", "x": None}
+        return {"status": f"failed ({error})", "x": None, "iterations": rows.steps}
 
-    # A stop short of the gap that still meets the rows is kept; the
-    # program's own check judges it.
-    if answer["status"] == "unknown" and answer.get("x") is not None \
-            and (answer.get("primal infeasibility") or 1.0) <= 10 * FEASIBLE \
-            and (answer.get("relative gap") or 1.0) <= NEAR_GAP:
-        answer["status"] = "optimal"
+    # cvxopt keeps no count; each iteration asks for the Hessian once
+    answer["iterations"] = rows.steps
     return answer
+
+
+def _stop(answer):
+    """How a cvxopt run ended, with its residual and gap, for a reason."""
+    residual = answer.get("primal infeasibility")
+    gap = answer.get("gap")
+    words = f"{answer['status']} after {answer.get('iterations') or 0} iterations"
+    if residual is not None and gap is not None:
+        words += f", residual {residual:.2g}, gap {gap:.2g}"
+    return words
 
 
 # ----------------------------------------------------------------------
@@ -204,17 +223,22 @@ def _run(sizes, terms, offsets, linear, limits, equal, targets, start):
 # ----------------------------------------------------------------------
 
 def minimise(compiled):
-    """Optimum of COMPILED by cvxopt's primal-dual GP solver, or a Conflict."""
+    """Optimum of COMPILED by cvxopt's primal-dual GP solver, a stop, or a linear Conflict.
+
+    A run that stops short comes back unsuccessful with its last point,
+    which the program's own check then judges.
+    """
     form, conflict = _form(compiled)
     if conflict is not None:
         return conflict
     answer = _run(form.sizes, form.terms, form.offsets, form.linear, form.limits,
                   form.equal, form.targets, form.start)
-    if answer["status"] == "optimal":
-        point = np.array(answer["x"]).ravel()
-        value = float(_values(form.terms[:form.sizes[0]], form.offsets[:form.sizes[0]], point))
-        return Result(point, True, int(answer.get("iterations") or 0), value, "")
-    return _least_excess(compiled, form, answer["status"])
+    if answer.get("x") is None:
+        return Result(None, False, 0, float("nan"), _stop(answer))
+    point = np.array(answer["x"]).ravel()
+    value = float(_values(form.terms[:form.sizes[0]], form.offsets[:form.sizes[0]], point))
+    return Result(point, answer["status"] == "optimal", int(answer.get("iterations") or 0),
+                  value, _stop(answer), answer.get("gap"))
 
 
 def _values(terms, offsets, point):
@@ -231,12 +255,19 @@ def _values_all(form, point):
     return max(values.max(initial=-1.0), boxes.max(initial=-1.0))
 
 
-def _least_excess(compiled, form, status):
-    """The least excess s that every row and box edge can share, and its multipliers.
+def least_excess(compiled):
+    """The least excess s that every row and box edge can share, judged against its gap.
 
-    A program without an inside point shows it here as s at least 0, and
-    the rows with positive multipliers are the conflicting set.
+    The search minimises s with every row at most s. Its excess less the
+    absolute duality gap bounds the least excess from below, so an
+    excess above the gap is a certified Conflict, whose rows with
+    positive multipliers are the conflicting set, and one below minus the
+    gap leaves a point strictly Inside. Anything else, or a point that
+    misses its rows by more than JUDGED, is an undecided Result.
     """
+    form, conflict = _form(compiled)
+    if conflict is not None:
+        return conflict
     columns = compiled.lower.size
     lift = lambda block: np.hstack((block, -np.ones((block.shape[0], 1))))
     objective = np.zeros((1, columns + 1))
@@ -248,20 +279,25 @@ def _least_excess(compiled, form, status):
     excess = float(_values_all(form, form.start))
     answer = _run(np.concatenate(([1], form.sizes[1:])), terms, offsets, lift(form.linear),
                   form.limits, equal, form.targets, np.append(form.start, excess + 1.0))
-    if answer["status"] != "optimal":
-        point = form.start
-        return Result(point, False, 0, float("nan"),
-                      f"the interior-point solve ended as {status}, and so did its "
-                      f"least-excess search ({answer['status']})")
+    undecided = Result(form.start, False, int(answer.get("iterations") or 0), float("nan"),
+                       f"its least-excess search ended {_stop(answer)}")
+    if answer.get("x") is None:
+        return undecided
     point = np.array(answer["x"]).ravel()
-    excess = float(point[-1])
-    if excess < 0:
-        return Result(point[:-1], False, int(answer.get("iterations", 0)), float("nan"),
-                      f"the interior-point solve ended as {status} on a program with an inside point")
+    residual = answer.get("primal infeasibility")
+    gap = answer.get("gap")
+    if residual is None or gap is None or not residual <= JUDGED \
+            or not (answer.get("dual infeasibility") or 0.0) <= JUDGED:
+        return undecided
+    excess, iterations = float(point[-1]), int(answer.get("iterations") or 0)
+    if excess < -abs(gap):
+        return Inside(point[:-1], excess, iterations)
+    if excess <= abs(gap):
+        return undecided
     duals = np.array(answer["znl"]).ravel() if answer.get("znl") is not None else np.zeros(0)
     box_duals = np.array(answer["zl"]).ravel() if answer.get("zl") is not None else np.zeros(0)
     weights = _row_weights(compiled, form, duals, box_duals)
-    return Conflict(point[:-1], excess, weights, int(answer.get("iterations", 0)))
+    return Conflict(point[:-1], excess, weights, iterations)
 
 
 def _row_weights(compiled, form, row_weights, box_weights):

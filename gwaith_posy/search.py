@@ -8,6 +8,7 @@ import os
 import re
 import sys
 import tomllib
+from collections import Counter
 from collections.abc import Mapping
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
@@ -37,6 +38,18 @@ COUNTS   = ("combinations", "feasible", "infeasible", "pruned")
 RESERVED = ("block", "objective", "gate_area") + COUNTS + ("subspaces", "reasons")
 BARE_KEY = re.compile(r"[A-Za-z0-9_-]+")
 
+# Kinds of a dropped combination, the same words as gp.KINDS
+CONFLICT  = "conflict"
+MISSED    = "missed"
+UNDECIDED = "undecided"
+KINDS     = (CONFLICT, MISSED, UNDECIDED)
+
+# Keys of a reason record in the choice section
+REASON_KEYS = ("kind", "message", "count", "least_excess", "rows")
+
+# A number standing alone, not one inside a name such as offset_3sigma or tt@1.62
+NUMBER = re.compile(r"(?<![\w.@])[-+]?(?:\d+(?:\.\d+)?|\.\d+)(?:[eE][-+]?\d+)?(?!\.?\w)")
+
 
 class Infeasible(Exception):
     """Raised by a solve whose program has no feasible point."""
@@ -51,6 +64,29 @@ class ChoiceError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class Reason:
+    """Why one combination was dropped, as plain data that pickles anywhere."""
+    kind:    str
+    message: str
+    rows:    tuple
+    excess:  float = None
+
+
+@dataclass(frozen=True)
+class ReasonGroup:
+    """The dropped combinations that share a kind and a message.
+
+    ROWS holds (row, combinations naming it) by falling count, and
+    LEAST_EXCESS the (low, high) range of a conflict's least excess.
+    """
+    kind:         str
+    message:      str
+    count:        int
+    rows:         tuple = ()
+    least_excess: tuple = None
+
+
+@dataclass(frozen=True)
 class Outcome:
     combination:  dict
     objective:    float
@@ -59,7 +95,7 @@ class Outcome:
     feasible:     int
     infeasible:   int
     pruned:       int
-    reasons:      dict
+    reasons:      tuple
     result:       object = None
 
 
@@ -75,7 +111,7 @@ class Solved:
     combination: dict
     objective:   float  = None
     gate_area:   float  = None
-    reason:      str    = None
+    reason:      Reason = None
     result:      object = None
 
 
@@ -155,14 +191,48 @@ def figure(result, name, combination):
     return value
 
 
+def reason_of(error):
+    """The Reason of an infeasible solve, its numbers replaced by N.
+
+    An exception without a kind counts as undecided. The rows are the
+    constraint names before their @, except that a missed row keeps its
+    condition.
+    """
+    kind = getattr(error, "kind", UNDECIDED)
+    if kind not in KINDS:
+        raise SearchError(f"the failure {error!r} has the kind {kind!r}, "
+                          f"not one of {', '.join(KINDS)}")
+
+    excess = None
+    if kind == CONFLICT:
+        try:
+            excess = float(getattr(error, "excess", None))
+        except (TypeError, ValueError):
+            excess = math.nan
+        if not math.isfinite(excess):
+            raise SearchError(f"the conflict {error!r} carries no finite least excess")
+
+    text = getattr(error, "reason", None)
+    if not isinstance(text, str):
+        text = str(error)
+    message = " ".join(NUMBER.sub("N", text).split()) or type(error).__name__
+
+    names = getattr(error, "constraints", ())
+    names = (names,) if isinstance(names, str) else tuple(names)
+    if not all(isinstance(name, str) and name for name in names):
+        raise SearchError(f"the failure {error!r} names constraints that are not names: {names!r}")
+    rows = sorted({name if kind == MISSED else name.split("@")[0] for name in names})
+    return Reason(kind, message, tuple(rows), excess)
+
+
 def solve_one(solve, infeasible, combination):
-    """Run one solve in a worker; infeasibility comes back as its message."""
-    # The message travels as a string, because an engine's exception
+    """Run one solve in a worker; infeasibility comes back as a Reason."""
+    # The failure travels as plain data, because an engine's exception
     # class need not survive pickling back to the parent.
     try:
         result = solve(combination)
     except infeasible as error:
-        return "infeasible", str(error).strip() or type(error).__name__
+        return "infeasible", reason_of(error)
     objective = figure(result, "objective", combination)
     area = figure(result, "gate_area", combination)
     return "feasible", (objective, area, result)
@@ -294,17 +364,46 @@ def solve_all(pool, workers, combinations, solve, classes, tell=None, stage=None
 
 
 def tally(solved):
-    """The feasible entries by index, and the reasons of the others."""
+    """The feasible entries by index, and the grouped reasons of the others."""
     feasible = {index: entry for index, entry in enumerate(solved) if entry.reason is None}
-    reasons = {}
-    for entry in solved:
-        if entry.reason is not None:
-            reasons[entry.reason] = reasons.get(entry.reason, 0) + 1
-    return feasible, reasons
+    return feasible, grouped(entry.reason for entry in solved if entry.reason is not None)
 
 
-def by_reason(reasons):
-    return "\n".join(f"{number:6d}  {message}" for message, number in ordered(reasons))
+def by_count(counts):
+    """(name, count) pairs by falling count, then by name."""
+    return tuple(sorted(counts.items(), key=lambda item: (-item[1], item[0])))
+
+
+def grouped(reasons):
+    """ReasonGroups of REASONS by kind and message, in the order of ordered()."""
+    members = {}
+    for reason in reasons:
+        members.setdefault((reason.kind, reason.message), []).append(reason)
+    groups = []
+    for (kind, message), found in members.items():
+        rows = Counter(row for reason in found for row in reason.rows)
+        excesses = [reason.excess for reason in found if reason.excess is not None]
+        least = (min(excesses), max(excesses)) if excesses else None
+        groups.append(ReasonGroup(kind, message, len(found), by_count(rows), least))
+    return ordered(groups)
+
+
+def ordered(groups):
+    """Reason groups by kind, then by falling count, then by message."""
+    return tuple(sorted(groups, key=lambda group: (KINDS.index(group.kind), -group.count,
+                                                   group.message)))
+
+
+def kind_counts(groups):
+    """Combinations of each kind among GROUPS, every kind present."""
+    counts = dict.fromkeys(KINDS, 0)
+    for group in groups:
+        counts[group.kind] += group.count
+    return counts
+
+
+def by_reason(groups):
+    return "\n".join(f"{group.count:6d}  {group.kind:<9}  {group.message}" for group in groups)
 
 
 # ----------------------------------------------------------------------
@@ -338,7 +437,7 @@ def search(admissible, solve, jobs=1, progress=None, infeasible=Infeasible, keep
     report(f"chose {describe(best.combination)}, {best.objective:.4e} A, "
            f"gate area {best.gate_area:.4g}")
     return Outcome(best.combination, best.objective, best.gate_area, total, len(feasible),
-                   total - len(feasible), pruned, dict(ordered(reasons)), best.result)
+                   total - len(feasible), pruned, reasons, best.result)
 
 
 # ----------------------------------------------------------------------
@@ -446,7 +545,7 @@ def staged(admissible, typical, full, carried, jobs=1, progress=None, infeasible
                 cache.update((cache_key(entry.combination), entry) for entry in trial)
                 move_programs += len(trial)
                 trial_feasible, trial_reasons = tally(trial)
-                move_infeasible += sum(trial_reasons.values())
+                move_infeasible += sum(group.count for group in trial_reasons)
                 if trial_feasible and beats(leader(trial_feasible), incumbent):
                     incumbent = leader(trial_feasible)
                     moved += 1
@@ -460,28 +559,26 @@ def staged(admissible, typical, full, carried, jobs=1, progress=None, infeasible
             raise SearchError(f"the move stage still moved after {passes} passes, "
                               f"at {standing(incumbent)}")
 
+    typical_kinds = kind_counts(reasons)
     record = {
         "programs":          total + len(leaders) + move_programs,
         "typical_programs":  total,
+        "typical_conflict":  typical_kinds[CONFLICT],
+        "typical_missed":    typical_kinds[MISSED],
+        "typical_undecided": typical_kinds[UNDECIDED],
         "corner_programs":   len(leaders),
         "move_programs":     move_programs,
         "moves":             moves,
         "passes":            number,
         "carried":           len(leaders),
-        "corner_infeasible": sum(corner_reasons.values()),
+        "corner_infeasible": sum(group.count for group in corner_reasons),
         "move_infeasible":   move_infeasible,
     }
     report(f"chose {describe(incumbent.combination)}, {incumbent.objective:.4e} A, "
            f"gate area {incumbent.gate_area:.4g}")
     outcome = Outcome(incumbent.combination, incumbent.objective, incumbent.gate_area, total,
-                      len(feasible), total - len(feasible), pruned, dict(ordered(reasons)),
-                      incumbent.result)
+                      len(feasible), total - len(feasible), pruned, reasons, incumbent.result)
     return Staged(outcome, record)
-
-
-def ordered(reasons):
-    """Reasons by falling count, then by message."""
-    return sorted(reasons.items(), key=lambda item: (-item[1], item[0]))
 
 
 # ----------------------------------------------------------------------
@@ -525,17 +622,35 @@ def toml_value(value):
     raise ChoiceError(f"value {value!r} of type {type(value).__name__} cannot be written")
 
 
+def aligned(pairs):
+    """KEY = VALUE lines of PAIRS with the equals signs in one column."""
+    pairs = [(toml_key(key), value) for key, value in pairs]
+    width = max((len(key) for key, _ in pairs), default=0)
+    return [f"{key:<{width}} = {toml_value(value)}" for key, value in pairs]
+
+
 def table_lines(name, table):
     """A table's keys in aligned columns, then its sub-tables."""
-    plain = [(toml_key(key), value) for key, value in table.items()
-             if not isinstance(value, Mapping)]
+    plain = [(key, value) for key, value in table.items() if not isinstance(value, Mapping)]
     nested = [(key, value) for key, value in table.items() if isinstance(value, Mapping)]
-    width = max((len(key) for key, _ in plain), default=0)
     lines = []
     if plain or not nested:
-        lines = ["", f"[{name}]"] + [f"{key:<{width}} = {toml_value(value)}" for key, value in plain]
+        lines = ["", f"[{name}]"] + aligned(plain)
     for key, value in nested:
         lines += table_lines(f"{name}.{toml_key(key)}", value)
+    return lines
+
+
+def reason_lines(group):
+    """The [[choice.reasons]] record of one ReasonGroup, its rows in a sub-table."""
+    if not isinstance(group, ReasonGroup) or group.kind not in KINDS:
+        raise ChoiceError(f"the reason {group!r} cannot be written")
+    pairs = [("kind", group.kind), ("message", group.message), ("count", group.count)]
+    if group.least_excess is not None:
+        pairs.append(("least_excess", [float(value) for value in group.least_excess]))
+    lines = ["", f"[[{TABLE}.reasons]]"] + aligned(pairs)
+    if group.rows:
+        lines += ["", f"[{TABLE}.reasons.rows]"] + aligned(group.rows)
     return lines
 
 
@@ -552,9 +667,11 @@ def section_text(block, outcome, extra):
     lines = [BEGIN, "# The chosen sub-space of each device group, re-solved alone in CI.",
              "# objective is the supply current in A."]
     lines += table_lines(TABLE, table)
-    for message, number in ordered(outcome.reasons):
-        lines += ["", f"[[{TABLE}.reasons]]", f"message = {toml_string(message)}",
-                  f"count   = {number}"]
+    if outcome.reasons:
+        lines += ["", "# Dropped combinations by kind and message. Each rows table counts the",
+                  "# combinations naming a row, and least_excess is in log space."]
+    for group in outcome.reasons:
+        lines += reason_lines(group)
     return "\n".join(lines + ["", END]) + "\n"
 
 
@@ -610,6 +727,68 @@ def entry(table, key, kinds, path):
     return value
 
 
+def read_reason(record, path):
+    """One [[choice.reasons]] record as a ReasonGroup, or ChoiceError."""
+    if isinstance(record, dict) and set(record) == {"message", "count"}:
+        raise ChoiceError(f"{path}: the reasons were written before they carried a kind; "
+                          "run the staged sub-space search again")
+    needed = {"kind", "message", "count"}
+    if not isinstance(record, dict) or not needed <= set(record) <= set(REASON_KEYS):
+        raise ChoiceError(f"{path}: a reason record is garbled, its keys must be "
+                          f"kind, message, count, least_excess and rows, not {record!r}")
+    kind = entry(record, "kind", str, path)
+    message = entry(record, "message", str, path)
+    number = entry(record, "count", int, path)
+    where = f"{path}: the {kind} reason {message!r}"
+    if kind not in KINDS:
+        raise ChoiceError(f"{where} has a kind that is not one of {', '.join(KINDS)}")
+    if not message.strip() or number < 1:
+        raise ChoiceError(f"{where} has no message or a count below 1")
+
+    # rows
+    rows = record.get("rows", {})
+    if not isinstance(rows, dict) or not all(
+            name.strip() and isinstance(value, int) and not isinstance(value, bool)
+            and 1 <= value <= number for name, value in rows.items()):
+        raise ChoiceError(f"{where} has garbled rows, each must be named by 1 to {number} "
+                          "combinations")
+
+    # least excess
+    least = record.get("least_excess")
+    if (least is None) != (kind != CONFLICT):
+        raise ChoiceError(f"{where}: a conflict and only a conflict carries least_excess")
+    if least is not None:
+        if (not isinstance(least, list) or len(least) != 2
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                           and math.isfinite(value) for value in least)
+                or least[0] > least[1]):
+            raise ChoiceError(f"{where} has a garbled least_excess {least!r}, not [low, high]")
+        least = (float(least[0]), float(least[1]))
+    return ReasonGroup(kind, message, number, by_count(rows), least)
+
+
+def read_reasons(choice, counts, path):
+    """The ReasonGroups of the section, checked against its counts."""
+    records = choice.get("reasons", [])
+    if not isinstance(records, list):
+        raise ChoiceError(f"{path}: reasons must be an array of [[{TABLE}.reasons]] records")
+    groups = [read_reason(record, path) for record in records]
+    keys = [(group.kind, group.message) for group in groups]
+    if len(set(keys)) != len(keys):
+        raise ChoiceError(f"{path}: a reason is repeated with the same kind and message")
+    if sum(group.count for group in groups) != counts["infeasible"]:
+        raise ChoiceError(f"{path}: the reasons do not add up to the infeasible count")
+
+    # The staged search records its typical counts by kind beside the reasons
+    kinds = kind_counts(groups)
+    for kind in KINDS:
+        key = f"typical_{kind}"
+        if key in choice and entry(choice, key, int, path) != kinds[kind]:
+            raise ChoiceError(f"{path}: {key} = {choice[key]} but the reasons hold "
+                              f"{kinds[kind]} {kind} combinations")
+    return ordered(groups)
+
+
 def read_choice(path):
     """The Choice recorded in the generated section of PATH."""
     path = Path(path)
@@ -645,19 +824,7 @@ def read_choice(path):
     except SearchError as error:
         raise ChoiceError(f"{path}: the generated section is garbled: {error}") from None
 
-    # reasons
-    reasons = {}
-    for record in choice.get("reasons", []):
-        if not isinstance(record, dict) or set(record) != {"message", "count"}:
-            raise ChoiceError(f"{path}: a reason record is garbled")
-        message = entry(record, "message", str, path)
-        number = entry(record, "count", int, path)
-        if number < 1 or message in reasons:
-            raise ChoiceError(f"{path}: the reason {message!r} is garbled or repeated")
-        reasons[message] = number
-    if sum(reasons.values()) != counts["infeasible"]:
-        raise ChoiceError(f"{path}: the reasons do not add up to the infeasible count")
-
+    reasons = read_reasons(choice, counts, path)
     outcome = Outcome(dict(combination), objective, area, reasons=reasons, **counts)
     extra = {key: value for key, value in choice.items() if key not in RESERVED}
     return Choice(block, outcome, extra)

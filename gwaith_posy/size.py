@@ -104,7 +104,8 @@ def run_search(kind, block_path, limits_path, models_folder, jobs, out):
         outcome, extra = staged.outcome, dict(staged.record)
     else:
         outcome = search.search(lists, ota.solve_full, jobs=jobs, infeasible=ota.INFEASIBLE)
-        extra = {"programs": outcome.combinations}
+        extra = {"programs": outcome.combinations, "feasible": outcome.feasible,
+                 **search.kind_counts(outcome.reasons)}
     seconds = time.perf_counter() - start
     sizing = outcome.result
     extra.update(search=kind, seconds=round(seconds, 1), cores=search.usable_cores(),

@@ -9,6 +9,7 @@ import os
 import re
 import sys
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 from . import search, subspaces
@@ -53,10 +54,22 @@ PAIRS = ("M1", "M3", "M5", "M7")
 RECORD     = {"programs": "count", "typical_programs": "count", "corner_programs": "count",
               "move_programs": "count", "moves": "count", "passes": "count", "carried": "count",
               "seconds": "number", "cores": "count", "workers": "count", "commit": "text",
-              "command": "text"}
+              "command": "text", "typical_conflict": "count", "typical_missed": "count",
+              "typical_undecided": "count"}
 EXHAUSTIVE = {"agrees": "flag", "difference": "number", "combination": "table",
-              "objective_a": "number", "seconds": "number", "programs": "count"}
+              "objective_a": "number", "seconds": "number", "programs": "count",
+              "feasible": "count", "conflict": "count", "missed": "count", "undecided": "count"}
 OPTIONAL   = {"cores": "count", "workers": "count", "commit": "text", "command": "text"}
+
+# Results of a solved combination, in the order of the search tables
+RESULTS = {"feasible":       "feasible",
+           search.CONFLICT:  "certified conflict",
+           search.MISSED:    "row missed at a condition",
+           search.UNDECIDED: "undecided"}
+
+# Rows, pairs or messages named for each kind of dropped combination
+FREQUENT = 3
+
 
 class ReportError(RuntimeError):
     """The inputs of the sizing report are missing or garbled."""
@@ -245,6 +258,9 @@ def read_exhaustive(path):
     for key, kind in OPTIONAL.items():
         if key in document:
             need(document, key, kind, where)
+    if sum(document[key] for key in RESULTS) != document["programs"]:
+        raise ReportError(f"{where}: feasible, conflict, missed and undecided do not add up "
+                          f"to the {document['programs']} programs")
     return document
 
 
@@ -561,6 +577,72 @@ def two_cores(record, run):
     return (f"The {run} ran on {cores} cores, and its wall time on 2 cores was not measured.")
 
 
+def code(text):
+    return "`" + text.replace("|", "\\|") + "`"
+
+
+def frequent(groups, kind):
+    """The FREQUENT names of KIND most often given, with their counts.
+
+    The names are rows for a conflict, row@condition pairs for a missed
+    row and messages for an undecided solve.
+    """
+    counts = Counter()
+    for group in groups:
+        if group.kind != kind:
+            continue
+        if kind == search.UNDECIDED:
+            counts[group.message] += group.count
+        else:
+            counts.update(dict(group.rows))
+    return search.by_count(counts)[:FREQUENT]
+
+
+def least_excess(groups):
+    """(low, high) of the least excess over the conflicts of GROUPS, or None."""
+    ranges = [group.least_excess for group in groups if group.kind == search.CONFLICT]
+    if not ranges:
+        return None
+    return min(low for low, _ in ranges), max(high for _, high in ranges)
+
+
+def span(low, high):
+    return f"{low:.3g}" if f"{low:.3g}" == f"{high:.3g}" else f"{low:.3g} to {high:.3g}"
+
+
+def results_table(outcome):
+    """Sentences and the table of the typical stage by kind of result."""
+    kinds = search.kind_counts(outcome.reasons)
+    decided = kinds[search.CONFLICT] + kinds[search.MISSED]
+    lines = [f"The typical stage decided {counted(outcome.feasible, 'combination')} feasible and "
+             f"{decided:,} infeasible, {kinds[search.CONFLICT]:,} by a certified conflict and "
+             f"{kinds[search.MISSED]:,} by a row missed at a condition of the program. The table "
+             "below counts each kind of result. Every design of a conflicting program exceeds some "
+             "constraint by at least its least excess in log space, and the range runs over the "
+             "conflicting combinations. The most frequent rows of the conflicts, "
+             "row@condition pairs of the missed rows and messages of the undecided solves are "
+             "given with the number of combinations that name them.", ""]
+    rows = [("feasible", f"{outcome.feasible:,}", "", "")]
+    for kind in search.KINDS:
+        named = frequent(outcome.reasons, kind)
+        excess = least_excess(outcome.reasons) if kind == search.CONFLICT else None
+        rows.append((RESULTS[kind], f"{kinds[kind]:,}", span(*excess) if excess else "",
+                     listed(f"{code(name)} ({number:,})" for name, number in named) or "none"))
+    rows.append(("all", f"{outcome.combinations:,}", "", ""))
+    lines += table(("result", "combinations", "least excess (log space)", "most frequent"), rows)
+
+    undecided = kinds[search.UNDECIDED]
+    if undecided:
+        lines += ["", f"The typical stage left {counted(undecided, 'combination')} undecided, "
+                      "because the solvers stopped with neither a design nor a certificate of "
+                      f"conflict. {'It was' if undecided == 1 else 'They were'} dropped without "
+                      "proof of infeasibility."]
+    else:
+        lines += ["", "No combination of the typical stage was left undecided, so every one was "
+                      "decided feasible or infeasible."]
+    return lines
+
+
 def search_section(choice, exhaustive):
     record, outcome = choice.extra, choice.outcome
     lines = ["## 4 Search", "",
@@ -580,10 +662,7 @@ def search_section(choice, exhaustive):
          f"neighbouring boxes of the incumbent, {counted(record['moves'], 'move')} in "
          f"{counted(record['passes'], 'pass', 'passes')}"),
         ("total", record["programs"], "")))
-    if outcome.reasons:
-        lines += ["", f"The {outcome.infeasible} infeasible combinations of the typical stage "
-                      "failed for the reasons below.", ""]
-        lines += table(("reason", "combinations"), search.ordered(outcome.reasons))
+    lines += [""] + results_table(outcome)
 
     # Thesis and exhaustive runs
     thesis_minutes = THESIS_PROGRAMS * THESIS_MINUTES
@@ -624,6 +703,22 @@ def search_section(choice, exhaustive):
     if agrees != exhaustive["agrees"]:
         lines += ["", "The exhaustive record was compared with an earlier staged choice than the "
                       "one above, so its own verdict is set aside."]
+
+    # Decided counts of both runs
+    kinds = search.kind_counts(outcome.reasons)
+    staged = {"feasible": outcome.feasible, **kinds}
+    lines += ["", "The table below sets the results of the exhaustive enumeration, with corner "
+                  "iteration over every condition, beside those of the typical stage of the staged "
+                  "search, which holds the typical conditions alone. The wall time is that of the "
+                  "whole run.", ""]
+    lines += table(("run", "combinations") + tuple(RESULTS.values()) + ("wall time (s)",), (
+        ("staged search, typical stage", f"{outcome.combinations:,}",
+         *(f"{staged[key]:,}" for key in RESULTS), f"{record['seconds']:,.1f}"),
+        ("exhaustive enumeration", f"{exhaustive['programs']:,}",
+         *(f"{exhaustive[key]:,}" for key in RESULTS), f"{exhaustive['seconds']:,.1f}")))
+    undecided = exhaustive["undecided"]
+    lines += ["", "The exhaustive enumeration left no combination undecided." if not undecided else
+                  f"The exhaustive enumeration left {counted(undecided, 'combination')} undecided."]
     if "workers" in exhaustive and "cores" in exhaustive:
         lines += ["", two_cores(exhaustive, "exhaustive enumeration")]
     else:

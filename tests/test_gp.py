@@ -7,13 +7,14 @@ import json
 import math
 import pickle
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import Bounds, NonlinearConstraint, minimize
 
-from gwaith_posy import gp
+from gwaith_posy import gp, interior
 from gwaith_posy.gp import (Infeasible, MaxMonomial, Monomial, Posynomial, Program,
                             ProgramError, check, pick_piece, solve, solve_corners,
                             variable, worst_corner)
@@ -578,6 +579,205 @@ def test_the_check_limits_hold_just_past_each_edge():
 
 
 # ----------------------------------------------------------------------
+# Interior-point stops and conflicts
+# ----------------------------------------------------------------------
+
+def interior_runs(monkeypatch, *changes):
+    """Patch cvxopt's runs so that CHANGES[k] changes the answer of run k; returns the statuses."""
+    runner, statuses = interior._run, []
+
+    def run(*arguments):
+        answer = runner(*arguments)
+        if len(statuses) < len(changes):
+            answer = changes[len(statuses)](dict(answer))
+        statuses.append(answer["status"])
+        return answer
+
+    monkeypatch.setattr(interior, "_run", run)
+    return statuses
+
+
+def unknown(answer):
+    answer["status"] = "unknown"
+    return answer
+
+
+def lost(answer):
+    return {"status": "unknown", "x": None}
+
+
+def off_point(answer):
+    # A stop far enough from every row that the check refuses it
+    answer["status"] = "unknown"
+    answer["x"] = answer["x"] * 0 + 3.0
+    return answer
+
+
+def test_a_stopped_interior_solve_that_passes_the_check_is_kept(monkeypatch):
+    statuses = interior_runs(monkeypatch, unknown)
+    monkeypatch.setattr(interior, "least_excess", lambda compiled: pytest.fail("no search is due"))
+    solution = solve(box(method=gp.INTERIOR))
+
+    assert statuses[0] == "unknown"
+    assert 1 / solution.objective == pytest.approx(200.0, rel=1e-6)
+
+
+def test_a_stop_that_fails_the_check_goes_on_from_an_inside_point(monkeypatch):
+    statuses = interior_runs(monkeypatch, off_point)
+    judged   = []
+    search   = interior.least_excess
+    monkeypatch.setattr(interior, "least_excess",
+                        lambda compiled: judged.append(search(compiled)) or judged[-1])
+    solution = solve(box(method=gp.INTERIOR))
+
+    assert statuses[0] == "unknown"
+    assert isinstance(judged[0], interior.Inside) and judged[0].excess < 0
+    assert 1 / solution.objective == pytest.approx(200.0, rel=1e-6)
+
+
+def judged_answer(excess, gap, residual=1e-10):
+    def change(answer):
+        point = np.array(answer["x"]).ravel()
+        point[-1] = excess
+        answer.update(x=point.reshape(-1, 1), gap=gap, status="unknown")
+        answer["primal infeasibility"] = residual
+        answer["dual infeasibility"] = 1e-10
+        return answer
+    return change
+
+
+@pytest.mark.parametrize("excess, gap, kind", [
+    (0.0101,  0.01,  interior.Conflict),
+    (0.0099,  0.01,  interior.Result),
+    (-0.0101, 0.01,  interior.Inside),
+    (-0.0099, 0.01,  interior.Result),
+    (0.02,    -0.01, interior.Conflict),
+])
+def test_the_least_excess_is_judged_against_its_gap(monkeypatch, excess, gap, kind):
+    interior_runs(monkeypatch, judged_answer(excess, gap))
+    judged = interior.least_excess(conflicted(gp.INTERIOR).compile())
+
+    assert type(judged) is kind
+    if kind is interior.Result:
+        assert not judged.success and "least-excess search ended unknown" in judged.message
+
+
+@pytest.mark.parametrize("residual, kind", [(0.99e-6, interior.Conflict), (1.01e-6, interior.Result)])
+def test_a_least_excess_point_off_its_rows_is_not_judged(monkeypatch, residual, kind):
+    interior_runs(monkeypatch, judged_answer(0.5, 1e-3, residual))
+
+    assert type(interior.least_excess(conflicted(gp.INTERIOR).compile())) is kind
+
+
+def test_an_undecided_search_falls_back_to_slsqp_on_a_conflict(monkeypatch):
+    statuses = interior_runs(monkeypatch, *[lost] * 20)
+
+    with pytest.raises(Infeasible, match="conflict") as caught:
+        solve(conflicted(gp.INTERIOR))
+    assert statuses[:2] == ["unknown", "unknown"]
+    assert caught.value.kind == gp.CONFLICT and caught.value.excess > 0
+    assert set(caught.value.constraints) == {"x_min", "y_min", "area"}
+
+
+def test_an_undecided_search_falls_back_to_slsqp_on_a_feasible_program(monkeypatch):
+    interior_runs(monkeypatch, *[lost] * 20)
+    solution = solve(box(method=gp.INTERIOR))
+
+    assert 1 / solution.objective == pytest.approx(200.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("method", METHODS)
+def test_a_certified_conflict_carries_its_kind_and_excess(method):
+    with pytest.raises(Infeasible) as caught:
+        solve(conflicted(method))
+
+    # x, y >= 2 against x y <= 1 share log 4 among three rows
+    assert caught.value.kind == gp.CONFLICT
+    assert caught.value.excess == pytest.approx(math.log(4) / 3, rel=1e-4)
+
+
+def rounds_of(monkeypatch, failures):
+    """Patch the rounds of solve to fail with FAILURES in turn, on fresh pieces each time."""
+    left = list(failures)
+    monkeypatch.setattr(gp, "_solve_round",
+                        lambda compiled: gp._Round(np.zeros(len(compiled.names)),
+                                                   np.zeros(compiled.rows.count), None, left.pop(0)))
+    monkeypatch.setattr(gp, "_next_pieces", lambda compiled, outcome: {"id": 1 - compiled.active["id"]})
+
+
+CERTIFIED = Infeasible("the constraints conflict", ["area"], gp.CONFLICT, 0.1)
+LATER     = Infeasible("the constraints conflict", ["wall"], gp.CONFLICT, 0.2)
+SHORT     = Infeasible("the interior-point solve stopped", ["floor"], gp.UNDECIDED)
+
+
+@pytest.mark.parametrize("failures, kept", [
+    ([CERTIFIED, SHORT],   CERTIFIED),
+    ([SHORT, CERTIFIED],   CERTIFIED),
+    ([CERTIFIED, LATER],   CERTIFIED),
+    ([LATER, CERTIFIED],   LATER),
+    ([SHORT, SHORT],       SHORT),
+])
+def test_the_first_certified_conflict_is_kept(monkeypatch, failures, kept):
+    rounds_of(monkeypatch, failures)
+    program, v, _ = device(method=gp.INTERIOR)
+    program.minimise(v)
+
+    with pytest.raises(Infeasible) as caught:
+        solve(program, rounds=2)
+    assert caught.value is kept
+
+
+def test_a_failure_keeps_its_kind_through_pickling():
+    failure = pickle.loads(pickle.dumps(CERTIFIED))
+
+    assert (failure.kind, failure.excess, failure.certified) == (gp.CONFLICT, 0.1, True)
+    assert not SHORT.certified
+
+
+@pytest.mark.parametrize("kind", ["infeasible", None])
+def test_an_unknown_kind_of_failure_is_refused(kind):
+    with pytest.raises(ProgramError, match="kind"):
+        Infeasible("no design", (), kind)
+
+
+# ----------------------------------------------------------------------
+# Confirmation by SLSQP
+# ----------------------------------------------------------------------
+
+def test_slsqp_confirms_the_interior_optimum():
+    program  = box(method=gp.INTERIOR)
+    solution = solve(program)
+    confirmed = gp.confirm(program, solution)
+
+    assert solution.method == gp.INTERIOR and confirmed.method == gp.SLSQP
+    assert abs(confirmed.confirmed) <= gp.CONFIRM_TOLERANCE
+    assert 1 / confirmed.objective == pytest.approx(200.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("shift, agrees", [(0.9e-6, True), (1.1e-6, False),
+                                           (-0.9e-6, True), (-1.1e-6, False)])
+def test_a_confirmation_just_past_its_tolerance_fails(shift, agrees):
+    program  = box(method=gp.INTERIOR)
+    solution = solve(program)
+    moved    = replace(solution, objective=solution.objective * math.exp(shift))
+
+    if agrees:
+        assert abs(gp.confirm(program, moved).confirmed + shift) < 1e-7
+    else:
+        with pytest.raises(Infeasible, match="differs from the interior one"):
+            gp.confirm(program, moved)
+
+
+def test_a_confirmation_that_slsqp_cannot_reach_fails(monkeypatch):
+    program  = box(method=gp.INTERIOR)
+    solution = solve(program)
+    runs(monkeypatch, drift, drift)
+
+    with pytest.raises(Infeasible, match="SLSQP did not confirm"):
+        gp.confirm(program, solution)
+
+
+# ----------------------------------------------------------------------
 # Stopped solves
 # ----------------------------------------------------------------------
 
@@ -671,8 +871,10 @@ def runs(monkeypatch, *changes):
     """Patch SLSQP so that CHANGES[k] changes its run k, and return the iteration counts."""
     solver, counts = gp._slsqp, []
 
-    def run(compiled, start):
-        result = solver(compiled, start)
+    def run(compiled, start, ftol=gp.SOLVER_FTOL):
+        result = solver(compiled, start, ftol)
+        if ftol != gp.SOLVER_FTOL:
+            return result
         if len(counts) < len(changes):
             changes[len(counts)](compiled, result, start)
         counts.append(int(result.nit))
@@ -696,9 +898,10 @@ def test_a_stop_confirmed_by_a_restart_is_the_optimum(monkeypatch, again):
     counts   = runs(monkeypatch, stop, *([again] if again else []))
     solution = solve(box())
 
+    # The polish after the restart adds its own iterations
     assert len(counts) == 2
     assert 1 / solution.objective == pytest.approx(200.0, rel=1e-4)
-    assert solution.iterations == sum(counts)
+    assert solution.iterations >= sum(counts)
 
 
 @pytest.mark.parametrize("share, confirmed", [(0.9, True), (1.1, False)])

@@ -4,13 +4,15 @@
 
 import functools
 import io
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from gwaith_posy import search
+from gwaith_posy import gp, search
+from gwaith_posy.blocks import ota
 
 CASES = Path(__file__).resolve().parent / "cases" / "search"
 
@@ -118,8 +120,9 @@ def test_infeasible_combinations_keep_their_reasons_and_never_win():
 
     assert outcome.combination == {"input_pair": "l1.weak", "loads": "l2.moderate1"}
     assert (outcome.feasible, outcome.infeasible) == (2, 4)
-    assert outcome.reasons == {"M3 node below the common-mode bound": 2,
-                               "phase margin below 60 degrees": 2}
+    assert outcome.reasons == (
+        search.ReasonGroup("undecided", "M3 node below the common-mode bound", 2),
+        search.ReasonGroup("undecided", "phase margin below N degrees", 2))
 
 
 def test_an_exception_not_named_infeasible_stops_the_search():
@@ -132,8 +135,8 @@ def test_no_feasible_combination_names_the_count():
         run(["l1.weak", "l2.weak"], toy.never_feasible,
             infeasible=(search.Infeasible, toy.ToyInfeasible))
 
-    assert "gain below 40 dB" in str(caught.value)
-    assert "swing below 1 V" in str(caught.value)
+    assert "     2  undecided  gain below N dB" in str(caught.value)
+    assert "     2  undecided  swing below N V" in str(caught.value)
 
 
 def test_a_crashing_solve_names_its_combination():
@@ -182,7 +185,7 @@ def test_one_and_two_workers_choose_alike():
 
     assert outcomes[0] == outcomes[1]
     assert outcomes[0].combination == {"input_pair": "l1.moderate1", "loads": "l2.weak"}
-    assert outcomes[0].reasons == {"diagonal 1": 1, "diagonal 2": 1, "diagonal 3": 1}
+    assert outcomes[0].reasons == (search.ReasonGroup("undecided", "diagonal N", 3),)
 
 
 def test_progress_lines_come_every_count_and_at_the_end():
@@ -350,7 +353,7 @@ def test_fewer_feasible_combinations_than_carried_are_all_carried():
     staged = run_staged(["l1.weak", "l2.weak"], toy.partly_infeasible, toy.unequal, 8)
 
     assert staged.record["carried"] == 2
-    assert staged.outcome.reasons == {"phase margin below 60 degrees": 2}
+    assert staged.outcome.reasons == (search.ReasonGroup("undecided", "phase margin below N degrees", 2),)
 
 
 @pytest.mark.parametrize("pairs, carried", [
@@ -374,7 +377,7 @@ def test_the_corners_can_reverse_the_typical_ranking(full, failed):
 
     assert staged.outcome.combination == {"input_pair": "l3.weak", "loads": "l2.moderate1"}
     assert staged.outcome.objective == pytest.approx(11.0e-6)
-    assert staged.outcome.reasons == {}
+    assert staged.outcome.reasons == ()
     assert staged.record["corner_infeasible"] == failed
 
 
@@ -428,8 +431,8 @@ def test_no_feasible_combination_at_the_corners_names_the_reasons():
         run_staged(["l1.weak", "l2.weak", "l3.weak"], toy.unequal, toy.never_feasible, 4,
                    infeasible=(search.Infeasible, toy.ToyInfeasible))
 
-    assert "     3  gain below 40 dB" in str(caught.value)
-    assert "     1  swing below 1 V" in str(caught.value)
+    assert "     3  undecided  gain below N dB" in str(caught.value)
+    assert "     1  undecided  swing below N V" in str(caught.value)
 
 
 def test_no_feasible_combination_at_typical_fails():
@@ -480,3 +483,143 @@ def test_the_staged_choice_and_record_read_back(tmp_path):
     assert choice.extra == staged.record
     assert choice.outcome == search.Outcome(**{**staged.outcome.__dict__, "result": None})
     assert staged.outcome.result == toy.unequal(staged.outcome.combination)
+
+
+# ----------------------------------------------------------------------
+# Kinds of failure
+# ----------------------------------------------------------------------
+
+KINDED     = ["l1.weak", "l2.weak", "l3.weak", "l4.weak", "l5.weak", "l1.moderate1"]
+WITH_KINDS = (gp.Infeasible, toy.ToyInfeasible)
+
+CONFLICT = "the constraints conflict, the least excess is N in log space"
+MISSED   = "condition NAME is in the program, yet the design misses ROW there by N"
+
+KINDED_REASONS = (
+    search.ReasonGroup("conflict", CONFLICT, 4,
+                       (("gbw", 4), ("fingers_nf1", 2), ("gm_M3", 2), ("ic_M1", 2)), (0.05, 0.25)),
+    search.ReasonGroup("missed", MISSED, 2, (("gbw@tt", 1), ("offset_3sigma@tt@1.62", 1))),
+    search.ReasonGroup("undecided", "SLSQP stopped after N iterations", 2,
+                       (("current", 2), ("dc_gain", 2))),
+    search.ReasonGroup("undecided", "the M3 node has no operating point", 2),
+)
+
+
+def test_the_kinds_are_those_of_the_engine():
+    assert search.KINDS == gp.KINDS
+
+
+@pytest.mark.parametrize("pairs", [KINDED, KINDED[::-1]])
+def test_kinds_rows_and_excess_survive_the_workers(pairs):
+    outcome = run(pairs, toy.kinded, infeasible=WITH_KINDS)
+
+    assert (outcome.feasible, outcome.infeasible) == (2, 10)
+    assert outcome.combination["input_pair"] == "l1.moderate1"
+    assert outcome.reasons == KINDED_REASONS
+    assert search.kind_counts(outcome.reasons) == {"conflict": 4, "missed": 2, "undecided": 4}
+
+
+@pytest.mark.parametrize("excesses", [(0.3, 0.1, 0.2), (0.1, 0.2, 0.3), (0.2, 0.3, 0.1)])
+def test_grouping_takes_the_excess_range_in_any_order(excesses):
+    reasons = [search.Reason("conflict", "rows conflict", ("gbw",) if excess < 0.25 else ("gbw", "ratio"),
+                             excess) for excess in excesses]
+    reasons.insert(1, search.Reason("undecided", "stopped", ()))
+    reasons.insert(2, search.Reason("conflict", "box conflict", ("ratio",), 0.7))
+
+    assert search.grouped(reasons) == (
+        search.ReasonGroup("conflict", "rows conflict", 3, (("gbw", 3), ("ratio", 1)), (0.1, 0.3)),
+        search.ReasonGroup("conflict", "box conflict", 1, (("ratio", 1),), (0.7, 0.7)),
+        search.ReasonGroup("undecided", "stopped", 1))
+
+
+def test_a_failure_without_a_kind_is_undecided_and_keeps_numbers_in_names():
+    error = toy.ToyInfeasible("offset_3sigma at tt@1.62 is 12.5 mV, -0.3 below M10's bound of 1e-05.")
+
+    assert search.reason_of(error) == search.Reason(
+        "undecided", "offset_3sigma at tt@1.62 is N mV, N below M10's bound of N.", ())
+
+
+class OddKind(Exception):
+    kind = "maybe"
+
+
+@pytest.mark.parametrize("error, words", [
+    (gp.Infeasible("the constraints conflict", ["gbw@tt"], gp.CONFLICT), "no finite least excess"),
+    (gp.Infeasible("the constraints conflict", ["gbw@tt"], gp.CONFLICT, float("nan")),
+     "no finite least excess"),
+    (OddKind("stopped"), "not one of conflict, missed, undecided"),
+])
+def test_a_garbled_failure_fails(error, words):
+    with pytest.raises(search.SearchError, match=words):
+        search.reason_of(error)
+
+
+def kinded_staged(tmp_path):
+    path = tmp_path / "toy.toml"
+    path.write_text(HAND_WRITTEN)
+    staged = run_staged(KINDED, toy.kinded, toy.kinded, 1, infeasible=WITH_KINDS)
+    search.write_choice(path, "toy", staged.outcome, staged.record)
+    return path, staged
+
+
+def test_the_staged_record_counts_the_typical_stage_by_kind(tmp_path):
+    path, staged = kinded_staged(tmp_path)
+    choice = search.read_choice(path)
+
+    assert staged.outcome.reasons == KINDED_REASONS
+    assert [staged.record[f"typical_{kind}"] for kind in search.KINDS] == [4, 2, 4]
+    assert staged.outcome.feasible == 2
+    assert choice.extra == staged.record
+    assert choice.outcome == search.Outcome(**{**staged.outcome.__dict__, "result": None})
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace('kind         = "conflict"', 'kind         = "certain"'), "kind"),
+    (lambda text: text.replace('kind         = "conflict"\n', ""), "garbled"),
+    (lambda text: text.replace("[0.05, 0.25]", "[0.25, 0.05]"), "least_excess"),
+    (lambda text: text.replace("[0.05, 0.25]", "[0.05]"), "least_excess"),
+    (lambda text: text.replace("[0.05, 0.25]", '["low", "high"]'), "least_excess"),
+    (lambda text: text.replace("least_excess = [0.05, 0.25]\n", ""), "least_excess"),
+    (lambda text: text.replace('kind    = "missed"\n', 'kind    = "missed"\nleast_excess = [0.1, 0.2]\n'),
+     "least_excess"),
+    (lambda text: re.sub(r"(\ngbw +=) 4", r"\1 5", text), "rows"),
+    (lambda text: re.sub(r'(\n"gbw@tt" +=) 1', r"\1 0", text), "rows"),
+    (lambda text: re.sub(r'(\n"gbw@tt" +=) 1', r'\1 "once"', text), "rows"),
+    (lambda text: text.replace(f'message = "{MISSED}"', f'message = "{MISSED}"\nweight  = 1'), "garbled"),
+    (lambda text: re.sub(r"(typical_conflict +=) 4", r"\1 5", text), "typical_conflict"),
+    (lambda text: text.replace('kind    = "undecided"\nmessage = "the M3', 'message = "the M3'),
+     "before they carried a kind"),
+    (lambda text: text.replace("SLSQP stopped after N iterations", "the M3 node has no operating point"),
+     "repeated"),
+])
+def test_a_garbled_reason_fails(tmp_path, change, words):
+    path, _ = kinded_staged(tmp_path)
+    text = path.read_text()
+    garbled = change(text)
+    assert garbled != text
+    path.write_text(garbled)
+
+    with pytest.raises(search.ChoiceError, match=words):
+        search.read_choice(path)
+
+
+@pytest.mark.parametrize("error, reason", [
+    (gp.Infeasible("condition tt@1.62 is in the program, yet the design misses offset_3sigma there "
+                   "by 0.0123", ["offset_3sigma@tt@1.62"], gp.MISSED),
+     search.Reason("missed", MISSED, ("offset_3sigma@tt@1.62",))),
+    (gp.Infeasible("the design has no operating point at tt: no operating point of the tail at tt "
+                   "between 0.2 and 1.8 V", ["operating_point@tt"], gp.MISSED),
+     search.Reason("missed", "the design has no operating point at NAME: no operating point of "
+                   "the tail at NAME between N and N V", ("operating_point@tt",))),
+    (gp.Infeasible("corner iteration ran out after 12 programs", ["tt", "tt@1.62"], gp.UNDECIDED),
+     search.Reason("undecided", "corner iteration ran out after N programs", ())),
+    (gp.Infeasible("the constraints conflict, the least excess is 0.0321 in log space",
+                   ["gm_M1@tt", "gbw@tt@1.62", "fingers_nf1"], gp.CONFLICT, 0.0321),
+     search.Reason("conflict", CONFLICT, ("fingers_nf1", "gbw", "gm_M1"), 0.0321)),
+    (ota.BlockError("no model of gm of M1 at ss in l2.weak"),
+     search.Reason("undecided", "no model of gm of M1 at ss in l2.weak", ())),
+])
+def test_the_ota_failures_reach_the_search_with_their_kinds(monkeypatch, error, reason):
+    monkeypatch.setitem(ota.CONTEXT, "conditions", {"tt": None, "tt@1.62": None, "ff_1v62_hot": None})
+
+    assert search.reason_of(ota._short(error)) == reason

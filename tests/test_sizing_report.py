@@ -2,6 +2,7 @@
 # test_sizing_report.py   Sizing datasheet tables, picks and failures
 # ----------------------------------------------------------------------
 
+import dataclasses
 import json
 import shutil
 from pathlib import Path
@@ -17,28 +18,30 @@ LIMITS = ROOT / "signoff" / "ota.limits.toml"
 COMBINATION = {"input": "l2.weak", "load": "l1.moderate2", "mirror": "l2.moderate1",
                "tail": "l3.moderate1"}
 
-RECORD = {"programs": 116, "typical_programs": 96, "corner_programs": 8, "move_programs": 12,
-          "moves": 1, "passes": 2, "carried": 8, "corner_infeasible": 0, "move_infeasible": 3,
-          "search": "staged", "seconds": 340.5, "cores": 2, "workers": 2, "commit": "abc1234",
-          "command": "gwaith-posy size ota --search staged --jobs 2",
-          "corners": ["ff_1v62_hot", "tt@1.62"], "active": {"id_M1@tt": 2}}
-
 
 def sizing_case():
     return json.loads((CASE / "sizing.json").read_text())
 
 
-def inputs(tmp_path, sizing=None, record=None, choice=True):
+def choice_case():
+    """The staged choice of the case, with dropped combinations of every kind."""
+    return search.read_choice(CASE / "choice.toml")
+
+
+def record_case(**changes):
+    return {**choice_case().extra, **changes}
+
+
+def inputs(tmp_path, sizing=None, record=None, choice=True, outcome=None):
     """Paths of a case in TMP_PATH, the choice section written into a copy of the block file."""
     sizing_path = tmp_path / "sizing.json"
     sizing_path.write_text(json.dumps(sizing or sizing_case()))
     block = tmp_path / "ota.toml"
     shutil.copy(CASE / "ota.toml", block)
     if choice:
-        outcome = search.Outcome(COMBINATION, 2.49e-5, 33.5, combinations=96, feasible=60,
-                                 infeasible=36, pruned=0,
-                                 reasons={"gbw cannot be met": 30, "no operating point": 6})
-        search.write_choice(block, "ota", outcome, dict(record or RECORD))
+        case = choice_case()
+        search.write_choice(block, "ota", outcome or case.outcome,
+                            dict(case.extra if record is None else record))
     return sizing_path, block
 
 
@@ -189,7 +192,7 @@ def test_the_search_record_and_the_thesis_are_set_side_by_side(tmp_path):
 
 
 def test_a_wall_time_on_other_cores_is_not_taken_for_2(tmp_path):
-    text = section(report(tmp_path, record={**RECORD, "workers": 8, "cores": 8}), 4)
+    text = section(report(tmp_path, record=record_case(workers=8, cores=8)), 4)
 
     assert "ran on 8 cores, and its wall time on 2 cores was not measured" in text
 
@@ -197,12 +200,71 @@ def test_a_wall_time_on_other_cores_is_not_taken_for_2(tmp_path):
 def test_an_exhaustive_record_is_compared_with_the_choice(tmp_path):
     exhaustive = {"agrees": False, "difference": -0.01, "combination": {**COMBINATION, "tail": "l2.moderate1"},
                   "objective_a": 2.4651e-5, "seconds": 1200.0, "programs": 96, "cores": 2, "workers": 2,
-                  "commit": "abc1234", "command": "gwaith-posy size ota --search exhaustive --jobs 2"}
+                  "commit": "abc1234", "command": "gwaith-posy size ota --search exhaustive --jobs 2",
+                  "feasible": 52, "conflict": 30, "missed": 12, "undecided": 2}
     text = section(report(tmp_path, exhaustive=exhaustive), 4)
 
     assert "was not run" not in text
     assert "This is not the staged choice, and its current is -1.000 % against it." in text
     assert row_of(text, "| exhaustive, commit abc1234 |")[1:] == ["96", "12.50", "1,200.0", "2"]
+
+
+def exhaustive_case(**changes):
+    return {"agrees": True, "difference": 0.0, "combination": COMBINATION, "objective_a": 2.49e-5,
+            "seconds": 1200.0, "programs": 96, "cores": 2, "workers": 2, "commit": "abc1234",
+            "command": "gwaith-posy size ota --search exhaustive --jobs 2",
+            "feasible": 52, "conflict": 30, "missed": 14, "undecided": 0, **changes}
+
+
+def test_the_dropped_combinations_are_grouped_by_kind(tmp_path):
+    text = section(report(tmp_path), 4)
+
+    assert row_of(text, "| feasible |")[1] == "60"
+    assert row_of(text, "| certified conflict |")[1:] == [
+        "14", "0.0123 to 0.456", "`gm_M1` (12), `finger_width_w1` (9) and `gbw` (5)"]
+    assert row_of(text, "| row missed at a condition |")[1:] == [
+        "12", "", "`offset_3sigma@tt@1.62` (6), `gbw@tt` (3) and `operating_point@tt@1.62` (2)"]
+    assert row_of(text, "| undecided |")[1:3] == ["10", ""]
+    assert row_of(text, "| undecided |")[3].endswith(
+        "(7) and `corner iteration ran out after N programs` (3)")
+    assert row_of(text, "| all |")[1] == "96"
+    assert "decided 60 combinations feasible and 26 infeasible, 14 by a certified conflict and 12" in text
+    assert "The typical stage left 10 combinations undecided" in text
+    assert "No combination of the typical stage was left undecided" not in text
+
+
+def test_no_undecided_combination_is_said_plainly(tmp_path):
+    case = choice_case().outcome
+    decided = tuple(group for group in case.reasons if group.kind != search.UNDECIDED)
+    outcome = dataclasses.replace(case, reasons=decided, feasible=70, infeasible=26)
+    text = section(report(tmp_path, outcome=outcome, record=record_case(typical_undecided=0)), 4)
+
+    assert row_of(text, "| undecided |")[1:] == ["0", "", "none"]
+    assert "No combination of the typical stage was left undecided" in text
+    assert "left 0" not in text
+
+
+CONFLICTS = (search.ReasonGroup("conflict", "a", 2, (("gbw", 2), ("ratio", 2)), (0.02, 0.3)),
+             search.ReasonGroup("conflict", "c", 3, (("ratio", 3), ("gbw", 2)), (0.005, 0.1)))
+
+
+@pytest.mark.parametrize("first, second", [CONFLICTS, CONFLICTS[::-1]])
+def test_the_excess_range_and_rows_span_every_conflict_in_either_order(first, second):
+    missed = search.ReasonGroup("missed", "b", 1, (("gbw@tt", 1),))
+    groups = [first, missed, second]
+
+    assert sizing_report.least_excess(groups) == (0.005, 0.3)
+    assert sizing_report.least_excess([missed]) is None
+    assert sizing_report.frequent(groups, "conflict") == (("ratio", 5), ("gbw", 4))
+    assert sizing_report.frequent(groups, "missed") == (("gbw@tt", 1),)
+
+
+def test_the_exhaustive_results_are_set_beside_the_typical_stage(tmp_path):
+    text = section(report(tmp_path, exhaustive=exhaustive_case()), 4)
+
+    assert row_of(text, "| staged search, typical stage |")[1:] == ["96", "60", "14", "12", "10", "340.5"]
+    assert row_of(text, "| exhaustive enumeration |")[1:] == ["96", "52", "30", "14", "0", "1,200.0"]
+    assert "The exhaustive enumeration left no combination undecided." in text
 
 
 # ----------------------------------------------------------------------
@@ -273,7 +335,7 @@ def test_a_block_file_without_a_choice_section_fails(tmp_path, capsys):
 
 
 def test_a_search_record_without_its_command_fails(tmp_path, capsys):
-    record = {key: value for key, value in RECORD.items() if key != "command"}
+    record = {key: value for key, value in record_case().items() if key != "command"}
     code, error, out = run_main(tmp_path, capsys, *inputs(tmp_path, record=record))
 
     assert code != 0 and "has no command" in error
@@ -298,6 +360,49 @@ def test_a_failure_leaves_an_earlier_document_alone(tmp_path, capsys):
     code, _, _ = run_main(tmp_path, capsys, sizing_path, block)
 
     assert code != 0 and out.read_text() == "earlier\n"
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"undecided": 1}, "do not add up to the 96 programs"),
+    ({"missed": None}, "missed is not a count"),
+    ({"conflict": -1}, "conflict is not a count"),
+])
+def test_garbled_exhaustive_counts_fail(tmp_path, capsys, change, words):
+    sizing_path, block = inputs(tmp_path)
+    (tmp_path / "exhaustive.json").write_text(json.dumps(exhaustive_case(**change)))
+    code, error, out = run_main(tmp_path, capsys, sizing_path, block)
+
+    assert code != 0 and words in error
+    assert not out.exists()
+
+
+def test_exhaustive_counts_that_are_missing_fail(tmp_path, capsys):
+    sizing_path, block = inputs(tmp_path)
+    record = exhaustive_case()
+    del record["undecided"]
+    (tmp_path / "exhaustive.json").write_text(json.dumps(record))
+    code, error, out = run_main(tmp_path, capsys, sizing_path, block)
+
+    assert code != 0 and "has no undecided" in error
+    assert not out.exists()
+
+
+def test_a_choice_without_its_typical_counts_fails(tmp_path, capsys):
+    record = {key: value for key, value in record_case().items() if key != "typical_missed"}
+    code, error, out = run_main(tmp_path, capsys, *inputs(tmp_path, record=record))
+
+    assert code != 0 and "has no typical_missed" in error
+    assert not out.exists()
+
+
+def test_a_garbled_reason_in_the_block_file_fails(tmp_path, capsys):
+    sizing_path, block = inputs(tmp_path)
+    block.write_text(block.read_text().replace("least_excess = [0.0123, 0.456]",
+                                               "least_excess = [0.456, 0.0123]"))
+    code, error, out = run_main(tmp_path, capsys, sizing_path, block)
+
+    assert code != 0 and "garbled least_excess" in error
+    assert not out.exists()
 
 
 def test_a_garbled_exhaustive_record_fails(tmp_path, capsys):

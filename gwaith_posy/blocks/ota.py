@@ -632,7 +632,7 @@ class Block:
             target = offset_target(self.rows["offset_3sigma"]) - abs(vsys)
             if target <= 0:
                 raise gp.Infeasible(f"the systematic offset {vsys * 1e3:.3g} mV leaves "
-                                    "no room for mismatch", [f"offset_3sigma{at}"])
+                                    "no room for mismatch", [f"offset_3sigma{at}"], gp.MISSED)
             gm7 = bounded("gm_M7", quantity("M7", "gm"), "gm7")
             half = 0.5 * state["i9"]
             output = gm3 * r1 * r6
@@ -973,7 +973,9 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None):
     or a guess. Each round condenses the supply sums at the last point
     and solves. Once the sums have settled, the design is evaluated at
     every checked condition, the one with the worst missed row is added
-    and the systematic offset is updated, until no row is missed.
+    and the systematic offset is updated, until no row is missed. The
+    last program's optimum is then solved again by SLSQP (gp.confirm),
+    and that design is returned.
     """
     facts = block.facts
     checked = list(block.conditions) if checked is None else list(checked)
@@ -1009,7 +1011,7 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None):
             except BlockError as error:
                 if name in chosen and closed:
                     raise gp.Infeasible(f"the design has no operating point at {name}: {error}",
-                                        [name]) from None
+                                        [f"operating_point@{name}"], gp.MISSED) from None
                 evaluation, row, margin = None, "operating_point", -math.inf
             else:
                 row, margin = evaluation.worst
@@ -1028,15 +1030,17 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None):
 
         name, row, margin = worst
         if margin >= -SLACK and settled:
-            return Sizing(block.combination, tuple(chosen), design, evaluations, solution,
-                          systematic, programs)
+            solution = gp.confirm(program, solution)
+            design = design_of(solution)
+            return Sizing(block.combination, tuple(chosen), design, evaluate_all(block, design, checked),
+                          solution, systematic, programs)
         if margin < -SLACK and name in chosen and settled:
             raise gp.Infeasible(f"condition {name} is in the program, yet the design "
-                                f"misses {row} there by {-margin:.3g}", [f"{row}@{name}"])
+                                f"misses {row} there by {-margin:.3g}", [f"{row}@{name}"], gp.MISSED)
         if margin < -SLACK and name not in chosen:
             chosen.append(name)
             points[name] = block.start_point(design, block.conditions[name])
-    raise gp.Infeasible(f"corner iteration ran out after {programs} programs", chosen)
+    raise gp.Infeasible(f"corner iteration ran out after {programs} programs", chosen, gp.UNDECIDED)
 
 
 def round_design(block, design):
@@ -1071,14 +1075,19 @@ def size(block, checked=None, start=(), active=None):
     solved = solve(block, checked, start, active=active)
     design = round_design(block, solved.design)
     checked = list(block.conditions) if checked is None else list(checked)
+    return Sizing(block.combination, solved.corners, design, evaluate_all(block, design, checked),
+                  solved.solution, solved.systematic, solved.programs, rounded=True)
+
+
+def evaluate_all(block, design, names):
+    """Evaluation of DESIGN at each condition of NAMES, None where it has no operating point."""
     evaluations = {}
-    for name in checked:
+    for name in names:
         try:
             evaluations[name] = block.evaluate(design, block.conditions[name])
         except BlockError:
             evaluations[name] = None
-    return Sizing(block.combination, solved.corners, design, evaluations, solved.solution,
-                  solved.systematic, solved.programs, rounded=True)
+    return evaluations
 
 
 def load(block_path=None, limits_path=None, models_folder=None):
@@ -1114,12 +1123,28 @@ def _block(combination):
 
 
 def _short(error):
-    """An infeasibility as a reason that combinations can share: kinds of rows, no numbers."""
-    kinds = sorted({name.split("@")[0] for name in getattr(error, "constraints", ())})
-    words = re.sub(r"[-+]?\d[\d.]*(e[-+]?\d+)?", "N", getattr(error, "reason", str(error)))
-    words = re.sub(r" at [a-z]+_[0-9a-z_@.]+", "", words)
-    listed = ", ".join(kinds[:4]) + (f" and {len(kinds) - 4} more" if len(kinds) > 4 else "")
-    return gp.Infeasible(words, [listed] if listed else [])
+    """An infeasibility that combinations can share, its kind, rows and excess kept.
+
+    Condition names in the reason become NAME, and the row of a missed
+    row becomes ROW, as both stay in the constraints. The corner set named
+    by a stalled corner iteration is not a row and is left out. A
+    BlockError has no kind and counts as undecided.
+    """
+    conditions = set(CONTEXT.get("conditions", ()))
+    constraints = [name for name in getattr(error, "constraints", ()) if name not in conditions]
+    kind = getattr(error, "kind", gp.UNDECIDED)
+
+    def replaced(words, names, word):
+        for name in sorted(names, key=len, reverse=True):
+            words = re.sub(rf"(?<![\w@.]){re.escape(name)}(?![\w@])", word, words)
+        return words
+
+    words = replaced(getattr(error, "reason", str(error)),
+                     conditions | {name.partition("@")[2] for name in constraints if "@" in name},
+                     "NAME")
+    if kind == gp.MISSED:
+        words = replaced(words, {name.partition("@")[0] for name in constraints}, "ROW")
+    return gp.Infeasible(words, constraints, kind, getattr(error, "excess", None))
 
 
 def solve_typical(combination):
@@ -1211,4 +1236,6 @@ def record(block, sizing):
             "binding": binding,
             "sensitivities": costs,
             "active": dict(solution.active),
+            "solver": {"search": gp.INTERIOR, "optimum": solution.method,
+                       "log_objective_difference": solution.confirmed},
             "conditions": conditions}

@@ -4,6 +4,7 @@
 
 from dataclasses import dataclass
 
+from gwaith_posy import gp
 from gwaith_posy.search import Infeasible, describe
 from gwaith_posy.subspaces import INVERSION_BANDS
 
@@ -145,3 +146,39 @@ def corner_worse(combination):
     if combination["input_pair"] == "l2.weak":
         return Result(2 * result.objective, result.gate_area)
     return result
+
+
+# ----------------------------------------------------------------------
+# Kinds of failure
+# ----------------------------------------------------------------------
+
+# Least excess in log space of the two conflicting input pairs
+EXCESS = {
+    "l1.weak": 0.25,
+    "l2.weak": 0.05,
+}
+
+# Row and condition missed by l3.weak, by load
+MISSED = {
+    "l2.moderate1": "gbw@tt",
+    "l2.moderate2": "offset_3sigma@tt@1.62",
+}
+
+
+def kinded(combination):
+    """A failure of every kind as gp raises them, one without a kind, and a feasible l1.moderate1."""
+    pair = combination["input_pair"]
+    if pair in EXCESS:
+        excess = EXCESS[pair]
+        rows = ["gbw@tt", "ic_M1@tt", "fingers_nf1"] if pair == "l1.weak" else ["gbw@tt@1.62",
+                                                                                "gm_M3@tt"]
+        raise gp.Infeasible(f"the constraints conflict, the least excess is {excess:.4g} in log space",
+                            rows, gp.CONFLICT, excess)
+    if pair == "l3.weak":
+        raise gp.Infeasible("condition NAME is in the program, yet the design misses ROW there by 0.02",
+                            [MISSED[combination["loads"]]], gp.MISSED)
+    if pair == "l4.weak":
+        raise gp.Infeasible("SLSQP stopped after 100 iterations", ["dc_gain@tt", "current@tt"])
+    if pair == "l5.weak":
+        raise ToyInfeasible("the M3 node has no operating point")
+    return Result(10.0e-6 * LOADS[combination["loads"]], 20.0)
