@@ -1129,7 +1129,8 @@ def _interior(compiled):
             return result
         return _polish(compiled, result)
 
-    judged = interior.least_excess(compiled)
+    # A run that failed outright goes straight to the SLSQP search
+    judged = interior.least_excess(compiled) if result.x is not None else result
     if isinstance(judged, interior.Conflict) and judged.linear:
         return _conflict(compiled, None)
     if isinstance(judged, interior.Conflict):
@@ -1141,7 +1142,8 @@ def _interior(compiled):
             list(dict.fromkeys(names)) or violated, CONFLICT, judged.excess))
     if isinstance(judged, interior.Inside):
         return _slsqp(compiled, judged.x)
-    searched = _conflict(compiled, None, f"{result.message}, {judged.message}")
+    stopped = result.message if judged is result else f"{result.message}, {judged.message}"
+    searched = _conflict(compiled, None, stopped)
     if searched.failure is not None:
         return searched
     return _slsqp(compiled, searched.y)

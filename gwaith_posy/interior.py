@@ -13,6 +13,15 @@ TOLERANCE  = 1e-8     # absolute and relative gap, log units of the objective
 FEASIBLE   = 1e-9     # largest row residual of a solution
 JUDGED     = 1e-6     # largest residual of a least-excess point that is judged
 RANK       = 1e-10    # relative singular value below which an equality row is dependent
+CALLS      = 10_000   # row evaluations of one run at most
+
+# cvxopt's line search can loop without end on some programs without an
+# inside point, its step at 0 and its gap NaN, so each run counts its
+# row evaluations and is given up past CALLS.
+
+
+class _Runaway(RuntimeError):
+    """A cvxopt run past its count of row evaluations."""
 
 
 @dataclass
@@ -161,9 +170,12 @@ class _Rows:
                                          shape=(self.sizes.size, self.owner.size))
         self.start   = np.asarray(start, dtype=float)
         self.steps   = 0
-
+        self.calls   = 0
 
     def __call__(self, x=None, z=None):
+        self.calls += 1
+        if self.calls > CALLS:
+            raise _Runaway(f"no end after {CALLS} row evaluations")
         if x is None:
             return self.sizes.size - 1, matrix(self.start)
         y = np.array(x).ravel()
@@ -200,7 +212,7 @@ def _run(sizes, terms, offsets, linear, limits, equal, targets, start):
         arguments.update(A=matrix(equal), b=matrix(targets))
     try:
         answer = solvers.cp(rows, **arguments)
-    except (ValueError, ArithmeticError) as error:
+    except (ValueError, ArithmeticError, _Runaway) as error:
         return {"status": f"failed ({error})", "x": None, "iterations": rows.steps}
 
     # cvxopt keeps no count; each iteration asks for the Hessian once

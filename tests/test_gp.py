@@ -674,7 +674,9 @@ def test_an_undecided_search_falls_back_to_slsqp_on_a_conflict(monkeypatch):
 
     with pytest.raises(Infeasible, match="conflict") as caught:
         solve(conflicted(gp.INTERIOR))
-    assert statuses[:2] == ["unknown", "unknown"]
+
+    # A run without a point skips cvxopt's own least-excess search
+    assert statuses[0] == "unknown" and len(statuses) == 1
     assert caught.value.kind == gp.CONFLICT and caught.value.excess > 0
     assert set(caught.value.constraints) == {"x_min", "y_min", "area"}
 
@@ -684,6 +686,30 @@ def test_an_undecided_search_falls_back_to_slsqp_on_a_feasible_program(monkeypat
     solution = solve(box(method=gp.INTERIOR))
 
     assert 1 / solution.objective == pytest.approx(200.0, rel=1e-6)
+
+
+def cornered(method):
+    """x y held above the corner of its box by a log excess of 0.3."""
+    program = Program(method)
+    x, y = program.variable("x"), program.variable("y")
+    program.bound("x_box", x, low=1.0, high=10.0)
+    program.bound("y_box", y, low=1.0, high=10.0)
+    program.bound("corner", x * y, low=100.0 * math.exp(0.3))
+    program.minimise(x / y)
+    return program
+
+
+@pytest.mark.parametrize("calls", [200, interior.CALLS])
+def test_a_cvxopt_run_without_end_is_given_up_by_count(monkeypatch, calls):
+    # On this program cvxopt's line search loops with a step of 0
+    monkeypatch.setattr(interior, "CALLS", calls)
+    statuses = interior_runs(monkeypatch)
+
+    with pytest.raises(Infeasible) as caught:
+        solve(cornered(gp.INTERIOR))
+    assert statuses[0] == f"failed (no end after {calls} row evaluations)"
+    assert caught.value.kind == gp.CONFLICT
+    assert caught.value.excess == pytest.approx(0.1, abs=1e-6)
 
 
 @pytest.mark.parametrize("method", METHODS)

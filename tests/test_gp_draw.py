@@ -1,0 +1,183 @@
+# ----------------------------------------------------------------------
+# test_gp_draw.py   Probe cases and drawn programs on both solver paths
+# ----------------------------------------------------------------------
+
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from gwaith_posy import gp
+from gwaith_posy.draw import DrawError, draw
+from gwaith_posy.gp import Monomial, Posynomial, Program
+
+ROOT     = Path(__file__).resolve().parents[1]
+FIXTURES = ROOT / "tests" / "fixtures"
+METHODS  = [gp.SLSQP, gp.INTERIOR]
+MATCH    = 1e-6     # log objectives, absolute
+
+# Probe files and the number of cases each must hold
+PROBES = {"engine-false-infeasible.json":          2,
+          "engine-interior-false-infeasible.json": 20}
+
+# Own draw, a quarter infeasible by construction
+SEED  = 20261223
+COUNT = 40
+SIZES = (3, 5, 8, 12, 20, 30, 40)
+SHARE = 0.25
+
+DRAWN    = draw(SEED, COUNT, SIZES, gp.SLSQP, SHARE)
+INTERIOR = draw(SEED, COUNT, SIZES, gp.INTERIOR, SHARE)
+
+
+# ----------------------------------------------------------------------
+# Probe cases
+# ----------------------------------------------------------------------
+
+def probe_cases(file_name):
+    return {case["name"]: case for case in json.loads((FIXTURES / file_name).read_text())["cases"]}
+
+
+def probe_parameters():
+    # An unreadable file becomes one case that fails, so the file cannot pass by having none
+    parameters = []
+    for file_name in PROBES:
+        try:
+            names = list(probe_cases(file_name))
+        except (OSError, ValueError, KeyError, TypeError):
+            names = [None]
+        for name in names:
+            for method in METHODS:
+                parameters.append(pytest.param(file_name, name, method,
+                                               id=f"{Path(file_name).stem}-{name}-{method}"))
+    return parameters
+
+
+def monomial(record):
+    return Monomial.from_log(record["log_coefficient"], record["exponents"])
+
+
+def probe_program(case, method):
+    program = Program(method)
+    for name in case["variables"]:
+        program.variable(name)
+    for name, (low, high) in case["box"].items():
+        program.bound(f"{name}_box", name, low=low, high=high)
+    program.minimise(Posynomial([monomial(term) for term in case["minimise"]]))
+    for row in case["at_most"]:
+        program.at_most(row["name"], Posynomial([monomial(term) for term in row["terms"]]),
+                        monomial(row["rhs"]))
+    for row in case["equal"]:
+        program.equal(row["name"], monomial(row["lhs"]), row["value"])
+    return program
+
+
+def test_the_probe_files_hold_every_case():
+    counts = {file_name: len(probe_cases(file_name)) for file_name in PROBES}
+
+    assert counts == PROBES
+    assert json.loads((FIXTURES / "engine-interior-false-infeasible.json").read_text())["seed"] == 918273
+
+
+@pytest.mark.parametrize("file_name, name, method", probe_parameters())
+def test_a_probe_case_solves_to_its_best_objective(file_name, name, method):
+    if name is None:
+        pytest.fail(f"{FIXTURES / file_name} cannot be read")
+    case     = probe_cases(file_name)[name]
+    program  = probe_program(case, method)
+    solution = gp.solve(program)
+
+    assert math.log(solution.objective) == pytest.approx(case["best_objective"], abs=MATCH)
+    assert gp.check(program, solution.values)[0] == []
+
+
+# ----------------------------------------------------------------------
+# Drawn programs
+# ----------------------------------------------------------------------
+
+FEASIBLE   = [index for index, drawn in enumerate(DRAWN) if drawn.feasible]
+CONFLICTED = [index for index, drawn in enumerate(DRAWN) if not drawn.feasible]
+
+
+@pytest.mark.parametrize("index", FEASIBLE, ids=[DRAWN[index].name for index in FEASIBLE])
+def test_a_drawn_program_solves_alike_on_both_paths(index):
+    drawn, program = DRAWN[index], INTERIOR[index].program
+    known    = math.log(drawn.program.objective.evaluate(drawn.point))
+    direct   = gp.solve(drawn.program)
+    interior = gp.solve(program)
+
+    assert math.log(interior.objective) == pytest.approx(math.log(direct.objective), abs=MATCH)
+    assert math.log(direct.objective) <= known + MATCH
+    assert gp.check(drawn.program, direct.values)[0] == []
+    assert gp.check(program, interior.values)[0] == []
+
+    confirmed = gp.confirm(program, interior)
+    assert abs(confirmed.confirmed) <= MATCH
+
+
+@pytest.mark.parametrize("method", METHODS)
+@pytest.mark.parametrize("index", CONFLICTED, ids=[DRAWN[index].name for index in CONFLICTED])
+def test_a_drawn_conflict_is_certified_with_its_least_excess(index, method):
+    drawn = (DRAWN if method == gp.SLSQP else INTERIOR)[index]
+
+    with pytest.raises(gp.Infeasible) as caught:
+        gp.solve(drawn.program)
+    assert caught.value.kind == gp.CONFLICT
+    assert caught.value.excess > 0
+    assert caught.value.excess == pytest.approx(drawn.excess, abs=MATCH)
+
+
+# ----------------------------------------------------------------------
+# Generator
+# ----------------------------------------------------------------------
+
+def fingerprint(drawn):
+    logs = {name: math.log(value) for name, value in drawn.point.items()}
+    return (drawn.name, drawn.variables, drawn.feasible, drawn.point, drawn.excess,
+            drawn.program.objective.log_value(logs),
+            [(name, constraint.excess(logs)) for name, constraint in drawn.program.constraints.items()])
+
+
+def test_the_draw_holds_the_requested_mix():
+    assert len(DRAWN) == COUNT
+    assert len(CONFLICTED) == round(SHARE * COUNT)
+    assert sorted({drawn.variables for drawn in DRAWN}) == sorted(SIZES)
+    assert all(len(drawn.program.variables) == drawn.variables for drawn in DRAWN)
+    assert any(drawn.program.constraints.get("e0") for drawn in DRAWN if drawn.feasible)
+
+
+def test_the_known_point_meets_every_row_but_the_conflict():
+    for drawn in DRAWN:
+        violated, _ = gp.check(drawn.program, drawn.point)
+        if drawn.feasible:
+            assert violated == [], drawn.name
+        else:
+            assert violated and set(violated) <= {"conflict_high", "conflict_low", "corner"}, drawn.name
+            assert drawn.excess > 0
+
+
+def test_the_same_seed_draws_the_same_programs():
+    again = draw(SEED, COUNT, SIZES, gp.SLSQP, SHARE)
+    other = draw(SEED + 1, COUNT, SIZES, gp.SLSQP, SHARE)
+
+    assert [fingerprint(drawn) for drawn in again] == [fingerprint(drawn) for drawn in DRAWN]
+    assert [fingerprint(drawn) for drawn in INTERIOR] == [fingerprint(drawn) for drawn in DRAWN]
+    assert all(drawn.program.method == gp.INTERIOR for drawn in INTERIOR)
+    assert [drawn.point for drawn in other] != [drawn.point for drawn in DRAWN]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"count": 0},            "program count"),
+    ({"sizes": (5, -3)},      "variable count"),
+    ({"sizes": ()},           "at least one variable count"),
+    ({"sizes": 5},            "list of variable counts"),
+    ({"seed": -1},            "seed"),
+    ({"share": 1.5},          "infeasible share"),
+    ({"method": "newton"},    "method"),
+])
+def test_a_garbled_request_fails(change, message):
+    request = {"seed": SEED, "count": 4, "sizes": SIZES, "method": gp.SLSQP, "share": SHARE} | change
+
+    with pytest.raises(DrawError, match=message):
+        draw(**request)
