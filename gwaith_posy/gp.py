@@ -920,6 +920,7 @@ class Solution:
     kkt_residual:  float
     method:        str = SLSQP
     confirmed:     float | None = None   # SLSQP's log objective less the interior one
+    gap:           float | None = None   # duality gap of an interior-point round
 
     def evaluate(self, expression):
         return _posynomial(expression).evaluate(self.values)
@@ -933,7 +934,7 @@ class _Round:
     failure:     Infeasible | None
 
 
-def solve(program, rounds=ACTIVE_ROUNDS, active=None, start=None):
+def solve(program, rounds=ACTIVE_ROUNDS, active=None, start=None, polish=True):
     """Checked optimum of PROGRAM, by active-piece iteration over its consistency constraints.
 
     Each round solves with fixed active pieces and then takes, for every
@@ -944,6 +945,13 @@ def solve(program, rounds=ACTIVE_ROUNDS, active=None, start=None):
     ACTIVE gives starting pieces by constraint name, as a recorded solve
     left them; names that the program lacks are skipped. START maps
     variable names to positive starting values, as a warm start.
+
+    An interior-point round may end on a stop whose duality gap is above
+    CONFIRM_TOLERANCE. With POLISH the returned optimum is then solved
+    again by SLSQP. Without it that is left to confirm(), which a caller
+    that solves many programs on the way to one design runs once at the
+    end, because SLSQP takes minutes on a program of several hundred
+    variables.
 
     The solve runs in log space, so it finds the optimum of an objective
     of any size, but the Solution holds plain floats. An optimum whose
@@ -988,32 +996,47 @@ def solve(program, rounds=ACTIVE_ROUNDS, active=None, start=None):
 
     if best is None:
         raise failure
-    return replace(best, rounds=number, settled=settled)
+    best = replace(best, rounds=number, settled=settled)
+    if polish and _loose(best):
+        best = _resolve(program, best, True)
+    return best
+
+
+def _loose(solution):
+    """Whether an interior-point optimum is short of its gap, so that SLSQP must polish it."""
+    return solution.method == INTERIOR and (solution.gap is None
+                                            or abs(solution.gap) > CONFIRM_TOLERANCE)
+
+
+def _resolve(program, solution, polish):
+    """SOLUTION's round solved again by SLSQP from its point, or Infeasible as undecided."""
+    logs = {name: math.log(_positive(value, f"the value of {name}"))
+            for name, value in solution.values.items() if name in program.variables}
+    compiled = program.compile(dict(solution.active), logs)
+    outcome = _solve_round(compiled, SLSQP, polish)
+    if outcome.solution is None:
+        raise Infeasible(f"SLSQP did not confirm the {solution.method} optimum: "
+                         f"{outcome.failure.reason}", outcome.failure.constraints)
+    return replace(outcome.solution, rounds=solution.rounds, settled=solution.settled)
 
 
 def confirm(program, solution):
     """SOLUTION solved again by SLSQP in log space, warm-started at its point.
 
-    The round keeps the solution's active pieces. The SLSQP optimum is
-    returned with the difference of its log objective from SOLUTION's,
-    which must lie within CONFIRM_TOLERANCE. A stop or a larger
-    difference raises Infeasible as undecided, naming both objectives.
+    The round keeps the solution's active pieces. SLSQP polishes to
+    POLISH_FTOL only where the solution is an interior-point stop short of
+    its gap. The SLSQP optimum is returned with the difference of its log
+    objective from SOLUTION's, which must lie within CONFIRM_TOLERANCE,
+    and a stop or a larger difference raises Infeasible as undecided.
     """
     if not isinstance(program, Program):
         raise ProgramError(f"confirm needs a Program, not {program!r}")
-    logs = {name: math.log(_positive(value, f"the value of {name}"))
-            for name, value in solution.values.items() if name in program.variables}
-    compiled = program.compile(dict(solution.active), logs)
-    outcome = _solve_round(compiled, SLSQP)
-    if outcome.solution is None:
-        raise Infeasible(f"SLSQP did not confirm the {solution.method} optimum: "
-                         f"{outcome.failure.reason}", outcome.failure.constraints)
-    difference = math.log(outcome.solution.objective) - math.log(solution.objective)
+    confirmed = _resolve(program, solution, _loose(solution))
+    difference = math.log(confirmed.objective) - math.log(solution.objective)
     if abs(difference) > CONFIRM_TOLERANCE:
         raise Infeasible(f"SLSQP's optimum differs from the {solution.method} one by "
                          f"{difference:.3g} in the log objective")
-    return replace(outcome.solution, iterations=outcome.solution.iterations,
-                   confirmed=difference, rounds=solution.rounds, settled=solution.settled)
+    return replace(confirmed, confirmed=difference)
 
 
 def _next_pieces(compiled, outcome):
@@ -1054,8 +1077,11 @@ def pick_piece(logs, pushes=None, current=None):
     return tied[0]
 
 
-def _solve_round(compiled, method=None):
-    """One solve with fixed active pieces, checked in the original terms."""
+def _solve_round(compiled, method=None, polish=True):
+    """One solve with fixed active pieces, checked in the original terms.
+
+    POLISH carries an SLSQP result on to POLISH_FTOL.
+    """
     method = method or compiled.program.method
     if compiled.box_conflict:
         return _conflict(compiled, None)
@@ -1071,7 +1097,7 @@ def _solve_round(compiled, method=None):
         if restart is None:
             return _conflict(compiled, result)
         result = restart
-    if method == SLSQP:
+    if method == SLSQP and polish:
         result = _polish(compiled, result)
 
     # Multipliers over all rows, box rows included
@@ -1104,15 +1130,16 @@ def _solve_round(compiled, method=None):
                         settled       = True,
                         iterations    = int(result.nit),
                         kkt_residual  = residual,
-                        method        = method)
+                        method        = method,
+                        gap           = getattr(result, "gap", None) if method == INTERIOR else None)
     return _Round(y, weights, solution, None)
 
 
 def _interior(compiled):
     """The interior-point result of one round, kept, certified or handed to SLSQP.
 
-    A stopped run whose point passes the check is kept, and polished by
-    SLSQP where its duality gap is above CONFIRM_TOLERANCE. Otherwise its
+    A stopped run whose point passes the check is kept with its gap, for
+    solve() or confirm() to polish. Otherwise its
     least-excess search decides, by the sign of the excess against the
     gap. A certified conflict ends the round, an inside point starts
     SLSQP, and an undecided search falls back to the SLSQP least-excess
@@ -1124,10 +1151,8 @@ def _interior(compiled):
     if result.success:
         return result
     if result.x is not None and _passes(compiled, result.x):
-        if result.gap is not None and abs(result.gap) <= CONFIRM_TOLERANCE:
-            result.success = True
-            return result
-        return _polish(compiled, result)
+        result.success = True
+        return result
 
     # A run that failed outright goes straight to the SLSQP search
     judged = interior.least_excess(compiled) if result.x is not None else result

@@ -33,7 +33,7 @@ class Result:
     nit:     int
     fun:     float
     message: str
-    gap:     float | None = None   # absolute duality gap of a stopped run
+    gap:     float | None = None   # absolute duality gap of the run
 
 
 @dataclass

@@ -994,7 +994,7 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None):
     budget = facts.corner_rounds + facts.offset_rounds + facts.closing_rounds
     for _ in range(budget):
         program = block.program(chosen, points, design, systematic, pinned)
-        solution = gp.solve(program, active=active, start=values)
+        solution = gp.solve(program, active=active, start=values, polish=False)
         programs += 1
         active, values = solution.active, solution.values
         design = design_of(solution)
