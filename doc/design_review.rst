@@ -176,7 +176,7 @@ The second turn of the plan review raised five findings (R10 to R14). The table 
      - An exhaustive enumeration of every combination with corner iteration overruns its budget.
      - medium
      - ``make size`` solves every searched combination at typical, carries the best through corner iteration, and then moves one group at a time to a neighbouring box until no move lowers the current.
-     - ``make size`` on commit acc2328 solved the 384 searched combinations at typical (224 feasible), carried 8 through corner iteration and tried 6 neighbouring boxes without a move, in 1401 s on 8 workers, against the 30 minutes of the plan. The choice is the generated section of ``blocks/ota.toml`` and ``doc/ota_sizing.md`` section 4 gives the record. The exhaustive enumeration (``make size-exhaustive``) and a run on 2 cores are not done yet (``gwaith:cases:exhaustive_search``, ``gwaith:cases:search_two_cores``). ``tests/test_search.py`` covers the stages, the tie rule in both orders and the moves on toy solves.
+     - ``make size`` on commit dbf2b5a solved the 384 searched combinations at typical (285 feasible, 75 certified conflicts, 18 rows missed at a condition, 6 undecided), carried 8 through corner iteration and tried 6 neighbouring boxes without a move, in 5994 s on 8 workers, which is over the 30 minutes of the plan (``gwaith:cases:search_time``). It chose the same combination as the earlier run on commit acc2328. The choice is the generated section of ``blocks/ota.toml`` and ``doc/ota_sizing.md`` section 4 gives the record. The exhaustive enumeration (``make size-exhaustive``) and a run on 2 cores are not done yet (``gwaith:cases:exhaustive_search``, ``gwaith:cases:search_two_cores``). ``tests/test_search.py`` covers the stages, the tie rule in both orders and the moves on toy solves.
    * - R14
      - The Optuna study confirms its best trial and the program's design on unequal terms.
      - medium
@@ -216,7 +216,7 @@ The third turn of the plan review raised nine findings (R15 to R23), of which R1
      - The interior-point path answers Infeasible for 20 of 42 random programs that SLSQP solves, and 131 of the 160 combinations that the OTA search dropped at typical were left undecided.
      - high
      - A stopped interior solve whose point passes the check is kept and polished by SLSQP, a least excess is judged by its sign against its absolute gap, an undecided search falls back to the SLSQP least-excess search, the first certified conflict is kept, and every reported optimum is confirmed by SLSQP within 1e-6 in the log objective.
-     - ``tests/test_gp_draw.py`` solves the 22 cases of the two probe files on both paths to their least objective within 1e-6 and a fixed-seed draw of feasible and infeasible programs of its own. ``tests/test_gp.py`` covers the kept stop, the judgement of the excess just inside and just past its gap in both signs, the fallbacks, the first certified conflict in both orders and the confirmation just inside and just past its tolerance. The search record of ``doc/ota_sizing.md`` section 4 gives the decided counts of the new search.
+     - ``tests/test_gp_draw.py`` solves the 22 cases of the two probe files on both paths to their least objective within 1e-6 and a fixed-seed draw of feasible and infeasible programs of its own. ``tests/test_gp.py`` covers the kept stop, the judgement of the excess just inside and just past its gap in both signs, the fallbacks, the first certified conflict in both orders and the confirmation just inside and just past its tolerance. ``make size`` on commit dbf2b5a left 6 of the 384 typical-stage combinations undecided, against 131 on commit acc2328, and ``doc/ota_sizing.md`` section 4 gives the decided counts (``gwaith:cases:solver_stops``).
    * - R19
      - A minimum-size MSEL leaves triode with PD at VDD, and so sets the top of the pixel's swing.
      - high

@@ -6,7 +6,7 @@ The `ota` cell is sized by its geometric program for the least supply current at
 
 ## 1 Sized design
 
-The design below was solved by `gwaith-posy size ota` on commit 7f01541 in 8 programs and 45.9 s, for the combination that the staged search on commit acc2328 chose. Finger counts are whole and sizes sit on the layout grid.
+The design below was solved by `gwaith-posy size ota` on commit dbf2b5a-dirty in 8 programs and 45.6 s, for the combination that the staged search on commit dbf2b5a chose. Finger counts are whole and sizes sit on the layout grid.
 
 The table below gives every instance of the schematic.
 
@@ -46,7 +46,7 @@ The program held the conditions tt, tt@1.62, ff_1v62_hot, sf_1v62_cold and ff_1v
 
 ## 2 Predicted figures
 
-The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit 7f01541. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
+The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit dbf2b5a-dirty. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
 
 | condition | VDD (V) | T (C) | in program | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | supply current (uA) | swing (V) | offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -100,12 +100,12 @@ Of the program's own bounds (saturation and sub-space edges) the least margin is
 
 ## 3 Trade-offs
 
-The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the last program of the run on commit 7f01541, from its KKT multipliers. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 17.403 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
+The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the last program of the run on commit dbf2b5a-dirty, from its KKT multipliers. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 17.403 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
 
 | constraint | sensitivity | cost (nA) | meaning |
 |---|---|---|---|
 | `gbw@ff_1v62_hot` | -0.9504 | 165.4 | The unity-gain frequency at fast process, 1.62 V and 85 C sets gm1, and so the tail current. |
-| `offset_3sigma@tt@1.62` | -0.1736 | 30.2 | The 3-sigma offset at typical process, 1.62 V and 27 C sets the gate areas of the four matched pairs. The bound is the square of the target, so a 1 % tighter target costs about twice the figure given. |
+| `offset_3sigma@tt@1.62` | -0.1737 | 30.2 | The 3-sigma offset at typical process, 1.62 V and 27 C sets the gate areas of the four matched pairs. The bound is the square of the target, so a 1 % tighter target costs about twice the figure given. |
 | `ratio` | -0.1115 | 19.4 | The mirror ratio S sits at its bound of the block file. |
 | `phase_margin@sf_1v62_cold` | -0.0713 | 12.4 | The phase margin at slow nfet and fast pfet, 1.62 V and -20 C holds the mirror poles at the gates of M3 and M5 and of M7 and M8 above the crossing, which limits the size of the loads and mirrors against their gm. The bound is the phase budget of 90 deg less the limit, so 1 % of it is 0.3 deg of phase margin. |
 | `ic_M9@sf_1v62_cold` | 0.0222 | 3.9 | M9 sits at an edge of the inversion-coefficient span of its sub-space at slow nfet and fast pfet, 1.62 V and -20 C, so the box limits the design there. |
@@ -115,131 +115,33 @@ The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimu
 
 ## 4 Search
 
-The combination was chosen by the staged search, run as `gwaith-posy size ota --search staged --jobs 8` on commit acc2328 with 8 workers on 8 usable cores in 1400.7 s of wall time. It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate1 tail=l3.moderate1 at 16.191 uA and a gate area of 147.61 um2, before the sizes were rounded. The programs of each stage are given below.
+The combination was chosen by the staged search, run as `gwaith-posy size ota --search staged --jobs 8` on commit dbf2b5a with 8 workers on 8 usable cores in 5994.3 s of wall time. It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate1 tail=l3.moderate1 at 16.191 uA and a gate area of 147.61 um2, before the sizes were rounded. The programs of each stage are given below.
 
 | stage | programs | solved |
 |---|---|---|
-| typical | 384 | every combination at the typical conditions alone, 224 feasible |
+| typical | 384 | every combination at the typical conditions alone, 285 feasible |
 | corners | 8 | the best 8 of the typical stage, with corner iteration over every condition |
 | moves | 6 | neighbouring boxes of the incumbent, 0 moves in 1 pass |
 | total | 398 |  |
 
-The 160 infeasible combinations of the typical stage failed for the reasons below.
+The typical stage decided 285 combinations feasible and 93 infeasible, 75 by a certified conflict and 18 by a row missed at a condition of the program. The table below counts each kind of result. Every design of a conflicting program exceeds some constraint by at least its least excess in log space, and the range runs over the conflicting combinations. The most frequent rows of the conflicts, row@condition pairs of the missed rows and messages of the undecided solves are given with the number of combinations that name them.
 
-| reason | combinations |
-|---|---|
-| condition tt@N is in the program, yet the design misses offset_Nsigma there by N (constraints offset_3sigma) | 7 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf1, fingers_nf3 and 16 more) | 7 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf1, fingers_nf3 and 14 more) | 6 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf1, fingers_nf3 and 15 more) | 5 |
-| the constraints conflict, the least excess is N in log space (constraints finger_width_w1, finger_width_w5, gm_M1, gm_M3 and 18 more) | 4 |
-| the interior-point solve stopped (the interior-point solve ended as unknown on a program with an inside point) | 4 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf1, fingers_nf10 and 16 more) | 4 |
-| condition tt is in the program, yet the design misses gbw there by N (constraints gbw) | 3 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf1, fingers_nf10 and 17 more) | 3 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf10, fingers_nf3 and 15 more) | 3 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf3, fingers_nf9 and 15 more) | 3 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf3, gbw and 13 more) | 3 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, gbw, gds_M6 and 13 more) | 3 |
-| the constraints conflict, the least excess is N in log space (constraints current, finger_width_w7, finger_width_w9, fingers_nf1 and 21 more) | 2 |
-| the constraints conflict, the least excess is N in log space (constraints finger_width_w7, fingers_nf1, fingers_nf3, fingers_nf5 and 24 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf1, fingers_nf3 and 17 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf1, gbw and 14 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf3, gbw and 12 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w3, finger_width_w7 and 18 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, fingers_nf3 and 15 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, gds_M6 and 15 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, gds_M6 and 16 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, gds_M6 and 17 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, gds_M6 and 19 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, finger_width_w3, finger_width_w5, finger_width_w7 and 21 more) | 2 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, finger_width_w5, finger_width_w7, gds_M6 and 20 more) | 2 |
-| the constraints conflict, the least excess is N in log space (constraints current, finger_width_w1, finger_width_w5, finger_width_w7 and 17 more) | 1 |
-| the constraints conflict, the least excess is N in log space (constraints current, finger_width_w1, finger_width_w5, finger_width_w7 and 19 more) | 1 |
-| the constraints conflict, the least excess is N in log space (constraints current, finger_width_w1, finger_width_w5, gds_M6 and 17 more) | 1 |
-| the constraints conflict, the least excess is N in log space (constraints current, finger_width_w10, finger_width_w7, finger_width_w9 and 21 more) | 1 |
-| the constraints conflict, the least excess is N in log space (constraints current, finger_width_w7, finger_width_w9, fingers_nf1 and 19 more) | 1 |
-| the constraints conflict, the least excess is N in log space (constraints current, finger_width_w7, fingers_nf1, fingers_nf3 and 19 more) | 1 |
-| the constraints conflict, the least excess is N in log space (constraints finger_width_w1, finger_width_w3, finger_width_w7, fingers_nf5 and 15 more) | 1 |
-| the constraints conflict, the least excess is N in log space (constraints finger_width_w1, finger_width_w5, finger_width_w7, gds_M6 and 15 more) | 1 |
-| the constraints conflict, the least excess is N in log space (constraints finger_width_w1, finger_width_w5, finger_width_w7, gds_M6 and 23 more) | 1 |
-| the constraints conflict, the least excess is N in log space (constraints finger_width_w1, finger_width_w5, gds_M6, gds_M7 and 23 more) | 1 |
-| the constraints conflict, the least excess is N in log space (constraints finger_width_w1, finger_width_w7, fingers_nf3, fingers_nf5 and 16 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w1, finger_width_w10 and 21 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w1, finger_width_w3 and 16 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w1, finger_width_w3 and 21 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w1, finger_width_w5 and 18 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w1, finger_width_w5 and 20 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w1, finger_width_w5 and 22 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w10, finger_width_w3 and 20 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w10, finger_width_w3 and 22 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w10, finger_width_w3 and 24 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w10, finger_width_w7 and 22 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w3, finger_width_w5 and 16 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w3, finger_width_w5 and 21 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w5, finger_width_w7 and 21 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w5, finger_width_w9 and 18 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w7, finger_width_w9 and 24 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w7, fingers_nf1 and 20 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w7, fingers_nf3 and 17 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, finger_width_w7, gds_M6 and 17 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf1, fingers_nf10 and 18 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf10, fingers_nf3 and 14 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf10, fingers_nf3 and 16 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf3, fingers_nf9 and 14 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf3, gbw and 14 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, dc_gain, fingers_nf5, fingers_nf7 and 19 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, finger_width_w1, finger_width_w3, finger_width_w5 and 15 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, finger_width_w10, finger_width_w3, finger_width_w5 and 21 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, finger_width_w5, finger_width_w9, gds_M6 and 17 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints current, finger_width_w5, fingers_nf1, gds_M6 and 20 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w10, finger_width_w5 and 22 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w10, finger_width_w7 and 17 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w10, finger_width_w7 and 18 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w10, finger_width_w7 and 19 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w3, finger_width_w5 and 16 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w3, finger_width_w7 and 14 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w3, fingers_nf3 and 16 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w5, gds_M6 and 14 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w5, gds_M6 and 18 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, fingers_nf3 and 18 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, fingers_nf3 and 19 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, fingers_nf3 and 21 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, fingers_nf5 and 17 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, fingers_nf5 and 18 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, gds_M6 and 14 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, finger_width_w7, gds_M6 and 20 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, fingers_nf5, gm_M1 and 14 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w1, fingers_nf7, gds_M6 and 16 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w10, fingers_nf1, gbw and 19 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, finger_width_w10, gds_M6, gds_M7 and 17 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, fingers_nf7, gbw, gds_M6 and 19 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, fingers_nf7, gbw, gds_M6 and 20 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, gds_M6, gds_M7, gm_M1 and 14 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints dc_gain, gds_M6, gds_M7, gm_M3 and 12 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, finger_width_w5, finger_width_w7, gds_M6 and 8 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, finger_width_w5, fingers_nf3, gds_M6 and 20 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, finger_width_w5, gbw, gm_M1 and 8 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, finger_width_w5, gds_M6, gds_M7 and 16 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, finger_width_w5, gds_M6, ic_M1 and 4 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, finger_width_w7, fingers_nf10, gbw and 10 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, finger_width_w7, fingers_nf10, gds_M6 and 7 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, fingers_nf10, gm_M1, ic_M1 and 9 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, fingers_nf5, gds_M6, gm_M6 and 12 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w1, gm_M1, ibias, ic_M1 and 5 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w3, finger_width_w5, finger_width_w7, gds_M6 and 15 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w5, finger_width_w7, fingers_nf3, gds_M6 and 18 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w5, finger_width_w7, fingers_nf3, gds_M6 and 20 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w5, fingers_nf3, gds_M6, gds_M7 and 19 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w5, gm_M3, ic_M1, ic_M6 and 2 more) | 1 |
-| the interior-point solve stopped (the interior-point solve ended as unknown, and so did its least-excess search (unknown)) (constraints finger_width_w7, gbw, gds_M6, gm_M6 and 10 more) | 1 |
+| result | combinations | least excess (log space) | most frequent |
+|---|---|---|---|
+| feasible | 285 |  |  |
+| certified conflict | 75 | 0.000591 to 0.165 | `gm_M3` (75), `inv_gm_M1` (75) and `inv_gm_M6` (75) |
+| row missed at a condition | 18 |  | `offset_3sigma@tt@1.62` (15) and `gbw@tt` (3) |
+| undecided | 6 |  | `the interior-point solve stopped (unknown after N iterations, residual N, gap N, its least-excess search ended unknown after N iterations, residual N, gap N), and the rows meet only on their boundary, the least excess is N in log space` (5) and `SLSQP's optimum differs from the interior one by N in the log objective` (1) |
+| all | 384 |  |  |
+
+The typical stage left 6 combinations undecided, because the solvers stopped with neither a design nor a certificate of conflict. They were dropped without proof of infeasibility.
 
 The table below sets the search beside the full enumeration of thesis section 5.1 ("Low Power Design Methodologies in Analog Blocks of CMOS Image Sensors"), which solves 1,536 programs at 5 minutes each on one core. The time per program of a run here is its wall time over its programs.
 
 | run | programs | time per program (s) | wall time (s) | cores |
 |---|---|---|---|---|
 | thesis section 5.1 | 1,536 | 300 | 460,800 (128 h) | 1 |
-| staged search, commit acc2328 | 398 | 3.52 | 1,400.7 | 8 |
+| staged search, commit dbf2b5a | 398 | 15.06 | 5,994.3 | 8 |
 
 The staged search ran on 8 cores, and its wall time on 2 cores was not measured.
 
