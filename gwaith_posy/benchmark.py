@@ -7,7 +7,6 @@ import math
 import os
 import platform
 import statistics
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -19,6 +18,7 @@ import scipy
 
 from . import draw as drawing
 from . import gp, interior
+from .size import commit
 from .draw import DrawError, draw
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -48,15 +48,6 @@ class Result:
     @property
     def column(self):
         return self.outcome if self.outcome in (SOLVED, CONFLICT) else OTHER
-
-
-def commit():
-    """The source commit, marked dirty when the tree has changes."""
-    try:
-        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, check=True,
-                              capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def processor():

@@ -173,3 +173,24 @@ def _exponent(rng):
     if rng.random() < FRACTIONS:
         return float(rng.choice((-1.0, 1.0)) * round(rng.uniform(0.1, 2.0), 3))
     return float(rng.choice(EXPONENTS))
+
+
+# ----------------------------------------------------------------------
+# Stored cases
+# ----------------------------------------------------------------------
+
+def case_program(case, method=gp.SLSQP):
+    """The Program of one case in the form of the probe files in tests/fixtures."""
+    term = lambda record: Monomial.from_log(record["log_coefficient"], record["exponents"])
+    program = Program(method)
+    for name in case["variables"]:
+        program.variable(name)
+    for name, (low, high) in case["box"].items():
+        program.bound(f"{name}_box", name, low=low, high=high)
+    program.minimise(Posynomial([term(record) for record in case["minimise"]]))
+    for row in case["at_most"]:
+        program.at_most(row["name"], Posynomial([term(record) for record in row["terms"]]),
+                        term(row["rhs"]))
+    for row in case["equal"]:
+        program.equal(row["name"], term(row["lhs"]), row["value"])
+    return program

@@ -15,7 +15,8 @@ import pytest
 from scipy.optimize import Bounds, NonlinearConstraint, minimize
 
 from gwaith_posy import gp, interior
-from gwaith_posy.gp import (Infeasible, MaxMonomial, Monomial, Posynomial, Program,
+from gwaith_posy.draw import case_program
+from gwaith_posy.gp import (Infeasible, MaxMonomial, Monomial, Program,
                             ProgramError, check, pick_piece, solve, solve_corners,
                             variable, worst_corner)
 from gwaith_posy.maxaffine import MaxAffine
@@ -807,28 +808,8 @@ def test_a_confirmation_that_slsqp_cannot_reach_fails(monkeypatch):
 # Stopped solves
 # ----------------------------------------------------------------------
 
-def monomial(record):
-    return Monomial.from_log(record["log_coefficient"], record["exponents"])
-
-
 def stopped_case(name):
     return {case["name"]: case for case in json.loads(STOPPED.read_text())["cases"]}[name]
-
-
-def stored(case):
-    """The Program of one case of the stopped-solve fixture."""
-    program = Program()
-    for name in case["variables"]:
-        program.variable(name)
-    for name, (low, high) in case["box"].items():
-        program.bound(f"{name}_box", name, low=low, high=high)
-    program.minimise(Posynomial([monomial(term) for term in case["minimise"]]))
-    for row in case["at_most"]:
-        program.at_most(row["name"], Posynomial([monomial(term) for term in row["terms"]]),
-                        monomial(row["rhs"]))
-    for row in case["equal"]:
-        program.equal(row["name"], monomial(row["lhs"]), row["value"])
-    return program
 
 
 @pytest.mark.parametrize("name", ["random_gp_3_25", "random_gp_30_22"])
@@ -838,7 +819,7 @@ def test_a_stop_at_the_optimum_is_confirmed_by_a_restart(monkeypatch, name):
     monkeypatch.setattr(gp, "_restart",
                         lambda compiled, result: stops.append(result.message)
                         or restart(compiled, result))
-    program  = stored(case)
+    program  = case_program(case)
     solution = solve(program)
 
     # The best objective is that of the log-sum-exp form, so a log. It was
@@ -859,7 +840,7 @@ def test_a_garbled_stopped_case_fails(garble, message):
     garble(case)
 
     with pytest.raises(ProgramError, match=message):
-        solve(stored(case))
+        solve(case_program(case))
 
 
 def stop(compiled, result, start):

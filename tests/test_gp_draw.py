@@ -9,8 +9,7 @@ from pathlib import Path
 import pytest
 
 from gwaith_posy import gp
-from gwaith_posy.draw import DrawError, draw
-from gwaith_posy.gp import Monomial, Posynomial, Program
+from gwaith_posy.draw import DrawError, case_program, draw
 
 ROOT     = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -54,25 +53,6 @@ def probe_parameters():
     return parameters
 
 
-def monomial(record):
-    return Monomial.from_log(record["log_coefficient"], record["exponents"])
-
-
-def probe_program(case, method):
-    program = Program(method)
-    for name in case["variables"]:
-        program.variable(name)
-    for name, (low, high) in case["box"].items():
-        program.bound(f"{name}_box", name, low=low, high=high)
-    program.minimise(Posynomial([monomial(term) for term in case["minimise"]]))
-    for row in case["at_most"]:
-        program.at_most(row["name"], Posynomial([monomial(term) for term in row["terms"]]),
-                        monomial(row["rhs"]))
-    for row in case["equal"]:
-        program.equal(row["name"], monomial(row["lhs"]), row["value"])
-    return program
-
-
 def test_the_probe_files_hold_every_case():
     counts = {file_name: len(probe_cases(file_name)) for file_name in PROBES}
 
@@ -85,7 +65,7 @@ def test_a_probe_case_solves_to_its_best_objective(file_name, name, method):
     if name is None:
         pytest.fail(f"{FIXTURES / file_name} cannot be read")
     case     = probe_cases(file_name)[name]
-    program  = probe_program(case, method)
+    program  = case_program(case, method)
     solution = gp.solve(program)
 
     assert math.log(solution.objective) == pytest.approx(case["best_objective"], abs=MATCH)
