@@ -55,44 +55,34 @@ def parse_corner(corner):
 # Grid
 # ----------------------------------------------------------------------
 
-LENGTHS       = (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
-WIDTH_SPAN    = (0.42, 60.0)
-WIDTH_COUNT   = 6
-FINGER_COUNTS = (1, 2, 4, 8, 16)
-LAYOUT_GRID   = 0.01
-DIFFUSION     = 0.29    # um, source and drain length of the xschem symbols
+LENGTHS        = (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
+FINGER_COUNT   = 6
+FINGER_COUNTS  = (1, 2, 3, 4, 7, 8, 16)
+LAYOUT_GRID    = 0.01
+DIFFUSION      = 0.29    # um, source and drain length of the xschem symbols
 
 # (start, stop, step) in volts, pfet values as Vsg and Vsd
 GATE  = {"nfet_01v8": (0.2, 1.8, 0.01), "pfet_01v8": (0.4, 1.8, 0.01)}
 DRAIN = (0.05, 1.8, 0.05)
-BODY  = {"nfet_01v8": (0.0, 0.25, 0.5, 0.75), "pfet_01v8": (0.0,)}
+BODY  = {"nfet_01v8": (0.0, 0.25, 0.5, 0.75, 0.9, 1.05, 1.2, 1.4), "pfet_01v8": (0.0,)}
 
 
-# The narrowest finger is the lower edge of the narrowest model bin swept.
-# Fingers stay below the kit's bin edges at 5 and 7 um, across which the
-# current per width of a 0.5 um device steps by about a sixth, and below
-# the 4 um that the layout draws at most.
+# The kit's model bins follow the finger width, and at equal finger width
+# the current scales exactly with the finger count. Every finger width is
+# therefore swept at every count, odd counts too, because an even count
+# shares one drain between two fingers and an odd one does not.
 
-def finger_counts(width):
-    """The swept finger counts of a device of total WIDTH in um."""
+def finger_widths():
+    """The swept finger widths in um, log-spaced over the span on the layout grid."""
     least, most = subspaces.FINGER_SPAN
-    return tuple(count for count in FINGER_COUNTS
-                 if least - 1e-9 <= width / count <= most + 1e-9)
+    return tuple(round(round(width / LAYOUT_GRID) * LAYOUT_GRID, 2)
+                 for width in np.geomspace(least, most, FINGER_COUNT))
 
 
 def shapes():
-    """(total width, finger count) of every swept device, widths log-spaced.
-
-    Each width is rounded so that every finger count it is swept at gives
-    fingers on the layout grid.
-    """
-    least, most = WIDTH_SPAN
-    chosen = []
-    for target in np.geomspace(least, most, WIDTH_COUNT):
-        unit = LAYOUT_GRID * max(finger_counts(target))
-        width = round(round(target / unit) * unit, 2)
-        chosen += [(width, count) for count in finger_counts(width)]
-    return tuple(chosen)
+    """(total width, finger count) of every swept device, by finger width."""
+    return tuple((round(finger * count, 2), count)
+                 for finger in finger_widths() for count in FINGER_COUNTS)
 
 
 def diffusion(width, count):
@@ -132,6 +122,10 @@ class Grid:
     @property
     def fingers(self):
         return tuple(count for _, count in self.shapes)
+
+    @property
+    def finger_widths(self):
+        return tuple(round(width / count, 6) for width, count in self.shapes)
 
     @property
     def vgs(self):

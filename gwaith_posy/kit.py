@@ -30,6 +30,14 @@ def combined_library():
     return path
 
 
+def spinit():
+    """The kit's ngspice start-up file, which sets its compatibility mode."""
+    path = pdk_root() / PDK / "libs.tech" / "ngspice" / "spinit"
+    if not path.is_file():
+        raise KitError(f"no ngspice start-up file at {path}")
+    return path
+
+
 def check_corner(corner):
     """A section of the kit's combined library, with or without mismatch."""
     if corner not in PROCESS_CORNERS + MISMATCH_CORNERS:

@@ -47,6 +47,36 @@ def pooled(models, name):
     return sum(entry["mean"] * entry["points"] for entry in parts) / points
 
 
+def counts_of(models):
+    """The finger counts that the held-out sets of MODELS name."""
+    return sorted({float(key.split()[1]) for model in models if model
+                   for key in model.get("held_out_sets", {}) if key.startswith("count ")})
+
+
+def parity(models, which):
+    """Mean error of MODELS on the held-out points of one finger, of even
+    counts or of odd counts above one, weighted by points."""
+    chosen = {"one": lambda count: count == 1, "even": lambda count: count % 2 == 0,
+              "odd": lambda count: count > 1 and count % 2 == 1}[which]
+    parts = [part(model, f"count {count:g}") for model in models if model
+             for count in counts_of([model]) if chosen(count)]
+    parts = [entry for entry in parts if entry]
+    points = sum(entry["points"] for entry in parts)
+    if not points:
+        return None
+    return sum(entry["mean"] * entry["points"] for entry in parts) / points
+
+
+def planes_of(models):
+    return sorted({float(key.split()[1]) for model in models if model
+                   for key in model.get("held_out_sets", {}) if key.startswith("vsb ")})
+
+
+def of_quantity(document, quantity):
+    return [entry["quantities"][quantity] for entry in document["subspaces"].values()
+            if quantity in entry["quantities"]]
+
+
 def percent(value):
     return "none" if value is None else f"{100 * value:.1f}"
 
@@ -129,6 +159,37 @@ def stepping(documents):
     return lines
 
 
+def parity_and_body(documents):
+    lines = ["## 4 Finger parity and body bias", "",
+             "An even finger count shares one drain between two fingers and an odd one does not, so cdb and csb "
+             "take the count as a variable. The table below gives, per model file, the mean held-out error in "
+             "percent of cdb and csb over all sub-spaces, on one finger, on even counts and on odd counts above "
+             "one.", "",
+             "| model file | cdb, one | cdb, even | cdb, odd | csb, one | csb, even | csb, odd |",
+             "|---|---|---|---|---|---|---|"]
+    for path, document in documents:
+        cells = [percent(parity(of_quantity(document, quantity), which))
+                 for quantity in ("cdb", "csb") for which in ("one", "even", "odd")]
+        lines.append(f"| `{path.name}` | " + " | ".join(cells) + " |")
+
+    body = [(path, document) for path, document in documents if document.get("held_out", {}).get("vsb_v")]
+    if not body:
+        return lines
+    planes = planes_of([model for _, document in body for model in of_quantity(document, "id")])
+    held = body[0][1]["held_out"]["vsb_v"]
+    for quantity in ("id", "gm", "gds", "gmb", "vdsat"):
+        lines += ["", f"The table below gives the mean held-out error in percent of the nfet's {quantity} over all "
+                      f"sub-spaces on each Vsb plane in V. The planes at "
+                      + " and ".join(f"{value:g}" for value in held) + " V are held out whole.", "",
+                  "| model file | " + " | ".join(f"{plane:g}" for plane in planes) + " |",
+                  "|---" * (len(planes) + 1) + "|"]
+        for path, document in body:
+            models = of_quantity(document, quantity)
+            lines.append(f"| `{path.name}` | " + " | ".join(percent(pooled(models, f"vsb {plane:g}"))
+                                                          for plane in planes) + " |")
+    return lines
+
+
 def device_section(number, path, document):
     quantities = list(document["variables"])
     held = document.get("held_out", {})
@@ -142,19 +203,21 @@ def device_section(number, path, document):
         lines.append(f"| {name} | " + " | ".join(cell(models[q].get("held_out_error")) if q in models
                                                  else "no model" for q in quantities) + " |")
 
-    # Held-out finger count
-    if "fingers" in held:
-        lines += ["", f"The table below gives the errors at the held-out finger count of {held['fingers']}, "
-                      f"which no fit saw, for the diffusion capacitances and the drain current.", "",
+    # Held-out finger counts
+    if held.get("fingers"):
+        counts = ", ".join(f"{count} at {width} um" for width, count in held["fingers"].items())
+        lines += ["", f"The table below gives the errors at the finger count held out at each finger width "
+                      f"({counts}), which no fit saw, for the diffusion capacitances and the drain current.", "",
                   "| sub-space | cdb | csb | id |", "|---|---|---|---|"]
         for name, models in filled:
             lines.append(f"| {name} | " + " | ".join(cell(part(models.get(q), "fingers"))
                                                      for q in ("cdb", "csb", "id")) + " |")
 
-    # Held-out Vsb plane
-    if held.get("vsb_v") is not None:
+    # Held-out Vsb planes
+    if held.get("vsb_v"):
         body = [q for q in ("id", "gm", "gds", "gmb", "vdsat") if q in quantities]
-        lines += ["", f"The table below gives the errors on the held-out Vsb plane of {held['vsb_v']:g} V.", "",
+        planes = " and ".join(f"{value:g}" for value in held["vsb_v"])
+        lines += ["", f"The table below gives the errors on the held-out Vsb planes of {planes} V.", "",
                   "| sub-space | " + " | ".join(body) + " |", "|---" * (len(body) + 1) + "|"]
         for name, models in filled:
             lines.append(f"| {name} | " + " | ".join(cell(part(models.get(q), "body")) for q in body) + " |")
@@ -209,7 +272,8 @@ def write(models_folder, report_path):
 
     lines = [TITLE, "", "# Model error report", ""]
     lines += summary(documents) + [""] + runs(documents) + [""] + stepping(documents)
-    for number, (path, document) in enumerate(documents, start=4):
+    lines += [""] + parity_and_body(documents)
+    for number, (path, document) in enumerate(documents, start=5):
         lines += device_section(number, path, document)
 
     partial = Path(report_path).with_name(Path(report_path).name + ".partial")

@@ -17,9 +17,10 @@ from . import kit
 ROOT     = Path(__file__).resolve().parents[1]
 RUN_ROOT = ROOT / "build" / "spice"
 
+# Set after the kit's own start-up file, which every run loads, because
+# without its compatibility mode a multi-finger instance in some of the
+# kit's bins stops ngspice.
 SPICEINIT = (
-    "set ngbehavior=hsa\n"
-    "set ng_nomodcheck\n"
     "set num_threads=1\n"
     "set rndseed={seed}\n"
 )
@@ -141,7 +142,11 @@ def run(deck, figures=(), corner="tt", vdd=1.8, temp=27, name="run", seed=1,
 
     RUN_ROOT.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=RUN_ROOT))
-    (folder / ".spiceinit").write_text(SPICEINIT.format(seed=int(seed)))
+    try:
+        start = kit.spinit().read_text()
+    except (kit.KitError, OSError) as error:
+        raise SpiceError(str(error)) from None
+    (folder / ".spiceinit").write_text(start.rstrip("\n") + "\n" + SPICEINIT.format(seed=int(seed)))
     (folder / "deck.spice").write_text(text)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")

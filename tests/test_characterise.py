@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gwaith_posy import characterise, ngspice
+from gwaith_posy import characterise, ngspice, subspaces
 from gwaith_posy.characterise import Grid, SweepError
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -73,10 +73,10 @@ def test_the_full_grid_follows_the_plan():
     nfet, pfet = Grid.full("nfet_01v8"), Grid.full("pfet_01v8")
 
     assert nfet.lengths == (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
-    assert sorted(set(nfet.widths)) == [0.42, 1.14, 3.04, 8.32, 22.24, 60.0]
-    assert nfet.fingers == (1, 1, 2, 1, 2, 4, 4, 8, 16, 8, 16, 16)
+    assert sorted(set(nfet.finger_widths)) == [0.42, 0.66, 1.03, 1.62, 2.55, 4.0]
+    assert nfet.fingers == (1, 2, 3, 4, 7, 8, 16) * 6
     assert pfet.shapes == nfet.shapes
-    assert nfet.body == (0.0, 0.25, 0.5, 0.75) and pfet.body == (0.0,)
+    assert nfet.body == (0.0, 0.25, 0.5, 0.75, 0.9, 1.05, 1.2, 1.4) and pfet.body == (0.0,)
     assert len(nfet.vgs) == 161 and nfet.vgs[0] == 0.2 and nfet.vgs[-1] == 1.8
     assert len(pfet.vgs) == 141 and pfet.vgs[0] == 0.4 and pfet.vgs[-1] == 1.8
     assert len(nfet.vds) == 36 and nfet.vds[0] == 0.05 and nfet.vds[-1] == 1.8
@@ -87,14 +87,13 @@ def test_the_full_grid_follows_the_plan():
         assert 0.42 <= finger <= 4
 
 
-def test_the_finger_counts_at_their_limits():
-    assert characterise.finger_counts(0.42) == (1,)
-    assert characterise.finger_counts(0.83) == (1,)
-    assert characterise.finger_counts(0.84) == (1, 2)
-    assert characterise.finger_counts(4.0) == (1, 2, 4, 8)
-    assert characterise.finger_counts(4.01) == (2, 4, 8)
-    assert characterise.finger_counts(64.0) == (16,)
-    assert characterise.finger_counts(64.01) == ()
+def test_the_finger_widths_span_the_programs_range():
+    widths = characterise.finger_widths()
+
+    assert (widths[0], widths[-1]) == subspaces.FINGER_SPAN
+    assert all(round(width, 2) == width for width in widths)
+    steps = np.diff(np.log(widths))
+    assert steps.max() < 1.05 * steps.min()
 
 
 def test_diffusion_follows_the_symbol_formula():

@@ -66,7 +66,32 @@ def test_the_nfet_fits_take_vsb_and_the_pfet_fits_do_not():
     assert "vsb_phi" not in fit.variables_of("pfet_01v8", "gm")
     assert "gmb" in fit.quantities_of("nfet_01v8") and "gmb" not in fit.quantities_of("pfet_01v8")
     for quantity in fit.QUANTITIES:
-        assert "nf" in fit.variables_of("pfet_01v8", quantity)
+        assert "wf" in fit.variables_of("pfet_01v8", quantity)
+        assert ("nf" in fit.variables_of("pfet_01v8", quantity)) == (quantity in ("cdb", "csb"))
+
+
+def test_every_quantity_but_the_diffusion_capacitances_is_fitted_per_finger():
+    powers = {quantity: fit.finger_power(quantity) for quantity in fit.QUANTITIES}
+
+    assert powers == {"gm": 1, "inv_gm": -1, "gds": 1, "gmb": 1, "id": 1, "vdsat": 0,
+                      "cgs": 1, "cgd": 1, "cdb": 0, "csb": 0, "cgg": 1}
+    for quantity in ("gm", "inv_gm", "gds", "gmb"):
+        assert "idf" in fit.variables_of("nfet_01v8", quantity)
+
+
+def test_a_per_finger_output_is_the_device_value_over_the_count(tmp_path):
+    columns = fit.points(fit.load_sweep(synthetic_sweep(tmp_path / "sweep.npz")))
+    mask = columns["nf"] == 4
+    _, log_id = fit.design(columns, "nfet_01v8", "id", mask)
+    log_inputs, log_inverse = fit.design(columns, "nfet_01v8", "inv_gm", mask)
+    _, log_cdb = fit.design(columns, "nfet_01v8", "cdb", mask)
+
+    assert np.allclose(np.exp(log_id), columns["id"][mask] / 4)
+    assert np.allclose(np.exp(log_inverse), 4 / columns["gm"][mask])
+    assert np.allclose(np.exp(log_cdb), columns["cdb"][mask])
+    # finger width and current per finger, by hand: 20 um in four fingers
+    assert np.allclose(np.exp(log_inputs[:, 0]), 5.0)
+    assert np.allclose(np.exp(log_inputs[:, 4]), columns["id"][mask] / 4)
 
 
 def test_the_model_file_states_every_unit(built):
@@ -74,7 +99,7 @@ def test_the_model_file_states_every_unit(built):
     named = {name for names in document["variables"].values() for name in names}
 
     assert named | set(document["variables"]) <= set(document["units"])
-    assert document["units"]["id"] == "A" and document["units"]["w"] == "um"
+    assert document["units"]["idf"] == "A" and document["units"]["wf"] == "um"
     assert document["units"]["inv_gm"] == "ohm" and document["units"]["cdb"] == "F"
     assert document["meanings"]["vsb_phi"] == f"Vsb + {fit.BODY_POTENTIAL} V"
 
@@ -92,8 +117,10 @@ def test_held_out_points_are_scored_and_never_trained(built):
     lengths = np.round(columns["l"], 6)
     for length in subspaces.HELD_OUT_LENGTHS:
         assert held[lengths == round(length, 6)].all()
-    assert held[columns["nf"] == fit.HELD_FINGERS].all()
-    assert held[np.isclose(columns["vsb"], fit.HELD_BODY)].all()
+    finger = fit.finger_widths(columns)
+    for width, count in fit.held_counts(finger).items():
+        assert held[(finger == width) & (columns["nf"] == count)].all()
+    assert held[np.isin(columns["vsb"], fit.HELD_BODY)].all()
     rest = ~(sets["length"] | sets["fingers"] | sets["body"])
     assert 0.15 < held[rest].mean() < 0.25
     assert np.array_equal(sets["drawn"], held & rest)
@@ -107,7 +134,7 @@ def test_the_inverse_gm_fit_bounds_the_reciprocal(built):
     entry = next(entry for entry in document["subspaces"].values() if entry["quantities"])
     gm, inverse = entry["quantities"]["gm"], entry["quantities"]["inv_gm"]
 
-    assert gm["variables"] == inverse["variables"] == ["w", "l", "vgs", "vds", "id", "nf", "vsb_phi"]
+    assert gm["variables"] == inverse["variables"] == ["wf", "l", "vgs", "vds", "idf", "vsb_phi"]
     assert np.sign(gm["exponents"][0][4]) == -np.sign(inverse["exponents"][0][4])
 
 

@@ -14,15 +14,24 @@ ROOT   = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "models"
 CASES  = ROOT / "tests" / "cases" / "fit"
 
-# One bias at the held-out length 0.7 um, finger count 4 and, for the
-# nfet, Vsb plane 0.5 V, so never seen by any fit. Gate and drain voltages
-# are Vgs and Vds over the source, or Vsg and Vsd for the pfet.
+# One bias at the held-out length 0.7 um, with seven fingers of 1.03 um,
+# the odd count held out at that finger width, and for the nfet on the
+# held-out Vsb plane of 1.05 V, so never seen by any fit. Gate and drain
+# voltages are Vgs and Vds over the source, or Vsg and Vsd for the pfet.
 HELD_OUT_BIAS = {
-    "nfet_01v8": {"l": 0.7, "w": 8.32, "nf": 4, "vsb": 0.5, "vgs": 0.90, "vds": 0.90},
-    "pfet_01v8": {"l": 0.7, "w": 8.32, "nf": 4, "vsb": 0.0, "vgs": 1.20, "vds": 0.90},
+    "nfet_01v8": {"l": 0.7, "w": 7.21, "nf": 7, "vsb": 1.05, "vgs": 0.90, "vds": 0.90},
+    "pfet_01v8": {"l": 0.7, "w": 7.21, "nf": 7, "vsb": 0.0,  "vgs": 1.20, "vds": 0.90},
 }
-CHECKED = {"nfet_01v8": ("id", "gm", "gds", "gmb", "cgg"), "pfet_01v8": ("id", "gm", "gds", "cgg")}
+CHECKED = {"nfet_01v8": ("id", "gm", "gds", "gmb", "cgg", "cdb", "csb"),
+           "pfet_01v8": ("id", "gm", "gds", "cgg", "cdb", "csb")}
 STEP    = 1e-3
+
+# Finger-count scaling: a finger width between the swept ones, and the
+# equal total width of the design review's finding
+SCALED_FINGER = 1.05     # um
+SCALED_LENGTH = 0.5      # um
+SCALED_BIAS   = {"nfet_01v8": (0.6, 0.9), "pfet_01v8": (1.2, 0.9)}
+SCALING       = 1e-3     # relative, of the current ratio to the count ratio
 
 # A fitted gmb this far from the slope of the terminal current fails,
 # well inside a factor of 2
@@ -64,6 +73,27 @@ def operating_point(device, bias):
     found["gds"] = (values["vdrain_up"] - values["vdrain_down"]) / (2 * STEP)
     found["gmb"] = (values["vbulk_up"] - values["vbulk_down"]) / (2 * STEP)
     return found
+
+
+def drain_currents(device, shapes, vgs, vds):
+    """ngspice's drain current of each (total width, fingers) at one bias."""
+    model = f"sky130_fd_pr__{device}"
+    sign = -1 if device.startswith("pfet") else 1
+    lines = [f"* finger scaling of {model}", f"Vgate gate 0 {sign * vgs}", f"Vdrain drain 0 {sign * vds}"]
+    for index, (width, count) in enumerate(shapes):
+        shape = " ".join(f"{key}={value:.6g}" for key, value in characterise.diffusion(width, count).items())
+        lines += [f"Vsense{index} drain d{index} 0",
+                  f"Xdevice{index} d{index} gate 0 0 {model} L={SCALED_LENGTH} W={width:.6g} nf={count} {shape}"]
+    lines += [".control", "op"] + [f"print abs(i(Vsense{index}))" for index in range(len(shapes))]
+    lines += [".endc", ".end"]
+    log = ngspice.run("\n".join(lines) + "\n", name=f"scaling_{device}").log
+    found = {}
+    for line in log.splitlines():
+        key, _, value = line.partition("=")
+        if key.strip().startswith("abs(i(vsense"):
+            found[int(key.strip()[len("abs(i(vsense"):-2])] = float(value)
+    assert sorted(found) == list(range(len(shapes))), log
+    return [found[index] for index in range(len(shapes))]
 
 
 def model_at(document, bias, current):
@@ -133,3 +163,28 @@ def test_the_map_and_the_models_agree():
         assert document["i0_a"] == pytest.approx(currents[device], rel=1e-6)
         assert list(document["subspaces"]) == [box.name for box in boxes]
         assert document["mismatch"]["a_vt_mv_um"] > 0
+
+
+# ----------------------------------------------------------------------
+# Finger count
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("device", sorted(SCALED_BIAS))
+def test_the_current_scales_with_the_count_at_equal_finger_width(device):
+    vgs, vds = SCALED_BIAS[device]
+    two, eight, one, split = drain_currents(device, [(2 * SCALED_FINGER, 2), (8 * SCALED_FINGER, 8),
+                                                     (8.4, 1), (8.4, 8)], vgs, vds)
+    print(f"{device}: 8 / 2 fingers of {SCALED_FINGER} um carry {eight / two:.5f} times, "
+          f"8.4 um in one or eight fingers {one / split:.3f} times")
+
+    assert eight / two == pytest.approx(4, rel=SCALING)
+    # equal total width does not scale, so the models go per finger
+    assert abs(one / split - 1) > 0.2
+
+    document = fit.load_model(MODELS / f"{device}_tt.json")
+    values = {"l": SCALED_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0}
+    ic = subspaces.inversion_coefficient(two, 2 * SCALED_FINGER, SCALED_LENGTH, document["i0_a"])
+    name = fit.subspace_of(document, SCALED_LENGTH, ic)
+    models = [fit.predict(document, name, "id", {**values, "w": count * SCALED_FINGER, "nf": count})
+              for count in (2, 8)]
+    assert models[1] / models[0] == pytest.approx(4, rel=1e-9)

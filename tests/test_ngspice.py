@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gwaith_posy import ngspice
+from gwaith_posy import kit, ngspice
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -62,3 +62,23 @@ def test_the_seed_fixes_draws_made_while_and_after_reading_the_deck(case):
 
     assert draws[0] == draws[1]
     assert draws[0] != draws[2]
+
+
+# ----------------------------------------------------------------------
+# Start-up file
+# ----------------------------------------------------------------------
+
+def test_every_run_loads_the_kit_start_up_file_first(sweep):
+    kit_lines = kit.spinit().read_text().strip().splitlines()
+    lines = (sweep.folder / ".spiceinit").read_text().strip().splitlines()
+
+    assert lines[:len(kit_lines)] == kit_lines
+    assert "set ngbehavior=hsa" in kit_lines
+    assert lines[len(kit_lines):] == ["set num_threads=1", "set rndseed=1"]
+
+
+def test_a_kit_without_its_start_up_file_stops_the_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+    with pytest.raises(ngspice.SpiceError, match="no ngspice start-up file"):
+        ngspice.run((CASES / "runner_sweep.spice").read_text(), corner=None, name="nokit")

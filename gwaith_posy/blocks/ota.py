@@ -323,35 +323,51 @@ class Models:
                     or not np.all(np.isfinite(exponents)) or not np.all(np.isfinite(offsets)):
                 raise BlockError(f"the model of {quantity} of {device} at {corner} in {box} "
                                  "is garbled")
-            self.arrays[key] = (names, exponents, offsets)
+            power = self.documents[device, corner]["finger_power"].get(quantity)
+            if not isinstance(power, (int, float)) or isinstance(power, bool):
+                raise BlockError(f"the model file of {device} at {corner} gives {quantity} "
+                                 f"no finger power")
+            self.arrays[key] = (names, exponents, offsets, power)
         return self.arrays[key]
 
     def has(self, device, corner, box, quantity):
         return quantity in self.documents[device, corner]["subspaces"].get(box, {}).get("quantities", {})
 
+    # The models of one finger take the finger width and the current per
+    # finger, and the device's value is theirs times nf to the finger power.
+
     def value(self, device, corner, box, quantity, inputs):
-        names, exponents, offsets = self.entry(device, corner, box, quantity)
+        names, exponents, offsets, power = self.entry(device, corner, box, quantity)
+        inputs = fit.per_finger(inputs)
         logs = np.log([inputs[name] for name in names])
-        return float(np.exp(np.max(exponents @ logs + offsets)))
+        return float(np.exp(np.max(exponents @ logs + offsets))) * inputs["nf"] ** power
 
     def expression(self, device, corner, box, quantity, inputs):
         """The model as a max-monomial of program monomials and constants."""
-        names, exponents, offsets = self.entry(device, corner, box, quantity)
+        names, exponents, offsets, power = self.entry(device, corner, box, quantity)
+        inputs = fit.per_finger(inputs)
         pieces = []
         for row, offset in zip(exponents, offsets):
             piece = Monomial.from_log(float(offset))
-            for name, power in zip(names, row):
+            for name, exponent in zip(names, row):
                 value = inputs[name]
                 if isinstance(value, Monomial):
-                    piece = piece * value ** float(power)
+                    piece = piece * value ** float(exponent)
                 else:
-                    piece = Monomial.from_log(piece.log_coefficient + float(power) * math.log(value),
+                    piece = Monomial.from_log(piece.log_coefficient + float(exponent) * math.log(value),
                                               piece.exponents)
             pieces.append(piece)
-        return MaxMonomial(pieces)
+        return MaxMonomial(pieces) * inputs["nf"] ** power if power else MaxMonomial(pieces)
 
     def body(self, device):
         return self.documents[device, TYPICAL].get("body_potential_v", fit.BODY_POTENTIAL)
+
+    def body_span(self, device):
+        """Vsb + 2phiF of the swept planes, the span a program may use."""
+        span = self.documents[device, TYPICAL].get("vsb_span_v")
+        if not isinstance(span, list) or len(span) != 2:
+            raise BlockError(f"the typical model of {device} gives no swept Vsb span")
+        return tuple(self.body(device) + float(value) for value in span)
 
     def mismatch(self, device):
         table = self.documents[device, TYPICAL].get("mismatch", {})
@@ -516,6 +532,9 @@ class Block:
             known[key] = point[name]
             if name.startswith("i"):
                 program.bound(key, key, low=ilow, high=ihigh)
+            elif name == "vsb1":
+                least, most = self.models.body_span(NFET)
+                program.bound(key, key, low=max(low, least), high=min(high, most))
             else:
                 span = self.facts.bounds[GATES.get(name, "voltage_v")]
                 program.bound(key, key, low=max(low, span[0]), high=min(high, span[1], condition.vdd))
