@@ -188,6 +188,13 @@ QUANTITIES = tuple(COMPOSITION)
 CGD_FLOOR = 0.05
 CGD_LEAST = -1.0
 
+# A gate or drain above the highest supply of the specification never
+# occurs in a block, yet the high Vsb planes reach it. There the kit's
+# gmbs turns negative at the shortest length (ff, Vsb 1.4 V, Vgs 1.79 V),
+# so it is raised to a floor, and no fit takes these points.
+SUPPLY_TOP = 1.98       # V
+GMBS_FLOOR = 1e-15      # S
+
 # The raw writer wraps the name of every current or voltage vector that
 # has no parenthesis of its own.
 RAW_WRAPPER = {"id": "i", "vdsat": "v", "vth": "v"}
@@ -227,6 +234,8 @@ def check(quantities, axes, overlap=None):
 
     for name in QUANTITIES:
         _refuse(name, ~np.isfinite(quantities[name]), "not finite", quantities[name], axes)
+    quantities["gmbs"] = np.where(beyond_supply(axes) & (quantities["gmbs"] <= 0), GMBS_FLOOR,
+                                  quantities["gmbs"])
     if overlap is None:
         raised = np.zeros(shape, dtype=bool)
     else:
@@ -237,6 +246,18 @@ def check(quantities, axes, overlap=None):
     for name in QUANTITIES:
         _refuse(name, ~(quantities[name] > 0), "not positive", quantities[name], axes)
     return raised
+
+
+def beyond_supply(axes):
+    """Mask of the points whose gate or drain sits above SUPPLY_TOP."""
+    _, _, body = axes[2]
+    _, _, gate = axes[3]
+    _, _, drain = axes[4]
+    body = np.asarray(body, dtype=float)[:, None, None]
+    above = (body + np.asarray(gate, dtype=float)[None, :, None] > SUPPLY_TOP + 1e-9) \
+        | (body + np.asarray(drain, dtype=float)[None, None, :] > SUPPLY_TOP + 1e-9)
+    shape = tuple(len(values) for _, _, values in axes)
+    return np.broadcast_to(above[None, None], shape)
 
 
 def _refuse(name, bad, what, values, axes):

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import maxaffine, mismatch, model_report, subspaces
+from . import characterise, maxaffine, mismatch, model_report, subspaces
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -264,11 +264,22 @@ def fit_job(job):
     return quantity, name, result
 
 
+def reachable(columns):
+    """Mask of the points whose gate and drain stay within the highest supply.
+
+    The high Vsb planes lift gate and drain above any supply of the
+    specification, where no block ever sits, so those points enter no fit
+    and no score.
+    """
+    top = characterise.SUPPLY_TOP + 1e-9
+    return (columns["vsb"] + columns["vgs"] <= top) & (columns["vsb"] + columns["vds"] <= top)
+
+
 def jobs_of(columns, device, i0, settings):
     """Every fit job of the device, made as it is handed out, and the empty boxes."""
     ic = subspaces.inversion_coefficient(columns["id"], columns["w"], columns["l"], i0)
     sets, held = held_out(columns)
-    saturated = columns["vds"] >= columns["vdsat"] + SATURATION_MARGIN
+    saturated = (columns["vds"] >= columns["vdsat"] + SATURATION_MARGIN) & reachable(columns)
     grounded = np.abs(columns["vsb"]) <= 1e-9
     finger = finger_widths(columns)
     widths = np.unique(finger)

@@ -235,6 +235,23 @@ def test_cgd_at_its_least():
         characterise.check(quantities, AXES, overlap)
 
 
+def test_gmbs_is_floored_only_above_the_supply():
+    # Vsb 1.2 V: a gate at 0.78 V over the source is just at the top, 0.79 V past it
+    axes = [("L", "um", [0.15]), ("W", "um", [0.42]), ("Vsb", "V", [1.2]),
+            ("Vgs", "V", [0.78, 0.79]), ("Vds", "V", [0.5])]
+    quantities, overlap = plain()
+    quantities["gmbs"][0, 0, 0, :, 0] = [1e-6, -1e-8]
+    characterise.check(quantities, axes, overlap)
+
+    assert quantities["gmbs"][0, 0, 0, :, 0].tolist() == [1e-6, characterise.GMBS_FLOOR]
+    assert characterise.beyond_supply(axes)[0, 0, 0, :, 0].tolist() == [False, True]
+
+    quantities, overlap = plain()
+    quantities["gmbs"][0, 0, 0, :, 0] = [-1e-8, 1e-6]
+    with pytest.raises(SweepError, match="gmbs is not positive at 1 points, first -1e-08 at .*Vgs 0.78 V"):
+        characterise.check(quantities, axes, overlap)
+
+
 def test_a_missing_or_misshapen_quantity_fails():
     quantities, overlap = plain()
     del quantities["vdsat"]

@@ -204,6 +204,13 @@ def test_gm_gds_and_gmb_are_slopes_of_the_terminal_current(tmp_path):
     assert columns["gm"].reshape(current.shape)[index] == pytest.approx(slope, rel=1e-12)
 
 
+def test_points_above_the_supply_enter_no_fit():
+    columns = {"vsb": np.array([1.2, 1.2, 1.2, 0.0]), "vgs": np.array([0.78, 0.79, 0.5, 1.8]),
+               "vds": np.array([0.5, 0.5, 0.79, 1.8])}
+
+    assert fit.reachable(columns).tolist() == [True, False, False, True]
+
+
 def test_a_sweep_without_a_grounded_plane_fails(tmp_path):
     sweep = dict(np.load(synthetic_sweep(tmp_path / "sweep.npz")))
     sweep["vsb"] = sweep["vsb"] + 0.25

@@ -26,6 +26,11 @@ CHECKED = {"nfet_01v8": ("id", "gm", "gds", "gmb", "cgg", "cdb", "csb"),
            "pfet_01v8": ("id", "gm", "gds", "cgg", "cdb", "csb")}
 STEP    = 1e-3
 
+# Largest error at the held-out point, beside the model's own reported
+# maximum. At this point the typical models of commit 53c3805 read id 12.6 %
+# low (pfet), gds 7.4 %, cdb 8.4 % and the others within 4.5 %.
+TOLERANCE = {"id": 0.15, "gm": 0.10, "gds": 0.15, "gmb": 0.10, "cgg": 0.05, "cdb": 0.15, "csb": 0.10}
+
 # Finger-count scaling: a finger width between the swept ones, and the
 # equal total width of the design review's finding
 SCALED_FINGER = 1.05     # um
@@ -122,6 +127,7 @@ def test_held_out_point_within_the_reported_error(device, held_out_points):
         print(f"{device} {name} {quantity}: model {predicted:.4g}, ngspice {simulated[quantity]:.4g}, "
               f"error {100 * error:.2f} %, reported max {100 * entry['held_out_error']['max']:.2f} %")
         assert error <= entry["held_out_error"]["max"] * 1.001, quantity
+        assert error <= TOLERANCE[quantity], quantity
 
 
 def test_the_fitted_gmb_matches_the_slope_of_the_terminal_current(held_out_points):
