@@ -20,7 +20,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_NETLISTS  := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all ota mc icmr netlists layout views results models models-corners ota-sizing size size-exhaustive benchmark test unit venv lock probes clean
+.PHONY: all ota mc icmr netlists layout views results models models-corners models-score ota-sizing size size-exhaustive benchmark test unit venv lock probes clean
 .DELETE_ON_ERROR:
 
 all: ota
@@ -49,6 +49,10 @@ models-corners: venv
 	    $(GWAITH_POSY) fit $$device --corner $$corner --jobs $(JOBS) || exit 1; \
 	  done; \
 	done
+
+# The models at the committed OTA design's own finger widths and counts
+models-score: ota-sizing
+	$(GWAITH_POSY) score --design build/ota/sizing.json --jobs $(JOBS)
 
 # ----------------------------------------------------------------------
 # Sizing

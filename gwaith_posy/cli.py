@@ -11,6 +11,7 @@ STAGES = (
     ("characterise", "gwaith_posy.characterise", "sweep a device in ngspice at one corner"),
     ("fit",          "gwaith_posy.fit",          "fit the sub-space max-monomial models of a device"),
     ("size",         "gwaith_posy.size",         "size a block by its geometric program"),
+    ("score",        "gwaith_posy.design_score", "score the device models at a sized design's geometry"),
 )
 
 

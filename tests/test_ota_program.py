@@ -223,3 +223,22 @@ def test_the_same_row_inside_the_models_solves_and_binds(tmp_path, loaded, row, 
     sizing = ota.solve(block, ota.typical_names(block))
     margin = sizing.evaluations[ota.TYPICAL].margins[row]
     assert -ota.SLACK <= margin
+
+
+# ----------------------------------------------------------------------
+# R21 body bias inside the swept span
+# ----------------------------------------------------------------------
+
+def test_the_input_pair_body_bias_is_held_to_the_swept_planes(slow):
+    block, sizing = slow
+    names = ota.typical_names(block) + [SLOW]
+    points = {name: block.start_point(sizing.design, block.conditions[name]) for name in names}
+    program = block.program(names, points, sizing.design)
+    least, most = block.models.body_span(ota.NFET)
+    low, high = block.facts.bounds["voltage_v"]
+
+    # Vsb + 2phiF of the planes at 0 and 1.4 V
+    assert (least, most) == pytest.approx((0.8, 2.2))
+    for name in names:
+        bound = program.constraints[f"vsb1@{name}"]
+        assert (bound.low, bound.high) == pytest.approx((max(low, least), min(high, most)))
