@@ -211,7 +211,7 @@ The third turn of the plan review raised nine findings (R15 to R23), of which R1
      - The sweep holds no odd finger counts above one and no Vsb above 0.75 V, and the held-out score never sees the design's finger geometry.
      - medium
      - Odd finger counts and Vsb planes to 1.4 V are swept, and the held-out score covers the committed design.
-     - Not covered yet, listed as ``gwaith:cases:model_error`` until the models are refitted.
+     - ``tests/test_models.py`` holds the typical models against direct ngspice operating points at seven fingers of 1.03 um, a held-out count, on the held-out Vsb plane of 1.05 V. The refit on commit 78ec940 reports cdb by finger parity, the errors per Vsb plane and the errors at the committed design's own finger widths and counts (``doc/model_error.md`` sections 4 and 5, ``gwaith-posy score``). The nfet's id at the held-out point (``gwaith:cases:held_out_id``), cdb at odd counts (``gwaith:cases:cdb_parity``) and the cells above 10 % (``gwaith:cases:model_error``) stay listed.
    * - R18
      - The interior-point path answers Infeasible for 20 of 42 random programs that SLSQP solves, and 131 of the 160 combinations that the OTA search dropped at typical were left undecided.
      - high
@@ -231,7 +231,7 @@ The third turn of the plan review raised nine findings (R15 to R23), of which R1
      - The follower's source reaches 1.32 V, above the swept Vsb span of the nfet models.
      - medium
      - Vsb planes go to 1.4 V, every program bounds Vsb to the swept span, and the pixel's prediction check adds ss and sf at 85 °C and 1.98 V.
-     - Not covered yet. The refit and the pixel readout are later stages.
+     - The nfet models of commit 27048c5 hold Vsb planes to 1.4 V. ``tests/test_ota_program.py`` holds the OTA program's bound on the input pair's body term to the swept span that the model files record. The pixel program and its prediction check are not built yet.
    * - R22
      - One ngspice run costs 4 to 6 s of library load, so the 500-sample offset run does not fit the prediction check's budget on 2 cores.
      - medium
@@ -241,4 +241,4 @@ The third turn of the plan review raised nine findings (R15 to R23), of which R1
      - A model in total width and finger count carries the kit's bin structure as fit error, which is the 11 to 18 % low M3 current of R17.
      - medium
      - Every quantity except cdb and csb is fitted per finger in finger width and multiplied by the finger count.
-     - Not covered yet. The refit is a later stage.
+     - ``tests/test_models.py`` holds the kit's current of eight fingers against two of the same 1.05 um width to their ratio of 4 within 0.1 % and the fitted id to it exactly, and shows the 1.38 and 0.69 steps at an equal total width of 8.4 um. ``tests/test_fit.py`` holds the per-finger outputs and the finger powers. The OTA program's mirrors are still drawn by finger width, which is R15.

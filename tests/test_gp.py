@@ -60,11 +60,11 @@ def test_a_max_monomial_from_a_stored_model_matches_the_fit():
     data  = json.loads(MODEL.read_text())
     space = next(iter(data["subspaces"].values()))
     model = space["quantities"]["id"]
-    names = ["w1", "l1", "vgs1", "vds1", "nf1", "vsb_phi1"]
-    assert model["variables"] == ["w", "l", "vgs", "vds", "nf", "vsb_phi"]
+    names = ["wf1", "l1", "vgs1", "vds1", "vsb_phi1"]
+    assert model["variables"] == ["wf", "l", "vgs", "vds", "vsb_phi"]
     peak  = MaxMonomial.from_model(model, names)
     fit   = MaxAffine.from_dict({key: model[key] for key in ("exponents", "log_coefficients")})
-    point = {"w1": 4.0, "l1": 0.3, "vgs1": 0.45, "vds1": 0.9, "nf1": 2.0, "vsb_phi1": 1.0}
+    point = {"wf1": 2.0, "l1": 0.3, "vgs1": 0.45, "vds1": 0.9, "vsb_phi1": 1.0}
     logs  = np.log([[point[name] for name in names]])
 
     assert len(peak.pieces) == fit.pieces
@@ -375,20 +375,20 @@ def test_a_tie_without_a_push_keeps_the_current_piece():
 
 
 def stored_device(method=gp.SLSQP):
-    """Least current for 50 uS at Vds = 0.9 V in one stored nfet sub-space, and its Id model."""
+    """Least current for 50 uS at Vds = 0.9 V of one finger in one stored nfet sub-space,
+    and its Id model."""
     data    = json.loads(MODEL.read_text())
     space   = data["subspaces"]["l2.strong1"]
     models  = space["quantities"]
     program = Program(method)
-    w, l, vgs, vds, current, fingers, body = (program.variable(name) for name in
-                                               ("w", "l", "vgs", "vds", "id", "nf", "vsb_phi"))
+    w, l, vgs, vds, current, body = (program.variable(name) for name in
+                                     ("wf", "l", "vgs", "vds", "idf", "vsb_phi"))
     drain   = MaxMonomial.from_model(models["id"], models["id"]["variables"])
     program.minimise(current)
     program.at_most("gm_min", MaxMonomial.from_model(models["inv_gm"], models["inv_gm"]["variables"]), 1 / 50e-6)
-    program.bound("nf_fixed", fingers, low=4.0, high=4.0)
     program.bound("vsb_grounded", body, low=data["body_potential_v"], high=data["body_potential_v"])
     program.consistency("consistency", drain, current)
-    program.bound("w_range", w, low=0.42, high=60.0)
+    program.bound("w_range", w, low=0.42, high=4.0)
     program.bound("l_range", l, low=space["l_um"][0], high=space["l_um"][1])
     program.bound("ic", current * l / w / data["i0_a"], low=space["ic"][0], high=space["ic"][1])
     program.bound("vds_fixed", vds, low=0.9, high=0.9)
@@ -403,7 +403,7 @@ def settled_on_largest_piece(program, drain, solution):
     largest = math.log(drain.evaluate(solution.values))
     active  = drain.pieces[solution.active["consistency"]].evaluate(solution.values)
     assert math.log(active) >= largest - gp.TIE
-    assert drain.evaluate(solution.values) == pytest.approx(solution.values["id"], rel=1e-6)
+    assert drain.evaluate(solution.values) == pytest.approx(solution.values["idf"], rel=1e-6)
     assert solution.values["vds"] == pytest.approx(0.9, rel=1e-9)
 
 

@@ -6,32 +6,32 @@ The `ota` cell is sized by its geometric program for the least supply current at
 
 ## 1 Sized design
 
-The design below was solved by `gwaith-posy size ota` on commit dbf2b5a-dirty in 8 programs and 45.6 s, for the combination that the staged search on commit dbf2b5a chose. Finger counts are whole and sizes sit on the layout grid.
+The design below was solved by `gwaith-posy size ota` on commit 27048c5 in 13 programs and 185.0 s, for the combination that the staged search on commit dbf2b5a chose. Finger counts are whole and sizes sit on the layout grid.
 
 The table below gives every instance of the schematic.
 
 | instance | W (um) | L (um) | fingers | finger width (um) |
 |---|---|---|---|---|
-| M1 | 37.44 | 0.67 | 16 | 2.340 |
-| M2 | 37.44 | 0.67 | 16 | 2.340 |
-| M3 | 1.32 | 0.83 | 2 | 0.660 |
-| M4 | 1.32 | 0.83 | 2 | 0.660 |
-| M5 | 5.26 | 0.83 | 2 | 2.630 |
-| M6 | 5.26 | 0.83 | 2 | 2.630 |
-| M7 | 5.60 | 1.14 | 7 | 0.800 |
-| M8 | 5.60 | 1.14 | 7 | 0.800 |
-| M9 | 46.50 | 1.46 | 15 | 3.100 |
-| M10 | 3.79 | 1.46 | 1 | 3.790 |
+| M1 | 41.10 | 0.60 | 15 | 2.740 |
+| M2 | 41.10 | 0.60 | 15 | 2.740 |
+| M3 | 1.26 | 0.80 | 3 | 0.420 |
+| M4 | 1.26 | 0.80 | 3 | 0.420 |
+| M5 | 5.08 | 0.80 | 2 | 2.540 |
+| M6 | 5.08 | 0.80 | 2 | 2.540 |
+| M7 | 5.74 | 1.16 | 7 | 0.820 |
+| M8 | 5.74 | 1.16 | 7 | 0.820 |
+| M9 | 57.60 | 1.48 | 16 | 3.600 |
+| M10 | 2.27 | 1.48 | 1 | 2.270 |
 
 The bias and the totals of the design are given below. The supply current is that of the worst condition of section 2, and the systematic offset is the one of the last program.
 
 | quantity | value |
 |---|---|
-| IBIAS (uA) | 0.380 |
-| mirror ratio S = W5 / W3 | 3.985 |
-| gate area (um2) | 147.28 |
-| supply current (uA) | 17.403 |
-| systematic offset (mV) | -1.198 |
+| IBIAS (uA) | 0.200 |
+| mirror ratio S = W5 / W3 | 4.032 |
+| gate area (um2) | 161.39 |
+| supply current (uA) | 17.950 |
+| systematic offset (mV) | -1.178 |
 
 Each device group shares one sub-space box, given in the table below with its span of channel length and inversion coefficient.
 
@@ -42,76 +42,78 @@ Each device group shares one sub-space box, given in the table below with its sp
 | mirror | M7, M8 | l3.moderate1 | 1 to 2 | 0.1 to 1 |
 | tail | M9, M10 | l3.moderate1 | 1 to 2 | 0.1 to 1 |
 
-The program held the conditions tt, tt@1.62, ff_1v62_hot, sf_1v62_cold and ff_1v62_cold. The other 17 conditions were evaluated on the solved design alone.
+The program held the conditions tt, tt@1.62, ff_1v62_hot, ss_1v98_hot, fs_1v62_hot, sf_1v62_cold and fs_1v62_cold. The other 15 conditions were evaluated on the solved design alone.
 
 ## 2 Predicted figures
 
-The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit dbf2b5a-dirty. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
+The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit 27048c5. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
 
 | condition | VDD (V) | T (C) | in program | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | supply current (uA) | swing (V) | offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | yes | 46.79 | 24.71 | 65.03 | 15.756 |  |  |
-| tt_1v62_cold | 1.62 | -20 | no | 45.85 | 24.49 | 64.22 | 13.994 | 1.149 |  |
-| tt_1v62_hot | 1.62 | 85 | no | 45.20 | 21.88 | 65.84 | 15.828 | 1.055 |  |
-| tt_1v98_cold | 1.98 | -20 | no | 46.70 | 25.22 | 65.24 | 14.140 |  |  |
-| tt_1v98_hot | 1.98 | 85 | no | 46.20 | 22.68 | 66.32 | 16.130 |  |  |
-| ss_1v62_cold | 1.62 | -20 | no | 46.68 | 27.16 | 61.54 | 15.932 | 1.154 |  |
-| ss_1v62_hot | 1.62 | 85 | no | 45.48 | 23.64 | 63.46 | 17.218 | 1.029 |  |
-| ss_1v98_cold | 1.98 | -20 | no | 47.45 | 28.38 | 63.01 | 16.227 |  |  |
-| ss_1v98_hot | 1.98 | 85 | no | 46.40 | 24.22 | 64.39 | 17.403 |  |  |
-| ff_1v62_cold | 1.62 | -20 | yes | 46.55 | 23.49 | 66.41 | 13.388 | 1.173 |  |
-| ff_1v62_hot | 1.62 | 85 | yes | 45.36 | 21.47 | 67.96 | 15.693 | 1.032 |  |
-| ff_1v98_cold | 1.98 | -20 | no | 47.09 | 24.26 | 67.17 | 13.609 |  |  |
-| ff_1v98_hot | 1.98 | 85 | no | 46.46 | 22.15 | 68.39 | 16.058 |  |  |
-| sf_1v62_cold | 1.62 | -20 | yes | 46.48 | 25.74 | 60.81 | 15.108 | 1.155 |  |
-| sf_1v62_hot | 1.62 | 85 | no | 45.88 | 23.01 | 64.82 | 16.677 | 1.037 |  |
-| sf_1v98_cold | 1.98 | -20 | no | 47.13 | 27.60 | 64.93 | 15.425 |  |  |
-| sf_1v98_hot | 1.98 | 85 | no | 46.71 | 23.66 | 66.62 | 16.857 |  |  |
-| fs_1v62_cold | 1.62 | -20 | no | 46.18 | 23.95 | 64.13 | 13.949 | 1.163 |  |
-| fs_1v62_hot | 1.62 | 85 | no | 46.35 | 21.32 | 65.55 | 15.466 | 1.060 |  |
-| fs_1v98_cold | 1.98 | -20 | no | 47.18 | 25.06 | 64.42 | 14.296 |  |  |
-| fs_1v98_hot | 1.98 | 85 | no | 47.13 | 21.96 | 66.04 | 15.719 |  |  |
-| tt@1.62 | 1.62 | 27 | yes | 46.30 | 24.16 | 64.29 | 15.648 | 1.102 | 12.27 |
+| tt | 1.8 | 27 | yes | 46.91 | 24.54 | 66.80 | 15.398 |  |  |
+| tt_1v62_cold | 1.62 | -20 | no | 46.73 | 28.11 | 63.21 | 15.785 | 1.154 |  |
+| tt_1v62_hot | 1.62 | 85 | no | 45.82 | 21.36 | 67.05 | 15.350 | 1.067 |  |
+| tt_1v98_cold | 1.98 | -20 | no | 47.28 | 29.19 | 64.22 | 16.097 |  |  |
+| tt_1v98_hot | 1.98 | 85 | no | 46.29 | 21.78 | 67.93 | 15.578 |  |  |
+| ss_1v62_cold | 1.62 | -20 | no | 47.03 | 29.92 | 60.24 | 17.304 | 1.150 |  |
+| ss_1v62_hot | 1.62 | 85 | no | 45.47 | 25.05 | 62.75 | 17.649 | 1.038 |  |
+| ss_1v98_cold | 1.98 | -20 | no | 47.75 | 31.04 | 61.77 | 17.498 |  |  |
+| ss_1v98_hot | 1.98 | 85 | yes | 46.40 | 25.80 | 63.68 | 17.950 |  |  |
+| ff_1v62_cold | 1.62 | -20 | no | 46.79 | 25.84 | 67.03 | 14.347 | 1.173 |  |
+| ff_1v62_hot | 1.62 | 85 | yes | 45.66 | 21.81 | 68.58 | 15.492 | 1.054 |  |
+| ff_1v98_cold | 1.98 | -20 | no | 47.30 | 26.37 | 67.89 | 14.496 |  |  |
+| ff_1v98_hot | 1.98 | 85 | no | 46.52 | 21.90 | 69.39 | 15.512 |  |  |
+| sf_1v62_cold | 1.62 | -20 | yes | 46.49 | 27.75 | 63.13 | 16.233 | 1.143 |  |
+| sf_1v62_hot | 1.62 | 85 | no | 45.50 | 22.98 | 66.46 | 16.622 | 1.042 |  |
+| sf_1v98_cold | 1.98 | -20 | no | 47.18 | 29.32 | 65.72 | 16.576 |  |  |
+| sf_1v98_hot | 1.98 | 85 | no | 46.24 | 23.65 | 67.66 | 16.875 |  |  |
+| fs_1v62_cold | 1.62 | -20 | yes | 47.04 | 25.99 | 65.35 | 14.360 | 1.177 |  |
+| fs_1v62_hot | 1.62 | 85 | yes | 45.63 | 20.82 | 67.74 | 15.061 | 1.072 |  |
+| fs_1v98_cold | 1.98 | -20 | no | 47.53 | 26.85 | 65.92 | 14.645 |  |  |
+| fs_1v98_hot | 1.98 | 85 | no | 46.40 | 21.40 | 68.20 | 15.298 |  |  |
+| tt@1.62 | 1.62 | 27 | yes | 46.49 | 24.16 | 66.06 | 15.313 | 1.122 | 12.33 |
 
 The table below gives the worst value of each figure against the limit of the specification, over the conditions that hold its row. A row is binding where its margin is below 0.1 %. The offset margin is taken against the program's target of 12.2 mV, which a sigma from 40 samples meets at two standard errors.
 
 | row | limit | unit | worst | at | margin (%) | binding at |
 |---|---|---|---|---|---|---|
-| dc_gain | min 40 | dB | 45.20 | tt_1v62_hot | 81.95 | none |
-| gbw | min 20 | MHz | 21.32 | fs_1v62_hot | 6.58 | none |
-| phase_margin | min 60 | deg | 60.81 | sf_1v62_cold | 1.35 | none |
-| supply_current | max 60 | uA | 17.403 | ss_1v98_hot | 70.99 | none |
-| output_swing | min 0.9 | V | 1.029 | ss_1v62_hot | 14.31 | none |
-| offset_3sigma | max 15 | mV | 12.27 | tt@1.62 | -0.31 | tt@1.62 |
+| dc_gain | min 40 | dB | 45.47 | ss_1v62_hot | 87.81 | none |
+| gbw | min 20 | MHz | 20.82 | fs_1v62_hot | 4.09 | none |
+| phase_margin | min 60 | deg | 60.24 | ss_1v62_cold | 0.40 | none |
+| supply_current | max 60 | uA | 17.950 | ss_1v98_hot | 70.08 | none |
+| output_swing | min 0.9 | V | 1.038 | ss_1v62_hot | 15.35 | none |
+| offset_3sigma | max 15 | mV | 12.33 | tt@1.62 | -0.80 | tt@1.62 |
 
-The prediction misses offset_3sigma at tt@1.62 by 0.31 %. The corner iteration leaves a row met within 0.1 %.
+The prediction misses offset_3sigma at tt@1.62 by 0.80 %. The corner iteration leaves a row met within 0.1 %.
 
-The offset at tt@1.62 is three times sigma plus the systematic term, 11.08 mV plus 1.19 mV. Sigma of each matched pair, referred to the input, is given below.
+The offset at tt@1.62 is three times sigma plus the systematic term, 11.14 mV plus 1.19 mV. Sigma of each matched pair, referred to the input, is given below.
 
 | pair | sigma (mV) |
 |---|---|
-| M1 | 1.353 |
-| M3 | 2.792 |
-| M5 | 1.398 |
-| M7 | 1.436 |
-| all four in quadrature | 3.693 |
+| M1 | 1.364 |
+| M3 | 2.865 |
+| M5 | 1.427 |
+| M7 | 1.301 |
+| all four in quadrature | 3.714 |
 
-Of the program's own bounds (saturation and sub-space edges) the least margin is -5.16 %, that of ic_M7 at ss_1v98_hot.
+Of the program's own bounds (saturation and sub-space edges) the least margin is -5.66 %, that of ic_M7 at ss_1v98_hot.
 
 ## 3 Trade-offs
 
-The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the last program of the run on commit dbf2b5a-dirty, from its KKT multipliers. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 17.403 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
+The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the last program of the run on commit 27048c5, from its KKT multipliers. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 17.950 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
 
 | constraint | sensitivity | cost (nA) | meaning |
 |---|---|---|---|
-| `gbw@ff_1v62_hot` | -0.9504 | 165.4 | The unity-gain frequency at fast process, 1.62 V and 85 C sets gm1, and so the tail current. |
-| `offset_3sigma@tt@1.62` | -0.1737 | 30.2 | The 3-sigma offset at typical process, 1.62 V and 27 C sets the gate areas of the four matched pairs. The bound is the square of the target, so a 1 % tighter target costs about twice the figure given. |
-| `ratio` | -0.1115 | 19.4 | The mirror ratio S sits at its bound of the block file. |
-| `phase_margin@sf_1v62_cold` | -0.0713 | 12.4 | The phase margin at slow nfet and fast pfet, 1.62 V and -20 C holds the mirror poles at the gates of M3 and M5 and of M7 and M8 above the crossing, which limits the size of the loads and mirrors against their gm. The bound is the phase budget of 90 deg less the limit, so 1 % of it is 0.3 deg of phase margin. |
-| `ic_M9@sf_1v62_cold` | 0.0222 | 3.9 | M9 sits at an edge of the inversion-coefficient span of its sub-space at slow nfet and fast pfet, 1.62 V and -20 C, so the box limits the design there. |
-| `fingers_nf10` | 0.0192 | 3.3 | The finger count of M10 sits at its bound of the block file. |
-| `ic_M9@ff_1v62_cold` | 0.0147 | 2.6 | M9 sits at an edge of the inversion-coefficient span of its sub-space at fast process, 1.62 V and -20 C, so the box limits the design there. |
-| `fingers_nf1` | -0.0002 | 0.0 | The finger count of M1 and M2 sits at its bound of the block file. |
+| `gbw@fs_1v62_hot` | -0.9551 | 171.4 | The unity-gain frequency at fast nfet and slow pfet, 1.62 V and 85 C sets gm1, and so the tail current. |
+| `offset_3sigma@tt@1.62` | -0.2440 | 43.8 | The 3-sigma offset at typical process, 1.62 V and 27 C sets the gate areas of the four matched pairs. The bound is the square of the target, so a 1 % tighter target costs about twice the figure given. |
+| `phase_margin@sf_1v62_cold` | -0.0866 | 15.5 | The phase margin at slow nfet and fast pfet, 1.62 V and -20 C holds the mirror poles at the gates of M3 and M5 and of M7 and M8 above the crossing, which limits the size of the loads and mirrors against their gm. The bound is the phase budget of 90 deg less the limit, so 1 % of it is 0.3 deg of phase margin. |
+| `ratio` | -0.0575 | 10.3 | The mirror ratio S sits at its bound of the block file. |
+| `finger_width_w5` | -0.0418 | 7.5 | The finger width of M5 and M6 sits at the edge of the swept finger span. |
+| `fingers_nf9` | -0.0093 | 1.7 | The finger count of M9 sits at its bound of the block file. |
+| `fingers_nf10` | 0.0091 | 1.6 | The finger count of M10 sits at its bound of the block file. |
+| `ic_M7@ss_1v98_hot` | -0.0036 | 0.6 | M7 sits at an edge of the inversion-coefficient span of its sub-space at slow process, 1.98 V and 85 C, so the box limits the design there. |
+| `ibias` | 0.0025 | 0.5 | IBIAS sits at its bound of the block file. |
+| `ic_M9@fs_1v62_cold` | 0.0002 | 0.0 | M9 sits at an edge of the inversion-coefficient span of its sub-space at fast nfet and slow pfet, 1.62 V and -20 C, so the box limits the design there. |
 
 ## 4 Search
 
