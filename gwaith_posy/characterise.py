@@ -505,7 +505,7 @@ def _corner_argument(text):
     return text
 
 
-def _jobs_argument(text):
+def jobs_argument(text):
     try:
         jobs = int(text)
     except ValueError:
@@ -522,7 +522,7 @@ def main(argv=None):
     parser.add_argument("device", choices=DEVICES)
     parser.add_argument("--corner", required=True, type=_corner_argument,
                         help=f"one of {', '.join(CORNERS)}")
-    parser.add_argument("--jobs", type=_jobs_argument,
+    parser.add_argument("--jobs", type=jobs_argument,
                         help="most worker processes, one ngspice each (default: every usable core)")
     parser.add_argument("--out", type=Path,
                         help="sweep file (default: build/sweeps/DEVICE_CORNER.npz)")

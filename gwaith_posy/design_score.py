@@ -345,16 +345,6 @@ def _corners_argument(text):
     return corners
 
 
-def _jobs_argument(text):
-    try:
-        jobs = int(text)
-    except ValueError:
-        jobs = 0
-    if jobs < 1:
-        raise argparse.ArgumentTypeError(f"--jobs takes a whole number above 0, not {text!r}")
-    return jobs
-
-
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="gwaith-posy score",
@@ -363,7 +353,7 @@ def main(argv=None):
                         help="sizing file with an instances table (default: build/ota/sizing.json)")
     parser.add_argument("--corner", type=_corners_argument, default=list(characterise.CORNERS),
                         help=f"comma-separated corners (default: all of {', '.join(characterise.CORNERS)})")
-    parser.add_argument("--jobs", type=_jobs_argument, default=2,
+    parser.add_argument("--jobs", type=characterise.jobs_argument, default=2,
                         help="worker processes, one ngspice each (default: 2)")
     parser.add_argument("--models", type=Path, default=ROOT / "models",
                         help="folder of model files, which takes the score (default: models/)")

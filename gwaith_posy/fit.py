@@ -454,6 +454,17 @@ def collect(finished, models, empty):
     return len(finished)
 
 
+def stored(document, subspace, quantity):
+    """The stored model of QUANTITY in SUBSPACE: its entry, finger power and fit."""
+    try:
+        entry = document["subspaces"][subspace]["quantities"][quantity]
+        power = document["finger_power"][quantity]
+    except KeyError:
+        raise ModelError(f"no model of {quantity} in {subspace}") from None
+    return entry, power, maxaffine.MaxAffine.from_dict({key: entry[key]
+                                                         for key in ("exponents", "log_coefficients")})
+
+
 def per_finger(values):
     """The fit variables of a whole device: VALUES with w, id and nf of the
     device gain the finger width wf and the current per finger idf. Works
@@ -472,12 +483,7 @@ def predict(document, subspace, quantity, values):
     VALUES maps the device's total width w, finger count nf, current id,
     L and voltages to numbers, with Vsb given as vsb in volts.
     """
-    try:
-        entry = document["subspaces"][subspace]["quantities"][quantity]
-        power = document["finger_power"][quantity]
-    except KeyError:
-        raise ModelError(f"no model of {quantity} in {subspace}") from None
-    model = maxaffine.MaxAffine.from_dict({key: entry[key] for key in ("exponents", "log_coefficients")})
+    entry, power, model = stored(document, subspace, quantity)
     values = per_finger({**values, "vsb_phi": values.get("vsb", 0.0)
                          + document.get("body_potential_v", BODY_POTENTIAL)})
     missing = [name for name in entry["variables"] if name not in values]
@@ -493,12 +499,7 @@ def predict_points(document, subspace, quantity, columns, mask):
 
     COLUMNS are flat columns as points() gives them, 1/gm for inv_gm.
     """
-    try:
-        entry = document["subspaces"][subspace]["quantities"][quantity]
-        power = document["finger_power"][quantity]
-    except KeyError:
-        raise ModelError(f"no model of {quantity} in {subspace}") from None
-    model = maxaffine.MaxAffine.from_dict({key: entry[key] for key in ("exponents", "log_coefficients")})
+    entry, power, model = stored(document, subspace, quantity)
     log_inputs = np.column_stack([np.log(column(columns, name, mask)) for name in entry["variables"]])
     return np.exp(model.predict(log_inputs)) * columns["nf"][mask] ** power
 
