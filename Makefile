@@ -20,7 +20,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_NETLISTS  := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all ota mc icmr netlists layout views results models models-corners models-score ota-sizing size size-exhaustive benchmark test unit venv lock probes clean
+.PHONY: all ota mc icmr netlists layout views results models models-corners models-score ota-sizing devices size size-exhaustive benchmark test unit venv lock probes clean
 .DELETE_ON_ERROR:
 
 all: ota
@@ -63,6 +63,10 @@ SIZE_JOBS ?= 8
 # The committed combination of blocks/ota.toml, re-solved in CI
 ota-sizing: venv
 	$(GWAITH_POSY) size ota
+
+# Each sized transistor and mirror alone in ngspice at its predicted bias
+devices: venv
+	$(GWAITH_POSY) devices
 
 # Staged sub-space search, never run by CI; writes the choice into blocks/ota.toml
 size: venv
@@ -163,7 +167,7 @@ unit: venv netlists
 	$(PYTHON) -m pytest -q tests
 
 # Each stage prints its time, and the pending list is printed whatever the verdict.
-TEST_STAGES := venv netlists layout unit ota-sizing ota
+TEST_STAGES := venv netlists layout unit ota-sizing devices ota
 
 test:
 	@status=0; \

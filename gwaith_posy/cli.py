@@ -12,6 +12,7 @@ STAGES = (
     ("fit",          "gwaith_posy.fit",          "fit the sub-space max-monomial models of a device"),
     ("size",         "gwaith_posy.size",         "size a block by its geometric program"),
     ("score",        "gwaith_posy.design_score", "score the device models at a sized design's geometry"),
+    ("devices",      "gwaith_posy.device_check", "check the sized OTA's devices and mirrors against ngspice"),
 )
 
 

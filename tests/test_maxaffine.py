@@ -11,6 +11,7 @@ import pytest
 from scipy.optimize import minimize
 
 from gwaith_posy import maxaffine
+from gwaith_posy.device_check import pending_rows
 from gwaith_posy.maxaffine import FitError, MaxAffine
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -28,16 +29,6 @@ TABLE_CLS = {"function_2": 0.0434, "function_3": 0.0434}
 # ----------------------------------------------------------------------
 # Listed misses
 # ----------------------------------------------------------------------
-
-def pending_rows(path):
-    """Row names of a pending list, one a line, comments skipped."""
-    rows = set()
-    for line in Path(path).read_text().splitlines():
-        text = line.strip()
-        if text and not text.startswith("#"):
-            rows.add(text.split()[0])
-    return rows
-
 
 def judge(case, figure, bar, pending=PENDING):
     """Hold FIGURE to BAR, or to a miss while the case's row is pending."""

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gwaith_posy import characterise, fit, kit, maxaffine, ngspice, subspaces
+from gwaith_posy import characterise, fit, maxaffine, ngspice, subspaces
+from gwaith_posy.oppoint import operating_point
 
 ROOT   = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "models"
@@ -24,7 +25,6 @@ HELD_OUT_BIAS = {
 }
 CHECKED = {"nfet_01v8": ("id", "gm", "gds", "gmb", "cgg", "cdb", "csb"),
            "pfet_01v8": ("id", "gm", "gds", "cgg", "cdb", "csb")}
-STEP    = 1e-3
 
 # Largest error at the held-out point, beside the model's own reported
 # maximum. At this point the typical models of commit 78ec940 read the
@@ -42,43 +42,6 @@ SCALING       = 1e-3     # relative, of the current ratio to the count ratio
 # A fitted gmb this far from the slope of the terminal current fails,
 # well inside a factor of 2
 GMB_AGREEMENT = 0.15
-
-
-def operating_point(device, bias):
-    """ngspice's operating point and the slopes of the terminal current.
-
-    The nfet's source is lifted Vsb above its grounded bulk, as the input
-    pair's is, and gate and drain ride on it.
-    """
-    model = f"sky130_fd_pr__{device}"
-    sign = -1 if device.startswith("pfet") else 1
-    source = bias["vsb"]
-    shape = " ".join(f"{key}={value:.6g}" for key, value in characterise.diffusion(bias["w"], bias["nf"]).items())
-    lines = [f"* held-out point of {model}",
-             f"Vsource source 0 {sign * source}", "Vbulk bulk 0 0",
-             f"Vgate gate 0 {sign * (source + bias['vgs'])}", f"Vdrain drain 0 {sign * (source + bias['vds'])}",
-             f"Xdevice drain gate source bulk {model} L={bias['l']} W={bias['w']} nf={bias['nf']} {shape}",
-             ".control", "op"]
-    for term in characterise.OPERATING:
-        lines += [f"let {term} = {kit.device_quantity('xdevice', model, term)}", f"print {term}"]
-    # terminal slopes, as the fit takes them, by steps of 1 mV
-    slopes = []
-    for name, value in (("Vgate", source + bias["vgs"]), ("Vdrain", source + bias["vds"]), ("Vbulk", 0.0)):
-        for side, offset in (("up", STEP), ("down", -STEP)):
-            lines += [f"alter {name} dc={sign * (value + offset)}", "op",
-                      f"let {name.lower()}_{side} = abs(i(Vdrain))", f"print {name.lower()}_{side}"]
-            slopes.append(f"{name.lower()}_{side}")
-        lines.append(f"alter {name} dc={sign * value}")
-    lines += [".endc", ".end"]
-    values = ngspice.run("\n".join(lines) + "\n", (*characterise.OPERATING, *slopes),
-                         name=f"held_{device}").figures
-    found = characterise.compose(values)
-    found["id"] = abs(found["id"])
-    found["gm_inner"] = found["gm"]
-    found["gm"] = (values["vgate_up"] - values["vgate_down"]) / (2 * STEP)
-    found["gds"] = (values["vdrain_up"] - values["vdrain_down"]) / (2 * STEP)
-    found["gmb"] = (values["vbulk_up"] - values["vbulk_down"]) / (2 * STEP)
-    return found
 
 
 def drain_currents(device, shapes, vgs, vds):
@@ -110,7 +73,8 @@ def model_at(document, bias, current):
 
 @pytest.fixture(scope="module")
 def held_out_points():
-    return {device: operating_point(device, bias) for device, bias in HELD_OUT_BIAS.items()}
+    return {device: operating_point(device, bias, name=f"held_{device}")
+            for device, bias in HELD_OUT_BIAS.items()}
 
 
 # The nfet's id at its held-out point, a held-out length on a held-out
