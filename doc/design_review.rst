@@ -201,7 +201,7 @@ The third turn of the plan review raised nine findings (R15 to R23), of which R1
      - The mirrors are drawn by finger width (M3 2 x 0.66 um, M5 2 x 2.63 um), so the kit's current gain is 2.0 where the program predicts 2.46, and the design misses the gbw row in ngspice.
      - high
      - The devices of a mirror share one finger width and one L, each ratio is a ratio of finger counts, and rounding is followed by a pinned solve.
-     - ``gwaith-posy devices``, a CI stage after the sizing, simulates each sized transistor and each mirror alone at its predicted bias. On the design sized on commit 27048c5 with the per-finger models, the M5 mirror (three fingers of 0.42 um against two of 2.54 um) gives a current gain of 1.610 where the program predicts 2.055, listed as ``gwaith:devices:ota.mirror_M5.gain``. The program repair is not built yet.
+     - ``gwaith-posy devices``, a CI stage after the sizing, simulates each sized transistor and each mirror alone at its predicted bias. On the design sized on commit 27048c5 with the per-finger models, the M5 mirror (three fingers of 0.42 um against two of 2.54 um) gives a current gain of 1.610 where the program predicts 2.055, listed as ``gwaith:cases:ota_devices.mirror_M5.gain``. The program repair is not built yet.
    * - R16
      - M6 and M7 are in series but carry their own currents, which differ by 4.0 to 6.8 % at every condition.
      - medium

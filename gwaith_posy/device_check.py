@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_SIZING  = ROOT / "build" / "ota" / "sizing.json"
 DEFAULT_REPORT  = ROOT / "build" / "ota" / "devices.md"
 DEFAULT_PENDING = ROOT / "signoff" / "pending"
-PREFIX          = "gwaith:devices:ota."
+PREFIX          = "gwaith:cases:ota_devices."
 
 QUANTITIES = ("id", "gm", "gds", "cdb")
 

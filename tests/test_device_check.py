@@ -64,8 +64,8 @@ def test_the_error_is_ngspice_over_the_prediction_less_one():
     found = Figure("M5", "gds", predicted=2e-7, simulated=2.5e-7)
 
     assert found.error == pytest.approx(0.25)
-    assert found.row == "gwaith:devices:ota.M5.gds"
-    assert Figure("mirror_M5", "gain", 2.0, 1.6).row == "gwaith:devices:ota.mirror_M5.gain"
+    assert found.row == "gwaith:cases:ota_devices.M5.gds"
+    assert Figure("mirror_M5", "gain", 2.0, 1.6).row == "gwaith:cases:ota_devices.mirror_M5.gain"
 
 
 # ----------------------------------------------------------------------
@@ -102,16 +102,16 @@ def test_a_listed_row_that_is_met_fails(figures):
 
 
 def test_a_listed_row_that_names_no_figure_fails():
-    _, failures = judge([MET], {"gwaith:devices:ota.M2.gds"})
+    _, failures = judge([MET], {"gwaith:cases:ota_devices.M2.gds"})
 
-    assert failures == ["gwaith:devices:ota.M2.gds is on the pending list, but the check has no such figure"]
+    assert failures == ["gwaith:cases:ota_devices.M2.gds is on the pending list, but the check has no such figure"]
 
 
 def test_the_pending_list_gives_the_first_word_of_each_row(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("# heading\n\ngwaith:devices:ota.M3.gds   the reason\n  gwaith:other:row\n")
+    path.write_text("# heading\n\ngwaith:cases:ota_devices.M3.gds   the reason\n  gwaith:other:row\n")
 
-    assert device_check.pending_rows(path) == {"gwaith:devices:ota.M3.gds", "gwaith:other:row"}
+    assert device_check.pending_rows(path) == {"gwaith:cases:ota_devices.M3.gds", "gwaith:other:row"}
 
 
 # ----------------------------------------------------------------------
