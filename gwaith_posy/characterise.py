@@ -382,6 +382,31 @@ def usable_cores():
         return os.cpu_count() or 1
 
 
+def one_at_a_time(calls, workers):
+    """Run (function, arguments) CALLS on WORKERS processes, yielding (index, result) as each ends.
+
+    Calls are handed out one at a time, so that a failure leaves no queued
+    deck to run before the command stops.
+    """
+    waiting = iter(enumerate(calls))
+    running = {}
+
+    def hand_out(pool):
+        for index, (function, arguments) in waiting:
+            running[pool.submit(function, *arguments)] = index
+            return
+
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for _ in range(workers):
+            hand_out(pool)
+        while running:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                index = running.pop(future)
+                yield index, future.result()
+                hand_out(pool)
+
+
 def characterise(device, corner, grid=None, jobs=None, out=None, command=""):
     """Sweep DEVICE at CORNER and write the sweep file; return a summary."""
     start = time.monotonic()
@@ -396,29 +421,12 @@ def characterise(device, corner, grid=None, jobs=None, out=None, command=""):
 
     decks = len(grid.lengths)
     workers = max(1, min(jobs or usable_cores(), usable_cores(), decks))
-    waiting = iter(enumerate(grid.lengths))
-    running = {}
     results = {}
-
-    # Decks are handed out one at a time, so that a failure leaves no
-    # queued deck to run before the command stops.
-    def hand_out(pool):
-        for index, length in waiting:
-            running[pool.submit(sweep_length, device, corner, length, grid)] = index
-            return
-
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        for _ in range(workers):
-            hand_out(pool)
-        while running:
-            done, _ = wait(running, return_when=FIRST_COMPLETED)
-            for future in done:
-                index = running.pop(future)
-                results[index] = future.result()
-                print(f"characterise {device} {corner}: L {grid.lengths[index]:g} um done, "
-                      f"{len(results)} of {decks} decks, {results[index][2]:.1f} s",
-                      file=sys.stderr, flush=True)
-                hand_out(pool)
+    calls = [(sweep_length, (device, corner, length, grid)) for length in grid.lengths]
+    for index, result in one_at_a_time(calls, workers):
+        results[index] = result
+        print(f"characterise {device} {corner}: L {grid.lengths[index]:g} um done, "
+              f"{len(results)} of {decks} decks, {result[2]:.1f} s", file=sys.stderr, flush=True)
 
     ordered = [results[index] for index in range(decks)]
     arrays = {name: np.concatenate([quantities[name] for quantities, _, _ in ordered])

@@ -11,7 +11,6 @@ import re
 import shlex
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -257,28 +256,15 @@ def score(design_path, corners, jobs, models_folder, command):
 
     decks = decks_of(geometries, corners)
     workers = max(1, min(jobs, len(decks)))
-    waiting = iter(enumerate(decks))
-    running, results = {}, {}
-
-    def hand_out(pool):
-        for index, (corner, device, _, grid) in waiting:
-            running[pool.submit(characterise.sweep_length, device, corner, grid.lengths[0], grid)] = index
-            return
-
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        for _ in range(workers):
-            hand_out(pool)
-        while running:
-            done, _ = wait(running, return_when=FIRST_COMPLETED)
-            for future in done:
-                index = running.pop(future)
-                quantities, raised, seconds = future.result()
-                corner, device, chosen, grid = decks[index]
-                results[index] = (score_deck(documents[device, corner], device, chosen, grid,
-                                             quantities, raised), seconds)
-                print(f"score {corner}: {device} at L {grid.lengths[0]:g} um done, {len(results)} of "
-                      f"{len(decks)} decks, {seconds:.1f} s", file=sys.stderr, flush=True)
-                hand_out(pool)
+    results = {}
+    calls = [(characterise.sweep_length, (device, corner, grid.lengths[0], grid))
+             for corner, device, _, grid in decks]
+    for index, (quantities, raised, seconds) in characterise.one_at_a_time(calls, workers):
+        corner, device, chosen, grid = decks[index]
+        results[index] = (score_deck(documents[device, corner], device, chosen, grid, quantities, raised),
+                          seconds)
+        print(f"score {corner}: {device} at L {grid.lengths[0]:g} um done, {len(results)} of "
+              f"{len(decks)} decks, {seconds:.1f} s", file=sys.stderr, flush=True)
 
     by_corner = {corner: {"models": {device: {"file": fit.model_path(device, corner).name,
                                               "sha256": digests[device, corner]} for device in types},
