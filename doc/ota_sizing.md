@@ -144,7 +144,19 @@ The table below sets the search beside the full enumeration of thesis section 5.
 |---|---|---|---|---|
 | thesis section 5.1 | 1,536 | 300 | 460,800 (128 h) | 1 |
 | staged search, commit dbf2b5a | 398 | 15.06 | 5,994.3 | 8 |
+| exhaustive, commit 958f975 | 384 | 43.49 | 16,700.9 | 8 |
 
 The staged search ran on 8 cores, and its wall time on 2 cores was not measured.
 
-The exhaustive enumeration of every searched combination was not run, so the staged choice has not been checked against it.
+The exhaustive enumeration as `gwaith-posy size ota --search exhaustive --jobs 8` solved 384 programs in 16,700.9 s and chose input=l2.weak load=l2.moderate2 mirror=l3.moderate1 tail=l3.moderate1 at 16.191 uA. This is the staged choice.
+
+The table below sets the results of the exhaustive enumeration, with corner iteration over every condition, beside those of the typical stage of the staged search, which holds the typical conditions alone. The wall time is that of the whole run.
+
+| run | combinations | feasible | certified conflict | row missed at a condition | undecided | wall time (s) |
+|---|---|---|---|---|---|---|
+| staged search, typical stage | 384 | 285 | 75 | 18 | 6 | 5,994.3 |
+| exhaustive enumeration | 384 | 173 | 183 | 7 | 21 | 16,700.9 |
+
+The exhaustive enumeration left 21 combinations undecided.
+
+The exhaustive enumeration ran on 8 cores, and its wall time on 2 cores was not measured.
