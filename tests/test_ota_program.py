@@ -63,23 +63,91 @@ def test_a_mirror_output_carries_its_own_current(slow):
     block, sizing = slow
     state, points, value = values(block, sizing.design, SLOW)
 
-    # M6 sits at VDD - OUT and M5 at VDD - Vgs8, unlike their diode M3
-    assert abs(points["M6"]["vds"] - state["vsg3"]) > 0.05
+    # M6 sits at VDD - OUT and M5 at VDD - Vgs8, unlike their diodes
+    assert abs(points["M6"]["vds"] - state["vsg4"]) > 0.05
     assert state["i6"] == pytest.approx(value("M6", "id"), rel=1e-9)
     assert state["i5"] == pytest.approx(value("M5", "id"), rel=1e-9)
-    assert state["i7"] == pytest.approx(value("M7", "id"), rel=1e-9)
     assert abs(state["i6"] / state["i5"] - 1) > 1e-4
+
+
+# ----------------------------------------------------------------------
+# R16 one current per series branch
+# ----------------------------------------------------------------------
+
+def test_each_series_branch_carries_one_current(slow):
+    block, sizing = slow
+    state, _, value = values(block, sizing.design, SLOW)
+    for devices, current in ((("M1", "M3"), "i1"), (("M2", "M4"), "i2"),
+                             (("M5", "M8"), "i5"), (("M6", "M7"), "i6")):
+        for device in devices:
+            assert value(device, "id") == pytest.approx(state[current], rel=1e-5), device
+    assert state["i1"] + state["i2"] == pytest.approx(value("M9", "id"), rel=1e-5)
+
+    # The halves differ, so the pair takes a systematic offset
+    assert abs(state["i2"] / state["i1"] - 1) > 1e-3
+
+
+def test_the_program_holds_one_current_in_m6_and_m7(slow):
+    block, sizing = slow
+    names = ota.typical_names(block)
+    points = {name: block.start_point(sizing.design, block.conditions[name]) for name in names}
+    program = block.program(names, points, sizing.design)
+    for name in names:
+        assert f"i7@{name}" not in program.variables
+        for device in ("M6", "M7"):
+            current = program.constraints[f"id_{device}@{name}"].current
+            assert dict(current.exponents) == {f"i6@{name}": 1.0}, device
+
+
+def balanced_offset(block, design, name):
+    """Systematic offset from the symmetric half circuit, a second calculation.
+
+    Both halves carry half the tail current at the solved tail voltage.
+    The difference of I(M6) and I(M7) there, over the transconductance
+    from the input to OUT, is the input that holds OUT at the common mode.
+    """
+    from scipy.optimize import brentq
+    condition = block.conditions[name]
+    state = block.operating_point(design, condition)
+    vdd, vout = condition.vdd, block.vout
+
+    def current(device, vgs, vds):
+        return block.model(device, condition.corner, "id", design, {"vgs": vgs, "vds": vds},
+                           program=False)
+
+    half = 0.5 * state["i9"]
+    vsg = brentq(lambda v: math.log(current("M3", v, v) / half), 0.4, 1.8, xtol=1e-9)
+    vgs8 = brentq(lambda v: math.log(current("M8", v, v) / current("M5", vsg, vdd - v)), 0.2,
+                  vdd - 0.01, xtol=1e-9)
+    difference = current("M6", vsg, vdd - vout) - current("M7", vgs8, vout)
+    gm1 = 1 / block.model("M1", condition.corner, "inv_gm", design,
+                          {"vgs": state["vgs1"], "vds": state["vds1"], "id": half,
+                           "vsb_phi": state["vsb1"]}, program=False)
+    gm3 = block.model("M3", condition.corner, "gm", design, {"vgs": vsg, "vds": vsg, "id": half},
+                      program=False)
+    gm6 = block.model("M6", condition.corner, "gm", design,
+                      {"vgs": vsg, "vds": vdd - vout, "id": state["i6"]}, program=False)
+    return -difference / (gm1 * gm6 / gm3)
+
+
+def test_the_systematic_offset_meets_the_balanced_half_circuit(slow):
+    block, sizing = slow
+    for name in ("tt@1.62", SLOW):
+        state = block.operating_point(sizing.design, block.conditions[name])
+        offset = state["vgs2"] - state["vgs1"]
+        assert abs(offset) > 1e-4
+        assert offset == pytest.approx(balanced_offset(block, sizing.design, name), rel=0.25), name
 
 
 # ----------------------------------------------------------------------
 # R2 gain
 # ----------------------------------------------------------------------
 
-def test_the_gain_is_gm1_over_gm3_times_gm6_over_the_output_conductance(slow):
+def test_the_gain_is_gm2_over_gm4_times_gm6_over_the_output_conductance(slow):
     block, sizing = slow
     _, _, value = values(block, sizing.design, ota.TYPICAL)
-    gm1, gm3, gm6 = 1 / value("M1", "inv_gm"), value("M3", "gm"), 1 / value("M6", "inv_gm")
-    hand = gm1 / gm3 * gm6 / (value("M6", "gds") + value("M7", "gds"))
+    gm2, gm4, gm6 = 1 / value("M2", "inv_gm"), value("M4", "gm"), 1 / value("M6", "inv_gm")
+    hand = gm2 / gm4 * gm6 / (value("M6", "gds") + value("M7", "gds"))
     figures = sizing.evaluations[ota.TYPICAL].figures
     assert figures["gain"] == pytest.approx(hand, rel=1e-9)
 
@@ -90,14 +158,21 @@ def test_the_gain_is_gm1_over_gm3_times_gm6_over_the_output_conductance(slow):
     assert ratio == pytest.approx(2 * math.pi * output / (value("M6", "gds") + value("M7", "gds")),
                                   rel=1e-9)
 
+    # The mirrored half M1, M3, M5, M8, M7 gives nearly the same transfer
+    mirrored = value("M1", "gm") * value("M5", "gm") * value("M7", "gm") / (
+        value("M3", "gm") * value("M8", "gm"))
+    direct = value("M2", "gm") * value("M6", "gm") / value("M4", "gm")
+    assert figures["path_ratio"] == pytest.approx(mirrored / direct, rel=1e-9)
+    assert abs(figures["path_ratio"] - 1) < 0.05
+
 
 # ----------------------------------------------------------------------
 # R3 and R10 poles, zero and phase
 # ----------------------------------------------------------------------
 
 def capacitances(block, value):
-    node_a = (value("M3", "cgg") + value("M5", "cgg") + value("M3", "cdb")
-              + value("M1", "cdb") + value("M1", "cgd"))
+    node_a = (value("M4", "cgg") + value("M6", "cgg") + value("M4", "cdb")
+              + value("M2", "cdb") + value("M2", "cgd"))
     node_c = (value("M8", "cgg") + value("M7", "cgg") + value("M7", "cgd")
               + value("M8", "cdb") + value("M5", "cdb") + value("M5", "cgd"))
     return node_a, node_c
@@ -108,11 +183,11 @@ def test_the_pole_ratios_and_the_unity_gain_bound_meet_a_hand_calculation(slow):
     _, _, value = values(block, sizing.design, ota.TYPICAL)
     figures = sizing.evaluations[ota.TYPICAL].figures
     node_a, node_c = capacitances(block, value)
-    gm1, gm6, inv_gm3 = value("M1", "gm"), value("M6", "gm"), value("M3", "inv_gm")
+    gm2, gm6, inv_gm4 = value("M2", "gm"), value("M6", "gm"), value("M4", "inv_gm")
 
     # Upper bound of the product at Cout = CL over each pole
-    product = gm1 * gm6 * inv_gm3 / (2 * math.pi * block.facts.load)
-    x2 = product * 2 * math.pi * node_a * inv_gm3
+    product = gm2 * gm6 * inv_gm4 / (2 * math.pi * block.facts.load)
+    x2 = product * 2 * math.pi * node_a * inv_gm4
     x3 = product * 2 * math.pi * node_c * value("M8", "inv_gm")
     assert figures["ratio_x2"] == pytest.approx(x2, rel=1e-6)
     assert figures["ratio_x3"] == pytest.approx(x3, rel=1e-6)
@@ -156,7 +231,7 @@ def test_the_offset_sums_four_pairs_and_the_systematic_term(slow):
     design = sizing.design
     gm1, gm3, gm6 = 1 / value("M1", "inv_gm"), value("M3", "gm"), 1 / value("M6", "inv_gm")
     transfer = gm1 * gm6 / gm3
-    half = 0.5 * state["i9"]
+    half = state["i1"]
 
     def pair(kind, area, gain, current):
         a_vt, a_beta = block.models.mismatch(kind)
@@ -166,19 +241,16 @@ def test_the_offset_sums_four_pairs_and_the_systematic_term(slow):
              "M3": pair(ota.PFET, design["w3"] * design["l3"], gm3 / gm1, half / gm1),
              "M5": pair(ota.PFET, design["w5"] * design["l3"], gm3 / gm1, state["i6"] / transfer),
              "M7": pair(ota.NFET, design["w7"] * design["l7"], value("M7", "gm") / transfer,
-                        state["i7"] / transfer)}
+                        state["i6"] / transfer)}
     sigma = math.sqrt(sum(pairs.values()))
     assert figures["sigma"] == pytest.approx(sigma, rel=1e-9)
     for device, term in pairs.items():
         assert math.sqrt(sum(pairs.values()) - term) < sigma * 0.995, device
 
-    vdd = block.conditions[name].vdd
-    imbalance = (value("M6", "gds") * (vdd - block.vout - state["vsg3"])
-                 - value("M5", "gds") * (state["vsd5"] - state["vsg3"])
-                 - value("M7", "gds") * (block.vout - state["vgs8"]))
-    assert figures["systematic"] == pytest.approx(imbalance / transfer, rel=1e-9)
+    systematic = state["vgs2"] - state["vgs1"]
+    assert figures["systematic"] == pytest.approx(systematic, rel=1e-9)
     assert abs(figures["systematic"]) > 1e-5
-    assert figures["offset"] == pytest.approx(3 * sigma + abs(imbalance / transfer), rel=1e-9)
+    assert figures["offset"] == pytest.approx(3 * sigma + abs(systematic), rel=1e-9)
     assert figures["offset"] <= ota.offset_target(block.rows["offset_3sigma"]) * (1 + ota.SLACK)
 
 
@@ -242,3 +314,51 @@ def test_the_input_pair_body_bias_is_held_to_the_swept_planes(slow):
     for name in names:
         bound = program.constraints[f"vsb1@{name}"]
         assert (bound.low, bound.high) == pytest.approx((max(low, least), min(high, most)))
+
+
+# ----------------------------------------------------------------------
+# R15 mirrors drawn by finger count
+# ----------------------------------------------------------------------
+
+def test_the_program_holds_each_mirror_at_one_finger_width(slow):
+    block, sizing = slow
+    design = sizing.design
+    assert design["w5"] / design["nf5"] == pytest.approx(design["w3"] / design["nf3"], rel=1e-5)
+    assert design["w9"] / design["nf9"] == pytest.approx(design["w10"] / design["nf10"], rel=1e-5)
+    assert design["s"] == pytest.approx(design["nf5"] / design["nf3"], rel=1e-5)
+
+
+def test_rounding_keeps_whole_counts_and_one_finger_width_per_mirror(loaded):
+    block = ota.Block(*loaded, COMBINATION)
+    design = {"w1": 20.3, "l1": 0.604, "nf1": 7.6, "w3": 2.14, "l3": 0.956, "nf3": 2.4,
+              "w5": 5.325, "nf5": 6.0, "w7": 6.1, "l7": 1.333, "nf7": 3.5, "w9": 30.2,
+              "nf9": 15.2, "w10": 1.987, "nf10": 1.0, "l9": 1.5, "s": 2.5, "ibias": 3.3e-7}
+    counts = ota.whole_counts(block, design)
+    assert counts == {"nf1": 8.0, "nf3": 2.0, "nf5": 6.0, "nf7": 4.0, "nf9": 15.0, "nf10": 1.0}
+
+    # Widths follow the diode's finger width, rounded once on the grid
+    drawn = ota.on_grid(block, {**design, **counts})
+    assert "ibias" not in drawn
+    assert drawn["w3"] == pytest.approx(2 * 1.07) and drawn["w5"] == pytest.approx(6 * 1.07)
+    assert drawn["w10"] == pytest.approx(1.99) and drawn["w9"] == pytest.approx(15 * 1.99)
+    assert drawn["s"] == pytest.approx(3.0)
+    assert (drawn["l1"], drawn["l3"], drawn["l7"]) == pytest.approx((0.6, 0.96, 1.33))
+
+
+def test_a_count_past_its_span_is_held_to_the_span(loaded):
+    block = ota.Block(*loaded, COMBINATION)
+    low, high = block.facts.bounds["fingers"]
+    design = {name: 1.0 for name in ota.SIZES}
+    design.update(nf1=high + 0.7, nf3=0.3)
+    counts = ota.whole_counts(block, design)
+    assert counts["nf1"] == high and counts["nf3"] == low
+
+
+def test_only_sizes_can_be_pinned(slow):
+    block, sizing = slow
+    names = ota.typical_names(block)
+    points = {name: block.start_point(sizing.design, block.conditions[name]) for name in names}
+    with pytest.raises(ota.BlockError, match="ibias"):
+        block.program(names, points, sizing.design, pinned={"ibias": 3e-7})
+    program = block.program(names, points, sizing.design, pinned={"nf3": 2.0, "nf5": 6.0})
+    assert "nf3" not in program.variables and "w3" in program.variables

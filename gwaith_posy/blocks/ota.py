@@ -36,19 +36,34 @@ DEVICES = {
     "M10": (NFET, "w10", "l9", "nf10"),
 }
 
+# M2 and M4 carry their own bias, because one current runs through M6
+# and M7, so the two halves differ by the systematic imbalance
+SIZED = {**DEVICES, "M2": DEVICES["M1"], "M4": DEVICES["M3"]}
+TWINS = {"M2": "M1", "M4": "M3"}
+
 # Instances of each sized device in the schematic
 INSTANCES = {"M1": ("M1", "M2"), "M3": ("M3", "M4"), "M5": ("M5", "M6"),
              "M7": ("M7", "M8"), "M9": ("M9",), "M10": ("M10",)}
 
-# Node voltages of one condition. The sources of M1 and M2 sit at the
-# tail, so their body term vsb1 is Vtail plus the fit's surface potential.
-STATE = ("vgs10", "vtail", "i9", "vgs1", "vds1", "vsb1", "vsg3", "i5", "vsd5", "vgs8", "i6", "i7")
+# Node values of one condition. The bench holds OUT at the input common
+# mode in unity feedback, and OUT is M1's gate (INN), so M2's gate (INP)
+# is a result and vgs2 - vgs1 is the systematic offset. The sources of
+# M1 and M2 sit at the tail, so their body term vsb1 is Vtail plus the
+# fit's surface potential. M6 and M7 carry the one current i6.
+STATE = ("vgs10", "vtail", "i9", "i1", "i2", "vgs1", "vgs2", "vds1", "vds2", "vsb1",
+         "vsg3", "vsg4", "i5", "vsd5", "vgs8", "i6")
 EDGES = ("v7lo", "i7lo", "v6hi", "i6hi")
 
 # Gate voltages held to the swept span of their device's fits
-GATES = {"vgs10": "nfet_gate_v", "vgs1": "nfet_gate_v", "vgs8": "nfet_gate_v", "vsg3": "pfet_gate_v"}
+GATES = {"vgs10": "nfet_gate_v", "vgs1": "nfet_gate_v", "vgs2": "nfet_gate_v",
+         "vgs8": "nfet_gate_v", "vsg3": "pfet_gate_v", "vsg4": "pfet_gate_v"}
+
+# Devices held in saturation with margin
+SATURATED = ("M1", "M2", "M5", "M6", "M7", "M9")
 
 SCAN         = 40        # steps of the first scan of a root with an unsafe far end
+INNER_SCAN   = 8         # steps of a root searched inside the current split
+SPLIT_SPAN   = 1e-3      # least i1 of the split search, over the tail's current
 SLACK        = 1e-3      # relative violation of an evaluated row that leaves it met
 ROOT_SPAN    = 1e-6      # V, narrowest bracket of a root search
 ANGLE        = 180.0 / math.pi
@@ -56,6 +71,14 @@ ANGLE        = 180.0 / math.pi
 
 class BlockError(RuntimeError):
     """The block's facts, limits or models cannot be used."""
+
+
+class Unreached(BlockError):
+    """A root search found no crossing; SIDE is the sign of its function throughout."""
+
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
 
 
 # ----------------------------------------------------------------------
@@ -385,25 +408,27 @@ def terminals(state, vdd, vout, body):
     """Vgs, Vds, Id and Vsb + 2phiF of every device from one condition's node values.
 
     STATE maps the names of STATE to monomials in a program or to numbers
-    in an evaluation. The half-circuit currents follow from the tail.
+    in an evaluation. Each series branch carries one current: M1 and M3
+    carry i1, M2 and M4 i2, M5 and M8 i5, and M6 and M7 i6.
     """
-    half = 0.5 * state["i9"]
     grounded = body
     return {
         "M10": {"vgs": state["vgs10"], "vds": state["vgs10"], "id": state["ibias"], "vsb_phi": grounded},
         "M9":  {"vgs": state["vgs10"], "vds": state["vtail"], "id": state["i9"],    "vsb_phi": grounded},
-        "M1":  {"vgs": state["vgs1"],  "vds": state["vds1"],  "id": half,           "vsb_phi": state["vsb1"]},
-        "M3":  {"vgs": state["vsg3"],  "vds": state["vsg3"],  "id": half},
+        "M1":  {"vgs": state["vgs1"],  "vds": state["vds1"],  "id": state["i1"],    "vsb_phi": state["vsb1"]},
+        "M2":  {"vgs": state["vgs2"],  "vds": state["vds2"],  "id": state["i2"],    "vsb_phi": state["vsb1"]},
+        "M3":  {"vgs": state["vsg3"],  "vds": state["vsg3"],  "id": state["i1"]},
+        "M4":  {"vgs": state["vsg4"],  "vds": state["vsg4"],  "id": state["i2"]},
         "M5":  {"vgs": state["vsg3"],  "vds": state["vsd5"],  "id": state["i5"]},
-        "M6":  {"vgs": state["vsg3"],  "vds": vdd - vout,     "id": state["i6"]},
+        "M6":  {"vgs": state["vsg4"],  "vds": vdd - vout,     "id": state["i6"]},
         "M8":  {"vgs": state["vgs8"],  "vds": state["vgs8"],  "id": state["i5"],    "vsb_phi": grounded},
-        "M7":  {"vgs": state["vgs8"],  "vds": vout,           "id": state["i7"],    "vsb_phi": grounded},
+        "M7":  {"vgs": state["vgs8"],  "vds": vout,           "id": state["i6"],    "vsb_phi": grounded},
     }
 
 
 def inputs_of(device, sizes, point):
     """Model inputs of DEVICE from the size values and its terminal values."""
-    _, width, length, fingers = DEVICES[device]
+    _, width, length, fingers = SIZED[device]
     values = {"w": sizes[width], "l": sizes[length], "nf": sizes[fingers]}
     values.update(point)
     return values
@@ -459,11 +484,12 @@ class Block:
         for group, box in combination.items():
             if box not in known:
                 raise BlockError(f"group {group} names an unknown sub-space {box}")
-        self.boxes  = {device: known[box_of(facts, combination, device)] for device in DEVICES}
+        self.boxes  = {device: known[box_of(facts, combination, TWINS.get(device, device))]
+                       for device in SIZED}
         self.vout   = facts.input_cm
 
     def model(self, device, corner, quantity, sizes, point, program=True):
-        kind = DEVICES[device][0]
+        kind = SIZED[device][0]
         values = inputs_of(device, sizes, point)
         box = self.boxes[device].name
         if program:
@@ -480,32 +506,50 @@ class Block:
         POINTS holds the node values of each condition at the last design,
         where the supply sums are condensed, and DESIGN the sizes there,
         which with POINTS give every variable its start. PINNED maps size
-        variables to fixed values, for a re-solve with whole finger counts.
+        variables to fixed values, which enter the program as constants.
         """
         facts, bounds = self.facts, self.facts.bounds
         program = Program(gp.INTERIOR)
         pinned = pinned or {}
+        unknown = sorted(name for name in pinned if name not in SIZES or name == "ibias")
+        if unknown:
+            raise BlockError(f"only sizes can be pinned, not {', '.join(unknown)}")
 
-        # Sizes
-        sizes = {name: program.variable(name, design[name]) for name in SIZES}
+        # Sizes, each a variable or a pinned constant
+        sizes = {name: float(pinned[name]) if name in pinned else program.variable(name, design[name])
+                 for name in SIZES}
+        free = {name for name in SIZES if name not in pinned}
+
+        def bound(label, expression, low, high):
+            if isinstance(expression, Monomial) and expression.exponents:
+                program.bound(label, expression, low=low, high=high)
+
+        def equal(label, lhs, rhs):
+            if any(isinstance(side, Monomial) and side.exponents for side in (lhs, rhs)):
+                program.equal(label, lhs, rhs)
+
         bounded = set()
         least, most = self.models.fingers
         for device, (kind, width, length, fingers) in DEVICES.items():
             box = self.boxes[device]
             if width not in bounded:
                 bounded.add(width)
-                program.bound(f"width_{width}", width, *bounds["w_um"])
-                program.bound(f"fingers_{fingers}", fingers, *bounds["fingers"])
-                program.bound(f"finger_width_{width}", sizes[width] / sizes[fingers],
-                              low=least, high=most)
-            if length not in bounded:
+                if width in free:
+                    program.bound(f"width_{width}", width, *bounds["w_um"])
+                if fingers in free:
+                    program.bound(f"fingers_{fingers}", fingers, *bounds["fingers"])
+                bound(f"finger_width_{width}", sizes[width] / sizes[fingers], least, most)
+            if length not in bounded and length in free:
                 bounded.add(length)
                 program.bound(f"length_{length}", length, low=box.l_low, high=box.l_high)
-        program.bound("ratio", "s", *bounds["ratio"])
-        program.equal("mirror_ratio", sizes["w5"], sizes["s"] * sizes["w3"])
+
+        # Mirrors share finger width, so each ratio is one of finger counts
+        if "s" in free:
+            program.bound("ratio", "s", *bounds["ratio"])
+        equal("mirror_ratio", sizes["w5"], sizes["s"] * sizes["w3"])
+        equal("mirror_finger_M5", sizes["w5"] * sizes["nf3"], sizes["w3"] * sizes["nf5"])
+        equal("mirror_finger_M9", sizes["w9"] * sizes["nf10"], sizes["w10"] * sizes["nf9"])
         program.bound("ibias", "ibias", *bounds["ibias_a"])
-        for name, value in pinned.items():
-            program.bound(f"pinned_{name}", name, low=value, high=value)
 
         # Supply current at the worst condition
         worst = program.variable("itot", max(condition_current(design, points[name]) for name in names))
@@ -561,39 +605,41 @@ class Block:
         # Consistency and sub-space of every device
         i0 = self.models.currents
         for device, terminal in points.items():
-            kind, width, length, _ = DEVICES[device]
+            kind, width, length, _ = SIZED[device]
             program.consistency(f"id_{device}{at}", quantity(device, "id"), terminal["id"])
             box = self.boxes[device]
             program.bound(f"ic_{device}{at}", terminal["id"] * sizes[length] / sizes[width] / i0[kind],
                           low=box.ic_low, high=box.ic_high)
 
         # Saturation with margin
-        for device in ("M1", "M5", "M6", "M7", "M9"):
+        for device in SATURATED:
             program.at_most(f"saturation_{device}{at}", quantity(device, "vdsat") + margin,
                             points[device]["vds"])
 
-        # Supply sums and common mode, thesis equations 5.2, 5.8 and 5.9,
-        # held as equalities condensed at the last point
-        sums = (("common_mode",   ("vgs1", "vtail"),         facts.input_cm),
-                ("supply_input",  ("vsg3", "vds1", "vtail"), vdd),
-                ("supply_mirror", ("vsd5", "vgs8"),          vdd))
-        for label, names, total in sums:
-            program.equal(f"{label}{at}", condensed([(state[name], point[name]) for name in names]), total)
+        # Supply sums, common mode and the tail split, thesis equations
+        # 5.2, 5.8 and 5.9, held as equalities condensed at the last point
+        for label, names, total in self.sums(vdd):
+            program.equal(f"{label}{at}", condensed([(state[name], point[name]) for name in names]),
+                          total if isinstance(total, float) else state[total])
         program.equal(f"body_M1{at}", condensed([(state["vtail"], point["vtail"]), (body, body)]),
                       state["vsb1"])
 
-        # Small-signal bounds
-        gm1 = bounded("gm_M1", quantity("M1", "gm"), "gm1")
+        # Small-signal bounds. Gain and bandwidth follow the direct half
+        # (M2, M4, M6); the mirrored half differs by the imbalance, which
+        # the evaluation reports as path_ratio.
+        gm2 = bounded("gm_M2", quantity("M2", "gm"), "gm2")
         r1  = bounded("inv_gm_M1", quantity("M1", "inv_gm"), "r1")
+        r2  = bounded("inv_gm_M2", quantity("M2", "inv_gm"), "r2")
         gm3 = bounded("gm_M3", quantity("M3", "gm"), "gm3")
-        r3  = bounded("inv_gm_M3", quantity("M3", "inv_gm"), "r3")
+        gm4 = bounded("gm_M4", quantity("M4", "gm"), "gm4")
+        r4  = bounded("inv_gm_M4", quantity("M4", "inv_gm"), "r4")
         gm6 = bounded("gm_M6", quantity("M6", "gm"), "gm6")
         r6  = bounded("inv_gm_M6", quantity("M6", "inv_gm"), "r6")
         r8  = bounded("inv_gm_M8", quantity("M8", "inv_gm"), "r8")
         gds6 = bounded("gds_M6", quantity("M6", "gds"), "gds6")
         gds7 = bounded("gds_M7", quantity("M7", "gds"), "gds7")
         rows = set(condition.rows)
-        transfer = gm3 * r1 * r6
+        transfer = gm4 * r2 * r6
 
         # DC gain, design review R2
         if "dc_gain" in rows:
@@ -602,12 +648,12 @@ class Block:
         # Unity-gain frequency and phase margin, design review R3 and R10
         if "gbw" in rows or "phase_margin" in rows:
             load = facts.load
-            node_a = (quantity("M3", "cgg") + quantity("M5", "cgg") + quantity("M3", "cdb")
-                      + quantity("M1", "cdb") + quantity("M1", "cgd"))
+            node_a = (quantity("M4", "cgg") + quantity("M6", "cgg") + quantity("M4", "cdb")
+                      + quantity("M2", "cdb") + quantity("M2", "cgd"))
             node_c = (quantity("M8", "cgg") + quantity("M7", "cgg") + quantity("M7", "cgd")
                       + quantity("M8", "cdb") + quantity("M5", "cdb") + quantity("M5", "cgd"))
-            product = bounded("product", gm1 * gm6 * r3 / (2 * math.pi * load), "u")
-            x2 = bounded("pole_a", 2 * math.pi * node_a * product * r3, "x2")
+            product = bounded("product", gm2 * gm6 * r4 / (2 * math.pi * load), "u")
+            x2 = bounded("pole_a", 2 * math.pi * node_a * product * r4, "x2")
             x3 = bounded("pole_c", 2 * math.pi * node_c * product * r8, "x3")
             output = (load + quantity("M6", "cdb") + quantity("M7", "cdb")
                       + quantity("M6", "cgd") + quantity("M7", "cgd"))
@@ -624,7 +670,7 @@ class Block:
             edges = {}
             low, high = facts.bounds["voltage_v"]
             starts = {"v7lo": 0.5 * vout, "v6hi": 0.5 * (vdd - vout),
-                      "i7lo": point["i7"], "i6hi": point["i6"]}
+                      "i7lo": point["i6"], "i6hi": point["i6"]}
             for name in EDGES:
                 key = f"{name}{at}"
                 edges[name] = program.variable(key, starts[name])
@@ -642,7 +688,7 @@ class Block:
                             gain * transfer * (gds6 + quantity("M7", "gds", low_point)), 1.0)
             r6hi = bounded("inv_gm_M6_high", quantity("M6", "inv_gm", high_point), "r6hi")
             program.at_most(f"output_swing_high{at}",
-                            gain * gm3 * r1 * r6hi * (quantity("M6", "gds", high_point) + gds7), 1.0)
+                            gain * gm4 * r2 * r6hi * (quantity("M6", "gds", high_point) + gds7), 1.0)
             program.at_most(f"output_swing{at}", edges["v7lo"] + edges["v6hi"],
                             vdd - self.rows["output_swing"].limit)
 
@@ -653,28 +699,35 @@ class Block:
                 raise gp.Infeasible(f"the systematic offset {vsys * 1e3:.3g} mV leaves "
                                     "no room for mismatch", [f"offset_3sigma{at}"], gp.MISSED)
             gm7 = bounded("gm_M7", quantity("M7", "gm"), "gm7")
-            half = 0.5 * state["i9"]
             output = gm3 * r1 * r6
             terms = []
-            for device, gain, current, extra in (("M1", 1.0, half * r1, None),
-                                                 ("M3", gm3 * r1, half * r1, None),
-                                                 ("M5", gm3 * r1, state["i6"] * output, None),
-                                                 ("M7", gm7 * output, state["i7"] * output, None)):
+            for device, gain, current in (("M1", 1.0, state["i1"] * r1),
+                                          ("M3", gm3 * r1, state["i1"] * r1),
+                                          ("M5", gm3 * r1, state["i6"] * output),
+                                          ("M7", gm7 * output, state["i6"] * output)):
                 kind, width, length, _ = DEVICES[device]
                 a_vt, a_beta = self.models.mismatch(kind)
                 area = sizes[width] * sizes[length]
                 terms += [a_vt ** 2 * gain ** 2 / area, a_beta ** 2 * current ** 2 / area]
             program.at_most(f"offset_3sigma{at}", 9 * gp.Posynomial(terms), target ** 2)
 
+    def sums(self, vdd):
+        """Label, summed state names and total (a number or a state name) of each sum."""
+        return (("common_mode",   ("vgs1", "vtail"),         self.facts.input_cm),
+                ("supply_input",  ("vsg3", "vds1", "vtail"), vdd),
+                ("supply_direct", ("vsg4", "vds2", "vtail"), vdd),
+                ("supply_mirror", ("vsd5", "vgs8"),          vdd),
+                ("tail_split",    ("i1", "i2"),              "i9"))
+
     def sum_residuals(self, points, names):
-        """Relative residual of every supply sum and body term at POINTS."""
+        """Relative residual of every sum and body term at POINTS."""
         residuals = {}
         body = self.models.body(NFET)
         for name in names:
             point, vdd = points[name], self.conditions[name].vdd
-            residuals[f"common_mode@{name}"] = abs(point["vgs1"] + point["vtail"] - self.facts.input_cm) / self.facts.input_cm
-            residuals[f"supply_input@{name}"] = abs(point["vsg3"] + point["vds1"] + point["vtail"] - vdd) / vdd
-            residuals[f"supply_mirror@{name}"] = abs(point["vsd5"] + point["vgs8"] - vdd) / vdd
+            for label, summed, total in self.sums(vdd):
+                total = total if isinstance(total, float) else point[total]
+                residuals[f"{label}@{name}"] = abs(sum(point[key] for key in summed) - total) / total
             residuals[f"body_M1@{name}"] = abs(point["vtail"] + body - point["vsb1"]) / point["vsb1"]
         return residuals
 
@@ -701,6 +754,10 @@ class Block:
         if not self.facts.bounds["ratio"][0] <= design["s"] <= self.facts.bounds["ratio"][1]:
             design["s"] = math.sqrt(self.facts.bounds["ratio"][0] * self.facts.bounds["ratio"][1])
             design["w5"] = design["s"] * design["w3"]
+
+        # Mirror outputs at their diode's finger width
+        design["nf5"] = design["nf3"] * design["s"]
+        design["nf10"] = design["nf9"] * design["w10"] / design["w9"]
         return design
 
     def start_point(self, design, condition):
@@ -708,18 +765,25 @@ class Block:
         try:
             return self.operating_point(design, condition)
         except BlockError:
-            vdd = condition.vdd
-            return {"ibias": design["ibias"], "vgs10": 0.6, "vtail": 0.25, "i9": 2 * design["ibias"],
-                    "vgs1": self.vout - 0.25, "vds1": 0.4 * (vdd - 0.25), "vsb1": 0.25 + fit.BODY_POTENTIAL,
-                    "vsg3": 0.6 * (vdd - 0.25), "i5": 2 * design["ibias"], "vsd5": vdd - 0.6,
-                    "vgs8": 0.6, "i6": 2 * design["ibias"], "i7": 2 * design["ibias"]}
+            vdd, ibias = condition.vdd, design["ibias"]
+            return {"ibias": ibias, "vgs10": 0.6, "vtail": 0.25, "i9": 2 * ibias, "i1": ibias,
+                    "i2": ibias, "vgs1": self.vout - 0.25, "vgs2": self.vout - 0.25,
+                    "vds1": 0.4 * (vdd - 0.25), "vds2": 0.4 * (vdd - 0.25),
+                    "vsb1": 0.25 + fit.BODY_POTENTIAL, "vsg3": 0.6 * (vdd - 0.25),
+                    "vsg4": 0.6 * (vdd - 0.25), "i5": 2 * ibias, "vsd5": vdd - 0.6, "vgs8": 0.6,
+                    "i6": 2 * ibias}
 
     # ------------------------------------------------------------------
     # Evaluation
     # ------------------------------------------------------------------
 
     def operating_point(self, design, condition):
-        """Node values of DESIGN at CONDITION from the models, by nested root searches."""
+        """Node values of DESIGN at CONDITION from the models, by nested root searches.
+
+        OUT and M1's gate sit at the input common mode. The current i1 of
+        M1 and M3 is found where M6 and M7 carry one current; the tail,
+        M2's share and the mirror node follow from it, and M2's gate last.
+        """
         corner, vdd, vout = condition.corner, condition.vdd, self.vout
         body = self.models.body(NFET)
         sizes = design
@@ -742,38 +806,66 @@ class Block:
                     return left
                 if first * second < 0:
                     return brentq(function, left, right, xtol=ROOT_SPAN)
-            raise BlockError(f"no operating point of {what} at {condition.name} "
-                             f"between {low:.3g} and {high:.3g} V")
+            raise Unreached(f"no operating point of {what} at {condition.name} "
+                            f"between {low:.3g} and {high:.3g}", 1 if signs[0] > 0 else -1)
 
         top = min(vdd, 1.8)
         ibias = design["ibias"]
         nfet, pfet = self.facts.bounds["nfet_gate_v"], self.facts.bounds["pfet_gate_v"]
         vgs10 = root(lambda v: math.log(current("M10", v, v) / ibias), nfet[0], min(top, nfet[1]), "M10")
 
-        def load_voltage(half):
-            return root(lambda v: math.log(current("M3", v, v) / half), pfet[0], min(top, pfet[1]), "M3")
+        def diode(device, flow):
+            return root(lambda v: math.log(current(device, v, v) / flow), pfet[0], min(top, pfet[1]), device)
 
-        def tail_mismatch(vtail):
-            half = 0.5 * current("M9", vgs10, vtail)
-            vsg3 = load_voltage(half)
-            vds1 = vdd - vsg3 - vtail
-            if vds1 <= ROOT_SPAN:
-                return -50.0
-            return math.log(current("M1", self.vout - vtail, vds1, vtail + body) / half)
+        def tail(i1, vsg3):
+            def mismatch(vtail):
+                vds1 = vdd - vsg3 - vtail
+                if vds1 <= ROOT_SPAN:
+                    return -50.0
+                return math.log(current("M1", vout - vtail, vds1, vtail + body) / i1)
+            return root(mismatch, 1e-3, vout - 0.2, "the tail node", INNER_SCAN)
 
-        vtail = root(tail_mismatch, 1e-3, self.vout - 0.2, "the tail node", SCAN)
-        i9 = current("M9", vgs10, vtail)
-        vsg3 = load_voltage(0.5 * i9)
-        vds1 = vdd - vsg3 - vtail
+        def mirror(vsg3):
+            def mismatch(vgs8):
+                return math.log(current("M8", vgs8, vgs8) / current("M5", vsg3, vdd - vgs8))
+            return root(mismatch, nfet[0], min(top, nfet[1], vdd - 0.01), "M8", INNER_SCAN)
 
-        def mirror_mismatch(vgs8):
-            return math.log(current("M8", vgs8, vgs8) / current("M5", vsg3, vdd - vgs8))
+        def branch(i1):
+            """Node values with i1 in M1 and M3, and the log of I(M6) over I(M7)."""
+            vsg3 = diode("M3", i1)
+            vtail = tail(i1, vsg3)
+            i9 = current("M9", vgs10, vtail)
+            if i9 <= i1:
+                raise Unreached(f"M1 takes the whole tail at {condition.name}", -1)
+            try:
+                vsg4 = diode("M4", i9 - i1)
+            except Unreached as error:
+                raise Unreached(str(error), -error.side) from None
+            vgs8 = mirror(vsg3)
+            state = {"ibias": ibias, "vgs10": vgs10, "vtail": vtail, "i9": i9, "i1": i1,
+                     "i2": i9 - i1, "vgs1": vout - vtail, "vds1": vdd - vsg3 - vtail,
+                     "vds2": vdd - vsg4 - vtail, "vsb1": vtail + body, "vsg3": vsg3, "vsg4": vsg4,
+                     "i5": current("M5", vsg3, vdd - vgs8), "vsd5": vdd - vgs8, "vgs8": vgs8,
+                     "i6": current("M6", vsg4, vdd - vout)}
+            return state, math.log(state["i6"] / current("M7", vgs8, vout))
 
-        vgs8 = root(mirror_mismatch, nfet[0], min(top, nfet[1], vdd - 0.01), "M8", SCAN)
-        i5 = current("M5", vsg3, vdd - vgs8)
-        return {"ibias": ibias, "vgs10": vgs10, "vtail": vtail, "i9": i9, "vgs1": self.vout - vtail,
-                "vds1": vds1, "vsb1": vtail + body, "vsg3": vsg3, "i5": i5, "vsd5": vdd - vgs8,
-                "vgs8": vgs8, "i6": current("M6", vsg3, vdd - vout), "i7": current("M7", vgs8, vout)}
+        def balance(log_i1):
+            """Positive while M6 outruns M7, so i1 is still too small."""
+            try:
+                return branch(math.exp(log_i1))[1]
+            except Unreached as error:
+                return 50.0 * error.side
+
+        most = current("M9", vgs10, vout - 0.2)
+        log_i1 = root(balance, math.log(most * SPLIT_SPAN), math.log(most), "the current split", SCAN)
+        state, _ = branch(math.exp(log_i1))
+
+        # M2's gate, the input that holds OUT at the common mode
+        if state["vds2"] <= ROOT_SPAN:
+            raise BlockError(f"M2 has no drain voltage at {condition.name}")
+        state["vgs2"] = root(lambda v: math.log(current("M2", v, state["vds2"], state["vsb1"]) / state["i2"]),
+                             nfet[0], min(top, nfet[1]), "M2")
+        return state
 
     def evaluate(self, design, condition):
         """Figures, margins and the operating point of DESIGN at CONDITION."""
@@ -784,34 +876,38 @@ class Block:
         def value(device, name, point=None):
             return self.model(device, corner, name, design, point or points[device], program=False)
 
-        gm1, gm3, gm6 = 1 / value("M1", "inv_gm"), value("M3", "gm"), 1 / value("M6", "inv_gm")
+        gm1, gm3 = 1 / value("M1", "inv_gm"), value("M3", "gm")
+        gm2, gm4, gm6 = 1 / value("M2", "inv_gm"), value("M4", "gm"), 1 / value("M6", "inv_gm")
         gds6, gds7 = value("M6", "gds"), value("M7", "gds")
         load = self.facts.load
-        node_a = (value("M3", "cgg") + value("M5", "cgg") + value("M3", "cdb")
-                  + value("M1", "cdb") + value("M1", "cgd"))
+        node_a = (value("M4", "cgg") + value("M6", "cgg") + value("M4", "cdb")
+                  + value("M2", "cdb") + value("M2", "cgd"))
         node_c = (value("M8", "cgg") + value("M7", "cgg") + value("M7", "cgd")
                   + value("M8", "cdb") + value("M5", "cdb") + value("M5", "cgd"))
         output = load + value("M6", "cdb") + value("M7", "cdb") + value("M6", "cgd") + value("M7", "cgd")
 
-        gain = gm1 * gm6 / (gm3 * (gds6 + gds7))
-        product = gm1 * gm6 / (gm3 * 2 * math.pi * output)
+        # Direct half M2, M4, M6, as in the program
+        gain = gm2 * gm6 / (gm4 * (gds6 + gds7))
+        product = gm2 * gm6 / (gm4 * 2 * math.pi * output)
         poles = {"p1": (gds6 + gds7) / (2 * math.pi * output),
-                 "p2": 1 / (value("M3", "inv_gm") * 2 * math.pi * node_a),
+                 "p2": 1 / (value("M4", "inv_gm") * 2 * math.pi * node_a),
                  "p3": 1 / (value("M8", "inv_gm") * 2 * math.pi * node_c)}
         unity = unity_frequency(gain, poles)
+        mirrored = value("M1", "gm") * value("M5", "gm") * value("M7", "gm") / (gm3 * value("M8", "gm"))
 
         # The pole ratios of the phase bound, at the product's upper bound
-        upper = value("M1", "gm") * value("M6", "gm") * value("M3", "inv_gm") / (2 * math.pi * load)
+        upper = value("M2", "gm") * value("M6", "gm") * value("M4", "inv_gm") / (2 * math.pi * load)
         figures = {"gain": gain, "product": product, "gbw": unity,
                    "phase_margin": phase_margin(unity, poles),
                    "current": design["ibias"] + state["i9"] + state["i5"] + state["i6"],
                    "ratio_x2": upper / poles["p2"],
-                   "ratio_x3": upper / poles["p3"]}
+                   "ratio_x3": upper / poles["p3"],
+                   "path_ratio": mirrored / (value("M2", "gm") * value("M6", "gm") / gm4)}
         figures.update(poles)
 
         rows = set(condition.rows)
         if "output_swing" in rows:
-            figures["swing"], edges = self._swing(design, condition, points, gm1, gm3, gm6, gds6, gds7)
+            figures["swing"], edges = self._swing(design, condition, points, gm2, gm4, gm6, gds6, gds7)
             figures.update(edges)
         if "offset_3sigma" in rows:
             figures.update(self._offset(design, condition, state, points, gm1, gm3, gm6))
@@ -820,12 +916,12 @@ class Block:
         margins = {}
         for name in condition.rows:
             margins[name] = self.margin(name, figures)
-        for device in ("M1", "M5", "M6", "M7", "M9"):
+        for device in SATURATED:
             point = points[device]
             margins[f"saturation_{device}"] = (point["vds"] - value(device, "vdsat")
                                                - self.facts.margin) / point["vds"]
         for device, point in points.items():
-            kind, width, length, _ = DEVICES[device]
+            kind, width, length, _ = SIZED[device]
             ic = point["id"] * design[length] / design[width] / self.models.currents[kind]
             box = self.boxes[device]
             margins[f"ic_{device}"] = min(ic / box.ic_low - 1, 1 - ic / box.ic_high)
@@ -840,7 +936,7 @@ class Block:
         figure = figures[key]
         return (figure - limit) / limit if row.sense == "min" else (limit - figure) / limit
 
-    def _swing(self, design, condition, points, gm1, gm3, gm6, gds6, gds7):
+    def _swing(self, design, condition, points, gm2, gm4, gm6, gds6, gds7):
         corner, vdd, vout = condition.corner, condition.vdd, self.vout
         least = self.rows["dc_gain"].limit
 
@@ -848,14 +944,14 @@ class Block:
             point = dict(points["M7"], vds=vds)
             point["id"] = self.model("M7", corner, "id", design, point, program=False)
             gds = self.model("M7", corner, "gds", design, point, program=False)
-            return math.log(gm1 * gm6 / (gm3 * (gds6 + gds)) / least)
+            return math.log(gm2 * gm6 / (gm4 * (gds6 + gds)) / least)
 
         def high_gain(vds):
             point = dict(points["M6"], vds=vds)
             point["id"] = self.model("M6", corner, "id", design, point, program=False)
             gm = 1 / self.model("M6", corner, "inv_gm", design, point, program=False)
             gds = self.model("M6", corner, "gds", design, point, program=False)
-            return math.log(gm1 * gm / (gm3 * (gds + gds7)) / least)
+            return math.log(gm2 * gm / (gm4 * (gds + gds7)) / least)
 
         edges = {}
         for name, function, top in (("v7lo", low_gain, vout), ("v6hi", high_gain, vdd - vout)):
@@ -874,25 +970,20 @@ class Block:
             return self.model(device, corner, name, design, points[device], program=False)
 
         transfer = gm1 * gm6 / gm3
-        half = 0.5 * state["i9"]
         gm7 = value("M7", "gm")
         pairs = {}
-        for device, gain, current in (("M1", 1.0, half / gm1),
-                                      ("M3", gm3 / gm1, half / gm1),
+        for device, gain, current in (("M1", 1.0, state["i1"] / gm1),
+                                      ("M3", gm3 / gm1, state["i1"] / gm1),
                                       ("M5", gm3 / gm1, state["i6"] / transfer),
-                                      ("M7", gm7 / transfer, state["i7"] / transfer)):
+                                      ("M7", gm7 / transfer, state["i6"] / transfer)):
             kind, width, length, _ = DEVICES[device]
             a_vt, a_beta = self.models.mismatch(kind)
             area = design[width] * design[length]
             pairs[device] = math.sqrt((a_vt * gain) ** 2 / area + (a_beta * current) ** 2 / area)
         sigma = math.sqrt(sum(value ** 2 for value in pairs.values()))
 
-        # Systematic term from each mirror's drain difference
-        vdd, vout = condition.vdd, self.vout
-        imbalance = (value("M6", "gds") * (vdd - vout - state["vsg3"])
-                     - value("M5", "gds") * (state["vsd5"] - state["vsg3"])
-                     - value("M7", "gds") * (vout - state["vgs8"]))
-        systematic = imbalance / transfer
+        # Systematic term, INP - INN with OUT at the common mode
+        systematic = state["vgs2"] - state["vgs1"]
         figures = {"sigma": sigma, "systematic": systematic, "offset": 3 * sigma + abs(systematic)}
         figures.update({f"sigma_{device}": value for device, value in pairs.items()})
         return figures
@@ -947,6 +1038,7 @@ SIZES    = ("w1", "l1", "nf1", "w3", "l3", "nf3", "w5", "nf5", "w7", "l7", "nf7"
 FINGERS  = ("nf1", "nf3", "nf5", "nf7", "nf9", "nf10")
 WIDTHS   = {"nf1": "w1", "nf3": "w3", "nf5": "w5", "nf7": "w7", "nf9": "w9", "nf10": "w10"}
 LENGTHS  = ("l1", "l3", "l7", "l9")
+DIODES   = {"nf5": "nf3", "nf9": "nf10"}     # mirror output: the diode whose fingers it copies
 
 
 @dataclass(frozen=True)
@@ -977,15 +1069,16 @@ def gate_area(design):
     return 2 * pairs + (design["w9"] + design["w10"]) * design["l9"]
 
 
-def design_of(solution):
-    return {name: solution.values[name] for name in SIZES}
+def design_of(solution, pinned=None):
+    pinned = pinned or {}
+    return {name: pinned[name] if name in pinned else solution.values[name] for name in SIZES}
 
 
 def typical_names(block):
     return [name for name, condition in block.conditions.items() if condition.corner == TYPICAL]
 
 
-def solve(block, checked=None, start=(), pinned=None, active=None, design=None):
+def solve(block, checked=None, start=(), pinned=None, active=None, design=None, confirm=True):
     """Least-current design of BLOCK by corner iteration over the conditions CHECKED.
 
     The program starts with the typical conditions and START, from DESIGN
@@ -993,8 +1086,9 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None):
     and solves. Once the sums have settled, the design is evaluated at
     every checked condition, the one with the worst missed row is added
     and the systematic offset is updated, until no row is missed. The
-    last program's optimum is then solved again by SLSQP (gp.confirm),
-    and that design is returned.
+    last program's optimum is then solved again by SLSQP (gp.confirm)
+    unless CONFIRM is false, and that design is returned. PINNED maps
+    sizes to fixed values.
     """
     facts = block.facts
     checked = list(block.conditions) if checked is None else list(checked)
@@ -1016,7 +1110,7 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None):
         solution = gp.solve(program, active=active, start=values, polish=False)
         programs += 1
         active, values = solution.active, solution.values
-        design = design_of(solution)
+        design = design_of(solution, pinned)
 
         # Sums condensed again at the new point
         points.update({name: dict({key: values[f"{key}@{name}"] for key in STATE}, ibias=design["ibias"])
@@ -1049,8 +1143,9 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None):
 
         name, row, margin = worst
         if margin >= -SLACK and settled:
-            solution = gp.confirm(program, solution)
-            design = design_of(solution)
+            if confirm:
+                solution = gp.confirm(program, solution)
+            design = design_of(solution, pinned)
             return Sizing(block.combination, tuple(chosen), design, evaluate_all(block, design, checked),
                           solution, systematic, programs)
         if margin < -SLACK and name in chosen and settled:
@@ -1062,40 +1157,65 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None):
     raise gp.Infeasible(f"corner iteration ran out after {programs} programs", chosen, gp.UNDECIDED)
 
 
-def round_design(block, design):
-    """Whole finger counts and widths, lengths and IBIAS on the layout grid."""
-    facts = block.facts
+def whole_counts(block, design):
+    """Each finger count rounded to the nearest whole count in its span."""
+    low, high = block.facts.bounds["fingers"]
+    return {fingers: float(min(max(round(design[fingers]), math.ceil(low)), math.floor(high)))
+            for fingers in FINGERS}
+
+
+def on_grid(block, design):
+    """Every size on the layout grid, each mirror at its diode's finger width.
+
+    DESIGN has whole finger counts. A finger width is rounded once per
+    mirror, so that each output stays a whole number of its diode's
+    fingers and the ratio stays one of counts.
+    """
     least, most = block.models.fingers
-    grid = facts.grid
+    grid = block.facts.grid
     rounded = dict(design)
     for fingers, width in WIDTHS.items():
-
-        # The nearest count whose fingers stay inside the fitted span, so
-        # that the total width is kept
-        count = min(max(round(design[fingers]), math.ceil(design[width] / most - 1e-9), 1),
-                    max(1, math.floor(design[width] / least + 1e-9)))
-        finger = max(least, min(most, round(design[width] / count / grid) * grid))
-        rounded[fingers] = float(count)
-        rounded[width] = round(count * finger, 6)
+        diode = DIODES.get(fingers, fingers)
+        finger = design[WIDTHS[diode]] / design[diode]
+        finger = max(least, min(most, round(finger / grid) * grid))
+        rounded[width] = round(design[fingers] * finger, 6)
     for length in LENGTHS:
         rounded[length] = round(round(design[length] / grid) * grid, 6)
-    rounded["ibias"] = round(design["ibias"] / facts.ibias_grid) * facts.ibias_grid
     rounded["s"] = rounded["w5"] / rounded["w3"]
-    return rounded
+    return {name: value for name, value in rounded.items() if name != "ibias"}
 
 
 def size(block, checked=None, start=(), active=None):
-    """The rounded design: solve with corner iteration, round to the grid and evaluate.
+    """The rounded design, solved three times.
 
-    The finger counts are rounded without a second solve, because a
-    program with them pinned can lose its inside point to the finger
-    width bounds. The rounded design's own evaluation is the prediction.
+    The first solve sizes freely with corner iteration. The finger counts
+    are then rounded and pinned, and the second solve moves the widths
+    and lengths to follow them. Those are rounded to the grid and pinned
+    in turn, and the third solve, confirmed by SLSQP, finds the bias and
+    node voltages of the drawn sizes. IBIAS is rounded up to its grid,
+    and the rounded design's own evaluation is the prediction.
     """
-    solved = solve(block, checked, start, active=active)
-    design = round_design(block, solved.design)
     checked = list(block.conditions) if checked is None else list(checked)
-    return Sizing(block.combination, solved.corners, design, evaluate_all(block, design, checked),
-                  solved.solution, solved.systematic, solved.programs, rounded=True)
+    free = solve(block, checked, start, active=active, confirm=False)
+    counts = whole_counts(block, free.design)
+    counted = solve(block, checked, free.corners, pinned=counts, active=dict(free.solution.active),
+                    design=free.design, confirm=False)
+    sizes = on_grid(block, counted.design)
+    drawn = solve(block, checked, counted.corners, pinned=sizes,
+                  active=dict(counted.solution.active), design=counted.design)
+    grid = block.facts.ibias_grid
+    design = dict(drawn.design, ibias=math.ceil(drawn.design["ibias"] / grid - 1e-9) * grid)
+    evaluations = evaluate_all(block, design, checked)
+
+    # The drawn design must meet every row it was sized for
+    for name, evaluation in evaluations.items():
+        row, margin = evaluation.worst if evaluation else ("operating_point", -math.inf)
+        if margin < -SLACK:
+            raise gp.Infeasible(f"the drawn design misses {row} at {name} by {-margin:.3g}",
+                                [f"{row}@{name}"], gp.MISSED)
+    programs = free.programs + counted.programs + drawn.programs
+    return Sizing(block.combination, drawn.corners, design, evaluations,
+                  drawn.solution, drawn.systematic, programs, rounded=True)
 
 
 def evaluate_all(block, design, names):
@@ -1238,9 +1358,10 @@ def record(block, sizing):
         state = evaluation.state
         conditions[name].update(
             nodes_v={"tail": state["vtail"], "n1": condition.vdd - state["vsg3"],
-                     "n3": state["vgs8"], "bias": state["vgs10"], "out": block.vout},
-            currents_a={"M10": state["ibias"], "M9": state["i9"], "M1": 0.5 * state["i9"],
-                        "M5": state["i5"], "M6": state["i6"], "M7": state["i7"]},
+                     "n2": condition.vdd - state["vsg4"], "n3": state["vgs8"],
+                     "bias": state["vgs10"], "out": block.vout, "inp": block.vout + state["vgs2"] - state["vgs1"]},
+            currents_a={"M10": state["ibias"], "M9": state["i9"], "M1": state["i1"], "M2": state["i2"],
+                        "M5": state["i5"], "M6": state["i6"], "M7": state["i6"]},
             state=state, figures=evaluation.figures, margins=evaluation.margins)
     return {"combination": sizing.combination,
             "corners": list(sizing.corners),
