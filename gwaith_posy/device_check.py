@@ -282,17 +282,17 @@ def run_check(sizing_path, models_folder=None, jobs=2):
     predicted = {device: {quantity: block.model(device, ota.TYPICAL, quantity, sizing.design,
                                                 points[device], program=False)
                           for quantity in QUANTITIES}
-                 for device in ota.DEVICES}
-    biases = {device: bias_of(sizing, device, points[device], body) for device in ota.DEVICES}
+                 for device in ota.SIZED}
+    biases = {device: bias_of(sizing, device, points[device], body) for device in ota.SIZED}
     kit.check_kit()
     for model in characterise.MODELS.values():
         kit.check_device(model)
 
     # ngspice runs
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        device_runs = {device: pool.submit(oppoint.operating_point, ota.DEVICES[device][0], biases[device],
+        device_runs = {device: pool.submit(oppoint.operating_point, ota.SIZED[device][0], biases[device],
                                            name=f"devices_{device}")
-                       for device in ota.DEVICES}
+                       for device in ota.SIZED}
         mirror_runs = {}
         for mirror, (diode, output) in MIRRORS.items():
             kind = ota.DEVICES[diode][0]
@@ -303,7 +303,7 @@ def run_check(sizing_path, models_folder=None, jobs=2):
         mirrored = {mirror: run.result() for mirror, run in mirror_runs.items()}
 
     devices = [Figure(device, quantity, predicted[device][quantity], simulated[device][quantity])
-               for device in ota.DEVICES for quantity in QUANTITIES]
+               for device in ota.SIZED for quantity in QUANTITIES]
     mirrors, diodes = [], {}
     for mirror, (diode, output) in MIRRORS.items():
         found = mirrored[mirror]
@@ -357,7 +357,7 @@ def report(check, verdicts, failures, pending_path):
               "| device | type | W (um) | L (um) | nf | Vgs (V) | Vds (V) | Vsb (V) | Id (uA) |",
               "|---|---|---|---|---|---|---|---|---|"]
     for device, bias in check.biases.items():
-        lines.append(_row([device, ota.DEVICES[device][0], f"{bias['w']:g}", f"{bias['l']:g}",
+        lines.append(_row([device, ota.SIZED[device][0], f"{bias['w']:g}", f"{bias['l']:g}",
                            str(bias["nf"]), f"{bias['vgs']:.4f}", f"{bias['vds']:.4f}", f"{bias['vsb']:.4f}",
                            _value("id", check.points[device]["id"])]))
 

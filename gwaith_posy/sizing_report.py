@@ -550,7 +550,8 @@ def tradeoffs(sizing, limits):
     skipped = sorted(set(sizing["binding"]) - {name for _, name, _ in costs})
     lines = ["## 3 Trade-offs", "",
              "The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of "
-             f"the last program of the run on commit {sizing['commit']}, from its KKT multipliers. "
+             f"the program with whole finger counts of the run on commit {sizing['commit']}, from its "
+             "KKT multipliers; the last program draws every size and leaves only IBIAS free. "
              "It is negative for an upper bound and positive for a lower one. The cost is the rise "
              "of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x "
              f"{current * 1e6:.3f} uA. The table below gives every binding constraint with a "

@@ -108,6 +108,31 @@ def test_block_group_without_a_device(tmp_path):
         ota.load(block)
 
 
+@pytest.mark.parametrize("guard, message", (("0.5", r"rounding_guard is a relative margin below 0.5, not 0.5"),
+                                             ("-0.02", r"rounding_guard"),
+                                             ('"two"', r"rounding_guard")))
+def test_block_file_with_an_unusable_rounding_guard(tmp_path, guard, message):
+    block = edited(BLOCK, r"^rounding_guard\s*=\s*[^#\n]*", f"rounding_guard = {guard} ", tmp_path / "ota.toml")
+    with pytest.raises(ota.BlockError, match=message):
+        ota.load(block)
+
+
+def test_block_file_without_a_rounding_guard(tmp_path):
+    block = edited(BLOCK, r"^rounding_guard\s*=.*\n", "", tmp_path / "ota.toml")
+    with pytest.raises(ota.BlockError, match=r"rounding_guard"):
+        ota.load(block)
+
+
+def test_the_guard_tightens_each_row_toward_its_sense():
+    block = ota.Block(*ota.load(), {"input": "l3.moderate1", "load": "l2.moderate2",
+                                    "mirror": "l3.moderate2", "tail": "l3.moderate2"})
+    for name, row in block.rows.items():
+        limit = ota.offset_target(row) if name == "offset_3sigma" else row.limit
+        assert block.goal(name) == limit
+        tightened = block.goal(name, 0.02)
+        assert tightened == pytest.approx(limit * (1.02 if row.sense == "min" else 0.98), rel=1e-12), name
+
+
 def test_size_command_reports_garbled_limits(tmp_path, capsys):
     out = tmp_path / "sizing.json"
     code = size.main(["ota", "--limits", str(GARBLED_LIMITS), "--out", str(out)])

@@ -105,28 +105,34 @@ def balanced_offset(block, design, name):
     Both halves carry half the tail current at the solved tail voltage.
     The difference of I(M6) and I(M7) there, over the transconductance
     from the input to OUT, is the input that holds OUT at the common mode.
+    The slopes are those of the current models, taken by central
+    differences, because the operating point follows the current models
+    and the separate gm fits differ from their slopes by up to 25 %.
     """
     from scipy.optimize import brentq
     condition = block.conditions[name]
     state = block.operating_point(design, condition)
-    vdd, vout = condition.vdd, block.vout
+    vdd, vout, body = condition.vdd, block.vout, block.models.body(ota.NFET)
 
-    def current(device, vgs, vds):
-        return block.model(device, condition.corner, "id", design, {"vgs": vgs, "vds": vds},
-                           program=False)
+    def current(device, vgs, vds, vsb_phi=body):
+        point = {"vgs": vgs, "vds": vds}
+        if ota.SIZED[device][0] == ota.NFET:
+            point["vsb_phi"] = vsb_phi
+        return block.model(device, condition.corner, "id", design, point, program=False)
+
+    def slope(device, vgs, vds, vsb_phi=body, step=1e-4):
+        return (current(device, vgs + step, vds, vsb_phi) - current(device, vgs - step, vds, vsb_phi)) / (2 * step)
 
     half = 0.5 * state["i9"]
     vsg = brentq(lambda v: math.log(current("M3", v, v) / half), 0.4, 1.8, xtol=1e-9)
     vgs8 = brentq(lambda v: math.log(current("M8", v, v) / current("M5", vsg, vdd - v)), 0.2,
                   vdd - 0.01, xtol=1e-9)
     difference = current("M6", vsg, vdd - vout) - current("M7", vgs8, vout)
-    gm1 = 1 / block.model("M1", condition.corner, "inv_gm", design,
-                          {"vgs": state["vgs1"], "vds": state["vds1"], "id": half,
-                           "vsb_phi": state["vsb1"]}, program=False)
-    gm3 = block.model("M3", condition.corner, "gm", design, {"vgs": vsg, "vds": vsg, "id": half},
-                      program=False)
-    gm6 = block.model("M6", condition.corner, "gm", design,
-                      {"vgs": vsg, "vds": vdd - vout, "id": state["i6"]}, program=False)
+
+    # Diode slopes taken along the diode, where Vds follows Vgs
+    gm1 = slope("M1", state["vgs1"], state["vds1"], state["vsb1"])
+    gm3 = (current("M3", vsg + 1e-4, vsg + 1e-4) - current("M3", vsg - 1e-4, vsg - 1e-4)) / 2e-4
+    gm6 = slope("M6", vsg, vdd - vout)
     return -difference / (gm1 * gm6 / gm3)
 
 
@@ -136,7 +142,7 @@ def test_the_systematic_offset_meets_the_balanced_half_circuit(slow):
         state = block.operating_point(sizing.design, block.conditions[name])
         offset = state["vgs2"] - state["vgs1"]
         assert abs(offset) > 1e-4
-        assert offset == pytest.approx(balanced_offset(block, sizing.design, name), rel=0.25), name
+        assert offset == pytest.approx(balanced_offset(block, sizing.design, name), rel=0.05), name
 
 
 # ----------------------------------------------------------------------
@@ -362,3 +368,25 @@ def test_only_sizes_can_be_pinned(slow):
         block.program(names, points, sizing.design, pinned={"ibias": 3e-7})
     program = block.program(names, points, sizing.design, pinned={"nf3": 2.0, "nf5": 6.0})
     assert "nf3" not in program.variables and "w3" in program.variables
+
+
+def test_further_count_sets_move_the_count_nearest_a_half_first(loaded):
+    block = ota.Block(*loaded, COMBINATION)
+    design = {"nf1": 14.31, "nf3": 1.91, "nf5": 5.77, "nf7": 9.03, "nf9": 16.0, "nf10": 1.0}
+    sets = ota.count_sets(block, design)
+    nearest = {"nf1": 14.0, "nf3": 2.0, "nf5": 6.0, "nf7": 9.0, "nf9": 16.0, "nf10": 1.0}
+    assert sets[0] == nearest
+    assert sets[1:] == [dict(nearest, nf1=15.0), dict(nearest, nf5=5.0), dict(nearest, nf3=1.0)]
+
+    # The other order of nearness gives the other order of moves
+    design.update(nf1=14.03, nf7=9.31)
+    assert [next(name for name in set_ if set_[name] != nearest[name]) for set_ in ota.count_sets(block, design)[1:]] \
+        == ["nf7", "nf5", "nf3"]
+
+
+def test_a_whole_count_has_no_other_neighbour_and_the_span_holds(loaded):
+    block = ota.Block(*loaded, COMBINATION)
+    low, high = block.facts.bounds["fingers"]
+    design = {"nf1": high - 0.3, "nf3": 2.0, "nf5": 6.0, "nf7": 9.0, "nf9": high, "nf10": low}
+    sets = ota.count_sets(block, design)
+    assert sets == [dict(ota.whole_counts(block, design)), dict(ota.whole_counts(block, design), nf1=high - 1)]

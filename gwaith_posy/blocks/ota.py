@@ -65,6 +65,7 @@ SCAN         = 40        # steps of the first scan of a root with an unsafe far 
 INNER_SCAN   = 8         # steps of a root searched inside the current split
 SPLIT_SPAN   = 1e-3      # least i1 of the split search, over the tail's current
 SLACK        = 1e-3      # relative violation of an evaluated row that leaves it met
+ROUNDINGS    = 4         # finger-count sets tried after the free solve, nearest first
 ROOT_SPAN    = 1e-6      # V, narrowest bracket of a root search
 ANGLE        = 180.0 / math.pi
 
@@ -129,6 +130,7 @@ class Facts:
     load:        float
     groups:      dict
     margin:      float
+    guard:       float
     start:       tuple
     corner_rounds: int
     offset_rounds: int
@@ -157,6 +159,9 @@ def read_facts(path):
     if sorted(members) != sorted(DEVICES) or len(set(members)) != len(members):
         raise BlockError(f"{where}: the groups must hold {', '.join(DEVICES)} once each, "
                          f"not {members}")
+    guard = _positive(program, "rounding_guard", where)
+    if guard >= 0.5:
+        raise BlockError(f"{where}: rounding_guard is a relative margin below 0.5, not {guard:g}")
     start = program.get("start_corners", [])
     if not isinstance(start, list) or not all(isinstance(name, str) for name in start):
         raise BlockError(f"{where}: start_corners must be a list of corner names")
@@ -168,6 +173,7 @@ def read_facts(path):
                  load          = _positive(conditions, "load_f", where),
                  groups        = {name: tuple(names) for name, names in groups.items()},
                  margin        = _positive(program, "saturation_margin_v", where),
+                 guard         = guard,
                  start         = tuple(start),
                  corner_rounds = _count(program, "corner_rounds", where),
                  offset_rounds = _count(program, "offset_rounds", where),
@@ -500,13 +506,15 @@ class Block:
     # Program build
     # ------------------------------------------------------------------
 
-    def program(self, names, points, design, vsys=0.0, pinned=None):
+    def program(self, names, points, design, vsys=0.0, pinned=None, guard=0.0):
         """The program over the conditions NAMES, with the systematic offset VSYS in V.
 
         POINTS holds the node values of each condition at the last design,
         where the supply sums are condensed, and DESIGN the sizes there,
         which with POINTS give every variable its start. PINNED maps size
         variables to fixed values, which enter the program as constants.
+        GUARD is a relative margin held on every row, sub-space bound and
+        saturation margin, room for the rounding that follows.
         """
         facts, bounds = self.facts, self.facts.bounds
         program = Program(gp.INTERIOR)
@@ -558,12 +566,12 @@ class Block:
             condition = self.conditions[name]
             known = dict(design)
             state = self._state(program, condition, points[name], known)
-            self._condition(program, condition, sizes, state, points[name], known, vsys)
+            self._condition(program, condition, sizes, state, points[name], known, vsys, guard)
             program.at_most(f"current@{name}",
                             sizes["ibias"] + state["i9"] + state["i5"] + state["i6"], worst)
         program.minimise(worst)
         row = self.rows["supply_current"]
-        program.bound(row.name, "itot", high=row.limit)
+        program.bound(row.name, "itot", high=self.goal(row.name, guard))
         return program
 
     def _state(self, program, condition, point, known):
@@ -584,7 +592,7 @@ class Block:
                 program.bound(key, key, low=max(low, span[0]), high=min(high, span[1], condition.vdd))
         return state
 
-    def _condition(self, program, condition, sizes, state, point, known, vsys):
+    def _condition(self, program, condition, sizes, state, point, known, vsys, guard):
         facts, corner, at = self.facts, condition.corner, f"@{condition.name}"
         vdd, vout, margin = condition.vdd, self.vout, facts.margin
         body = self.models.body(NFET)
@@ -609,12 +617,12 @@ class Block:
             program.consistency(f"id_{device}{at}", quantity(device, "id"), terminal["id"])
             box = self.boxes[device]
             program.bound(f"ic_{device}{at}", terminal["id"] * sizes[length] / sizes[width] / i0[kind],
-                          low=box.ic_low, high=box.ic_high)
+                          low=box.ic_low * (1 + guard), high=box.ic_high * (1 - guard))
 
         # Saturation with margin
         for device in SATURATED:
             program.at_most(f"saturation_{device}{at}", quantity(device, "vdsat") + margin,
-                            points[device]["vds"])
+                            (1 - guard) * points[device]["vds"])
 
         # Supply sums, common mode and the tail split, thesis equations
         # 5.2, 5.8 and 5.9, held as equalities condensed at the last point
@@ -643,7 +651,7 @@ class Block:
 
         # DC gain, design review R2
         if "dc_gain" in rows:
-            program.at_most(f"dc_gain{at}", self.rows["dc_gain"].limit * transfer * (gds6 + gds7), 1.0)
+            program.at_most(f"dc_gain{at}", self.goal("dc_gain", guard) * transfer * (gds6 + gds7), 1.0)
 
         # Unity-gain frequency and phase margin, design review R3 and R10
         if "gbw" in rows or "phase_margin" in rows:
@@ -659,10 +667,10 @@ class Block:
                       + quantity("M6", "cgd") + quantity("M7", "cgd"))
             factor = (1 + 0.5 * x2 ** 2) * (1 + 0.5 * x3 ** 2)
             if "gbw" in rows:
-                program.at_most(f"gbw{at}", self.rows["gbw"].limit * 2 * math.pi * transfer
+                program.at_most(f"gbw{at}", self.goal("gbw", guard) * 2 * math.pi * transfer
                                 * output * factor, 1.0)
             if "phase_margin" in rows:
-                budget = (90.0 - self.rows["phase_margin"].limit) / ANGLE
+                budget = (90.0 - self.goal("phase_margin", guard)) / ANGLE
                 program.at_most(f"phase_margin{at}", x2 + 0.5 * x3, budget)
 
         # Output swing at the dc_gain limit
@@ -690,11 +698,11 @@ class Block:
             program.at_most(f"output_swing_high{at}",
                             gain * gm4 * r2 * r6hi * (quantity("M6", "gds", high_point) + gds7), 1.0)
             program.at_most(f"output_swing{at}", edges["v7lo"] + edges["v6hi"],
-                            vdd - self.rows["output_swing"].limit)
+                            vdd - self.goal("output_swing", guard))
 
         # Offset over the four pairs plus the systematic term, design review R4
         if "offset_3sigma" in rows:
-            target = offset_target(self.rows["offset_3sigma"]) - abs(vsys)
+            target = self.goal("offset_3sigma", guard) - abs(vsys)
             if target <= 0:
                 raise gp.Infeasible(f"the systematic offset {vsys * 1e3:.3g} mV leaves "
                                     "no room for mismatch", [f"offset_3sigma{at}"], gp.MISSED)
@@ -927,12 +935,18 @@ class Block:
             margins[f"ic_{device}"] = min(ic / box.ic_low - 1, 1 - ic / box.ic_high)
         return Evaluation(condition.name, state, figures, margins)
 
+    def goal(self, name, guard=0.0):
+        """The limit of row NAME, tightened by the relative margin GUARD."""
+        row = self.rows[name]
+        limit = offset_target(row) if name == "offset_3sigma" else row.limit
+        return limit * (1 + guard) if row.sense == "min" else limit * (1 - guard)
+
     def margin(self, name, figures):
         """Relative margin of a row, negative when the row is missed."""
         row = self.rows[name]
         key = {"dc_gain": "gain", "gbw": "gbw", "phase_margin": "phase_margin",
                "supply_current": "current", "output_swing": "swing", "offset_3sigma": "offset"}[name]
-        limit = offset_target(row) if name == "offset_3sigma" else row.limit
+        limit = self.goal(name)
         figure = figures[key]
         return (figure - limit) / limit if row.sense == "min" else (limit - figure) / limit
 
@@ -1053,6 +1067,7 @@ class Sizing:
     systematic:  float
     programs:    int
     rounded:     bool = False
+    explained:   object = None    # solution whose binding rows explain the sizes
 
     @property
     def objective(self):
@@ -1078,7 +1093,7 @@ def typical_names(block):
     return [name for name, condition in block.conditions.items() if condition.corner == TYPICAL]
 
 
-def solve(block, checked=None, start=(), pinned=None, active=None, design=None, confirm=True):
+def solve(block, checked=None, start=(), pinned=None, active=None, design=None, confirm=True, guard=0.0):
     """Least-current design of BLOCK by corner iteration over the conditions CHECKED.
 
     The program starts with the typical conditions and START, from DESIGN
@@ -1088,8 +1103,17 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None, 
     and the systematic offset is updated, until no row is missed. The
     last program's optimum is then solved again by SLSQP (gp.confirm)
     unless CONFIRM is false, and that design is returned. PINNED maps
-    sizes to fixed values.
+    sizes to fixed values, and GUARD is the program's margin on every row.
     """
+    counter = [0]
+    try:
+        return _iterate(block, checked, start, pinned, active, design, confirm, guard, counter)
+    except gp.Infeasible as error:
+        error.programs = counter[0]
+        raise
+
+
+def _iterate(block, checked, start, pinned, active, design, confirm, guard, counter):
     facts = block.facts
     checked = list(block.conditions) if checked is None else list(checked)
     chosen = []
@@ -1106,9 +1130,10 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None, 
     systematic, programs, values = 0.0, 0, None
     budget = facts.corner_rounds + facts.offset_rounds + facts.closing_rounds
     for _ in range(budget):
-        program = block.program(chosen, points, design, systematic, pinned)
-        solution = gp.solve(program, active=active, start=values, polish=False)
+        program = block.program(chosen, points, design, systematic, pinned, guard)
         programs += 1
+        counter[0] = programs
+        solution = gp.solve(program, active=active, start=values, polish=False)
         active, values = solution.active, solution.values
         design = design_of(solution, pinned)
 
@@ -1164,6 +1189,24 @@ def whole_counts(block, design):
             for fingers in FINGERS}
 
 
+def count_sets(block, design):
+    """Whole finger counts to pin, at most ROUNDINGS sets.
+
+    The nearest counts come first. Each further set moves one count to
+    its other neighbour, the count nearest a half first, because the
+    free optimum can sit where a rounded count loses a row that the
+    other neighbour keeps.
+    """
+    low, high = block.facts.bounds["fingers"]
+    nearest = whole_counts(block, design)
+    sets = [nearest]
+    for fingers in sorted(FINGERS, key=lambda name: abs(design[name] - math.floor(design[name]) - 0.5)):
+        other = math.floor(design[fingers]) if nearest[fingers] > design[fingers] else math.ceil(design[fingers])
+        if other != nearest[fingers] and low <= other <= high and len(sets) < ROUNDINGS:
+            sets.append(dict(nearest, **{fingers: float(other)}))
+    return sets
+
+
 def on_grid(block, design):
     """Every size on the layout grid, each mirror at its diode's finger width.
 
@@ -1190,16 +1233,31 @@ def size(block, checked=None, start=(), active=None):
 
     The first solve sizes freely with corner iteration. The finger counts
     are then rounded and pinned, and the second solve moves the widths
-    and lengths to follow them. Those are rounded to the grid and pinned
-    in turn, and the third solve, confirmed by SLSQP, finds the bias and
-    node voltages of the drawn sizes. IBIAS is rounded up to its grid,
+    and lengths to follow them, with the block file's guard on every row;
+    where it finds no design, the next set of count_sets is tried. The
+    sizes are then rounded to the grid and pinned in turn, and the third
+    solve finds the bias and node voltages of the drawn sizes. Both later
+    solves are confirmed by SLSQP. The second explains the sizes, since
+    the third leaves only IBIAS free. IBIAS is rounded up to its grid,
     and the rounded design's own evaluation is the prediction.
     """
     checked = list(block.conditions) if checked is None else list(checked)
     free = solve(block, checked, start, active=active, confirm=False)
-    counts = whole_counts(block, free.design)
-    counted = solve(block, checked, free.corners, pinned=counts, active=dict(free.solution.active),
-                    design=free.design, confirm=False)
+    counted, programs, first = None, free.programs, None
+    sets = count_sets(block, free.design)
+    for counts in sets:
+        try:
+            counted = solve(block, checked, free.corners, pinned=counts, active=dict(free.solution.active),
+                            design=free.design, guard=block.facts.guard)
+        except INFEASIBLE as error:
+            programs += getattr(error, "programs", 0)
+            first = first or error
+            continue
+        break
+    if counted is None:
+        raise gp.Infeasible(f"none of {len(sets)} sets of whole finger counts keeps the program feasible; "
+                            f"the nearest: {getattr(first, 'reason', first)}",
+                            getattr(first, "constraints", []), getattr(first, "kind", gp.UNDECIDED))
     sizes = on_grid(block, counted.design)
     drawn = solve(block, checked, counted.corners, pinned=sizes,
                   active=dict(counted.solution.active), design=counted.design)
@@ -1213,9 +1271,9 @@ def size(block, checked=None, start=(), active=None):
         if margin < -SLACK:
             raise gp.Infeasible(f"the drawn design misses {row} at {name} by {-margin:.3g}",
                                 [f"{row}@{name}"], gp.MISSED)
-    programs = free.programs + counted.programs + drawn.programs
-    return Sizing(block.combination, drawn.corners, design, evaluations,
-                  drawn.solution, drawn.systematic, programs, rounded=True)
+    programs += counted.programs + drawn.programs
+    return Sizing(block.combination, drawn.corners, design, evaluations, drawn.solution,
+                  drawn.systematic, programs, rounded=True, explained=counted.solution)
 
 
 def evaluate_all(block, design, names):
@@ -1343,9 +1401,10 @@ def sizes_table(design):
 def record(block, sizing):
     """sizing.json as a dict of plain numbers and names."""
     solution = sizing.solution
-    binding = [name for name in solution.binding if is_limit(name)]
-    costs = {name: solution.sensitivities[name] for name in solution.binding
-             if abs(solution.sensitivities.get(name, 0.0)) > 1e-6 and is_limit(name)}
+    explained = sizing.explained or solution
+    binding = [name for name in explained.binding if is_limit(name)]
+    costs = {name: explained.sensitivities[name] for name in explained.binding
+             if abs(explained.sensitivities.get(name, 0.0)) > 1e-6 and is_limit(name)}
     conditions = {}
     for name, evaluation in sizing.evaluations.items():
         condition = block.conditions[name]
