@@ -206,7 +206,7 @@ The third turn of the plan review raised nine findings (R15 to R23), of which R1
      - M6 and M7 are in series but carry their own currents, which differ by 4.0 to 6.8 % at every condition.
      - medium
      - Devices in series carry one current variable at each condition, and the node between them is a result.
-     - Not covered yet. The OTA program repair is a later stage.
+     - The program carries one current per series branch (M1 with M3, M2 with M4, M5 with M8, M6 with M7), and the tail current is the sum of the two halves. The bench holds OUT at the common mode, so M2's gate is a result, and the systematic offset is Vgs2 - Vgs1 of that operating point. ``tests/test_ota_program.py`` holds each branch to one current in the evaluation (``test_each_series_branch_carries_one_current``) and in the program (``test_the_program_holds_one_current_in_m6_and_m7``), and the systematic offset against a balanced half-circuit calculation within 5 % at tt and 1.62 V and at ss, -20 °C and 1.62 V (``test_the_systematic_offset_meets_the_balanced_half_circuit``). That calculation takes its slopes from the current models, because the separate gm fits differ from them by -20 to +39 % at the test's design (``gwaith:cases:id_slope``).
    * - R17
      - The sweep holds no odd finger counts above one and no Vsb above 0.75 V, and the held-out score never sees the design's finger geometry.
      - medium

@@ -157,7 +157,7 @@ def read_sizing(path):
         if need(entry, "nf", "count", inside) < 1:
             raise ReportError(f"{inside}: nf is below 1")
     for key in ("ibias_a", "ratio", "gate_area_um2", "supply_current_a", "systematic_offset_v",
-                "seconds"):
+                "seconds", "rounding_guard"):
         need(document, key, "number", where)
     if document["supply_current_a"] <= 0:
         raise ReportError(f"{where}: supply_current_a is not positive")
@@ -420,8 +420,11 @@ def sized_design(sizing, choice, groups):
     lines = ["## 1 Sized design", "",
              f"The design below was solved by `gwaith-posy size ota` on commit {sizing['commit']} in "
              f"{sizing['programs']} programs and {sizing['seconds']:.1f} s, for the combination that "
-             f"the staged search on commit {record['commit']} chose. Finger counts are whole and "
-             "sizes sit on the layout grid.", "",
+             f"the staged search on commit {record['commit']} chose. The free optimum's finger counts "
+             "were rounded to whole numbers and pinned, and the program was solved again with a margin "
+             f"of {sizing['rounding_guard'] * 100:g} % on every row; its sizes were then put on the layout "
+             "grid and pinned, and a last solve found the bias. The devices of each mirror share one "
+             "finger width and L, so each ratio is one of finger counts.", "",
              "The table below gives every instance of the schematic.", ""]
     rows = []
     for name, entry in sizing["instances"].items():

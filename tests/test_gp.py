@@ -814,7 +814,10 @@ def stopped_case(name):
 
 @pytest.mark.parametrize("name", ["random_gp_3_25", "random_gp_30_22"])
 def test_a_stop_at_the_optimum_is_confirmed_by_a_restart(monkeypatch, name):
+    # Both cases stopped SLSQP where they were found, but random_gp_30_22
+    # runs through on some machines, so the first run is made to stop here
     case, stops = stopped_case(name), []
+    runs(monkeypatch, stop)
     restart = gp._restart
     monkeypatch.setattr(gp, "_restart",
                         lambda compiled, result: stops.append(result.message)

@@ -304,7 +304,8 @@ def test_garbled_json_fails(tmp_path, capsys):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("path", [("ibias_a",), ("generated",), ("conditions", "tt", "figures", "gbw"),
+@pytest.mark.parametrize("path", [("ibias_a",), ("generated",), ("rounding_guard",),
+                                  ("conditions", "tt", "figures", "gbw"),
                                   ("conditions", "tt@1.62", "margins", "offset_3sigma")])
 def test_a_missing_key_fails(tmp_path, capsys, path):
     sizing = sizing_case()

@@ -1431,6 +1431,7 @@ def record(block, sizing):
             "gate_area_um2": sizing.gate_area,
             "supply_current_a": sizing.objective,
             "systematic_offset_v": sizing.systematic,
+            "rounding_guard": block.facts.guard,
             "programs": sizing.programs,
             "binding": binding,
             "sensitivities": costs,
