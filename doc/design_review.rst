@@ -176,7 +176,7 @@ The second turn of the plan review raised five findings (R10 to R14). The table 
      - An exhaustive enumeration of every combination with corner iteration overruns its budget.
      - medium
      - ``make size`` solves every searched combination at typical, carries the best through corner iteration, and then moves one group at a time to a neighbouring box until no move lowers the current.
-     - ``make size`` on commit dbf2b5a solved the 384 searched combinations at typical (285 feasible, 75 certified conflicts, 18 rows missed at a condition, 6 undecided), carried 8 through corner iteration and tried 6 neighbouring boxes without a move, in 5994 s on 8 workers, which is over the 30 minutes of the plan (``gwaith:cases:search_time``). It chose the same combination as the earlier run on commit acc2328. The choice is the generated section of ``blocks/ota.toml`` and ``doc/ota_sizing.md`` section 4 gives the record. ``make size-exhaustive`` on commit 958f975, with the models of the staged search, solved all 384 combinations with corner iteration over every condition in 16,701 s on 8 workers, on cores shared with the model refit and six CI runs and for 90 minutes at the lowest priority. It chose the staged choice at 16.191 uA (173 feasible, 183 certified conflicts, 7 rows missed at a condition, 21 undecided), so the agreement holds over the decided combinations only (``gwaith:cases:solver_stops``). A run on 2 cores is not done yet (``gwaith:cases:search_two_cores``). ``tests/test_search.py`` covers the stages, the tie rule in both orders and the moves on toy solves.
+     - ``make size`` on commit 175219b, with the program of the series-branch repair (R16), solved the 384 searched combinations at typical (191 feasible, 176 certified conflicts, 5 rows missed at a condition, 12 undecided), carried 16 through corner iteration (6 feasible) and tried 6 neighbouring boxes without a move, in 4963 s on 7 workers, which is over the 30 minutes of the plan (``gwaith:cases:search_time``). It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate1 tail=l3.moderate1 at 16.233 uA, the combination of the earlier runs. A run on commit 3d5056d that carried 8 chose input=l3.weak load=l2.moderate1 mirror=l3.moderate2 tail=l3.moderate1 at 17.181 uA, because 5 of its 8 carried combinations had no design over the corners and the combination chosen now was not among them, so the block file now carries 16. The choice is the generated section of ``blocks/ota.toml`` and ``doc/ota_sizing.md`` section 4 gives the record. ``make size-exhaustive`` on commit 958f975, with the program before the repair, solved all 384 combinations with corner iteration over every condition in 16,701 s on 8 workers and chose the staged choice of that program at 16.191 uA (173 feasible, 183 certified conflicts, 7 rows missed at a condition, 21 undecided); it has not been run on the repaired program. A run on 2 cores is not done yet (``gwaith:cases:search_two_cores``). ``tests/test_search.py`` covers the stages, the tie rule in both orders and the moves on toy solves.
    * - R14
      - The Optuna study confirms its best trial and the program's design on unequal terms.
      - medium

@@ -72,14 +72,13 @@ def committed(facts):
 
 def size_committed(block_path, limits_path, models_folder, out):
     facts, rows, conditions, models = ota.load(block_path, limits_path, models_folder)
-    choice, corners, _ = committed(facts)
+    choice, corners, active = committed(facts)
     block = ota.Block(facts, rows, conditions, models, choice.outcome.combination)
 
-    # The re-solve walks the corners from typical as the search did. A
-    # program started on the whole recorded set from a guessed design can
-    # stall the interior-point solver.
+    # The re-solve starts on the recorded corner set with the recorded
+    # active pieces, which saves the corner walk of the search
     start = time.perf_counter()
-    sizing = ota.size(block)
+    sizing = ota.size(block, start=corners, active=active)
     seconds = time.perf_counter() - start
     document = ota.record(block, sizing)
     document.update(generated=f"written by gwaith-posy size ota on commit {commit()}; do not edit",

@@ -690,8 +690,8 @@ def search_section(choice, exhaustive):
 
     lines += ["", two_cores(record, "staged search")]
     if exhaustive is None:
-        lines += ["", "The exhaustive enumeration of every searched combination was not run, so the "
-                      "staged choice has not been checked against it."]
+        lines += ["", "No record of the exhaustive enumeration of every searched combination was given "
+                      "for this choice, so the staged choice is not checked against it here."]
         return lines
 
     agrees = exhaustive["combination"] == outcome.combination

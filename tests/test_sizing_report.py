@@ -188,7 +188,7 @@ def test_the_search_record_and_the_thesis_are_set_side_by_side(tmp_path):
     assert row_of(text, "| staged search, commit abc1234 |")[1:] == ["116", "2.94", "340.5", "2"]
     assert "`gwaith-posy size ota --search staged --jobs 2`" in text
     assert "measured on 2 cores" in text
-    assert "exhaustive enumeration of every searched combination was not run" in text
+    assert "No record of the exhaustive enumeration of every searched combination was given" in text
 
 
 def test_a_wall_time_on_other_cores_is_not_taken_for_2(tmp_path):
