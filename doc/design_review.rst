@@ -35,12 +35,12 @@ The table below carries one row for each finding of the plan's design review (ni
      - Binding rows sized exactly at their limits miss after extraction, and the offset sum leaves out the M5/M6 pair and the systematic term.
      - high
      - The offset sums all four pairs plus the systematic term against 12.2 mV, and the block is re-sized once with measured ratios after the first extracted sign-off.
-     - The program's offset row sums the four pairs and the systematic term against 15 mV/(1 + 2/√78). ``tests/test_ota_program.py`` holds the sum, each pair's share and the systematic term against a hand calculation at tt and 1.62 V. The calibration after the first extracted sign-off belongs to the next stage and is not done yet.
+     - The program's offset row sums the four pairs and the systematic term against 15 mV/(1 + 2/√78). ``tests/test_ota_program.py`` holds the sum and each pair's share against a hand calculation at tt and 1.62 V, and the systematic term against the balanced half circuit of R16. The calibration after the first extracted sign-off belongs to the next stage and is not done yet.
    * - R5
      - The full sub-space search takes over 100 minutes on 2 cores.
      - high
      - The search runs outside CI, and CI re-solves only the committed combination.
-     - ``gwaith-posy size ota`` re-solves the combination committed in the generated section of ``blocks/ota.toml`` in CI (stage ``ota-sizing`` of ``make test``), and ``make size`` runs the search outside CI. On this 8-core machine the re-solve took 8 programs and about 42 s in one process. It walks the corners from typical as the search did, because a start on the whole recorded corner set stalls the solver (``gwaith:cases:interior_stall``).
+     - ``gwaith-posy size ota`` re-solves the combination committed in the generated section of ``blocks/ota.toml`` in CI (stage ``ota-sizing`` of ``make test``), and ``make size`` runs the search outside CI. On this 8-core machine the re-solve took 10 programs and 418 to 546 s in one process on commits eb05f0e and 6897f68 (``gwaith:cases:resolve_time``). It starts on the recorded corner set with the recorded active pieces, because a start without them, or a walk of the corners from typical, had not ended after 12 to 19 minutes (``gwaith:cases:interior_stall``).
    * - R6
      - The flipped-exponent fault cannot reach the prediction check, which read its predictions from a file that the fault does not touch.
      - medium
@@ -201,7 +201,7 @@ The third turn of the plan review raised nine findings (R15 to R23), of which R1
      - The mirrors are drawn by finger width (M3 2 x 0.66 um, M5 2 x 2.63 um), so the kit's current gain is 2.0 where the program predicts 2.46, and the design misses the gbw row in ngspice.
      - high
      - The devices of a mirror share one finger width and one L, each ratio is a ratio of finger counts, and rounding is followed by a pinned solve.
-     - ``gwaith-posy devices``, a CI stage after the sizing, simulates each sized transistor and each mirror alone at its predicted bias. On the design sized on commit 27048c5 with the per-finger models, the M5 mirror (three fingers of 0.42 um against two of 2.54 um) gives a current gain of 1.610 where the program predicts 2.055, listed as ``gwaith:cases:ota_devices.mirror_M5.gain``. The program repair is not built yet.
+     - The program holds the devices of each mirror at one finger width and L (``mirror_finger_M5``, ``mirror_finger_M9``), so S and the tail ratio are ratios of finger counts. ``gwaith-posy size ota`` rounds the free optimum's counts, solves again with them pinned and a margin of 1 % on every row (``rounding_guard`` of ``blocks/ota.toml``), puts the sizes on the grid, pins them and solves for the bias, and fails if the drawn design misses a row at any of the 22 conditions. Without the margin, the solve of the drawn sizes found no bias on commit 3710223 (least excess 0.54 % in log space, between gbw and phase margin at tt); with it, the drawn design of the committed choice meets every row. ``gwaith-posy devices``, a CI stage after the sizing, simulates each sized transistor, M2 and M4 included, and each mirror alone at its predicted bias. On the design sized on commit 6897f68 (M3 two and M5 six fingers of 0.67 um), the three mirrors read current gains within 1.12 % of the predicted ratios, M5 3.0030 against 3.0037, where the design drawn by finger width read 21.7 % low. ``tests/test_ota_program.py`` holds the shared finger widths and the ratio of counts (``test_the_program_holds_each_mirror_at_one_finger_width``), the rounding (``test_rounding_keeps_whole_counts_and_one_finger_width_per_mirror``, ``test_a_count_past_its_span_is_held_to_the_span``) and the order of further count sets in both orders (``test_further_count_sets_move_the_count_nearest_a_half_first``). The pfet models read 15 to 18 % low in id at the 0.67 um fingers, now at M5 and M6 as at M3 (``gwaith:cases:ota_devices.*``).
    * - R16
      - M6 and M7 are in series but carry their own currents, which differ by 4.0 to 6.8 % at every condition.
      - medium

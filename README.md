@@ -6,7 +6,7 @@ The first release covers two column-readout blocks, the conventional symmetrical
 
 ## 1 State
 
-The OTA is drawn as a first cut sized by hand calculation (`doc/ota.md`), laid out by a Magic generator and run through sign-off in CI on its layout extracted with wire resistance. Both devices are characterised in ngspice and fitted as sub-space max-monomial models at the typical corner and the ten extreme process and temperature pairs (`models/`), with their held-out error in `doc/model_error.md`. Every quantity except the diffusion capacitances is fitted for one finger in finger width and multiplied by the finger count, and the nfet models carry the body bias up to Vsb = 1.4 V (`doc/models.md`). The OTA's geometric program (`gwaith_posy/blocks/ota.py`, facts in `blocks/ota.toml`) sizes the block for least supply current over the corners, and `doc/ota_sizing.md` gives its design and why it is what it is. Every program is solved in log space. The search hands each active-piece round to cvxopt's primal-dual GP solver because it is fast on programs of a few hundred variables, and falls back to scipy's SLSQP where cvxopt stops short. Every optimum that the tool reports or commits (the CI re-solve, `build/ota/sizing.json` and the search's choice) is solved again by SLSQP, warm-started from that point, and must agree within 1e-6 in the log objective. The schematic still carries the first cut until it is annotated with the program's sizes. The pixel block and the hand-over views are not built yet. Every unmet row, cell, fault and view is listed in `signoff/pending`, which CI prints.
+The OTA is drawn as a first cut sized by hand calculation (`doc/ota.md`), laid out by a Magic generator and run through sign-off in CI on its layout extracted with wire resistance. Both devices are characterised in ngspice and fitted as sub-space max-monomial models at the typical corner and the ten extreme process and temperature pairs (`models/`), with their held-out error in `doc/model_error.md`. Every quantity except the diffusion capacitances is fitted for one finger in finger width and multiplied by the finger count, and the nfet models carry the body bias up to Vsb = 1.4 V (`doc/models.md`). The OTA's geometric program (`gwaith_posy/blocks/ota.py`, facts in `blocks/ota.toml`) sizes the block for least supply current over the corners, and `doc/ota_sizing.md` gives its design and why it is what it is. The devices of each mirror share one finger width, so each ratio is one of whole finger counts, and the rounded counts and then the drawn sizes are pinned and solved again before a design is reported. Every program is solved in log space. The search hands each active-piece round to cvxopt's primal-dual GP solver because it is fast on programs of a few hundred variables, and falls back to scipy's SLSQP where cvxopt stops short. Every optimum that the tool reports or commits (the CI re-solve, `build/ota/sizing.json` and the search's choice) is solved again by SLSQP, warm-started from that point, and must agree within 1e-6 in the log objective. The schematic still carries the first cut until it is annotated with the program's sizes. The pixel block and the hand-over views are not built yet. Every unmet row, cell, fault and view is listed in `signoff/pending`, which CI prints.
 
 ## 2 Required tools
 
