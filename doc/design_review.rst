@@ -40,7 +40,7 @@ The table below carries one row for each finding of the plan's design review (ni
      - The full sub-space search takes over 100 minutes on 2 cores.
      - high
      - The search runs outside CI, and CI re-solves only the committed combination.
-     - ``gwaith-posy size ota`` re-solves the combination committed in the generated section of ``blocks/ota.toml`` in CI (stage ``ota-sizing`` of ``make test``), and ``make size`` runs the search outside CI. On this 8-core machine the re-solve took 10 programs and 418 to 546 s in one process on commits eb05f0e and 6897f68 (``gwaith:cases:resolve_time``). It starts on the recorded corner set with the recorded active pieces, because a start without them, or a walk of the corners from typical, had not ended after 12 to 19 minutes (``gwaith:cases:interior_stall``).
+     - ``gwaith-posy size ota`` re-solves the combination committed in the generated section of ``blocks/ota.toml`` in CI (stage ``ota-sizing`` of ``make test``), and ``make size`` runs the search outside CI. On this 8-core machine the re-solve took 10 programs and 418 to 566 s in one process on commits eb05f0e, 6897f68 and 4279bf8 (``gwaith:cases:resolve_time``). It starts on the recorded corner set with the recorded active pieces, because a start without them, or a walk of the corners from typical, had not ended after 12 to 19 minutes (``gwaith:cases:interior_stall``).
    * - R6
      - The flipped-exponent fault cannot reach the prediction check, which read its predictions from a file that the fault does not touch.
      - medium

@@ -6,32 +6,32 @@ The `ota` cell is sized by its geometric program for the least supply current at
 
 ## 1 Sized design
 
-The design below was solved by `gwaith-posy size ota` on commit 27048c5 in 13 programs and 185.0 s, for the combination that the staged search on commit dbf2b5a chose. Finger counts are whole and sizes sit on the layout grid.
+The design below was solved by `gwaith-posy size ota` on commit 4279bf8 in 10 programs and 565.8 s, for the combination that the staged search on commit 175219b chose. The free optimum's finger counts were rounded to whole numbers and pinned, and the program was solved again with a margin of 1 % on every row; its sizes were then put on the layout grid and pinned, and a last solve found the bias. The devices of each mirror share one finger width and L, so each ratio is one of finger counts.
 
 The table below gives every instance of the schematic.
 
 | instance | W (um) | L (um) | fingers | finger width (um) |
 |---|---|---|---|---|
-| M1 | 41.10 | 0.60 | 15 | 2.740 |
-| M2 | 41.10 | 0.60 | 15 | 2.740 |
-| M3 | 1.26 | 0.80 | 3 | 0.420 |
-| M4 | 1.26 | 0.80 | 3 | 0.420 |
-| M5 | 5.08 | 0.80 | 2 | 2.540 |
-| M6 | 5.08 | 0.80 | 2 | 2.540 |
-| M7 | 5.74 | 1.16 | 7 | 0.820 |
-| M8 | 5.74 | 1.16 | 7 | 0.820 |
-| M9 | 57.60 | 1.48 | 16 | 3.600 |
-| M10 | 2.27 | 1.48 | 1 | 2.270 |
+| M1 | 33.40 | 0.56 | 10 | 3.340 |
+| M2 | 33.40 | 0.56 | 10 | 3.340 |
+| M3 | 1.34 | 0.94 | 2 | 0.670 |
+| M4 | 1.34 | 0.94 | 2 | 0.670 |
+| M5 | 4.02 | 0.94 | 6 | 0.670 |
+| M6 | 4.02 | 0.94 | 6 | 0.670 |
+| M7 | 7.90 | 1.25 | 10 | 0.790 |
+| M8 | 7.90 | 1.25 | 10 | 0.790 |
+| M9 | 10.56 | 1.25 | 16 | 0.660 |
+| M10 | 0.66 | 1.25 | 1 | 0.660 |
 
 The bias and the totals of the design are given below. The supply current is that of the worst condition of section 2, and the systematic offset is the one of the last program.
 
 | quantity | value |
 |---|---|
-| IBIAS (uA) | 0.200 |
-| mirror ratio S = W5 / W3 | 4.032 |
-| gate area (um2) | 161.39 |
-| supply current (uA) | 17.950 |
-| systematic offset (mV) | -1.178 |
+| IBIAS (uA) | 0.262 |
+| mirror ratio S = W5 / W3 | 3.000 |
+| gate area (um2) | 81.26 |
+| supply current (uA) | 16.572 |
+| systematic offset (mV) | 0.863 |
 
 Each device group shares one sub-space box, given in the table below with its span of channel length and inversion coefficient.
 
@@ -42,121 +42,107 @@ Each device group shares one sub-space box, given in the table below with its sp
 | mirror | M7, M8 | l3.moderate1 | 1 to 2 | 0.1 to 1 |
 | tail | M9, M10 | l3.moderate1 | 1 to 2 | 0.1 to 1 |
 
-The program held the conditions tt, tt@1.62, ff_1v62_hot, ss_1v98_hot, fs_1v62_hot, sf_1v62_cold and fs_1v62_cold. The other 15 conditions were evaluated on the solved design alone.
+The program held the conditions tt, tt@1.62, fs_1v62_hot, ss_1v62_hot, sf_1v62_cold, fs_1v62_cold, tt_1v62_hot and ff_1v62_hot. The other 14 conditions were evaluated on the solved design alone.
 
 ## 2 Predicted figures
 
-The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit 27048c5. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
+The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit 4279bf8. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
 
 | condition | VDD (V) | T (C) | in program | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | supply current (uA) | swing (V) | offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | yes | 46.91 | 24.54 | 66.80 | 15.398 |  |  |
-| tt_1v62_cold | 1.62 | -20 | no | 46.73 | 28.11 | 63.21 | 15.785 | 1.154 |  |
-| tt_1v62_hot | 1.62 | 85 | no | 45.82 | 21.36 | 67.05 | 15.350 | 1.067 |  |
-| tt_1v98_cold | 1.98 | -20 | no | 47.28 | 29.19 | 64.22 | 16.097 |  |  |
-| tt_1v98_hot | 1.98 | 85 | no | 46.29 | 21.78 | 67.93 | 15.578 |  |  |
-| ss_1v62_cold | 1.62 | -20 | no | 47.03 | 29.92 | 60.24 | 17.304 | 1.150 |  |
-| ss_1v62_hot | 1.62 | 85 | no | 45.47 | 25.05 | 62.75 | 17.649 | 1.038 |  |
-| ss_1v98_cold | 1.98 | -20 | no | 47.75 | 31.04 | 61.77 | 17.498 |  |  |
-| ss_1v98_hot | 1.98 | 85 | yes | 46.40 | 25.80 | 63.68 | 17.950 |  |  |
-| ff_1v62_cold | 1.62 | -20 | no | 46.79 | 25.84 | 67.03 | 14.347 | 1.173 |  |
-| ff_1v62_hot | 1.62 | 85 | yes | 45.66 | 21.81 | 68.58 | 15.492 | 1.054 |  |
-| ff_1v98_cold | 1.98 | -20 | no | 47.30 | 26.37 | 67.89 | 14.496 |  |  |
-| ff_1v98_hot | 1.98 | 85 | no | 46.52 | 21.90 | 69.39 | 15.512 |  |  |
-| sf_1v62_cold | 1.62 | -20 | yes | 46.49 | 27.75 | 63.13 | 16.233 | 1.143 |  |
-| sf_1v62_hot | 1.62 | 85 | no | 45.50 | 22.98 | 66.46 | 16.622 | 1.042 |  |
-| sf_1v98_cold | 1.98 | -20 | no | 47.18 | 29.32 | 65.72 | 16.576 |  |  |
-| sf_1v98_hot | 1.98 | 85 | no | 46.24 | 23.65 | 67.66 | 16.875 |  |  |
-| fs_1v62_cold | 1.62 | -20 | yes | 47.04 | 25.99 | 65.35 | 14.360 | 1.177 |  |
-| fs_1v62_hot | 1.62 | 85 | yes | 45.63 | 20.82 | 67.74 | 15.061 | 1.072 |  |
-| fs_1v98_cold | 1.98 | -20 | no | 47.53 | 26.85 | 65.92 | 14.645 |  |  |
-| fs_1v98_hot | 1.98 | 85 | no | 46.40 | 21.40 | 68.20 | 15.298 |  |  |
-| tt@1.62 | 1.62 | 27 | yes | 46.49 | 24.16 | 66.06 | 15.313 | 1.122 | 12.33 |
+| tt | 1.8 | 27 | yes | 45.13 | 22.45 | 66.46 | 16.270 |  |  |
+| tt_1v62_cold | 1.62 | -20 | no | 44.52 | 23.46 | 65.18 | 15.412 | 1.049 |  |
+| tt_1v62_hot | 1.62 | 85 | yes | 44.28 | 20.02 | 66.61 | 16.222 | 0.919 |  |
+| tt_1v98_cold | 1.98 | -20 | no | 45.36 | 24.31 | 66.09 | 15.746 |  |  |
+| tt_1v98_hot | 1.98 | 85 | no | 45.28 | 20.49 | 67.29 | 16.414 |  |  |
+| ss_1v62_cold | 1.62 | -20 | no | 44.75 | 22.70 | 64.43 | 15.186 | 1.050 |  |
+| ss_1v62_hot | 1.62 | 85 | yes | 44.48 | 20.01 | 65.65 | 16.265 | 0.909 |  |
+| ss_1v98_cold | 1.98 | -20 | no | 45.50 | 23.44 | 65.54 | 15.455 |  |  |
+| ss_1v98_hot | 1.98 | 85 | no | 45.37 | 20.36 | 66.60 | 16.374 |  |  |
+| ff_1v62_cold | 1.62 | -20 | no | 44.58 | 24.76 | 65.83 | 16.241 | 1.043 |  |
+| ff_1v62_hot | 1.62 | 85 | yes | 43.88 | 20.03 | 67.76 | 16.188 | 0.910 |  |
+| ff_1v98_cold | 1.98 | -20 | no | 45.38 | 25.38 | 66.68 | 16.489 |  |  |
+| ff_1v98_hot | 1.98 | 85 | no | 44.89 | 20.28 | 68.43 | 16.334 |  |  |
+| sf_1v62_cold | 1.62 | -20 | yes | 44.72 | 23.79 | 63.65 | 15.812 | 1.051 |  |
+| sf_1v62_hot | 1.62 | 85 | no | 44.07 | 20.12 | 67.00 | 16.242 | 0.930 |  |
+| sf_1v98_cold | 1.98 | -20 | no | 45.59 | 25.15 | 66.65 | 16.161 |  |  |
+| sf_1v98_hot | 1.98 | 85 | no | 45.11 | 20.87 | 68.07 | 16.572 |  |  |
+| fs_1v62_cold | 1.62 | -20 | yes | 44.75 | 23.10 | 65.55 | 14.905 | 1.042 |  |
+| fs_1v62_hot | 1.62 | 85 | yes | 44.07 | 20.05 | 66.44 | 16.262 | 0.913 |  |
+| fs_1v98_cold | 1.98 | -20 | no | 45.50 | 23.69 | 66.13 | 15.111 |  |  |
+| fs_1v98_hot | 1.98 | 85 | no | 45.08 | 20.38 | 67.13 | 16.424 |  |  |
+| tt@1.62 | 1.62 | 27 | yes | 44.57 | 22.15 | 65.63 | 16.188 | 0.984 | 12.00 |
 
 The table below gives the worst value of each figure against the limit of the specification, over the conditions that hold its row. A row is binding where its margin is below 0.1 %. The offset margin is taken against the program's target of 12.2 mV, which a sigma from 40 samples meets at two standard errors.
 
 | row | limit | unit | worst | at | margin (%) | binding at |
 |---|---|---|---|---|---|---|
-| dc_gain | min 40 | dB | 45.47 | ss_1v62_hot | 87.81 | none |
-| gbw | min 20 | MHz | 20.82 | fs_1v62_hot | 4.09 | none |
-| phase_margin | min 60 | deg | 60.24 | ss_1v62_cold | 0.40 | none |
-| supply_current | max 60 | uA | 17.950 | ss_1v98_hot | 70.08 | none |
-| output_swing | min 0.9 | V | 1.038 | ss_1v62_hot | 15.35 | none |
-| offset_3sigma | max 15 | mV | 12.33 | tt@1.62 | -0.80 | tt@1.62 |
+| dc_gain | min 40 | dB | 43.88 | ff_1v62_hot | 56.30 | none |
+| gbw | min 20 | MHz | 20.01 | ss_1v62_hot | 0.05 | tt_1v62_hot and ss_1v62_hot |
+| phase_margin | min 60 | deg | 63.65 | sf_1v62_cold | 6.08 | none |
+| supply_current | max 60 | uA | 16.572 | sf_1v98_hot | 72.38 | none |
+| output_swing | min 0.9 | V | 0.909 | ss_1v62_hot | 0.96 | none |
+| offset_3sigma | max 15 | mV | 12.00 | tt@1.62 | 1.84 | none |
 
-The prediction misses offset_3sigma at tt@1.62 by 0.80 %. The corner iteration leaves a row met within 0.1 %.
+Every row is met at every condition with an operating point.
 
-The offset at tt@1.62 is three times sigma plus the systematic term, 11.14 mV plus 1.19 mV. Sigma of each matched pair, referred to the input, is given below.
+The offset at tt@1.62 is three times sigma plus the systematic term, 11.15 mV plus 0.86 mV. Sigma of each matched pair, referred to the input, is given below.
 
 | pair | sigma (mV) |
 |---|---|
-| M1 | 1.364 |
-| M3 | 2.865 |
-| M5 | 1.427 |
-| M7 | 1.301 |
-| all four in quadrature | 3.714 |
+| M1 | 1.567 |
+| M3 | 2.662 |
+| M5 | 1.537 |
+| M7 | 1.378 |
+| all four in quadrature | 3.715 |
 
-Of the program's own bounds (saturation and sub-space edges) the least margin is -5.66 %, that of ic_M7 at ss_1v98_hot.
+Of the program's own bounds (saturation and sub-space edges) the least margin is 1.56 %, that of saturation_M2 at sf_1v62_cold.
 
 ## 3 Trade-offs
 
-The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the last program of the run on commit 27048c5, from its KKT multipliers. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 17.950 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
+The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the program with whole finger counts of the run on commit 4279bf8, from its KKT multipliers; the last program draws every size and leaves only IBIAS free. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 16.572 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
 
 | constraint | sensitivity | cost (nA) | meaning |
 |---|---|---|---|
-| `gbw@fs_1v62_hot` | -0.9551 | 171.4 | The unity-gain frequency at fast nfet and slow pfet, 1.62 V and 85 C sets gm1, and so the tail current. |
-| `offset_3sigma@tt@1.62` | -0.2440 | 43.8 | The 3-sigma offset at typical process, 1.62 V and 27 C sets the gate areas of the four matched pairs. The bound is the square of the target, so a 1 % tighter target costs about twice the figure given. |
-| `phase_margin@sf_1v62_cold` | -0.0866 | 15.5 | The phase margin at slow nfet and fast pfet, 1.62 V and -20 C holds the mirror poles at the gates of M3 and M5 and of M7 and M8 above the crossing, which limits the size of the loads and mirrors against their gm. The bound is the phase budget of 90 deg less the limit, so 1 % of it is 0.3 deg of phase margin. |
-| `ratio` | -0.0575 | 10.3 | The mirror ratio S sits at its bound of the block file. |
-| `finger_width_w5` | -0.0418 | 7.5 | The finger width of M5 and M6 sits at the edge of the swept finger span. |
-| `fingers_nf9` | -0.0093 | 1.7 | The finger count of M9 sits at its bound of the block file. |
-| `fingers_nf10` | 0.0091 | 1.6 | The finger count of M10 sits at its bound of the block file. |
-| `ic_M7@ss_1v98_hot` | -0.0036 | 0.6 | M7 sits at an edge of the inversion-coefficient span of its sub-space at slow process, 1.98 V and 85 C, so the box limits the design there. |
-| `ibias` | 0.0025 | 0.5 | IBIAS sits at its bound of the block file. |
-| `ic_M9@fs_1v62_cold` | 0.0002 | 0.0 | M9 sits at an edge of the inversion-coefficient span of its sub-space at fast nfet and slow pfet, 1.62 V and -20 C, so the box limits the design there. |
+| `gbw@tt_1v62_hot` | -0.9552 | 158.3 | The unity-gain frequency at typical process, 1.62 V and 85 C sets gm1, and so the tail current. |
+| `gbw@ff_1v62_hot` | -0.1504 | 24.9 | The unity-gain frequency at fast process, 1.62 V and 85 C sets gm1, and so the tail current. |
+| `output_swing@ff_1v62_hot` | -0.1216 | 20.1 | The output swing at fast process, 1.62 V and 85 C limits the saturation voltages of M6 and M7 at the swing edges. The bound is the headroom VDD less the swing limit, so 1 % of it is 7.2 mV of swing. |
+| `output_swing@ss_1v62_hot` | -0.0478 | 7.9 | The output swing at slow process, 1.62 V and 85 C limits the saturation voltages of M6 and M7 at the swing edges. The bound is the headroom VDD less the swing limit, so 1 % of it is 7.2 mV of swing. |
+| `output_swing_high@ff_1v62_hot` | -0.0462 | 7.7 | The gain at the high end of the output swing at fast process, 1.62 V and 85 C sets the output conductance of M6 there. |
+| `output_swing_low@ff_1v62_hot` | -0.0450 | 7.5 | The gain at the low end of the output swing at fast process, 1.62 V and 85 C sets the output conductance of M7 there. |
+| `output_swing_low@ss_1v62_hot` | -0.0237 | 3.9 | The gain at the low end of the output swing at slow process, 1.62 V and 85 C sets the output conductance of M7 there. |
+| `output_swing_high@ss_1v62_hot` | -0.0198 | 3.3 | The gain at the high end of the output swing at slow process, 1.62 V and 85 C sets the output conductance of M6 there. |
 
 ## 4 Search
 
-The combination was chosen by the staged search, run as `gwaith-posy size ota --search staged --jobs 8` on commit dbf2b5a with 8 workers on 8 usable cores in 5994.3 s of wall time. It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate1 tail=l3.moderate1 at 16.191 uA and a gate area of 147.61 um2, before the sizes were rounded. The programs of each stage are given below.
+The combination was chosen by the staged search, run as `gwaith-posy size ota --search staged --jobs 7` on commit 175219b with 7 workers on 8 usable cores in 4962.7 s of wall time. It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate1 tail=l3.moderate1 at 16.233 uA and a gate area of 85.52 um2, before the sizes were rounded. The programs of each stage are given below.
 
 | stage | programs | solved |
 |---|---|---|
-| typical | 384 | every combination at the typical conditions alone, 285 feasible |
-| corners | 8 | the best 8 of the typical stage, with corner iteration over every condition |
+| typical | 384 | every combination at the typical conditions alone, 191 feasible |
+| corners | 16 | the best 16 of the typical stage, with corner iteration over every condition |
 | moves | 6 | neighbouring boxes of the incumbent, 0 moves in 1 pass |
-| total | 398 |  |
+| total | 406 |  |
 
-The typical stage decided 285 combinations feasible and 93 infeasible, 75 by a certified conflict and 18 by a row missed at a condition of the program. The table below counts each kind of result. Every design of a conflicting program exceeds some constraint by at least its least excess in log space, and the range runs over the conflicting combinations. The most frequent rows of the conflicts, row@condition pairs of the missed rows and messages of the undecided solves are given with the number of combinations that name them.
+The typical stage decided 191 combinations feasible and 181 infeasible, 176 by a certified conflict and 5 by a row missed at a condition of the program. The table below counts each kind of result. Every design of a conflicting program exceeds some constraint by at least its least excess in log space, and the range runs over the conflicting combinations. The most frequent rows of the conflicts, row@condition pairs of the missed rows and messages of the undecided solves are given with the number of combinations that name them.
 
 | result | combinations | least excess (log space) | most frequent |
 |---|---|---|---|
-| feasible | 285 |  |  |
-| certified conflict | 75 | 0.000591 to 0.165 | `gm_M3` (75), `inv_gm_M1` (75) and `inv_gm_M6` (75) |
-| row missed at a condition | 18 |  | `offset_3sigma@tt@1.62` (15) and `gbw@tt` (3) |
-| undecided | 6 |  | `the interior-point solve stopped (unknown after N iterations, residual N, gap N, its least-excess search ended unknown after N iterations, residual N, gap N), and the rows meet only on their boundary, the least excess is N in log space` (5) and `SLSQP's optimum differs from the interior one by N in the log objective` (1) |
+| feasible | 191 |  |  |
+| certified conflict | 176 | 0.000736 to 0.159 | `inv_gm_M6` (176), `inv_gm_M2` (175) and `gm_M4` (174) |
+| row missed at a condition | 5 |  | `offset_3sigma@tt@1.62` (5) |
+| undecided | 12 |  | `the interior-point solve stopped (unknown after N iterations, residual N, gap N, its least-excess search ended unknown after N iterations, residual N, gap N), and the rows meet only on their boundary, the least excess is N in log space` (5), `SLSQP did not confirm the interior optimum: SLSQP stopped after N iterations (Iteration limit reached)` (3) and `corner iteration ran out after N programs` (3) |
 | all | 384 |  |  |
 
-The typical stage left 6 combinations undecided, because the solvers stopped with neither a design nor a certificate of conflict. They were dropped without proof of infeasibility.
+The typical stage left 12 combinations undecided, because the solvers stopped with neither a design nor a certificate of conflict. They were dropped without proof of infeasibility.
 
 The table below sets the search beside the full enumeration of thesis section 5.1 ("Low Power Design Methodologies in Analog Blocks of CMOS Image Sensors"), which solves 1,536 programs at 5 minutes each on one core. The time per program of a run here is its wall time over its programs.
 
 | run | programs | time per program (s) | wall time (s) | cores |
 |---|---|---|---|---|
 | thesis section 5.1 | 1,536 | 300 | 460,800 (128 h) | 1 |
-| staged search, commit dbf2b5a | 398 | 15.06 | 5,994.3 | 8 |
-| exhaustive, commit 958f975 | 384 | 43.49 | 16,700.9 | 8 |
+| staged search, commit 175219b | 406 | 12.22 | 4,962.7 | 7 |
 
-The staged search ran on 8 cores, and its wall time on 2 cores was not measured.
+The staged search ran on 7 cores, and its wall time on 2 cores was not measured.
 
-The exhaustive enumeration as `gwaith-posy size ota --search exhaustive --jobs 8` solved 384 programs in 16,700.9 s and chose input=l2.weak load=l2.moderate2 mirror=l3.moderate1 tail=l3.moderate1 at 16.191 uA. This is the staged choice.
-
-The table below sets the results of the exhaustive enumeration, with corner iteration over every condition, beside those of the typical stage of the staged search, which holds the typical conditions alone. The wall time is that of the whole run.
-
-| run | combinations | feasible | certified conflict | row missed at a condition | undecided | wall time (s) |
-|---|---|---|---|---|---|---|
-| staged search, typical stage | 384 | 285 | 75 | 18 | 6 | 5,994.3 |
-| exhaustive enumeration | 384 | 173 | 183 | 7 | 21 | 16,700.9 |
-
-The exhaustive enumeration left 21 combinations undecided.
-
-The exhaustive enumeration ran on 8 cores, and its wall time on 2 cores was not measured.
+No record of the exhaustive enumeration of every searched combination was given for this choice, so the staged choice is not checked against it here.
