@@ -390,3 +390,27 @@ def test_a_whole_count_has_no_other_neighbour_and_the_span_holds(loaded):
     design = {"nf1": high - 0.3, "nf3": 2.0, "nf5": 6.0, "nf7": 9.0, "nf9": high, "nf10": low}
     sets = ota.count_sets(block, design)
     assert sets == [dict(ota.whole_counts(block, design)), dict(ota.whole_counts(block, design), nf1=high - 1)]
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"nf3": 2.0, "w3": 2 * 4.5}, r"finger_width_w3 = 4\.5, outside 0\.42 to 4"),
+    ({"nf3": 2.0, "w3": 2 * 4.0 * (1 + 2 * ota.PIN_SLACK)}, r"finger_width_w3 = 4\.0+8, outside"),
+    ({"l3": 3.0}, r"length_l3 = 3, outside"),
+    ({"nf3": 2.0, "nf5": 6.0, "w3": 1.34, "w5": 4.1}, r"break mirror_finger_M5"),
+])
+def test_pinned_sizes_past_a_bound_fail(slow, change, message):
+    block, sizing = slow
+    names = ota.typical_names(block)
+    points = {name: block.start_point(sizing.design, block.conditions[name]) for name in names}
+    with pytest.raises(ota.BlockError, match=message):
+        block.program(names, points, sizing.design, pinned=change)
+
+
+def test_pinned_sizes_just_inside_their_bounds_pass(slow):
+    block, sizing = slow
+    names = ota.typical_names(block)
+    points = {name: block.start_point(sizing.design, block.conditions[name]) for name in names}
+    least, most = block.models.fingers
+    pinned = {"nf3": 2.0, "w3": 2 * most * (1 + 0.5 * ota.PIN_SLACK), "l3": block.boxes["M3"].l_high}
+    program = block.program(names, points, sizing.design, pinned=pinned)
+    assert "w3" not in program.variables and "l3" not in program.variables

@@ -66,6 +66,7 @@ INNER_SCAN   = 8         # steps of a root searched inside the current split
 SPLIT_SPAN   = 1e-3      # least i1 of the split search, over the tail's current
 SLACK        = 1e-3      # relative violation of an evaluated row that leaves it met
 ROUNDINGS    = 4         # finger-count sets tried after the free solve, nearest first
+PIN_SLACK    = 1e-5      # relative error of a bound or equality that pinned sizes meet
 ROOT_SPAN    = 1e-6      # V, narrowest bracket of a root search
 ANGLE        = 180.0 / math.pi
 
@@ -526,15 +527,26 @@ class Block:
         # Sizes, each a variable or a pinned constant
         sizes = {name: float(pinned[name]) if name in pinned else program.variable(name, design[name])
                  for name in SIZES}
-        free = {name for name in SIZES if name not in pinned}
 
-        def bound(label, expression, low, high):
-            if isinstance(expression, Monomial) and expression.exponents:
-                program.bound(label, expression, low=low, high=high)
+        def number(expression):
+            if isinstance(expression, Monomial):
+                return None if expression.exponents else expression.coefficient
+            return float(expression)
+
+        # A bound or equality of pinned sizes alone is checked here
+        def bound(label, name, expression, low, high):
+            value = number(expression)
+            if value is None:
+                program.bound(label, name or expression, low=low, high=high)
+            elif not low * (1 - PIN_SLACK) <= value <= high * (1 + PIN_SLACK):
+                raise BlockError(f"the pinned sizes give {label} = {value:g}, outside {low:g} to {high:g}")
 
         def equal(label, lhs, rhs):
-            if any(isinstance(side, Monomial) and side.exponents for side in (lhs, rhs)):
+            values = number(lhs), number(rhs)
+            if None in values:
                 program.equal(label, lhs, rhs)
+            elif abs(values[0] / values[1] - 1) > PIN_SLACK:
+                raise BlockError(f"the pinned sizes break {label}: {values[0]:g} against {values[1]:g}")
 
         bounded = set()
         least, most = self.models.fingers
@@ -542,18 +554,15 @@ class Block:
             box = self.boxes[device]
             if width not in bounded:
                 bounded.add(width)
-                if width in free:
-                    program.bound(f"width_{width}", width, *bounds["w_um"])
-                if fingers in free:
-                    program.bound(f"fingers_{fingers}", fingers, *bounds["fingers"])
-                bound(f"finger_width_{width}", sizes[width] / sizes[fingers], least, most)
-            if length not in bounded and length in free:
+                bound(f"width_{width}", width, sizes[width], *bounds["w_um"])
+                bound(f"fingers_{fingers}", fingers, sizes[fingers], *bounds["fingers"])
+                bound(f"finger_width_{width}", None, sizes[width] / sizes[fingers], least, most)
+            if length not in bounded:
                 bounded.add(length)
-                program.bound(f"length_{length}", length, low=box.l_low, high=box.l_high)
+                bound(f"length_{length}", length, sizes[length], box.l_low, box.l_high)
 
         # Mirrors share finger width, so each ratio is one of finger counts
-        if "s" in free:
-            program.bound("ratio", "s", *bounds["ratio"])
+        bound("ratio", "s", sizes["s"], *bounds["ratio"])
         equal("mirror_ratio", sizes["w5"], sizes["s"] * sizes["w3"])
         equal("mirror_finger_M5", sizes["w5"] * sizes["nf3"], sizes["w3"] * sizes["nf5"])
         equal("mirror_finger_M9", sizes["w9"] * sizes["nf10"], sizes["w10"] * sizes["nf9"])
