@@ -20,7 +20,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_NETLISTS  := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all ota mc icmr netlists layout views results models models-corners models-score ota-sizing devices size size-exhaustive benchmark test unit venv lock probes clean
+.PHONY: all ota mc icmr netlists layout views results models models-corners models-score ota-sizing resolve devices size size-exhaustive benchmark test unit venv lock probes clean
 .DELETE_ON_ERROR:
 
 all: ota
@@ -60,9 +60,13 @@ models-score: ota-sizing
 
 SIZE_JOBS ?= 8
 
-# The committed combination of blocks/ota.toml, re-solved in CI
+# The committed optimum checked without a solve, in CI (design review R30)
 ota-sizing: venv
-	$(GWAITH_POSY) size ota
+	$(GWAITH_POSY) size ota --committed
+
+# The committed combination re-solved and recorded, never run by CI
+resolve: venv
+	$(GWAITH_POSY) size ota --record blocks/ota.sizing.json
 
 # Each sized transistor and mirror alone in ngspice at its predicted bias
 devices: venv
@@ -71,7 +75,7 @@ devices: venv
 # Staged sub-space search, never run by CI; writes the choice into blocks/ota.toml
 size: venv
 	$(GWAITH_POSY) size ota --search staged --jobs $(SIZE_JOBS)
-	$(GWAITH_POSY) size ota
+	$(GWAITH_POSY) size ota --record blocks/ota.sizing.json
 	$(PYTHON) -m gwaith_posy.sizing_report ota
 
 # Every searched combination with corner iteration, never run by CI

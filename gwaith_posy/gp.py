@@ -29,6 +29,15 @@ TIE               = 1e-6    # log distance within which two pieces tie
 MULTIPLIER_FLOOR  = 1e-8    # least multiplier that counts as a push
 PHASE_FLOOR       = -1.0    # least log excess the feasibility search may reach
 CONFIRM_TOLERANCE = 1e-6    # log objectives of an optimum and its SLSQP confirmation
+DUAL_RESIDUAL     = 1e-6    # largest KKT residual of an interior run's own duals
+FEASIBLE_EQUALITIES = 1e-9  # largest residual of linear equalities that can all hold
+RANK              = 1e-10   # relative singular value below which an equality row is dependent
+
+# Columns above which a stalled interior-point round is left undecided.
+# SLSQP builds a dense quadratic program over every row in each of about
+# as many iterations as there are columns, so its searches run for many
+# minutes on a block program of several hundred columns.
+FALLBACK_COLUMNS  = 150
 
 # Least excess the check allows on any row, log units
 CHECK_TOLERANCE   = min(EQUALITY_RESIDUAL, math.log1p(INEQUALITY_SLACK))
@@ -886,11 +895,17 @@ def _multipliers(gradient, jacobian, values, equality_jacobian):
     free    = np.zeros(equality_jacobian.shape[0])
     if system.shape[1] == 0:
         return weights, free, float(np.abs(gradient).max(initial=0.0))
-    low = np.concatenate((np.zeros(binding.size), np.full(free.size, -np.inf)))
-    fit = lsq_linear(system, -gradient, bounds=(low, np.inf), method="bvls")
-    weights[binding] = fit.x[:binding.size]
-    free[:]          = fit.x[binding.size:]
-    return weights, free, float(np.abs(system @ fit.x + gradient).max(initial=0.0))
+
+    # Plain least squares first, which at a regular optimum already has no
+    # negative weight; the bounded fit costs seconds on a block program
+    found = np.linalg.lstsq(system, -gradient, rcond=None)[0]
+    if np.any(found[:binding.size] < -MULTIPLIER_FLOOR):
+        low = np.concatenate((np.zeros(binding.size), np.full(free.size, -np.inf)))
+        found = lsq_linear(system, -gradient, bounds=(low, np.inf), method="bvls").x
+    found[:binding.size] = np.maximum(found[:binding.size], 0.0)
+    weights[binding] = found[:binding.size]
+    free[:]          = found[binding.size:]
+    return weights, free, float(np.abs(system @ found + gradient).max(initial=0.0))
 
 
 # ----------------------------------------------------------------------
@@ -921,6 +936,8 @@ class Solution:
     method:        str = SLSQP
     confirmed:     float | None = None   # SLSQP's log objective less the interior one
     gap:           float | None = None   # duality gap of an interior-point round
+    weights:       tuple = ()            # multiplier of each compiled inequality row
+    free:          tuple = ()            # multiplier of each compiled equality row
 
     def evaluate(self, expression):
         return _posynomial(expression).evaluate(self.values)
@@ -1026,16 +1043,18 @@ def confirm(program, solution):
     The round keeps the solution's active pieces. SLSQP polishes to
     POLISH_FTOL only where the solution is an interior-point stop short of
     its gap. The SLSQP optimum is returned with the difference of its log
-    objective from SOLUTION's, which must lie within CONFIRM_TOLERANCE,
-    and a stop or a larger difference raises Infeasible as undecided.
+    objective from SOLUTION's. A lower optimum is the better answer and
+    replaces SOLUTION's point (design review R26). A stop, or an optimum
+    more than CONFIRM_TOLERANCE above SOLUTION's, raises Infeasible as
+    undecided.
     """
     if not isinstance(program, Program):
         raise ProgramError(f"confirm needs a Program, not {program!r}")
     confirmed = _resolve(program, solution, _loose(solution))
     difference = math.log(confirmed.objective) - math.log(solution.objective)
-    if abs(difference) > CONFIRM_TOLERANCE:
-        raise Infeasible(f"SLSQP's optimum differs from the {solution.method} one by "
-                         f"{difference:.3g} in the log objective")
+    if difference > CONFIRM_TOLERANCE:
+        raise Infeasible(f"SLSQP did not reach the {solution.method} optimum, it ended "
+                         f"{difference:.3g} above it in the log objective")
     return replace(confirmed, confirmed=difference)
 
 
@@ -1102,7 +1121,7 @@ def _solve_round(compiled, method=None, polish=True):
 
     # Multipliers over all rows, box rows included
     y = result.x
-    weights, free, residual = _kkt(compiled, y)
+    weights, free, residual = _kkt(compiled, y, getattr(result, "duals", None))
 
     # Check in the original terms
     logs = compiled.logs(y)
@@ -1131,7 +1150,9 @@ def _solve_round(compiled, method=None, polish=True):
                         iterations    = int(result.nit),
                         kkt_residual  = residual,
                         method        = method,
-                        gap           = getattr(result, "gap", None) if method == INTERIOR else None)
+                        gap           = getattr(result, "gap", None) if method == INTERIOR else None,
+                        weights       = tuple(weights.tolist()),
+                        free          = tuple(free.tolist()))
     return _Round(y, weights, solution, None)
 
 
@@ -1162,12 +1183,28 @@ def _interior(compiled):
         violated, _ = _check(compiled.program, compiled.logs(judged.x))
         names = [name for name, weight in zip(compiled.row_names, judged.multipliers)
                  if weight > MULTIPLIER_FLOOR and name != OBJECTIVE]
+        names += [name for name, weight in zip(compiled.equality_names, judged.free)
+                  if abs(weight) > MULTIPLIER_FLOOR]
         return _Round(judged.x, judged.multipliers, None, Infeasible(
             f"the constraints conflict, the least excess is {judged.excess:.4g} in log space",
             list(dict.fromkeys(names)) or violated, CONFLICT, judged.excess))
     if isinstance(judged, interior.Inside):
+        again = interior.minimise(compiled, judged.x)
+        if isinstance(again, interior.Result) and again.x is not None \
+                and (again.success or _passes(compiled, again.x)):
+            again.success = True
+            return again
+        if len(compiled.names) > FALLBACK_COLUMNS:
+            return _Round(judged.x, np.zeros(compiled.rows.count), None, Infeasible(
+                f"the interior-point solve stopped ({result.message}), and again from a point "
+                f"inside every row", [], UNDECIDED))
         return _slsqp(compiled, judged.x)
     stopped = result.message if judged is result else f"{result.message}, {judged.message}"
+    if len(compiled.names) > FALLBACK_COLUMNS:
+        violated, binding = _check(compiled.program, compiled.logs(result.x if result.x is not None
+                                                                   else compiled.start))
+        return _Round(compiled.start, np.zeros(compiled.rows.count), None, Infeasible(
+            f"the interior-point solve stopped ({stopped})", violated + binding, UNDECIDED))
     searched = _conflict(compiled, None, stopped)
     if searched.failure is not None:
         return searched
@@ -1211,9 +1248,21 @@ def _slsqp(compiled, start, ftol=SOLVER_FTOL):
     return result
 
 
-def _kkt(compiled, y):
-    return _multipliers(compiled.gradient(y), compiled.rows.jacobian(y), compiled.rows.values(y),
-                        compiled.equality_rows.jacobian(y))
+def _kkt(compiled, y, duals=None):
+    """Multipliers at Y and their KKT residual, from DUALS where they hold to DUAL_RESIDUAL.
+
+    An interior-point run gives its duals with its point, so the bounded
+    least-squares fit is only needed after SLSQP or where they are off.
+    """
+    gradient, jacobian = compiled.gradient(y), compiled.rows.jacobian(y)
+    equality_jacobian = compiled.equality_rows.jacobian(y)
+    if duals is not None:
+        weights, free = duals
+        residual = float(np.abs(gradient + jacobian.T @ weights + equality_jacobian.T @ free)
+                         .max(initial=0.0))
+        if residual <= DUAL_RESIDUAL:
+            return weights, free, residual
+    return _multipliers(gradient, jacobian, compiled.rows.values(y), equality_jacobian)
 
 
 def _restart(compiled, stopped):
@@ -1261,6 +1310,41 @@ def _value(log_value, what):
     return value
 
 
+def optimality(program, values, active, weights=None, free=None):
+    """Violated constraints of VALUES, and their KKT residual as an optimum of PROGRAM.
+
+    The program is compiled with the ACTIVE pieces at VALUES. WEIGHTS and
+    FREE, the multipliers of a solve in the order of the compiled rows,
+    are a certificate: a weight must not be negative, and one on a row
+    that does not bind counts as missing. Without them the multipliers
+    are fitted there as after an SLSQP solve. A point that passes the
+    check with a residual below 1e-6 is the program's optimum, because
+    the compiled program is convex.
+    """
+    if not isinstance(program, Program):
+        raise ProgramError(f"optimality needs a Program, not {program!r}")
+    logs = _logs(values, program.variables)
+    violated, _ = _check(program, logs)
+
+    # The compiled start is the point held inside the box, with its epigraphs
+    compiled = program.compile(dict(active), logs)
+    y = compiled.start
+    if weights is None or free is None:
+        _, _, residual = _kkt(compiled, y)
+        return violated, residual
+    weights, free = np.asarray(weights, dtype=float), np.asarray(free, dtype=float)
+    if weights.shape != (compiled.rows.count,) or free.shape != (compiled.equality_rows.count,) \
+            or not np.all(np.isfinite(weights)) or not np.all(np.isfinite(free)):
+        raise ProgramError(f"the multipliers hold {weights.size} and {free.size} values for "
+                           f"{compiled.rows.count} rows and {compiled.equality_rows.count} equalities")
+    held = np.where(compiled.rows.values(y) >= -BINDING, np.maximum(weights, 0.0), 0.0)
+    stationary = compiled.gradient(y) + compiled.rows.jacobian(y).T @ held \
+        + compiled.equality_rows.jacobian(y).T @ free
+    residual = max(float(np.abs(stationary).max(initial=0.0)),
+                   float(np.abs(weights - held).max(initial=0.0)))
+    return violated, residual
+
+
 def check(program, values):
     """Names of the constraints that VALUES violate, and of the inequalities that bind.
 
@@ -1290,54 +1374,88 @@ def _check(program, logs):
 def _conflict(compiled, result, stopped=None):
     """Why a round found no design, from the point of least excess.
 
-    The feasibility search minimises s with every row at most s, and an
-    equality row's residual within plus or minus s. Where the least s is
-    above the equality residual the constraints conflict, and the rows
-    with positive multipliers there are the conflicting set (a Farkas
-    certificate). Otherwise the solver stopped on a feasible program.
-    STOPPED names an interior-point stop that handed the round over, and
-    then a point strictly inside every row comes back as a round without
-    a failure, for SLSQP to start from. A least excess within the check
-    tolerance of zero leaves the round undecided, because SLSQP runs to
-    its iteration limit on such a program.
+    The feasibility search minimises s with every inequality row, box row
+    and row of an active piece at most s, and the equality rows held, as
+    the interior-point search does, so that both paths report the same
+    least excess. Only where the equality rows conflict among themselves
+    is each held within plus or minus s instead, and the reason says so.
+    Where the least s is above the equality residual the constraints
+    conflict, and the rows with nonzero multipliers there are the
+    conflicting set (a Farkas certificate). Otherwise the solver stopped
+    on a feasible program. STOPPED names an interior-point stop that
+    handed the round over, and then a point strictly inside every row
+    comes back as a round without a failure, for SLSQP to start from. A
+    least excess within the check tolerance of zero leaves the round
+    undecided, because SLSQP runs to its iteration limit on such a
+    program.
     """
     columns = len(compiled.names)
     rows    = compiled.rows
     equal   = compiled.equality_rows
 
+    # Equality rows held, all linear
+    held_rows    = [equal.starts[row] for row in range(equal.count)]
+    held_terms   = equal.matrix[held_rows]
+    held_offsets = equal.offsets[held_rows]
+    held_names   = compiled.equality_names
+    linear = bool(held_terms.shape[0]) and float(np.abs(
+        held_terms @ np.linalg.lstsq(held_terms, -held_offsets, rcond=None)[0] + held_offsets
+    ).max()) > FEASIBLE_EQUALITIES
+
     # Rows of (y, s)
-    slack = lambda count: -np.ones((count, 1))
-    phase = _Rows(np.vstack((np.hstack((rows.matrix, slack(rows.matrix.shape[0]))),
-                             np.hstack((equal.matrix, slack(equal.count))),
-                             np.hstack((-equal.matrix, slack(equal.count))))),
-                  np.concatenate((rows.offsets, equal.offsets, -equal.offsets)),
-                  np.concatenate((rows.sizes, np.ones(2 * equal.count, dtype=int))))
+    slack   = lambda count: -np.ones((count, 1))
+    blocks  = [np.hstack((rows.matrix, slack(rows.matrix.shape[0])))]
+    offsets = [rows.offsets]
+    sizes   = [rows.sizes]
+    names   = list(compiled.row_names)
+    if linear:
+        blocks  += [np.hstack((equal.matrix, slack(equal.count))), np.hstack((-equal.matrix, slack(equal.count)))]
+        offsets += [equal.offsets, -equal.offsets]
+        sizes   += [np.ones(2 * equal.count, dtype=int)]
+        names   += compiled.equality_names * 2
+    phase = _Rows(np.vstack(blocks), np.concatenate(offsets), np.concatenate(sizes))
+
+    # Held equalities at full row rank, since SLSQP stops on a repeated one
+    basis = np.zeros((held_terms.shape[0], 0))
+    reduced, reduced_offsets = np.zeros((0, columns)), np.zeros(0)
+    if held_terms.shape[0] and not linear:
+        left, singular, right = np.linalg.svd(held_terms, full_matrices=False)
+        rank = int(np.sum(singular > RANK * max(1.0, singular[0])))
+        basis = left[:, :rank]
+        reduced, reduced_offsets = singular[:rank, None] * right[:rank], basis.T @ held_offsets
+    lifted = np.hstack((reduced, np.zeros((reduced.shape[0], 1))))
 
     start = np.append(np.clip(compiled.start, compiled.lower, compiled.upper), 0.0)
     start[-1] = max(PHASE_FLOOR, float(phase.values(start).max(initial=0.0))) + 1.0
     lower = np.append(np.full(columns, -np.inf), PHASE_FLOOR)
     unit  = np.zeros(columns + 1)
     unit[-1] = 1.0
+    constraints = [{"type": "ineq", "fun": lambda z: -phase.values(z), "jac": lambda z: -phase.jacobian(z)}]
+    if lifted.shape[0]:
+        constraints.append({"type": "eq", "fun": lambda z: lifted @ z + reduced_offsets,
+                            "jac": lambda z: lifted})
     search = minimize(lambda z: z[-1], start, jac=lambda z: unit, method="SLSQP",
-                      bounds=Bounds(lower, np.inf),
-                      constraints=[{"type": "ineq",
-                                    "fun":  lambda z: -phase.values(z),
-                                    "jac":  lambda z: -phase.jacobian(z)}],
+                      bounds=Bounds(lower, np.inf), constraints=constraints,
                       options={"maxiter": SOLVER_ITERATIONS, "ftol": SOLVER_FTOL})
     z = search.x
-    weights, _, _ = _multipliers(unit, phase.jacobian(z), phase.values(z),
-                                 np.zeros((0, columns + 1)))
+    weights, free, _ = _multipliers(unit, phase.jacobian(z), phase.values(z), lifted)
+    free = basis @ free
     row_weights = weights[:rows.count]
     excess      = float(z[-1])
-    names       = compiled.row_names + compiled.equality_names * 2
+    if linear:
+        named = [name for name, weight in zip(names, weights) if weight > MULTIPLIER_FLOOR]
+        measure = ", with the equalities, which conflict among themselves, relaxed by the same excess"
+    else:
+        named = [name for name, weight in zip(names, weights) if weight > MULTIPLIER_FLOOR] \
+            + [name for name, weight in zip(held_names, free) if abs(weight) > MULTIPLIER_FLOOR]
+        measure = ""
 
     if search.success and (excess >= EQUALITY_RESIDUAL or (result is None and stopped is None)):
-        conflicting = list(dict.fromkeys(name for name, weight in zip(names, weights)
-                                         if weight > MULTIPLIER_FLOOR and name != OBJECTIVE))
+        conflicting = list(dict.fromkeys(name for name in named if name != OBJECTIVE))
         return _Round(z[:-1], row_weights, None, Infeasible(
-            f"the constraints conflict, the least excess is {excess:.4g} in log space",
+            f"the constraints conflict, the least excess is {excess:.4g} in log space{measure}",
             conflicting, CONFLICT, excess))
-    if search.success and stopped is not None and excess < -CHECK_TOLERANCE:
+    if search.success and stopped is not None and excess < -CHECK_TOLERANCE and not linear:
         return _Round(z[:-1], row_weights, None, None)
 
     # Rows that meet only on their boundary, as at a tie of two pieces

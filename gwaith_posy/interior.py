@@ -2,7 +2,7 @@
 # interior.py   Interior-point solve of a compiled program
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from cvxopt import matrix, solvers, spmatrix
@@ -34,6 +34,7 @@ class Result:
     fun:     float
     message: str
     gap:     float | None = None   # absolute duality gap of the run
+    duals:   tuple | None = None   # the run's duals, by compiled row and equality row
 
 
 @dataclass
@@ -54,21 +55,30 @@ class Conflict:
     multipliers: np.ndarray
     nit:         int
     linear:      bool = False   # the linear equalities alone conflict
+    free:        np.ndarray = field(default_factory=lambda: np.zeros(0))   # of the equality rows
 
 
 @dataclass
 class _Form:
-    """A compiled program in the form of cvxopt.solvers.gp."""
+    """A compiled program in the form of cvxopt.solvers.cp.
 
-    sizes:     np.ndarray   # terms of each log-sum-exp row, the objective first
-    terms:     np.ndarray   # exponent rows of every term
+    A row of several terms stays a nonlinear row. A row of one term is
+    affine in the logs, so it goes to G y <= h with the box rows, which
+    keeps cvxopt's callbacks and Hessians to the few rows that need them.
+    """
+
+    sizes:     np.ndarray          # terms of each nonlinear row, the objective first
+    terms:     sparse.csr_matrix   # exponent rows of every term
     offsets:   np.ndarray
-    linear:    np.ndarray   # box edges G y <= h
+    curved:    np.ndarray          # compiled row of each nonlinear row after the objective
+    linear:    sparse.csr_matrix   # one-term rows, G y <= h
     limits:    np.ndarray
-    edges:     list         # (column, "upper" or "lower") of each box edge
-    equal:     np.ndarray   # A y = b, full row rank
+    edges:     list                # compiled row, or (column, side) of a box edge, of each G row
+    equal:     np.ndarray          # A y = b, full row rank
     targets:   np.ndarray
-    barred:    np.ndarray   # compiled rows held as log-sum-exp rows
+    basis:     np.ndarray          # multipliers of the stacked equalities from those of A
+    stacked:   list                # ("equality", row), ("active", row) or ("pin", column)
+    barred:    np.ndarray          # compiled rows held as rows, nonlinear or in G, box rows aside
     start:     np.ndarray
 
 
@@ -85,13 +95,16 @@ def _subset(rows, keep):
     return rows.matrix[terms], rows.offsets[terms], rows.sizes[keep]
 
 
-def _form(compiled):
-    """The program's rows sorted into log-sum-exp rows, box edges and equalities.
+def _form(compiled, relaxed=False):
+    """The program's rows sorted into nonlinear rows, linear rows and equalities.
 
     Equality rows, the rows that hold a consistency constraint on its
     active piece, and pinned box edges are linear equalities. The model
     row of an active piece is that equality read the other way, so it is
-    dropped.
+    dropped. For a least-excess search (RELAXED) the active piece stays a
+    pair of rows, which the search relaxes like any other, and every box
+    row keeps its own power, so that the search measures the excess as
+    the SLSQP search does.
     """
     rows    = compiled.rows
     tags    = compiled.row_tags
@@ -99,21 +112,27 @@ def _form(compiled):
     implied = np.array([tag is not None and tag[0] == "model" and compiled.active.get(name) == tag[1]
                         for name, tag in zip(compiled.row_names, tags)], dtype=bool)
     barred  = ~compiled.boxed & ~active & ~implied
+    if relaxed:
+        barred |= active | implied
+        active = np.zeros_like(active)
     lower, upper = compiled.lower, compiled.upper
     pinned  = np.isfinite(lower) & (lower == upper)
     columns = lower.size
 
     # Equalities, reduced to full row rank
-    blocks, offsets = [], []
-    for part, offset, _ in (_subset(compiled.equality_rows, np.ones(compiled.equality_rows.count)),
-                            _subset(rows, active)):
+    blocks, offsets, stacked = [], [], []
+    every = np.ones(compiled.equality_rows.count, dtype=bool)
+    for part, offset, kind, chosen in ((*_subset(compiled.equality_rows, every)[:2], "equality", every),
+                                       (*_subset(rows, active)[:2], "active", active)):
         blocks.append(part)
         offsets.append(offset)
+        stacked += [(kind, int(row)) for row in np.flatnonzero(chosen)]
     for column in np.flatnonzero(pinned):
         row = np.zeros((1, columns))
         row[0, column] = 1.0
         blocks.append(row)
         offsets.append(np.array([-lower[column]]))
+        stacked.append(("pin", int(column)))
     equal = np.vstack(blocks) if blocks else np.zeros((0, columns))
     constant = np.concatenate(offsets) if offsets else np.zeros(0)
     start = np.where(np.isfinite(compiled.start), compiled.start, 0.0)
@@ -121,34 +140,52 @@ def _form(compiled):
         left, singular, right = np.linalg.svd(equal, full_matrices=False)
         rank = int(np.sum(singular > RANK * max(1.0, singular[0])))
         reduced, targets = singular[:rank, None] * right[:rank], -(left[:, :rank].T @ constant)
+        basis = left[:, :rank]
         start = start + np.linalg.lstsq(equal, -constant - equal @ start, rcond=None)[0]
         residual = float(np.abs(equal @ start + constant).max())
         if residual > FEASIBLE:
             return None, Conflict(start, residual, np.zeros(rows.count), 0, linear=True)
     else:
-        reduced, targets = np.zeros((0, columns)), np.zeros(0)
+        reduced, targets, basis = np.zeros((0, columns)), np.zeros(0), np.zeros((0, 0))
 
-    # Box edges
-    linear, limits, edges = [], [], []
-    for column in np.flatnonzero(~pinned):
+    # One-term rows, then the box edges or, relaxed, every box row
+    single = barred & (rows.sizes == 1)
+    if relaxed:
+        for row in np.flatnonzero(compiled.boxed):
+            single[row] = not pinned[np.flatnonzero(rows.matrix[rows.starts[row]])[0]]
+    entries, cells, values, limits, edges = [], [], [], [], []
+    for row in np.flatnonzero(single):
+        term = rows.starts[row]
+        found = np.flatnonzero(rows.matrix[term])
+        entries += [len(edges)] * found.size
+        cells += found.tolist()
+        values += rows.matrix[term, found].tolist()
+        limits.append(-rows.offsets[term])
+        edges.append(int(row))
+    for column in np.flatnonzero(~pinned) if not relaxed else ():
         for sign, edge, side in ((1.0, upper[column], "upper"), (-1.0, lower[column], "lower")):
             if np.isfinite(edge):
-                row = np.zeros(columns)
-                row[column] = sign
-                linear.append(row)
+                entries.append(len(edges))
+                cells.append(int(column))
+                values.append(sign)
                 limits.append(sign * edge)
-                edges.append((column, side))
+                edges.append((int(column), side))
+    linear = sparse.csr_matrix((values, (entries, cells)), shape=(len(edges), columns))
 
-    terms, term_offsets, sizes = _subset(rows, barred)
+    curved = barred & (rows.sizes > 1)
+    terms, term_offsets, sizes = _subset(rows, curved)
     objective = compiled.objective_rows
     return _Form(sizes   = np.concatenate((objective.sizes, sizes)),
-                 terms   = np.vstack((objective.matrix, terms)),
+                 terms   = sparse.csr_matrix(np.vstack((objective.matrix, terms))),
                  offsets = np.concatenate((objective.offsets, term_offsets)),
-                 linear  = np.array(linear).reshape(-1, columns),
-                 limits  = np.array(limits),
+                 curved  = np.flatnonzero(curved),
+                 linear  = linear,
+                 limits  = np.array(limits, dtype=float),
                  edges   = edges,
                  equal   = reduced,
                  targets = targets,
+                 basis   = basis,
+                 stacked = stacked,
                  barred  = barred,
                  start   = start), None
 
@@ -162,7 +199,7 @@ class _Rows:
 
     def __init__(self, sizes, terms, offsets, start):
         self.sizes   = np.asarray(sizes, dtype=int)
-        self.terms   = sparse.csr_matrix(np.asarray(terms, dtype=float))
+        self.terms   = sparse.csr_matrix(terms, dtype=float)
         self.offsets = np.asarray(offsets, dtype=float)
         self.starts  = np.concatenate(([0], np.cumsum(self.sizes)[:-1])).astype(int)
         self.owner   = np.repeat(np.arange(self.sizes.size), self.sizes)
@@ -172,19 +209,20 @@ class _Rows:
         self.steps   = 0
         self.calls   = 0
 
+    def values(self, y):
+        exponents = self.terms @ y + self.offsets
+        peaks = np.maximum.reduceat(exponents, self.starts)
+        exps = np.exp(exponents - peaks[self.owner])
+        totals = np.add.reduceat(exps, self.starts)
+        return peaks + np.log(totals), exps / totals[self.owner]
+
     def __call__(self, x=None, z=None):
         self.calls += 1
         if self.calls > CALLS:
             raise _Runaway(f"no end after {CALLS} row evaluations")
         if x is None:
             return self.sizes.size - 1, matrix(self.start)
-        y = np.array(x).ravel()
-        exponents = self.terms @ y + self.offsets
-        peaks = np.maximum.reduceat(exponents, self.starts)
-        exps = np.exp(exponents - peaks[self.owner])
-        totals = np.add.reduceat(exps, self.starts)
-        weights = exps / totals[self.owner]
-        values = peaks + np.log(totals)
+        values, weights = self.values(np.array(x).ravel())
         gradients = self.sums @ self.terms.multiply(weights[:, None]).tocsr()
         if z is None:
             return matrix(values), _cvx(gradients)
@@ -196,9 +234,10 @@ class _Rows:
 
 
 def _cvx(block):
-    """A SciPy sparse matrix as a cvxopt one."""
-    block = block.tocoo()
-    return spmatrix(block.data, block.row.astype("i"), block.col.astype("i"), block.shape)
+    """A SciPy sparse matrix as a cvxopt one, by whole arrays."""
+    block = sparse.coo_matrix(block)
+    return spmatrix(matrix(block.data.astype(float)), matrix(block.row.astype(np.int64)),
+                    matrix(block.col.astype(np.int64)), block.shape)
 
 
 def _run(sizes, terms, offsets, linear, limits, equal, targets, start):
@@ -207,7 +246,7 @@ def _run(sizes, terms, offsets, linear, limits, equal, targets, start):
     rows = _Rows(sizes, terms, offsets, start)
     arguments = {}
     if linear.shape[0]:
-        arguments.update(G=matrix(linear), h=matrix(limits))
+        arguments.update(G=_cvx(linear), h=matrix(np.asarray(limits, dtype=float)))
     if equal.shape[0]:
         arguments.update(A=matrix(equal), b=matrix(targets))
     try:
@@ -215,8 +254,9 @@ def _run(sizes, terms, offsets, linear, limits, equal, targets, start):
     except (ValueError, ArithmeticError, _Runaway) as error:
         return {"status": f"failed ({error})", "x": None, "iterations": rows.steps}
 
-    # cvxopt keeps no count; each iteration asks for the Hessian once
-    answer["iterations"] = rows.steps
+    # cvxopt keeps no count. Each iteration asks for the Hessian twice,
+    # for the residuals of its refinement and for the KKT factor.
+    answer["iterations"] = rows.steps // 2
     return answer
 
 
@@ -234,23 +274,26 @@ def _stop(answer):
 # Solve
 # ----------------------------------------------------------------------
 
-def minimise(compiled):
+def minimise(compiled, start=None):
     """Optimum of COMPILED by cvxopt's primal-dual GP solver, a stop, or a linear Conflict.
 
     A run that stops short comes back unsuccessful with its last point,
-    which the program's own check then judges.
+    which the program's own check then judges. The run's duals come back
+    as multipliers of the compiled rows. START replaces the compiled start.
     """
     form, conflict = _form(compiled)
     if conflict is not None:
         return conflict
     answer = _run(form.sizes, form.terms, form.offsets, form.linear, form.limits,
-                  form.equal, form.targets, form.start)
+                  form.equal, form.targets, form.start if start is None else np.asarray(start, dtype=float))
     if answer.get("x") is None:
         return Result(None, False, 0, float("nan"), _stop(answer))
     point = np.array(answer["x"]).ravel()
     value = float(_values(form.terms[:form.sizes[0]], form.offsets[:form.sizes[0]], point))
-    return Result(point, answer["status"] == "optimal", int(answer.get("iterations") or 0),
-                  value, _stop(answer), answer.get("gap"))
+    result = Result(point, answer["status"] == "optimal", int(answer.get("iterations") or 0),
+                    value, _stop(answer), answer.get("gap"))
+    result.duals = _multipliers(compiled, form, answer)
+    return result
 
 
 def _values(terms, offsets, point):
@@ -261,8 +304,7 @@ def _values(terms, offsets, point):
 
 def _values_all(form, point):
     """The largest row value and box excess at POINT."""
-    rows = _Rows(form.sizes, form.terms, form.offsets, point)
-    values = np.array(rows(matrix(point))[0]).ravel()[1:]
+    values = _Rows(form.sizes, form.terms, form.offsets, point).values(point)[0][1:]
     boxes = form.linear @ point - form.limits if form.linear.shape[0] else np.zeros(0)
     return max(values.max(initial=-1.0), boxes.max(initial=-1.0))
 
@@ -270,22 +312,22 @@ def _values_all(form, point):
 def least_excess(compiled):
     """The least excess s that every row and box edge can share, judged against its gap.
 
-    The search minimises s with every row at most s. Its excess less the
-    absolute duality gap bounds the least excess from below, so an
-    excess above the gap is a certified Conflict, whose rows with
-    positive multipliers are the conflicting set, and one below minus the
-    gap leaves a point strictly Inside. Anything else, or a point that
-    misses its rows by more than JUDGED, is an undecided Result.
+    The search minimises s with every row at most s, the two rows of an
+    active piece among them, and every equality row held. Its excess
+    less the absolute duality gap bounds the least
+    excess from below, so an excess above the gap is a certified
+    Conflict, whose rows with positive multipliers are the conflicting
+    set, and one below minus the gap leaves a point strictly Inside.
+    Anything else, or a point that misses its rows by more than JUDGED,
+    is an undecided Result.
     """
-    form, conflict = _form(compiled)
+    form, conflict = _form(compiled, relaxed=True)
     if conflict is not None:
         return conflict
     columns = compiled.lower.size
-    lift = lambda block: np.hstack((block, -np.ones((block.shape[0], 1))))
-    objective = np.zeros((1, columns + 1))
-    objective[0, -1] = 1.0
-    body = form.terms[form.sizes[0]:]
-    terms = np.vstack((objective, lift(body)))
+    lift = lambda block: sparse.hstack((sparse.csr_matrix(block), -np.ones((block.shape[0], 1)))).tocsr()
+    objective = sparse.csr_matrix(([1.0], ([0], [columns])), shape=(1, columns + 1))
+    terms = sparse.vstack((objective, lift(form.terms[form.sizes[0]:]))).tocsr()
     offsets = np.concatenate(([0.0], form.offsets[form.sizes[0]:]))
     equal = np.hstack((form.equal, np.zeros((form.equal.shape[0], 1))))
     excess = float(_values_all(form, form.start))
@@ -306,25 +348,79 @@ def least_excess(compiled):
         return Inside(point[:-1], excess, iterations)
     if excess <= abs(gap):
         return undecided
-    duals = np.array(answer["znl"]).ravel() if answer.get("znl") is not None else np.zeros(0)
-    box_duals = np.array(answer["zl"]).ravel() if answer.get("zl") is not None else np.zeros(0)
-    weights = _row_weights(compiled, form, duals, box_duals)
-    return Conflict(point[:-1], excess, weights, iterations)
+    weights, free = _multipliers(compiled, form, answer)
+    return Conflict(point[:-1], excess, weights, iterations, free=free)
 
 
-def _row_weights(compiled, form, row_weights, box_weights):
-    """Multipliers mapped back onto the compiled inequality rows."""
-    weights = np.zeros(compiled.rows.count)
-    weights[np.flatnonzero(form.barred)] = row_weights[:int(np.sum(form.barred))]
-    sides = {edge: weight for edge, weight in zip(form.edges, box_weights)}
-    rows = compiled.rows
+# ----------------------------------------------------------------------
+# Multipliers
+# ----------------------------------------------------------------------
+
+def _box_rows(compiled):
+    """The compiled box row that sets each (column, side) edge, with its power."""
+    rows, found = compiled.rows, {}
     for row in np.flatnonzero(compiled.boxed):
-        start  = rows.starts[row]
-        column = int(np.flatnonzero(rows.matrix[start])[0])
-        power  = rows.matrix[start, column]
-        edge   = -rows.offsets[start] / power
+        term   = rows.starts[row]
+        column = int(np.flatnonzero(rows.matrix[term])[0])
+        power  = rows.matrix[term, column]
+        edge   = -rows.offsets[term] / power
         side   = "upper" if power > 0 else "lower"
         limit  = compiled.upper[column] if side == "upper" else compiled.lower[column]
-        if abs(edge - limit) <= 1e-12 * max(1.0, abs(limit)):
-            weights[row] = sides.get((column, side), 0.0)
-    return weights
+        distance = abs(edge - limit)
+        if (column, side) not in found or distance < found[column, side][2]:
+            found[column, side] = (int(row), power, distance)
+    return {key: (row, power) for key, (row, power, _) in found.items()}
+
+
+def _multipliers(compiled, form, answer):
+    """The run's duals as multipliers of the compiled rows and equality rows.
+
+    Each G row and each stacked equality goes back to the compiled row
+    it came from. An active row is an equality here, and its multiplier
+    goes to the active row when positive and to the implied model row
+    when negative. A pinned column's multiplier goes to the equality row
+    that pins it, or else to the box row that sets its edge, divided by
+    the power of that row so that the KKT sum of the compiled rows holds.
+    """
+    weights = np.zeros(compiled.rows.count)
+    free    = np.zeros(compiled.equality_rows.count)
+    take    = lambda key: np.array(answer[key]).ravel() if answer.get(key) is not None else np.zeros(0)
+    curved, linear, equal = take("znl"), take("zl"), take("y")
+    weights[form.curved[:curved.size]] = curved[:form.curved.size]
+    boxes = _box_rows(compiled)
+
+    def box(column, side, value):
+        if (column, side) in boxes:
+            row, power = boxes[column, side]
+            weights[row] += value / abs(power)
+
+    for edge, value in zip(form.edges, linear):
+        if isinstance(edge, tuple):
+            box(*edge, value)
+        else:
+            weights[edge] += value
+
+    if equal.size and form.basis.size:
+        pins = {}
+        for row in np.flatnonzero(compiled.pinned):
+            term = compiled.equality_rows.starts[row]
+            column = int(np.flatnonzero(compiled.equality_rows.matrix[term])[0])
+            pins.setdefault(column, (int(row), compiled.equality_rows.matrix[term, column]))
+        implied = {(name, tag[1]): row for row, (name, tag) in enumerate(zip(compiled.row_names,
+                                                                              compiled.row_tags))
+                   if tag is not None and tag[0] == "model"}
+        for (kind, index), value in zip(form.stacked, form.basis @ equal):
+            if kind == "equality":
+                free[index] += value
+            elif kind == "active":
+                name, piece = compiled.row_names[index], compiled.row_tags[index][1]
+                if value >= 0:
+                    weights[index] += value
+                else:
+                    weights[implied[name, piece]] -= value
+            elif index in pins:
+                row, power = pins[index]
+                free[row] += value / power
+            else:
+                box(index, "upper" if value > 0 else "lower", abs(value))
+    return weights, free

@@ -781,18 +781,22 @@ def test_slsqp_confirms_the_interior_optimum():
     assert 1 / confirmed.objective == pytest.approx(200.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("shift, agrees", [(0.9e-6, True), (1.1e-6, False),
+@pytest.mark.parametrize("shift, agrees", [(0.9e-6, True), (1.1e-6, True),
                                            (-0.9e-6, True), (-1.1e-6, False)])
-def test_a_confirmation_just_past_its_tolerance_fails(shift, agrees):
+def test_a_confirmation_above_the_interior_optimum_fails(shift, agrees):
+    # A stop reported SHIFT above the optimum: SLSQP lands SHIFT below it
     program  = box(method=gp.INTERIOR)
     solution = solve(program)
     moved    = replace(solution, objective=solution.objective * math.exp(shift))
 
     if agrees:
-        assert abs(gp.confirm(program, moved).confirmed + shift) < 1e-7
+        confirmed = gp.confirm(program, moved)
+        assert confirmed.confirmed == pytest.approx(-shift, abs=1e-7)
+        assert 1 / confirmed.objective == pytest.approx(200.0, rel=1e-6)
     else:
-        with pytest.raises(Infeasible, match="differs from the interior one"):
+        with pytest.raises(Infeasible, match="did not reach the interior optimum") as caught:
             gp.confirm(program, moved)
+        assert caught.value.kind == gp.UNDECIDED
 
 
 def test_a_confirmation_that_slsqp_cannot_reach_fails(monkeypatch):
@@ -945,7 +949,7 @@ def test_a_stop_at_a_feasible_point_away_from_the_optimum_is_not_confirmed(monke
 def test_a_stop_confirmed_by_a_restart_needs_its_kkt_residual(monkeypatch, share, confirmed):
     kkt = gp._kkt
     monkeypatch.setattr(gp, "_kkt",
-                        lambda compiled, y: kkt(compiled, y)[:2] + (share * gp.STATIONARY,))
+                        lambda compiled, y, duals=None: kkt(compiled, y, duals)[:2] + (share * gp.STATIONARY,))
     runs(monkeypatch, stop, stop)
 
     if confirmed:

@@ -18,7 +18,13 @@ MATCH    = 1e-6     # log objectives, absolute
 
 # Probe files and the number of cases each must hold
 PROBES = {"engine-false-infeasible.json":          2,
-          "engine-interior-false-infeasible.json": 20}
+          "engine-interior-false-infeasible.json": 20,
+          "engine-confirm-undecided.json":         9,
+          "engine-excess-differs.json":            12}
+
+# Listed misses (gwaith:cases:excess_precision in signoff/pending)
+MISSES = {"random_gp_32_113": "the interior-point least-excess search stops at its iteration cap with "
+                              "a gap of 1.9e-5, 1.8e-6 above the SLSQP search's excess"}
 
 # Own draw, a quarter infeasible by construction
 SEED  = 20261223
@@ -38,29 +44,36 @@ def probe_cases(file_name):
     return {case["name"]: case for case in json.loads((FIXTURES / file_name).read_text())["cases"]}
 
 
-def probe_parameters():
+def probe_parameters(feasible, methods=METHODS):
     # An unreadable file becomes one case that fails, so the file cannot pass by having none
     parameters = []
     for file_name in PROBES:
         try:
-            names = list(probe_cases(file_name))
+            names = [name for name, case in probe_cases(file_name).items()
+                     if (case["best_objective"] is not None) == feasible]
         except (OSError, ValueError, KeyError, TypeError):
             names = [None]
         for name in names:
-            for method in METHODS:
-                parameters.append(pytest.param(file_name, name, method,
+            marks = [pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[name])] \
+                if name in MISSES and not feasible else []
+            for method in methods:
+                parameters.append(pytest.param(file_name, name, method, marks=marks,
                                                id=f"{Path(file_name).stem}-{name}-{method}"))
     return parameters
 
 
 def test_the_probe_files_hold_every_case():
     counts = {file_name: len(probe_cases(file_name)) for file_name in PROBES}
+    seeds  = {file_name: json.loads((FIXTURES / file_name).read_text()).get("seed") for file_name in PROBES}
 
     assert counts == PROBES
-    assert json.loads((FIXTURES / "engine-interior-false-infeasible.json").read_text())["seed"] == 918273
+    assert seeds["engine-interior-false-infeasible.json"] == 918273
+    assert seeds["engine-confirm-undecided.json"] == seeds["engine-excess-differs.json"] == 730517
+    assert all(case["best_objective"] is None
+               for case in probe_cases("engine-excess-differs.json").values())
 
 
-@pytest.mark.parametrize("file_name, name, method", probe_parameters())
+@pytest.mark.parametrize("file_name, name, method", probe_parameters(True))
 def test_a_probe_case_solves_to_its_best_objective(file_name, name, method):
     if name is None:
         pytest.fail(f"{FIXTURES / file_name} cannot be read")
@@ -70,6 +83,33 @@ def test_a_probe_case_solves_to_its_best_objective(file_name, name, method):
 
     assert math.log(solution.objective) == pytest.approx(case["best_objective"], abs=MATCH)
     assert gp.check(program, solution.values)[0] == []
+
+
+@pytest.mark.parametrize("file_name, name, method", probe_parameters(True, [gp.INTERIOR]))
+def test_a_probe_case_reaches_its_best_objective_on_the_tools_sequence(file_name, name, method):
+    # The sequence of blocks/ota.py: an interior solve without polish, then the confirmation
+    if name is None:
+        pytest.fail(f"{FIXTURES / file_name} cannot be read")
+    case      = probe_cases(file_name)[name]
+    program   = case_program(case, method)
+    confirmed = gp.confirm(program, gp.solve(program, polish=False))
+
+    assert math.log(confirmed.objective) == pytest.approx(case["best_objective"], abs=MATCH)
+    assert gp.check(program, confirmed.values)[0] == []
+
+
+@pytest.mark.parametrize("file_name, name, method", probe_parameters(False, [gp.INTERIOR]))
+def test_both_paths_report_one_least_excess_on_a_probe_conflict(file_name, name, method):
+    if name is None:
+        pytest.fail(f"{FIXTURES / file_name} cannot be read")
+    case, excess = probe_cases(file_name)[name], {}
+    for path in METHODS:
+        with pytest.raises(gp.Infeasible) as caught:
+            gp.solve(case_program(case, path))
+        assert caught.value.kind == gp.CONFLICT, path
+        excess[path] = caught.value.excess
+
+    assert excess[gp.INTERIOR] == pytest.approx(excess[gp.SLSQP], abs=MATCH)
 
 
 # ----------------------------------------------------------------------

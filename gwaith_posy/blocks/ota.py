@@ -23,6 +23,9 @@ PFET    = "pfet_01v8"
 # Binding rows of the limits file that the program holds
 ROWS = ("dc_gain", "gbw", "phase_margin", "supply_current", "offset_3sigma", "output_swing")
 
+# Rows held at each condition, which can be tightened there
+TIGHTENED_ROWS = ("dc_gain", "gbw", "phase_margin", "offset_3sigma", "output_swing")
+
 # device: (type, width, length, fingers), as size variable names.
 # M2 and M4 are the mirror images of M1 and M3 and share their sizes.
 DEVICES = {
@@ -66,9 +69,17 @@ INNER_SCAN   = 8         # steps of a root searched inside the current split
 SPLIT_SPAN   = 1e-3      # least i1 of the split search, over the tail's current
 SLACK        = 1e-3      # relative violation of an evaluated row that leaves it met
 ROUNDINGS    = 4         # finger-count sets tried after the free solve, nearest first
+TIGHTEN_ROUNDS = 4       # rows tightened at a condition of the program at most
+TIGHTEN_LIMIT  = 0.05    # largest relative margin added to one row at one condition
 PIN_SLACK    = 1e-5      # relative error of a bound or equality that pinned sizes meet
 ROOT_SPAN    = 1e-6      # V, narrowest bracket of a root search
 ANGLE        = 180.0 / math.pi
+
+# Span of an epigraph variable about its start, each way. Nothing pushes
+# an epigraph that does not bind towards its bound, so an interior-point
+# run leaves it near the middle of its box, and a box of 1e-30 to 1e30
+# kept cvxopt from converging on corner programs.
+EPIGRAPH_SPAN = 1e6
 
 
 class BlockError(RuntimeError):
@@ -507,7 +518,7 @@ class Block:
     # Program build
     # ------------------------------------------------------------------
 
-    def program(self, names, points, design, vsys=0.0, pinned=None, guard=0.0):
+    def program(self, names, points, design, vsys=0.0, pinned=None, guard=0.0, tightened=None):
         """The program over the conditions NAMES, with the systematic offset VSYS in V.
 
         POINTS holds the node values of each condition at the last design,
@@ -515,7 +526,9 @@ class Block:
         which with POINTS give every variable its start. PINNED maps size
         variables to fixed values, which enter the program as constants.
         GUARD is a relative margin held on every row, sub-space bound and
-        saturation margin, room for the rounding that follows.
+        saturation margin, room for the rounding that follows. TIGHTENED
+        adds a relative margin to one row at one condition, keyed by
+        (row, condition).
         """
         facts, bounds = self.facts, self.facts.bounds
         program = Program(gp.INTERIOR)
@@ -575,7 +588,8 @@ class Block:
             condition = self.conditions[name]
             known = dict(design)
             state = self._state(program, condition, points[name], known)
-            self._condition(program, condition, sizes, state, points[name], known, vsys, guard)
+            self._condition(program, condition, sizes, state, points[name], known, vsys, guard,
+                            tightened or {})
             program.at_most(f"current@{name}",
                             sizes["ibias"] + state["i9"] + state["i5"] + state["i6"], worst)
         program.minimise(worst)
@@ -601,8 +615,11 @@ class Block:
                 program.bound(key, key, low=max(low, span[0]), high=min(high, span[1], condition.vdd))
         return state
 
-    def _condition(self, program, condition, sizes, state, point, known, vsys, guard):
+    def _condition(self, program, condition, sizes, state, point, known, vsys, guard, tightened):
         facts, corner, at = self.facts, condition.corner, f"@{condition.name}"
+
+        def goal(row):
+            return self.goal(row, guard + tightened.get((row, condition.name), 0.0))
         vdd, vout, margin = condition.vdd, self.vout, facts.margin
         body = self.models.body(NFET)
         points = terminals(state, vdd, vout, body)
@@ -615,7 +632,7 @@ class Block:
             key = f"{program_name}{at}"
             known[key] = gp._posynomial(expression).evaluate(known)
             handle = program.variable(key, known[key])
-            program.bound(key, key, low=1e-30, high=1e30)
+            program.bound(key, key, low=known[key] / EPIGRAPH_SPAN, high=known[key] * EPIGRAPH_SPAN)
             program.at_most(f"{label}{at}", expression, handle)
             return handle
 
@@ -660,7 +677,7 @@ class Block:
 
         # DC gain, design review R2
         if "dc_gain" in rows:
-            program.at_most(f"dc_gain{at}", self.goal("dc_gain", guard) * transfer * (gds6 + gds7), 1.0)
+            program.at_most(f"dc_gain{at}", goal("dc_gain") * transfer * (gds6 + gds7), 1.0)
 
         # Unity-gain frequency and phase margin, design review R3 and R10
         if "gbw" in rows or "phase_margin" in rows:
@@ -676,10 +693,10 @@ class Block:
                       + quantity("M6", "cgd") + quantity("M7", "cgd"))
             factor = (1 + 0.5 * x2 ** 2) * (1 + 0.5 * x3 ** 2)
             if "gbw" in rows:
-                program.at_most(f"gbw{at}", self.goal("gbw", guard) * 2 * math.pi * transfer
+                program.at_most(f"gbw{at}", goal("gbw") * 2 * math.pi * transfer
                                 * output * factor, 1.0)
             if "phase_margin" in rows:
-                budget = (90.0 - self.goal("phase_margin", guard)) / ANGLE
+                budget = (90.0 - goal("phase_margin")) / ANGLE
                 program.at_most(f"phase_margin{at}", x2 + 0.5 * x3, budget)
 
         # Output swing at the dc_gain limit
@@ -707,11 +724,11 @@ class Block:
             program.at_most(f"output_swing_high{at}",
                             gain * gm4 * r2 * r6hi * (quantity("M6", "gds", high_point) + gds7), 1.0)
             program.at_most(f"output_swing{at}", edges["v7lo"] + edges["v6hi"],
-                            vdd - self.goal("output_swing", guard))
+                            vdd - goal("output_swing"))
 
         # Offset over the four pairs plus the systematic term, design review R4
         if "offset_3sigma" in rows:
-            target = self.goal("offset_3sigma", guard) - abs(vsys)
+            target = goal("offset_3sigma") - abs(vsys)
             if target <= 0:
                 raise gp.Infeasible(f"the systematic offset {vsys * 1e3:.3g} mV leaves "
                                     "no room for mismatch", [f"offset_3sigma{at}"], gp.MISSED)
@@ -1065,6 +1082,38 @@ DIODES   = {"nf5": "nf3", "nf9": "nf10"}     # mirror output: the diode whose fi
 
 
 @dataclass(frozen=True)
+class Built:
+    """The arguments of one program build, enough to build it again."""
+
+    names:      list
+    points:     dict
+    design:     dict
+    systematic: float
+    pinned:     dict
+    guard:      float
+    tightened:  dict
+
+    def program(self, block):
+        return block.program(self.names, self.points, self.design, self.systematic, self.pinned,
+                             self.guard, self.tightened)
+
+    def record(self):
+        return {"names": self.names, "points": self.points, "design": self.design,
+                "systematic": self.systematic, "pinned": self.pinned, "guard": self.guard,
+                "tightened": [[row, name, margin] for (row, name), margin in self.tightened.items()]}
+
+    @classmethod
+    def read(cls, table):
+        try:
+            return cls(list(table["names"]), {name: dict(point) for name, point in table["points"].items()},
+                       dict(table["design"]), float(table["systematic"]), dict(table["pinned"]),
+                       float(table["guard"]),
+                       {(row, name): float(margin) for row, name, margin in table["tightened"]})
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise BlockError(f"a recorded program build is garbled: {error!r}") from None
+
+
+@dataclass(frozen=True)
 class Sizing:
     """A solved combination: its design, corner set, evaluations and the program's trade-offs."""
 
@@ -1077,6 +1126,9 @@ class Sizing:
     programs:    int
     rounded:     bool = False
     explained:   object = None    # solution whose binding rows explain the sizes
+    tightened:   dict = None      # relative margin added to a row at a condition
+    built:       object = None    # how the last program was built
+    explained_built: object = None
 
     @property
     def objective(self):
@@ -1102,7 +1154,8 @@ def typical_names(block):
     return [name for name, condition in block.conditions.items() if condition.corner == TYPICAL]
 
 
-def solve(block, checked=None, start=(), pinned=None, active=None, design=None, confirm=True, guard=0.0):
+def solve(block, checked=None, start=(), pinned=None, active=None, design=None, confirm=True, guard=0.0,
+          tightened=None):
     """Least-current design of BLOCK by corner iteration over the conditions CHECKED.
 
     The program starts with the typical conditions and START, from DESIGN
@@ -1113,16 +1166,24 @@ def solve(block, checked=None, start=(), pinned=None, active=None, design=None, 
     last program's optimum is then solved again by SLSQP (gp.confirm)
     unless CONFIRM is false, and that design is returned. PINNED maps
     sizes to fixed values, and GUARD is the program's margin on every row.
+
+    A row that the program holds at a condition can still read below its
+    limit in the evaluation, because the program bounds gm by one fit and
+    1/gm by another and the two disagree by a few percent. Such a row is
+    tightened at that condition by its miss, at most TIGHTEN_ROUNDS times
+    and never by more than TIGHTEN_LIMIT in all, and the loop goes on.
+    TIGHTENED carries the margins of an earlier solve.
     """
     counter = [0]
     try:
-        return _iterate(block, checked, start, pinned, active, design, confirm, guard, counter)
+        return _iterate(block, checked, start, pinned, active, design, confirm, guard,
+                        dict(tightened or {}), counter)
     except gp.Infeasible as error:
         error.programs = counter[0]
         raise
 
 
-def _iterate(block, checked, start, pinned, active, design, confirm, guard, counter):
+def _iterate(block, checked, start, pinned, active, design, confirm, guard, tightened, counter):
     facts = block.facts
     checked = list(block.conditions) if checked is None else list(checked)
     chosen = []
@@ -1136,10 +1197,12 @@ def _iterate(block, checked, start, pinned, active, design, confirm, guard, coun
         design.update(pinned)
     points = {name: block.start_point(design, block.conditions[name]) for name in chosen}
 
-    systematic, programs, values = 0.0, 0, None
-    budget = facts.corner_rounds + facts.offset_rounds + facts.closing_rounds
+    systematic, programs, values, tightenings = 0.0, 0, None, 0
+    budget = facts.corner_rounds + facts.offset_rounds + facts.closing_rounds + TIGHTEN_ROUNDS
     for _ in range(budget):
-        program = block.program(chosen, points, design, systematic, pinned, guard)
+        built = Built(list(chosen), {name: dict(point) for name, point in points.items()}, dict(design),
+                      systematic, dict(pinned or {}), guard, dict(tightened))
+        program = built.program(block)
         programs += 1
         counter[0] = programs
         solution = gp.solve(program, active=active, start=values, polish=False)
@@ -1166,12 +1229,16 @@ def _iterate(block, checked, start, pinned, active, design, confirm, guard, coun
             if margin < worst[2]:
                 worst = (name, row, margin)
 
-        # Systematic offset of this design for the next program
+        # Systematic offset of this design for the next program. The room
+        # held for it only grows, because a design sized with more room
+        # can have less offset of its own, and taking that back swings the
+        # two designs in turn without end.
         offset = [evaluation.figures["systematic"] for evaluation in evaluations.values()
                   if evaluation is not None and "systematic" in evaluation.figures]
         update = offset[0] if offset else 0.0
-        settled = abs(update - systematic) <= facts.offset_settle * max(abs(update), 1e-4)
-        systematic = update
+        settled = abs(update) <= abs(systematic) + facts.offset_settle * max(abs(update), 1e-4)
+        if abs(update) > abs(systematic):
+            systematic = update
         if not closed:
             continue
 
@@ -1181,7 +1248,14 @@ def _iterate(block, checked, start, pinned, active, design, confirm, guard, coun
                 solution = gp.confirm(program, solution)
             design = design_of(solution, pinned)
             return Sizing(block.combination, tuple(chosen), design, evaluate_all(block, design, checked),
-                          solution, systematic, programs)
+                          solution, systematic, programs, tightened=dict(tightened), built=built)
+        key = (row, name)
+        if margin < -SLACK and name in chosen and settled and row in TIGHTENED_ROWS \
+                and tightenings < TIGHTEN_ROUNDS \
+                and tightened.get(key, 0.0) - margin + SLACK <= TIGHTEN_LIMIT:
+            tightened[key] = tightened.get(key, 0.0) - margin + SLACK
+            tightenings += 1
+            continue
         if margin < -SLACK and name in chosen and settled:
             raise gp.Infeasible(f"condition {name} is in the program, yet the design "
                                 f"misses {row} there by {-margin:.3g}", [f"{row}@{name}"], gp.MISSED)
@@ -1257,7 +1331,7 @@ def size(block, checked=None, start=(), active=None):
     for counts in sets:
         try:
             counted = solve(block, checked, free.corners, pinned=counts, active=dict(free.solution.active),
-                            design=free.design, guard=block.facts.guard)
+                            design=free.design, guard=block.facts.guard, tightened=free.tightened)
         except INFEASIBLE as error:
             programs += getattr(error, "programs", 0)
             first = first or error
@@ -1269,7 +1343,8 @@ def size(block, checked=None, start=(), active=None):
                             getattr(first, "constraints", []), getattr(first, "kind", gp.UNDECIDED))
     sizes = on_grid(block, counted.design)
     drawn = solve(block, checked, counted.corners, pinned=sizes,
-                  active=dict(counted.solution.active), design=counted.design)
+                  active=dict(counted.solution.active), design=counted.design,
+                  tightened=counted.tightened)
     grid = block.facts.ibias_grid
     design = dict(drawn.design, ibias=math.ceil(drawn.design["ibias"] / grid - 1e-9) * grid)
     evaluations = evaluate_all(block, design, checked)
@@ -1282,7 +1357,8 @@ def size(block, checked=None, start=(), active=None):
                                 [f"{row}@{name}"], gp.MISSED)
     programs += counted.programs + drawn.programs
     return Sizing(block.combination, drawn.corners, design, evaluations, drawn.solution,
-                  drawn.systematic, programs, rounded=True, explained=counted.solution)
+                  drawn.systematic, programs, rounded=True, explained=counted.solution,
+                  tightened=drawn.tightened, built=drawn.built, explained_built=counted.built)
 
 
 def evaluate_all(block, design, names):
@@ -1407,19 +1483,14 @@ def sizes_table(design):
     return table
 
 
-def record(block, sizing):
-    """sizing.json as a dict of plain numbers and names."""
-    solution = sizing.solution
-    explained = sizing.explained or solution
-    binding = [name for name in explained.binding if is_limit(name)]
-    costs = {name: explained.sensitivities[name] for name in explained.binding
-             if abs(explained.sensitivities.get(name, 0.0)) > 1e-6 and is_limit(name)}
+def conditions_record(block, evaluations, corners):
+    """The operating point, figures and margins of each evaluated condition."""
     conditions = {}
-    for name, evaluation in sizing.evaluations.items():
+    for name, evaluation in evaluations.items():
         condition = block.conditions[name]
         conditions[name] = {"corner": condition.corner, "vdd_v": condition.vdd,
                             "temp_c": condition.temp, "rows": list(condition.rows),
-                            "in_program": name in sizing.corners}
+                            "in_program": name in corners}
         if evaluation is None:
             conditions[name]["operating_point"] = None
             continue
@@ -1431,6 +1502,17 @@ def record(block, sizing):
             currents_a={"M10": state["ibias"], "M9": state["i9"], "M1": state["i1"], "M2": state["i2"],
                         "M5": state["i5"], "M6": state["i6"], "M7": state["i6"]},
             state=state, figures=evaluation.figures, margins=evaluation.margins)
+    return conditions
+
+
+def record(block, sizing):
+    """sizing.json as a dict of plain numbers and names."""
+    solution = sizing.solution
+    explained = sizing.explained or solution
+    binding = [name for name in explained.binding if is_limit(name)]
+    costs = {name: explained.sensitivities[name] for name in explained.binding
+             if abs(explained.sensitivities.get(name, 0.0)) > 1e-6 and is_limit(name)}
+    conditions = conditions_record(block, sizing.evaluations, sizing.corners)
     return {"combination": sizing.combination,
             "corners": list(sizing.corners),
             "instances": sizes_table(sizing.design),
@@ -1441,6 +1523,7 @@ def record(block, sizing):
             "supply_current_a": sizing.objective,
             "systematic_offset_v": sizing.systematic,
             "rounding_guard": block.facts.guard,
+            "tightened": {f"{row}@{name}": margin for (row, name), margin in (sizing.tightened or {}).items()},
             "programs": sizing.programs,
             "binding": binding,
             "sensitivities": costs,
@@ -1448,3 +1531,49 @@ def record(block, sizing):
             "solver": {"search": gp.INTERIOR, "optimum": solution.method,
                        "log_objective_difference": solution.confirmed},
             "conditions": conditions}
+
+
+# ----------------------------------------------------------------------
+# Committed optimum
+# ----------------------------------------------------------------------
+
+OPTIMAL = 1e-6      # largest KKT residual of a committed optimum
+
+
+def points_record(sizing):
+    """The two programs of a rounded sizing, each with its optimum, at full precision."""
+    pairs = (("counted", sizing.explained_built, sizing.explained), ("drawn", sizing.built, sizing.solution))
+    return {label: {"built": built.record(), "values": solution.values, "active": solution.active,
+                    "objective": solution.objective, "weights": list(solution.weights),
+                    "free": list(solution.free)}
+            for label, built, solution in pairs}
+
+
+def verify_points(block, table):
+    """KKT residual of each committed program's optimum, or BlockError where one fails.
+
+    Each program is built again from its recorded arguments, on the
+    models in the tree, and its recorded point must pass the engine's
+    check with the recorded pieces and a KKT residual below OPTIMAL with
+    the recorded multipliers.
+    """
+    residuals = {}
+    for label in ("counted", "drawn"):
+        try:
+            entry = table[label]
+            built = Built.read(entry["built"])
+            values, active = dict(entry["values"]), {name: int(piece) for name, piece in entry["active"].items()}
+            weights, free = list(entry["weights"]), list(entry["free"])
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise BlockError(f"the committed {label} optimum is garbled: {error!r}") from None
+        try:
+            violated, residual = gp.optimality(built.program(block), values, active, weights, free)
+        except gp.ProgramError as error:
+            raise BlockError(f"the committed {label} optimum cannot be checked: {error}") from None
+        if violated:
+            raise BlockError(f"the committed {label} optimum violates {', '.join(violated[:6])}")
+        if not residual <= OPTIMAL:
+            raise BlockError(f"the committed {label} point is not the program's optimum, "
+                             f"its KKT residual is {residual:.3g}")
+        residuals[label] = residual
+    return residuals
