@@ -242,3 +242,63 @@ The third turn of the plan review raised nine findings (R15 to R23), of which R1
      - medium
      - Every quantity except cdb and csb is fitted per finger in finger width and multiplied by the finger count.
      - ``tests/test_models.py`` holds the kit's current of eight fingers against two of the same 1.05 um width to their ratio of 4 within 0.1 % and the fitted id to it exactly, and shows the 1.38 and 0.69 steps at an equal total width of 8.4 um. ``tests/test_fit.py`` holds the per-finger outputs and the finger powers. The OTA program's mirrors are still drawn by finger width, which is R15.
+
+6 Findings of the fourth turn
+=============================
+
+The fourth turn of the plan review raised nine findings (R24 to R32) from measurements of the program-sized OTA, of the kit's finger handling and of the engine, and from a reading of the revised plan. The table gives for each the fix that the plan holds and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R24
+     - One kit instance of N fingers is not N fingers at a process corner, and Magic extracts one device per finger.
+     - high
+     - Every device is characterised, fitted, drawn and simulated as single-finger instances.
+     - Not covered yet. The sweeps, the models and the schematic still use one instance of N fingers.
+   * - R25
+     - The sized OTA is never held against ngspice, and it missed gbw at 8 of 22 conditions.
+     - high
+     - ``make size`` ends with ``gwaith-posy check`` at every condition and calibrates the binding rows.
+     - Not covered yet. Every sizing file says that its design is unchecked in ngspice.
+   * - R26
+     - The SLSQP confirmation refuses an optimum below the interior-point stop, which left 9 of 100 feasible random programs undecided.
+     - medium
+     - A lower confirmed objective replaces the stopped point, and only a confirmation that ends above the interior objective is undecided.
+     - ``gp.confirm`` keeps the lower optimum. ``tests/test_gp.py`` (``test_a_confirmation_above_the_interior_optimum_fails``) moves a stop 0.9e-6 and 1.1e-6 above and below the optimum: both stops above it are confirmed lower, one 0.9e-6 below is confirmed, and one 1.1e-6 below is undecided. ``tests/test_gp_draw.py`` solves every feasible case of the four probe files, the nine of the confirmation probe among them, on the tool's own sequence to its least objective within 1e-6 (``test_a_probe_case_reaches_its_best_objective_on_the_tools_sequence``), and ``doc/gp_benchmark.md`` section 4 counts that sequence on the benchmark draw.
+   * - R27
+     - Three lengths per L band leave two after the hold-out.
+     - high
+     - 16 lengths, four per band.
+     - Not covered yet. The models are those of the 12-length sweep.
+   * - R28
+     - A calibration from the schematic alone misses the wiring, and every finger instance carries a whole drain and source.
+     - high
+     - Ratios come from the extracted figures after the first sign-off, and each finger instance carries the layout's mean diffusion.
+     - Not covered yet.
+   * - R29
+     - An offset ratio from 40 samples carries 11 % of standard error.
+     - high
+     - The offset ratio comes from the 500-sample looped run.
+     - Not covered yet.
+   * - R30
+     - The re-solve of the committed combination cannot reach its one-minute budget on the measured profile.
+     - high
+     - The engine repair follows the profile, and where the re-solve still does not fit, CI checks that the committed point is the program's optimum.
+     - One-term rows go to cvxopt's linear part, the matrices are handed over as whole arrays, and an interior round takes its multipliers from cvxopt's own duals (``doc/gp_benchmark.md`` section 5 gives the profiles before and after). The re-solve still takes about 280 s on 2 cores, so it moved to ``make resolve``, which writes ``blocks/ota.sizing.json``, and CI runs ``gwaith-posy size ota --committed``. That command builds the pinned-count and the drawn-size programs again from their recorded arguments, checks each recorded point with the recorded pieces against every constraint and its recorded multipliers to a KKT residual below 1e-6, and holds every evaluated figure at the 22 conditions to its committed value within 1e-6. ``tests/test_size_command.py`` covers the committed optima, a bias moved by 1 % either way, four garbled records, a missing record, and the KKT certificate of a small program with right, halved, extra and negative multipliers.
+   * - R31
+     - A designer's own limits file is solved without being checked, and its output does not say so.
+     - high
+     - Ratios apply only to the limits file that measured them, and a sizing for another limits file is marked unchecked until ``gwaith-posy check`` passes.
+     - The ``--limits`` part is covered. ``gwaith-posy size ota --limits FILE`` solves the committed combination from a guess at that file's typical conditions with corner iteration, and ``--search`` searches its combinations into ``build/ota/``, never into the block file. Both say in their file and their printed line that the design is unchecked in ngspice, and no calibration ratio exists yet to be applied. ``tests/test_size_command.py`` sizes ``tests/cases/limits/own_typical.limits.toml`` (one typical condition, rows other than the locked ones) to a design meeting its rows by the models, and ``own_unreachable.limits.toml`` (gbw at least 400 MHz) ends in one line that names ``gbw@tt``. The check itself and ``annotate`` are not built yet.
+   * - R32
+     - A missing figure passes silently, because a NaN ratio compares false both ways.
+     - low
+     - A missing or unparsed figure is a missed row and gives no ratio.
+     - Not covered yet. The ngspice check is not built.

@@ -3,12 +3,15 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import os
 import platform
+import pstats
 import statistics
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,7 +26,18 @@ from .draw import DrawError, draw
 
 ROOT    = Path(__file__).resolve().parents[1]
 OUT     = ROOT / "doc" / "gp_benchmark.md"
+PROFILE = ROOT / "doc" / "gp_profile.toml"
 COMMAND = "python -m gwaith_posy.benchmark"
+
+# Functions of the profile tables: (file, function, label)
+PROFILED = (("size.py",      "main",          "`gwaith-posy size ota`, whole"),
+            ("gp.py",        "solve",         "`gp.solve`"),
+            ("cvxprog.py",   "cp",            "cvxopt `cp`, callbacks included"),
+            ("interior.py",  "__call__",      "row callbacks of `cp`"),
+            ("interior.py",  "_cvx",          "SciPy to cvxopt matrices"),
+            ("gp.py",        "_multipliers",  "least-squares multipliers"),
+            ("gp.py",        "confirm",       "`gp.confirm`"),
+            ("_minimize.py", "minimize",      "SciPy `minimize` (SLSQP)"))
 
 SEED    = 271828
 COUNT   = 100
@@ -31,6 +45,8 @@ SIZES   = (5, 10, 20, 40, 80)
 SHARE   = 0.25
 METHODS = (gp.SLSQP, gp.INTERIOR)
 NAMES   = {gp.SLSQP: "SLSQP", gp.INTERIOR: "interior"}
+
+SEQUENCE = "sequence"
 
 SOLVED, CONFLICT, OTHER = "solved", "conflict", "other"
 COLUMNS = (SOLVED, CONFLICT, OTHER)
@@ -64,11 +80,18 @@ def processor():
 # Run
 # ----------------------------------------------------------------------
 
-def timed(drawn):
-    """The outcome of one solve, timed by the wall clock."""
+def timed(drawn, sequence=False):
+    """The outcome of one solve, timed by the wall clock.
+
+    With SEQUENCE the program is solved as blocks/ota.py solves it, an
+    interior-point solve without polish and then gp.confirm.
+    """
     start = time.perf_counter()
     try:
-        solution = gp.solve(drawn.program)
+        if sequence:
+            solution = gp.confirm(drawn.program, gp.solve(drawn.program, polish=False))
+        else:
+            solution = gp.solve(drawn.program)
     except gp.Infeasible as error:
         outcome = CONFLICT if error.kind == gp.CONFLICT else error.kind
         return Result(outcome, time.perf_counter() - start, excess=error.excess)
@@ -86,6 +109,7 @@ def run(seed, count):
                   "feasible": drawn.feasible, "excess": drawn.excess}
         for method in METHODS:
             record[method] = timed(draws[method][index])
+        record[SEQUENCE] = timed(draws[gp.INTERIOR][index], sequence=True)
         records.append(record)
         print(f"benchmark: {drawn.name} with {drawn.variables} variables, "
               + ", ".join(f"{NAMES[method]} {record[method].outcome} in "
@@ -207,9 +231,73 @@ def document(records, seed, count, command, seconds):
         lines.append("")
     else:
         lines += ["Every solve ended as its construction says.", ""]
+    sequence = [record for record in records if record[SEQUENCE].outcome in (SOLVED, CONFLICT)]
+    matched  = [record for record in sequence if expected(record, SEQUENCE)]
+    lines += ["## 4 The tool's own sequence", "",
+              "The OTA program solves each program on the interior path without a polish and "
+              "confirms its last optimum by SLSQP (`gp.confirm`), which keeps a lower objective "
+              f"and leaves undecided only an SLSQP optimum more than {TOLERANCE} above the "
+              "interior one. The table below counts how that sequence ended on the same draw.", "",
+              "| outcome | programs |", "|---|---|",
+              *(f"| {column} | {sum(record[SEQUENCE].column == column for record in records)} |"
+                for column in COLUMNS),
+              f"| decided as the construction says | {len(matched)} |",
+              f"| median time (ms) | {statistics.median(record[SEQUENCE].seconds * 1e3 for record in records):.1f} |",
+              ""]
+    lines += profile_section()
     lines += ["The times are those of one machine and one run, and no time limit is checked. The "
               "results of both paths are tested on a smaller draw by `tests/test_gp_draw.py`."]
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Profiles of the OTA re-solve
+# ----------------------------------------------------------------------
+
+def profile_rows(path):
+    """Calls and cumulative seconds of each PROFILED function in a cProfile file."""
+    try:
+        stats = pstats.Stats(str(path)).stats
+    except (OSError, TypeError, ValueError, EOFError) as error:
+        raise ValueError(f"the profile {path} cannot be read: {error}") from None
+    rows = []
+    for file_name, function, label in PROFILED:
+        calls = seconds = 0
+        for (where, _, name), (_, primitive, _, cumulative, _) in stats.items():
+            if where.endswith(f"/{file_name}") and name == function:
+                calls += primitive
+                seconds += cumulative
+        rows.append({"function": label, "calls": int(calls), "seconds": round(float(seconds), 1)})
+    return rows
+
+
+def record_profile(label, path, run):
+    """Add the profile PATH as LABEL, with the description RUN, to doc/gp_profile.toml."""
+    table = tomllib.loads(PROFILE.read_text()) if PROFILE.exists() else {}
+    table[label] = {"run": run, "rows": profile_rows(path)}
+    lines = ["# Generated by python -m gwaith_posy.benchmark --profile from cProfile runs; do not edit.", ""]
+    for name, entry in table.items():
+        lines += [f"[{name}]", f"run = {json.dumps(entry['run'])}", ""]
+        for row in entry["rows"]:
+            lines += [f"[[{name}.rows]]", f"function = {json.dumps(row['function'])}",
+                      f"calls    = {row['calls']}", f"seconds  = {row['seconds']}", ""]
+    write("\n".join(lines), PROFILE)
+
+
+def profile_section():
+    if not PROFILE.exists():
+        return []
+    table = tomllib.loads(PROFILE.read_text())
+    lines = ["## 5 Profile of the OTA re-solve", "",
+             "The re-solve of the committed combination (`gwaith-posy size ota`) was profiled "
+             "with cProfile before and after the engine repair. Each table gives the calls and "
+             "the cumulative seconds of the functions that the time went to, and is introduced "
+             "by the run that made it.", ""]
+    for name, entry in table.items():
+        lines += [f"{entry['run']}", "", "| function | calls | seconds |", "|---|---|---|"]
+        lines += [f"| {row['function']} | {row['calls']:,} | {row['seconds']:.1f} |" for row in entry["rows"]]
+        lines.append("")
+    return lines
 
 
 def write(text, out):
@@ -226,8 +314,23 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=SEED, help=f"seed of the draw ({SEED})")
     parser.add_argument("--count", type=int, default=COUNT, help=f"programs to draw ({COUNT})")
     parser.add_argument("--out", type=Path, default=OUT, help="document (doc/gp_benchmark.md)")
+    parser.add_argument("--profile", nargs=2, metavar=("LABEL", "FILE"),
+                        help="record a cProfile file of the re-solve in doc/gp_profile.toml and stop")
+    parser.add_argument("--run", help="description of the profiled run, with --profile")
     arguments = parser.parse_args(argv)
     command = " ".join([COMMAND, *(sys.argv[1:] if argv is None else argv)])
+
+    if arguments.profile:
+        if not arguments.run:
+            print("benchmark: --profile needs --run, the description of the run", file=sys.stderr)
+            return 1
+        try:
+            record_profile(arguments.profile[0], arguments.profile[1], arguments.run)
+        except ValueError as error:
+            print(f"benchmark: {error}", file=sys.stderr)
+            return 1
+        print(f"benchmark: recorded {arguments.profile[1]} as {arguments.profile[0]} in {PROFILE}")
+        return 0
 
     start = time.perf_counter()
     try:
