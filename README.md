@@ -6,7 +6,7 @@ The first release covers two column-readout blocks, the conventional symmetrical
 
 ## 1 State
 
-The OTA is drawn as a first cut sized by hand calculation (`doc/ota.md`), laid out by a Magic generator and run through sign-off in CI on its layout extracted with wire resistance. Both devices are characterised in ngspice and fitted as sub-space max-monomial models at the typical corner and the ten extreme process and temperature pairs (`models/`), with their held-out error in `doc/model_error.md`. Every quantity except the diffusion capacitances is fitted for one finger in finger width and multiplied by the finger count, and the nfet models carry the body bias up to Vsb = 1.4 V (`doc/models.md`). The OTA's geometric program (`gwaith_posy/blocks/ota.py`, facts in `blocks/ota.toml`) sizes the block for least supply current over the corners, and `doc/ota_sizing.md` gives its design and why it is what it is. The devices of each mirror share one finger width, so each ratio is one of whole finger counts, and the rounded counts and then the drawn sizes are pinned and solved again before a design is reported. Every program is solved in log space. The search hands each active-piece round to cvxopt's primal-dual GP solver because it is fast on programs of a few hundred variables, and falls back to scipy's SLSQP where cvxopt stops short. Every optimum that the tool reports or commits (the CI re-solve, `build/ota/sizing.json` and the search's choice) is solved again by SLSQP, warm-started from that point, and must agree within 1e-6 in the log objective. The schematic still carries the first cut until it is annotated with the program's sizes. The pixel block and the hand-over views are not built yet. Every unmet row, cell, fault and view is listed in `signoff/pending`, which CI prints.
+The OTA is drawn as a first cut sized by hand calculation (`doc/ota.md`), laid out by a Magic generator and run through sign-off in CI on its layout extracted with wire resistance. Both devices are characterised in ngspice and fitted as sub-space max-monomial models at the typical corner and the ten extreme process and temperature pairs (`models/`), with their held-out error in `doc/model_error.md`. Every quantity except the diffusion capacitances is fitted for one finger in finger width and multiplied by the finger count, and the nfet models carry the body bias up to Vsb = 1.4 V (`doc/models.md`). The OTA's geometric program (`gwaith_posy/blocks/ota.py`, facts in `blocks/ota.toml`) sizes the block for least supply current over the corners, and `doc/ota_sizing.md` gives its design and why it is what it is. The devices of each mirror share one finger width, so each ratio is one of whole finger counts, and the rounded counts and then the drawn sizes are pinned and solved again before a design is reported. Every program is solved in log space. Each active-piece round goes to cvxopt's primal-dual GP solver, which takes the one-term rows as linear inequalities and gives its duals as the multipliers, and a stalled round falls back to scipy's SLSQP only on programs of at most 150 columns. Every optimum that the tool reports or commits (`build/ota/sizing.json`, `blocks/ota.sizing.json` and the search's choice) is solved again by SLSQP, warm-started from that point. A lower SLSQP optimum replaces it, and one more than 1e-6 above it in the log objective leaves the solve undecided. The re-solve of the committed combination takes about 5 minutes on 2 cores, so it is recorded outside CI with both of its optima (`make resolve`), and CI checks that each recorded point is still its program's optimum on the models in the tree. A designer's own limits file is sized with `gwaith-posy size ota --limits FILE` from a guess. No sizing is held against ngspice yet, and every sizing file and printed line says so. The schematic still carries the first cut until it is annotated with the program's sizes. The pixel block and the hand-over views are not built yet. Every unmet row, cell, fault and view is listed in `signoff/pending`, which CI prints.
 
 ## 2 Required tools
 
@@ -18,7 +18,7 @@ The tools below must be on the PATH. They come with the project's machine image,
 | ngspice 45 | simulation of benches and device sweeps |
 | xschem | schematics, symbols and bench netlists |
 | Magic, netgen, KLayout | layout generation, extraction, DRC and LVS |
-| Python 3.11 | the `gwaith_posy` package and its tests |
+| Python 3.11 or later | the `gwaith_posy` package and its tests; the machine image's own `python3` (3.13) builds the virtual environment |
 
 The SKY130 kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
@@ -31,9 +31,9 @@ Two commands do all the set-up on a fresh machine. Each builds what it needs fro
 | command | does |
 |---|---|
 | `make ota` | netlists, layout and `signoff run signoff/ota.toml` of the OTA |
-| `make test` | what CI runs: a virtual environment under `build/`, netlists, layouts, the pytest suite, the OTA program on its committed sub-spaces (`gwaith-posy size ota`, writing `build/ota/sizing.json`), each sized transistor and mirror alone in ngspice at its predicted bias (`gwaith-posy devices`, writing `build/ota/devices.md`), the OTA sign-off, and a print of `signoff/pending` |
+| `make test` | what CI runs: a virtual environment under `build/`, netlists, layouts, the pytest suite, the committed OTA optimum checked on the models in the tree (`gwaith-posy size ota --committed`, writing `build/ota/sizing.json`), each sized transistor and mirror alone in ngspice at its predicted bias (`gwaith-posy devices`, writing `build/ota/devices.md`), the OTA sign-off, and a print of `signoff/pending` |
 
-Smaller targets are `make netlists`, `make layout` and `make unit` (pytest alone). `make mc` runs the offset bench on 500 mismatch samples and `make icmr` the follower's input range at the 1.62 V corners, both through `signoff sim` on the extracted layout and outside CI, and each writes its table into `doc/ota.md`. `make models` characterises and fits both devices at the typical corner, and `make models-corners` at the ten extremes after it, with `JOBS` workers. `make models-score` sizes the OTA on those models and scores them at its own finger widths and counts at every corner, for section 5 of `doc/model_error.md`. `make size` runs the staged sub-space search of the OTA program on `SIZE_JOBS` workers, writes its choice into `blocks/ota.toml` and regenerates `doc/ota_sizing.md`, and `make size-exhaustive` solves every searched combination with corner iteration for comparison. `make benchmark` solves a fixed random draw of programs on both solver paths and writes `doc/gp_benchmark.md`. None of these runs in CI. Four further targets write committed files and are never run by CI. `make views` copies the built LEF into `views/`, `make results` writes the sign-off tables of the last `make ota` into the datasheet, `make lock` refreshes the copies of the locked specification from `../shared/lock`, and `make probes` copies the cases found by review runs from `../shared/probes` into `tests/fixtures/`.
+Smaller targets are `make netlists`, `make layout` and `make unit` (pytest alone). `make mc` runs the offset bench on 500 mismatch samples and `make icmr` the follower's input range at the 1.62 V corners, both through `signoff sim` on the extracted layout and outside CI, and each writes its table into `doc/ota.md`. `make models` characterises and fits both devices at the typical corner, and `make models-corners` at the ten extremes after it, with `JOBS` workers. `make models-score` sizes the OTA on those models and scores them at its own finger widths and counts at every corner, for section 5 of `doc/model_error.md`. `make size` runs the staged sub-space search of the OTA program on `SIZE_JOBS` workers, writes its choice into `blocks/ota.toml`, re-solves it into `blocks/ota.sizing.json` and regenerates `doc/ota_sizing.md`, `make resolve` re-solves the committed choice alone into `blocks/ota.sizing.json`, and `make size-exhaustive` solves every searched combination with corner iteration for comparison. `make benchmark` solves a fixed random draw of programs on both solver paths and writes `doc/gp_benchmark.md`, with the profiles of the re-solve recorded in `doc/gp_profile.toml`. None of these runs in CI. Four further targets write committed files and are never run by CI. `make views` copies the built LEF into `views/`, `make results` writes the sign-off tables of the last `make ota` into the datasheet, `make lock` refreshes the copies of the locked specification from `../shared/lock`, and `make probes` copies the cases found by review runs from `../shared/probes` into `tests/fixtures/`.
 
 ## 4 Repository
 
@@ -42,7 +42,7 @@ The folders follow the flow.
 | folder | holds |
 |---|---|
 | `gwaith_posy/` | the Python package and the `gwaith-posy` command |
-| `blocks/` | settings of the fit (`fit.toml`) and the facts, program settings and chosen sub-spaces of each block (`ota.toml`) |
+| `blocks/` | settings of the fit (`fit.toml`), the facts, program settings and chosen sub-spaces of each block (`ota.toml`) and its recorded optima (`ota.sizing.json`) |
 | `models/` | fitted device models and the sub-space map, generated by `make models` |
 | `xschem/` | block schematics, symbols and `xschemrc` |
 | `benches/` | xschem testbenches, one per measurement |
