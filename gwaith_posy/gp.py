@@ -37,7 +37,7 @@ RANK              = 1e-10   # relative singular value below which an equality ro
 # SLSQP builds a dense quadratic program over every row in each of about
 # as many iterations as there are columns, so its searches run for many
 # minutes on a block program of several hundred columns.
-FALLBACK_COLUMNS  = 150
+FALLBACK_COLUMNS  = 400
 
 # Least excess the check allows on any row, log units
 CHECK_TOLERANCE   = min(EQUALITY_RESIDUAL, math.log1p(INEQUALITY_SLACK))

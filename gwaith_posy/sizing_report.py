@@ -460,6 +460,16 @@ def sized_design(sizing, choice, groups):
               + (f" The other {counted(len(others), 'condition')} "
                  f"{'was' if len(others) == 1 else 'were'} evaluated on the solved design alone."
                  if others else " No other condition was evaluated.")]
+
+    # Rows held tighter where the evaluation missed them
+    tightened = sizing.get("tightened") or {}
+    if tightened:
+        lines += ["", "The program bounds gm by one fit and 1/gm by another, and the two differ by a "
+                      "few percent, so a row that the program held at a condition can read below its "
+                      "limit in the evaluation. Each such row was tightened at its condition by its "
+                      "miss, as the table below gives, and the program solved again.", ""]
+        lines += table(("row at condition", "added margin (%)"),
+                       [(name, f"{margin * 100:.3f}") for name, margin in tightened.items()])
     return lines
 
 
