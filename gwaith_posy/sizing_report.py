@@ -588,7 +588,7 @@ def two_cores(record, run):
     cores = min(record["workers"], record["cores"])
     if cores == 2:
         return f"The wall time of the {run} was measured on 2 cores."
-    return (f"The {run} ran on {cores} cores, and its wall time on 2 cores was not measured.")
+    return (f"The {run} ran on {cores} cores, and a run on 2 cores is not part of its record.")
 
 
 def code(text):

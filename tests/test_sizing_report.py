@@ -194,7 +194,7 @@ def test_the_search_record_and_the_thesis_are_set_side_by_side(tmp_path):
 def test_a_wall_time_on_other_cores_is_not_taken_for_2(tmp_path):
     text = section(report(tmp_path, record=record_case(workers=8, cores=8)), 4)
 
-    assert "ran on 8 cores, and its wall time on 2 cores was not measured" in text
+    assert "ran on 8 cores, and a run on 2 cores is not part of its record" in text
 
 
 def test_an_exhaustive_record_is_compared_with_the_choice(tmp_path):

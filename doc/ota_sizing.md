@@ -6,32 +6,32 @@ The `ota` cell is sized by its geometric program for the least supply current at
 
 ## 1 Sized design
 
-The design below was solved by `gwaith-posy size ota` on commit 4279bf8 in 10 programs and 565.8 s, for the combination that the staged search on commit 175219b chose. The free optimum's finger counts were rounded to whole numbers and pinned, and the program was solved again with a margin of 1 % on every row; its sizes were then put on the layout grid and pinned, and a last solve found the bias. The devices of each mirror share one finger width and L, so each ratio is one of finger counts.
+The design below was solved by `gwaith-posy size ota` on commit 6561588 in 11 programs and 90.6 s, for the combination that the staged search on commit b3dcdcb chose. The free optimum's finger counts were rounded to whole numbers and pinned, and the program was solved again with a margin of 1 % on every row; its sizes were then put on the layout grid and pinned, and a last solve found the bias. The devices of each mirror share one finger width and L, so each ratio is one of finger counts.
 
 The table below gives every instance of the schematic.
 
 | instance | W (um) | L (um) | fingers | finger width (um) |
 |---|---|---|---|---|
-| M1 | 33.40 | 0.56 | 10 | 3.340 |
-| M2 | 33.40 | 0.56 | 10 | 3.340 |
-| M3 | 1.34 | 0.94 | 2 | 0.670 |
-| M4 | 1.34 | 0.94 | 2 | 0.670 |
-| M5 | 4.02 | 0.94 | 6 | 0.670 |
-| M6 | 4.02 | 0.94 | 6 | 0.670 |
-| M7 | 7.90 | 1.25 | 10 | 0.790 |
-| M8 | 7.90 | 1.25 | 10 | 0.790 |
-| M9 | 10.56 | 1.25 | 16 | 0.660 |
-| M10 | 0.66 | 1.25 | 1 | 0.660 |
+| M1 | 30.80 | 0.59 | 11 | 2.800 |
+| M2 | 30.80 | 0.59 | 11 | 2.800 |
+| M3 | 1.22 | 0.92 | 2 | 0.610 |
+| M4 | 1.22 | 0.92 | 2 | 0.610 |
+| M5 | 3.66 | 0.92 | 6 | 0.610 |
+| M6 | 3.66 | 0.92 | 6 | 0.610 |
+| M7 | 2.26 | 1.74 | 2 | 1.130 |
+| M8 | 2.26 | 1.74 | 2 | 1.130 |
+| M9 | 15.36 | 1.00 | 16 | 0.960 |
+| M10 | 0.96 | 1.00 | 1 | 0.960 |
 
 The bias and the totals of the design are given below. The supply current is that of the worst condition of section 2, and the systematic offset is the one of the last program.
 
 | quantity | value |
 |---|---|
-| IBIAS (uA) | 0.262 |
+| IBIAS (uA) | 0.266 |
 | mirror ratio S = W5 / W3 | 3.000 |
-| gate area (um2) | 81.26 |
-| supply current (uA) | 16.572 |
-| systematic offset (mV) | 0.863 |
+| gate area (um2) | 69.51 |
+| supply current (uA) | 16.837 |
+| systematic offset (mV) | 0.829 |
 
 Each device group shares one sub-space box, given in the table below with its span of channel length and inversion coefficient.
 
@@ -39,110 +39,117 @@ Each device group shares one sub-space box, given in the table below with its sp
 |---|---|---|---|---|
 | input | M1 | l2.weak | 0.5 to 1 | 0.001 to 0.1 |
 | load | M3, M5, M6 | l2.moderate2 | 0.5 to 1 | 1 to 10 |
-| mirror | M7, M8 | l3.moderate1 | 1 to 2 | 0.1 to 1 |
+| mirror | M7, M8 | l3.moderate2 | 1 to 2 | 1 to 10 |
 | tail | M9, M10 | l3.moderate1 | 1 to 2 | 0.1 to 1 |
 
-The program held the conditions tt, tt@1.62, fs_1v62_hot, ss_1v62_hot, sf_1v62_cold, fs_1v62_cold, tt_1v62_hot and ff_1v62_hot. The other 14 conditions were evaluated on the solved design alone.
+The program held the conditions tt, tt@1.62, ss_1v62_hot, tt_1v62_hot, sf_1v62_cold and ff_1v62_hot. The other 16 conditions were evaluated on the solved design alone.
+
+The program bounds gm by one fit and 1/gm by another, and the two differ by a few percent, so a row that the program held at a condition can read below its limit in the evaluation. Each such row was tightened at its condition by its miss, as the table below gives, and the program solved again.
+
+| row at condition | added margin (%) |
+|---|---|
+| gbw@ss_1v62_hot | 0.569 |
+| gbw@ff_1v62_hot | 0.206 |
+| gbw@tt_1v62_hot | 0.342 |
 
 ## 2 Predicted figures
 
-The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit 4279bf8. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
+The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit 6561588. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
 
 | condition | VDD (V) | T (C) | in program | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | supply current (uA) | swing (V) | offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | yes | 45.13 | 22.45 | 66.46 | 16.270 |  |  |
-| tt_1v62_cold | 1.62 | -20 | no | 44.52 | 23.46 | 65.18 | 15.412 | 1.049 |  |
-| tt_1v62_hot | 1.62 | 85 | yes | 44.28 | 20.02 | 66.61 | 16.222 | 0.919 |  |
-| tt_1v98_cold | 1.98 | -20 | no | 45.36 | 24.31 | 66.09 | 15.746 |  |  |
-| tt_1v98_hot | 1.98 | 85 | no | 45.28 | 20.49 | 67.29 | 16.414 |  |  |
-| ss_1v62_cold | 1.62 | -20 | no | 44.75 | 22.70 | 64.43 | 15.186 | 1.050 |  |
-| ss_1v62_hot | 1.62 | 85 | yes | 44.48 | 20.01 | 65.65 | 16.265 | 0.909 |  |
-| ss_1v98_cold | 1.98 | -20 | no | 45.50 | 23.44 | 65.54 | 15.455 |  |  |
-| ss_1v98_hot | 1.98 | 85 | no | 45.37 | 20.36 | 66.60 | 16.374 |  |  |
-| ff_1v62_cold | 1.62 | -20 | no | 44.58 | 24.76 | 65.83 | 16.241 | 1.043 |  |
-| ff_1v62_hot | 1.62 | 85 | yes | 43.88 | 20.03 | 67.76 | 16.188 | 0.910 |  |
-| ff_1v98_cold | 1.98 | -20 | no | 45.38 | 25.38 | 66.68 | 16.489 |  |  |
-| ff_1v98_hot | 1.98 | 85 | no | 44.89 | 20.28 | 68.43 | 16.334 |  |  |
-| sf_1v62_cold | 1.62 | -20 | yes | 44.72 | 23.79 | 63.65 | 15.812 | 1.051 |  |
-| sf_1v62_hot | 1.62 | 85 | no | 44.07 | 20.12 | 67.00 | 16.242 | 0.930 |  |
-| sf_1v98_cold | 1.98 | -20 | no | 45.59 | 25.15 | 66.65 | 16.161 |  |  |
-| sf_1v98_hot | 1.98 | 85 | no | 45.11 | 20.87 | 68.07 | 16.572 |  |  |
-| fs_1v62_cold | 1.62 | -20 | yes | 44.75 | 23.10 | 65.55 | 14.905 | 1.042 |  |
-| fs_1v62_hot | 1.62 | 85 | yes | 44.07 | 20.05 | 66.44 | 16.262 | 0.913 |  |
-| fs_1v98_cold | 1.98 | -20 | no | 45.50 | 23.69 | 66.13 | 15.111 |  |  |
-| fs_1v98_hot | 1.98 | 85 | no | 45.08 | 20.38 | 67.13 | 16.424 |  |  |
-| tt@1.62 | 1.62 | 27 | yes | 44.57 | 22.15 | 65.63 | 16.188 | 0.984 | 12.00 |
+| tt | 1.8 | 27 | yes | 48.56 | 22.76 | 68.31 | 16.487 |  |  |
+| tt_1v62_cold | 1.62 | -20 | no | 48.08 | 23.15 | 67.37 | 15.343 | 1.048 |  |
+| tt_1v62_hot | 1.62 | 85 | yes | 47.38 | 20.08 | 68.64 | 16.340 | 0.927 |  |
+| tt_1v98_cold | 1.98 | -20 | no | 49.45 | 24.02 | 68.33 | 15.709 |  |  |
+| tt_1v98_hot | 1.98 | 85 | no | 49.03 | 20.85 | 69.10 | 16.722 |  |  |
+| ss_1v62_cold | 1.62 | -20 | no | 48.18 | 23.45 | 65.96 | 15.858 | 1.045 |  |
+| ss_1v62_hot | 1.62 | 85 | yes | 47.77 | 20.34 | 67.37 | 16.488 | 0.909 |  |
+| ss_1v98_cold | 1.98 | -20 | no | 49.39 | 24.29 | 67.21 | 16.145 |  |  |
+| ss_1v98_hot | 1.98 | 85 | no | 49.19 | 20.76 | 68.26 | 16.605 |  |  |
+| ff_1v62_cold | 1.62 | -20 | no | 48.05 | 23.80 | 68.46 | 15.730 | 1.058 |  |
+| ff_1v62_hot | 1.62 | 85 | yes | 46.80 | 20.19 | 69.59 | 16.462 | 0.916 |  |
+| ff_1v98_cold | 1.98 | -20 | no | 49.35 | 24.67 | 69.16 | 16.107 |  |  |
+| ff_1v98_hot | 1.98 | 85 | no | 48.41 | 20.46 | 70.29 | 16.618 |  |  |
+| sf_1v62_cold | 1.62 | -20 | yes | 48.26 | 24.12 | 64.86 | 16.146 | 1.041 |  |
+| sf_1v62_hot | 1.62 | 85 | no | 47.07 | 20.76 | 68.36 | 16.689 | 0.913 |  |
+| sf_1v98_cold | 1.98 | -20 | no | 49.65 | 25.28 | 68.80 | 16.251 |  |  |
+| sf_1v98_hot | 1.98 | 85 | no | 48.78 | 21.30 | 69.70 | 16.817 |  |  |
+| fs_1v62_cold | 1.62 | -20 | no | 48.45 | 24.48 | 67.03 | 15.881 | 1.054 |  |
+| fs_1v62_hot | 1.62 | 85 | no | 46.98 | 20.41 | 68.33 | 16.684 | 0.917 |  |
+| fs_1v98_cold | 1.98 | -20 | no | 49.74 | 25.21 | 67.58 | 16.114 |  |  |
+| fs_1v98_hot | 1.98 | 85 | no | 48.61 | 20.75 | 68.96 | 16.837 |  |  |
+| tt@1.62 | 1.62 | 27 | yes | 47.73 | 22.36 | 67.53 | 16.314 | 0.989 | 12.02 |
 
 The table below gives the worst value of each figure against the limit of the specification, over the conditions that hold its row. A row is binding where its margin is below 0.1 %. The offset margin is taken against the program's target of 12.2 mV, which a sigma from 40 samples meets at two standard errors.
 
 | row | limit | unit | worst | at | margin (%) | binding at |
 |---|---|---|---|---|---|---|
-| dc_gain | min 40 | dB | 43.88 | ff_1v62_hot | 56.30 | none |
-| gbw | min 20 | MHz | 20.01 | ss_1v62_hot | 0.05 | tt_1v62_hot and ss_1v62_hot |
-| phase_margin | min 60 | deg | 63.65 | sf_1v62_cold | 6.08 | none |
-| supply_current | max 60 | uA | 16.572 | sf_1v98_hot | 72.38 | none |
-| output_swing | min 0.9 | V | 0.909 | ss_1v62_hot | 0.96 | none |
-| offset_3sigma | max 15 | mV | 12.00 | tt@1.62 | 1.84 | none |
+| dc_gain | min 40 | dB | 46.80 | ff_1v62_hot | 118.90 | none |
+| gbw | min 20 | MHz | 20.08 | tt_1v62_hot | 0.39 | none |
+| phase_margin | min 60 | deg | 64.86 | sf_1v62_cold | 8.10 | none |
+| supply_current | max 60 | uA | 16.837 | fs_1v98_hot | 71.94 | none |
+| output_swing | min 0.9 | V | 0.909 | ss_1v62_hot | 1.05 | none |
+| offset_3sigma | max 15 | mV | 12.02 | tt@1.62 | 1.71 | none |
 
 Every row is met at every condition with an operating point.
 
-The offset at tt@1.62 is three times sigma plus the systematic term, 11.15 mV plus 0.86 mV. Sigma of each matched pair, referred to the input, is given below.
+The offset at tt@1.62 is three times sigma plus the systematic term, 11.20 mV plus 0.82 mV. Sigma of each matched pair, referred to the input, is given below.
 
 | pair | sigma (mV) |
 |---|---|
-| M1 | 1.567 |
-| M3 | 2.662 |
-| M5 | 1.537 |
-| M7 | 1.378 |
-| all four in quadrature | 3.715 |
+| M1 | 1.589 |
+| M3 | 2.732 |
+| M5 | 1.578 |
+| M7 | 1.204 |
+| all four in quadrature | 3.732 |
 
-Of the program's own bounds (saturation and sub-space edges) the least margin is 1.56 %, that of saturation_M2 at sf_1v62_cold.
+Of the program's own bounds (saturation and sub-space edges) the least margin is 1.15 %, that of saturation_M2 at sf_1v62_cold.
 
 ## 3 Trade-offs
 
-The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the program with whole finger counts of the run on commit 4279bf8, from its KKT multipliers; the last program draws every size and leaves only IBIAS free. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 16.572 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
+The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the program with whole finger counts of the run on commit 6561588, from its KKT multipliers; the last program draws every size and leaves only IBIAS free. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 16.837 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
 
 | constraint | sensitivity | cost (nA) | meaning |
 |---|---|---|---|
-| `gbw@tt_1v62_hot` | -0.9552 | 158.3 | The unity-gain frequency at typical process, 1.62 V and 85 C sets gm1, and so the tail current. |
-| `gbw@ff_1v62_hot` | -0.1504 | 24.9 | The unity-gain frequency at fast process, 1.62 V and 85 C sets gm1, and so the tail current. |
-| `output_swing@ff_1v62_hot` | -0.1216 | 20.1 | The output swing at fast process, 1.62 V and 85 C limits the saturation voltages of M6 and M7 at the swing edges. The bound is the headroom VDD less the swing limit, so 1 % of it is 7.2 mV of swing. |
-| `output_swing@ss_1v62_hot` | -0.0478 | 7.9 | The output swing at slow process, 1.62 V and 85 C limits the saturation voltages of M6 and M7 at the swing edges. The bound is the headroom VDD less the swing limit, so 1 % of it is 7.2 mV of swing. |
-| `output_swing_high@ff_1v62_hot` | -0.0462 | 7.7 | The gain at the high end of the output swing at fast process, 1.62 V and 85 C sets the output conductance of M6 there. |
-| `output_swing_low@ff_1v62_hot` | -0.0450 | 7.5 | The gain at the low end of the output swing at fast process, 1.62 V and 85 C sets the output conductance of M7 there. |
-| `output_swing_low@ss_1v62_hot` | -0.0237 | 3.9 | The gain at the low end of the output swing at slow process, 1.62 V and 85 C sets the output conductance of M7 there. |
-| `output_swing_high@ss_1v62_hot` | -0.0198 | 3.3 | The gain at the high end of the output swing at slow process, 1.62 V and 85 C sets the output conductance of M6 there. |
+| `gbw@ff_1v62_hot` | -1.1065 | 186.3 | The unity-gain frequency at fast process, 1.62 V and 85 C sets gm1, and so the tail current. |
+| `saturation_M2@sf_1v62_cold` | -0.0710 | 11.9 | M2 must stay in saturation with the margin of the program at slow nfet and fast pfet, 1.62 V and -20 C, which takes its share of the supply. |
+| `gbw@tt_1v62_hot` | -0.0345 | 5.8 | The unity-gain frequency at typical process, 1.62 V and 85 C sets gm1, and so the tail current. |
+| `output_swing@ss_1v62_hot` | -0.0297 | 5.0 | The output swing at slow process, 1.62 V and 85 C limits the saturation voltages of M6 and M7 at the swing edges. The bound is the headroom VDD less the swing limit, so 1 % of it is 7.2 mV of swing. |
+| `length_l9` | 0.0137 | 2.3 | The length of M9 and M10 sits at an edge of its length band. |
+| `output_swing_high@ss_1v62_hot` | -0.0084 | 1.4 | The gain at the high end of the output swing at slow process, 1.62 V and 85 C sets the output conductance of M6 there. |
+| `output_swing_low@ss_1v62_hot` | -0.0045 | 0.8 | The gain at the low end of the output swing at slow process, 1.62 V and 85 C sets the output conductance of M7 there. |
 
 ## 4 Search
 
-The combination was chosen by the staged search, run as `gwaith-posy size ota --search staged --jobs 7` on commit 175219b with 7 workers on 8 usable cores in 4962.7 s of wall time. It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate1 tail=l3.moderate1 at 16.233 uA and a gate area of 85.52 um2, before the sizes were rounded. The programs of each stage are given below.
+The combination was chosen by the staged search, run as `gwaith-posy size ota --search staged --jobs 8` on commit b3dcdcb with 8 workers on 8 usable cores in 764.5 s of wall time. It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate2 tail=l3.moderate1 at 16.072 uA and a gate area of 64.55 um2, before the sizes were rounded. The programs of each stage are given below.
 
 | stage | programs | solved |
 |---|---|---|
-| typical | 384 | every combination at the typical conditions alone, 191 feasible |
+| typical | 384 | every combination at the typical conditions alone, 207 feasible |
 | corners | 16 | the best 16 of the typical stage, with corner iteration over every condition |
-| moves | 6 | neighbouring boxes of the incumbent, 0 moves in 1 pass |
-| total | 406 |  |
+| moves | 4 | neighbouring boxes of the incumbent, 0 moves in 1 pass |
+| total | 404 |  |
 
-The typical stage decided 191 combinations feasible and 181 infeasible, 176 by a certified conflict and 5 by a row missed at a condition of the program. The table below counts each kind of result. Every design of a conflicting program exceeds some constraint by at least its least excess in log space, and the range runs over the conflicting combinations. The most frequent rows of the conflicts, row@condition pairs of the missed rows and messages of the undecided solves are given with the number of combinations that name them.
+The typical stage decided 207 combinations feasible and 177 infeasible, 177 by a certified conflict and 0 by a row missed at a condition of the program. The table below counts each kind of result. Every design of a conflicting program exceeds some constraint by at least its least excess in log space, and the range runs over the conflicting combinations. The most frequent rows of the conflicts, row@condition pairs of the missed rows and messages of the undecided solves are given with the number of combinations that name them.
 
 | result | combinations | least excess (log space) | most frequent |
 |---|---|---|---|
-| feasible | 191 |  |  |
-| certified conflict | 176 | 0.000736 to 0.159 | `inv_gm_M6` (176), `inv_gm_M2` (175) and `gm_M4` (174) |
-| row missed at a condition | 5 |  | `offset_3sigma@tt@1.62` (5) |
-| undecided | 12 |  | `the interior-point solve stopped (unknown after N iterations, residual N, gap N, its least-excess search ended unknown after N iterations, residual N, gap N), and the rows meet only on their boundary, the least excess is N in log space` (5), `SLSQP did not confirm the interior optimum: SLSQP stopped after N iterations (Iteration limit reached)` (3) and `corner iteration ran out after N programs` (3) |
+| feasible | 207 |  |  |
+| certified conflict | 177 | 1.51e-06 to 0.127 | `body_M1` (177), `common_mode` (177) and `id_M1` (177) |
+| row missed at a condition | 0 |  | none |
+| undecided | 0 |  | none |
 | all | 384 |  |  |
 
-The typical stage left 12 combinations undecided, because the solvers stopped with neither a design nor a certificate of conflict. They were dropped without proof of infeasibility.
+No combination of the typical stage was left undecided, so every one was decided feasible or infeasible.
 
 The table below sets the search beside the full enumeration of thesis section 5.1 ("Low Power Design Methodologies in Analog Blocks of CMOS Image Sensors"), which solves 1,536 programs at 5 minutes each on one core. The time per program of a run here is its wall time over its programs.
 
 | run | programs | time per program (s) | wall time (s) | cores |
 |---|---|---|---|---|
 | thesis section 5.1 | 1,536 | 300 | 460,800 (128 h) | 1 |
-| staged search, commit 175219b | 406 | 12.22 | 4,962.7 | 7 |
+| staged search, commit b3dcdcb | 404 | 1.89 | 764.5 | 8 |
 
-The staged search ran on 7 cores, and its wall time on 2 cores was not measured.
+The staged search ran on 8 cores, and a run on 2 cores is not part of its record.
 
 No record of the exhaustive enumeration of every searched combination was given for this choice, so the staged choice is not checked against it here.
