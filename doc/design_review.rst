@@ -291,7 +291,7 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - The re-solve of the committed combination cannot reach its one-minute budget on the measured profile.
      - high
      - The engine repair follows the profile, and where the re-solve still does not fit, CI checks that the committed point is the program's optimum.
-     - One-term rows go to cvxopt's linear part, the matrices are handed over as whole arrays, and an interior round takes its multipliers from cvxopt's own duals (``doc/gp_benchmark.md`` section 5 gives the profiles before and after). The re-solve still takes about 280 s on 2 cores, so it moved to ``make resolve``, which writes ``blocks/ota.sizing.json``, and CI runs ``gwaith-posy size ota --committed``. That command builds the pinned-count and the drawn-size programs again from their recorded arguments, checks each recorded point with the recorded pieces against every constraint and its recorded multipliers to a KKT residual below 1e-6, and holds every evaluated figure at the 22 conditions to its committed value within 1e-6. ``tests/test_size_command.py`` covers the committed optima, a bias moved by 1 % either way, four garbled records, a missing record, and the KKT certificate of a small program with right, halved, extra and negative multipliers.
+     - One-term rows go to cvxopt's linear part, the matrices are handed over as whole arrays, and an interior round takes its multipliers from cvxopt's own duals (``doc/gp_benchmark.md`` section 5 gives the profiles before and after). The re-solve still took 280.9 s on 2 cores for the choice of commit 175219b (commit 68bbd16) and 90.6 s for that of commit b3dcdcb (commit 6561588), so it moved to ``make resolve``, which writes ``blocks/ota.sizing.json``, and CI runs ``gwaith-posy size ota --committed``. That command builds the pinned-count and the drawn-size programs again from their recorded arguments, checks each recorded point with the recorded pieces against every constraint and its recorded multipliers to a KKT residual below 1e-6, and holds every evaluated figure at the 22 conditions to its committed value within 1e-6. ``tests/test_size_command.py`` covers the committed optima, a bias moved by 1 % either way, four garbled records, a missing record, and the KKT certificate of a small program with right, halved, extra and negative multipliers.
    * - R31
      - A designer's own limits file is solved without being checked, and its output does not say so.
      - high

@@ -1329,6 +1329,10 @@ def size(block, checked=None, start=(), active=None):
     counted, programs, first = None, free.programs, None
     sets = count_sets(block, free.design)
     for counts in sets:
+        # Whole counts fix S as well. Pinned with them it is a constant that
+        # may sit on its bound, where as a variable held there by two
+        # equalities it leaves the interior-point solve no inside.
+        counts = dict(counts, s=counts["nf5"] / counts["nf3"])
         try:
             counted = solve(block, checked, free.corners, pinned=counts, active=dict(free.solution.active),
                             design=free.design, guard=block.facts.guard, tightened=free.tightened)
