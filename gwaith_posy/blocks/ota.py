@@ -1328,11 +1328,14 @@ def size(block, checked=None, start=(), active=None):
     free = solve(block, checked, start, active=active, confirm=False)
     counted, programs, first = None, free.programs, None
     sets = count_sets(block, free.design)
+    low, high = block.facts.bounds["ratio"]
     for counts in sets:
-        # Whole counts fix S as well. Pinned with them it is a constant that
-        # may sit on its bound, where as a variable held there by two
-        # equalities it leaves the interior-point solve no inside.
-        counts = dict(counts, s=counts["nf5"] / counts["nf3"])
+        # Whole counts fix S as well. Where that puts S on its bound, the
+        # variable held there by two equalities leaves the interior-point
+        # solve no inside, so S is pinned with the counts.
+        ratio = counts["nf5"] / counts["nf3"]
+        if min(abs(ratio / low - 1), abs(ratio / high - 1)) <= PIN_SLACK:
+            counts = dict(counts, s=ratio)
         try:
             counted = solve(block, checked, free.corners, pinned=counts, active=dict(free.solution.active),
                             design=free.design, guard=block.facts.guard, tightened=free.tightened)
