@@ -35,6 +35,8 @@ PROFILED = (("size.py",      "main",          "`gwaith-posy size ota`, whole"),
             ("cvxprog.py",   "cp",            "cvxopt `cp`, callbacks included"),
             ("interior.py",  "__call__",      "row callbacks of `cp`"),
             ("interior.py",  "_cvx",          "SciPy to cvxopt matrices"),
+            ("interior.py",  "derivatives",   "row values and derivatives"),
+            ("interior.py",  "factor",        "KKT factor by SciPy"),
             ("gp.py",        "_multipliers",  "least-squares multipliers"),
             ("gp.py",        "confirm",       "`gp.confirm`"),
             ("_minimize.py", "minimize",      "SciPy `minimize` (SLSQP)"))

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from cvxopt import matrix, solvers, spmatrix
-from scipy import sparse
+from scipy import linalg, sparse
 
 ITERATIONS = 200      # primal-dual iterations per solve at most
 TOLERANCE  = 1e-8     # absolute and relative gap, log units of the objective
@@ -216,21 +216,31 @@ class _Rows:
         totals = np.add.reduceat(exps, self.starts)
         return peaks + np.log(totals), exps / totals[self.owner]
 
-    def __call__(self, x=None, z=None):
+    def derivatives(self, x, z=None):
+        """Row values and gradients, and with Z the weighted Hessian, as SciPy matrices."""
         self.calls += 1
         if self.calls > CALLS:
             raise _Runaway(f"no end after {CALLS} row evaluations")
-        if x is None:
-            return self.sizes.size - 1, matrix(self.start)
-        values, weights = self.values(np.array(x).ravel())
+        values, weights = self.values(x)
         gradients = self.sums @ self.terms.multiply(weights[:, None]).tocsr()
         if z is None:
-            return matrix(values), _cvx(gradients)
+            return values, gradients, None
         self.steps += 1
-        duals = np.array(z).ravel()
-        scaled = self.terms.multiply((weights * duals[self.owner])[:, None]).tocsr()
-        hessian = self.terms.T @ scaled - gradients.T @ sparse.diags(duals) @ gradients
+        scaled = self.terms.multiply((weights * z[self.owner])[:, None]).tocsr()
+        hessian = self.terms.T @ scaled - gradients.T @ sparse.diags(z) @ gradients
+        return values, gradients, hessian
+
+    def __call__(self, x=None, z=None):
+        if x is None:
+            return self.sizes.size - 1, matrix(self.start)
+        values, gradients, hessian = self.derivatives(_array(x), None if z is None else _array(z))
+        if z is None:
+            return matrix(values), _cvx(gradients)
         return matrix(values), _cvx(gradients), _cvx(hessian)
+
+
+def _array(vector):
+    return np.array(vector).ravel()
 
 
 def _cvx(block):
@@ -238,6 +248,53 @@ def _cvx(block):
     block = sparse.coo_matrix(block)
     return spmatrix(matrix(block.data.astype(float)), matrix(block.row.astype(np.int64)),
                     matrix(block.col.astype(np.int64)), block.shape)
+
+
+def _kkt(rows, linear, equal):
+    """cvxopt's chol2 reduction of the KKT system, factored dense by SciPy.
+
+    In a profile of the locked solve from a guess, cvxopt's own chol2 spent
+    43 of 105 s of its runs in sparse gemm and syrk. The programs hold a
+    few hundred columns, where a dense factor of the reduced system is
+    cheaper. The solve returns ux, uy and W*uz in place.
+    """
+    equal = np.asarray(equal, dtype=float).reshape(-1, linear.shape[1])
+
+    def factor(x, z, W):
+        _, gradients, hessian = rows.derivatives(_array(x), _array(z))
+        stacked = sparse.vstack((gradients[1:], linear)).tocsr()
+        inverse = np.concatenate((_array(W["dnli"]), _array(W["di"])))
+        scaled = (sparse.diags(inverse) @ stacked).tocsr()
+        system = (hessian + scaled.T @ scaled).toarray()
+        singular = False
+        try:
+            try:
+                lower = linalg.cho_factor(system, lower=True)
+            except linalg.LinAlgError:
+                singular = True
+                lower = linalg.cho_factor(system + equal.T @ equal, lower=True)
+            if equal.shape[0]:
+                across = linalg.cho_solve(lower, equal.T, check_finite=False)
+                reduced = linalg.cho_factor(equal @ across, lower=True, check_finite=False)
+        except linalg.LinAlgError as error:
+            # cvxopt ends a run on a singular system as it does with its own
+            raise ArithmeticError(str(error)) from None
+
+        def solve(bx, by, bz):
+            right = _array(bx) + scaled.T @ (inverse * _array(bz))
+            if singular:
+                right += equal.T @ _array(by)
+            ux = linalg.cho_solve(lower, right, check_finite=False)
+            if equal.shape[0]:
+                uy = linalg.cho_solve(reduced, equal @ ux - _array(by), check_finite=False)
+                ux -= across @ uy
+                by[:] = matrix(uy)
+            bz[:] = matrix(scaled @ ux - inverse * _array(bz))
+            bx[:] = matrix(ux)
+
+        return solve
+
+    return factor
 
 
 def _run(sizes, terms, offsets, linear, limits, equal, targets, start):
@@ -250,7 +307,7 @@ def _run(sizes, terms, offsets, linear, limits, equal, targets, start):
     if equal.shape[0]:
         arguments.update(A=matrix(equal), b=matrix(targets))
     try:
-        answer = solvers.cp(rows, **arguments)
+        answer = solvers.cp(rows, kktsolver=_kkt(rows, linear, equal), **arguments)
     except (ValueError, ArithmeticError, _Runaway) as error:
         return {"status": f"failed ({error})", "x": None, "iterations": rows.steps}
 

@@ -580,6 +580,51 @@ def test_the_check_limits_hold_just_past_each_edge():
 
 
 # ----------------------------------------------------------------------
+# KKT factor
+# ----------------------------------------------------------------------
+
+def kkt_case(seed):
+    """Rows of two and three terms in five variables, three linear rows, two equalities."""
+    generator = np.random.default_rng(seed)
+    sizes = np.array([2, 3, 2])
+    terms = generator.normal(size=(sizes.sum(), 5))
+    rows = interior._Rows(sizes, terms, generator.normal(size=sizes.sum()), np.zeros(5))
+    linear = interior.sparse.csr_matrix(generator.normal(size=(3, 5)))
+    equal = generator.normal(size=(2, 5))
+    x, z = generator.normal(size=5), generator.uniform(0.5, 2.0, size=3)
+    W = {"dnli": interior.matrix(generator.uniform(0.5, 2.0, size=2)),
+         "di":   interior.matrix(generator.uniform(0.5, 2.0, size=3))}
+    return rows, linear, equal, x, z, W
+
+
+@pytest.mark.parametrize("seed", [3, 17])
+def test_the_kkt_factor_solves_the_full_system(seed):
+    rows, linear, equal, x, z, W = kkt_case(seed)
+    _, gradients, hessian = rows.derivatives(x, z)
+    curved = np.vstack((gradients[1:].toarray(), linear.toarray()))
+    weights = np.concatenate((np.array(W["dnli"]).ravel(), np.array(W["di"]).ravel())) ** -2
+    n, p, m = 5, 2, curved.shape[0]
+    full = np.block([[hessian.toarray(), equal.T,           curved.T],
+                     [equal,             np.zeros((p, p)),  np.zeros((p, m))],
+                     [curved,            np.zeros((m, p)),  -np.diag(weights)]])
+    right = np.random.default_rng(seed + 1).normal(size=n + p + m)
+    expected = np.linalg.solve(full, right)
+
+    bx, by, bz = (interior.matrix(part) for part in np.split(right, [n, n + p]))
+    interior._kkt(rows, linear, equal)(interior.matrix(x), interior.matrix(z), W)(bx, by, bz)
+    assert np.array(bx).ravel() == pytest.approx(expected[:n], rel=1e-9, abs=1e-12)
+    assert np.array(by).ravel() == pytest.approx(expected[n:n + p], rel=1e-9, abs=1e-12)
+    # W*uz comes back, W the square root of the weight
+    assert np.array(bz).ravel() == pytest.approx(expected[n + p:] * np.sqrt(weights), rel=1e-9, abs=1e-12)
+
+
+def test_a_singular_kkt_system_ends_the_run_as_cvxopt_does():
+    rows, linear, equal, x, z, W = kkt_case(3)
+    with pytest.raises(ArithmeticError):
+        interior._kkt(rows, linear, np.vstack((equal, equal)))(interior.matrix(x), interior.matrix(z), W)
+
+
+# ----------------------------------------------------------------------
 # Interior-point stops and conflicts
 # ----------------------------------------------------------------------
 
@@ -700,9 +745,11 @@ def cornered(method):
     return program
 
 
-@pytest.mark.parametrize("calls", [200, interior.CALLS])
-def test_a_cvxopt_run_without_end_is_given_up_by_count(monkeypatch, calls):
-    # On this program cvxopt's line search loops with a step of 0
+def test_a_cvxopt_run_without_end_is_given_up_by_count(monkeypatch):
+    # On this program cvxopt makes no headway and stops at its iteration
+    # cap; with cvxopt's own KKT solver its line search looped with a step
+    # of 0. A count of 200 row evaluations gives it up before either.
+    calls = 200
     monkeypatch.setattr(interior, "CALLS", calls)
     statuses = interior_runs(monkeypatch)
 

@@ -381,7 +381,7 @@ class Models:
         names, exponents, offsets, power = self.entry(device, corner, box, quantity)
         inputs = fit.per_finger(inputs)
         logs = np.log([inputs[name] for name in names])
-        return float(np.exp(np.max(exponents @ logs + offsets))) * inputs["nf"] ** power
+        return math.exp((exponents @ logs + offsets).max()) * inputs["nf"] ** power
 
     def expression(self, device, corner, box, quantity, inputs):
         """The model as a max-monomial of program monomials and constants."""
