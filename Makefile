@@ -168,8 +168,9 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
+# One test worker per core of the process's affinity
 unit: venv netlists
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 # Each stage prints its time, and the pending list is printed whatever the verdict.
 TEST_STAGES := venv netlists layout unit ota-sizing devices ota

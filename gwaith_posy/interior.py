@@ -14,6 +14,7 @@ FEASIBLE   = 1e-9     # largest row residual of a solution
 JUDGED     = 1e-6     # largest residual of a least-excess point that is judged
 RANK       = 1e-10    # relative singular value below which an equality row is dependent
 CALLS      = 10_000   # row evaluations of one run at most
+DENSE      = 64       # columns up to which the Hessian is dense
 
 # cvxopt's line search can loop without end on some programs without an
 # inside point, its step at 0 and its gap NaN, so each run counts its
@@ -193,41 +194,48 @@ def _form(compiled, relaxed=False):
 class _Rows:
     """Log-sum-exp rows f(y) in the callback form of cvxopt.solvers.cp, the objective first.
 
-    Each term holds a handful of variables, so the terms and the sums over
-    rows are kept as sparse matrices.
+    The terms are kept dense for the values and gradients, which cvxopt's
+    line search asks for many times a step. The Hessian is dense up to
+    DENSE columns and sparse above, where each term's few variables pay.
     """
 
     def __init__(self, sizes, terms, offsets, start):
         self.sizes   = np.asarray(sizes, dtype=int)
         self.terms   = sparse.csr_matrix(terms, dtype=float)
+        self.full    = self.terms.toarray()
         self.offsets = np.asarray(offsets, dtype=float)
         self.starts  = np.concatenate(([0], np.cumsum(self.sizes)[:-1])).astype(int)
         self.owner   = np.repeat(np.arange(self.sizes.size), self.sizes)
         self.sums    = sparse.csr_matrix((np.ones(self.owner.size), (self.owner, np.arange(self.owner.size))),
                                          shape=(self.sizes.size, self.owner.size))
         self.start   = np.asarray(start, dtype=float)
+        self.dense   = self.terms.shape[1] <= DENSE
         self.steps   = 0
         self.calls   = 0
 
     def values(self, y):
-        exponents = self.terms @ y + self.offsets
+        exponents = self.full @ y + self.offsets
         peaks = np.maximum.reduceat(exponents, self.starts)
         exps = np.exp(exponents - peaks[self.owner])
         totals = np.add.reduceat(exps, self.starts)
         return peaks + np.log(totals), exps / totals[self.owner]
 
     def derivatives(self, x, z=None):
-        """Row values and gradients, and with Z the weighted Hessian, as SciPy matrices."""
+        """Row values, dense gradients and with Z the weighted Hessian."""
         self.calls += 1
         if self.calls > CALLS:
             raise _Runaway(f"no end after {CALLS} row evaluations")
         values, weights = self.values(x)
-        gradients = self.sums @ self.terms.multiply(weights[:, None]).tocsr()
+        gradients = self.sums @ (self.full * weights[:, None])
         if z is None:
             return values, gradients, None
         self.steps += 1
-        scaled = self.terms.multiply((weights * z[self.owner])[:, None]).tocsr()
-        hessian = self.terms.T @ scaled - gradients.T @ sparse.diags(z) @ gradients
+        scale = weights * z[self.owner]
+        if self.dense:
+            hessian = self.full.T @ (self.full * scale[:, None]) - gradients.T @ (gradients * z[:, None])
+        else:
+            hessian = (self.terms.T @ self.terms.multiply(scale[:, None]).tocsr()).toarray() \
+                - gradients.T @ (gradients * z[:, None])
         return values, gradients, hessian
 
     def __call__(self, x=None, z=None):
@@ -235,8 +243,8 @@ class _Rows:
             return self.sizes.size - 1, matrix(self.start)
         values, gradients, hessian = self.derivatives(_array(x), None if z is None else _array(z))
         if z is None:
-            return matrix(values), _cvx(gradients)
-        return matrix(values), _cvx(gradients), _cvx(hessian)
+            return matrix(values), matrix(gradients)
+        return matrix(values), matrix(gradients), matrix(hessian)
 
 
 def _array(vector):
@@ -262,10 +270,10 @@ def _kkt(rows, linear, equal):
 
     def factor(x, z, W):
         _, gradients, hessian = rows.derivatives(_array(x), _array(z))
-        stacked = sparse.vstack((gradients[1:], linear)).tocsr()
-        inverse = np.concatenate((_array(W["dnli"]), _array(W["di"])))
-        scaled = (sparse.diags(inverse) @ stacked).tocsr()
-        system = (hessian + scaled.T @ scaled).toarray()
+        curved = gradients[1:] * _array(W["dnli"])[:, None]
+        inverse = _array(W["di"])
+        flat = (sparse.diags(inverse) @ linear).tocsr()
+        system = hessian + curved.T @ curved + (flat.T @ flat).toarray()
         singular = False
         try:
             try:
@@ -279,9 +287,13 @@ def _kkt(rows, linear, equal):
         except linalg.LinAlgError as error:
             # cvxopt ends a run on a singular system as it does with its own
             raise ArithmeticError(str(error)) from None
+        bent = curved.shape[0]
 
         def solve(bx, by, bz):
-            right = _array(bx) + scaled.T @ (inverse * _array(bz))
+            inner = _array(bz)
+            inner[:bent] *= _array(W["dnli"])
+            inner[bent:] *= inverse
+            right = _array(bx) + curved.T @ inner[:bent] + flat.T @ inner[bent:]
             if singular:
                 right += equal.T @ _array(by)
             ux = linalg.cho_solve(lower, right, check_finite=False)
@@ -289,7 +301,7 @@ def _kkt(rows, linear, equal):
                 uy = linalg.cho_solve(reduced, equal @ ux - _array(by), check_finite=False)
                 ux -= across @ uy
                 by[:] = matrix(uy)
-            bz[:] = matrix(scaled @ ux - inverse * _array(bz))
+            bz[:] = matrix(np.concatenate((curved @ ux, flat @ ux)) - inner)
             bx[:] = matrix(ux)
 
         return solve

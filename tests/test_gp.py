@@ -597,14 +597,16 @@ def kkt_case(seed):
     return rows, linear, equal, x, z, W
 
 
-@pytest.mark.parametrize("seed", [3, 17])
-def test_the_kkt_factor_solves_the_full_system(seed):
+@pytest.mark.parametrize("seed, dense", [(3, 64), (17, 64), (3, 0)])
+def test_the_kkt_factor_solves_the_full_system(monkeypatch, seed, dense):
+    # DENSE 0 takes the sparse Hessian of the larger programs
+    monkeypatch.setattr(interior, "DENSE", dense)
     rows, linear, equal, x, z, W = kkt_case(seed)
     _, gradients, hessian = rows.derivatives(x, z)
-    curved = np.vstack((gradients[1:].toarray(), linear.toarray()))
+    curved = np.vstack((gradients[1:], linear.toarray()))
     weights = np.concatenate((np.array(W["dnli"]).ravel(), np.array(W["di"]).ravel())) ** -2
     n, p, m = 5, 2, curved.shape[0]
-    full = np.block([[hessian.toarray(), equal.T,           curved.T],
+    full = np.block([[hessian,           equal.T,           curved.T],
                      [equal,             np.zeros((p, p)),  np.zeros((p, m))],
                      [curved,            np.zeros((m, p)),  -np.diag(weights)]])
     right = np.random.default_rng(seed + 1).normal(size=n + p + m)
