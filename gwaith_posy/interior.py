@@ -14,7 +14,6 @@ FEASIBLE   = 1e-9     # largest row residual of a solution
 JUDGED     = 1e-6     # largest residual of a least-excess point that is judged
 RANK       = 1e-10    # relative singular value below which an equality row is dependent
 CALLS      = 10_000   # row evaluations of one run at most
-DENSE      = 64       # columns up to which the Hessian is dense
 
 # cvxopt's line search can loop without end on some programs without an
 # inside point, its step at 0 and its gap NaN, so each run counts its
@@ -194,48 +193,57 @@ def _form(compiled, relaxed=False):
 class _Rows:
     """Log-sum-exp rows f(y) in the callback form of cvxopt.solvers.cp, the objective first.
 
-    The terms are kept dense for the values and gradients, which cvxopt's
-    line search asks for many times a step. The Hessian is dense up to
-    DENSE columns and sparse above, where each term's few variables pay.
+    Each term holds a handful of variables, and cvxopt's line search asks
+    for values and gradients many times a step, so the sums run over the
+    nonzero entries by bincount rather than through sparse matrices.
     """
 
     def __init__(self, sizes, terms, offsets, start):
         self.sizes   = np.asarray(sizes, dtype=int)
         self.terms   = sparse.csr_matrix(terms, dtype=float)
-        self.full    = self.terms.toarray()
         self.offsets = np.asarray(offsets, dtype=float)
         self.starts  = np.concatenate(([0], np.cumsum(self.sizes)[:-1])).astype(int)
         self.owner   = np.repeat(np.arange(self.sizes.size), self.sizes)
-        self.sums    = sparse.csr_matrix((np.ones(self.owner.size), (self.owner, np.arange(self.owner.size))),
-                                         shape=(self.sizes.size, self.owner.size))
         self.start   = np.asarray(start, dtype=float)
-        self.dense   = self.terms.shape[1] <= DENSE
         self.steps   = 0
         self.calls   = 0
 
+        # Nonzero entries, and the pairs of them within one term
+        entries = self.terms.tocoo()
+        self.term, self.column, self.entry = entries.row, entries.col, entries.data
+        self.cell = self.owner[self.term] * self.terms.shape[1] + self.column
+        counts = np.diff(self.terms.indptr)[self.term]
+        first = np.repeat(np.arange(self.term.size), counts)
+        second = self.terms.indptr[self.term[first]] + np.arange(first.size) \
+            - np.repeat(np.cumsum(counts) - counts, counts)
+        self.pair_term = self.term[first]
+        self.pair_cell = self.column[first] * self.terms.shape[1] + self.column[second]
+        self.pair_entry = self.entry[first] * self.entry[second]
+
     def values(self, y):
-        exponents = self.full @ y + self.offsets
+        exponents = np.bincount(self.term, self.entry * y[self.column],
+                                minlength=self.owner.size) + self.offsets
         peaks = np.maximum.reduceat(exponents, self.starts)
         exps = np.exp(exponents - peaks[self.owner])
         totals = np.add.reduceat(exps, self.starts)
         return peaks + np.log(totals), exps / totals[self.owner]
 
     def derivatives(self, x, z=None):
-        """Row values, dense gradients and with Z the weighted Hessian."""
+        """Row values, dense gradients and with Z the weighted dense Hessian."""
         self.calls += 1
         if self.calls > CALLS:
             raise _Runaway(f"no end after {CALLS} row evaluations")
         values, weights = self.values(x)
-        gradients = self.sums @ (self.full * weights[:, None])
+        rows, columns = self.sizes.size, self.terms.shape[1]
+        gradients = np.bincount(self.cell, self.entry * weights[self.term],
+                                minlength=rows * columns).reshape(rows, columns)
         if z is None:
             return values, gradients, None
         self.steps += 1
         scale = weights * z[self.owner]
-        if self.dense:
-            hessian = self.full.T @ (self.full * scale[:, None]) - gradients.T @ (gradients * z[:, None])
-        else:
-            hessian = (self.terms.T @ self.terms.multiply(scale[:, None]).tocsr()).toarray() \
-                - gradients.T @ (gradients * z[:, None])
+        hessian = np.bincount(self.pair_cell, self.pair_entry * scale[self.pair_term],
+                              minlength=columns * columns).reshape(columns, columns)
+        hessian -= gradients.T @ (gradients * z[:, None])
         return values, gradients, hessian
 
     def __call__(self, x=None, z=None):

@@ -597,10 +597,24 @@ def kkt_case(seed):
     return rows, linear, equal, x, z, W
 
 
-@pytest.mark.parametrize("seed, dense", [(3, 64), (17, 64), (3, 0)])
-def test_the_kkt_factor_solves_the_full_system(monkeypatch, seed, dense):
-    # DENSE 0 takes the sparse Hessian of the larger programs
-    monkeypatch.setattr(interior, "DENSE", dense)
+def test_the_rows_derivatives_follow_finite_differences():
+    generator = np.random.default_rng(5)
+    sizes = np.array([1, 3, 2, 4])
+    terms = generator.normal(size=(sizes.sum(), 6)) * (generator.uniform(size=(sizes.sum(), 6)) < 0.4)
+    rows = interior._Rows(sizes, terms, generator.normal(size=sizes.sum()), np.zeros(6))
+    x, z, step = generator.normal(size=6), generator.uniform(0.5, 2.0, size=4), 1e-6
+    values, gradients, hessian = rows.derivatives(x, z)
+
+    moved = [rows.derivatives(x + step * axis) for axis in np.eye(6)]
+    slopes = np.array([(value - values) / step for value, _, _ in moved]).T
+    bends = sum(weight * np.array([(gradient[row] - gradients[row]) / step for _, gradient, _ in moved])
+                for row, weight in enumerate(z))
+    assert gradients == pytest.approx(slopes, abs=1e-5)
+    assert hessian == pytest.approx(bends, abs=1e-5)
+
+
+@pytest.mark.parametrize("seed", [3, 17])
+def test_the_kkt_factor_solves_the_full_system(seed):
     rows, linear, equal, x, z, W = kkt_case(seed)
     _, gradients, hessian = rows.derivatives(x, z)
     curved = np.vstack((gradients[1:], linear.toarray()))
