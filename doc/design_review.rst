@@ -40,7 +40,7 @@ The table below carries one row for each finding of the plan's design review (ni
      - The full sub-space search takes over 100 minutes on 2 cores.
      - high
      - The search runs outside CI, and CI re-solves only the committed combination.
-     - ``gwaith-posy size ota`` re-solves the combination committed in the generated section of ``blocks/ota.toml`` in CI (stage ``ota-sizing`` of ``make test``), and ``make size`` runs the search outside CI. On this 8-core machine the re-solve took 10 programs and 418 to 566 s in one process on commits eb05f0e, 6897f68 and 4279bf8 (``gwaith:cases:resolve_time``). It starts on the recorded corner set with the recorded active pieces, because a start without them, or a walk of the corners from typical, had not ended after 12 to 19 minutes (``gwaith:cases:interior_stall``).
+     - ``make size`` runs the search outside CI and writes its choice into the generated section of ``blocks/ota.toml``; ``make resolve`` re-solves that choice into ``blocks/ota.sizing.json``, and CI checks the recorded optimum with ``gwaith-posy size ota --committed`` (stage ``ota-sizing`` of ``make test``, R30). On commit c61231a, pinned to 2 cores, the check took 1.2 s, the re-solve 59.5 s and a solve of the locked limits from a guess, without the recorded corners and pieces, 82.6 s; the staged search took 764.5 s on 8 workers on commit b3dcdcb (``doc/gp_benchmark.md`` section 6).
    * - R6
      - The flipped-exponent fault cannot reach the prediction check, which read its predictions from a file that the fault does not touch.
      - medium
@@ -291,7 +291,7 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - The re-solve of the committed combination cannot reach its one-minute budget on the measured profile.
      - high
      - The engine repair follows the profile, and where the re-solve still does not fit, CI checks that the committed point is the program's optimum.
-     - One-term rows go to cvxopt's linear part, the matrices are handed over as whole arrays, and an interior round takes its multipliers from cvxopt's own duals (``doc/gp_benchmark.md`` section 5 gives the profiles before and after). The re-solve still took 280.9 s on 2 cores for the choice of commit 175219b (commit 68bbd16) and 90.6 s for that of commit b3dcdcb (commit 6561588), so it moved to ``make resolve``, which writes ``blocks/ota.sizing.json``, and CI runs ``gwaith-posy size ota --committed``. That command builds the pinned-count and the drawn-size programs again from their recorded arguments, checks each recorded point with the recorded pieces against every constraint and its recorded multipliers to a KKT residual below 1e-6, and holds every evaluated figure at the 22 conditions to its committed value within 1e-6. ``tests/test_size_command.py`` covers the committed optima, a bias moved by 1 % either way, four garbled records, a missing record, and the KKT certificate of a small program with right, halved, extra and negative multipliers.
+     - One-term rows go to cvxopt's linear part, the matrices are handed over as whole arrays, and an interior round takes its multipliers from cvxopt's own duals (``doc/gp_benchmark.md`` section 5 gives the profiles before and after). The reduced KKT system is factored densely by SciPy in place of cvxopt's sparse chol2, and the rows' values, gradients and Hessian are summed over their nonzero entries. The re-solve took 280.9 s on 2 cores for the choice of commit 175219b (commit 68bbd16), 90.6 s for that of commit b3dcdcb (commit 6561588) and 59.5 s after these changes (commit c61231a, 55.4 s in a second run), within its minute by less than a tenth, so the re-solve stays in ``make resolve``, which writes ``blocks/ota.sizing.json``, and CI runs ``gwaith-posy size ota --committed``. That command builds the pinned-count and the drawn-size programs again from their recorded arguments, checks each recorded point with the recorded pieces against every constraint and its recorded multipliers to a KKT residual below 1e-6, and holds every evaluated figure at the 22 conditions to its committed value within 1e-6. ``tests/test_size_command.py`` covers the committed optima, a bias moved by 1 % either way, four garbled records, a missing record, and the KKT certificate of a small program with right, halved, extra and negative multipliers.
    * - R31
      - A designer's own limits file is solved without being checked, and its output does not say so.
      - high
