@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import shlex
 import sys
@@ -55,11 +56,18 @@ def parse_corner(corner):
 # Grid
 # ----------------------------------------------------------------------
 
-LENGTHS        = (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
+LENGTHS        = (0.15, 0.25, 0.35, 0.5, 0.6, 0.7, 1, 1.2, 1.4, 2, 2.4, 2.8, 4, 4.8, 5.7, 8)
 FINGER_COUNT   = 6
-FINGER_COUNTS  = (1, 2, 3, 4, 7, 8, 16)
+SIDES          = ("inner", "outer")
 LAYOUT_GRID    = 0.01
-DIFFUSION      = 0.29    # um, source and drain length of the xschem symbols
+
+# Diffusion of the layout's fingers, um: gate edge to contact centre at
+# least, the pitch floor that short gates take, and the contact's half
+CONTACT_SIDE   = 0.145
+PITCH_FLOOR    = 0.58
+CONTACT_HALF   = 0.145
+DRAWING_GRID   = 0.005
+SQUARES        = 0.29    # um of diffusion per um of width in nrd and nrs
 
 # (start, stop, step) in volts, pfet values as Vsg and Vsd
 GATE  = {"nfet_01v8": (0.2, 1.8, 0.01), "pfet_01v8": (0.4, 1.8, 0.01)}
@@ -67,10 +75,12 @@ DRAIN = (0.05, 1.8, 0.05)
 BODY  = {"nfet_01v8": (0.0, 0.25, 0.5, 0.75, 0.9, 1.05, 1.2, 1.4), "pfet_01v8": (0.0,)}
 
 
-# The kit's model bins follow the finger width, and at equal finger width
-# the current scales exactly with the finger count. Every finger width is
-# therefore swept at every count, odd counts too, because an even count
-# shares one drain between two fingers and an odd one does not.
+# Every device is swept as one finger (nf 1), because the kit shifts an
+# instance at a process corner by its total width, and a device of N
+# fingers is N such instances. Each finger width is swept twice. An inner
+# finger shares its drain and source with neighbours and carries half of
+# each column; an outer finger ends a row on whole columns of its own.
+# Only the junction capacitances differ between the two.
 
 def finger_widths():
     """The swept finger widths in um, log-spaced over the span on the layout grid."""
@@ -80,22 +90,28 @@ def finger_widths():
 
 
 def shapes():
-    """(total width, finger count) of every swept device, by finger width."""
-    return tuple((round(finger * count, 2), count)
-                 for finger in finger_widths() for count in FINGER_COUNTS)
+    """(finger width, outer) of every swept instance, by finger width."""
+    return tuple((finger, side == "outer") for finger in finger_widths() for side in SIDES)
 
 
-def diffusion(width, count):
-    """Drain and source areas (um2) and perimeters (um) of the xschem symbols."""
-    finger  = width / count
-    drains  = (count + 1) // 2
-    sources = (count + 2) // 2
-    return {
-        "ad": drains * finger * DIFFUSION,
-        "as": sources * finger * DIFFUSION,
-        "pd": 2 * drains * (finger + DIFFUSION),
-        "ps": 2 * sources * (finger + DIFFUSION),
-    }
+def contact_side(length):
+    """Diffusion from the gate edge to the contact centre, as the layout draws it."""
+    pitch = max(length + 2 * CONTACT_SIDE, PITCH_FLOOR)
+    return math.ceil((pitch - length) / 2 / DRAWING_GRID - 1e-6) * DRAWING_GRID
+
+
+def diffusion(width, length, outer):
+    """Drain and source areas (um2) and perimeters (um) of one finger.
+
+    An inner finger has half of a shared column on either side, an outer
+    one a whole column that reaches past the contact.
+    """
+    side = contact_side(length)
+    if outer:
+        area, perimeter = width * (side + CONTACT_HALF), 2 * (width + side + CONTACT_HALF)
+    else:
+        area, perimeter = width * side, width + 2 * side
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
 
 
 def steps(start, stop, step):
@@ -106,7 +122,7 @@ def steps(start, stop, step):
 @dataclass(frozen=True)
 class Grid:
     lengths: tuple
-    shapes:  tuple     # (total width, finger count) of each device
+    shapes:  tuple     # (finger width, outer) of each instance
     body:    tuple
     gate:    tuple
     drain:   tuple
@@ -120,12 +136,8 @@ class Grid:
         return tuple(width for width, _ in self.shapes)
 
     @property
-    def fingers(self):
-        return tuple(count for _, count in self.shapes)
-
-    @property
-    def finger_widths(self):
-        return tuple(round(width / count, 6) for width, count in self.shapes)
+    def outer(self):
+        return tuple(bool(outer) for _, outer in self.shapes)
 
     @property
     def vgs(self):
@@ -299,12 +311,12 @@ def deck(device, corner, length, grid):
         # n-well above the source for the pfet, p-well below it for the nfet
         terminals = f"b{body_index} 0" if pfet else f"0 b{body_index}"
         lines.append(f"Vbody{body_index} {terminals} {body:g}")
-        for width_index, (width, count) in enumerate(zip(grid.widths, grid.fingers)):
+        for width_index, (width, outer) in enumerate(grid.shapes):
             name = instance_name(width_index, body_index)
             names.append(name)
-            areas = diffusion(width, count)
-            squares = DIFFUSION / width
-            lines.append(f"{name} d g 0 b{body_index} {model} L={length:g} W={width:g} nf={count}"
+            areas = diffusion(width, length, outer)
+            squares = SQUARES / width
+            lines.append(f"{name} d g 0 b{body_index} {model} L={length:g} W={width:g} nf=1"
                          f" ad={areas['ad']:.10g} as={areas['as']:.10g}"
                          f" pd={areas['pd']:.10g} ps={areas['ps']:.10g}"
                          f" nrd={squares:.10g} nrs={squares:.10g} sa=0 sb=0 sd=0")
@@ -449,7 +461,7 @@ def characterise(device, corner, grid=None, jobs=None, out=None, command=""):
 # Sweep files
 # ----------------------------------------------------------------------
 
-AXES = ("l", "w", "nf", "vsb", "vgs", "vds")
+AXES = ("l", "w", "outer", "vsb", "vgs", "vds")
 META = ("device", "corner", "process", "temperature", "command", "seconds", "workers")
 
 
@@ -462,7 +474,7 @@ def write(path, device, corner, process, temperature, grid, arrays, raised, comm
         np.savez(handle,
                  l=np.asarray(grid.lengths, dtype=float),
                  w=np.asarray(grid.widths, dtype=float),
-                 nf=np.asarray(grid.fingers, dtype=int),
+                 outer=np.asarray(grid.outer, dtype=bool),
                  vsb=np.asarray(grid.body, dtype=float),
                  vgs=grid.vgs, vds=grid.vds,
                  cgd_floored=raised,
@@ -486,8 +498,8 @@ def load(path):
         raise SweepError(f"sweep file {path} has no {', '.join(missing)}")
     for name in META:
         sweep[name] = sweep[name].item()
-    if len(sweep["nf"]) != len(sweep["w"]):
-        raise SweepError(f"sweep file {path} has {len(sweep['nf'])} finger counts "
+    if len(sweep["outer"]) != len(sweep["w"]):
+        raise SweepError(f"sweep file {path} has {len(sweep['outer'])} finger sides "
                          f"for {len(sweep['w'])} widths")
 
     labels = axis_labels(sweep["device"])

@@ -24,26 +24,29 @@ CORNERS = ("tt",) + tuple(f"{process}_{side}" for process in ("tt", "ss", "ff", 
                           for side in ("cold", "hot"))
 
 # quantity: (swept array, inverted, fit variables, finger power), thesis
-# section 3.2. The kit's model bins follow the finger width, and at equal
-# finger width every quantity but the diffusion capacitances scales
-# exactly with the finger count, so those are fitted for one finger, in
-# finger width and current per finger, and the device's value is the
-# fitted one times the finger count to the finger power. cdb and csb are
-# fitted for the whole device with the count as a variable, because an
-# even count shares one drain between two fingers and an odd one does not.
+# section 3.2. Every model is of one finger, swept as a kit instance of
+# nf 1, and a device of N fingers is N of them in parallel, so its value
+# is the finger's times N to the finger power. cdb and csb are those of an
+# inner finger, whose drain and source columns are shared, and cdb_outer
+# and csb_outer those of a finger that ends a row on whole columns.
 QUANTITIES = {
-    "gm":     ("gm",    False, ("wf", "l", "vgs", "vds", "idf"), 1),
-    "inv_gm": ("gm",    True,  ("wf", "l", "vgs", "vds", "idf"), -1),
-    "gds":    ("gds",   False, ("wf", "l", "vgs", "vds", "idf"), 1),
-    "gmb":    ("gmb",   False, ("wf", "l", "vgs", "vds", "idf"), 1),
-    "id":     ("id",    False, ("wf", "l", "vgs", "vds"),        1),
-    "vdsat":  ("vdsat", False, ("wf", "l", "vgs", "vds"),        0),
-    "cgs":    ("cgs",   False, ("wf", "l", "vgs", "vds"),        1),
-    "cgd":    ("cgd",   False, ("wf", "l", "vgs", "vds"),        1),
-    "cdb":    ("cdb",   False, ("wf", "l", "vgs", "vds", "nf"),  0),
-    "csb":    ("csb",   False, ("wf", "l", "vgs", "vds", "nf"),  0),
-    "cgg":    ("cgg",   False, ("wf", "l", "vgs", "vds"),        1),
+    "gm":        ("gm",    False, ("wf", "l", "vgs", "vds", "idf"), 1),
+    "inv_gm":    ("gm",    True,  ("wf", "l", "vgs", "vds", "idf"), -1),
+    "gds":       ("gds",   False, ("wf", "l", "vgs", "vds", "idf"), 1),
+    "gmb":       ("gmb",   False, ("wf", "l", "vgs", "vds", "idf"), 1),
+    "id":        ("id",    False, ("wf", "l", "vgs", "vds"),        1),
+    "vdsat":     ("vdsat", False, ("wf", "l", "vgs", "vds"),        0),
+    "cgs":       ("cgs",   False, ("wf", "l", "vgs", "vds"),        1),
+    "cgd":       ("cgd",   False, ("wf", "l", "vgs", "vds"),        1),
+    "cdb":       ("cdb",   False, ("wf", "l", "vgs", "vds"),        1),
+    "csb":       ("csb",   False, ("wf", "l", "vgs", "vds"),        1),
+    "cdb_outer": ("cdb",   False, ("wf", "l", "vgs", "vds"),        1),
+    "csb_outer": ("csb",   False, ("wf", "l", "vgs", "vds"),        1),
+    "cgg":       ("cgg",   False, ("wf", "l", "vgs", "vds"),        1),
 }
+
+# Quantities fitted on the outer fingers, every other on the inner ones
+OUTER_QUANTITIES = ("cdb_outer", "csb_outer")
 
 # The nfet sources of the input pair and the pixel follower sit above the
 # substrate, so every nfet fit takes Vsb, the capacitances too, because
@@ -57,9 +60,9 @@ NFET_ONLY       = ("gmb",)
 BODY_POTENTIAL = 0.8    # V
 
 UNITS = {
-    "wf": "um", "l": "um", "vgs": "V", "vds": "V", "idf": "A", "vsb_phi": "V", "nf": "1",
+    "wf": "um", "l": "um", "vgs": "V", "vds": "V", "idf": "A", "vsb_phi": "V",
     "id": "A", "gm": "S", "inv_gm": "ohm", "gds": "S", "gmb": "S", "vdsat": "V",
-    "cgs": "F", "cgd": "F", "cdb": "F", "csb": "F", "cgg": "F",
+    "cgs": "F", "cgd": "F", "cdb": "F", "csb": "F", "cdb_outer": "F", "csb_outer": "F", "cgg": "F",
 }
 MEANINGS = {
     "wf":      "finger width",
@@ -68,7 +71,6 @@ MEANINGS = {
     "vds":     "Vds, or Vsd for the pfet",
     "idf":     "drain current per finger, positive for both devices",
     "vsb_phi": f"Vsb + {BODY_POTENTIAL} V",
-    "nf":      "finger count",
 }
 
 SWEEP_AXES   = ("l", "w", "vsb", "vgs", "vds")
@@ -78,11 +80,6 @@ HELD_SHARE   = 5             # one point in HELD_SHARE of the remaining points
 HELD_BODY    = (0.5, 1.05)   # V, Vsb planes held out of every fit in Vsb
 LEAST_POINTS = 60            # fewer training points than this make no model
 HELD_POINTS  = 200_000       # most held-out points scored in one fit, drawn
-
-# Finger count held out at each swept finger width, narrowest first. Odd
-# and even counts take turns, so that every count between the ends is
-# trained at some widths and scored at others.
-HELD_FINGERS = (3, 4, 7, 8, 3, 4)
 
 # The tolerance cap of blocks/fit.toml before it was raised; each model
 # records its held-out error at that cap beside its own.
@@ -126,12 +123,12 @@ def load_sweep(path):
     except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
         raise ModelError(f"{path} is not a sweep file: {error}") from None
     arrays = {entry[0] for entry in QUANTITIES.values()} - {"gmb"} | {"gmbs"}
-    missing = [key for key in (*SWEEP_AXES, "nf", *sorted(arrays)) if key not in sweep]
+    missing = [key for key in (*SWEEP_AXES, "outer", *sorted(arrays)) if key not in sweep]
     if missing:
         raise ModelError(f"{path} has no {', '.join(missing)}")
     shape = tuple(len(sweep[axis]) for axis in SWEEP_AXES)
-    if sweep["nf"].shape != sweep["w"].shape:
-        raise ModelError(f"{path}: {sweep['nf'].size} finger counts for {sweep['w'].size} widths")
+    if sweep["outer"].shape != sweep["w"].shape:
+        raise ModelError(f"{path}: {sweep['outer'].size} finger sides for {sweep['w'].size} widths")
     for key in arrays:
         if sweep[key].shape != shape:
             raise ModelError(f"{path}: {key} is of shape {sweep[key].shape}, the axes give {shape}")
@@ -145,7 +142,7 @@ def points(sweep):
     shape = np.arange(len(sweep["w"]))
     l, index, vsb, vgs, vds = np.meshgrid(sweep["l"], shape, sweep["vsb"], sweep["vgs"], sweep["vds"],
                                           indexing="ij")
-    columns = {"l": l.ravel(), "w": sweep["w"][index].ravel(), "nf": sweep["nf"][index].ravel().astype(float),
+    columns = {"l": l.ravel(), "w": sweep["w"][index].ravel(), "outer": sweep["outer"][index].ravel().astype(bool),
                "vsb": vsb.ravel(), "vgs": vgs.ravel(), "vds": vds.ravel()}
     del l, index, vsb, vgs, vds
 
@@ -171,31 +168,18 @@ def points(sweep):
 
 
 def finger_widths(columns):
-    return np.round(columns["w"] / columns["nf"], 2)
-
-
-def held_counts(widths):
-    """The finger count held out at each of the swept finger WIDTHS."""
-    return {float(width): HELD_FINGERS[index % len(HELD_FINGERS)]
-            for index, width in enumerate(sorted(set(np.round(widths, 2).tolist())))}
+    return np.round(columns["w"], 2)
 
 
 def held_out(columns):
     """Each held-out set as a mask, and their union.
 
-    Whole held-out lengths, the held-out finger count of each finger
-    width, the held-out Vsb planes, and a fixed-seed fifth of the other
-    points.
+    Whole held-out lengths, the held-out Vsb planes, and a fixed-seed
+    fifth of the other points.
     """
-    finger = finger_widths(columns)
-    counts = held_counts(finger)
-    fingers = np.zeros(finger.shape, dtype=bool)
-    for width, count in counts.items():
-        fingers |= (finger == width) & (columns["nf"] == count)
     sets = {"length":  np.isin(np.round(columns["l"], 6), np.round(subspaces.HELD_OUT_LENGTHS, 6)),
-            "fingers": fingers,
             "body":    np.isin(np.round(columns["vsb"], 6), np.round(HELD_BODY, 6))}
-    whole = sets["length"] | sets["fingers"] | sets["body"]
+    whole = sets["length"] | sets["body"]
     drawn = np.random.default_rng(HELD_SEED).integers(0, HELD_SHARE, whole.size) == 0
     sets["drawn"] = drawn & ~whole
     return sets, whole | drawn
@@ -208,23 +192,20 @@ def held_out(columns):
 def column(columns, name, mask):
     """One fit variable at the points of MASK, per finger where it is one."""
     if name == "wf":
-        return columns["w"][mask] / columns["nf"][mask]
+        return columns["w"][mask]
     if name == "idf":
-        return columns["id"][mask] / columns["nf"][mask]
+        return columns["id"][mask]
     if name == "vsb_phi":
         return columns["vsb"][mask] + BODY_POTENTIAL
     return columns[name][mask]
 
 
 def design(columns, device, quantity, mask):
-    """Log inputs and log outputs of one fit; a per-finger output is the
-    device's divided by the finger count to its power."""
-    source, inverted, _, power = QUANTITIES[quantity]
+    """Log inputs and log outputs of one fit, of one finger."""
+    source, inverted, _, _ = QUANTITIES[quantity]
     log_inputs = np.column_stack([np.log(column(columns, name, mask))
                                   for name in variables_of(device, quantity)])
     log_outputs = np.log(columns[source][mask])
-    if power:
-        log_outputs = log_outputs - (-power if inverted else power) * np.log(columns["nf"][mask])
     return log_inputs, -log_outputs if inverted else log_outputs
 
 
@@ -283,7 +264,6 @@ def jobs_of(columns, device, i0, settings):
     grounded = np.abs(columns["vsb"]) <= 1e-9
     finger = finger_widths(columns)
     widths = np.unique(finger)
-    counts = np.unique(columns["nf"])
     planes = np.unique(np.round(columns["vsb"], 6))
     names = quantities_of(device)
     empty = []
@@ -292,6 +272,7 @@ def jobs_of(columns, device, i0, settings):
         inside = box.holds(columns["l"], ic) & saturated
         for offset, quantity in enumerate(names):
             usable = inside if quantity in BODY_QUANTITIES[device] else inside & grounded
+            usable = usable & (columns["outer"] == (quantity in OUTER_QUANTITIES))
             if quantity == "cgd":
                 usable = usable & ~columns["cgd_floored"]
             train = usable & ~held
@@ -314,7 +295,6 @@ def jobs_of(columns, device, i0, settings):
                 test = np.sort(np.random.default_rng([seed, 1]).choice(test, HELD_POINTS, replace=False))
             groups = {key: mask[test] for key, mask in sets.items()}
             groups.update({f"finger {width:g}": finger[test] == width for width in widths})
-            groups.update({f"count {count:g}": columns["nf"][test] == count for count in counts})
             groups.update({f"vsb {plane:g}": np.round(columns["vsb"][test], 6) == plane
                            for plane in planes})
             yield (quantity, name, variables_of(device, quantity), seed,
@@ -407,8 +387,6 @@ def build(device, corner, sweep_path, settings_path, jobs, out_folder=None, map_
         "units":      {name: UNITS[name] for name in (*used, *variables)},
         "meanings":   {name: MEANINGS[name] for name in used},
         "held_out":   {"lengths_um": list(subspaces.HELD_OUT_LENGTHS),
-                       "fingers": {f"{width:g}": count for width, count
-                                   in held_counts(finger_widths(columns)).items()},
                        "vsb_v": list(HELD_BODY) if BODY_QUANTITIES[device] else None,
                        "share": f"1 in {HELD_SHARE} of the other points, seed {HELD_SEED}"},
         "subspaces":  {box.name: {"l_um": [box.l_low, box.l_high], "ic": [box.ic_low, box.ic_high],
@@ -495,13 +473,13 @@ def predict(document, subspace, quantity, values):
 
 
 def predict_points(document, subspace, quantity, columns, mask):
-    """A model's values for the whole devices at the points of MASK.
+    """A model's values for the swept fingers at the points of MASK.
 
     COLUMNS are flat columns as points() gives them, 1/gm for inv_gm.
     """
-    entry, power, model = stored(document, subspace, quantity)
+    entry, _, model = stored(document, subspace, quantity)
     log_inputs = np.column_stack([np.log(column(columns, name, mask)) for name in entry["variables"]])
-    return np.exp(model.predict(log_inputs)) * columns["nf"][mask] ** power
+    return np.exp(model.predict(log_inputs))
 
 
 def subspace_of(document, length, ic):

@@ -28,6 +28,9 @@ BUDGET_S = 600
 
 BANDS = ("l1", "l2", "l3", "l4", "l5")
 
+# Diffusion capacitances of the inner and the outer finger
+SIDE_QUANTITIES = ("cdb", "csb", "cdb_outer", "csb_outer")
+
 
 class ReportError(RuntimeError):
     """The model files cannot be reported."""
@@ -56,24 +59,13 @@ def pooled(models, name):
     return sum(entry["mean"] * entry["points"] for entry in parts) / points
 
 
-def counts_of(models):
-    """The finger counts that the held-out sets of MODELS name."""
-    return sorted({float(key.split()[1]) for model in models if model
-                   for key in model.get("held_out_sets", {}) if key.startswith("count ")})
-
-
-def parity(models, which):
-    """Mean error of MODELS on the held-out points of one finger, of even
-    counts or of odd counts above one, weighted by points."""
-    chosen = {"one": lambda count: count == 1, "even": lambda count: count % 2 == 0,
-              "odd": lambda count: count > 1 and count % 2 == 1}[which]
-    parts = [part(model, f"count {count:g}") for model in models if model
-             for count in counts_of([model]) if chosen(count)]
-    parts = [entry for entry in parts if entry]
-    points = sum(entry["points"] for entry in parts)
+def overall(models):
+    """Mean held-out error of MODELS, weighted by their held-out points."""
+    scored = [model for model in models if model.get("held_out_error")]
+    points = sum(model["held_out_points"] for model in scored)
     if not points:
         return None
-    return sum(entry["mean"] * entry["points"] for entry in parts) / points
+    return sum(model["held_out_error"]["mean"] * model["held_out_points"] for model in scored) / points
 
 
 def planes_of(models):
@@ -168,17 +160,16 @@ def stepping(documents):
     return lines
 
 
-def parity_and_body(documents):
-    lines = ["## 4 Finger parity and body bias", "",
-             "An even finger count shares one drain between two fingers and an odd one does not, so cdb and csb "
-             "take the count as a variable. The table below gives, per model file, the mean held-out error in "
-             "percent of cdb and csb over all sub-spaces, on one finger, on even counts and on odd counts above "
-             "one.", "",
-             "| model file | cdb, one | cdb, even | cdb, odd | csb, one | csb, even | csb, odd |",
-             "|---|---|---|---|---|---|---|"]
+def sides_and_body(documents):
+    lines = ["## 4 Finger sides and body bias", "",
+             "Every model is of one finger. An inner finger shares its drain and source columns with its "
+             "neighbours and an outer one ends a row on whole columns, so the diffusion capacitances are "
+             "fitted for both. The table below gives, per model file, the mean held-out error in percent of "
+             "each over all sub-spaces.", "",
+             "| model file | " + " | ".join(SIDE_QUANTITIES) + " |",
+             "|---" * (len(SIDE_QUANTITIES) + 1) + "|"]
     for path, document in documents:
-        cells = [percent(parity(of_quantity(document, quantity), which))
-                 for quantity in ("cdb", "csb") for which in ("one", "even", "odd")]
+        cells = [percent(overall(of_quantity(document, quantity))) for quantity in SIDE_QUANTITIES]
         lines.append(f"| `{path.name}` | " + " | ".join(cells) + " |")
 
     body = [(path, document) for path, document in documents if document.get("held_out", {}).get("vsb_v")]
@@ -459,7 +450,7 @@ def write(models_folder, report_path):
 
     lines = [TITLE, "", "# Model error report", ""]
     lines += summary(documents) + [""] + runs(documents) + [""] + stepping(documents)
-    lines += [""] + parity_and_body(documents)
+    lines += [""] + sides_and_body(documents)
     lines += [""] + design_section(5, models_folder, digests)
     for number, (path, document) in enumerate(documents, start=6):
         lines += device_section(number, path, document)

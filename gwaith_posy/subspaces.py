@@ -20,6 +20,9 @@ LENGTH_BANDS = (
 # One interior length of each band, held out of every fit
 HELD_OUT_LENGTHS = (0.25, 0.7, 1.4, 2.8, 5.7)
 
+# Least swept lengths of a band
+BAND_LENGTHS = 4
+
 # Narrowest and widest finger in um that a program may draw, the span
 # of the sweeps
 FINGER_SPAN = (0.42, 4.0)
@@ -74,13 +77,14 @@ def all_subspaces():
 
 
 def check_lengths(lengths):
-    """Every band holds at least three swept lengths, its edges and a held-out one."""
+    """Every band holds four swept lengths or more, its edges and a held-out one,
+    so that it trains on three after the hold-out."""
     lengths = [round(float(value), 6) for value in lengths]
     for band, low, high in LENGTH_BANDS:
         inside = [value for value in lengths if low - 1e-9 <= value <= high + 1e-9]
         held = [value for value in HELD_OUT_LENGTHS if low < value < high]
-        if len(inside) < 3 or low not in inside or high not in inside:
-            raise SubspaceError(f"band {band} needs its edges and three swept lengths, "
+        if len(inside) < BAND_LENGTHS or low not in inside or high not in inside:
+            raise SubspaceError(f"band {band} needs its edges and {BAND_LENGTHS} swept lengths, "
                                 f"the sweep has {inside}")
         if len(held) != 1 or held[0] not in inside:
             raise SubspaceError(f"band {band} needs one swept interior length to hold out, "
