@@ -114,6 +114,27 @@ def diffusion(width, length, outer):
     return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
 
 
+def row_diffusion(width, length, count):
+    """Mean drain and source areas (um2) and perimeters (um) per finger of a row.
+
+    COUNT fingers of one device alone in a row alternate source and drain
+    columns from a source at the left end, and each end column is whole.
+    """
+    inner = diffusion(width, length, outer=False)
+    outer = diffusion(width, length, outer=True)
+    columns = ["as" if index % 2 == 0 else "ad" for index in range(count + 1)]
+    totals = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+    for index, kind in enumerate(columns):
+        perimeter = "pd" if kind == "ad" else "ps"
+        if index in (0, count):
+            totals[kind] += outer[kind]
+            totals[perimeter] += outer[perimeter]
+        else:
+            totals[kind] += 2 * inner[kind]
+            totals[perimeter] += 2 * inner[perimeter]
+    return {key: value / count for key, value in totals.items()}
+
+
 def steps(start, stop, step):
     count = int(round((stop - start) / step)) + 1
     return np.round(start + step * np.arange(count), 9)
