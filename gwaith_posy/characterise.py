@@ -120,6 +120,8 @@ def row_diffusion(width, length, count):
     COUNT fingers of one device alone in a row alternate source and drain
     columns from a source at the left end, and each end column is whole.
     """
+    if count < 1:
+        raise ValueError(f"a row needs one finger at least, not {count}")
     inner = diffusion(width, length, outer=False)
     outer = diffusion(width, length, outer=True)
     columns = ["as" if index % 2 == 0 else "ad" for index in range(count + 1)]
@@ -519,8 +521,8 @@ def load(path):
         raise SweepError(f"sweep file {path} has no {', '.join(missing)}")
     for name in META:
         sweep[name] = sweep[name].item()
-    if len(sweep["outer"]) != len(sweep["w"]):
-        raise SweepError(f"sweep file {path} has {len(sweep['outer'])} finger sides "
+    if np.ndim(sweep["outer"]) != 1 or len(sweep["outer"]) != len(sweep["w"]):
+        raise SweepError(f"sweep file {path} has {np.size(sweep['outer'])} finger sides "
                          f"for {len(sweep['w'])} widths")
 
     labels = axis_labels(sweep["device"])

@@ -19,8 +19,9 @@ from gwaith_posy.characterise import Grid, SweepError
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
 
-# one length, two devices (one and two fingers), coarse steps
-SHAPES = ((3.06, 1), (8.0, 2))
+# one length, a narrow outer finger and a wide one of either side, coarse steps
+SHAPES = ((0.66, True), (4.0, False), (4.0, True))
+INNER  = (4.0, False)
 SMALL = {
     "nfet_01v8": Grid((0.5,), SHAPES, (0.0, 0.5), (0.2, 1.8, 0.2), (0.1, 1.8, 0.1)),
     "pfet_01v8": Grid((0.5,), SHAPES, (0.0,),     (0.4, 1.8, 0.2), (0.1, 1.8, 0.1)),
@@ -56,9 +57,10 @@ def runs(tmp_path_factory):
                 {device: future.result() for device, future in directs.items()})
 
 
-def at(sweep, name, width, body, vgs, vds):
+def at(sweep, name, shape, body, vgs, vds):
+    width, outer = shape
     index = (0,
-             int(np.flatnonzero(np.isclose(sweep["w"], width))[0]),
+             int(np.flatnonzero(np.isclose(sweep["w"], width) & (sweep["outer"] == outer))[0]),
              int(np.flatnonzero(np.isclose(sweep["vsb"], body))[0]),
              int(np.flatnonzero(np.isclose(sweep["vgs"], vgs))[0]),
              int(np.flatnonzero(np.isclose(sweep["vds"], vds))[0]))
@@ -72,19 +74,15 @@ def at(sweep, name, width, body, vgs, vds):
 def test_the_full_grid_follows_the_plan():
     nfet, pfet = Grid.full("nfet_01v8"), Grid.full("pfet_01v8")
 
-    assert nfet.lengths == (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
-    assert sorted(set(nfet.finger_widths)) == [0.42, 0.66, 1.03, 1.62, 2.55, 4.0]
-    assert nfet.fingers == (1, 2, 3, 4, 7, 8, 16) * 6
+    assert nfet.lengths == (0.15, 0.25, 0.35, 0.5, 0.6, 0.7, 1, 1.2, 1.4, 2, 2.4, 2.8, 4, 4.8, 5.7, 8)
+    subspaces.check_lengths(nfet.lengths)
+    assert nfet.widths == (0.42, 0.42, 0.66, 0.66, 1.03, 1.03, 1.62, 1.62, 2.55, 2.55, 4.0, 4.0)
+    assert nfet.outer == (False, True) * 6
     assert pfet.shapes == nfet.shapes
     assert nfet.body == (0.0, 0.25, 0.5, 0.75, 0.9, 1.05, 1.2, 1.4) and pfet.body == (0.0,)
     assert len(nfet.vgs) == 161 and nfet.vgs[0] == 0.2 and nfet.vgs[-1] == 1.8
     assert len(pfet.vgs) == 141 and pfet.vgs[0] == 0.4 and pfet.vgs[-1] == 1.8
     assert len(nfet.vds) == 36 and nfet.vds[0] == 0.05 and nfet.vds[-1] == 1.8
-
-    for width, count in nfet.shapes:
-        finger = width / count
-        assert round(finger, 2) == pytest.approx(finger)
-        assert 0.42 <= finger <= 4
 
 
 def test_the_finger_widths_span_the_programs_range():
@@ -96,12 +94,61 @@ def test_the_finger_widths_span_the_programs_range():
     assert steps.max() < 1.05 * steps.min()
 
 
-def test_diffusion_follows_the_symbol_formula():
-    # two fingers share one drain and have two sources
-    assert characterise.diffusion(8.0, 2) == pytest.approx(
-        {"ad": 1.16, "as": 2.32, "pd": 8.58, "ps": 17.16})
-    assert characterise.diffusion(8.25, 3) == pytest.approx(
-        {"ad": 1.595, "as": 1.595, "pd": 12.16, "ps": 12.16})
+@pytest.mark.parametrize("length, side", [
+    (0.15, 0.215), (0.25, 0.165), (0.275, 0.155), (0.28, 0.15), (0.29, 0.145), (0.3, 0.145), (8, 0.145),
+])
+def test_short_gates_take_the_pitch_floor(length, side):
+    # 0.275 um leaves 0.1525 um, which goes up to the drawing grid
+    assert characterise.contact_side(length) == pytest.approx(side, abs=1e-12)
+
+
+@pytest.mark.parametrize("length, outer, areas", [
+    # half columns of 0.145 um, or whole columns of 0.145 + 0.145 um
+    (0.5,  False, {"ad": 0.2349, "as": 0.2349, "pd": 1.91, "ps": 1.91}),
+    (0.5,  True,  {"ad": 0.4698, "as": 0.4698, "pd": 3.82, "ps": 3.82}),
+    # the pitch floor of 0.58 um leaves 0.215 um on either side of a 0.15 um gate
+    (0.15, False, {"ad": 0.3483, "as": 0.3483, "pd": 2.05, "ps": 2.05}),
+    (0.15, True,  {"ad": 0.5832, "as": 0.5832, "pd": 3.96, "ps": 3.96}),
+])
+def test_diffusion_of_an_inner_and_an_outer_finger(length, outer, areas):
+    assert characterise.diffusion(1.62, length, outer) == pytest.approx(areas)
+
+
+@pytest.mark.parametrize("count, areas", [
+    # one finger ends the row on both sides
+    (1, {"ad": 0.4698, "as": 0.4698, "pd": 3.82, "ps": 3.82}),
+    # whole sources at both ends and one shared drain
+    (2, {"ad": 0.2349, "as": 0.4698, "pd": 1.91, "ps": 3.82}),
+    # a whole and a shared column each, over three fingers
+    (3, {"ad": 0.3132, "as": 0.3132, "pd": 7.64 / 3, "ps": 7.64 / 3}),
+])
+def test_row_diffusion_is_the_mean_per_finger(count, areas):
+    assert characterise.row_diffusion(1.62, 0.5, count) == pytest.approx(areas)
+
+
+INSTANCE = re.compile(r"^(xw\d+b\d+) d g 0 (b\d+) (\S+) L=(\S+) W=(\S+) nf=(\S+) ad=(\S+) as=(\S+) "
+                      r"pd=(\S+) ps=(\S+) nrd=(\S+) nrs=(\S+) sa=0 sb=0 sd=0$", re.MULTILINE)
+
+
+@pytest.mark.parametrize("length, inner, outer", [
+    (0.5,  (0.2349, 1.91), (0.4698, 3.82)),
+    (0.15, (0.3483, 2.05), (0.5832, 3.96)),
+])
+def test_the_deck_holds_single_fingers_of_either_side(length, inner, outer):
+    grid = Grid((length,), ((1.62, False), (1.62, True)), (0.0, 0.5), (0.2, 1.8, 0.2), (0.1, 1.8, 0.1))
+    text, names = characterise.deck("nfet_01v8", "tt", length, grid)
+    found = {match[0]: match[1:] for match in INSTANCE.findall(text)}
+
+    assert names == ["xw0b0", "xw1b0", "xw0b1", "xw1b1"]
+    assert sorted(found) == sorted(names)
+    assert text.count(" nf=") == len(names)
+    for name, (body, model, drawn, width, count, ad, source_area, pd, ps, nrd, nrs) in found.items():
+        area, perimeter = outer if name.startswith("xw1") else inner
+        assert (body, model, float(drawn), float(width), count) == (
+            "b" + name[-1], characterise.MODELS["nfet_01v8"], length, 1.62, "1"), name
+        assert [float(value) for value in (ad, source_area)] == pytest.approx([area, area]), name
+        assert [float(value) for value in (pd, ps)] == pytest.approx([perimeter, perimeter]), name
+        assert [float(value) for value in (nrd, nrs)] == pytest.approx([0.29 / 1.62] * 2), name
 
 
 def test_corner_names():
@@ -124,9 +171,11 @@ def test_the_sweep_file_holds_its_axes(runs):
     sweeps, _ = runs
     nfet, pfet = sweeps["nfet_01v8"], sweeps["pfet_01v8"]
 
-    assert nfet["id"].shape == (1, 2, 2, 9, 18)
-    assert pfet["cgg"].shape == (1, 2, 1, 8, 18)
-    assert list(nfet["nf"]) == [1, 2]
+    assert nfet["id"].shape == (1, 3, 2, 9, 18)
+    assert pfet["cgg"].shape == (1, 3, 1, 8, 18)
+    assert nfet["outer"].dtype == bool and pfet["outer"].dtype == bool
+    assert nfet["outer"].tolist() == pfet["outer"].tolist() == [True, False, True]
+    assert nfet["w"].tolist() == [0.66, 4.0, 4.0]
     assert (nfet["process"], nfet["temperature"], nfet["command"]) == ("tt", 27.0, "test")
     assert nfet["device"] == "nfet_01v8" and nfet["corner"] == "tt"
     assert nfet["workers"] == 1 and nfet["seconds"] > 0
@@ -141,9 +190,27 @@ def test_the_sweep_matches_a_direct_operating_point(runs, device):
                                      for name in characterise.OPERATING})
 
     for name in ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cdb", "csb"):
-        assert at(sweep, name, 8.0, 0.0, vgs, vds) == pytest.approx(expected[name], rel=0.01), name
-    assert at(sweep, "id", 8.0, 0.0, vgs, vds) == pytest.approx(sign * figures["drain_current"],
-                                                                rel=0.01)
+        assert at(sweep, name, INNER, 0.0, vgs, vds) == pytest.approx(expected[name], rel=0.01), name
+    assert at(sweep, "id", INNER, 0.0, vgs, vds) == pytest.approx(sign * figures["drain_current"],
+                                                                  rel=0.01)
+
+
+@pytest.mark.parametrize("device", sorted(SMALL))
+def test_the_finger_sides_differ_in_their_junctions_alone(runs, device):
+    sweeps, _ = runs
+    sweep = sweeps[device]
+    inner, outer = (int(np.flatnonzero((sweep["w"] == 4.0) & (sweep["outer"] == side))[0])
+                    for side in (False, True))
+
+    for name in characterise.QUANTITIES:
+        if name not in ("cdb", "csb"):
+            assert np.allclose(sweep[name][:, outer], sweep[name][:, inner], rtol=1e-6, atol=0), name
+
+    # The excess of the outer finger is junction, which the gate does not move
+    for name in ("cdb", "csb"):
+        excess = sweep[name][:, outer] - sweep[name][:, inner]
+        assert (sweep[name][:, outer] > 1.1 * sweep[name][:, inner]).all(), name
+        assert (np.ptp(excess, axis=2) < 0.03 * excess.min(axis=2)).all(), name
 
 
 def test_the_pfet_is_stored_with_positive_voltages_and_current(runs):
@@ -156,7 +223,7 @@ def test_the_pfet_is_stored_with_positive_voltages_and_current(runs):
         assert (pfet[name] > 0).all(), name
     # the current leaves the drain into the drain source
     assert directs["pfet_01v8"]["drain_current"] > 0
-    assert at(pfet, "id", 8.0, 0.0, 1.2, 0.9) == pytest.approx(
+    assert at(pfet, "id", INNER, 0.0, 1.2, 0.9) == pytest.approx(
         directs["pfet_01v8"]["drain_current"], rel=0.01)
 
 
@@ -166,9 +233,9 @@ def test_the_nfet_body_plane_matches_a_lifted_source(runs):
     nfet, figures = sweeps["nfet_01v8"], directs["nfet_01v8"]
 
     for name in ("id", "vth", "gmbs", "gm"):
-        assert at(nfet, name, 8.0, 0.5, 0.8, 0.9) == pytest.approx(figures[f"body_{name}"],
-                                                                   rel=0.01), name
-    assert at(nfet, "vth", 8.0, 0.5, 0.8, 0.9) > at(nfet, "vth", 8.0, 0.0, 0.8, 0.9) + 0.05
+        assert at(nfet, name, INNER, 0.5, 0.8, 0.9) == pytest.approx(figures[f"body_{name}"],
+                                                                     rel=0.01), name
+    assert at(nfet, "vth", INNER, 0.5, 0.8, 0.9) > at(nfet, "vth", INNER, 0.0, 0.8, 0.9) + 0.05
 
 
 @pytest.mark.parametrize("device", sorted(SMALL))
@@ -288,6 +355,21 @@ def test_a_sweep_file_without_a_quantity_or_with_a_zero_fails(runs, tmp_path):
     np.savez(tmp_path / "zero.npz", **stored)
     with pytest.raises(SweepError, match="cdb is not positive at 1 points"):
         characterise.load(tmp_path / "zero.npz")
+
+
+def test_a_sweep_file_without_a_side_for_every_width_fails(runs, tmp_path):
+    sweeps, _ = runs
+    stored = dict(sweeps["nfet_01v8"])
+    del stored["outer"]
+    np.savez(tmp_path / "sideless.npz", **stored)
+    with pytest.raises(SweepError, match="sideless.npz has no outer"):
+        characterise.load(tmp_path / "sideless.npz")
+
+    for sides in ([True, False], [True, False, True, False]):
+        stored = {**sweeps["nfet_01v8"], "outer": np.array(sides)}
+        np.savez(tmp_path / "uneven.npz", **stored)
+        with pytest.raises(SweepError, match=f"has {len(sides)} finger sides for 3 widths"):
+            characterise.load(tmp_path / "uneven.npz")
 
 
 # ----------------------------------------------------------------------

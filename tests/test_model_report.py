@@ -10,9 +10,9 @@ import pytest
 from gwaith_posy import model_report
 
 
-def model(mean, fingers=None, former=None, tolerance=0.06):
+def model(mean, fingers=None, former=None, tolerance=0.06, points=100):
     entry = {"held_out_error": {"mean": mean, "max": 2 * mean, "rmrse": mean},
-             "tolerance": tolerance, "held_out_sets": {}}
+             "tolerance": tolerance, "held_out_points": points, "held_out_sets": {}}
     if fingers is not None:
         entry["held_out_sets"]["fingers"] = {"mean": fingers, "max": fingers, "points": 10}
     if former is not None:
@@ -24,7 +24,7 @@ def document(corner, quantities, fit_seconds=100.0, sweep_seconds=50.0, cores=2)
     return {"device": "nfet_01v8", "corner": corner, "i0_a": 1e-6,
             "settings": {"tolerance_step": 0.03},
             "variables": {"id": ["w"], "cdb": ["w"]},
-            "held_out": {"fingers": {"0.42": 4}},
+            "held_out": {"lengths_um": [0.25, 0.7, 1.4, 2.8, 5.7], "vsb_v": None},
             "subspaces": {"l1.weak": {"quantities": quantities}},
             "characterise_seconds": sweep_seconds,
             "run": {"command": "fit", "commit": "abc1234", "fit_seconds": fit_seconds, "jobs": 2,
@@ -56,14 +56,51 @@ def test_the_budget_is_judged_on_2_cores_only(tmp_path, fit_seconds, cores, verd
     assert row.endswith(f"| {verdict} |")
 
 
-def test_the_held_out_finger_count_and_the_former_cap_are_reported(tmp_path):
-    quantities = {"id": model(0.02, fingers=0.031, former=0.05, tolerance=0.15),
-                  "cdb": model(0.01, fingers=0.012, former=0.01, tolerance=0.03)}
+def test_the_former_cap_is_reported(tmp_path):
+    quantities = {"id": model(0.02, former=0.05, tolerance=0.15),
+                  "cdb": model(0.01, former=0.01, tolerance=0.03)}
     text = report(tmp_path, document("tt", quantities))
 
-    assert "| l1.weak | 1.2 / 1.2 | no held-out point | 3.1 / 3.1 |" in text
     # one model of two took five steps; the means are 3.0 % at two steps and 1.5 % as fitted
     assert "| `nfet_01v8_tt.json` | 2 | 1 | 5 | 3.00 | 1.50 |" in text
+    assert "finger count held out" not in text
+
+
+def test_a_model_file_of_the_finger_count_fits_keeps_its_table(tmp_path):
+    item = document("tt", {"id": model(0.02, fingers=0.031), "cdb": model(0.01, fingers=0.012)})
+    item["held_out"]["fingers"] = {"0.42": 4}
+    text = report(tmp_path, item)
+
+    assert "finger count held out at each finger width (4 at 0.42 um)" in text
+    assert "| l1.weak | 1.2 / 1.2 | no held-out point | 3.1 / 3.1 |" in text
+
+
+# ----------------------------------------------------------------------
+# Finger sides
+# ----------------------------------------------------------------------
+
+def sides_row(text):
+    part = text.split("## 4 Finger sides and body bias", 1)[1].split("\n## 5 ", 1)[0]
+    assert "| model file | cdb | csb | cdb_outer | csb_outer |" in part
+    return next(line for line in part.splitlines() if line.startswith("| `nfet_01v8_tt.json` |"))
+
+
+def test_the_finger_sides_are_weighted_by_held_out_points(tmp_path):
+    # unweighted, cdb would be 3.0 % and cdb_outer 4.0 %
+    few, many = model(0.05, points=10), model(0.01, points=30)
+    for first, second in ((few, many), (many, few)):
+        item = document("tt", {"cdb": first, "csb": model(0.012), "cdb_outer": model(0.07, points=1),
+                               "csb_outer": model(0.02)})
+        item["subspaces"]["l1.strong1"] = {"quantities": {"cdb": second, "cdb_outer": model(0.01, points=2)}}
+
+        assert sides_row(report(tmp_path, item)) == "| `nfet_01v8_tt.json` | 2.0 | 1.2 | 3.0 | 2.0 |"
+
+
+def test_a_finger_side_without_a_model_or_a_held_out_point_is_none(tmp_path):
+    unscored = {"tolerance": 0.06, "held_out_points": 0}
+    item = document("tt", {"id": model(0.01), "cdb": model(0.03), "csb_outer": unscored})
+
+    assert sides_row(report(tmp_path, item)) == "| `nfet_01v8_tt.json` | 3.0 | none | none | none |"
 
 
 def test_a_garbled_model_file_fails(tmp_path):

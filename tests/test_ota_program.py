@@ -239,14 +239,16 @@ def test_the_offset_sums_four_pairs_and_the_systematic_term(slow):
     transfer = gm1 * gm6 / gm3
     half = state["i1"]
 
-    def pair(kind, area, gain, current):
-        a_vt, a_beta = block.models.mismatch(kind)
+    def pair(kind, width, fingers, area, gain, current):
+        # Pelgrom coefficients of single fingers at the device's finger width
+        a_vt, a_beta = block.models.mismatch(kind, design[width] / design[fingers])
         return (a_vt * gain) ** 2 / area + (a_beta * current) ** 2 / area
 
-    pairs = {"M1": pair(ota.NFET, design["w1"] * design["l1"], 1.0, half / gm1),
-             "M3": pair(ota.PFET, design["w3"] * design["l3"], gm3 / gm1, half / gm1),
-             "M5": pair(ota.PFET, design["w5"] * design["l3"], gm3 / gm1, state["i6"] / transfer),
-             "M7": pair(ota.NFET, design["w7"] * design["l7"], value("M7", "gm") / transfer,
+    pairs = {"M1": pair(ota.NFET, "w1", "nf1", design["w1"] * design["l1"], 1.0, half / gm1),
+             "M3": pair(ota.PFET, "w3", "nf3", design["w3"] * design["l3"], gm3 / gm1, half / gm1),
+             "M5": pair(ota.PFET, "w5", "nf5", design["w5"] * design["l3"], gm3 / gm1,
+                        state["i6"] / transfer),
+             "M7": pair(ota.NFET, "w7", "nf7", design["w7"] * design["l7"], value("M7", "gm") / transfer,
                         state["i6"] / transfer)}
     sigma = math.sqrt(sum(pairs.values()))
     assert figures["sigma"] == pytest.approx(sigma, rel=1e-9)

@@ -7,7 +7,7 @@ import pytest
 
 from gwaith_posy import subspaces
 
-LENGTHS = (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
+LENGTHS = (0.15, 0.25, 0.35, 0.5, 0.6, 0.7, 1, 1.2, 1.4, 2, 2.4, 2.8, 4, 4.8, 5.7, 8)
 
 
 def ekv_sweep(i0, slope=1.3, thermal=0.02585, threshold=0.45):
@@ -62,10 +62,31 @@ def test_the_planned_lengths_fill_every_band():
     subspaces.check_lengths(LENGTHS)
 
 
-@pytest.mark.parametrize("dropped", [1.4, 2.0, 0.25])
-def test_a_band_without_its_lengths_fails(dropped):
-    with pytest.raises(subspaces.SubspaceError, match="band"):
+@pytest.mark.parametrize("dropped, band", [
+    (0.35, "l1"), (0.6, "l2"), (1.2, "l3"), (2.4, "l4"), (4.8, "l5"), (1.4, "l3"), (2.0, "l3"), (8, "l5"),
+])
+def test_a_band_without_its_lengths_fails(dropped, band):
+    with pytest.raises(subspaces.SubspaceError, match=f"band {band} needs its edges and 4 swept lengths"):
         subspaces.check_lengths([value for value in LENGTHS if value != dropped])
+
+
+def test_a_band_takes_four_lengths_and_refuses_three():
+    others = [value for value in LENGTHS if value > 0.5]
+    subspaces.check_lengths([0.15, 0.25, 0.3, 0.5] + others)
+
+    with pytest.raises(subspaces.SubspaceError, match=r"band l1 needs .* the sweep has \[0.15, 0.25, 0.5\]"):
+        subspaces.check_lengths([0.15, 0.25, 0.5] + others)
+
+
+def test_four_lengths_without_the_held_out_one_fail():
+    with pytest.raises(subspaces.SubspaceError, match="band l2 needs one swept interior length to hold out"):
+        subspaces.check_lengths([0.8 if value == 0.7 else value for value in LENGTHS])
+
+
+def test_the_lengths_of_the_former_plan_are_refused():
+    former = (0.15, 0.25, 0.35, 0.5, 0.7, 1, 1.4, 2, 2.8, 4, 5.7, 8)
+    with pytest.raises(subspaces.SubspaceError, match=r"band l2 .* the sweep has \[0.5, 0.7, 1.0\]"):
+        subspaces.check_lengths(former)
 
 
 def test_map_round_trip(tmp_path):

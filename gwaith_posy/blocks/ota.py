@@ -12,6 +12,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .. import fit, gp, kit, subspaces
+from .. import mismatch as pelgrom
 from ..gp import MaxMonomial, Monomial, Program, variable
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -42,6 +43,9 @@ DEVICES = {
 # M2 and M4 carry their own bias, because one current runs through M6
 # and M7, so the two halves differ by the systematic imbalance
 SIZED = {**DEVICES, "M2": DEVICES["M1"], "M4": DEVICES["M3"]}
+
+# Diffusion capacitances, modelled for inner and outer fingers
+DIFFUSION = ("cdb", "csb")
 TWINS = {"M2": "M1", "M4": "M3"}
 
 # Instances of each sized device in the schematic
@@ -410,12 +414,15 @@ class Models:
             raise BlockError(f"the typical model of {device} gives no swept Vsb span")
         return tuple(self.body(device) + float(value) for value in span)
 
-    def mismatch(self, device):
-        table = self.documents[device, TYPICAL].get("mismatch", {})
+    def mismatch(self, device, finger_width):
+        """A_VT in V um and A_beta in um of single fingers of FINGER_WIDTH."""
+        table = self.documents[device, TYPICAL].get("mismatch")
+        if not isinstance(table, dict):
+            raise BlockError(f"the typical model of {device} has no Pelgrom coefficients")
         try:
-            return float(table["a_vt_mv_um"]) * 1e-3, float(table["a_beta_pct_um"]) * 1e-2
-        except (KeyError, TypeError, ValueError):
-            raise BlockError(f"the typical model of {device} has no Pelgrom coefficients") from None
+            return pelgrom.coefficients(table, finger_width)
+        except pelgrom.MismatchError as error:
+            raise BlockError(f"the typical model of {device}: {error}") from None
 
 
 # ----------------------------------------------------------------------
@@ -510,9 +517,17 @@ class Block:
         kind = SIZED[device][0]
         values = inputs_of(device, sizes, point)
         box = self.boxes[device].name
-        if program:
-            return self.models.expression(kind, corner, box, quantity, values)
-        return self.models.value(kind, corner, box, quantity, values)
+        find = self.models.expression if program else self.models.value
+        if quantity not in DIFFUSION:
+            return find(kind, corner, box, quantity, values)
+
+        # Every finger is taken as inner and one outer finger is added,
+        # because a posynomial cannot swap one for the other. The sum is
+        # high by about one inner finger for a device with one outer end.
+        outer = dict(values, w=values["w"] / values["nf"], nf=1)
+        if "id" in values:
+            outer["id"] = values["id"] / values["nf"]
+        return find(kind, corner, box, quantity, values) + find(kind, corner, box, f"{quantity}_outer", outer)
 
     # ------------------------------------------------------------------
     # Program build
@@ -739,8 +754,11 @@ class Block:
                                           ("M3", gm3 * r1, state["i1"] * r1),
                                           ("M5", gm3 * r1, state["i6"] * output),
                                           ("M7", gm7 * output, state["i6"] * output)):
-                kind, width, length, _ = DEVICES[device]
-                a_vt, a_beta = self.models.mismatch(kind)
+                # Coefficients at the start's finger width, inside the span
+                kind, width, length, fingers = DEVICES[device]
+                least, most = subspaces.FINGER_SPAN
+                finger = min(max(known[width] / known[fingers], least), most)
+                a_vt, a_beta = self.models.mismatch(kind, finger)
                 area = sizes[width] * sizes[length]
                 terms += [a_vt ** 2 * gain ** 2 / area, a_beta ** 2 * current ** 2 / area]
             program.at_most(f"offset_3sigma{at}", 9 * gp.Posynomial(terms), target ** 2)
@@ -1016,8 +1034,8 @@ class Block:
                                       ("M3", gm3 / gm1, state["i1"] / gm1),
                                       ("M5", gm3 / gm1, state["i6"] / transfer),
                                       ("M7", gm7 / transfer, state["i6"] / transfer)):
-            kind, width, length, _ = DEVICES[device]
-            a_vt, a_beta = self.models.mismatch(kind)
+            kind, width, length, fingers = DEVICES[device]
+            a_vt, a_beta = self.models.mismatch(kind, design[width] / design[fingers])
             area = design[width] * design[length]
             pairs[device] = math.sqrt((a_vt * gain) ** 2 / area + (a_beta * current) ** 2 / area)
         sigma = math.sqrt(sum(value ** 2 for value in pairs.values()))

@@ -1,19 +1,18 @@
 * direct_nfet.spice   operating point and small-signal currents of a swept nfet
+* one inner finger of 4 um at L 0.5 um, so its drain and source are half columns of 0.145 um
 * Vgs 0.8 V, Vds 0.9 V with the source on the bulk
 Vgate  gate  0 0.8
 Vdrain drain 0 0.9
-X1 drain gate 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X1 drain gate 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * the same bias with the source 0.5 V above the bulk
 Vbgate   bgate   0 1.3
 Vbdrain  bdrain  0 1.4
 Vbsource bsource 0 0.5
-X2 bdrain bgate bsource 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X2 bdrain bgate bsource 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * Vgs 0.6 V, Vds 0.9 V, one copy per terminal driven at 1 kHz
@@ -21,33 +20,29 @@ Vg3 g3 0 dc 0.6 ac 1
 Vd3 d3 0 dc 0.9
 Vs3 s3 0 dc 0
 Vb3 b3 0 dc 0
-X3 d3 g3 s3 b3 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X3 d3 g3 s3 b3 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Vg4 g4 0 dc 0.6
 Vd4 d4 0 dc 0.9 ac 1
 Vs4 s4 0 dc 0
 Vb4 b4 0 dc 0
-X4 d4 g4 s4 b4 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X4 d4 g4 s4 b4 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Vg5 g5 0 dc 0.6
 Vd5 d5 0 dc 0.9
 Vs5 s5 0 dc 0 ac 1
 Vb5 b5 0 dc 0
-X5 d5 g5 s5 b5 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X5 d5 g5 s5 b5 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Vg6 g6 0 dc 0.6
 Vd6 d6 0 dc 0.9
 Vs6 s6 0 dc 0
 Vb6 b6 0 dc 0 ac 1
-X6 d6 g6 s6 b6 sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X6 d6 g6 s6 b6 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 .control

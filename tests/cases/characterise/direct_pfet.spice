@@ -1,11 +1,11 @@
 * direct_pfet.spice   operating point and small-signal currents of a swept pfet
+* one inner finger of 4 um at L 0.5 um, so its drain and source are half columns of 0.145 um
 * Vsg 1.2 V, Vsd 0.9 V with source and n-well on a 1.8 V supply
 Vsupply supply 0 1.8
 Vgate   gate   0 0.6
 Vdrain  drain  0 0.9
-X1 drain gate supply supply sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X1 drain gate supply supply sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * Vsg 0.8 V, Vsd 0.9 V, one copy per terminal driven at 1 kHz
@@ -13,33 +13,29 @@ Vg3 g3 0 dc 1.0 ac 1
 Vd3 d3 0 dc 0.9
 Vs3 s3 0 dc 1.8
 Vb3 b3 0 dc 1.8
-X3 d3 g3 s3 b3 sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X3 d3 g3 s3 b3 sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Vg4 g4 0 dc 1.0
 Vd4 d4 0 dc 0.9 ac 1
 Vs4 s4 0 dc 1.8
 Vb4 b4 0 dc 1.8
-X4 d4 g4 s4 b4 sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X4 d4 g4 s4 b4 sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Vg5 g5 0 dc 1.0
 Vd5 d5 0 dc 0.9
 Vs5 s5 0 dc 1.8 ac 1
 Vb5 b5 0 dc 1.8
-X5 d5 g5 s5 b5 sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X5 d5 g5 s5 b5 sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Vg6 g6 0 dc 1.0
 Vd6 d6 0 dc 0.9
 Vs6 s6 0 dc 1.8
 Vb6 b6 0 dc 1.8 ac 1
-X6 d6 g6 s6 b6 sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+X6 d6 g6 s6 b6 sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1
++ ad='W * 0.145' as='W * 0.145' pd='W + 0.29' ps='W + 0.29'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 .control

@@ -8,30 +8,30 @@ The table below counts, for each model file, the models whose mean held-out erro
 
 | model file | models | above 10 % | models above 10 % |
 |---|---|---|---|
-| `nfet_01v8_tt.json` | 253 | 10 | id in l1.weak (30 %), id in l1.moderate1 (22 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (11 %), id in l2.weak (12 %), id in l3.weak (10 %), gds in l5.weak (16 %), gds in l5.moderate1 (16 %), gds in l5.moderate2 (14 %) |
-| `nfet_01v8_ff_cold.json` | 275 | 15 | id in l1.weak (40 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (30 %), gds in l1.moderate2 (10 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (16 %), gmb in l1.strong1 (13 %), id in l2.weak (13 %), id in l3.weak (12 %), id in l4.weak (10 %), gds in l5.weak (17 %), id in l5.weak (10 %), gds in l5.moderate1 (17 %), gds in l5.moderate2 (14 %), gds in l5.strong1 (10 %) |
-| `nfet_01v8_ff_hot.json` | 242 | 12 | id in l1.weak (33 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (21 %), gds in l1.moderate2 (10 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (12 %), id in l2.weak (12 %), id in l3.weak (11 %), gds in l5.weak (18 %), gds in l5.moderate1 (16 %), gds in l5.moderate2 (14 %) |
-| `nfet_01v8_fs_cold.json` | 253 | 14 | id in l1.weak (48 %), id in l1.moderate1 (26 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (15 %), gmb in l1.strong1 (11 %), id in l2.weak (16 %), id in l2.moderate1 (12 %), id in l3.weak (15 %), id in l3.moderate1 (11 %), id in l4.weak (12 %), gds in l5.weak (16 %), id in l5.weak (12 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (13 %) |
-| `nfet_01v8_fs_hot.json` | 220 | 13 | id in l1.weak (39 %), id in l1.moderate1 (21 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (10 %), id in l2.weak (13 %), id in l2.moderate1 (11 %), id in l3.weak (12 %), id in l4.weak (11 %), gds in l5.weak (17 %), id in l5.weak (11 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (13 %) |
-| `nfet_01v8_sf_cold.json` | 264 | 12 | id in l1.weak (38 %), id in l1.moderate1 (24 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (15 %), gmb in l1.strong1 (11 %), id in l2.weak (14 %), id in l3.weak (14 %), id in l4.weak (12 %), gds in l5.weak (15 %), id in l5.weak (11 %), gds in l5.moderate1 (16 %), gds in l5.moderate2 (14 %) |
-| `nfet_01v8_sf_hot.json` | 242 | 11 | id in l1.weak (30 %), id in l1.moderate1 (20 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (14 %), id in l2.weak (13 %), id in l3.weak (11 %), id in l4.weak (11 %), gds in l5.weak (16 %), id in l5.weak (11 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (13 %) |
-| `nfet_01v8_ss_cold.json` | 253 | 12 | id in l1.weak (40 %), id in l1.moderate1 (23 %), id in l1.moderate2 (15 %), id in l2.weak (14 %), id in l3.weak (13 %), id in l3.moderate1 (10 %), gds in l3.strong2 (21 %), id in l4.weak (11 %), gds in l5.weak (17 %), id in l5.weak (11 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (13 %) |
-| `nfet_01v8_ss_hot.json` | 220 | 10 | id in l1.weak (32 %), id in l1.moderate1 (18 %), id in l1.moderate2 (13 %), id in l2.weak (11 %), id in l3.weak (11 %), id in l4.weak (11 %), gds in l5.weak (16 %), id in l5.weak (10 %), gds in l5.moderate1 (16 %), gds in l5.moderate2 (14 %) |
-| `nfet_01v8_tt_cold.json` | 264 | 16 | id in l1.weak (36 %), id in l1.moderate1 (23 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (10 %), id in l2.weak (12 %), gds in l2.strong2 (14 %), id in l2.strong2 (33 %), cdb in l2.strong2 (13 %), csb in l2.strong2 (12 %), cgg in l2.strong2 (26 %), id in l3.weak (12 %), id in l4.weak (10 %), gds in l5.weak (17 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (14 %) |
-| `nfet_01v8_tt_hot.json` | 220 | 8 | id in l1.weak (28 %), id in l1.moderate1 (18 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), id in l2.weak (11 %), gds in l5.weak (16 %), gds in l5.moderate1 (16 %), gds in l5.moderate2 (13 %) |
-| `pfet_01v8_tt.json` | 200 | 11 | gds in l1.weak (14 %), id in l1.weak (17 %), cgd in l1.weak (13 %), gds in l1.moderate1 (16 %), id in l1.moderate1 (15 %), cgd in l1.moderate1 (22 %), cgd in l1.moderate2 (40 %), cgd in l1.strong1 (43 %), gds in l2.weak (13 %), gds in l4.weak (15 %), gds in l4.moderate1 (12 %) |
-| `pfet_01v8_ff_cold.json` | 200 | 15 | gds in l1.weak (19 %), id in l1.weak (33 %), cgd in l1.weak (27 %), gds in l1.moderate1 (25 %), id in l1.moderate1 (24 %), vdsat in l1.moderate1 (13 %), cgd in l1.moderate1 (35 %), gds in l1.moderate2 (17 %), id in l1.moderate2 (13 %), cgd in l1.moderate2 (41 %), cgd in l1.strong1 (42 %), gds in l2.weak (11 %), gds in l2.moderate1 (12 %), gds in l4.weak (12 %), gds in l4.moderate1 (10 %) |
-| `pfet_01v8_ff_hot.json` | 200 | 14 | gds in l1.weak (15 %), id in l1.weak (16 %), cgd in l1.weak (11 %), gds in l1.moderate1 (17 %), id in l1.moderate1 (19 %), vdsat in l1.moderate1 (10 %), cgd in l1.moderate1 (33 %), gds in l1.moderate2 (12 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (42 %), gds in l2.weak (11 %), gds in l4.weak (16 %), gds in l4.moderate1 (13 %), gds in l5.weak (11 %) |
-| `pfet_01v8_fs_cold.json` | 200 | 14 | gds in l1.weak (16 %), id in l1.weak (26 %), cgd in l1.weak (15 %), gds in l1.moderate1 (16 %), id in l1.moderate1 (22 %), vdsat in l1.moderate1 (10 %), cgd in l1.moderate1 (24 %), gds in l1.moderate2 (11 %), id in l1.moderate2 (12 %), cgd in l1.moderate2 (41 %), cgd in l1.strong1 (45 %), gds in l2.weak (10 %), gds in l2.moderate1 (10 %), gds in l4.weak (12 %) |
-| `pfet_01v8_fs_hot.json` | 200 | 11 | gds in l1.weak (11 %), id in l1.weak (12 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (18 %), cgd in l1.moderate1 (21 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l2.weak (10 %), gds in l4.weak (12 %), gds in l4.moderate1 (12 %), gds in l5.weak (13 %) |
-| `pfet_01v8_sf_cold.json` | 200 | 11 | gds in l1.weak (12 %), id in l1.weak (30 %), cgd in l1.weak (14 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (28 %), cgd in l1.moderate1 (24 %), id in l1.moderate2 (13 %), cgd in l1.moderate2 (41 %), cgd in l1.strong1 (43 %), gds in l2.moderate1 (11 %), gds in l4.weak (14 %) |
-| `pfet_01v8_sf_hot.json` | 200 | 11 | gds in l1.weak (12 %), id in l1.weak (21 %), cgd in l1.weak (12 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (23 %), cgd in l1.moderate1 (19 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (43 %), gds in l4.weak (13 %), gds in l5.weak (14 %) |
-| `pfet_01v8_ss_cold.json` | 200 | 10 | gds in l1.weak (13 %), id in l1.weak (17 %), cgd in l1.weak (11 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (15 %), cgd in l1.moderate1 (16 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (22 %), cgd in l1.strong1 (24 %), gds in l4.weak (12 %) |
-| `pfet_01v8_ss_hot.json` | 200 | 12 | gds in l1.weak (11 %), id in l1.weak (15 %), gds in l1.moderate1 (10 %), id in l1.moderate1 (13 %), cgd in l1.moderate1 (14 %), cgd in l1.moderate2 (20 %), cgd in l1.strong1 (23 %), gds in l2.weak (11 %), gds in l4.weak (13 %), gds in l4.moderate1 (13 %), gds in l5.weak (14 %), gds in l5.moderate1 (10 %) |
-| `pfet_01v8_tt_cold.json` | 200 | 13 | gds in l1.weak (15 %), id in l1.weak (18 %), cgd in l1.weak (15 %), gds in l1.moderate1 (19 %), id in l1.moderate1 (20 %), cgd in l1.moderate1 (24 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (40 %), cgd in l1.strong1 (44 %), gds in l2.weak (12 %), gds in l2.moderate1 (11 %), gds in l4.weak (12 %), gds in l4.moderate1 (11 %) |
-| `pfet_01v8_tt_hot.json` | 200 | 12 | gds in l1.weak (10 %), id in l1.weak (16 %), cgd in l1.weak (11 %), gds in l1.moderate1 (15 %), id in l1.moderate1 (13 %), cgd in l1.moderate1 (21 %), cgd in l1.moderate2 (38 %), cgd in l1.strong1 (44 %), gds in l2.moderate1 (11 %), gds in l4.weak (16 %), gds in l4.moderate1 (14 %), gds in l5.weak (12 %) |
+| `nfet_01v8_tt.json` | 299 | 9 | id in l1.weak (32 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (24 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (11 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %) |
+| `nfet_01v8_ff_cold.json` | 325 | 12 | gds in l1.weak (11 %), id in l1.weak (43 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (30 %), gds in l1.moderate2 (10 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (15 %), gmb in l1.strong1 (14 %), id in l2.weak (10 %), gds in l5.weak (15 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (14 %) |
+| `nfet_01v8_ff_hot.json` | 286 | 11 | gds in l1.weak (15 %), id in l1.weak (33 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (22 %), gds in l1.moderate2 (11 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (13 %), gds in l5.weak (15 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (13 %) |
+| `nfet_01v8_fs_cold.json` | 312 | 10 | id in l1.weak (40 %), id in l1.moderate1 (27 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (16 %), gmb in l1.strong1 (12 %), id in l2.weak (12 %), id in l3.weak (11 %), gds in l5.weak (14 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (12 %) |
+| `nfet_01v8_fs_hot.json` | 260 | 10 | id in l1.weak (33 %), gds in l1.moderate1 (10 %), id in l1.moderate1 (22 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (11 %), id in l2.weak (10 %), gds in l5.weak (15 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %) |
+| `nfet_01v8_sf_cold.json` | 312 | 10 | gds in l1.weak (12 %), id in l1.weak (36 %), gds in l1.moderate1 (14 %), id in l1.moderate1 (24 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (11 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %) |
+| `nfet_01v8_sf_hot.json` | 286 | 10 | gds in l1.weak (11 %), id in l1.weak (28 %), gds in l1.moderate1 (10 %), id in l1.moderate1 (20 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (12 %), gmb in l1.strong1 (11 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %) |
+| `nfet_01v8_ss_cold.json` | 312 | 10 | id in l1.weak (35 %), id in l1.moderate1 (23 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (15 %), id in l2.weak (11 %), gds in l2.strong2 (11 %), id in l3.weak (10 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (11 %) |
+| `nfet_01v8_ss_hot.json` | 260 | 7 | id in l1.weak (28 %), id in l1.moderate1 (21 %), gmb in l1.moderate2 (10 %), id in l1.moderate2 (14 %), gds in l5.weak (15 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (11 %) |
+| `nfet_01v8_tt_cold.json` | 312 | 10 | id in l1.weak (33 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (24 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (11 %), id in l2.weak (10 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %) |
+| `nfet_01v8_tt_hot.json` | 260 | 9 | id in l1.weak (27 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (20 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (11 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %) |
+| `pfet_01v8_tt.json` | 240 | 9 | gds in l1.weak (15 %), id in l1.weak (18 %), cgd in l1.weak (14 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (19 %), cgd in l1.moderate1 (24 %), id in l1.moderate2 (10 %), cgd in l1.moderate2 (44 %), cgd in l1.strong1 (48 %) |
+| `pfet_01v8_ff_cold.json` | 240 | 11 | gds in l1.weak (25 %), id in l1.weak (32 %), cgd in l1.weak (28 %), gds in l1.moderate1 (30 %), id in l1.moderate1 (28 %), vdsat in l1.moderate1 (15 %), cgd in l1.moderate1 (37 %), gds in l1.moderate2 (19 %), id in l1.moderate2 (13 %), cgd in l1.moderate2 (43 %), cgd in l1.strong1 (45 %) |
+| `pfet_01v8_ff_hot.json` | 240 | 12 | gds in l1.weak (18 %), id in l1.weak (17 %), cgd in l1.weak (13 %), gds in l1.moderate1 (23 %), id in l1.moderate1 (24 %), vdsat in l1.moderate1 (11 %), cgd in l1.moderate1 (37 %), gds in l1.moderate2 (14 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (40 %), cgd in l1.strong1 (45 %), gds in l5.weak (11 %) |
+| `pfet_01v8_fs_cold.json` | 240 | 11 | gds in l1.weak (31 %), id in l1.weak (29 %), cgd in l1.weak (18 %), gds in l1.moderate1 (27 %), id in l1.moderate1 (26 %), vdsat in l1.moderate1 (13 %), cgd in l1.moderate1 (27 %), gds in l1.moderate2 (15 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (45 %), cgd in l1.strong1 (49 %) |
+| `pfet_01v8_fs_hot.json` | 240 | 9 | gds in l1.weak (18 %), id in l1.weak (12 %), gds in l1.moderate1 (17 %), id in l1.moderate1 (18 %), cgd in l1.moderate1 (24 %), id in l1.moderate2 (10 %), cgd in l1.moderate2 (42 %), cgd in l1.strong1 (48 %), gds in l5.weak (11 %) |
+| `pfet_01v8_sf_cold.json` | 240 | 10 | gds in l1.weak (15 %), id in l1.weak (24 %), cgd in l1.weak (15 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (21 %), cgd in l1.moderate1 (26 %), id in l1.moderate2 (13 %), cgd in l1.moderate2 (44 %), cgd in l1.strong1 (49 %), gds in l4.weak (10 %) |
+| `pfet_01v8_sf_hot.json` | 240 | 9 | id in l1.weak (23 %), cgd in l1.weak (13 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (17 %), cgd in l1.moderate1 (23 %), id in l1.moderate2 (10 %), cgd in l1.moderate2 (43 %), cgd in l1.strong1 (48 %), gds in l5.weak (13 %) |
+| `pfet_01v8_ss_cold.json` | 240 | 10 | gds in l1.weak (17 %), id in l1.weak (17 %), cgd in l1.weak (10 %), gds in l1.moderate1 (16 %), id in l1.moderate1 (17 %), cgd in l1.moderate1 (18 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (24 %), cgd in l1.strong1 (26 %), gds in l4.weak (11 %) |
+| `pfet_01v8_ss_hot.json` | 240 | 9 | gds in l1.weak (12 %), id in l1.weak (17 %), cgd in l1.weak (10 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (13 %), cgd in l1.moderate1 (16 %), cgd in l1.moderate2 (23 %), cgd in l1.strong1 (26 %), gds in l5.weak (14 %) |
+| `pfet_01v8_tt_cold.json` | 240 | 10 | gds in l1.weak (17 %), id in l1.weak (21 %), cgd in l1.weak (17 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (22 %), vdsat in l1.moderate1 (10 %), cgd in l1.moderate1 (26 %), id in l1.moderate2 (12 %), cgd in l1.moderate2 (46 %), cgd in l1.strong1 (48 %) |
+| `pfet_01v8_tt_hot.json` | 240 | 9 | gds in l1.weak (11 %), id in l1.weak (17 %), cgd in l1.weak (12 %), gds in l1.moderate1 (15 %), id in l1.moderate1 (18 %), cgd in l1.moderate1 (22 %), cgd in l1.moderate2 (42 %), cgd in l1.strong1 (47 %), gds in l5.weak (12 %) |
 
-In all, 267 models of 4906 are above the level.
+In all, 217 models of 5864 are above the level.
 
 ## 2 Runs
 
@@ -39,28 +39,28 @@ Each model file was made by the run named in its row. The times are wall-clock s
 
 | model file | command | commit | characterise (s) | fit (s) | total (s) | cores | within budget |
 |---|---|---|---|---|---|---|---|
-| `nfet_01v8_tt.json` | `gwaith-posy fit nfet_01v8 --corner tt --jobs 2` | 78ec940 | 390 | 165 | 556 | 2 | yes |
-| `nfet_01v8_ff_cold.json` | `gwaith-posy fit nfet_01v8 --corner ff_cold --jobs 2` | 78ec940 | 492 | 101 | 593 | 2 | yes |
-| `nfet_01v8_ff_hot.json` | `gwaith-posy fit nfet_01v8 --corner ff_hot --jobs 2` | 78ec940 | 497 | 93 | 590 | 2 | yes |
-| `nfet_01v8_fs_cold.json` | `gwaith-posy fit nfet_01v8 --corner fs_cold --jobs 2` | 78ec940 | 473 | 97 | 569 | 2 | yes |
-| `nfet_01v8_fs_hot.json` | `gwaith-posy fit nfet_01v8 --corner fs_hot --jobs 2` | 78ec940 | 401 | 91 | 492 | 2 | yes |
-| `nfet_01v8_sf_cold.json` | `gwaith-posy fit nfet_01v8 --corner sf_cold --jobs 2` | 78ec940 | 444 | 106 | 550 | 2 | yes |
-| `nfet_01v8_sf_hot.json` | `gwaith-posy fit nfet_01v8 --corner sf_hot --jobs 2` | 78ec940 | 432 | 99 | 531 | 2 | yes |
-| `nfet_01v8_ss_cold.json` | `gwaith-posy fit nfet_01v8 --corner ss_cold --jobs 2` | 78ec940 | 396 | 99 | 495 | 2 | yes |
-| `nfet_01v8_ss_hot.json` | `gwaith-posy fit nfet_01v8 --corner ss_hot --jobs 2` | 78ec940 | 391 | 96 | 487 | 2 | yes |
-| `nfet_01v8_tt_cold.json` | `gwaith-posy fit nfet_01v8 --corner tt_cold --jobs 2` | 78ec940 | 383 | 126 | 509 | 2 | yes |
-| `nfet_01v8_tt_hot.json` | `gwaith-posy fit nfet_01v8 --corner tt_hot --jobs 2` | 78ec940 | 387 | 106 | 493 | 2 | yes |
-| `pfet_01v8_tt.json` | `gwaith-posy fit pfet_01v8 --corner tt --jobs 2` | 78ec940 | 53 | 210 | 263 | 2 | yes |
-| `pfet_01v8_ff_cold.json` | `gwaith-posy fit pfet_01v8 --corner ff_cold --jobs 2` | 78ec940 | 98 | 47 | 145 | 2 | yes |
-| `pfet_01v8_ff_hot.json` | `gwaith-posy fit pfet_01v8 --corner ff_hot --jobs 2` | 78ec940 | 107 | 49 | 157 | 2 | yes |
-| `pfet_01v8_fs_cold.json` | `gwaith-posy fit pfet_01v8 --corner fs_cold --jobs 2` | 78ec940 | 76 | 55 | 131 | 2 | yes |
-| `pfet_01v8_fs_hot.json` | `gwaith-posy fit pfet_01v8 --corner fs_hot --jobs 2` | 78ec940 | 76 | 56 | 132 | 2 | yes |
-| `pfet_01v8_sf_cold.json` | `gwaith-posy fit pfet_01v8 --corner sf_cold --jobs 2` | 78ec940 | 105 | 57 | 162 | 2 | yes |
-| `pfet_01v8_sf_hot.json` | `gwaith-posy fit pfet_01v8 --corner sf_hot --jobs 2` | 78ec940 | 109 | 55 | 164 | 2 | yes |
-| `pfet_01v8_ss_cold.json` | `gwaith-posy fit pfet_01v8 --corner ss_cold --jobs 2` | 78ec940 | 96 | 60 | 156 | 2 | yes |
-| `pfet_01v8_ss_hot.json` | `gwaith-posy fit pfet_01v8 --corner ss_hot --jobs 2` | 78ec940 | 104 | 54 | 158 | 2 | yes |
-| `pfet_01v8_tt_cold.json` | `gwaith-posy fit pfet_01v8 --corner tt_cold --jobs 2` | 78ec940 | 86 | 70 | 156 | 2 | yes |
-| `pfet_01v8_tt_hot.json` | `gwaith-posy fit pfet_01v8 --corner tt_hot --jobs 2` | 78ec940 | 85 | 66 | 151 | 2 | yes |
+| `nfet_01v8_tt.json` | `gwaith-posy fit nfet_01v8 --corner tt --jobs 2` | 5c8fccc | 275 | 181 | 456 | 2 | yes |
+| `nfet_01v8_ff_cold.json` | `gwaith-posy fit nfet_01v8 --corner ff_cold --jobs 2` | 70f4afc | 230 | 93 | 324 | 2 | yes |
+| `nfet_01v8_ff_hot.json` | `gwaith-posy fit nfet_01v8 --corner ff_hot --jobs 2` | 70f4afc | 244 | 83 | 327 | 2 | yes |
+| `nfet_01v8_fs_cold.json` | `gwaith-posy fit nfet_01v8 --corner fs_cold --jobs 2` | 70f4afc | 229 | 91 | 320 | 2 | yes |
+| `nfet_01v8_fs_hot.json` | `gwaith-posy fit nfet_01v8 --corner fs_hot --jobs 2` | 70f4afc | 252 | 83 | 335 | 2 | yes |
+| `nfet_01v8_sf_cold.json` | `gwaith-posy fit nfet_01v8 --corner sf_cold --jobs 2` | 70f4afc | 234 | 104 | 338 | 2 | yes |
+| `nfet_01v8_sf_hot.json` | `gwaith-posy fit nfet_01v8 --corner sf_hot --jobs 2` | 70f4afc | 237 | 90 | 327 | 2 | yes |
+| `nfet_01v8_ss_cold.json` | `gwaith-posy fit nfet_01v8 --corner ss_cold --jobs 2` | 70f4afc | 272 | 82 | 354 | 2 | yes |
+| `nfet_01v8_ss_hot.json` | `gwaith-posy fit nfet_01v8 --corner ss_hot --jobs 2` | 70f4afc | 281 | 70 | 351 | 2 | yes |
+| `nfet_01v8_tt_cold.json` | `gwaith-posy fit nfet_01v8 --corner tt_cold --jobs 2` | 70f4afc | 280 | 95 | 375 | 2 | yes |
+| `nfet_01v8_tt_hot.json` | `gwaith-posy fit nfet_01v8 --corner tt_hot --jobs 2` | 70f4afc | 296 | 82 | 377 | 2 | yes |
+| `pfet_01v8_tt.json` | `gwaith-posy fit pfet_01v8 --corner tt --jobs 2` | 5c8fccc | 89 | 151 | 241 | 2 | yes |
+| `pfet_01v8_ff_cold.json` | `gwaith-posy fit pfet_01v8 --corner ff_cold --jobs 2` | 70f4afc | 96 | 47 | 143 | 2 | yes |
+| `pfet_01v8_ff_hot.json` | `gwaith-posy fit pfet_01v8 --corner ff_hot --jobs 2` | 70f4afc | 94 | 47 | 141 | 2 | yes |
+| `pfet_01v8_fs_cold.json` | `gwaith-posy fit pfet_01v8 --corner fs_cold --jobs 2` | 70f4afc | 98 | 49 | 147 | 2 | yes |
+| `pfet_01v8_fs_hot.json` | `gwaith-posy fit pfet_01v8 --corner fs_hot --jobs 2` | 70f4afc | 91 | 47 | 137 | 2 | yes |
+| `pfet_01v8_sf_cold.json` | `gwaith-posy fit pfet_01v8 --corner sf_cold --jobs 2` | 70f4afc | 100 | 48 | 148 | 2 | yes |
+| `pfet_01v8_sf_hot.json` | `gwaith-posy fit pfet_01v8 --corner sf_hot --jobs 2` | 70f4afc | 103 | 46 | 149 | 2 | yes |
+| `pfet_01v8_ss_cold.json` | `gwaith-posy fit pfet_01v8 --corner ss_cold --jobs 2` | 70f4afc | 92 | 52 | 144 | 2 | yes |
+| `pfet_01v8_ss_hot.json` | `gwaith-posy fit pfet_01v8 --corner ss_hot --jobs 2` | 70f4afc | 93 | 56 | 149 | 2 | yes |
+| `pfet_01v8_tt_cold.json` | `gwaith-posy fit pfet_01v8 --corner tt_cold --jobs 2` | 70f4afc | 86 | 57 | 143 | 2 | yes |
+| `pfet_01v8_tt_hot.json` | `gwaith-posy fit pfet_01v8 --corner tt_hot --jobs 2` | 70f4afc | 82 | 56 | 138 | 2 | yes |
 
 ## 3 Tolerance stepping
 
@@ -68,270 +68,228 @@ The tolerance of the constrained fit steps up while the training RMRSE falls, at
 
 | model file | models | more than two steps | most steps | mean at two steps (%) | mean as fitted (%) |
 |---|---|---|---|---|---|
-| `nfet_01v8_tt.json` | 253 | 93 | 11 | 3.57 | 3.32 |
-| `nfet_01v8_ff_cold.json` | 275 | 93 | 13 | 3.70 | 3.41 |
-| `nfet_01v8_ff_hot.json` | 242 | 95 | 15 | 3.64 | 3.37 |
-| `nfet_01v8_fs_cold.json` | 253 | 104 | 18 | 4.07 | 3.62 |
-| `nfet_01v8_fs_hot.json` | 220 | 101 | 18 | 4.03 | 3.63 |
-| `nfet_01v8_sf_cold.json` | 264 | 103 | 10 | 3.79 | 3.47 |
-| `nfet_01v8_sf_hot.json` | 242 | 95 | 14 | 3.64 | 3.38 |
-| `nfet_01v8_ss_cold.json` | 253 | 101 | 13 | 4.05 | 3.69 |
-| `nfet_01v8_ss_hot.json` | 220 | 92 | 20 | 3.93 | 3.60 |
-| `nfet_01v8_tt_cold.json` | 264 | 96 | 13 | 3.98 | 3.74 |
-| `nfet_01v8_tt_hot.json` | 220 | 82 | 15 | 3.68 | 3.45 |
-| `pfet_01v8_tt.json` | 200 | 53 | 8 | 3.87 | 3.74 |
-| `pfet_01v8_ff_cold.json` | 200 | 54 | 12 | 4.36 | 4.25 |
-| `pfet_01v8_ff_hot.json` | 200 | 62 | 20 | 3.88 | 3.79 |
-| `pfet_01v8_fs_cold.json` | 200 | 71 | 10 | 4.19 | 4.06 |
-| `pfet_01v8_fs_hot.json` | 200 | 70 | 11 | 3.79 | 3.69 |
-| `pfet_01v8_sf_cold.json` | 200 | 81 | 12 | 4.43 | 4.14 |
-| `pfet_01v8_sf_hot.json` | 200 | 79 | 17 | 4.07 | 3.81 |
-| `pfet_01v8_ss_cold.json` | 200 | 67 | 12 | 3.78 | 3.61 |
-| `pfet_01v8_ss_hot.json` | 200 | 66 | 11 | 3.65 | 3.52 |
-| `pfet_01v8_tt_cold.json` | 200 | 63 | 10 | 4.02 | 3.90 |
-| `pfet_01v8_tt_hot.json` | 200 | 62 | 9 | 3.71 | 3.65 |
+| `nfet_01v8_tt.json` | 299 | 85 | 9 | 2.54 | 2.31 |
+| `nfet_01v8_ff_cold.json` | 325 | 88 | 11 | 2.64 | 2.42 |
+| `nfet_01v8_ff_hot.json` | 286 | 80 | 11 | 2.61 | 2.40 |
+| `nfet_01v8_fs_cold.json` | 312 | 91 | 11 | 2.74 | 2.46 |
+| `nfet_01v8_fs_hot.json` | 260 | 67 | 10 | 2.81 | 2.54 |
+| `nfet_01v8_sf_cold.json` | 312 | 94 | 10 | 2.60 | 2.38 |
+| `nfet_01v8_sf_hot.json` | 286 | 77 | 13 | 2.50 | 2.31 |
+| `nfet_01v8_ss_cold.json` | 312 | 92 | 12 | 2.74 | 2.45 |
+| `nfet_01v8_ss_hot.json` | 260 | 73 | 17 | 2.83 | 2.55 |
+| `nfet_01v8_tt_cold.json` | 312 | 89 | 11 | 2.61 | 2.35 |
+| `nfet_01v8_tt_hot.json` | 260 | 72 | 9 | 2.72 | 2.48 |
+| `pfet_01v8_tt.json` | 240 | 58 | 10 | 2.67 | 2.56 |
+| `pfet_01v8_ff_cold.json` | 240 | 58 | 17 | 3.18 | 3.06 |
+| `pfet_01v8_ff_hot.json` | 240 | 55 | 18 | 2.81 | 2.70 |
+| `pfet_01v8_fs_cold.json` | 240 | 62 | 8 | 3.02 | 2.90 |
+| `pfet_01v8_fs_hot.json` | 240 | 56 | 12 | 2.59 | 2.51 |
+| `pfet_01v8_sf_cold.json` | 240 | 55 | 9 | 2.81 | 2.68 |
+| `pfet_01v8_sf_hot.json` | 240 | 54 | 8 | 2.64 | 2.53 |
+| `pfet_01v8_ss_cold.json` | 240 | 71 | 9 | 2.55 | 2.42 |
+| `pfet_01v8_ss_hot.json` | 240 | 56 | 8 | 2.45 | 2.34 |
+| `pfet_01v8_tt_cold.json` | 240 | 60 | 9 | 2.76 | 2.68 |
+| `pfet_01v8_tt_hot.json` | 240 | 60 | 10 | 2.57 | 2.49 |
 
-## 4 Finger parity and body bias
+## 4 Finger sides and body bias
 
-An even finger count shares one drain between two fingers and an odd one does not, so cdb and csb take the count as a variable. The table below gives, per model file, the mean held-out error in percent of cdb and csb over all sub-spaces, on one finger, on even counts and on odd counts above one.
+Every model is of one finger. An inner finger shares its drain and source columns with its neighbours and an outer one ends a row on whole columns, so the diffusion capacitances are fitted for both. The table below gives, per model file, the mean held-out error in percent of each over all sub-spaces.
 
-| model file | cdb, one | cdb, even | cdb, odd | csb, one | csb, even | csb, odd |
-|---|---|---|---|---|---|---|
-| `nfet_01v8_tt.json` | 2.1 | 4.2 | 10.0 | 1.8 | 2.4 | 3.4 |
-| `nfet_01v8_ff_cold.json` | 2.2 | 4.2 | 10.0 | 1.8 | 2.4 | 2.9 |
-| `nfet_01v8_ff_hot.json` | 2.2 | 4.1 | 10.1 | 1.8 | 2.4 | 3.2 |
-| `nfet_01v8_fs_cold.json` | 2.0 | 4.1 | 10.1 | 1.8 | 2.5 | 3.6 |
-| `nfet_01v8_fs_hot.json` | 2.0 | 4.2 | 10.1 | 1.8 | 2.6 | 3.7 |
-| `nfet_01v8_sf_cold.json` | 2.3 | 4.3 | 10.0 | 1.8 | 2.4 | 2.9 |
-| `nfet_01v8_sf_hot.json` | 2.2 | 4.2 | 10.0 | 1.8 | 2.3 | 3.1 |
-| `nfet_01v8_ss_cold.json` | 2.1 | 4.2 | 10.0 | 1.8 | 2.5 | 3.4 |
-| `nfet_01v8_ss_hot.json` | 2.1 | 4.2 | 10.1 | 1.9 | 2.5 | 3.6 |
-| `nfet_01v8_tt_cold.json` | 2.3 | 4.2 | 10.0 | 1.8 | 2.4 | 3.3 |
-| `nfet_01v8_tt_hot.json` | 2.1 | 4.1 | 10.2 | 1.9 | 2.4 | 3.5 |
-| `pfet_01v8_tt.json` | 1.5 | 4.0 | 11.4 | 1.9 | 2.6 | 3.7 |
-| `pfet_01v8_ff_cold.json` | 1.8 | 4.3 | 11.8 | 2.0 | 2.6 | 3.6 |
-| `pfet_01v8_ff_hot.json` | 1.6 | 4.5 | 11.9 | 1.9 | 2.4 | 3.7 |
-| `pfet_01v8_fs_cold.json` | 1.7 | 4.1 | 11.5 | 2.0 | 2.6 | 3.4 |
-| `pfet_01v8_fs_hot.json` | 1.4 | 4.2 | 11.4 | 1.9 | 2.5 | 3.6 |
-| `pfet_01v8_sf_cold.json` | 1.5 | 4.0 | 11.3 | 2.0 | 2.7 | 3.7 |
-| `pfet_01v8_sf_hot.json` | 1.3 | 3.9 | 11.6 | 2.0 | 2.5 | 4.1 |
-| `pfet_01v8_ss_cold.json` | 1.4 | 4.0 | 11.2 | 2.0 | 2.8 | 3.7 |
-| `pfet_01v8_ss_hot.json` | 1.3 | 3.9 | 11.4 | 2.0 | 2.7 | 3.9 |
-| `pfet_01v8_tt_cold.json` | 1.5 | 4.1 | 11.4 | 2.0 | 2.6 | 3.7 |
-| `pfet_01v8_tt_hot.json` | 1.3 | 4.0 | 11.5 | 1.9 | 2.5 | 3.8 |
+| model file | cdb | csb | cdb_outer | csb_outer |
+|---|---|---|---|---|
+| `nfet_01v8_tt.json` | 1.9 | 1.0 | 1.6 | 0.9 |
+| `nfet_01v8_ff_cold.json` | 2.0 | 1.1 | 1.6 | 0.8 |
+| `nfet_01v8_ff_hot.json` | 2.0 | 1.0 | 1.6 | 0.9 |
+| `nfet_01v8_fs_cold.json` | 1.9 | 0.9 | 1.6 | 0.8 |
+| `nfet_01v8_fs_hot.json` | 1.8 | 1.0 | 1.5 | 0.8 |
+| `nfet_01v8_sf_cold.json` | 2.0 | 0.9 | 1.7 | 0.8 |
+| `nfet_01v8_sf_hot.json` | 2.0 | 1.0 | 1.6 | 0.9 |
+| `nfet_01v8_ss_cold.json` | 1.9 | 0.9 | 1.6 | 0.8 |
+| `nfet_01v8_ss_hot.json` | 1.8 | 1.0 | 1.5 | 0.8 |
+| `nfet_01v8_tt_cold.json` | 1.9 | 0.9 | 1.6 | 0.7 |
+| `nfet_01v8_tt_hot.json` | 1.9 | 1.0 | 1.6 | 0.9 |
+| `pfet_01v8_tt.json` | 1.4 | 1.1 | 1.1 | 0.8 |
+| `pfet_01v8_ff_cold.json` | 1.8 | 1.1 | 1.3 | 0.9 |
+| `pfet_01v8_ff_hot.json` | 1.6 | 1.0 | 1.2 | 0.8 |
+| `pfet_01v8_fs_cold.json` | 1.5 | 1.1 | 1.1 | 0.9 |
+| `pfet_01v8_fs_hot.json` | 1.4 | 1.1 | 1.0 | 0.8 |
+| `pfet_01v8_sf_cold.json` | 1.4 | 1.1 | 1.1 | 0.9 |
+| `pfet_01v8_sf_hot.json` | 1.3 | 1.1 | 1.0 | 0.8 |
+| `pfet_01v8_ss_cold.json` | 1.3 | 1.2 | 1.1 | 0.9 |
+| `pfet_01v8_ss_hot.json` | 1.2 | 1.2 | 0.9 | 0.9 |
+| `pfet_01v8_tt_cold.json` | 1.4 | 1.1 | 1.1 | 0.8 |
+| `pfet_01v8_tt_hot.json` | 1.3 | 1.1 | 1.0 | 0.8 |
 
 The table below gives the mean held-out error in percent of the nfet's id over all sub-spaces on each Vsb plane in V. The planes at 0.5 and 1.05 V are held out whole.
 
 | model file | 0 | 0.25 | 0.5 | 0.75 | 0.9 | 1.05 | 1.2 | 1.4 |
 |---|---|---|---|---|---|---|---|---|
-| `nfet_01v8_tt.json` | 7.9 | 10.5 | 10.9 | 11.8 | 11.7 | 12.0 | 17.6 | none |
-| `nfet_01v8_ff_cold.json` | 8.5 | 11.2 | 12.1 | 13.2 | 14.1 | 15.6 | 22.4 | none |
-| `nfet_01v8_ff_hot.json` | 8.1 | 10.3 | 10.7 | 11.9 | 12.2 | 11.5 | 15.5 | 25.9 |
-| `nfet_01v8_fs_cold.json` | 9.7 | 13.0 | 14.0 | 13.9 | 14.1 | 17.7 | 19.6 | none |
-| `nfet_01v8_fs_hot.json` | 8.4 | 11.4 | 12.2 | 12.5 | 12.1 | 13.9 | 17.2 | 32.0 |
-| `nfet_01v8_sf_cold.json` | 8.9 | 11.3 | 12.2 | 12.7 | 13.4 | 15.1 | 21.4 | none |
-| `nfet_01v8_sf_hot.json` | 8.3 | 10.3 | 10.9 | 11.9 | 12.0 | 11.7 | 14.8 | 24.3 |
-| `nfet_01v8_ss_cold.json` | 8.8 | 12.1 | 13.2 | 12.7 | 12.0 | 14.8 | 17.2 | none |
-| `nfet_01v8_ss_hot.json` | 7.7 | 10.3 | 10.9 | 11.7 | 11.5 | 12.2 | 16.2 | 27.4 |
-| `nfet_01v8_tt_cold.json` | 8.4 | 11.0 | 11.6 | 12.2 | 12.3 | 13.6 | 18.3 | none |
-| `nfet_01v8_tt_hot.json` | 7.5 | 9.8 | 10.2 | 11.1 | 11.0 | 10.5 | 14.0 | 26.7 |
+| `nfet_01v8_tt.json` | 7.2 | 9.1 | 9.9 | 11.1 | 11.6 | 11.6 | 19.2 | none |
+| `nfet_01v8_ff_cold.json` | 7.8 | 10.0 | 10.7 | 12.3 | 14.1 | 13.2 | 23.3 | none |
+| `nfet_01v8_ff_hot.json` | 7.4 | 9.1 | 9.5 | 11.0 | 11.8 | 9.9 | 16.0 | 25.9 |
+| `nfet_01v8_fs_cold.json` | 7.9 | 10.3 | 11.5 | 11.7 | 12.1 | 14.4 | 17.4 | none |
+| `nfet_01v8_fs_hot.json` | 7.0 | 9.3 | 10.0 | 11.1 | 11.0 | 12.1 | 17.1 | 39.4 |
+| `nfet_01v8_sf_cold.json` | 7.4 | 9.6 | 10.3 | 11.3 | 12.4 | 11.6 | 21.2 | none |
+| `nfet_01v8_sf_hot.json` | 7.1 | 8.9 | 9.3 | 10.2 | 10.8 | 9.4 | 14.4 | 24.8 |
+| `nfet_01v8_ss_cold.json` | 7.6 | 9.8 | 11.0 | 11.1 | 11.2 | 13.6 | 16.8 | none |
+| `nfet_01v8_ss_hot.json` | 7.0 | 8.9 | 9.7 | 10.2 | 10.1 | 11.4 | 15.5 | 33.9 |
+| `nfet_01v8_tt_cold.json` | 7.3 | 9.6 | 10.4 | 11.0 | 11.9 | 13.1 | 19.9 | none |
+| `nfet_01v8_tt_hot.json` | 7.0 | 8.8 | 9.4 | 10.4 | 10.8 | 10.1 | 14.9 | 26.1 |
 
 The table below gives the mean held-out error in percent of the nfet's gm over all sub-spaces on each Vsb plane in V. The planes at 0.5 and 1.05 V are held out whole.
 
 | model file | 0 | 0.25 | 0.5 | 0.75 | 0.9 | 1.05 | 1.2 | 1.4 |
 |---|---|---|---|---|---|---|---|---|
-| `nfet_01v8_tt.json` | 2.0 | 2.1 | 1.9 | 1.8 | 1.8 | 1.5 | 1.3 | none |
-| `nfet_01v8_ff_cold.json` | 2.0 | 2.4 | 2.0 | 2.1 | 2.0 | 1.6 | 1.6 | none |
-| `nfet_01v8_ff_hot.json` | 2.0 | 2.2 | 2.0 | 2.0 | 1.9 | 1.6 | 1.3 | 1.3 |
-| `nfet_01v8_fs_cold.json` | 2.0 | 2.3 | 2.1 | 2.0 | 1.9 | 1.6 | 1.2 | none |
-| `nfet_01v8_fs_hot.json` | 1.9 | 2.2 | 2.0 | 2.0 | 1.9 | 1.6 | 1.3 | 1.4 |
-| `nfet_01v8_sf_cold.json` | 2.1 | 2.3 | 2.1 | 2.1 | 2.0 | 1.7 | 1.6 | none |
-| `nfet_01v8_sf_hot.json` | 2.1 | 2.2 | 2.1 | 2.0 | 1.9 | 1.6 | 1.4 | 1.3 |
-| `nfet_01v8_ss_cold.json` | 2.2 | 2.4 | 2.1 | 2.1 | 2.1 | 1.8 | 1.4 | none |
-| `nfet_01v8_ss_hot.json` | 2.2 | 2.3 | 2.1 | 2.1 | 1.9 | 1.8 | 1.4 | 1.8 |
-| `nfet_01v8_tt_cold.json` | 2.0 | 2.2 | 2.0 | 2.1 | 2.0 | 1.7 | 1.4 | none |
-| `nfet_01v8_tt_hot.json` | 2.0 | 2.2 | 2.0 | 2.0 | 2.0 | 1.6 | 1.4 | 1.6 |
+| `nfet_01v8_tt.json` | 1.8 | 1.9 | 1.7 | 1.7 | 1.6 | 1.6 | 1.2 | none |
+| `nfet_01v8_ff_cold.json` | 2.1 | 2.2 | 1.9 | 1.8 | 1.9 | 1.6 | 1.6 | none |
+| `nfet_01v8_ff_hot.json` | 1.9 | 2.1 | 1.9 | 1.7 | 1.7 | 1.4 | 1.3 | 1.3 |
+| `nfet_01v8_fs_cold.json` | 1.7 | 1.9 | 1.7 | 1.7 | 1.7 | 1.5 | 1.1 | none |
+| `nfet_01v8_fs_hot.json` | 1.8 | 1.9 | 1.7 | 1.8 | 1.6 | 1.4 | 1.3 | 1.7 |
+| `nfet_01v8_sf_cold.json` | 2.0 | 2.3 | 2.0 | 2.1 | 2.1 | 1.7 | 1.7 | none |
+| `nfet_01v8_sf_hot.json` | 2.0 | 2.0 | 1.9 | 1.8 | 1.7 | 1.4 | 1.3 | 1.5 |
+| `nfet_01v8_ss_cold.json` | 1.8 | 1.9 | 1.8 | 2.0 | 1.7 | 1.6 | 1.1 | none |
+| `nfet_01v8_ss_hot.json` | 1.9 | 2.0 | 2.0 | 1.9 | 1.7 | 1.6 | 1.2 | 2.3 |
+| `nfet_01v8_tt_cold.json` | 1.9 | 2.0 | 1.8 | 1.8 | 1.9 | 1.6 | 1.3 | none |
+| `nfet_01v8_tt_hot.json` | 1.8 | 1.9 | 1.8 | 1.7 | 1.7 | 1.4 | 1.2 | 1.6 |
 
 The table below gives the mean held-out error in percent of the nfet's gds over all sub-spaces on each Vsb plane in V. The planes at 0.5 and 1.05 V are held out whole.
 
 | model file | 0 | 0.25 | 0.5 | 0.75 | 0.9 | 1.05 | 1.2 | 1.4 |
 |---|---|---|---|---|---|---|---|---|
-| `nfet_01v8_tt.json` | 5.5 | 6.8 | 6.2 | 8.3 | 8.9 | 8.1 | 8.9 | none |
-| `nfet_01v8_ff_cold.json` | 5.9 | 7.3 | 6.7 | 9.1 | 9.5 | 8.4 | 9.7 | none |
-| `nfet_01v8_ff_hot.json` | 5.9 | 7.3 | 6.6 | 9.1 | 9.5 | 8.1 | 9.3 | 9.9 |
-| `nfet_01v8_fs_cold.json` | 5.5 | 6.6 | 6.3 | 8.3 | 8.6 | 8.0 | 9.4 | none |
-| `nfet_01v8_fs_hot.json` | 5.5 | 6.7 | 6.1 | 8.2 | 8.6 | 7.7 | 9.2 | 14.6 |
-| `nfet_01v8_sf_cold.json` | 5.3 | 6.7 | 6.3 | 8.2 | 8.6 | 8.0 | 8.8 | none |
-| `nfet_01v8_sf_hot.json` | 5.2 | 6.6 | 6.1 | 8.1 | 8.5 | 7.4 | 9.1 | 9.1 |
-| `nfet_01v8_ss_cold.json` | 6.1 | 6.8 | 6.4 | 8.3 | 8.7 | 8.1 | 9.5 | none |
-| `nfet_01v8_ss_hot.json` | 5.6 | 6.5 | 6.3 | 8.3 | 8.7 | 7.8 | 9.5 | 12.7 |
-| `nfet_01v8_tt_cold.json` | 5.7 | 7.0 | 6.4 | 8.5 | 8.9 | 8.3 | 9.5 | none |
-| `nfet_01v8_tt_hot.json` | 5.4 | 6.6 | 6.1 | 8.4 | 8.9 | 7.8 | 9.8 | 10.3 |
+| `nfet_01v8_tt.json` | 4.2 | 5.1 | 5.3 | 7.3 | 7.9 | 7.5 | 8.1 | none |
+| `nfet_01v8_ff_cold.json` | 5.3 | 6.3 | 5.8 | 8.3 | 9.1 | 8.0 | 8.0 | none |
+| `nfet_01v8_ff_hot.json` | 5.2 | 6.0 | 5.6 | 8.2 | 9.0 | 7.9 | 10.2 | 8.2 |
+| `nfet_01v8_fs_cold.json` | 4.4 | 5.2 | 5.5 | 7.2 | 7.9 | 8.1 | 8.7 | none |
+| `nfet_01v8_fs_hot.json` | 4.3 | 5.2 | 5.4 | 7.5 | 8.2 | 7.7 | 8.8 | 17.3 |
+| `nfet_01v8_sf_cold.json` | 4.8 | 5.5 | 5.6 | 7.5 | 8.1 | 7.4 | 8.0 | none |
+| `nfet_01v8_sf_hot.json` | 4.6 | 5.4 | 5.4 | 7.3 | 7.9 | 7.2 | 8.4 | 7.1 |
+| `nfet_01v8_ss_cold.json` | 4.8 | 5.5 | 6.2 | 7.2 | 7.9 | 8.3 | 8.8 | none |
+| `nfet_01v8_ss_hot.json` | 4.7 | 5.4 | 6.0 | 7.3 | 7.9 | 7.6 | 8.8 | 11.8 |
+| `nfet_01v8_tt_cold.json` | 4.3 | 5.2 | 5.7 | 7.6 | 8.2 | 7.7 | 8.3 | none |
+| `nfet_01v8_tt_hot.json` | 4.4 | 5.3 | 5.4 | 7.5 | 8.1 | 7.5 | 8.7 | 8.5 |
 
 The table below gives the mean held-out error in percent of the nfet's gmb over all sub-spaces on each Vsb plane in V. The planes at 0.5 and 1.05 V are held out whole.
 
 | model file | 0 | 0.25 | 0.5 | 0.75 | 0.9 | 1.05 | 1.2 | 1.4 |
 |---|---|---|---|---|---|---|---|---|
-| `nfet_01v8_tt.json` | 3.4 | 4.1 | 3.5 | 3.5 | 3.3 | 3.0 | 2.6 | none |
-| `nfet_01v8_ff_cold.json` | 3.6 | 4.3 | 3.7 | 3.7 | 3.5 | 3.1 | 3.0 | none |
-| `nfet_01v8_ff_hot.json` | 3.8 | 4.5 | 3.8 | 3.8 | 3.5 | 3.2 | 2.9 | 2.7 |
-| `nfet_01v8_fs_cold.json` | 3.5 | 4.3 | 3.7 | 3.9 | 3.4 | 3.1 | 2.7 | none |
-| `nfet_01v8_fs_hot.json` | 3.6 | 4.3 | 3.6 | 3.7 | 3.3 | 2.9 | 2.5 | 3.5 |
-| `nfet_01v8_sf_cold.json` | 3.5 | 4.2 | 3.6 | 3.8 | 3.6 | 3.2 | 2.9 | none |
-| `nfet_01v8_sf_hot.json` | 3.4 | 4.1 | 3.6 | 3.7 | 3.5 | 3.1 | 3.0 | 3.2 |
-| `nfet_01v8_ss_cold.json` | 3.3 | 4.2 | 3.6 | 3.9 | 3.5 | 3.4 | 2.7 | none |
-| `nfet_01v8_ss_hot.json` | 3.4 | 4.3 | 3.7 | 4.0 | 3.6 | 3.1 | 2.8 | 3.4 |
-| `nfet_01v8_tt_cold.json` | 3.5 | 4.1 | 3.4 | 3.6 | 3.4 | 3.0 | 2.8 | none |
-| `nfet_01v8_tt_hot.json` | 3.6 | 4.1 | 3.4 | 3.6 | 3.4 | 3.1 | 3.1 | 2.7 |
+| `nfet_01v8_tt.json` | 3.3 | 3.9 | 3.1 | 3.2 | 2.9 | 3.6 | 2.6 | none |
+| `nfet_01v8_ff_cold.json` | 3.8 | 4.3 | 3.5 | 3.6 | 3.6 | 3.0 | 2.8 | none |
+| `nfet_01v8_ff_hot.json` | 3.7 | 4.3 | 3.5 | 3.6 | 3.3 | 2.9 | 2.8 | 3.1 |
+| `nfet_01v8_fs_cold.json` | 3.4 | 4.0 | 3.3 | 3.6 | 3.3 | 2.7 | 2.3 | none |
+| `nfet_01v8_fs_hot.json` | 3.4 | 4.2 | 3.3 | 3.7 | 3.3 | 2.8 | 2.5 | 3.8 |
+| `nfet_01v8_sf_cold.json` | 3.4 | 4.0 | 3.2 | 3.6 | 3.6 | 3.1 | 2.9 | none |
+| `nfet_01v8_sf_hot.json` | 3.5 | 3.8 | 3.2 | 3.5 | 3.3 | 2.7 | 2.9 | 3.6 |
+| `nfet_01v8_ss_cold.json` | 3.0 | 3.8 | 3.3 | 3.7 | 3.5 | 3.0 | 2.5 | none |
+| `nfet_01v8_ss_hot.json` | 2.9 | 3.7 | 3.1 | 3.6 | 3.3 | 2.8 | 2.5 | 3.8 |
+| `nfet_01v8_tt_cold.json` | 3.3 | 4.1 | 3.2 | 3.4 | 3.3 | 2.8 | 2.6 | none |
+| `nfet_01v8_tt_hot.json` | 3.4 | 3.8 | 3.2 | 3.4 | 3.1 | 2.7 | 2.7 | 3.3 |
 
 The table below gives the mean held-out error in percent of the nfet's vdsat over all sub-spaces on each Vsb plane in V. The planes at 0.5 and 1.05 V are held out whole.
 
 | model file | 0 | 0.25 | 0.5 | 0.75 | 0.9 | 1.05 | 1.2 | 1.4 |
 |---|---|---|---|---|---|---|---|---|
-| `nfet_01v8_tt.json` | 2.6 | 3.5 | 3.3 | 2.7 | 2.5 | 2.6 | 1.3 | none |
-| `nfet_01v8_ff_cold.json` | 2.8 | 3.7 | 3.6 | 3.0 | 2.7 | 2.8 | 1.2 | none |
-| `nfet_01v8_ff_hot.json` | 2.5 | 3.2 | 3.0 | 2.6 | 2.4 | 2.4 | 1.5 | 0.9 |
-| `nfet_01v8_fs_cold.json` | 3.1 | 4.0 | 3.8 | 3.0 | 2.6 | 2.8 | 1.0 | none |
-| `nfet_01v8_fs_hot.json` | 2.5 | 3.3 | 3.1 | 2.7 | 2.4 | 2.7 | 1.4 | 1.1 |
-| `nfet_01v8_sf_cold.json` | 2.9 | 3.7 | 3.5 | 3.0 | 2.8 | 2.9 | 1.4 | none |
-| `nfet_01v8_sf_hot.json` | 2.5 | 3.2 | 3.1 | 2.6 | 2.4 | 2.4 | 1.7 | 1.0 |
-| `nfet_01v8_ss_cold.json` | 3.0 | 3.9 | 3.7 | 3.1 | 2.8 | 2.8 | 1.1 | none |
-| `nfet_01v8_ss_hot.json` | 2.5 | 3.4 | 3.2 | 2.7 | 2.4 | 2.6 | 1.5 | 1.2 |
-| `nfet_01v8_tt_cold.json` | 2.8 | 3.8 | 3.6 | 3.0 | 2.7 | 2.6 | 1.1 | none |
-| `nfet_01v8_tt_hot.json` | 2.5 | 3.2 | 3.0 | 2.6 | 2.3 | 2.3 | 1.5 | 1.1 |
+| `nfet_01v8_tt.json` | 2.4 | 3.2 | 3.1 | 2.3 | 2.1 | 2.3 | 1.2 | none |
+| `nfet_01v8_ff_cold.json` | 2.7 | 3.4 | 3.4 | 2.5 | 2.3 | 2.5 | 1.1 | none |
+| `nfet_01v8_ff_hot.json` | 2.3 | 3.0 | 2.8 | 2.2 | 1.9 | 2.0 | 1.4 | 0.9 |
+| `nfet_01v8_fs_cold.json` | 2.8 | 3.5 | 3.4 | 2.7 | 2.0 | 2.3 | 0.9 | none |
+| `nfet_01v8_fs_hot.json` | 2.3 | 2.9 | 2.8 | 2.3 | 1.8 | 2.4 | 1.3 | 0.8 |
+| `nfet_01v8_sf_cold.json` | 2.6 | 3.3 | 3.3 | 2.5 | 2.2 | 2.3 | 1.2 | none |
+| `nfet_01v8_sf_hot.json` | 2.2 | 2.9 | 2.8 | 2.2 | 2.0 | 2.0 | 1.4 | 1.0 |
+| `nfet_01v8_ss_cold.json` | 2.8 | 3.5 | 3.4 | 2.6 | 2.1 | 2.5 | 1.0 | none |
+| `nfet_01v8_ss_hot.json` | 2.4 | 3.0 | 2.9 | 2.4 | 2.0 | 2.4 | 1.3 | 1.1 |
+| `nfet_01v8_tt_cold.json` | 2.7 | 3.3 | 3.3 | 2.4 | 2.2 | 2.5 | 1.0 | none |
+| `nfet_01v8_tt_hot.json` | 2.2 | 2.8 | 2.7 | 2.2 | 1.9 | 2.2 | 1.3 | 1.0 |
 
 ## 5 Error at the sized design
 
 The models are scored at the geometry of the sized design in `build/ota/sizing.json`. Each design device was swept in ngspice at its own total width, finger count and L over the Vgs, Vds and Vsb grid of the characterisation. The points scored are those that the fits take (saturated, gate and drain within the highest supply, Vsb = 0 for quantities fitted without Vsb, cgd not raised to its floor), and each is scored by the sub-space that holds its L and inversion coefficient. Points in no sub-space with a model of the quantity are left out. The score was made by `gwaith-posy score --design build/ota/sizing.json --jobs 2` on commit fc2202e in 190 s.
 
-The table below gives the mean and the maximum relative error in percent of the nfet_01v8 models at tt over the saturated points of each design device.
-
-| device | finger width (um) | fingers | L (um) | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| M1, M2 | 2.740 | 15 | 0.60 | 1.6 / 8.8 | 1.2 / 7.5 | 8.9 / 33.7 | 2.0 / 8.2 | 9.3 / 33.3 | 3.7 / 9.8 | 3.0 / 14.5 | 1.7 / 19.9 | 3.5 / 15.6 | 1.7 / 6.4 | 1.8 / 10.5 |
-| M7, M8 | 0.820 | 7 | 1.16 | 2.1 / 6.4 | 2.0 / 7.2 | 3.1 / 12.6 | 2.9 / 6.9 | 8.0 / 31.5 | 3.2 / 10.1 | 2.4 / 10.3 | 1.1 / 26.2 | 5.1 / 17.1 | 2.0 / 7.0 | 1.2 / 6.5 |
-| M9 | 3.600 | 16 | 1.48 | 2.3 / 6.1 | 0.9 / 10.5 | 3.0 / 20.4 | 2.5 / 13.8 | 10.4 / 33.5 | 3.7 / 9.8 | 1.4 / 9.7 | 1.1 / 34.2 | 2.5 / 19.9 | 0.9 / 5.4 | 0.7 / 6.4 |
-| M10 | 2.270 | 1 | 1.48 | 2.8 / 6.5 | 0.9 / 11.5 | 3.1 / 21.8 | 3.7 / 14.2 | 10.0 / 37.6 | 3.9 / 10.9 | 2.0 / 10.1 | 1.0 / 46.7 | 1.6 / 22.4 | 1.4 / 8.7 | 0.9 / 6.4 |
-
-The table below gives the mean and the maximum relative error in percent of the pfet_01v8 models at tt over the saturated points of each design device.
-
-| device | finger width (um) | fingers | L (um) | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| M3, M4 | 0.420 | 3 | 0.80 | 1.5 / 5.7 | 1.3 / 8.5 | 13.8 / 29.4 | 4.9 / 21.2 | 1.7 / 6.4 | 1.1 / 9.8 | 1.9 / 10.6 | 17.0 / 21.2 | 8.3 / 13.1 | 0.9 / 3.5 |
-| M5, M6 | 2.540 | 2 | 0.80 | 1.5 / 7.3 | 1.3 / 6.9 | 9.9 / 33.3 | 5.0 / 21.5 | 2.0 / 8.6 | 1.0 / 5.4 | 2.1 / 12.7 | 3.7 / 15.8 | 4.4 / 9.2 | 0.7 / 2.3 |
+The typical corner was scored on other model files than those reported here, so its figures are left out. `gwaith-posy score --corner tt` scores it again.
 
 The table below gives, for each of the other corners, the largest mean error of any quantity and design device, with the maximum error of the same quantity and device.
 
 | corner | largest mean (%) | maximum (%) | quantity | device |
 |---|---|---|---|---|
-| tt_cold | 20.7 | 41.9 | gds | M3, M4 |
-| tt_hot | 17.7 | 21.4 | cdb | M3, M4 |
-| ss_cold | 17.4 | 21.6 | cdb | M3, M4 |
-| ss_hot | 17.5 | 21.1 | cdb | M3, M4 |
-| ff_cold | 21.6 | 35.7 | gds | M3, M4 |
-| ff_hot | 17.2 | 19.6 | cdb | M3, M4 |
-| sf_cold | 20.3 | 33.4 | gds | M3, M4 |
-| sf_hot | 17.3 | 20.8 | cdb | M3, M4 |
-| fs_cold | 20.0 | 33.8 | gds | M3, M4 |
-| fs_hot | 17.2 | 21.0 | cdb | M3, M4 |
+| tt_cold | scored on other model files | | | |
+| tt_hot | scored on other model files | | | |
+| ss_cold | scored on other model files | | | |
+| ss_hot | scored on other model files | | | |
+| ff_cold | scored on other model files | | | |
+| ff_hot | scored on other model files | | | |
+| sf_cold | scored on other model files | | | |
+| sf_hot | scored on other model files | | | |
+| fs_cold | scored on other model files | | | |
+| fs_hot | scored on other model files | | | |
 
 ## 6 nfet_01v8 at tt
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.6 / 10.6 | 0.9 / 6.7 | 8.4 / 59.2 | 6.2 / 33.6 | 29.7 / 350.2 | 1.5 / 12.9 | 4.1 / 17.9 | 0.5 / 14.9 | 6.3 / 55.1 | 4.6 / 18.9 | 1.9 / 11.0 |
-| l1.moderate1 | 2.2 / 12.1 | 2.1 / 13.1 | 9.9 / 75.4 | 6.7 / 31.8 | 22.3 / 223.7 | 5.5 / 27.8 | 2.5 / 12.2 | 0.8 / 12.2 | 6.0 / 71.9 | 4.2 / 26.4 | 0.8 / 5.1 |
-| l1.moderate2 | 4.9 / 40.1 | 1.2 / 8.9 | 8.1 / 47.0 | 11.2 / 36.7 | 12.9 / 93.0 | 6.4 / 26.3 | 1.4 / 8.8 | 0.9 / 20.7 | 5.6 / 20.2 | 4.0 / 23.7 | 0.6 / 3.5 |
-| l1.strong1 | 4.0 / 31.2 | 0.9 / 14.3 | 5.9 / 42.9 | 10.6 / 36.4 | 8.2 / 40.3 | 4.3 / 13.5 | 1.2 / 20.7 | 1.4 / 35.9 | 5.7 / 28.2 | 3.9 / 26.7 | 0.5 / 2.8 |
-| l2.weak | 1.4 / 6.2 | 0.4 / 3.2 | 6.8 / 33.3 | 1.7 / 8.2 | 11.9 / 54.9 | 1.4 / 8.4 | 4.4 / 14.0 | 0.7 / 19.4 | 6.0 / 33.7 | 4.1 / 58.4 | 2.6 / 10.8 |
-| l2.moderate1 | 2.0 / 10.2 | 1.3 / 6.0 | 6.7 / 33.6 | 2.1 / 11.6 | 8.8 / 34.9 | 3.3 / 10.2 | 1.4 / 6.5 | 0.9 / 14.6 | 5.8 / 25.9 | 3.2 / 13.0 | 0.8 / 6.7 |
-| l2.moderate2 | 1.9 / 10.2 | 1.2 / 7.2 | 6.0 / 25.1 | 2.4 / 13.9 | 8.7 / 39.4 | 3.7 / 12.3 | 0.9 / 5.2 | 1.2 / 16.3 | 5.4 / 18.9 | 3.0 / 16.5 | 0.6 / 4.4 |
-| l2.strong1 | 1.6 / 10.2 | 1.2 / 7.4 | 4.0 / 21.2 | 2.3 / 12.3 | 7.7 / 30.5 | 3.4 / 11.3 | 0.9 / 6.3 | 1.9 / 52.5 | 5.7 / 39.6 | 2.9 / 13.1 | 0.6 / 6.1 |
-| l3.weak | 1.7 / 6.6 | 0.4 / 3.5 | 3.9 / 23.4 | 1.8 / 8.8 | 10.2 / 52.3 | 1.7 / 6.9 | 3.3 / 17.7 | 0.6 / 28.7 | 5.9 / 39.0 | 3.2 / 14.7 | 1.7 / 8.5 |
-| l3.moderate1 | 2.3 / 12.0 | 1.1 / 5.5 | 3.2 / 26.2 | 2.5 / 12.3 | 9.0 / 32.7 | 2.4 / 8.0 | 1.3 / 7.0 | 0.8 / 25.7 | 5.7 / 35.1 | 2.4 / 53.8 | 0.7 / 4.9 |
-| l3.moderate2 | 1.6 / 11.7 | 1.2 / 5.7 | 3.0 / 21.6 | 2.7 / 11.4 | 8.7 / 42.7 | 3.4 / 16.3 | 1.0 / 4.6 | 1.0 / 29.7 | 5.5 / 31.9 | 2.1 / 9.2 | 0.7 / 3.7 |
-| l3.strong1 | 2.3 / 11.1 | 1.1 / 8.4 | 3.7 / 19.1 | 3.0 / 12.7 | 7.4 / 30.9 | 4.0 / 11.6 | 0.9 / 6.4 | 1.9 / 58.9 | 5.8 / 41.0 | 1.9 / 9.5 | 0.5 / 4.1 |
-| l3.strong2 | 3.4 / 7.1 | 1.6 / 10.9 | 6.8 / 23.1 | 8.2 / 15.1 | 1.9 / 3.9 | 1.8 / 3.3 | 1.4 / 3.0 | 0.9 / 22.1 | 5.2 / 16.8 | 1.6 / 6.3 | 0.3 / 0.9 |
-| l4.weak | 0.8 / 5.4 | 0.6 / 2.8 | 3.5 / 17.6 | 1.6 / 7.0 | 10.0 / 58.7 | 1.1 / 5.1 | 3.3 / 15.8 | 0.8 / 29.3 | 5.8 / 29.8 | 3.0 / 14.0 | 1.6 / 10.4 |
-| l4.moderate1 | 1.9 / 9.3 | 0.5 / 4.2 | 2.4 / 22.5 | 2.1 / 10.0 | 6.9 / 31.7 | 2.0 / 6.6 | 1.2 / 7.2 | 0.8 / 24.3 | 5.5 / 26.1 | 1.6 / 8.5 | 0.7 / 3.9 |
-| l4.moderate2 | 1.5 / 10.8 | 0.5 / 4.8 | 3.1 / 22.6 | 2.3 / 12.3 | 8.4 / 39.6 | 3.6 / 13.9 | 0.9 / 4.2 | 1.2 / 33.5 | 5.6 / 32.8 | 1.4 / 8.1 | 0.7 / 4.6 |
-| l4.strong1 | 1.3 / 7.4 | 0.4 / 5.1 | 2.9 / 20.7 | 2.2 / 10.8 | 6.7 / 27.6 | 3.1 / 12.2 | 0.6 / 3.8 | 2.3 / 81.1 | 5.6 / 28.3 | 1.3 / 6.1 | 0.8 / 2.6 |
-| l4.strong2 | 2.6 / 5.5 | 0.4 / 2.1 | 2.6 / 19.9 | 2.7 / 10.0 | 1.2 / 2.4 | 0.7 / 1.3 | 1.1 / 2.6 | 1.3 / 29.9 | 5.1 / 16.7 | 1.1 / 4.9 | 0.3 / 1.3 |
-| l5.weak | 0.7 / 4.1 | 0.2 / 1.7 | 15.8 / 99.5 | 1.8 / 7.9 | 9.6 / 53.1 | 0.4 / 2.9 | 2.9 / 13.4 | 1.0 / 29.6 | 5.7 / 38.5 | 2.5 / 13.2 | 1.6 / 11.0 |
-| l5.moderate1 | 2.2 / 9.9 | 0.4 / 2.9 | 16.1 / 319.4 | 2.2 / 10.8 | 6.8 / 31.5 | 1.7 / 6.2 | 1.2 / 6.5 | 1.1 / 22.5 | 5.5 / 33.9 | 1.2 / 6.9 | 0.6 / 5.6 |
-| l5.moderate2 | 1.6 / 8.6 | 0.5 / 3.9 | 14.4 / 289.4 | 2.2 / 10.2 | 8.5 / 42.3 | 3.0 / 16.4 | 1.1 / 5.9 | 1.6 / 36.8 | 5.6 / 33.3 | 1.1 / 6.3 | 0.6 / 3.8 |
-| l5.strong1 | 0.8 / 4.8 | 0.6 / 3.3 | 8.5 / 94.3 | 1.2 / 6.8 | 5.9 / 48.8 | 2.8 / 10.8 | 1.1 / 4.5 | 3.3 / 44.5 | 5.9 / 41.5 | 0.9 / 9.0 | 0.7 / 3.1 |
-| l5.strong2 | 0.8 / 3.6 | 0.1 / 0.7 | 3.2 / 16.1 | 1.0 / 4.8 | 0.9 / 14.8 | 0.4 / 0.9 | 0.8 / 2.6 | 0.8 / 7.2 | 4.7 / 16.9 | 0.8 / 3.3 | 0.1 / 0.4 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.8 / 49.6 | 5.5 / 18.9 | 24.1 / 350.2 |
-| l1.moderate1 | 8.2 / 31.3 | 5.0 / 26.4 | 17.9 / 223.7 |
-| l1.moderate2 | 8.2 / 19.8 | 4.8 / 23.7 | 11.4 / 93.0 |
-| l1.strong1 | 8.2 / 27.6 | 4.1 / 23.9 | 7.5 / 40.0 |
-| l2.weak | 8.8 / 28.7 | 4.7 / 37.7 | 10.5 / 54.9 |
-| l2.moderate1 | 8.3 / 22.4 | 3.8 / 10.6 | 7.4 / 34.9 |
-| l2.moderate2 | 7.8 / 18.9 | 3.5 / 16.5 | 8.0 / 39.4 |
-| l2.strong1 | 8.1 / 34.8 | 3.1 / 11.9 | 7.1 / 30.5 |
-| l3.weak | 8.5 / 31.1 | 3.5 / 14.7 | 9.5 / 52.3 |
-| l3.moderate1 | 8.3 / 27.7 | 2.8 / 26.6 | 7.6 / 32.7 |
-| l3.moderate2 | 8.1 / 28.9 | 2.4 / 8.7 | 8.0 / 42.7 |
-| l3.strong1 | 8.1 / 35.6 | 2.3 / 9.5 | 6.9 / 30.9 |
-| l3.strong2 | 7.9 / 16.8 | 1.7 / 6.3 | 1.4 / 3.9 |
-| l4.weak | 8.1 / 24.2 | 2.8 / 12.8 | 9.3 / 58.7 |
-| l4.moderate1 | 8.0 / 21.6 | 1.7 / 7.9 | 6.3 / 31.7 |
-| l4.moderate2 | 7.7 / 24.5 | 1.5 / 8.1 | 7.9 / 39.6 |
-| l4.strong1 | 7.7 / 26.8 | 1.2 / 5.6 | 6.3 / 27.6 |
-| l4.strong2 | 7.2 / 16.7 | 1.0 / 4.9 | 1.0 / 2.4 |
-| l5.weak | 8.3 / 34.8 | 2.3 / 13.2 | 9.1 / 53.1 |
-| l5.moderate1 | 7.9 / 31.8 | 1.2 / 6.7 | 6.3 / 31.5 |
-| l5.moderate2 | 7.8 / 28.4 | 1.0 / 6.3 | 7.9 / 42.1 |
-| l5.strong1 | 7.8 / 38.3 | 0.9 / 7.0 | 5.7 / 48.8 |
-| l5.strong2 | 6.5 / 16.9 | 0.7 / 3.3 | 0.8 / 14.8 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.9 / 14.7 | 0.9 / 8.3 | 8.1 / 47.7 | 6.5 / 35.4 | 32.2 / 370.1 | 1.5 / 11.8 | 4.0 / 18.0 | 0.7 / 16.5 | 3.0 / 18.0 | 0.9 / 6.2 | 2.5 / 12.0 | 0.6 / 4.4 | 1.9 / 13.2 |
+| l1.moderate1 | 2.4 / 18.5 | 2.4 / 15.4 | 10.7 / 76.0 | 6.9 / 27.3 | 23.9 / 218.2 | 5.5 / 27.3 | 2.6 / 12.1 | 0.8 / 14.2 | 2.4 / 12.1 | 0.8 / 4.2 | 2.2 / 9.5 | 0.6 / 3.3 | 0.9 / 4.4 |
+| l1.moderate2 | 5.0 / 32.9 | 1.3 / 8.3 | 7.8 / 35.8 | 12.5 / 159.9 | 13.3 / 104.0 | 6.1 / 24.4 | 1.7 / 8.2 | 0.9 / 12.3 | 1.9 / 13.1 | 1.1 / 4.7 | 1.6 / 8.5 | 1.4 / 4.7 | 0.7 / 4.5 |
+| l1.strong1 | 4.5 / 26.0 | 1.0 / 15.3 | 6.5 / 40.8 | 10.7 / 32.1 | 8.1 / 37.8 | 4.4 / 14.7 | 1.4 / 20.9 | 1.4 / 33.4 | 1.7 / 21.5 | 2.5 / 7.7 | 1.3 / 13.0 | 1.9 / 5.7 | 0.5 / 3.0 |
+| l2.weak | 1.3 / 7.0 | 0.4 / 3.8 | 4.3 / 16.2 | 1.5 / 8.6 | 9.7 / 52.4 | 1.0 / 7.6 | 2.5 / 17.8 | 0.7 / 18.3 | 2.5 / 17.6 | 1.1 / 5.3 | 2.2 / 17.9 | 0.8 / 4.3 | 1.5 / 8.7 |
+| l2.moderate1 | 1.8 / 10.7 | 0.9 / 4.3 | 3.8 / 19.8 | 1.9 / 12.6 | 6.5 / 45.4 | 1.8 / 7.8 | 0.9 / 6.5 | 1.0 / 19.8 | 2.0 / 10.8 | 0.5 / 3.6 | 1.8 / 12.8 | 0.4 / 2.7 | 0.6 / 4.4 |
+| l2.moderate2 | 1.6 / 9.9 | 0.7 / 4.3 | 3.7 / 15.9 | 2.1 / 9.8 | 8.2 / 42.4 | 3.0 / 15.2 | 0.9 / 5.6 | 1.0 / 22.1 | 1.5 / 12.5 | 0.7 / 7.0 | 1.3 / 9.7 | 0.6 / 3.0 | 0.7 / 4.3 |
+| l2.strong1 | 1.3 / 11.6 | 0.8 / 5.8 | 3.4 / 17.9 | 1.8 / 10.3 | 6.9 / 37.1 | 3.2 / 17.3 | 1.0 / 11.3 | 1.5 / 34.1 | 1.4 / 18.5 | 0.6 / 3.4 | 1.1 / 12.1 | 0.5 / 2.2 | 0.6 / 2.7 |
+| l3.weak | 1.4 / 8.0 | 0.3 / 3.6 | 3.3 / 15.1 | 1.4 / 8.1 | 9.1 / 53.6 | 1.4 / 7.6 | 2.7 / 17.8 | 0.5 / 24.0 | 2.6 / 32.1 | 1.4 / 8.1 | 2.0 / 14.5 | 1.1 / 8.0 | 1.5 / 8.6 |
+| l3.moderate1 | 1.8 / 8.9 | 1.0 / 4.7 | 2.9 / 22.6 | 1.9 / 9.7 | 6.8 / 37.5 | 1.7 / 7.0 | 1.1 / 8.3 | 0.6 / 25.2 | 1.8 / 15.1 | 0.7 / 4.5 | 1.6 / 31.9 | 0.6 / 3.8 | 0.7 / 4.0 |
+| l3.moderate2 | 1.6 / 10.6 | 0.7 / 4.5 | 2.7 / 18.9 | 2.1 / 11.3 | 8.3 / 41.5 | 3.2 / 14.0 | 0.9 / 4.8 | 0.8 / 37.2 | 1.6 / 25.6 | 0.7 / 4.7 | 1.4 / 15.5 | 0.6 / 3.4 | 0.6 / 4.2 |
+| l3.strong1 | 1.3 / 12.1 | 0.7 / 4.7 | 3.1 / 16.8 | 2.1 / 12.9 | 7.3 / 29.3 | 3.1 / 14.9 | 0.7 / 6.1 | 1.8 / 1794.3 | 1.6 / 24.1 | 0.7 / 3.3 | 1.3 / 18.6 | 0.6 / 3.1 | 0.4 / 3.1 |
+| l3.strong2 | 1.2 / 4.9 | 0.4 / 3.3 | 2.4 / 12.7 | 2.1 / 9.6 | 0.9 / 2.2 | 1.2 / 3.0 | 1.1 / 3.1 | 0.5 / 7.5 | 0.3 / 2.8 | 0.2 / 1.0 | 0.2 / 2.6 | 0.3 / 1.2 | 0.3 / 1.3 |
+| l4.weak | 0.8 / 4.4 | 0.3 / 2.3 | 2.6 / 22.9 | 1.4 / 7.8 | 8.6 / 50.6 | 1.1 / 5.2 | 2.6 / 14.5 | 0.7 / 30.1 | 2.2 / 23.5 | 1.7 / 9.0 | 1.8 / 13.2 | 1.4 / 8.6 | 1.5 / 7.8 |
+| l4.moderate1 | 1.9 / 9.4 | 0.4 / 4.3 | 1.8 / 13.2 | 2.1 / 11.0 | 6.1 / 38.1 | 1.5 / 6.8 | 0.9 / 7.5 | 0.7 / 20.3 | 1.6 / 19.1 | 0.7 / 4.4 | 1.5 / 17.2 | 0.6 / 5.6 | 0.6 / 3.8 |
+| l4.moderate2 | 1.4 / 11.0 | 0.4 / 3.2 | 2.0 / 20.8 | 2.2 / 11.3 | 8.3 / 45.5 | 3.4 / 14.6 | 0.9 / 4.2 | 1.2 / 54.0 | 1.6 / 28.7 | 0.7 / 4.3 | 1.4 / 17.9 | 0.7 / 3.6 | 0.7 / 4.6 |
+| l4.strong1 | 1.0 / 6.9 | 0.3 / 3.3 | 2.0 / 19.2 | 2.0 / 11.9 | 6.5 / 26.1 | 3.0 / 11.0 | 0.6 / 3.7 | 2.0 / 57.9 | 1.9 / 24.9 | 0.5 / 3.2 | 1.4 / 21.2 | 0.5 / 3.3 | 0.5 / 3.3 |
+| l4.strong2 | 0.8 / 5.1 | 0.3 / 2.3 | 1.7 / 15.8 | 1.8 / 13.0 | 0.6 / 3.5 | 0.7 / 1.3 | 0.7 / 3.3 | 1.0 / 21.7 | 0.4 / 7.9 | 0.4 / 0.9 | 0.3 / 6.5 | 0.4 / 1.0 | 0.3 / 1.3 |
+| l5.weak | 0.7 / 4.1 | 0.2 / 1.2 | 13.8 / 90.8 | 1.4 / 8.9 | 8.8 / 54.5 | 0.4 / 2.7 | 2.6 / 14.5 | 1.0 / 30.0 | 2.1 / 22.6 | 2.1 / 10.4 | 1.8 / 18.9 | 1.9 / 10.1 | 1.6 / 10.8 |
+| l5.moderate1 | 1.9 / 9.6 | 0.3 / 2.2 | 14.0 / 86.7 | 2.1 / 10.9 | 6.2 / 36.2 | 1.5 / 5.3 | 1.1 / 6.1 | 0.9 / 19.1 | 1.7 / 17.9 | 0.8 / 5.5 | 1.4 / 17.8 | 0.8 / 5.5 | 0.6 / 5.4 |
+| l5.moderate2 | 1.3 / 8.5 | 0.3 / 1.9 | 12.0 / 144.8 | 1.7 / 9.9 | 8.2 / 47.6 | 3.2 / 15.3 | 1.1 / 5.9 | 1.5 / 30.9 | 1.7 / 31.9 | 0.8 / 5.9 | 1.5 / 26.3 | 0.8 / 5.1 | 1.0 / 4.7 |
+| l5.strong1 | 0.6 / 5.5 | 0.4 / 2.0 | 7.5 / 67.9 | 1.0 / 6.7 | 6.1 / 33.7 | 2.9 / 11.2 | 1.1 / 4.7 | 2.8 / 46.3 | 2.4 / 43.5 | 0.6 / 3.6 | 1.9 / 101.3 | 0.8 / 3.6 | 0.6 / 2.6 |
+| l5.strong2 | 0.7 / 3.3 | 0.1 / 0.9 | 1.9 / 14.2 | 0.5 / 3.2 | 0.5 / 1.5 | 0.4 / 0.7 | 0.8 / 2.3 | 0.5 / 3.8 | 0.4 / 3.4 | 0.5 / 1.4 | 0.3 / 2.7 | 0.5 / 1.3 | 0.1 / 0.5 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 25.1 / 298.3 | 1.5 / 10.6 | 7.5 / 57.2 | 5.7 / 27.3 | 1.3 / 12.9 |
-| l1.moderate1 | 20.0 / 223.7 | 2.1 / 10.4 | 8.2 / 75.4 | 6.5 / 31.8 | 5.2 / 27.8 |
-| l1.moderate2 | 13.1 / 71.5 | 4.2 / 25.7 | 6.0 / 44.8 | 9.8 / 36.7 | 6.5 / 26.3 |
-| l1.strong1 | 8.8 / 38.4 | 3.7 / 24.4 | 4.6 / 42.9 | 9.6 / 36.4 | 4.6 / 13.1 |
-| l2.weak | 12.1 / 44.3 | 1.4 / 6.2 | 5.7 / 33.3 | 1.7 / 7.1 | 1.3 / 7.2 |
-| l2.moderate1 | 9.1 / 29.6 | 2.0 / 10.1 | 5.6 / 30.0 | 2.0 / 11.6 | 3.0 / 10.2 |
-| l2.moderate2 | 9.9 / 39.4 | 2.0 / 9.4 | 5.0 / 24.1 | 2.6 / 9.9 | 4.2 / 12.0 |
-| l2.strong1 | 8.8 / 28.6 | 1.4 / 9.4 | 3.9 / 19.3 | 2.1 / 12.3 | 4.0 / 10.9 |
-| l3.weak | 10.4 / 39.9 | 1.5 / 6.2 | 3.6 / 23.3 | 1.8 / 7.5 | 1.6 / 6.2 |
-| l3.moderate1 | 8.2 / 27.5 | 2.2 / 9.4 | 2.9 / 22.0 | 2.4 / 12.3 | 2.2 / 7.2 |
-| l3.moderate2 | 10.0 / 42.7 | 1.8 / 7.4 | 2.7 / 16.7 | 2.7 / 10.4 | 3.7 / 14.2 |
-| l3.strong1 | 8.7 / 29.8 | 1.6 / 9.2 | 3.2 / 16.0 | 2.5 / 12.7 | 4.5 / 11.6 |
+| l1.weak | 25.5 / 325.9 | 1.7 / 14.0 | 7.1 / 47.7 | 5.9 / 34.0 | 1.3 / 11.8 |
+| l1.moderate1 | 20.9 / 218.2 | 2.2 / 10.5 | 8.7 / 76.0 | 6.6 / 26.5 | 5.1 / 27.3 |
+| l1.moderate2 | 12.9 / 86.3 | 4.8 / 29.7 | 5.6 / 33.6 | 12.9 / 159.9 | 5.9 / 24.4 |
+| l1.strong1 | 8.2 / 28.5 | 4.0 / 23.2 | 4.6 / 40.8 | 8.9 / 32.1 | 4.3 / 14.7 |
+| l2.weak | 10.2 / 50.1 | 1.2 / 6.5 | 4.1 / 15.9 | 1.5 / 7.5 | 0.9 / 4.8 |
+| l2.moderate1 | 7.3 / 37.5 | 1.8 / 10.7 | 3.8 / 18.4 | 2.0 / 12.6 | 1.9 / 6.1 |
+| l2.moderate2 | 9.8 / 42.4 | 1.9 / 9.9 | 3.6 / 15.9 | 2.3 / 9.8 | 3.5 / 15.2 |
+| l2.strong1 | 7.7 / 29.7 | 1.3 / 11.4 | 3.6 / 15.6 | 1.6 / 9.1 | 3.6 / 14.4 |
+| l3.weak | 9.6 / 47.6 | 1.5 / 7.0 | 3.3 / 15.1 | 1.5 / 8.1 | 1.4 / 4.4 |
+| l3.moderate1 | 7.0 / 30.1 | 1.8 / 8.9 | 3.0 / 22.6 | 1.9 / 8.7 | 1.7 / 5.9 |
+| l3.moderate2 | 9.5 / 41.5 | 1.7 / 8.0 | 2.7 / 18.9 | 2.2 / 9.5 | 3.8 / 14.0 |
+| l3.strong1 | 8.8 / 29.3 | 1.2 / 12.1 | 3.2 / 16.8 | 2.1 / 12.9 | 3.6 / 14.9 |
 | l3.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l4.weak | 10.2 / 46.9 | 0.8 / 4.0 | 3.1 / 17.3 | 1.7 / 6.2 | 1.1 / 4.4 |
-| l4.moderate1 | 7.0 / 25.2 | 2.0 / 9.3 | 2.2 / 21.6 | 2.2 / 10.0 | 2.1 / 6.6 |
-| l4.moderate2 | 9.9 / 39.6 | 1.7 / 7.5 | 2.7 / 22.6 | 2.5 / 9.9 | 4.3 / 13.9 |
-| l4.strong1 | 8.4 / 26.7 | 1.2 / 6.3 | 2.5 / 17.4 | 2.1 / 8.5 | 3.8 / 10.5 |
+| l4.weak | 9.1 / 38.7 | 0.8 / 4.1 | 2.5 / 22.8 | 1.5 / 6.5 | 1.1 / 4.3 |
+| l4.moderate1 | 6.6 / 26.5 | 1.9 / 9.4 | 1.7 / 12.0 | 2.1 / 11.0 | 1.8 / 5.3 |
+| l4.moderate2 | 9.6 / 45.5 | 1.5 / 7.9 | 2.0 / 18.3 | 2.4 / 11.0 | 4.0 / 14.6 |
+| l4.strong1 | 8.1 / 26.1 | 1.1 / 6.9 | 1.9 / 15.9 | 2.0 / 11.2 | 3.8 / 10.7 |
 | l4.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l5.weak | 10.2 / 42.1 | 0.7 / 3.9 | 16.5 / 96.3 | 1.8 / 7.1 | 0.4 / 2.5 |
-| l5.moderate1 | 7.2 / 28.9 | 2.2 / 9.9 | 17.4 / 319.4 | 2.3 / 10.8 | 1.9 / 6.0 |
-| l5.moderate2 | 10.0 / 42.3 | 1.6 / 7.2 | 16.3 / 289.4 | 2.5 / 10.2 | 3.8 / 16.4 |
-| l5.strong1 | 7.3 / 43.9 | 0.6 / 4.8 | 11.7 / 52.8 | 1.4 / 6.3 | 3.5 / 10.0 |
+| l5.weak | 9.4 / 48.9 | 0.7 / 4.0 | 15.4 / 90.8 | 1.5 / 7.8 | 0.4 / 2.6 |
+| l5.moderate1 | 6.7 / 36.2 | 1.9 / 9.6 | 16.1 / 86.7 | 2.2 / 10.9 | 1.8 / 5.1 |
+| l5.moderate2 | 9.6 / 47.6 | 1.5 / 5.3 | 14.0 / 144.8 | 1.9 / 9.9 | 3.9 / 15.3 |
+| l5.strong1 | 7.6 / 23.2 | 0.6 / 5.3 | 10.3 / 51.3 | 1.3 / 6.7 | 3.8 / 10.4 |
 | l5.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 7.2 | 8.1 | 6.4 | 8.4 | 11.4 | 7.0 |
-| l2 | 5.8 | 7.2 | 4.4 | 3.5 | 6.7 | 7.5 |
-| l3 | 5.9 | 2.8 | 3.6 | 2.5 | 3.1 | 3.0 |
-| l4 | 4.2 | 5.1 | 2.2 | 1.9 | 2.2 | 2.5 |
-| l5 | 6.1 | 11.3 | 21.7 | 17.3 | 13.8 | 10.3 |
+| l1 | 7.7 | 8.0 | 6.5 | 8.3 | 10.6 | 6.0 |
+| l2 | 2.8 | 5.2 | 5.0 | 2.5 | 3.8 | 3.2 |
+| l3 | 4.9 | 2.4 | 2.9 | 2.0 | 3.1 | 2.8 |
+| l4 | 2.9 | 2.4 | 1.9 | 1.7 | 1.9 | 2.0 |
+| l5 | 5.7 | 7.9 | 17.6 | 14.3 | 11.8 | 9.0 |
 
-10 of 253 models have a mean held-out error above 10 %: id in l1.weak (30 %), id in l1.moderate1 (22 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (11 %), id in l2.weak (12 %), id in l3.weak (10 %), gds in l5.weak (16 %), gds in l5.moderate1 (16 %), gds in l5.moderate2 (14 %).
+9 of 299 models have a mean held-out error above 10 %: id in l1.weak (32 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (24 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (11 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -347,219 +305,166 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 728 | 728 points in 6 variables do not span the input space |
-| l2.strong2 | inv_gm | 728 | 728 points in 6 variables do not span the input space |
-| l2.strong2 | gds | 728 | 728 points in 6 variables do not span the input space |
-| l2.strong2 | gmb | 728 | 728 points in 6 variables do not span the input space |
-| l2.strong2 | id | 728 | 728 points in 5 variables do not span the input space |
-| l2.strong2 | vdsat | 728 | 728 points in 5 variables do not span the input space |
-| l2.strong2 | cgs | 728 | 728 points in 5 variables do not span the input space |
-| l2.strong2 | cgd | 728 | 728 points in 5 variables do not span the input space |
-| l2.strong2 | cdb | 728 | 728 points in 6 variables do not span the input space |
-| l2.strong2 | csb | 728 | 728 points in 6 variables do not span the input space |
-| l2.strong2 | cgg | 728 | 728 points in 5 variables do not span the input space |
+| l2.strong2 | gm | 126 | 126 points in 6 variables do not span the input space |
+| l2.strong2 | inv_gm | 126 | 126 points in 6 variables do not span the input space |
+| l2.strong2 | gds | 126 | 126 points in 6 variables do not span the input space |
+| l2.strong2 | gmb | 126 | 126 points in 6 variables do not span the input space |
+| l2.strong2 | id | 126 | 126 points in 5 variables do not span the input space |
+| l2.strong2 | vdsat | 126 | 126 points in 5 variables do not span the input space |
+| l2.strong2 | cgs | 126 | 126 points in 5 variables do not span the input space |
+| l2.strong2 | cgd | 126 | 126 points in 5 variables do not span the input space |
+| l2.strong2 | cdb | 126 | 126 points in 5 variables do not span the input space |
+| l2.strong2 | csb | 126 | 126 points in 5 variables do not span the input space |
+| l2.strong2 | cdb_outer | 120 | 120 points in 5 variables do not span the input space |
+| l2.strong2 | csb_outer | 120 | 120 points in 5 variables do not span the input space |
+| l2.strong2 | cgg | 126 | 126 points in 5 variables do not span the input space |
 
-The Pelgrom coefficients at this corner are A_VT = 6.78 mV um and A_beta = 0.042 % um, from 4000 pairs of 4 sizes.
+The Pelgrom coefficients at this corner are A_VT = 8.25 mV um and A_beta = 0.037 % um, from 2016 pairs of 18 sizes.
 
 ## 7 nfet_01v8 at ff_cold
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.2 / 24.1 | 1.3 / 8.9 | 9.3 / 158.7 | 7.7 / 71.1 | 39.8 / 851.1 | 1.7 / 14.9 | 4.4 / 26.9 | 0.9 / 15.2 | 6.2 / 28.1 | 4.5 / 19.6 | 2.1 / 14.2 |
-| l1.moderate1 | 2.2 / 12.0 | 3.2 / 37.2 | 11.2 / 107.5 | 8.0 / 63.6 | 29.9 / 383.4 | 5.9 / 91.3 | 2.9 / 16.7 | 1.1 / 18.1 | 5.9 / 25.5 | 4.1 / 28.0 | 1.0 / 19.3 |
-| l1.moderate2 | 5.1 / 31.5 | 2.4 / 27.9 | 10.1 / 54.4 | 12.9 / 46.2 | 15.6 / 170.8 | 6.9 / 35.1 | 1.6 / 11.1 | 1.3 / 39.0 | 5.6 / 24.2 | 4.0 / 14.6 | 0.6 / 4.3 |
-| l1.strong1 | 5.1 / 67.2 | 1.3 / 25.5 | 8.6 / 48.9 | 12.8 / 53.7 | 9.4 / 55.8 | 5.5 / 22.3 | 2.2 / 20.4 | 1.9 / 37.8 | 6.0 / 33.1 | 4.0 / 31.6 | 0.5 / 3.0 |
-| l1.strong2 | 0.3 / 4.5 | 0.1 / 0.8 | 0.6 / 5.0 | 0.8 / 6.7 | 0.3 / 1.9 | 0.6 / 2.1 | 0.3 / 1.8 | 0.1 / 2.7 | 6.4 / 18.9 | 2.9 / 9.2 | 0.2 / 0.4 |
-| l2.weak | 1.8 / 6.7 | 0.7 / 7.0 | 7.8 / 35.7 | 1.8 / 6.6 | 12.8 / 73.2 | 1.5 / 9.9 | 4.0 / 17.7 | 0.9 / 21.3 | 5.9 / 27.6 | 3.9 / 20.4 | 2.8 / 11.0 |
-| l2.moderate1 | 2.1 / 9.4 | 1.3 / 6.8 | 7.4 / 40.6 | 2.0 / 9.7 | 8.4 / 39.5 | 3.0 / 13.0 | 1.3 / 5.9 | 1.0 / 22.9 | 5.7 / 31.3 | 3.1 / 14.4 | 0.8 / 4.9 |
-| l2.moderate2 | 2.2 / 10.8 | 0.8 / 5.5 | 7.5 / 34.2 | 3.0 / 15.8 | 8.9 / 46.8 | 3.4 / 14.2 | 0.8 / 6.7 | 1.3 / 22.4 | 5.3 / 24.8 | 2.7 / 10.2 | 0.9 / 4.2 |
-| l2.strong1 | 1.7 / 14.4 | 1.5 / 7.3 | 4.4 / 22.4 | 2.4 / 14.8 | 9.0 / 39.5 | 4.8 / 14.3 | 2.0 / 10.0 | 2.2 / 52.6 | 5.6 / 39.5 | 2.7 / 12.7 | 0.8 / 4.3 |
-| l2.strong2 | 1.6 / 17.1 | 2.0 / 6.0 | 5.0 / 34.1 | 3.4 / 22.4 | 1.8 / 6.9 | 1.1 / 7.0 | 1.2 / 17.0 | 2.2 / 33.0 | 5.5 / 20.5 | 2.6 / 22.9 | 0.6 / 17.3 |
-| l3.weak | 2.0 / 7.8 | 0.6 / 5.8 | 3.8 / 19.0 | 2.2 / 6.9 | 11.9 / 66.8 | 1.6 / 7.3 | 3.4 / 17.2 | 0.6 / 26.2 | 6.0 / 30.0 | 3.1 / 13.5 | 1.7 / 10.7 |
-| l3.moderate1 | 2.1 / 9.6 | 1.1 / 6.6 | 3.7 / 17.7 | 2.3 / 10.3 | 9.0 / 36.5 | 2.5 / 10.7 | 1.2 / 7.6 | 0.7 / 28.0 | 5.6 / 37.8 | 2.2 / 10.3 | 0.8 / 5.4 |
-| l3.moderate2 | 1.8 / 12.2 | 0.9 / 6.1 | 2.8 / 21.6 | 1.8 / 13.6 | 8.9 / 45.1 | 3.8 / 16.7 | 0.8 / 6.9 | 0.9 / 36.7 | 5.6 / 42.2 | 1.9 / 12.8 | 0.6 / 4.0 |
-| l3.strong1 | 2.3 / 13.3 | 1.4 / 10.5 | 3.3 / 16.6 | 3.1 / 13.4 | 8.7 / 34.8 | 5.2 / 15.1 | 0.8 / 7.6 | 2.0 / 47.5 | 5.8 / 38.2 | 1.8 / 7.4 | 0.5 / 2.6 |
-| l3.strong2 | 2.2 / 9.9 | 1.1 / 8.5 | 3.4 / 14.9 | 6.8 / 19.5 | 1.8 / 6.0 | 2.2 / 5.6 | 0.8 / 6.9 | 2.2 / 23.1 | 5.3 / 19.6 | 1.7 / 17.9 | 0.3 / 1.9 |
-| l4.weak | 1.0 / 6.2 | 0.4 / 3.9 | 2.9 / 16.9 | 1.4 / 7.2 | 10.5 / 64.0 | 1.0 / 6.5 | 4.2 / 18.1 | 0.7 / 26.7 | 5.7 / 35.4 | 2.5 / 12.8 | 1.9 / 11.2 |
-| l4.moderate1 | 2.0 / 9.0 | 0.8 / 4.1 | 3.0 / 29.1 | 1.9 / 12.9 | 8.0 / 41.7 | 2.3 / 10.2 | 1.2 / 9.7 | 0.7 / 25.9 | 5.5 / 43.8 | 1.4 / 8.4 | 0.6 / 5.1 |
-| l4.moderate2 | 1.6 / 10.5 | 0.9 / 6.0 | 2.6 / 14.3 | 1.8 / 11.8 | 8.4 / 41.0 | 3.2 / 13.8 | 1.0 / 6.8 | 1.1 / 61.4 | 5.5 / 38.3 | 1.2 / 7.3 | 0.6 / 5.1 |
-| l4.strong1 | 1.2 / 8.1 | 0.9 / 7.4 | 2.0 / 17.3 | 1.3 / 7.6 | 7.5 / 32.5 | 3.5 / 23.7 | 0.8 / 3.5 | 2.3 / 51.1 | 5.8 / 29.7 | 1.1 / 6.4 | 0.5 / 2.4 |
-| l4.strong2 | 2.1 / 7.9 | 0.5 / 4.7 | 1.9 / 12.4 | 1.6 / 5.9 | 0.9 / 3.1 | 0.9 / 2.3 | 0.7 / 3.1 | 1.6 / 17.0 | 5.0 / 18.6 | 1.0 / 3.5 | 0.3 / 1.2 |
-| l5.weak | 0.8 / 4.8 | 0.3 / 1.7 | 17.4 / 220.5 | 1.8 / 7.3 | 10.0 / 60.1 | 0.5 / 6.2 | 3.0 / 15.4 | 0.9 / 28.2 | 5.7 / 27.8 | 2.4 / 11.6 | 1.7 / 9.8 |
-| l5.moderate1 | 2.0 / 8.2 | 0.4 / 3.0 | 16.9 / 146.6 | 2.0 / 10.7 | 6.9 / 38.3 | 1.9 / 9.8 | 1.2 / 8.5 | 1.3 / 39.7 | 5.3 / 37.8 | 1.1 / 6.6 | 0.6 / 5.1 |
-| l5.moderate2 | 1.5 / 9.8 | 0.5 / 4.0 | 14.2 / 219.9 | 2.0 / 10.4 | 8.4 / 48.4 | 3.4 / 15.4 | 1.0 / 7.9 | 1.6 / 51.3 | 5.6 / 49.4 | 1.0 / 7.4 | 0.5 / 3.9 |
-| l5.strong1 | 0.7 / 5.5 | 0.8 / 5.3 | 10.2 / 107.9 | 1.2 / 6.1 | 6.9 / 27.7 | 3.3 / 10.5 | 1.4 / 4.7 | 3.3 / 100.5 | 6.0 / 69.7 | 0.8 / 5.4 | 0.4 / 2.3 |
-| l5.strong2 | 0.8 / 3.9 | 0.2 / 1.2 | 5.1 / 26.4 | 1.2 / 4.0 | 1.1 / 3.5 | 0.5 / 1.7 | 0.9 / 4.9 | 0.8 / 7.6 | 4.6 / 17.2 | 0.8 / 3.6 | 0.1 / 0.7 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.8 / 27.0 | 5.4 / 19.3 | 30.8 / 838.6 |
-| l1.moderate1 | 8.4 / 22.9 | 5.0 / 28.0 | 23.0 / 378.4 |
-| l1.moderate2 | 8.2 / 24.2 | 4.7 / 14.6 | 13.2 / 164.0 |
-| l1.strong1 | 8.2 / 33.1 | 4.1 / 26.0 | 8.6 / 51.4 |
-| l1.strong2 | 9.1 / 18.9 | 3.2 / 9.0 | 0.2 / 1.6 |
-| l2.weak | 8.6 / 27.0 | 4.4 / 20.4 | 10.7 / 73.2 |
-| l2.moderate1 | 8.1 / 20.6 | 3.2 / 13.7 | 6.7 / 34.8 |
-| l2.moderate2 | 7.8 / 21.7 | 3.1 / 10.2 | 7.9 / 46.3 |
-| l2.strong1 | 8.0 / 34.0 | 2.9 / 12.7 | 8.3 / 39.5 |
-| l2.strong2 | 8.5 / 18.7 | 3.1 / 22.9 | 1.2 / 5.5 |
-| l3.weak | 8.6 / 30.0 | 3.4 / 13.5 | 10.3 / 66.8 |
-| l3.moderate1 | 7.8 / 35.2 | 2.5 / 9.1 | 7.2 / 32.9 |
-| l3.moderate2 | 8.0 / 33.6 | 2.2 / 10.9 | 8.0 / 44.5 |
-| l3.strong1 | 8.0 / 38.2 | 2.0 / 7.4 | 7.8 / 33.9 |
-| l3.strong2 | 7.9 / 19.6 | 2.0 / 17.9 | 1.3 / 5.8 |
-| l4.weak | 7.8 / 30.4 | 2.5 / 12.8 | 9.2 / 53.7 |
-| l4.moderate1 | 8.0 / 35.2 | 1.4 / 7.4 | 6.6 / 34.4 |
-| l4.moderate2 | 7.6 / 35.0 | 1.3 / 7.3 | 7.8 / 39.3 |
-| l4.strong1 | 8.1 / 29.6 | 1.1 / 6.4 | 6.9 / 32.5 |
-| l4.strong2 | 6.9 / 18.6 | 1.0 / 3.5 | 0.7 / 3.1 |
-| l5.weak | 8.0 / 24.6 | 2.2 / 11.6 | 9.0 / 53.9 |
-| l5.moderate1 | 7.8 / 34.0 | 1.1 / 6.6 | 6.0 / 34.5 |
-| l5.moderate2 | 7.8 / 47.5 | 1.0 / 7.4 | 7.8 / 48.0 |
-| l5.strong1 | 8.2 / 56.2 | 0.8 / 5.4 | 6.4 / 27.7 |
-| l5.strong2 | 6.4 / 16.8 | 0.7 / 2.8 | 0.8 / 3.1 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.3 / 16.6 | 2.7 / 27.9 | 11.2 / 65.5 | 8.0 / 37.2 | 42.6 / 763.1 | 1.9 / 13.1 | 4.3 / 21.3 | 0.9 / 17.1 | 3.0 / 19.5 | 1.1 / 7.5 | 2.5 / 13.6 | 0.6 / 4.1 | 2.0 / 13.9 |
+| l1.moderate1 | 2.4 / 17.3 | 4.3 / 30.6 | 18.0 / 140.8 | 9.3 / 58.9 | 30.4 / 356.0 | 5.8 / 31.4 | 2.8 / 13.9 | 1.1 / 13.0 | 2.4 / 15.4 | 1.7 / 5.2 | 2.1 / 11.0 | 1.4 / 5.4 | 0.9 / 5.3 |
+| l1.moderate2 | 4.8 / 29.3 | 2.8 / 24.6 | 10.3 / 48.8 | 12.1 / 52.9 | 15.4 / 162.1 | 6.4 / 29.4 | 1.6 / 8.9 | 1.4 / 16.9 | 2.2 / 15.4 | 2.2 / 5.7 | 1.7 / 12.5 | 1.8 / 4.9 | 0.6 / 3.6 |
+| l1.strong1 | 6.2 / 47.3 | 1.3 / 23.5 | 9.8 / 44.6 | 14.0 / 175.7 | 9.8 / 53.9 | 5.6 / 21.6 | 2.1 / 21.9 | 2.0 / 47.7 | 2.0 / 50.8 | 2.3 / 6.6 | 1.6 / 32.0 | 0.8 / 4.0 | 0.7 / 3.5 |
+| l1.strong2 | 0.5 / 2.2 | 0.0 / 0.3 | 0.5 / 5.3 | 0.5 / 2.8 | 0.2 / 0.8 | 0.6 / 1.3 | 0.3 / 0.9 | 0.2 / 2.3 | 0.1 / 1.6 | 1.0 / 2.4 | 0.1 / 2.0 | 0.6 / 1.7 | 0.2 / 0.4 |
+| l2.weak | 1.5 / 7.2 | 0.6 / 4.8 | 3.6 / 18.9 | 1.6 / 6.8 | 10.1 / 78.4 | 0.9 / 6.4 | 2.7 / 17.0 | 0.8 / 22.9 | 2.6 / 15.2 | 1.5 / 6.8 | 2.2 / 12.9 | 1.0 / 4.2 | 1.6 / 8.7 |
+| l2.moderate1 | 1.8 / 9.1 | 0.8 / 5.6 | 3.6 / 18.9 | 1.8 / 11.2 | 6.6 / 39.2 | 1.6 / 5.6 | 0.8 / 5.0 | 1.0 / 23.4 | 1.9 / 39.5 | 0.6 / 3.9 | 1.8 / 12.6 | 0.5 / 2.6 | 0.6 / 5.4 |
+| l2.moderate2 | 2.1 / 9.4 | 0.5 / 3.0 | 3.1 / 16.6 | 2.5 / 14.1 | 8.6 / 41.2 | 2.9 / 15.6 | 0.7 / 5.9 | 1.1 / 23.5 | 1.6 / 13.4 | 0.6 / 5.0 | 1.3 / 11.3 | 0.4 / 2.9 | 0.9 / 4.1 |
+| l2.strong1 | 1.4 / 13.3 | 1.1 / 8.3 | 3.4 / 24.5 | 2.0 / 13.9 | 8.8 / 37.5 | 3.8 / 12.7 | 0.7 / 10.1 | 1.9 / 34.8 | 1.6 / 30.9 | 0.7 / 3.9 | 1.3 / 20.4 | 0.6 / 2.7 | 0.6 / 4.1 |
+| l2.strong2 | 1.3 / 13.2 | 1.3 / 5.1 | 3.7 / 14.4 | 2.0 / 12.0 | 0.7 / 4.8 | 0.8 / 3.1 | 0.9 / 6.9 | 1.4 / 16.6 | 0.4 / 16.9 | 0.4 / 2.1 | 0.3 / 6.6 | 0.3 / 1.7 | 0.2 / 0.9 |
+| l3.weak | 1.8 / 8.0 | 0.6 / 6.9 | 3.1 / 15.2 | 1.5 / 7.8 | 9.9 / 55.3 | 1.3 / 5.9 | 2.9 / 16.8 | 0.5 / 24.9 | 2.4 / 17.3 | 1.4 / 9.4 | 2.1 / 15.1 | 1.3 / 6.5 | 1.5 / 8.7 |
+| l3.moderate1 | 1.6 / 9.2 | 0.8 / 4.9 | 2.7 / 16.3 | 1.7 / 9.8 | 6.5 / 34.0 | 1.8 / 6.7 | 0.9 / 9.0 | 0.5 / 25.0 | 1.8 / 19.2 | 0.6 / 5.0 | 1.5 / 18.6 | 0.6 / 3.6 | 0.6 / 5.8 |
+| l3.moderate2 | 1.6 / 9.0 | 0.6 / 3.2 | 2.3 / 17.3 | 1.9 / 9.6 | 8.2 / 49.4 | 3.2 / 16.5 | 0.8 / 6.5 | 0.8 / 66.1 | 1.6 / 29.7 | 0.6 / 4.3 | 1.3 / 24.6 | 0.6 / 3.6 | 0.9 / 4.6 |
+| l3.strong1 | 1.5 / 14.0 | 0.9 / 7.9 | 3.1 / 21.5 | 2.0 / 10.2 | 7.8 / 31.7 | 4.0 / 12.0 | 0.7 / 6.2 | 1.6 / 75.4 | 1.8 / 47.3 | 0.5 / 3.2 | 1.4 / 29.2 | 0.4 / 3.5 | 0.6 / 2.5 |
+| l3.strong2 | 1.4 / 7.4 | 0.7 / 3.0 | 2.9 / 18.4 | 2.2 / 7.6 | 1.0 / 5.7 | 1.4 / 3.0 | 0.8 / 5.5 | 1.6 / 19.2 | 0.5 / 7.2 | 0.2 / 1.5 | 0.4 / 6.0 | 0.2 / 1.0 | 0.2 / 0.9 |
+| l4.weak | 0.9 / 5.7 | 0.3 / 3.5 | 2.6 / 20.9 | 1.4 / 7.5 | 9.0 / 47.6 | 0.9 / 3.8 | 2.8 / 20.1 | 0.6 / 17.5 | 2.1 / 21.2 | 1.8 / 8.9 | 1.9 / 25.7 | 1.5 / 9.8 | 1.5 / 11.5 |
+| l4.moderate1 | 2.0 / 8.5 | 0.5 / 3.9 | 2.0 / 15.2 | 1.9 / 11.7 | 6.4 / 32.1 | 1.4 / 7.4 | 1.0 / 7.6 | 0.7 / 31.1 | 1.7 / 20.4 | 0.7 / 4.4 | 1.5 / 25.9 | 0.6 / 4.0 | 0.6 / 3.7 |
+| l4.moderate2 | 1.5 / 8.6 | 0.5 / 3.8 | 2.3 / 22.5 | 1.8 / 10.1 | 8.2 / 38.8 | 3.0 / 13.7 | 0.8 / 7.5 | 1.0 / 60.4 | 1.5 / 43.1 | 0.7 / 5.0 | 1.3 / 36.4 | 0.7 / 4.1 | 0.6 / 4.3 |
+| l4.strong1 | 0.9 / 10.8 | 0.5 / 6.0 | 2.0 / 14.2 | 1.1 / 7.1 | 7.1 / 26.4 | 3.4 / 13.1 | 0.7 / 3.4 | 2.0 / 40.8 | 2.2 / 31.2 | 0.6 / 3.8 | 1.6 / 23.1 | 0.5 / 3.1 | 0.5 / 2.3 |
+| l4.strong2 | 1.2 / 7.1 | 0.3 / 2.2 | 1.7 / 10.2 | 1.3 / 6.6 | 0.5 / 3.3 | 0.8 / 1.9 | 0.5 / 2.7 | 1.3 / 14.6 | 0.5 / 6.6 | 0.2 / 0.8 | 0.4 / 4.0 | 0.2 / 0.7 | 0.2 / 1.4 |
+| l5.weak | 0.9 / 4.2 | 0.2 / 1.3 | 15.0 / 105.3 | 1.5 / 8.2 | 9.0 / 60.3 | 0.4 / 2.5 | 2.6 / 16.3 | 0.8 / 22.5 | 1.9 / 20.2 | 2.2 / 11.0 | 1.8 / 18.3 | 1.9 / 11.3 | 1.6 / 12.0 |
+| l5.moderate1 | 2.0 / 8.4 | 0.3 / 2.2 | 14.9 / 132.2 | 2.0 / 11.9 | 6.3 / 32.6 | 1.5 / 6.3 | 0.9 / 10.1 | 0.9 / 44.1 | 1.6 / 28.4 | 0.8 / 4.8 | 1.5 / 23.7 | 0.8 / 4.6 | 0.6 / 3.8 |
+| l5.moderate2 | 1.1 / 9.4 | 0.3 / 2.2 | 13.9 / 157.6 | 1.6 / 9.0 | 8.2 / 43.8 | 3.0 / 28.1 | 1.0 / 7.3 | 1.4 / 54.6 | 1.7 / 42.0 | 0.8 / 4.7 | 1.5 / 34.9 | 0.8 / 5.2 | 0.8 / 4.6 |
+| l5.strong1 | 0.5 / 5.9 | 0.7 / 3.0 | 8.9 / 111.1 | 0.9 / 7.2 | 6.7 / 24.9 | 3.1 / 12.9 | 1.4 / 5.3 | 2.7 / 199.1 | 2.7 / 53.8 | 0.6 / 3.3 | 2.1 / 25.4 | 0.9 / 3.9 | 0.5 / 1.9 |
+| l5.strong2 | 0.7 / 3.5 | 0.1 / 0.9 | 3.3 / 17.0 | 0.5 / 4.0 | 0.9 / 2.9 | 0.4 / 0.7 | 0.9 / 2.4 | 0.5 / 6.0 | 0.5 / 5.2 | 0.3 / 1.3 | 0.4 / 5.9 | 0.3 / 1.3 | 0.1 / 0.4 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 34.3 / 706.3 | 2.1 / 23.8 | 8.5 / 55.2 | 7.2 / 46.7 | 1.5 / 14.9 |
-| l1.moderate1 | 27.8 / 383.4 | 2.0 / 11.4 | 9.9 / 107.5 | 7.9 / 58.7 | 5.8 / 84.3 |
-| l1.moderate2 | 15.1 / 139.1 | 4.8 / 24.8 | 7.8 / 51.0 | 12.4 / 45.2 | 6.9 / 33.1 |
-| l1.strong1 | 9.9 / 53.4 | 4.7 / 25.4 | 6.2 / 46.7 | 11.6 / 47.6 | 6.0 / 18.7 |
+| l1.weak | 31.6 / 682.8 | 2.1 / 16.6 | 9.0 / 52.1 | 7.0 / 32.5 | 1.6 / 13.1 |
+| l1.moderate1 | 23.9 / 354.1 | 2.2 / 16.0 | 12.4 / 140.8 | 8.5 / 58.9 | 5.2 / 30.2 |
+| l1.moderate2 | 14.2 / 132.9 | 4.0 / 25.5 | 7.0 / 47.9 | 11.2 / 41.6 | 6.0 / 27.6 |
+| l1.strong1 | 10.1 / 53.9 | 5.3 / 20.9 | 6.3 / 44.6 | 12.1 / 46.9 | 5.7 / 21.6 |
 | l1.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l2.weak | 13.5 / 54.1 | 1.6 / 6.5 | 6.2 / 35.0 | 1.6 / 5.9 | 1.3 / 9.6 |
-| l2.moderate1 | 8.9 / 39.5 | 1.9 / 9.4 | 5.7 / 39.5 | 1.9 / 9.7 | 2.9 / 13.0 |
-| l2.moderate2 | 10.6 / 46.8 | 2.3 / 10.8 | 5.7 / 33.2 | 3.2 / 15.8 | 3.8 / 14.2 |
-| l2.strong1 | 10.3 / 32.6 | 1.5 / 12.4 | 3.9 / 22.1 | 1.9 / 14.3 | 5.4 / 14.3 |
+| l2.weak | 10.6 / 53.5 | 1.4 / 6.4 | 3.6 / 18.9 | 1.5 / 6.8 | 0.8 / 4.0 |
+| l2.moderate1 | 7.3 / 39.2 | 1.7 / 9.1 | 3.4 / 18.2 | 1.8 / 11.2 | 1.7 / 5.6 |
+| l2.moderate2 | 10.2 / 41.2 | 2.4 / 8.6 | 3.1 / 16.6 | 2.7 / 12.4 | 3.5 / 15.6 |
+| l2.strong1 | 10.3 / 37.5 | 1.3 / 13.3 | 3.3 / 18.1 | 1.8 / 12.7 | 4.5 / 11.8 |
 | l2.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l3.weak | 11.9 / 51.6 | 1.8 / 7.1 | 3.5 / 17.7 | 2.0 / 6.9 | 1.5 / 6.1 |
-| l3.moderate1 | 8.8 / 36.1 | 2.0 / 9.5 | 3.3 / 17.7 | 2.1 / 10.3 | 2.3 / 10.7 |
-| l3.moderate2 | 10.0 / 45.1 | 1.9 / 9.6 | 2.5 / 17.8 | 2.0 / 11.6 | 4.0 / 16.7 |
-| l3.strong1 | 10.0 / 34.8 | 1.6 / 13.3 | 3.2 / 16.3 | 2.5 / 10.5 | 5.5 / 15.1 |
+| l3.weak | 10.4 / 45.0 | 1.8 / 7.7 | 3.1 / 15.2 | 1.5 / 7.5 | 1.2 / 3.8 |
+| l3.moderate1 | 7.3 / 34.0 | 1.6 / 9.1 | 2.7 / 16.3 | 1.7 / 9.8 | 1.8 / 6.7 |
+| l3.moderate2 | 9.8 / 49.4 | 1.6 / 7.2 | 2.4 / 16.7 | 2.1 / 9.3 | 3.7 / 16.5 |
+| l3.strong1 | 9.3 / 30.0 | 1.4 / 14.0 | 3.2 / 20.5 | 1.8 / 10.2 | 4.7 / 11.6 |
 | l3.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l4.weak | 11.0 / 47.4 | 1.1 / 6.2 | 2.6 / 16.7 | 1.6 / 6.6 | 1.0 / 6.5 |
-| l4.moderate1 | 8.2 / 41.7 | 1.9 / 9.0 | 2.6 / 21.4 | 2.0 / 12.9 | 2.3 / 10.2 |
-| l4.moderate2 | 9.8 / 41.0 | 1.8 / 7.1 | 2.3 / 13.8 | 1.9 / 11.8 | 3.8 / 13.8 |
-| l4.strong1 | 9.2 / 26.0 | 1.0 / 8.1 | 1.9 / 14.4 | 1.4 / 6.7 | 4.4 / 16.9 |
+| l4.weak | 9.5 / 40.6 | 1.0 / 4.9 | 2.5 / 16.6 | 1.5 / 7.5 | 0.9 / 3.3 |
+| l4.moderate1 | 7.0 / 28.4 | 2.0 / 8.5 | 1.9 / 14.2 | 1.9 / 11.7 | 1.7 / 6.1 |
+| l4.moderate2 | 9.5 / 38.8 | 1.6 / 7.0 | 2.2 / 22.5 | 1.9 / 10.1 | 3.5 / 13.7 |
+| l4.strong1 | 8.7 / 23.5 | 0.9 / 7.1 | 1.9 / 12.1 | 1.2 / 7.1 | 4.1 / 12.3 |
 | l4.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l5.weak | 10.8 / 44.1 | 0.9 / 4.2 | 18.2 / 94.0 | 1.8 / 6.7 | 0.5 / 6.2 |
-| l5.moderate1 | 7.5 / 32.1 | 2.0 / 8.0 | 18.2 / 132.0 | 2.1 / 10.7 | 2.1 / 9.8 |
-| l5.moderate2 | 9.9 / 48.4 | 1.5 / 7.5 | 16.1 / 219.9 | 2.2 / 10.4 | 4.2 / 15.4 |
-| l5.strong1 | 8.9 / 25.9 | 0.6 / 5.5 | 12.3 / 55.1 | 1.3 / 6.1 | 4.3 / 10.0 |
+| l5.weak | 9.6 / 45.4 | 0.9 / 3.7 | 16.6 / 90.6 | 1.6 / 6.3 | 0.4 / 2.1 |
+| l5.moderate1 | 6.8 / 27.4 | 2.0 / 8.4 | 17.1 / 109.7 | 2.0 / 11.9 | 1.8 / 5.4 |
+| l5.moderate2 | 9.7 / 43.8 | 1.2 / 7.2 | 16.1 / 157.6 | 1.8 / 9.0 | 3.6 / 28.1 |
+| l5.strong1 | 8.2 / 23.7 | 0.5 / 5.9 | 11.3 / 65.1 | 1.1 / 7.2 | 4.0 / 12.0 |
 | l5.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 8.1 | 10.8 | 7.3 | 10.3 | 12.0 | 9.9 |
-| l2 | 5.9 | 7.3 | 4.5 | 4.7 | 7.2 | 10.4 |
-| l3 | 5.1 | 3.0 | 3.5 | 2.5 | 3.1 | 3.0 |
-| l4 | 2.7 | 4.6 | 2.0 | 1.8 | 2.1 | 2.2 |
-| l5 | 9.0 | 12.6 | 21.3 | 17.4 | 14.1 | 9.1 |
+| l1 | 8.9 | 11.9 | 9.0 | 13.6 | 13.9 | 11.0 |
+| l2 | 2.3 | 3.5 | 3.9 | 2.5 | 4.4 | 3.9 |
+| l3 | 3.7 | 2.2 | 2.5 | 2.1 | 3.3 | 3.4 |
+| l4 | 2.1 | 3.5 | 2.0 | 1.8 | 1.8 | 1.9 |
+| l5 | 7.9 | 9.7 | 18.2 | 14.9 | 12.7 | 8.5 |
 
-15 of 275 models have a mean held-out error above 10 %: id in l1.weak (40 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (30 %), gds in l1.moderate2 (10 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (16 %), gmb in l1.strong1 (13 %), id in l2.weak (13 %), id in l3.weak (12 %), id in l4.weak (10 %), gds in l5.weak (17 %), id in l5.weak (10 %), gds in l5.moderate1 (17 %), gds in l5.moderate2 (14 %), gds in l5.strong1 (10 %).
+12 of 325 models have a mean held-out error above 10 %: gds in l1.weak (11 %), id in l1.weak (43 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (30 %), gds in l1.moderate2 (10 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (15 %), gmb in l1.strong1 (14 %), id in l2.weak (10 %), gds in l5.weak (15 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (14 %).
 
 ## 8 nfet_01v8 at ff_hot
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.9 / 11.3 | 1.6 / 12.2 | 9.0 / 64.2 | 7.8 / 46.8 | 32.8 / 544.3 | 1.5 / 12.7 | 3.5 / 22.6 | 0.8 / 11.1 | 6.2 / 35.3 | 4.5 / 28.9 | 1.8 / 12.2 |
-| l1.moderate1 | 2.1 / 10.3 | 2.0 / 18.2 | 11.9 / 134.8 | 9.3 / 61.0 | 21.3 / 227.1 | 5.0 / 34.5 | 2.4 / 15.0 | 1.0 / 13.5 | 5.8 / 21.1 | 4.2 / 17.2 | 1.0 / 8.1 |
-| l1.moderate2 | 5.1 / 35.7 | 1.6 / 16.1 | 10.2 / 56.7 | 13.3 / 45.2 | 13.3 / 146.3 | 6.0 / 33.2 | 1.6 / 9.3 | 1.1 / 10.5 | 5.7 / 22.7 | 4.0 / 19.1 | 0.6 / 3.9 |
-| l1.strong1 | 5.1 / 39.9 | 1.1 / 17.2 | 7.7 / 59.9 | 12.0 / 51.7 | 7.5 / 36.3 | 4.5 / 19.9 | 1.4 / 54.1 | 1.4 / 23.7 | 5.7 / 25.6 | 3.9 / 19.9 | 0.9 / 4.6 |
-| l2.weak | 1.2 / 6.1 | 0.4 / 2.3 | 7.5 / 34.6 | 2.2 / 10.9 | 11.9 / 55.6 | 1.3 / 8.3 | 4.4 / 16.8 | 0.5 / 19.1 | 5.9 / 31.1 | 4.3 / 16.5 | 2.6 / 10.6 |
-| l2.moderate1 | 1.8 / 10.0 | 0.6 / 4.6 | 7.3 / 38.7 | 2.1 / 12.1 | 9.2 / 36.8 | 3.1 / 12.9 | 1.2 / 7.0 | 0.9 / 20.9 | 5.8 / 25.7 | 3.1 / 18.6 | 0.9 / 6.1 |
-| l2.moderate2 | 2.3 / 12.7 | 1.2 / 7.7 | 7.1 / 32.5 | 3.0 / 16.1 | 8.5 / 40.2 | 3.7 / 14.0 | 0.8 / 5.3 | 1.4 / 25.8 | 5.4 / 24.3 | 2.7 / 10.6 | 0.6 / 4.8 |
-| l2.strong1 | 1.2 / 11.5 | 1.7 / 7.4 | 4.5 / 22.9 | 2.7 / 13.7 | 7.1 / 30.0 | 2.5 / 11.7 | 0.6 / 5.3 | 1.7 / 35.9 | 5.6 / 23.8 | 2.7 / 21.3 | 0.9 / 3.7 |
-| l3.weak | 1.4 / 6.1 | 0.4 / 2.2 | 3.4 / 23.1 | 1.8 / 8.4 | 10.6 / 116.7 | 1.5 / 6.6 | 3.3 / 15.1 | 0.5 / 22.3 | 5.9 / 34.0 | 3.3 / 14.2 | 1.7 / 8.4 |
-| l3.moderate1 | 2.5 / 10.5 | 0.5 / 4.8 | 3.4 / 19.8 | 1.9 / 10.0 | 8.2 / 37.1 | 2.4 / 9.8 | 1.4 / 7.9 | 0.6 / 21.1 | 5.5 / 32.2 | 2.2 / 11.9 | 0.9 / 8.0 |
-| l3.moderate2 | 1.5 / 18.5 | 1.1 / 6.9 | 2.8 / 18.7 | 2.9 / 14.0 | 8.1 / 41.8 | 3.6 / 14.6 | 1.0 / 5.3 | 0.9 / 34.2 | 5.5 / 37.8 | 1.9 / 8.7 | 0.6 / 4.9 |
-| l3.strong1 | 2.4 / 9.5 | 1.5 / 7.5 | 3.0 / 15.1 | 2.9 / 14.3 | 7.1 / 34.0 | 3.4 / 14.7 | 0.8 / 4.9 | 1.9 / 40.7 | 5.9 / 36.7 | 1.7 / 7.9 | 0.5 / 3.6 |
-| l4.weak | 0.8 / 5.0 | 0.6 / 2.7 | 2.7 / 15.5 | 1.4 / 6.4 | 9.6 / 52.4 | 0.9 / 4.2 | 3.3 / 15.4 | 0.8 / 29.5 | 5.7 / 30.8 | 2.6 / 12.9 | 1.8 / 8.5 |
-| l4.moderate1 | 2.1 / 9.2 | 0.4 / 3.8 | 2.5 / 17.9 | 1.9 / 10.2 | 6.9 / 33.4 | 1.8 / 8.6 | 1.4 / 8.3 | 1.0 / 21.8 | 5.5 / 28.3 | 1.5 / 8.0 | 0.8 / 7.0 |
-| l4.moderate2 | 1.9 / 17.1 | 0.8 / 4.6 | 2.5 / 17.5 | 2.9 / 16.7 | 8.4 / 42.9 | 2.9 / 14.9 | 0.9 / 6.2 | 1.5 / 32.9 | 5.5 / 45.8 | 1.3 / 7.3 | 0.7 / 4.7 |
-| l4.strong1 | 1.0 / 6.5 | 1.0 / 5.5 | 2.1 / 18.8 | 1.7 / 9.4 | 6.1 / 22.6 | 2.9 / 10.4 | 0.7 / 4.6 | 2.5 / 317.1 | 5.7 / 38.6 | 1.1 / 6.6 | 0.8 / 3.2 |
-| l4.strong2 | 0.8 / 3.3 | 0.4 / 1.1 | 2.1 / 7.8 | 1.4 / 5.7 | 0.8 / 2.4 | 0.5 / 1.8 | 0.2 / 1.0 | 3.0 / 32.6 | 6.8 / 81.3 | 0.9 / 3.9 | 0.2 / 1.5 |
-| l5.weak | 1.1 / 3.2 | 0.3 / 1.8 | 17.8 / 157.5 | 1.3 / 7.1 | 9.9 / 59.9 | 0.3 / 3.6 | 2.8 / 14.3 | 0.9 / 29.5 | 5.6 / 30.5 | 2.5 / 14.4 | 1.6 / 9.4 |
-| l5.moderate1 | 2.1 / 7.9 | 0.3 / 2.8 | 16.1 / 128.8 | 1.9 / 11.0 | 7.3 / 35.9 | 1.8 / 8.6 | 1.2 / 7.3 | 1.3 / 26.9 | 5.4 / 29.1 | 1.1 / 6.6 | 0.7 / 6.5 |
-| l5.moderate2 | 2.1 / 13.7 | 0.5 / 5.3 | 14.3 / 178.4 | 1.9 / 12.0 | 8.3 / 42.1 | 2.8 / 16.1 | 0.9 / 7.1 | 1.7 / 62.0 | 5.5 / 46.1 | 1.0 / 6.9 | 0.6 / 4.2 |
-| l5.strong1 | 0.7 / 5.0 | 1.0 / 3.7 | 9.3 / 96.5 | 1.3 / 5.7 | 5.8 / 22.1 | 2.6 / 8.7 | 1.4 / 4.1 | 2.7 / 42.2 | 6.0 / 41.7 | 0.8 / 4.6 | 0.8 / 2.7 |
-| l5.strong2 | 0.9 / 3.8 | 0.2 / 0.5 | 1.5 / 13.8 | 0.6 / 2.6 | 0.4 / 1.2 | 0.4 / 0.7 | 0.3 / 1.0 | 0.6 / 18.5 | 4.6 / 18.5 | 0.5 / 2.2 | 0.1 / 4.5 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.7 / 29.6 | 5.4 / 19.8 | 25.1 / 524.7 |
-| l1.moderate1 | 8.3 / 21.1 | 5.1 / 17.2 | 17.1 / 224.2 |
-| l1.moderate2 | 8.4 / 22.7 | 4.6 / 17.4 | 11.5 / 145.3 |
-| l1.strong1 | 8.3 / 25.6 | 4.3 / 18.1 | 6.9 / 36.3 |
-| l2.weak | 8.7 / 27.9 | 4.8 / 15.1 | 10.2 / 52.5 |
-| l2.moderate1 | 8.5 / 25.7 | 3.6 / 17.6 | 7.5 / 30.6 |
-| l2.moderate2 | 7.9 / 24.3 | 3.2 / 10.6 | 7.6 / 36.6 |
-| l2.strong1 | 8.1 / 20.3 | 2.8 / 21.3 | 6.4 / 28.6 |
-| l3.weak | 8.5 / 28.0 | 3.5 / 14.0 | 9.6 / 91.4 |
-| l3.moderate1 | 7.9 / 25.5 | 2.4 / 11.9 | 6.9 / 34.4 |
-| l3.moderate2 | 8.1 / 28.8 | 2.3 / 8.3 | 7.5 / 40.4 |
-| l3.strong1 | 8.3 / 30.2 | 2.1 / 6.9 | 6.5 / 28.6 |
-| l4.weak | 8.4 / 30.8 | 2.5 / 12.4 | 9.0 / 48.8 |
-| l4.moderate1 | 7.9 / 28.3 | 1.6 / 8.0 | 6.2 / 30.8 |
-| l4.moderate2 | 7.8 / 36.2 | 1.4 / 7.3 | 7.7 / 41.3 |
-| l4.strong1 | 7.9 / 29.5 | 1.2 / 6.6 | 5.8 / 22.6 |
-| l4.strong2 | 8.6 / 24.7 | 0.5 / 3.0 | 0.5 / 2.2 |
-| l5.weak | 7.9 / 28.6 | 2.3 / 14.1 | 9.3 / 59.9 |
-| l5.moderate1 | 8.0 / 25.0 | 1.1 / 6.2 | 6.6 / 35.9 |
-| l5.moderate2 | 7.7 / 40.4 | 1.0 / 5.8 | 7.7 / 41.8 |
-| l5.strong1 | 8.1 / 41.7 | 0.8 / 4.6 | 5.5 / 21.2 |
-| l5.strong2 | 7.2 / 18.5 | 0.3 / 1.1 | 0.3 / 1.0 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.9 / 14.3 | 2.6 / 26.7 | 15.1 / 96.2 | 8.2 / 37.5 | 33.0 / 353.0 | 1.6 / 11.1 | 3.6 / 19.4 | 0.8 / 9.7 | 2.9 / 15.9 | 1.2 / 6.3 | 2.4 / 15.1 | 0.7 / 3.4 | 1.7 / 11.6 |
+| l1.moderate1 | 2.2 / 12.7 | 2.6 / 25.0 | 12.3 / 119.7 | 9.2 / 44.1 | 22.4 / 277.7 | 4.5 / 26.2 | 2.2 / 10.8 | 1.0 / 14.8 | 2.4 / 11.2 | 1.0 / 4.6 | 2.0 / 9.5 | 0.5 / 2.4 | 0.9 / 5.9 |
+| l1.moderate2 | 4.9 / 22.2 | 1.7 / 20.6 | 11.3 / 64.7 | 12.7 / 48.9 | 13.5 / 134.2 | 6.1 / 27.3 | 1.7 / 9.5 | 1.2 / 9.1 | 2.0 / 12.9 | 1.1 / 4.4 | 1.6 / 7.9 | 1.3 / 4.1 | 0.7 / 3.9 |
+| l1.strong1 | 5.2 / 52.8 | 1.1 / 14.1 | 8.5 / 44.4 | 13.1 / 50.5 | 7.9 / 41.8 | 5.0 / 19.5 | 1.1 / 19.9 | 1.5 / 17.9 | 1.7 / 16.2 | 0.9 / 3.9 | 1.3 / 17.4 | 0.6 / 3.1 | 0.9 / 3.2 |
+| l2.weak | 1.0 / 5.2 | 0.3 / 1.5 | 3.4 / 15.2 | 1.8 / 9.1 | 9.6 / 54.7 | 0.8 / 6.0 | 2.8 / 14.3 | 0.4 / 20.7 | 2.5 / 16.9 | 1.3 / 5.6 | 2.2 / 14.9 | 0.9 / 4.0 | 1.6 / 8.2 |
+| l2.moderate1 | 1.8 / 9.9 | 0.5 / 3.9 | 3.5 / 20.2 | 1.9 / 11.6 | 6.8 / 36.0 | 1.6 / 7.6 | 0.9 / 4.9 | 0.8 / 17.3 | 1.9 / 13.1 | 0.6 / 4.5 | 1.9 / 14.9 | 0.4 / 3.4 | 0.7 / 4.7 |
+| l2.moderate2 | 1.9 / 10.7 | 0.7 / 7.1 | 3.3 / 19.7 | 2.5 / 12.3 | 7.8 / 41.3 | 2.9 / 15.8 | 0.8 / 5.5 | 1.0 / 23.2 | 1.5 / 12.3 | 0.6 / 3.1 | 1.3 / 8.6 | 0.5 / 3.2 | 0.7 / 4.1 |
+| l2.strong1 | 1.3 / 11.1 | 1.0 / 8.4 | 3.5 / 22.8 | 2.3 / 13.8 | 6.2 / 25.5 | 2.6 / 10.1 | 0.6 / 5.5 | 1.5 / 36.6 | 1.4 / 29.4 | 0.5 / 2.8 | 1.0 / 26.8 | 0.6 / 2.8 | 0.7 / 2.7 |
+| l3.weak | 1.3 / 5.7 | 0.4 / 2.1 | 2.9 / 41.2 | 1.5 / 8.6 | 8.7 / 55.1 | 1.2 / 6.0 | 2.7 / 13.6 | 0.4 / 29.1 | 2.4 / 23.4 | 1.6 / 10.3 | 2.0 / 21.0 | 1.3 / 6.1 | 1.4 / 7.6 |
+| l3.moderate1 | 1.8 / 8.8 | 0.5 / 3.4 | 2.5 / 18.7 | 1.9 / 9.5 | 6.2 / 38.1 | 1.5 / 7.7 | 1.1 / 7.3 | 0.6 / 16.9 | 1.9 / 22.1 | 0.7 / 4.4 | 1.7 / 12.3 | 0.6 / 5.2 | 0.7 / 4.4 |
+| l3.moderate2 | 1.5 / 16.2 | 0.9 / 4.3 | 2.5 / 21.1 | 2.1 / 12.8 | 7.9 / 40.9 | 2.8 / 16.2 | 0.8 / 5.3 | 0.8 / 34.1 | 1.6 / 27.5 | 0.7 / 4.2 | 1.4 / 21.3 | 0.6 / 3.5 | 0.6 / 3.9 |
+| l3.strong1 | 1.2 / 10.2 | 1.0 / 8.0 | 3.1 / 17.5 | 1.7 / 12.2 | 6.3 / 24.6 | 3.0 / 10.7 | 0.7 / 4.1 | 1.5 / 39.7 | 1.7 / 31.6 | 0.5 / 3.0 | 1.4 / 21.9 | 0.6 / 3.2 | 0.9 / 3.9 |
+| l4.weak | 0.8 / 5.2 | 0.4 / 2.7 | 2.2 / 13.8 | 1.2 / 7.4 | 8.2 / 51.4 | 0.9 / 4.0 | 2.6 / 18.7 | 0.6 / 21.3 | 2.1 / 21.5 | 1.9 / 10.4 | 1.8 / 16.8 | 1.6 / 8.2 | 1.5 / 8.7 |
+| l4.moderate1 | 2.0 / 8.3 | 0.3 / 2.4 | 1.8 / 14.0 | 1.9 / 8.9 | 5.8 / 35.0 | 1.4 / 6.1 | 1.1 / 7.7 | 0.8 / 19.6 | 1.9 / 20.7 | 0.7 / 4.6 | 1.5 / 14.7 | 0.6 / 5.3 | 0.6 / 4.3 |
+| l4.moderate2 | 1.8 / 14.2 | 0.5 / 2.6 | 1.8 / 17.2 | 2.2 / 13.8 | 7.6 / 46.5 | 2.9 / 12.8 | 0.8 / 9.0 | 1.0 / 35.0 | 1.6 / 36.5 | 0.7 / 4.3 | 1.4 / 20.4 | 0.8 / 4.4 | 0.6 / 3.8 |
+| l4.strong1 | 0.9 / 7.0 | 0.7 / 3.3 | 1.5 / 12.9 | 1.3 / 10.7 | 6.1 / 25.1 | 2.5 / 10.0 | 0.8 / 3.9 | 1.9 / 53.0 | 1.9 / 36.2 | 0.9 / 3.3 | 1.5 / 36.3 | 0.9 / 3.1 | 0.8 / 2.6 |
+| l4.strong2 | 0.6 / 2.4 | 0.2 / 1.3 | 1.4 / 8.3 | 1.0 / 5.9 | 0.2 / 0.5 | 0.4 / 0.9 | 0.2 / 1.1 | 0.5 / 6.6 | 0.3 / 5.6 | 0.2 / 0.5 | 0.3 / 5.8 | 0.3 / 4.6 | 0.1 / 0.5 |
+| l5.weak | 1.0 / 3.4 | 0.1 / 1.2 | 15.5 / 95.3 | 1.1 / 6.5 | 9.0 / 53.5 | 0.3 / 1.8 | 2.6 / 13.9 | 0.8 / 28.4 | 2.1 / 28.6 | 2.2 / 12.2 | 1.8 / 17.6 | 2.0 / 10.6 | 1.6 / 9.2 |
+| l5.moderate1 | 2.0 / 8.2 | 0.3 / 1.9 | 14.5 / 131.2 | 1.9 / 8.8 | 6.1 / 33.3 | 1.5 / 5.4 | 1.0 / 6.0 | 1.0 / 21.4 | 1.9 / 20.1 | 0.8 / 4.7 | 1.6 / 20.5 | 0.8 / 5.1 | 0.6 / 4.9 |
+| l5.moderate2 | 1.7 / 10.5 | 0.4 / 2.6 | 12.9 / 172.2 | 1.8 / 10.0 | 7.7 / 40.3 | 3.0 / 14.0 | 0.8 / 6.8 | 1.5 / 54.6 | 1.8 / 28.2 | 0.7 / 4.1 | 1.5 / 22.8 | 0.7 / 5.2 | 0.7 / 4.2 |
+| l5.strong1 | 0.7 / 6.7 | 0.9 / 3.9 | 7.6 / 161.4 | 0.8 / 6.8 | 5.9 / 26.5 | 2.5 / 10.0 | 1.2 / 3.7 | 2.7 / 52.5 | 2.5 / 32.3 | 0.6 / 3.4 | 1.9 / 27.0 | 0.9 / 3.5 | 0.7 / 2.5 |
+| l5.strong2 | 0.5 / 1.6 | 0.1 / 1.0 | 1.9 / 11.7 | 0.5 / 1.9 | 0.2 / 0.5 | 0.4 / 0.6 | 0.4 / 4.5 | 0.5 / 3.9 | 0.3 / 3.1 | 0.3 / 0.8 | 0.3 / 2.7 | 0.3 / 0.8 | 0.1 / 0.3 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 26.8 / 484.7 | 1.6 / 10.5 | 7.8 / 56.3 | 7.3 / 36.0 | 1.3 / 11.6 |
-| l1.moderate1 | 18.9 / 227.1 | 2.0 / 10.3 | 10.2 / 134.8 | 8.3 / 50.5 | 4.8 / 33.7 |
-| l1.moderate2 | 12.9 / 146.3 | 4.8 / 20.8 | 7.3 / 56.7 | 12.0 / 45.2 | 6.1 / 33.0 |
-| l1.strong1 | 8.1 / 35.3 | 4.7 / 27.1 | 5.5 / 44.2 | 11.0 / 51.7 | 4.4 / 15.5 |
-| l2.weak | 12.1 / 48.1 | 1.2 / 5.3 | 5.9 / 34.3 | 2.1 / 7.5 | 1.1 / 8.3 |
-| l2.moderate1 | 8.9 / 33.8 | 1.8 / 10.0 | 5.5 / 38.1 | 2.0 / 12.1 | 2.9 / 12.9 |
-| l2.moderate2 | 9.5 / 40.2 | 2.5 / 10.6 | 5.4 / 31.0 | 3.0 / 16.1 | 3.9 / 14.0 |
-| l2.strong1 | 7.8 / 25.6 | 1.1 / 9.5 | 4.1 / 20.8 | 2.1 / 12.5 | 3.0 / 9.9 |
-| l3.weak | 10.9 / 46.2 | 1.4 / 5.5 | 3.1 / 23.1 | 1.8 / 7.5 | 1.4 / 5.0 |
-| l3.moderate1 | 7.6 / 32.9 | 2.2 / 9.6 | 3.0 / 19.6 | 1.9 / 10.0 | 2.2 / 9.8 |
-| l3.moderate2 | 9.2 / 41.8 | 1.6 / 11.9 | 2.7 / 16.6 | 3.0 / 12.2 | 3.9 / 14.6 |
-| l3.strong1 | 8.3 / 34.0 | 1.5 / 6.4 | 2.9 / 14.5 | 2.1 / 8.7 | 3.8 / 10.0 |
-| l4.weak | 9.9 / 45.9 | 0.8 / 4.0 | 2.5 / 15.4 | 1.5 / 5.2 | 0.9 / 4.1 |
-| l4.moderate1 | 7.2 / 33.4 | 2.2 / 9.2 | 2.2 / 17.6 | 2.0 / 10.2 | 1.9 / 8.6 |
-| l4.moderate2 | 9.5 / 42.9 | 1.9 / 12.5 | 2.2 / 15.3 | 3.1 / 10.9 | 3.3 / 14.9 |
-| l4.strong1 | 7.5 / 22.0 | 0.9 / 5.4 | 2.0 / 16.3 | 1.4 / 6.6 | 3.4 / 8.9 |
+| l1.weak | 23.7 / 293.9 | 1.6 / 13.3 | 10.2 / 84.8 | 7.5 / 33.9 | 1.4 / 10.8 |
+| l1.moderate1 | 17.4 / 277.7 | 2.1 / 12.7 | 9.5 / 119.7 | 8.0 / 38.7 | 3.8 / 25.7 |
+| l1.moderate2 | 12.9 / 134.2 | 4.3 / 19.4 | 7.7 / 64.7 | 11.1 / 48.4 | 6.0 / 26.0 |
+| l1.strong1 | 8.5 / 35.6 | 4.4 / 29.2 | 5.6 / 44.4 | 11.4 / 48.2 | 4.8 / 16.0 |
+| l2.weak | 9.9 / 53.5 | 1.0 / 5.2 | 3.4 / 15.2 | 1.7 / 7.8 | 0.7 / 4.0 |
+| l2.moderate1 | 7.0 / 35.4 | 1.8 / 9.9 | 3.3 / 17.9 | 1.9 / 11.6 | 1.6 / 7.6 |
+| l2.moderate2 | 8.9 / 41.3 | 2.1 / 10.7 | 3.2 / 14.3 | 2.7 / 11.8 | 3.5 / 15.8 |
+| l2.strong1 | 7.2 / 22.4 | 1.4 / 11.1 | 3.4 / 20.7 | 2.1 / 11.8 | 3.2 / 10.1 |
+| l3.weak | 9.0 / 45.9 | 1.3 / 4.9 | 2.9 / 16.9 | 1.6 / 6.5 | 1.2 / 4.4 |
+| l3.moderate1 | 6.4 / 28.4 | 1.9 / 8.8 | 2.5 / 18.7 | 1.9 / 9.5 | 1.5 / 5.8 |
+| l3.moderate2 | 9.0 / 40.9 | 1.7 / 7.3 | 2.5 / 20.6 | 2.3 / 9.5 | 3.2 / 16.2 |
+| l3.strong1 | 7.7 / 24.6 | 1.1 / 9.9 | 3.3 / 17.5 | 1.6 / 12.2 | 3.5 / 10.1 |
+| l4.weak | 8.3 / 34.0 | 0.8 / 4.5 | 2.2 / 13.6 | 1.3 / 5.3 | 0.9 / 3.5 |
+| l4.moderate1 | 6.3 / 35.0 | 2.1 / 8.3 | 1.7 / 14.0 | 1.9 / 8.9 | 1.5 / 5.6 |
+| l4.moderate2 | 8.7 / 46.5 | 1.9 / 7.7 | 1.8 / 16.2 | 2.3 / 10.0 | 3.4 / 12.8 |
+| l4.strong1 | 7.5 / 21.5 | 0.8 / 7.0 | 1.5 / 7.8 | 1.3 / 6.5 | 3.1 / 9.4 |
 | l4.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l5.weak | 10.4 / 46.7 | 1.2 / 2.9 | 18.7 / 93.7 | 1.3 / 4.8 | 0.3 / 3.6 |
-| l5.moderate1 | 7.8 / 27.9 | 2.1 / 7.9 | 17.6 / 111.2 | 1.9 / 11.0 | 1.9 / 8.6 |
-| l5.moderate2 | 9.3 / 42.1 | 2.1 / 9.5 | 15.9 / 178.4 | 2.1 / 10.8 | 3.4 / 15.6 |
-| l5.strong1 | 7.5 / 22.1 | 0.6 / 5.0 | 11.6 / 65.3 | 1.2 / 4.9 | 3.2 / 7.7 |
+| l5.weak | 9.2 / 44.2 | 1.1 / 2.9 | 17.2 / 82.4 | 1.1 / 4.5 | 0.3 / 1.6 |
+| l5.moderate1 | 6.5 / 30.8 | 2.0 / 8.2 | 16.3 / 126.1 | 1.9 / 8.8 | 1.6 / 5.4 |
+| l5.moderate2 | 8.8 / 40.3 | 1.7 / 7.4 | 15.1 / 172.2 | 2.0 / 10.0 | 3.6 / 14.0 |
+| l5.strong1 | 7.4 / 20.9 | 1.0 / 6.7 | 10.2 / 73.4 | 0.9 / 6.8 | 3.2 / 10.0 |
 | l5.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 7.6 | 9.8 | 6.6 | 10.0 | 12.4 | 12.0 |
-| l2 | 6.2 | 7.1 | 4.6 | 4.5 | 6.9 | 10.2 |
-| l3 | 4.8 | 2.6 | 3.2 | 2.1 | 3.1 | 3.0 |
-| l4 | 2.8 | 4.3 | 1.8 | 1.7 | 2.1 | 1.9 |
-| l5 | 9.8 | 12.4 | 21.3 | 17.8 | 14.9 | 9.6 |
+| l1 | 8.3 | 10.8 | 8.6 | 13.5 | 15.0 | 12.7 |
+| l2 | 2.2 | 3.4 | 4.4 | 2.5 | 4.2 | 4.1 |
+| l3 | 3.7 | 2.0 | 2.5 | 2.0 | 3.4 | 3.2 |
+| l4 | 1.9 | 2.0 | 1.9 | 1.7 | 1.7 | 1.6 |
+| l5 | 8.4 | 9.4 | 17.7 | 15.2 | 13.4 | 8.2 |
 
-12 of 242 models have a mean held-out error above 10 %: id in l1.weak (33 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (21 %), gds in l1.moderate2 (10 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (12 %), id in l2.weak (12 %), id in l3.weak (11 %), gds in l5.weak (18 %), gds in l5.moderate1 (16 %), gds in l5.moderate2 (14 %).
+11 of 286 models have a mean held-out error above 10 %: gds in l1.weak (15 %), id in l1.weak (33 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (22 %), gds in l1.moderate2 (11 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (13 %), gds in l5.weak (15 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (13 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -575,127 +480,107 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 8 | too few swept points |
-| l2.strong2 | inv_gm | 8 | too few swept points |
-| l2.strong2 | gds | 8 | too few swept points |
-| l2.strong2 | gmb | 8 | too few swept points |
-| l2.strong2 | id | 8 | too few swept points |
-| l2.strong2 | vdsat | 8 | too few swept points |
-| l2.strong2 | cgs | 8 | too few swept points |
-| l2.strong2 | cgd | 8 | too few swept points |
-| l2.strong2 | cdb | 8 | too few swept points |
-| l2.strong2 | csb | 8 | too few swept points |
-| l2.strong2 | cgg | 8 | too few swept points |
-| l3.strong2 | gm | 43 | too few swept points |
-| l3.strong2 | inv_gm | 43 | too few swept points |
-| l3.strong2 | gds | 43 | too few swept points |
-| l3.strong2 | gmb | 43 | too few swept points |
-| l3.strong2 | id | 43 | too few swept points |
-| l3.strong2 | vdsat | 43 | too few swept points |
-| l3.strong2 | cgs | 43 | too few swept points |
-| l3.strong2 | cgd | 43 | too few swept points |
-| l3.strong2 | cdb | 43 | too few swept points |
-| l3.strong2 | csb | 43 | too few swept points |
-| l3.strong2 | cgg | 43 | too few swept points |
+| l2.strong2 | gm | 6 | too few swept points |
+| l2.strong2 | inv_gm | 6 | too few swept points |
+| l2.strong2 | gds | 6 | too few swept points |
+| l2.strong2 | gmb | 6 | too few swept points |
+| l2.strong2 | id | 6 | too few swept points |
+| l2.strong2 | vdsat | 6 | too few swept points |
+| l2.strong2 | cgs | 6 | too few swept points |
+| l2.strong2 | cgd | 6 | too few swept points |
+| l2.strong2 | cdb | 6 | too few swept points |
+| l2.strong2 | csb | 6 | too few swept points |
+| l2.strong2 | cdb_outer | 7 | too few swept points |
+| l2.strong2 | csb_outer | 7 | too few swept points |
+| l2.strong2 | cgg | 6 | too few swept points |
+| l3.strong2 | gm | 25 | too few swept points |
+| l3.strong2 | inv_gm | 25 | too few swept points |
+| l3.strong2 | gds | 25 | too few swept points |
+| l3.strong2 | gmb | 25 | too few swept points |
+| l3.strong2 | id | 25 | too few swept points |
+| l3.strong2 | vdsat | 25 | too few swept points |
+| l3.strong2 | cgs | 25 | too few swept points |
+| l3.strong2 | cgd | 25 | too few swept points |
+| l3.strong2 | cdb | 25 | too few swept points |
+| l3.strong2 | csb | 25 | too few swept points |
+| l3.strong2 | cdb_outer | 30 | too few swept points |
+| l3.strong2 | csb_outer | 30 | too few swept points |
+| l3.strong2 | cgg | 25 | too few swept points |
 
 ## 9 nfet_01v8 at fs_cold
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.0 / 12.1 | 1.2 / 11.3 | 7.9 / 52.3 | 7.4 / 37.4 | 48.2 / 2361.8 | 1.7 / 30.1 | 4.8 / 31.3 | 0.7 / 17.7 | 6.1 / 28.0 | 4.7 / 23.7 | 2.4 / 20.2 |
-| l1.moderate1 | 2.4 / 10.7 | 2.1 / 8.4 | 7.9 / 50.5 | 9.2 / 30.9 | 26.4 / 342.2 | 7.6 / 38.5 | 2.6 / 16.7 | 0.8 / 43.6 | 5.9 / 31.4 | 4.3 / 22.6 | 1.1 / 12.3 |
-| l1.moderate2 | 4.7 / 43.8 | 1.1 / 8.2 | 7.6 / 38.3 | 12.2 / 51.3 | 14.7 / 152.7 | 7.7 / 62.9 | 1.7 / 11.3 | 1.0 / 23.9 | 5.5 / 21.4 | 4.1 / 18.9 | 0.6 / 4.5 |
-| l1.strong1 | 3.9 / 61.3 | 0.9 / 19.6 | 6.2 / 44.2 | 10.8 / 31.5 | 8.6 / 50.6 | 4.3 / 20.7 | 1.3 / 23.5 | 1.5 / 38.7 | 5.5 / 31.1 | 3.9 / 16.2 | 0.7 / 3.2 |
-| l2.weak | 1.9 / 9.0 | 0.8 / 7.3 | 7.6 / 34.4 | 1.9 / 8.0 | 15.7 / 128.4 | 1.5 / 10.6 | 4.1 / 25.2 | 0.9 / 29.2 | 5.9 / 26.3 | 4.3 / 15.4 | 2.7 / 11.8 |
-| l2.moderate1 | 2.2 / 9.5 | 1.6 / 12.9 | 7.0 / 35.6 | 2.1 / 11.2 | 11.9 / 103.8 | 4.1 / 17.1 | 1.6 / 8.5 | 1.2 / 25.0 | 5.7 / 23.2 | 3.3 / 11.7 | 0.9 / 6.2 |
-| l2.moderate2 | 2.3 / 13.4 | 1.0 / 6.4 | 6.8 / 31.0 | 2.7 / 13.7 | 9.9 / 65.9 | 3.9 / 21.9 | 1.0 / 6.3 | 1.3 / 22.0 | 5.3 / 21.3 | 3.1 / 17.2 | 0.6 / 4.8 |
-| l2.strong1 | 1.4 / 12.4 | 1.5 / 7.3 | 4.3 / 25.1 | 2.1 / 12.8 | 9.4 / 43.5 | 4.4 / 14.1 | 1.0 / 9.1 | 2.2 / 35.6 | 5.5 / 37.1 | 2.9 / 40.1 | 0.4 / 4.0 |
-| l3.weak | 2.1 / 11.8 | 0.8 / 22.2 | 4.0 / 21.5 | 2.2 / 7.2 | 15.4 / 117.3 | 1.7 / 9.8 | 4.1 / 19.8 | 0.6 / 43.4 | 5.9 / 38.1 | 3.4 / 14.6 | 2.0 / 11.6 |
-| l3.moderate1 | 2.2 / 10.5 | 1.6 / 8.5 | 3.8 / 21.2 | 1.9 / 11.7 | 10.7 / 87.1 | 2.7 / 16.4 | 1.5 / 8.3 | 0.7 / 31.0 | 5.7 / 38.6 | 2.6 / 12.2 | 0.9 / 8.1 |
-| l3.moderate2 | 2.1 / 10.5 | 1.1 / 7.6 | 2.9 / 18.2 | 2.5 / 10.6 | 9.4 / 62.9 | 3.7 / 25.5 | 0.9 / 6.6 | 0.8 / 34.3 | 5.5 / 42.4 | 2.3 / 9.2 | 0.6 / 4.9 |
-| l3.strong1 | 3.3 / 11.7 | 1.5 / 10.1 | 3.5 / 22.4 | 3.3 / 14.1 | 8.4 / 35.8 | 4.8 / 14.3 | 1.2 / 6.3 | 2.0 / 58.4 | 5.5 / 35.9 | 2.1 / 10.0 | 0.4 / 3.1 |
-| l3.strong2 | 2.5 / 32.3 | 1.3 / 7.4 | 4.0 / 17.1 | 4.2 / 15.1 | 1.6 / 4.9 | 2.2 / 5.6 | 1.1 / 4.7 | 1.4 / 34.3 | 5.3 / 23.4 | 2.6 / 29.3 | 1.4 / 31.7 |
-| l4.weak | 1.0 / 7.5 | 0.6 / 4.0 | 3.4 / 16.3 | 1.5 / 7.7 | 12.2 / 110.3 | 1.3 / 12.2 | 4.1 / 20.3 | 0.9 / 44.0 | 5.7 / 30.2 | 2.6 / 13.8 | 1.9 / 12.4 |
-| l4.moderate1 | 1.9 / 10.6 | 0.7 / 5.2 | 3.5 / 21.0 | 2.1 / 11.8 | 9.6 / 70.2 | 2.6 / 15.4 | 1.4 / 8.3 | 1.0 / 28.6 | 5.5 / 24.2 | 1.7 / 9.0 | 0.8 / 6.1 |
-| l4.moderate2 | 1.9 / 24.0 | 0.8 / 4.3 | 3.0 / 21.8 | 2.1 / 11.0 | 8.8 / 71.8 | 3.5 / 19.9 | 1.1 / 6.9 | 1.2 / 55.8 | 5.4 / 31.2 | 1.5 / 8.6 | 0.6 / 4.6 |
-| l4.strong1 | 1.3 / 11.7 | 0.6 / 6.6 | 2.5 / 19.6 | 1.9 / 12.7 | 7.1 / 34.7 | 3.8 / 13.2 | 0.6 / 3.2 | 2.1 / 56.2 | 5.7 / 33.8 | 1.3 / 7.3 | 0.4 / 2.3 |
-| l4.strong2 | 1.8 / 6.9 | 0.6 / 5.9 | 1.9 / 12.8 | 2.6 / 8.4 | 1.2 / 3.9 | 1.0 / 2.9 | 1.2 / 2.9 | 1.6 / 30.6 | 5.1 / 17.7 | 1.2 / 13.4 | 0.3 / 1.6 |
-| l5.weak | 0.9 / 5.3 | 0.2 / 2.0 | 16.0 / 91.7 | 1.9 / 8.2 | 12.0 / 97.3 | 0.6 / 7.8 | 2.8 / 18.5 | 1.0 / 39.3 | 5.6 / 29.1 | 2.7 / 11.9 | 2.1 / 10.1 |
-| l5.moderate1 | 2.1 / 10.1 | 0.4 / 2.8 | 14.6 / 86.7 | 2.3 / 12.6 | 8.5 / 60.2 | 2.2 / 12.7 | 1.5 / 9.8 | 1.2 / 49.7 | 5.5 / 29.4 | 1.3 / 7.1 | 0.7 / 6.0 |
-| l5.moderate2 | 1.2 / 7.5 | 0.4 / 3.5 | 13.3 / 79.0 | 2.2 / 10.5 | 8.9 / 65.1 | 3.3 / 23.4 | 1.3 / 7.8 | 1.6 / 71.4 | 5.5 / 56.5 | 1.2 / 7.0 | 1.0 / 5.0 |
-| l5.strong1 | 0.7 / 5.1 | 0.4 / 3.1 | 9.8 / 80.7 | 1.3 / 6.9 | 7.0 / 32.1 | 3.1 / 12.4 | 1.2 / 4.6 | 3.1 / 55.6 | 5.9 / 71.1 | 1.0 / 6.9 | 0.3 / 3.7 |
-| l5.strong2 | 1.1 / 4.7 | 0.2 / 1.5 | 3.7 / 39.4 | 1.2 / 4.8 | 0.7 / 3.5 | 0.3 / 1.4 | 0.5 / 2.1 | 0.8 / 8.4 | 4.9 / 16.4 | 0.8 / 3.9 | 0.1 / 0.6 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.6 / 24.6 | 5.7 / 23.7 | 46.6 / 640.7 |
-| l1.moderate1 | 8.3 / 26.6 | 5.2 / 20.1 | 21.8 / 309.4 |
-| l1.moderate2 | 8.2 / 21.2 | 4.9 / 17.2 | 13.2 / 114.6 |
-| l1.strong1 | 7.8 / 30.5 | 4.4 / 16.2 | 8.0 / 45.0 |
-| l2.weak | 8.5 / 23.2 | 4.8 / 15.4 | 12.8 / 61.4 |
-| l2.moderate1 | 8.2 / 23.2 | 3.9 / 11.7 | 9.7 / 35.9 |
-| l2.moderate2 | 8.1 / 21.3 | 3.9 / 17.2 | 8.9 / 39.5 |
-| l2.strong1 | 8.1 / 31.6 | 3.3 / 40.1 | 8.6 / 40.1 |
-| l3.weak | 8.3 / 26.2 | 3.8 / 14.6 | 12.9 / 53.8 |
-| l3.moderate1 | 8.1 / 29.7 | 2.9 / 11.1 | 8.7 / 35.6 |
-| l3.moderate2 | 8.1 / 28.0 | 2.8 / 9.2 | 8.6 / 41.6 |
-| l3.strong1 | 8.1 / 30.2 | 2.4 / 10.0 | 7.7 / 35.2 |
-| l3.strong2 | 7.8 / 17.5 | 2.6 / 29.3 | 1.1 / 4.7 |
-| l4.weak | 7.8 / 22.0 | 2.7 / 13.1 | 10.3 / 47.8 |
-| l4.moderate1 | 8.0 / 24.2 | 1.7 / 9.0 | 7.8 / 33.4 |
-| l4.moderate2 | 7.5 / 30.4 | 1.6 / 8.6 | 8.1 / 48.7 |
-| l4.strong1 | 8.0 / 28.2 | 1.4 / 7.3 | 6.7 / 34.7 |
-| l4.strong2 | 7.1 / 17.7 | 1.2 / 13.4 | 0.9 / 3.0 |
-| l5.weak | 8.1 / 25.0 | 2.3 / 11.9 | 10.6 / 54.8 |
-| l5.moderate1 | 7.9 / 26.1 | 1.2 / 7.1 | 7.0 / 36.7 |
-| l5.moderate2 | 7.6 / 48.1 | 1.2 / 7.0 | 8.3 / 63.8 |
-| l5.strong1 | 7.9 / 41.0 | 1.0 / 6.9 | 6.5 / 32.1 |
-| l5.strong2 | 6.7 / 16.4 | 0.7 / 2.8 | 0.7 / 2.5 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.1 / 13.9 | 1.2 / 12.0 | 8.6 / 50.9 | 7.7 / 33.9 | 40.0 / 462.3 | 1.7 / 14.2 | 5.2 / 21.7 | 0.7 / 16.6 | 3.0 / 14.7 | 0.9 / 6.1 | 2.5 / 12.6 | 0.5 / 2.7 | 2.9 / 13.8 |
+| l1.moderate1 | 2.6 / 15.9 | 2.8 / 33.0 | 8.4 / 50.4 | 9.1 / 27.3 | 26.9 / 293.6 | 7.5 / 34.0 | 2.9 / 12.3 | 0.8 / 17.5 | 2.4 / 11.4 | 0.8 / 4.7 | 2.1 / 10.4 | 0.5 / 2.7 | 1.2 / 4.5 |
+| l1.moderate2 | 5.2 / 25.1 | 1.1 / 8.3 | 8.7 / 49.4 | 12.9 / 42.8 | 16.4 / 136.4 | 8.0 / 30.5 | 1.6 / 8.9 | 1.1 / 22.9 | 1.8 / 11.4 | 1.4 / 4.8 | 1.6 / 7.7 | 1.0 / 3.4 | 0.6 / 3.9 |
+| l1.strong1 | 4.3 / 33.1 | 0.9 / 16.1 | 7.2 / 40.3 | 11.5 / 62.2 | 8.9 / 47.1 | 4.5 / 17.8 | 1.5 / 20.6 | 1.5 / 53.2 | 1.8 / 28.2 | 0.8 / 4.3 | 1.2 / 20.3 | 1.4 / 4.3 | 0.7 / 2.4 |
+| l2.weak | 1.7 / 7.7 | 0.8 / 8.3 | 4.7 / 20.5 | 1.7 / 8.6 | 11.6 / 69.1 | 1.1 / 6.9 | 3.1 / 13.8 | 0.7 / 23.0 | 2.6 / 14.1 | 1.1 / 4.9 | 2.3 / 10.6 | 0.7 / 4.7 | 1.7 / 9.4 |
+| l2.moderate1 | 1.6 / 10.0 | 1.5 / 8.9 | 4.3 / 25.0 | 1.8 / 9.5 | 7.6 / 46.9 | 2.1 / 8.0 | 1.0 / 6.4 | 1.0 / 19.6 | 2.0 / 16.1 | 0.7 / 3.3 | 1.8 / 9.1 | 0.4 / 2.2 | 0.7 / 5.8 |
+| l2.moderate2 | 1.5 / 7.0 | 0.7 / 4.5 | 3.8 / 16.4 | 1.8 / 9.9 | 8.6 / 44.5 | 3.1 / 14.2 | 0.9 / 5.6 | 1.0 / 19.3 | 1.6 / 9.2 | 0.5 / 4.0 | 1.3 / 8.9 | 0.5 / 2.5 | 1.0 / 3.8 |
+| l2.strong1 | 1.2 / 11.7 | 1.0 / 5.9 | 3.3 / 19.8 | 1.5 / 9.0 | 8.3 / 34.5 | 3.5 / 15.0 | 0.9 / 8.9 | 1.6 / 36.2 | 1.4 / 33.0 | 0.5 / 2.9 | 1.2 / 13.5 | 0.4 / 2.1 | 0.6 / 3.7 |
+| l2.strong2 | 0.6 / 6.5 | 2.8 / 8.2 | 9.5 / 118.7 | 0.8 / 11.4 | 1.2 / 3.3 | 0.7 / 17.8 | 1.4 / 37.0 | 2.9 / 53.9 | 0.7 / 21.4 | 3.3 / 225.0 | 0.5 / 14.6 | 3.1 / 224.5 | 1.1 / 36.7 |
+| l3.weak | 1.6 / 8.6 | 0.7 / 8.1 | 3.4 / 18.1 | 1.6 / 8.0 | 11.2 / 74.1 | 1.6 / 6.6 | 3.1 / 15.9 | 0.5 / 26.5 | 2.5 / 23.9 | 1.5 / 8.2 | 2.2 / 15.7 | 1.1 / 5.6 | 1.6 / 9.5 |
+| l3.moderate1 | 2.0 / 9.7 | 1.6 / 8.5 | 2.8 / 26.7 | 1.9 / 10.2 | 7.6 / 36.9 | 1.9 / 8.9 | 1.1 / 8.9 | 0.6 / 21.5 | 2.1 / 17.4 | 0.6 / 4.4 | 1.7 / 13.7 | 0.5 / 2.9 | 0.7 / 4.4 |
+| l3.moderate2 | 1.3 / 8.4 | 0.7 / 4.4 | 2.5 / 16.5 | 1.7 / 9.2 | 8.4 / 46.5 | 3.5 / 16.2 | 0.8 / 6.6 | 0.7 / 34.5 | 1.6 / 26.8 | 0.8 / 4.2 | 1.3 / 15.6 | 0.6 / 4.6 | 0.7 / 3.9 |
+| l3.strong1 | 1.2 / 12.0 | 0.9 / 6.1 | 3.0 / 20.3 | 2.0 / 11.4 | 8.0 / 33.8 | 3.8 / 13.7 | 0.8 / 6.4 | 1.5 / 51.0 | 1.5 / 45.8 | 0.4 / 2.8 | 1.2 / 15.6 | 0.4 / 3.4 | 0.7 / 2.5 |
+| l3.strong2 | 1.0 / 7.5 | 1.0 / 4.0 | 2.6 / 24.4 | 2.2 / 11.8 | 1.1 / 5.0 | 1.4 / 3.6 | 0.8 / 4.2 | 1.3 / 24.5 | 0.3 / 7.0 | 0.2 / 1.4 | 0.3 / 5.8 | 0.3 / 1.2 | 0.3 / 1.7 |
+| l4.weak | 1.0 / 7.1 | 0.3 / 5.1 | 2.7 / 15.5 | 1.5 / 7.3 | 8.9 / 60.1 | 1.2 / 8.8 | 2.8 / 17.5 | 0.7 / 22.1 | 2.2 / 22.0 | 1.6 / 8.4 | 1.9 / 17.8 | 1.5 / 6.7 | 1.7 / 8.3 |
+| l4.moderate1 | 1.9 / 8.8 | 0.6 / 5.6 | 2.1 / 22.5 | 2.0 / 10.2 | 6.4 / 34.8 | 1.8 / 6.6 | 1.0 / 8.6 | 0.7 / 28.0 | 1.8 / 24.4 | 0.7 / 4.3 | 1.5 / 12.8 | 0.6 / 4.0 | 0.6 / 5.0 |
+| l4.moderate2 | 1.3 / 8.4 | 0.4 / 2.9 | 2.9 / 17.9 | 1.8 / 9.9 | 8.5 / 39.7 | 3.1 / 15.0 | 0.8 / 7.1 | 1.0 / 38.3 | 1.5 / 19.3 | 0.7 / 4.5 | 1.3 / 20.7 | 0.7 / 4.3 | 0.7 / 4.4 |
+| l4.strong1 | 0.8 / 8.8 | 0.4 / 12.9 | 1.9 / 16.2 | 1.7 / 18.0 | 7.3 / 30.7 | 3.3 / 13.4 | 0.8 / 4.4 | 2.0 / 75.4 | 1.7 / 25.3 | 0.7 / 3.8 | 1.3 / 18.6 | 0.8 / 7.3 | 0.5 / 2.4 |
+| l4.strong2 | 0.9 / 5.0 | 0.5 / 6.0 | 1.5 / 8.8 | 1.8 / 10.7 | 0.7 / 3.3 | 0.9 / 1.8 | 0.5 / 3.6 | 1.2 / 31.3 | 0.3 / 7.2 | 0.3 / 0.6 | 0.3 / 4.5 | 0.3 / 0.8 | 0.3 / 1.3 |
+| l5.weak | 0.9 / 4.9 | 0.2 / 1.6 | 14.5 / 171.5 | 1.7 / 9.5 | 9.6 / 57.6 | 0.4 / 3.1 | 2.7 / 14.5 | 0.8 / 18.7 | 2.0 / 21.3 | 2.1 / 11.6 | 1.7 / 14.8 | 1.9 / 9.0 | 1.6 / 11.3 |
+| l5.moderate1 | 1.8 / 9.0 | 0.4 / 2.1 | 14.5 / 134.6 | 2.2 / 11.9 | 6.5 / 32.7 | 1.5 / 5.4 | 1.4 / 9.5 | 0.8 / 39.0 | 1.7 / 30.6 | 0.9 / 5.8 | 1.4 / 23.8 | 0.8 / 4.8 | 0.6 / 4.1 |
+| l5.moderate2 | 0.8 / 5.6 | 0.3 / 2.9 | 11.8 / 104.9 | 1.4 / 8.6 | 8.3 / 49.4 | 3.1 / 15.7 | 1.2 / 7.6 | 1.4 / 64.8 | 1.6 / 34.2 | 0.8 / 6.5 | 1.3 / 30.4 | 0.8 / 6.1 | 0.9 / 4.4 |
+| l5.strong1 | 0.5 / 5.7 | 0.4 / 6.9 | 7.5 / 68.5 | 1.0 / 6.7 | 6.9 / 33.7 | 3.2 / 13.3 | 1.3 / 4.7 | 2.8 / 53.3 | 2.2 / 45.8 | 0.6 / 9.1 | 1.7 / 44.2 | 0.6 / 4.6 | 0.5 / 2.0 |
+| l5.strong2 | 0.5 / 3.4 | 0.1 / 0.8 | 2.4 / 24.6 | 0.5 / 3.8 | 0.8 / 3.6 | 0.4 / 0.7 | 0.8 / 2.9 | 0.5 / 5.4 | 0.3 / 4.2 | 0.4 / 1.2 | 0.3 / 3.5 | 0.4 / 1.1 | 0.1 / 0.4 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 47.2 / 2361.8 | 2.0 / 12.0 | 7.4 / 52.3 | 6.9 / 37.4 | 1.8 / 19.0 |
-| l1.moderate1 | 26.4 / 342.2 | 2.2 / 10.7 | 7.1 / 50.5 | 8.6 / 30.9 | 7.4 / 37.1 |
-| l1.moderate2 | 14.6 / 124.6 | 4.4 / 19.4 | 5.9 / 36.4 | 10.9 / 51.3 | 7.3 / 62.9 |
-| l1.strong1 | 9.0 / 50.6 | 3.6 / 28.1 | 5.0 / 44.2 | 9.8 / 31.0 | 4.5 / 20.7 |
-| l2.weak | 16.1 / 107.1 | 1.7 / 6.5 | 6.3 / 34.4 | 1.8 / 7.6 | 1.4 / 10.6 |
-| l2.moderate1 | 12.2 / 103.8 | 2.0 / 9.5 | 5.7 / 33.1 | 2.0 / 10.3 | 3.9 / 16.6 |
-| l2.moderate2 | 11.0 / 65.9 | 2.4 / 13.1 | 5.3 / 29.2 | 2.7 / 11.1 | 4.5 / 21.9 |
-| l2.strong1 | 10.1 / 32.6 | 1.4 / 12.4 | 3.9 / 22.3 | 1.9 / 12.8 | 5.0 / 13.7 |
-| l3.weak | 15.4 / 117.3 | 1.9 / 11.4 | 3.7 / 21.0 | 2.1 / 7.2 | 1.7 / 8.6 |
-| l3.moderate1 | 11.1 / 87.1 | 2.2 / 10.1 | 3.7 / 21.2 | 1.9 / 11.7 | 2.8 / 16.4 |
-| l3.moderate2 | 10.9 / 62.9 | 2.4 / 8.4 | 2.6 / 18.0 | 2.6 / 9.9 | 4.2 / 25.5 |
-| l3.strong1 | 9.7 / 35.8 | 2.3 / 9.7 | 3.2 / 17.7 | 2.5 / 10.9 | 4.9 / 13.1 |
+| l1.weak | 37.4 / 401.0 | 2.0 / 13.9 | 7.7 / 50.9 | 7.0 / 33.9 | 1.6 / 14.2 |
+| l1.moderate1 | 26.0 / 293.6 | 2.2 / 10.4 | 7.1 / 50.4 | 7.6 / 26.1 | 7.2 / 30.9 |
+| l1.moderate2 | 16.2 / 106.3 | 4.5 / 18.1 | 6.0 / 45.1 | 10.7 / 32.7 | 7.4 / 27.2 |
+| l1.strong1 | 9.4 / 43.9 | 3.2 / 33.1 | 5.0 / 40.3 | 9.8 / 57.6 | 4.3 / 15.0 |
+| l2.weak | 11.9 / 56.4 | 1.6 / 7.0 | 4.6 / 20.4 | 1.7 / 8.5 | 1.0 / 4.3 |
+| l2.moderate1 | 8.7 / 46.9 | 1.6 / 8.4 | 4.2 / 25.0 | 1.8 / 8.9 | 2.2 / 7.5 |
+| l2.moderate2 | 9.7 / 44.5 | 1.9 / 6.7 | 3.7 / 16.4 | 2.0 / 8.1 | 3.5 / 14.2 |
+| l2.strong1 | 9.5 / 32.2 | 1.2 / 11.7 | 3.4 / 14.0 | 1.4 / 9.0 | 3.9 / 12.5 |
+| l2.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
+| l3.weak | 11.7 / 60.8 | 1.6 / 8.6 | 3.4 / 18.1 | 1.6 / 7.9 | 1.5 / 4.9 |
+| l3.moderate1 | 8.7 / 36.9 | 2.1 / 9.7 | 2.9 / 14.4 | 1.9 / 10.2 | 2.0 / 8.0 |
+| l3.moderate2 | 9.8 / 46.5 | 1.5 / 6.7 | 2.5 / 15.5 | 1.9 / 9.0 | 4.0 / 16.2 |
+| l3.strong1 | 9.7 / 33.8 | 1.3 / 12.0 | 3.1 / 18.0 | 2.1 / 11.4 | 4.4 / 12.7 |
 | l3.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l4.weak | 13.1 / 85.4 | 1.1 / 7.5 | 3.0 / 15.9 | 1.7 / 7.7 | 1.3 / 9.3 |
-| l4.moderate1 | 10.2 / 63.5 | 1.9 / 10.6 | 3.0 / 18.4 | 2.2 / 11.8 | 2.7 / 14.2 |
-| l4.moderate2 | 10.7 / 71.8 | 2.2 / 20.4 | 2.5 / 21.6 | 2.4 / 10.5 | 4.2 / 19.9 |
-| l4.strong1 | 9.0 / 31.4 | 1.2 / 8.9 | 2.3 / 16.3 | 1.9 / 6.8 | 4.7 / 12.7 |
+| l4.weak | 9.4 / 48.0 | 1.1 / 7.1 | 2.6 / 15.5 | 1.6 / 7.2 | 1.2 / 5.1 |
+| l4.moderate1 | 7.9 / 34.8 | 1.9 / 8.8 | 2.1 / 22.5 | 2.1 / 9.9 | 2.2 / 6.5 |
+| l4.moderate2 | 10.2 / 39.7 | 1.5 / 6.6 | 2.6 / 17.9 | 2.0 / 9.9 | 3.8 / 15.0 |
+| l4.strong1 | 9.4 / 28.4 | 0.8 / 7.2 | 1.9 / 13.8 | 2.0 / 9.5 | 4.1 / 12.9 |
 | l4.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l5.weak | 12.8 / 74.6 | 0.9 / 4.9 | 16.9 / 91.7 | 2.0 / 8.0 | 0.7 / 7.7 |
-| l5.moderate1 | 9.9 / 60.2 | 2.1 / 10.1 | 16.4 / 86.7 | 2.4 / 12.6 | 2.6 / 12.7 |
-| l5.moderate2 | 11.0 / 65.1 | 1.4 / 5.8 | 15.0 / 79.0 | 2.4 / 10.5 | 4.1 / 23.4 |
-| l5.strong1 | 8.7 / 28.1 | 0.6 / 5.1 | 12.4 / 60.5 | 1.5 / 6.9 | 4.0 / 12.1 |
+| l5.weak | 10.1 / 52.9 | 0.9 / 4.9 | 16.3 / 171.5 | 1.8 / 9.5 | 0.5 / 3.1 |
+| l5.moderate1 | 7.8 / 32.7 | 1.9 / 9.0 | 17.4 / 134.6 | 2.3 / 11.9 | 2.0 / 5.4 |
+| l5.moderate2 | 10.1 / 49.4 | 1.0 / 4.2 | 13.9 / 104.9 | 1.6 / 8.6 | 3.9 / 15.7 |
+| l5.strong1 | 8.6 / 27.2 | 0.5 / 5.7 | 10.4 / 54.1 | 1.3 / 6.7 | 4.0 / 13.3 |
 | l5.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 6.8 | 8.7 | 6.9 | 7.6 | 9.2 | 5.1 |
-| l2 | 6.0 | 8.0 | 4.9 | 4.0 | 7.2 | 8.1 |
-| l3 | 6.4 | 3.1 | 3.7 | 2.3 | 2.9 | 2.8 |
-| l4 | 3.8 | 5.6 | 2.0 | 1.8 | 2.2 | 2.7 |
-| l5 | 6.7 | 10.4 | 21.5 | 16.9 | 13.2 | 9.4 |
+| l1 | 7.6 | 9.3 | 8.0 | 8.2 | 9.7 | 5.6 |
+| l2 | 2.9 | 5.5 | 4.9 | 2.3 | 4.2 | 3.5 |
+| l3 | 5.3 | 2.3 | 2.9 | 1.9 | 2.9 | 2.3 |
+| l4 | 2.6 | 3.4 | 2.1 | 1.8 | 1.9 | 2.1 |
+| l5 | 7.1 | 7.4 | 18.0 | 13.5 | 10.7 | 9.3 |
 
-14 of 253 models have a mean held-out error above 10 %: id in l1.weak (48 %), id in l1.moderate1 (26 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (15 %), gmb in l1.strong1 (11 %), id in l2.weak (16 %), id in l2.moderate1 (12 %), id in l3.weak (15 %), id in l3.moderate1 (11 %), id in l4.weak (12 %), gds in l5.weak (16 %), id in l5.weak (12 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (13 %).
+10 of 312 models have a mean held-out error above 10 %: id in l1.weak (40 %), id in l1.moderate1 (27 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (16 %), gmb in l1.strong1 (12 %), id in l2.weak (12 %), id in l3.weak (11 %), gds in l5.weak (14 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -711,107 +596,73 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | inv_gm | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | gds | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | gmb | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | id | 2000 | 2000 points in 5 variables do not span the input space |
-| l2.strong2 | vdsat | 2000 | 2000 points in 5 variables do not span the input space |
-| l2.strong2 | cgs | 2000 | 2000 points in 5 variables do not span the input space |
-| l2.strong2 | cgd | 2000 | 2000 points in 5 variables do not span the input space |
-| l2.strong2 | cdb | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | csb | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | cgg | 2000 | 2000 points in 5 variables do not span the input space |
 
 ## 10 nfet_01v8 at fs_hot
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.5 / 10.3 | 0.7 / 4.3 | 7.9 / 48.7 | 7.0 / 38.8 | 39.3 / 622.5 | 1.4 / 16.7 | 4.1 / 26.0 | 0.6 / 17.1 | 6.2 / 24.2 | 4.7 / 16.9 | 2.0 / 14.5 |
-| l1.moderate1 | 2.3 / 10.9 | 1.2 / 6.1 | 9.7 / 60.7 | 8.5 / 41.6 | 21.3 / 220.1 | 5.5 / 32.7 | 2.6 / 17.5 | 0.8 / 44.4 | 5.9 / 21.8 | 4.5 / 23.8 | 0.9 / 7.3 |
-| l1.moderate2 | 4.8 / 25.2 | 1.2 / 7.0 | 8.5 / 54.0 | 11.9 / 34.0 | 13.9 / 128.2 | 6.8 / 45.6 | 1.6 / 8.7 | 0.8 / 32.1 | 5.6 / 20.9 | 4.1 / 21.9 | 0.7 / 4.4 |
-| l1.strong1 | 3.9 / 35.4 | 1.0 / 14.7 | 6.0 / 43.0 | 10.4 / 118.6 | 7.2 / 43.5 | 4.3 / 15.7 | 1.0 / 17.7 | 1.1 / 25.6 | 5.7 / 33.9 | 4.1 / 50.5 | 0.5 / 2.8 |
-| l2.weak | 1.5 / 8.5 | 0.4 / 2.8 | 7.1 / 29.7 | 2.1 / 10.8 | 13.1 / 102.2 | 1.3 / 10.8 | 4.0 / 17.1 | 0.6 / 18.7 | 6.0 / 30.7 | 4.2 / 96.4 | 2.3 / 10.9 |
-| l2.moderate1 | 1.9 / 11.5 | 0.7 / 6.0 | 6.6 / 37.7 | 2.2 / 11.6 | 10.9 / 84.3 | 3.4 / 15.9 | 1.4 / 7.7 | 1.1 / 22.8 | 5.8 / 25.0 | 3.4 / 12.7 | 1.0 / 7.1 |
-| l2.moderate2 | 2.2 / 11.8 | 1.3 / 8.9 | 5.7 / 28.2 | 2.7 / 14.6 | 9.2 / 62.2 | 3.5 / 23.5 | 0.9 / 6.3 | 1.3 / 21.6 | 5.4 / 22.1 | 3.2 / 12.8 | 0.6 / 4.7 |
-| l2.strong1 | 1.6 / 11.5 | 1.2 / 8.3 | 3.8 / 19.6 | 2.8 / 13.8 | 6.5 / 25.3 | 2.6 / 10.3 | 0.9 / 5.3 | 1.7 / 30.4 | 5.7 / 24.6 | 3.1 / 10.8 | 0.8 / 2.9 |
-| l3.weak | 1.7 / 75.0 | 0.4 / 1.9 | 3.4 / 19.9 | 1.8 / 11.5 | 12.5 / 102.7 | 1.7 / 12.7 | 3.8 / 17.2 | 0.6 / 24.8 | 5.9 / 27.8 | 3.6 / 15.4 | 1.7 / 11.3 |
-| l3.moderate1 | 2.4 / 11.9 | 0.7 / 5.7 | 3.5 / 19.6 | 2.4 / 12.7 | 9.8 / 68.0 | 2.7 / 13.8 | 1.9 / 8.5 | 1.0 / 32.1 | 5.5 / 24.3 | 2.6 / 11.2 | 0.9 / 5.2 |
-| l3.moderate2 | 1.5 / 14.0 | 1.6 / 9.3 | 2.8 / 18.1 | 2.8 / 12.9 | 8.7 / 53.3 | 3.6 / 18.7 | 1.1 / 6.3 | 1.1 / 31.9 | 5.6 / 45.4 | 2.4 / 9.8 | 0.8 / 4.3 |
-| l3.strong1 | 2.1 / 11.5 | 1.1 / 7.7 | 3.3 / 14.8 | 2.7 / 11.8 | 6.0 / 28.6 | 3.0 / 10.7 | 0.8 / 5.7 | 1.6 / 61.4 | 5.7 / 34.0 | 2.2 / 14.8 | 0.9 / 3.8 |
-| l4.weak | 0.9 / 5.6 | 0.6 / 3.0 | 3.1 / 24.9 | 1.5 / 9.7 | 11.3 / 84.6 | 1.2 / 8.2 | 3.3 / 19.0 | 0.8 / 32.4 | 5.9 / 44.6 | 2.8 / 15.6 | 1.7 / 10.6 |
-| l4.moderate1 | 2.0 / 12.0 | 0.5 / 3.7 | 3.2 / 18.7 | 2.3 / 12.1 | 7.6 / 61.9 | 2.2 / 14.0 | 1.4 / 8.5 | 1.2 / 28.1 | 5.5 / 30.1 | 1.8 / 9.7 | 0.9 / 6.6 |
-| l4.moderate2 | 2.1 / 13.2 | 0.4 / 3.7 | 3.0 / 20.8 | 2.8 / 15.2 | 8.9 / 53.9 | 3.2 / 20.7 | 1.1 / 8.4 | 1.4 / 40.7 | 5.5 / 40.0 | 1.7 / 9.0 | 0.7 / 5.1 |
-| l4.strong1 | 1.1 / 6.7 | 0.7 / 3.7 | 2.3 / 18.6 | 2.8 / 18.7 | 5.9 / 23.0 | 2.6 / 10.6 | 0.6 / 2.9 | 2.1 / 54.6 | 5.6 / 27.5 | 1.5 / 7.7 | 0.9 / 3.0 |
-| l5.weak | 1.2 / 4.1 | 0.2 / 1.5 | 16.8 / 150.3 | 1.3 / 8.2 | 11.4 / 98.6 | 0.5 / 5.5 | 2.9 / 16.3 | 1.0 / 32.9 | 5.7 / 35.7 | 2.9 / 13.1 | 1.8 / 11.5 |
-| l5.moderate1 | 2.3 / 10.1 | 0.4 / 3.6 | 14.9 / 83.6 | 2.0 / 13.9 | 8.2 / 57.4 | 2.1 / 10.8 | 1.4 / 7.8 | 1.3 / 26.3 | 5.5 / 26.8 | 1.3 / 7.0 | 0.7 / 6.0 |
-| l5.moderate2 | 2.0 / 11.4 | 0.5 / 2.9 | 13.0 / 159.3 | 1.7 / 10.4 | 8.9 / 49.3 | 3.0 / 14.9 | 1.1 / 8.2 | 1.9 / 74.2 | 5.6 / 33.6 | 1.2 / 6.1 | 0.6 / 4.3 |
-| l5.strong1 | 0.7 / 4.5 | 0.7 / 6.0 | 8.3 / 222.7 | 1.2 / 11.3 | 5.6 / 46.7 | 2.6 / 10.0 | 1.5 / 5.0 | 2.9 / 40.4 | 5.6 / 29.0 | 1.0 / 5.3 | 0.7 / 2.6 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.7 / 21.6 | 5.7 / 16.9 | 36.5 / 283.0 |
-| l1.moderate1 | 8.3 / 21.8 | 5.4 / 23.5 | 17.5 / 154.5 |
-| l1.moderate2 | 8.5 / 20.9 | 5.0 / 21.9 | 12.1 / 118.3 |
-| l1.strong1 | 8.2 / 27.5 | 4.6 / 47.5 | 6.6 / 37.2 |
-| l2.weak | 8.5 / 30.7 | 5.0 / 61.9 | 11.1 / 51.0 |
-| l2.moderate1 | 8.6 / 20.5 | 4.1 / 12.4 | 8.8 / 32.0 |
-| l2.moderate2 | 8.2 / 22.1 | 3.7 / 12.5 | 8.3 / 41.8 |
-| l2.strong1 | 8.0 / 21.8 | 3.4 / 10.8 | 6.0 / 22.5 |
-| l3.weak | 8.7 / 25.2 | 4.0 / 14.0 | 11.1 / 53.5 |
-| l3.moderate1 | 8.1 / 22.7 | 3.0 / 10.4 | 8.3 / 34.1 |
-| l3.moderate2 | 8.2 / 33.9 | 2.9 / 9.8 | 8.0 / 39.0 |
-| l3.strong1 | 8.0 / 27.0 | 2.6 / 11.9 | 5.7 / 26.3 |
-| l4.weak | 8.4 / 30.8 | 2.9 / 15.6 | 10.0 / 57.3 |
-| l4.moderate1 | 7.9 / 21.4 | 2.0 / 8.3 | 6.4 / 38.7 |
-| l4.moderate2 | 7.9 / 31.9 | 1.8 / 8.4 | 8.3 / 40.1 |
-| l4.strong1 | 8.0 / 25.0 | 1.6 / 7.7 | 5.5 / 22.2 |
-| l5.weak | 8.2 / 32.5 | 2.4 / 12.9 | 10.3 / 67.5 |
-| l5.moderate1 | 7.9 / 26.8 | 1.3 / 6.7 | 7.2 / 35.4 |
-| l5.moderate2 | 7.7 / 30.3 | 1.1 / 5.3 | 8.2 / 43.2 |
-| l5.strong1 | 7.8 / 29.0 | 1.0 / 4.4 | 5.3 / 46.7 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.7 / 9.0 | 0.8 / 6.3 | 8.0 / 50.5 | 8.0 / 28.9 | 33.3 / 347.9 | 1.5 / 12.2 | 4.5 / 18.7 | 0.6 / 10.4 | 2.8 / 13.3 | 0.9 / 6.1 | 2.4 / 14.5 | 0.6 / 2.8 | 2.3 / 13.2 |
+| l1.moderate1 | 2.3 / 10.0 | 1.3 / 7.9 | 10.3 / 66.3 | 9.1 / 31.8 | 22.2 / 196.1 | 5.9 / 49.2 | 2.7 / 11.0 | 0.8 / 12.9 | 2.4 / 11.0 | 1.0 / 4.7 | 2.1 / 9.2 | 0.6 / 3.0 | 1.1 / 5.0 |
+| l1.moderate2 | 5.4 / 28.0 | 1.3 / 6.7 | 9.0 / 41.2 | 13.3 / 34.0 | 13.9 / 101.1 | 7.0 / 26.6 | 1.7 / 7.8 | 0.8 / 15.6 | 1.8 / 10.5 | 1.2 / 4.8 | 1.7 / 11.7 | 0.6 / 2.4 | 0.7 / 3.6 |
+| l1.strong1 | 4.4 / 18.7 | 1.0 / 9.5 | 6.2 / 38.6 | 11.0 / 35.6 | 7.5 / 34.8 | 4.7 / 20.4 | 1.1 / 16.2 | 1.1 / 17.2 | 1.4 / 12.8 | 1.7 / 4.9 | 1.3 / 11.5 | 1.3 / 5.0 | 0.7 / 2.5 |
+| l2.weak | 1.3 / 8.4 | 0.3 / 2.0 | 4.4 / 16.8 | 1.7 / 10.4 | 10.1 / 52.9 | 1.0 / 6.6 | 2.6 / 13.6 | 0.5 / 22.3 | 2.6 / 19.9 | 1.0 / 4.7 | 2.2 / 10.0 | 0.6 / 3.2 | 1.5 / 7.8 |
+| l2.moderate1 | 1.9 / 12.1 | 0.6 / 4.1 | 4.4 / 24.3 | 2.1 / 10.3 | 7.7 / 44.2 | 1.8 / 9.2 | 1.1 / 5.0 | 1.0 / 17.7 | 1.9 / 9.3 | 0.5 / 3.6 | 1.8 / 16.1 | 0.3 / 2.4 | 0.7 / 4.7 |
+| l2.moderate2 | 1.4 / 6.7 | 0.9 / 4.9 | 3.9 / 18.2 | 1.9 / 10.4 | 8.5 / 43.7 | 3.1 / 15.9 | 1.0 / 5.4 | 0.9 / 16.7 | 1.5 / 16.2 | 0.8 / 3.1 | 1.3 / 11.1 | 0.4 / 1.9 | 0.7 / 4.6 |
+| l2.strong1 | 1.3 / 8.2 | 0.6 / 4.8 | 3.3 / 17.5 | 1.6 / 8.6 | 5.9 / 23.9 | 2.2 / 12.2 | 0.9 / 5.3 | 1.2 / 44.8 | 1.2 / 15.5 | 0.5 / 7.7 | 0.9 / 14.7 | 0.4 / 1.8 | 0.7 / 2.5 |
+| l3.weak | 1.6 / 6.8 | 0.3 / 2.7 | 3.3 / 17.2 | 2.0 / 9.5 | 8.8 / 48.5 | 1.4 / 7.0 | 2.8 / 13.6 | 0.4 / 37.6 | 2.5 / 20.2 | 1.4 / 5.8 | 2.0 / 16.4 | 1.0 / 5.2 | 1.4 / 8.0 |
+| l3.moderate1 | 2.0 / 11.5 | 0.7 / 3.8 | 3.1 / 17.6 | 2.1 / 11.5 | 7.1 / 33.5 | 1.9 / 10.7 | 1.2 / 7.4 | 0.7 / 18.9 | 1.9 / 13.3 | 0.7 / 5.1 | 1.6 / 16.6 | 0.6 / 4.5 | 0.7 / 6.3 |
+| l3.moderate2 | 1.2 / 9.5 | 1.1 / 5.5 | 2.6 / 16.0 | 1.8 / 10.0 | 8.5 / 43.8 | 3.1 / 15.4 | 0.9 / 6.2 | 0.8 / 31.1 | 1.6 / 19.2 | 0.7 / 6.8 | 1.3 / 17.9 | 0.7 / 4.1 | 0.7 / 4.2 |
+| l3.strong1 | 1.1 / 9.7 | 0.7 / 4.4 | 3.1 / 19.8 | 2.0 / 9.1 | 5.4 / 25.4 | 2.6 / 9.7 | 0.8 / 5.6 | 1.4 / 29.0 | 1.3 / 20.9 | 0.5 / 2.8 | 1.1 / 16.9 | 0.4 / 2.4 | 0.8 / 2.9 |
+| l4.weak | 0.9 / 8.3 | 0.4 / 3.0 | 2.3 / 21.2 | 1.5 / 10.8 | 8.6 / 64.7 | 1.1 / 6.1 | 2.6 / 14.9 | 0.6 / 31.3 | 2.1 / 17.7 | 1.6 / 11.6 | 1.8 / 18.2 | 1.5 / 8.2 | 1.5 / 8.5 |
+| l4.moderate1 | 1.9 / 10.7 | 0.3 / 3.2 | 1.9 / 14.7 | 2.1 / 12.7 | 6.3 / 34.0 | 1.6 / 7.7 | 1.1 / 6.7 | 0.9 / 26.3 | 1.7 / 15.7 | 0.8 / 4.6 | 1.5 / 13.3 | 0.7 / 4.3 | 0.7 / 4.1 |
+| l4.moderate2 | 1.6 / 9.7 | 0.4 / 3.6 | 2.1 / 16.5 | 2.2 / 9.9 | 8.4 / 49.0 | 3.0 / 14.1 | 0.8 / 6.2 | 1.1 / 43.3 | 1.6 / 36.5 | 0.8 / 4.3 | 1.3 / 17.9 | 0.7 / 3.9 | 0.7 / 5.2 |
+| l4.strong1 | 0.8 / 5.5 | 0.3 / 2.3 | 2.0 / 15.5 | 1.8 / 12.0 | 5.6 / 26.7 | 2.2 / 12.5 | 0.5 / 2.7 | 1.7 / 34.1 | 1.6 / 22.3 | 1.0 / 6.7 | 1.2 / 19.1 | 0.7 / 2.7 | 0.8 / 2.4 |
+| l5.weak | 1.1 / 3.4 | 0.1 / 1.0 | 14.9 / 95.5 | 1.1 / 8.0 | 8.9 / 67.4 | 0.4 / 2.9 | 2.9 / 14.7 | 0.9 / 31.9 | 2.0 / 20.6 | 2.2 / 13.5 | 1.8 / 15.5 | 1.9 / 10.3 | 1.7 / 11.4 |
+| l5.moderate1 | 2.2 / 11.8 | 0.3 / 3.3 | 14.1 / 252.3 | 2.0 / 13.7 | 6.6 / 34.6 | 1.6 / 6.2 | 1.2 / 6.4 | 1.1 / 26.1 | 1.7 / 16.0 | 0.8 / 6.2 | 1.4 / 14.6 | 0.8 / 5.4 | 0.6 / 4.4 |
+| l5.moderate2 | 1.3 / 7.3 | 0.4 / 2.7 | 11.6 / 316.9 | 1.6 / 8.5 | 8.5 / 44.4 | 3.0 / 15.1 | 1.1 / 7.8 | 1.6 / 45.3 | 1.7 / 27.3 | 0.8 / 4.8 | 1.5 / 23.8 | 0.7 / 4.0 | 1.0 / 4.1 |
+| l5.strong1 | 0.6 / 5.5 | 0.5 / 9.0 | 6.7 / 53.0 | 0.9 / 6.8 | 5.4 / 27.2 | 2.3 / 10.4 | 1.0 / 4.8 | 2.4 / 45.9 | 1.9 / 29.0 | 0.7 / 3.7 | 1.4 / 21.6 | 0.7 / 3.7 | 0.6 / 2.3 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 38.5 / 568.8 | 1.4 / 10.3 | 7.0 / 48.7 | 6.5 / 37.3 | 1.4 / 12.2 |
-| l1.moderate1 | 21.4 / 188.6 | 2.2 / 10.9 | 8.1 / 60.7 | 7.9 / 41.6 | 5.6 / 32.3 |
-| l1.moderate2 | 13.8 / 108.0 | 4.6 / 20.4 | 6.3 / 42.9 | 10.2 / 32.0 | 6.6 / 35.6 |
-| l1.strong1 | 7.2 / 38.8 | 3.5 / 19.7 | 4.7 / 43.0 | 9.4 / 118.6 | 4.4 / 15.7 |
-| l2.weak | 13.6 / 69.0 | 1.4 / 8.5 | 5.9 / 29.7 | 2.0 / 8.2 | 1.2 / 10.7 |
-| l2.moderate1 | 11.1 / 84.3 | 2.0 / 11.2 | 5.3 / 30.7 | 2.1 / 11.6 | 3.3 / 15.9 |
-| l2.moderate2 | 10.4 / 62.2 | 2.2 / 11.1 | 4.7 / 23.3 | 2.8 / 9.9 | 3.9 / 23.5 |
-| l2.strong1 | 7.4 / 23.0 | 1.7 / 8.9 | 3.6 / 15.0 | 2.2 / 11.2 | 3.0 / 9.2 |
-| l3.weak | 13.1 / 78.9 | 1.6 / 9.9 | 3.2 / 19.9 | 1.9 / 7.9 | 1.6 / 8.1 |
-| l3.moderate1 | 9.6 / 53.4 | 2.2 / 11.9 | 3.1 / 19.3 | 2.3 / 12.7 | 2.7 / 11.0 |
-| l3.moderate2 | 10.1 / 53.3 | 1.7 / 10.5 | 2.6 / 17.7 | 2.9 / 10.5 | 4.0 / 18.7 |
-| l3.strong1 | 6.6 / 28.6 | 1.8 / 7.0 | 3.1 / 14.4 | 2.5 / 10.2 | 3.3 / 10.7 |
-| l4.weak | 11.8 / 65.0 | 0.9 / 5.6 | 2.8 / 24.4 | 1.5 / 6.5 | 1.2 / 6.0 |
-| l4.moderate1 | 8.1 / 50.5 | 2.1 / 12.0 | 2.8 / 17.4 | 2.3 / 12.1 | 2.4 / 11.2 |
-| l4.moderate2 | 10.4 / 53.9 | 2.3 / 8.9 | 2.6 / 19.4 | 2.9 / 10.9 | 3.9 / 20.7 |
-| l4.strong1 | 7.0 / 22.0 | 1.2 / 5.3 | 2.1 / 18.2 | 2.2 / 12.3 | 3.0 / 9.9 |
-| l5.weak | 12.2 / 63.8 | 1.3 / 3.7 | 17.4 / 150.3 | 1.3 / 5.6 | 0.5 / 5.2 |
-| l5.moderate1 | 8.7 / 47.2 | 2.3 / 10.1 | 16.0 / 83.4 | 2.0 / 13.9 | 2.3 / 9.3 |
-| l5.moderate2 | 10.5 / 49.3 | 2.0 / 8.3 | 14.9 / 159.3 | 1.9 / 10.4 | 3.8 / 14.9 |
-| l5.strong1 | 6.8 / 38.3 | 0.6 / 4.5 | 10.7 / 47.0 | 1.3 / 5.8 | 3.0 / 10.0 |
+| l1.weak | 29.7 / 346.5 | 1.5 / 9.0 | 6.9 / 50.5 | 7.0 / 28.9 | 1.4 / 12.2 |
+| l1.moderate1 | 21.1 / 196.1 | 2.2 / 10.0 | 7.9 / 66.3 | 7.8 / 31.8 | 5.9 / 49.2 |
+| l1.moderate2 | 13.6 / 95.3 | 4.3 / 16.7 | 6.0 / 34.8 | 10.8 / 33.1 | 6.7 / 26.6 |
+| l1.strong1 | 7.8 / 30.1 | 3.4 / 16.1 | 4.5 / 38.6 | 9.3 / 32.0 | 4.7 / 14.3 |
+| l2.weak | 10.6 / 40.7 | 1.2 / 8.4 | 4.2 / 16.8 | 1.7 / 9.2 | 0.9 / 5.3 |
+| l2.moderate1 | 8.0 / 29.1 | 2.0 / 12.1 | 4.4 / 23.0 | 2.1 / 10.3 | 1.9 / 7.2 |
+| l2.moderate2 | 9.8 / 43.7 | 1.7 / 6.3 | 3.8 / 15.0 | 2.2 / 8.2 | 3.7 / 15.9 |
+| l2.strong1 | 6.6 / 22.6 | 1.1 / 8.2 | 3.4 / 15.5 | 1.7 / 8.6 | 2.5 / 11.6 |
+| l3.weak | 9.3 / 40.3 | 1.6 / 6.0 | 3.3 / 17.2 | 2.1 / 7.1 | 1.4 / 4.4 |
+| l3.moderate1 | 7.5 / 26.5 | 2.1 / 11.5 | 3.1 / 17.3 | 2.2 / 11.5 | 2.0 / 6.5 |
+| l3.moderate2 | 10.0 / 43.8 | 1.3 / 6.1 | 2.6 / 16.0 | 1.9 / 8.4 | 3.6 / 15.4 |
+| l3.strong1 | 6.3 / 23.1 | 1.0 / 7.5 | 3.2 / 17.1 | 2.1 / 9.1 | 2.9 / 9.7 |
+| l4.weak | 9.2 / 39.5 | 0.9 / 4.5 | 2.4 / 16.6 | 1.6 / 7.3 | 1.2 / 5.3 |
+| l4.moderate1 | 7.0 / 29.7 | 2.0 / 10.7 | 1.9 / 14.5 | 2.1 / 12.7 | 1.9 / 5.9 |
+| l4.moderate2 | 10.0 / 49.0 | 1.9 / 6.5 | 2.0 / 15.3 | 2.3 / 9.8 | 3.7 / 14.1 |
+| l4.strong1 | 6.7 / 26.7 | 0.9 / 5.5 | 2.0 / 15.2 | 1.7 / 8.5 | 2.6 / 10.0 |
+| l5.weak | 9.1 / 48.2 | 1.2 / 3.3 | 16.7 / 86.7 | 1.1 / 6.1 | 0.4 / 1.9 |
+| l5.moderate1 | 7.2 / 32.6 | 2.3 / 11.8 | 16.4 / 252.3 | 2.1 / 13.7 | 2.0 / 5.5 |
+| l5.moderate2 | 10.2 / 44.1 | 1.4 / 7.2 | 13.5 / 249.3 | 1.9 / 8.5 | 3.7 / 15.1 |
+| l5.strong1 | 6.5 / 22.9 | 0.6 / 5.5 | 9.5 / 53.0 | 1.3 / 6.8 | 2.8 / 8.9 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 6.6 | 7.6 | 6.6 | 8.3 | 11.7 | 7.3 |
-| l2 | 5.1 | 7.0 | 4.3 | 3.4 | 6.6 | 8.2 |
-| l3 | 5.8 | 2.7 | 2.9 | 1.9 | 2.8 | 3.2 |
-| l4 | 3.9 | 5.1 | 2.0 | 1.9 | 2.1 | 2.4 |
-| l5 | 6.8 | 10.2 | 21.7 | 17.3 | 13.9 | 9.5 |
+| l1 | 6.4 | 8.1 | 7.1 | 8.2 | 11.2 | 7.1 |
+| l2 | 2.8 | 4.7 | 5.2 | 2.7 | 4.3 | 4.0 |
+| l3 | 5.3 | 2.4 | 2.7 | 1.9 | 3.1 | 2.8 |
+| l4 | 2.5 | 2.9 | 2.0 | 1.7 | 1.8 | 1.8 |
+| l5 | 6.4 | 7.6 | 18.5 | 14.7 | 11.9 | 9.0 |
 
-13 of 220 models have a mean held-out error above 10 %: id in l1.weak (39 %), id in l1.moderate1 (21 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (10 %), id in l2.weak (13 %), id in l2.moderate1 (11 %), id in l3.weak (12 %), id in l4.weak (11 %), gds in l5.weak (17 %), id in l5.weak (11 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (13 %).
+10 of 260 models have a mean held-out error above 10 %: id in l1.weak (33 %), gds in l1.moderate1 (10 %), id in l1.moderate1 (22 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (11 %), id in l2.weak (10 %), gds in l5.weak (15 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -827,6 +678,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -838,6 +691,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -849,6 +704,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -860,6 +717,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -871,219 +730,167 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 11 nfet_01v8 at sf_cold
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.0 / 13.9 | 1.2 / 8.9 | 8.5 / 66.1 | 6.4 / 45.5 | 37.8 / 507.2 | 1.7 / 18.2 | 4.5 / 27.7 | 0.7 / 21.6 | 6.2 / 33.1 | 4.5 / 17.3 | 2.1 / 17.5 |
-| l1.moderate1 | 2.3 / 11.2 | 2.7 / 20.0 | 8.8 / 78.6 | 7.2 / 48.8 | 24.3 / 246.0 | 6.0 / 40.1 | 2.6 / 16.7 | 0.9 / 19.8 | 5.9 / 25.2 | 4.0 / 15.9 | 0.9 / 7.8 |
-| l1.moderate2 | 4.6 / 32.4 | 1.2 / 14.6 | 8.1 / 51.8 | 11.7 / 81.2 | 14.7 / 124.4 | 6.8 / 39.9 | 1.5 / 8.9 | 0.9 / 17.5 | 5.5 / 23.0 | 3.8 / 17.4 | 0.7 / 5.2 |
-| l1.strong1 | 4.6 / 46.8 | 1.0 / 21.0 | 5.8 / 40.7 | 10.9 / 38.8 | 9.0 / 49.3 | 4.6 / 19.0 | 1.6 / 24.7 | 1.7 / 61.3 | 5.9 / 48.8 | 3.8 / 18.1 | 0.5 / 3.1 |
-| l2.weak | 1.9 / 8.0 | 0.8 / 7.4 | 7.2 / 30.7 | 1.9 / 7.6 | 13.8 / 105.1 | 1.4 / 12.1 | 4.4 / 20.0 | 0.9 / 26.4 | 5.9 / 27.2 | 4.1 / 16.3 | 2.9 / 13.6 |
-| l2.moderate1 | 2.2 / 9.4 | 1.3 / 8.6 | 6.6 / 37.6 | 2.1 / 13.2 | 9.9 / 50.5 | 3.6 / 19.3 | 1.2 / 7.0 | 1.1 / 21.3 | 5.7 / 31.0 | 3.0 / 22.0 | 1.0 / 6.2 |
-| l2.moderate2 | 2.5 / 12.5 | 0.8 / 7.3 | 6.5 / 32.3 | 3.5 / 14.4 | 9.3 / 49.3 | 3.6 / 18.4 | 0.9 / 6.7 | 1.3 / 27.3 | 5.4 / 29.2 | 2.6 / 18.6 | 0.6 / 4.2 |
-| l2.strong1 | 1.5 / 15.5 | 1.6 / 9.2 | 4.4 / 43.8 | 2.6 / 13.9 | 9.5 / 36.7 | 4.9 / 19.7 | 1.5 / 9.8 | 2.3 / 37.9 | 5.8 / 41.2 | 2.5 / 10.7 | 0.4 / 3.7 |
-| l2.strong2 | 1.6 / 9.4 | 2.6 / 6.8 | 5.1 / 24.9 | 2.6 / 11.9 | 2.0 / 13.3 | 0.7 / 10.0 | 1.2 / 11.6 | 3.3 / 71.9 | 5.9 / 27.0 | 2.6 / 16.1 | 0.4 / 13.4 |
-| l3.weak | 2.1 / 7.6 | 0.7 / 6.9 | 4.0 / 15.9 | 2.2 / 8.7 | 13.5 / 84.9 | 1.7 / 8.7 | 3.7 / 19.0 | 0.6 / 28.9 | 6.1 / 54.7 | 3.2 / 15.1 | 1.8 / 13.0 |
-| l3.moderate1 | 2.3 / 9.9 | 1.4 / 7.0 | 3.7 / 24.3 | 2.6 / 10.5 | 10.0 / 44.7 | 2.9 / 14.2 | 1.5 / 8.6 | 0.8 / 33.4 | 5.6 / 38.6 | 2.2 / 10.6 | 0.9 / 8.2 |
-| l3.moderate2 | 2.1 / 12.6 | 1.0 / 5.0 | 2.9 / 18.7 | 2.5 / 14.5 | 8.7 / 48.2 | 3.8 / 16.4 | 0.8 / 7.1 | 0.9 / 43.1 | 5.4 / 31.8 | 1.9 / 9.4 | 0.6 / 4.8 |
-| l3.strong1 | 2.4 / 12.9 | 1.1 / 11.7 | 3.8 / 25.3 | 3.3 / 11.6 | 8.2 / 31.1 | 4.8 / 19.1 | 1.1 / 5.6 | 2.1 / 52.5 | 5.9 / 39.2 | 1.7 / 7.5 | 0.9 / 4.9 |
-| l3.strong2 | 2.3 / 8.9 | 1.3 / 8.3 | 5.1 / 18.5 | 6.1 / 16.4 | 1.8 / 5.8 | 2.2 / 5.1 | 1.3 / 5.4 | 2.0 / 28.4 | 5.3 / 27.0 | 1.6 / 6.4 | 0.4 / 2.1 |
-| l4.weak | 1.1 / 6.8 | 0.4 / 3.8 | 3.5 / 16.5 | 1.7 / 7.6 | 11.5 / 79.3 | 1.3 / 8.9 | 3.7 / 21.3 | 0.8 / 40.2 | 5.8 / 39.3 | 2.8 / 15.0 | 1.9 / 12.7 |
-| l4.moderate1 | 1.9 / 12.3 | 0.7 / 6.0 | 3.4 / 18.9 | 2.1 / 11.1 | 8.4 / 47.9 | 2.6 / 12.3 | 1.4 / 8.3 | 0.9 / 39.8 | 5.7 / 33.2 | 1.3 / 9.8 | 0.8 / 7.1 |
-| l4.moderate2 | 2.0 / 12.9 | 0.6 / 5.0 | 3.1 / 19.6 | 2.3 / 14.1 | 8.4 / 50.2 | 3.4 / 15.6 | 0.9 / 6.8 | 1.2 / 61.8 | 5.6 / 29.0 | 1.3 / 6.9 | 1.0 / 4.4 |
-| l4.strong1 | 1.3 / 10.4 | 0.8 / 7.0 | 2.7 / 20.2 | 2.1 / 13.8 | 7.3 / 27.3 | 3.6 / 12.4 | 0.8 / 3.7 | 2.4 / 48.7 | 6.1 / 33.0 | 1.0 / 6.0 | 0.7 / 3.0 |
-| l4.strong2 | 2.4 / 7.2 | 0.6 / 5.1 | 2.5 / 18.5 | 3.0 / 10.5 | 1.5 / 4.2 | 1.0 / 2.8 | 0.5 / 3.3 | 1.4 / 24.6 | 5.0 / 45.5 | 0.9 / 3.5 | 0.3 / 1.4 |
-| l5.weak | 1.0 / 4.7 | 0.3 / 2.2 | 14.8 / 174.9 | 1.6 / 8.8 | 11.4 / 74.8 | 0.6 / 7.8 | 2.8 / 17.5 | 1.1 / 33.3 | 5.5 / 33.5 | 2.5 / 13.5 | 1.7 / 11.7 |
-| l5.moderate1 | 2.0 / 8.4 | 0.4 / 3.7 | 15.5 / 98.9 | 2.3 / 13.4 | 7.8 / 45.2 | 1.9 / 11.1 | 1.4 / 10.3 | 1.2 / 33.2 | 5.4 / 40.2 | 1.1 / 6.3 | 0.6 / 6.1 |
-| l5.moderate2 | 1.7 / 10.0 | 0.4 / 3.3 | 14.2 / 480.6 | 2.0 / 11.3 | 8.4 / 46.9 | 3.2 / 20.6 | 1.2 / 7.4 | 1.6 / 58.7 | 5.7 / 63.3 | 1.0 / 6.6 | 1.0 / 4.6 |
-| l5.strong1 | 0.8 / 6.1 | 0.5 / 2.9 | 9.0 / 92.8 | 1.4 / 7.9 | 6.9 / 27.7 | 3.2 / 11.3 | 1.2 / 4.2 | 3.2 / 193.8 | 6.2 / 46.8 | 0.8 / 5.3 | 0.3 / 3.3 |
-| l5.strong2 | 0.7 / 5.1 | 0.2 / 1.8 | 3.5 / 30.0 | 0.9 / 4.8 | 1.0 / 3.7 | 0.5 / 2.2 | 0.9 / 3.6 | 0.9 / 9.5 | 4.7 / 17.1 | 0.6 / 2.5 | 0.1 / 0.9 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.5 / 33.1 | 5.4 / 17.3 | 30.2 / 492.8 |
-| l1.moderate1 | 8.2 / 22.3 | 4.7 / 14.7 | 19.3 / 239.6 |
-| l1.moderate2 | 8.1 / 23.0 | 4.5 / 16.2 | 12.5 / 121.4 |
-| l1.strong1 | 8.1 / 46.2 | 4.0 / 17.3 | 8.1 / 47.3 |
-| l2.weak | 8.3 / 27.2 | 4.5 / 15.0 | 10.8 / 86.0 |
-| l2.moderate1 | 8.2 / 27.1 | 3.4 / 21.8 | 7.5 / 43.0 |
-| l2.moderate2 | 7.8 / 23.3 | 3.1 / 18.6 | 8.2 / 44.6 |
-| l2.strong1 | 8.1 / 38.6 | 2.7 / 10.7 | 8.6 / 36.1 |
-| l2.strong2 | 8.0 / 18.2 | 2.7 / 9.8 | 1.3 / 10.9 |
-| l3.weak | 8.5 / 33.1 | 3.5 / 13.9 | 10.9 / 73.3 |
-| l3.moderate1 | 7.8 / 26.8 | 2.5 / 9.3 | 7.8 / 43.1 |
-| l3.moderate2 | 7.8 / 28.1 | 2.2 / 8.2 | 7.7 / 47.1 |
-| l3.strong1 | 8.1 / 30.4 | 2.0 / 7.5 | 7.5 / 30.4 |
-| l3.strong2 | 7.8 / 21.0 | 1.7 / 5.6 | 1.1 / 5.5 |
-| l4.weak | 8.2 / 30.7 | 2.7 / 14.9 | 9.7 / 79.3 |
-| l4.moderate1 | 7.8 / 31.1 | 1.4 / 9.8 | 6.7 / 46.4 |
-| l4.moderate2 | 7.6 / 29.0 | 1.2 / 6.8 | 7.6 / 44.6 |
-| l4.strong1 | 8.3 / 33.0 | 1.0 / 6.0 | 6.7 / 25.7 |
-| l4.strong2 | 6.7 / 24.3 | 0.9 / 3.0 | 1.1 / 4.0 |
-| l5.weak | 7.8 / 23.9 | 2.4 / 13.5 | 9.5 / 69.5 |
-| l5.moderate1 | 7.8 / 37.6 | 1.1 / 6.3 | 6.4 / 39.0 |
-| l5.moderate2 | 7.8 / 57.0 | 1.1 / 6.6 | 7.6 / 46.3 |
-| l5.strong1 | 8.2 / 41.7 | 0.8 / 5.3 | 6.4 / 27.6 |
-| l5.strong2 | 6.4 / 17.1 | 0.6 / 2.4 | 0.8 / 3.0 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.6 / 22.4 | 1.8 / 14.4 | 12.1 / 77.1 | 6.8 / 35.1 | 35.8 / 446.5 | 1.6 / 13.3 | 3.9 / 19.1 | 0.7 / 18.7 | 2.9 / 20.9 | 0.9 / 5.8 | 2.6 / 15.5 | 0.7 / 5.5 | 2.0 / 10.5 |
+| l1.moderate1 | 2.3 / 13.7 | 3.4 / 33.2 | 13.7 / 83.0 | 7.8 / 44.8 | 23.8 / 206.7 | 5.4 / 25.3 | 2.4 / 12.2 | 0.8 / 22.8 | 2.4 / 11.8 | 0.9 / 7.4 | 2.2 / 8.0 | 1.4 / 4.3 | 1.0 / 5.3 |
+| l1.moderate2 | 5.3 / 28.0 | 1.7 / 16.0 | 8.9 / 48.1 | 11.0 / 37.0 | 13.3 / 115.4 | 5.8 / 26.2 | 1.5 / 10.3 | 1.0 / 17.5 | 1.9 / 13.3 | 0.6 / 3.9 | 1.7 / 10.3 | 0.5 / 2.8 | 0.6 / 3.7 |
+| l1.strong1 | 5.4 / 39.2 | 1.0 / 10.2 | 5.9 / 46.1 | 10.8 / 60.5 | 9.6 / 46.4 | 5.2 / 17.2 | 1.7 / 22.9 | 1.8 / 54.9 | 2.0 / 32.0 | 1.0 / 5.1 | 1.6 / 20.3 | 0.8 / 3.5 | 0.6 / 3.7 |
+| l2.weak | 1.5 / 6.1 | 0.6 / 6.6 | 4.6 / 18.5 | 1.6 / 8.1 | 9.8 / 60.6 | 0.9 / 7.7 | 2.9 / 14.4 | 0.8 / 21.4 | 2.4 / 13.4 | 1.3 / 6.4 | 2.1 / 11.9 | 1.0 / 5.5 | 1.6 / 9.2 |
+| l2.moderate1 | 1.7 / 10.0 | 0.8 / 4.2 | 3.6 / 27.2 | 1.9 / 14.1 | 6.5 / 41.6 | 1.6 / 7.3 | 0.8 / 6.2 | 1.0 / 18.6 | 1.9 / 15.3 | 0.7 / 4.6 | 1.6 / 12.4 | 0.5 / 3.0 | 0.6 / 4.5 |
+| l2.moderate2 | 2.1 / 13.3 | 0.5 / 4.3 | 3.8 / 17.3 | 2.5 / 16.9 | 8.5 / 41.5 | 3.1 / 17.0 | 0.9 / 4.9 | 1.0 / 22.0 | 1.6 / 17.5 | 0.6 / 4.4 | 1.3 / 10.8 | 0.5 / 2.6 | 0.8 / 4.2 |
+| l2.strong1 | 1.7 / 13.2 | 1.1 / 6.6 | 4.0 / 30.7 | 2.0 / 15.0 | 8.8 / 33.3 | 3.8 / 16.3 | 0.9 / 10.9 | 1.8 / 35.0 | 1.8 / 30.2 | 0.7 / 3.4 | 1.3 / 22.9 | 0.6 / 3.3 | 0.7 / 3.8 |
+| l2.strong2 | 1.5 / 21.3 | 0.9 / 3.9 | 3.5 / 20.5 | 2.1 / 10.2 | 1.2 / 3.7 | 0.6 / 8.0 | 1.1 / 20.2 | 1.4 / 16.2 | 0.3 / 5.9 | 0.5 / 14.5 | 0.3 / 4.5 | 0.4 / 16.9 | 0.2 / 1.5 |
+| l3.weak | 1.8 / 8.5 | 0.6 / 5.8 | 3.4 / 19.3 | 1.6 / 7.1 | 9.6 / 66.4 | 1.3 / 6.6 | 2.7 / 20.5 | 0.6 / 31.5 | 2.4 / 16.9 | 1.5 / 9.1 | 2.0 / 14.6 | 1.3 / 6.6 | 1.5 / 9.0 |
+| l3.moderate1 | 1.7 / 9.9 | 0.8 / 4.7 | 2.9 / 15.0 | 1.9 / 9.2 | 6.8 / 37.3 | 1.6 / 6.7 | 1.0 / 6.7 | 0.6 / 24.0 | 1.8 / 16.2 | 0.7 / 4.5 | 1.6 / 12.9 | 0.6 / 4.4 | 0.6 / 12.0 |
+| l3.moderate2 | 1.9 / 9.6 | 0.6 / 3.8 | 2.7 / 16.0 | 2.2 / 12.6 | 8.2 / 42.9 | 3.1 / 14.8 | 0.8 / 6.3 | 0.8 / 36.6 | 1.6 / 21.5 | 0.7 / 4.6 | 1.3 / 27.0 | 0.6 / 3.8 | 0.6 / 4.2 |
+| l3.strong1 | 1.7 / 14.3 | 0.9 / 6.6 | 3.1 / 20.3 | 2.2 / 12.3 | 7.9 / 30.2 | 3.9 / 11.6 | 0.9 / 5.6 | 1.7 / 41.9 | 1.9 / 33.6 | 0.6 / 4.3 | 1.5 / 25.4 | 0.5 / 3.2 | 0.4 / 2.6 |
+| l3.strong2 | 1.5 / 7.4 | 1.2 / 4.2 | 2.6 / 12.8 | 2.8 / 9.1 | 1.1 / 5.2 | 1.3 / 4.3 | 0.8 / 5.7 | 1.5 / 20.2 | 0.6 / 9.8 | 0.2 / 1.2 | 0.5 / 8.8 | 0.2 / 1.5 | 0.3 / 1.6 |
+| l4.weak | 1.0 / 6.3 | 0.3 / 5.7 | 2.5 / 15.4 | 1.5 / 7.1 | 9.0 / 58.3 | 1.0 / 5.1 | 2.6 / 16.7 | 0.6 / 24.5 | 2.1 / 27.0 | 1.8 / 9.9 | 1.9 / 32.6 | 1.5 / 8.2 | 1.5 / 10.9 |
+| l4.moderate1 | 1.8 / 9.3 | 0.5 / 4.7 | 2.1 / 13.6 | 2.0 / 10.7 | 6.2 / 32.6 | 1.4 / 7.8 | 0.9 / 6.7 | 0.8 / 27.1 | 1.6 / 25.6 | 0.7 / 3.8 | 1.5 / 18.3 | 0.6 / 4.4 | 0.6 / 6.0 |
+| l4.moderate2 | 1.5 / 10.6 | 0.4 / 3.4 | 2.2 / 18.0 | 2.1 / 11.0 | 8.1 / 40.8 | 3.0 / 14.9 | 0.8 / 7.4 | 1.1 / 40.2 | 1.7 / 24.6 | 0.7 / 4.5 | 1.4 / 18.9 | 0.7 / 3.9 | 0.9 / 5.0 |
+| l4.strong1 | 1.1 / 8.1 | 0.4 / 4.1 | 1.9 / 15.5 | 1.6 / 12.0 | 7.0 / 29.0 | 3.2 / 13.2 | 0.7 / 4.2 | 2.1 / 50.8 | 2.2 / 29.3 | 0.9 / 4.9 | 1.6 / 25.0 | 0.5 / 3.4 | 0.6 / 3.0 |
+| l4.strong2 | 1.3 / 8.4 | 0.4 / 3.1 | 1.8 / 11.5 | 2.2 / 9.6 | 0.7 / 3.3 | 0.8 / 1.7 | 0.9 / 2.9 | 1.3 / 25.7 | 0.5 / 8.2 | 0.3 / 1.1 | 0.4 / 6.1 | 0.3 / 1.1 | 0.3 / 1.1 |
+| l5.weak | 0.9 / 4.4 | 0.2 / 2.3 | 13.7 / 107.4 | 1.7 / 9.2 | 9.1 / 46.5 | 0.4 / 2.9 | 2.8 / 13.4 | 0.9 / 31.8 | 2.0 / 26.2 | 2.2 / 12.9 | 1.7 / 20.1 | 2.1 / 10.4 | 1.6 / 9.3 |
+| l5.moderate1 | 1.9 / 10.6 | 0.3 / 2.2 | 13.8 / 113.9 | 2.1 / 13.6 | 6.1 / 32.1 | 1.5 / 5.8 | 1.1 / 7.8 | 1.0 / 31.8 | 1.5 / 26.8 | 0.9 / 4.5 | 1.4 / 30.9 | 0.8 / 5.0 | 0.5 / 6.0 |
+| l5.moderate2 | 1.3 / 8.0 | 0.3 / 2.7 | 12.2 / 134.7 | 2.0 / 10.2 | 8.1 / 40.6 | 3.1 / 18.7 | 1.2 / 8.4 | 1.5 / 57.8 | 1.8 / 62.5 | 0.8 / 5.2 | 1.5 / 37.9 | 0.8 / 5.0 | 0.9 / 4.0 |
+| l5.strong1 | 0.7 / 5.6 | 0.4 / 2.2 | 8.4 / 249.2 | 1.1 / 7.6 | 6.7 / 30.2 | 3.2 / 12.4 | 1.2 / 3.9 | 2.8 / 48.9 | 2.8 / 48.2 | 0.7 / 4.2 | 2.2 / 47.7 | 0.7 / 3.7 | 0.5 / 3.2 |
+| l5.strong2 | 1.0 / 4.1 | 0.1 / 0.9 | 2.7 / 16.9 | 0.7 / 4.6 | 0.7 / 2.7 | 0.4 / 0.9 | 1.0 / 3.2 | 0.6 / 5.1 | 0.5 / 4.1 | 0.4 / 1.3 | 0.4 / 4.2 | 0.4 / 1.4 | 0.1 / 0.5 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 32.1 / 430.1 | 2.0 / 13.9 | 7.9 / 50.6 | 6.1 / 31.1 | 1.6 / 18.0 |
-| l1.moderate1 | 22.2 / 246.0 | 2.1 / 10.9 | 8.5 / 72.4 | 7.2 / 40.3 | 5.7 / 39.7 |
-| l1.moderate2 | 14.7 / 124.4 | 4.4 / 30.5 | 6.4 / 51.8 | 10.3 / 48.0 | 6.6 / 36.7 |
-| l1.strong1 | 9.8 / 47.7 | 4.4 / 32.9 | 4.6 / 40.5 | 9.8 / 38.8 | 4.8 / 19.0 |
-| l2.weak | 14.4 / 105.1 | 1.7 / 8.0 | 6.0 / 30.7 | 1.8 / 6.7 | 1.3 / 11.9 |
-| l2.moderate1 | 10.2 / 44.7 | 2.1 / 9.4 | 5.3 / 35.8 | 2.1 / 13.2 | 3.5 / 19.3 |
-| l2.moderate2 | 10.9 / 49.3 | 2.6 / 12.5 | 5.3 / 27.9 | 3.4 / 14.2 | 4.0 / 18.4 |
-| l2.strong1 | 10.9 / 33.5 | 1.4 / 14.5 | 4.1 / 24.2 | 2.3 / 13.9 | 5.0 / 19.7 |
+| l1.weak | 27.0 / 389.5 | 2.4 / 22.4 | 8.6 / 63.5 | 6.1 / 31.7 | 1.3 / 13.3 |
+| l1.moderate1 | 19.0 / 206.7 | 2.1 / 12.4 | 9.7 / 83.0 | 7.6 / 44.8 | 4.7 / 25.2 |
+| l1.moderate2 | 12.5 / 115.4 | 4.7 / 27.0 | 6.3 / 48.1 | 9.6 / 31.8 | 5.7 / 26.2 |
+| l1.strong1 | 10.2 / 45.1 | 5.2 / 30.3 | 4.4 / 46.1 | 9.1 / 56.9 | 5.4 / 16.9 |
+| l2.weak | 10.3 / 57.7 | 1.4 / 5.6 | 4.3 / 18.1 | 1.6 / 7.3 | 0.9 / 4.9 |
+| l2.moderate1 | 7.3 / 29.0 | 1.6 / 8.6 | 3.3 / 20.1 | 1.9 / 10.8 | 1.6 / 7.3 |
+| l2.moderate2 | 10.0 / 41.5 | 2.3 / 11.4 | 3.7 / 13.7 | 2.6 / 12.3 | 3.8 / 17.0 |
+| l2.strong1 | 10.1 / 33.3 | 1.7 / 13.2 | 4.6 / 30.7 | 2.0 / 12.3 | 4.3 / 14.3 |
 | l2.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l3.weak | 13.3 / 62.7 | 2.0 / 7.2 | 3.6 / 14.6 | 2.1 / 7.7 | 1.6 / 8.4 |
-| l3.moderate1 | 9.7 / 44.7 | 2.1 / 9.9 | 3.3 / 23.8 | 2.4 / 10.5 | 2.8 / 14.2 |
-| l3.moderate2 | 10.0 / 48.2 | 2.3 / 11.4 | 2.7 / 18.7 | 2.5 / 13.4 | 4.2 / 16.4 |
-| l3.strong1 | 10.0 / 31.1 | 1.9 / 12.9 | 3.6 / 22.4 | 2.9 / 11.6 | 5.0 / 18.8 |
+| l3.weak | 10.3 / 43.5 | 1.8 / 6.1 | 3.4 / 19.3 | 1.6 / 7.0 | 1.3 / 4.7 |
+| l3.moderate1 | 7.4 / 35.8 | 1.7 / 9.9 | 2.8 / 13.9 | 1.9 / 9.2 | 1.6 / 6.3 |
+| l3.moderate2 | 9.5 / 42.9 | 1.9 / 9.3 | 2.7 / 16.0 | 2.4 / 11.6 | 3.6 / 14.8 |
+| l3.strong1 | 9.5 / 30.2 | 1.6 / 14.3 | 3.3 / 20.3 | 2.2 / 12.3 | 4.5 / 10.3 |
 | l3.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l4.weak | 12.1 / 68.1 | 1.1 / 6.8 | 3.1 / 16.5 | 1.8 / 6.7 | 1.3 / 8.9 |
-| l4.moderate1 | 8.7 / 42.6 | 1.9 / 12.3 | 2.9 / 18.2 | 2.2 / 11.1 | 2.6 / 12.0 |
-| l4.moderate2 | 9.8 / 50.2 | 2.1 / 9.5 | 2.7 / 18.1 | 2.4 / 10.9 | 3.9 / 15.6 |
-| l4.strong1 | 9.0 / 25.3 | 1.0 / 7.9 | 2.4 / 20.2 | 2.0 / 13.8 | 4.4 / 10.7 |
+| l4.weak | 9.7 / 47.2 | 1.1 / 6.3 | 2.5 / 14.8 | 1.6 / 6.9 | 1.1 / 4.7 |
+| l4.moderate1 | 6.6 / 27.2 | 1.8 / 8.5 | 2.1 / 13.6 | 2.1 / 10.1 | 1.6 / 5.9 |
+| l4.moderate2 | 9.2 / 40.8 | 1.6 / 7.2 | 2.1 / 16.6 | 2.2 / 11.0 | 3.5 / 14.9 |
+| l4.strong1 | 8.5 / 27.5 | 1.2 / 7.2 | 1.9 / 15.0 | 1.7 / 11.1 | 3.9 / 13.1 |
 | l4.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l5.weak | 12.4 / 56.9 | 1.0 / 4.2 | 15.8 / 154.5 | 1.7 / 8.4 | 0.6 / 7.8 |
-| l5.moderate1 | 8.4 / 45.2 | 2.0 / 7.8 | 16.5 / 98.9 | 2.4 / 13.4 | 2.1 / 11.1 |
-| l5.moderate2 | 9.9 / 46.9 | 1.7 / 7.5 | 16.2 / 480.6 | 2.2 / 10.5 | 3.8 / 20.6 |
-| l5.strong1 | 8.7 / 23.8 | 0.8 / 6.1 | 11.7 / 45.9 | 1.6 / 6.9 | 4.2 / 10.5 |
+| l5.weak | 9.7 / 45.2 | 0.9 / 4.4 | 14.9 / 88.0 | 1.9 / 8.7 | 0.4 / 2.6 |
+| l5.moderate1 | 6.5 / 32.1 | 1.9 / 10.6 | 15.6 / 76.9 | 2.1 / 13.6 | 1.7 / 4.8 |
+| l5.moderate2 | 9.4 / 40.6 | 1.4 / 7.1 | 14.4 / 134.7 | 2.3 / 10.2 | 3.6 / 18.7 |
+| l5.strong1 | 8.0 / 26.7 | 0.8 / 5.5 | 10.7 / 207.5 | 1.4 / 7.6 | 4.0 / 12.4 |
 | l5.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 6.6 | 8.6 | 6.5 | 8.0 | 10.6 | 6.3 |
-| l2 | 5.9 | 7.9 | 4.6 | 3.8 | 6.9 | 7.7 |
-| l3 | 6.4 | 3.1 | 3.8 | 2.5 | 3.2 | 3.0 |
-| l4 | 3.6 | 6.1 | 2.1 | 2.0 | 2.3 | 2.6 |
-| l5 | 6.5 | 11.1 | 20.5 | 16.3 | 13.2 | 8.6 |
+| l1 | 6.5 | 8.1 | 9.0 | 11.3 | 12.8 | 6.7 |
+| l2 | 3.1 | 5.0 | 4.9 | 3.0 | 4.6 | 3.6 |
+| l3 | 5.1 | 2.5 | 2.9 | 2.1 | 3.0 | 2.8 |
+| l4 | 2.5 | 2.6 | 2.0 | 1.9 | 1.9 | 1.9 |
+| l5 | 5.0 | 7.8 | 17.8 | 14.5 | 11.8 | 8.9 |
 
-12 of 264 models have a mean held-out error above 10 %: id in l1.weak (38 %), id in l1.moderate1 (24 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (15 %), gmb in l1.strong1 (11 %), id in l2.weak (14 %), id in l3.weak (14 %), id in l4.weak (12 %), gds in l5.weak (15 %), id in l5.weak (11 %), gds in l5.moderate1 (16 %), gds in l5.moderate2 (14 %).
+10 of 312 models have a mean held-out error above 10 %: gds in l1.weak (12 %), id in l1.weak (36 %), gds in l1.moderate1 (14 %), id in l1.moderate1 (24 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (11 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
 | sub-space | quantity | training points | reason |
 |---|---|---|---|
-| l1.strong2 | gm | 799 | the 6 log inputs depend on one another |
-| l1.strong2 | inv_gm | 799 | the 6 log inputs depend on one another |
-| l1.strong2 | gds | 799 | the 6 log inputs depend on one another |
-| l1.strong2 | gmb | 799 | the 6 log inputs depend on one another |
-| l1.strong2 | id | 799 | the 5 log inputs depend on one another |
-| l1.strong2 | vdsat | 799 | the 5 log inputs depend on one another |
-| l1.strong2 | cgs | 799 | the 5 log inputs depend on one another |
-| l1.strong2 | cgd | 799 | the 5 log inputs depend on one another |
-| l1.strong2 | cdb | 799 | the 6 log inputs depend on one another |
-| l1.strong2 | csb | 799 | the 6 log inputs depend on one another |
-| l1.strong2 | cgg | 799 | the 5 log inputs depend on one another |
+| l1.strong2 | gm | 179 | the 6 log inputs depend on one another |
+| l1.strong2 | inv_gm | 179 | the 6 log inputs depend on one another |
+| l1.strong2 | gds | 179 | the 6 log inputs depend on one another |
+| l1.strong2 | gmb | 179 | the 6 log inputs depend on one another |
+| l1.strong2 | id | 179 | the 5 log inputs depend on one another |
+| l1.strong2 | vdsat | 179 | the 5 log inputs depend on one another |
+| l1.strong2 | cgs | 179 | the 5 log inputs depend on one another |
+| l1.strong2 | cgd | 179 | the 5 log inputs depend on one another |
+| l1.strong2 | cdb | 179 | the 5 log inputs depend on one another |
+| l1.strong2 | csb | 179 | the 5 log inputs depend on one another |
+| l1.strong2 | cdb_outer | 178 | the 5 log inputs depend on one another |
+| l1.strong2 | csb_outer | 178 | the 5 log inputs depend on one another |
+| l1.strong2 | cgg | 179 | the 5 log inputs depend on one another |
 
 ## 12 nfet_01v8 at sf_hot
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.6 / 11.1 | 0.8 / 10.5 | 8.3 / 57.9 | 6.3 / 28.0 | 30.5 / 322.3 | 1.4 / 15.8 | 3.8 / 23.3 | 0.6 / 12.2 | 6.2 / 27.4 | 4.5 / 18.9 | 1.9 / 14.1 |
-| l1.moderate1 | 2.2 / 10.4 | 1.4 / 9.9 | 9.1 / 84.0 | 7.7 / 47.9 | 20.3 / 185.2 | 4.5 / 36.2 | 2.1 / 14.0 | 0.7 / 18.6 | 5.9 / 22.1 | 4.1 / 17.3 | 0.9 / 7.5 |
-| l1.moderate2 | 4.6 / 26.9 | 1.3 / 7.7 | 8.1 / 64.0 | 11.5 / 127.5 | 13.6 / 111.4 | 5.9 / 33.2 | 1.6 / 10.1 | 0.8 / 15.5 | 5.6 / 21.3 | 3.9 / 16.8 | 0.6 / 4.1 |
-| l1.strong1 | 4.1 / 48.8 | 1.1 / 14.3 | 5.8 / 41.9 | 9.8 / 97.3 | 7.7 / 38.1 | 4.6 / 15.7 | 1.1 / 20.5 | 1.2 / 24.7 | 5.8 / 28.5 | 3.7 / 23.3 | 0.9 / 3.8 |
-| l2.weak | 1.3 / 7.2 | 0.3 / 2.1 | 6.9 / 31.9 | 2.0 / 10.1 | 13.1 / 68.0 | 1.2 / 11.1 | 3.5 / 15.4 | 0.6 / 18.6 | 6.0 / 28.9 | 4.0 / 15.1 | 2.6 / 11.2 |
-| l2.moderate1 | 1.8 / 10.6 | 0.6 / 4.7 | 6.3 / 30.9 | 2.3 / 10.7 | 9.4 / 44.4 | 3.2 / 15.7 | 1.3 / 7.9 | 0.9 / 19.8 | 5.7 / 24.3 | 3.0 / 11.6 | 0.8 / 8.5 |
-| l2.moderate2 | 2.6 / 14.0 | 1.1 / 6.7 | 5.4 / 24.9 | 3.2 / 15.8 | 8.7 / 46.3 | 3.4 / 15.8 | 0.9 / 6.0 | 1.4 / 23.8 | 5.5 / 35.5 | 2.6 / 12.2 | 0.6 / 4.9 |
-| l2.strong1 | 1.6 / 14.5 | 1.0 / 6.7 | 4.0 / 16.9 | 3.0 / 14.7 | 7.2 / 33.8 | 3.0 / 10.1 | 0.9 / 6.2 | 1.8 / 33.0 | 5.7 / 44.8 | 2.4 / 24.6 | 0.8 / 3.3 |
-| l3.weak | 1.5 / 10.8 | 0.5 / 6.4 | 3.6 / 25.3 | 1.7 / 10.8 | 11.2 / 78.5 | 1.6 / 7.7 | 3.8 / 16.7 | 0.5 / 35.9 | 5.9 / 33.5 | 3.2 / 21.9 | 1.8 / 9.1 |
-| l3.moderate1 | 2.6 / 10.5 | 0.6 / 5.8 | 3.4 / 21.2 | 2.3 / 11.8 | 8.9 / 40.4 | 2.3 / 13.6 | 1.6 / 8.1 | 0.9 / 31.4 | 5.5 / 29.4 | 2.2 / 10.0 | 1.0 / 7.2 |
-| l3.moderate2 | 2.2 / 19.6 | 1.4 / 5.6 | 2.9 / 20.8 | 3.1 / 16.8 | 8.5 / 43.1 | 3.9 / 15.0 | 1.1 / 5.6 | 1.2 / 33.0 | 5.5 / 25.5 | 1.9 / 9.8 | 0.7 / 5.8 |
-| l3.strong1 | 1.8 / 10.6 | 1.2 / 8.3 | 3.3 / 27.0 | 2.6 / 43.3 | 6.3 / 28.5 | 3.2 / 12.9 | 1.0 / 5.2 | 1.8 / 52.7 | 5.9 / 43.5 | 1.7 / 8.1 | 0.6 / 3.4 |
-| l4.weak | 0.9 / 9.0 | 0.8 / 16.6 | 3.2 / 22.0 | 1.7 / 10.3 | 11.2 / 62.5 | 1.1 / 6.8 | 3.3 / 17.0 | 0.8 / 28.1 | 5.9 / 46.6 | 2.8 / 14.2 | 1.7 / 9.7 |
-| l4.moderate1 | 2.3 / 9.8 | 0.4 / 2.7 | 2.5 / 17.5 | 2.2 / 11.3 | 7.6 / 42.2 | 1.8 / 11.2 | 1.4 / 7.3 | 1.0 / 24.1 | 5.5 / 32.6 | 1.5 / 9.0 | 0.8 / 4.8 |
-| l4.moderate2 | 2.2 / 19.0 | 0.5 / 5.0 | 3.1 / 22.6 | 2.8 / 16.9 | 8.0 / 44.3 | 3.3 / 16.3 | 1.0 / 5.9 | 1.4 / 38.2 | 5.5 / 32.8 | 1.3 / 7.7 | 0.6 / 5.2 |
-| l4.strong1 | 1.8 / 6.6 | 0.7 / 5.8 | 2.9 / 21.8 | 2.6 / 25.3 | 6.1 / 23.1 | 2.8 / 10.2 | 1.5 / 4.1 | 2.4 / 35.9 | 5.7 / 39.8 | 1.1 / 6.8 | 0.9 / 3.1 |
-| l4.strong2 | 0.6 / 2.2 | 0.7 / 4.5 | 3.1 / 31.3 | 0.4 / 1.7 | 0.8 / 4.2 | 0.5 / 0.9 | 4.4 / 30.4 | 5.0 / 36.2 | 7.5 / 30.0 | 4.7 / 31.3 | 4.4 / 30.6 |
-| l5.weak | 1.2 / 9.9 | 0.3 / 11.2 | 16.2 / 130.6 | 1.6 / 9.1 | 10.8 / 71.3 | 0.4 / 5.8 | 3.0 / 16.5 | 1.0 / 31.3 | 5.6 / 33.5 | 2.6 / 13.9 | 1.8 / 10.7 |
-| l5.moderate1 | 1.9 / 10.5 | 0.3 / 2.9 | 15.4 / 223.5 | 2.1 / 13.3 | 7.6 / 39.2 | 1.7 / 9.8 | 1.3 / 7.1 | 1.3 / 28.8 | 5.5 / 35.5 | 1.1 / 8.7 | 0.7 / 7.6 |
-| l5.moderate2 | 1.9 / 13.3 | 0.5 / 2.9 | 13.1 / 103.0 | 2.0 / 12.2 | 7.9 / 44.0 | 3.3 / 14.7 | 1.1 / 7.2 | 1.9 / 50.3 | 5.7 / 51.9 | 1.0 / 5.5 | 0.7 / 9.3 |
-| l5.strong1 | 0.8 / 5.4 | 0.5 / 2.2 | 8.4 / 73.9 | 1.2 / 6.5 | 5.9 / 25.0 | 2.6 / 10.3 | 1.0 / 3.8 | 3.0 / 46.8 | 6.2 / 34.6 | 0.8 / 4.4 | 0.7 / 2.7 |
-| l5.strong2 | 0.7 / 1.9 | 0.2 / 0.6 | 1.9 / 6.9 | 0.5 / 2.8 | 0.2 / 1.1 | 0.4 / 0.7 | 1.3 / 30.1 | 1.2 / 21.4 | 4.8 / 17.4 | 0.5 / 1.8 | 0.4 / 11.2 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.6 / 24.5 | 5.4 / 18.9 | 24.1 / 299.9 |
-| l1.moderate1 | 8.1 / 22.1 | 5.0 / 16.9 | 16.2 / 181.0 |
-| l1.moderate2 | 8.0 / 21.3 | 4.6 / 16.8 | 11.5 / 109.1 |
-| l1.strong1 | 8.4 / 25.9 | 3.7 / 21.2 | 6.8 / 36.3 |
-| l2.weak | 8.8 / 28.9 | 4.4 / 15.1 | 10.5 / 64.6 |
-| l2.moderate1 | 8.4 / 24.3 | 3.4 / 11.2 | 7.3 / 33.9 |
-| l2.moderate2 | 7.9 / 31.4 | 3.0 / 10.4 | 7.7 / 44.7 |
-| l2.strong1 | 8.4 / 33.2 | 2.6 / 24.6 | 6.4 / 31.8 |
-| l3.weak | 8.4 / 33.5 | 3.3 / 16.1 | 9.7 / 61.9 |
-| l3.moderate1 | 8.0 / 24.5 | 2.5 / 9.7 | 7.1 / 34.2 |
-| l3.moderate2 | 8.0 / 23.8 | 2.2 / 9.8 | 7.7 / 38.7 |
-| l3.strong1 | 8.2 / 39.2 | 2.0 / 7.5 | 5.9 / 26.8 |
-| l4.weak | 8.2 / 33.1 | 2.8 / 13.1 | 9.8 / 57.9 |
-| l4.moderate1 | 7.8 / 25.6 | 1.6 / 7.8 | 6.4 / 36.1 |
-| l4.moderate2 | 7.5 / 29.6 | 1.5 / 7.7 | 7.4 / 40.0 |
-| l4.strong1 | 7.8 / 28.4 | 1.2 / 6.8 | 5.7 / 22.8 |
-| l4.strong2 | 7.2 / 29.2 | 3.2 / 31.3 | 0.5 / 4.1 |
-| l5.weak | 7.9 / 30.3 | 2.5 / 13.9 | 9.7 / 67.8 |
-| l5.moderate1 | 7.6 / 26.5 | 1.1 / 7.1 | 6.4 / 38.1 |
-| l5.moderate2 | 7.7 / 42.3 | 0.9 / 5.5 | 7.4 / 43.5 |
-| l5.strong1 | 8.2 / 34.6 | 0.8 / 4.1 | 5.5 / 25.0 |
-| l5.strong2 | 7.6 / 17.4 | 0.3 / 1.5 | 0.2 / 1.1 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.6 / 12.5 | 1.2 / 15.4 | 11.2 / 63.7 | 6.7 / 30.1 | 28.3 / 268.7 | 1.4 / 10.4 | 3.5 / 21.8 | 0.6 / 12.7 | 2.7 / 16.1 | 1.1 / 7.1 | 2.3 / 11.7 | 0.8 / 4.5 | 1.7 / 9.2 |
+| l1.moderate1 | 2.0 / 9.9 | 1.9 / 16.1 | 10.4 / 92.8 | 6.9 / 36.6 | 20.2 / 185.3 | 4.4 / 25.0 | 1.9 / 11.0 | 0.9 / 20.5 | 2.2 / 11.4 | 1.7 / 5.9 | 1.9 / 8.4 | 0.8 / 4.5 | 0.8 / 3.6 |
+| l1.moderate2 | 4.2 / 23.8 | 1.2 / 7.4 | 9.1 / 63.0 | 10.7 / 31.5 | 12.2 / 101.8 | 5.5 / 26.4 | 1.4 / 9.4 | 0.9 / 16.3 | 1.9 / 10.7 | 1.0 / 4.9 | 1.6 / 8.7 | 1.7 / 5.1 | 0.6 / 3.9 |
+| l1.strong1 | 5.5 / 51.9 | 1.0 / 12.4 | 6.7 / 44.7 | 10.6 / 39.0 | 7.6 / 36.0 | 4.8 / 16.2 | 1.3 / 20.2 | 1.2 / 30.9 | 1.7 / 25.8 | 0.7 / 3.7 | 1.2 / 12.9 | 0.9 / 3.9 | 0.7 / 2.8 |
+| l2.weak | 1.0 / 5.8 | 0.3 / 2.2 | 4.2 / 24.0 | 1.5 / 8.5 | 9.8 / 65.0 | 0.9 / 9.1 | 2.9 / 12.6 | 0.7 / 26.9 | 2.5 / 27.8 | 1.2 / 6.7 | 2.1 / 18.9 | 0.9 / 4.3 | 1.5 / 9.1 |
+| l2.moderate1 | 1.8 / 10.5 | 0.5 / 2.9 | 3.7 / 20.6 | 2.0 / 12.2 | 6.6 / 32.3 | 1.6 / 7.1 | 0.9 / 5.9 | 0.8 / 20.3 | 1.9 / 11.1 | 0.6 / 4.0 | 1.8 / 11.0 | 0.5 / 3.0 | 0.7 / 4.5 |
+| l2.moderate2 | 2.0 / 11.7 | 0.7 / 4.7 | 3.6 / 15.6 | 2.7 / 13.7 | 8.0 / 72.6 | 2.8 / 13.0 | 0.9 / 5.5 | 1.0 / 23.0 | 1.5 / 15.2 | 0.7 / 4.6 | 1.3 / 7.7 | 0.7 / 3.4 | 0.7 / 4.7 |
+| l2.strong1 | 1.5 / 11.2 | 0.6 / 4.9 | 3.4 / 13.5 | 2.3 / 13.6 | 6.5 / 22.3 | 2.6 / 11.1 | 0.8 / 5.3 | 1.3 / 58.8 | 1.3 / 30.8 | 0.5 / 3.4 | 1.1 / 21.9 | 0.5 / 2.8 | 0.7 / 3.5 |
+| l3.weak | 1.2 / 6.5 | 0.3 / 9.3 | 3.2 / 18.0 | 1.6 / 9.0 | 8.5 / 68.2 | 1.3 / 7.0 | 2.8 / 15.7 | 0.5 / 40.1 | 2.3 / 31.7 | 1.7 / 9.0 | 2.1 / 34.5 | 1.3 / 6.9 | 1.5 / 8.4 |
+| l3.moderate1 | 1.8 / 10.9 | 0.5 / 2.9 | 2.9 / 15.9 | 2.1 / 9.0 | 6.0 / 32.6 | 1.5 / 9.6 | 1.1 / 6.4 | 0.7 / 22.7 | 1.8 / 14.2 | 0.7 / 5.2 | 1.7 / 14.1 | 0.6 / 4.4 | 0.7 / 4.5 |
+| l3.moderate2 | 2.1 / 15.0 | 0.8 / 4.1 | 2.6 / 21.4 | 2.6 / 14.3 | 7.7 / 40.4 | 2.9 / 15.4 | 0.9 / 5.7 | 0.9 / 33.2 | 1.7 / 31.7 | 0.7 / 4.9 | 1.3 / 13.2 | 0.6 / 4.8 | 0.6 / 4.6 |
+| l3.strong1 | 1.4 / 10.5 | 0.7 / 4.5 | 2.9 / 14.2 | 2.2 / 11.0 | 6.0 / 26.8 | 2.8 / 12.7 | 0.8 / 6.2 | 1.6 / 40.4 | 1.8 / 38.5 | 0.9 / 3.9 | 1.4 / 24.0 | 0.7 / 3.9 | 0.8 / 3.3 |
+| l4.weak | 0.7 / 4.5 | 0.4 / 9.3 | 2.4 / 18.1 | 1.2 / 8.1 | 8.8 / 60.8 | 0.9 / 5.2 | 2.6 / 14.9 | 0.7 / 23.1 | 2.2 / 26.6 | 1.9 / 15.8 | 1.9 / 22.8 | 1.8 / 9.1 | 1.5 / 9.6 |
+| l4.moderate1 | 2.1 / 10.1 | 0.3 / 4.1 | 2.0 / 14.5 | 2.0 / 10.4 | 6.0 / 30.1 | 1.5 / 6.9 | 1.0 / 5.6 | 0.8 / 17.6 | 1.8 / 22.3 | 0.8 / 4.2 | 1.5 / 19.0 | 0.7 / 6.1 | 0.6 / 4.3 |
+| l4.moderate2 | 2.0 / 17.2 | 0.4 / 3.1 | 1.9 / 19.9 | 2.7 / 14.8 | 7.6 / 40.6 | 3.1 / 13.5 | 0.8 / 6.8 | 1.2 / 33.9 | 1.7 / 31.6 | 0.8 / 4.7 | 1.4 / 30.8 | 0.8 / 4.1 | 0.7 / 4.9 |
+| l4.strong1 | 1.0 / 7.7 | 0.3 / 3.2 | 2.1 / 28.1 | 2.0 / 14.1 | 6.1 / 25.4 | 2.6 / 9.9 | 1.2 / 3.2 | 2.0 / 30.2 | 2.1 / 27.1 | 0.7 / 4.1 | 1.5 / 21.1 | 0.7 / 4.0 | 0.8 / 3.3 |
+| l4.strong2 | 0.7 / 4.8 | 0.1 / 1.4 | 1.2 / 13.6 | 0.5 / 3.0 | 0.4 / 0.8 | 0.4 / 0.9 | 0.8 / 5.4 | 0.8 / 7.8 | 0.6 / 4.4 | 0.2 / 0.3 | 1.0 / 15.3 | 0.7 / 4.3 | 0.3 / 2.2 |
+| l5.weak | 0.6 / 4.1 | 0.2 / 8.3 | 13.9 / 139.6 | 1.3 / 8.5 | 8.8 / 59.6 | 0.4 / 2.4 | 2.6 / 12.3 | 0.8 / 24.3 | 2.1 / 34.9 | 2.3 / 10.9 | 1.8 / 23.1 | 2.2 / 10.4 | 1.6 / 8.9 |
+| l5.moderate1 | 1.8 / 9.3 | 0.3 / 2.2 | 13.7 / 138.0 | 2.0 / 9.9 | 6.2 / 34.7 | 1.5 / 5.3 | 1.0 / 6.1 | 1.0 / 17.6 | 1.7 / 19.2 | 0.8 / 6.3 | 1.5 / 17.7 | 0.8 / 5.3 | 0.6 / 4.6 |
+| l5.moderate2 | 1.8 / 10.1 | 0.4 / 2.4 | 11.9 / 125.4 | 2.0 / 10.4 | 8.0 / 42.7 | 3.0 / 15.5 | 0.9 / 7.6 | 1.5 / 48.2 | 1.8 / 33.6 | 0.7 / 4.6 | 1.5 / 29.5 | 0.7 / 4.2 | 0.7 / 4.2 |
+| l5.strong1 | 0.7 / 5.4 | 0.5 / 2.4 | 7.1 / 174.6 | 1.0 / 7.1 | 5.8 / 22.6 | 2.4 / 9.8 | 1.0 / 3.8 | 2.7 / 39.8 | 2.6 / 32.7 | 0.7 / 3.2 | 2.0 / 32.3 | 0.8 / 3.5 | 0.7 / 2.6 |
+| l5.strong2 | 0.3 / 1.3 | 0.1 / 1.1 | 0.9 / 3.6 | 0.2 / 2.6 | 0.4 / 1.1 | 0.4 / 0.6 | 0.1 / 0.3 | 0.5 / 3.5 | 0.2 / 2.4 | 0.3 / 0.8 | 0.3 / 1.4 | 0.3 / 1.6 | 0.1 / 0.3 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 26.0 / 319.4 | 1.5 / 10.0 | 7.4 / 55.2 | 6.0 / 26.4 | 1.3 / 15.1 |
-| l1.moderate1 | 17.3 / 173.7 | 2.1 / 10.4 | 8.2 / 78.7 | 7.3 / 37.8 | 4.2 / 36.2 |
-| l1.moderate2 | 13.8 / 110.3 | 4.4 / 20.3 | 6.3 / 64.0 | 10.6 / 88.3 | 6.1 / 33.2 |
-| l1.strong1 | 8.1 / 35.5 | 3.8 / 22.7 | 4.6 / 41.9 | 8.9 / 41.2 | 4.8 / 15.7 |
-| l2.weak | 13.4 / 63.1 | 1.2 / 6.4 | 5.8 / 31.9 | 2.0 / 7.3 | 1.1 / 11.1 |
-| l2.moderate1 | 9.4 / 44.4 | 1.8 / 10.6 | 5.2 / 27.4 | 2.2 / 10.3 | 3.1 / 15.6 |
-| l2.moderate2 | 9.8 / 46.3 | 2.5 / 11.7 | 4.5 / 24.7 | 3.2 / 14.7 | 3.8 / 15.8 |
-| l2.strong1 | 8.1 / 29.3 | 1.7 / 12.0 | 3.8 / 16.1 | 2.5 / 14.7 | 3.3 / 10.1 |
-| l3.weak | 11.6 / 54.1 | 1.5 / 6.2 | 3.3 / 23.9 | 1.8 / 7.9 | 1.5 / 7.2 |
-| l3.moderate1 | 8.4 / 40.4 | 2.6 / 10.5 | 3.1 / 21.2 | 2.3 / 11.8 | 2.2 / 13.2 |
-| l3.moderate2 | 9.5 / 43.1 | 2.3 / 12.2 | 2.8 / 20.1 | 3.3 / 12.0 | 4.2 / 15.0 |
-| l3.strong1 | 7.3 / 26.8 | 1.5 / 9.0 | 3.1 / 14.1 | 2.4 / 32.0 | 3.7 / 10.8 |
-| l4.weak | 11.4 / 56.6 | 0.9 / 4.9 | 2.9 / 22.0 | 1.7 / 6.2 | 1.2 / 6.8 |
-| l4.moderate1 | 8.0 / 37.3 | 2.3 / 9.8 | 2.3 / 16.9 | 2.3 / 11.3 | 1.9 / 11.2 |
-| l4.moderate2 | 9.2 / 44.3 | 2.4 / 12.4 | 2.7 / 19.8 | 3.0 / 12.5 | 4.0 / 16.3 |
-| l4.strong1 | 7.8 / 23.1 | 1.2 / 6.6 | 2.6 / 18.9 | 2.4 / 25.3 | 3.5 / 9.1 |
+| l1.weak | 21.2 / 219.6 | 1.4 / 11.4 | 7.7 / 53.5 | 6.0 / 25.2 | 1.2 / 10.4 |
+| l1.moderate1 | 15.4 / 175.1 | 1.9 / 9.1 | 8.1 / 86.3 | 6.2 / 29.6 | 3.8 / 24.2 |
+| l1.moderate2 | 11.9 / 101.8 | 3.9 / 21.3 | 6.5 / 63.0 | 9.0 / 31.5 | 5.4 / 26.4 |
+| l1.strong1 | 8.2 / 33.1 | 4.9 / 24.1 | 5.8 / 44.7 | 9.0 / 39.0 | 4.8 / 15.1 |
+| l2.weak | 10.0 / 48.7 | 1.0 / 5.5 | 4.0 / 24.0 | 1.5 / 7.1 | 0.8 / 4.3 |
+| l2.moderate1 | 6.9 / 32.3 | 1.8 / 10.5 | 3.5 / 20.6 | 2.0 / 12.2 | 1.7 / 7.1 |
+| l2.moderate2 | 9.4 / 72.6 | 2.3 / 11.2 | 3.5 / 15.3 | 2.8 / 12.3 | 3.2 / 13.0 |
+| l2.strong1 | 7.8 / 21.9 | 1.5 / 11.2 | 3.3 / 13.1 | 2.2 / 11.4 | 3.1 / 8.2 |
+| l3.weak | 8.6 / 40.6 | 1.2 / 6.5 | 3.1 / 14.1 | 1.6 / 7.1 | 1.2 / 5.2 |
+| l3.moderate1 | 6.2 / 31.4 | 1.9 / 10.9 | 2.9 / 15.1 | 2.1 / 9.0 | 1.5 / 6.5 |
+| l3.moderate2 | 8.6 / 40.4 | 2.2 / 8.6 | 2.7 / 21.4 | 2.7 / 13.1 | 3.3 / 15.4 |
+| l3.strong1 | 7.1 / 26.8 | 1.4 / 10.5 | 3.0 / 13.6 | 2.2 / 11.0 | 3.2 / 12.3 |
+| l4.weak | 9.0 / 49.1 | 0.8 / 4.4 | 2.4 / 14.6 | 1.3 / 6.7 | 1.0 / 4.4 |
+| l4.moderate1 | 6.4 / 30.1 | 2.1 / 9.6 | 1.9 / 14.4 | 2.1 / 10.4 | 1.6 / 5.8 |
+| l4.moderate2 | 8.6 / 40.6 | 2.1 / 8.5 | 2.0 / 17.4 | 2.8 / 10.8 | 3.6 / 13.5 |
+| l4.strong1 | 7.6 / 22.8 | 1.1 / 7.7 | 2.0 / 17.8 | 1.9 / 8.4 | 3.2 / 9.3 |
 | l4.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l5.weak | 11.1 / 50.3 | 1.2 / 3.1 | 16.8 / 104.8 | 1.6 / 5.4 | 0.4 / 5.8 |
-| l5.moderate1 | 8.0 / 35.1 | 1.9 / 10.5 | 16.2 / 223.5 | 2.2 / 13.3 | 1.9 / 9.8 |
-| l5.moderate2 | 9.1 / 44.0 | 2.1 / 10.5 | 14.7 / 103.0 | 2.0 / 11.2 | 4.0 / 14.7 |
-| l5.strong1 | 7.4 / 21.2 | 0.7 / 5.4 | 10.9 / 46.3 | 1.3 / 6.4 | 3.2 / 8.2 |
+| l5.weak | 8.8 / 44.4 | 0.6 / 3.8 | 15.5 / 139.6 | 1.3 / 6.8 | 0.4 / 2.1 |
+| l5.moderate1 | 6.5 / 32.0 | 1.8 / 9.3 | 15.4 / 138.0 | 2.0 / 9.9 | 1.6 / 5.3 |
+| l5.moderate2 | 9.1 / 42.7 | 1.9 / 8.1 | 13.9 / 125.4 | 2.2 / 10.4 | 3.6 / 15.5 |
+| l5.strong1 | 7.2 / 22.6 | 0.8 / 5.4 | 9.6 / 137.9 | 1.1 / 7.1 | 3.1 / 9.8 |
 | l5.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 5.9 | 7.6 | 6.3 | 8.4 | 11.6 | 7.2 |
-| l2 | 5.3 | 6.6 | 4.2 | 3.5 | 6.7 | 7.5 |
-| l3 | 6.0 | 2.7 | 3.3 | 2.1 | 2.9 | 2.7 |
-| l4 | 4.3 | 4.6 | 2.2 | 2.0 | 2.3 | 2.2 |
-| l5 | 6.2 | 10.9 | 21.4 | 17.2 | 13.9 | 9.5 |
+| l1 | 7.7 | 7.2 | 7.7 | 10.6 | 13.3 | 7.6 |
+| l2 | 2.5 | 4.1 | 4.7 | 2.8 | 4.5 | 3.7 |
+| l3 | 4.7 | 2.2 | 2.7 | 1.8 | 3.0 | 3.1 |
+| l4 | 2.7 | 2.5 | 2.0 | 1.7 | 1.9 | 1.7 |
+| l5 | 5.5 | 8.1 | 17.6 | 14.6 | 12.6 | 8.2 |
 
-11 of 242 models have a mean held-out error above 10 %: id in l1.weak (30 %), id in l1.moderate1 (20 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (14 %), id in l2.weak (13 %), id in l3.weak (11 %), id in l4.weak (11 %), gds in l5.weak (16 %), id in l5.weak (11 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (13 %).
+10 of 286 models have a mean held-out error above 10 %: gds in l1.weak (11 %), id in l1.weak (28 %), gds in l1.moderate1 (10 %), id in l1.moderate1 (20 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (12 %), gmb in l1.strong1 (11 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1099,6 +906,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -1110,116 +919,94 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
-| l3.strong2 | gm | 36 | too few swept points |
-| l3.strong2 | inv_gm | 36 | too few swept points |
-| l3.strong2 | gds | 36 | too few swept points |
-| l3.strong2 | gmb | 36 | too few swept points |
-| l3.strong2 | id | 36 | too few swept points |
-| l3.strong2 | vdsat | 36 | too few swept points |
-| l3.strong2 | cgs | 36 | too few swept points |
-| l3.strong2 | cgd | 36 | too few swept points |
-| l3.strong2 | cdb | 36 | too few swept points |
-| l3.strong2 | csb | 36 | too few swept points |
-| l3.strong2 | cgg | 36 | too few swept points |
+| l3.strong2 | gm | 5 | too few swept points |
+| l3.strong2 | inv_gm | 5 | too few swept points |
+| l3.strong2 | gds | 5 | too few swept points |
+| l3.strong2 | gmb | 5 | too few swept points |
+| l3.strong2 | id | 5 | too few swept points |
+| l3.strong2 | vdsat | 5 | too few swept points |
+| l3.strong2 | cgs | 5 | too few swept points |
+| l3.strong2 | cgd | 5 | too few swept points |
+| l3.strong2 | cdb | 5 | too few swept points |
+| l3.strong2 | csb | 5 | too few swept points |
+| l3.strong2 | cdb_outer | 8 | too few swept points |
+| l3.strong2 | csb_outer | 8 | too few swept points |
+| l3.strong2 | cgg | 5 | too few swept points |
 
 ## 13 nfet_01v8 at ss_cold
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.3 / 16.6 | 1.5 / 13.2 | 9.0 / 91.9 | 6.6 / 38.1 | 40.5 / 556.9 | 1.7 / 17.2 | 5.5 / 24.3 | 0.7 / 37.9 | 6.2 / 30.0 | 4.7 / 79.5 | 2.3 / 14.1 |
-| l1.moderate1 | 2.5 / 12.7 | 2.1 / 7.7 | 8.9 / 55.7 | 8.2 / 27.4 | 22.5 / 201.3 | 7.2 / 39.8 | 2.6 / 36.0 | 0.8 / 50.8 | 6.0 / 74.9 | 4.3 / 25.7 | 1.0 / 6.7 |
-| l1.moderate2 | 4.4 / 25.4 | 1.1 / 10.7 | 8.5 / 39.3 | 9.6 / 70.7 | 14.8 / 139.3 | 7.0 / 46.6 | 1.5 / 11.9 | 1.0 / 21.2 | 5.5 / 23.6 | 4.0 / 18.9 | 0.7 / 4.0 |
-| l1.strong1 | 3.7 / 35.6 | 1.0 / 20.5 | 6.5 / 32.6 | 7.6 / 34.2 | 9.1 / 47.1 | 4.1 / 15.9 | 1.4 / 21.6 | 1.6 / 48.8 | 5.7 / 30.1 | 3.9 / 13.9 | 0.6 / 2.4 |
-| l2.weak | 1.8 / 8.2 | 0.9 / 12.2 | 7.2 / 36.0 | 1.9 / 10.8 | 13.7 / 127.3 | 1.9 / 14.6 | 4.4 / 20.3 | 0.8 / 24.9 | 5.9 / 22.1 | 4.0 / 15.4 | 2.7 / 10.1 |
-| l2.moderate1 | 2.1 / 10.5 | 1.8 / 9.1 | 6.5 / 36.4 | 2.6 / 13.3 | 9.8 / 72.3 | 3.6 / 15.5 | 1.6 / 8.1 | 1.0 / 24.0 | 5.7 / 25.8 | 3.3 / 12.2 | 0.7 / 5.0 |
-| l2.moderate2 | 2.3 / 11.4 | 1.0 / 5.7 | 5.9 / 25.7 | 2.7 / 12.2 | 9.3 / 53.3 | 4.1 / 18.1 | 1.9 / 11.0 | 1.4 / 20.9 | 5.4 / 22.2 | 3.1 / 18.7 | 0.6 / 4.1 |
-| l2.strong1 | 2.3 / 14.7 | 1.1 / 9.4 | 3.9 / 29.2 | 2.7 / 10.2 | 8.5 / 36.0 | 4.3 / 14.6 | 1.9 / 9.5 | 2.3 / 41.5 | 5.7 / 27.2 | 3.0 / 14.5 | 0.6 / 3.3 |
-| l3.weak | 2.2 / 8.1 | 0.9 / 17.8 | 4.4 / 25.7 | 2.4 / 8.9 | 13.5 / 73.2 | 1.9 / 8.6 | 3.6 / 18.5 | 0.7 / 30.6 | 6.0 / 54.6 | 3.5 / 19.1 | 2.2 / 13.8 |
-| l3.moderate1 | 2.2 / 11.7 | 1.7 / 7.5 | 4.0 / 24.2 | 2.6 / 12.8 | 10.2 / 54.3 | 2.6 / 11.2 | 1.8 / 8.3 | 0.8 / 29.3 | 5.8 / 30.1 | 2.5 / 10.7 | 1.0 / 5.0 |
-| l3.moderate2 | 2.3 / 10.5 | 1.2 / 6.5 | 3.5 / 25.6 | 3.1 / 18.8 | 9.0 / 56.8 | 4.0 / 19.4 | 2.1 / 9.1 | 1.0 / 39.8 | 5.5 / 30.8 | 2.3 / 8.7 | 0.8 / 3.8 |
-| l3.strong1 | 2.5 / 11.7 | 1.3 / 8.0 | 3.8 / 19.9 | 3.7 / 13.7 | 7.8 / 41.7 | 4.4 / 21.3 | 2.6 / 16.0 | 2.3 / 616.6 | 5.7 / 32.2 | 2.1 / 11.3 | 0.6 / 3.4 |
-| l3.strong2 | 7.1 / 77.9 | 1.6 / 8.0 | 21.0 / 50.0 | 6.3 / 45.9 | 2.2 / 6.3 | 2.3 / 14.4 | 4.1 / 9.9 | 1.1 / 31.4 | 5.2 / 17.2 | 2.7 / 28.8 | 1.8 / 28.2 |
-| l4.weak | 1.3 / 6.9 | 0.4 / 4.5 | 4.1 / 17.8 | 1.9 / 8.3 | 11.4 / 77.3 | 1.4 / 9.0 | 4.0 / 16.7 | 0.9 / 42.3 | 5.9 / 47.1 | 2.6 / 13.6 | 1.9 / 10.2 |
-| l4.moderate1 | 2.1 / 14.0 | 0.9 / 9.0 | 2.7 / 29.2 | 3.0 / 20.4 | 7.5 / 48.7 | 2.5 / 10.0 | 1.3 / 9.4 | 1.1 / 37.7 | 5.6 / 28.5 | 1.6 / 7.7 | 0.9 / 6.3 |
-| l4.moderate2 | 1.8 / 9.8 | 0.7 / 5.5 | 3.5 / 27.9 | 2.6 / 11.7 | 8.8 / 47.9 | 3.7 / 20.0 | 1.0 / 6.9 | 1.6 / 47.4 | 5.7 / 31.7 | 1.5 / 9.1 | 0.7 / 4.1 |
-| l4.strong1 | 2.0 / 8.1 | 0.7 / 6.5 | 3.5 / 24.6 | 3.0 / 13.6 | 6.9 / 34.5 | 3.8 / 13.4 | 0.7 / 4.4 | 2.6 / 86.1 | 5.7 / 30.2 | 1.3 / 11.4 | 0.8 / 3.8 |
-| l4.strong2 | 1.5 / 9.4 | 0.6 / 7.2 | 2.0 / 25.1 | 3.5 / 14.6 | 1.9 / 4.9 | 1.0 / 2.6 | 1.4 / 3.1 | 1.7 / 41.8 | 5.1 / 17.7 | 1.1 / 4.7 | 0.4 / 1.5 |
-| l5.weak | 1.0 / 4.7 | 0.3 / 2.7 | 16.8 / 79.9 | 2.4 / 12.9 | 11.1 / 78.0 | 0.5 / 5.8 | 3.0 / 19.4 | 1.0 / 33.4 | 5.6 / 30.4 | 2.7 / 12.9 | 1.8 / 11.8 |
-| l5.moderate1 | 2.0 / 10.5 | 0.5 / 3.5 | 15.2 / 68.4 | 2.5 / 17.3 | 7.9 / 39.7 | 1.9 / 8.9 | 1.8 / 11.0 | 1.0 / 45.8 | 5.4 / 37.0 | 1.3 / 7.6 | 0.6 / 5.4 |
-| l5.moderate2 | 1.7 / 7.7 | 0.4 / 3.3 | 12.6 / 66.6 | 2.1 / 12.2 | 9.0 / 54.2 | 3.3 / 18.0 | 1.5 / 7.8 | 1.7 / 76.2 | 5.6 / 43.1 | 1.3 / 7.8 | 0.6 / 4.2 |
-| l5.strong1 | 0.8 / 5.8 | 0.4 / 3.4 | 8.7 / 92.3 | 1.5 / 10.5 | 7.0 / 35.3 | 3.3 / 12.9 | 1.4 / 4.5 | 3.1 / 95.0 | 5.9 / 64.5 | 1.0 / 6.0 | 0.6 / 3.2 |
-| l5.strong2 | 0.8 / 5.4 | 0.2 / 2.5 | 3.5 / 31.2 | 0.9 / 5.3 | 1.2 / 14.5 | 0.5 / 1.7 | 0.5 / 3.5 | 0.7 / 14.5 | 4.8 / 18.2 | 0.8 / 2.9 | 0.1 / 0.8 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.7 / 27.4 | 5.6 / 65.9 | 38.2 / 312.1 |
-| l1.moderate1 | 8.3 / 57.3 | 5.2 / 23.4 | 20.0 / 174.1 |
-| l1.moderate2 | 8.0 / 23.6 | 4.7 / 18.9 | 13.3 / 91.5 |
-| l1.strong1 | 7.8 / 26.5 | 4.3 / 12.9 | 8.3 / 42.1 |
-| l2.weak | 8.3 / 22.1 | 4.8 / 15.0 | 11.7 / 71.8 |
-| l2.moderate1 | 8.2 / 25.8 | 3.7 / 12.2 | 8.3 / 37.5 |
-| l2.moderate2 | 7.9 / 21.5 | 3.7 / 18.5 | 8.5 / 42.3 |
-| l2.strong1 | 7.8 / 27.2 | 3.3 / 14.5 | 7.9 / 35.8 |
-| l3.weak | 8.5 / 45.2 | 3.6 / 16.2 | 11.7 / 69.2 |
-| l3.moderate1 | 8.4 / 27.0 | 2.9 / 10.7 | 8.4 / 36.0 |
-| l3.moderate2 | 8.2 / 25.8 | 2.8 / 8.7 | 8.3 / 46.6 |
-| l3.strong1 | 8.1 / 32.2 | 2.5 / 9.7 | 7.3 / 38.1 |
-| l3.strong2 | 7.5 / 17.2 | 2.4 / 28.8 | 1.5 / 6.2 |
-| l4.weak | 8.2 / 38.2 | 2.7 / 13.6 | 10.3 / 58.6 |
-| l4.moderate1 | 8.2 / 24.8 | 1.7 / 7.5 | 6.4 / 29.9 |
-| l4.moderate2 | 7.8 / 29.5 | 1.6 / 9.1 | 8.2 / 43.7 |
-| l4.strong1 | 7.8 / 29.3 | 1.4 / 7.0 | 6.6 / 34.5 |
-| l4.strong2 | 6.9 / 16.2 | 1.1 / 4.7 | 1.4 / 4.6 |
-| l5.weak | 7.8 / 26.4 | 2.4 / 12.0 | 10.2 / 47.7 |
-| l5.moderate1 | 7.8 / 29.8 | 1.3 / 7.6 | 6.8 / 35.6 |
-| l5.moderate2 | 7.9 / 39.0 | 1.3 / 7.8 | 8.4 / 51.6 |
-| l5.strong1 | 8.2 / 52.0 | 1.0 / 6.0 | 6.6 / 34.6 |
-| l5.strong2 | 6.5 / 18.2 | 0.7 / 2.1 | 1.1 / 13.8 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.3 / 16.2 | 1.6 / 10.9 | 8.9 / 51.4 | 7.0 / 37.3 | 34.6 / 342.5 | 1.8 / 15.4 | 5.5 / 57.3 | 0.7 / 16.7 | 3.0 / 19.5 | 0.9 / 6.6 | 2.5 / 11.6 | 0.5 / 2.6 | 2.6 / 11.9 |
+| l1.moderate1 | 2.6 / 15.5 | 2.3 / 10.9 | 9.5 / 48.0 | 8.8 / 24.9 | 23.3 / 187.3 | 7.3 / 33.1 | 2.6 / 14.4 | 0.9 / 38.8 | 2.5 / 10.5 | 0.8 / 4.1 | 2.0 / 10.1 | 0.5 / 2.6 | 1.0 / 4.6 |
+| l1.moderate2 | 4.8 / 28.2 | 1.2 / 9.3 | 9.1 / 35.3 | 10.9 / 32.3 | 15.3 / 105.5 | 7.9 / 29.1 | 1.5 / 9.3 | 1.1 / 37.0 | 1.9 / 8.8 | 1.2 / 6.2 | 1.6 / 8.9 | 0.8 / 3.2 | 0.6 / 3.3 |
+| l1.strong1 | 3.6 / 28.2 | 1.0 / 12.8 | 6.8 / 38.2 | 8.1 / 36.5 | 8.7 / 43.1 | 4.2 / 19.4 | 1.4 / 22.6 | 1.6 / 30.3 | 1.6 / 31.5 | 1.8 / 5.3 | 1.3 / 12.7 | 1.4 / 3.9 | 0.7 / 2.7 |
+| l2.weak | 1.4 / 7.4 | 0.8 / 7.0 | 5.7 / 29.4 | 1.4 / 9.6 | 11.1 / 72.1 | 1.3 / 20.6 | 3.1 / 17.6 | 0.9 / 35.0 | 2.6 / 13.8 | 1.1 / 5.4 | 2.3 / 15.8 | 0.7 / 3.8 | 1.7 / 10.0 |
+| l2.moderate1 | 1.7 / 14.0 | 1.5 / 11.2 | 4.8 / 31.6 | 1.9 / 9.9 | 7.3 / 48.1 | 2.2 / 10.9 | 1.3 / 7.5 | 1.0 / 22.9 | 2.0 / 12.1 | 0.7 / 4.0 | 1.9 / 9.5 | 0.4 / 2.6 | 0.8 / 6.5 |
+| l2.moderate2 | 1.6 / 9.4 | 0.7 / 4.3 | 4.2 / 17.4 | 2.1 / 10.1 | 8.9 / 47.2 | 3.2 / 18.2 | 1.7 / 8.1 | 1.0 / 23.5 | 1.5 / 9.4 | 0.5 / 3.9 | 1.3 / 9.0 | 0.4 / 5.2 | 0.6 / 4.1 |
+| l2.strong1 | 1.5 / 14.2 | 0.9 / 4.4 | 5.7 / 69.6 | 2.0 / 12.3 | 8.0 / 43.1 | 3.4 / 13.0 | 1.9 / 18.7 | 1.6 / 35.8 | 1.4 / 24.5 | 0.5 / 3.0 | 1.1 / 16.1 | 0.5 / 2.7 | 0.5 / 3.0 |
+| l2.strong2 | 1.5 / 8.3 | 1.2 / 5.3 | 11.3 / 170.8 | 0.3 / 2.7 | 1.4 / 5.3 | 0.2 / 5.0 | 1.1 / 5.1 | 2.5 / 47.7 | 0.8 / 22.9 | 0.4 / 2.7 | 0.5 / 15.7 | 0.3 / 2.4 | 0.7 / 10.8 |
+| l3.weak | 1.7 / 8.3 | 0.8 / 11.6 | 3.9 / 16.0 | 1.7 / 8.0 | 10.2 / 69.1 | 1.7 / 10.4 | 3.0 / 21.6 | 0.6 / 24.2 | 2.5 / 26.4 | 1.7 / 9.2 | 2.0 / 19.8 | 1.2 / 5.6 | 1.6 / 11.1 |
+| l3.moderate1 | 2.0 / 10.6 | 1.5 / 7.1 | 3.4 / 23.8 | 2.2 / 13.4 | 7.1 / 35.9 | 1.8 / 7.9 | 1.3 / 8.5 | 0.6 / 19.1 | 2.0 / 14.2 | 0.7 / 4.0 | 1.7 / 17.5 | 0.5 / 3.8 | 0.7 / 4.2 |
+| l3.moderate2 | 1.8 / 9.6 | 0.8 / 5.6 | 2.8 / 19.4 | 2.4 / 13.9 | 9.0 / 44.4 | 3.6 / 15.8 | 1.0 / 9.5 | 0.8 / 28.3 | 1.6 / 28.3 | 0.6 / 3.8 | 1.3 / 17.4 | 0.5 / 4.0 | 0.7 / 4.5 |
+| l3.strong1 | 1.6 / 16.8 | 0.9 / 6.3 | 3.0 / 16.6 | 2.6 / 16.9 | 7.6 / 41.1 | 3.8 / 14.0 | 1.3 / 10.1 | 2.0 / 87.4 | 1.6 / 26.9 | 0.5 / 2.9 | 1.3 / 15.6 | 0.5 / 2.8 | 0.5 / 3.5 |
+| l3.strong2 | 1.3 / 8.2 | 1.3 / 6.9 | 3.2 / 25.5 | 2.4 / 10.0 | 1.4 / 5.0 | 1.6 / 3.2 | 1.3 / 6.9 | 0.7 / 29.2 | 0.3 / 8.2 | 0.2 / 0.7 | 0.3 / 5.7 | 0.2 / 1.0 | 0.4 / 2.4 |
+| l4.weak | 1.1 / 7.4 | 0.4 / 5.3 | 2.9 / 19.5 | 1.6 / 7.8 | 9.1 / 60.7 | 1.3 / 7.2 | 2.8 / 17.5 | 0.7 / 24.1 | 2.2 / 19.2 | 1.7 / 11.6 | 1.9 / 26.6 | 1.6 / 9.2 | 1.7 / 11.2 |
+| l4.moderate1 | 2.0 / 10.8 | 0.8 / 5.9 | 2.1 / 27.8 | 2.3 / 12.7 | 6.3 / 30.3 | 1.7 / 7.7 | 1.0 / 8.0 | 0.9 / 43.7 | 1.7 / 20.3 | 1.0 / 10.6 | 1.5 / 21.0 | 0.6 / 4.0 | 0.6 / 4.1 |
+| l4.moderate2 | 1.6 / 10.4 | 0.5 / 4.1 | 2.4 / 23.6 | 2.5 / 12.3 | 8.6 / 46.0 | 3.4 / 16.7 | 0.9 / 7.2 | 1.2 / 57.6 | 1.6 / 24.6 | 0.8 / 4.9 | 1.3 / 19.0 | 0.8 / 4.5 | 0.6 / 3.8 |
+| l4.strong1 | 1.2 / 14.4 | 0.5 / 4.9 | 2.5 / 25.0 | 2.4 / 13.9 | 6.8 / 32.2 | 3.2 / 13.7 | 0.8 / 3.9 | 2.3 / 174.3 | 1.8 / 30.0 | 0.5 / 2.8 | 1.3 / 18.1 | 0.8 / 3.5 | 0.6 / 3.4 |
+| l4.strong2 | 0.8 / 3.8 | 0.6 / 4.5 | 1.2 / 19.9 | 1.4 / 18.1 | 1.0 / 3.9 | 0.8 / 2.4 | 0.5 / 3.3 | 1.0 / 31.2 | 0.4 / 7.4 | 0.3 / 1.4 | 0.3 / 7.6 | 0.3 / 1.0 | 0.3 / 1.4 |
+| l5.weak | 0.9 / 4.7 | 0.3 / 2.4 | 14.3 / 127.6 | 1.7 / 10.6 | 9.5 / 66.4 | 0.4 / 3.4 | 2.9 / 16.7 | 0.9 / 28.1 | 2.0 / 17.8 | 2.1 / 10.1 | 1.8 / 27.5 | 1.9 / 10.0 | 1.7 / 12.5 |
+| l5.moderate1 | 1.9 / 10.6 | 0.4 / 2.5 | 14.4 / 105.4 | 2.4 / 16.9 | 7.0 / 34.4 | 1.5 / 5.5 | 1.5 / 9.9 | 1.0 / 37.5 | 1.7 / 21.4 | 1.0 / 5.7 | 1.4 / 18.9 | 0.9 / 5.8 | 0.6 / 4.2 |
+| l5.moderate2 | 1.1 / 6.0 | 0.3 / 2.5 | 11.5 / 96.2 | 2.0 / 11.0 | 8.9 / 57.2 | 3.3 / 16.1 | 1.5 / 9.3 | 1.4 / 67.2 | 1.7 / 41.0 | 0.9 / 8.0 | 1.4 / 32.0 | 0.8 / 7.5 | 1.0 / 4.4 |
+| l5.strong1 | 0.7 / 6.4 | 0.3 / 2.7 | 8.2 / 85.4 | 1.3 / 9.5 | 6.9 / 34.5 | 2.9 / 12.9 | 1.3 / 4.7 | 2.8 / 69.4 | 2.2 / 47.7 | 0.6 / 5.8 | 1.8 / 30.0 | 0.9 / 4.1 | 0.6 / 2.3 |
+| l5.strong2 | 0.8 / 3.9 | 0.1 / 1.1 | 2.4 / 17.8 | 0.5 / 2.7 | 1.1 / 3.4 | 0.4 / 0.8 | 0.4 / 3.2 | 0.6 / 9.6 | 0.3 / 5.0 | 0.4 / 1.3 | 0.3 / 3.8 | 0.4 / 1.3 | 0.1 / 0.6 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 41.0 / 515.5 | 2.3 / 12.6 | 8.2 / 47.1 | 6.4 / 38.1 | 1.7 / 15.8 |
-| l1.moderate1 | 23.3 / 186.1 | 2.4 / 10.3 | 7.6 / 46.7 | 7.7 / 27.4 | 7.2 / 33.3 |
-| l1.moderate2 | 15.0 / 139.3 | 4.2 / 21.4 | 6.8 / 36.1 | 8.5 / 70.7 | 6.8 / 46.6 |
-| l1.strong1 | 9.5 / 46.6 | 3.4 / 23.3 | 5.2 / 32.3 | 7.2 / 29.0 | 4.5 / 15.9 |
-| l2.weak | 14.0 / 91.5 | 1.7 / 7.1 | 6.3 / 33.1 | 1.8 / 9.2 | 1.6 / 13.4 |
-| l2.moderate1 | 10.5 / 72.3 | 2.3 / 10.5 | 5.6 / 36.4 | 2.4 / 11.1 | 3.4 / 13.3 |
-| l2.moderate2 | 10.8 / 53.3 | 2.5 / 11.4 | 4.9 / 24.4 | 2.8 / 12.2 | 4.5 / 17.6 |
-| l2.strong1 | 9.6 / 36.0 | 2.1 / 11.7 | 3.6 / 22.4 | 2.0 / 10.0 | 4.9 / 13.7 |
-| l3.weak | 13.3 / 66.3 | 2.0 / 7.3 | 4.0 / 25.5 | 2.3 / 8.9 | 1.7 / 6.6 |
-| l3.moderate1 | 9.6 / 54.3 | 2.1 / 9.7 | 3.7 / 21.7 | 2.4 / 12.8 | 2.5 / 10.4 |
-| l3.moderate2 | 10.6 / 56.8 | 2.3 / 8.5 | 3.0 / 25.6 | 3.0 / 18.8 | 4.6 / 19.4 |
-| l3.strong1 | 9.2 / 41.7 | 1.9 / 9.8 | 3.2 / 18.0 | 3.3 / 13.7 | 5.1 / 16.8 |
+| l1.weak | 32.4 / 291.0 | 2.2 / 13.5 | 8.2 / 49.3 | 6.4 / 37.3 | 1.7 / 15.4 |
+| l1.moderate1 | 23.5 / 177.8 | 2.2 / 9.5 | 7.7 / 47.7 | 7.8 / 24.9 | 7.2 / 31.6 |
+| l1.moderate2 | 15.3 / 105.5 | 4.2 / 21.7 | 6.6 / 35.3 | 9.1 / 29.0 | 7.2 / 28.0 |
+| l1.strong1 | 8.6 / 39.3 | 2.8 / 20.6 | 4.9 / 33.1 | 7.0 / 29.3 | 4.6 / 18.2 |
+| l2.weak | 11.6 / 71.0 | 1.4 / 7.4 | 5.4 / 23.0 | 1.4 / 8.2 | 1.2 / 11.9 |
+| l2.moderate1 | 8.3 / 48.1 | 1.7 / 8.9 | 4.6 / 30.3 | 2.0 / 9.9 | 2.3 / 9.5 |
+| l2.moderate2 | 10.4 / 47.2 | 1.8 / 8.3 | 4.0 / 14.5 | 2.3 / 8.3 | 3.6 / 18.2 |
+| l2.strong1 | 9.1 / 43.1 | 1.7 / 13.4 | 10.1 / 69.6 | 2.7 / 12.3 | 3.8 / 12.6 |
+| l2.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
+| l3.weak | 10.5 / 51.2 | 1.7 / 7.9 | 3.9 / 16.0 | 1.7 / 7.4 | 1.6 / 6.7 |
+| l3.moderate1 | 8.2 / 35.9 | 2.0 / 10.6 | 3.7 / 22.9 | 2.2 / 13.4 | 2.0 / 7.9 |
+| l3.moderate2 | 10.9 / 44.4 | 2.0 / 8.7 | 2.9 / 19.3 | 2.5 / 12.8 | 4.2 / 15.7 |
+| l3.strong1 | 9.3 / 41.1 | 1.5 / 11.9 | 3.1 / 15.8 | 2.7 / 11.3 | 4.2 / 12.6 |
 | l3.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l4.weak | 11.8 / 56.8 | 1.3 / 6.9 | 3.6 / 17.3 | 2.0 / 8.3 | 1.4 / 6.3 |
-| l4.moderate1 | 8.4 / 40.9 | 2.1 / 9.0 | 2.5 / 28.9 | 3.9 / 20.4 | 2.6 / 9.9 |
-| l4.moderate2 | 10.7 / 47.9 | 1.8 / 8.8 | 2.9 / 27.6 | 2.9 / 11.7 | 4.3 / 19.4 |
-| l4.strong1 | 8.5 / 29.1 | 1.4 / 7.8 | 3.0 / 20.3 | 2.5 / 10.6 | 4.6 / 10.4 |
+| l4.weak | 9.6 / 52.8 | 1.1 / 7.4 | 2.8 / 19.5 | 1.8 / 7.1 | 1.3 / 6.1 |
+| l4.moderate1 | 7.5 / 30.3 | 2.1 / 10.3 | 2.1 / 27.8 | 2.4 / 12.7 | 2.1 / 6.3 |
+| l4.moderate2 | 10.4 / 46.0 | 1.7 / 9.1 | 2.2 / 23.0 | 2.6 / 12.3 | 4.2 / 16.7 |
+| l4.strong1 | 8.4 / 31.8 | 1.3 / 7.8 | 2.3 / 23.1 | 2.4 / 9.5 | 3.7 / 13.1 |
 | l4.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l5.weak | 11.6 / 46.1 | 1.0 / 4.7 | 17.3 / 66.0 | 2.5 / 10.6 | 0.6 / 5.8 |
-| l5.moderate1 | 8.8 / 39.7 | 2.1 / 10.5 | 17.0 / 68.4 | 2.7 / 17.3 | 2.3 / 8.4 |
-| l5.moderate2 | 11.1 / 54.2 | 1.7 / 6.6 | 13.8 / 66.6 | 2.3 / 12.2 | 4.3 / 18.0 |
-| l5.strong1 | 8.7 / 35.3 | 0.8 / 5.5 | 11.4 / 66.4 | 2.1 / 8.0 | 4.3 / 12.9 |
+| l5.weak | 9.8 / 66.4 | 0.9 / 4.7 | 16.1 / 127.6 | 1.9 / 9.7 | 0.5 / 3.4 |
+| l5.moderate1 | 8.4 / 34.4 | 2.0 / 10.6 | 16.8 / 105.4 | 2.5 / 16.9 | 1.9 / 5.3 |
+| l5.moderate2 | 10.8 / 57.2 | 1.2 / 5.2 | 13.2 / 96.2 | 2.2 / 11.0 | 4.0 / 16.1 |
+| l5.strong1 | 8.5 / 34.5 | 0.8 / 6.4 | 10.8 / 85.4 | 1.8 / 8.5 | 3.6 / 12.5 |
 | l5.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 10.2 | 7.8 | 7.8 | 7.7 | 10.3 | 5.6 |
-| l2 | 6.8 | 7.1 | 5.6 | 3.2 | 6.4 | 5.9 |
-| l3 | 7.5 | 3.2 | 4.3 | 3.0 | 3.7 | 3.6 |
-| l4 | 5.9 | 6.0 | 2.4 | 2.1 | 2.2 | 2.3 |
-| l5 | 4.8 | 11.5 | 22.9 | 16.9 | 12.6 | 8.5 |
+| l1 | 10.9 | 7.3 | 8.2 | 7.8 | 10.3 | 5.0 |
+| l2 | 4.5 | 6.0 | 7.1 | 4.2 | 5.4 | 4.2 |
+| l3 | 6.3 | 2.5 | 3.3 | 2.0 | 3.0 | 2.4 |
+| l4 | 4.5 | 2.7 | 2.2 | 1.7 | 1.9 | 1.9 |
+| l5 | 4.3 | 8.4 | 19.9 | 13.9 | 11.3 | 9.1 |
 
-12 of 253 models have a mean held-out error above 10 %: id in l1.weak (40 %), id in l1.moderate1 (23 %), id in l1.moderate2 (15 %), id in l2.weak (14 %), id in l3.weak (13 %), id in l3.moderate1 (10 %), gds in l3.strong2 (21 %), id in l4.weak (11 %), gds in l5.weak (17 %), id in l5.weak (11 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (13 %).
+10 of 312 models have a mean held-out error above 10 %: id in l1.weak (35 %), id in l1.moderate1 (23 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (15 %), id in l2.weak (11 %), gds in l2.strong2 (11 %), id in l3.weak (10 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (11 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1235,107 +1022,73 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
-| l2.strong2 | gm | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | inv_gm | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | gds | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | gmb | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | id | 2000 | 2000 points in 5 variables do not span the input space |
-| l2.strong2 | vdsat | 2000 | 2000 points in 5 variables do not span the input space |
-| l2.strong2 | cgs | 2000 | 2000 points in 5 variables do not span the input space |
-| l2.strong2 | cgd | 2000 | 2000 points in 5 variables do not span the input space |
-| l2.strong2 | cdb | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | csb | 2000 | 2000 points in 6 variables do not span the input space |
-| l2.strong2 | cgg | 2000 | 2000 points in 5 variables do not span the input space |
 
 ## 14 nfet_01v8 at ss_hot
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.8 / 12.2 | 1.5 / 12.6 | 8.2 / 44.6 | 6.4 / 45.0 | 32.4 / 290.2 | 1.4 / 13.8 | 4.5 / 20.3 | 0.7 / 19.1 | 6.1 / 21.4 | 4.7 / 17.0 | 2.1 / 11.8 |
-| l1.moderate1 | 2.6 / 14.7 | 1.2 / 8.6 | 10.0 / 55.4 | 7.2 / 31.6 | 18.3 / 193.1 | 5.4 / 45.3 | 2.6 / 14.4 | 0.8 / 15.0 | 5.9 / 28.5 | 4.4 / 23.2 | 0.9 / 5.5 |
-| l1.moderate2 | 4.2 / 23.1 | 1.2 / 9.3 | 8.4 / 43.4 | 9.9 / 31.6 | 13.4 / 102.0 | 6.5 / 29.2 | 1.6 / 8.8 | 1.0 / 19.2 | 5.5 / 21.0 | 4.1 / 20.0 | 0.7 / 4.2 |
-| l1.strong1 | 3.9 / 31.7 | 1.0 / 12.2 | 5.9 / 32.9 | 7.1 / 28.0 | 7.2 / 41.1 | 4.8 / 14.9 | 1.0 / 16.9 | 1.2 / 19.1 | 5.7 / 67.2 | 3.9 / 21.0 | 0.6 / 2.3 |
-| l2.weak | 1.6 / 7.6 | 0.3 / 2.0 | 6.9 / 52.9 | 2.5 / 11.2 | 11.5 / 88.2 | 1.6 / 11.9 | 3.6 / 18.9 | 0.6 / 127.3 | 6.0 / 26.4 | 4.1 / 17.6 | 2.6 / 9.8 |
-| l2.moderate1 | 2.0 / 12.2 | 0.8 / 7.1 | 6.0 / 32.2 | 2.5 / 13.5 | 9.3 / 61.4 | 3.3 / 14.1 | 1.6 / 10.1 | 1.1 / 22.6 | 5.8 / 29.0 | 3.4 / 16.9 | 0.9 / 6.2 |
-| l2.moderate2 | 1.9 / 11.7 | 1.3 / 7.2 | 5.7 / 28.5 | 2.7 / 12.8 | 9.2 / 46.9 | 3.5 / 17.2 | 2.0 / 8.7 | 1.3 / 26.4 | 5.4 / 23.7 | 3.1 / 13.3 | 0.7 / 4.9 |
-| l2.strong1 | 3.1 / 13.3 | 0.6 / 6.1 | 3.2 / 14.2 | 2.6 / 11.7 | 6.4 / 24.9 | 2.5 / 9.5 | 2.2 / 9.6 | 1.7 / 27.9 | 5.7 / 24.7 | 2.9 / 18.1 | 0.6 / 3.4 |
-| l3.weak | 1.8 / 8.3 | 0.4 / 6.7 | 3.9 / 23.6 | 2.0 / 10.8 | 10.9 / 68.7 | 1.9 / 9.2 | 3.9 / 16.9 | 0.6 / 35.8 | 6.0 / 53.4 | 3.6 / 22.3 | 1.9 / 9.6 |
-| l3.moderate1 | 2.8 / 12.4 | 0.8 / 5.2 | 3.7 / 26.1 | 3.2 / 16.9 | 8.6 / 48.2 | 2.5 / 11.3 | 1.8 / 10.5 | 1.0 / 34.1 | 5.6 / 29.8 | 2.7 / 12.6 | 1.1 / 6.0 |
-| l3.moderate2 | 2.2 / 14.9 | 1.7 / 7.2 | 3.3 / 19.3 | 3.8 / 16.4 | 8.7 / 45.8 | 3.8 / 17.4 | 2.3 / 7.9 | 1.1 / 36.3 | 5.6 / 30.3 | 2.3 / 10.1 | 0.9 / 4.5 |
-| l3.strong1 | 2.1 / 12.6 | 1.0 / 9.4 | 3.7 / 19.1 | 3.8 / 15.2 | 6.1 / 24.5 | 3.0 / 9.3 | 2.4 / 18.8 | 2.1 / 41.1 | 5.8 / 28.3 | 2.1 / 10.1 | 0.8 / 3.3 |
-| l4.weak | 0.9 / 6.0 | 0.7 / 4.8 | 3.7 / 20.3 | 1.9 / 9.4 | 10.6 / 69.8 | 1.4 / 9.5 | 3.6 / 16.5 | 0.8 / 52.5 | 5.8 / 33.1 | 2.9 / 16.7 | 1.9 / 10.8 |
-| l4.moderate1 | 2.0 / 11.8 | 0.5 / 4.5 | 2.5 / 22.9 | 2.6 / 15.1 | 7.2 / 43.8 | 2.1 / 11.9 | 1.5 / 7.8 | 1.2 / 29.6 | 5.7 / 37.5 | 1.9 / 10.7 | 1.0 / 6.9 |
-| l4.moderate2 | 2.2 / 14.0 | 0.8 / 5.3 | 3.0 / 25.5 | 3.5 / 14.8 | 8.9 / 47.6 | 3.3 / 19.0 | 1.2 / 6.9 | 1.5 / 64.5 | 5.5 / 34.0 | 1.7 / 9.9 | 0.8 / 4.3 |
-| l4.strong1 | 1.6 / 7.7 | 0.4 / 3.5 | 3.4 / 25.5 | 4.4 / 13.8 | 5.4 / 26.7 | 2.7 / 8.9 | 0.8 / 3.7 | 2.4 / 83.4 | 5.7 / 26.7 | 1.4 / 9.9 | 1.0 / 3.1 |
-| l5.weak | 0.8 / 4.9 | 0.3 / 2.1 | 16.3 / 95.5 | 1.7 / 10.1 | 10.2 / 60.8 | 0.5 / 5.9 | 2.6 / 15.2 | 1.0 / 32.9 | 5.8 / 49.1 | 2.6 / 13.5 | 1.7 / 11.2 |
-| l5.moderate1 | 2.0 / 14.7 | 0.4 / 2.9 | 15.6 / 198.6 | 2.2 / 17.1 | 7.7 / 43.6 | 1.8 / 9.7 | 1.6 / 8.2 | 1.3 / 31.5 | 5.6 / 28.0 | 1.3 / 8.6 | 0.7 / 6.6 |
-| l5.moderate2 | 1.6 / 10.3 | 0.5 / 4.8 | 13.6 / 272.1 | 2.0 / 9.8 | 8.6 / 49.4 | 3.3 / 15.7 | 1.5 / 9.8 | 2.0 / 52.1 | 5.9 / 55.2 | 1.2 / 6.2 | 0.6 / 4.6 |
-| l5.strong1 | 0.8 / 5.7 | 0.5 / 3.8 | 8.0 / 73.8 | 1.4 / 8.4 | 5.3 / 26.1 | 2.2 / 10.4 | 1.1 / 12.2 | 3.1 / 37.0 | 5.7 / 30.6 | 0.9 / 5.5 | 0.6 / 2.4 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.3 / 21.4 | 5.7 / 17.0 | 27.0 / 261.6 |
-| l1.moderate1 | 8.2 / 22.5 | 5.3 / 23.2 | 15.8 / 107.9 |
-| l1.moderate2 | 8.2 / 20.1 | 5.1 / 19.0 | 12.0 / 97.3 |
-| l1.strong1 | 8.3 / 55.2 | 4.2 / 13.9 | 6.6 / 40.8 |
-| l2.weak | 8.6 / 26.4 | 4.9 / 17.6 | 10.3 / 67.0 |
-| l2.moderate1 | 8.5 / 29.0 | 3.9 / 14.1 | 7.9 / 37.0 |
-| l2.moderate2 | 8.2 / 23.0 | 3.6 / 12.7 | 8.4 / 42.5 |
-| l2.strong1 | 8.4 / 21.9 | 3.2 / 17.6 | 5.8 / 24.7 |
-| l3.weak | 8.6 / 49.0 | 3.8 / 18.3 | 9.9 / 49.3 |
-| l3.moderate1 | 8.0 / 23.4 | 3.1 / 12.5 | 7.5 / 31.1 |
-| l3.moderate2 | 8.3 / 23.9 | 2.8 / 10.1 | 8.1 / 41.9 |
-| l3.strong1 | 8.0 / 25.8 | 2.6 / 8.9 | 5.7 / 23.1 |
-| l4.weak | 8.1 / 30.9 | 3.0 / 15.0 | 9.9 / 52.7 |
-| l4.moderate1 | 8.3 / 30.5 | 2.1 / 10.7 | 6.5 / 39.2 |
-| l4.moderate2 | 7.6 / 24.7 | 1.9 / 9.9 | 8.3 / 43.9 |
-| l4.strong1 | 8.0 / 26.7 | 1.6 / 9.9 | 5.2 / 26.6 |
-| l5.weak | 8.2 / 49.1 | 2.4 / 12.9 | 9.6 / 51.3 |
-| l5.moderate1 | 8.2 / 27.3 | 1.3 / 6.3 | 7.1 / 36.9 |
-| l5.moderate2 | 8.0 / 46.9 | 1.1 / 5.4 | 8.1 / 48.1 |
-| l5.strong1 | 7.8 / 30.6 | 1.0 / 4.3 | 5.0 / 26.1 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.0 / 10.9 | 1.5 / 11.7 | 8.9 / 49.1 | 6.6 / 29.8 | 28.4 / 177.8 | 1.5 / 15.4 | 4.8 / 20.3 | 0.6 / 10.8 | 2.8 / 12.8 | 0.9 / 6.0 | 2.4 / 11.2 | 0.5 / 3.0 | 2.2 / 9.4 |
+| l1.moderate1 | 2.7 / 20.6 | 1.4 / 9.4 | 9.5 / 47.9 | 7.5 / 27.4 | 21.0 / 145.7 | 6.0 / 28.7 | 2.7 / 11.9 | 1.1 / 15.1 | 2.4 / 10.1 | 0.8 / 4.8 | 2.0 / 9.6 | 0.5 / 2.9 | 0.9 / 5.0 |
+| l1.moderate2 | 4.6 / 29.1 | 1.4 / 7.6 | 8.9 / 42.2 | 10.1 / 30.3 | 14.2 / 94.0 | 6.9 / 25.5 | 1.7 / 7.7 | 1.0 / 11.0 | 1.8 / 8.6 | 1.0 / 3.5 | 1.6 / 9.0 | 0.7 / 2.9 | 0.7 / 4.2 |
+| l1.strong1 | 4.2 / 24.1 | 1.1 / 13.1 | 6.6 / 37.2 | 7.7 / 26.4 | 7.8 / 36.8 | 4.9 / 12.6 | 1.1 / 17.8 | 1.2 / 25.3 | 1.3 / 15.3 | 0.8 / 3.5 | 1.1 / 10.4 | 1.2 / 3.6 | 0.8 / 3.1 |
+| l2.weak | 1.5 / 9.7 | 0.3 / 1.6 | 4.8 / 39.5 | 2.0 / 11.0 | 9.4 / 58.1 | 1.2 / 8.9 | 2.7 / 12.8 | 0.6 / 15.6 | 2.6 / 13.6 | 0.9 / 5.1 | 2.2 / 9.5 | 0.6 / 3.5 | 1.4 / 7.9 |
+| l2.moderate1 | 2.0 / 18.5 | 0.6 / 5.9 | 4.9 / 27.3 | 2.2 / 12.7 | 7.6 / 37.3 | 2.0 / 8.6 | 1.2 / 13.4 | 0.8 / 22.5 | 1.9 / 10.4 | 0.5 / 3.8 | 1.7 / 8.0 | 0.4 / 2.4 | 0.7 / 5.7 |
+| l2.moderate2 | 1.4 / 7.8 | 0.9 / 5.5 | 4.4 / 16.1 | 2.0 / 10.5 | 8.7 / 42.5 | 3.3 / 13.7 | 1.4 / 8.7 | 0.9 / 20.7 | 1.5 / 10.2 | 0.7 / 4.3 | 1.3 / 6.6 | 0.5 / 3.1 | 0.7 / 4.7 |
+| l2.strong1 | 1.5 / 10.6 | 0.5 / 4.6 | 3.0 / 17.4 | 1.9 / 9.2 | 5.6 / 28.2 | 2.2 / 13.5 | 1.8 / 9.5 | 1.3 / 30.8 | 1.2 / 28.1 | 0.7 / 2.9 | 0.8 / 10.9 | 0.4 / 2.4 | 0.6 / 3.2 |
+| l3.weak | 1.6 / 51.4 | 0.4 / 2.9 | 3.6 / 16.3 | 2.0 / 10.9 | 8.2 / 69.2 | 1.5 / 8.7 | 2.9 / 17.1 | 0.5 / 29.4 | 2.4 / 18.0 | 1.5 / 8.2 | 2.0 / 13.4 | 1.1 / 5.4 | 1.4 / 10.6 |
+| l3.moderate1 | 2.1 / 11.6 | 0.7 / 5.2 | 3.3 / 16.6 | 2.6 / 14.5 | 6.8 / 31.9 | 1.9 / 9.0 | 1.3 / 10.0 | 0.8 / 29.2 | 1.8 / 13.9 | 0.8 / 10.0 | 1.6 / 29.2 | 0.7 / 6.9 | 0.8 / 4.8 |
+| l3.moderate2 | 1.8 / 13.3 | 1.1 / 5.8 | 3.0 / 19.8 | 2.5 / 16.0 | 8.5 / 46.6 | 3.2 / 16.9 | 1.3 / 10.4 | 0.9 / 34.2 | 1.6 / 20.3 | 0.8 / 4.8 | 1.3 / 15.0 | 0.7 / 4.6 | 0.8 / 4.9 |
+| l3.strong1 | 1.8 / 13.1 | 0.6 / 5.1 | 3.1 / 18.2 | 2.4 / 12.3 | 5.5 / 34.8 | 2.5 / 10.9 | 1.4 / 17.2 | 1.7 / 42.0 | 1.3 / 18.7 | 0.7 / 3.6 | 1.0 / 16.1 | 0.7 / 3.5 | 0.7 / 3.4 |
+| l4.weak | 0.9 / 5.3 | 0.4 / 3.3 | 2.6 / 14.2 | 1.5 / 11.9 | 8.6 / 58.4 | 1.2 / 21.3 | 2.7 / 16.6 | 0.7 / 29.6 | 2.2 / 20.1 | 1.8 / 11.2 | 1.9 / 16.1 | 1.6 / 8.9 | 1.6 / 10.0 |
+| l4.moderate1 | 2.0 / 10.1 | 0.4 / 4.7 | 2.2 / 20.1 | 2.4 / 15.3 | 6.4 / 36.5 | 1.7 / 8.9 | 1.1 / 7.6 | 1.0 / 30.5 | 1.7 / 18.5 | 0.9 / 5.1 | 1.6 / 16.5 | 0.7 / 5.8 | 0.7 / 4.8 |
+| l4.moderate2 | 2.0 / 14.2 | 0.5 / 4.1 | 2.3 / 20.8 | 3.0 / 14.2 | 8.4 / 48.6 | 3.3 / 16.0 | 0.9 / 5.8 | 1.3 / 39.3 | 1.6 / 35.5 | 0.9 / 5.2 | 1.3 / 17.6 | 0.9 / 4.6 | 0.7 / 4.5 |
+| l4.strong1 | 2.0 / 15.4 | 0.3 / 3.0 | 2.4 / 25.7 | 1.9 / 12.3 | 5.3 / 31.1 | 2.4 / 10.4 | 0.6 / 2.7 | 2.0 / 66.2 | 1.6 / 20.1 | 0.8 / 4.1 | 1.2 / 23.1 | 0.7 / 3.3 | 0.8 / 3.0 |
+| l5.weak | 0.7 / 4.3 | 0.2 / 1.7 | 15.0 / 98.3 | 1.5 / 10.8 | 8.9 / 53.9 | 0.4 / 3.6 | 2.9 / 14.0 | 0.8 / 23.3 | 2.1 / 18.9 | 2.2 / 10.7 | 1.7 / 19.1 | 1.9 / 11.1 | 1.6 / 11.9 |
+| l5.moderate1 | 2.0 / 11.5 | 0.3 / 3.0 | 14.4 / 92.1 | 2.2 / 16.1 | 6.6 / 33.2 | 1.6 / 6.0 | 1.4 / 7.1 | 1.1 / 23.8 | 1.7 / 25.8 | 0.8 / 7.0 | 1.5 / 19.9 | 0.8 / 5.8 | 0.6 / 4.1 |
+| l5.moderate2 | 1.4 / 8.1 | 0.4 / 3.6 | 11.3 / 93.3 | 1.7 / 9.3 | 8.5 / 51.3 | 3.1 / 16.8 | 1.3 / 6.9 | 1.6 / 62.2 | 1.7 / 28.0 | 0.8 / 5.0 | 1.4 / 30.6 | 0.8 / 4.6 | 0.8 / 4.3 |
+| l5.strong1 | 0.8 / 5.1 | 0.3 / 1.9 | 8.9 / 129.8 | 1.1 / 8.1 | 5.3 / 25.4 | 2.2 / 10.3 | 1.0 / 8.1 | 2.5 / 46.3 | 2.0 / 34.9 | 0.7 / 3.7 | 1.5 / 22.9 | 0.9 / 3.2 | 0.6 / 2.6 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 29.2 / 280.6 | 1.6 / 11.1 | 7.1 / 44.0 | 6.2 / 45.0 | 1.2 / 13.8 |
-| l1.moderate1 | 17.3 / 136.2 | 2.5 / 14.7 | 8.2 / 49.9 | 6.8 / 31.6 | 5.4 / 41.9 |
-| l1.moderate2 | 14.1 / 102.0 | 4.2 / 21.8 | 6.6 / 41.6 | 8.9 / 30.0 | 6.4 / 29.2 |
-| l1.strong1 | 6.9 / 41.1 | 3.4 / 18.8 | 4.8 / 32.9 | 6.6 / 26.5 | 5.1 / 14.9 |
-| l2.weak | 11.9 / 51.8 | 1.5 / 6.8 | 6.0 / 27.5 | 2.4 / 8.0 | 1.4 / 11.2 |
-| l2.moderate1 | 9.7 / 61.4 | 2.0 / 12.2 | 5.3 / 29.4 | 2.4 / 12.9 | 3.2 / 13.9 |
-| l2.moderate2 | 10.7 / 46.9 | 2.1 / 10.4 | 4.9 / 23.2 | 2.8 / 10.3 | 4.1 / 17.2 |
-| l2.strong1 | 6.6 / 23.5 | 2.0 / 9.4 | 3.3 / 13.5 | 2.6 / 11.7 | 2.9 / 8.9 |
-| l3.weak | 11.1 / 45.6 | 1.7 / 7.5 | 3.6 / 22.8 | 2.1 / 8.8 | 1.8 / 7.2 |
-| l3.moderate1 | 7.9 / 42.5 | 2.6 / 12.4 | 3.3 / 26.1 | 3.1 / 16.9 | 2.5 / 8.8 |
-| l3.moderate2 | 10.0 / 43.5 | 2.4 / 10.0 | 3.0 / 19.3 | 3.8 / 16.4 | 4.2 / 14.7 |
-| l3.strong1 | 7.1 / 24.5 | 1.9 / 7.1 | 3.4 / 16.1 | 3.1 / 12.7 | 3.2 / 8.5 |
-| l4.weak | 11.1 / 45.0 | 1.0 / 5.2 | 3.3 / 20.3 | 2.0 / 8.0 | 1.3 / 6.7 |
-| l4.moderate1 | 7.4 / 35.6 | 2.1 / 11.6 | 2.3 / 21.1 | 2.7 / 15.1 | 2.2 / 9.2 |
-| l4.moderate2 | 10.6 / 47.6 | 2.4 / 10.1 | 2.7 / 24.9 | 3.6 / 14.5 | 3.9 / 16.3 |
-| l4.strong1 | 6.4 / 22.8 | 1.4 / 6.3 | 2.9 / 24.8 | 3.4 / 10.0 | 3.2 / 8.9 |
-| l5.weak | 10.8 / 55.5 | 0.8 / 4.8 | 17.0 / 74.7 | 1.7 / 7.5 | 0.5 / 5.9 |
-| l5.moderate1 | 8.2 / 31.1 | 2.1 / 14.7 | 16.8 / 198.6 | 2.3 / 17.1 | 2.1 / 6.8 |
-| l5.moderate2 | 10.2 / 49.4 | 1.7 / 8.2 | 15.2 / 272.1 | 2.1 / 9.5 | 4.2 / 15.7 |
-| l5.strong1 | 6.7 / 22.4 | 0.7 / 5.7 | 11.7 / 73.8 | 1.7 / 6.4 | 2.7 / 8.4 |
+| l1.weak | 25.4 / 177.8 | 1.8 / 10.6 | 7.3 / 49.1 | 6.1 / 25.0 | 1.3 / 13.0 |
+| l1.moderate1 | 20.7 / 145.7 | 2.5 / 10.5 | 7.7 / 41.1 | 6.7 / 27.4 | 5.9 / 27.0 |
+| l1.moderate2 | 14.3 / 94.0 | 3.9 / 19.2 | 6.4 / 40.3 | 8.1 / 26.7 | 6.7 / 25.5 |
+| l1.strong1 | 8.1 / 31.0 | 3.0 / 19.5 | 5.3 / 36.6 | 6.3 / 25.3 | 4.6 / 12.2 |
+| l2.weak | 10.0 / 47.0 | 1.4 / 7.2 | 4.7 / 32.2 | 2.0 / 10.0 | 1.1 / 7.9 |
+| l2.moderate1 | 8.0 / 33.4 | 2.0 / 11.5 | 4.7 / 21.9 | 2.2 / 12.7 | 2.1 / 8.6 |
+| l2.moderate2 | 10.3 / 42.5 | 1.7 / 7.6 | 4.2 / 16.1 | 2.1 / 8.8 | 3.9 / 13.7 |
+| l2.strong1 | 6.3 / 25.4 | 1.4 / 10.0 | 3.1 / 13.9 | 2.0 / 9.2 | 2.5 / 10.0 |
+| l3.weak | 8.4 / 44.6 | 1.6 / 43.5 | 3.6 / 16.3 | 2.2 / 7.6 | 1.4 / 6.2 |
+| l3.moderate1 | 7.0 / 31.9 | 2.1 / 11.6 | 3.4 / 16.6 | 2.6 / 14.5 | 1.9 / 7.0 |
+| l3.moderate2 | 10.0 / 46.6 | 1.9 / 9.1 | 3.0 / 19.8 | 2.6 / 13.5 | 3.9 / 16.9 |
+| l3.strong1 | 6.3 / 33.7 | 1.9 / 11.5 | 3.2 / 17.0 | 2.3 / 10.3 | 2.9 / 10.9 |
+| l4.weak | 8.9 / 41.1 | 0.9 / 5.3 | 2.5 / 14.2 | 1.6 / 8.5 | 1.3 / 6.1 |
+| l4.moderate1 | 6.9 / 26.0 | 2.1 / 9.3 | 2.1 / 19.9 | 2.5 / 15.3 | 1.9 / 6.0 |
+| l4.moderate2 | 10.0 / 48.6 | 2.2 / 10.3 | 2.3 / 20.4 | 3.2 / 14.2 | 4.0 / 14.3 |
+| l4.strong1 | 6.4 / 22.9 | 4.0 / 15.4 | 2.3 / 25.7 | 2.1 / 9.5 | 2.9 / 9.5 |
+| l5.weak | 8.9 / 43.3 | 0.6 / 3.7 | 16.6 / 82.6 | 1.5 / 7.9 | 0.4 / 3.6 |
+| l5.moderate1 | 7.0 / 31.3 | 2.1 / 11.5 | 16.2 / 90.9 | 2.2 / 16.1 | 1.9 / 5.8 |
+| l5.moderate2 | 10.2 / 51.3 | 1.5 / 7.4 | 13.1 / 93.3 | 1.9 / 9.3 | 3.7 / 16.8 |
+| l5.strong1 | 6.5 / 24.2 | 0.9 / 5.1 | 15.6 / 129.8 | 1.5 / 8.1 | 2.7 / 9.0 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 9.8 | 7.3 | 7.8 | 7.9 | 10.5 | 5.4 |
-| l2 | 5.5 | 7.4 | 5.0 | 2.8 | 5.8 | 6.0 |
-| l3 | 7.2 | 2.9 | 3.6 | 2.2 | 3.1 | 2.8 |
-| l4 | 6.1 | 4.3 | 2.3 | 1.9 | 2.1 | 2.3 |
-| l5 | 3.8 | 10.3 | 23.4 | 18.2 | 14.5 | 9.7 |
+| l1 | 10.6 | 7.3 | 7.8 | 8.2 | 10.6 | 5.3 |
+| l2 | 3.4 | 4.8 | 6.2 | 2.8 | 4.2 | 3.3 |
+| l3 | 6.0 | 2.7 | 3.2 | 2.0 | 3.0 | 2.5 |
+| l4 | 4.5 | 2.9 | 1.9 | 1.6 | 1.8 | 1.8 |
+| l5 | 4.1 | 8.9 | 19.6 | 15.9 | 13.7 | 10.0 |
 
-10 of 220 models have a mean held-out error above 10 %: id in l1.weak (32 %), id in l1.moderate1 (18 %), id in l1.moderate2 (13 %), id in l2.weak (11 %), id in l3.weak (11 %), id in l4.weak (11 %), gds in l5.weak (16 %), id in l5.weak (10 %), gds in l5.moderate1 (16 %), gds in l5.moderate2 (14 %).
+7 of 260 models have a mean held-out error above 10 %: id in l1.weak (28 %), id in l1.moderate1 (21 %), gmb in l1.moderate2 (10 %), id in l1.moderate2 (14 %), gds in l5.weak (15 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (11 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1351,6 +1104,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -1362,6 +1117,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -1373,6 +1130,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -1384,6 +1143,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -1395,213 +1156,163 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 15 nfet_01v8 at tt_cold
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.3 / 19.0 | 1.2 / 9.3 | 8.7 / 68.6 | 6.0 / 34.8 | 35.8 / 533.3 | 1.6 / 14.6 | 4.5 / 18.9 | 0.7 / 13.5 | 6.3 / 26.3 | 4.6 / 19.4 | 2.0 / 11.3 |
-| l1.moderate1 | 2.5 / 10.3 | 2.4 / 13.1 | 10.0 / 69.4 | 7.3 / 40.7 | 22.7 / 251.1 | 5.9 / 30.3 | 2.4 / 10.9 | 0.8 / 30.2 | 5.9 / 25.3 | 4.2 / 18.6 | 0.8 / 4.6 |
-| l1.moderate2 | 4.8 / 39.9 | 1.3 / 11.1 | 7.8 / 39.3 | 11.4 / 41.3 | 13.4 / 102.0 | 6.4 / 28.3 | 1.5 / 9.9 | 0.9 / 17.9 | 5.5 / 22.9 | 4.0 / 25.9 | 0.6 / 4.0 |
-| l1.strong1 | 4.3 / 39.7 | 0.9 / 19.7 | 6.5 / 44.2 | 10.4 / 38.4 | 9.0 / 50.9 | 4.4 / 16.8 | 1.6 / 22.3 | 1.5 / 41.4 | 5.9 / 64.0 | 3.9 / 16.0 | 0.5 / 3.0 |
-| l2.weak | 1.8 / 8.4 | 0.8 / 6.6 | 7.2 / 33.3 | 1.8 / 10.3 | 12.3 / 65.3 | 1.7 / 9.6 | 4.0 / 17.9 | 0.6 / 21.2 | 5.8 / 23.8 | 3.9 / 16.7 | 2.9 / 9.8 |
-| l2.moderate1 | 2.1 / 11.3 | 1.5 / 6.6 | 6.8 / 33.2 | 2.1 / 9.9 | 8.0 / 30.2 | 3.1 / 10.6 | 1.0 / 6.5 | 1.0 / 19.4 | 5.8 / 33.1 | 3.2 / 13.0 | 0.7 / 4.2 |
-| l2.moderate2 | 2.1 / 10.9 | 0.8 / 6.5 | 6.6 / 31.0 | 2.9 / 11.2 | 9.2 / 45.8 | 4.2 / 13.1 | 0.9 / 5.4 | 1.4 / 20.4 | 5.3 / 21.4 | 2.9 / 13.4 | 0.6 / 3.7 |
-| l2.strong1 | 1.7 / 12.4 | 1.6 / 10.7 | 4.0 / 23.0 | 2.4 / 12.8 | 8.3 / 39.4 | 4.9 / 14.3 | 1.2 / 10.1 | 2.5 / 50.0 | 5.7 / 33.0 | 2.8 / 14.6 | 0.4 / 3.8 |
-| l2.strong2 | 1.3 / 9.9 | 2.2 / 20.7 | 14.5 / 77.3 | 1.8 / 11.1 | 32.8 / 208.0 | 3.4 / 18.0 | 4.6 / 38.3 | 6.0 / 69.7 | 12.7 / 242.1 | 11.7 / 291.8 | 25.6 / 211.4 |
-| l3.weak | 2.1 / 6.9 | 0.8 / 6.3 | 4.1 / 22.1 | 2.4 / 7.6 | 11.7 / 63.5 | 1.6 / 6.9 | 3.2 / 17.8 | 0.6 / 27.5 | 6.0 / 36.4 | 3.2 / 14.0 | 1.7 / 9.2 |
-| l3.moderate1 | 2.4 / 10.3 | 1.4 / 6.4 | 3.7 / 27.7 | 2.2 / 9.6 | 8.2 / 36.8 | 2.4 / 8.2 | 1.5 / 8.5 | 0.6 / 26.9 | 5.7 / 29.6 | 2.3 / 11.3 | 0.7 / 5.0 |
-| l3.moderate2 | 1.9 / 8.9 | 1.0 / 5.7 | 3.0 / 20.0 | 2.7 / 9.3 | 8.8 / 39.9 | 3.8 / 14.7 | 0.9 / 5.7 | 1.0 / 29.0 | 5.6 / 38.0 | 2.1 / 11.6 | 0.7 / 3.6 |
-| l3.strong1 | 2.6 / 9.8 | 1.3 / 6.9 | 4.3 / 27.2 | 3.5 / 13.0 | 8.1 / 39.9 | 4.3 / 13.4 | 1.3 / 6.2 | 1.8 / 36.3 | 5.6 / 39.2 | 2.0 / 14.3 | 0.4 / 2.9 |
-| l3.strong2 | 2.6 / 11.1 | 1.4 / 6.6 | 7.5 / 31.8 | 6.4 / 14.2 | 2.1 / 5.2 | 2.1 / 4.5 | 1.3 / 5.1 | 1.8 / 27.8 | 5.3 / 26.1 | 1.7 / 18.7 | 0.4 / 1.6 |
-| l4.weak | 1.1 / 6.3 | 0.4 / 4.6 | 3.8 / 16.5 | 1.7 / 6.9 | 10.4 / 69.7 | 1.3 / 5.4 | 3.4 / 18.5 | 0.8 / 27.3 | 5.8 / 30.5 | 2.6 / 15.3 | 1.8 / 10.4 |
-| l4.moderate1 | 1.9 / 10.0 | 0.6 / 4.2 | 2.5 / 17.9 | 2.1 / 12.0 | 7.2 / 28.0 | 2.3 / 7.4 | 1.3 / 7.5 | 0.8 / 33.8 | 5.6 / 24.6 | 1.5 / 9.1 | 0.7 / 4.7 |
-| l4.moderate2 | 1.5 / 8.6 | 0.6 / 4.3 | 3.1 / 21.0 | 2.3 / 9.4 | 8.7 / 43.9 | 3.6 / 15.0 | 0.9 / 7.2 | 1.4 / 62.6 | 5.4 / 33.3 | 1.4 / 8.1 | 0.6 / 4.8 |
-| l4.strong1 | 1.0 / 8.7 | 0.8 / 6.2 | 2.5 / 22.8 | 1.9 / 10.9 | 7.4 / 48.9 | 3.7 / 10.5 | 1.5 / 4.1 | 2.4 / 58.9 | 5.9 / 34.5 | 1.2 / 7.9 | 0.7 / 2.8 |
-| l4.strong2 | 2.5 / 7.4 | 0.5 / 3.5 | 2.7 / 26.3 | 2.8 / 12.3 | 1.6 / 3.8 | 0.8 / 2.0 | 1.2 / 3.3 | 1.5 / 41.0 | 5.1 / 24.5 | 1.1 / 4.9 | 0.3 / 1.2 |
-| l5.weak | 1.0 / 4.5 | 0.4 / 2.4 | 17.0 / 160.5 | 2.1 / 10.2 | 9.8 / 64.1 | 0.4 / 2.7 | 2.7 / 14.9 | 1.0 / 19.7 | 5.7 / 40.9 | 2.7 / 12.6 | 1.8 / 9.4 |
-| l5.moderate1 | 2.1 / 8.2 | 0.4 / 2.7 | 15.4 / 189.9 | 2.2 / 12.3 | 6.9 / 38.4 | 1.7 / 6.3 | 1.2 / 8.0 | 1.0 / 47.8 | 5.6 / 33.1 | 1.2 / 7.9 | 0.5 / 3.8 |
-| l5.moderate2 | 1.3 / 7.0 | 0.5 / 3.3 | 13.6 / 82.6 | 1.7 / 9.2 | 8.5 / 55.5 | 3.3 / 14.4 | 1.2 / 8.0 | 1.8 / 62.9 | 5.5 / 48.5 | 1.1 / 6.7 | 0.5 / 3.7 |
-| l5.strong1 | 0.7 / 5.2 | 0.6 / 5.4 | 9.5 / 108.3 | 1.3 / 8.6 | 6.9 / 29.4 | 3.2 / 11.7 | 1.2 / 4.2 | 3.2 / 53.0 | 5.9 / 34.2 | 0.9 / 6.2 | 0.6 / 2.9 |
-| l5.strong2 | 0.9 / 4.1 | 0.2 / 1.2 | 4.0 / 25.4 | 1.0 / 6.2 | 0.7 / 3.0 | 0.4 / 1.0 | 1.0 / 3.6 | 0.6 / 8.1 | 4.8 / 23.6 | 0.8 / 3.0 | 0.1 / 0.8 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.7 / 26.3 | 5.6 / 17.7 | 28.9 / 504.3 |
-| l1.moderate1 | 8.2 / 24.9 | 5.0 / 18.6 | 18.5 / 251.1 |
-| l1.moderate2 | 8.0 / 22.3 | 4.8 / 24.9 | 11.9 / 92.2 |
-| l1.strong1 | 8.5 / 49.2 | 4.2 / 16.0 | 8.4 / 44.4 |
-| l2.weak | 8.1 / 21.5 | 4.5 / 15.1 | 11.0 / 65.3 |
-| l2.moderate1 | 8.2 / 28.5 | 3.6 / 12.4 | 6.9 / 30.2 |
-| l2.moderate2 | 7.8 / 19.8 | 3.5 / 13.4 | 8.4 / 45.8 |
-| l2.strong1 | 8.2 / 33.0 | 3.2 / 14.6 | 7.8 / 39.4 |
-| l2.strong2 | 11.4 / 150.5 | 8.2 / 269.5 | 17.1 / 208.0 |
-| l3.weak | 8.5 / 28.8 | 3.5 / 14.0 | 10.6 / 63.5 |
-| l3.moderate1 | 7.9 / 21.7 | 2.7 / 11.3 | 7.0 / 36.8 |
-| l3.moderate2 | 8.1 / 28.4 | 2.5 / 11.6 | 8.2 / 39.9 |
-| l3.strong1 | 8.1 / 39.2 | 2.3 / 13.1 | 7.5 / 39.5 |
-| l3.strong2 | 7.8 / 25.1 | 2.0 / 18.7 | 1.4 / 5.2 |
-| l4.weak | 8.1 / 28.5 | 2.7 / 13.3 | 9.7 / 69.7 |
-| l4.moderate1 | 8.0 / 24.6 | 1.6 / 9.1 | 6.4 / 28.0 |
-| l4.moderate2 | 7.7 / 26.8 | 1.4 / 8.1 | 8.1 / 43.9 |
-| l4.strong1 | 7.8 / 34.5 | 1.2 / 7.9 | 6.9 / 48.9 |
-| l4.strong2 | 7.1 / 17.8 | 1.1 / 4.3 | 1.2 / 3.8 |
-| l5.weak | 8.0 / 35.4 | 2.4 / 12.0 | 9.4 / 64.1 |
-| l5.moderate1 | 7.8 / 26.0 | 1.1 / 7.1 | 6.2 / 38.4 |
-| l5.moderate2 | 7.8 / 45.8 | 1.1 / 6.7 | 7.9 / 55.5 |
-| l5.strong1 | 8.1 / 32.5 | 0.9 / 6.2 | 6.5 / 29.4 |
-| l5.strong2 | 6.8 / 17.7 | 0.8 / 2.8 | 0.7 / 3.0 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.2 / 15.8 | 1.2 / 8.3 | 8.7 / 58.7 | 6.3 / 28.1 | 32.7 / 464.5 | 1.7 / 13.7 | 4.7 / 19.5 | 0.7 / 13.3 | 3.0 / 15.4 | 1.0 / 6.6 | 2.5 / 12.3 | 0.5 / 3.6 | 2.2 / 11.3 |
+| l1.moderate1 | 2.5 / 20.9 | 2.8 / 17.2 | 11.2 / 76.3 | 7.4 / 25.4 | 24.3 / 235.4 | 5.9 / 28.9 | 2.7 / 13.1 | 0.8 / 18.4 | 2.5 / 10.8 | 0.8 / 4.4 | 2.1 / 10.7 | 0.4 / 2.3 | 0.9 / 4.6 |
+| l1.moderate2 | 5.1 / 45.3 | 1.5 / 24.9 | 8.9 / 44.8 | 12.5 / 36.1 | 14.2 / 112.8 | 6.6 / 26.9 | 1.7 / 8.3 | 1.0 / 15.9 | 2.0 / 10.2 | 0.7 / 3.9 | 1.6 / 10.4 | 0.3 / 1.8 | 0.7 / 4.1 |
+| l1.strong1 | 4.4 / 34.8 | 0.9 / 19.0 | 6.3 / 42.8 | 11.2 / 37.2 | 9.0 / 46.5 | 4.8 / 15.7 | 1.6 / 21.7 | 1.6 / 56.4 | 1.9 / 32.8 | 0.9 / 4.3 | 1.5 / 29.1 | 0.7 / 2.6 | 0.5 / 3.5 |
+| l2.weak | 1.5 / 6.7 | 0.7 / 8.1 | 4.5 / 20.8 | 1.6 / 9.6 | 10.3 / 73.9 | 1.0 / 6.8 | 2.8 / 20.0 | 0.8 / 22.0 | 2.7 / 18.0 | 1.3 / 5.7 | 2.2 / 11.4 | 0.8 / 4.4 | 1.7 / 9.6 |
+| l2.moderate1 | 1.7 / 10.5 | 1.1 / 6.8 | 4.3 / 25.5 | 2.0 / 12.2 | 6.5 / 39.0 | 1.8 / 8.8 | 0.9 / 5.9 | 1.1 / 22.4 | 1.9 / 10.5 | 0.6 / 4.3 | 1.8 / 8.7 | 0.4 / 2.8 | 0.6 / 4.0 |
+| l2.moderate2 | 1.7 / 10.2 | 0.6 / 4.4 | 3.8 / 17.3 | 2.3 / 12.0 | 8.6 / 43.2 | 3.2 / 14.4 | 0.9 / 6.4 | 1.0 / 21.6 | 1.6 / 15.1 | 0.5 / 3.2 | 1.3 / 9.9 | 0.4 / 2.6 | 0.9 / 4.3 |
+| l2.strong1 | 1.3 / 13.4 | 1.0 / 6.1 | 3.6 / 20.4 | 1.7 / 13.1 | 8.6 / 31.3 | 3.5 / 23.0 | 1.1 / 9.8 | 1.8 / 35.2 | 1.5 / 29.6 | 0.5 / 3.3 | 1.2 / 22.0 | 0.5 / 2.1 | 0.6 / 3.1 |
+| l2.strong2 | 1.0 / 7.9 | 1.3 / 4.1 | 3.8 / 18.6 | 1.1 / 6.4 | 1.1 / 3.5 | 0.5 / 3.0 | 0.8 / 5.4 | 1.5 / 62.5 | 0.7 / 20.0 | 0.4 / 1.5 | 0.4 / 15.0 | 0.4 / 1.9 | 0.2 / 1.8 |
+| l3.weak | 1.8 / 8.5 | 0.6 / 6.0 | 3.5 / 19.6 | 1.6 / 8.4 | 9.7 / 56.6 | 1.4 / 7.5 | 2.8 / 16.7 | 0.5 / 26.0 | 2.5 / 28.3 | 1.6 / 7.0 | 2.1 / 20.1 | 1.2 / 5.9 | 1.6 / 9.2 |
+| l3.moderate1 | 1.8 / 10.0 | 1.2 / 5.6 | 2.9 / 19.0 | 1.9 / 10.0 | 7.0 / 38.2 | 1.6 / 8.0 | 1.0 / 8.3 | 0.6 / 23.4 | 1.8 / 16.3 | 0.7 / 4.6 | 1.6 / 19.0 | 0.5 / 3.2 | 0.6 / 3.8 |
+| l3.moderate2 | 1.6 / 10.2 | 0.7 / 4.6 | 2.7 / 22.5 | 2.1 / 9.8 | 8.4 / 46.8 | 3.3 / 15.2 | 0.8 / 7.2 | 0.7 / 32.6 | 1.5 / 24.0 | 0.7 / 4.1 | 1.3 / 17.6 | 0.6 / 3.4 | 0.6 / 4.9 |
+| l3.strong1 | 1.5 / 12.5 | 0.9 / 6.7 | 4.1 / 45.4 | 2.2 / 12.5 | 7.8 / 34.3 | 3.7 / 14.3 | 0.7 / 6.3 | 1.6 / 49.4 | 1.7 / 30.0 | 0.7 / 3.1 | 1.3 / 24.4 | 0.4 / 2.8 | 0.4 / 3.6 |
+| l3.strong2 | 1.3 / 8.3 | 1.3 / 3.6 | 2.6 / 16.2 | 2.6 / 9.6 | 1.0 / 5.0 | 1.4 / 3.1 | 0.8 / 5.7 | 1.4 / 26.2 | 0.5 / 8.3 | 0.2 / 1.2 | 0.3 / 10.1 | 0.3 / 0.9 | 0.3 / 1.7 |
+| l4.weak | 1.0 / 6.7 | 0.3 / 4.7 | 2.9 / 16.2 | 1.6 / 7.4 | 8.9 / 57.2 | 1.1 / 5.6 | 2.7 / 17.3 | 0.6 / 19.0 | 2.1 / 19.3 | 1.7 / 9.3 | 1.8 / 23.4 | 1.6 / 8.3 | 1.6 / 10.7 |
+| l4.moderate1 | 1.9 / 9.2 | 0.6 / 4.5 | 2.1 / 28.4 | 2.0 / 11.9 | 6.3 / 30.4 | 1.6 / 5.8 | 1.0 / 7.9 | 0.7 / 43.3 | 1.8 / 19.0 | 0.7 / 5.0 | 1.5 / 15.5 | 0.6 / 4.2 | 0.7 / 6.0 |
+| l4.moderate2 | 1.5 / 9.3 | 0.4 / 2.9 | 1.9 / 18.3 | 2.0 / 10.4 | 8.4 / 38.4 | 3.2 / 15.9 | 0.9 / 8.1 | 1.1 / 65.9 | 1.5 / 29.1 | 0.8 / 4.4 | 1.3 / 26.1 | 0.6 / 4.2 | 0.9 / 4.4 |
+| l4.strong1 | 0.9 / 9.5 | 0.4 / 5.2 | 1.9 / 17.0 | 1.7 / 11.8 | 7.0 / 33.4 | 3.0 / 11.7 | 0.8 / 4.5 | 2.1 / 40.1 | 2.0 / 23.5 | 0.8 / 3.8 | 1.5 / 25.1 | 0.7 / 3.8 | 0.6 / 3.0 |
+| l4.strong2 | 1.2 / 7.1 | 0.4 / 3.0 | 1.8 / 17.7 | 2.2 / 9.8 | 0.7 / 3.0 | 0.8 / 1.9 | 1.0 / 2.8 | 1.2 / 21.0 | 0.4 / 5.7 | 0.3 / 0.9 | 0.4 / 7.4 | 0.3 / 0.8 | 0.2 / 1.4 |
+| l5.weak | 0.9 / 4.5 | 0.2 / 2.7 | 14.1 / 89.9 | 1.4 / 9.2 | 9.4 / 59.4 | 0.4 / 3.3 | 2.5 / 14.6 | 0.8 / 29.4 | 2.0 / 20.8 | 2.1 / 11.5 | 1.7 / 25.7 | 2.0 / 10.6 | 1.6 / 10.4 |
+| l5.moderate1 | 1.8 / 9.9 | 0.3 / 1.9 | 14.1 / 107.0 | 2.2 / 12.6 | 6.8 / 40.6 | 1.5 / 5.3 | 1.2 / 8.4 | 0.9 / 34.2 | 1.6 / 27.0 | 0.9 / 6.8 | 1.5 / 19.9 | 0.8 / 4.9 | 0.6 / 5.0 |
+| l5.moderate2 | 1.2 / 6.3 | 0.3 / 2.2 | 12.2 / 96.1 | 1.8 / 10.4 | 8.6 / 42.5 | 3.1 / 15.6 | 1.1 / 7.1 | 1.4 / 67.7 | 1.7 / 50.5 | 0.8 / 6.1 | 1.4 / 29.8 | 0.8 / 5.5 | 0.9 / 4.3 |
+| l5.strong1 | 0.6 / 5.2 | 0.4 / 2.2 | 7.9 / 95.7 | 1.1 / 7.8 | 6.7 / 27.8 | 3.2 / 11.0 | 1.1 / 4.5 | 2.7 / 50.2 | 2.4 / 32.1 | 0.7 / 5.4 | 1.8 / 29.4 | 0.7 / 4.5 | 0.6 / 2.2 |
+| l5.strong2 | 0.9 / 3.7 | 0.1 / 0.9 | 2.6 / 13.8 | 0.8 / 4.6 | 0.7 / 2.3 | 0.4 / 0.8 | 1.0 / 3.5 | 0.6 / 7.9 | 0.4 / 6.1 | 0.4 / 1.2 | 0.4 / 3.6 | 0.3 / 1.1 | 0.1 / 0.5 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 29.9 / 437.9 | 2.2 / 18.2 | 7.9 / 64.7 | 5.7 / 34.8 | 1.5 / 14.0 |
-| l1.moderate1 | 20.4 / 251.1 | 2.5 / 10.3 | 8.4 / 69.4 | 6.9 / 39.6 | 5.6 / 29.9 |
-| l1.moderate2 | 13.5 / 75.0 | 4.2 / 21.4 | 6.1 / 39.1 | 9.9 / 30.8 | 6.4 / 28.3 |
-| l1.strong1 | 9.6 / 39.4 | 4.1 / 32.8 | 4.9 / 44.2 | 9.1 / 32.5 | 4.6 / 15.8 |
-| l2.weak | 12.5 / 50.3 | 1.6 / 6.9 | 6.1 / 33.3 | 1.7 / 10.3 | 1.5 / 9.3 |
-| l2.moderate1 | 8.4 / 30.2 | 2.1 / 11.3 | 5.7 / 26.6 | 2.0 / 9.9 | 2.9 / 10.6 |
-| l2.moderate2 | 11.0 / 45.8 | 2.4 / 9.5 | 5.3 / 27.9 | 2.9 / 11.2 | 4.6 / 12.8 |
-| l2.strong1 | 9.7 / 36.2 | 1.5 / 12.4 | 3.7 / 19.0 | 1.7 / 12.8 | 5.5 / 14.3 |
+| l1.weak | 27.9 / 389.5 | 2.1 / 15.8 | 7.6 / 51.0 | 5.8 / 26.5 | 1.5 / 12.9 |
+| l1.moderate1 | 21.2 / 235.4 | 2.2 / 10.3 | 8.9 / 76.3 | 6.8 / 25.4 | 5.5 / 28.9 |
+| l1.moderate2 | 14.0 / 76.4 | 4.3 / 23.9 | 6.3 / 44.0 | 10.3 / 32.2 | 6.2 / 26.9 |
+| l1.strong1 | 9.1 / 43.3 | 3.7 / 27.2 | 4.4 / 42.8 | 9.5 / 36.9 | 5.2 / 13.8 |
+| l2.weak | 10.9 / 66.7 | 1.4 / 6.2 | 4.4 / 20.8 | 1.6 / 8.3 | 0.9 / 4.1 |
+| l2.moderate1 | 7.4 / 39.0 | 1.8 / 10.5 | 4.1 / 25.5 | 2.0 / 12.2 | 1.8 / 7.1 |
+| l2.moderate2 | 10.1 / 43.2 | 1.8 / 9.5 | 3.7 / 16.3 | 2.5 / 12.0 | 3.8 / 14.4 |
+| l2.strong1 | 9.8 / 31.3 | 1.2 / 13.4 | 3.7 / 16.7 | 1.7 / 13.1 | 4.0 / 18.3 |
 | l2.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l3.weak | 11.7 / 49.8 | 1.9 / 6.8 | 3.7 / 21.7 | 2.2 / 7.6 | 1.6 / 6.1 |
-| l3.moderate1 | 8.5 / 32.7 | 2.3 / 10.3 | 3.5 / 27.7 | 2.1 / 9.6 | 2.2 / 7.8 |
-| l3.moderate2 | 10.4 / 39.0 | 1.9 / 8.3 | 2.7 / 20.0 | 2.7 / 9.3 | 4.3 / 14.7 |
-| l3.strong1 | 9.6 / 31.4 | 2.0 / 9.8 | 3.7 / 22.2 | 2.5 / 10.5 | 4.7 / 12.5 |
+| l3.weak | 10.3 / 42.4 | 1.8 / 8.0 | 3.5 / 19.6 | 1.6 / 7.3 | 1.4 / 6.4 |
+| l3.moderate1 | 8.4 / 38.2 | 1.9 / 10.0 | 3.0 / 19.0 | 1.9 / 10.0 | 1.8 / 8.0 |
+| l3.moderate2 | 10.0 / 46.8 | 1.6 / 7.9 | 2.7 / 22.5 | 2.3 / 9.8 | 3.9 / 15.2 |
+| l3.strong1 | 9.3 / 34.2 | 1.6 / 12.1 | 5.8 / 45.4 | 2.2 / 12.5 | 4.1 / 13.4 |
 | l3.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l4.weak | 10.7 / 42.9 | 1.1 / 6.3 | 3.3 / 16.3 | 1.8 / 5.5 | 1.3 / 4.9 |
-| l4.moderate1 | 8.2 / 27.7 | 2.0 / 10.0 | 2.4 / 17.9 | 2.2 / 12.0 | 2.3 / 7.4 |
-| l4.moderate2 | 10.4 / 43.9 | 1.6 / 7.7 | 2.7 / 21.0 | 2.4 / 8.5 | 4.3 / 13.4 |
-| l4.strong1 | 9.2 / 26.4 | 0.9 / 7.0 | 2.3 / 16.8 | 2.0 / 7.4 | 4.7 / 10.4 |
+| l4.weak | 9.4 / 47.5 | 1.1 / 6.7 | 2.8 / 15.0 | 1.7 / 6.5 | 1.2 / 4.9 |
+| l4.moderate1 | 7.5 / 30.4 | 1.9 / 9.2 | 2.0 / 28.4 | 2.1 / 11.9 | 1.9 / 5.8 |
+| l4.moderate2 | 10.0 / 38.4 | 1.7 / 6.9 | 1.8 / 16.5 | 2.2 / 10.4 | 3.8 / 15.9 |
+| l4.strong1 | 8.6 / 23.7 | 0.9 / 7.6 | 1.9 / 15.0 | 1.8 / 7.2 | 3.6 / 11.7 |
 | l4.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
-| l5.weak | 10.6 / 39.2 | 1.0 / 4.5 | 17.3 / 124.4 | 2.2 / 8.5 | 0.5 / 2.5 |
-| l5.moderate1 | 7.8 / 28.3 | 2.2 / 7.3 | 16.5 / 133.3 | 2.3 / 12.3 | 2.0 / 6.3 |
-| l5.moderate2 | 10.1 / 43.8 | 1.4 / 5.4 | 15.5 / 82.6 | 1.9 / 8.8 | 4.2 / 14.4 |
-| l5.strong1 | 9.0 / 29.4 | 0.6 / 5.2 | 11.8 / 78.9 | 1.5 / 6.6 | 4.1 / 11.7 |
+| l5.weak | 10.0 / 42.0 | 0.9 / 4.3 | 15.6 / 80.0 | 1.5 / 8.1 | 0.4 / 3.3 |
+| l5.moderate1 | 7.7 / 40.6 | 1.9 / 9.9 | 16.2 / 107.0 | 2.3 / 12.6 | 1.8 / 5.3 |
+| l5.moderate2 | 10.2 / 42.5 | 1.3 / 4.9 | 14.3 / 96.1 | 2.0 / 10.4 | 3.8 / 15.6 |
+| l5.strong1 | 8.2 / 27.7 | 0.5 / 5.2 | 10.6 / 92.7 | 1.3 / 7.6 | 4.1 / 11.0 |
 | l5.strong2 | no held-out point | no held-out point | no held-out point | no held-out point | no held-out point |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 7.6 | 8.4 | 7.1 | 8.7 | 10.9 | 6.3 |
-| l2 | 5.8 | 7.7 | 4.6 | 3.7 | 7.0 | 8.2 |
-| l3 | 6.5 | 3.1 | 4.0 | 3.0 | 3.5 | 3.1 |
-| l4 | 4.2 | 4.7 | 2.2 | 2.0 | 2.3 | 2.5 |
-| l5 | 6.5 | 11.4 | 21.4 | 17.4 | 14.1 | 9.2 |
+| l1 | 7.4 | 8.3 | 7.0 | 8.7 | 11.0 | 6.5 |
+| l2 | 2.9 | 5.4 | 4.7 | 2.6 | 4.6 | 3.5 |
+| l3 | 5.4 | 2.8 | 3.3 | 2.4 | 3.1 | 3.6 |
+| l4 | 2.9 | 2.4 | 2.2 | 1.9 | 1.8 | 1.8 |
+| l5 | 5.1 | 7.7 | 18.1 | 14.9 | 12.2 | 8.1 |
 
-16 of 264 models have a mean held-out error above 10 %: id in l1.weak (36 %), id in l1.moderate1 (23 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (10 %), id in l2.weak (12 %), gds in l2.strong2 (14 %), id in l2.strong2 (33 %), cdb in l2.strong2 (13 %), csb in l2.strong2 (12 %), cgg in l2.strong2 (26 %), id in l3.weak (12 %), id in l4.weak (10 %), gds in l5.weak (17 %), gds in l5.moderate1 (15 %), gds in l5.moderate2 (14 %).
+10 of 312 models have a mean held-out error above 10 %: id in l1.weak (33 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (24 %), gmb in l1.moderate2 (13 %), id in l1.moderate2 (14 %), gmb in l1.strong1 (11 %), id in l2.weak (10 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
 | sub-space | quantity | training points | reason |
 |---|---|---|---|
-| l1.strong2 | gm | 42 | too few swept points |
-| l1.strong2 | inv_gm | 42 | too few swept points |
-| l1.strong2 | gds | 42 | too few swept points |
-| l1.strong2 | gmb | 42 | too few swept points |
-| l1.strong2 | id | 42 | too few swept points |
-| l1.strong2 | vdsat | 42 | too few swept points |
-| l1.strong2 | cgs | 42 | too few swept points |
-| l1.strong2 | cgd | 42 | too few swept points |
-| l1.strong2 | cdb | 42 | too few swept points |
-| l1.strong2 | csb | 42 | too few swept points |
-| l1.strong2 | cgg | 42 | too few swept points |
+| l1.strong2 | gm | 5 | too few swept points |
+| l1.strong2 | inv_gm | 5 | too few swept points |
+| l1.strong2 | gds | 5 | too few swept points |
+| l1.strong2 | gmb | 5 | too few swept points |
+| l1.strong2 | id | 5 | too few swept points |
+| l1.strong2 | vdsat | 5 | too few swept points |
+| l1.strong2 | cgs | 5 | too few swept points |
+| l1.strong2 | cgd | 5 | too few swept points |
+| l1.strong2 | cdb | 5 | too few swept points |
+| l1.strong2 | csb | 5 | too few swept points |
+| l1.strong2 | cdb_outer | 7 | too few swept points |
+| l1.strong2 | csb_outer | 7 | too few swept points |
+| l1.strong2 | cgg | 5 | too few swept points |
 
 ## 16 nfet_01v8 at tt_hot
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 1.257e-06 A per square.
 
-| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.7 / 10.5 | 0.7 / 4.9 | 9.5 / 71.4 | 6.3 / 34.9 | 28.1 / 274.2 | 1.3 / 12.2 | 3.5 / 19.4 | 0.6 / 8.3 | 6.2 / 27.4 | 4.6 / 22.2 | 1.8 / 11.8 |
-| l1.moderate1 | 2.2 / 10.3 | 1.7 / 11.8 | 9.6 / 69.4 | 7.0 / 33.4 | 18.3 / 185.9 | 4.7 / 26.3 | 2.2 / 10.5 | 0.8 / 21.0 | 5.9 / 22.2 | 4.3 / 35.8 | 0.8 / 4.4 |
-| l1.moderate2 | 4.5 / 28.5 | 1.5 / 13.3 | 8.1 / 46.7 | 11.1 / 34.7 | 12.5 / 135.3 | 5.7 / 26.2 | 1.6 / 8.8 | 0.8 / 9.7 | 5.6 / 20.1 | 4.0 / 18.6 | 0.7 / 4.0 |
-| l1.strong1 | 4.4 / 21.2 | 1.1 / 15.3 | 5.9 / 38.6 | 9.9 / 36.7 | 7.2 / 36.1 | 4.6 / 14.9 | 1.2 / 18.4 | 1.1 / 22.3 | 5.6 / 24.1 | 3.9 / 24.7 | 0.5 / 2.6 |
-| l2.weak | 1.3 / 6.3 | 0.4 / 2.3 | 6.4 / 26.8 | 2.1 / 11.1 | 11.2 / 54.2 | 1.3 / 7.4 | 4.0 / 15.0 | 0.8 / 16.1 | 5.9 / 52.0 | 4.2 / 34.5 | 2.6 / 10.7 |
-| l2.moderate1 | 2.0 / 10.0 | 0.9 / 7.3 | 6.8 / 35.0 | 2.2 / 10.9 | 8.7 / 31.6 | 3.2 / 11.4 | 1.1 / 7.6 | 0.9 / 15.9 | 5.8 / 25.8 | 3.3 / 16.8 | 0.8 / 4.5 |
-| l2.moderate2 | 2.1 / 10.5 | 1.5 / 6.1 | 6.1 / 24.8 | 2.4 / 12.2 | 9.4 / 39.0 | 3.4 / 12.4 | 0.9 / 5.5 | 1.3 / 28.9 | 5.6 / 27.2 | 3.0 / 20.3 | 0.7 / 4.0 |
-| l2.strong1 | 1.5 / 12.5 | 1.0 / 5.5 | 4.1 / 23.7 | 2.3 / 29.1 | 6.4 / 26.1 | 2.7 / 9.3 | 0.9 / 5.6 | 1.8 / 34.6 | 5.4 / 29.1 | 2.9 / 15.4 | 0.8 / 3.7 |
-| l3.weak | 1.7 / 7.6 | 0.6 / 2.8 | 3.5 / 15.2 | 2.2 / 9.9 | 9.6 / 52.8 | 1.6 / 11.5 | 3.6 / 17.2 | 0.5 / 27.3 | 5.9 / 31.5 | 3.5 / 15.8 | 1.8 / 9.3 |
-| l3.moderate1 | 2.2 / 13.0 | 0.6 / 5.6 | 3.3 / 20.2 | 2.3 / 10.1 | 8.5 / 28.4 | 2.4 / 8.2 | 1.4 / 7.7 | 1.1 / 23.0 | 5.7 / 32.7 | 2.4 / 10.4 | 0.8 / 4.6 |
-| l3.moderate2 | 2.2 / 13.7 | 1.3 / 6.8 | 3.0 / 21.6 | 3.0 / 13.7 | 8.4 / 40.2 | 3.8 / 13.4 | 1.2 / 6.2 | 1.2 / 30.8 | 5.7 / 29.2 | 2.1 / 9.7 | 0.7 / 4.5 |
-| l3.strong1 | 2.1 / 10.4 | 1.2 / 6.8 | 3.5 / 17.3 | 3.1 / 31.8 | 5.8 / 28.6 | 3.3 / 10.0 | 1.1 / 6.0 | 2.1 / 57.8 | 5.6 / 42.8 | 1.9 / 8.9 | 0.6 / 3.5 |
-| l4.weak | 0.8 / 5.0 | 0.4 / 2.4 | 3.2 / 23.6 | 1.8 / 7.2 | 9.5 / 64.0 | 1.1 / 5.7 | 3.0 / 17.0 | 0.7 / 30.2 | 5.8 / 31.2 | 2.9 / 15.0 | 1.7 / 9.5 |
-| l4.moderate1 | 2.3 / 10.0 | 0.4 / 3.0 | 2.5 / 14.3 | 2.4 / 10.7 | 6.4 / 33.5 | 1.8 / 8.9 | 1.2 / 6.9 | 1.0 / 24.4 | 5.6 / 33.3 | 1.7 / 9.4 | 0.8 / 5.9 |
-| l4.moderate2 | 2.0 / 13.1 | 0.5 / 3.5 | 2.9 / 20.0 | 2.7 / 14.4 | 8.0 / 41.6 | 3.1 / 14.0 | 1.0 / 5.1 | 1.4 / 37.9 | 5.8 / 34.7 | 1.5 / 7.7 | 0.7 / 5.4 |
-| l4.strong1 | 1.2 / 7.7 | 0.7 / 5.0 | 2.8 / 19.1 | 3.5 / 16.8 | 5.6 / 22.1 | 2.8 / 10.3 | 1.5 / 3.5 | 2.2 / 57.2 | 5.6 / 32.0 | 1.3 / 7.3 | 0.9 / 3.2 |
-| l5.weak | 1.1 / 3.4 | 0.2 / 1.7 | 16.4 / 156.5 | 1.4 / 6.7 | 9.6 / 56.5 | 0.3 / 2.2 | 2.9 / 17.9 | 1.0 / 25.9 | 5.6 / 45.2 | 2.6 / 13.5 | 1.7 / 10.2 |
-| l5.moderate1 | 2.2 / 8.5 | 0.4 / 3.1 | 15.7 / 293.0 | 2.1 / 11.2 | 6.7 / 38.5 | 1.6 / 7.0 | 1.3 / 7.1 | 1.2 / 33.0 | 5.4 / 29.5 | 1.2 / 8.6 | 0.7 / 6.7 |
-| l5.moderate2 | 1.5 / 11.5 | 0.8 / 7.2 | 12.8 / 86.4 | 1.7 / 9.5 | 8.7 / 45.6 | 3.2 / 13.0 | 1.0 / 7.6 | 1.7 / 48.7 | 5.7 / 53.5 | 1.1 / 6.2 | 0.6 / 4.4 |
-| l5.strong1 | 0.7 / 5.1 | 0.6 / 2.7 | 8.5 / 103.6 | 1.2 / 6.0 | 5.8 / 20.9 | 2.4 / 10.4 | 1.0 / 3.9 | 2.9 / 45.6 | 6.0 / 39.0 | 0.9 / 5.2 | 0.7 / 2.6 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.5 / 23.5 | 5.5 / 22.2 | 22.5 / 274.2 |
-| l1.moderate1 | 8.3 / 22.2 | 5.3 / 30.1 | 15.0 / 178.0 |
-| l1.moderate2 | 8.3 / 20.1 | 4.9 / 18.6 | 10.9 / 130.4 |
-| l1.strong1 | 8.2 / 24.1 | 4.4 / 24.7 | 6.6 / 36.1 |
-| l2.weak | 8.5 / 51.5 | 4.8 / 22.4 | 10.1 / 54.2 |
-| l2.moderate1 | 8.3 / 25.0 | 3.7 / 16.1 | 7.5 / 31.6 |
-| l2.moderate2 | 8.2 / 23.1 | 3.5 / 20.3 | 8.4 / 39.0 |
-| l2.strong1 | 7.9 / 24.3 | 3.2 / 14.7 | 5.9 / 26.1 |
-| l3.weak | 8.5 / 30.9 | 3.8 / 15.8 | 9.2 / 52.8 |
-| l3.moderate1 | 8.2 / 32.7 | 2.9 / 9.8 | 7.4 / 28.4 |
-| l3.moderate2 | 8.3 / 28.3 | 2.6 / 8.9 | 7.8 / 40.2 |
-| l3.strong1 | 7.8 / 36.4 | 2.3 / 8.5 | 5.6 / 28.6 |
-| l4.weak | 8.0 / 28.4 | 2.8 / 15.0 | 9.1 / 54.9 |
-| l4.moderate1 | 8.1 / 33.3 | 1.8 / 9.4 | 6.1 / 33.5 |
-| l4.moderate2 | 7.9 / 30.9 | 1.7 / 7.3 | 7.6 / 41.6 |
-| l4.strong1 | 8.0 / 29.7 | 1.4 / 7.0 | 5.3 / 22.1 |
-| l5.weak | 8.4 / 45.2 | 2.3 / 12.6 | 9.3 / 56.5 |
-| l5.moderate1 | 7.8 / 25.9 | 1.3 / 7.9 | 6.3 / 38.5 |
-| l5.moderate2 | 7.8 / 47.4 | 1.0 / 5.7 | 8.0 / 45.6 |
-| l5.strong1 | 8.2 / 36.3 | 0.9 / 4.6 | 5.4 / 20.9 |
+| sub-space | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.7 / 10.9 | 0.8 / 5.0 | 9.5 / 70.5 | 6.2 / 32.5 | 27.1 / 241.0 | 1.5 / 11.7 | 3.7 / 20.3 | 0.5 / 10.6 | 2.8 / 12.2 | 0.9 / 5.3 | 2.4 / 11.7 | 0.6 / 3.1 | 1.8 / 10.4 |
+| l1.moderate1 | 2.1 / 10.4 | 1.6 / 12.2 | 11.1 / 80.0 | 7.1 / 32.0 | 20.3 / 171.6 | 4.8 / 25.0 | 2.4 / 12.2 | 0.7 / 13.0 | 2.4 / 10.7 | 1.3 / 6.0 | 2.0 / 12.1 | 0.6 / 3.1 | 0.9 / 4.0 |
+| l1.moderate2 | 4.8 / 26.1 | 1.3 / 9.9 | 8.8 / 44.7 | 11.6 / 60.0 | 12.8 / 109.5 | 6.3 / 24.8 | 1.6 / 11.4 | 1.0 / 14.1 | 1.9 / 12.3 | 1.6 / 5.8 | 1.6 / 8.3 | 1.2 / 4.2 | 0.7 / 4.1 |
+| l1.strong1 | 4.6 / 22.1 | 1.1 / 12.9 | 6.3 / 42.9 | 10.7 / 35.6 | 7.5 / 34.7 | 4.5 / 15.0 | 1.1 / 18.9 | 1.2 / 19.3 | 1.4 / 12.9 | 1.1 / 4.5 | 1.2 / 11.6 | 1.6 / 5.3 | 0.7 / 3.6 |
+| l2.weak | 1.2 / 10.6 | 0.3 / 1.5 | 4.3 / 22.4 | 1.8 / 16.2 | 9.7 / 55.2 | 0.9 / 7.7 | 2.8 / 15.3 | 0.5 / 26.7 | 2.7 / 22.3 | 1.1 / 4.4 | 2.2 / 14.9 | 0.7 / 3.5 | 1.5 / 8.5 |
+| l2.moderate1 | 1.9 / 11.3 | 0.5 / 3.4 | 4.2 / 21.0 | 2.1 / 12.2 | 7.2 / 38.5 | 1.7 / 6.5 | 1.0 / 5.3 | 0.8 / 14.7 | 1.9 / 11.1 | 0.5 / 3.4 | 1.8 / 13.1 | 0.4 / 3.3 | 0.7 / 4.6 |
+| l2.moderate2 | 1.6 / 11.1 | 0.8 / 5.7 | 3.7 / 18.7 | 2.3 / 11.8 | 8.3 / 43.1 | 2.9 / 14.2 | 0.9 / 5.5 | 1.2 / 26.8 | 1.5 / 12.4 | 0.6 / 3.5 | 1.3 / 7.5 | 0.6 / 2.8 | 0.7 / 4.5 |
+| l2.strong1 | 1.4 / 10.0 | 0.7 / 5.1 | 3.5 / 14.3 | 2.0 / 11.9 | 6.1 / 25.0 | 2.3 / 13.4 | 0.8 / 4.4 | 1.3 / 39.9 | 1.2 / 20.7 | 0.6 / 3.7 | 1.0 / 17.5 | 0.4 / 2.2 | 0.7 / 3.3 |
+| l3.weak | 1.4 / 7.0 | 0.3 / 2.1 | 3.3 / 17.4 | 1.7 / 10.1 | 8.8 / 53.7 | 1.4 / 7.0 | 2.7 / 13.8 | 0.4 / 20.6 | 2.5 / 18.7 | 1.6 / 8.2 | 2.1 / 15.1 | 1.2 / 5.8 | 1.4 / 8.5 |
+| l3.moderate1 | 1.9 / 12.0 | 0.6 / 3.7 | 2.9 / 18.4 | 2.1 / 9.6 | 6.2 / 35.1 | 1.6 / 8.8 | 1.2 / 7.8 | 0.7 / 21.1 | 1.8 / 13.0 | 0.7 / 4.8 | 1.6 / 13.9 | 0.6 / 5.4 | 0.7 / 4.4 |
+| l3.moderate2 | 1.5 / 13.4 | 0.9 / 5.1 | 2.6 / 14.4 | 2.3 / 13.4 | 8.2 / 41.4 | 2.9 / 15.2 | 0.9 / 6.3 | 0.9 / 49.5 | 1.6 / 23.1 | 0.7 / 4.7 | 1.4 / 13.0 | 0.6 / 3.9 | 0.7 / 4.0 |
+| l3.strong1 | 1.3 / 7.9 | 0.7 / 4.6 | 3.0 / 16.1 | 2.3 / 13.9 | 6.0 / 24.2 | 2.6 / 10.0 | 0.8 / 10.6 | 1.6 / 37.0 | 1.4 / 25.2 | 0.8 / 3.6 | 1.1 / 14.9 | 0.6 / 2.6 | 0.8 / 3.3 |
+| l4.weak | 0.8 / 4.7 | 0.4 / 3.2 | 2.3 / 14.5 | 1.2 / 8.0 | 8.9 / 46.8 | 1.1 / 5.1 | 2.7 / 14.5 | 0.7 / 29.5 | 2.2 / 27.0 | 1.8 / 10.2 | 1.9 / 18.3 | 1.4 / 8.6 | 1.5 / 8.8 |
+| l4.moderate1 | 1.9 / 9.9 | 0.3 / 2.6 | 1.8 / 14.1 | 2.0 / 10.9 | 6.1 / 29.2 | 1.4 / 6.6 | 1.1 / 6.6 | 0.9 / 18.2 | 1.9 / 20.2 | 0.8 / 5.9 | 1.6 / 14.6 | 0.7 / 4.9 | 0.7 / 4.4 |
+| l4.moderate2 | 1.8 / 12.9 | 0.5 / 10.3 | 2.1 / 16.0 | 2.4 / 12.7 | 8.0 / 44.0 | 2.9 / 13.1 | 0.8 / 6.0 | 1.2 / 39.2 | 1.6 / 22.4 | 0.8 / 4.7 | 1.3 / 19.0 | 0.8 / 4.3 | 0.7 / 5.6 |
+| l4.strong1 | 0.9 / 5.1 | 0.3 / 3.0 | 1.9 / 18.2 | 2.0 / 9.9 | 5.6 / 24.2 | 2.5 / 9.9 | 0.7 / 3.5 | 1.9 / 61.1 | 1.8 / 41.0 | 0.7 / 3.3 | 1.4 / 18.8 | 0.6 / 2.9 | 0.8 / 2.8 |
+| l5.weak | 1.1 / 3.0 | 0.1 / 1.3 | 14.5 / 118.5 | 1.2 / 8.0 | 9.0 / 58.0 | 0.4 / 2.4 | 2.5 / 14.2 | 0.9 / 22.1 | 1.9 / 20.2 | 2.2 / 14.2 | 1.7 / 20.5 | 2.0 / 10.6 | 1.6 / 8.2 |
+| l5.moderate1 | 1.9 / 10.8 | 0.3 / 2.7 | 13.8 / 167.8 | 1.9 / 11.4 | 6.6 / 27.3 | 1.5 / 5.9 | 1.0 / 7.4 | 1.0 / 24.3 | 1.7 / 20.6 | 0.8 / 4.8 | 1.5 / 20.3 | 0.8 / 5.3 | 0.6 / 3.7 |
+| l5.moderate2 | 1.4 / 9.1 | 0.3 / 2.4 | 11.7 / 111.3 | 1.6 / 10.1 | 8.2 / 38.9 | 3.1 / 13.5 | 1.0 / 8.2 | 1.6 / 49.2 | 1.8 / 35.5 | 0.8 / 4.7 | 1.5 / 29.0 | 0.7 / 4.8 | 0.7 / 4.3 |
+| l5.strong1 | 0.6 / 5.3 | 0.5 / 2.2 | 6.9 / 68.8 | 0.9 / 6.5 | 5.4 / 24.9 | 2.3 / 9.3 | 1.0 / 20.6 | 2.6 / 33.8 | 2.2 / 35.1 | 0.8 / 4.1 | 1.8 / 42.6 | 0.8 / 3.1 | 0.6 / 2.4 |
 
 The table below gives the errors on the held-out Vsb planes of 0.5 and 1.05 V.
 
 | sub-space | id | gm | gds | gmb | vdsat |
 |---|---|---|---|---|---|
-| l1.weak | 22.8 / 243.8 | 1.5 / 9.9 | 8.3 / 69.1 | 5.8 / 23.1 | 1.2 / 12.2 |
-| l1.moderate1 | 16.0 / 185.9 | 2.1 / 10.2 | 7.9 / 69.4 | 6.5 / 33.4 | 4.5 / 24.8 |
-| l1.moderate2 | 13.2 / 135.3 | 3.9 / 17.2 | 6.1 / 46.7 | 9.7 / 32.6 | 5.6 / 26.2 |
-| l1.strong1 | 7.8 / 32.0 | 3.9 / 18.3 | 4.8 / 38.6 | 8.5 / 36.7 | 4.5 / 14.9 |
-| l2.weak | 11.5 / 38.7 | 1.2 / 5.4 | 5.4 / 24.9 | 2.0 / 7.4 | 1.1 / 7.2 |
-| l2.moderate1 | 8.4 / 31.6 | 2.0 / 9.2 | 5.5 / 30.3 | 2.1 / 10.9 | 3.0 / 10.7 |
-| l2.moderate2 | 10.4 / 39.0 | 2.0 / 8.6 | 5.0 / 24.2 | 2.5 / 10.2 | 3.9 / 12.4 |
-| l2.strong1 | 7.3 / 22.4 | 1.4 / 10.2 | 3.9 / 17.0 | 2.0 / 11.5 | 2.8 / 8.0 |
-| l3.weak | 9.9 / 36.7 | 1.5 / 6.5 | 3.2 / 14.5 | 2.2 / 8.6 | 1.5 / 4.6 |
-| l3.moderate1 | 7.9 / 25.6 | 2.2 / 10.9 | 3.0 / 20.2 | 2.3 / 10.1 | 2.2 / 7.9 |
-| l3.moderate2 | 9.6 / 40.2 | 2.4 / 9.7 | 2.8 / 21.1 | 3.1 / 9.8 | 4.0 / 12.6 |
-| l3.strong1 | 6.8 / 23.0 | 2.0 / 10.4 | 3.2 / 17.0 | 2.8 / 9.4 | 3.5 / 10.0 |
-| l4.weak | 9.7 / 38.2 | 0.9 / 4.7 | 2.9 / 23.5 | 1.9 / 6.5 | 1.1 / 4.9 |
-| l4.moderate1 | 6.7 / 24.3 | 2.3 / 10.0 | 2.4 / 13.1 | 2.4 / 10.1 | 1.9 / 7.2 |
-| l4.moderate2 | 9.5 / 41.1 | 2.1 / 8.9 | 2.5 / 19.9 | 2.8 / 10.3 | 3.8 / 14.0 |
-| l4.strong1 | 6.8 / 22.1 | 1.0 / 7.7 | 2.6 / 16.8 | 2.2 / 8.2 | 3.3 / 10.0 |
-| l5.weak | 10.1 / 46.1 | 1.2 / 3.4 | 16.8 / 88.0 | 1.4 / 5.6 | 0.4 / 1.9 |
-| l5.moderate1 | 7.2 / 31.9 | 2.2 / 8.5 | 16.8 / 230.2 | 2.1 / 11.2 | 1.7 / 5.3 |
-| l5.moderate2 | 9.5 / 45.6 | 1.6 / 8.2 | 14.7 / 86.4 | 1.8 / 9.0 | 3.9 / 13.0 |
-| l5.strong1 | 7.3 / 20.9 | 0.6 / 5.1 | 11.1 / 47.5 | 1.3 / 5.2 | 3.1 / 8.2 |
+| l1.weak | 21.3 / 204.0 | 1.5 / 10.5 | 8.0 / 66.2 | 5.7 / 25.6 | 1.2 / 11.7 |
+| l1.moderate1 | 16.6 / 171.6 | 2.0 / 10.1 | 8.2 / 80.0 | 6.5 / 32.0 | 4.6 / 24.5 |
+| l1.moderate2 | 13.0 / 109.5 | 4.0 / 15.4 | 6.1 / 44.7 | 9.6 / 60.0 | 6.2 / 24.8 |
+| l1.strong1 | 7.8 / 32.0 | 3.8 / 16.2 | 4.6 / 42.9 | 9.0 / 32.6 | 4.2 / 13.6 |
+| l2.weak | 10.1 / 39.7 | 1.2 / 7.7 | 4.1 / 17.3 | 1.8 / 8.3 | 0.8 / 4.7 |
+| l2.moderate1 | 7.5 / 38.5 | 2.0 / 11.3 | 3.9 / 14.9 | 2.0 / 10.2 | 1.7 / 6.5 |
+| l2.moderate2 | 9.7 / 43.1 | 1.9 / 9.7 | 3.6 / 14.1 | 2.4 / 11.3 | 3.4 / 14.2 |
+| l2.strong1 | 7.1 / 23.3 | 1.7 / 9.9 | 3.4 / 13.5 | 2.0 / 11.1 | 2.7 / 13.1 |
+| l3.weak | 9.1 / 40.2 | 1.4 / 5.9 | 3.2 / 17.1 | 1.8 / 7.1 | 1.4 / 5.1 |
+| l3.moderate1 | 6.3 / 31.1 | 2.0 / 12.0 | 2.9 / 18.4 | 2.1 / 9.6 | 1.7 / 6.1 |
+| l3.moderate2 | 9.3 / 41.4 | 1.6 / 9.1 | 2.7 / 14.0 | 2.4 / 10.6 | 3.4 / 15.2 |
+| l3.strong1 | 7.2 / 23.3 | 1.3 / 7.9 | 3.2 / 15.9 | 2.7 / 13.9 | 3.1 / 9.8 |
+| l4.weak | 9.0 / 37.8 | 0.8 / 4.6 | 2.3 / 14.5 | 1.3 / 6.4 | 1.1 / 4.5 |
+| l4.moderate1 | 6.5 / 26.9 | 1.9 / 9.9 | 1.8 / 13.1 | 2.1 / 10.9 | 1.6 / 5.4 |
+| l4.moderate2 | 9.1 / 44.0 | 1.9 / 8.8 | 2.1 / 15.0 | 2.5 / 11.4 | 3.4 / 13.1 |
+| l4.strong1 | 6.9 / 22.4 | 0.9 / 5.1 | 1.9 / 17.3 | 1.9 / 9.9 | 3.1 / 8.3 |
+| l5.weak | 9.3 / 45.1 | 1.2 / 3.0 | 16.2 / 103.0 | 1.2 / 6.5 | 0.4 / 2.0 |
+| l5.moderate1 | 7.0 / 26.1 | 1.9 / 10.8 | 15.9 / 167.8 | 2.0 / 11.4 | 1.7 / 5.4 |
+| l5.moderate2 | 9.5 / 38.9 | 1.5 / 6.8 | 13.8 / 111.3 | 1.8 / 10.1 | 3.7 / 13.5 |
+| l5.strong1 | 6.7 / 21.5 | 0.7 / 5.0 | 9.4 / 51.0 | 1.2 / 6.5 | 2.8 / 8.8 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 7.3 | 7.5 | 6.4 | 8.7 | 12.3 | 7.7 |
-| l2 | 5.7 | 7.0 | 4.2 | 3.6 | 6.7 | 7.7 |
-| l3 | 5.9 | 2.6 | 3.2 | 2.2 | 2.9 | 3.0 |
-| l4 | 4.0 | 4.8 | 2.1 | 1.9 | 2.0 | 2.2 |
-| l5 | 6.1 | 11.1 | 21.5 | 17.4 | 14.3 | 9.1 |
+| l1 | 8.1 | 7.9 | 6.8 | 8.8 | 12.1 | 7.4 |
+| l2 | 2.7 | 4.6 | 4.8 | 2.5 | 4.7 | 3.8 |
+| l3 | 4.9 | 2.3 | 2.7 | 1.9 | 3.1 | 2.9 |
+| l4 | 2.9 | 2.5 | 2.0 | 1.7 | 1.7 | 1.6 |
+| l5 | 5.8 | 7.9 | 17.9 | 14.8 | 12.1 | 8.5 |
 
-8 of 220 models have a mean held-out error above 10 %: id in l1.weak (28 %), id in l1.moderate1 (18 %), gmb in l1.moderate2 (11 %), id in l1.moderate2 (13 %), id in l2.weak (11 %), gds in l5.weak (16 %), gds in l5.moderate1 (16 %), gds in l5.moderate2 (13 %).
+9 of 260 models have a mean held-out error above 10 %: id in l1.weak (27 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (20 %), gmb in l1.moderate2 (12 %), id in l1.moderate2 (13 %), gmb in l1.strong1 (11 %), gds in l5.weak (14 %), gds in l5.moderate1 (14 %), gds in l5.moderate2 (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1617,6 +1328,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -1628,6 +1341,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -1639,93 +1354,74 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
-| l4.strong2 | gm | 5 | too few swept points |
-| l4.strong2 | inv_gm | 5 | too few swept points |
-| l4.strong2 | gds | 5 | too few swept points |
-| l4.strong2 | gmb | 5 | too few swept points |
-| l4.strong2 | id | 5 | too few swept points |
-| l4.strong2 | vdsat | 5 | too few swept points |
-| l4.strong2 | cgs | 5 | too few swept points |
-| l4.strong2 | cgd | 5 | too few swept points |
-| l4.strong2 | cdb | 5 | too few swept points |
-| l4.strong2 | csb | 5 | too few swept points |
-| l4.strong2 | cgg | 5 | too few swept points |
-| l5.strong2 | gm | 125 | the 6 log inputs depend on one another |
-| l5.strong2 | inv_gm | 125 | the 6 log inputs depend on one another |
-| l5.strong2 | gds | 125 | the 6 log inputs depend on one another |
-| l5.strong2 | gmb | 125 | the 6 log inputs depend on one another |
-| l5.strong2 | id | 125 | the 5 log inputs depend on one another |
-| l5.strong2 | vdsat | 125 | the 5 log inputs depend on one another |
-| l5.strong2 | cgs | 125 | the 5 log inputs depend on one another |
-| l5.strong2 | cgd | 125 | the 5 log inputs depend on one another |
-| l5.strong2 | cdb | 125 | the 6 log inputs depend on one another |
-| l5.strong2 | csb | 125 | the 6 log inputs depend on one another |
-| l5.strong2 | cgg | 125 | the 5 log inputs depend on one another |
+| l4.strong2 | gm | 1 | too few swept points |
+| l4.strong2 | inv_gm | 1 | too few swept points |
+| l4.strong2 | gds | 1 | too few swept points |
+| l4.strong2 | gmb | 1 | too few swept points |
+| l4.strong2 | id | 1 | too few swept points |
+| l4.strong2 | vdsat | 1 | too few swept points |
+| l4.strong2 | cgs | 1 | too few swept points |
+| l4.strong2 | cgd | 1 | too few swept points |
+| l4.strong2 | cdb | 1 | too few swept points |
+| l4.strong2 | csb | 1 | too few swept points |
+| l4.strong2 | cdb_outer | 1 | too few swept points |
+| l4.strong2 | csb_outer | 1 | too few swept points |
+| l4.strong2 | cgg | 1 | too few swept points |
+| l5.strong2 | gm | 29 | too few swept points |
+| l5.strong2 | inv_gm | 29 | too few swept points |
+| l5.strong2 | gds | 29 | too few swept points |
+| l5.strong2 | gmb | 29 | too few swept points |
+| l5.strong2 | id | 29 | too few swept points |
+| l5.strong2 | vdsat | 29 | too few swept points |
+| l5.strong2 | cgs | 29 | too few swept points |
+| l5.strong2 | cgd | 29 | too few swept points |
+| l5.strong2 | cdb | 29 | too few swept points |
+| l5.strong2 | csb | 29 | too few swept points |
+| l5.strong2 | cdb_outer | 26 | too few swept points |
+| l5.strong2 | csb_outer | 26 | too few swept points |
+| l5.strong2 | cgg | 29 | too few swept points |
 
 ## 17 pfet_01v8 at tt
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.3 / 23.0 | 5.0 / 36.9 | 14.1 / 56.4 | 17.5 / 454.5 | 3.1 / 25.2 | 6.3 / 53.5 | 13.0 / 35.3 | 6.6 / 42.5 | 5.2 / 17.5 | 3.0 / 15.2 |
-| l1.moderate1 | 2.7 / 37.1 | 1.1 / 6.7 | 15.5 / 80.7 | 15.3 / 230.9 | 8.5 / 67.3 | 3.1 / 23.0 | 21.7 / 53.9 | 6.4 / 34.4 | 4.3 / 17.2 | 2.2 / 13.8 |
-| l1.moderate2 | 3.6 / 26.1 | 2.9 / 9.7 | 9.4 / 57.1 | 9.7 / 83.8 | 4.5 / 40.9 | 1.9 / 10.6 | 39.6 / 101.6 | 6.8 / 43.1 | 4.2 / 17.7 | 1.3 / 6.6 |
-| l1.strong1 | 5.7 / 19.2 | 1.5 / 10.9 | 4.2 / 28.2 | 4.6 / 35.0 | 3.3 / 16.5 | 1.8 / 6.4 | 43.3 / 99.1 | 6.7 / 23.4 | 4.2 / 19.1 | 0.5 / 2.1 |
-| l2.weak | 1.2 / 7.2 | 3.1 / 26.5 | 13.1 / 73.0 | 4.3 / 21.3 | 1.1 / 4.8 | 2.1 / 9.2 | 1.1 / 11.5 | 6.2 / 23.7 | 4.2 / 13.2 | 1.3 / 5.7 |
-| l2.moderate1 | 2.3 / 8.7 | 0.6 / 2.5 | 9.9 / 54.8 | 3.6 / 17.9 | 1.9 / 5.4 | 1.4 / 5.1 | 2.2 / 17.6 | 5.9 / 18.5 | 3.4 / 13.4 | 0.9 / 3.9 |
-| l2.moderate2 | 1.6 / 10.8 | 0.7 / 2.7 | 6.9 / 53.5 | 6.2 / 31.7 | 2.3 / 9.8 | 1.3 / 5.0 | 2.8 / 19.4 | 5.8 / 19.0 | 3.2 / 13.0 | 0.9 / 3.6 |
-| l2.strong1 | 1.1 / 5.7 | 0.8 / 3.9 | 4.0 / 25.1 | 3.4 / 9.8 | 1.3 / 4.8 | 0.7 / 2.9 | 3.2 / 18.3 | 6.0 / 19.6 | 3.0 / 11.5 | 0.4 / 2.3 |
-| l3.weak | 1.0 / 5.6 | 3.3 / 10.0 | 5.2 / 29.7 | 4.9 / 20.8 | 1.0 / 4.4 | 2.3 / 8.2 | 0.7 / 17.9 | 6.2 / 24.2 | 3.7 / 14.6 | 0.8 / 3.6 |
-| l3.moderate1 | 2.6 / 7.4 | 0.9 / 4.1 | 4.4 / 23.2 | 3.4 / 15.8 | 1.1 / 3.6 | 1.1 / 4.9 | 0.7 / 13.7 | 5.9 / 19.6 | 2.5 / 10.9 | 0.8 / 4.0 |
-| l3.moderate2 | 2.3 / 8.7 | 0.6 / 3.5 | 4.0 / 22.6 | 6.1 / 21.2 | 2.3 / 9.0 | 1.3 / 5.4 | 0.9 / 22.9 | 5.8 / 20.6 | 2.2 / 8.5 | 0.9 / 4.5 |
-| l3.strong1 | 1.1 / 4.7 | 1.1 / 5.8 | 4.6 / 29.5 | 2.7 / 9.0 | 1.6 / 5.5 | 0.5 / 2.8 | 1.0 / 18.3 | 5.8 / 21.8 | 1.9 / 7.0 | 0.4 / 2.3 |
-| l4.weak | 0.9 / 5.7 | 2.9 / 9.9 | 14.8 / 58.0 | 2.7 / 12.4 | 0.6 / 2.4 | 2.9 / 9.2 | 0.7 / 15.6 | 5.9 / 28.3 | 3.2 / 16.4 | 1.1 / 4.6 |
-| l4.moderate1 | 2.2 / 7.9 | 0.4 / 2.1 | 11.6 / 52.5 | 3.1 / 14.8 | 0.9 / 3.3 | 1.1 / 4.3 | 0.7 / 11.8 | 5.7 / 21.9 | 1.7 / 7.0 | 0.7 / 3.9 |
-| l4.moderate2 | 1.2 / 8.0 | 0.7 / 3.9 | 5.9 / 30.3 | 6.1 / 18.9 | 2.2 / 7.6 | 1.2 / 5.5 | 1.1 / 23.3 | 5.9 / 24.8 | 1.5 / 6.5 | 0.9 / 3.7 |
-| l4.strong1 | 0.7 / 4.3 | 1.0 / 4.9 | 7.3 / 29.1 | 2.2 / 7.6 | 1.3 / 4.8 | 0.3 / 2.2 | 1.1 / 15.2 | 5.8 / 19.2 | 1.3 / 6.8 | 0.3 / 1.5 |
-| l5.weak | 1.0 / 3.8 | 3.0 / 16.2 | 8.1 / 43.2 | 2.4 / 12.6 | 0.5 / 2.2 | 2.3 / 11.0 | 0.8 / 24.0 | 5.8 / 25.3 | 2.5 / 13.0 | 0.9 / 4.7 |
-| l5.moderate1 | 2.3 / 7.3 | 0.4 / 2.4 | 6.4 / 31.9 | 3.0 / 14.5 | 0.7 / 3.6 | 1.2 / 4.3 | 0.8 / 17.4 | 5.8 / 24.6 | 1.4 / 6.2 | 0.6 / 3.9 |
-| l5.moderate2 | 1.5 / 8.1 | 0.4 / 2.9 | 6.2 / 32.6 | 6.0 / 22.3 | 2.2 / 8.7 | 1.3 / 4.8 | 1.3 / 26.5 | 5.8 / 34.1 | 1.2 / 5.5 | 0.8 / 4.7 |
-| l5.strong1 | 1.2 / 4.1 | 0.9 / 4.6 | 4.5 / 25.8 | 2.0 / 10.2 | 1.0 / 3.8 | 0.8 / 2.1 | 1.7 / 21.4 | 5.7 / 19.7 | 0.8 / 3.6 | 0.2 / 1.3 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 9.2 / 37.8 | 6.3 / 16.7 | 12.8 / 454.5 |
-| l1.moderate1 | 9.2 / 23.4 | 5.1 / 17.2 | 12.2 / 230.9 |
-| l1.moderate2 | 9.2 / 37.2 | 5.1 / 17.7 | 8.5 / 83.8 |
-| l1.strong1 | 9.5 / 23.4 | 4.7 / 19.1 | 3.7 / 35.0 |
-| l2.weak | 8.9 / 23.3 | 5.4 / 13.2 | 3.5 / 21.3 |
-| l2.moderate1 | 8.5 / 18.5 | 4.0 / 13.4 | 2.9 / 17.9 |
-| l2.moderate2 | 8.7 / 19.0 | 3.7 / 13.0 | 6.0 / 31.7 |
-| l2.strong1 | 9.1 / 19.6 | 3.6 / 11.5 | 2.9 / 9.8 |
-| l3.weak | 8.9 / 23.9 | 3.9 / 13.1 | 3.7 / 20.8 |
-| l3.moderate1 | 8.4 / 19.6 | 2.9 / 10.9 | 2.8 / 15.8 |
-| l3.moderate2 | 8.8 / 20.6 | 2.5 / 8.5 | 6.0 / 21.2 |
-| l3.strong1 | 8.9 / 19.5 | 2.3 / 7.0 | 2.5 / 9.0 |
-| l4.weak | 8.6 / 25.6 | 3.0 / 10.0 | 2.1 / 12.4 |
-| l4.moderate1 | 8.6 / 20.1 | 1.6 / 6.9 | 2.5 / 14.8 |
-| l4.moderate2 | 8.6 / 18.4 | 1.4 / 6.5 | 5.9 / 18.9 |
-| l4.strong1 | 8.5 / 19.2 | 1.3 / 6.1 | 2.1 / 7.6 |
-| l5.weak | 8.6 / 25.3 | 2.5 / 8.3 | 2.0 / 12.6 |
-| l5.moderate1 | 8.7 / 22.2 | 1.4 / 5.5 | 2.5 / 14.5 |
-| l5.moderate2 | 8.5 / 28.4 | 1.3 / 5.5 | 5.9 / 22.3 |
-| l5.strong1 | 8.3 / 19.7 | 0.9 / 3.6 | 2.0 / 10.2 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.7 / 18.5 | 6.0 / 35.1 | 14.8 / 60.8 | 18.2 / 384.7 | 3.4 / 21.4 | 6.9 / 58.0 | 14.3 / 34.2 | 3.1 / 16.1 | 1.9 / 8.1 | 2.5 / 11.9 | 1.2 / 5.3 | 3.3 / 15.6 |
+| l1.moderate1 | 2.8 / 13.4 | 1.2 / 8.3 | 17.6 / 76.6 | 19.3 / 238.2 | 7.6 / 50.6 | 3.2 / 18.3 | 24.1 / 55.9 | 2.3 / 9.1 | 1.9 / 9.6 | 2.0 / 7.4 | 1.3 / 6.8 | 2.1 / 11.8 |
+| l1.moderate2 | 3.5 / 16.9 | 3.1 / 9.9 | 8.1 / 36.7 | 10.0 / 87.1 | 5.2 / 46.3 | 2.0 / 10.0 | 43.7 / 88.3 | 2.5 / 8.5 | 1.8 / 5.1 | 1.7 / 7.0 | 1.2 / 4.3 | 1.2 / 6.9 |
+| l1.strong1 | 6.3 / 22.5 | 1.6 / 8.1 | 4.4 / 27.5 | 5.0 / 32.5 | 3.7 / 14.7 | 1.6 / 5.3 | 47.9 / 83.3 | 2.2 / 6.1 | 1.7 / 6.3 | 1.3 / 3.7 | 1.3 / 4.2 | 0.5 / 2.0 |
+| l2.weak | 1.2 / 8.3 | 2.7 / 10.2 | 3.7 / 19.5 | 3.7 / 15.1 | 0.9 / 5.3 | 2.0 / 8.0 | 0.9 / 8.1 | 2.9 / 15.2 | 0.5 / 3.9 | 2.3 / 9.9 | 0.4 / 2.1 | 1.1 / 6.6 |
+| l2.moderate1 | 2.2 / 9.7 | 0.5 / 2.3 | 4.3 / 25.7 | 2.4 / 9.3 | 1.3 / 4.3 | 1.0 / 4.4 | 1.5 / 9.6 | 1.6 / 7.9 | 0.9 / 4.2 | 1.3 / 6.1 | 0.5 / 2.5 | 0.8 / 3.0 |
+| l2.moderate2 | 1.3 / 6.7 | 0.6 / 3.8 | 3.8 / 20.8 | 6.3 / 25.5 | 2.4 / 11.9 | 1.3 / 4.9 | 2.0 / 18.0 | 0.8 / 4.9 | 1.3 / 4.3 | 0.7 / 5.2 | 0.8 / 3.7 | 0.9 / 4.1 |
+| l2.strong1 | 0.9 / 6.1 | 0.8 / 5.0 | 3.3 / 19.1 | 2.8 / 9.6 | 1.2 / 4.8 | 0.5 / 2.7 | 2.1 / 18.4 | 0.4 / 3.2 | 1.4 / 4.0 | 0.3 / 2.1 | 0.8 / 3.4 | 0.4 / 2.5 |
+| l3.weak | 0.8 / 6.0 | 3.1 / 10.1 | 3.3 / 20.9 | 3.3 / 15.8 | 1.0 / 4.8 | 1.6 / 8.5 | 0.7 / 28.2 | 2.4 / 14.8 | 0.8 / 3.5 | 2.0 / 12.7 | 0.5 / 2.9 | 0.6 / 3.8 |
+| l3.moderate1 | 2.1 / 7.7 | 0.4 / 2.9 | 2.9 / 16.5 | 1.9 / 11.9 | 1.0 / 3.8 | 0.9 / 6.1 | 0.7 / 11.7 | 1.3 / 7.3 | 0.9 / 3.6 | 1.1 / 11.2 | 0.6 / 3.1 | 0.8 / 4.8 |
+| l3.moderate2 | 1.4 / 8.7 | 0.4 / 2.7 | 3.2 / 17.8 | 5.9 / 21.9 | 2.2 / 8.4 | 1.2 / 4.2 | 0.8 / 18.1 | 0.7 / 13.6 | 0.9 / 3.8 | 0.6 / 6.7 | 0.9 / 3.7 | 0.8 / 4.0 |
+| l3.strong1 | 0.7 / 5.7 | 0.9 / 4.2 | 3.0 / 19.3 | 2.4 / 9.0 | 1.4 / 5.2 | 0.4 / 2.7 | 0.9 / 18.4 | 0.4 / 3.8 | 0.5 / 2.1 | 0.3 / 5.1 | 0.4 / 2.1 | 0.3 / 1.9 |
+| l4.weak | 0.5 / 3.1 | 2.6 / 9.6 | 8.4 / 49.4 | 1.9 / 8.1 | 0.4 / 2.1 | 1.8 / 8.6 | 0.5 / 14.8 | 2.1 / 16.6 | 1.1 / 4.3 | 1.7 / 10.0 | 0.9 / 3.5 | 0.6 / 3.0 |
+| l4.moderate1 | 1.9 / 7.0 | 0.2 / 1.6 | 6.4 / 40.0 | 2.1 / 9.0 | 0.6 / 2.7 | 1.0 / 3.5 | 0.6 / 9.4 | 1.0 / 7.2 | 0.7 / 3.1 | 0.9 / 7.7 | 0.8 / 3.6 | 0.7 / 3.3 |
+| l4.moderate2 | 1.2 / 7.5 | 0.5 / 3.8 | 3.9 / 28.9 | 6.0 / 22.5 | 2.2 / 7.5 | 1.1 / 4.8 | 0.9 / 30.1 | 0.7 / 10.7 | 1.0 / 4.2 | 0.5 / 7.6 | 0.9 / 5.0 | 0.9 / 4.7 |
+| l4.strong1 | 0.6 / 4.4 | 1.0 / 4.5 | 3.5 / 31.5 | 2.0 / 7.5 | 1.2 / 4.7 | 0.5 / 1.8 | 0.9 / 21.8 | 0.4 / 5.1 | 0.6 / 2.2 | 0.3 / 4.8 | 0.6 / 1.8 | 0.4 / 1.4 |
+| l5.weak | 0.6 / 3.7 | 2.9 / 9.8 | 8.4 / 48.4 | 2.0 / 10.9 | 0.5 / 2.8 | 1.8 / 9.2 | 0.6 / 19.8 | 1.7 / 14.4 | 1.4 / 5.6 | 1.5 / 15.7 | 1.2 / 6.0 | 0.5 / 3.5 |
+| l5.moderate1 | 2.2 / 5.9 | 0.3 / 2.0 | 5.2 / 43.4 | 1.9 / 7.6 | 0.6 / 2.5 | 0.9 / 3.7 | 0.6 / 13.3 | 0.8 / 14.3 | 1.0 / 4.8 | 0.7 / 8.8 | 0.9 / 5.0 | 1.0 / 5.3 |
+| l5.moderate2 | 1.3 / 15.8 | 0.5 / 3.1 | 5.3 / 28.6 | 5.8 / 21.4 | 2.1 / 7.9 | 1.1 / 4.1 | 1.1 / 26.7 | 0.7 / 15.6 | 0.9 / 4.4 | 0.5 / 11.5 | 0.9 / 4.1 | 0.9 / 3.8 |
+| l5.strong1 | 1.1 / 3.1 | 1.1 / 5.0 | 4.4 / 26.2 | 2.0 / 8.4 | 1.0 / 4.0 | 0.4 / 2.7 | 1.2 / 20.9 | 0.6 / 13.6 | 0.4 / 2.4 | 0.5 / 10.4 | 0.4 / 2.1 | 0.5 / 1.8 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 13.3 | 9.1 | 12.5 | 3.9 | 7.5 | 11.5 |
-| l2 | 9.2 | 5.5 | 11.6 | 9.5 | 6.9 | 5.2 |
-| l3 | 8.5 | 4.1 | 4.0 | 3.3 | 3.1 | 4.0 |
-| l4 | 3.5 | 9.3 | 14.7 | 13.7 | 10.1 | 5.9 |
-| l5 | 4.2 | 8.0 | 9.6 | 5.7 | 4.5 | 5.1 |
+| l1 | 13.3 | 9.3 | 14.6 | 4.2 | 7.4 | 10.3 |
+| l2 | 2.8 | 3.7 | 3.9 | 3.6 | 3.7 | 4.6 |
+| l3 | 3.1 | 2.7 | 3.4 | 2.8 | 2.7 | 4.0 |
+| l4 | 2.5 | 4.8 | 10.0 | 5.6 | 5.8 | 3.1 |
+| l5 | 5.1 | 6.1 | 8.3 | 5.7 | 4.1 | 5.4 |
 
-11 of 200 models have a mean held-out error above 10 %: gds in l1.weak (14 %), id in l1.weak (17 %), cgd in l1.weak (13 %), gds in l1.moderate1 (16 %), id in l1.moderate1 (15 %), cgd in l1.moderate1 (22 %), cgd in l1.moderate2 (40 %), cgd in l1.strong1 (43 %), gds in l2.weak (13 %), gds in l4.weak (15 %), gds in l4.moderate1 (12 %).
+9 of 240 models have a mean held-out error above 10 %: gds in l1.weak (15 %), id in l1.weak (18 %), cgd in l1.weak (14 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (19 %), cgd in l1.moderate1 (24 %), id in l1.moderate2 (10 %), cgd in l1.moderate2 (44 %), cgd in l1.strong1 (48 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1740,6 +1436,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -1750,6 +1448,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -1760,6 +1460,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -1770,6 +1472,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -1780,73 +1484,50 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
-The Pelgrom coefficients at this corner are A_VT = 8.30 mV um and A_beta = 0.087 % um, from 4000 pairs of 4 sizes.
+The Pelgrom coefficients at this corner are A_VT = 8.27 mV um and A_beta = 0.051 % um, from 2016 pairs of 18 sizes.
 
 ## 18 pfet_01v8 at ff_cold
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.4 / 20.8 | 3.7 / 25.5 | 18.8 / 75.4 | 33.1 / 827.9 | 4.8 / 30.4 | 9.6 / 110.2 | 27.2 / 131.4 | 6.9 / 52.0 | 5.1 / 22.0 | 3.6 / 26.8 |
-| l1.moderate1 | 3.0 / 52.8 | 1.2 / 7.5 | 24.8 / 105.4 | 24.2 / 386.8 | 12.5 / 347.4 | 4.7 / 26.5 | 34.9 / 240.8 | 6.7 / 24.7 | 4.3 / 14.8 | 1.9 / 13.5 |
-| l1.moderate2 | 4.2 / 20.9 | 3.9 / 12.7 | 16.7 / 119.9 | 12.9 / 185.9 | 5.7 / 72.9 | 2.3 / 11.0 | 40.7 / 418.0 | 8.4 / 29.5 | 3.9 / 22.4 | 1.1 / 6.1 |
-| l1.strong1 | 7.0 / 30.1 | 3.4 / 39.0 | 7.7 / 34.8 | 6.3 / 38.8 | 4.2 / 19.5 | 1.8 / 7.0 | 42.3 / 474.6 | 9.0 / 73.5 | 4.0 / 21.4 | 0.6 / 1.7 |
-| l2.weak | 0.7 / 5.2 | 2.4 / 18.4 | 10.9 / 72.8 | 5.2 / 20.5 | 1.1 / 5.4 | 2.4 / 10.2 | 1.6 / 13.9 | 6.3 / 21.3 | 4.1 / 14.7 | 1.0 / 4.1 |
-| l2.moderate1 | 2.6 / 13.1 | 0.9 / 3.6 | 11.9 / 75.3 | 4.4 / 21.2 | 1.8 / 6.0 | 1.2 / 7.5 | 2.7 / 10.4 | 5.8 / 21.8 | 3.2 / 14.1 | 0.9 / 3.8 |
-| l2.moderate2 | 1.7 / 6.0 | 0.7 / 3.3 | 8.1 / 88.1 | 6.6 / 28.4 | 2.4 / 10.7 | 1.2 / 5.1 | 3.2 / 14.9 | 5.7 / 20.2 | 3.1 / 12.7 | 0.9 / 3.8 |
-| l2.strong1 | 1.1 / 7.1 | 0.8 / 3.4 | 5.3 / 32.0 | 3.5 / 11.5 | 1.4 / 5.8 | 1.1 / 3.6 | 3.2 / 16.2 | 5.8 / 19.9 | 3.1 / 11.9 | 0.4 / 2.4 |
-| l3.weak | 0.6 / 4.9 | 2.2 / 10.1 | 3.4 / 19.8 | 4.0 / 25.9 | 0.9 / 4.6 | 2.9 / 9.7 | 0.8 / 15.2 | 6.2 / 47.8 | 3.7 / 14.8 | 1.2 / 5.0 |
-| l3.moderate1 | 2.6 / 11.3 | 0.7 / 5.3 | 3.6 / 19.7 | 3.3 / 20.6 | 1.1 / 5.6 | 1.2 / 4.3 | 0.7 / 9.4 | 5.7 / 23.3 | 2.2 / 13.4 | 0.8 / 3.8 |
-| l3.moderate2 | 2.1 / 7.0 | 0.7 / 3.0 | 3.7 / 16.8 | 6.2 / 23.9 | 2.7 / 8.3 | 1.5 / 4.6 | 0.9 / 18.0 | 5.7 / 19.4 | 1.9 / 7.6 | 0.9 / 3.7 |
-| l3.strong1 | 0.9 / 4.7 | 1.0 / 5.4 | 3.5 / 19.5 | 3.2 / 11.0 | 1.7 / 5.6 | 0.4 / 2.0 | 1.1 / 20.2 | 5.7 / 19.3 | 1.8 / 9.0 | 0.3 / 2.0 |
-| l4.weak | 0.5 / 3.5 | 2.2 / 9.6 | 12.2 / 50.8 | 2.4 / 16.1 | 0.5 / 3.2 | 2.7 / 11.9 | 0.8 / 30.9 | 6.0 / 24.3 | 3.8 / 17.4 | 1.3 / 6.2 |
-| l4.moderate1 | 2.1 / 10.8 | 0.5 / 2.9 | 10.5 / 49.5 | 3.5 / 16.4 | 1.0 / 4.5 | 0.9 / 3.7 | 0.7 / 14.2 | 5.8 / 20.5 | 1.6 / 7.0 | 0.6 / 3.2 |
-| l4.moderate2 | 2.4 / 6.4 | 0.9 / 3.7 | 6.0 / 36.7 | 6.7 / 136.2 | 2.6 / 9.7 | 1.1 / 4.0 | 1.1 / 25.6 | 5.6 / 19.5 | 1.5 / 7.9 | 0.9 / 4.6 |
-| l4.strong1 | 0.7 / 5.2 | 1.0 / 5.0 | 4.6 / 36.6 | 2.4 / 10.0 | 1.2 / 4.7 | 0.6 / 1.6 | 1.2 / 18.8 | 5.8 / 20.6 | 1.3 / 5.1 | 0.4 / 1.4 |
-| l5.weak | 0.8 / 4.0 | 2.7 / 48.7 | 8.4 / 32.1 | 3.2 / 18.4 | 0.6 / 4.4 | 2.8 / 13.2 | 0.7 / 20.9 | 5.9 / 33.3 | 3.2 / 15.5 | 0.7 / 4.8 |
-| l5.moderate1 | 2.2 / 9.9 | 0.6 / 3.5 | 5.8 / 35.2 | 3.2 / 18.4 | 1.2 / 6.6 | 1.1 / 4.8 | 0.8 / 13.5 | 5.7 / 19.4 | 1.2 / 6.0 | 0.6 / 4.0 |
-| l5.moderate2 | 1.9 / 7.1 | 0.8 / 4.3 | 6.2 / 39.1 | 6.5 / 28.0 | 2.4 / 8.9 | 1.0 / 3.5 | 1.5 / 27.8 | 5.6 / 24.7 | 1.1 / 4.8 | 0.8 / 3.7 |
-| l5.strong1 | 0.6 / 4.0 | 1.0 / 5.3 | 5.0 / 24.3 | 2.5 / 18.9 | 1.1 / 5.4 | 0.3 / 1.2 | 1.6 / 24.8 | 5.9 / 20.2 | 0.8 / 3.2 | 0.3 / 1.3 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 9.7 / 47.4 | 5.9 / 22.0 | 21.6 / 823.3 |
-| l1.moderate1 | 9.2 / 24.0 | 5.1 / 14.8 | 19.0 / 384.7 |
-| l1.moderate2 | 10.3 / 29.5 | 4.4 / 22.4 | 10.2 / 184.9 |
-| l1.strong1 | 10.8 / 41.6 | 4.4 / 21.4 | 4.7 / 38.6 |
-| l2.weak | 9.0 / 21.3 | 5.0 / 14.7 | 3.6 / 19.9 |
-| l2.moderate1 | 8.6 / 21.4 | 3.7 / 14.1 | 3.2 / 19.7 |
-| l2.moderate2 | 8.7 / 20.2 | 3.4 / 12.7 | 6.4 / 25.9 |
-| l2.strong1 | 8.8 / 19.9 | 3.6 / 11.4 | 3.1 / 11.5 |
-| l3.weak | 8.9 / 36.7 | 3.9 / 12.4 | 2.7 / 19.9 |
-| l3.moderate1 | 8.6 / 23.3 | 2.6 / 9.3 | 2.6 / 14.5 |
-| l3.moderate2 | 8.6 / 19.4 | 2.2 / 7.6 | 6.1 / 23.9 |
-| l3.strong1 | 8.5 / 19.3 | 2.1 / 9.0 | 2.9 / 10.2 |
-| l4.weak | 8.7 / 21.7 | 3.2 / 11.0 | 1.7 / 11.9 |
-| l4.moderate1 | 8.5 / 20.5 | 1.6 / 7.0 | 2.7 / 12.9 |
-| l4.moderate2 | 8.1 / 19.5 | 1.4 / 7.9 | 6.4 / 136.1 |
-| l4.strong1 | 8.8 / 20.2 | 1.2 / 4.9 | 2.4 / 9.6 |
-| l5.weak | 8.4 / 28.7 | 2.6 / 12.8 | 2.1 / 12.2 |
-| l5.moderate1 | 8.1 / 18.9 | 1.2 / 4.7 | 2.6 / 13.6 |
-| l5.moderate2 | 8.0 / 22.6 | 1.2 / 4.8 | 6.2 / 28.0 |
-| l5.strong1 | 8.5 / 20.2 | 0.9 / 2.8 | 2.4 / 18.0 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.5 / 19.7 | 3.7 / 27.7 | 25.4 / 78.7 | 32.1 / 905.8 | 5.8 / 47.8 | 9.3 / 97.7 | 28.3 / 143.5 | 3.6 / 15.6 | 2.2 / 12.4 | 2.6 / 12.3 | 1.5 / 7.6 | 3.6 / 25.1 |
+| l1.moderate1 | 3.3 / 41.7 | 2.1 / 7.2 | 29.6 / 112.5 | 28.4 / 426.0 | 15.4 / 113.0 | 4.6 / 21.5 | 37.4 / 121.4 | 3.7 / 9.9 | 2.6 / 13.2 | 2.5 / 6.5 | 1.6 / 10.1 | 2.5 / 12.7 |
+| l1.moderate2 | 4.1 / 19.1 | 3.5 / 18.0 | 19.0 / 108.3 | 12.7 / 164.9 | 7.1 / 68.1 | 2.5 / 11.4 | 43.2 / 1030.4 | 4.2 / 10.1 | 1.1 / 5.5 | 2.5 / 7.4 | 1.5 / 4.5 | 1.2 / 6.2 |
+| l1.strong1 | 8.1 / 25.0 | 2.6 / 28.2 | 8.9 / 109.5 | 6.7 / 38.3 | 4.8 / 19.4 | 2.2 / 7.7 | 45.1 / 171.0 | 4.4 / 9.5 | 1.7 / 3.7 | 2.4 / 6.6 | 1.4 / 3.5 | 0.6 / 1.7 |
+| l2.weak | 0.7 / 6.4 | 2.3 / 8.5 | 6.4 / 35.0 | 4.5 / 16.6 | 0.8 / 5.5 | 2.1 / 11.0 | 1.2 / 13.3 | 2.8 / 14.7 | 0.6 / 4.0 | 2.3 / 11.3 | 0.5 / 4.0 | 0.6 / 3.0 |
+| l2.moderate1 | 2.4 / 13.8 | 0.4 / 3.0 | 5.2 / 29.7 | 3.4 / 10.1 | 1.1 / 3.9 | 1.0 / 4.2 | 1.9 / 7.0 | 1.6 / 6.7 | 0.7 / 4.5 | 1.3 / 8.1 | 0.6 / 3.1 | 1.0 / 3.5 |
+| l2.moderate2 | 1.4 / 7.6 | 0.5 / 2.7 | 3.8 / 18.7 | 6.6 / 27.1 | 2.6 / 8.7 | 1.1 / 4.4 | 2.3 / 15.7 | 0.9 / 6.9 | 1.1 / 4.9 | 0.7 / 5.1 | 0.9 / 4.2 | 0.9 / 3.8 |
+| l2.strong1 | 0.8 / 6.2 | 0.8 / 4.1 | 2.9 / 16.1 | 2.9 / 11.7 | 1.3 / 5.5 | 0.5 / 3.2 | 2.3 / 15.0 | 0.4 / 4.3 | 1.1 / 4.5 | 0.3 / 2.4 | 0.7 / 3.5 | 0.3 / 2.2 |
+| l3.weak | 0.5 / 3.3 | 2.0 / 8.7 | 3.1 / 14.9 | 2.1 / 15.3 | 0.8 / 4.5 | 2.2 / 9.2 | 0.8 / 15.6 | 2.5 / 14.0 | 1.1 / 4.1 | 2.1 / 11.2 | 0.7 / 4.4 | 0.6 / 3.6 |
+| l3.moderate1 | 2.2 / 8.8 | 0.3 / 1.9 | 3.4 / 19.3 | 2.1 / 7.9 | 0.7 / 2.7 | 0.9 / 4.3 | 0.7 / 9.4 | 1.3 / 4.7 | 0.9 / 3.6 | 1.1 / 5.7 | 0.8 / 2.6 | 0.8 / 3.1 |
+| l3.moderate2 | 1.2 / 6.8 | 0.5 / 2.7 | 2.9 / 15.0 | 6.1 / 25.1 | 2.4 / 8.3 | 1.0 / 5.0 | 0.8 / 22.1 | 0.7 / 9.9 | 0.8 / 3.7 | 0.6 / 4.5 | 0.9 / 3.6 | 0.9 / 3.4 |
+| l3.strong1 | 0.6 / 5.4 | 0.8 / 4.4 | 2.4 / 16.9 | 2.6 / 12.5 | 1.5 / 7.5 | 0.5 / 2.5 | 0.9 / 17.0 | 0.4 / 6.0 | 0.5 / 2.3 | 0.3 / 5.8 | 0.6 / 1.8 | 0.3 / 2.0 |
+| l4.weak | 0.4 / 2.2 | 1.6 / 7.1 | 9.3 / 43.9 | 1.6 / 6.5 | 0.4 / 2.4 | 2.5 / 10.2 | 0.8 / 14.5 | 2.0 / 14.5 | 1.6 / 6.4 | 1.7 / 16.1 | 1.3 / 5.0 | 0.7 / 5.2 |
+| l4.moderate1 | 2.0 / 7.0 | 0.4 / 2.5 | 6.7 / 30.0 | 2.5 / 9.7 | 0.8 / 2.7 | 0.9 / 3.7 | 0.7 / 9.6 | 1.0 / 8.4 | 0.7 / 3.2 | 0.8 / 7.3 | 0.8 / 3.4 | 1.1 / 4.7 |
+| l4.moderate2 | 1.3 / 6.1 | 0.4 / 2.3 | 3.8 / 30.9 | 6.1 / 22.6 | 2.4 / 8.5 | 1.0 / 3.8 | 0.9 / 18.8 | 0.7 / 13.8 | 0.9 / 3.6 | 0.6 / 9.6 | 0.8 / 3.7 | 0.9 / 3.6 |
+| l4.strong1 | 0.5 / 4.6 | 1.1 / 4.6 | 2.9 / 27.5 | 2.4 / 10.1 | 1.2 / 4.4 | 0.2 / 1.0 | 0.9 / 17.0 | 0.5 / 7.5 | 0.8 / 2.7 | 0.4 / 8.0 | 0.5 / 2.0 | 0.3 / 1.1 |
+| l5.weak | 0.4 / 2.8 | 1.6 / 8.2 | 5.2 / 32.9 | 1.6 / 11.8 | 0.5 / 2.6 | 2.4 / 12.4 | 0.6 / 14.0 | 1.7 / 13.9 | 1.9 / 6.4 | 1.5 / 8.9 | 1.5 / 6.1 | 0.4 / 2.5 |
+| l5.moderate1 | 2.1 / 7.9 | 0.4 / 1.9 | 4.4 / 26.6 | 2.2 / 8.5 | 0.6 / 2.5 | 0.9 / 4.1 | 0.7 / 14.2 | 0.8 / 11.2 | 0.8 / 3.5 | 0.7 / 19.5 | 0.8 / 3.5 | 0.6 / 3.2 |
+| l5.moderate2 | 1.3 / 6.7 | 0.3 / 1.8 | 5.0 / 27.4 | 6.2 / 21.4 | 2.3 / 7.9 | 1.0 / 4.3 | 1.2 / 26.5 | 0.7 / 12.8 | 0.9 / 4.4 | 0.6 / 11.6 | 0.9 / 4.4 | 0.9 / 3.3 |
+| l5.strong1 | 0.6 / 5.0 | 0.9 / 4.6 | 3.9 / 24.7 | 2.3 / 9.2 | 1.1 / 4.0 | 0.3 / 1.1 | 1.3 / 20.9 | 0.7 / 11.9 | 0.6 / 2.7 | 0.5 / 12.4 | 0.5 / 3.0 | 0.2 / 1.0 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 24.5 | 12.9 | 15.3 | 5.2 | 11.6 | 20.5 |
-| l2 | 12.2 | 5.8 | 13.6 | 8.3 | 5.4 | 4.8 |
-| l3 | 4.4 | 2.0 | 4.2 | 3.6 | 3.4 | 3.8 |
-| l4 | 3.1 | 9.1 | 12.3 | 10.7 | 7.5 | 3.8 |
-| l5 | 7.5 | 5.4 | 7.8 | 5.6 | 4.6 | 7.0 |
+| l1 | 30.3 | 14.3 | 17.6 | 5.7 | 15.5 | 26.5 |
+| l2 | 2.7 | 3.8 | 3.5 | 5.0 | 5.3 | 5.8 |
+| l3 | 2.6 | 1.9 | 3.5 | 2.8 | 2.6 | 3.7 |
+| l4 | 2.2 | 5.6 | 10.4 | 5.7 | 5.6 | 2.7 |
+| l5 | 3.4 | 5.0 | 6.4 | 3.8 | 3.6 | 5.5 |
 
-15 of 200 models have a mean held-out error above 10 %: gds in l1.weak (19 %), id in l1.weak (33 %), cgd in l1.weak (27 %), gds in l1.moderate1 (25 %), id in l1.moderate1 (24 %), vdsat in l1.moderate1 (13 %), cgd in l1.moderate1 (35 %), gds in l1.moderate2 (17 %), id in l1.moderate2 (13 %), cgd in l1.moderate2 (41 %), cgd in l1.strong1 (42 %), gds in l2.weak (11 %), gds in l2.moderate1 (12 %), gds in l4.weak (12 %), gds in l4.moderate1 (10 %).
+11 of 240 models have a mean held-out error above 10 %: gds in l1.weak (25 %), id in l1.weak (32 %), cgd in l1.weak (28 %), gds in l1.moderate1 (30 %), id in l1.moderate1 (28 %), vdsat in l1.moderate1 (15 %), cgd in l1.moderate1 (37 %), gds in l1.moderate2 (19 %), id in l1.moderate2 (13 %), cgd in l1.moderate2 (43 %), cgd in l1.strong1 (45 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1861,6 +1542,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -1871,6 +1554,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -1881,6 +1566,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -1891,6 +1578,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -1901,71 +1590,48 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 19 pfet_01v8 at ff_hot
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.3 / 18.6 | 3.8 / 30.3 | 14.8 / 86.4 | 16.1 / 154.2 | 2.7 / 14.9 | 5.3 / 38.9 | 11.3 / 116.9 | 8.3 / 179.3 | 5.4 / 25.7 | 4.0 / 13.7 |
-| l1.moderate1 | 2.2 / 12.5 | 1.3 / 6.2 | 17.3 / 109.5 | 18.9 / 335.3 | 10.5 / 77.0 | 4.3 / 25.6 | 33.3 / 209.5 | 6.7 / 38.3 | 4.6 / 17.9 | 2.7 / 9.6 |
-| l1.moderate2 | 4.3 / 23.1 | 3.6 / 16.3 | 12.2 / 75.1 | 9.8 / 151.3 | 6.0 / 56.6 | 1.7 / 11.6 | 39.3 / 311.7 | 8.6 / 29.6 | 4.2 / 19.0 | 1.3 / 7.9 |
-| l1.strong1 | 7.1 / 27.3 | 2.5 / 32.2 | 6.0 / 31.6 | 5.5 / 45.5 | 4.3 / 22.2 | 1.4 / 6.6 | 41.9 / 306.1 | 9.3 / 30.6 | 4.0 / 30.7 | 0.5 / 3.0 |
-| l2.weak | 1.3 / 5.5 | 1.6 / 10.0 | 11.0 / 76.2 | 5.2 / 29.7 | 1.1 / 5.2 | 1.4 / 7.7 | 1.3 / 9.2 | 6.1 / 21.0 | 4.2 / 14.6 | 1.0 / 4.0 |
-| l2.moderate1 | 2.3 / 9.1 | 1.0 / 7.1 | 9.9 / 65.0 | 3.6 / 16.1 | 1.7 / 6.3 | 1.3 / 5.7 | 2.0 / 15.1 | 6.0 / 21.5 | 3.4 / 14.5 | 0.6 / 3.3 |
-| l2.moderate2 | 2.3 / 9.8 | 0.7 / 3.7 | 6.5 / 59.0 | 5.5 / 26.5 | 2.0 / 9.2 | 1.2 / 6.1 | 2.9 / 16.9 | 5.7 / 19.5 | 3.1 / 14.4 | 1.0 / 3.8 |
-| l2.strong1 | 1.4 / 6.5 | 1.1 / 4.4 | 4.6 / 26.1 | 3.7 / 12.7 | 1.6 / 8.1 | 0.7 / 3.4 | 3.1 / 15.2 | 5.9 / 19.5 | 3.0 / 12.3 | 0.4 / 2.4 |
-| l3.weak | 0.9 / 5.0 | 1.8 / 7.9 | 3.7 / 33.0 | 3.3 / 16.8 | 1.0 / 4.9 | 1.3 / 6.0 | 0.3 / 13.0 | 6.1 / 25.0 | 3.5 / 14.0 | 0.7 / 4.0 |
-| l3.moderate1 | 2.1 / 7.2 | 0.3 / 2.7 | 2.9 / 20.1 | 1.9 / 11.1 | 1.1 / 4.9 | 0.9 / 4.4 | 0.5 / 13.8 | 5.7 / 22.4 | 2.5 / 13.6 | 0.8 / 3.1 |
-| l3.moderate2 | 1.4 / 7.9 | 0.5 / 3.3 | 3.5 / 23.1 | 5.2 / 21.6 | 1.9 / 8.7 | 1.2 / 5.4 | 0.8 / 27.8 | 5.7 / 25.1 | 2.1 / 10.6 | 0.9 / 3.6 |
-| l3.strong1 | 1.4 / 5.1 | 0.8 / 5.9 | 3.8 / 27.7 | 2.9 / 10.4 | 1.8 / 6.8 | 0.6 / 2.7 | 1.2 / 17.7 | 5.8 / 19.4 | 1.8 / 7.6 | 0.9 / 2.2 |
-| l4.weak | 0.7 / 3.2 | 1.3 / 4.1 | 16.1 / 93.1 | 1.8 / 10.1 | 0.4 / 1.5 | 1.2 / 6.1 | 0.4 / 18.6 | 6.0 / 29.1 | 2.9 / 14.9 | 0.8 / 4.3 |
-| l4.moderate1 | 2.0 / 7.5 | 0.3 / 2.0 | 12.6 / 62.3 | 1.5 / 6.8 | 0.5 / 2.4 | 0.8 / 4.6 | 0.6 / 16.9 | 5.8 / 19.7 | 1.7 / 7.4 | 0.4 / 2.3 |
-| l4.moderate2 | 1.3 / 8.9 | 0.4 / 3.2 | 4.5 / 29.2 | 5.3 / 20.4 | 2.1 / 7.5 | 1.2 / 5.5 | 0.7 / 25.1 | 5.7 / 18.9 | 1.5 / 6.9 | 0.8 / 3.7 |
-| l4.strong1 | 1.2 / 4.4 | 0.8 / 3.6 | 4.6 / 26.8 | 2.3 / 11.7 | 1.2 / 5.4 | 0.9 / 2.5 | 1.1 / 19.5 | 5.9 / 17.8 | 1.3 / 5.3 | 0.5 / 1.8 |
-| l5.weak | 0.8 / 3.3 | 1.7 / 6.6 | 11.4 / 82.5 | 4.3 / 26.9 | 0.4 / 1.8 | 1.8 / 9.6 | 0.5 / 12.8 | 5.9 / 20.8 | 1.9 / 10.7 | 0.8 / 4.1 |
-| l5.moderate1 | 2.2 / 7.6 | 0.3 / 2.8 | 8.2 / 45.8 | 1.9 / 8.0 | 0.9 / 4.2 | 1.0 / 5.2 | 0.7 / 16.2 | 5.6 / 20.3 | 1.3 / 5.9 | 0.7 / 4.4 |
-| l5.moderate2 | 1.2 / 7.5 | 0.8 / 4.1 | 6.4 / 31.1 | 5.3 / 18.6 | 1.9 / 8.7 | 1.7 / 6.7 | 1.2 / 35.7 | 5.8 / 21.1 | 1.4 / 9.7 | 0.9 / 4.5 |
-| l5.strong1 | 1.0 / 3.8 | 1.2 / 5.2 | 5.8 / 31.1 | 2.3 / 9.2 | 1.4 / 5.6 | 0.3 / 1.5 | 1.5 / 25.9 | 5.7 / 19.5 | 0.9 / 4.0 | 0.7 / 2.2 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 10.1 / 154.4 | 6.2 / 24.6 | 9.6 / 153.0 |
-| l1.moderate1 | 9.4 / 38.3 | 5.5 / 16.4 | 12.8 / 333.9 |
-| l1.moderate2 | 10.6 / 29.6 | 4.7 / 16.3 | 8.1 / 150.7 |
-| l1.strong1 | 10.9 / 30.6 | 4.4 / 30.7 | 4.3 / 45.4 |
-| l2.weak | 9.0 / 20.4 | 5.4 / 14.6 | 3.8 / 29.1 |
-| l2.moderate1 | 8.9 / 21.5 | 4.0 / 14.5 | 2.6 / 15.9 |
-| l2.moderate2 | 8.8 / 19.5 | 3.6 / 14.4 | 5.3 / 26.1 |
-| l2.strong1 | 9.1 / 19.5 | 3.6 / 12.3 | 3.2 / 11.8 |
-| l3.weak | 9.1 / 25.0 | 4.1 / 13.9 | 2.6 / 16.2 |
-| l3.moderate1 | 8.7 / 22.4 | 2.9 / 13.6 | 1.6 / 10.6 |
-| l3.moderate2 | 8.6 / 19.7 | 2.4 / 10.6 | 5.1 / 21.6 |
-| l3.strong1 | 8.6 / 19.4 | 2.1 / 7.3 | 2.6 / 10.1 |
-| l4.weak | 8.7 / 29.1 | 2.6 / 9.5 | 1.4 / 8.8 |
-| l4.moderate1 | 8.8 / 19.7 | 1.6 / 6.4 | 1.2 / 5.5 |
-| l4.moderate2 | 8.3 / 18.9 | 1.4 / 6.9 | 5.2 / 20.3 |
-| l4.strong1 | 8.6 / 17.8 | 1.3 / 4.9 | 2.2 / 11.2 |
-| l5.weak | 8.8 / 19.3 | 2.0 / 7.4 | 3.5 / 23.5 |
-| l5.moderate1 | 8.4 / 19.1 | 1.4 / 5.8 | 1.6 / 7.7 |
-| l5.moderate2 | 8.8 / 21.1 | 1.3 / 9.7 | 5.1 / 18.5 |
-| l5.strong1 | 8.3 / 18.3 | 1.0 / 3.8 | 2.2 / 9.2 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.7 / 21.1 | 5.6 / 47.4 | 18.2 / 98.0 | 17.3 / 129.9 | 3.4 / 20.2 | 6.6 / 43.2 | 13.4 / 99.9 | 3.7 / 10.8 | 2.0 / 7.6 | 3.1 / 20.0 | 1.4 / 4.3 | 3.5 / 10.7 |
+| l1.moderate1 | 2.8 / 19.9 | 1.6 / 6.3 | 23.1 / 116.4 | 23.7 / 378.7 | 10.8 / 88.7 | 6.2 / 24.6 | 37.1 / 144.6 | 3.9 / 9.9 | 2.1 / 12.8 | 2.4 / 19.6 | 1.5 / 8.8 | 3.5 / 10.4 |
+| l1.moderate2 | 4.6 / 24.2 | 3.4 / 21.2 | 13.7 / 93.6 | 11.3 / 113.1 | 5.7 / 52.2 | 1.9 / 11.7 | 40.3 / 949.5 | 4.3 / 10.6 | 1.9 / 8.7 | 2.6 / 6.4 | 1.1 / 6.2 | 1.4 / 7.1 |
+| l1.strong1 | 7.5 / 25.8 | 3.0 / 31.7 | 7.5 / 194.6 | 5.8 / 37.1 | 4.8 / 19.1 | 1.5 / 6.8 | 45.1 / 1062.0 | 4.3 / 9.7 | 1.3 / 4.6 | 2.4 / 5.3 | 1.2 / 4.1 | 0.7 / 2.3 |
+| l2.weak | 1.1 / 5.3 | 1.7 / 11.6 | 3.8 / 20.6 | 4.1 / 18.7 | 0.8 / 5.2 | 1.2 / 5.0 | 0.8 / 12.6 | 2.4 / 11.2 | 0.4 / 4.2 | 1.9 / 8.3 | 0.3 / 3.3 | 0.6 / 2.5 |
+| l2.moderate1 | 2.1 / 9.5 | 0.3 / 3.6 | 4.7 / 24.2 | 2.7 / 8.9 | 1.3 / 5.2 | 0.9 / 5.3 | 1.6 / 12.9 | 1.5 / 6.4 | 0.6 / 3.7 | 1.3 / 8.3 | 0.4 / 3.7 | 0.5 / 2.6 |
+| l2.moderate2 | 1.5 / 7.8 | 0.5 / 3.1 | 3.5 / 22.9 | 5.2 / 21.4 | 2.0 / 9.6 | 1.2 / 5.0 | 2.2 / 15.8 | 0.7 / 4.9 | 1.1 / 4.2 | 0.7 / 4.2 | 0.8 / 4.9 | 0.9 / 4.2 |
+| l2.strong1 | 1.1 / 7.0 | 0.9 / 6.4 | 2.5 / 22.8 | 3.2 / 11.3 | 1.6 / 7.3 | 0.6 / 3.2 | 2.3 / 16.1 | 0.4 / 3.8 | 1.1 / 4.1 | 0.3 / 2.9 | 0.7 / 3.6 | 0.8 / 2.2 |
+| l3.weak | 0.8 / 4.3 | 1.5 / 5.6 | 2.9 / 20.2 | 2.3 / 14.0 | 0.8 / 4.7 | 0.9 / 4.8 | 0.3 / 11.0 | 2.1 / 11.3 | 0.6 / 3.1 | 1.8 / 13.4 | 0.4 / 1.9 | 0.4 / 2.8 |
+| l3.moderate1 | 2.0 / 7.4 | 0.2 / 1.5 | 2.6 / 19.1 | 1.7 / 10.5 | 1.0 / 4.3 | 0.8 / 4.7 | 0.5 / 14.5 | 1.2 / 7.6 | 0.7 / 3.7 | 1.0 / 6.5 | 0.7 / 3.5 | 0.4 / 2.1 |
+| l3.moderate2 | 1.6 / 8.0 | 0.4 / 2.8 | 3.1 / 23.0 | 5.1 / 22.9 | 1.9 / 10.0 | 1.1 / 5.3 | 0.8 / 25.9 | 0.6 / 8.7 | 0.9 / 4.5 | 0.5 / 7.2 | 0.9 / 4.0 | 0.8 / 4.3 |
+| l3.strong1 | 0.9 / 4.9 | 0.8 / 4.1 | 2.8 / 19.3 | 2.7 / 11.5 | 1.7 / 7.9 | 0.6 / 2.5 | 1.1 / 17.6 | 0.3 / 5.6 | 0.5 / 2.3 | 0.3 / 3.2 | 0.4 / 1.9 | 0.7 / 2.2 |
+| l4.weak | 0.6 / 3.2 | 1.2 / 9.4 | 8.6 / 51.9 | 1.3 / 8.1 | 0.5 / 1.6 | 1.0 / 5.6 | 0.4 / 13.1 | 1.9 / 9.8 | 0.7 / 3.0 | 1.6 / 10.5 | 0.6 / 2.4 | 0.5 / 3.2 |
+| l4.moderate1 | 1.8 / 7.0 | 0.2 / 1.9 | 5.7 / 35.3 | 1.0 / 5.3 | 0.4 / 1.3 | 0.8 / 4.4 | 0.4 / 7.0 | 0.9 / 8.1 | 0.9 / 3.5 | 0.8 / 3.5 | 0.6 / 3.3 | 0.4 / 2.4 |
+| l4.moderate2 | 1.3 / 8.9 | 0.3 / 2.1 | 3.4 / 64.0 | 5.1 / 23.4 | 2.1 / 7.4 | 1.1 / 5.6 | 0.7 / 28.4 | 0.6 / 9.7 | 1.0 / 3.7 | 0.4 / 6.7 | 0.9 / 3.9 | 0.9 / 3.5 |
+| l4.strong1 | 0.5 / 3.9 | 1.0 / 4.0 | 3.3 / 25.7 | 2.2 / 8.3 | 1.1 / 5.5 | 0.7 / 2.0 | 0.9 / 25.7 | 0.4 / 8.5 | 1.1 / 3.4 | 0.3 / 5.2 | 0.7 / 2.2 | 0.5 / 1.7 |
+| l5.weak | 0.5 / 3.2 | 1.6 / 6.5 | 11.4 / 65.0 | 3.3 / 19.3 | 0.4 / 1.6 | 1.4 / 9.2 | 0.4 / 13.6 | 1.5 / 13.6 | 1.0 / 5.4 | 1.3 / 13.1 | 0.9 / 6.5 | 0.7 / 3.5 |
+| l5.moderate1 | 2.0 / 8.5 | 0.3 / 3.0 | 7.8 / 37.8 | 1.6 / 9.4 | 0.7 / 3.6 | 1.0 / 4.5 | 0.5 / 10.5 | 0.8 / 13.8 | 0.8 / 4.6 | 0.6 / 8.7 | 0.8 / 4.8 | 0.6 / 3.4 |
+| l5.moderate2 | 1.1 / 6.6 | 0.7 / 3.6 | 5.0 / 33.5 | 5.2 / 23.9 | 2.0 / 8.5 | 1.2 / 5.8 | 1.0 / 31.8 | 0.6 / 13.2 | 1.0 / 4.8 | 0.5 / 10.0 | 1.0 / 4.0 | 0.9 / 3.4 |
+| l5.strong1 | 0.5 / 4.6 | 1.2 / 6.1 | 4.7 / 32.9 | 2.1 / 8.0 | 1.3 / 5.1 | 0.7 / 2.0 | 1.3 / 20.2 | 0.6 / 11.1 | 1.0 / 3.4 | 0.4 / 10.6 | 0.4 / 2.7 | 0.6 / 1.9 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 18.2 | 9.9 | 14.7 | 5.5 | 6.2 | 11.6 |
-| l2 | 9.8 | 5.0 | 12.5 | 7.4 | 5.6 | 4.4 |
-| l3 | 4.6 | 2.0 | 4.4 | 3.2 | 3.4 | 3.9 |
-| l4 | 3.8 | 11.3 | 14.7 | 11.1 | 7.4 | 3.5 |
-| l5 | 6.9 | 9.2 | 13.0 | 5.4 | 5.7 | 5.9 |
+| l1 | 23.9 | 12.0 | 16.9 | 5.1 | 8.5 | 15.1 |
+| l2 | 1.8 | 3.6 | 3.5 | 3.3 | 3.8 | 4.7 |
+| l3 | 2.6 | 1.9 | 3.5 | 2.9 | 3.1 | 3.5 |
+| l4 | 2.4 | 5.1 | 9.5 | 4.3 | 5.7 | 3.3 |
+| l5 | 6.1 | 8.2 | 11.9 | 5.3 | 5.3 | 4.9 |
 
-14 of 200 models have a mean held-out error above 10 %: gds in l1.weak (15 %), id in l1.weak (16 %), cgd in l1.weak (11 %), gds in l1.moderate1 (17 %), id in l1.moderate1 (19 %), vdsat in l1.moderate1 (10 %), cgd in l1.moderate1 (33 %), gds in l1.moderate2 (12 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (42 %), gds in l2.weak (11 %), gds in l4.weak (16 %), gds in l4.moderate1 (13 %), gds in l5.weak (11 %).
+12 of 240 models have a mean held-out error above 10 %: gds in l1.weak (18 %), id in l1.weak (17 %), cgd in l1.weak (13 %), gds in l1.moderate1 (23 %), id in l1.moderate1 (24 %), vdsat in l1.moderate1 (11 %), cgd in l1.moderate1 (37 %), gds in l1.moderate2 (14 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (40 %), cgd in l1.strong1 (45 %), gds in l5.weak (11 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -1980,6 +1646,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -1990,6 +1658,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -2000,6 +1670,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -2010,6 +1682,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -2020,71 +1694,48 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 20 pfet_01v8 at fs_cold
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.9 / 16.1 | 2.6 / 21.5 | 15.7 / 77.5 | 25.7 / 376.7 | 4.3 / 38.8 | 8.2 / 78.1 | 15.2 / 41.6 | 6.7 / 29.3 | 4.9 / 28.0 | 3.1 / 22.2 |
-| l1.moderate1 | 3.0 / 17.0 | 1.2 / 7.3 | 15.6 / 122.3 | 21.8 / 289.4 | 10.1 / 67.0 | 3.6 / 22.5 | 23.7 / 63.1 | 6.5 / 24.5 | 4.5 / 22.4 | 2.0 / 14.0 |
-| l1.moderate2 | 3.4 / 16.4 | 2.3 / 11.0 | 11.1 / 108.8 | 11.8 / 120.6 | 5.4 / 49.7 | 2.1 / 10.8 | 40.8 / 117.2 | 7.0 / 24.4 | 4.0 / 14.3 | 1.1 / 5.7 |
-| l1.strong1 | 5.1 / 26.7 | 1.9 / 7.7 | 5.7 / 45.7 | 5.5 / 38.9 | 3.5 / 18.8 | 1.8 / 6.1 | 44.8 / 116.8 | 7.4 / 24.8 | 4.0 / 15.9 | 0.5 / 1.9 |
-| l2.weak | 1.0 / 9.5 | 2.0 / 14.2 | 10.2 / 66.5 | 8.1 / 41.5 | 1.3 / 9.5 | 2.8 / 20.9 | 1.5 / 20.1 | 6.2 / 24.2 | 4.0 / 14.3 | 1.3 / 6.1 |
-| l2.moderate1 | 2.6 / 9.3 | 0.6 / 4.0 | 10.2 / 62.7 | 6.3 / 37.8 | 2.5 / 13.0 | 1.5 / 6.9 | 2.5 / 17.4 | 5.9 / 22.4 | 3.2 / 13.1 | 1.2 / 5.6 |
-| l2.moderate2 | 2.2 / 9.0 | 0.9 / 5.2 | 7.4 / 59.4 | 6.8 / 32.3 | 2.7 / 12.1 | 1.2 / 6.0 | 2.8 / 18.4 | 5.7 / 19.8 | 3.0 / 12.0 | 0.9 / 4.1 |
-| l2.strong1 | 1.5 / 6.7 | 0.9 / 4.3 | 5.8 / 28.3 | 3.4 / 13.7 | 1.4 / 6.0 | 0.6 / 2.8 | 3.2 / 17.3 | 5.9 / 20.2 | 2.9 / 11.9 | 0.4 / 2.5 |
-| l3.weak | 0.8 / 8.5 | 2.4 / 11.7 | 3.9 / 19.8 | 6.2 / 46.1 | 1.2 / 7.1 | 3.3 / 39.5 | 0.8 / 35.5 | 6.1 / 23.2 | 3.8 / 17.5 | 1.3 / 7.2 |
-| l3.moderate1 | 2.5 / 10.3 | 0.6 / 3.8 | 3.9 / 21.0 | 5.9 / 42.5 | 1.7 / 10.7 | 1.3 / 6.0 | 0.7 / 16.1 | 5.8 / 23.6 | 2.3 / 9.5 | 1.1 / 4.4 |
-| l3.moderate2 | 3.2 / 9.5 | 0.8 / 3.6 | 4.5 / 22.9 | 6.5 / 28.6 | 2.6 / 10.9 | 1.3 / 4.8 | 1.0 / 25.1 | 5.8 / 30.3 | 2.0 / 9.0 | 0.8 / 4.5 |
-| l3.strong1 | 1.6 / 6.8 | 1.0 / 7.0 | 4.1 / 23.7 | 3.5 / 16.3 | 1.8 / 6.2 | 0.5 / 2.6 | 1.2 / 25.0 | 5.8 / 20.0 | 1.8 / 8.9 | 0.3 / 2.2 |
-| l4.weak | 0.8 / 5.9 | 2.0 / 10.5 | 12.2 / 53.1 | 5.1 / 34.4 | 0.6 / 8.4 | 3.9 / 17.7 | 0.8 / 26.0 | 6.0 / 28.4 | 3.6 / 15.7 | 1.0 / 6.3 |
-| l4.moderate1 | 2.4 / 16.1 | 0.4 / 2.6 | 9.8 / 45.0 | 5.6 / 31.3 | 1.6 / 10.7 | 1.4 / 7.3 | 0.8 / 17.1 | 5.8 / 21.1 | 1.7 / 6.6 | 0.8 / 5.0 |
-| l4.moderate2 | 1.4 / 7.6 | 0.7 / 3.1 | 5.5 / 32.6 | 6.7 / 25.3 | 2.7 / 10.8 | 1.2 / 4.9 | 1.2 / 30.7 | 5.9 / 20.3 | 1.5 / 7.5 | 0.8 / 4.1 |
-| l4.strong1 | 0.7 / 4.3 | 1.2 / 5.5 | 4.5 / 27.3 | 2.7 / 9.5 | 1.4 / 5.4 | 0.3 / 1.8 | 1.3 / 21.2 | 5.7 / 20.9 | 1.2 / 5.1 | 0.2 / 1.6 |
-| l5.weak | 0.8 / 4.9 | 2.3 / 10.7 | 6.6 / 54.9 | 6.6 / 43.8 | 0.6 / 6.3 | 3.4 / 16.6 | 1.0 / 22.3 | 5.9 / 47.1 | 3.2 / 15.8 | 1.1 / 7.9 |
-| l5.moderate1 | 2.6 / 8.7 | 0.5 / 3.1 | 6.1 / 42.8 | 6.0 / 40.7 | 1.4 / 8.7 | 1.3 / 7.1 | 1.2 / 26.7 | 5.7 / 25.7 | 1.3 / 5.5 | 0.8 / 5.5 |
-| l5.moderate2 | 2.2 / 8.7 | 1.0 / 4.9 | 6.4 / 31.3 | 7.2 / 28.7 | 2.5 / 11.0 | 1.1 / 4.1 | 1.6 / 29.2 | 5.6 / 29.9 | 1.1 / 7.7 | 0.8 / 3.7 |
-| l5.strong1 | 0.8 / 5.0 | 0.9 / 4.8 | 5.5 / 29.5 | 2.6 / 10.3 | 1.3 / 5.3 | 0.4 / 1.5 | 1.8 / 32.7 | 5.8 / 27.0 | 0.8 / 3.2 | 0.2 / 1.2 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 9.3 / 26.8 | 6.0 / 28.0 | 18.7 / 368.1 |
-| l1.moderate1 | 9.2 / 23.2 | 5.1 / 22.4 | 15.2 / 283.2 |
-| l1.moderate2 | 9.5 / 24.3 | 4.8 / 13.5 | 9.0 / 118.0 |
-| l1.strong1 | 9.7 / 24.8 | 4.5 / 15.9 | 4.1 / 38.3 |
-| l2.weak | 8.7 / 22.0 | 5.0 / 14.3 | 5.2 / 28.5 |
-| l2.moderate1 | 8.8 / 19.6 | 3.9 / 13.1 | 4.3 / 23.5 |
-| l2.moderate2 | 8.7 / 19.8 | 3.3 / 12.0 | 6.3 / 27.9 |
-| l2.strong1 | 9.0 / 20.2 | 3.4 / 11.9 | 2.9 / 12.7 |
-| l3.weak | 8.9 / 23.2 | 3.9 / 17.5 | 4.1 / 28.4 |
-| l3.moderate1 | 8.7 / 19.7 | 2.7 / 9.4 | 4.0 / 25.1 |
-| l3.moderate2 | 8.8 / 23.1 | 2.1 / 9.0 | 6.1 / 26.3 |
-| l3.strong1 | 8.8 / 20.0 | 2.1 / 8.9 | 3.0 / 12.7 |
-| l4.weak | 8.6 / 22.0 | 3.1 / 13.6 | 3.2 / 21.5 |
-| l4.moderate1 | 8.2 / 18.1 | 1.7 / 6.6 | 3.8 / 26.3 |
-| l4.moderate2 | 8.6 / 18.9 | 1.4 / 6.2 | 6.2 / 23.5 |
-| l4.strong1 | 8.5 / 20.9 | 1.1 / 4.4 | 2.5 / 9.4 |
-| l5.weak | 8.9 / 39.5 | 2.8 / 13.1 | 4.3 / 29.1 |
-| l5.moderate1 | 8.1 / 24.1 | 1.5 / 5.5 | 4.2 / 27.1 |
-| l5.moderate2 | 8.1 / 29.9 | 1.2 / 7.7 | 6.5 / 26.4 |
-| l5.strong1 | 8.2 / 19.9 | 0.9 / 3.2 | 2.4 / 10.2 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 4.8 / 25.0 | 3.6 / 20.8 | 30.9 / 165.0 | 28.6 / 386.2 | 4.9 / 29.7 | 7.4 / 67.6 | 17.8 / 37.0 | 3.7 / 12.6 | 1.9 / 10.4 | 2.8 / 12.0 | 1.2 / 6.3 | 3.5 / 23.0 |
+| l1.moderate1 | 3.3 / 17.4 | 1.4 / 7.7 | 26.9 / 120.3 | 25.8 / 247.5 | 13.5 / 127.8 | 4.2 / 18.6 | 26.6 / 59.4 | 2.3 / 8.4 | 2.2 / 11.8 | 2.0 / 6.9 | 1.3 / 7.8 | 2.1 / 10.3 |
+| l1.moderate2 | 3.3 / 14.9 | 3.0 / 8.6 | 15.0 / 69.1 | 11.2 / 105.9 | 5.3 / 42.5 | 2.3 / 10.8 | 45.1 / 97.7 | 2.9 / 9.1 | 1.6 / 8.2 | 1.9 / 6.4 | 1.5 / 3.8 | 1.4 / 5.0 |
+| l1.strong1 | 6.9 / 20.5 | 2.6 / 15.9 | 6.3 / 53.0 | 6.0 / 30.5 | 4.0 / 13.1 | 1.8 / 5.4 | 49.0 / 110.7 | 2.6 / 6.4 | 1.2 / 4.5 | 1.4 / 3.7 | 1.2 / 4.1 | 0.4 / 1.9 |
+| l2.weak | 0.7 / 5.3 | 2.2 / 10.2 | 4.7 / 21.2 | 4.8 / 21.0 | 0.9 / 5.2 | 2.2 / 8.6 | 1.1 / 13.1 | 2.7 / 14.7 | 0.7 / 4.1 | 2.3 / 11.7 | 0.5 / 3.9 | 0.8 / 4.6 |
+| l2.moderate1 | 2.5 / 7.6 | 0.5 / 3.1 | 5.4 / 27.9 | 3.3 / 9.2 | 0.9 / 3.4 | 1.0 / 4.3 | 1.7 / 8.8 | 1.5 / 7.5 | 1.1 / 3.5 | 1.3 / 5.7 | 0.6 / 3.6 | 0.7 / 3.1 |
+| l2.moderate2 | 1.6 / 8.3 | 0.6 / 2.6 | 4.3 / 19.1 | 6.7 / 26.6 | 2.5 / 8.9 | 1.2 / 4.2 | 2.1 / 12.8 | 0.8 / 5.9 | 1.5 / 5.2 | 0.7 / 4.9 | 0.8 / 4.0 | 0.9 / 4.5 |
+| l2.strong1 | 1.0 / 8.2 | 0.8 / 3.4 | 3.4 / 16.4 | 2.9 / 13.3 | 1.4 / 5.2 | 0.8 / 4.0 | 2.1 / 16.7 | 0.4 / 3.7 | 1.7 / 4.6 | 0.3 / 3.0 | 0.8 / 3.2 | 0.4 / 2.3 |
+| l3.weak | 0.5 / 3.6 | 2.1 / 8.9 | 2.9 / 18.4 | 2.4 / 18.5 | 0.9 / 4.5 | 2.1 / 8.9 | 0.9 / 18.1 | 2.3 / 15.7 | 1.2 / 4.3 | 2.0 / 15.9 | 0.8 / 3.1 | 0.7 / 3.6 |
+| l3.moderate1 | 2.1 / 8.0 | 0.3 / 1.9 | 2.6 / 16.5 | 2.3 / 9.7 | 0.7 / 3.0 | 0.9 / 3.9 | 0.9 / 16.2 | 1.3 / 6.8 | 0.7 / 3.2 | 1.1 / 4.4 | 0.6 / 2.9 | 0.8 / 3.1 |
+| l3.moderate2 | 1.5 / 7.4 | 0.5 / 2.8 | 2.9 / 23.8 | 6.2 / 28.1 | 2.4 / 9.5 | 1.1 / 4.6 | 0.9 / 18.1 | 0.7 / 8.9 | 0.8 / 3.9 | 0.6 / 5.5 | 0.8 / 3.8 | 0.8 / 4.7 |
+| l3.strong1 | 0.8 / 5.8 | 0.9 / 5.7 | 3.0 / 15.4 | 2.8 / 11.4 | 1.6 / 7.4 | 0.4 / 2.1 | 1.2 / 16.7 | 0.4 / 11.5 | 0.6 / 2.3 | 0.3 / 5.4 | 0.6 / 1.8 | 0.3 / 2.0 |
+| l4.weak | 0.7 / 4.2 | 1.6 / 7.7 | 8.3 / 37.0 | 2.7 / 14.7 | 0.4 / 3.0 | 2.5 / 11.0 | 1.0 / 17.9 | 2.0 / 11.2 | 1.6 / 6.1 | 1.7 / 11.4 | 1.2 / 5.4 | 0.7 / 4.8 |
+| l4.moderate1 | 1.9 / 10.0 | 0.3 / 2.6 | 6.3 / 31.9 | 2.8 / 14.8 | 0.7 / 3.2 | 0.9 / 4.4 | 0.6 / 12.8 | 1.0 / 8.4 | 0.8 / 3.9 | 0.9 / 9.9 | 0.8 / 3.4 | 0.7 / 3.2 |
+| l4.moderate2 | 1.3 / 7.0 | 0.6 / 3.2 | 4.1 / 33.7 | 6.4 / 22.4 | 2.4 / 10.5 | 1.0 / 5.9 | 1.0 / 19.3 | 0.7 / 10.7 | 0.9 / 3.9 | 0.6 / 9.5 | 0.8 / 3.6 | 0.8 / 3.5 |
+| l4.strong1 | 0.6 / 4.6 | 1.1 / 5.6 | 3.5 / 38.3 | 2.5 / 9.7 | 1.3 / 5.4 | 0.5 / 1.6 | 1.0 / 19.9 | 0.5 / 15.0 | 0.6 / 2.3 | 0.4 / 13.2 | 0.5 / 2.0 | 0.3 / 1.2 |
+| l5.weak | 0.5 / 3.9 | 1.5 / 8.6 | 4.9 / 34.1 | 2.1 / 13.9 | 0.5 / 3.0 | 2.4 / 11.6 | 0.7 / 33.3 | 1.7 / 35.5 | 1.6 / 7.1 | 1.4 / 27.5 | 1.6 / 6.6 | 0.4 / 5.6 |
+| l5.moderate1 | 2.0 / 8.9 | 0.4 / 2.8 | 4.6 / 23.1 | 2.1 / 13.2 | 0.8 / 4.2 | 0.9 / 4.8 | 0.8 / 11.6 | 0.8 / 9.9 | 0.8 / 3.6 | 0.7 / 15.9 | 0.8 / 3.9 | 0.7 / 5.3 |
+| l5.moderate2 | 1.6 / 7.4 | 0.4 / 2.9 | 5.2 / 29.7 | 6.2 / 28.6 | 2.3 / 9.9 | 1.0 / 4.2 | 1.3 / 28.1 | 0.8 / 18.6 | 0.9 / 4.5 | 0.7 / 13.2 | 0.8 / 3.7 | 0.9 / 3.8 |
+| l5.strong1 | 0.7 / 4.2 | 0.8 / 3.9 | 4.3 / 26.3 | 2.5 / 9.7 | 1.1 / 5.1 | 0.5 / 1.8 | 1.5 / 19.1 | 0.7 / 15.3 | 0.5 / 2.4 | 0.6 / 11.1 | 0.5 / 2.2 | 0.2 / 1.2 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 12.5 | 10.6 | 12.6 | 4.4 | 9.6 | 15.3 |
-| l2 | 11.3 | 5.8 | 12.0 | 8.4 | 5.7 | 4.2 |
-| l3 | 6.6 | 3.7 | 4.5 | 3.1 | 3.3 | 3.5 |
-| l4 | 2.9 | 6.7 | 12.2 | 11.1 | 8.3 | 3.7 |
-| l5 | 5.7 | 6.6 | 8.2 | 6.2 | 4.6 | 5.2 |
+| l1 | 15.9 | 22.9 | 11.8 | 11.2 | 18.5 | 22.8 |
+| l2 | 3.3 | 4.2 | 3.9 | 4.6 | 4.1 | 5.5 |
+| l3 | 3.1 | 2.5 | 3.2 | 3.0 | 2.7 | 2.9 |
+| l4 | 2.3 | 5.0 | 10.0 | 5.7 | 5.8 | 2.9 |
+| l5 | 3.6 | 5.0 | 6.1 | 3.9 | 4.1 | 5.7 |
 
-14 of 200 models have a mean held-out error above 10 %: gds in l1.weak (16 %), id in l1.weak (26 %), cgd in l1.weak (15 %), gds in l1.moderate1 (16 %), id in l1.moderate1 (22 %), vdsat in l1.moderate1 (10 %), cgd in l1.moderate1 (24 %), gds in l1.moderate2 (11 %), id in l1.moderate2 (12 %), cgd in l1.moderate2 (41 %), cgd in l1.strong1 (45 %), gds in l2.weak (10 %), gds in l2.moderate1 (10 %), gds in l4.weak (12 %).
+11 of 240 models have a mean held-out error above 10 %: gds in l1.weak (31 %), id in l1.weak (29 %), cgd in l1.weak (18 %), gds in l1.moderate1 (27 %), id in l1.moderate1 (26 %), vdsat in l1.moderate1 (13 %), cgd in l1.moderate1 (27 %), gds in l1.moderate2 (15 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (45 %), cgd in l1.strong1 (49 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -2099,6 +1750,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -2109,6 +1762,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -2119,6 +1774,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -2129,6 +1786,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -2139,71 +1798,48 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 21 pfet_01v8 at fs_hot
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.9 / 20.2 | 4.0 / 25.7 | 10.8 / 87.1 | 12.5 / 75.2 | 3.2 / 21.2 | 3.8 / 21.8 | 8.3 / 47.6 | 6.8 / 58.9 | 4.8 / 22.0 | 3.7 / 12.3 |
-| l1.moderate1 | 2.5 / 13.6 | 1.1 / 5.9 | 11.4 / 100.9 | 17.8 / 180.2 | 7.6 / 56.3 | 3.8 / 32.8 | 20.9 / 58.6 | 6.3 / 23.9 | 4.5 / 15.7 | 3.0 / 11.9 |
-| l1.moderate2 | 3.7 / 17.9 | 1.4 / 9.5 | 9.9 / 64.5 | 9.3 / 81.9 | 5.1 / 41.9 | 1.7 / 10.6 | 38.8 / 131.4 | 7.0 / 25.7 | 4.3 / 17.5 | 1.2 / 7.2 |
-| l1.strong1 | 5.3 / 33.9 | 2.1 / 12.0 | 4.5 / 42.5 | 5.1 / 29.6 | 4.0 / 18.7 | 1.4 / 5.8 | 44.1 / 78.6 | 7.0 / 24.3 | 4.2 / 20.9 | 0.6 / 2.2 |
-| l2.weak | 1.7 / 7.4 | 2.1 / 21.2 | 10.0 / 63.5 | 7.3 / 36.4 | 1.2 / 6.9 | 2.3 / 12.7 | 1.6 / 14.7 | 6.1 / 28.1 | 4.1 / 19.4 | 1.6 / 6.3 |
-| l2.moderate1 | 1.9 / 9.3 | 0.4 / 2.8 | 8.9 / 50.7 | 5.8 / 31.2 | 2.2 / 10.3 | 1.5 / 6.8 | 2.4 / 17.9 | 5.8 / 20.2 | 3.3 / 13.3 | 1.1 / 4.9 |
-| l2.moderate2 | 1.8 / 11.8 | 0.8 / 4.1 | 6.5 / 52.0 | 5.8 / 27.9 | 2.3 / 9.7 | 1.3 / 5.8 | 2.8 / 22.3 | 6.1 / 18.7 | 3.0 / 12.2 | 0.9 / 4.2 |
-| l2.strong1 | 1.5 / 8.8 | 0.9 / 4.9 | 4.0 / 24.9 | 3.8 / 15.8 | 1.6 / 7.3 | 0.7 / 3.3 | 2.9 / 18.8 | 5.9 / 18.4 | 3.1 / 11.0 | 0.9 / 2.7 |
-| l3.weak | 1.3 / 7.7 | 1.9 / 22.4 | 4.6 / 26.3 | 4.9 / 30.6 | 1.3 / 6.3 | 2.2 / 12.2 | 0.3 / 18.8 | 6.1 / 27.4 | 3.7 / 15.1 | 1.0 / 6.7 |
-| l3.moderate1 | 2.0 / 11.8 | 0.5 / 3.2 | 4.0 / 22.5 | 3.9 / 25.3 | 1.5 / 8.4 | 1.2 / 6.9 | 0.7 / 22.9 | 5.8 / 22.4 | 2.5 / 10.7 | 0.9 / 4.3 |
-| l3.moderate2 | 2.2 / 9.9 | 0.6 / 4.1 | 5.0 / 24.2 | 5.8 / 38.0 | 2.2 / 14.1 | 1.3 / 6.4 | 0.9 / 50.4 | 5.8 / 19.4 | 2.1 / 9.8 | 0.9 / 5.5 |
-| l3.strong1 | 1.6 / 7.0 | 0.9 / 5.1 | 4.8 / 26.3 | 3.2 / 14.5 | 1.9 / 8.0 | 0.5 / 2.5 | 1.1 / 18.4 | 5.9 / 19.0 | 1.8 / 7.7 | 0.4 / 2.5 |
-| l4.weak | 1.0 / 4.8 | 1.4 / 15.6 | 11.7 / 77.0 | 3.5 / 53.9 | 0.5 / 4.7 | 1.9 / 11.2 | 0.4 / 15.8 | 6.1 / 21.7 | 2.8 / 15.0 | 0.7 / 4.3 |
-| l4.moderate1 | 2.2 / 9.9 | 0.4 / 2.8 | 12.2 / 59.2 | 2.8 / 19.2 | 0.9 / 7.4 | 1.2 / 6.4 | 0.6 / 18.8 | 5.7 / 45.4 | 1.7 / 10.2 | 0.6 / 4.3 |
-| l4.moderate2 | 1.5 / 9.6 | 0.7 / 5.0 | 4.5 / 87.9 | 5.7 / 24.8 | 2.0 / 11.7 | 1.4 / 5.7 | 1.0 / 23.6 | 6.0 / 24.9 | 1.5 / 6.8 | 0.8 / 4.0 |
-| l4.strong1 | 0.6 / 5.6 | 0.9 / 4.2 | 4.5 / 29.8 | 2.5 / 10.5 | 1.4 / 6.9 | 0.4 / 1.6 | 1.2 / 24.4 | 5.7 / 19.3 | 1.3 / 6.0 | 0.6 / 2.2 |
-| l5.weak | 1.3 / 4.0 | 1.9 / 9.7 | 12.6 / 111.9 | 6.1 / 55.2 | 0.7 / 4.5 | 2.0 / 10.2 | 0.6 / 18.0 | 6.0 / 22.5 | 2.2 / 13.4 | 0.9 / 5.9 |
-| l5.moderate1 | 1.9 / 8.2 | 0.3 / 2.0 | 9.1 / 46.9 | 3.1 / 17.1 | 1.4 / 6.9 | 1.2 / 6.2 | 0.9 / 19.6 | 5.9 / 20.1 | 1.5 / 6.6 | 0.8 / 4.6 |
-| l5.moderate2 | 1.4 / 7.3 | 0.6 / 3.0 | 5.6 / 32.6 | 5.5 / 29.1 | 2.2 / 14.4 | 1.3 / 7.0 | 1.5 / 54.3 | 5.7 / 21.7 | 1.4 / 5.5 | 0.9 / 4.1 |
-| l5.strong1 | 1.3 / 4.1 | 1.2 / 5.4 | 6.2 / 25.5 | 2.2 / 8.7 | 1.6 / 7.2 | 0.5 / 3.3 | 1.9 / 33.8 | 5.8 / 21.4 | 1.0 / 4.0 | 0.6 / 2.0 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 8.9 / 41.9 | 5.7 / 19.0 | 7.4 / 72.3 |
-| l1.moderate1 | 9.1 / 23.9 | 5.4 / 15.7 | 11.9 / 175.9 |
-| l1.moderate2 | 9.5 / 25.7 | 5.2 / 14.7 | 7.3 / 80.3 |
-| l1.strong1 | 9.6 / 23.5 | 4.9 / 20.7 | 3.9 / 26.0 |
-| l2.weak | 8.8 / 24.9 | 5.2 / 19.4 | 4.8 / 34.0 |
-| l2.moderate1 | 9.0 / 20.2 | 4.1 / 13.3 | 4.0 / 22.8 |
-| l2.moderate2 | 9.1 / 18.7 | 3.5 / 12.2 | 5.2 / 27.1 |
-| l2.strong1 | 8.7 / 18.4 | 3.3 / 11.0 | 3.2 / 13.5 |
-| l3.weak | 9.0 / 27.4 | 4.0 / 12.8 | 3.6 / 18.7 |
-| l3.moderate1 | 8.9 / 22.4 | 2.9 / 8.7 | 3.1 / 19.3 |
-| l3.moderate2 | 9.0 / 19.4 | 2.4 / 9.8 | 5.3 / 38.0 |
-| l3.strong1 | 8.9 / 19.0 | 2.2 / 7.7 | 2.8 / 13.4 |
-| l4.weak | 8.9 / 21.7 | 2.7 / 9.5 | 2.2 / 53.9 |
-| l4.moderate1 | 8.5 / 33.7 | 1.7 / 10.2 | 1.7 / 9.8 |
-| l4.moderate2 | 8.8 / 23.7 | 1.5 / 6.8 | 5.4 / 24.8 |
-| l4.strong1 | 8.4 / 19.3 | 1.3 / 4.9 | 2.3 / 9.4 |
-| l5.weak | 8.8 / 22.5 | 2.3 / 10.3 | 4.6 / 44.6 |
-| l5.moderate1 | 8.4 / 18.2 | 1.6 / 5.9 | 1.9 / 14.3 |
-| l5.moderate2 | 8.2 / 21.7 | 1.3 / 5.5 | 5.3 / 29.1 |
-| l5.strong1 | 8.3 / 19.8 | 1.1 / 4.0 | 2.1 / 8.1 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 1.8 / 13.2 | 5.2 / 25.4 | 18.1 / 63.1 | 11.9 / 59.8 | 3.4 / 20.7 | 4.5 / 27.2 | 9.1 / 46.2 | 3.4 / 9.4 | 1.8 / 5.9 | 2.7 / 8.5 | 1.3 / 4.4 | 5.5 / 17.6 |
+| l1.moderate1 | 3.1 / 31.9 | 1.6 / 6.6 | 16.9 / 76.7 | 18.1 / 182.3 | 9.3 / 47.6 | 4.3 / 16.5 | 23.9 / 51.0 | 2.3 / 8.3 | 2.3 / 10.7 | 1.9 / 6.0 | 1.4 / 7.9 | 2.9 / 8.5 |
+| l1.moderate2 | 4.0 / 13.9 | 2.4 / 10.9 | 9.9 / 60.6 | 10.4 / 99.6 | 4.8 / 42.2 | 1.8 / 10.4 | 42.1 / 106.8 | 2.9 / 7.5 | 1.7 / 6.6 | 2.1 / 6.1 | 1.2 / 5.5 | 1.3 / 5.5 |
+| l1.strong1 | 6.7 / 17.9 | 1.9 / 21.5 | 4.9 / 32.1 | 5.6 / 27.7 | 4.2 / 16.1 | 1.4 / 5.1 | 48.3 / 105.4 | 2.9 / 6.9 | 2.1 / 5.4 | 1.7 / 3.9 | 1.5 / 4.1 | 0.6 / 2.4 |
+| l2.weak | 1.2 / 8.4 | 1.7 / 9.2 | 4.6 / 21.7 | 4.1 / 18.7 | 0.7 / 4.5 | 1.3 / 6.3 | 0.8 / 12.8 | 2.4 / 17.3 | 0.4 / 3.0 | 1.9 / 13.6 | 0.3 / 1.9 | 0.9 / 3.7 |
+| l2.moderate1 | 2.2 / 7.6 | 0.3 / 3.2 | 4.3 / 19.3 | 2.8 / 10.4 | 1.0 / 4.7 | 1.0 / 4.9 | 1.5 / 14.5 | 1.5 / 6.1 | 0.9 / 3.8 | 1.3 / 5.4 | 0.5 / 3.5 | 0.7 / 4.3 |
+| l2.moderate2 | 1.6 / 10.5 | 0.6 / 3.3 | 3.5 / 19.9 | 5.6 / 20.8 | 2.0 / 9.8 | 1.2 / 5.0 | 1.9 / 15.8 | 0.7 / 4.7 | 1.2 / 4.3 | 0.6 / 4.6 | 0.8 / 3.6 | 0.9 / 4.0 |
+| l2.strong1 | 1.3 / 6.3 | 0.7 / 5.4 | 3.3 / 18.5 | 3.2 / 12.1 | 1.4 / 6.9 | 0.8 / 3.2 | 2.1 / 16.7 | 0.4 / 3.8 | 1.3 / 4.0 | 0.3 / 2.3 | 0.7 / 3.2 | 0.8 / 2.9 |
+| l3.weak | 1.0 / 5.2 | 1.8 / 9.9 | 3.1 / 36.8 | 2.7 / 14.8 | 1.0 / 4.5 | 1.1 / 7.0 | 0.3 / 21.3 | 2.2 / 15.6 | 0.7 / 3.1 | 1.8 / 9.2 | 0.5 / 2.2 | 0.7 / 3.2 |
+| l3.moderate1 | 2.1 / 10.5 | 0.3 / 2.8 | 3.1 / 19.7 | 1.6 / 10.1 | 1.0 / 4.1 | 0.9 / 4.3 | 0.5 / 17.3 | 1.3 / 14.0 | 0.7 / 3.6 | 1.0 / 4.7 | 0.5 / 3.1 | 0.7 / 3.3 |
+| l3.moderate2 | 1.7 / 8.8 | 0.4 / 3.2 | 3.4 / 20.6 | 5.3 / 21.3 | 2.0 / 8.8 | 1.1 / 4.2 | 0.7 / 19.0 | 0.6 / 6.7 | 0.9 / 4.6 | 0.5 / 8.4 | 0.8 / 4.1 | 0.8 / 3.4 |
+| l3.strong1 | 1.0 / 5.8 | 0.7 / 4.7 | 3.1 / 20.6 | 2.7 / 11.4 | 1.5 / 6.7 | 0.5 / 3.3 | 1.2 / 19.0 | 0.4 / 6.5 | 0.5 / 2.2 | 0.3 / 3.6 | 0.5 / 2.2 | 0.5 / 2.9 |
+| l4.weak | 0.6 / 2.6 | 1.2 / 5.9 | 7.4 / 46.9 | 1.4 / 11.3 | 0.5 / 2.5 | 1.0 / 5.4 | 0.3 / 10.7 | 1.8 / 10.1 | 0.8 / 3.0 | 1.6 / 8.8 | 0.6 / 2.7 | 0.5 / 2.7 |
+| l4.moderate1 | 1.9 / 6.5 | 0.2 / 1.8 | 5.3 / 32.4 | 1.2 / 4.8 | 0.3 / 1.2 | 0.8 / 3.9 | 0.5 / 11.0 | 1.0 / 6.8 | 0.7 / 3.5 | 0.8 / 6.6 | 0.7 / 3.6 | 0.7 / 3.6 |
+| l4.moderate2 | 1.6 / 8.5 | 0.4 / 2.4 | 3.7 / 28.5 | 5.3 / 19.2 | 1.8 / 6.7 | 1.2 / 5.8 | 0.7 / 19.5 | 0.6 / 10.0 | 1.0 / 4.1 | 0.5 / 6.7 | 0.9 / 3.9 | 0.9 / 3.6 |
+| l4.strong1 | 0.6 / 4.1 | 0.8 / 4.4 | 3.6 / 27.3 | 2.3 / 9.9 | 1.3 / 6.7 | 0.6 / 2.4 | 0.9 / 20.4 | 0.4 / 11.9 | 0.7 / 2.3 | 0.3 / 6.6 | 0.7 / 2.1 | 0.5 / 1.7 |
+| l5.weak | 0.6 / 3.1 | 1.7 / 10.8 | 11.4 / 52.7 | 3.4 / 24.0 | 0.6 / 2.9 | 1.4 / 7.9 | 0.4 / 13.5 | 1.5 / 13.3 | 1.2 / 6.1 | 1.4 / 10.1 | 0.9 / 5.4 | 0.6 / 3.7 |
+| l5.moderate1 | 1.9 / 7.1 | 0.3 / 1.8 | 8.0 / 35.4 | 1.5 / 8.5 | 1.0 / 3.3 | 1.0 / 4.0 | 0.6 / 17.7 | 0.7 / 7.8 | 0.9 / 4.4 | 0.6 / 8.1 | 0.8 / 5.2 | 0.6 / 3.5 |
+| l5.moderate2 | 1.3 / 7.9 | 0.5 / 3.7 | 4.8 / 28.5 | 5.4 / 21.1 | 2.1 / 9.6 | 1.2 / 5.3 | 1.2 / 28.2 | 0.6 / 19.2 | 1.0 / 5.2 | 0.5 / 16.3 | 1.0 / 4.7 | 0.9 / 4.2 |
+| l5.strong1 | 0.5 / 4.6 | 1.3 / 5.6 | 4.7 / 26.5 | 2.1 / 7.8 | 1.5 / 6.6 | 0.3 / 1.6 | 1.6 / 23.6 | 0.7 / 13.6 | 0.4 / 2.4 | 0.5 / 13.3 | 0.5 / 3.0 | 0.6 / 1.8 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 9.3 | 7.0 | 11.0 | 3.0 | 7.6 | 11.1 |
-| l2 | 9.0 | 5.4 | 10.9 | 7.1 | 5.0 | 3.6 |
-| l3 | 8.3 | 3.7 | 4.6 | 3.6 | 3.5 | 4.2 |
-| l4 | 3.5 | 7.7 | 13.2 | 9.1 | 7.4 | 3.7 |
-| l5 | 7.3 | 9.1 | 13.1 | 6.0 | 6.3 | 6.6 |
+| l1 | 12.4 | 11.4 | 10.2 | 5.1 | 9.6 | 13.0 |
+| l2 | 2.9 | 4.1 | 4.0 | 3.6 | 4.0 | 4.4 |
+| l3 | 3.5 | 2.4 | 4.1 | 3.1 | 3.0 | 3.1 |
+| l4 | 2.0 | 4.3 | 9.4 | 4.8 | 5.2 | 3.2 |
+| l5 | 5.1 | 8.2 | 12.4 | 5.0 | 5.6 | 5.0 |
 
-11 of 200 models have a mean held-out error above 10 %: gds in l1.weak (11 %), id in l1.weak (12 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (18 %), cgd in l1.moderate1 (21 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (44 %), gds in l2.weak (10 %), gds in l4.weak (12 %), gds in l4.moderate1 (12 %), gds in l5.weak (13 %).
+9 of 240 models have a mean held-out error above 10 %: gds in l1.weak (18 %), id in l1.weak (12 %), gds in l1.moderate1 (17 %), id in l1.moderate1 (18 %), cgd in l1.moderate1 (24 %), id in l1.moderate2 (10 %), cgd in l1.moderate2 (42 %), cgd in l1.strong1 (48 %), gds in l5.weak (11 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -2218,6 +1854,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -2228,6 +1866,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -2238,6 +1878,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -2248,6 +1890,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -2258,71 +1902,48 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 22 pfet_01v8 at sf_cold
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 1.8 / 16.1 | 2.7 / 14.5 | 11.7 / 89.8 | 30.1 / 281.9 | 3.1 / 33.7 | 8.7 / 76.5 | 14.2 / 46.4 | 6.6 / 28.4 | 5.0 / 16.3 | 3.1 / 20.9 |
-| l1.moderate1 | 3.0 / 15.7 | 1.4 / 8.2 | 12.8 / 67.3 | 27.9 / 306.5 | 7.7 / 99.6 | 3.2 / 30.3 | 23.8 / 60.5 | 6.4 / 23.3 | 4.5 / 28.7 | 2.6 / 15.2 |
-| l1.moderate2 | 3.3 / 20.9 | 2.2 / 8.5 | 9.7 / 67.9 | 13.4 / 158.3 | 6.9 / 49.9 | 2.1 / 11.7 | 40.5 / 213.4 | 6.6 / 22.8 | 4.1 / 22.5 | 1.1 / 7.5 |
-| l1.strong1 | 5.1 / 26.6 | 1.3 / 7.6 | 5.7 / 27.5 | 4.7 / 36.8 | 2.7 / 22.5 | 1.7 / 6.8 | 43.4 / 87.5 | 6.6 / 23.0 | 4.1 / 16.4 | 0.6 / 1.7 |
-| l2.weak | 1.2 / 32.8 | 2.0 / 11.8 | 9.8 / 72.3 | 7.9 / 106.1 | 1.2 / 9.3 | 3.6 / 22.3 | 1.6 / 16.1 | 6.2 / 31.6 | 4.2 / 14.0 | 1.4 / 8.3 |
-| l2.moderate1 | 2.7 / 9.0 | 0.8 / 5.4 | 10.7 / 68.8 | 8.1 / 57.4 | 2.3 / 16.7 | 1.9 / 8.2 | 2.6 / 18.3 | 6.1 / 20.0 | 3.4 / 12.4 | 1.1 / 6.3 |
-| l2.moderate2 | 1.7 / 7.1 | 1.1 / 5.2 | 7.3 / 56.0 | 7.3 / 44.8 | 2.9 / 22.0 | 1.4 / 5.2 | 3.1 / 23.5 | 5.8 / 88.9 | 3.2 / 13.2 | 1.1 / 4.4 |
-| l2.strong1 | 1.4 / 7.6 | 1.0 / 4.1 | 5.8 / 28.8 | 3.1 / 16.8 | 1.2 / 8.3 | 0.6 / 2.6 | 2.8 / 16.2 | 5.9 / 20.0 | 3.2 / 13.5 | 0.4 / 2.3 |
-| l3.weak | 0.8 / 9.1 | 2.4 / 11.0 | 5.0 / 28.5 | 7.2 / 44.7 | 1.1 / 7.2 | 3.6 / 20.6 | 0.9 / 33.3 | 6.2 / 24.8 | 3.9 / 16.2 | 1.2 / 8.3 |
-| l3.moderate1 | 2.3 / 9.1 | 0.8 / 3.6 | 4.6 / 23.7 | 7.7 / 56.5 | 1.8 / 17.0 | 1.7 / 9.0 | 0.9 / 24.6 | 5.9 / 25.3 | 2.4 / 9.7 | 1.0 / 6.1 |
-| l3.moderate2 | 3.0 / 8.5 | 0.6 / 4.3 | 4.0 / 20.0 | 7.2 / 40.1 | 3.0 / 16.4 | 1.4 / 5.6 | 1.1 / 20.3 | 5.7 / 19.5 | 2.1 / 9.1 | 1.0 / 4.8 |
-| l3.strong1 | 1.1 / 6.5 | 1.0 / 6.3 | 4.0 / 25.6 | 2.7 / 15.8 | 1.6 / 7.2 | 0.5 / 2.4 | 1.0 / 19.2 | 5.7 / 19.0 | 2.0 / 11.1 | 0.3 / 2.1 |
-| l4.weak | 0.8 / 5.0 | 2.2 / 11.2 | 14.0 / 89.3 | 6.7 / 41.9 | 0.7 / 6.7 | 3.7 / 18.7 | 1.0 / 21.0 | 6.1 / 27.6 | 3.5 / 15.8 | 1.3 / 6.8 |
-| l4.moderate1 | 2.3 / 19.3 | 0.4 / 2.3 | 9.6 / 63.1 | 7.1 / 39.2 | 2.0 / 12.8 | 1.7 / 6.5 | 0.8 / 20.4 | 5.9 / 21.3 | 2.0 / 7.4 | 0.9 / 4.9 |
-| l4.moderate2 | 1.7 / 9.0 | 0.5 / 2.7 | 4.9 / 56.8 | 7.8 / 39.0 | 3.1 / 13.9 | 1.3 / 10.0 | 1.3 / 36.8 | 5.7 / 33.0 | 1.6 / 8.9 | 0.9 / 3.9 |
-| l4.strong1 | 0.6 / 4.3 | 1.2 / 6.3 | 3.8 / 30.0 | 2.4 / 12.3 | 1.2 / 6.0 | 0.3 / 1.3 | 1.0 / 21.2 | 5.7 / 19.7 | 1.3 / 5.2 | 0.3 / 1.3 |
-| l5.weak | 1.1 / 5.8 | 3.0 / 14.8 | 8.9 / 88.6 | 6.2 / 50.2 | 0.6 / 7.4 | 4.0 / 18.9 | 0.9 / 25.0 | 5.8 / 36.9 | 3.4 / 16.8 | 1.2 / 8.4 |
-| l5.moderate1 | 2.5 / 9.3 | 0.6 / 3.3 | 7.0 / 63.6 | 6.7 / 39.5 | 1.5 / 10.7 | 1.3 / 7.1 | 1.2 / 24.5 | 5.9 / 22.8 | 1.5 / 6.2 | 0.8 / 4.8 |
-| l5.moderate2 | 1.8 / 9.1 | 1.0 / 4.9 | 7.0 / 36.0 | 7.4 / 34.3 | 2.7 / 16.5 | 1.1 / 4.7 | 1.8 / 35.5 | 5.8 / 27.7 | 1.2 / 6.8 | 0.8 / 5.5 |
-| l5.strong1 | 0.7 / 4.0 | 0.9 / 5.8 | 4.8 / 28.4 | 2.2 / 12.0 | 1.0 / 5.8 | 0.2 / 1.3 | 1.5 / 24.1 | 5.8 / 21.9 | 0.9 / 3.8 | 0.2 / 1.7 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 9.3 / 24.3 | 6.1 / 16.3 | 28.3 / 276.2 |
-| l1.moderate1 | 9.4 / 22.5 | 5.3 / 26.3 | 25.8 / 212.1 |
-| l1.moderate2 | 9.1 / 22.8 | 5.0 / 22.5 | 11.2 / 139.4 |
-| l1.strong1 | 9.3 / 23.0 | 4.7 / 16.4 | 3.7 / 24.1 |
-| l2.weak | 8.9 / 29.6 | 5.3 / 13.5 | 4.7 / 30.5 |
-| l2.moderate1 | 8.8 / 19.2 | 4.1 / 12.4 | 6.0 / 21.5 |
-| l2.moderate2 | 8.8 / 61.8 | 3.7 / 13.2 | 6.8 / 28.6 |
-| l2.strong1 | 8.9 / 19.4 | 3.7 / 13.5 | 2.6 / 9.1 |
-| l3.weak | 8.9 / 23.2 | 4.0 / 14.9 | 5.0 / 32.2 |
-| l3.moderate1 | 8.6 / 25.3 | 2.7 / 9.6 | 6.3 / 29.6 |
-| l3.moderate2 | 8.6 / 19.5 | 2.4 / 9.1 | 6.8 / 28.5 |
-| l3.strong1 | 8.9 / 19.0 | 2.4 / 11.1 | 2.4 / 9.8 |
-| l4.weak | 8.9 / 24.3 | 3.0 / 11.6 | 4.7 / 25.5 |
-| l4.moderate1 | 8.8 / 21.3 | 1.7 / 7.0 | 5.5 / 30.2 |
-| l4.moderate2 | 8.3 / 19.3 | 1.4 / 8.9 | 7.1 / 24.4 |
-| l4.strong1 | 8.5 / 19.7 | 1.3 / 5.2 | 2.2 / 7.8 |
-| l5.weak | 8.4 / 36.9 | 2.8 / 14.1 | 4.2 / 29.7 |
-| l5.moderate1 | 8.7 / 22.8 | 1.4 / 5.4 | 5.1 / 34.3 |
-| l5.moderate2 | 8.3 / 27.7 | 1.2 / 6.5 | 6.9 / 23.0 |
-| l5.strong1 | 8.5 / 21.9 | 1.0 / 3.3 | 2.0 / 7.7 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.4 / 16.4 | 3.1 / 12.8 | 14.7 / 69.4 | 24.0 / 377.2 | 2.7 / 20.1 | 7.6 / 68.8 | 15.4 / 37.7 | 3.3 / 14.7 | 1.6 / 7.8 | 2.6 / 12.1 | 1.0 / 4.9 | 3.2 / 16.8 |
+| l1.moderate1 | 3.0 / 17.5 | 1.0 / 5.5 | 17.7 / 97.4 | 20.6 / 213.2 | 7.4 / 61.8 | 3.8 / 22.6 | 25.8 / 58.6 | 2.2 / 8.8 | 1.4 / 8.2 | 1.8 / 8.0 | 1.1 / 7.2 | 1.9 / 11.6 |
+| l1.moderate2 | 3.9 / 15.7 | 3.1 / 12.8 | 7.9 / 44.3 | 13.4 / 117.6 | 6.6 / 69.8 | 2.4 / 9.1 | 43.7 / 114.6 | 2.3 / 7.6 | 1.3 / 7.0 | 1.6 / 8.6 | 1.5 / 4.1 | 1.3 / 6.6 |
+| l1.strong1 | 5.8 / 17.5 | 1.6 / 9.6 | 4.4 / 25.5 | 5.6 / 28.2 | 3.3 / 17.1 | 2.0 / 5.9 | 48.6 / 79.0 | 1.9 / 5.3 | 1.6 / 4.6 | 1.1 / 3.5 | 1.5 / 3.6 | 0.4 / 1.7 |
+| l2.weak | 1.2 / 8.2 | 1.9 / 9.4 | 4.4 / 20.0 | 4.3 / 16.2 | 0.9 / 4.9 | 2.7 / 11.2 | 1.2 / 17.2 | 2.8 / 16.2 | 0.7 / 3.8 | 2.3 / 11.0 | 0.5 / 3.8 | 1.1 / 5.4 |
+| l2.moderate1 | 2.4 / 8.8 | 0.7 / 3.3 | 5.1 / 20.0 | 3.2 / 13.7 | 1.5 / 4.2 | 1.1 / 4.1 | 1.7 / 7.3 | 1.6 / 6.6 | 1.0 / 3.5 | 1.4 / 6.5 | 0.9 / 3.4 | 0.9 / 5.1 |
+| l2.moderate2 | 0.9 / 5.7 | 1.0 / 3.5 | 4.1 / 16.8 | 6.7 / 28.3 | 2.7 / 12.2 | 1.2 / 4.6 | 2.2 / 12.3 | 0.9 / 5.6 | 1.2 / 4.6 | 0.7 / 4.0 | 0.7 / 3.8 | 0.9 / 4.5 |
+| l2.strong1 | 0.8 / 4.0 | 0.9 / 3.3 | 3.8 / 18.5 | 2.2 / 8.0 | 1.1 / 4.4 | 1.1 / 3.1 | 2.1 / 18.3 | 0.3 / 3.3 | 1.4 / 3.9 | 0.3 / 2.4 | 0.7 / 3.3 | 0.3 / 1.9 |
+| l3.weak | 0.8 / 7.3 | 2.1 / 10.2 | 3.2 / 22.3 | 3.5 / 10.6 | 1.0 / 4.6 | 2.5 / 9.6 | 0.9 / 25.2 | 2.5 / 16.3 | 1.2 / 4.0 | 2.0 / 12.0 | 0.8 / 3.2 | 0.7 / 3.9 |
+| l3.moderate1 | 2.2 / 6.8 | 0.5 / 2.6 | 2.5 / 18.8 | 3.3 / 15.8 | 1.1 / 3.4 | 1.0 / 4.5 | 0.9 / 10.6 | 1.3 / 6.5 | 1.0 / 4.1 | 1.2 / 6.2 | 0.6 / 3.1 | 0.7 / 3.7 |
+| l3.moderate2 | 1.3 / 7.2 | 0.8 / 3.4 | 3.3 / 19.2 | 6.4 / 21.4 | 2.6 / 8.0 | 1.1 / 5.9 | 1.0 / 29.0 | 0.7 / 6.0 | 0.9 / 3.8 | 0.6 / 9.6 | 0.8 / 3.3 | 0.9 / 4.2 |
+| l3.strong1 | 0.6 / 4.7 | 0.8 / 5.8 | 3.1 / 20.0 | 2.1 / 9.1 | 1.2 / 4.3 | 0.4 / 2.4 | 0.8 / 13.9 | 0.4 / 5.6 | 0.6 / 2.0 | 0.3 / 5.2 | 0.4 / 1.8 | 0.3 / 1.9 |
+| l4.weak | 0.7 / 5.2 | 2.0 / 11.7 | 10.5 / 44.8 | 3.1 / 12.8 | 0.7 / 3.8 | 2.8 / 11.8 | 0.8 / 19.0 | 2.2 / 16.1 | 1.6 / 6.3 | 1.8 / 11.2 | 1.3 / 5.2 | 0.8 / 4.0 |
+| l4.moderate1 | 2.0 / 7.4 | 0.4 / 2.0 | 8.1 / 40.4 | 3.7 / 16.2 | 1.1 / 3.7 | 1.1 / 4.7 | 0.8 / 14.4 | 1.1 / 6.9 | 0.8 / 4.3 | 0.9 / 8.7 | 0.7 / 3.3 | 0.7 / 3.3 |
+| l4.moderate2 | 1.2 / 7.5 | 0.7 / 2.7 | 4.4 / 39.1 | 6.3 / 26.6 | 2.6 / 8.8 | 1.0 / 4.6 | 1.0 / 24.9 | 0.7 / 10.5 | 0.9 / 3.7 | 0.5 / 7.9 | 0.8 / 3.6 | 0.9 / 3.6 |
+| l4.strong1 | 0.5 / 4.0 | 0.9 / 5.3 | 3.3 / 20.7 | 1.9 / 7.6 | 1.1 / 4.8 | 0.2 / 1.3 | 0.8 / 15.3 | 0.4 / 12.9 | 0.6 / 1.9 | 0.3 / 6.5 | 0.5 / 2.1 | 0.2 / 1.1 |
+| l5.weak | 0.5 / 3.9 | 1.8 / 11.6 | 5.9 / 92.1 | 2.6 / 16.6 | 0.4 / 3.1 | 2.7 / 12.3 | 0.8 / 20.4 | 1.7 / 24.2 | 1.8 / 6.4 | 1.6 / 14.1 | 1.6 / 6.5 | 0.6 / 3.8 |
+| l5.moderate1 | 1.9 / 8.1 | 0.4 / 1.7 | 5.6 / 35.6 | 2.5 / 15.0 | 0.7 / 3.7 | 0.9 / 4.9 | 0.8 / 20.7 | 0.9 / 10.7 | 0.8 / 4.4 | 0.8 / 13.9 | 0.9 / 3.8 | 0.6 / 3.3 |
+| l5.moderate2 | 1.6 / 7.3 | 0.6 / 3.2 | 5.4 / 29.9 | 6.2 / 21.5 | 2.4 / 8.9 | 1.0 / 3.8 | 1.2 / 23.4 | 0.7 / 17.2 | 0.9 / 3.9 | 0.6 / 12.4 | 0.8 / 3.8 | 0.9 / 3.5 |
+| l5.strong1 | 0.5 / 3.8 | 0.8 / 4.2 | 4.5 / 27.5 | 2.1 / 7.9 | 0.9 / 4.3 | 0.3 / 1.9 | 1.1 / 21.0 | 0.6 / 12.3 | 0.4 / 2.5 | 0.4 / 9.5 | 0.5 / 2.1 | 0.2 / 1.0 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 9.2 | 6.3 | 12.4 | 4.8 | 9.9 | 14.4 |
-| l2 | 11.4 | 5.8 | 12.3 | 8.3 | 5.4 | 4.3 |
-| l3 | 5.8 | 3.5 | 4.5 | 4.6 | 3.5 | 4.2 |
-| l4 | 3.3 | 7.1 | 14.3 | 10.8 | 7.3 | 3.6 |
-| l5 | 5.8 | 8.5 | 10.4 | 6.3 | 4.7 | 5.4 |
+| l1 | 15.7 | 7.5 | 12.6 | 5.5 | 8.8 | 10.6 |
+| l2 | 3.7 | 4.3 | 4.7 | 3.5 | 4.5 | 4.7 |
+| l3 | 4.1 | 2.4 | 2.8 | 3.2 | 2.6 | 3.6 |
+| l4 | 2.6 | 5.4 | 12.6 | 8.7 | 5.1 | 3.6 |
+| l5 | 4.6 | 5.4 | 7.9 | 4.6 | 4.4 | 4.7 |
 
-11 of 200 models have a mean held-out error above 10 %: gds in l1.weak (12 %), id in l1.weak (30 %), cgd in l1.weak (14 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (28 %), cgd in l1.moderate1 (24 %), id in l1.moderate2 (13 %), cgd in l1.moderate2 (41 %), cgd in l1.strong1 (43 %), gds in l2.moderate1 (11 %), gds in l4.weak (14 %).
+10 of 240 models have a mean held-out error above 10 %: gds in l1.weak (15 %), id in l1.weak (24 %), cgd in l1.weak (15 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (21 %), cgd in l1.moderate1 (26 %), id in l1.moderate2 (13 %), cgd in l1.moderate2 (44 %), cgd in l1.strong1 (49 %), gds in l4.weak (10 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -2337,6 +1958,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -2347,6 +1970,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -2357,6 +1982,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -2367,6 +1994,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -2377,71 +2006,48 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 23 pfet_01v8 at sf_hot
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.8 / 20.5 | 4.6 / 33.4 | 11.6 / 56.8 | 21.5 / 362.6 | 2.5 / 23.5 | 5.9 / 58.2 | 12.4 / 27.2 | 6.3 / 48.2 | 5.3 / 17.4 | 3.0 / 14.7 |
-| l1.moderate1 | 2.2 / 30.5 | 0.8 / 4.6 | 11.1 / 46.8 | 23.0 / 239.6 | 7.0 / 70.1 | 2.9 / 32.9 | 19.4 / 49.3 | 6.4 / 23.2 | 4.6 / 21.3 | 2.7 / 16.3 |
-| l1.moderate2 | 3.7 / 22.6 | 1.5 / 8.3 | 7.0 / 53.9 | 11.1 / 142.0 | 5.8 / 58.4 | 1.9 / 15.3 | 39.3 / 91.1 | 6.5 / 94.6 | 4.3 / 55.4 | 1.4 / 9.1 |
-| l1.strong1 | 5.6 / 34.7 | 1.6 / 9.1 | 4.3 / 26.1 | 4.5 / 36.1 | 3.1 / 24.8 | 1.4 / 6.0 | 43.3 / 109.5 | 6.7 / 23.1 | 4.2 / 17.8 | 0.6 / 2.5 |
-| l2.weak | 1.9 / 8.8 | 1.8 / 16.7 | 9.8 / 62.3 | 7.0 / 64.9 | 1.1 / 7.3 | 2.3 / 16.0 | 1.1 / 20.3 | 6.1 / 21.3 | 4.4 / 15.3 | 1.5 / 6.7 |
-| l2.moderate1 | 2.3 / 10.5 | 0.4 / 3.2 | 9.4 / 57.0 | 6.0 / 48.9 | 2.4 / 14.6 | 1.4 / 9.4 | 2.4 / 19.9 | 5.8 / 22.9 | 3.5 / 16.3 | 0.9 / 6.1 |
-| l2.moderate2 | 2.1 / 10.8 | 1.0 / 4.5 | 6.4 / 49.3 | 6.6 / 36.1 | 2.5 / 16.1 | 1.5 / 6.6 | 2.7 / 18.3 | 5.9 / 19.4 | 3.2 / 13.7 | 1.0 / 4.4 |
-| l2.strong1 | 1.4 / 6.2 | 0.9 / 4.8 | 4.2 / 25.7 | 3.1 / 15.8 | 1.5 / 7.9 | 0.6 / 3.1 | 3.1 / 17.1 | 6.1 / 22.6 | 3.2 / 12.2 | 0.5 / 2.5 |
-| l3.weak | 1.8 / 7.5 | 1.8 / 62.6 | 4.3 / 25.8 | 6.0 / 54.4 | 1.3 / 8.1 | 2.2 / 17.5 | 0.6 / 20.7 | 6.1 / 21.9 | 3.7 / 15.9 | 0.9 / 5.7 |
-| l3.moderate1 | 2.3 / 8.8 | 0.4 / 2.5 | 4.2 / 20.8 | 4.2 / 41.9 | 1.6 / 13.3 | 1.7 / 8.5 | 0.6 / 17.6 | 5.7 / 26.6 | 2.6 / 11.9 | 0.8 / 5.3 |
-| l3.moderate2 | 2.2 / 10.0 | 0.5 / 5.4 | 4.9 / 25.5 | 6.9 / 35.7 | 2.5 / 12.7 | 1.5 / 6.1 | 0.9 / 22.2 | 5.8 / 20.1 | 2.4 / 10.5 | 0.9 / 4.4 |
-| l3.strong1 | 1.5 / 6.4 | 1.0 / 4.6 | 4.8 / 24.9 | 2.7 / 13.3 | 1.9 / 7.0 | 0.5 / 2.6 | 1.1 / 17.7 | 6.0 / 18.8 | 2.0 / 8.3 | 0.9 / 2.5 |
-| l4.weak | 1.0 / 4.5 | 1.4 / 4.2 | 12.8 / 76.9 | 4.1 / 40.2 | 0.6 / 4.2 | 1.9 / 11.9 | 0.4 / 18.7 | 5.9 / 19.6 | 2.8 / 15.3 | 0.9 / 4.7 |
-| l4.moderate1 | 2.0 / 8.0 | 0.3 / 2.2 | 8.9 / 50.9 | 4.3 / 33.7 | 1.0 / 8.5 | 1.3 / 7.0 | 0.6 / 20.9 | 5.7 / 24.4 | 1.8 / 7.7 | 0.9 / 4.3 |
-| l4.moderate2 | 1.7 / 9.8 | 0.4 / 3.2 | 5.4 / 29.7 | 5.8 / 32.1 | 2.3 / 11.5 | 1.3 / 5.9 | 0.9 / 34.4 | 5.7 / 21.0 | 1.6 / 7.0 | 0.8 / 3.8 |
-| l4.strong1 | 0.6 / 4.1 | 0.8 / 4.3 | 4.4 / 32.2 | 2.1 / 10.7 | 1.2 / 7.1 | 0.6 / 1.9 | 1.1 / 19.2 | 5.8 / 27.5 | 1.5 / 5.5 | 0.5 / 2.0 |
-| l5.weak | 1.4 / 4.6 | 1.9 / 9.3 | 13.5 / 80.4 | 6.2 / 78.1 | 0.8 / 6.4 | 2.1 / 12.1 | 0.7 / 22.5 | 5.7 / 21.0 | 2.3 / 10.7 | 1.0 / 5.4 |
-| l5.moderate1 | 2.1 / 7.5 | 0.3 / 3.0 | 9.7 / 69.7 | 3.9 / 27.8 | 1.4 / 9.4 | 1.4 / 7.3 | 0.8 / 26.8 | 5.7 / 22.1 | 1.5 / 6.5 | 0.8 / 4.9 |
-| l5.moderate2 | 1.2 / 6.4 | 0.7 / 3.9 | 5.9 / 32.7 | 5.9 / 27.2 | 2.6 / 13.5 | 1.3 / 7.6 | 1.5 / 39.2 | 5.7 / 21.3 | 1.4 / 6.5 | 0.9 / 4.2 |
-| l5.strong1 | 1.1 / 4.2 | 1.2 / 7.1 | 6.0 / 25.0 | 2.0 / 12.6 | 1.7 / 8.0 | 0.8 / 2.4 | 1.6 / 28.5 | 5.7 / 22.9 | 0.9 / 3.5 | 0.6 / 2.3 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 9.3 / 34.8 | 6.5 / 17.4 | 14.7 / 329.3 |
-| l1.moderate1 | 9.2 / 23.2 | 5.6 / 21.3 | 20.9 / 223.3 |
-| l1.moderate2 | 9.2 / 57.6 | 5.2 / 44.5 | 9.6 / 125.8 |
-| l1.strong1 | 9.4 / 23.1 | 4.9 / 16.2 | 3.7 / 26.3 |
-| l2.weak | 8.8 / 21.3 | 5.5 / 15.3 | 4.7 / 26.1 |
-| l2.moderate1 | 8.7 / 21.0 | 4.1 / 16.3 | 4.7 / 17.4 |
-| l2.moderate2 | 9.2 / 19.4 | 3.9 / 13.7 | 6.1 / 23.0 |
-| l2.strong1 | 9.1 / 19.3 | 3.7 / 12.2 | 2.7 / 9.8 |
-| l3.weak | 8.8 / 21.9 | 4.3 / 13.4 | 4.4 / 24.9 |
-| l3.moderate1 | 8.9 / 24.2 | 3.1 / 11.9 | 3.3 / 13.7 |
-| l3.moderate2 | 8.9 / 20.1 | 2.6 / 9.8 | 6.3 / 29.3 |
-| l3.strong1 | 9.0 / 18.8 | 2.4 / 8.3 | 2.5 / 8.5 |
-| l4.weak | 8.4 / 19.3 | 2.7 / 10.5 | 2.7 / 11.5 |
-| l4.moderate1 | 8.7 / 24.4 | 1.8 / 7.0 | 3.4 / 15.0 |
-| l4.moderate2 | 8.3 / 18.8 | 1.6 / 7.0 | 5.6 / 21.4 |
-| l4.strong1 | 8.7 / 20.7 | 1.5 / 5.2 | 2.0 / 8.3 |
-| l5.weak | 8.7 / 21.0 | 2.1 / 8.1 | 5.2 / 54.5 |
-| l5.moderate1 | 8.4 / 18.7 | 1.6 / 6.5 | 3.1 / 12.9 |
-| l5.moderate2 | 8.2 / 20.6 | 1.4 / 6.5 | 5.7 / 23.8 |
-| l5.strong1 | 8.4 / 19.8 | 1.1 / 3.5 | 1.9 / 7.9 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 3.4 / 17.5 | 5.1 / 25.8 | 9.6 / 37.7 | 23.5 / 809.2 | 2.2 / 41.5 | 5.4 / 60.9 | 13.4 / 26.2 | 2.8 / 16.3 | 1.9 / 7.7 | 2.2 / 21.5 | 1.2 / 4.6 | 3.1 / 11.6 |
+| l1.moderate1 | 2.4 / 10.8 | 0.9 / 5.1 | 13.3 / 63.9 | 16.8 / 208.8 | 7.5 / 58.6 | 2.3 / 27.4 | 22.6 / 49.8 | 2.2 / 9.3 | 2.5 / 11.8 | 1.9 / 7.7 | 1.3 / 6.7 | 2.6 / 13.8 |
+| l1.moderate2 | 3.9 / 15.3 | 2.7 / 9.6 | 7.5 / 33.9 | 10.2 / 100.2 | 5.3 / 44.2 | 1.9 / 11.9 | 43.2 / 99.0 | 2.2 / 6.9 | 1.9 / 7.8 | 1.5 / 7.2 | 1.4 / 4.8 | 1.4 / 8.1 |
+| l1.strong1 | 5.7 / 20.6 | 0.9 / 8.1 | 3.7 / 27.5 | 4.6 / 28.5 | 3.4 / 17.6 | 1.6 / 5.9 | 47.7 / 104.0 | 2.1 / 5.3 | 2.1 / 5.6 | 1.0 / 3.9 | 1.4 / 3.8 | 0.6 / 2.2 |
+| l2.weak | 1.7 / 5.8 | 1.6 / 6.3 | 4.7 / 28.7 | 4.2 / 20.6 | 0.9 / 6.2 | 2.4 / 7.3 | 0.8 / 11.1 | 2.5 / 11.9 | 0.5 / 3.0 | 1.9 / 9.3 | 0.3 / 2.3 | 1.3 / 4.0 |
+| l2.moderate1 | 1.9 / 8.8 | 0.4 / 2.8 | 4.4 / 22.5 | 3.7 / 12.4 | 1.8 / 6.6 | 1.2 / 5.8 | 1.5 / 14.2 | 1.7 / 5.3 | 0.9 / 3.6 | 1.4 / 5.4 | 0.5 / 2.6 | 0.9 / 3.1 |
+| l2.moderate2 | 1.3 / 6.7 | 1.0 / 3.9 | 3.6 / 23.6 | 5.7 / 23.5 | 2.4 / 13.5 | 1.3 / 5.1 | 2.0 / 16.5 | 0.8 / 5.1 | 1.2 / 4.2 | 0.7 / 4.2 | 0.8 / 3.9 | 0.9 / 3.7 |
+| l2.strong1 | 1.0 / 5.1 | 0.9 / 5.0 | 3.1 / 23.1 | 2.4 / 8.5 | 1.3 / 5.3 | 0.5 / 2.6 | 2.1 / 17.0 | 0.4 / 3.2 | 1.3 / 3.7 | 0.3 / 2.9 | 0.9 / 3.5 | 0.4 / 2.2 |
+| l3.weak | 1.3 / 7.9 | 1.7 / 10.2 | 3.2 / 29.6 | 4.1 / 22.7 | 1.1 / 6.2 | 1.8 / 8.4 | 0.4 / 10.1 | 2.2 / 11.9 | 0.6 / 3.6 | 1.9 / 9.5 | 0.5 / 2.5 | 0.7 / 4.4 |
+| l3.moderate1 | 1.8 / 7.1 | 0.3 / 2.4 | 2.6 / 16.5 | 3.0 / 17.3 | 1.3 / 6.2 | 0.9 / 5.0 | 0.8 / 14.7 | 1.3 / 7.2 | 0.7 / 3.4 | 1.1 / 4.9 | 0.7 / 2.6 | 0.6 / 3.3 |
+| l3.moderate2 | 1.3 / 7.9 | 0.6 / 3.3 | 3.5 / 25.7 | 5.7 / 23.4 | 2.2 / 10.6 | 1.2 / 5.3 | 0.7 / 20.3 | 0.7 / 8.0 | 0.9 / 4.1 | 0.6 / 4.8 | 0.9 / 3.7 | 0.8 / 3.8 |
+| l3.strong1 | 0.7 / 4.9 | 0.8 / 3.8 | 3.3 / 20.4 | 2.2 / 8.8 | 1.6 / 6.1 | 0.6 / 3.2 | 0.9 / 18.6 | 0.3 / 4.4 | 0.5 / 2.1 | 0.3 / 6.2 | 0.6 / 2.0 | 0.3 / 2.1 |
+| l4.weak | 0.8 / 3.8 | 1.3 / 4.6 | 9.4 / 117.0 | 2.1 / 14.1 | 0.6 / 3.1 | 1.4 / 5.9 | 0.3 / 16.8 | 2.0 / 10.3 | 0.8 / 3.6 | 1.7 / 8.7 | 0.6 / 2.4 | 0.6 / 2.5 |
+| l4.moderate1 | 1.8 / 6.9 | 0.2 / 2.4 | 7.1 / 45.0 | 1.7 / 8.0 | 0.5 / 2.1 | 0.9 / 3.9 | 0.4 / 8.9 | 1.0 / 5.2 | 0.7 / 4.3 | 0.8 / 5.9 | 0.7 / 3.1 | 0.6 / 3.1 |
+| l4.moderate2 | 1.2 / 7.9 | 0.4 / 3.0 | 3.7 / 29.1 | 5.5 / 19.1 | 1.9 / 9.5 | 1.2 / 7.0 | 0.7 / 24.6 | 0.6 / 10.5 | 1.0 / 4.4 | 0.5 / 7.0 | 0.9 / 4.3 | 0.9 / 3.6 |
+| l4.strong1 | 0.6 / 3.9 | 1.2 / 4.3 | 3.5 / 28.8 | 2.0 / 9.1 | 1.1 / 5.9 | 0.6 / 1.7 | 0.8 / 16.8 | 0.4 / 5.3 | 0.7 / 2.2 | 0.2 / 4.0 | 0.6 / 2.3 | 0.4 / 1.3 |
+| l5.weak | 0.7 / 3.1 | 1.7 / 6.7 | 13.1 / 59.5 | 5.2 / 35.7 | 0.9 / 3.2 | 1.8 / 8.4 | 0.5 / 13.3 | 1.6 / 9.0 | 1.3 / 7.7 | 1.3 / 8.4 | 1.1 / 5.5 | 0.9 / 4.2 |
+| l5.moderate1 | 1.7 / 6.6 | 0.3 / 1.6 | 9.0 / 42.5 | 2.8 / 12.3 | 1.4 / 5.0 | 1.1 / 5.1 | 0.7 / 17.1 | 0.8 / 13.9 | 0.9 / 4.9 | 0.7 / 8.1 | 1.0 / 5.1 | 1.0 / 3.8 |
+| l5.moderate2 | 0.9 / 4.9 | 0.8 / 3.6 | 5.0 / 29.2 | 5.4 / 24.6 | 2.3 / 19.3 | 1.2 / 5.8 | 1.2 / 31.1 | 0.6 / 14.2 | 1.0 / 4.8 | 0.5 / 14.5 | 0.9 / 4.3 | 0.9 / 3.6 |
+| l5.strong1 | 0.5 / 4.7 | 1.3 / 6.1 | 4.8 / 26.0 | 1.9 / 7.4 | 1.4 / 5.9 | 0.6 / 2.0 | 1.5 / 25.5 | 0.5 / 9.9 | 0.5 / 2.8 | 0.4 / 9.2 | 0.4 / 2.8 | 0.5 / 1.7 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 7.3 | 5.0 | 12.1 | 3.5 | 8.3 | 11.0 |
-| l2 | 9.0 | 5.1 | 11.2 | 7.7 | 5.3 | 3.9 |
-| l3 | 8.2 | 3.3 | 4.1 | 3.5 | 3.6 | 4.8 |
-| l4 | 3.4 | 6.2 | 13.3 | 10.3 | 7.8 | 4.3 |
-| l5 | 8.2 | 8.8 | 14.0 | 7.4 | 5.5 | 7.0 |
+| l1 | 6.4 | 4.9 | 14.0 | 3.9 | 7.5 | 9.8 |
+| l2 | 2.9 | 3.3 | 3.8 | 3.7 | 4.6 | 5.0 |
+| l3 | 4.3 | 2.5 | 3.4 | 3.0 | 2.8 | 3.3 |
+| l4 | 3.1 | 5.0 | 11.2 | 6.4 | 5.3 | 3.0 |
+| l5 | 6.9 | 7.1 | 13.3 | 5.7 | 5.8 | 7.4 |
 
-11 of 200 models have a mean held-out error above 10 %: gds in l1.weak (12 %), id in l1.weak (21 %), cgd in l1.weak (12 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (23 %), cgd in l1.moderate1 (19 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (39 %), cgd in l1.strong1 (43 %), gds in l4.weak (13 %), gds in l5.weak (14 %).
+9 of 240 models have a mean held-out error above 10 %: id in l1.weak (23 %), cgd in l1.weak (13 %), gds in l1.moderate1 (13 %), id in l1.moderate1 (17 %), cgd in l1.moderate1 (23 %), id in l1.moderate2 (10 %), cgd in l1.moderate2 (43 %), cgd in l1.strong1 (48 %), gds in l5.weak (13 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -2456,6 +2062,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -2466,6 +2074,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -2476,6 +2086,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -2486,6 +2098,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -2496,71 +2110,48 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 24 pfet_01v8 at ss_cold
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.0 / 18.0 | 2.5 / 16.7 | 13.1 / 120.4 | 16.9 / 206.4 | 2.5 / 23.5 | 6.4 / 50.5 | 10.5 / 27.2 | 6.5 / 22.4 | 5.0 / 19.3 | 3.7 / 18.4 |
-| l1.moderate1 | 3.1 / 23.5 | 1.4 / 13.6 | 11.9 / 115.1 | 15.2 / 171.0 | 6.9 / 54.2 | 2.9 / 20.3 | 15.8 / 37.5 | 6.2 / 21.5 | 4.3 / 15.4 | 1.5 / 13.3 |
-| l1.moderate2 | 3.3 / 16.2 | 2.3 / 8.8 | 7.6 / 51.6 | 11.0 / 83.3 | 5.2 / 40.1 | 2.2 / 11.1 | 21.7 / 49.4 | 6.0 / 23.5 | 4.1 / 18.2 | 1.0 / 6.0 |
-| l1.strong1 | 4.3 / 14.6 | 1.4 / 5.9 | 4.2 / 23.3 | 4.6 / 26.8 | 2.7 / 12.6 | 1.9 / 6.3 | 23.5 / 51.5 | 6.1 / 21.5 | 4.2 / 18.1 | 0.5 / 2.2 |
-| l2.weak | 1.1 / 9.8 | 1.9 / 11.3 | 9.7 / 54.0 | 4.7 / 23.6 | 1.3 / 5.4 | 3.0 / 19.5 | 1.4 / 15.3 | 6.2 / 38.5 | 4.1 / 19.4 | 1.7 / 8.7 |
-| l2.moderate1 | 2.8 / 11.3 | 0.7 / 4.7 | 9.5 / 49.7 | 4.7 / 24.3 | 1.9 / 7.8 | 1.5 / 6.2 | 2.2 / 13.4 | 6.0 / 24.5 | 3.4 / 12.7 | 1.1 / 4.6 |
-| l2.moderate2 | 1.3 / 5.6 | 1.2 / 4.2 | 7.4 / 51.5 | 7.9 / 27.5 | 2.6 / 12.4 | 1.4 / 6.3 | 2.9 / 22.3 | 5.8 / 19.1 | 3.2 / 12.2 | 1.0 / 4.7 |
-| l2.strong1 | 1.2 / 6.9 | 1.0 / 4.0 | 5.7 / 26.7 | 2.8 / 9.5 | 1.2 / 5.3 | 0.6 / 2.5 | 2.4 / 21.4 | 6.0 / 23.3 | 3.1 / 15.9 | 0.5 / 2.2 |
-| l3.weak | 1.1 / 7.4 | 2.5 / 10.7 | 5.6 / 28.3 | 5.1 / 34.9 | 1.3 / 5.5 | 3.6 / 12.5 | 0.8 / 13.5 | 6.2 / 25.9 | 4.0 / 16.3 | 1.1 / 5.5 |
-| l3.moderate1 | 3.5 / 12.5 | 0.7 / 3.3 | 5.1 / 36.0 | 4.7 / 23.7 | 1.3 / 4.1 | 1.6 / 5.6 | 0.9 / 18.3 | 5.9 / 26.4 | 2.4 / 15.5 | 0.9 / 4.3 |
-| l3.moderate2 | 4.0 / 9.7 | 0.6 / 4.2 | 5.2 / 25.0 | 6.8 / 38.2 | 2.9 / 10.4 | 1.4 / 5.0 | 1.0 / 23.9 | 5.8 / 23.8 | 2.2 / 9.9 | 0.9 / 4.2 |
-| l3.strong1 | 1.3 / 5.2 | 1.2 / 8.5 | 4.2 / 24.7 | 2.5 / 10.8 | 1.6 / 5.3 | 0.6 / 2.9 | 1.1 / 30.4 | 5.8 / 19.6 | 2.0 / 9.1 | 0.8 / 3.2 |
-| l4.weak | 0.9 / 8.6 | 2.4 / 10.8 | 12.4 / 55.8 | 5.5 / 28.2 | 0.7 / 5.1 | 4.0 / 14.9 | 0.9 / 26.3 | 6.1 / 26.8 | 3.8 / 16.7 | 1.6 / 5.0 |
-| l4.moderate1 | 2.2 / 8.2 | 0.5 / 2.8 | 9.3 / 51.8 | 6.0 / 31.0 | 1.5 / 7.7 | 1.9 / 6.6 | 1.1 / 18.8 | 5.7 / 20.7 | 2.1 / 10.2 | 1.1 / 5.4 |
-| l4.moderate2 | 1.6 / 8.5 | 0.8 / 4.4 | 5.6 / 33.0 | 7.0 / 24.6 | 2.8 / 10.5 | 1.4 / 4.6 | 1.2 / 22.4 | 5.8 / 33.0 | 1.7 / 12.1 | 0.8 / 4.3 |
-| l4.strong1 | 1.0 / 5.6 | 1.6 / 9.8 | 4.9 / 34.3 | 2.2 / 7.9 | 1.4 / 5.4 | 0.7 / 2.1 | 1.1 / 17.5 | 5.8 / 18.9 | 1.3 / 7.9 | 0.3 / 1.4 |
-| l5.weak | 1.0 / 5.9 | 2.4 / 9.9 | 8.1 / 62.3 | 4.5 / 23.8 | 0.6 / 4.8 | 3.8 / 15.3 | 0.9 / 24.2 | 6.0 / 49.2 | 3.3 / 18.3 | 1.2 / 7.0 |
-| l5.moderate1 | 2.4 / 8.0 | 0.8 / 4.1 | 5.9 / 56.8 | 4.9 / 24.2 | 1.1 / 6.6 | 1.5 / 6.1 | 1.3 / 25.0 | 5.7 / 24.9 | 1.6 / 7.9 | 0.9 / 5.1 |
-| l5.moderate2 | 2.5 / 8.1 | 1.1 / 6.9 | 6.3 / 33.8 | 7.4 / 25.5 | 2.7 / 11.5 | 1.4 / 4.4 | 1.8 / 27.8 | 5.9 / 26.0 | 1.2 / 5.5 | 0.9 / 3.4 |
-| l5.strong1 | 0.9 / 6.6 | 1.0 / 4.0 | 5.4 / 36.6 | 2.0 / 8.1 | 1.0 / 4.5 | 0.8 / 2.4 | 1.7 / 25.1 | 5.9 / 33.8 | 1.0 / 4.2 | 0.3 / 1.5 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 9.1 / 20.7 | 6.2 / 19.3 | 13.9 / 200.2 |
-| l1.moderate1 | 9.1 / 21.5 | 5.2 / 15.4 | 12.6 / 166.2 |
-| l1.moderate2 | 8.9 / 19.9 | 5.1 / 18.2 | 9.5 / 80.9 |
-| l1.strong1 | 9.2 / 21.5 | 5.0 / 18.1 | 3.6 / 25.0 |
-| l2.weak | 8.9 / 38.1 | 5.3 / 19.4 | 3.5 / 16.8 |
-| l2.moderate1 | 8.8 / 20.3 | 4.1 / 12.7 | 3.8 / 20.4 |
-| l2.moderate2 | 8.9 / 19.1 | 3.7 / 12.2 | 7.3 / 27.0 |
-| l2.strong1 | 9.1 / 21.2 | 3.6 / 15.9 | 2.5 / 9.5 |
-| l3.weak | 8.7 / 24.9 | 3.8 / 13.2 | 3.7 / 32.8 |
-| l3.moderate1 | 8.7 / 26.4 | 2.8 / 15.5 | 3.7 / 21.8 |
-| l3.moderate2 | 8.6 / 23.8 | 2.6 / 9.9 | 6.6 / 38.2 |
-| l3.strong1 | 8.9 / 19.6 | 2.3 / 9.1 | 2.3 / 10.7 |
-| l4.weak | 8.7 / 21.1 | 3.4 / 15.8 | 4.4 / 27.3 |
-| l4.moderate1 | 8.6 / 20.7 | 1.9 / 6.6 | 5.2 / 30.2 |
-| l4.moderate2 | 8.7 / 26.1 | 1.5 / 12.1 | 6.6 / 24.4 |
-| l4.strong1 | 8.8 / 18.9 | 1.3 / 7.9 | 2.1 / 7.7 |
-| l5.weak | 8.6 / 49.2 | 3.0 / 18.3 | 3.7 / 21.6 |
-| l5.moderate1 | 8.6 / 24.7 | 1.6 / 7.9 | 4.3 / 19.7 |
-| l5.moderate2 | 8.5 / 20.2 | 1.3 / 5.5 | 6.9 / 24.7 |
-| l5.strong1 | 8.8 / 31.2 | 1.2 / 4.2 | 1.9 / 6.9 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.3 / 16.2 | 3.6 / 23.2 | 16.9 / 104.0 | 17.4 / 258.2 | 2.4 / 29.6 | 7.1 / 88.6 | 10.0 / 30.6 | 3.1 / 14.0 | 1.3 / 6.2 | 2.6 / 12.4 | 1.0 / 4.4 | 3.4 / 17.2 |
+| l1.moderate1 | 2.9 / 16.0 | 1.6 / 6.6 | 15.9 / 126.2 | 16.8 / 167.2 | 6.5 / 47.7 | 3.3 / 17.6 | 17.6 / 38.4 | 2.4 / 9.4 | 1.5 / 7.6 | 1.8 / 8.0 | 1.0 / 5.5 | 2.0 / 12.7 |
+| l1.moderate2 | 3.2 / 14.4 | 1.4 / 8.4 | 8.3 / 43.0 | 11.4 / 95.7 | 5.4 / 41.8 | 2.3 / 10.1 | 23.9 / 48.3 | 1.3 / 6.5 | 1.7 / 7.6 | 1.1 / 5.9 | 1.4 / 6.0 | 1.3 / 5.8 |
+| l1.strong1 | 4.6 / 14.1 | 1.2 / 6.2 | 4.2 / 20.7 | 5.0 / 24.9 | 2.9 / 10.9 | 1.8 / 5.8 | 26.1 / 51.0 | 1.1 / 3.2 | 1.7 / 5.1 | 0.7 / 3.2 | 1.1 / 3.4 | 0.5 / 2.3 |
+| l2.weak | 1.2 / 8.4 | 1.9 / 9.1 | 4.5 / 24.7 | 3.4 / 14.7 | 1.0 / 5.2 | 2.7 / 10.3 | 1.1 / 10.0 | 2.7 / 19.4 | 0.8 / 3.5 | 2.3 / 11.7 | 0.8 / 3.5 | 1.4 / 5.3 |
+| l2.moderate1 | 2.5 / 8.0 | 0.5 / 2.6 | 5.1 / 19.7 | 3.2 / 13.2 | 1.5 / 4.9 | 1.3 / 7.4 | 1.5 / 8.7 | 1.5 / 6.8 | 1.2 / 4.2 | 1.3 / 6.5 | 0.7 / 3.3 | 1.2 / 4.4 |
+| l2.moderate2 | 1.2 / 5.5 | 0.7 / 4.1 | 5.4 / 20.8 | 6.8 / 29.1 | 2.7 / 11.9 | 1.2 / 4.5 | 2.0 / 16.9 | 0.9 / 5.2 | 1.7 / 4.8 | 0.7 / 4.2 | 0.9 / 4.3 | 0.9 / 4.5 |
+| l2.strong1 | 0.9 / 5.3 | 1.0 / 3.7 | 4.2 / 20.0 | 2.4 / 8.7 | 1.1 / 5.0 | 0.6 / 2.4 | 2.0 / 41.1 | 0.4 / 3.2 | 1.6 / 3.8 | 0.3 / 1.8 | 0.9 / 3.3 | 0.4 / 2.0 |
+| l3.weak | 0.8 / 6.2 | 2.1 / 9.6 | 4.0 / 27.5 | 3.5 / 12.6 | 1.1 / 5.0 | 2.9 / 14.1 | 0.9 / 25.4 | 2.5 / 16.0 | 1.2 / 5.5 | 2.1 / 16.6 | 0.8 / 4.5 | 0.9 / 5.1 |
+| l3.moderate1 | 2.3 / 7.5 | 0.4 / 2.6 | 3.3 / 17.9 | 3.1 / 12.2 | 1.1 / 3.4 | 1.2 / 5.5 | 0.8 / 10.3 | 1.4 / 7.5 | 0.9 / 4.1 | 1.1 / 11.0 | 0.8 / 3.1 | 0.8 / 4.1 |
+| l3.moderate2 | 1.8 / 9.7 | 0.5 / 3.7 | 3.6 / 22.0 | 6.7 / 26.7 | 2.7 / 10.1 | 1.1 / 4.7 | 1.4 / 22.4 | 0.7 / 11.6 | 0.9 / 4.2 | 0.6 / 9.8 | 0.9 / 3.8 | 0.9 / 4.1 |
+| l3.strong1 | 0.9 / 6.0 | 1.2 / 7.6 | 3.2 / 25.2 | 2.4 / 9.6 | 1.4 / 5.4 | 0.5 / 2.8 | 1.1 / 16.9 | 0.4 / 10.2 | 0.6 / 2.9 | 0.3 / 4.7 | 0.4 / 2.8 | 0.4 / 2.3 |
+| l4.weak | 0.7 / 6.8 | 1.9 / 11.4 | 11.0 / 47.7 | 3.7 / 17.7 | 0.6 / 5.4 | 3.2 / 13.5 | 0.8 / 16.2 | 2.0 / 16.3 | 1.9 / 11.2 | 1.7 / 13.3 | 1.5 / 6.7 | 1.0 / 5.4 |
+| l4.moderate1 | 2.1 / 7.6 | 0.4 / 2.4 | 8.0 / 42.1 | 4.1 / 18.1 | 1.2 / 6.3 | 1.3 / 5.5 | 0.8 / 14.0 | 1.1 / 19.5 | 0.8 / 3.7 | 0.9 / 8.1 | 0.7 / 3.7 | 0.7 / 3.3 |
+| l4.moderate2 | 1.3 / 8.8 | 0.5 / 4.4 | 4.1 / 33.4 | 6.5 / 24.5 | 2.6 / 12.3 | 1.1 / 4.4 | 1.0 / 21.3 | 0.7 / 10.3 | 0.9 / 4.4 | 0.5 / 9.5 | 0.9 / 4.0 | 0.9 / 4.0 |
+| l4.strong1 | 0.5 / 5.1 | 1.4 / 8.4 | 3.5 / 32.6 | 2.0 / 9.0 | 1.3 / 5.6 | 0.3 / 1.5 | 0.9 / 18.7 | 0.4 / 9.0 | 0.8 / 2.8 | 0.4 / 7.7 | 0.6 / 2.0 | 0.3 / 1.5 |
+| l5.weak | 0.5 / 6.6 | 2.0 / 12.9 | 5.7 / 50.5 | 2.4 / 16.4 | 0.5 / 5.1 | 2.9 / 14.6 | 0.9 / 26.7 | 1.8 / 22.1 | 1.9 / 15.5 | 1.5 / 14.2 | 1.7 / 7.2 | 0.7 / 4.8 |
+| l5.moderate1 | 2.0 / 8.0 | 0.5 / 2.7 | 5.0 / 34.2 | 3.1 / 21.1 | 0.8 / 6.5 | 1.0 / 5.2 | 0.9 / 14.8 | 0.9 / 11.1 | 1.0 / 4.4 | 0.7 / 19.6 | 0.9 / 4.2 | 0.7 / 4.8 |
+| l5.moderate2 | 2.1 / 8.4 | 0.5 / 3.4 | 5.3 / 30.7 | 6.3 / 23.1 | 2.4 / 10.8 | 1.0 / 6.8 | 1.5 / 35.6 | 0.8 / 31.2 | 0.9 / 4.0 | 0.6 / 16.0 | 0.9 / 4.0 | 0.9 / 3.7 |
+| l5.strong1 | 0.8 / 5.9 | 0.9 / 4.9 | 4.7 / 27.7 | 1.9 / 8.0 | 1.0 / 4.5 | 0.3 / 1.6 | 1.2 / 21.1 | 0.7 / 18.0 | 0.6 / 2.6 | 0.5 / 16.0 | 0.5 / 2.8 | 0.2 / 2.1 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 8.2 | 11.7 | 12.5 | 4.6 | 6.6 | 7.8 |
-| l2 | 9.9 | 7.5 | 10.7 | 8.3 | 5.8 | 4.2 |
-| l3 | 9.0 | 5.4 | 4.3 | 4.0 | 3.2 | 3.6 |
-| l4 | 4.2 | 5.2 | 13.7 | 11.6 | 8.0 | 3.7 |
-| l5 | 3.9 | 7.7 | 9.1 | 6.2 | 4.8 | 7.1 |
+| l1 | 8.9 | 17.1 | 14.3 | 4.7 | 7.2 | 9.5 |
+| l2 | 4.6 | 6.3 | 4.6 | 4.2 | 4.2 | 4.5 |
+| l3 | 4.7 | 4.2 | 3.7 | 2.7 | 2.5 | 3.3 |
+| l4 | 3.3 | 4.1 | 13.4 | 8.9 | 5.3 | 3.2 |
+| l5 | 3.7 | 5.4 | 8.0 | 4.9 | 4.0 | 5.2 |
 
-10 of 200 models have a mean held-out error above 10 %: gds in l1.weak (13 %), id in l1.weak (17 %), cgd in l1.weak (11 %), gds in l1.moderate1 (12 %), id in l1.moderate1 (15 %), cgd in l1.moderate1 (16 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (22 %), cgd in l1.strong1 (24 %), gds in l4.weak (12 %).
+10 of 240 models have a mean held-out error above 10 %: gds in l1.weak (17 %), id in l1.weak (17 %), cgd in l1.weak (10 %), gds in l1.moderate1 (16 %), id in l1.moderate1 (17 %), cgd in l1.moderate1 (18 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (24 %), cgd in l1.strong1 (26 %), gds in l4.weak (11 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -2575,6 +2166,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -2585,6 +2178,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -2595,6 +2190,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -2605,6 +2202,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -2615,71 +2214,48 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 25 pfet_01v8 at ss_hot
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.3 / 18.8 | 4.7 / 37.9 | 11.3 / 104.8 | 15.2 / 241.6 | 2.2 / 16.3 | 5.1 / 64.5 | 8.2 / 20.7 | 6.3 / 23.0 | 5.2 / 19.9 | 3.4 / 20.6 |
-| l1.moderate1 | 2.5 / 41.0 | 1.0 / 6.0 | 10.3 / 65.6 | 13.3 / 132.8 | 5.6 / 41.6 | 3.3 / 22.1 | 13.8 / 34.3 | 6.3 / 21.7 | 4.7 / 15.6 | 2.3 / 14.1 |
-| l1.moderate2 | 3.5 / 14.5 | 1.3 / 6.0 | 7.1 / 38.6 | 9.2 / 81.7 | 4.6 / 35.9 | 1.9 / 10.9 | 20.4 / 45.3 | 6.1 / 52.8 | 4.4 / 15.3 | 1.4 / 7.2 |
-| l1.strong1 | 4.3 / 18.5 | 0.9 / 6.5 | 3.4 / 23.3 | 4.4 / 24.7 | 3.1 / 17.3 | 1.5 / 6.4 | 22.8 / 167.4 | 6.1 / 21.2 | 4.2 / 16.5 | 0.6 / 2.8 |
-| l2.weak | 2.3 / 8.7 | 1.7 / 7.9 | 11.2 / 57.2 | 5.7 / 31.6 | 1.2 / 6.7 | 3.0 / 13.3 | 1.2 / 12.1 | 6.2 / 23.8 | 4.3 / 16.7 | 1.9 / 7.7 |
-| l2.moderate1 | 2.1 / 8.9 | 0.3 / 1.9 | 9.1 / 48.8 | 5.2 / 26.7 | 2.0 / 8.0 | 1.8 / 7.6 | 2.0 / 18.0 | 5.8 / 20.6 | 3.6 / 12.1 | 1.3 / 5.9 |
-| l2.moderate2 | 1.9 / 8.5 | 0.7 / 3.5 | 6.0 / 42.2 | 7.1 / 29.1 | 2.5 / 12.3 | 1.4 / 5.4 | 2.5 / 17.6 | 5.8 / 19.3 | 3.3 / 12.6 | 1.0 / 4.0 |
-| l2.strong1 | 1.6 / 6.5 | 0.8 / 5.1 | 4.2 / 20.3 | 3.6 / 15.4 | 1.4 / 7.1 | 0.7 / 2.9 | 2.6 / 19.5 | 6.0 / 18.4 | 3.1 / 13.0 | 0.6 / 2.6 |
-| l3.weak | 2.0 / 8.3 | 2.0 / 8.3 | 4.8 / 27.5 | 6.4 / 31.7 | 1.5 / 6.0 | 2.6 / 11.8 | 0.4 / 12.8 | 6.1 / 25.4 | 3.7 / 16.3 | 1.2 / 6.3 |
-| l3.moderate1 | 2.2 / 8.2 | 0.4 / 2.8 | 4.8 / 25.4 | 4.5 / 24.6 | 1.4 / 7.6 | 1.5 / 7.2 | 0.6 / 17.0 | 5.9 / 27.4 | 2.7 / 12.2 | 1.0 / 5.6 |
-| l3.moderate2 | 1.9 / 9.7 | 0.5 / 4.7 | 7.4 / 38.2 | 5.7 / 30.8 | 2.5 / 11.4 | 1.6 / 5.8 | 1.1 / 18.9 | 5.8 / 20.0 | 2.4 / 10.4 | 1.0 / 4.3 |
-| l3.strong1 | 1.6 / 6.1 | 0.9 / 5.0 | 6.0 / 28.6 | 3.6 / 13.7 | 1.9 / 6.8 | 0.6 / 3.3 | 1.6 / 20.5 | 5.8 / 19.9 | 2.0 / 8.3 | 0.9 / 3.2 |
-| l4.weak | 1.1 / 5.3 | 1.7 / 5.3 | 12.8 / 76.4 | 3.0 / 23.2 | 0.7 / 3.8 | 2.3 / 9.4 | 0.4 / 15.1 | 6.0 / 21.3 | 3.0 / 16.1 | 1.0 / 4.7 |
-| l4.moderate1 | 1.9 / 9.7 | 0.3 / 3.5 | 12.9 / 62.0 | 2.1 / 12.3 | 0.7 / 3.2 | 1.4 / 5.7 | 0.6 / 16.8 | 5.6 / 20.8 | 1.9 / 8.9 | 0.8 / 3.5 |
-| l4.moderate2 | 1.6 / 8.6 | 0.6 / 3.9 | 4.9 / 31.2 | 5.7 / 26.1 | 2.1 / 8.4 | 1.5 / 6.6 | 1.1 / 22.6 | 6.0 / 25.1 | 1.7 / 11.4 | 0.9 / 3.7 |
-| l4.strong1 | 0.9 / 3.9 | 1.2 / 4.5 | 5.0 / 27.0 | 2.2 / 10.1 | 1.7 / 7.9 | 0.5 / 1.8 | 1.2 / 17.8 | 5.8 / 19.6 | 1.5 / 5.6 | 0.6 / 1.8 |
-| l5.weak | 1.3 / 5.0 | 2.3 / 15.4 | 14.5 / 85.3 | 8.2 / 67.0 | 1.4 / 6.2 | 2.1 / 9.4 | 0.6 / 21.7 | 6.0 / 24.7 | 2.7 / 12.0 | 0.9 / 5.1 |
-| l5.moderate1 | 2.2 / 9.0 | 0.7 / 5.5 | 10.4 / 75.5 | 3.4 / 18.2 | 1.9 / 6.3 | 1.3 / 8.4 | 1.0 / 18.4 | 5.7 / 23.1 | 1.6 / 6.7 | 0.8 / 5.9 |
-| l5.moderate2 | 1.2 / 6.6 | 0.4 / 2.5 | 5.5 / 32.8 | 5.9 / 28.6 | 2.5 / 13.0 | 1.4 / 6.7 | 1.6 / 53.5 | 5.8 / 26.1 | 1.5 / 6.3 | 0.9 / 5.0 |
-| l5.strong1 | 1.1 / 4.1 | 1.1 / 5.5 | 6.8 / 31.4 | 1.8 / 10.5 | 1.8 / 8.9 | 0.9 / 2.4 | 2.4 / 33.6 | 5.9 / 19.0 | 1.0 / 4.3 | 0.6 / 2.0 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 9.2 / 20.5 | 6.4 / 19.5 | 11.1 / 234.8 |
-| l1.moderate1 | 9.2 / 21.7 | 5.6 / 15.6 | 11.0 / 129.8 |
-| l1.moderate2 | 9.1 / 39.2 | 5.5 / 15.3 | 8.2 / 79.9 |
-| l1.strong1 | 9.3 / 21.1 | 5.4 / 16.5 | 3.6 / 23.9 |
-| l2.weak | 9.0 / 21.5 | 5.4 / 16.7 | 4.8 / 30.6 |
-| l2.moderate1 | 8.8 / 20.6 | 4.2 / 11.4 | 4.6 / 20.5 |
-| l2.moderate2 | 8.9 / 19.3 | 3.7 / 12.6 | 6.5 / 26.8 |
-| l2.strong1 | 8.9 / 18.4 | 3.8 / 13.0 | 3.1 / 14.4 |
-| l3.weak | 9.0 / 25.4 | 4.1 / 15.3 | 5.5 / 29.5 |
-| l3.moderate1 | 8.8 / 22.8 | 3.1 / 10.4 | 4.1 / 17.6 |
-| l3.moderate2 | 8.8 / 20.0 | 2.6 / 10.4 | 5.8 / 30.8 |
-| l3.strong1 | 8.8 / 19.7 | 2.4 / 8.3 | 3.1 / 12.8 |
-| l4.weak | 8.8 / 20.7 | 2.9 / 9.9 | 2.6 / 17.5 |
-| l4.moderate1 | 8.6 / 20.2 | 1.9 / 8.9 | 1.9 / 9.3 |
-| l4.moderate2 | 8.8 / 21.6 | 1.7 / 8.9 | 5.6 / 25.6 |
-| l4.strong1 | 8.5 / 19.6 | 1.5 / 5.6 | 2.1 / 10.1 |
-| l5.weak | 9.0 / 24.7 | 2.7 / 8.9 | 7.4 / 64.1 |
-| l5.moderate1 | 8.6 / 21.1 | 1.8 / 6.4 | 3.2 / 15.0 |
-| l5.moderate2 | 8.7 / 22.1 | 1.6 / 5.5 | 5.7 / 28.6 |
-| l5.strong1 | 8.4 / 19.0 | 1.2 / 4.3 | 1.9 / 9.7 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.5 / 17.5 | 4.9 / 29.4 | 12.4 / 88.1 | 17.2 / 281.5 | 2.2 / 15.0 | 4.8 / 46.0 | 10.2 / 21.5 | 2.9 / 10.4 | 1.8 / 6.4 | 2.1 / 8.8 | 1.2 / 4.2 | 3.8 / 21.3 |
+| l1.moderate1 | 2.5 / 15.9 | 1.2 / 6.4 | 10.6 / 40.9 | 13.3 / 143.6 | 6.3 / 36.8 | 2.2 / 18.5 | 15.6 / 36.4 | 2.1 / 8.1 | 2.0 / 8.7 | 1.8 / 9.2 | 1.4 / 6.1 | 2.6 / 11.1 |
+| l1.moderate2 | 3.9 / 12.4 | 2.1 / 7.8 | 8.1 / 40.9 | 9.8 / 68.5 | 4.9 / 32.5 | 1.9 / 11.3 | 23.1 / 47.7 | 1.3 / 6.2 | 2.2 / 9.0 | 0.9 / 6.1 | 1.4 / 4.9 | 1.5 / 7.5 |
+| l1.strong1 | 4.5 / 14.3 | 0.8 / 5.3 | 3.8 / 20.8 | 4.5 / 23.7 | 3.5 / 12.0 | 1.6 / 5.6 | 25.7 / 50.1 | 0.9 / 4.0 | 2.3 / 8.2 | 0.6 / 2.9 | 1.5 / 5.6 | 0.7 / 2.7 |
+| l2.weak | 2.1 / 7.8 | 1.5 / 6.3 | 4.4 / 18.6 | 4.8 / 32.0 | 1.0 / 6.3 | 2.6 / 11.7 | 0.8 / 10.9 | 2.5 / 11.9 | 0.7 / 4.6 | 2.0 / 9.1 | 0.4 / 2.3 | 1.7 / 5.9 |
+| l2.moderate1 | 2.1 / 9.6 | 0.3 / 1.9 | 4.8 / 23.2 | 4.4 / 17.3 | 1.8 / 7.8 | 1.4 / 7.1 | 1.4 / 13.9 | 1.6 / 7.5 | 1.1 / 3.6 | 1.4 / 6.2 | 0.6 / 3.2 | 1.2 / 5.7 |
+| l2.moderate2 | 1.5 / 6.7 | 0.6 / 3.5 | 4.8 / 21.1 | 5.7 / 25.4 | 2.5 / 13.8 | 1.3 / 5.6 | 1.9 / 17.6 | 0.8 / 5.1 | 1.4 / 3.6 | 0.7 / 4.5 | 0.8 / 3.3 | 1.0 / 4.3 |
+| l2.strong1 | 1.2 / 6.9 | 0.7 / 5.5 | 3.6 / 15.8 | 2.8 / 12.5 | 1.4 / 6.5 | 0.5 / 2.8 | 1.9 / 16.8 | 0.3 / 3.3 | 1.3 / 3.4 | 0.3 / 3.6 | 0.7 / 3.2 | 0.5 / 2.5 |
+| l3.weak | 1.5 / 9.8 | 1.8 / 6.9 | 3.8 / 19.1 | 5.2 / 32.1 | 1.2 / 9.1 | 2.1 / 12.3 | 0.4 / 14.0 | 2.2 / 11.8 | 0.8 / 6.1 | 1.8 / 10.1 | 0.6 / 2.9 | 0.9 / 5.3 |
+| l3.moderate1 | 1.9 / 8.1 | 0.3 / 3.3 | 2.4 / 26.6 | 3.9 / 21.0 | 1.2 / 6.4 | 1.1 / 7.1 | 0.5 / 13.8 | 1.3 / 8.5 | 0.8 / 3.9 | 1.0 / 5.7 | 0.9 / 3.6 | 0.8 / 4.8 |
+| l3.moderate2 | 1.7 / 9.9 | 0.4 / 3.4 | 4.0 / 22.6 | 5.8 / 29.6 | 2.5 / 11.5 | 1.4 / 6.0 | 0.8 / 24.0 | 0.7 / 9.3 | 0.9 / 3.9 | 0.5 / 6.2 | 0.9 / 4.1 | 0.9 / 4.6 |
+| l3.strong1 | 0.9 / 4.6 | 0.8 / 4.0 | 4.6 / 22.5 | 2.9 / 12.9 | 1.8 / 7.3 | 0.5 / 2.4 | 1.1 / 19.5 | 0.3 / 5.4 | 0.6 / 2.3 | 0.4 / 3.9 | 0.5 / 2.5 | 0.4 / 2.2 |
+| l4.weak | 0.6 / 3.7 | 1.4 / 5.8 | 8.8 / 51.9 | 2.4 / 15.2 | 0.6 / 4.5 | 1.4 / 8.4 | 0.4 / 10.8 | 1.9 / 10.6 | 0.8 / 4.2 | 1.6 / 11.7 | 0.7 / 3.0 | 0.6 / 2.8 |
+| l4.moderate1 | 1.9 / 9.4 | 0.2 / 2.5 | 6.9 / 38.5 | 1.9 / 9.0 | 0.5 / 2.6 | 1.0 / 4.5 | 0.5 / 11.0 | 1.0 / 13.7 | 0.7 / 4.5 | 0.9 / 5.6 | 0.7 / 3.1 | 0.8 / 3.8 |
+| l4.moderate2 | 1.5 / 8.8 | 0.3 / 2.4 | 3.9 / 32.1 | 5.7 / 25.5 | 2.0 / 9.4 | 1.2 / 5.7 | 0.8 / 31.5 | 0.6 / 10.7 | 1.0 / 4.5 | 0.4 / 7.0 | 0.9 / 4.3 | 0.8 / 3.4 |
+| l4.strong1 | 0.6 / 4.6 | 0.9 / 4.2 | 3.6 / 23.8 | 2.1 / 9.5 | 1.6 / 7.3 | 0.4 / 2.2 | 0.9 / 15.4 | 0.4 / 9.6 | 0.7 / 2.4 | 0.2 / 5.2 | 0.7 / 2.3 | 0.3 / 1.4 |
+| l5.weak | 0.9 / 4.1 | 2.1 / 10.7 | 13.9 / 72.7 | 6.6 / 128.4 | 1.3 / 6.1 | 1.8 / 8.2 | 0.5 / 13.9 | 1.6 / 11.1 | 1.5 / 7.3 | 1.4 / 14.5 | 1.2 / 6.0 | 0.8 / 4.7 |
+| l5.moderate1 | 1.9 / 8.0 | 0.6 / 4.0 | 9.7 / 39.8 | 3.1 / 15.5 | 1.6 / 6.9 | 1.2 / 5.5 | 0.8 / 22.4 | 0.8 / 19.1 | 1.0 / 5.9 | 0.7 / 11.1 | 0.9 / 5.5 | 0.7 / 4.7 |
+| l5.moderate2 | 1.0 / 5.9 | 0.6 / 3.0 | 5.1 / 29.5 | 5.7 / 29.7 | 2.6 / 12.1 | 1.3 / 6.4 | 1.4 / 43.8 | 0.7 / 22.9 | 1.1 / 4.7 | 0.5 / 12.7 | 1.0 / 4.5 | 1.0 / 4.6 |
+| l5.strong1 | 0.9 / 3.4 | 1.2 / 4.3 | 5.2 / 28.1 | 1.9 / 8.6 | 1.5 / 8.0 | 0.4 / 1.7 | 2.1 / 26.4 | 0.6 / 11.4 | 0.5 / 2.7 | 0.4 / 9.2 | 0.5 / 3.4 | 0.6 / 2.2 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 6.1 | 9.8 | 11.0 | 3.8 | 6.4 | 6.7 |
-| l2 | 8.0 | 6.1 | 9.4 | 8.1 | 6.6 | 5.3 |
-| l3 | 6.9 | 10.9 | 4.8 | 4.0 | 4.0 | 4.4 |
-| l4 | 4.0 | 7.9 | 15.1 | 10.6 | 7.8 | 4.0 |
-| l5 | 6.8 | 9.4 | 15.7 | 8.0 | 5.9 | 7.9 |
+| l1 | 5.7 | 10.5 | 12.0 | 4.0 | 7.9 | 8.2 |
+| l2 | 4.1 | 5.0 | 4.7 | 3.4 | 4.7 | 4.3 |
+| l3 | 7.0 | 3.2 | 3.9 | 3.0 | 2.9 | 3.0 |
+| l4 | 3.2 | 3.8 | 11.9 | 6.0 | 5.0 | 3.5 |
+| l5 | 7.7 | 7.7 | 14.8 | 6.7 | 5.3 | 6.5 |
 
-12 of 200 models have a mean held-out error above 10 %: gds in l1.weak (11 %), id in l1.weak (15 %), gds in l1.moderate1 (10 %), id in l1.moderate1 (13 %), cgd in l1.moderate1 (14 %), cgd in l1.moderate2 (20 %), cgd in l1.strong1 (23 %), gds in l2.weak (11 %), gds in l4.weak (13 %), gds in l4.moderate1 (13 %), gds in l5.weak (14 %), gds in l5.moderate1 (10 %).
+9 of 240 models have a mean held-out error above 10 %: gds in l1.weak (12 %), id in l1.weak (17 %), cgd in l1.weak (10 %), gds in l1.moderate1 (11 %), id in l1.moderate1 (13 %), cgd in l1.moderate1 (16 %), cgd in l1.moderate2 (23 %), cgd in l1.strong1 (26 %), gds in l5.weak (14 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -2694,6 +2270,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -2704,6 +2282,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -2714,6 +2294,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -2724,6 +2306,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -2734,71 +2318,48 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 26 pfet_01v8 at tt_cold
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.2 / 15.8 | 2.7 / 18.4 | 15.1 / 62.0 | 17.6 / 389.2 | 3.4 / 21.0 | 7.4 / 69.1 | 14.8 / 33.4 | 6.7 / 31.1 | 5.1 / 20.2 | 3.1 / 19.5 |
-| l1.moderate1 | 3.1 / 36.1 | 1.5 / 6.6 | 19.0 / 82.0 | 20.0 / 290.7 | 8.5 / 65.6 | 4.0 / 22.4 | 23.9 / 60.7 | 6.4 / 22.9 | 4.3 / 15.6 | 2.0 / 12.9 |
-| l1.moderate2 | 3.1 / 19.5 | 3.2 / 14.4 | 9.7 / 63.3 | 10.7 / 118.0 | 5.5 / 53.0 | 2.2 / 9.5 | 40.4 / 93.9 | 6.8 / 24.4 | 4.1 / 16.4 | 1.0 / 6.1 |
-| l1.strong1 | 5.0 / 24.4 | 1.7 / 7.3 | 4.7 / 27.5 | 4.8 / 36.7 | 3.1 / 16.5 | 1.9 / 6.1 | 43.7 / 80.6 | 6.8 / 23.3 | 4.0 / 22.5 | 0.4 / 1.7 |
-| l2.weak | 1.0 / 7.8 | 2.3 / 15.5 | 12.3 / 79.2 | 4.5 / 15.3 | 1.1 / 4.5 | 2.5 / 11.0 | 1.4 / 17.8 | 6.2 / 24.3 | 4.1 / 13.8 | 1.2 / 5.7 |
-| l2.moderate1 | 2.5 / 8.2 | 0.6 / 3.0 | 11.0 / 63.9 | 3.9 / 19.1 | 1.4 / 4.6 | 1.3 / 4.7 | 2.6 / 11.6 | 5.9 / 26.4 | 3.3 / 13.5 | 1.0 / 4.0 |
-| l2.moderate2 | 1.5 / 5.1 | 0.7 / 4.1 | 7.7 / 56.1 | 7.3 / 24.0 | 2.7 / 10.4 | 1.4 / 4.6 | 3.2 / 15.0 | 5.7 / 20.7 | 3.1 / 31.2 | 0.9 / 3.3 |
-| l2.strong1 | 1.1 / 5.5 | 0.9 / 4.3 | 5.6 / 28.4 | 3.6 / 11.3 | 1.3 / 5.6 | 0.6 / 2.4 | 3.1 / 18.1 | 5.9 / 18.6 | 3.0 / 11.9 | 0.4 / 2.1 |
-| l3.weak | 0.9 / 7.4 | 2.7 / 12.6 | 4.3 / 24.3 | 4.8 / 27.2 | 1.0 / 4.5 | 2.9 / 9.4 | 0.8 / 13.3 | 6.2 / 21.3 | 3.6 / 16.7 | 0.9 / 4.2 |
-| l3.moderate1 | 2.3 / 10.1 | 0.9 / 4.4 | 3.6 / 23.3 | 4.3 / 24.6 | 1.1 / 3.6 | 1.1 / 4.9 | 0.9 / 12.3 | 5.7 / 20.1 | 2.4 / 10.5 | 1.1 / 3.9 |
-| l3.moderate2 | 2.9 / 8.1 | 0.8 / 3.6 | 4.2 / 21.6 | 6.4 / 21.7 | 2.8 / 12.4 | 1.3 / 5.0 | 1.1 / 17.9 | 5.9 / 19.3 | 2.1 / 9.7 | 0.8 / 4.3 |
-| l3.strong1 | 0.9 / 5.5 | 1.0 / 6.0 | 3.9 / 23.2 | 2.6 / 10.0 | 1.5 / 4.6 | 0.5 / 2.1 | 1.0 / 26.0 | 5.8 / 19.0 | 1.9 / 14.8 | 0.3 / 2.1 |
-| l4.weak | 0.8 / 7.2 | 2.2 / 8.4 | 12.0 / 48.2 | 4.2 / 22.2 | 0.7 / 3.5 | 3.8 / 14.3 | 0.9 / 31.2 | 5.9 / 29.4 | 3.6 / 16.5 | 1.5 / 6.2 |
-| l4.moderate1 | 2.0 / 7.6 | 0.6 / 2.9 | 11.0 / 48.5 | 4.7 / 25.3 | 1.2 / 3.7 | 1.2 / 4.1 | 0.8 / 11.9 | 5.8 / 19.7 | 1.8 / 7.8 | 0.8 / 3.4 |
-| l4.moderate2 | 1.2 / 8.5 | 0.5 / 2.7 | 6.8 / 37.0 | 6.6 / 34.8 | 2.6 / 8.6 | 1.4 / 4.5 | 1.3 / 22.8 | 5.7 / 22.8 | 1.5 / 7.2 | 0.8 / 4.8 |
-| l4.strong1 | 0.8 / 4.8 | 1.3 / 5.4 | 4.9 / 23.8 | 2.2 / 8.7 | 1.2 / 4.3 | 0.3 / 2.4 | 1.1 / 25.4 | 5.8 / 21.1 | 1.5 / 5.7 | 0.4 / 1.4 |
-| l5.weak | 0.8 / 4.8 | 2.2 / 9.6 | 9.1 / 32.4 | 4.7 / 30.0 | 0.5 / 2.3 | 3.1 / 12.1 | 0.8 / 21.4 | 5.9 / 31.9 | 3.3 / 33.3 | 1.0 / 5.4 |
-| l5.moderate1 | 2.1 / 7.4 | 0.8 / 4.2 | 6.1 / 35.6 | 5.7 / 29.0 | 0.8 / 5.3 | 1.1 / 5.5 | 0.9 / 21.4 | 5.8 / 19.9 | 1.3 / 5.4 | 0.8 / 3.8 |
-| l5.moderate2 | 2.1 / 7.1 | 0.9 / 4.6 | 6.4 / 31.9 | 6.7 / 27.3 | 2.4 / 12.0 | 1.1 / 4.3 | 1.6 / 24.2 | 5.9 / 26.1 | 1.1 / 5.4 | 0.9 / 4.2 |
-| l5.strong1 | 0.6 / 5.9 | 0.9 / 5.5 | 5.1 / 25.2 | 2.4 / 9.0 | 1.0 / 4.4 | 0.7 / 2.3 | 1.6 / 29.5 | 5.8 / 20.2 | 0.9 / 3.4 | 0.2 / 1.4 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 9.3 / 27.5 | 6.1 / 20.2 | 14.1 / 389.2 |
-| l1.moderate1 | 9.1 / 22.9 | 4.9 / 15.6 | 15.2 / 290.7 |
-| l1.moderate2 | 9.3 / 24.4 | 4.8 / 16.4 | 9.1 / 118.0 |
-| l1.strong1 | 9.5 / 23.3 | 4.6 / 20.1 | 3.8 / 36.7 |
-| l2.weak | 9.0 / 22.4 | 5.1 / 13.6 | 3.2 / 15.3 |
-| l2.moderate1 | 8.6 / 23.1 | 4.1 / 13.5 | 3.1 / 19.1 |
-| l2.moderate2 | 8.7 / 20.7 | 3.7 / 12.9 | 6.8 / 24.0 |
-| l2.strong1 | 8.9 / 18.6 | 3.7 / 11.9 | 3.0 / 11.3 |
-| l3.weak | 8.8 / 21.3 | 3.9 / 12.6 | 3.4 / 27.2 |
-| l3.moderate1 | 8.6 / 20.1 | 2.8 / 9.2 | 3.3 / 24.6 |
-| l3.moderate2 | 8.8 / 18.8 | 2.3 / 9.1 | 6.2 / 21.7 |
-| l3.strong1 | 8.9 / 19.0 | 2.3 / 10.7 | 2.5 / 10.0 |
-| l4.weak | 8.6 / 22.1 | 3.1 / 9.9 | 3.2 / 22.2 |
-| l4.moderate1 | 8.3 / 19.7 | 1.7 / 7.8 | 3.8 / 25.3 |
-| l4.moderate2 | 8.2 / 22.8 | 1.4 / 6.4 | 6.4 / 34.8 |
-| l4.strong1 | 8.8 / 21.1 | 1.2 / 4.5 | 2.2 / 8.7 |
-| l5.weak | 8.6 / 28.8 | 2.8 / 13.2 | 3.4 / 30.0 |
-| l5.moderate1 | 8.6 / 19.9 | 1.5 / 5.4 | 4.3 / 29.0 |
-| l5.moderate2 | 8.3 / 23.8 | 1.2 / 5.4 | 6.4 / 27.3 |
-| l5.strong1 | 8.6 / 19.9 | 0.9 / 3.0 | 2.2 / 9.0 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.3 / 18.1 | 3.3 / 20.7 | 17.3 / 72.0 | 20.7 / 374.5 | 3.8 / 20.7 | 8.5 / 81.1 | 16.6 / 36.2 | 3.2 / 12.7 | 1.5 / 9.0 | 2.8 / 13.3 | 1.3 / 6.6 | 3.1 / 18.9 |
+| l1.moderate1 | 3.2 / 18.0 | 1.2 / 6.1 | 17.9 / 77.6 | 22.0 / 318.1 | 10.2 / 65.6 | 3.6 / 19.3 | 26.5 / 56.2 | 2.3 / 7.9 | 2.1 / 10.2 | 2.1 / 6.7 | 1.1 / 6.4 | 1.6 / 11.4 |
+| l1.moderate2 | 3.5 / 16.9 | 3.4 / 13.8 | 9.2 / 48.7 | 11.9 / 111.8 | 5.5 / 49.1 | 2.3 / 9.5 | 46.0 / 192.5 | 2.5 / 7.2 | 1.5 / 4.8 | 1.4 / 5.8 | 0.9 / 5.1 | 1.1 / 5.6 |
+| l1.strong1 | 6.3 / 28.5 | 1.5 / 11.0 | 5.0 / 29.6 | 5.4 / 33.5 | 3.5 / 14.3 | 2.2 / 6.1 | 48.2 / 79.9 | 2.1 / 5.5 | 1.6 / 5.8 | 1.3 / 4.7 | 0.9 / 3.6 | 0.5 / 1.7 |
+| l2.weak | 0.9 / 8.2 | 2.0 / 8.8 | 4.6 / 18.7 | 3.9 / 18.6 | 0.9 / 4.9 | 2.3 / 9.0 | 1.2 / 11.1 | 2.7 / 13.7 | 0.7 / 4.1 | 2.3 / 11.8 | 0.5 / 3.0 | 1.0 / 3.9 |
+| l2.moderate1 | 2.4 / 9.1 | 0.6 / 2.2 | 4.8 / 24.3 | 3.4 / 10.3 | 1.3 / 4.6 | 1.1 / 4.3 | 1.7 / 7.7 | 1.6 / 7.3 | 1.0 / 4.0 | 1.3 / 5.8 | 0.7 / 3.6 | 0.9 / 3.8 |
+| l2.moderate2 | 1.2 / 5.9 | 0.7 / 3.0 | 4.0 / 18.0 | 6.8 / 28.1 | 2.5 / 11.0 | 1.2 / 4.2 | 2.2 / 13.6 | 0.8 / 5.1 | 1.2 / 4.9 | 0.7 / 4.3 | 0.8 / 4.2 | 0.9 / 3.9 |
+| l2.strong1 | 0.9 / 5.4 | 0.8 / 4.2 | 3.4 / 20.1 | 2.6 / 9.5 | 1.2 / 4.6 | 1.0 / 2.8 | 2.1 / 14.1 | 0.4 / 3.5 | 1.4 / 4.3 | 0.3 / 2.5 | 0.7 / 3.4 | 0.3 / 2.1 |
+| l3.weak | 0.6 / 4.9 | 2.0 / 7.6 | 3.7 / 20.9 | 2.5 / 8.2 | 0.9 / 4.6 | 2.4 / 9.1 | 0.8 / 25.4 | 2.5 / 14.9 | 1.1 / 3.6 | 2.1 / 11.1 | 0.8 / 4.5 | 0.8 / 5.3 |
+| l3.moderate1 | 2.1 / 7.8 | 0.4 / 2.4 | 2.7 / 18.9 | 2.5 / 9.3 | 0.9 / 2.7 | 1.0 / 4.1 | 1.0 / 11.7 | 1.4 / 11.0 | 0.7 / 3.2 | 1.1 / 6.7 | 0.8 / 3.9 | 0.7 / 3.2 |
+| l3.moderate2 | 1.6 / 9.0 | 0.4 / 2.9 | 3.3 / 19.6 | 6.2 / 23.9 | 2.4 / 10.1 | 1.1 / 4.4 | 0.9 / 18.9 | 0.8 / 8.3 | 0.9 / 3.4 | 0.6 / 5.8 | 0.8 / 4.0 | 0.8 / 3.9 |
+| l3.strong1 | 0.7 / 5.5 | 1.0 / 5.8 | 2.8 / 16.1 | 2.5 / 10.8 | 1.3 / 4.8 | 0.4 / 2.6 | 1.0 / 16.4 | 0.4 / 6.6 | 0.7 / 2.2 | 0.3 / 5.0 | 0.5 / 1.6 | 0.5 / 2.6 |
+| l4.weak | 0.5 / 3.1 | 1.7 / 8.1 | 9.9 / 41.8 | 2.9 / 15.3 | 0.6 / 3.3 | 2.7 / 10.4 | 0.8 / 18.5 | 2.1 / 16.6 | 1.6 / 7.4 | 1.7 / 10.7 | 1.3 / 5.0 | 0.7 / 5.0 |
+| l4.moderate1 | 2.2 / 9.0 | 0.4 / 2.4 | 7.4 / 34.1 | 3.4 / 15.1 | 0.9 / 3.6 | 1.0 / 4.5 | 0.7 / 13.5 | 1.0 / 10.7 | 0.8 / 4.0 | 0.8 / 5.7 | 0.7 / 2.8 | 0.8 / 3.1 |
+| l4.moderate2 | 1.2 / 7.3 | 0.7 / 2.6 | 3.9 / 29.0 | 6.5 / 21.8 | 2.5 / 9.9 | 1.0 / 4.5 | 1.0 / 21.4 | 0.7 / 8.8 | 0.8 / 3.9 | 0.6 / 7.6 | 0.8 / 3.8 | 0.8 / 3.2 |
+| l4.strong1 | 0.5 / 4.4 | 1.2 / 5.7 | 3.4 / 28.0 | 2.1 / 9.6 | 1.2 / 4.8 | 0.2 / 1.3 | 0.9 / 17.5 | 0.4 / 11.0 | 0.6 / 2.2 | 0.3 / 6.3 | 0.5 / 1.7 | 0.2 / 1.2 |
+| l5.weak | 0.5 / 3.6 | 1.5 / 8.5 | 5.0 / 32.9 | 2.3 / 15.0 | 0.5 / 2.6 | 2.5 / 11.5 | 0.7 / 30.3 | 1.8 / 26.3 | 1.9 / 6.2 | 1.5 / 13.2 | 1.6 / 6.8 | 0.6 / 5.0 |
+| l5.moderate1 | 2.1 / 8.5 | 0.4 / 1.8 | 5.0 / 37.8 | 2.5 / 15.3 | 0.7 / 3.9 | 0.9 / 3.9 | 0.8 / 21.5 | 0.9 / 18.7 | 0.8 / 4.5 | 0.7 / 16.2 | 0.8 / 3.7 | 0.7 / 4.9 |
+| l5.moderate2 | 1.6 / 7.6 | 0.4 / 2.6 | 4.8 / 27.6 | 6.2 / 27.3 | 2.4 / 9.1 | 1.0 / 4.5 | 1.3 / 21.1 | 0.8 / 14.2 | 0.9 / 5.1 | 0.6 / 11.8 | 0.8 / 4.4 | 0.9 / 3.5 |
+| l5.strong1 | 0.6 / 4.0 | 0.8 / 3.9 | 4.2 / 24.4 | 2.1 / 15.0 | 1.0 / 4.3 | 0.3 / 1.2 | 1.3 / 26.3 | 0.7 / 14.7 | 0.6 / 3.3 | 0.5 / 10.6 | 0.5 / 2.1 | 0.2 / 1.0 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 13.6 | 11.3 | 12.6 | 4.2 | 9.0 | 13.3 |
-| l2 | 11.5 | 6.1 | 12.1 | 10.3 | 6.9 | 4.8 |
-| l3 | 6.0 | 3.3 | 4.4 | 3.3 | 3.4 | 3.9 |
-| l4 | 3.4 | 9.7 | 13.5 | 10.6 | 7.8 | 3.8 |
-| l5 | 8.5 | 5.7 | 8.0 | 5.3 | 4.8 | 7.6 |
+| l1 | 14.8 | 12.9 | 14.5 | 4.6 | 8.1 | 11.2 |
+| l2 | 3.3 | 3.7 | 4.0 | 4.3 | 3.8 | 5.3 |
+| l3 | 3.5 | 2.8 | 3.3 | 3.2 | 2.9 | 3.2 |
+| l4 | 2.4 | 5.1 | 11.1 | 7.8 | 5.1 | 3.7 |
+| l5 | 3.6 | 5.1 | 6.8 | 4.2 | 3.9 | 4.5 |
 
-13 of 200 models have a mean held-out error above 10 %: gds in l1.weak (15 %), id in l1.weak (18 %), cgd in l1.weak (15 %), gds in l1.moderate1 (19 %), id in l1.moderate1 (20 %), cgd in l1.moderate1 (24 %), id in l1.moderate2 (11 %), cgd in l1.moderate2 (40 %), cgd in l1.strong1 (44 %), gds in l2.weak (12 %), gds in l2.moderate1 (11 %), gds in l4.weak (12 %), gds in l4.moderate1 (11 %).
+10 of 240 models have a mean held-out error above 10 %: gds in l1.weak (17 %), id in l1.weak (21 %), cgd in l1.weak (17 %), gds in l1.moderate1 (18 %), id in l1.moderate1 (22 %), vdsat in l1.moderate1 (10 %), cgd in l1.moderate1 (26 %), id in l1.moderate2 (12 %), cgd in l1.moderate2 (46 %), cgd in l1.strong1 (48 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -2813,6 +2374,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -2823,6 +2386,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -2833,6 +2398,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -2843,6 +2410,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -2853,71 +2422,48 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
 
 ## 27 pfet_01v8 at tt_hot
 
 Each cell gives the mean and the maximum relative error in percent on the held-out points of the sub-space, which were never used in its fit. I0 is 5.618e-07 A per square.
 
-| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
-|---|---|---|---|---|---|---|---|---|---|---|
-| l1.weak | 2.4 / 22.4 | 5.0 / 35.6 | 10.3 / 53.6 | 15.6 / 317.6 | 2.7 / 24.4 | 5.8 / 51.5 | 11.4 / 49.5 | 6.3 / 25.4 | 5.0 / 19.9 | 2.9 / 19.3 |
-| l1.moderate1 | 3.0 / 32.6 | 1.0 / 5.4 | 14.6 / 163.7 | 12.8 / 175.0 | 7.0 / 55.2 | 2.8 / 21.6 | 20.9 / 50.6 | 6.2 / 22.9 | 4.6 / 18.3 | 2.8 / 12.8 |
-| l1.moderate2 | 3.6 / 18.0 | 2.5 / 10.7 | 7.3 / 41.1 | 9.1 / 139.3 | 4.7 / 41.7 | 1.7 / 10.5 | 37.5 / 105.7 | 6.9 / 24.9 | 4.4 / 31.9 | 1.3 / 7.3 |
-| l1.strong1 | 6.0 / 18.2 | 2.2 / 13.0 | 4.4 / 23.4 | 4.5 / 26.7 | 3.5 / 16.9 | 1.3 / 5.2 | 43.7 / 93.4 | 6.9 / 27.5 | 4.2 / 19.0 | 0.6 / 2.5 |
-| l2.weak | 1.8 / 9.8 | 1.6 / 6.9 | 9.8 / 68.2 | 4.9 / 27.7 | 1.1 / 5.4 | 2.1 / 9.3 | 1.6 / 13.0 | 6.2 / 21.8 | 4.3 / 17.7 | 1.4 / 4.9 |
-| l2.moderate1 | 2.2 / 8.8 | 0.6 / 5.4 | 10.9 / 61.2 | 3.6 / 17.7 | 1.8 / 5.5 | 1.4 / 5.5 | 2.3 / 14.5 | 6.0 / 21.5 | 3.4 / 13.6 | 1.0 / 3.4 |
-| l2.moderate2 | 2.1 / 8.5 | 0.8 / 3.5 | 6.5 / 49.2 | 5.7 / 24.1 | 2.2 / 8.9 | 1.3 / 5.3 | 2.8 / 15.9 | 5.7 / 19.5 | 3.2 / 13.4 | 1.0 / 4.9 |
-| l2.strong1 | 1.5 / 6.3 | 0.9 / 5.4 | 4.1 / 28.4 | 3.2 / 10.9 | 1.5 / 6.7 | 0.6 / 3.1 | 3.0 / 17.1 | 6.0 / 19.4 | 3.1 / 10.7 | 0.9 / 2.5 |
-| l3.weak | 1.4 / 6.1 | 1.9 / 9.7 | 6.5 / 46.1 | 4.0 / 17.7 | 1.2 / 5.4 | 1.6 / 7.5 | 0.4 / 18.4 | 6.1 / 28.1 | 3.7 / 15.6 | 0.8 / 4.3 |
-| l3.moderate1 | 2.2 / 10.4 | 0.8 / 3.0 | 3.4 / 21.1 | 2.8 / 12.4 | 1.1 / 5.3 | 1.0 / 7.6 | 0.6 / 18.6 | 5.8 / 25.0 | 2.5 / 10.0 | 0.9 / 4.9 |
-| l3.moderate2 | 1.6 / 7.9 | 0.6 / 3.4 | 4.1 / 20.6 | 5.4 / 55.2 | 2.2 / 10.0 | 1.3 / 5.6 | 0.8 / 28.8 | 5.8 / 19.3 | 2.2 / 11.6 | 0.9 / 4.4 |
-| l3.strong1 | 1.5 / 5.5 | 0.8 / 4.4 | 4.8 / 22.8 | 2.9 / 11.5 | 1.8 / 6.7 | 0.5 / 2.5 | 1.1 / 17.9 | 5.9 / 19.1 | 1.9 / 8.0 | 0.4 / 2.2 |
-| l4.weak | 1.0 / 4.0 | 1.3 / 5.0 | 15.9 / 69.3 | 2.1 / 11.0 | 0.7 / 3.4 | 1.6 / 7.2 | 0.5 / 15.6 | 6.0 / 20.6 | 2.9 / 15.3 | 0.8 / 4.9 |
-| l4.moderate1 | 2.1 / 6.3 | 0.3 / 2.0 | 14.5 / 62.3 | 1.5 / 10.1 | 0.5 / 2.3 | 0.9 / 4.9 | 0.6 / 15.7 | 5.8 / 22.0 | 1.8 / 27.7 | 0.5 / 2.8 |
-| l4.moderate2 | 1.7 / 8.5 | 0.3 / 2.4 | 6.0 / 27.8 | 5.3 / 18.8 | 1.9 / 6.9 | 1.2 / 6.0 | 0.8 / 26.7 | 6.0 / 25.3 | 1.5 / 7.4 | 0.8 / 4.3 |
-| l4.strong1 | 0.7 / 4.6 | 1.4 / 5.2 | 4.7 / 27.1 | 2.1 / 10.2 | 1.4 / 6.0 | 0.3 / 2.3 | 1.2 / 18.2 | 5.9 / 19.9 | 1.4 / 5.1 | 0.5 / 1.6 |
-| l5.weak | 1.4 / 4.6 | 1.9 / 8.4 | 12.3 / 53.8 | 4.8 / 29.1 | 0.9 / 4.0 | 1.8 / 9.1 | 0.5 / 14.6 | 5.7 / 21.8 | 2.3 / 12.2 | 0.8 / 5.2 |
-| l5.moderate1 | 2.0 / 7.7 | 0.3 / 2.2 | 9.8 / 41.5 | 2.1 / 10.3 | 1.2 / 4.6 | 1.0 / 5.0 | 0.8 / 17.7 | 5.8 / 20.1 | 1.5 / 5.9 | 0.7 / 4.3 |
-| l5.moderate2 | 1.2 / 6.9 | 0.8 / 5.1 | 6.0 / 33.8 | 5.7 / 20.2 | 2.2 / 9.5 | 1.2 / 5.8 | 1.2 / 39.2 | 5.7 / 31.0 | 1.4 / 6.0 | 0.9 / 3.6 |
-| l5.strong1 | 1.0 / 3.5 | 1.1 / 6.2 | 5.6 / 34.2 | 2.0 / 7.8 | 1.4 / 6.3 | 0.9 / 2.4 | 2.2 / 33.3 | 5.6 / 18.8 | 1.0 / 3.5 | 0.6 / 2.1 |
-
-The table below gives the errors at the finger count held out at each finger width (3 at 0.42 um, 4 at 0.66 um, 7 at 1.03 um, 8 at 1.62 um, 3 at 2.55 um, 4 at 4 um), which no fit saw, for the diffusion capacitances and the drain current.
-
-| sub-space | cdb | csb | id |
-|---|---|---|---|
-| l1.weak | 9.1 / 25.4 | 6.0 / 19.9 | 10.0 / 317.6 |
-| l1.moderate1 | 8.9 / 21.0 | 5.4 / 18.3 | 10.5 / 175.0 |
-| l1.moderate2 | 9.3 / 24.9 | 5.1 / 31.9 | 7.9 / 139.3 |
-| l1.strong1 | 9.4 / 23.6 | 4.9 / 15.3 | 3.7 / 26.7 |
-| l2.weak | 9.1 / 21.8 | 5.6 / 17.7 | 3.9 / 27.7 |
-| l2.moderate1 | 9.0 / 21.5 | 4.2 / 13.6 | 3.0 / 17.7 |
-| l2.moderate2 | 8.6 / 19.5 | 3.8 / 13.4 | 5.5 / 24.1 |
-| l2.strong1 | 8.9 / 19.4 | 3.5 / 10.7 | 2.8 / 10.9 |
-| l3.weak | 8.6 / 28.1 | 4.0 / 13.4 | 3.5 / 17.7 |
-| l3.moderate1 | 8.9 / 24.4 | 3.0 / 10.0 | 2.6 / 12.4 |
-| l3.moderate2 | 8.8 / 19.3 | 2.4 / 11.6 | 5.4 / 55.2 |
-| l3.strong1 | 8.9 / 19.1 | 2.3 / 8.0 | 2.6 / 11.5 |
-| l4.weak | 8.6 / 20.6 | 2.8 / 9.7 | 1.8 / 11.0 |
-| l4.moderate1 | 8.7 / 22.0 | 1.7 / 7.0 | 1.4 / 10.1 |
-| l4.moderate2 | 8.7 / 20.0 | 1.6 / 6.7 | 5.3 / 18.8 |
-| l4.strong1 | 8.9 / 19.9 | 1.5 / 5.1 | 2.1 / 10.2 |
-| l5.weak | 8.5 / 21.8 | 2.2 / 8.4 | 4.4 / 29.1 |
-| l5.moderate1 | 8.8 / 20.1 | 1.6 / 5.9 | 2.1 / 10.3 |
-| l5.moderate2 | 8.5 / 20.4 | 1.4 / 5.2 | 5.5 / 20.2 |
-| l5.strong1 | 8.3 / 18.8 | 1.0 / 3.5 | 2.0 / 7.8 |
+| sub-space | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cdb_outer | csb_outer | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| l1.weak | 2.6 / 17.2 | 5.8 / 52.9 | 11.4 / 52.1 | 16.9 / 250.9 | 3.0 / 13.6 | 4.9 / 52.8 | 12.4 / 47.2 | 3.1 / 9.9 | 2.1 / 6.6 | 2.4 / 8.7 | 1.4 / 4.4 | 3.0 / 23.7 |
+| l1.moderate1 | 2.6 / 16.5 | 1.2 / 5.6 | 15.1 / 92.9 | 18.5 / 210.4 | 7.8 / 45.0 | 3.5 / 21.6 | 22.2 / 49.1 | 2.8 / 9.2 | 2.2 / 10.9 | 1.6 / 8.3 | 1.5 / 7.1 | 2.8 / 12.7 |
+| l1.moderate2 | 3.9 / 16.5 | 2.8 / 10.1 | 8.8 / 43.4 | 9.7 / 109.7 | 5.3 / 49.2 | 1.8 / 9.8 | 42.0 / 90.3 | 2.3 / 6.6 | 1.5 / 6.7 | 1.7 / 5.7 | 1.4 / 4.9 | 1.4 / 7.7 |
+| l1.strong1 | 6.6 / 14.8 | 2.3 / 10.9 | 4.1 / 28.5 | 4.8 / 31.6 | 3.7 / 14.7 | 1.5 / 6.2 | 47.3 / 85.7 | 2.4 / 6.2 | 1.9 / 5.2 | 1.3 / 3.5 | 1.4 / 3.8 | 0.6 / 2.2 |
+| l2.weak | 1.4 / 6.3 | 1.4 / 6.6 | 4.2 / 24.8 | 4.0 / 17.9 | 0.9 / 5.2 | 1.7 / 7.9 | 0.8 / 14.2 | 2.5 / 10.2 | 0.5 / 3.1 | 1.9 / 8.7 | 0.3 / 2.2 | 1.1 / 3.6 |
+| l2.moderate1 | 2.1 / 9.0 | 0.3 / 2.0 | 4.1 / 19.3 | 2.5 / 12.2 | 1.5 / 5.6 | 1.0 / 13.5 | 1.4 / 14.6 | 1.6 / 6.8 | 0.8 / 4.3 | 1.3 / 5.9 | 0.5 / 3.3 | 0.8 / 4.4 |
+| l2.moderate2 | 1.3 / 7.9 | 0.6 / 2.9 | 4.1 / 20.6 | 5.7 / 20.5 | 2.2 / 8.4 | 1.2 / 4.4 | 2.0 / 14.9 | 0.8 / 4.7 | 1.3 / 4.4 | 0.7 / 4.6 | 0.8 / 4.1 | 1.0 / 4.0 |
+| l2.strong1 | 1.2 / 6.2 | 0.8 / 4.8 | 3.2 / 14.3 | 2.8 / 9.8 | 1.3 / 5.5 | 0.9 / 4.3 | 2.1 / 16.0 | 0.3 / 3.1 | 1.2 / 3.9 | 0.3 / 2.3 | 0.7 / 4.3 | 0.8 / 2.3 |
+| l3.weak | 1.0 / 6.7 | 1.6 / 6.2 | 2.9 / 22.4 | 3.5 / 20.3 | 1.0 / 5.0 | 1.4 / 8.7 | 0.3 / 12.9 | 2.3 / 9.4 | 0.7 / 3.7 | 1.9 / 9.3 | 0.5 / 2.1 | 0.7 / 3.5 |
+| l3.moderate1 | 1.9 / 9.0 | 0.2 / 1.9 | 2.6 / 21.4 | 1.9 / 13.6 | 1.0 / 5.5 | 0.9 / 4.3 | 0.5 / 13.1 | 1.3 / 5.9 | 0.8 / 3.8 | 1.0 / 4.5 | 0.7 / 2.9 | 0.9 / 4.6 |
+| l3.moderate2 | 1.6 / 7.7 | 0.4 / 3.3 | 3.4 / 26.5 | 5.4 / 46.9 | 2.1 / 11.6 | 1.2 / 5.8 | 0.7 / 21.2 | 0.7 / 6.6 | 1.0 / 4.3 | 0.6 / 7.6 | 0.8 / 3.7 | 0.8 / 3.9 |
+| l3.strong1 | 0.9 / 5.2 | 0.8 / 4.0 | 3.2 / 19.0 | 2.5 / 10.5 | 1.7 / 7.2 | 0.5 / 2.4 | 0.9 / 15.7 | 0.3 / 6.6 | 0.6 / 2.3 | 0.3 / 3.5 | 0.6 / 2.0 | 0.5 / 3.3 |
+| l4.weak | 0.5 / 2.1 | 1.2 / 4.1 | 8.0 / 61.4 | 1.8 / 11.6 | 0.6 / 3.5 | 1.2 / 5.9 | 0.4 / 12.8 | 1.9 / 10.1 | 0.8 / 3.4 | 1.6 / 11.1 | 0.6 / 2.3 | 0.5 / 2.6 |
+| l4.moderate1 | 1.8 / 6.0 | 0.2 / 1.7 | 5.8 / 37.1 | 1.4 / 6.9 | 0.4 / 1.6 | 0.8 / 4.0 | 0.4 / 7.9 | 0.9 / 11.4 | 0.7 / 3.2 | 0.8 / 5.5 | 0.7 / 3.0 | 0.7 / 3.3 |
+| l4.moderate2 | 1.4 / 7.2 | 0.3 / 3.1 | 3.7 / 30.1 | 5.5 / 20.1 | 1.9 / 7.1 | 1.1 / 9.7 | 0.7 / 25.1 | 0.6 / 12.5 | 0.9 / 4.5 | 0.5 / 7.2 | 0.9 / 4.1 | 0.9 / 3.4 |
+| l4.strong1 | 0.6 / 4.4 | 1.2 / 4.1 | 3.6 / 21.6 | 2.1 / 8.6 | 1.2 / 6.3 | 0.3 / 1.4 | 0.9 / 21.7 | 0.4 / 9.1 | 0.7 / 2.8 | 0.3 / 5.2 | 0.6 / 2.0 | 0.5 / 1.6 |
+| l5.weak | 0.6 / 3.1 | 1.7 / 8.3 | 12.4 / 73.1 | 4.5 / 30.8 | 0.7 / 3.3 | 1.5 / 8.8 | 0.4 / 10.5 | 1.5 / 12.5 | 1.2 / 6.4 | 1.3 / 6.7 | 1.0 / 5.4 | 0.7 / 4.0 |
+| l5.moderate1 | 1.8 / 5.8 | 0.3 / 2.1 | 8.8 / 38.8 | 2.1 / 11.8 | 1.1 / 4.1 | 1.0 / 5.4 | 0.7 / 15.9 | 0.8 / 13.6 | 0.9 / 4.9 | 0.7 / 5.9 | 0.9 / 4.7 | 0.8 / 4.6 |
+| l5.moderate2 | 1.1 / 5.4 | 0.7 / 3.8 | 5.2 / 30.2 | 5.5 / 20.0 | 2.2 / 9.5 | 1.2 / 5.8 | 1.1 / 37.0 | 0.6 / 23.4 | 1.0 / 5.6 | 0.5 / 14.6 | 0.9 / 4.6 | 0.9 / 4.0 |
+| l5.strong1 | 0.5 / 3.7 | 1.2 / 6.4 | 4.6 / 24.7 | 2.0 / 7.4 | 1.4 / 5.8 | 0.7 / 2.0 | 1.5 / 25.4 | 0.6 / 15.4 | 0.4 / 2.9 | 0.4 / 9.5 | 0.5 / 2.7 | 0.6 / 2.0 |
 
 The table below gives the mean held-out error of gds in percent in each length band for each swept finger width in um.
 
 | band | 0.42 | 0.66 | 1.03 | 1.62 | 2.55 | 4 |
 |---|---|---|---|---|---|---|
-| l1 | 10.7 | 6.8 | 11.1 | 3.4 | 7.2 | 9.0 |
-| l2 | 8.5 | 4.9 | 10.9 | 8.2 | 6.0 | 4.7 |
-| l3 | 8.3 | 5.7 | 4.0 | 3.4 | 3.4 | 3.8 |
-| l4 | 3.7 | 11.0 | 16.2 | 12.8 | 9.2 | 3.6 |
-| l5 | 6.6 | 9.1 | 14.6 | 5.8 | 5.7 | 6.5 |
+| l1 | 9.8 | 7.2 | 13.8 | 4.0 | 6.9 | 10.4 |
+| l2 | 3.1 | 4.1 | 4.1 | 3.4 | 3.9 | 4.4 |
+| l3 | 3.1 | 3.0 | 3.4 | 2.9 | 3.1 | 3.1 |
+| l4 | 3.0 | 4.4 | 9.7 | 5.3 | 5.1 | 3.0 |
+| l5 | 5.9 | 8.2 | 13.2 | 5.3 | 5.8 | 6.0 |
 
-12 of 200 models have a mean held-out error above 10 %: gds in l1.weak (10 %), id in l1.weak (16 %), cgd in l1.weak (11 %), gds in l1.moderate1 (15 %), id in l1.moderate1 (13 %), cgd in l1.moderate1 (21 %), cgd in l1.moderate2 (38 %), cgd in l1.strong1 (44 %), gds in l2.moderate1 (11 %), gds in l4.weak (16 %), gds in l4.moderate1 (14 %), gds in l5.weak (12 %).
+9 of 240 models have a mean held-out error above 10 %: gds in l1.weak (11 %), id in l1.weak (17 %), cgd in l1.weak (12 %), gds in l1.moderate1 (15 %), id in l1.moderate1 (18 %), cgd in l1.moderate1 (22 %), cgd in l1.moderate2 (42 %), cgd in l1.strong1 (47 %), gds in l5.weak (12 %).
 
 The quantities below have no model in the sub-space named, for the reason given.
 
@@ -2932,6 +2478,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l1.strong2 | cgd | 0 | too few swept points |
 | l1.strong2 | cdb | 0 | too few swept points |
 | l1.strong2 | csb | 0 | too few swept points |
+| l1.strong2 | cdb_outer | 0 | too few swept points |
+| l1.strong2 | csb_outer | 0 | too few swept points |
 | l1.strong2 | cgg | 0 | too few swept points |
 | l2.strong2 | gm | 0 | too few swept points |
 | l2.strong2 | inv_gm | 0 | too few swept points |
@@ -2942,6 +2490,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l2.strong2 | cgd | 0 | too few swept points |
 | l2.strong2 | cdb | 0 | too few swept points |
 | l2.strong2 | csb | 0 | too few swept points |
+| l2.strong2 | cdb_outer | 0 | too few swept points |
+| l2.strong2 | csb_outer | 0 | too few swept points |
 | l2.strong2 | cgg | 0 | too few swept points |
 | l3.strong2 | gm | 0 | too few swept points |
 | l3.strong2 | inv_gm | 0 | too few swept points |
@@ -2952,6 +2502,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l3.strong2 | cgd | 0 | too few swept points |
 | l3.strong2 | cdb | 0 | too few swept points |
 | l3.strong2 | csb | 0 | too few swept points |
+| l3.strong2 | cdb_outer | 0 | too few swept points |
+| l3.strong2 | csb_outer | 0 | too few swept points |
 | l3.strong2 | cgg | 0 | too few swept points |
 | l4.strong2 | gm | 0 | too few swept points |
 | l4.strong2 | inv_gm | 0 | too few swept points |
@@ -2962,6 +2514,8 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l4.strong2 | cgd | 0 | too few swept points |
 | l4.strong2 | cdb | 0 | too few swept points |
 | l4.strong2 | csb | 0 | too few swept points |
+| l4.strong2 | cdb_outer | 0 | too few swept points |
+| l4.strong2 | csb_outer | 0 | too few swept points |
 | l4.strong2 | cgg | 0 | too few swept points |
 | l5.strong2 | gm | 0 | too few swept points |
 | l5.strong2 | inv_gm | 0 | too few swept points |
@@ -2972,4 +2526,6 @@ The quantities below have no model in the sub-space named, for the reason given.
 | l5.strong2 | cgd | 0 | too few swept points |
 | l5.strong2 | cdb | 0 | too few swept points |
 | l5.strong2 | csb | 0 | too few swept points |
+| l5.strong2 | cdb_outer | 0 | too few swept points |
+| l5.strong2 | csb_outer | 0 | too few swept points |
 | l5.strong2 | cgg | 0 | too few swept points |
