@@ -90,7 +90,9 @@ proc layout::parameter {line name device} {
     return $value
 }
 
-# Ports and kit devices of a subcircuit
+# Ports and kit devices of a subcircuit. Every instance is one finger,
+# and xschem names the fingers of a bus instance M1[3:0] as XM1[3] to
+# XM1[0], which are gathered here into device M1.
 proc layout::netlist_read {path cell} {
     if {![file readable $path]} {
         error "netlist $path cannot be read"
@@ -117,6 +119,7 @@ proc layout::netlist_read {path cell} {
     set found 0
     set ports {}
     set devices [dict create]
+    set instances {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0 || [string match {\**} [lindex $words 0]]} {
@@ -150,31 +153,35 @@ proc layout::netlist_read {path cell} {
             }
             lappend positional $word
         }
-        set name [string range [lindex $positional 0] 1 end]
-        if {[llength $positional] != 6} {
-            error "device $name does not have four nets and a model"
+        set instance [string range [lindex $positional 0] 1 end]
+        if {![regexp {^([^\[\]]+)(\[[0-9]+\])?$} $instance -> name]} {
+            error "instance $instance is not named DEVICE or DEVICE\[INDEX\]"
         }
+        if {[llength $positional] != 6} {
+            error "instance $instance does not have four nets and a model"
+        }
+        if {[string tolower $instance] in $instances} {
+            error "instance $instance appears twice"
+        }
+        lappend instances [string tolower $instance]
         set model [lindex $positional 5]
         switch -- $model {
             sky130_fd_pr__nfet_01v8 { set type nfet }
             sky130_fd_pr__pfet_01v8 { set type pfet }
-            default { error "device $name has model $model, for which there is no generator" }
+            default { error "instance $instance has model $model, for which there is no generator" }
         }
-        set width   [number [parameter $line W $name] "W of $name"]
-        set length  [number [parameter $line L $name] "L of $name"]
-        set fingers [parameter $line nf $name]
-        if {![string is integer -strict $fingers] || $fingers < 1} {
-            error "device $name has nf=$fingers, which is not a finger count"
+        set width  [number [parameter $line W $instance] "W of $instance"]
+        set length [number [parameter $line L $instance] "L of $instance"]
+        set fingers [parameter $line nf $instance]
+        if {$fingers ne "1"} {
+            error "instance $instance has nf=$fingers; draw one instance per finger with nf=1"
         }
         foreach multiplier {m mult} {
             if {[regexp -nocase "(?:^|\\s)${multiplier}=(\\S+)" $line -> value] && $value ne "1"} {
-                error "device $name has $multiplier=$value; repeat the instance instead"
+                error "instance $instance has $multiplier=$value; draw one instance per finger"
             }
         }
-        if {[dict exists $devices $name]} {
-            error "device $name appears twice"
-        }
-        dict set devices $name [dict create \
+        set finger [dict create \
             name   $name \
             type   $type \
             drain  [lindex $positional 1] \
@@ -182,8 +189,21 @@ proc layout::netlist_read {path cell} {
             source [lindex $positional 3] \
             bulk   [lindex $positional 4] \
             w      $width \
-            l      $length \
-            nf     $fingers]
+            l      $length]
+
+        # Fingers of one device
+        if {![dict exists $devices $name]} {
+            dict set devices $name [dict merge $finger [dict create fingers 1]]
+            continue
+        }
+        set device [dict get $devices $name]
+        foreach key {type drain gate source bulk w l} {
+            if {[dict get $device $key] ne [dict get $finger $key]} {
+                error "instance $instance has $key [dict get $finger $key], while\
+                    the other fingers of $name have [dict get $device $key]"
+            }
+        }
+        dict set devices $name fingers [expr {[dict get $device fingers] + 1}]
     }
     if {!$found} {
         error "netlist $path has no subcircuit $cell"
@@ -216,7 +236,7 @@ proc layout::finger {device} {
         gate   [dict get $device gate] \
         source [dict get $device source] \
         drain  [dict get $device drain] \
-        w      [snap [expr {[dict get $device w] / [dict get $device nf]}]] \
+        w      [snap [dict get $device w]] \
         l      [snap [dict get $device l]] \
         dummy  0]
 }
@@ -277,8 +297,8 @@ proc layout::order_fingers {order device_a device_b} {
 proc layout::centroid_array {devices name_a name_b rows} {
     set device_a [device $devices $name_a]
     set device_b [device $devices $name_b]
-    set fingers_a [dict get $device_a nf]
-    set fingers_b [dict get $device_b nf]
+    set fingers_a [dict get $device_a fingers]
+    set fingers_b [dict get $device_b fingers]
     switch -- $rows {
         1 {
             set orders [list [centroid_order $fingers_a $fingers_b]]

@@ -21,3 +21,9 @@ def bench_decks():
         pytest.fail(f"make netlists failed:\n{result.stdout[-3000:]}")
     return {name: (ROOT / "build" / "benches" / f"{name}.spice").read_text()
             for name in BENCHES}
+
+
+@pytest.fixture(scope="session")
+def cell_netlist(bench_decks):
+    """The OTA's own netlist, made by the same make netlists."""
+    return (ROOT / "build" / "netlist" / "ota.spice").read_text()

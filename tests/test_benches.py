@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gwaith_posy import kit, ngspice
+from gwaith_posy import fingers, kit, ngspice
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -22,10 +22,7 @@ FIGURES = {
     "offset": ("vos_mv",),
 }
 
-DEVICES = {
-    "m1": kit.NFET, "m2": kit.NFET, "m3": kit.PFET, "m4": kit.PFET, "m5": kit.PFET,
-    "m6": kit.PFET, "m7": kit.NFET, "m8": kit.NFET, "m9": kit.NFET, "m10": kit.NFET,
-}
+DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9", "m10")
 QUANTITIES = ("gm", "gds", "id", "cdd", "cgdo", "capbd")
 NODES      = {"out": "v(out)", "n1": "v(xdut.n1)", "n2": "v(xdut.n2)", "n3": "v(xdut.n3)"}
 
@@ -46,19 +43,27 @@ wrdata transfer.txt v(out)
 """
 
 
-def operating_point(after=""):
-    """A control block that prints the OTA's operating point, then AFTER."""
+def operating_point(deck, after=""):
+    """A control block that prints the OTA's operating point, then AFTER.
+
+    Each device's quantities are summed over its single-finger instances.
+    """
+    devices = fingers.devices(deck)
     lines = [".control", "op"]
-    for device, model in DEVICES.items():
+    for device in DEVICES:
         for quantity in QUANTITIES:
             name = f"{device}_{quantity}"
-            lines.append(f"let {name} = {kit.device_quantity('xdut.x' + device, model, quantity)}")
+            lines.append(f"let {name} = {fingers.quantity_sum('xdut', devices[device.upper()], quantity)}")
             lines.append(f"print {name}")
     for node, probe in NODES.items():
         lines.append(f"let node_{node} = {probe}")
         lines.append(f"print node_{node}")
     lines += after.strip().splitlines() + [".endc"]
     return "\n".join(lines)
+
+
+def point_deck(deck, after=""):
+    return ngspice.replace_control(fingers.probe_deck(deck), operating_point(deck, after))
 
 
 def limit(figure):
@@ -79,10 +84,10 @@ def typical(bench_decks):
         "swing":        (bench_decks["swing"], FIGURES["swing"]),
         "transfer":     (ngspice.replace_control(bench_decks["swing"], f".control{TRANSFER}.endc"), ()),
         "ac":           (bench_decks["ac"], FIGURES["ac"]),
-        "ac_point":     (ngspice.replace_control(bench_decks["ac"], operating_point(RESPONSE)), ()),
+        "ac_point":     (point_deck(bench_decks["ac"], RESPONSE), ()),
         "loop":         (bench_decks["loop"], FIGURES["loop"]),
         "offset":       (bench_decks["offset"], FIGURES["offset"]),
-        "offset_point": (ngspice.replace_control(bench_decks["offset"], operating_point()), ()),
+        "offset_point": (point_deck(bench_decks["offset"]), ()),
     }
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -21,7 +21,7 @@ GARBLED_LIMITS = CASES / "garbled.limits.toml"
 GARBLED_MODEL  = CASES / "garbled_model.json"
 GARBLED_MAP    = CASES / "garbled_subspaces.toml"
 
-# Hand-sized first cut of xschem/ota.sch, W and L in um
+# Hand-sized first cut of xschem/ota.sch, W over all fingers and L in um
 FIRST_CUT = {
     "w1":  20.0, "l1": 1.0, "nf1":  4,
     "w3":   4.0, "l3": 0.7, "nf3":  2,
@@ -244,24 +244,31 @@ def first_cut(loaded):
 # AC bench on the first cut
 # ----------------------------------------------------------------------
 
-SIZED   = re.compile(r"^X(M\d+)(\s.*?\s)L=\S+ W=\S+ nf=\S+", re.MULTILINE | re.IGNORECASE)
+SIZED   = re.compile(r"^X(M\d+)(\[\d+\])?(\s.*?\s)L=\S+ W=\S+ nf=\S+", re.MULTILINE | re.IGNORECASE)
 CURRENT = re.compile(r"^(Ibias\s+VDD\s+IBIAS\s+)\S+", re.MULTILINE)
 
 
 def first_cut_deck(deck, design):
-    """The ac deck with every OTA instance and the bias source set to DESIGN."""
+    """The ac deck with every OTA finger and the bias source set to DESIGN.
+
+    The deck's finger counts are the schematic's and must be the design's,
+    and each single-finger instance takes the design's W over its count.
+    """
     sizes = ota.sizes_table(design)
-    found = []
+    found = {}
 
     def sized(match):
         instance = match.group(1).upper()
         assert instance in sizes, f"the ac deck has an instance X{instance} that the OTA does not size"
-        found.append(instance)
+        found[instance] = found.get(instance, 0) + 1
         entry = sizes[instance]
-        return f"X{match.group(1)}{match.group(2)}L={entry['l_um']:g} W={entry['w_um']:g} nf={entry['nf']}"
+        width = entry["w_um"] / entry["nf"]
+        return f"X{match.group(1)}{match.group(2) or ''}{match.group(3)}L={entry['l_um']:g} W={width:g} nf=1"
 
     deck = SIZED.sub(sized, deck)
     assert sorted(found) == sorted(sizes), f"the ac deck sizes {sorted(found)}, not {sorted(sizes)}"
+    counts = {instance: entry["nf"] for instance, entry in sizes.items()}
+    assert found == counts, f"the ac deck draws {found} fingers, the design asks for {counts}"
     deck, count = CURRENT.subn(rf"\g<1>{design['ibias']:g}", deck)
     assert count == 1, "the ac deck has no single Ibias source from VDD to IBIAS"
     return deck
