@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, fit, kit, model_report, ngspice, subspaces
+from . import characterise, fit, kit, model_report, ngspice, oppoint, subspaces
 from .blocks import ota
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -150,14 +150,36 @@ def summary(errors):
     return {"mean": float(f"{size.mean():.6g}"), "max": float(f"{size.max():.6g}"), "points": int(errors.size)}
 
 
+def predicted(document, name, quantity, columns, mask):
+    """A model's value per finger at the points of MASK, or None where the sub-space lacks a part of it.
+
+    A diffusion capacitance of a device of nf fingers is modelled as nf
+    inner fingers and one outer finger, so its value per finger is the
+    inner one plus the outer one over nf.
+    """
+    quantities = document["subspaces"][name]["quantities"]
+    if quantity not in quantities:
+        return None
+    value = fit.predict_points(document, name, quantity, columns, mask)
+    if quantity in ota.DIFFUSION:
+        outer = f"{quantity}_outer"
+        if outer not in quantities:
+            return None
+        value = value + fit.predict_points(document, name, outer, columns, mask) / columns["nf"][mask]
+    return value
+
+
 def score_points(document, device, columns, mask):
     """Errors of every quantity of the model file DOCUMENT at the points of MASK.
 
-    Each quantity gives the mean and largest size of model / ngspice - 1
-    over the points that its fits would have taken (saturated, within the
-    supply, at Vsb = 0 unless fitted in Vsb, cgd not floored), with a part
-    per sub-space. Usable points outside every sub-space, and those in a
-    sub-space without a model of the quantity, are counted apart.
+    COLUMNS hold the device's figures per finger, its sums over the
+    fingers divided by the finger count nf, which is a column too. Each
+    quantity gives the mean and largest size of model / ngspice - 1 over
+    the points that its fits would have taken (saturated, within the
+    supply, at Vsb = 0 unless fitted in Vsb, cgd not floored), with a
+    part per sub-space. Usable points outside every sub-space, and those
+    in a sub-space without a model of the quantity, are counted apart.
+    The outer-finger capacitances are scored inside cdb and csb alone.
     """
     ic = subspaces.inversion_coefficient(columns["id"], columns["w"], columns["l"], document["i0_a"])
     saturated = (columns["vds"] >= columns["vdsat"] + fit.SATURATION_MARGIN) & fit.reachable(columns)
@@ -166,6 +188,8 @@ def score_points(document, device, columns, mask):
 
     result = {}
     for quantity in document["variables"]:
+        if quantity in fit.OUTER_QUANTITIES:
+            continue
         usable = mask & saturated
         if quantity not in fit.BODY_QUANTITIES[device]:
             usable = usable & grounded
@@ -173,15 +197,15 @@ def score_points(document, device, columns, mask):
             usable = usable & ~columns["cgd_floored"]
 
         found, parts, unmodelled = [], {}, 0
-        for name, entry in document["subspaces"].items():
+        for name in document["subspaces"]:
             chosen = usable & (names == name)
             if not chosen.any():
                 continue
-            if quantity not in entry["quantities"]:
+            value = predicted(document, name, quantity, columns, chosen)
+            if value is None:
                 unmodelled += int(chosen.sum())
                 continue
-            errors = fit.predict_points(document, name, quantity, columns, chosen) \
-                / reference(columns, quantity, chosen) - 1
+            errors = value / reference(columns, quantity, chosen) - 1
             parts[name] = summary(errors)
             found.append(errors)
         result[quantity] = {**summary(np.concatenate(found) if found else np.zeros(0)),
@@ -190,20 +214,108 @@ def score_points(document, device, columns, mask):
     return result
 
 
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+def deck(device, corner, length, geometries, grid):
+    """The deck of one length: every geometry on every body plane, on one gate and drain.
+
+    A geometry of nf fingers is nf single-finger instances with the mean
+    diffusion of a row of nf fingers. Returns the text and the instance
+    names of each (geometry, body plane).
+    """
+    model = characterise.MODELS[device]
+    pfet = device == "pfet_01v8"
+
+    # pfet sources count Vsg and Vsd up from the gate and drain
+    lines = [f"* score {device} {corner}, L {length:g} um",
+             "Vgate  0 g 0" if pfet else "Vgate  g 0 0",
+             "Vdrain 0 d 0" if pfet else "Vdrain d 0 0"]
+    names = {}
+    for body_index, body in enumerate(grid.body):
+        terminals = f"b{body_index} 0" if pfet else f"0 b{body_index}"
+        lines.append(f"Vbody{body_index} {terminals} {body:g}")
+        for index, geometry in enumerate(geometries):
+            prefix = f"xg{index}b{body_index}"
+            lines += oppoint.fingers(prefix, "d", "g", "0", f"b{body_index}", device, geometry.w, length,
+                                     geometry.nf)
+            names[index, body_index] = oppoint.finger_names(prefix, geometry.nf)
+
+    saved = [kit.device_quantity(name, model, quantity)
+             for instances in names.values() for name in instances for quantity in characterise.OPERATING]
+    lines += [".control", "save v(g) v(d)"]
+    lines += ["save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8)]
+    lines.append("dc Vdrain {:g} {:g} {:g} Vgate {:g} {:g} {:g}".format(*grid.drain, *grid.gate))
+    lines += [f"write {characterise.RAW}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def sweep_design(device, corner, length, geometries, grid):
+    """Run the deck of one length and return each geometry's quantities per finger.
+
+    Arrays are shaped (1, geometries, body, Vgs, Vds), each the sum over
+    a geometry's fingers divided by its finger count.
+    """
+    start = time.monotonic()
+    process, temperature = characterise.parse_corner(corner)
+    model = characterise.MODELS[device]
+    text, names = deck(device, corner, length, geometries, grid)
+    vectors = ["v(g)", "v(d)"] + [characterise.raw_name(name, model, quantity)
+                                  for instances in names.values() for name in instances
+                                  for quantity in characterise.OPERATING]
+    run = ngspice.run(text, corner=process, temp=temperature,
+                      name=f"score-{device}-{corner}-l{length:g}", raw=characterise.RAW, vectors=vectors)
+    where = f" (run folder {run.folder})"
+
+    vgs, vds = grid.vgs, grid.vds
+    shape = (len(vgs), len(vds))
+    points = len(run.vectors["v(g)"])
+    if points != len(vgs) * len(vds):
+        raise characterise.SweepError(f"the score deck of L {length:g} um has {points} points, "
+                                      f"expected {len(vgs)} by {len(vds)}{where}")
+    sign = -1 if device == "pfet_01v8" else 1
+    if (not np.allclose(sign * run.vectors["v(g)"].reshape(shape), vgs[:, None], rtol=0, atol=1e-9)
+            or not np.allclose(sign * run.vectors["v(d)"].reshape(shape), vds[None, :], rtol=0, atol=1e-9)):
+        raise characterise.SweepError(f"the score deck of L {length:g} um is off its grid{where}")
+
+    # Sums over the fingers, per finger
+    values = {}
+    for quantity in characterise.OPERATING:
+        planes = [[sum(run.vectors[characterise.raw_name(name, model, quantity)].reshape(shape)
+                       for name in names[index, body_index]) / geometry.nf
+                   for body_index in range(len(grid.body))]
+                  for index, geometry in enumerate(geometries)]
+        values[quantity] = np.asarray(planes)[None]
+    quantities = characterise.compose(values)
+
+    labels = characterise.axis_labels(device)
+    axes = [("L", "um", [length]), ("finger W", "um", grid.widths), (labels[0], "V", grid.body),
+            (labels[1], "V", vgs), (labels[2], "V", vds)]
+    try:
+        raised = characterise.check(quantities, axes, overlap=values["cgdo"])
+    except characterise.SweepError as error:
+        raise characterise.SweepError(f"{device} {corner}: {error}{where}") from None
+
+    (run.folder / characterise.RAW).unlink()
+    return quantities, raised, time.monotonic() - start
+
+
 def sweep_of(grid, quantities, raised):
-    """One deck's arrays in the layout of a sweep file."""
+    """One deck's arrays in the layout of a sweep file, of mean fingers that are not outer ones."""
     return {"l": np.asarray(grid.lengths, dtype=float), "w": np.asarray(grid.widths, dtype=float),
-            "nf": np.asarray(grid.fingers, dtype=int), "vsb": np.asarray(grid.body, dtype=float),
+            "outer": np.zeros(len(grid.widths), dtype=bool), "vsb": np.asarray(grid.body, dtype=float),
             "vgs": grid.vgs, "vds": grid.vds, "cgd_floored": raised, **quantities}
 
 
 def score_deck(document, device, geometries, grid, quantities, raised):
+    counts = np.array([geometry.nf for geometry in geometries], dtype=float)
     columns = fit.points(sweep_of(grid, quantities, raised))
-    scores = {}
-    for geometry in geometries:
-        mask = np.isclose(columns["w"], geometry.w, rtol=0, atol=1e-9) & (columns["nf"] == geometry.nf)
-        scores[geometry.name] = score_points(document, device, columns, mask)
-    return scores
+    shape = (len(grid.lengths), len(geometries), len(grid.body), len(grid.vgs), len(grid.vds))
+    index = np.broadcast_to(np.arange(len(geometries))[None, :, None, None, None], shape).ravel()
+    columns["nf"] = counts[index]
+    return {geometry.name: score_points(document, device, columns, index == position)
+            for position, geometry in enumerate(geometries)}
 
 
 # ----------------------------------------------------------------------
@@ -223,7 +335,8 @@ def decks_of(geometries, corners):
             for length in lengths:
                 chosen = [geometry for geometry in geometries
                           if geometry.device == device and geometry.l == length]
-                grid = characterise.Grid((length,), tuple((geometry.w, geometry.nf) for geometry in chosen),
+                grid = characterise.Grid((length,), tuple((round(geometry.finger, 6), False)
+                                                          for geometry in chosen),
                                          characterise.BODY[device], characterise.GATE[device],
                                          characterise.DRAIN)
                 decks.append((corner, device, chosen, grid))
@@ -257,8 +370,8 @@ def score(design_path, corners, jobs, models_folder, command):
     decks = decks_of(geometries, corners)
     workers = max(1, min(jobs, len(decks)))
     results = {}
-    calls = [(characterise.sweep_length, (device, corner, grid.lengths[0], grid))
-             for corner, device, _, grid in decks]
+    calls = [(sweep_design, (device, corner, grid.lengths[0], chosen, grid))
+             for corner, device, chosen, grid in decks]
     for index, (quantities, raised, seconds) in characterise.one_at_a_time(calls, workers):
         corner, device, chosen, grid = decks[index]
         results[index] = (score_deck(documents[device, corner], device, chosen, grid, quantities, raised),

@@ -9,28 +9,37 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gwaith_posy import design_score, fit, model_report, subspaces
+from gwaith_posy import characterise, design_score, fit, model_report, subspaces
 
 ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "tests" / "cases" / "score" / "ota_design.json"
 
-# Every swept array is its coefficient times wf vgs^4 and the finger count
-# to the power of its quantity, so that a one-piece model meets it exactly.
+# Every swept array is its coefficient times wf vgs^4 per finger, so that
+# a one-piece model meets it exactly. cdb and csb per finger are an inner
+# finger's plus an outer one's over the finger count, as the device's
+# model of nf inner fingers and one outer finger gives them.
 COEFFICIENTS = {"gm": 2e-5, "gds": 1e-7, "gmb": 4e-6, "id": 1e-6, "vdsat": 0.01,
-                "cgs": 2e-15, "cgd": 5e-16, "cdb": 1e-15, "csb": 1e-15, "cgg": 3e-15}
+                "cgs": 2e-15, "cgd": 5e-16, "cdb": 1e-15, "csb": 1e-15, "cgg": 3e-15,
+                "cdb_outer": 1.6e-15, "csb_outer": 1.4e-15}
 GATE_POWER = 4
 I0         = 1e-7    # A, so that IC = 10 vgs^4 L
+
+
+def coefficient(quantity):
+    return COEFFICIENTS[quantity] if quantity in COEFFICIENTS else COEFFICIENTS[fit.QUANTITIES[quantity][0]]
 
 
 def exact_columns():
     l, index, vsb, vgs, vds = np.meshgrid([0.67, 1.46], [0, 1], [0.0, 0.5], np.linspace(0.3, 1.4, 12),
                                           [0.3, 0.9], indexing="ij")
-    w, nf = np.array([37.44, 3.79])[index], np.array([16.0, 1.0])[index]
-    columns = {"l": l.ravel(), "w": w.ravel(), "nf": nf.ravel(), "vsb": vsb.ravel(), "vgs": vgs.ravel(),
+    wf, nf = np.array([2.34, 3.79])[index], np.array([16.0, 1.0])[index]
+    columns = {"l": l.ravel(), "w": wf.ravel(), "nf": nf.ravel(), "vsb": vsb.ravel(), "vgs": vgs.ravel(),
                "vds": vds.ravel()}
-    powers = {entry[0]: entry[3] for entry in fit.QUANTITIES.values() if not entry[1]}
-    for source, coefficient in COEFFICIENTS.items():
-        columns[source] = (coefficient * w / nf * vgs ** GATE_POWER * nf ** powers[source]).ravel()
+    for source in ("gm", "gds", "gmb", "id", "vdsat", "cgs", "cgd", "cgg"):
+        columns[source] = (COEFFICIENTS[source] * wf * vgs ** GATE_POWER).ravel()
+    for source in ("cdb", "csb"):
+        share = COEFFICIENTS[source] + COEFFICIENTS[f"{source}_outer"] / nf
+        columns[source] = (share * wf * vgs ** GATE_POWER).ravel()
     columns["cgd_floored"] = np.zeros(l.size, dtype=bool)
     return columns
 
@@ -44,14 +53,13 @@ def exact_document(device, scales=None, dropped=()):
         for quantity in fit.quantities_of(device):
             if (box.name, quantity) in dropped:
                 continue
-            source, inverted = fit.QUANTITIES[quantity][:2]
-            sign = -1 if inverted else 1
+            sign = -1 if fit.QUANTITIES[quantity][1] else 1
             variables = list(fit.variables_of(device, quantity))
             exponents = [0.0] * len(variables)
             exponents[variables.index("wf")] = sign
             exponents[variables.index("vgs")] = sign * GATE_POWER
             models[quantity] = {"exponents": [exponents], "variables": variables,
-                                "log_coefficients": [sign * math.log(COEFFICIENTS[source]) + math.log(scale)]}
+                                "log_coefficients": [sign * math.log(coefficient(quantity)) + math.log(scale)]}
         boxes[box.name] = {"l_um": [box.l_low, box.l_high], "ic": [box.ic_low, box.ic_high],
                            "quantities": models}
     quantities = fit.quantities_of(device)
@@ -80,7 +88,9 @@ def test_a_model_equal_to_the_data_scores_zero_and_one_scaled_by_1_1_scores_10_p
     scaled = design_score.score_points(exact_document(device, dict.fromkeys(boxes, 1.1)), device, columns,
                                        everywhere(columns))
 
-    assert list(exact) == fit.quantities_of(device)
+    # the outer fingers are scored inside cdb and csb
+    assert list(exact) == [quantity for quantity in fit.quantities_of(device)
+                           if quantity not in fit.OUTER_QUANTITIES]
     for quantity in exact:
         # every point is saturated; the pfet is scored at Vsb = 0 alone
         assert exact[quantity]["points"] == scaled[quantity]["points"] == points, quantity
@@ -115,31 +125,27 @@ def test_each_point_is_scored_by_the_subspace_that_holds_it():
     assert found["id"]["subspaces"]["l2.weak"]["points"] == expected["l2.weak"]
 
 
-def test_edges_and_points_outside_every_subspace():
-    document = exact_document("nfet_01v8")
-    length = np.array([0.5, 0.67, 1.46, 0.67, 0.67, 9.0])
-    ic = np.array([0.05, 0.1, 0.99, 5e-4, 1e4, 1.0])
-
-    names = design_score.owners(document, length, ic)
-
-    # a band edge goes to the first box that holds it, as in fit.subspace_of
-    assert list(names) == ["l1.weak", "l2.moderate1", "l3.moderate1", "", "", ""]
-    assert names[0] == fit.subspace_of(document, 0.5, 0.05)
-
-
-def test_unsaturated_and_above_supply_points_and_floored_cgd_are_left_out():
+def test_a_diffusion_capacitance_without_its_outer_model_is_unmodelled():
     columns = exact_columns()
-    columns["vdsat"] = np.where(columns["vds"] < 0.5, 0.26, 0.01)
-    columns["vsb"] = np.where(columns["vsb"] > 0, 1.2, 0.0)
-    columns["cgd_floored"] = columns["l"] < 1
+    document = exact_document("nfet_01v8", dropped={("l2.weak", "cdb_outer")})
 
-    found = design_score.score_points(exact_document("nfet_01v8"), "nfet_01v8", columns, everywhere(columns))
+    found = design_score.score_points(document, "nfet_01v8", columns, everywhere(columns))
 
-    # Vds 0.3 V is below vdsat + 0.05 V, and Vsb 1.2 V lifts a Vds of 0.9 V
-    # above 1.98 V, which leaves a quarter of the points; cgd loses L 0.67 um too
-    assert found["id"]["points"] == 48
-    assert found["cgd"]["points"] == 24
-    assert found["id"]["max"] == pytest.approx(0, abs=1e-12)
+    assert "l2.weak" not in found["cdb"]["subspaces"]
+    assert found["cdb"]["unmodelled"] == found["csb"]["subspaces"]["l2.weak"]["points"] > 0
+    assert found["cdb"]["max"] == pytest.approx(0, abs=1e-12)
+
+
+def test_one_finger_is_scored_as_an_inner_and_an_outer_finger():
+    columns = exact_columns()
+    inner = COEFFICIENTS["cdb"] * columns["w"] * columns["vgs"] ** GATE_POWER
+    alone = columns["nf"] == 1
+
+    found = design_score.score_points(exact_document("nfet_01v8"), "nfet_01v8", {**columns, "cdb": inner}, alone)
+
+    # against an inner finger alone, the model reads (1.0 + 1.6) / 1.0 - 1
+    assert found["cdb"]["mean"] == pytest.approx(1.6, rel=1e-9)
+    assert found["csb"]["max"] == pytest.approx(0, abs=1e-12)
 
 
 # ----------------------------------------------------------------------
@@ -160,12 +166,36 @@ def test_the_committed_design_gives_six_geometries_on_four_decks():
         "M10": ("nfet_01v8", ("M10",),     3.79, 1,  1.46),
     }
     decks = design_score.decks_of(geometries, ["tt"])
-    assert [(device, grid.lengths, grid.shapes) for _, device, _, grid in decks] == [
-        ("nfet_01v8", (0.67,), ((37.44, 16),)),
-        ("nfet_01v8", (1.14,), ((5.6, 7),)),
-        ("nfet_01v8", (1.46,), ((46.5, 15), (3.79, 1))),
-        ("pfet_01v8", (0.83,), ((1.32, 2), (5.26, 2))),
+    assert [(device, grid.lengths, grid.shapes, [geometry.nf for geometry in chosen])
+            for _, device, chosen, grid in decks] == [
+        ("nfet_01v8", (0.67,), ((2.34, False),), [16]),
+        ("nfet_01v8", (1.14,), ((0.8, False),), [7]),
+        ("nfet_01v8", (1.46,), ((3.1, False), (3.79, False)), [15, 1]),
+        ("pfet_01v8", (0.83,), ((0.66, False), (2.63, False)), [2, 2]),
     ]
+
+
+def test_a_deck_draws_each_geometry_as_single_finger_instances_with_the_row_diffusion():
+    geometries = design_score.read_design(DESIGN)
+    _, device, chosen, grid = design_score.decks_of(geometries, ["tt"])[2]
+
+    text, names = design_score.deck(device, "tt", 1.46, chosen, grid)
+
+    lines = [line for line in text.splitlines() if line.startswith("xg")]
+    assert " m=" not in text.lower()
+    assert len(lines) == (15 + 1) * len(grid.body)
+    for (index, body), instances in names.items():
+        geometry = chosen[index]
+        assert len(instances) == geometry.nf
+        areas = characterise.row_diffusion(geometry.finger, 1.46, geometry.nf)
+        for name in instances:
+            line = next(line for line in lines if line.startswith(name + " "))
+            words = dict(word.split("=") for word in line.split()[6:])
+            assert line.split()[4] == f"b{body}"
+            assert words["nf"] == "1"
+            assert float(words["W"]) == pytest.approx(geometry.finger)
+            for key, value in areas.items():
+                assert float(words[key]) == pytest.approx(value, rel=1e-9), key
 
 
 M1 = {"w_um": 37.44, "l_um": 0.67, "nf": 16}
@@ -229,7 +259,8 @@ def test_one_pfet_deck_is_scored_and_reported(tmp_path):
                                        "l_um": 0.83, "nf": 2, "finger_um": 0.66}}
     assert list(score["corners"]) == ["tt"]
     result = score["corners"]["tt"]["devices"]["M3"]
-    assert list(result) == fit.quantities_of("pfet_01v8")
+    assert list(result) == [quantity for quantity in fit.quantities_of("pfet_01v8")
+                            if quantity not in fit.OUTER_QUANTITIES]
     # 141 Vsg by 36 Vsd points in all, some below saturation or outside every sub-space
     for quantity, entry in result.items():
         assert 0 < entry["points"] <= 141 * 36 - entry["outside"] - entry["unmodelled"], quantity

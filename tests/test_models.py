@@ -16,8 +16,8 @@ MODELS = ROOT / "models"
 CASES  = ROOT / "tests" / "cases" / "fit"
 
 # One bias at the held-out length 0.7 um, with seven fingers of 1.03 um,
-# the odd count held out at that finger width, and for the nfet on the
-# held-out Vsb plane of 1.05 V, so never seen by any fit. Gate and drain
+# and for the nfet on the held-out Vsb plane of 1.05 V, so never seen by
+# any fit. Gate and drain
 # voltages are Vgs and Vds over the source, or Vsg and Vsd for the pfet.
 HELD_OUT_BIAS = {
     "nfet_01v8": {"l": 0.7, "w": 7.21, "nf": 7, "vsb": 1.05, "vgs": 0.90, "vds": 0.90},
@@ -32,30 +32,38 @@ CHECKED = {"nfet_01v8": ("id", "gm", "gds", "gmb", "cgg", "cdb", "csb"),
 # 20.3 % high and the others within 5.7 %.
 TOLERANCE = {"id": 0.15, "gm": 0.10, "gds": 0.15, "gmb": 0.10, "cgg": 0.05, "cdb": 0.15, "csb": 0.10}
 
-# Finger-count scaling: a finger width between the swept ones, and the
-# equal total width of the design review's finding
-SCALED_FINGER = 1.05     # um
-SCALED_LENGTH = 0.5      # um
-SCALED_BIAS   = {"nfet_01v8": (0.6, 0.9), "pfet_01v8": (1.2, 0.9)}
-SCALING       = 1e-3     # relative, of the current ratio to the count ratio
+# Fingers in parallel: seven fingers of a swept width at a held-out
+# length, and the model files of the corners that the check takes
+PARALLEL_FINGER  = 1.03     # um
+PARALLEL_COUNT   = 7
+PARALLEL_LENGTH  = 0.7      # um
+PARALLEL_BIAS    = {"nfet_01v8": (0.8, 0.9), "pfet_01v8": (1.1, 0.9)}
+PARALLEL_CORNERS = {"tt": ("tt", 27.0), "ss_hot": ("ss", 85.0), "sf_hot": ("sf", 85.0)}
+
+# Sixteen of the narrowest fingers, where the kit's corner shift is largest
+NARROW_FINGER    = 0.42     # um
+NARROW_COUNT     = 16
+NARROW_LENGTH    = 0.5      # um
 
 # A fitted gmb this far from the slope of the terminal current fails,
 # well inside a factor of 2
 GMB_AGREEMENT = 0.15
 
 
-def drain_currents(device, shapes, vgs, vds):
-    """ngspice's drain current of each (total width, fingers) at one bias."""
+def drain_currents(device, shapes, vgs, vds, corner="tt", temp=27.0, length=PARALLEL_LENGTH):
+    """ngspice's drain current of each device, a list of (finger width, nf, instances)."""
     model = f"sky130_fd_pr__{device}"
     sign = -1 if device.startswith("pfet") else 1
-    lines = [f"* finger scaling of {model}", f"Vgate gate 0 {sign * vgs}", f"Vdrain drain 0 {sign * vds}"]
-    for index, (width, count) in enumerate(shapes):
-        shape = " ".join(f"{key}={value:.6g}" for key, value in characterise.diffusion(width, count).items())
-        lines += [f"Vsense{index} drain d{index} 0",
-                  f"Xdevice{index} d{index} gate 0 0 {model} L={SCALED_LENGTH} W={width:.6g} nf={count} {shape}"]
+    lines = [f"* fingers of {model}", f"Vgate gate 0 {sign * vgs}", f"Vdrain drain 0 {sign * vds}"]
+    for index, (finger, count, instances) in enumerate(shapes):
+        shape = characterise.row_diffusion(finger, length, count * instances)
+        area = " ".join(f"{key}={value * count:.6g}" for key, value in shape.items())
+        lines.append(f"Vsense{index} drain d{index} 0")
+        lines += [f"Xdevice{index}_{copy} d{index} gate 0 0 {model} L={length} "
+                  f"W={finger * count:.6g} nf={count} {area}" for copy in range(instances)]
     lines += [".control", "op"] + [f"print abs(i(Vsense{index}))" for index in range(len(shapes))]
     lines += [".endc", ".end"]
-    log = ngspice.run("\n".join(lines) + "\n", name=f"scaling_{device}").log
+    log = ngspice.run("\n".join(lines) + "\n", corner=corner, temp=temp, name=f"fingers_{device}").log
     found = {}
     for line in log.splitlines():
         key, _, value = line.partition("=")
@@ -96,6 +104,13 @@ def test_held_out_point_within_the_reported_error(device, quantity, held_out_poi
     name, values = model_at(document, bias, simulated["id"])
     entry = document["subspaces"][name]["quantities"][quantity]
     predicted = fit.predict(document, name, quantity, values)
+    if quantity in ("cdb", "csb"):
+        # A row of seven fingers has one whole end column of each kind
+        finger = values["w"] / values["nf"]
+        inner = {**values, "w": values["w"] - finger, "nf": values["nf"] - 1}
+        outer = {**values, "w": finger, "nf": 1}
+        predicted = fit.predict(document, name, quantity, inner) \
+            + fit.predict(document, name, f"{quantity}_outer", outer)
     error = abs(predicted / simulated[quantity] - 1)
     print(f"{device} {name} {quantity}: model {predicted:.4g}, ngspice {simulated[quantity]:.4g}, "
           f"error {100 * error:.2f} %, reported max {100 * entry['held_out_error']['max']:.2f} %")
@@ -145,25 +160,63 @@ def test_the_map_and_the_models_agree():
 
 
 # ----------------------------------------------------------------------
-# Finger count
+# Fingers in parallel
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("device", sorted(SCALED_BIAS))
-def test_the_current_scales_with_the_count_at_equal_finger_width(device):
-    vgs, vds = SCALED_BIAS[device]
-    two, eight, one, split = drain_currents(device, [(2 * SCALED_FINGER, 2), (8 * SCALED_FINGER, 8),
-                                                     (8.4, 1), (8.4, 8)], vgs, vds)
-    print(f"{device}: 8 / 2 fingers of {SCALED_FINGER} um carry {eight / two:.5f} times, "
-          f"8.4 um in one or eight fingers {one / split:.3f} times")
+@pytest.mark.parametrize("device", sorted(PARALLEL_BIAS))
+@pytest.mark.parametrize("corner", sorted(PARALLEL_CORNERS))
+def test_a_model_of_n_fingers_holds_against_n_single_finger_instances(device, corner):
+    vgs, vds = PARALLEL_BIAS[device]
+    process, temp = PARALLEL_CORNERS[corner]
+    parallel, grouped = drain_currents(device, [(PARALLEL_FINGER, 1, PARALLEL_COUNT),
+                                                (PARALLEL_FINGER, PARALLEL_COUNT, 1)], vgs, vds, process, temp)
 
-    assert eight / two == pytest.approx(4, rel=SCALING)
-    # equal total width does not scale, so the models go per finger
-    assert abs(one / split - 1) > 0.2
+    document = fit.load_model(MODELS / f"{device}_{corner}.json")
+    bias = {"l": PARALLEL_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
+            "w": PARALLEL_COUNT * PARALLEL_FINGER, "nf": PARALLEL_COUNT}
+    name, values = model_at(document, bias, parallel)
+    entry = document["subspaces"][name]["quantities"]["id"]
+    predicted = fit.predict(document, name, "id", values)
+    error = abs(predicted / parallel - 1)
+    shift = abs(grouped / parallel - 1)
+    print(f"{device} {corner} {name}: model {predicted:.5g} A, {PARALLEL_COUNT} single fingers "
+          f"{parallel:.5g} A, one instance of nf {PARALLEL_COUNT} {grouped:.5g} A, error {100 * error:.2f} %, "
+          f"nf shift {100 * shift:.2f} %, reported max {100 * entry['held_out_error']['max']:.2f} %")
+    assert error <= entry["held_out_error"]["max"]
+    if corner == "tt":
+        assert shift < 1e-3
 
-    document = fit.load_model(MODELS / f"{device}_tt.json")
-    values = {"l": SCALED_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0}
-    ic = subspaces.inversion_coefficient(two, 2 * SCALED_FINGER, SCALED_LENGTH, document["i0_a"])
-    name = fit.subspace_of(document, SCALED_LENGTH, ic)
-    models = [fit.predict(document, name, "id", {**values, "w": count * SCALED_FINGER, "nf": count})
-              for count in (2, 8)]
-    assert models[1] / models[0] == pytest.approx(4, rel=1e-9)
+
+@pytest.mark.parametrize("device", sorted(PARALLEL_BIAS))
+def test_one_instance_of_n_fingers_leaves_the_fit_at_sf(device):
+    # The kit shifts an instance at a process corner by its total width,
+    # most for narrow fingers, the case of design review R24
+    vgs, vds = PARALLEL_BIAS[device]
+    process, temp = PARALLEL_CORNERS["sf_hot"]
+    parallel, grouped = drain_currents(device, [(NARROW_FINGER, 1, NARROW_COUNT),
+                                                (NARROW_FINGER, NARROW_COUNT, 1)], vgs, vds,
+                                       process, temp, NARROW_LENGTH)
+
+    document = fit.load_model(MODELS / f"{device}_sf_hot.json")
+    bias = {"l": NARROW_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
+            "w": NARROW_COUNT * NARROW_FINGER, "nf": NARROW_COUNT}
+    name, values = model_at(document, bias, parallel)
+    entry = document["subspaces"][name]["quantities"]["id"]
+    error = abs(fit.predict(document, name, "id", values) / parallel - 1)
+    shift = abs(grouped / parallel - 1)
+    print(f"{device} sf_hot {name}: {NARROW_COUNT} single fingers {parallel:.5g} A, one instance "
+          f"{grouped:.5g} A, shift {100 * shift:.1f} %, model error {100 * error:.1f} %, "
+          f"mean held-out {100 * entry['held_out_error']['mean']:.1f} %")
+    assert shift > max(error, entry["held_out_error"]["mean"])
+
+
+@pytest.mark.parametrize("device", sorted(PARALLEL_BIAS))
+def test_every_finger_width_at_the_bounds_simulates_at_every_corner(device):
+    vgs, vds = PARALLEL_BIAS[device]
+    least, most = subspaces.FINGER_SPAN
+    for corner in characterise.CORNERS:
+        process, temp = characterise.parse_corner(corner)
+        currents = drain_currents(device, [(least, 1, 1), (most, 1, 1)], vgs, vds, process, temp)
+        assert all(current > 0 for current in currents), corner
+
+

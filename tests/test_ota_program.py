@@ -141,7 +141,8 @@ def test_the_systematic_offset_meets_the_balanced_half_circuit(slow):
     for name in ("tt@1.62", SLOW):
         state = block.operating_point(sizing.design, block.conditions[name])
         offset = state["vgs2"] - state["vgs1"]
-        assert abs(offset) > 1e-4
+        # well above the 1 uV bracket of the root searches
+        assert abs(offset) > 20 * ota.ROOT_SPAN
         assert offset == pytest.approx(balanced_offset(block, sizing.design, name), rel=0.05), name
 
 

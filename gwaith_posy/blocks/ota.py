@@ -521,13 +521,30 @@ class Block:
         if quantity not in DIFFUSION:
             return find(kind, corner, box, quantity, values)
 
-        # Every finger is taken as inner and one outer finger is added,
-        # because a posynomial cannot swap one for the other. The sum is
-        # high by about one inner finger for a device with one outer end.
-        outer = dict(values, w=values["w"] / values["nf"], nf=1)
+        fingers = values["nf"]
+        single = dict(values, w=values["w"] / fingers, nf=1)
         if "id" in values:
-            outer["id"] = values["id"] / values["nf"]
-        return find(kind, corner, box, quantity, values) + find(kind, corner, box, f"{quantity}_outer", outer)
+            single["id"] = values["id"] / fingers
+        outer = find(kind, corner, box, f"{quantity}_outer", single)
+
+        # A whole count takes the row of its own, whose ends are whole
+        # columns: one drain end for an odd count and none for an even
+        # one, two source ends for an even count and one for an odd one.
+        count = fingers if not isinstance(fingers, Monomial) else \
+            (fingers.coefficient if not fingers.exponents else None)
+        if count is not None and abs(count - round(count)) < PIN_SLACK:
+            count = round(count)
+            ends = count % 2 if quantity == "cdb" else 2 - count % 2
+            ends = min(ends, count)
+            if ends == 0:
+                return find(kind, corner, box, quantity, single) * count
+            if ends == count:
+                return outer * ends
+            return find(kind, corner, box, quantity, single) * (count - ends) + outer * ends
+
+        # A free count takes every finger as inner and adds one outer
+        # finger, because a posynomial cannot swap one for the other
+        return find(kind, corner, box, quantity, values) + outer
 
     # ------------------------------------------------------------------
     # Program build
