@@ -261,7 +261,7 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - One kit instance of N fingers is not N fingers at a process corner, and Magic extracts one device per finger.
      - high
      - Every device is characterised, fitted, drawn and simulated as single-finger instances.
-     - Not covered yet. The sweeps, the models and the schematic still use one instance of N fingers.
+     - ``gwaith_posy/characterise.py`` sweeps kit instances of nf 1 only, and the 22 model files were refitted from them (commit d96086d), every quantity of one finger with no finger count as a variable. The decks of ``gwaith-posy devices``, ``gwaith-posy score`` and ``tests/test_models.py`` draw a device of N fingers as N single-finger instances. ``tests/test_models.py`` holds the model of seven 1.03 um fingers against seven single-finger instances at tt, ss and sf at 85 °C within the fit's reported error (``test_a_model_of_n_fingers_holds_against_n_single_finger_instances``), and keeps the case of the finding, sixteen 0.42 um fingers at L 0.5 um and sf, where one instance of nf 16 is 17.9 % (nfet) and 22.8 % (pfet) off the single fingers (``test_one_instance_of_n_fingers_leaves_the_fit_at_sf``). ``tests/test_mismatch.py`` covers the Pelgrom coefficients of single fingers by finger width. The OTA schematic drawn finger by finger is covered with R28.
    * - R25
      - The sized OTA is never held against ngspice, and it missed gbw at 8 of 22 conditions.
      - high
@@ -276,7 +276,7 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - Three lengths per L band leave two after the hold-out.
      - high
      - 16 lengths, four per band.
-     - Not covered yet. The models are those of the 12-length sweep.
+     - The sweep holds 16 lengths, four per band, and ``subspaces.check_lengths`` refuses a band of fewer than four or without its held-out interior length (``tests/test_subspaces.py``). The models of commit d96086d are fitted from that sweep.
    * - R28
      - A calibration from the schematic alone misses the wiring, and every finger instance carries a whole drain and source.
      - high

@@ -365,11 +365,12 @@ def design_section(number, folder, digests):
                                                   for model in score["corners"][corner]["models"].values())
 
     lines += [f"The models are scored at the geometry of the sized design in `{score['design']}`. Each design "
-              f"device was swept in ngspice at its own total width, finger count and L over the Vgs, Vds and Vsb "
-              f"grid of the characterisation. The points scored are those that the fits take (saturated, gate and "
-              f"drain within the highest supply, Vsb = 0 for quantities fitted without Vsb, cgd not raised to its "
-              f"floor), and each is scored by the sub-space that holds its L and inversion coefficient. Points in "
-              f"no sub-space with a model of the quantity are left out. The score was made by "
+              f"device was drawn as its single-finger instances at its own finger width, finger count and L and "
+              f"swept in ngspice over the Vgs, Vds and Vsb grid of the characterisation. The points scored are "
+              f"those that the fits take (saturated, gate and drain within the highest supply, Vsb = 0 for "
+              f"quantities fitted without Vsb, cgd not raised to its floor), and each is scored by the sub-space "
+              f"that holds its L and inversion coefficient. Points in no sub-space with a model of the quantity "
+              f"are left out. The score was made by "
               f"`{score['command']}` on commit {score['commit']} in {score['seconds']:.0f} s."]
 
     # Typical corner
