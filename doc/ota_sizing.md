@@ -6,32 +6,32 @@ The `ota` cell is sized by its geometric program for the least supply current at
 
 ## 1 Sized design
 
-The design below was solved by `gwaith-posy size ota` on commit 6561588 in 11 programs and 90.6 s, for the combination that the staged search on commit b3dcdcb chose. The free optimum's finger counts were rounded to whole numbers and pinned, and the program was solved again with a margin of 1 % on every row; its sizes were then put on the layout grid and pinned, and a last solve found the bias. The devices of each mirror share one finger width and L, so each ratio is one of finger counts.
+The design below was solved by `gwaith-posy size ota` on commit 6237dac in 16 programs and 74.7 s, for the combination that the staged search on commit d96086d chose. The free optimum's finger counts were rounded to whole numbers and pinned, and the program was solved again with a margin of 1 % on every row; its sizes were then put on the layout grid and pinned, and a last solve found the bias. The devices of each mirror share one finger width and L, so each ratio is one of finger counts.
 
 The table below gives every instance of the schematic.
 
 | instance | W (um) | L (um) | fingers | finger width (um) |
 |---|---|---|---|---|
-| M1 | 30.80 | 0.59 | 11 | 2.800 |
-| M2 | 30.80 | 0.59 | 11 | 2.800 |
-| M3 | 1.22 | 0.92 | 2 | 0.610 |
-| M4 | 1.22 | 0.92 | 2 | 0.610 |
-| M5 | 3.66 | 0.92 | 6 | 0.610 |
-| M6 | 3.66 | 0.92 | 6 | 0.610 |
-| M7 | 2.26 | 1.74 | 2 | 1.130 |
-| M8 | 2.26 | 1.74 | 2 | 1.130 |
-| M9 | 15.36 | 1.00 | 16 | 0.960 |
-| M10 | 0.96 | 1.00 | 1 | 0.960 |
+| M1 | 30.87 | 0.55 | 9 | 3.430 |
+| M2 | 30.87 | 0.55 | 9 | 3.430 |
+| M3 | 1.40 | 0.86 | 2 | 0.700 |
+| M4 | 1.40 | 0.86 | 2 | 0.700 |
+| M5 | 4.20 | 0.86 | 6 | 0.700 |
+| M6 | 4.20 | 0.86 | 6 | 0.700 |
+| M7 | 3.08 | 1.61 | 4 | 0.770 |
+| M8 | 3.08 | 1.61 | 4 | 0.770 |
+| M9 | 31.04 | 1.00 | 16 | 1.940 |
+| M10 | 1.94 | 1.00 | 1 | 1.940 |
 
 The bias and the totals of the design are given below. The supply current is that of the worst condition of section 2, and the systematic offset is the one of the last program.
 
 | quantity | value |
 |---|---|
-| IBIAS (uA) | 0.266 |
+| IBIAS (uA) | 0.270 |
 | mirror ratio S = W5 / W3 | 3.000 |
-| gate area (um2) | 69.51 |
-| supply current (uA) | 16.837 |
-| systematic offset (mV) | 0.829 |
+| gate area (um2) | 86.49 |
+| supply current (uA) | 17.229 |
+| systematic offset (mV) | 0.801 |
 
 Each device group shares one sub-space box, given in the table below with its span of channel length and inversion coefficient.
 
@@ -40,116 +40,106 @@ Each device group shares one sub-space box, given in the table below with its sp
 | input | M1 | l2.weak | 0.5 to 1 | 0.001 to 0.1 |
 | load | M3, M5, M6 | l2.moderate2 | 0.5 to 1 | 1 to 10 |
 | mirror | M7, M8 | l3.moderate2 | 1 to 2 | 1 to 10 |
-| tail | M9, M10 | l3.moderate1 | 1 to 2 | 0.1 to 1 |
+| tail | M9, M10 | l2.moderate1 | 0.5 to 1 | 0.1 to 1 |
 
-The program held the conditions tt, tt@1.62, ss_1v62_hot, tt_1v62_hot, sf_1v62_cold and ff_1v62_hot. The other 16 conditions were evaluated on the solved design alone.
-
-The program bounds gm by one fit and 1/gm by another, and the two differ by a few percent, so a row that the program held at a condition can read below its limit in the evaluation. Each such row was tightened at its condition by its miss, as the table below gives, and the program solved again.
-
-| row at condition | added margin (%) |
-|---|---|
-| gbw@ss_1v62_hot | 0.569 |
-| gbw@ff_1v62_hot | 0.206 |
-| gbw@tt_1v62_hot | 0.342 |
+The program held the conditions tt, tt@1.62, ss_1v62_hot, sf_1v62_cold, ff_1v62_cold and tt_1v62_hot. The other 16 conditions were evaluated on the solved design alone.
 
 ## 2 Predicted figures
 
-The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit 6561588. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
+The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit 6237dac. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
 
 | condition | VDD (V) | T (C) | in program | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | supply current (uA) | swing (V) | offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | yes | 48.56 | 22.76 | 68.31 | 16.487 |  |  |
-| tt_1v62_cold | 1.62 | -20 | no | 48.08 | 23.15 | 67.37 | 15.343 | 1.048 |  |
-| tt_1v62_hot | 1.62 | 85 | yes | 47.38 | 20.08 | 68.64 | 16.340 | 0.927 |  |
-| tt_1v98_cold | 1.98 | -20 | no | 49.45 | 24.02 | 68.33 | 15.709 |  |  |
-| tt_1v98_hot | 1.98 | 85 | no | 49.03 | 20.85 | 69.10 | 16.722 |  |  |
-| ss_1v62_cold | 1.62 | -20 | no | 48.18 | 23.45 | 65.96 | 15.858 | 1.045 |  |
-| ss_1v62_hot | 1.62 | 85 | yes | 47.77 | 20.34 | 67.37 | 16.488 | 0.909 |  |
-| ss_1v98_cold | 1.98 | -20 | no | 49.39 | 24.29 | 67.21 | 16.145 |  |  |
-| ss_1v98_hot | 1.98 | 85 | no | 49.19 | 20.76 | 68.26 | 16.605 |  |  |
-| ff_1v62_cold | 1.62 | -20 | no | 48.05 | 23.80 | 68.46 | 15.730 | 1.058 |  |
-| ff_1v62_hot | 1.62 | 85 | yes | 46.80 | 20.19 | 69.59 | 16.462 | 0.916 |  |
-| ff_1v98_cold | 1.98 | -20 | no | 49.35 | 24.67 | 69.16 | 16.107 |  |  |
-| ff_1v98_hot | 1.98 | 85 | no | 48.41 | 20.46 | 70.29 | 16.618 |  |  |
-| sf_1v62_cold | 1.62 | -20 | yes | 48.26 | 24.12 | 64.86 | 16.146 | 1.041 |  |
-| sf_1v62_hot | 1.62 | 85 | no | 47.07 | 20.76 | 68.36 | 16.689 | 0.913 |  |
-| sf_1v98_cold | 1.98 | -20 | no | 49.65 | 25.28 | 68.80 | 16.251 |  |  |
-| sf_1v98_hot | 1.98 | 85 | no | 48.78 | 21.30 | 69.70 | 16.817 |  |  |
-| fs_1v62_cold | 1.62 | -20 | no | 48.45 | 24.48 | 67.03 | 15.881 | 1.054 |  |
-| fs_1v62_hot | 1.62 | 85 | no | 46.98 | 20.41 | 68.33 | 16.684 | 0.917 |  |
-| fs_1v98_cold | 1.98 | -20 | no | 49.74 | 25.21 | 67.58 | 16.114 |  |  |
-| fs_1v98_hot | 1.98 | 85 | no | 48.61 | 20.75 | 68.96 | 16.837 |  |  |
-| tt@1.62 | 1.62 | 27 | yes | 47.73 | 22.36 | 67.53 | 16.314 | 0.989 | 12.02 |
+| tt | 1.8 | 27 | yes | 47.48 | 23.16 | 68.64 | 16.735 |  |  |
+| tt_1v62_cold | 1.62 | -20 | no | 47.40 | 24.55 | 67.73 | 15.894 | 1.079 |  |
+| tt_1v62_hot | 1.62 | 85 | yes | 46.03 | 20.50 | 69.25 | 16.939 | 0.923 |  |
+| tt_1v98_cold | 1.98 | -20 | no | 48.31 | 25.16 | 68.58 | 16.163 |  |  |
+| tt_1v98_hot | 1.98 | 85 | no | 47.27 | 20.83 | 69.89 | 17.066 |  |  |
+| ss_1v62_cold | 1.62 | -20 | no | 47.44 | 23.52 | 67.35 | 15.452 | 1.062 |  |
+| ss_1v62_hot | 1.62 | 85 | yes | 46.67 | 20.06 | 68.14 | 16.431 | 0.935 |  |
+| ss_1v98_cold | 1.98 | -20 | no | 48.41 | 24.50 | 67.93 | 15.914 |  |  |
+| ss_1v98_hot | 1.98 | 85 | no | 47.83 | 20.47 | 68.86 | 16.643 |  |  |
+| ff_1v62_cold | 1.62 | -20 | yes | 47.18 | 23.95 | 69.22 | 15.619 | 1.077 |  |
+| ff_1v62_hot | 1.62 | 85 | no | 45.72 | 20.46 | 70.33 | 16.962 | 0.947 |  |
+| ff_1v98_cold | 1.98 | -20 | no | 48.17 | 24.75 | 69.73 | 15.947 |  |  |
+| ff_1v98_hot | 1.98 | 85 | no | 47.05 | 21.01 | 70.71 | 17.195 |  |  |
+| sf_1v62_cold | 1.62 | -20 | yes | 47.45 | 25.27 | 65.26 | 16.619 | 1.068 |  |
+| sf_1v62_hot | 1.62 | 85 | no | 46.35 | 21.01 | 69.33 | 16.937 | 0.940 |  |
+| sf_1v98_cold | 1.98 | -20 | no | 48.25 | 26.08 | 68.84 | 16.725 |  |  |
+| sf_1v98_hot | 1.98 | 85 | no | 47.54 | 21.58 | 70.34 | 17.229 |  |  |
+| fs_1v62_cold | 1.62 | -20 | no | 47.25 | 24.31 | 67.45 | 16.008 | 1.072 |  |
+| fs_1v62_hot | 1.62 | 85 | no | 45.74 | 20.03 | 69.12 | 16.907 | 0.920 |  |
+| fs_1v98_cold | 1.98 | -20 | no | 48.30 | 24.91 | 67.96 | 16.190 |  |  |
+| fs_1v98_hot | 1.98 | 85 | no | 47.05 | 20.25 | 69.69 | 16.961 |  |  |
+| tt@1.62 | 1.62 | 27 | yes | 46.78 | 22.85 | 68.12 | 16.631 | 1.016 | 12.04 |
 
 The table below gives the worst value of each figure against the limit of the specification, over the conditions that hold its row. A row is binding where its margin is below 0.1 %. The offset margin is taken against the program's target of 12.2 mV, which a sigma from 40 samples meets at two standard errors.
 
 | row | limit | unit | worst | at | margin (%) | binding at |
 |---|---|---|---|---|---|---|
-| dc_gain | min 40 | dB | 46.80 | ff_1v62_hot | 118.90 | none |
-| gbw | min 20 | MHz | 20.08 | tt_1v62_hot | 0.39 | none |
-| phase_margin | min 60 | deg | 64.86 | sf_1v62_cold | 8.10 | none |
-| supply_current | max 60 | uA | 16.837 | fs_1v98_hot | 71.94 | none |
-| output_swing | min 0.9 | V | 0.909 | ss_1v62_hot | 1.05 | none |
-| offset_3sigma | max 15 | mV | 12.02 | tt@1.62 | 1.71 | none |
+| dc_gain | min 40 | dB | 45.72 | ff_1v62_hot | 93.28 | none |
+| gbw | min 20 | MHz | 20.03 | fs_1v62_hot | 0.13 | none |
+| phase_margin | min 60 | deg | 65.26 | sf_1v62_cold | 8.76 | none |
+| supply_current | max 60 | uA | 17.229 | sf_1v98_hot | 71.29 | none |
+| output_swing | min 0.9 | V | 0.920 | fs_1v62_hot | 2.27 | none |
+| offset_3sigma | max 15 | mV | 12.04 | tt@1.62 | 1.56 | none |
 
 Every row is met at every condition with an operating point.
 
-The offset at tt@1.62 is three times sigma plus the systematic term, 11.20 mV plus 0.82 mV. Sigma of each matched pair, referred to the input, is given below.
+The offset at tt@1.62 is three times sigma plus the systematic term, 11.24 mV plus 0.80 mV. Sigma of each matched pair, referred to the input, is given below.
 
 | pair | sigma (mV) |
 |---|---|
-| M1 | 1.589 |
-| M3 | 2.732 |
-| M5 | 1.578 |
-| M7 | 1.204 |
-| all four in quadrature | 3.732 |
+| M1 | 1.341 |
+| M3 | 2.770 |
+| M5 | 1.599 |
+| M7 | 1.415 |
+| all four in quadrature | 3.746 |
 
-Of the program's own bounds (saturation and sub-space edges) the least margin is 1.15 %, that of saturation_M2 at sf_1v62_cold.
+Of the program's own bounds (saturation and sub-space edges) the least margin is 0.19 %, that of ic_M9 at ff_1v62_cold.
 
 ## 3 Trade-offs
 
-The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the program with whole finger counts of the run on commit 6561588, from its KKT multipliers; the last program draws every size and leaves only IBIAS free. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 16.837 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
+The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the program with whole finger counts of the run on commit 6237dac, from its KKT multipliers; the last program draws every size and leaves only IBIAS free. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 17.229 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
 
 | constraint | sensitivity | cost (nA) | meaning |
 |---|---|---|---|
-| `gbw@ff_1v62_hot` | -1.1065 | 186.3 | The unity-gain frequency at fast process, 1.62 V and 85 C sets gm1, and so the tail current. |
-| `saturation_M2@sf_1v62_cold` | -0.0710 | 11.9 | M2 must stay in saturation with the margin of the program at slow nfet and fast pfet, 1.62 V and -20 C, which takes its share of the supply. |
-| `gbw@tt_1v62_hot` | -0.0345 | 5.8 | The unity-gain frequency at typical process, 1.62 V and 85 C sets gm1, and so the tail current. |
-| `output_swing@ss_1v62_hot` | -0.0297 | 5.0 | The output swing at slow process, 1.62 V and 85 C limits the saturation voltages of M6 and M7 at the swing edges. The bound is the headroom VDD less the swing limit, so 1 % of it is 7.2 mV of swing. |
-| `length_l9` | 0.0137 | 2.3 | The length of M9 and M10 sits at an edge of its length band. |
-| `output_swing_high@ss_1v62_hot` | -0.0084 | 1.4 | The gain at the high end of the output swing at slow process, 1.62 V and 85 C sets the output conductance of M6 there. |
-| `output_swing_low@ss_1v62_hot` | -0.0045 | 0.8 | The gain at the low end of the output swing at slow process, 1.62 V and 85 C sets the output conductance of M7 there. |
+| `gbw@ss_1v62_hot` | -1.0416 | 179.5 | The unity-gain frequency at slow process, 1.62 V and 85 C sets gm1, and so the tail current. |
+| `offset_3sigma@tt@1.62` | -0.0881 | 15.2 | The 3-sigma offset at typical process, 1.62 V and 27 C sets the gate areas of the four matched pairs. The bound is the square of the target, so a 1 % tighter target costs about twice the figure given. |
+| `saturation_M2@sf_1v62_cold` | -0.0497 | 8.6 | M2 must stay in saturation with the margin of the program at slow nfet and fast pfet, 1.62 V and -20 C, which takes its share of the supply. |
+| `length_l9` | -0.0055 | 0.9 | The length of M9 and M10 sits at an edge of its length band. |
+| `ic_M9@ff_1v62_cold` | 0.0047 | 0.8 | M9 sits at an edge of the inversion-coefficient span of its sub-space at fast process, 1.62 V and -20 C, so the box limits the design there. |
 
 ## 4 Search
 
-The combination was chosen by the staged search, run as `gwaith-posy size ota --search staged --jobs 8` on commit b3dcdcb with 8 workers on 8 usable cores in 764.5 s of wall time. It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate2 tail=l3.moderate1 at 16.072 uA and a gate area of 64.55 um2, before the sizes were rounded. The programs of each stage are given below.
+The combination was chosen by the staged search, run as `gwaith-posy size ota --search staged --jobs 5` on commit d96086d with 5 workers on 5 usable cores in 1542.4 s of wall time. It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate2 tail=l2.moderate1 at 16.712 uA and a gate area of 75.78 um2, before the sizes were rounded. The programs of each stage are given below.
 
 | stage | programs | solved |
 |---|---|---|
-| typical | 384 | every combination at the typical conditions alone, 207 feasible |
+| typical | 384 | every combination at the typical conditions alone, 203 feasible |
 | corners | 16 | the best 16 of the typical stage, with corner iteration over every condition |
 | moves | 4 | neighbouring boxes of the incumbent, 0 moves in 1 pass |
 | total | 404 |  |
 
-The typical stage decided 207 combinations feasible and 177 infeasible, 177 by a certified conflict and 0 by a row missed at a condition of the program. The table below counts each kind of result. Every design of a conflicting program exceeds some constraint by at least its least excess in log space, and the range runs over the conflicting combinations. The most frequent rows of the conflicts, row@condition pairs of the missed rows and messages of the undecided solves are given with the number of combinations that name them.
+The typical stage decided 203 combinations feasible and 176 infeasible, 176 by a certified conflict and 0 by a row missed at a condition of the program. The table below counts each kind of result. Every design of a conflicting program exceeds some constraint by at least its least excess in log space, and the range runs over the conflicting combinations. The most frequent rows of the conflicts, row@condition pairs of the missed rows and messages of the undecided solves are given with the number of combinations that name them.
 
 | result | combinations | least excess (log space) | most frequent |
 |---|---|---|---|
-| feasible | 207 |  |  |
-| certified conflict | 177 | 1.51e-06 to 0.127 | `body_M1` (177), `common_mode` (177) and `id_M1` (177) |
+| feasible | 203 |  |  |
+| certified conflict | 176 | 0.0034 to 0.155 | `body_M1` (176), `common_mode` (176) and `id_M1` (176) |
 | row missed at a condition | 0 |  | none |
-| undecided | 0 |  | none |
+| undecided | 5 |  | `corner iteration ran out after N programs` (4) and `the interior-point solve stopped (unknown after N iterations, residual N, gap N, its least-excess search ended unknown after N iterations, residual N, gap N), and the rows meet only on their boundary, the least excess is N in log space` (1) |
 | all | 384 |  |  |
 
-No combination of the typical stage was left undecided, so every one was decided feasible or infeasible.
+The typical stage left 5 combinations undecided, because the solvers stopped with neither a design nor a certificate of conflict. They were dropped without proof of infeasibility.
 
 The table below sets the search beside the full enumeration of thesis section 5.1 ("Low Power Design Methodologies in Analog Blocks of CMOS Image Sensors"), which solves 1,536 programs at 5 minutes each on one core. The time per program of a run here is its wall time over its programs.
 
 | run | programs | time per program (s) | wall time (s) | cores |
 |---|---|---|---|---|
 | thesis section 5.1 | 1,536 | 300 | 460,800 (128 h) | 1 |
-| staged search, commit b3dcdcb | 404 | 1.89 | 764.5 | 8 |
+| staged search, commit d96086d | 404 | 3.82 | 1,542.4 | 5 |
 
-The staged search ran on 8 cores, and a run on 2 cores is not part of its record.
+The staged search ran on 5 cores, and a run on 2 cores is not part of its record.
 
 No record of the exhaustive enumeration of every searched combination was given for this choice, so the staged choice is not checked against it here.
