@@ -397,6 +397,7 @@ def test_a_whole_count_has_no_other_neighbour_and_the_span_holds(loaded):
 
 @pytest.mark.parametrize("change, message", [
     ({"nf3": 2.0, "w3": 2 * 4.5}, r"finger_width_w3 = 4\.5, outside 0\.42 to 4"),
+    ({"nf3": 2.0, "w3": 2 * 0.41}, r"finger_width_w3 = 0\.41, outside 0\.42 to 4"),
     ({"nf3": 2.0, "w3": 2 * 4.0 * (1 + 2 * ota.PIN_SLACK)}, r"finger_width_w3 = 4\.0+8, outside"),
     ({"l3": 3.0}, r"length_l3 = 3, outside"),
     ({"nf3": 2.0, "nf5": 6.0, "w3": 1.34, "w5": 4.1}, r"break mirror_finger_M5"),
