@@ -173,7 +173,7 @@ def devices(text, cell="ota"):
             for key in SHARED:
                 if getattr(first, key) != getattr(finger, key):
                     raise FingerError(f"instance {instance} has {key} {getattr(finger, key)}, while "
-                                      f"{first.instance} of the same device has {getattr(first, key)}")
+                                      f"the other fingers of {finger.device} have {getattr(first, key)}")
         fingers.append(finger)
     if not found:
         raise FingerError(f"subcircuit {cell} has no devices")

@@ -1,18 +1,20 @@
 # ----------------------------------------------------------------------
-# test_layout.py   OTA layout generator on good and broken netlists
+# test_layout.py   OTA layout generator and the schematic's diffusion
 # ----------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from gwaith_posy import kit
+from gwaith_posy import fingers, kit, ota_diffusion
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases" / "layout"
 GENERATOR = ROOT / "layout" / "ota.tcl"
+DIFFUSION = ROOT / "doc" / "ota_diffusion.md"
 
 
 def generate(netlist, folder):
@@ -26,8 +28,28 @@ def generate(netlist, folder):
     return result.returncode, result.stdout
 
 
-def test_a_single_finger_tail_is_drawn(tmp_path):
-    status, log = generate(CASES / "ota_halved_tail.spice", tmp_path)
+def edited(netlist, instance, pattern, replacement, folder):
+    """NETLIST with PATTERN replaced once on INSTANCE's line, or the line dropped for None."""
+    lines = netlist.replace("\n+", " ").splitlines()
+    index = next((i for i, line in enumerate(lines) if line.split()[:1] == [instance]), None)
+    assert index is not None, f"the netlist has no instance {instance}"
+    if replacement is None:
+        del lines[index]
+    else:
+        lines[index], count = re.subn(pattern, replacement, lines[index])
+        assert count == 1, f"{pattern!r} matched {count} times on {instance}"
+    path = folder / "ota.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------
+# Generator
+# ----------------------------------------------------------------------
+
+def test_a_single_finger_tail_is_drawn(cell_netlist, tmp_path):
+    netlist = edited(cell_netlist, "XM9[0]", None, None, tmp_path)
+    status, log = generate(netlist, tmp_path)
 
     assert status == 0, log[-2000:]
     assert (tmp_path / "ota.gds").stat().st_size > 0
@@ -37,15 +59,85 @@ def test_a_single_finger_tail_is_drawn(tmp_path):
         assert f"PIN {port}" in lef
 
 
-@pytest.mark.parametrize("netlist, words", [
-    ("ota_garbled.spice",     "8O"),
-    ("ota_bad_fingers.spice", "nf"),
-    ("ota_missing.spice",     "cannot be read"),
-])
-def test_a_broken_netlist_stops_the_generator(tmp_path, netlist, words):
-    status, log = generate(CASES / netlist, tmp_path)
+BROKEN = [
+    ("garbled",     "XM9[1]", r"W=4\b",    "W=4O",       "4O"),
+    ("two fingers", "XM9[1]", r"nf=1\b",   "nf=2",       "nf=2"),
+    ("multiplied",  "XM1[0]", r"\bm=1\b",  "m=2",        "m=2"),
+    ("mult",        "XM5[2]", r"mult=1\b", "mult=4",     "mult=4"),
+    ("narrow",      "XM1[2]", r"W=5\b",    "W=4",        "other fingers of M1"),
+    ("loose drain", "XM7[3]", r"^XM7\[3\] OUT", "XM7[3] n3", "other fingers of M7"),
+]
+
+
+@pytest.mark.parametrize("instance, pattern, replacement, words",
+                         [case[1:] for case in BROKEN], ids=[case[0] for case in BROKEN])
+def test_a_broken_finger_stops_the_generator(cell_netlist, tmp_path, instance, pattern, replacement, words):
+    netlist = edited(cell_netlist, instance, pattern, replacement, tmp_path)
+    status, log = generate(netlist, tmp_path)
 
     assert status == 1
     assert "ota.tcl:" in log and words in log
     assert not (tmp_path / "ota.gds").exists()
     assert not (tmp_path / "ota.lef").exists()
+
+
+@pytest.mark.parametrize("instance, pattern, replacement, words",
+                         [case[1:] for case in BROKEN], ids=[case[0] for case in BROKEN])
+def test_a_broken_finger_stops_the_netlist_reader(cell_netlist, tmp_path, instance, pattern, replacement, words):
+    netlist = edited(cell_netlist, instance, pattern, replacement, tmp_path)
+
+    with pytest.raises(fingers.FingerError, match=re.escape(words)):
+        fingers.devices(netlist.read_text())
+
+
+# The committed case holds the earlier form, one instance per device with nf=4
+@pytest.mark.parametrize("netlist, words", [
+    (CASES / "ota_halved_tail.spice",  "nf=4"),
+    (CASES / "ota_missing.spice",      "cannot be read"),
+])
+def test_a_netlist_not_in_fingers_stops_the_generator(tmp_path, netlist, words):
+    status, log = generate(netlist, tmp_path)
+
+    assert status == 1
+    assert "ota.tcl:" in log and words in log
+    assert not (tmp_path / "ota.gds").exists()
+
+
+# ----------------------------------------------------------------------
+# Diffusion against the committed extraction
+# ----------------------------------------------------------------------
+
+def table(text, title):
+    """Rows of the first table under section TITLE, by device."""
+    assert title in text, f"{DIFFUSION} has no section '{title}'"
+    rows = {}
+    for line in text.split(title, 1)[1].split("\n## ", 1)[0].splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("|") and re.fullmatch(r"M\d+", cells[0]):
+            rows[cells[0]] = cells[1:]
+    assert rows, f"{DIFFUSION} has no device rows under '{title}'"
+    return rows
+
+
+def test_schematic_diffusion_matches_the_committed_table(cell_netlist):
+    text = DIFFUSION.read_text()
+    per_finger = table(text, ota_diffusion.PER_FINGER)
+    totals = table(text, ota_diffusion.TOTALS)
+    devices = fingers.devices(cell_netlist)
+    assert sorted(per_finger) == sorted(devices) == sorted(totals)
+
+    for device, group in devices.items():
+        first = group[0]
+        count, width, length, _, _, *means = per_finger[device]
+        assert int(count) == len(group), device
+        assert (float(width), float(length)) == pytest.approx((first.w, first.l)), device
+        drawn = [first.number(side) for side in ota_diffusion.SIDES]
+        assert [float(mean) for mean in means] == pytest.approx(drawn, abs=5e-5), device
+
+        # the extracted layout's totals, side by side with the schematic's
+        counts, *sums = totals[device]
+        assert counts == f"{len(group)} / {len(group)}", device
+        ours = [float(value) for value in sums[0::2]]
+        extracted = [float(value) for value in sums[1::2]]
+        assert ours == pytest.approx([len(group) * mean for mean in drawn], abs=5e-4), device
+        assert extracted == pytest.approx(ours, abs=5e-4), device

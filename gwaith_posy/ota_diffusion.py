@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------
+# ota_diffusion.py   OTA finger diffusion against the extracted layout
+# ----------------------------------------------------------------------
+
+import argparse
+import hashlib
+import json
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import fingers
+from .fingers import FingerError
+from .results import ResultsError, run_name
+
+ROOT      = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "build" / "netlist" / "ota.spice"
+SIGNOFF   = ROOT / "build" / "signoff" / "ota"
+EXTRACTED = SIGNOFF / "netlists" / "ota.spice"
+REPORT    = SIGNOFF / "report.json"
+COMMIT    = ROOT / "build" / "ota.commit"
+LAYOUT    = ROOT / "build" / "gds" / "ota.gds"
+OUT       = ROOT / "doc" / "ota_diffusion.md"
+COMMAND   = "python -m gwaith_posy.ota_diffusion"
+
+SIDES = ("ad", "pd", "as", "ps")
+SIDE  = 0.145     # um, contact side of a gate of 0.29 um or longer
+
+# Section titles, which the unit test finds the tables under
+PER_FINGER = "## 2 Schematic values per finger"
+TOTALS     = "## 3 Device totals against the extraction"
+
+
+@dataclass
+class Totals:
+    count: int
+    ad:    float
+    pd:    float
+    as_:   float
+    ps:    float
+
+    def value(self, side):
+        return getattr(self, "as_" if side == "as" else side)
+
+
+def net(name):
+    """A net of the extracted netlist, without the piece that rc extraction adds."""
+    return name.split("__")[0]
+
+
+# ----------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------
+
+def schematic_totals(devices):
+    totals = {}
+    for device, group in devices.items():
+        values = {side: sum(finger.number(side) for finger in group) for side in SIDES}
+        totals[device] = Totals(len(group), values["ad"], values["pd"], values["as"], values["ps"])
+    return totals
+
+
+def extracted_totals(text, devices):
+    """Extracted transistors summed into the schematic's devices.
+
+    A transistor is placed in the device of its model, gate net and pair
+    of drain and source nets, with drain and source taken from the
+    schematic. Dummies, whose drain, gate and source are one net, are
+    left out. Every other transistor must belong to one device.
+    """
+    places = {}
+    for device, group in devices.items():
+        first = group[0]
+        key = (first.model, first.gate, frozenset((first.drain, first.source)))
+        if key in places:
+            raise FingerError(f"devices {places[key]} and {device} have the same nets and model")
+        places[key] = device
+
+    sums = {device: [0, 0.0, 0.0, 0.0, 0.0] for device in devices}
+    for line in fingers.subckt_lines(text, "ota"):
+        words = fingers.TOKEN.findall(line)
+        if not words[0].upper().startswith("X"):
+            continue
+        if len(words) < 6 or words[5] not in fingers.MODELS:
+            raise FingerError(f"extracted line '{line}' is not a 1.8 V kit transistor")
+        drain, gate, source = (net(word) for word in words[1:4])
+        values = fingers.parameters(words[6:], words[0])
+        if drain == gate == source:
+            continue
+        key = (fingers.MODELS[words[5]], gate, frozenset((drain, source)))
+        if key not in places:
+            raise FingerError(f"extracted transistor {words[0]} ({drain}, {gate}, {source}) "
+                              "belongs to no schematic device")
+        device = places[key]
+        first = devices[device][0]
+        for name, expected in (("w", first.w), ("l", first.l)):
+            if abs(float(values[name]) - expected) > 1e-6:
+                raise FingerError(f"extracted transistor {words[0]} of {device} has {name}={values[name]}, "
+                                  f"not {expected:g}")
+        if drain != first.drain:
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
+        row = sums[device]
+        row[0] += 1
+        for index, side in enumerate(SIDES, start=1):
+            row[index] += float(values[side])
+    return {device: Totals(*row) for device, row in sums.items()}
+
+
+def read(schematic, extracted):
+    for path in (schematic, extracted):
+        if not Path(path).is_file():
+            raise FingerError(f"{path} is missing; run make netlists layout and signoff run signoff/ota.toml")
+    devices = fingers.devices(Path(schematic).read_text())
+    return devices, schematic_totals(devices), extracted_totals(Path(extracted).read_text(), devices)
+
+
+# ----------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------
+
+def number(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+def document(devices, schematic, extracted, run, layout_hash):
+    lines = [
+        f"<!-- Generated by gwaith_posy/ota_diffusion.py ({COMMAND}) from the run named in section 1; do not edit. -->",
+        "",
+        "# OTA finger diffusion",
+        "",
+        "Every transistor of `xschem/ota.sch` is drawn as single-finger instances, one for each finger of the layout. "
+        "The layout (`layout/lib.tcl`) lets neighbouring fingers share a drain or source column wherever their nets and "
+        "widths allow, so a finger's drain and source diffusion depends on its place in the row. Each instance carries "
+        "the mean over its device's fingers, which keeps the device's total diffusion equal to the layout's.",
+        "",
+        "With a contact side of 0.145 um, as every gate of 0.29 um or longer has, a side shared with a neighbour gives "
+        "the finger an area of W × 0.145 and a perimeter of W + 0.29. An unshared side, at a row end or beside a break "
+        "in the row, gives W × 0.29 and 2 × (W + 0.29). With k unshared sides among N fingers, the mean is "
+        "W × 0.145 × (N + k) / N for the area and (W + 0.29) × (N + k) / N for the perimeter.",
+        "",
+        "## 1 Run",
+        "",
+        "The extracted netlist was read from the run in the table below.",
+        "",
+        "| item | value |",
+        "|---|---|",
+        f"| command | `{COMMAND}` |",
+        f"| run | {run} |",
+        f"| extracted netlist | `build/signoff/ota/netlists/ota.spice` |",
+        f"| layout | `build/gds/ota.gds`, SHA-256 {layout_hash} |",
+        f"| schematic netlist | `build/netlist/ota.spice` |",
+        "",
+        PER_FINGER,
+        "",
+        "The table below gives each device's instances as the schematic netlist carries them, with the count of "
+        "unshared drain and source sides that their means imply. Areas are in um² and perimeters in um.",
+        "",
+        "| device | fingers | W (um) | L (um) | unshared drain sides | unshared source sides | ad | pd | as | ps |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for device, group in devices.items():
+        first = group[0]
+        count = len(group)
+        ends = [round(count * first.number(side) / (first.w * SIDE) - count) for side in ("ad", "as")]
+        lines.append("| " + " | ".join([device, str(count), number(first.w), number(first.l), *map(str, ends),
+                                         *(number(first.number(side)) for side in SIDES)]) + " |")
+    lines += [
+        "",
+        TOTALS,
+        "",
+        "The table below sums each device over its fingers, in the schematic and in the extracted layout, "
+        "with dummies left out. Areas are in um² and perimeters in um.",
+        "",
+        "| device | fingers | drain area | extracted | drain perimeter | extracted "
+        "| source area | extracted | source perimeter | extracted |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for device in devices:
+        ours, theirs = schematic[device], extracted[device]
+        cells = [device, f"{ours.count} / {theirs.count}"]
+        for side in SIDES:
+            cells += [number(ours.value(side)), number(theirs.value(side))]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def write(text, out):
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND,
+                                     description="compare the OTA schematic's diffusion with the extracted layout")
+    parser.add_argument("--out", type=Path, default=OUT, help="document (doc/ota_diffusion.md)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        run = run_name(REPORT, COMMIT, "ota")
+        if not LAYOUT.is_file():
+            raise FingerError(f"{LAYOUT} is missing; run make layout")
+        layout_hash = json.loads(REPORT.read_text()).get("inputs", {}).get("build/gds/ota.gds")
+        built_hash = hashlib.sha256(LAYOUT.read_bytes()).hexdigest()
+        if layout_hash != built_hash:
+            raise FingerError(f"{LAYOUT} is not the layout that the last signoff run read")
+        devices, schematic, extracted = read(SCHEMATIC, EXTRACTED)
+    except (FingerError, ResultsError, OSError, json.JSONDecodeError) as error:
+        print(f"ota_diffusion: {error}", file=sys.stderr)
+        return 1
+    write(document(devices, schematic, extracted, run, built_hash), arguments.out)
+    print(f"ota_diffusion: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
