@@ -153,9 +153,9 @@ def summary(errors):
 def predicted(document, name, quantity, columns, mask):
     """A model's value per finger at the points of MASK, or None where the sub-space lacks a part of it.
 
-    A diffusion capacitance of a device of nf fingers is modelled as nf
-    inner fingers and one outer finger, so its value per finger is the
-    inner one plus the outer one over nf.
+    A diffusion capacitance of a device of nf fingers alone in a row
+    takes its end columns as outer fingers and the rest as inner ones, as
+    the OTA program does for a whole count.
     """
     quantities = document["subspaces"][name]["quantities"]
     if quantity not in quantities:
@@ -165,7 +165,9 @@ def predicted(document, name, quantity, columns, mask):
         outer = f"{quantity}_outer"
         if outer not in quantities:
             return None
-        value = value + fit.predict_points(document, name, outer, columns, mask) / columns["nf"][mask]
+        count = np.rint(columns["nf"][mask])
+        ends = np.minimum(count % 2 if quantity == "cdb" else 2 - count % 2, count)
+        value = (value * (count - ends) + fit.predict_points(document, name, outer, columns, mask) * ends) / count
     return value
 
 

@@ -15,9 +15,8 @@ ROOT   = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "tests" / "cases" / "score" / "ota_design.json"
 
 # Every swept array is its coefficient times wf vgs^4 per finger, so that
-# a one-piece model meets it exactly. cdb and csb per finger are an inner
-# finger's plus an outer one's over the finger count, as the device's
-# model of nf inner fingers and one outer finger gives them.
+# a one-piece model meets it exactly. cdb and csb per finger are the mean
+# over a row of nf fingers, whose end columns are outer ones.
 COEFFICIENTS = {"gm": 2e-5, "gds": 1e-7, "gmb": 4e-6, "id": 1e-6, "vdsat": 0.01,
                 "cgs": 2e-15, "cgd": 5e-16, "cdb": 1e-15, "csb": 1e-15, "cgg": 3e-15,
                 "cdb_outer": 1.6e-15, "csb_outer": 1.4e-15}
@@ -38,7 +37,8 @@ def exact_columns():
     for source in ("gm", "gds", "gmb", "id", "vdsat", "cgs", "cgd", "cgg"):
         columns[source] = (COEFFICIENTS[source] * wf * vgs ** GATE_POWER).ravel()
     for source in ("cdb", "csb"):
-        share = COEFFICIENTS[source] + COEFFICIENTS[f"{source}_outer"] / nf
+        ends = np.minimum(nf % 2 if source == "cdb" else 2 - nf % 2, nf)
+        share = (COEFFICIENTS[source] * (nf - ends) + COEFFICIENTS[f"{source}_outer"] * ends) / nf
         columns[source] = (share * wf * vgs ** GATE_POWER).ravel()
     columns["cgd_floored"] = np.zeros(l.size, dtype=bool)
     return columns
@@ -68,7 +68,7 @@ def exact_document(device, scales=None, dropped=()):
             "variables": {quantity: list(fit.variables_of(device, quantity)) for quantity in quantities},
             "finger_power": {quantity: fit.finger_power(quantity) for quantity in quantities},
             "held_out": {}, "subspaces": boxes, "unmodelled": [],
-            "run": {"command": "made by hand", "commit": "abc1234", "fit_seconds": 1.0, "jobs": 1, "cores": 2}}
+            "run": {"command": "written by the test", "commit": "abc1234", "fit_seconds": 1.0, "jobs": 1, "cores": 2}}
 
 
 def everywhere(columns):
@@ -136,16 +136,28 @@ def test_a_diffusion_capacitance_without_its_outer_model_is_unmodelled():
     assert found["cdb"]["max"] == pytest.approx(0, abs=1e-12)
 
 
-def test_one_finger_is_scored_as_an_inner_and_an_outer_finger():
+def test_one_finger_is_scored_as_an_outer_finger():
     columns = exact_columns()
     inner = COEFFICIENTS["cdb"] * columns["w"] * columns["vgs"] ** GATE_POWER
     alone = columns["nf"] == 1
 
     found = design_score.score_points(exact_document("nfet_01v8"), "nfet_01v8", {**columns, "cdb": inner}, alone)
 
-    # against an inner finger alone, the model reads (1.0 + 1.6) / 1.0 - 1
-    assert found["cdb"]["mean"] == pytest.approx(1.6, rel=1e-9)
+    # against an inner finger's data, the outer model reads 1.6 / 1.0 - 1
+    assert found["cdb"]["mean"] == pytest.approx(0.6, rel=1e-9)
     assert found["csb"]["max"] == pytest.approx(0, abs=1e-12)
+
+
+def test_sixteen_fingers_take_two_outer_source_ends_and_no_outer_drain():
+    columns = exact_columns()
+    sixteen = columns["nf"] == 16
+    inner = {source: COEFFICIENTS[source] * columns["w"] * columns["vgs"] ** GATE_POWER for source in ("cdb", "csb")}
+
+    found = design_score.score_points(exact_document("nfet_01v8"), "nfet_01v8", {**columns, **inner}, sixteen)
+
+    # drains all shared; sources (14 x 1.0 + 2 x 1.4) / 16 over 1.0
+    assert found["cdb"]["max"] == pytest.approx(0, abs=1e-12)
+    assert found["csb"]["mean"] == pytest.approx((14 + 2 * 1.4) / 16 - 1, rel=1e-9)
 
 
 # ----------------------------------------------------------------------

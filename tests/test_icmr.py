@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from gwaith_posy import kit, ngspice
+from gwaith_posy import fingers, ngspice
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -196,20 +196,23 @@ def test_bench_prints_no_figure_without_a_range(bench_decks, case, vdd, message)
 # Cell at the typical corner
 # ----------------------------------------------------------------------
 
+# Summed over the fingers, or read on one finger where every finger is alike
 POINT = {
-    "m1_vgs":   ("xdut.xm1", kit.NFET, "vgs"),
-    "m1_vdsat": ("xdut.xm1", kit.NFET, "vdsat"),
-    "m1_gm":    ("xdut.xm1", kit.NFET, "gm"),
-    "m1_gmbs":  ("xdut.xm1", kit.NFET, "gmbs"),
-    "m1_id":    ("xdut.xm1", kit.NFET, "id"),
-    "m9_vdsat": ("xdut.xm9", kit.NFET, "vdsat"),
+    "m1_vgs":   ("M1", "vgs",   False),
+    "m1_vdsat": ("M1", "vdsat", False),
+    "m1_gm":    ("M1", "gm",    True),
+    "m1_gmbs":  ("M1", "gmbs",  True),
+    "m1_id":    ("M1", "id",    True),
+    "m9_vdsat": ("M9", "vdsat", False),
 }
 
 
-def operating_point():
+def operating_point(deck):
+    devices = fingers.devices(deck)
     lines = [".control", "op"]
-    for name, (instance, model, quantity) in POINT.items():
-        lines += [f"let {name} = {kit.device_quantity(instance, model, quantity)}", f"print {name}"]
+    for name, (device, quantity, summed) in POINT.items():
+        chosen = devices[device] if summed else devices[device][:1]
+        lines += [f"let {name} = {fingers.quantity_sum('xdut', chosen, quantity)}", f"print {name}"]
     for node in ("tail", "n1"):
         lines += [f"let node_{node} = v(xdut.{node})", f"print node_{node}"]
     return "\n".join(lines + [".endc"])
@@ -256,7 +259,8 @@ def loop_figures(path):
 @pytest.fixture(scope="module")
 def cell(bench_decks):
     """Bench, operating point and level sweep at both supplies, two runs at a time."""
-    point_deck = ngspice.replace_control(bench_decks["icmr"], operating_point())
+    point_deck = ngspice.replace_control(fingers.probe_deck(bench_decks["icmr"]),
+                                         operating_point(bench_decks["icmr"]))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         benches = {vdd: pool.submit(ngspice.run, bench_decks["icmr"], FIGURES, vdd=vdd,
                                     name=f"icmr_{vdd}", **TYPICAL) for vdd in SUPPLIES}

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from scipy import integrate, signal
 
-from gwaith_posy import kit, ngspice
+from gwaith_posy import fingers, ngspice
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -26,15 +26,13 @@ EDGE_NS  = 0.1
 MIRROR   = 2
 LOAD     = 1e-12
 
-POINT = f"""
-.control
-op
-let m1_gm = {kit.device_quantity("xdut.xm1", kit.NFET, "gm")}
-let m1_id = {kit.device_quantity("xdut.xm1", kit.NFET, "id")}
-print m1_gm
-print m1_id
-.endc
-"""
+def point_control(deck):
+    """M1's gm and id, summed over its single-finger instances."""
+    m1 = fingers.devices(deck)["M1"]
+    return "\n".join([".control", "op",
+                      f"let m1_gm = {fingers.quantity_sum('xdut', m1, 'gm')}",
+                      f"let m1_id = {fingers.quantity_sum('xdut', m1, 'id')}",
+                      "print m1_gm", "print m1_id", ".endc"])
 
 
 def settle_limit():
@@ -54,7 +52,8 @@ def typical(bench_decks):
     jobs = {
         "step":  (bench_decks["step"], FIGURES),
         "loop":  (bench_decks["loop"], ("pm_deg", "unity_hz")),
-        "point": (ngspice.replace_control(bench_decks["step"], POINT), ("m1_gm", "m1_id")),
+        "point": (ngspice.replace_control(fingers.probe_deck(bench_decks["step"]),
+                                          point_control(bench_decks["step"])), ("m1_gm", "m1_id")),
     }
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
