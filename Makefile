@@ -97,7 +97,8 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym | $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) $<
 	@test -s $@
 
-$(BUILD)/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym) | $(HOME)/.xschem
+# A bench netlist holds the cell's subcircuit, so it follows the schematic too
+$(BUILD)/benches/%.spice: benches/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) | $(HOME)/.xschem
 	@mkdir -p $(@D)
 	$(XSCHEM) -o $(@D) $<
 	@test -s $@

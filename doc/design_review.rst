@@ -281,7 +281,7 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - A calibration from the schematic alone misses the wiring, and every finger instance carries a whole drain and source.
      - high
      - Ratios come from the extracted figures after the first sign-off, and each finger instance carries the layout's mean diffusion.
-     - Not covered yet.
+     - The diffusion part is covered. ``xschem/ota.sch`` draws every transistor as single-finger instances (a bus instance such as ``M1[3:0]``), each with the mean drain and source areas and perimeters per finger of its device in the layout. ``doc/ota_diffusion.md``, written by ``python -m gwaith_posy.ota_diffusion`` from the extracted netlist of a ``signoff run``, gives each device's totals, which equal the extracted ones for all ten devices, and ``tests/test_layout.py`` holds the schematic against that table. The models, the device check and the score take a row's ends as outer fingers and the rest as inner ones. The calibration from the extracted figures belongs to the check of R25 and is not built yet.
    * - R29
      - An offset ratio from 40 samples carries 11 % of standard error.
      - high

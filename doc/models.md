@@ -78,7 +78,7 @@ While the count is still free, the program takes N inner fingers plus one outer 
 
 The 22 model files of commit d96086d were fitted from single-finger sweeps. Each sweep ran `gwaith-posy characterise DEVICE --corner C --jobs 1` on commit 70f4afc, pinned to one core, with five sweeps side by side. Each fit ran `gwaith-posy fit DEVICE --corner C --jobs 2` pinned to 2 cores, with two fits side by side. The ten extreme corners were fitted on commit 70f4afc and tt on commit 5c8fccc, where the fit includes the Pelgrom Monte Carlo of section 7. Characterisation and fit of one device at one corner took 320 to 456 s for the nfet and 137 to 241 s for the pfet. Every device at every corner is therefore within the budget of 10 minutes on 2 cores (characterisation on 1 core and fit on 2). Section 2 of `doc/model_error.md` gives each time.
 
-`gwaith-posy score` (`make models-score`) draws each device of the committed OTA design as its single-finger instances with the row's mean diffusion per finger, at every corner. The score has not been run on these models. Section 5 of `doc/model_error.md` still refers to the score of the former models (commit fc2202e) and gives none of its figures, because those were scored on other model files.
+`gwaith-posy score` (`make models-score`) draws each device of the committed OTA design as its single-finger instances with the row's mean diffusion per finger, at every corner. Section 5 of `doc/model_error.md` gives the score of the design re-solved on commit 6237dac, made by `gwaith-posy score --design build/ota/sizing.json --jobs 4` on 4 cores.
 
 ## 5 Held-out points
 
@@ -124,4 +124,4 @@ The OTA program takes the coefficients at each device's finger width, interpolat
 
 Each band trains on its two edges and one interior length, and the held-out interior length measures the interpolation error that a design between them meets.
 
-The error of the models at the committed OTA design is not known, because the score has not been run on them (section 4). At the nfet's held-out point of `tests/test_models.py` (L 0.7 um, seven fingers of 1.03 um, Vsb 1.05 V, Vgs and Vds 0.9 V), the typical id model of commit 78ec940 read 20.3 % high, and the test still marks that check as an expected failure. These misses stay listed under `gwaith:cases:model_error` and `gwaith:cases:held_out_id`.
+The error of the models at the committed OTA design is given in section 5 of `doc/model_error.md`, where the largest mean error at an extreme corner is 11.4 %, of the pfet id at M3 and M4 at ss and 85 °C. At the nfet's held-out point of `tests/test_models.py` (L 0.7 um, seven fingers of 1.03 um, Vsb 1.05 V, Vgs and Vds 0.9 V), the typical id model of commit d96086d reads 20.9 % high, and the test marks that check as an expected failure. These misses stay listed under `gwaith:cases:model_error` and `gwaith:cases:held_out_id`.

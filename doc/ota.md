@@ -38,7 +38,7 @@ The specification's conditions and the bias that the benches apply are listed be
 
 ### 4.1 Devices
 
-The schematic carries the sizes below. W is the total width of all fingers.
+The schematic carries the sizes below. W is the total width of all fingers, and the schematic draws each device as nf single-finger instances of W/nf (section 3 of `doc/models.md` gives the reason).
 
 | device | type | role | W (um) | L (um) | fingers |
 |---|---|---|---|---|---|
