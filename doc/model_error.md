@@ -202,24 +202,40 @@ The table below gives the mean held-out error in percent of the nfet's vdsat ove
 
 ## 5 Error at the sized design
 
-The models are scored at the geometry of the sized design in `build/ota/sizing.json`. Each design device was swept in ngspice at its own total width, finger count and L over the Vgs, Vds and Vsb grid of the characterisation. The points scored are those that the fits take (saturated, gate and drain within the highest supply, Vsb = 0 for quantities fitted without Vsb, cgd not raised to its floor), and each is scored by the sub-space that holds its L and inversion coefficient. Points in no sub-space with a model of the quantity are left out. The score was made by `gwaith-posy score --design build/ota/sizing.json --jobs 2` on commit fc2202e in 190 s.
+The models are scored at the geometry of the sized design in `build/ota/sizing.json`. Each design device was drawn as its single-finger instances at its own finger width, finger count and L and swept in ngspice over the Vgs, Vds and Vsb grid of the characterisation. The points scored are those that the fits take (saturated, gate and drain within the highest supply, Vsb = 0 for quantities fitted without Vsb, cgd not raised to its floor), and each is scored by the sub-space that holds its L and inversion coefficient. Points in no sub-space with a model of the quantity are left out. The score was made by `gwaith-posy score --design build/ota/sizing.json --jobs 4` on commit 9d4b3d3 in 146 s.
 
-The typical corner was scored on other model files than those reported here, so its figures are left out. `gwaith-posy score --corner tt` scores it again.
+The table below gives the mean and the maximum relative error in percent of the nfet_01v8 models at tt over the saturated points of each design device.
+
+| device | finger width (um) | fingers | L (um) | gm | inv_gm | gds | gmb | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| M1, M2 | 3.430 | 9 | 0.55 | 1.1 / 13.9 | 0.4 / 4.6 | 4.1 / 17.3 | 1.2 / 9.5 | 6.9 / 38.1 | 1.8 / 10.9 | 1.0 / 10.2 | 0.8 / 19.2 | 1.7 / 11.9 | 0.4 / 5.9 | 0.7 / 5.6 |
+| M7, M8 | 0.770 | 4 | 1.61 | 2.0 / 6.4 | 0.7 / 3.1 | 2.4 / 15.2 | 2.8 / 7.7 | 8.7 / 39.6 | 3.2 / 11.0 | 1.1 / 10.0 | 1.5 / 548.7 | 1.9 / 24.1 | 0.9 / 5.0 | 0.8 / 7.9 |
+| M9 | 1.940 | 16 | 1.00 | 1.1 / 8.3 | 0.6 / 4.5 | 3.2 / 13.5 | 1.2 / 7.6 | 7.2 / 50.8 | 2.1 / 11.8 | 1.1 / 15.2 | 1.1 / 31.1 | 1.8 / 19.6 | 0.5 / 3.4 | 0.9 / 6.0 |
+| M10 | 1.940 | 1 | 1.00 | 1.1 / 8.3 | 0.6 / 4.5 | 3.2 / 13.5 | 1.2 / 7.6 | 7.2 / 50.8 | 2.1 / 11.8 | 1.1 / 15.2 | 1.1 / 31.1 | 1.5 / 11.5 | 0.4 / 3.0 | 0.9 / 6.0 |
+
+The table below gives the mean and the maximum relative error in percent of the pfet_01v8 models at tt over the saturated points of each design device.
+
+| device | finger width (um) | fingers | L (um) | gm | inv_gm | gds | id | vdsat | cgs | cgd | cdb | csb | cgg |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| M3, M4 | 0.700 | 2 | 0.86 | 2.0 / 10.6 | 1.4 / 6.3 | 4.6 / 14.7 | 8.4 / 25.6 | 1.8 / 8.5 | 1.8 / 4.7 | 0.7 / 8.0 | 1.2 / 8.9 | 0.8 / 1.9 | 0.9 / 3.2 |
+| M5, M6 | 0.700 | 6 | 0.86 | 2.0 / 10.6 | 1.4 / 6.3 | 4.6 / 14.7 | 8.4 / 25.6 | 1.8 / 8.5 | 1.8 / 4.7 | 0.7 / 8.0 | 1.2 / 8.9 | 1.4 / 2.5 | 0.9 / 3.2 |
+
+Saturated points that fall in a sub-space without a model of the quantity were left out for gm of M9 (23 points), inv_gm of M9 (23 points), gds of M9 (23 points), gmb of M9 (23 points), id of M9 (23 points), vdsat of M9 (23 points), cgs of M9 (23 points), cgd of M9 (23 points), cdb of M9 (23 points), csb of M9 (23 points), cgg of M9 (23 points), gm of M10 (23 points), inv_gm of M10 (23 points), gds of M10 (23 points), gmb of M10 (23 points), id of M10 (23 points), vdsat of M10 (23 points), cgs of M10 (23 points), cgd of M10 (23 points), cdb of M10 (23 points), csb of M10 (23 points), cgg of M10 (23 points).
 
 The table below gives, for each of the other corners, the largest mean error of any quantity and design device, with the maximum error of the same quantity and device.
 
 | corner | largest mean (%) | maximum (%) | quantity | device |
 |---|---|---|---|---|
-| tt_cold | scored on other model files | | | |
-| tt_hot | scored on other model files | | | |
-| ss_cold | scored on other model files | | | |
-| ss_hot | scored on other model files | | | |
-| ff_cold | scored on other model files | | | |
-| ff_hot | scored on other model files | | | |
-| sf_cold | scored on other model files | | | |
-| sf_hot | scored on other model files | | | |
-| fs_cold | scored on other model files | | | |
-| fs_hot | scored on other model files | | | |
+| tt_cold | 8.9 | 21.7 | id | M3, M4 |
+| tt_hot | 7.6 | 42.5 | id | M7, M8 |
+| ss_cold | 11.0 | 23.1 | gds | M3, M4 |
+| ss_hot | 11.4 | 27.2 | id | M3, M4 |
+| ff_cold | 9.6 | 21.2 | id | M3, M4 |
+| ff_hot | 9.0 | 21.5 | id | M3, M4 |
+| sf_cold | 8.6 | 36.6 | id | M7, M8 |
+| sf_hot | 8.5 | 21.7 | id | M3, M4 |
+| fs_cold | 9.4 | 26.5 | id | M3, M4 |
+| fs_hot | 10.1 | 26.1 | id | M3, M4 |
 
 ## 6 nfet_01v8 at tt
 
