@@ -6,6 +6,10 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 export PDK_ROOT PDK
 
+# One BLAS thread a process, because the workers are processes
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS      = 1
+
 BUILD    := build
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python
