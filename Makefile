@@ -24,7 +24,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_NETLISTS  := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all ota mc icmr netlists layout views results models models-corners models-score ota-sizing resolve devices size size-exhaustive benchmark test unit venv lock probes clean
+.PHONY: all ota mc icmr netlists layout views results models models-corners models-score ota-sizing resolve devices offset size size-exhaustive benchmark test unit venv lock probes clean
 .DELETE_ON_ERROR:
 
 all: ota
@@ -75,6 +75,10 @@ resolve: venv
 # Each sized transistor and mirror alone in ngspice at its predicted bias
 devices: venv
 	$(GWAITH_POSY) devices
+
+# Offset sigma of the sized OTA against 500 mismatch samples, never run by CI
+offset: ota-sizing
+	$(GWAITH_POSY) offset --jobs $(JOBS)
 
 # Staged sub-space search, never run by CI; writes the choice into blocks/ota.toml
 size: venv

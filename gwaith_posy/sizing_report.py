@@ -48,7 +48,7 @@ LENGTHS = {"l1": "M1 and M2", "l3": "M3 to M6", "l7": "M7 and M8", "l9": "M9 and
 
 MODELS = {"gm": "gm", "inv_gm": "1/gm", "gds": "gds"}
 
-PAIRS = ("M1", "M3", "M5", "M7")
+PAIRS = ota.PAIRS
 
 # Keys of the search records and their kinds
 RECORD     = {"programs": "count", "typical_programs": "count", "corner_programs": "count",

@@ -52,6 +52,24 @@ TWINS = {"M2": "M1", "M4": "M3"}
 INSTANCES = {"M1": ("M1", "M2"), "M3": ("M3", "M4"), "M5": ("M5", "M6"),
              "M7": ("M7", "M8"), "M9": ("M9",), "M10": ("M10",)}
 
+# Matched pairs of the offset, each by its first device
+PAIRS = ("M1", "M3", "M5", "M7")
+
+# Ports and nets of the schematic, device: (type, drain, gate, source, bulk)
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+NETS = {
+    "M1":  (NFET, "n1",    "INN",   "tail", "VSS"),
+    "M2":  (NFET, "n2",    "INP",   "tail", "VSS"),
+    "M3":  (PFET, "n1",    "n1",    "VDD",  "VDD"),
+    "M4":  (PFET, "n2",    "n2",    "VDD",  "VDD"),
+    "M5":  (PFET, "n3",    "n1",    "VDD",  "VDD"),
+    "M6":  (PFET, "OUT",   "n2",    "VDD",  "VDD"),
+    "M7":  (NFET, "OUT",   "n3",    "VSS",  "VSS"),
+    "M8":  (NFET, "n3",    "n3",    "VSS",  "VSS"),
+    "M9":  (NFET, "tail",  "IBIAS", "VSS",  "VSS"),
+    "M10": (NFET, "IBIAS", "IBIAS", "VSS",  "VSS"),
+}
+
 # Node values of one condition. The bench holds OUT at the input common
 # mode in unity feedback, and OUT is M1's gate (INN), so M2's gate (INP)
 # is a result and vgs2 - vgs1 is the systematic offset. The sources of
