@@ -6,7 +6,7 @@ The first release covers two column-readout blocks, the conventional symmetrical
 
 ## 1 State
 
-The OTA is drawn as a first cut sized by hand calculation (`doc/ota.md`), laid out by a Magic generator and run through sign-off in CI on its layout extracted with wire resistance. Both devices are characterised in ngspice and fitted as sub-space max-monomial models at the typical corner and the ten extreme process and temperature pairs (`models/`), with their held-out error in `doc/model_error.md`. Every model is of one finger, swept as a kit instance of nf 1, and a device of N fingers is N such instances in the models, the schematic and every deck, as the layout extracts it. The diffusion capacitances are fitted for inner and outer fingers apart, and the nfet models carry the body bias up to Vsb = 1.4 V (`doc/models.md`). The OTA's geometric program (`gwaith_posy/blocks/ota.py`, facts in `blocks/ota.toml`) sizes the block for least supply current over the corners, and `doc/ota_sizing.md` gives its design and why it is what it is. The devices of each mirror share one finger width, so each ratio is one of whole finger counts, and the rounded counts and then the drawn sizes are pinned and solved again before a design is reported. Every program is solved in log space. Each active-piece round goes to cvxopt's primal-dual GP solver, which takes the one-term rows as linear inequalities, factors its KKT system densely through SciPy and gives its duals as the multipliers, and a stalled round falls back to scipy's SLSQP only on programs of at most 400 columns. Every optimum that the tool reports or commits (`build/ota/sizing.json`, `blocks/ota.sizing.json` and the search's choice) is solved again by SLSQP, warm-started from that point. A lower SLSQP optimum replaces it, and one more than 1e-6 above it in the log objective leaves the solve undecided. The re-solve of the committed combination took 59.5 s on 2 cores on commit c61231a and 74.7 s for the choice on the single-finger models, about its budget of 1 minute, so it is recorded outside CI with both of its optima (`make resolve`), and CI checks that each recorded point is still its program's optimum on the models in the tree. A designer's own limits file is sized with `gwaith-posy size ota --limits FILE` from a guess. No sizing is held against ngspice yet, and every sizing file and printed line says so. The schematic still carries the first cut until it is annotated with the program's sizes. The pixel block and the hand-over views are not built yet. Every unmet row, cell, fault and view is listed in `signoff/pending`, which CI prints.
+The OTA is drawn as a first cut sized by hand calculation (`doc/ota.md`), laid out by a Magic generator and run through sign-off in CI on its layout extracted with wire resistance. Both devices are characterised in ngspice and fitted as sub-space max-monomial models at the typical corner and the ten extreme process and temperature pairs (`models/`), with their held-out error in `doc/model_error.md`. Every model is of one finger, swept as a kit instance of nf 1, and a device of N fingers is N such instances in the models, the schematic and every deck, as the layout extracts it. The diffusion capacitances are fitted for inner and outer fingers apart, and the nfet models carry the body bias up to Vsb = 1.4 V (`doc/models.md`). The OTA's geometric program (`gwaith_posy/blocks/ota.py`, facts in `blocks/ota.toml`) sizes the block for least supply current over the corners, and `doc/ota_sizing.md` gives its design and why it is what it is. The devices of each mirror share one finger width, so each ratio is one of whole finger counts, and the rounded counts and then the drawn sizes are pinned and solved again before a design is reported. Every program is solved in log space. Each active-piece round goes to cvxopt's primal-dual GP solver, which takes the one-term rows as linear inequalities, factors its KKT system densely through SciPy and gives its duals as the multipliers, and a stalled round falls back to scipy's SLSQP only on programs of at most 400 columns. Every optimum that the tool reports or commits (`build/ota/sizing.json`, `blocks/ota.sizing.json` and the search's choice) is solved again by SLSQP, warm-started from that point. A lower SLSQP optimum replaces it, and one more than 1e-6 above it in the log objective leaves the solve undecided. The re-solve of the committed combination took 59.5 s on 2 cores on commit c61231a and 74.7 s for the choice on the single-finger models, about its budget of 1 minute, so it is recorded outside CI with both of its optima (`make resolve`), and CI checks that each recorded point is still its program's optimum on the models in the tree. A designer's own limits file is sized with `gwaith-posy size ota --limits FILE` from a guess. Of a sizing's figures only the offset sigma is held against ngspice so far (`make offset`, `doc/ota_offset.md`), and every sizing file and printed line says that the sizing is unchecked. The schematic still carries the first cut until it is annotated with the program's sizes. The pixel block and the hand-over views are not built yet. Every unmet row, cell, fault and view is listed in `signoff/pending`, which CI prints.
 
 ## 2 Required tools
 
