@@ -236,7 +236,7 @@ The third turn of the plan review raised nine findings (R15 to R23), of which R1
      - One ngspice run costs 4 to 6 s of library load, so the 500-sample offset run does not fit the prediction check's budget on 2 cores.
      - medium
      - Monte Carlo samples are looped in one ngspice process per worker, and the flipped-exponent fault runs the typical part of the check only.
-     - The sample part is covered in another form: ``gwaith-posy offset`` puts 50 copies of the cell in one deck, each drawing its own mismatch, so one library load serves 50 samples, and 500 samples took 50 s on 4 processes (commit 7f612a6). The prediction check and its fault are not built yet, listed under ``gwaith:prediction:ota.offset``.
+     - The sample part is covered in another form: ``gwaith-posy offset`` puts 50 copies of the cell in one deck, each drawing its own mismatch, so one library load serves 50 samples, and 500 samples took 44 s on 4 processes (commit 89199fa). The prediction check and its fault are not built yet, listed under ``gwaith:prediction:ota.offset``.
    * - R23
      - A model in total width and finger count carries the kit's bin structure as fit error, which is the 11 to 18 % low M3 current of R17.
      - medium
@@ -261,7 +261,7 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - One kit instance of N fingers is not N fingers at a process corner, and Magic extracts one device per finger.
      - high
      - Every device is characterised, fitted, drawn and simulated as single-finger instances.
-     - ``gwaith_posy/characterise.py`` sweeps kit instances of nf 1 only, and the 22 model files were refitted from them (commit d96086d), every quantity of one finger with no finger count as a variable. The decks of ``gwaith-posy devices``, ``gwaith-posy score`` and ``tests/test_models.py`` draw a device of N fingers as N single-finger instances. ``tests/test_models.py`` holds the model of seven 1.03 um fingers against seven single-finger instances at tt, ss and sf at 85 °C within the fit's reported error (``test_a_model_of_n_fingers_holds_against_n_single_finger_instances``), and keeps the case of the finding, sixteen 0.42 um fingers at L 0.5 um and sf, where one instance of nf 16 is 17.9 % (nfet) and 22.8 % (pfet) off the single fingers (``test_one_instance_of_n_fingers_leaves_the_fit_at_sf``). ``tests/test_mismatch.py`` covers the Pelgrom coefficients of single fingers by finger width. ``gwaith-posy offset`` (``make offset``) draws the committed sizing as a cell of single fingers and holds its predicted offset sigma against 500 mismatch samples at tt, 1.62 V and 27 °C: 3.922 mV against 3.746 mV predicted, a ratio of 1.047 within the 16.6 % that R29 allows (``doc/ota_offset.md``, run on commit 7f612a6). ``tests/test_offset_mc.py`` holds one copy of its deck against the sign-off offset bench on the same cell without mismatch, checks that each copy draws its own mismatch and that a seed repeats it, and covers the ratio just inside and just past its allowance on both sides. The OTA schematic drawn finger by finger is covered with R28.
+     - ``gwaith_posy/characterise.py`` sweeps kit instances of nf 1 only, and the 22 model files were refitted from them (commit d96086d), every quantity of one finger with no finger count as a variable. The decks of ``gwaith-posy devices``, ``gwaith-posy score`` and ``tests/test_models.py`` draw a device of N fingers as N single-finger instances. ``tests/test_models.py`` holds the model of seven 1.03 um fingers against seven single-finger instances at tt, ss and sf at 85 °C within the fit's reported error (``test_a_model_of_n_fingers_holds_against_n_single_finger_instances``), and keeps the case of the finding, sixteen 0.42 um fingers at L 0.5 um and sf, where one instance of nf 16 is 17.9 % (nfet) and 22.8 % (pfet) off the single fingers (``test_one_instance_of_n_fingers_leaves_the_fit_at_sf``). ``tests/test_mismatch.py`` covers the Pelgrom coefficients of single fingers by finger width. ``gwaith-posy offset`` (``make offset``) draws the committed sizing as a cell of single fingers and holds its predicted offset sigma against 500 mismatch samples at tt, 1.62 V and 27 °C: 3.922 mV against 3.746 mV predicted, a ratio of 1.047 within the 16.6 % that R29 allows (``doc/ota_offset.md``, run on commit 89199fa). ``tests/test_offset_mc.py`` holds one copy of its deck against the sign-off offset bench on the same cell without mismatch, checks that each copy draws its own mismatch and that a seed repeats it, and covers the ratio just inside and just past its allowance on both sides. The OTA schematic drawn finger by finger is covered with R28.
    * - R25
      - The sized OTA is never held against ngspice, and it missed gbw at 8 of 22 conditions.
      - high
