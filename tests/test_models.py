@@ -50,20 +50,25 @@ NARROW_LENGTH    = 0.5      # um
 GMB_AGREEMENT = 0.15
 
 
-def drain_currents(device, shapes, vgs, vds, corner="tt", temp=27.0, length=PARALLEL_LENGTH):
-    """ngspice's drain current of each device, a list of (finger width, nf, instances)."""
-    model = f"sky130_fd_pr__{device}"
-    sign = -1 if device.startswith("pfet") else 1
-    lines = [f"* fingers of {model}", f"Vgate gate 0 {sign * vgs}", f"Vdrain drain 0 {sign * vds}"]
-    for index, (finger, count, instances) in enumerate(shapes):
+def drain_currents(shapes, corner="tt", temp=27.0):
+    """ngspice's drain current of each shape, (device, finger width, nf, instances, L), in one deck.
+
+    Each device type has its own gate and drain at its PARALLEL_BIAS.
+    """
+    lines = ["* fingers of both devices"]
+    for device, (vgs, vds) in PARALLEL_BIAS.items():
+        sign, kind = (-1, "p") if device.startswith("pfet") else (1, "n")
+        lines += [f"Vgate{kind} gate{kind} 0 {sign * vgs}", f"Vdrain{kind} drain{kind} 0 {sign * vds}"]
+    for index, (device, finger, count, instances, length) in enumerate(shapes):
+        kind = "p" if device.startswith("pfet") else "n"
         shape = characterise.row_diffusion(finger, length, count * instances)
         area = " ".join(f"{key}={value * count:.6g}" for key, value in shape.items())
-        lines.append(f"Vsense{index} drain d{index} 0")
-        lines += [f"Xdevice{index}_{copy} d{index} gate 0 0 {model} L={length} "
+        lines.append(f"Vsense{index} drain{kind} d{index} 0")
+        lines += [f"Xdevice{index}_{copy} d{index} gate{kind} 0 0 sky130_fd_pr__{device} L={length} "
                   f"W={finger * count:.6g} nf={count} {area}" for copy in range(instances)]
     lines += [".control", "op"] + [f"print abs(i(Vsense{index}))" for index in range(len(shapes))]
     lines += [".endc", ".end"]
-    log = ngspice.run("\n".join(lines) + "\n", corner=corner, temp=temp, name=f"fingers_{device}").log
+    log = ngspice.run("\n".join(lines) + "\n", corner=corner, temp=temp, name="fingers").log
     found = {}
     for line in log.splitlines():
         key, _, value = line.partition("=")
@@ -163,60 +168,63 @@ def test_the_map_and_the_models_agree():
 # Fingers in parallel
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("device", sorted(PARALLEL_BIAS))
+def fingers_and_instance(finger, count, length, corner, temp):
+    """Each device's current as COUNT single fingers and as one instance of nf COUNT, one deck."""
+    shapes = [(device, finger, *form, length) for device in PARALLEL_BIAS
+              for form in ((1, count), (count, 1))]
+    currents = drain_currents(shapes, corner, temp)
+    return {device: currents[2 * index:2 * index + 2] for index, device in enumerate(PARALLEL_BIAS)}
+
+
 @pytest.mark.parametrize("corner", sorted(PARALLEL_CORNERS))
-def test_a_model_of_n_fingers_holds_against_n_single_finger_instances(device, corner):
-    vgs, vds = PARALLEL_BIAS[device]
+def test_a_model_of_n_fingers_holds_against_n_single_finger_instances(corner):
     process, temp = PARALLEL_CORNERS[corner]
-    parallel, grouped = drain_currents(device, [(PARALLEL_FINGER, 1, PARALLEL_COUNT),
-                                                (PARALLEL_FINGER, PARALLEL_COUNT, 1)], vgs, vds, process, temp)
+    currents = fingers_and_instance(PARALLEL_FINGER, PARALLEL_COUNT, PARALLEL_LENGTH, process, temp)
+    for device, (vgs, vds) in PARALLEL_BIAS.items():
+        parallel, grouped = currents[device]
+        document = fit.load_model(MODELS / f"{device}_{corner}.json")
+        bias = {"l": PARALLEL_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
+                "w": PARALLEL_COUNT * PARALLEL_FINGER, "nf": PARALLEL_COUNT}
+        name, values = model_at(document, bias, parallel)
+        entry = document["subspaces"][name]["quantities"]["id"]
+        predicted = fit.predict(document, name, "id", values)
+        error = abs(predicted / parallel - 1)
+        shift = abs(grouped / parallel - 1)
+        print(f"{device} {corner} {name}: model {predicted:.5g} A, {PARALLEL_COUNT} single fingers "
+              f"{parallel:.5g} A, one instance of nf {PARALLEL_COUNT} {grouped:.5g} A, error {100 * error:.2f} %, "
+              f"nf shift {100 * shift:.2f} %, reported max {100 * entry['held_out_error']['max']:.2f} %")
+        assert error <= entry["held_out_error"]["max"], device
+        if corner == "tt":
+            assert shift < 1e-3, device
 
-    document = fit.load_model(MODELS / f"{device}_{corner}.json")
-    bias = {"l": PARALLEL_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
-            "w": PARALLEL_COUNT * PARALLEL_FINGER, "nf": PARALLEL_COUNT}
-    name, values = model_at(document, bias, parallel)
-    entry = document["subspaces"][name]["quantities"]["id"]
-    predicted = fit.predict(document, name, "id", values)
-    error = abs(predicted / parallel - 1)
-    shift = abs(grouped / parallel - 1)
-    print(f"{device} {corner} {name}: model {predicted:.5g} A, {PARALLEL_COUNT} single fingers "
-          f"{parallel:.5g} A, one instance of nf {PARALLEL_COUNT} {grouped:.5g} A, error {100 * error:.2f} %, "
-          f"nf shift {100 * shift:.2f} %, reported max {100 * entry['held_out_error']['max']:.2f} %")
-    assert error <= entry["held_out_error"]["max"]
-    if corner == "tt":
-        assert shift < 1e-3
 
-
-@pytest.mark.parametrize("device", sorted(PARALLEL_BIAS))
-def test_one_instance_of_n_fingers_leaves_the_fit_at_sf(device):
+def test_one_instance_of_n_fingers_leaves_the_fit_at_sf():
     # The kit shifts an instance at a process corner by its total width,
     # most for narrow fingers, the case of design review R24
-    vgs, vds = PARALLEL_BIAS[device]
     process, temp = PARALLEL_CORNERS["sf_hot"]
-    parallel, grouped = drain_currents(device, [(NARROW_FINGER, 1, NARROW_COUNT),
-                                                (NARROW_FINGER, NARROW_COUNT, 1)], vgs, vds,
-                                       process, temp, NARROW_LENGTH)
+    currents = fingers_and_instance(NARROW_FINGER, NARROW_COUNT, NARROW_LENGTH, process, temp)
+    for device, (vgs, vds) in PARALLEL_BIAS.items():
+        parallel, grouped = currents[device]
+        document = fit.load_model(MODELS / f"{device}_sf_hot.json")
+        bias = {"l": NARROW_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
+                "w": NARROW_COUNT * NARROW_FINGER, "nf": NARROW_COUNT}
+        name, values = model_at(document, bias, parallel)
+        entry = document["subspaces"][name]["quantities"]["id"]
+        error = abs(fit.predict(document, name, "id", values) / parallel - 1)
+        shift = abs(grouped / parallel - 1)
+        print(f"{device} sf_hot {name}: {NARROW_COUNT} single fingers {parallel:.5g} A, one instance "
+              f"{grouped:.5g} A, shift {100 * shift:.1f} %, model error {100 * error:.1f} %, "
+              f"mean held-out {100 * entry['held_out_error']['mean']:.1f} %")
+        assert shift > max(error, entry["held_out_error"]["mean"]), device
 
-    document = fit.load_model(MODELS / f"{device}_sf_hot.json")
-    bias = {"l": NARROW_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
-            "w": NARROW_COUNT * NARROW_FINGER, "nf": NARROW_COUNT}
-    name, values = model_at(document, bias, parallel)
-    entry = document["subspaces"][name]["quantities"]["id"]
-    error = abs(fit.predict(document, name, "id", values) / parallel - 1)
-    shift = abs(grouped / parallel - 1)
-    print(f"{device} sf_hot {name}: {NARROW_COUNT} single fingers {parallel:.5g} A, one instance "
-          f"{grouped:.5g} A, shift {100 * shift:.1f} %, model error {100 * error:.1f} %, "
-          f"mean held-out {100 * entry['held_out_error']['mean']:.1f} %")
-    assert shift > max(error, entry["held_out_error"]["mean"])
 
-
-@pytest.mark.parametrize("device", sorted(PARALLEL_BIAS))
-def test_every_finger_width_at_the_bounds_simulates_at_every_corner(device):
-    vgs, vds = PARALLEL_BIAS[device]
+@pytest.mark.parametrize("corner", characterise.CORNERS)
+def test_every_finger_width_at_the_bounds_simulates_at_every_corner(corner):
     least, most = subspaces.FINGER_SPAN
-    for corner in characterise.CORNERS:
-        process, temp = characterise.parse_corner(corner)
-        currents = drain_currents(device, [(least, 1, 1), (most, 1, 1)], vgs, vds, process, temp)
-        assert all(current > 0 for current in currents), corner
+    process, temp = characterise.parse_corner(corner)
+    shapes = [(device, width, 1, 1, PARALLEL_LENGTH) for device in PARALLEL_BIAS for width in (least, most)]
+    currents = drain_currents(shapes, process, temp)
+    assert all(current > 0 for current in currents)
+
 
 
