@@ -24,7 +24,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELL_NETLISTS  := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 BENCH_NETLISTS := $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-.PHONY: all ota mc icmr netlists layout views results models models-corners models-score ota-sizing resolve devices offset size size-exhaustive benchmark test unit venv lock probes clean
+.PHONY: all ota mc icmr netlists layout views results models models-corners models-score ota-sizing resolve devices offset check size size-exhaustive benchmark test unit venv lock probes clean
 .DELETE_ON_ERROR:
 
 all: ota
@@ -80,11 +80,20 @@ devices: venv
 offset: ota-sizing
 	$(GWAITH_POSY) offset --jobs $(JOBS)
 
-# Staged sub-space search, never run by CI; writes the choice into blocks/ota.toml
-size: venv
+# Staged sub-space search, never run by CI; writes the choice into blocks/ota.toml,
+# then checks the re-solve in ngspice and scales its binding rows (plan section 3.3).
+# Exit status 3: the choice has no design with the ratios measured, so search again.
+size: venv netlists
 	$(GWAITH_POSY) size ota --search staged --jobs $(SIZE_JOBS)
-	$(GWAITH_POSY) size ota --record blocks/ota.sizing.json
+	$(GWAITH_POSY) size ota --calibrate --record blocks/ota.sizing.json --jobs $(SIZE_JOBS) || { \
+	  test $$? -eq 3 && \
+	  $(GWAITH_POSY) size ota --search staged --jobs $(SIZE_JOBS) && \
+	  $(GWAITH_POSY) size ota --calibrate --record blocks/ota.sizing.json --jobs $(SIZE_JOBS); }
 	$(PYTHON) -m gwaith_posy.sizing_report ota
+
+# The sized OTA in ngspice at every condition, never run by CI
+check: ota-sizing netlists
+	$(GWAITH_POSY) check ota --jobs $(SIZE_JOBS)
 
 # Every searched combination with corner iteration, never run by CI
 size-exhaustive: venv

@@ -13,6 +13,7 @@ STAGES = (
     ("size",         "gwaith_posy.size",         "size a block by its geometric program"),
     ("score",        "gwaith_posy.design_score", "score the device models at a sized design's geometry"),
     ("devices",      "gwaith_posy.device_check", "check the sized OTA's devices and mirrors against ngspice"),
+    ("check",        "gwaith_posy.check",        "hold a sizing against ngspice at every condition of its limits"),
     ("offset",       "gwaith_posy.offset_mc",    "hold the sized OTA's offset sigma against 500 mismatch samples"),
 )
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, device_check, netlist, ngspice
+from . import characterise, device_check, ngspice
 from .blocks import ota
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,7 +26,6 @@ SAMPLES  = 500
 COPIES   = 50
 SEED     = 5200         # seed of the first deck; the others follow it
 ROW      = "offset_3sigma"
-CELL     = "ota"
 MISMATCH = "tt_mm"
 
 # A sigma ratio off by more than this plus two standard errors is a model fault
@@ -45,30 +44,12 @@ class OffsetError(RuntimeError):
 # Deck
 # ----------------------------------------------------------------------
 
-def figure(copy):
-    return f"vos_mv_{copy}"
-
-
-def deck(cell_text, copies, ibias, input_cm):
-    """COPIES unity-feedback offset benches of the cell, as the sign-off bench draws one.
-
-    Every copy has its own bias source and output, and all share VDD
-    and INP at the input common mode.
-    """
-    if copies < 1:
-        raise OffsetError(f"a deck needs one copy at least, not {copies}")
-    lines = ["* offset Monte Carlo of a sized cell, one sample a copy", cell_text.rstrip("\n"),
-             "Vsupply VDD 0 {vdd}", f"Vcm INP 0 {input_cm:.6g}"]
-    for copy in range(copies):
-        lines += [f"Xdut{copy} VDD 0 INP OUT{copy} OUT{copy} IBIAS{copy} {CELL}",
-                  f"Ibias{copy} VDD IBIAS{copy} {ibias:.6g}",
-                  f"CL{copy} OUT{copy} 0 1p"]
-    lines += [".control", "op"]
-    for copy in range(copies):
-        lines += [f"let vos{copy} = 1000 * (v(inp) - v(out{copy}))",
-                  f"echo {figure(copy)} = $&vos{copy}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def deck(cell_text, copies, design, facts):
+    """COPIES offset benches of the cell in one deck, and their figures."""
+    try:
+        return ota.sample_deck(cell_text, copies, design, facts)
+    except ota.BlockError as error:
+        raise OffsetError(str(error)) from None
 
 
 def seeds(decks):
@@ -76,22 +57,21 @@ def seeds(decks):
 
 
 def _run(job):
-    text, copies, corner, vdd, temp, seed = job
+    text, names, corner, vdd, temp, seed = job
     try:
-        run = ngspice.run(text, figures=[figure(copy) for copy in range(copies)], corner=corner,
-                          vdd=vdd, temp=temp, name="offset_mc", seed=seed)
+        run = ngspice.run(text, figures=names, corner=corner, vdd=vdd, temp=temp, name="offset_mc", seed=seed)
     except ngspice.SpiceError as error:
         raise OffsetError(f"offset deck of seed {seed}: {error}") from None
-    return [run.figures[figure(copy)] for copy in range(copies)]
+    return [run.figures[name] for name in names]
 
 
-def simulate(cell_text, ibias, input_cm, vdd, temp, samples=SAMPLES, copies=COPIES,
+def simulate(cell_text, design, facts, vdd, temp, samples=SAMPLES, copies=COPIES,
              corner=MISMATCH, jobs=2):
     """The offset in mV of SAMPLES copies, in seed and copy order."""
     if samples < 2 or samples % copies:
         raise OffsetError(f"{samples} samples are not a whole number of decks of {copies} copies")
-    text = deck(cell_text, copies, ibias, input_cm)
-    work = [(text, copies, corner, vdd, temp, seed) for seed in seeds(samples // copies)]
+    text, names = deck(cell_text, copies, design, facts)
+    work = [(text, names, corner, vdd, temp, seed) for seed in seeds(samples // copies)]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         return [value for values in pool.map(_run, work) for value in values]
 
@@ -279,16 +259,17 @@ def main(argv=None):
         generated = json.loads(args.sizing.read_text()).get("generated", "no generator named")
         shown = device_check.shown(args.sizing)
         instances = {name: {"w_um": w, "l_um": l, "nf": n} for name, (w, l, n) in sizing.instances.items()}
-        cell = netlist.cell(CELL, ota.PORTS, ota.NETS, instances, f"sized cell of {args.sizing.name}")
+        cell = ota.cell_text(instances, f"sized cell of {args.sizing.name}")
+        facts = ota.read_facts(ota.ROOT / "blocks" / "ota.toml")
         start = time.monotonic()
-        values = simulate(cell, sizing.design["ibias"], ota.read_facts(ota.ROOT / "blocks" / "ota.toml").input_cm,
-                          predicted.vdd, predicted.temp, args.samples, COPIES, MISMATCH, args.jobs)
+        values = simulate(cell, sizing.design, facts, predicted.vdd, predicted.temp, args.samples, COPIES,
+                          MISMATCH, args.jobs)
         run = {"commit": commit(), "seconds": time.monotonic() - start}
         found = statistics(values)
         verdict = judge(found, predicted.sigma)
         text = document(shown, generated, predicted, found, verdict, run, args.samples, COPIES, args.jobs)
         device_check.write(args.out, text)
-    except (OffsetError, device_check.CheckError, netlist.NetlistError, ota.BlockError, OSError,
+    except (OffsetError, device_check.CheckError, ota.BlockError, OSError,
             json.JSONDecodeError) as error:
         print(f"gwaith-posy offset: {error}", file=sys.stderr)
         return 1

@@ -9,9 +9,10 @@ import os
 import subprocess
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
-from . import gp, search
+from . import calibrate, calibration, check, gp, offset_mc, search
 from .blocks import ota
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +23,8 @@ BLOCKS = ("ota",)
 # A sizing is held against ngspice by no stage yet
 UNCHECKED = "unchecked: the design has not been simulated in ngspice"
 
+
+SEARCH_AGAIN = 3         # exit status of a calibration whose ratios need a new search
 
 FIGURE_MATCH = 1e-6     # relative match of a figure to its committed value
 FIGURE_FLOOR = 1e-12    # absolute match of a figure near zero
@@ -142,8 +145,17 @@ def check_committed(block_path, models_folder, out):
     return document
 
 
-def size_committed(block_path, limits_path, models_folder, out, record=None):
+def calibration_record(facts):
+    if not facts.ratios:
+        return "none"
+    return {f"{row}@{name}": ratio for (row, name), ratio in sorted(facts.ratios.items())}
+
+
+def size_committed(block_path, limits_path, models_folder, out, record=None, ratios=None):
+    """The committed combination solved again, with RATIOS in place of the block file's own."""
     facts, rows, conditions, models = ota.load(block_path, limits_path, models_folder)
+    if ratios is not None:
+        facts = replace(facts, ratios=dict(ratios))
     choice, corners, active = committed(facts)
     block = ota.Block(facts, rows, conditions, models, choice.outcome.combination)
 
@@ -162,7 +174,7 @@ def size_committed(block_path, limits_path, models_folder, out, record=None):
     document.update(generated=f"written by gwaith-posy size ota on commit {commit()}; do not edit",
                     seconds=seconds, limits=str(block.facts.limits if not own else limits_path),
                     models=str(models.folder), own_limits=own, ngspice=UNCHECKED,
-                    calibration="none, no ratio is measured yet",
+                    calibration=calibration_record(facts),
                     searched_corners=[] if own else list(corners),
                     searched_objective_a=choice.outcome.objective)
     write_json(out, document)
@@ -233,6 +245,9 @@ def main(argv=None):
                         help="check the committed optimum instead of solving (CI)")
     parser.add_argument("--record", type=Path,
                         help="also write the re-solve and its optima as the committed sizing")
+    parser.add_argument("--calibrate", action="store_true",
+                        help="check the re-solve in ngspice and scale its binding rows until every "
+                             "row is met, into --record and the block file (make size)")
     arguments = parser.parse_args(argv)
 
     block_file = arguments.block_file or ROOT / "blocks" / f"{arguments.block}.toml"
@@ -246,6 +261,15 @@ def main(argv=None):
                   f"in {extra['seconds']:.0f} s, unchecked in ngspice")
             return 0
         out = arguments.out or ROOT / "build" / arguments.block / "sizing.json"
+        if arguments.calibrate:
+            if arguments.limits is not None or arguments.record is None:
+                raise SizeError("--calibrate scales the block's own limits and needs --record")
+            document, result, ratios = calibrate.run(block_file, arguments.models, out, arguments.record,
+                                                     arguments.jobs, size_committed, write_json)
+            print(f"size: {search.describe(document['combination'])}, "
+                  f"{document['supply_current_a'] * 1e6:.3f} uA, every row met in ngspice at every "
+                  f"condition with {len(ratios)} ratios, written to {arguments.record}")
+            return 0
         if arguments.committed:
             if arguments.limits is not None:
                 raise SizeError("--committed checks the optimum of the block's own limits; "
@@ -257,7 +281,11 @@ def main(argv=None):
                   f"written to {out}, unchecked in ngspice")
             return 0
         document = size_committed(block_file, arguments.limits, arguments.models, out, arguments.record)
-    except (ota.BlockError, SizeError, search.SearchError, search.ChoiceError, gp.ProgramError) as error:
+    except calibrate.SearchAgain as error:
+        print(f"gwaith-posy size: {error}", file=sys.stderr)
+        return SEARCH_AGAIN
+    except (ota.BlockError, SizeError, search.SearchError, search.ChoiceError, gp.ProgramError,
+            calibrate.Stopped, calibration.CalibrationError, check.CheckError, offset_mc.OffsetError) as error:
         print(f"gwaith-posy size: {error}", file=sys.stderr)
         return 1
     except gp.Infeasible as error:

@@ -745,6 +745,49 @@ def search_section(choice, exhaustive):
 # Report
 # ----------------------------------------------------------------------
 
+def check_section(sizing):
+    """The ngspice check of the design at every condition, with its calibration ratios."""
+    lines = ["## 5 Check in ngspice", ""]
+    entries = sizing.get("check")
+    if not entries:
+        lines.append(f"The design has not been checked in ngspice ({sizing.get('ngspice', 'no word')}).")
+        return lines
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise ReportError("the check of the sizing is garbled")
+    for entry in entries:
+        for key in ("row", "condition", "unit", "sense", "limit", "predicted", "simulated", "margin", "error"):
+            if key not in entry:
+                raise ReportError(f"a check entry has no {key}")
+    ratios = sizing.get("calibration")
+    lines += [f"Each row was simulated at every condition that holds it with its sign-off bench on the "
+              f"sized cell drawn finger by finger, {sizing['ngspice'].removeprefix('checked: ')}. "
+              "The error is ngspice over the unscaled models less one, and the margin is taken "
+              "against the limit in linear units.", ""]
+    if isinstance(ratios, dict) and ratios:
+        lines += ["The design was solved with the calibration ratios below, each scaling its row at its "
+                  "condition alone (plan section 3.3); the offset ratio is that of sigma in 500 samples.", ""]
+        lines += table(("row at condition", "ratio"), [(code(name), f"{value:.4f}")
+                                                      for name, value in sorted(ratios.items())])
+    else:
+        lines.append("The design was solved without calibration ratios.")
+    lines += ["", "The least margin of each row in ngspice is given below.", ""]
+    worst = {}
+    for entry in entries:
+        margin = entry["margin"] if entry["margin"] is not None else -math.inf
+        if entry["row"] not in worst or margin < worst[entry["row"]][0]:
+            worst[entry["row"]] = (margin, entry)
+    lines += table(("row", "condition", "ngspice", "limit", "margin (%)"),
+                   [(row, entry["condition"], f"{entry['simulated']:.4g} {entry['unit']}",
+                     f"{entry['sense']} {entry['limit']:g}", f"{100 * entry['margin']:+.2f}")
+                    for row, (_, entry) in sorted(worst.items())])
+    lines += ["", "Every figure of the check is given below.", ""]
+    lines += table(("row", "condition", "predicted", "ngspice", "error (%)", "margin (%)"),
+                   [(entry["row"], entry["condition"], f"{entry['predicted']:.4g}", f"{entry['simulated']:.4g}",
+                     f"{100 * entry['error']:+.2f}", f"{100 * entry['margin']:+.2f}")
+                    for entry in sorted(entries, key=lambda entry: (entry["row"], entry["condition"]))])
+    return lines
+
+
 def named(path):
     path = Path(path).resolve()
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
@@ -766,12 +809,13 @@ def document_text(sizing_path, block_path, limits_path, exhaustive_path):
     lines = [title, "", "# ota sizing", "",
              "The `ota` cell is sized by its geometric program for the least supply current at the "
              "worst condition of the specification, with every device inside the sub-space box of "
-             "its group. The figures of this datasheet are those of the fitted models, not of "
-             "ngspice.", ""]
+             "its group. The figures of sections 1 to 4 are those of the fitted models, and section 5 "
+             "holds the design against ngspice.", ""]
     lines += sized_design(sizing, choice, groups) + [""]
     lines += predicted(sizing, limits) + [""]
     lines += tradeoffs(sizing, limits) + [""]
-    lines += search_section(choice, exhaustive)
+    lines += search_section(choice, exhaustive) + [""]
+    lines += check_section(sizing)
     return "\n".join(lines) + "\n"
 
 

@@ -17,7 +17,8 @@ CASES = ROOT / "tests" / "cases"
 
 # The committed sizing, in the form that gwaith-posy size writes
 RECORD = json.loads((ROOT / "blocks" / "ota.sizing.json").read_text())["sizing"]
-INPUT_CM = 0.9     # V, the offset bench's Vcm
+FACTS  = ota.read_facts(ROOT / "blocks" / "ota.toml")
+DESIGN = RECORD["design"]
 
 
 def written(tmp_path, document):
@@ -89,7 +90,7 @@ def test_a_copy_reads_the_offset_of_the_sign_off_bench(bench_decks):
     bench = bench.replace("Ibias VDD IBIAS 5u", f"Ibias VDD IBIAS {ibias:.6g}")
     signed = ngspice.run(bench, ["vos_mv"], corner="tt", vdd=1.62, name="offset_bench").figures["vos_mv"]
 
-    copies = offset_mc._run((offset_mc.deck(cell, 2, ibias, INPUT_CM), 2, "tt", 1.62, 27.0, offset_mc.SEED))
+    copies = offset_mc._run((*offset_mc.deck(cell, 2, DESIGN, FACTS), "tt", 1.62, 27.0, offset_mc.SEED))
     assert copies[0] == pytest.approx(signed, abs=1e-3)
     assert copies[1] == pytest.approx(signed, abs=1e-3)
     # The models put the systematic offset at +0.80 mV, INP above OUT
@@ -97,29 +98,28 @@ def test_a_copy_reads_the_offset_of_the_sign_off_bench(bench_decks):
 
 
 def test_each_copy_draws_its_own_mismatch_and_a_seed_repeats_it():
-    text = offset_mc.deck(sized_cell(), 3, RECORD["design"]["ibias"], INPUT_CM)
-    job = (text, 3, offset_mc.MISMATCH, 1.62, 27.0, offset_mc.SEED)
+    job = (*offset_mc.deck(sized_cell(), 3, DESIGN, FACTS), offset_mc.MISMATCH, 1.62, 27.0, offset_mc.SEED)
     first = offset_mc._run(job)
     assert len(set(first)) == 3
     assert offset_mc._run(job) == first
 
 
 def test_a_copy_without_its_figure_fails():
-    text = offset_mc.deck((CASES / "ota_linear.spice").read_text(), 2, 1e-6, INPUT_CM)
-    text = text.replace(f"echo {offset_mc.figure(1)} = $&vos1\n", "")
+    text, names = offset_mc.deck((CASES / "ota_linear.spice").read_text(), 2, DESIGN, FACTS)
+    text = text.replace(f"echo {names[1]} = $&vos1\n", "")
     with pytest.raises(OffsetError, match="no figure vos_mv_1"):
-        offset_mc._run((text, 2, None, 1.62, 27.0, offset_mc.SEED))
+        offset_mc._run((text, names, None, 1.62, 27.0, offset_mc.SEED))
 
 
 def test_a_crashing_deck_fails():
-    text = offset_mc.deck((CASES / "ota_linear.spice").read_text(), 2, 1e-6, INPUT_CM)
+    text, names = offset_mc.deck((CASES / "ota_linear.spice").read_text(), 2, DESIGN, FACTS)
     with pytest.raises(OffsetError, match="seed"):
-        offset_mc._run((text.replace("Vcm INP 0", "Vcm INP"), 2, None, 1.62, 27.0, offset_mc.SEED))
+        offset_mc._run((text.replace("Vcm INP 0", "Vcm INP"), names, None, 1.62, 27.0, offset_mc.SEED))
 
 
 def test_samples_must_fill_whole_decks():
     with pytest.raises(OffsetError, match="whole number of decks"):
-        offset_mc.simulate("", 1e-6, INPUT_CM, 1.62, 27.0, samples=120, copies=50)
+        offset_mc.simulate("", DESIGN, FACTS, 1.62, 27.0, samples=120, copies=50)
 
 
 # ----------------------------------------------------------------------

@@ -5,13 +5,13 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from .. import fit, gp, kit, subspaces
+from .. import calibration, fit, gp, kit, netlist, subspaces
 from .. import mismatch as pelgrom
 from ..gp import MaxMonomial, Monomial, Program, variable
 
@@ -176,6 +176,7 @@ class Facts:
     ibias_grid:  float
     carried:     int
     search:      dict
+    ratios:      dict = field(default_factory=dict)   # (row, condition): ngspice over model
 
 
 def read_facts(path):
@@ -254,6 +255,13 @@ class Condition:
     temp:   float
     rows:   tuple
 
+
+# Sign-off bench sources that follow the design, element: design variable
+BENCH_SOURCES = {"Ibias": "ibias"}
+
+# Predicted figure of each row
+FIGURE_KEYS = {"dc_gain": "gain", "gbw": "gbw", "phase_margin": "phase_margin",
+               "supply_current": "current", "output_swing": "swing", "offset_3sigma": "offset"}
 
 # Units of the limits file and the factor to program units
 UNITS = {"dB": None, "MHz": 1e6, "deg": 1.0, "uA": 1e-6, "mV": 1e-3, "V": 1.0}
@@ -668,8 +676,12 @@ class Block:
     def _condition(self, program, condition, sizes, state, point, known, vsys, guard, tightened):
         facts, corner, at = self.facts, condition.corner, f"@{condition.name}"
 
+        # A calibrated row keeps at least the block's guard over its scaled limit
         def goal(row):
-            return self.goal(row, guard + tightened.get((row, condition.name), 0.0))
+            key = (row, condition.name)
+            calibrated = max(facts.guard - guard, 0.0) if key in facts.ratios else 0.0
+            value = self.goal(row, guard + tightened.get(key, 0.0) + calibrated)
+            return value if row == "offset_3sigma" else value / self.ratio(row, condition.name)
         vdd, vout, margin = condition.vdd, self.vout, facts.margin
         body = self.models.body(NFET)
         points = terminals(state, vdd, vout, body)
@@ -796,7 +808,8 @@ class Block:
                 a_vt, a_beta = self.models.mismatch(kind, finger)
                 area = sizes[width] * sizes[length]
                 terms += [a_vt ** 2 * gain ** 2 / area, a_beta ** 2 * current ** 2 / area]
-            program.at_most(f"offset_3sigma{at}", 9 * gp.Posynomial(terms), target ** 2)
+            sigma = target / self.ratio("offset_3sigma", condition.name)
+            program.at_most(f"offset_3sigma{at}", 9 * gp.Posynomial(terms), sigma ** 2)
 
     def sums(self, vdd):
         """Label, summed state names and total (a number or a state name) of each sum."""
@@ -1002,7 +1015,7 @@ class Block:
         # Margins of the rows and of the program's own bounds
         margins = {}
         for name in condition.rows:
-            margins[name] = self.margin(name, figures)
+            margins[name] = self.margin(name, figures, condition.name)
         for device in SATURATED:
             point = points[device]
             margins[f"saturation_{device}"] = (point["vds"] - value(device, "vdsat")
@@ -1020,13 +1033,23 @@ class Block:
         limit = offset_target(row) if name == "offset_3sigma" else row.limit
         return limit * (1 + guard) if row.sense == "min" else limit * (1 - guard)
 
-    def margin(self, name, figures):
-        """Relative margin of a row, negative when the row is missed."""
+    def ratio(self, name, condition):
+        """The calibration ratio of row NAME at CONDITION, ngspice over the models."""
+        return self.facts.ratios.get((name, condition), 1.0)
+
+    def margin(self, name, figures, condition=None):
+        """Relative margin of a row, negative when the row is missed.
+
+        The figure is scaled by the row's calibration ratio at CONDITION,
+        the offset's mismatch part alone.
+        """
         row = self.rows[name]
-        key = {"dc_gain": "gain", "gbw": "gbw", "phase_margin": "phase_margin",
-               "supply_current": "current", "output_swing": "swing", "offset_3sigma": "offset"}[name]
         limit = self.goal(name)
-        figure = figures[key]
+        ratio = self.ratio(name, condition)
+        if name == "offset_3sigma":
+            figure = 3 * figures["sigma"] * ratio + abs(figures["systematic"])
+        else:
+            figure = figures[FIGURE_KEYS[name]] * ratio
         return (figure - limit) / limit if row.sense == "min" else (limit - figure) / limit
 
     def _swing(self, design, condition, points, gm2, gm4, gm6, gds6, gds7):
@@ -1438,9 +1461,31 @@ def load(block_path=None, limits_path=None, models_folder=None):
     if facts.kit != kit.PDK:
         raise BlockError(f"{facts.path} names kit {facts.kit!r}, and gwaith-posy models {kit.PDK} alone")
     rows, conditions = read_limits(limits_path or facts.limits)
+    facts = replace(facts, ratios=calibrated(facts, limits_path, conditions))
     corners = sorted({condition.corner for condition in conditions.values()})
     models = Models(models_folder or ROOT / "models", corners)
     return facts, rows, conditions, models
+
+
+def calibrated(facts, limits_path, conditions):
+    """The block file's calibration ratios, for its own limits file alone (design review R31)."""
+    try:
+        found = calibration.read(facts.path)
+    except (calibration.CalibrationError, OSError) as error:
+        raise BlockError(str(error)) from None
+    if found is None:
+        return {}
+    if (ROOT / found.limits).resolve() != Path(facts.limits).resolve():
+        raise BlockError(f"{facts.path}: the calibration was measured on {found.limits}, "
+                         f"not on the block's limits file {facts.limits}")
+    if limits_path is not None and Path(limits_path).resolve() != Path(facts.limits).resolve():
+        return {}
+    for ratio in found.ratios:
+        if ratio.row not in TIGHTENED_ROWS or ratio.condition not in conditions \
+                or ratio.row not in conditions[ratio.condition].rows:
+            raise BlockError(f"{facts.path}: the calibration ratio of {ratio.row} at {ratio.condition} "
+                             "names no row held at a condition of the limits file")
+    return found.table()
 
 
 # ----------------------------------------------------------------------
@@ -1637,3 +1682,46 @@ def verify_points(block, table):
                              f"its KKT residual is {residual:.3g}")
         residuals[label] = residual
     return residuals
+
+
+# ----------------------------------------------------------------------
+# ngspice check
+# ----------------------------------------------------------------------
+
+CELL = "ota"
+
+
+def sample_figure(copy):
+    return f"vos_mv_{copy}"
+
+
+def cell_text(instances, title):
+    """The sized cell as single-finger instances, INSTANCES as a sizing file gives them."""
+    try:
+        return netlist.cell(CELL, PORTS, NETS, instances, title)
+    except netlist.NetlistError as error:
+        raise BlockError(str(error)) from None
+
+
+def sample_deck(cell, copies, design, facts):
+    """COPIES unity-feedback offset benches of CELL, as the sign-off bench draws one, and their figures.
+
+    Every copy has its own bias source and output, and all share VDD
+    and INP at the input common mode. The kit draws the mismatch of each
+    instance on its own, so each copy is one sample.
+    """
+    if copies < 1:
+        raise BlockError(f"a sample deck needs one copy at least, not {copies}")
+    lines = ["* offset of a sized cell, one mismatch sample a copy", cell.rstrip("\n"),
+             "Vsupply VDD 0 {vdd}", f"Vcm INP 0 {facts.input_cm:.6g}"]
+    for copy in range(copies):
+        lines += [f"Xdut{copy} VDD 0 INP OUT{copy} OUT{copy} IBIAS{copy} {CELL}",
+                  f"Ibias{copy} VDD IBIAS{copy} {design['ibias']:.6g}",
+                  f"CL{copy} OUT{copy} 0 {facts.load:.6g}"]
+    lines += [".control", "op"]
+    for copy in range(copies):
+        lines += [f"let vos{copy} = 1000 * (v(inp) - v(out{copy}))",
+                  f"echo {sample_figure(copy)} = $&vos{copy}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", [sample_figure(copy) for copy in range(copies)]
+

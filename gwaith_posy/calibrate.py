@@ -1,0 +1,135 @@
+# ----------------------------------------------------------------------
+# calibrate.py   Check and calibration rounds of the committed sizing
+# ----------------------------------------------------------------------
+
+import json
+import math
+from pathlib import Path
+
+from . import calibration, check, gp, offset_mc, search
+from .blocks import ota
+
+ROUNDS = 3                # re-solves after the first check, at most
+FAULT  = 0.10             # a ratio beyond this plus two standard errors is a model fault
+OFFSET = "offset_3sigma"
+
+
+class Stopped(RuntimeError):
+    """The rounds ended without a design that meets every row in ngspice."""
+
+
+class SearchAgain(Stopped):
+    """The committed combination has no design with the ratios measured, which the block file now holds."""
+
+
+def keys_to_scale(document, result, guard):
+    """Rows and conditions to scale: those binding in the program and those below GUARD in ngspice.
+
+    A figure that ngspice did not give stops the rounds, since it gives
+    no ratio (design review R32).
+    """
+    held = {(entry.row, entry.condition): entry for entry in result.entries}
+    absent = [entry for entry in result.entries if entry.simulated is None]
+    if absent:
+        first = absent[0]
+        raise Stopped(f"ngspice gave no {first.row} at {first.condition} ({first.reason}), "
+                      "so the row is missed and has no ratio")
+    keys = set()
+    for name in document.get("binding", []):
+        row, _, condition = name.partition("@")
+        if row in ota.TIGHTENED_ROWS and (row, condition) in held:
+            keys.add((row, condition))
+    keys |= {key for key, entry in held.items() if entry.row in ota.TIGHTENED_ROWS and entry.margin < guard}
+    return sorted(keys)
+
+
+def figure_ratio(entry):
+    value = check.linear(entry.simulated, entry.unit) / check.linear(entry.predicted, entry.unit)
+    return calibration.measured(entry.row, entry.condition, value, 0.0, entry.simulated, entry.predicted)
+
+
+def offset_ratio(document, condition, facts, jobs):
+    """The sigma ratio of the 500-sample run at the offset row's condition (design review R29)."""
+    figures = document["conditions"][condition]["figures"]
+    sigma = 1e3 * figures["sigma"]
+    cell = ota.cell_text(document["instances"], "sized cell under calibration")
+    held = document["conditions"][condition]
+    values = offset_mc.simulate(cell, document["design"], facts, held["vdd_v"], held["temp_c"],
+                                offset_mc.SAMPLES, offset_mc.COPIES, offset_mc.MISMATCH, jobs)
+    found = offset_mc.statistics(values)
+    return calibration.measured(OFFSET, condition, found.sigma / sigma, found.sigma_error / sigma,
+                                found.sigma, sigma)
+
+
+def fault(ratio):
+    return abs(ratio.ratio - 1) > FAULT + 2 * ratio.error
+
+
+def finished(path, document, result, run):
+    """The checked record with its check, and the document for the stages after sizing."""
+    document = dict(document, ngspice=f"checked: {run}, every row met at every condition",
+                    check=check.record(result))
+    table = json.loads(Path(path).read_text())
+    table["sizing"] = json.loads(json.dumps(document))
+    return table, document
+
+
+def run(block_path, models_folder, out, record, jobs, size_committed, write_json, log=print):
+    """Solve, check and scale the committed combination until ngspice meets every row.
+
+    Each round solves with the ratios so far, checks the design at every
+    condition, and stops when every margin is at least the block's guard;
+    after ROUNDS re-solves a design that meets every row is kept as it
+    is. Returns the committed document.
+    """
+    facts = ota.read_facts(block_path)
+    limits = str(Path(facts.limits).resolve().relative_to(ota.ROOT))
+    found = calibration.read(block_path)
+    ratios = {(ratio.row, ratio.condition): ratio for ratio in (found.ratios if found else ())}
+    spare = Path(str(record) + ".round")
+    commit = check.commit()
+    for round_number in range(ROUNDS + 1):
+        try:
+            document = size_committed(block_path, None, models_folder, out, spare,
+                                      ratios={key: ratio.ratio for key, ratio in ratios.items()})
+        except gp.Infeasible as error:
+            spare.unlink(missing_ok=True)
+            rows = [name for name in error.constraints if name.partition("@")[0] in ota.ROWS]
+            words = (f"round {round_number}: the scaled program of the committed combination has no design; "
+                     f"{', '.join(rows) or 'no row'} ends the rounds: {getattr(error, 'reason', error)}")
+            if round_number == 0:
+                raise Stopped(words) from None
+            # The ratios are measurements of the limits file, kept for the next search
+            run_words = (f"gwaith-posy size ota --calibrate on commit {commit}, measured by round "
+                         f"{round_number - 1}; the committed combination has no design with them")
+            calibration.write(block_path, calibration.Calibration(limits, run_words, tuple(ratios.values())),
+                              anchor=search.BEGIN)
+            raise SearchAgain(f"{words}. The block file now holds the ratios; search again (make size)") from None
+        result = check.run_check("ota", document, None, jobs)
+        low = [entry for entry in result.entries if entry.margin is None or entry.margin < facts.guard]
+        least = min(result.entries, key=lambda entry: -math.inf if entry.margin is None else entry.margin)
+        log(f"calibrate: round {round_number}, {document['supply_current_a'] * 1e6:.3f} uA, "
+            f"{len(result.missed)} missed, {len(low)} below the guard, least margin "
+            f"{check.percent(least.margin)} % ({least.row} at {least.condition}), check {result.seconds:.0f} s")
+        if not low or (round_number == ROUNDS and not result.missed):
+            run_words = f"gwaith-posy size ota --calibrate on commit {commit}, round {round_number}"
+            table, document = finished(spare, document, result, run_words)
+            section = calibration.Calibration(limits, run_words, tuple(ratios.values()))
+            calibration.write(block_path, section, anchor=search.BEGIN)
+            Path(record).write_text(json.dumps(table, indent=1) + "\n")
+            spare.unlink(missing_ok=True)
+            write_json(out, document)
+            return document, result, list(ratios.values())
+        if round_number == ROUNDS:
+            spare.unlink(missing_ok=True)
+            names = ", ".join(f"{entry.row} at {entry.condition}" for entry in result.missed)
+            raise Stopped(f"after {ROUNDS} re-solves ngspice still misses {names}; "
+                          f"{result.missed[0].row} ends the rounds, and the design is not committed")
+        for key in keys_to_scale(document, result, facts.guard):
+            row, condition = key
+            entry = next(entry for entry in result.entries if (entry.row, entry.condition) == key)
+            ratio = offset_ratio(document, condition, facts, jobs) if row == OFFSET else figure_ratio(entry)
+            ratios[key] = ratio
+            words = " (a model fault)" if fault(ratio) else ""
+            log(f"calibrate: {row} at {condition}, ratio {ratio.ratio:.4f} "
+                f"(standard error {ratio.error:.4f}){words}")
