@@ -188,7 +188,7 @@ $(VENV)/.installed: pyproject.toml
 
 # One test worker per core of the process's affinity
 unit: venv netlists
-	$(PYTHON) -m pytest -q -n auto tests
+	$(PYTHON) -m pytest -q -n auto --dist loadgroup tests
 
 # Each stage prints its time, and the pending list is printed whatever the verdict.
 TEST_STAGES := venv netlists layout unit ota-sizing devices ota

@@ -384,7 +384,8 @@ def main(argv=None):
     try:
         document = read_document(sizing)
         result = run_check(args.block, document, args.limits, args.jobs)
-        text = report(args.block, sizing, result, f"checked on commit {commit()}")
+        shown = sizing.resolve().relative_to(ROOT) if sizing.resolve().is_relative_to(ROOT) else sizing
+        text = report(args.block, shown, result, f"checked on commit {commit()}")
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
         out.with_suffix(".json").write_text(json.dumps(record(result), indent=1) + "\n")

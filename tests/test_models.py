@@ -2,6 +2,7 @@
 # test_models.py   Committed models against ngspice and their fixture
 # ----------------------------------------------------------------------
 
+import functools
 import json
 from pathlib import Path
 
@@ -168,20 +169,37 @@ def test_the_map_and_the_models_agree():
 # Fingers in parallel
 # ----------------------------------------------------------------------
 
-def fingers_and_instance(finger, count, length, corner, temp):
-    """Each device's current as COUNT single fingers and as one instance of nf COUNT, one deck."""
-    shapes = [(device, finger, *form, length) for device in PARALLEL_BIAS
-              for form in ((1, count), (count, 1))]
-    currents = drain_currents(shapes, corner, temp)
-    return {device: currents[2 * index:2 * index + 2] for index, device in enumerate(PARALLEL_BIAS)}
+@functools.cache
+def corner_currents(corner):
+    """Every finger current that the tests take at one corner, from one deck.
+
+    The tests of one corner share an xdist group, so that one worker
+    runs them and the deck once.
+    """
+    process, temp = characterise.parse_corner(corner)
+    least, most = subspaces.FINGER_SPAN
+    shapes = {("bounds", device, width): (device, width, 1, 1, PARALLEL_LENGTH)
+              for device in PARALLEL_BIAS for width in (least, most)}
+    sets = [("parallel", PARALLEL_FINGER, PARALLEL_COUNT, PARALLEL_LENGTH)] if corner in PARALLEL_CORNERS else []
+    if corner == "sf_hot":
+        sets.append(("narrow", NARROW_FINGER, NARROW_COUNT, NARROW_LENGTH))
+    for name, finger, count, length in sets:
+        for device in PARALLEL_BIAS:
+            shapes[(name, device, "single")] = (device, finger, 1, count, length)
+            shapes[(name, device, "grouped")] = (device, finger, count, 1, length)
+    return dict(zip(shapes, drain_currents(list(shapes.values()), process, temp)))
 
 
-@pytest.mark.parametrize("corner", sorted(PARALLEL_CORNERS))
+def single_and_grouped(corner, name, device):
+    currents = corner_currents(corner)
+    return currents[(name, device, "single")], currents[(name, device, "grouped")]
+
+
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=pytest.mark.xdist_group(f"fingers_{corner}"))
+                                    for corner in sorted(PARALLEL_CORNERS)])
 def test_a_model_of_n_fingers_holds_against_n_single_finger_instances(corner):
-    process, temp = PARALLEL_CORNERS[corner]
-    currents = fingers_and_instance(PARALLEL_FINGER, PARALLEL_COUNT, PARALLEL_LENGTH, process, temp)
     for device, (vgs, vds) in PARALLEL_BIAS.items():
-        parallel, grouped = currents[device]
+        parallel, grouped = single_and_grouped(corner, "parallel", device)
         document = fit.load_model(MODELS / f"{device}_{corner}.json")
         bias = {"l": PARALLEL_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
                 "w": PARALLEL_COUNT * PARALLEL_FINGER, "nf": PARALLEL_COUNT}
@@ -198,13 +216,12 @@ def test_a_model_of_n_fingers_holds_against_n_single_finger_instances(corner):
             assert shift < 1e-3, device
 
 
+@pytest.mark.xdist_group("fingers_sf_hot")
 def test_one_instance_of_n_fingers_leaves_the_fit_at_sf():
     # The kit shifts an instance at a process corner by its total width,
     # most for narrow fingers, the case of design review R24
-    process, temp = PARALLEL_CORNERS["sf_hot"]
-    currents = fingers_and_instance(NARROW_FINGER, NARROW_COUNT, NARROW_LENGTH, process, temp)
     for device, (vgs, vds) in PARALLEL_BIAS.items():
-        parallel, grouped = currents[device]
+        parallel, grouped = single_and_grouped("sf_hot", "narrow", device)
         document = fit.load_model(MODELS / f"{device}_sf_hot.json")
         bias = {"l": NARROW_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
                 "w": NARROW_COUNT * NARROW_FINGER, "nf": NARROW_COUNT}
@@ -218,13 +235,12 @@ def test_one_instance_of_n_fingers_leaves_the_fit_at_sf():
         assert shift > max(error, entry["held_out_error"]["mean"]), device
 
 
-@pytest.mark.parametrize("corner", characterise.CORNERS)
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=pytest.mark.xdist_group(f"fingers_{corner}"))
+                                    for corner in characterise.CORNERS])
 def test_every_finger_width_at_the_bounds_simulates_at_every_corner(corner):
-    least, most = subspaces.FINGER_SPAN
-    process, temp = characterise.parse_corner(corner)
-    shapes = [(device, width, 1, 1, PARALLEL_LENGTH) for device in PARALLEL_BIAS for width in (least, most)]
-    currents = drain_currents(shapes, process, temp)
-    assert all(current > 0 for current in currents)
+    currents = corner_currents(corner)
+    assert all(current > 0 for key, current in currents.items() if key[0] == "bounds")
+    assert len([key for key in currents if key[0] == "bounds"]) == 4
 
 
 
