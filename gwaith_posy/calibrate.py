@@ -55,7 +55,8 @@ def offset_ratio(document, condition, facts, jobs):
     cell = ota.cell_text(document["instances"], "sized cell under calibration")
     held = document["conditions"][condition]
     values = offset_mc.simulate(cell, document["design"], facts, held["vdd_v"], held["temp_c"],
-                                offset_mc.SAMPLES, offset_mc.COPIES, offset_mc.MISMATCH, jobs)
+                                offset_mc.SAMPLES, offset_mc.copies_for(cell, offset_mc.SAMPLES),
+                                offset_mc.MISMATCH, jobs)
     found = offset_mc.statistics(values)
     return calibration.measured(OFFSET, condition, found.sigma / sigma, found.sigma_error / sigma,
                                 found.sigma, sigma)
@@ -97,14 +98,13 @@ def run(block_path, models_folder, out, record, jobs, size_committed, write_json
             rows = [name for name in error.constraints if name.partition("@")[0] in ota.ROWS]
             words = (f"round {round_number}: the scaled program of the committed combination has no design; "
                      f"{', '.join(rows) or 'no row'} ends the rounds: {getattr(error, 'reason', error)}")
-            if round_number == 0:
-                raise Stopped(words) from None
             # The ratios are measurements of the limits file, kept for the next search
-            run_words = (f"gwaith-posy size ota --calibrate on commit {commit}, measured by round "
-                         f"{round_number - 1}; the committed combination has no design with them")
-            calibration.write(block_path, calibration.Calibration(limits, run_words, tuple(ratios.values())),
-                              anchor=search.BEGIN)
-            raise SearchAgain(f"{words}. The block file now holds the ratios; search again (make size)") from None
+            if round_number > 0:
+                run_words = (f"gwaith-posy size ota --calibrate on commit {commit}, measured by round "
+                             f"{round_number - 1}; the committed combination has no design with them")
+                calibration.write(block_path, calibration.Calibration(limits, run_words, tuple(ratios.values())),
+                                  anchor=search.BEGIN)
+            raise SearchAgain(f"{words}. The block file holds the ratios; search again (make size)") from None
         result = check.run_check("ota", document, None, jobs)
         low = [entry for entry in result.entries if entry.margin is None or entry.margin < facts.guard]
         least = min(result.entries, key=lambda entry: -math.inf if entry.margin is None else entry.margin)
@@ -125,7 +125,10 @@ def run(block_path, models_folder, out, record, jobs, size_committed, write_json
             names = ", ".join(f"{entry.row} at {entry.condition}" for entry in result.missed)
             raise Stopped(f"after {ROUNDS} re-solves ngspice still misses {names}; "
                           f"{result.missed[0].row} ends the rounds, and the design is not committed")
-        for key in keys_to_scale(document, result, facts.guard):
+        # Every ratio held so far is measured again at this design, the
+        # offset's only where it binds, since it takes 500 samples
+        scaled = set(keys_to_scale(document, result, facts.guard))
+        for key in sorted(scaled | {key for key in ratios if key[0] != OFFSET}):
             row, condition = key
             entry = next(entry for entry in result.entries if (entry.row, entry.condition) == key)
             ratio = offset_ratio(document, condition, facts, jobs) if row == OFFSET else figure_ratio(entry)

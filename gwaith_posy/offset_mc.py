@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # COPIES samples for one library load.
 SAMPLES  = 500
 COPIES   = 50
+FINGERS  = 2000         # single-finger instances of one deck at most, about 1.7 GB of ngspice
 SEED     = 5200         # seed of the first deck; the others follow it
 ROW      = "offset_3sigma"
 MISMATCH = "tt_mm"
@@ -50,6 +51,15 @@ def deck(cell_text, copies, design, facts):
         return ota.sample_deck(cell_text, copies, design, facts)
     except ota.BlockError as error:
         raise OffsetError(str(error)) from None
+
+
+def copies_for(cell_text, samples, most=COPIES):
+    """The most copies of the cell a deck, at most MOST and FINGERS instances, that divide SAMPLES."""
+    fingers = sum(1 for line in cell_text.splitlines() if line.upper().startswith("XM"))
+    if fingers < 1:
+        raise OffsetError("the cell holds no transistor")
+    limit = max(1, min(most, FINGERS // fingers))
+    return max(count for count in range(1, limit + 1) if samples % count == 0)
 
 
 def seeds(decks):
@@ -262,12 +272,13 @@ def main(argv=None):
         cell = ota.cell_text(instances, f"sized cell of {args.sizing.name}")
         facts = ota.read_facts(ota.ROOT / "blocks" / "ota.toml")
         start = time.monotonic()
-        values = simulate(cell, sizing.design, facts, predicted.vdd, predicted.temp, args.samples, COPIES,
+        copies = copies_for(cell, args.samples)
+        values = simulate(cell, sizing.design, facts, predicted.vdd, predicted.temp, args.samples, copies,
                           MISMATCH, args.jobs)
         run = {"commit": commit(), "seconds": time.monotonic() - start}
         found = statistics(values)
         verdict = judge(found, predicted.sigma)
-        text = document(shown, generated, predicted, found, verdict, run, args.samples, COPIES, args.jobs)
+        text = document(shown, generated, predicted, found, verdict, run, args.samples, copies, args.jobs)
         device_check.write(args.out, text)
     except (OffsetError, device_check.CheckError, ota.BlockError, OSError,
             json.JSONDecodeError) as error:

@@ -183,3 +183,20 @@ def test_a_combination_without_a_design_after_a_rescale_keeps_its_ratios_for_a_s
         rounds.run(monkeypatch)
     assert calibration.read(block_file).table() == {("gbw", "ss_1v62_hot"): pytest.approx(19.0 / 21.0)}
     assert not (tmp_path / "ota.sizing.json").exists()
+
+
+def test_a_combination_without_a_design_at_the_first_solve_asks_for_a_search(block_file, tmp_path, monkeypatch):
+    rounds = Rounds(block_file, tmp_path, [None])
+    with pytest.raises(calibrate.SearchAgain, match="round 0"):
+        rounds.run(monkeypatch)
+    assert calibration.read(block_file) is None
+
+
+def test_every_held_ratio_is_measured_again_at_the_next_design(block_file, tmp_path, monkeypatch):
+    held = Calibration(SECTION.limits, "an earlier run", (Ratio("gbw", "ss_1v62_hot", 0.9, 0.0, 18.0, 20.0),))
+    calibration.write(block_file, held, anchor=search.BEGIN)
+    rounds = Rounds(block_file, tmp_path, [20.1, 20.5])
+    rounds.run(monkeypatch)
+    assert rounds.ratios[0] == {("gbw", "ss_1v62_hot"): 0.9}
+    assert rounds.ratios[1] == {("gbw", "ss_1v62_hot"): pytest.approx(20.1 / 21.0)}
+

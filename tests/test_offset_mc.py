@@ -207,3 +207,15 @@ def test_a_garbled_or_missing_sizing_file_stops_the_command(tmp_path, capsys):
     assert offset_mc.main(["--sizing", str(tmp_path / "none.json"), "--out", str(tmp_path / "o.md")]) == 1
     assert "missing" in capsys.readouterr().err
     assert not (tmp_path / "o.md").exists()
+
+
+@pytest.mark.parametrize("fingers, samples, copies", [(59, 500, 25), (71, 500, 25), (40, 500, 50),
+                                                      (71, 40, 20), (2001, 500, 1)])
+def test_a_deck_holds_at_most_its_instance_count_and_divides_the_samples(fingers, samples, copies):
+    cell = "\n".join(f"XM1[{index}] d g s b sky130_fd_pr__nfet_01v8" for index in range(fingers))
+    assert offset_mc.copies_for(cell, samples) == copies
+
+
+def test_a_cell_without_transistors_has_no_copies():
+    with pytest.raises(OffsetError, match="no transistor"):
+        offset_mc.copies_for("* empty\n", 500)

@@ -379,12 +379,27 @@ def test_further_count_sets_move_the_count_nearest_a_half_first(loaded):
     sets = ota.count_sets(block, design)
     nearest = {"nf1": 14.0, "nf3": 2.0, "nf5": 6.0, "nf7": 9.0, "nf9": 16.0, "nf10": 1.0}
     assert sets[0] == nearest
-    assert sets[1:] == [dict(nearest, nf1=15.0), dict(nearest, nf5=5.0), dict(nearest, nf3=1.0)]
+    assert sets[3:] == [dict(nearest, nf1=15.0), dict(nearest, nf5=5.0), dict(nearest, nf3=1.0)]
 
     # The other order of nearness gives the other order of moves
     design.update(nf1=14.03, nf7=9.31)
-    assert [next(name for name in set_ if set_[name] != nearest[name]) for set_ in ota.count_sets(block, design)[1:]] \
+    assert [next(name for name in set_ if set_[name] != nearest[name]) for set_ in ota.count_sets(block, design)[3:]] \
         == ["nf7", "nf5", "nf3"]
+
+
+def test_sets_that_keep_a_mirrors_free_ratio_follow_the_nearest_counts(loaded):
+    # The free optimum of the calibrated program of commit 760c356: the
+    # nearest counts put S at 3.5 against 3.315
+    block = ota.Block(*loaded, COMBINATION)
+    design = {"nf1": 9.352, "nf3": 2.035, "nf5": 6.747, "nf7": 3.851, "nf9": 16.0, "nf10": 1.0}
+    sets = ota.count_sets(block, design)
+    nearest = {"nf1": 9.0, "nf3": 2.0, "nf5": 7.0, "nf7": 4.0, "nf9": 16.0, "nf10": 1.0}
+    assert sets[:3] == [nearest, dict(nearest, nf3=3.0, nf5=10.0), dict(nearest, nf3=4.0, nf5=13.0)]
+    assert len(sets) == ota.ROUNDINGS
+
+    # Reversed nearness of the two kept ratios reverses their order
+    design.update(nf5=2.035 * 3.26)
+    assert [(counts["nf3"], counts["nf5"]) for counts in ota.count_sets(block, design)[1:3]] == [(4.0, 13.0), (3.0, 10.0)]
 
 
 def test_a_whole_count_has_no_other_neighbour_and_the_span_holds(loaded):
@@ -392,7 +407,10 @@ def test_a_whole_count_has_no_other_neighbour_and_the_span_holds(loaded):
     low, high = block.facts.bounds["fingers"]
     design = {"nf1": high - 0.3, "nf3": 2.0, "nf5": 6.0, "nf7": 9.0, "nf9": high, "nf10": low}
     sets = ota.count_sets(block, design)
-    assert sets == [dict(ota.whole_counts(block, design)), dict(ota.whole_counts(block, design), nf1=high - 1)]
+    nearest = ota.whole_counts(block, design)
+    assert sets == [nearest, dict(nearest, nf3=3.0, nf5=9.0), dict(nearest, nf3=4.0, nf5=12.0),
+                    dict(nearest, nf1=high - 1)]
+    assert all(low <= count <= high for counts in sets for count in counts.values())
 
 
 @pytest.mark.parametrize("change, message", [

@@ -90,7 +90,8 @@ SCAN         = 40        # steps of the first scan of a root with an unsafe far 
 INNER_SCAN   = 8         # steps of a root searched inside the current split
 SPLIT_SPAN   = 1e-3      # least i1 of the split search, over the tail's current
 SLACK        = 1e-3      # relative violation of an evaluated row that leaves it met
-ROUNDINGS    = 4         # finger-count sets tried after the free solve, nearest first
+ROUNDINGS    = 6         # finger-count sets tried after the free solve, nearest first
+RATIO_SETS   = 2         # of them, sets that keep a mirror's free ratio
 TIGHTEN_ROUNDS = 4       # rows tightened at a condition of the program at most
 TIGHTEN_LIMIT  = 0.05    # largest relative margin added to one row at one condition
 PIN_SLACK    = 1e-5      # relative error of a bound or equality that pinned sizes meet
@@ -1351,14 +1352,27 @@ def whole_counts(block, design):
 def count_sets(block, design):
     """Whole finger counts to pin, at most ROUNDINGS sets.
 
-    The nearest counts come first. Each further set moves one count to
-    its other neighbour, the count nearest a half first, because the
-    free optimum can sit where a rounded count loses a row that the
-    other neighbour keeps.
+    The nearest counts come first, then at most RATIO_SETS sets that
+    keep a mirror's free ratio. Each further set moves one count to its
+    other neighbour, the count nearest a half first, because the free
+    optimum can sit where a rounded count loses a row that the other
+    neighbour keeps.
     """
     low, high = block.facts.bounds["fingers"]
     nearest = whole_counts(block, design)
     sets = [nearest]
+
+    # A mirror's nearest counts can move its ratio by a sixth where the
+    # diode has two fingers, so sets that keep the free ratio with one or
+    # two more diode fingers come next, the nearest ratio first
+    kept = []
+    for output, diode in DIODES.items():
+        ratio = design[output] / design[diode]
+        for count in (nearest[diode] + 1, nearest[diode] + 2):
+            copied = float(round(ratio * count))
+            if low <= count <= high and low <= copied <= high:
+                kept.append((abs(copied / count / ratio - 1), dict(nearest, **{diode: count, output: copied})))
+    sets += [counts for _, counts in sorted(kept, key=lambda pair: pair[0])][:RATIO_SETS]
     for fingers in sorted(FINGERS, key=lambda name: abs(design[name] - math.floor(design[name]) - 0.5)):
         other = math.floor(design[fingers]) if nearest[fingers] > design[fingers] else math.ceil(design[fingers])
         if other != nearest[fingers] and low <= other <= high and len(sets) < ROUNDINGS:
