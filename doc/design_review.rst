@@ -281,12 +281,12 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - A calibration from the schematic alone misses the wiring, and every finger instance carries a whole drain and source.
      - high
      - Ratios come from the extracted figures after the first sign-off, and each finger instance carries the layout's mean diffusion.
-     - The diffusion part is covered. ``xschem/ota.sch`` draws every transistor as single-finger instances (a bus instance such as ``M1[3:0]``), each with the mean drain and source areas and perimeters per finger of its device in the layout. ``doc/ota_diffusion.md``, written by ``python -m gwaith_posy.ota_diffusion`` from the extracted netlist of a ``signoff run``, gives each device's totals, which equal the extracted ones for all ten devices, and ``tests/test_layout.py`` holds the schematic against that table. The models, the device check and the score take a row's ends as outer fingers and the rest as inner ones. The calibration from the extracted figures belongs to the check of R25 and is not built yet.
+     - The diffusion part is covered. ``xschem/ota.sch`` draws every transistor as single-finger instances (a bus instance such as ``M1[3:0]``), each with the mean drain and source areas and perimeters per finger of its device in the layout. ``doc/ota_diffusion.md``, written by ``python -m gwaith_posy.ota_diffusion`` from the extracted netlist of a ``signoff run``, gives each device's totals, which equal the extracted ones for all ten devices, and ``tests/test_layout.py`` holds the schematic against that table. The models, the device check and the score take a row's ends as outer fingers and the rest as inner ones. The ratios of ``make size`` come from the check of R25 on the sized cell drawn finger by finger, at schematic level. Taking them from the extracted figures of the last sign-off's ``report.json`` belongs to the annotation and sign-off of the program-sized OTA, which has not been done, so the ratios part is not covered.
    * - R29
      - An offset ratio from 40 samples carries 11 % of standard error.
      - high
      - The offset ratio comes from the 500-sample looped run.
-     - The 500-sample run is built: ``gwaith-posy offset`` judges the sigma ratio against 10 % plus two standard errors (``tests/test_offset_mc.py``, just inside and just past on both sides). The calibration that takes its ratio is not built yet.
+     - ``gwaith-posy offset`` judges the sigma ratio of 500 samples against 10 % plus two standard errors (``tests/test_offset_mc.py``, just inside and just past on both sides), and the calibration of ``make size`` takes the offset ratio from 500 samples of the sized cell at the offset row's condition, never from the 40 of the check, with the standard error of sigma beside it (``gwaith_posy/calibrate.py``; ``tests/test_check.py`` covers the model-fault bar of 10 % plus two standard errors on both sides).
    * - R30
      - The re-solve of the committed combination cannot reach its one-minute budget on the measured profile.
      - high
@@ -296,9 +296,9 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - A designer's own limits file is solved without being checked, and its output does not say so.
      - high
      - Ratios apply only to the limits file that measured them, and a sizing for another limits file is marked unchecked until ``gwaith-posy check`` passes.
-     - The ``--limits`` part is covered. ``gwaith-posy size ota --limits FILE`` solves the committed combination from a guess at that file's typical conditions with corner iteration, and ``--search`` searches its combinations into ``build/ota/``, never into the block file. Both say in their file and their printed line that the design is unchecked in ngspice, and no calibration ratio exists yet to be applied. ``tests/test_size_command.py`` sizes ``tests/cases/limits/own_typical.limits.toml`` (one typical condition, rows other than the locked ones) to a design meeting its rows by the models, and ``own_unreachable.limits.toml`` (gbw at least 400 MHz) ends in one line that names ``gbw@tt``. The check itself and ``annotate`` are not built yet.
+     - The ``--limits`` part is covered. ``gwaith-posy size ota --limits FILE`` solves the committed combination from a guess at that file's typical conditions with corner iteration, and ``--search`` searches its combinations into ``build/ota/``, never into the block file. Both say in their file and their printed line that the design is unchecked in ngspice. ``tests/test_size_command.py`` sizes ``tests/cases/limits/own_typical.limits.toml`` (one typical condition, rows other than the locked ones) to a design meeting its rows by the models, and ``own_unreachable.limits.toml`` (gbw at least 400 MHz) ends in one line that names ``gbw@tt``. The calibration ratios sit in a generated section of ``blocks/ota.toml`` that names the limits file which measured them; ``ota.load`` applies them to that limits file alone and refuses a section of another limits file or a ratio of a row that no condition holds (``tests/test_calibration.py``, ``test_the_ratios_apply_to_the_blocks_own_limits_alone`` and the two tests after it). ``gwaith-posy check ota --sizing FILE --limits FILE`` holds any sizing against ngspice at the conditions of its limits file and marks the file checked only when every row is met (``tests/test_check.py``, ``test_only_a_passing_check_marks_the_sizing_file_checked``). ``annotate`` is not built yet, so nothing refuses an unchecked sizing.
    * - R32
      - A missing figure passes silently, because a NaN ratio compares false both ways.
      - low
      - A missing or unparsed figure is a missed row and gives no ratio.
-     - Not covered yet. The ngspice check is not built.
+     - A run that crashes or prints no figure leaves each of its rows missed with the reason, and a row that no run served is missed (``tests/test_check.py``, ``test_a_crashing_bench_gives_no_figure_and_says_why``, ``test_a_bench_that_prints_no_figure_gives_none``, ``test_a_crashed_run_leaves_its_rows_missed_and_the_others_met``, ``test_a_row_that_no_run_served_is_missed``). A missing figure stops the calibration rounds before any ratio is taken (``test_a_missing_figure_gives_no_ratio_and_stops_the_rounds``).

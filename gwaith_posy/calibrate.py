@@ -66,22 +66,16 @@ def fault(ratio):
     return abs(ratio.ratio - 1) > FAULT + 2 * ratio.error
 
 
-def finished(path, document, result, run):
-    """The checked record with its check, and the document for the stages after sizing."""
-    document = dict(document, ngspice=f"checked: {run}, every row met at every condition",
-                    check=check.record(result))
-    table = json.loads(Path(path).read_text())
-    table["sizing"] = json.loads(json.dumps(document))
-    return table, document
-
-
 def run(block_path, models_folder, out, record, jobs, size_committed, write_json, log=print):
     """Solve, check and scale the committed combination until ngspice meets every row.
 
     Each round solves with the ratios so far, checks the design at every
-    condition, and stops when every margin is at least the block's guard;
-    after ROUNDS re-solves a design that meets every row is kept as it
-    is. Returns the committed document.
+    condition, and stops when every margin is at least the block's guard.
+    Where the rounds end otherwise, after ROUNDS re-solves or on a scaled
+    program without a design, the met design of least current is kept
+    with the ratios that it was solved with, and with none the block
+    file takes the ratios for a new search. Returns the committed
+    document, its check and its ratios.
     """
     facts = ota.read_facts(block_path)
     limits = str(Path(facts.limits).resolve().relative_to(ota.ROOT))
@@ -89,15 +83,39 @@ def run(block_path, models_folder, out, record, jobs, size_committed, write_json
     ratios = {(ratio.row, ratio.condition): ratio for ratio in (found.ratios if found else ())}
     spare = Path(str(record) + ".round")
     commit = check.commit()
+    met = []
+
+    def keep(round_number, document, result, used, table, ending):
+        run_words = f"gwaith-posy size ota --calibrate on commit {commit}, round {round_number}{ending}"
+        table["sizing"] = json.loads(json.dumps(dict(document, ngspice=f"checked: {run_words}, every row met "
+                                                                       "at every condition",
+                                                     check=check.record(result))))
+        section = calibration.Calibration(limits, run_words, tuple(used.values()))
+        calibration.write(block_path, section, anchor=search.BEGIN)
+        Path(record).write_text(json.dumps(table, indent=1) + "\n")
+        spare.unlink(missing_ok=True)
+        write_json(out, table["sizing"])
+        return table["sizing"], result, list(used.values())
+
+    def fallback(words):
+        spare.unlink(missing_ok=True)
+        if met:
+            best = min(met, key=lambda entry: entry[1]["supply_current_a"])
+            log(f"calibrate: {words}; the met design of round {best[0]} is kept")
+            return keep(*best, f", kept after the later rounds ended: {words}")
+        return None
+
     for round_number in range(ROUNDS + 1):
         try:
             document = size_committed(block_path, None, models_folder, out, spare,
                                       ratios={key: ratio.ratio for key, ratio in ratios.items()})
         except gp.Infeasible as error:
-            spare.unlink(missing_ok=True)
             rows = [name for name in error.constraints if name.partition("@")[0] in ota.ROWS]
             words = (f"round {round_number}: the scaled program of the committed combination has no design; "
                      f"{', '.join(rows) or 'no row'} ends the rounds: {getattr(error, 'reason', error)}")
+            kept = fallback(words)
+            if kept:
+                return kept
             # The ratios are measurements of the limits file, kept for the next search
             if round_number > 0:
                 run_words = (f"gwaith-posy size ota --calibrate on commit {commit}, measured by round "
@@ -111,20 +129,19 @@ def run(block_path, models_folder, out, record, jobs, size_committed, write_json
         log(f"calibrate: round {round_number}, {document['supply_current_a'] * 1e6:.3f} uA, "
             f"{len(result.missed)} missed, {len(low)} below the guard, least margin "
             f"{check.percent(least.margin)} % ({least.row} at {least.condition}), check {result.seconds:.0f} s")
-        if not low or (round_number == ROUNDS and not result.missed):
-            run_words = f"gwaith-posy size ota --calibrate on commit {commit}, round {round_number}"
-            table, document = finished(spare, document, result, run_words)
-            section = calibration.Calibration(limits, run_words, tuple(ratios.values()))
-            calibration.write(block_path, section, anchor=search.BEGIN)
-            Path(record).write_text(json.dumps(table, indent=1) + "\n")
-            spare.unlink(missing_ok=True)
-            write_json(out, document)
-            return document, result, list(ratios.values())
+        if not result.missed:
+            met.append((round_number, document, result, dict(ratios), json.loads(spare.read_text())))
+        if not low:
+            return keep(*met[-1], "")
         if round_number == ROUNDS:
-            spare.unlink(missing_ok=True)
             names = ", ".join(f"{entry.row} at {entry.condition}" for entry in result.missed)
-            raise Stopped(f"after {ROUNDS} re-solves ngspice still misses {names}; "
-                          f"{result.missed[0].row} ends the rounds, and the design is not committed")
+            words = f"after {ROUNDS} re-solves the least margin is below the guard"
+            if result.missed:
+                words = f"after {ROUNDS} re-solves ngspice still misses {names}; {result.missed[0].row} ends the rounds"
+            kept = fallback(words)
+            if kept:
+                return kept
+            raise Stopped(f"{words}, and no round met every row, so no design is committed")
         # Every ratio held so far is measured again at this design, the
         # offset's only where it binds, since it takes 500 samples
         scaled = set(keys_to_scale(document, result, facts.guard))

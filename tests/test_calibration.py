@@ -131,8 +131,9 @@ def test_an_offset_ratio_scales_the_mismatch_and_not_the_systematic_term():
 class Rounds:
     """A stand-in solve and check: each round's gbw in ngspice, None for no design."""
 
-    def __init__(self, block_file, tmp_path, gbws):
+    def __init__(self, block_file, tmp_path, gbws, currents=None):
         self.block_file, self.tmp_path, self.gbws = block_file, tmp_path, list(gbws)
+        self.currents = list(currents or [1.7e-5] * len(self.gbws))
         self.ratios = []
 
     def size_committed(self, block_path, limits, models, out, record, ratios):
@@ -140,7 +141,7 @@ class Rounds:
         if self.gbws[len(self.ratios) - 1] is None:
             raise calibrate.gp.Infeasible("no design", ["gbw@ss_1v62_hot"], calibrate.gp.CONFLICT)
         document = {"combination": RECORD["combination"], "binding": ["gbw@ss_1v62_hot"],
-                    "supply_current_a": 1.7e-5, "generated": "stand-in"}
+                    "supply_current_a": self.currents[len(self.ratios) - 1], "generated": "stand-in"}
         Path(record).write_text(json.dumps({"generated": "stand-in", "sizing": document, "points": {}}))
         return document
 
@@ -199,4 +200,23 @@ def test_every_held_ratio_is_measured_again_at_the_next_design(block_file, tmp_p
     rounds.run(monkeypatch)
     assert rounds.ratios[0] == {("gbw", "ss_1v62_hot"): 0.9}
     assert rounds.ratios[1] == {("gbw", "ss_1v62_hot"): pytest.approx(20.1 / 21.0)}
+
+
+def test_a_met_design_is_kept_when_a_later_round_has_no_design(block_file, tmp_path, monkeypatch):
+    # Round 0 meets gbw by 0.5 %, below the 1 % guard, and the scaled program has no design
+    rounds = Rounds(block_file, tmp_path, [20.1, None])
+    (document, result, ratios), record = rounds.run(monkeypatch)
+    assert ratios == [] and calibration.read(block_file).ratios == ()
+    assert "round 0, kept after the later rounds ended" in json.loads(record.read_text())["sizing"]["ngspice"]
+
+
+@pytest.mark.parametrize("currents, kept", [([1.9e-5, 1.8e-5, 2.0e-5, 1.7e-5], 1),
+                                            ([1.8e-5, 1.9e-5, 2.0e-5, 1.7e-5], 0)])
+def test_the_met_round_of_least_current_is_kept_after_the_last_rescale(block_file, tmp_path, monkeypatch,
+                                                                       currents, kept):
+    rounds = Rounds(block_file, tmp_path, [20.1, 20.15, 20.12, 19.0], currents)
+    (document, result, ratios), record = rounds.run(monkeypatch)
+    assert document["supply_current_a"] == currents[kept]
+    assert calibration.read(block_file).table() == rounds.ratios[kept]
+    assert f"round {kept}, kept" in json.loads(record.read_text())["sizing"]["ngspice"]
 

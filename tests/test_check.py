@@ -256,3 +256,14 @@ def test_a_ratio_past_ten_percent_and_two_errors_is_a_model_fault(sign):
     inside = calibration.Ratio("gbw", "tt", 1 + sign * (0.10 + 2 * 0.01 - 1e-4), 0.01, 1.0, 1.0)
     past = calibration.Ratio("gbw", "tt", 1 + sign * (0.10 + 2 * 0.01 + 1e-4), 0.01, 1.0, 1.0)
     assert not calibrate.fault(inside) and calibrate.fault(past)
+
+
+@pytest.mark.parametrize("simulated, marked", [(20.5, True), (19.5, False)])
+def test_only_a_passing_check_marks_the_sizing_file_checked(tmp_path, monkeypatch, simulated, marked):
+    path = written(tmp_path, RECORD)
+    monkeypatch.setattr(check, "run_check",
+                        lambda *args: check.Result([entry(simulated=simulated)], 1.0, 1))
+    status = check.main(["ota", "--sizing", str(path), "--out", str(tmp_path / "check.md")])
+    assert status == (0 if marked else 1)
+    assert json.loads(path.read_text())["ngspice"].startswith("checked") == marked
+    assert (tmp_path / "check.md").is_file() and (tmp_path / "check.json").is_file()
