@@ -145,6 +145,11 @@ def check_committed(block_path, models_folder, out):
     return document
 
 
+def ngspice_state(document):
+    """Whether the sizing has been held against ngspice, in a few words."""
+    return "checked in ngspice" if str(document.get("ngspice", "")).startswith("checked") else "unchecked in ngspice"
+
+
 def calibration_record(facts):
     if not facts.ratios:
         return "none"
@@ -278,7 +283,7 @@ def main(argv=None):
             print(f"size: the committed optimum of {search.describe(document['combination'])} holds, "
                   f"KKT residuals {', '.join(f'{name} {value:.2g}' for name, value in document['kkt_residuals'].items())}, "
                   f"{document['supply_current_a'] * 1e6:.3f} uA, checked in {document['checked_seconds']:.1f} s, "
-                  f"written to {out}, unchecked in ngspice")
+                  f"written to {out}, {ngspice_state(document)}")
             return 0
         document = size_committed(block_file, arguments.limits, arguments.models, out, arguments.record)
     except calibrate.SearchAgain as error:

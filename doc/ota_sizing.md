@@ -2,36 +2,36 @@
 
 # ota sizing
 
-The `ota` cell is sized by its geometric program for the least supply current at the worst condition of the specification, with every device inside the sub-space box of its group. The figures of this datasheet are those of the fitted models, not of ngspice.
+The `ota` cell is sized by its geometric program for the least supply current at the worst condition of the specification, with every device inside the sub-space box of its group. The figures of sections 1 to 4 are those of the fitted models, and section 5 holds the design against ngspice.
 
 ## 1 Sized design
 
-The design below was solved by `gwaith-posy size ota` on commit 6237dac in 16 programs and 74.7 s, for the combination that the staged search on commit d96086d chose. The free optimum's finger counts were rounded to whole numbers and pinned, and the program was solved again with a margin of 1 % on every row; its sizes were then put on the layout grid and pinned, and a last solve found the bias. The devices of each mirror share one finger width and L, so each ratio is one of finger counts.
+The design below was solved by `gwaith-posy size ota` on commit 69a150b-dirty in 13 programs and 77.2 s, for the combination that the staged search on commit 69a150b chose. The free optimum's finger counts were rounded to whole numbers and pinned, and the program was solved again with a margin of 1 % on every row; its sizes were then put on the layout grid and pinned, and a last solve found the bias. The devices of each mirror share one finger width and L, so each ratio is one of finger counts.
 
 The table below gives every instance of the schematic.
 
 | instance | W (um) | L (um) | fingers | finger width (um) |
 |---|---|---|---|---|
-| M1 | 30.87 | 0.55 | 9 | 3.430 |
-| M2 | 30.87 | 0.55 | 9 | 3.430 |
-| M3 | 1.40 | 0.86 | 2 | 0.700 |
-| M4 | 1.40 | 0.86 | 2 | 0.700 |
-| M5 | 4.20 | 0.86 | 6 | 0.700 |
-| M6 | 4.20 | 0.86 | 6 | 0.700 |
-| M7 | 3.08 | 1.61 | 4 | 0.770 |
-| M8 | 3.08 | 1.61 | 4 | 0.770 |
-| M9 | 31.04 | 1.00 | 16 | 1.940 |
-| M10 | 1.94 | 1.00 | 1 | 1.940 |
+| M1 | 27.00 | 0.59 | 9 | 3.000 |
+| M2 | 27.00 | 0.59 | 9 | 3.000 |
+| M3 | 1.80 | 0.91 | 4 | 0.450 |
+| M4 | 1.80 | 0.91 | 4 | 0.450 |
+| M5 | 6.30 | 0.91 | 14 | 0.450 |
+| M6 | 6.30 | 0.91 | 14 | 0.450 |
+| M7 | 2.92 | 1.61 | 4 | 0.730 |
+| M8 | 2.92 | 1.61 | 4 | 0.730 |
+| M9 | 28.80 | 1.00 | 16 | 1.800 |
+| M10 | 1.80 | 1.00 | 1 | 1.800 |
 
 The bias and the totals of the design are given below. The supply current is that of the worst condition of section 2, and the systematic offset is the one of the last program.
 
 | quantity | value |
 |---|---|
-| IBIAS (uA) | 0.270 |
-| mirror ratio S = W5 / W3 | 3.000 |
-| gate area (um2) | 86.49 |
-| supply current (uA) | 17.229 |
-| systematic offset (mV) | 0.801 |
+| IBIAS (uA) | 0.251 |
+| mirror ratio S = W5 / W3 | 3.500 |
+| gate area (um2) | 86.60 |
+| supply current (uA) | 18.027 |
+| systematic offset (mV) | 0.735 |
 
 Each device group shares one sub-space box, given in the table below with its span of channel length and inversion coefficient.
 
@@ -46,73 +46,73 @@ The program held the conditions tt, tt@1.62, ss_1v62_hot, sf_1v62_cold, ff_1v62_
 
 ## 2 Predicted figures
 
-The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit 6237dac. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
+The table below gives the figures that the models predict for the design of section 1 at every condition, from the run on commit 69a150b-dirty. The unity-gain frequency is the crossing of the open-loop gain with both mirror poles, and the phase margin is the full arctangent phase there. Swing and offset are given only at the conditions that hold those rows.
 
 | condition | VDD (V) | T (C) | in program | gain (dB) | unity-gain frequency (MHz) | phase margin (deg) | supply current (uA) | swing (V) | offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | yes | 47.48 | 23.16 | 68.64 | 16.735 |  |  |
-| tt_1v62_cold | 1.62 | -20 | no | 47.40 | 24.55 | 67.73 | 15.894 | 1.079 |  |
-| tt_1v62_hot | 1.62 | 85 | yes | 46.03 | 20.50 | 69.25 | 16.939 | 0.923 |  |
-| tt_1v98_cold | 1.98 | -20 | no | 48.31 | 25.16 | 68.58 | 16.163 |  |  |
-| tt_1v98_hot | 1.98 | 85 | no | 47.27 | 20.83 | 69.89 | 17.066 |  |  |
-| ss_1v62_cold | 1.62 | -20 | no | 47.44 | 23.52 | 67.35 | 15.452 | 1.062 |  |
-| ss_1v62_hot | 1.62 | 85 | yes | 46.67 | 20.06 | 68.14 | 16.431 | 0.935 |  |
-| ss_1v98_cold | 1.98 | -20 | no | 48.41 | 24.50 | 67.93 | 15.914 |  |  |
-| ss_1v98_hot | 1.98 | 85 | no | 47.83 | 20.47 | 68.86 | 16.643 |  |  |
-| ff_1v62_cold | 1.62 | -20 | yes | 47.18 | 23.95 | 69.22 | 15.619 | 1.077 |  |
-| ff_1v62_hot | 1.62 | 85 | no | 45.72 | 20.46 | 70.33 | 16.962 | 0.947 |  |
-| ff_1v98_cold | 1.98 | -20 | no | 48.17 | 24.75 | 69.73 | 15.947 |  |  |
-| ff_1v98_hot | 1.98 | 85 | no | 47.05 | 21.01 | 70.71 | 17.195 |  |  |
-| sf_1v62_cold | 1.62 | -20 | yes | 47.45 | 25.27 | 65.26 | 16.619 | 1.068 |  |
-| sf_1v62_hot | 1.62 | 85 | no | 46.35 | 21.01 | 69.33 | 16.937 | 0.940 |  |
-| sf_1v98_cold | 1.98 | -20 | no | 48.25 | 26.08 | 68.84 | 16.725 |  |  |
-| sf_1v98_hot | 1.98 | 85 | no | 47.54 | 21.58 | 70.34 | 17.229 |  |  |
-| fs_1v62_cold | 1.62 | -20 | no | 47.25 | 24.31 | 67.45 | 16.008 | 1.072 |  |
-| fs_1v62_hot | 1.62 | 85 | no | 45.74 | 20.03 | 69.12 | 16.907 | 0.920 |  |
-| fs_1v98_cold | 1.98 | -20 | no | 48.30 | 24.91 | 67.96 | 16.190 |  |  |
-| fs_1v98_hot | 1.98 | 85 | no | 47.05 | 20.25 | 69.69 | 16.961 |  |  |
-| tt@1.62 | 1.62 | 27 | yes | 46.78 | 22.85 | 68.12 | 16.631 | 1.016 | 12.04 |
+| tt | 1.8 | 27 | yes | 47.04 | 24.01 | 65.09 | 17.472 |  |  |
+| tt_1v62_cold | 1.62 | -20 | no | 46.81 | 25.33 | 64.88 | 16.577 | 1.078 |  |
+| tt_1v62_hot | 1.62 | 85 | yes | 45.46 | 21.27 | 65.82 | 17.688 | 0.923 |  |
+| tt_1v98_cold | 1.98 | -20 | no | 47.83 | 25.88 | 65.19 | 16.884 |  |  |
+| tt_1v98_hot | 1.98 | 85 | no | 46.76 | 21.58 | 66.13 | 17.825 |  |  |
+| ss_1v62_cold | 1.62 | -20 | no | 46.82 | 24.03 | 64.66 | 16.141 | 1.064 |  |
+| ss_1v62_hot | 1.62 | 85 | yes | 45.61 | 20.32 | 65.16 | 17.018 | 0.914 |  |
+| ss_1v98_cold | 1.98 | -20 | no | 47.49 | 24.93 | 64.70 | 16.643 |  |  |
+| ss_1v98_hot | 1.98 | 85 | no | 46.80 | 20.99 | 65.25 | 17.508 |  |  |
+| ff_1v62_cold | 1.62 | -20 | yes | 46.74 | 24.79 | 66.08 | 16.305 | 1.084 |  |
+| ff_1v62_hot | 1.62 | 85 | no | 45.20 | 20.94 | 67.43 | 17.609 | 0.945 |  |
+| ff_1v98_cold | 1.98 | -20 | no | 47.59 | 25.54 | 66.12 | 16.660 |  |  |
+| ff_1v98_hot | 1.98 | 85 | no | 46.46 | 21.50 | 67.39 | 17.997 |  |  |
+| sf_1v62_cold | 1.62 | -20 | yes | 47.01 | 26.63 | 63.80 | 17.342 | 1.078 |  |
+| sf_1v62_hot | 1.62 | 85 | no | 45.61 | 21.49 | 66.46 | 17.621 | 0.941 |  |
+| sf_1v98_cold | 1.98 | -20 | no | 47.90 | 27.09 | 64.85 | 17.488 |  |  |
+| sf_1v98_hot | 1.98 | 85 | no | 46.89 | 22.11 | 66.65 | 18.027 |  |  |
+| fs_1v62_cold | 1.62 | -20 | no | 46.96 | 24.90 | 64.69 | 16.492 | 1.085 |  |
+| fs_1v62_hot | 1.62 | 85 | no | 45.29 | 20.79 | 65.83 | 17.649 | 0.919 |  |
+| fs_1v98_cold | 1.98 | -20 | no | 47.86 | 25.82 | 64.58 | 16.937 |  |  |
+| fs_1v98_hot | 1.98 | 85 | no | 46.66 | 21.02 | 66.14 | 17.718 |  |  |
+| tt@1.62 | 1.62 | 27 | yes | 46.37 | 23.73 | 64.88 | 17.360 | 1.013 | 12.07 |
 
 The table below gives the worst value of each figure against the limit of the specification, over the conditions that hold its row. A row is binding where its margin is below 0.1 %. The offset margin is taken against the program's target of 12.2 mV, which a sigma from 40 samples meets at two standard errors.
 
 | row | limit | unit | worst | at | margin (%) | binding at |
 |---|---|---|---|---|---|---|
-| dc_gain | min 40 | dB | 45.72 | ff_1v62_hot | 93.28 | none |
-| gbw | min 20 | MHz | 20.03 | fs_1v62_hot | 0.13 | none |
-| phase_margin | min 60 | deg | 65.26 | sf_1v62_cold | 8.76 | none |
-| supply_current | max 60 | uA | 17.229 | sf_1v98_hot | 71.29 | none |
-| output_swing | min 0.9 | V | 0.920 | fs_1v62_hot | 2.27 | none |
-| offset_3sigma | max 15 | mV | 12.04 | tt@1.62 | 1.56 | none |
+| dc_gain | min 40 | dB | 45.20 | ff_1v62_hot | 81.90 | none |
+| gbw | min 20 | MHz | 20.32 | ss_1v62_hot | 1.59 | none |
+| phase_margin | min 60 | deg | 63.80 | sf_1v62_cold | 6.34 | none |
+| supply_current | max 60 | uA | 18.027 | sf_1v98_hot | 69.96 | none |
+| output_swing | min 0.9 | V | 0.914 | ss_1v62_hot | 1.51 | none |
+| offset_3sigma | max 15 | mV | 12.07 | tt@1.62 | 1.28 | none |
 
 Every row is met at every condition with an operating point.
 
-The offset at tt@1.62 is three times sigma plus the systematic term, 11.24 mV plus 0.80 mV. Sigma of each matched pair, referred to the input, is given below.
+The offset at tt@1.62 is three times sigma plus the systematic term, 11.34 mV plus 0.73 mV. Sigma of each matched pair, referred to the input, is given below.
 
 | pair | sigma (mV) |
 |---|---|
-| M1 | 1.341 |
-| M3 | 2.770 |
-| M5 | 1.599 |
-| M7 | 1.415 |
-| all four in quadrature | 3.746 |
+| M1 | 1.425 |
+| M3 | 2.826 |
+| M5 | 1.511 |
+| M7 | 1.409 |
+| all four in quadrature | 3.780 |
 
-Of the program's own bounds (saturation and sub-space edges) the least margin is 0.19 %, that of ic_M9 at ff_1v62_cold.
+Of the program's own bounds (saturation and sub-space edges) the least margin is 0.24 %, that of ic_M9 at ff_1v62_cold.
 
 ## 3 Trade-offs
 
-The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the program with whole finger counts of the run on commit 6237dac, from its KKT multipliers; the last program draws every size and leaves only IBIAS free. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 17.229 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
+The sensitivity of a binding constraint is d log(I) / d log(bound) at the optimum of the program with whole finger counts of the run on commit 69a150b-dirty, from its KKT multipliers; the last program draws every size and leaves only IBIAS free. It is negative for an upper bound and positive for a lower one. The cost is the rise of the supply current when the bound is tightened by 1 %, |sensitivity| x 0.01 x 18.027 uA. The table below gives every binding constraint with a sensitivity, by falling cost.
 
 | constraint | sensitivity | cost (nA) | meaning |
 |---|---|---|---|
-| `gbw@ss_1v62_hot` | -1.0416 | 179.5 | The unity-gain frequency at slow process, 1.62 V and 85 C sets gm1, and so the tail current. |
-| `offset_3sigma@tt@1.62` | -0.0881 | 15.2 | The 3-sigma offset at typical process, 1.62 V and 27 C sets the gate areas of the four matched pairs. The bound is the square of the target, so a 1 % tighter target costs about twice the figure given. |
-| `saturation_M2@sf_1v62_cold` | -0.0497 | 8.6 | M2 must stay in saturation with the margin of the program at slow nfet and fast pfet, 1.62 V and -20 C, which takes its share of the supply. |
-| `length_l9` | -0.0055 | 0.9 | The length of M9 and M10 sits at an edge of its length band. |
-| `ic_M9@ff_1v62_cold` | 0.0047 | 0.8 | M9 sits at an edge of the inversion-coefficient span of its sub-space at fast process, 1.62 V and -20 C, so the box limits the design there. |
+| `gbw@ss_1v62_hot` | -0.9181 | 165.5 | The unity-gain frequency at slow process, 1.62 V and 85 C sets gm1, and so the tail current. |
+| `offset_3sigma@tt@1.62` | -0.1493 | 26.9 | The 3-sigma offset at typical process, 1.62 V and 27 C sets the gate areas of the four matched pairs. The bound is the square of the target, so a 1 % tighter target costs about twice the figure given. |
+| `phase_margin@sf_1v62_cold` | -0.0974 | 17.6 | The phase margin at slow nfet and fast pfet, 1.62 V and -20 C holds the mirror poles at the gates of M3 and M5 and of M7 and M8 above the crossing, which limits the size of the loads and mirrors against their gm. The bound is the phase budget of 90 deg less the limit, so 1 % of it is 0.3 deg of phase margin. |
+| `length_l9` | -0.0052 | 0.9 | The length of M9 and M10 sits at an edge of its length band. |
+| `ic_M9@ff_1v62_cold` | 0.0044 | 0.8 | M9 sits at an edge of the inversion-coefficient span of its sub-space at fast process, 1.62 V and -20 C, so the box limits the design there. |
 
 ## 4 Search
 
-The combination was chosen by the staged search, run as `gwaith-posy size ota --search staged --jobs 5` on commit d96086d with 5 workers on 5 usable cores in 1542.4 s of wall time. It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate2 tail=l2.moderate1 at 16.712 uA and a gate area of 75.78 um2, before the sizes were rounded. The programs of each stage are given below.
+The combination was chosen by the staged search, run as `gwaith-posy size ota --search staged --jobs 8` on commit 69a150b with 8 workers on 8 usable cores in 1437.9 s of wall time. It chose input=l2.weak load=l2.moderate2 mirror=l3.moderate2 tail=l2.moderate1 at 16.712 uA and a gate area of 75.78 um2, before the sizes were rounded. The programs of each stage are given below.
 
 | stage | programs | solved |
 |---|---|---|
@@ -138,8 +138,126 @@ The table below sets the search beside the full enumeration of thesis section 5.
 | run | programs | time per program (s) | wall time (s) | cores |
 |---|---|---|---|---|
 | thesis section 5.1 | 1,536 | 300 | 460,800 (128 h) | 1 |
-| staged search, commit d96086d | 404 | 3.82 | 1,542.4 | 5 |
+| staged search, commit 69a150b | 404 | 3.56 | 1,437.9 | 8 |
 
-The staged search ran on 5 cores, and a run on 2 cores is not part of its record.
+The staged search ran on 8 cores, and a run on 2 cores is not part of its record.
 
 No record of the exhaustive enumeration of every searched combination was given for this choice, so the staged choice is not checked against it here.
+
+## 5 Check in ngspice
+
+Each row was simulated at every condition that holds it with its sign-off bench on the sized cell drawn finger by finger, gwaith-posy size ota --calibrate on commit 69a150b-dirty, round 0, kept after the later rounds ended: round 3: the scaled program of the committed combination has no design; gbw@ss_1v62_hot, output_swing@ss_1v62_hot, gbw@tt_1v62_hot ends the rounds: the constraints conflict, the least excess is 0.0002009 in log space, every row met at every condition. The error is ngspice over the unscaled models less one, and the margin is taken against the limit in linear units.
+
+The design was solved without calibration ratios.
+
+The least margin of each row in ngspice is given below.
+
+| row | condition | ngspice | limit | margin (%) |
+|---|---|---|---|---|
+| dc_gain | ff_1v62_hot | 44.68 dB | min 40 | +71.47 |
+| gbw | ss_1v62_hot | 20.11 MHz | min 20 | +0.56 |
+| offset_3sigma | tt@1.62 | 12.8 mV | max 15 | +14.68 |
+| output_swing | ss_1v62_hot | 0.9235 V | min 0.9 | +2.61 |
+| phase_margin | ss_1v98_cold | 61.54 deg | min 60 | +2.57 |
+| supply_current | sf_1v98_hot | 18.01 uA | max 60 | +69.98 |
+
+Every figure of the check is given below.
+
+| row | condition | predicted | ngspice | error (%) | margin (%) |
+|---|---|---|---|---|---|
+| dc_gain | ff_1v62_cold | 46.74 | 45.98 | -8.38 | +99.04 |
+| dc_gain | ff_1v62_hot | 45.2 | 44.68 | -5.73 | +71.47 |
+| dc_gain | ff_1v98_cold | 47.59 | 47.16 | -4.86 | +127.98 |
+| dc_gain | ff_1v98_hot | 46.46 | 46.05 | -4.62 | +100.59 |
+| dc_gain | fs_1v62_cold | 46.96 | 46.14 | -8.97 | +102.74 |
+| dc_gain | fs_1v62_hot | 45.29 | 44.82 | -5.20 | +74.21 |
+| dc_gain | fs_1v98_cold | 47.86 | 47.25 | -6.81 | +130.47 |
+| dc_gain | fs_1v98_hot | 46.66 | 46.15 | -5.68 | +103.00 |
+| dc_gain | sf_1v62_cold | 47.01 | 45.94 | -11.61 | +98.05 |
+| dc_gain | sf_1v62_hot | 45.61 | 44.74 | -9.49 | +72.68 |
+| dc_gain | sf_1v98_cold | 47.9 | 47.28 | -6.86 | +131.29 |
+| dc_gain | sf_1v98_hot | 46.89 | 46.18 | -7.93 | +103.64 |
+| dc_gain | ss_1v62_cold | 46.82 | 46.21 | -6.71 | +104.48 |
+| dc_gain | ss_1v62_hot | 45.61 | 44.89 | -7.98 | +75.63 |
+| dc_gain | ss_1v98_cold | 47.49 | 47.38 | -1.22 | +133.88 |
+| dc_gain | ss_1v98_hot | 46.8 | 46.28 | -5.77 | +106.04 |
+| dc_gain | tt | 47.04 | 46.37 | -7.47 | +108.10 |
+| dc_gain | tt_1v62_cold | 46.81 | 46.1 | -7.87 | +101.86 |
+| dc_gain | tt_1v62_hot | 45.46 | 44.8 | -7.26 | +73.86 |
+| dc_gain | tt_1v98_cold | 47.83 | 47.27 | -6.24 | +130.90 |
+| dc_gain | tt_1v98_hot | 46.76 | 46.16 | -6.65 | +103.34 |
+| gbw | ff_1v62_cold | 24.79 | 25.37 | +2.35 | +26.85 |
+| gbw | ff_1v62_hot | 20.94 | 20.75 | -0.89 | +3.75 |
+| gbw | ff_1v98_cold | 25.54 | 26.04 | +1.96 | +30.22 |
+| gbw | ff_1v98_hot | 21.5 | 21.22 | -1.27 | +6.12 |
+| gbw | fs_1v62_cold | 24.9 | 24.68 | -0.90 | +23.38 |
+| gbw | fs_1v62_hot | 20.79 | 20.22 | -2.73 | +1.09 |
+| gbw | fs_1v98_cold | 25.82 | 25.24 | -2.25 | +26.19 |
+| gbw | fs_1v98_hot | 21.02 | 20.64 | -1.78 | +3.21 |
+| gbw | sf_1v62_cold | 26.63 | 24.85 | -6.69 | +24.25 |
+| gbw | sf_1v62_hot | 21.49 | 20.58 | -4.26 | +2.90 |
+| gbw | sf_1v98_cold | 27.09 | 26.02 | -3.95 | +30.11 |
+| gbw | sf_1v98_hot | 22.11 | 21.21 | -4.08 | +6.05 |
+| gbw | ss_1v62_cold | 24.03 | 24.52 | +2.04 | +22.60 |
+| gbw | ss_1v62_hot | 20.32 | 20.11 | -1.01 | +0.56 |
+| gbw | ss_1v98_cold | 24.93 | 25.22 | +1.19 | +26.11 |
+| gbw | ss_1v98_hot | 20.99 | 20.61 | -1.79 | +3.06 |
+| gbw | tt | 24.01 | 23.22 | -3.31 | +16.09 |
+| gbw | tt_1v62_cold | 25.33 | 24.95 | -1.52 | +24.73 |
+| gbw | tt_1v62_hot | 21.27 | 20.45 | -3.88 | +2.23 |
+| gbw | tt_1v98_cold | 25.88 | 25.64 | -0.96 | +28.18 |
+| gbw | tt_1v98_hot | 21.58 | 20.92 | -3.05 | +4.61 |
+| offset_3sigma | tt@1.62 | 12.07 | 12.8 | +5.99 | +14.68 |
+| output_swing | ff_1v62_cold | 1.084 | 1.081 | -0.24 | +20.13 |
+| output_swing | ff_1v62_hot | 0.9446 | 0.9388 | -0.61 | +4.31 |
+| output_swing | fs_1v62_cold | 1.085 | 1.08 | -0.43 | +20.04 |
+| output_swing | fs_1v62_hot | 0.9192 | 0.936 | +1.84 | +4.01 |
+| output_swing | sf_1v62_cold | 1.078 | 1.07 | -0.75 | +18.87 |
+| output_swing | sf_1v62_hot | 0.9414 | 0.9298 | -1.23 | +3.31 |
+| output_swing | ss_1v62_cold | 1.064 | 1.071 | +0.71 | +19.01 |
+| output_swing | ss_1v62_hot | 0.9136 | 0.9235 | +1.08 | +2.61 |
+| output_swing | tt@1.62 | 1.013 | 1.018 | +0.52 | +13.14 |
+| output_swing | tt_1v62_cold | 1.078 | 1.078 | -0.06 | +19.72 |
+| output_swing | tt_1v62_hot | 0.9227 | 0.9341 | +1.23 | +3.79 |
+| phase_margin | ff_1v62_cold | 66.08 | 63.09 | -4.52 | +5.15 |
+| phase_margin | ff_1v62_hot | 67.43 | 64.82 | -3.88 | +8.03 |
+| phase_margin | ff_1v98_cold | 66.12 | 62.81 | -5.01 | +4.68 |
+| phase_margin | ff_1v98_hot | 67.39 | 64.56 | -4.19 | +7.61 |
+| phase_margin | fs_1v62_cold | 64.69 | 61.89 | -4.34 | +3.15 |
+| phase_margin | fs_1v62_hot | 65.83 | 63.67 | -3.29 | +6.11 |
+| phase_margin | fs_1v98_cold | 64.58 | 61.77 | -4.34 | +2.95 |
+| phase_margin | fs_1v98_hot | 66.14 | 63.54 | -3.94 | +5.90 |
+| phase_margin | sf_1v62_cold | 63.8 | 63.09 | -1.12 | +5.14 |
+| phase_margin | sf_1v62_hot | 66.46 | 64.75 | -2.57 | +7.92 |
+| phase_margin | sf_1v98_cold | 64.85 | 62.63 | -3.42 | +4.38 |
+| phase_margin | sf_1v98_hot | 66.65 | 64.38 | -3.40 | +7.30 |
+| phase_margin | ss_1v62_cold | 64.66 | 61.76 | -4.48 | +2.93 |
+| phase_margin | ss_1v62_hot | 65.16 | 63.4 | -2.71 | +5.67 |
+| phase_margin | ss_1v98_cold | 64.7 | 61.54 | -4.88 | +2.57 |
+| phase_margin | ss_1v98_hot | 65.25 | 63.2 | -3.15 | +5.33 |
+| phase_margin | tt | 65.09 | 62.92 | -3.32 | +4.87 |
+| phase_margin | tt_1v62_cold | 64.88 | 62.42 | -3.79 | +4.03 |
+| phase_margin | tt_1v62_hot | 65.82 | 64.16 | -2.53 | +6.93 |
+| phase_margin | tt_1v98_cold | 65.19 | 62.17 | -4.63 | +3.62 |
+| phase_margin | tt_1v98_hot | 66.13 | 63.94 | -3.32 | +6.56 |
+| supply_current | ff_1v62_cold | 16.31 | 17.02 | +4.38 | +71.63 |
+| supply_current | ff_1v62_hot | 17.61 | 17.79 | +1.00 | +70.36 |
+| supply_current | ff_1v98_cold | 16.66 | 17.21 | +3.32 | +71.31 |
+| supply_current | ff_1v98_hot | 18 | 17.98 | -0.09 | +70.03 |
+| supply_current | fs_1v62_cold | 16.49 | 16.68 | +1.12 | +72.20 |
+| supply_current | fs_1v62_hot | 17.65 | 17.49 | -0.88 | +70.84 |
+| supply_current | fs_1v98_cold | 16.94 | 16.87 | -0.42 | +71.89 |
+| supply_current | fs_1v98_hot | 17.72 | 17.68 | -0.19 | +70.53 |
+| supply_current | sf_1v62_cold | 17.34 | 17.08 | -1.48 | +71.53 |
+| supply_current | sf_1v62_hot | 17.62 | 17.82 | +1.14 | +70.30 |
+| supply_current | sf_1v98_cold | 17.49 | 17.28 | -1.21 | +71.21 |
+| supply_current | sf_1v98_hot | 18.03 | 18.01 | -0.08 | +69.98 |
+| supply_current | ss_1v62_cold | 16.14 | 16.75 | +3.76 | +72.09 |
+| supply_current | ss_1v62_hot | 17.02 | 17.53 | +3.01 | +70.78 |
+| supply_current | ss_1v98_cold | 16.64 | 16.93 | +1.74 | +71.78 |
+| supply_current | ss_1v98_hot | 17.51 | 17.72 | +1.19 | +70.47 |
+| supply_current | tt | 17.47 | 17.37 | -0.56 | +71.04 |
+| supply_current | tt_1v62_cold | 16.58 | 16.88 | +1.85 | +71.86 |
+| supply_current | tt_1v62_hot | 17.69 | 17.66 | -0.17 | +70.57 |
+| supply_current | tt_1v98_cold | 16.88 | 17.07 | +1.12 | +71.55 |
+| supply_current | tt_1v98_hot | 17.82 | 17.85 | +0.13 | +70.25 |
