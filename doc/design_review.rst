@@ -236,7 +236,7 @@ The third turn of the plan review raised nine findings (R15 to R23), of which R1
      - One ngspice run costs 4 to 6 s of library load, so the 500-sample offset run does not fit the prediction check's budget on 2 cores.
      - medium
      - Monte Carlo samples are looped in one ngspice process per worker, and the flipped-exponent fault runs the typical part of the check only.
-     - The sample part is covered in another form: ``gwaith-posy offset`` puts 50 copies of the cell in one deck, each drawing its own mismatch, so one library load serves 50 samples, and 500 samples took 44 s on 4 processes (commit 89199fa). The prediction check and its fault are not built yet, listed under ``gwaith:prediction:ota.offset``.
+     - The sample part is covered in another form: ``gwaith-posy offset`` puts up to 50 copies of the cell in one deck, each drawing its own mismatch, as many as keep a deck within 2,000 instances (about 1.7 GB of ngspice, after 8 decks of 50 copies of 71 fingers ran out of memory), so one library load serves 25 samples of the committed design, and 500 samples took 62 s on 4 processes (commit 1c9c03f). The prediction check and its fault are not built yet, listed under ``gwaith:prediction:ota.offset``.
    * - R23
      - A model in total width and finger count carries the kit's bin structure as fit error, which is the 11 to 18 % low M3 current of R17.
      - medium
@@ -261,12 +261,12 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - One kit instance of N fingers is not N fingers at a process corner, and Magic extracts one device per finger.
      - high
      - Every device is characterised, fitted, drawn and simulated as single-finger instances.
-     - ``gwaith_posy/characterise.py`` sweeps kit instances of nf 1 only, and the 22 model files were refitted from them (commit d96086d), every quantity of one finger with no finger count as a variable. The decks of ``gwaith-posy devices``, ``gwaith-posy score`` and ``tests/test_models.py`` draw a device of N fingers as N single-finger instances. ``tests/test_models.py`` holds the model of seven 1.03 um fingers against seven single-finger instances at tt, ss and sf at 85 °C within the fit's reported error (``test_a_model_of_n_fingers_holds_against_n_single_finger_instances``), and keeps the case of the finding, sixteen 0.42 um fingers at L 0.5 um and sf, where one instance of nf 16 is 17.9 % (nfet) and 22.8 % (pfet) off the single fingers (``test_one_instance_of_n_fingers_leaves_the_fit_at_sf``). ``tests/test_mismatch.py`` covers the Pelgrom coefficients of single fingers by finger width. ``gwaith-posy offset`` (``make offset``) draws the committed sizing as a cell of single fingers and holds its predicted offset sigma against 500 mismatch samples at tt, 1.62 V and 27 °C: 3.922 mV against 3.746 mV predicted, a ratio of 1.047 within the 16.6 % that R29 allows (``doc/ota_offset.md``, run on commit 89199fa). ``tests/test_offset_mc.py`` holds one copy of its deck against the sign-off offset bench on the same cell without mismatch, checks that each copy draws its own mismatch and that a seed repeats it, and covers the ratio just inside and just past its allowance on both sides. The OTA schematic drawn finger by finger is covered with R28.
+     - ``gwaith_posy/characterise.py`` sweeps kit instances of nf 1 only, and the 22 model files were refitted from them (commit d96086d), every quantity of one finger with no finger count as a variable. The decks of ``gwaith-posy devices``, ``gwaith-posy score`` and ``tests/test_models.py`` draw a device of N fingers as N single-finger instances. ``tests/test_models.py`` holds the model of seven 1.03 um fingers against seven single-finger instances at tt, ss and sf at 85 °C within the fit's reported error (``test_a_model_of_n_fingers_holds_against_n_single_finger_instances``), and keeps the case of the finding, sixteen 0.42 um fingers at L 0.5 um and sf, where one instance of nf 16 is 17.9 % (nfet) and 22.8 % (pfet) off the single fingers (``test_one_instance_of_n_fingers_leaves_the_fit_at_sf``). ``tests/test_mismatch.py`` covers the Pelgrom coefficients of single fingers by finger width. ``gwaith-posy offset`` (``make offset``) draws the committed sizing as a cell of single fingers and holds its predicted offset sigma against 500 mismatch samples at tt, 1.62 V and 27 °C: 3.721 mV against 3.780 mV predicted for the design of ``make size``, a ratio of 0.984 within the 16.2 % that R29 allows (``doc/ota_offset.md``, run on commit 1c9c03f; the design before it read 3.922 mV against 3.746 mV on commit 89199fa). ``tests/test_offset_mc.py`` holds one copy of its deck against the sign-off offset bench on the same cell without mismatch, checks that each copy draws its own mismatch and that a seed repeats it, and covers the ratio just inside and just past its allowance on both sides. The OTA schematic drawn finger by finger is covered with R28.
    * - R25
      - The sized OTA is never held against ngspice, and it missed gbw at 8 of 22 conditions.
      - high
      - ``make size`` ends with ``gwaith-posy check`` at every condition and calibrates the binding rows.
-     - Not covered yet. Every sizing file says that its design is unchecked in ngspice.
+     - ``gwaith-posy check ota`` simulates a sizing as a cell of single fingers with the sign-off benches (ac, loop and swing, and the offset row as 40 copies of the offset bench in one deck with mismatch) at every condition of the limits file, and writes a table of prediction, ngspice figure, error and margin. It reads the rows, benches and figures from the limits file and the cell, ports and bench sources from the block module, and holds no OTA names of its own. ``make size`` ends with ``gwaith-posy size ota --calibrate`` (``gwaith_posy/calibrate.py``): each round re-solves the committed combination with the ratios so far, checks it, and scales the rows that bind in the program or stand below the 1 % guard in ngspice, at most three re-solves; a scaled program without a design keeps the met round of least current, or, with none, leaves the ratios in the block file and asks for a new search, which ``make size`` runs once. On commit 69a150b the search chose the committed combination in 1,438 s on 8 workers, and the rounds ran as ``signoff/pending`` row ``gwaith:cases:calibration_guard`` gives; round 0 (18.027 uA) is committed, met in ngspice at all 22 conditions with least margins of +0.56 % (gbw), +2.57 % (phase margin), +2.61 % (swing), +14.7 % (offset, 40 samples), +71.5 % (gain) and +70.0 % (current) (``doc/ota_sizing.md`` section 5; the record's commit reads 69a150b-dirty because the search had written its choice into ``blocks/ota.toml`` before). One check of 54 runs took 64 to 108 s on 8 processes, and the whole of ``make size`` 2,405 s. ``tests/test_check.py`` covers each limit just inside and just past it, a crashing bench, a missing figure, a garbled sizing and limits file, the bench's bias source, and the unity-gain frequency of the committed design at tt against gm2 gm6 / (2 pi gm4 Cout) from its own operating point; ``tests/test_calibration.py`` runs the rounds with a stand-in solve and check.
    * - R26
      - The SLSQP confirmation refuses an optimum below the interior-point stop, which left 9 of 100 feasible random programs undecided.
      - medium

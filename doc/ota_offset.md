@@ -4,7 +4,7 @@
 
 ## 1 Design
 
-The sizing of `build/ota/sizing.json` (written by gwaith-posy size ota on commit 6237dac; do not edit) is drawn as a cell of single-finger instances, each with the mean drain and source diffusion of its device's row, as the models score it. Every copy is the sign-off offset bench: unity feedback, INP at the input common mode, the sizing's IBIAS and 1 pF on OUT, with the offset V(INP) - V(OUT). The kit draws the mismatch of each instance on its own, so each of the 50 copies of one deck is one sample, and one library load serves 50 samples in place of a loop of runs in one process.
+The sizing of `build/ota/sizing.json` (written by gwaith-posy size ota on commit 69a150b-dirty; do not edit) is drawn as a cell of single-finger instances, each with the mean drain and source diffusion of its device's row, as the models score it. Every copy is the sign-off offset bench: unity feedback, INP at the input common mode, the sizing's IBIAS and 1 pF on OUT, with the offset V(INP) - V(OUT). The kit draws the mismatch of each instance on its own, so each of the 25 copies of one deck is one sample, and one library load serves 25 samples in place of a loop of runs in one process.
 
 ## 2 Run
 
@@ -12,12 +12,12 @@ The run is given below.
 
 | item | value |
 |---|---|
-| commit | 89199fa |
+| commit | 1c9c03f |
 | condition | tt@1.62: tt_mm, 1.62 V, 27 C |
-| samples | 500 in 10 decks of 50 copies |
-| seeds | 5200 to 5209 |
+| samples | 500 in 20 decks of 25 copies |
+| seeds | 5200 to 5219 |
 | ngspice processes at a time | 4 |
-| wall time (s) | 44 |
+| wall time (s) | 62 |
 
 ## 3 Results
 
@@ -25,11 +25,11 @@ The table below holds the prediction of the models against the samples. A sigma 
 
 | figure | predicted | ngspice | standard error | ratio |
 |---|---|---|---|---|
-| sigma (mV) | 3.746 | 3.922 | 0.124 | 1.047 |
-| mean (mV) | 0.800 | 0.701 | 0.175 | 0.875 |
-| mean plus three sigma (mV) | 12.039 | 12.466 |  |  |
+| sigma (mV) | 3.780 | 3.721 | 0.118 | 0.984 |
+| mean (mV) | 0.734 | 0.727 | 0.166 | 0.991 |
+| mean plus three sigma (mV) | 12.074 | 11.891 |  |  |
 
-The sigma ratio 1.047 is 4.7 % from one against 16.6 % allowed, so the prediction holds.
+The sigma ratio 0.984 is 1.6 % from one against 16.2 % allowed, so the prediction holds.
 
 ## 4 Predicted pairs
 
@@ -37,7 +37,7 @@ Sigma of each matched pair, referred to the input, as the models predict it.
 
 | pair | sigma (mV) |
 |---|---|
-| M1 | 1.341 |
-| M3 | 2.770 |
-| M5 | 1.599 |
-| M7 | 1.415 |
+| M1 | 1.425 |
+| M3 | 2.826 |
+| M5 | 1.511 |
+| M7 | 1.409 |
