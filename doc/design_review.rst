@@ -281,7 +281,7 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - A calibration from the schematic alone misses the wiring, and every finger instance carries a whole drain and source.
      - high
      - Ratios come from the extracted figures after the first sign-off, and each finger instance carries the layout's mean diffusion.
-     - The diffusion part is covered. ``xschem/ota.sch`` draws every transistor as single-finger instances (a bus instance such as ``M1[3:0]``), each with the mean drain and source areas and perimeters per finger of its device in the layout. ``doc/ota_diffusion.md``, written by ``python -m gwaith_posy.ota_diffusion`` from the extracted netlist of a ``signoff run``, gives each device's totals, which equal the extracted ones for all ten devices, and ``tests/test_layout.py`` holds the schematic against that table. The models, the device check and the score take a row's ends as outer fingers and the rest as inner ones. The ratios of ``make size`` come from the check of R25 on the sized cell drawn finger by finger, at schematic level. Taking them from the extracted figures of the last sign-off's ``report.json`` belongs to the annotation and sign-off of the program-sized OTA, which has not been done, so the ratios part is not covered.
+     - The diffusion part is covered. ``xschem/ota.sch`` draws every transistor as single-finger instances (a bus instance such as ``M1[3:0]``), each with the mean drain and source areas and perimeters per finger of its device in the layout. ``doc/ota_diffusion.md``, written by ``python -m gwaith_posy.ota_diffusion`` from the extracted netlist of a ``signoff run``, gives each device's totals, which equal the extracted ones for all ten devices, and ``tests/test_layout.py`` holds the schematic against that table. The models, the device check and the score take a row's ends as outer fingers and the rest as inner ones. The ratios of ``make size`` come from the check of R25 on the sized cell drawn finger by finger, at schematic level, and are committed in the calibration section of ``blocks/ota.toml`` with the limits file, the conditions and the run (``tests/test_calibration.py``: a section reads back and keeps the rest of the file, a garbled section is refused, and a ratio scales its row at its condition alone, the offset's mismatch part alone). Taking them from the extracted figures of the last sign-off's ``report.json`` belongs to the annotation and sign-off of the program-sized OTA, which has not been done, so that source is not covered.
    * - R29
      - An offset ratio from 40 samples carries 11 % of standard error.
      - high
