@@ -260,7 +260,7 @@ def test_a_ratio_past_ten_percent_and_two_errors_is_a_model_fault(sign):
 
 @pytest.mark.parametrize("simulated, marked", [(20.5, True), (19.5, False)])
 def test_only_a_passing_check_marks_the_sizing_file_checked(tmp_path, monkeypatch, simulated, marked):
-    path = written(tmp_path, RECORD)
+    path = written(tmp_path, dict(RECORD, ngspice="unchecked: a test sizing"))
     monkeypatch.setattr(check, "run_check",
                         lambda *args: check.Result([entry(simulated=simulated)], 1.0, 1))
     status = check.main(["ota", "--sizing", str(path), "--out", str(tmp_path / "check.md")])
