@@ -186,9 +186,9 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# One test worker per core of the process's affinity
+# One test worker per core of the process's affinity, each test file on one worker
 unit: venv netlists
-	$(PYTHON) -m pytest -q -n auto --dist loadgroup tests
+	$(PYTHON) -m pytest -q -n auto --dist loadscope tests
 
 # Each stage prints its time, and the pending list is printed whatever the verdict.
 TEST_STAGES := venv netlists layout unit ota-sizing devices ota

@@ -173,8 +173,8 @@ def test_the_map_and_the_models_agree():
 def corner_currents(corner):
     """Every finger current that the tests take at one corner, from one deck.
 
-    The tests of one corner share an xdist group, so that one worker
-    runs them and the deck once.
+    make unit hands TestFingersAtCorners to one worker, so the deck of
+    a corner runs once.
     """
     process, temp = characterise.parse_corner(corner)
     least, most = subspaces.FINGER_SPAN
@@ -195,52 +195,47 @@ def single_and_grouped(corner, name, device):
     return currents[(name, device, "single")], currents[(name, device, "grouped")]
 
 
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=pytest.mark.xdist_group(f"fingers_{corner}"))
-                                    for corner in sorted(PARALLEL_CORNERS)])
-def test_a_model_of_n_fingers_holds_against_n_single_finger_instances(corner):
-    for device, (vgs, vds) in PARALLEL_BIAS.items():
-        parallel, grouped = single_and_grouped(corner, "parallel", device)
-        document = fit.load_model(MODELS / f"{device}_{corner}.json")
-        bias = {"l": PARALLEL_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
-                "w": PARALLEL_COUNT * PARALLEL_FINGER, "nf": PARALLEL_COUNT}
-        name, values = model_at(document, bias, parallel)
-        entry = document["subspaces"][name]["quantities"]["id"]
-        predicted = fit.predict(document, name, "id", values)
-        error = abs(predicted / parallel - 1)
-        shift = abs(grouped / parallel - 1)
-        print(f"{device} {corner} {name}: model {predicted:.5g} A, {PARALLEL_COUNT} single fingers "
-              f"{parallel:.5g} A, one instance of nf {PARALLEL_COUNT} {grouped:.5g} A, error {100 * error:.2f} %, "
-              f"nf shift {100 * shift:.2f} %, reported max {100 * entry['held_out_error']['max']:.2f} %")
-        assert error <= entry["held_out_error"]["max"], device
-        if corner == "tt":
-            assert shift < 1e-3, device
+# The tests of one corner share its deck, and make unit hands a class to
+# one worker, apart from the rest of the file
+class TestFingersAtCorners:
+    @pytest.mark.parametrize("corner", sorted(PARALLEL_CORNERS))
+    def test_a_model_of_n_fingers_holds_against_n_single_finger_instances(self, corner):
+        for device, (vgs, vds) in PARALLEL_BIAS.items():
+            parallel, grouped = single_and_grouped(corner, "parallel", device)
+            document = fit.load_model(MODELS / f"{device}_{corner}.json")
+            bias = {"l": PARALLEL_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
+                    "w": PARALLEL_COUNT * PARALLEL_FINGER, "nf": PARALLEL_COUNT}
+            name, values = model_at(document, bias, parallel)
+            entry = document["subspaces"][name]["quantities"]["id"]
+            predicted = fit.predict(document, name, "id", values)
+            error = abs(predicted / parallel - 1)
+            shift = abs(grouped / parallel - 1)
+            print(f"{device} {corner} {name}: model {predicted:.5g} A, {PARALLEL_COUNT} single fingers "
+                  f"{parallel:.5g} A, one instance of nf {PARALLEL_COUNT} {grouped:.5g} A, error {100 * error:.2f} %, "
+                  f"nf shift {100 * shift:.2f} %, reported max {100 * entry['held_out_error']['max']:.2f} %")
+            assert error <= entry["held_out_error"]["max"], device
+            if corner == "tt":
+                assert shift < 1e-3, device
 
+    def test_one_instance_of_n_fingers_leaves_the_fit_at_sf(self):
+        # The kit shifts an instance at a process corner by its total width,
+        # most for narrow fingers, the case of design review R24
+        for device, (vgs, vds) in PARALLEL_BIAS.items():
+            parallel, grouped = single_and_grouped("sf_hot", "narrow", device)
+            document = fit.load_model(MODELS / f"{device}_sf_hot.json")
+            bias = {"l": NARROW_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
+                    "w": NARROW_COUNT * NARROW_FINGER, "nf": NARROW_COUNT}
+            name, values = model_at(document, bias, parallel)
+            entry = document["subspaces"][name]["quantities"]["id"]
+            error = abs(fit.predict(document, name, "id", values) / parallel - 1)
+            shift = abs(grouped / parallel - 1)
+            print(f"{device} sf_hot {name}: {NARROW_COUNT} single fingers {parallel:.5g} A, one instance "
+                  f"{grouped:.5g} A, shift {100 * shift:.1f} %, model error {100 * error:.1f} %, "
+                  f"mean held-out {100 * entry['held_out_error']['mean']:.1f} %")
+            assert shift > max(error, entry["held_out_error"]["mean"]), device
 
-@pytest.mark.xdist_group("fingers_sf_hot")
-def test_one_instance_of_n_fingers_leaves_the_fit_at_sf():
-    # The kit shifts an instance at a process corner by its total width,
-    # most for narrow fingers, the case of design review R24
-    for device, (vgs, vds) in PARALLEL_BIAS.items():
-        parallel, grouped = single_and_grouped("sf_hot", "narrow", device)
-        document = fit.load_model(MODELS / f"{device}_sf_hot.json")
-        bias = {"l": NARROW_LENGTH, "vgs": vgs, "vds": vds, "vsb": 0.0,
-                "w": NARROW_COUNT * NARROW_FINGER, "nf": NARROW_COUNT}
-        name, values = model_at(document, bias, parallel)
-        entry = document["subspaces"][name]["quantities"]["id"]
-        error = abs(fit.predict(document, name, "id", values) / parallel - 1)
-        shift = abs(grouped / parallel - 1)
-        print(f"{device} sf_hot {name}: {NARROW_COUNT} single fingers {parallel:.5g} A, one instance "
-              f"{grouped:.5g} A, shift {100 * shift:.1f} %, model error {100 * error:.1f} %, "
-              f"mean held-out {100 * entry['held_out_error']['mean']:.1f} %")
-        assert shift > max(error, entry["held_out_error"]["mean"]), device
-
-
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=pytest.mark.xdist_group(f"fingers_{corner}"))
-                                    for corner in characterise.CORNERS])
-def test_every_finger_width_at_the_bounds_simulates_at_every_corner(corner):
-    currents = corner_currents(corner)
-    assert all(current > 0 for key, current in currents.items() if key[0] == "bounds")
-    assert len([key for key in currents if key[0] == "bounds"]) == 4
-
-
-
+    @pytest.mark.parametrize("corner", characterise.CORNERS)
+    def test_every_finger_width_at_the_bounds_simulates_at_every_corner(self, corner):
+        currents = corner_currents(corner)
+        assert all(current > 0 for key, current in currents.items() if key[0] == "bounds")
+        assert len([key for key in currents if key[0] == "bounds"]) == 4
