@@ -33,7 +33,7 @@ Two commands do all the set-up on a fresh machine. Each builds what it needs fro
 | `make ota` | netlists, layout and `signoff run signoff/ota.toml` of the OTA |
 | `make test` | what CI runs: a virtual environment under `build/`, netlists, layouts, the pytest suite, the committed OTA optimum checked on the models in the tree (`gwaith-posy size ota --committed`, writing `build/ota/sizing.json`), each sized transistor and mirror alone in ngspice at its predicted bias (`gwaith-posy devices`, writing `build/ota/devices.md`), the OTA sign-off, and a print of `signoff/pending` |
 
-Smaller targets are `make netlists`, `make layout` and `make unit` (pytest alone, one pytest-xdist worker per core that the process may use). `make mc` runs the offset bench on 500 mismatch samples and `make icmr` the follower's input range at the 1.62 V corners, both through `signoff sim` on the extracted layout and outside CI, and each writes its table into `doc/ota.md`. `make models` characterises and fits both devices at the typical corner, and `make models-corners` at the ten extremes after it, with `JOBS` workers. `make models-score` sizes the OTA on those models and scores them at its own finger widths and counts at every corner, for section 5 of `doc/model_error.md`. `make offset` draws the committed sizing as a cell of single fingers and holds its predicted offset sigma against 500 mismatch samples in ngspice, up to 50 copies of the cell a deck, and writes `doc/ota_offset.md`. `make check` holds the committed sizing against ngspice at every condition and writes `build/ota/check.md`. `make size` runs the staged sub-space search of the OTA program on `SIZE_JOBS` workers and writes its choice into `blocks/ota.toml`, then re-solves, checks and scales the choice (`gwaith-posy size ota --calibrate`) into `blocks/ota.sizing.json` and the calibration section of `blocks/ota.toml`, searches once more where the choice has no design with the ratios measured, and regenerates `doc/ota_sizing.md`; `make resolve` re-solves the committed choice alone into `blocks/ota.sizing.json`, and `make size-exhaustive` solves every searched combination with corner iteration for comparison. `make benchmark` solves a fixed random draw of programs on both solver paths and writes `doc/gp_benchmark.md`, with the profiles of the re-solve recorded in `doc/gp_profile.toml`. None of these runs in CI. Four further targets write committed files and are never run by CI. `make views` copies the built LEF into `views/`, `make results` writes the sign-off tables of the last `make ota` into the datasheet, `make lock` refreshes the copies of the locked specification from `../shared/lock`, and `make probes` copies the cases found by review runs from `../shared/probes` into `tests/fixtures/`.
+Smaller targets are `make netlists`, `make layout` and `make unit` (pytest alone, one pytest-xdist worker per core that the process may use, each test file or class on one worker). `make mc` runs the offset bench on 500 mismatch samples and `make icmr` the follower's input range at the 1.62 V corners, both through `signoff sim` on the extracted layout and outside CI, and each writes its table into `doc/ota.md`. `make models` characterises and fits both devices at the typical corner, and `make models-corners` at the ten extremes after it, with `JOBS` workers. `make models-score` sizes the OTA on those models and scores them at its own finger widths and counts at every corner, for section 5 of `doc/model_error.md`. `make offset` draws the committed sizing as a cell of single fingers and holds its predicted offset sigma against 500 mismatch samples in ngspice, up to 50 copies of the cell a deck, and writes `doc/ota_offset.md`. `make check` holds the committed sizing against ngspice at every condition and writes `build/ota/check.md`. `make size` runs the staged sub-space search of the OTA program on `SIZE_JOBS` workers and writes its choice into `blocks/ota.toml`, then re-solves, checks and scales the choice (`gwaith-posy size ota --calibrate`) into `blocks/ota.sizing.json` and the calibration section of `blocks/ota.toml`, searches once more where the choice has no design with the ratios measured, and regenerates `doc/ota_sizing.md`; `make resolve` re-solves the committed choice alone into `blocks/ota.sizing.json`, and `make size-exhaustive` solves every searched combination with corner iteration for comparison. `make benchmark` solves a fixed random draw of programs on both solver paths and writes `doc/gp_benchmark.md`, with the profiles of the re-solve recorded in `doc/gp_profile.toml`. None of these runs in CI. Four further targets write committed files and are never run by CI. `make views` copies the built LEF into `views/`, `make results` writes the sign-off tables of the last `make ota` into the datasheet, `make lock` refreshes the copies of the locked specification from `../shared/lock`, and `make probes` copies the cases found by review runs from `../shared/probes` into `tests/fixtures/`.
 
 ## 4 Repository
 
