@@ -21,7 +21,7 @@ import scipy
 
 from . import draw as drawing
 from . import gp, interior
-from .size import commit
+from .revision import commit
 from .draw import DrawError, draw
 
 ROOT    = Path(__file__).resolve().parents[1]

@@ -6,7 +6,7 @@ import json
 import math
 from pathlib import Path
 
-from . import calibration, check, gp, offset_mc, search
+from . import calibration, check, gp, offset_mc, revision, search
 from .blocks import ota
 
 ROUNDS = 3                # re-solves after the first check, at most
@@ -48,17 +48,11 @@ def figure_ratio(entry):
     return calibration.measured(entry.row, entry.condition, value, 0.0, entry.simulated, entry.predicted)
 
 
-def offset_ratio(document, condition, facts, jobs):
+def offset_ratio(document, facts, jobs):
     """The sigma ratio of the 500-sample run at the offset row's condition (design review R29)."""
-    figures = document["conditions"][condition]["figures"]
-    sigma = 1e3 * figures["sigma"]
-    cell = ota.cell_text(document["instances"], "sized cell under calibration")
-    held = document["conditions"][condition]
-    values = offset_mc.simulate(cell, document["design"], facts, held["vdd_v"], held["temp_c"],
-                                offset_mc.SAMPLES, offset_mc.copies_for(cell, offset_mc.SAMPLES),
-                                offset_mc.MISMATCH, jobs)
-    found = offset_mc.statistics(values)
-    return calibration.measured(OFFSET, condition, found.sigma / sigma, found.sigma_error / sigma,
+    predicted, found, _ = offset_mc.sampled(document, facts, jobs=jobs, where="the sizing under calibration")
+    sigma = predicted.sigma
+    return calibration.measured(OFFSET, predicted.condition, found.sigma / sigma, found.sigma_error / sigma,
                                 found.sigma, sigma)
 
 
@@ -82,7 +76,7 @@ def run(block_path, models_folder, out, record, jobs, size_committed, write_json
     found = calibration.read(block_path)
     ratios = {(ratio.row, ratio.condition): ratio for ratio in (found.ratios if found else ())}
     spare = Path(str(record) + ".round")
-    commit = check.commit()
+    commit = revision.commit()
     met = []
 
     def keep(round_number, document, result, used, table, ending):
@@ -148,7 +142,7 @@ def run(block_path, models_folder, out, record, jobs, size_committed, write_json
         for key in sorted(scaled | {key for key in ratios if key[0] != OFFSET}):
             row, condition = key
             entry = next(entry for entry in result.entries if (entry.row, entry.condition) == key)
-            ratio = offset_ratio(document, condition, facts, jobs) if row == OFFSET else figure_ratio(entry)
+            ratio = offset_ratio(document, facts, jobs) if row == OFFSET else figure_ratio(entry)
             ratios[key] = ratio
             words = " (a model fault)" if fault(ratio) else ""
             log(f"calibrate: {row} at {condition}, ratio {ratio.ratio:.4f} "

@@ -6,7 +6,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -18,6 +17,7 @@ import numpy as np
 
 from . import characterise, kit, ngspice
 from .blocks import ota
+from .revision import commit
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "build" / "benches"
@@ -336,14 +336,6 @@ def report(block_name, sizing_path, result, run):
     else:
         lines.append(f"Every one of the {len(result.entries)} figures is met.")
     return "\n".join(lines) + "\n"
-
-
-def commit():
-    try:
-        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, check=True,
-                              capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def record(result):

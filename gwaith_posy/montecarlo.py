@@ -33,6 +33,15 @@ class Statistics:
     def high(self):
         return self.mean + 3 * self.sigma
 
+    @property
+    def sigma_error(self):
+        """Standard error of sigma of a normal sample."""
+        return self.sigma / math.sqrt(2 * (self.count - 1))
+
+    @property
+    def mean_error(self):
+        return self.sigma / math.sqrt(self.count)
+
 
 # ----------------------------------------------------------------------
 # Reading

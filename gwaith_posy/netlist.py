@@ -14,11 +14,12 @@ class NetlistError(ValueError):
     """A sizing that cannot be written as a cell."""
 
 
-def finger_lines(device, model, nets, width, length, count):
-    """COUNT single-finger instances XDEVICE[i] of total WIDTH, with the row's mean diffusion.
+def finger_lines(device, model, nets, width, length, count, names=None):
+    """COUNT single-finger instances of total WIDTH, with the row's mean diffusion.
 
-    The names follow xschem's bus instances, so that fingers.devices
-    reads the cell as it reads the schematic.
+    The names are NAMES, or else those of xschem's bus instances,
+    XDEVICE[i], so that fingers.devices reads the cell as it reads the
+    schematic.
     """
     if model not in MODELS:
         raise NetlistError(f"{device} has model {model}, which is not a 1.8 V kit transistor")
@@ -34,7 +35,10 @@ def finger_lines(device, model, nets, width, length, count):
     shape = (f"ad={areas['ad']:.10g} as={areas['as']:.10g} pd={areas['pd']:.10g} ps={areas['ps']:.10g}"
              f" nrd={squares:.10g} nrs={squares:.10g}")
     drain, gate, source, bulk = nets
-    names = [f"X{device}[{index}]" for index in reversed(range(count))] if count > 1 else [f"X{device}"]
+    if names is None:
+        names = [f"X{device}[{index}]" for index in reversed(range(count))] if count > 1 else [f"X{device}"]
+    if len(names) != count:
+        raise NetlistError(f"{device} has {count} fingers but {len(names)} names")
     return [f"{name} {drain} {gate} {source} {bulk} {MODELS[model]} L={length:.6g} W={finger:.6g} nf=1 {shape}"
             for name in names]
 

@@ -5,17 +5,15 @@
 import argparse
 import json
 import math
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
-from . import characterise, device_check, ngspice
+from . import characterise, device_check, montecarlo, ngspice, revision
 from .blocks import ota
+from .results import ResultsError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -90,29 +88,15 @@ def simulate(cell_text, design, facts, vdd, temp, samples=SAMPLES, copies=COPIES
 # Statistics
 # ----------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Statistics:
-    count: int
-    mean:  float
-    sigma: float
-
-    @property
-    def sigma_error(self):
-        """Standard error of sigma of a normal sample."""
-        return self.sigma / math.sqrt(2 * (self.count - 1))
-
-    @property
-    def mean_error(self):
-        return self.sigma / math.sqrt(self.count)
-
-
 def statistics(values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 2:
-        raise OffsetError(f"offset statistics need two samples at least, not {values.size}")
-    if not np.all(np.isfinite(values)):
+    """Mean and sample sigma of the offsets, as make mc takes them."""
+    values = [float(value) for value in values]
+    if not all(math.isfinite(value) for value in values):
         raise OffsetError("an offset sample is not a finite number")
-    return Statistics(int(values.size), float(values.mean()), float(values.std(ddof=1)))
+    try:
+        return montecarlo.statistics(values)
+    except ResultsError as error:
+        raise OffsetError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -146,44 +130,46 @@ class Prediction:
     pairs:      dict       # pair: sigma in mV
 
 
-def prediction(path):
-    """The predicted offset of the sizing file at the condition of row ROW."""
-    device_check.read_sizing(path)
-    conditions = json.loads(Path(path).read_text())["conditions"]
+def prediction(document, where):
+    """The predicted offset of a sizing DOCUMENT at the condition of row ROW."""
+    conditions = document.get("conditions")
+    if not isinstance(conditions, dict):
+        raise OffsetError(f"{where} has no conditions")
     held = [name for name, condition in conditions.items()
             if isinstance(condition, dict) and ROW in condition.get("rows", ())]
     if len(held) != 1:
-        raise OffsetError(f"{path}: {len(held)} conditions hold row {ROW}, not one")
+        raise OffsetError(f"{where}: {len(held)} conditions hold row {ROW}, not one")
     name = held[0]
     condition = conditions[name]
     figures = condition.get("figures")
     if not isinstance(figures, dict):
-        raise OffsetError(f"{path}: condition {name} has no figures")
+        raise OffsetError(f"{where}: condition {name} has no figures")
     values = {}
     for key in ("sigma", "systematic") + tuple(f"sigma_{pair}" for pair in ota.PAIRS):
         value = figures.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise OffsetError(f"{path}: condition {name} has no figure {key}")
+            raise OffsetError(f"{where}: condition {name} has no figure {key}")
         values[key] = 1e3 * value
     if values["sigma"] <= 0:
-        raise OffsetError(f"{path}: condition {name} predicts a sigma of {values['sigma']:g} mV")
+        raise OffsetError(f"{where}: condition {name} predicts a sigma of {values['sigma']:g} mV")
     return Prediction(name, condition["corner"], float(condition["vdd_v"]), float(condition["temp_c"]),
                       values["sigma"], values["systematic"],
                       {pair: values[f"sigma_{pair}"] for pair in ota.PAIRS})
 
 
+def sampled(document, facts, samples=SAMPLES, jobs=2, where="the sizing"):
+    """The prediction, the statistics of SAMPLES samples of the sized cell, and its copies a deck."""
+    predicted = prediction(document, where)
+    cell = ota.cell_text(document["instances"], f"sized cell of {where}")
+    copies = copies_for(cell, samples)
+    values = simulate(cell, document["design"], facts, predicted.vdd, predicted.temp, samples, copies,
+                      MISMATCH, jobs)
+    return predicted, statistics(values), copies
+
+
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
-
-def commit():
-    try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                                capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        raise OffsetError("git describe failed, so the run has no commit to name") from None
-    return result.stdout.strip()
-
 
 def document(sizing_path, generated, predicted, found, verdict, run, samples, copies, jobs):
     held = "holds" if verdict.held else "does not hold"
@@ -264,19 +250,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        sizing = device_check.read_sizing(args.sizing)
-        predicted = prediction(args.sizing)
-        generated = json.loads(args.sizing.read_text()).get("generated", "no generator named")
+        device_check.read_sizing(args.sizing)
+        document = json.loads(args.sizing.read_text())
         shown = device_check.shown(args.sizing)
-        instances = {name: {"w_um": w, "l_um": l, "nf": n} for name, (w, l, n) in sizing.instances.items()}
-        cell = ota.cell_text(instances, f"sized cell of {args.sizing.name}")
         facts = ota.read_facts(ota.ROOT / "blocks" / "ota.toml")
         start = time.monotonic()
-        copies = copies_for(cell, args.samples)
-        values = simulate(cell, sizing.design, facts, predicted.vdd, predicted.temp, args.samples, copies,
-                          MISMATCH, args.jobs)
-        run = {"commit": commit(), "seconds": time.monotonic() - start}
-        found = statistics(values)
+        predicted, found, copies = sampled(document, facts, args.samples, args.jobs, shown)
+        run = {"commit": revision.commit(), "seconds": time.monotonic() - start}
+        if run["commit"] == revision.UNKNOWN:
+            raise OffsetError("git describe failed, so the run has no commit to name")
+        generated = document.get("generated", "no generator named")
         verdict = judge(found, predicted.sigma)
         text = document(shown, generated, predicted, found, verdict, run, args.samples, copies, args.jobs)
         device_check.write(args.out, text)

@@ -2,7 +2,7 @@
 # oppoint.py   One device's ngspice operating point and slopes
 # ----------------------------------------------------------------------
 
-from . import characterise, kit, ngspice
+from . import characterise, kit, netlist, ngspice
 
 STEP         = 1e-3     # V, each way, of the terminal slopes
 SERVO_GAIN   = 1e6      # V/V, gate drive per volt of drain error
@@ -26,14 +26,8 @@ def fingers(prefix, drain, gate, source, bulk, device, width, length, count):
     corner by its own total width, so a device of several fingers is
     drawn as that many instances of nf 1 and never as one of nf above 1.
     """
-    model = f"sky130_fd_pr__{device}"
-    finger = width / count
-    areas = characterise.row_diffusion(finger, length, count)
-    squares = characterise.SQUARES / finger
-    shape = (f"ad={areas['ad']:.10g} as={areas['as']:.10g} pd={areas['pd']:.10g} ps={areas['ps']:.10g}"
-             f" nrd={squares:.10g} nrs={squares:.10g}")
-    return [f"{name} {drain} {gate} {source} {bulk} {model} L={length:.6g} W={finger:.6g} nf=1 {shape}"
-            for name in finger_names(prefix, count)]
+    return netlist.finger_lines(prefix, device, (drain, gate, source, bulk), width, length, count,
+                                names=finger_names(prefix, count))
 
 
 def _sources(device, bias):

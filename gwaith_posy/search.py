@@ -679,15 +679,15 @@ def section_text(block, outcome, extra):
 # Choice section
 # ----------------------------------------------------------------------
 
-def split(text, path):
-    """(before, section, after) of TEXT, with section None when there is none."""
+def split(text, path, begin=BEGIN, end=END, what="generated"):
+    """(before, section, after) of TEXT between the lines BEGIN and END, section None without them."""
     lines = text.splitlines(keepends=True)
-    begins = [number for number, line in enumerate(lines) if line.rstrip() == BEGIN]
-    ends = [number for number, line in enumerate(lines) if line.rstrip() == END]
+    begins = [number for number, line in enumerate(lines) if line.rstrip() == begin]
+    ends = [number for number, line in enumerate(lines) if line.rstrip() == end]
     if not begins and not ends:
         return text, None, ""
     if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
-        raise ChoiceError(f"{path} has a garbled generated section, with {len(begins)} begin "
+        raise ChoiceError(f"{path} has a garbled {what} section, with {len(begins)} begin "
                           f"and {len(ends)} end markers in the wrong count or order")
     first, last = begins[0], ends[0] + 1
     return "".join(lines[:first]), "".join(lines[first:last]), "".join(lines[last:])

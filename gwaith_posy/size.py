@@ -6,13 +6,13 @@ import argparse
 import json
 import math
 import os
-import subprocess
 import sys
 import time
 from dataclasses import replace
 from pathlib import Path
 
 from . import calibrate, calibration, check, gp, offset_mc, search
+from .revision import commit
 from .blocks import ota
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,15 +32,6 @@ FIGURE_FLOOR = 1e-12    # absolute match of a figure near zero
 
 class SizeError(RuntimeError):
     """The sizing cannot be read or written."""
-
-
-def commit():
-    """The source commit, marked dirty when the tree has changes."""
-    try:
-        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, check=True,
-                              capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def plain(value):

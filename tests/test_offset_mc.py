@@ -10,7 +10,8 @@ import pytest
 
 from gwaith_posy import characterise, fingers, netlist, ngspice, offset_mc
 from gwaith_posy.blocks import ota
-from gwaith_posy.offset_mc import OffsetError, Statistics
+from gwaith_posy.montecarlo import Statistics
+from gwaith_posy.offset_mc import OffsetError
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -173,8 +174,8 @@ def test_a_prediction_of_no_sigma_cannot_be_judged():
 # Prediction
 # ----------------------------------------------------------------------
 
-def test_the_prediction_is_that_of_the_offset_condition(tmp_path):
-    predicted = offset_mc.prediction(written(tmp_path, RECORD))
+def test_the_prediction_is_that_of_the_offset_condition():
+    predicted = offset_mc.prediction(RECORD, "the record")
     figures = RECORD["conditions"]["tt@1.62"]["figures"]
     assert predicted.condition == "tt@1.62"
     assert (predicted.corner, predicted.vdd, predicted.temp) == ("tt", 1.62, 27.0)
@@ -204,11 +205,11 @@ def text_sigma(document):
     (without_sigma, "no figure sigma_M5"),
     (text_sigma,    "no figure sigma"),
 ])
-def test_a_sizing_without_a_readable_prediction_fails(tmp_path, change, words):
+def test_a_sizing_without_a_readable_prediction_fails(change, words):
     document = json.loads(json.dumps(RECORD))
     change(document)
     with pytest.raises(OffsetError, match=words):
-        offset_mc.prediction(written(tmp_path, document))
+        offset_mc.prediction(document, "the record")
 
 
 def test_a_garbled_or_missing_sizing_file_stops_the_command(tmp_path, capsys):
@@ -229,3 +230,8 @@ def test_a_deck_holds_at_most_its_instance_count_and_divides_the_samples(fingers
 def test_a_cell_without_transistors_has_no_copies():
     with pytest.raises(OffsetError, match="no transistor"):
         offset_mc.copies_for("* empty\n", 500)
+
+
+def test_a_sizing_without_conditions_has_no_prediction():
+    with pytest.raises(OffsetError, match="has no conditions"):
+        offset_mc.prediction({"design": {}}, "the record")
