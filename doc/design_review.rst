@@ -302,3 +302,23 @@ The fourth turn of the plan review raised nine findings (R24 to R32) from measur
      - low
      - A missing or unparsed figure is a missed row and gives no ratio.
      - A run that crashes or prints no figure leaves each of its rows missed with the reason, and a row that no run served is missed (``tests/test_check.py``, ``test_a_crashing_bench_gives_no_figure_and_says_why``, ``test_a_bench_that_prints_no_figure_gives_none``, ``test_a_crashed_run_leaves_its_rows_missed_and_the_others_met``, ``test_a_row_that_no_run_served_is_missed``). A missing figure stops the calibration rounds before any ratio is taken (``test_a_missing_figure_gives_no_ratio_and_stops_the_rounds``).
+
+7 Cases of the extracted first cut
+==================================
+
+A noise run on the extracted first cut, made outside the project's benches, found the case below. It is given in the form of section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The datasheet and the pending list called input_noise unmeasured, although the first cut misses it at every corner.
+     - low
+     - Both say that the first cut misses the row.
+     - Not covered, because the noise bench is not built yet.

@@ -165,7 +165,7 @@ Table 5.5 gives both figures of the step bench at each corner, from the signoff 
 
 <!-- step end -->
 
-The stretch rows input_noise, psrr and mc_yield have no bench yet and are not measured. signoff gates nothing on a stretch row, and their benches stand in `signoff/pending`.
+The first cut misses the stretch row input_noise at every corner, and its noise bench is not built yet, so no figure is given. The stretch rows psrr and mc_yield have no bench yet and are not measured. signoff gates nothing on a stretch row, and their benches stand in `signoff/pending`.
 
 ## 6 Special cases
 
