@@ -10,6 +10,10 @@ export PDK_ROOT PDK
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS      = 1
 
+# The max-affine fit settles on another local optimum when OpenBLAS picks
+# its AVX-512 kernels, so every host runs the AVX2 kernels of the fits
+export OPENBLAS_CORETYPE    = Haswell
+
 BUILD    := build
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python
