@@ -6,12 +6,10 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 export PDK_ROOT PDK
 
-# One BLAS thread a process, because the workers are processes
+# BLAS as in gwaith_posy/__init__.py, set here too for test files that
+# load NumPy before the package
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS      = 1
-
-# The max-affine fit settles on another local optimum when OpenBLAS picks
-# its AVX-512 kernels, so every host runs the AVX2 kernels of the fits
 export OPENBLAS_CORETYPE    = Haswell
 
 BUILD    := build
